@@ -1,0 +1,53 @@
+# beaclk build and run targets
+
+SIGNOFF_CONFIG := signoff/beaclk.toml
+
+.PHONY: all test pytest signoff loop clean
+
+all:
+
+test: all pytest signoff
+
+pytest:
+	python3 -m pytest -q tests
+
+signoff:
+	@echo "PENDING (signoff/pending)"
+	@cat signoff/pending
+	signoff run $(SIGNOFF_CONFIG)
+
+clean:
+	rm -rf build
+
+# LOGIC
+RTL_TOP := rtl/beaclk_cosim.v
+RTL_SRC := rtl/beaclk_pkg.sv rtl/reset_sync.sv rtl/sync_bit.sv \
+           rtl/ftl_sampler.sv rtl/ftl_integrator.sv rtl/ftl_modulator.sv \
+           rtl/beaclk_seq.sv rtl/beaclk_ctrl.sv
+COSIM_DIR := build/cosim
+VLNGGEN := /usr/local/share/ngspice/scripts/vlnggen
+
+.PHONY: cosim lint
+
+all: cosim
+
+cosim: $(COSIM_DIR)/beaclk_cosim.so
+
+lint:
+	verilator --lint-only -Wall --top-module beaclk_cosim $(RTL_TOP) $(RTL_SRC)
+
+# vlnggen names the library after its first .v argument and writes it in the
+# working folder. ngspice exits 0 even when Verilator fails, so the library is
+# removed first and its presence checked.
+define vlnggen
+	rm -rf $(COSIM_DIR)/$(1).so $(COSIM_DIR)/$(1)_obj_dir
+	mkdir -p $(COSIM_DIR)
+	cd $(COSIM_DIR) && ngspice -b $(VLNGGEN) -- -j 2 --top-module $(1) $(abspath $(2)) > $(1).log 2>&1
+	@test -f $(COSIM_DIR)/$(1).so || { tail -30 $(COSIM_DIR)/$(1).log; echo "vlnggen failed for $(1)"; exit 1; }
+endef
+
+$(COSIM_DIR)/beaclk_cosim.so: $(RTL_TOP) $(RTL_SRC)
+	$(call vlnggen,beaclk_cosim,$(RTL_TOP) $(RTL_SRC))
+
+$(COSIM_DIR)/logic_counter.so: tests/cases/logic_counter.v
+	$(call vlnggen,logic_counter,$<)

@@ -1,0 +1,238 @@
+import re
+
+import numpy as np
+
+
+# RAW FILES
+
+def read_raw(path):
+    """Read the first plot of an ngspice raw file (binary or ascii) holding real
+    transient data. Returns a dict from vector name (as written, e.g. 'v(a)')
+    to a numpy array, 'time' included."""
+    with open(path, "rb") as stream:
+        data = stream.read()
+
+    # Header
+    body = re.search(rb"^(Binary|Values):[ \t]*\r?\n", data, re.MULTILINE)
+    if body is None:
+        raise ValueError(f"{path}: not an ngspice raw file (no Binary: or Values: line)")
+    lines = data[:body.start()].decode("latin-1").splitlines()
+    split = next((i for i, line in enumerate(lines) if line.startswith("Variables:")), None)
+    if split is None:
+        raise ValueError(f"{path}: header has no 'Variables:' line")
+    header = dict((part.strip() for part in line.split(":", 1)) for line in lines[:split] if ":" in line)
+    names = []
+    for line in [lines[split][len("Variables:"):]] + lines[split + 1:]:
+        if line.strip():
+            if len(line.split()) < 3:
+                raise ValueError(f"{path}: garbled variable line '{line.strip()}'")
+            names.append(line.split()[1])
+    position = body.end()
+
+    for required in ("Flags", "No. Variables", "No. Points"):
+        if required not in header:
+            raise ValueError(f"{path}: header has no '{required}' line")
+    if "complex" in header["Flags"].lower():
+        raise ValueError(f"{path}: complex data ({header.get('Plotname', 'no plot name')}), real transient data expected")
+    if "real" not in header["Flags"].lower():
+        raise ValueError(f"{path}: unknown flags '{header['Flags']}'")
+    count = int(header["No. Variables"])
+    points = int(header["No. Points"])
+    if len(names) != count:
+        raise ValueError(f"{path}: {len(names)} variables listed, header says {count}")
+    if names[0] != "time":
+        raise ValueError(f"{path}: first vector is '{names[0]}', not time (not a transient)")
+
+    # Binary data is little-endian double, point by point
+    if body.group(1) == b"Binary":
+        size = points * count * 8
+        if len(data) - position < size:
+            raise ValueError(f"{path}: truncated, {len(data) - position} of {size} data bytes")
+        values = np.frombuffer(data, dtype="<f8", count=points * count, offset=position)
+        rest = data[position + size:]
+    else:
+        words = data[position:].split()
+        size = points * (count + 1)
+        if len(words) < size:
+            raise ValueError(f"{path}: truncated, {len(words) // (count + 1)} of {points} points")
+        rows = np.array(words[:size], dtype=float).reshape(points, count + 1)
+        numbering = np.flatnonzero(rows[:, 0] != np.arange(points))
+        if numbering.size:
+            point = numbering[0]
+            raise ValueError(f"{path}: point {point} is numbered {rows[point, 0]:.0f}")
+        values = rows[:, 1:]
+        rest = b" ".join(words[size:])
+
+    # A further plot may follow, anything else is garbage
+    if rest.strip() and not rest.lstrip().startswith(b"Title:"):
+        raise ValueError(f"{path}: unexpected data after {points} points")
+
+    table = np.asarray(values, dtype=float).reshape(points, count)
+    return {name: table[:, column].copy() for column, name in enumerate(names)}
+
+
+# EDGES
+
+def crossings(time, v, level, edge="rise", hysteresis=0.0):
+    """Times at which v crosses level, linearly interpolated. A rising edge
+    needs v to come from below level - hysteresis/2 and reach level +
+    hysteresis/2, and is timed at the last crossing of level itself. A signal
+    that starts past the level gives no edge at the start."""
+    time = np.asarray(time, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if time.ndim != 1 or time.shape != v.shape or time.size < 2:
+        raise ValueError("time and v must be 1-D arrays of the same length, at least 2 samples")
+    if np.any(np.diff(time) < 0):
+        raise ValueError("time must not decrease")
+    if not np.all(np.isfinite(v)):
+        raise ValueError("v holds NaN or infinite samples")
+    if hysteresis < 0:
+        raise ValueError("hysteresis must not be negative")
+    if edge == "fall":
+        v, level = -v, -level
+    elif edge != "rise":
+        raise ValueError(f"edge must be 'rise' or 'fall', not {edge!r}")
+
+    # Armed state, held through the hysteresis band
+    state = np.full(v.size, np.nan)
+    state[v >= level + hysteresis / 2] = 1.0
+    state[v < level - hysteresis / 2] = 0.0
+    known = np.where(np.isfinite(state), np.arange(v.size), 0)
+    state = state[np.maximum.accumulate(known)]
+    arrivals = np.flatnonzero((state[:-1] == 0) & (state[1:] == 1)) + 1
+
+    # Last crossing of the level before each arrival
+    candidates = np.flatnonzero((v[:-1] < level) & (v[1:] >= level))
+    j = candidates[np.searchsorted(candidates, arrivals) - 1]
+    return time[j] + (level - v[j]) * (time[j + 1] - time[j]) / (v[j + 1] - v[j])
+
+
+def diff_crossings(time, vp, vn, edge="rise", hysteresis=0.0):
+    """Crossings of vp - vn through zero ('rise' is vp going above vn)."""
+    return crossings(time, np.asarray(vp, dtype=float) - np.asarray(vn, dtype=float),
+                     0.0, edge, hysteresis)
+
+
+def _edges(edge_times, least=2):
+    edges = np.asarray(edge_times, dtype=float)
+    if edges.ndim != 1 or edges.size < least:
+        raise ValueError(f"need at least {least} edges, got {edges.size}")
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError("edge times must increase")
+    return edges
+
+
+# FREQUENCY AND PHASE
+
+def freq_error_ppm(edge_times, f_target, window):
+    """Mean frequency of the edges from (last edge - window) to the last edge,
+    as a signed error against f_target in ppm (positive = fast)."""
+    edges = _edges(edge_times)
+    if window <= 0:
+        raise ValueError(f"window must be positive, not {window}")
+
+    # Half an edge spacing of slack keeps the edge that sits exactly one window back
+    start = edges[-1] - window - 0.5 * np.median(np.diff(edges))
+    if edges[0] > start:
+        raise ValueError(f"edges span {edges[-1] - edges[0]:.4g} s, shorter than the {window:.4g} s window")
+    inside = edges[edges >= start]
+    frequency = (inside.size - 1) / (inside[-1] - inside[0])
+    return (frequency / f_target - 1.0) * 1e6
+
+
+def phase_error(edge_times, ref_times, n, unit="s"):
+    """Mean offset of the ring edges in each reference cycle from the ideal grid
+    ref_i + k * (ref_{i+1} - ref_i) / n, in seconds ('s') or ring periods ('ui').
+    Positive means the ring is late. One value per whole reference cycle."""
+    edges = _edges(edge_times)
+    refs = _edges(ref_times)
+    if int(n) != n or n < 1:
+        raise ValueError(f"n must be a positive integer, not {n}")
+    if unit not in ("s", "ui"):
+        raise ValueError(f"unit must be 's' or 'ui', not {unit!r}")
+
+    # Offsets are wrapped around the previous cycle's mean, so an offset near
+    # half a period neither splits between +0.5 and -0.5 nor jumps by a period.
+    bounds = np.searchsorted(edges, refs)
+    means = []
+    centre = None
+    for i in range(refs.size - 1):
+        ui = (refs[i + 1] - refs[i]) / n
+        phase = (edges[bounds[i]:bounds[i + 1]] - refs[i]) / ui
+        if phase.size == 0:
+            raise ValueError(f"no ring edge in reference cycle {i}")
+        if centre is None:
+            centre = np.angle(np.exp(2j * np.pi * phase).mean()) / (2 * np.pi)
+        centre = np.mean(centre + (phase - centre + 0.5) % 1.0 - 0.5)
+        means.append(centre * ui if unit == "s" else centre)
+    return np.array(means)
+
+
+def phase_drift_ps(per_cycle_phase, cycles=64):
+    """Change of the mean phase error (seconds per reference cycle) between the
+    two halves of the last `cycles` cycles, absolute, in ps."""
+    phase = np.asarray(per_cycle_phase, dtype=float)
+    if cycles < 2 or cycles % 2:
+        raise ValueError(f"cycles must be even and at least 2, not {cycles}")
+    if phase.ndim != 1 or phase.size < cycles:
+        raise ValueError(f"need {cycles} cycles of phase error, got {phase.size}")
+    first, second = np.split(phase[-cycles:], 2)
+    return abs(second.mean() - first.mean()) * 1e12
+
+
+# REFERENCE SPUR
+
+def sidebands_dbc(edge_times, f_ref, f_out):
+    """Sideband level in dBc at offsets h * f_ref, h = 1 .. n/2 (n = f_out / f_ref),
+    from the phase of the clock sampled at its edges. Narrowband PM: a
+    sinusoidal phase of peak P gives two sidebands of P/2 each."""
+    ratio = f_out / f_ref
+    n = int(round(ratio))
+    if n < 2 or abs(ratio - n) > 1e-9 * ratio:
+        raise ValueError(f"f_out / f_ref = {ratio:.6g} is not an integer of at least 2")
+    edges = _edges(edge_times)
+    periods = edges.size // n
+    if periods < 2:
+        raise ValueError(f"{edges.size} edges span fewer than two reference periods ({n} edges each)")
+
+    # Whole reference periods only, so every f_ref harmonic sits on a bin
+    edges = edges[-periods * n:]
+
+    # Ideal grid from the first and last period means, which a periodic phase leaves untouched
+    spacing = (edges[-n:].mean() - edges[:n].mean()) / ((periods - 1) * n)
+    if abs(spacing * f_out - 1.0) > 0.01:
+        raise ValueError(f"edge rate {1 / spacing:.6g} Hz is not f_out = {f_out:.6g} Hz")
+    k = np.arange(edges.size)
+    phi = 2 * np.pi * f_out * (edges - edges[0] - k * spacing)
+
+    peak = 2 * np.abs(np.fft.rfft(phi)) / phi.size
+    harmonics = np.arange(1, n // 2 + 1)
+    peak = peak[harmonics * periods]
+
+    # The Nyquist bin has no image, and shows only the cosine part of its tone
+    if n % 2 == 0:
+        peak[-1] /= 2
+    if not np.any(peak > 0):
+        raise ValueError("edge sequence carries no phase modulation at all")
+    with np.errstate(divide="ignore"):
+        return 20 * np.log10(peak / 2)
+
+
+def spur_dbc(edge_times, f_ref, f_out):
+    """Largest reference sideband (any multiple of f_ref up to f_out / 2) in dBc."""
+    return float(worst(sidebands_dbc(edge_times, f_ref, f_out)))
+
+
+# WORST CASE
+
+def worst(values, key=None, larger_is_worse=True):
+    """The worst item of values by key(item) (the item itself by default).
+    For a dict of figures use worst(figures.items(), key=lambda item: item[1])."""
+    items = list(values)
+    if not items:
+        raise ValueError("no values to pick the worst from")
+    figures = [float(item if key is None else key(item)) for item in items]
+    if any(np.isnan(figures)):
+        raise ValueError("a figure is NaN")
+    pick = max if larger_is_worse else min
+    return items[pick(range(len(items)), key=figures.__getitem__)]
