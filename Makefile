@@ -27,7 +27,7 @@ RTL_SRC := rtl/beaclk_pkg.sv rtl/reset_sync.sv rtl/sync_bit.sv \
 COSIM_DIR := build/cosim
 VLNGGEN := /usr/local/share/ngspice/scripts/vlnggen
 
-.PHONY: cosim lint
+.PHONY: cosim lint icarus
 
 all: cosim
 
@@ -35,6 +35,12 @@ cosim: $(COSIM_DIR)/beaclk_cosim.so
 
 lint:
 	verilator --lint-only -Wall --top-module beaclk_cosim $(RTL_TOP) $(RTL_SRC)
+
+icarus:
+	mkdir -p build/icarus
+	iverilog -g2012 -Wall -Wno-timescale -s beaclk_cosim -o build/icarus/beaclk_cosim.vvp $(RTL_TOP) $(RTL_SRC)
+	iverilog -g2012 -Wall -Wno-timescale -s logic_ftl_tb -o build/icarus/logic_ftl_tb.vvp $(RTL_SRC) tests/cases/logic_ftl_tb.sv
+	vvp -n build/icarus/logic_ftl_tb.vvp
 
 # vlnggen names the library after its first .v argument and writes it in the
 # working folder. ngspice exits 0 even when Verilator fails, so the library is
@@ -51,3 +57,16 @@ $(COSIM_DIR)/beaclk_cosim.so: $(RTL_TOP) $(RTL_SRC)
 
 $(COSIM_DIR)/logic_counter.so: tests/cases/logic_counter.v
 	$(call vlnggen,logic_counter,$<)
+
+# BEHAVIOURAL OSCILLATOR
+MODEL_DIR := build/model
+
+.PHONY: model
+
+all: model
+
+model: $(MODEL_DIR)/ring_behav.osdi
+
+$(MODEL_DIR)/%.osdi: model/%.va
+	mkdir -p $(MODEL_DIR)
+	openvaf $< -o $@ || { rm -f $@; exit 1; }

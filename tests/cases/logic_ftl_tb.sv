@@ -5,7 +5,7 @@ module logic_ftl_tb;
 
   logic       clk_ref = 1'b0;
   logic       clk_div = 1'b0;
-  logic       rst_n = 1'b0;
+  logic       rst_n;
   logic       d_main = 1'b0;
   logic       d_pol = 1'b1;
   logic       preset_start = 1'b0;
@@ -52,14 +52,14 @@ module logic_ftl_tb;
     #0.5;
   endtask
 
-  task automatic restart(input logic start, input logic [4:0] b, input logic [6:0] f,
-                         input logic [4:0] frac, input logic [1:0] g);
+  task automatic restart(input logic [4:0] band_code, input logic [6:0] fine_code,
+                         input logic [4:0] fraction, input logic [1:0] gear);
     rst_n = 1'b0;
-    preset_start = start;
-    preset_band = b;
-    preset_fine = f;
-    preset_frac = frac;
-    gear_sel = g;
+    preset_start = 1'b1;
+    preset_band = band_code;
+    preset_fine = fine_code;
+    preset_frac = fraction;
+    gear_sel = gear;
     cycles(3);
     rst_n = 1'b1;
   endtask
@@ -88,6 +88,12 @@ module logic_ftl_tb;
 
   initial begin
     // RESET VALUES
+    // Reset falls from unknown before any clock edge, as at power-up.
+    #0.01 rst_n = 1'b0;
+    #0.1;
+    check("known before the first clock", !$isunknown({inj_en, out_en, band, fine, pw}));
+    check("reset values before the first clock",
+          {inj_en, out_en, band, fine, pw} === {1'b0, 1'b0, 5'd16, 7'd64, 2'd0});
     cycles(4);
     check("reset band", band === 5'd16);
     check("reset fine", fine === 7'd64);
@@ -108,8 +114,8 @@ module logic_ftl_tb;
 
     // GEARS
     // E L E L E in each gear: four reversals in 1 LSB, 1/8 and 1/64, then k = 9
-    restart(1'b1, 5'd11, 7'd64, 5'd0, 2'd0);
-    @(posedge inj_en);
+    restart(5'd11, 7'd64, 5'd0, 2'd0);
+    @(posedge dut.inj_run);
     #0.2;
     trace_count = 0;
     last_acc = dut.u_integrator.acc;
@@ -131,7 +137,9 @@ module logic_ftl_tb;
 
     // LATENCY
     // Late from strobe n shows first as a lower fine code at edge n + 3.
-    restart(1'b1, 5'd11, 7'd40, 5'd0, 2'd0);
+    restart(5'd11, 7'd40, 5'd0, 2'd0);
+    check("preset hold drives the codes and injection",
+          {inj_en, band, fine} === {1'b1, 5'd11, 7'd40});
     next_early = 1'b1;
     cycles(10);
     @(posedge clk_ref);
@@ -147,7 +155,7 @@ module logic_ftl_tb;
     check($sformatf("latency fall (%0d, %0d)", f2, f3), f3 == f2 - 1);
 
     // POLARITY
-    restart(1'b1, 5'd11, 7'd40, 5'd0, 2'd0);
+    restart(5'd11, 7'd40, 5'd0, 2'd0);
     next_pol = 1'b0;
     next_early = 1'b1;
     cycles(20);
@@ -158,12 +166,12 @@ module logic_ftl_tb;
     next_pol = 1'b1;
 
     // SATURATION
-    restart(1'b1, 5'd11, 7'd126, 5'd31, 2'd0);
+    restart(5'd11, 7'd126, 5'd31, 2'd0);
     next_early = 1'b1;
     cycles(10);
     check("top rail acc", dut.u_integrator.acc === 19'h7ffff);
     check("top rail fine", fine === 7'd127);
-    restart(1'b1, 5'd11, 7'd1, 5'd2, 2'd0);
+    restart(5'd11, 7'd1, 5'd2, 2'd0);
     next_early = 1'b0;
     cycles(10);
     check("bottom rail acc", dut.u_integrator.acc === 19'd0);
@@ -171,9 +179,9 @@ module logic_ftl_tb;
 
     // GAIN CLAMP
     gain = 4'd15;
-    restart(1'b1, 5'd11, 7'd50, 5'd0, 2'd3);
+    restart(5'd11, 7'd50, 5'd0, 2'd3);
     next_early = 1'b1;
-    @(posedge inj_en);
+    @(posedge dut.inj_run);
     cycles(8);
     check($sformatf("gain above 12 clamps (%0d)", dut.u_integrator.acc),
           dut.u_integrator.acc > 19'd204800 && dut.u_integrator.acc < 19'd204800 + 19'd16);
@@ -182,8 +190,8 @@ module logic_ftl_tb;
     // MODULATOR AVERAGE
     // Alternating decisions at k = 12 hold the integrator at 37 + 22/32 within 2^-12.
     gain = 4'd12;
-    restart(1'b1, 5'd11, 7'd37, 5'd22, 2'd3);
-    @(posedge inj_en);
+    restart(5'd11, 7'd37, 5'd22, 2'd3);
+    @(posedge dut.inj_run);
     sum = 0;
     for (integer i = 0; i < 1024; i++) begin
       @(posedge clk_ref);
@@ -193,8 +201,8 @@ module logic_ftl_tb;
     check($sformatf("modulator average (%0d / 1024)", sum),
           sum >= 37 * 1024 + 702 && sum <= 37 * 1024 + 706);
 
-    if (errors == 0) $display("PASS");
-    else $display("FAILED %0d checks", errors);
+    if (errors != 0) $fatal(1, "FAILED %0d checks", errors);
+    $display("PASS");
     $finish;
   end
 

@@ -1,0 +1,150 @@
+import math
+
+import numpy as np
+
+LN2 = math.log(2.0)
+MICROSTEPS = 800
+
+
+# FREQUENCY AND EDGES
+
+def frequency_fit(codes, frequencies, code0, quadratic=True):
+    """(f0, kf, k2) of f = f0 + kf (code - code0) + k2 (code - code0)^2, least squares."""
+    codes = np.asarray(codes, float) - code0
+    frequencies = np.asarray(frequencies, float)
+    order = 2 if quadratic else 1
+    if codes.shape != frequencies.shape or len(np.unique(codes)) <= order or not np.all(np.isfinite(frequencies)):
+        raise ValueError(f"need more than {order} distinct codes with a frequency each")
+    k2, kf, f0 = np.polyfit(codes, frequencies, order) if quadratic else (0.0, *np.polyfit(codes, frequencies, 1))
+    return float(f0), float(kf), float(k2)
+
+
+def slope_for_transition(frequency, transition):
+    """tanh slope of a ring node whose 20-80 % transition lasts `transition` at `frequency`."""
+    angle = math.pi * frequency * transition
+    if not 0.0 < angle < 0.5 * math.pi:
+        raise ValueError(f"transition {transition:g} s is not below half a period at {frequency:g} Hz")
+    return LN2 / math.sin(angle)
+
+
+def transition_for_slope(frequency, slope):
+    if slope <= LN2:
+        raise ValueError(f"slope {slope:g} never reaches the 20 % and 80 % levels")
+    return math.asin(LN2 / slope) / (math.pi * frequency)
+
+
+def gate(vinj, vinjb, width):
+    """Injection gate of the model, 0 (off) to 1 (on), from the inj and injb voltages."""
+    return 0.5 * (1.0 + np.tanh(0.5 * (np.asarray(vinj, float) - np.asarray(vinjb, float)) / width))
+
+
+def rectangle(width, points=3):
+    """A gate that is on for `width`, centred on t = 0."""
+    time = np.linspace(-0.5 * width, 0.5 * width, points)
+    return time, np.ones_like(time)
+
+
+# PHASE THROUGH A PULSE
+
+def error_after(kinj, frequency, time, gating, error, phinj=0.0):
+    """Phase error after the gate waveform, given the error before it.
+
+    The model's phase obeys dtheta/dt = 2 pi f - g(t) kinj sin(2 (theta - phinj)) / 2, so the
+    injection pulls it to the nearer crossing of stage 0 (phinj or phinj + pi). The error is
+    theta less 2 pi f t: a ring whose stage 0 crosses at the ideal time has zero error, and a
+    positive error is a ring ahead of the injection (early). The gate is linear between its
+    samples. kinj and error broadcast against each other.
+    """
+    time = np.asarray(time, float)
+    gating = np.asarray(gating, float)
+    if time.ndim != 1 or time.shape != gating.shape or len(time) < 2 or np.any(np.diff(time) <= 0):
+        raise ValueError("time must rise strictly and match the gate samples")
+    if not np.all(np.isfinite(gating)):
+        raise ValueError("gate samples must be finite")
+    omega = 2 * math.pi * frequency
+    kinj = np.asarray(kinj, float)
+    error = np.asarray(error, float)
+
+    # RK4 in the error itself, which stays small, on a uniform grid
+    step = (time[-1] - time[0]) / MICROSTEPS
+    start = time[0] + step * np.arange(MICROSTEPS)
+    g0, g1, g2 = (np.interp(start + step * k, time, gating) for k in (0.0, 0.5, 1.0))
+
+    def rate(g, t, e):
+        return -g * kinj * 0.5 * np.sin(2.0 * (omega * t + e - phinj))
+
+    for t, a, b, c in zip(start, g0, g1, g2):
+        r1 = rate(a, t, error)
+        r2 = rate(b, t + 0.5 * step, error + 0.5 * step * r1)
+        r3 = rate(b, t + 0.5 * step, error + 0.5 * step * r2)
+        r4 = rate(c, t + step, error + step * r3)
+        error = error + step * (r1 + 2 * r2 + 2 * r3 + r4) / 6
+    return error
+
+
+def lock_point(kinj, frequency, time, gating, phinj=0.0):
+    """(e*, beta): the stable fixed point of one pulse nearest zero error, and 1 - F'(e*).
+
+    One pulse maps the error e to F(e). With no frequency error the ring locks at the stable
+    fixed point e* of F, and beta is the fraction of a small error about e* that one pulse
+    removes. With sin(2 x) / 2 taken as x the error obeys a linear equation, so
+    1 - beta = exp(-kinj * integral of g dt) for any gate shape and frequency, which is
+    exp(-kinj tw) for a rectangle of width tw. The sine lowers beta a little once the phase
+    moves by a few tenths of a radian during the pulse (about 0.59 against 0.60 at 4 GHz and
+    20 ps). kinj may be an array, and the results then have its shape.
+    """
+    scalar = np.ndim(kinj) == 0
+    kinj = np.atleast_1d(np.asarray(kinj, float))
+    grid = np.linspace(-0.5 * math.pi, 0.5 * math.pi, 121)[:, None]
+    shift = error_after(kinj[None, :], frequency, time, gating, grid, phinj) - grid
+    falling = (shift[:-1] > 0) & (shift[1:] <= 0)
+    if not np.all(falling.any(axis=0)):
+        raise ValueError("a pulse of this strength has no stable lock point")
+    distance = np.where(falling, np.abs(grid[:-1] + grid[1:]), np.inf)
+    index = np.argmin(distance, axis=0)
+    low, high = grid[index, 0], grid[index + 1, 0]
+
+    # Newton inside the bracket, falling back to bisection
+    point = 0.5 * (low + high)
+    delta = 1e-6
+    for _ in range(40):
+        pair = error_after(kinj, frequency, time, gating, np.stack([point - delta, point + delta]), phinj)
+        value = 0.5 * (pair[0] + pair[1]) - point
+        slope = (pair[1] - pair[0]) / (2 * delta) - 1.0
+        high = np.where(value < 0, point, high)
+        low = np.where(value >= 0, point, low)
+        newton = point - value / np.where(slope < 0, slope, -1.0)
+        point = np.where((newton > low) & (newton < high), newton, 0.5 * (low + high))
+        if np.all(np.abs(value) < 1e-12):
+            break
+    beta = -slope
+    if scalar:
+        return float(point[0]), float(beta[0])
+    return point, beta
+
+
+def strength(kinj, frequency, time, gating, phinj=0.0):
+    """beta, the fraction of a small phase error about the lock point that one pulse removes."""
+    return lock_point(kinj, frequency, time, gating, phinj)[1]
+
+
+# FIT
+
+def kinj_for_strength(beta, frequency, time, gating, phinj=0.0):
+    """kinj that gives the measured beta with the measured gate waveform."""
+    if not 0.0 < beta < 1.0:
+        raise ValueError(f"beta {beta:g} must lie between 0 and 1")
+    width = float(np.trapezoid(gating, time))
+    if width <= 0:
+        raise ValueError("the gate is never on")
+
+    # bracket around the linear estimate, then narrow the bracket
+    candidates = -math.log(1.0 - beta) / width * np.geomspace(0.25, 4.0, 9)
+    for _ in range(4):
+        achieved = strength(candidates, frequency, time, gating, phinj)
+        if not achieved[0] <= beta <= achieved[-1]:
+            raise ValueError(f"no injection strength reaches beta = {beta:g}")
+        k = int(np.clip(np.searchsorted(achieved, beta), 1, len(candidates) - 1))
+        low, high = candidates[k - 1], candidates[k]
+        candidates = np.linspace(low, high, 17)
+    return 0.5 * (low + high)

@@ -1,0 +1,53 @@
+FTL smoke test of the controller logic through d_cosim
+
+* CLOCKS
+* reference edge k at 1 ns + 4 ns k
+Vclk_ref clk_ref 0 PULSE(0 0.7 1n 20p 20p 1.98n 4n)
+Vclk_div clk_div 0 PULSE(0 0.7 0.3n 20p 20p 0.98n 2n)
+
+* RESET
+* released for a section in the 1 LSB gear, then asserted again before a
+* section that starts in gear 3
+Vrst_n rst_n 0 PWL(0 0 20.5n 0 20.52n 0.7 202.5n 0.7 202.52n 0 220.5n 0 220.52n 0.7)
+
+* DETECTOR
+* Latch outputs move 0.3 ns after the reference edge, as behind the strobe.
+* The first section goes early, late, then early and late in the falling-edge
+* lock. The second alternates every cycle so that the integrator holds.
+Vmain main 0 PWL(0 0.7 81.3n 0.7 81.32n 0 161.3n 0 161.32n 0.7
++ 225.3n 0.7 225.32n 0 229.3n 0 229.32n 0.7 233.3n 0.7 r=225.3n)
+Vpol pol 0 PWL(0 0.7 121.3n 0.7 121.32n 0 204n 0 204.02n 0.7)
+
+* SECOND SECTION SETTINGS
+Vgear gear 0 PWL(0 0 204n 0 204.02n 0.7)
+Vfrac frac 0 PWL(0 0 204n 0 204.02n 0.7)
+
+* BRIDGES
+Aadc [clk_ref clk_div rst_n main pol gear frac] [d_clk_ref d_clk_div d_rst_n d_main d_pol d_gear d_frac] adc
+.model adc adc_bridge(in_low=0.35 in_high=0.35 rise_delay=10p fall_delay=10p)
+Aone d_one one
+Azero d_zero zero
+.model one d_pullup
+.model zero d_pulldown
+
+* LOGIC
+* gain 12, preset band 11, preset fine 37, preset fraction 0 then 22/32, pw_trim 2
+Actrl [d_clk_ref d_clk_div d_rst_n d_main d_pol d_one d_one d_gear d_gear
++ d_one d_one d_zero d_zero
++ d_zero d_one d_zero d_one d_one
++ d_zero d_one d_zero d_zero d_one d_zero d_one
++ d_frac d_zero d_frac d_frac d_zero
++ d_one d_zero]
++ [inj_en out_en band4 band3 band2 band1 band0 fine6 fine5 fine4 fine3 fine2 fine1 fine0 pw1 pw0] ctrl
+.model ctrl d_cosim(simulation="build/cosim/beaclk_cosim.so" delay=50p)
+
+.tran 10p 1290n
+
+.control
+set num_threads=1
+run
+eprvcd d_clk_ref d_rst_n inj_en out_en band4 band3 band2 band1 band0
++ fine6 fine5 fine4 fine3 fine2 fine1 fine0 pw1 pw0 > build/cosim/ftl_smoke.vcd
+.endc
+
+.end

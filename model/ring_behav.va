@@ -1,0 +1,101 @@
+`include "constants.vams"
+`include "disciplines.vams"
+
+// Fine bit as seen by the capacitor switch, 0 to 1
+`define BIT(node) (0.5 * (1.0 + tanh((V(node) - vmid) / wlogic)))
+
+// Ring node k, 36 degrees a node, through the output resistance
+`define PHASE(node, k) I(node, vss) <+ (V(node, vss) - ringswing * 0.5 * (1.0 + tanh(slope * sin(theta - (k) * `M_PI / 5.0)))) / rout
+
+module ring_behav(ph0, ph1, ph2, ph3, ph4, ph5, ph6, ph7, ph8, ph9, div, inj, injb,
+                  fine0, fine1, fine2, fine3, fine4, fine5, fine6, vdd, vss);
+
+inout ph0, ph1, ph2, ph3, ph4, ph5, ph6, ph7, ph8, ph9, div, inj, injb;
+input fine0, fine1, fine2, fine3, fine4, fine5, fine6, vdd, vss;
+electrical ph0, ph1, ph2, ph3, ph4, ph5, ph6, ph7, ph8, ph9, div, inj, injb;
+electrical fine0, fine1, fine2, fine3, fine4, fine5, fine6, vdd, vss;
+electrical phase;  // radians, ring phase less the frame phase and theta0
+
+// FREQUENCY
+parameter real f0 = 4e9 from (0:inf);        // Hz, free-running at code0
+parameter real kf = 0;                       // Hz per fine LSB (negative: more capacitance)
+parameter real k2 = 0;                       // Hz per LSB squared
+parameter real code0 = 64;
+parameter real fc = 0 from [0:inf);          // Hz, frame; 0 takes f0
+
+// INJECTION
+parameter real kinj = 0 from [0:inf);        // 1/s
+parameter real phinj = 0;                    // rad, crossing that the injection pulls to
+parameter real wgate = 50e-3 from (0:inf);   // V
+parameter real cinj = 0 from [0:inf);        // F, gate load on inj and on injb
+
+// WAVEFORMS
+parameter real trf = 20e-12 from (0:inf);    // s, 20-80 % of the ring nodes at f0
+parameter real trfdiv = 20e-12 from (0:inf); // s, 20-80 % of div at f0 / 8
+parameter real swing = 1 from (0:inf);       // ring swing over vdd
+parameter real phid = 0;                     // rad, div phase against theta / 8
+parameter real rout = 1e3 from (0:inf);      // ohm
+parameter real wlogic = 20e-3 from (0:inf);  // V
+
+// START AND TIME STEP
+parameter real theta0 = 0;                   // rad, phase at t = 0
+parameter real steps = 50 from [4:inf);      // least time points a ring period
+parameter real injsteps = 20 from [1:inf);   // least time points in 1 / kinj while injecting
+parameter real cphase = 1e-9 from (0:inf);   // F, weight of the phase state in the step control
+
+real vmid, ringswing, divswing, code, ffree, fframe, theta, gate, rate, slope, slopediv, step;
+
+analog begin
+    vmid = V(vss) + 0.5 * V(vdd, vss);
+    ringswing = swing * V(vdd, vss);
+    divswing = V(vdd, vss);
+
+    // FINE CODE AND FREE-RUNNING FREQUENCY
+    code = `BIT(fine0) + 2 * `BIT(fine1) + 4 * `BIT(fine2) + 8 * `BIT(fine3)
+         + 16 * `BIT(fine4) + 32 * `BIT(fine5) + 64 * `BIT(fine6);
+    ffree = f0 + kf * (code - code0) + k2 * (code - code0) * (code - code0);
+    fframe = (fc > 0) ? fc : f0;
+
+    // PHASE STATE
+    // The state holds the phase less a frame phase that grows with time, so it stays small in
+    // lock and the relative tolerances keep their meaning over a long run.
+    theta = 2 * `M_PI * fframe * $abstime + theta0 + V(phase);
+    gate = 0.5 * (1.0 + tanh(0.5 * V(inj, injb) / wgate));
+    rate = 2 * `M_PI * (ffree - fframe) - gate * kinj * 0.5 * sin(2 * (theta - phinj));
+    I(phase) <+ cphase * ddt(V(phase));
+    // Hold the state at zero in the operating point, where ddt is zero and the rate would
+    // leave the node floating, so theta0 applies with or without uic.
+    if ($abstime > 0)
+        I(phase) <+ -cphase * rate;
+    else
+        I(phase) <+ V(phase);
+
+    // INJECTION GATE LOAD
+    I(inj, vss) <+ cinj * ddt(V(inj, vss));
+    I(injb, vss) <+ cinj * ddt(V(injb, vss));
+
+    // RING NODES
+    slope = ln(2.0) / sin(`M_PI * f0 * trf);
+    `PHASE(ph0, 0);
+    `PHASE(ph1, 1);
+    `PHASE(ph2, 2);
+    `PHASE(ph3, 3);
+    `PHASE(ph4, 4);
+    `PHASE(ph5, 5);
+    `PHASE(ph6, 6);
+    `PHASE(ph7, 7);
+    `PHASE(ph8, 8);
+    `PHASE(ph9, 9);
+
+    // DIVIDE BY 8
+    slopediv = ln(2.0) / sin(`M_PI * f0 / 8 * trfdiv);
+    I(div, vss) <+ (V(div, vss) - divswing * 0.5 * (1.0 + tanh(slopediv * sin(theta / 8 + phid)))) / rout;
+
+    // TIME STEP
+    step = 1.0 / (fframe * steps);
+    if (gate > 1e-3 && kinj > 0)
+        step = min(step, 1.0 / (kinj * injsteps));
+    $bound_step(step);
+end
+
+endmodule

@@ -1,0 +1,65 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches" / "cosim"))
+import digital
+import order_check
+
+INSTANCE = "Acounter [d_clk d_clear_n d_inc1 d_inc0] [q5 q4 q3 q2 q1 q0 m1 m0] counter"
+
+
+@pytest.fixture(scope="module")
+def library():
+    order_check.build()
+
+
+def run_variant(tmp_path, old, new):
+    text = order_check.DECK.read_text()
+    assert old in text
+    deck = tmp_path / "order_check.sp"
+    deck.write_text(text.replace(old, new))
+    return digital.run_deck(deck, order_check.VCD, tmp_path / "run", "d_clk", order_check.STOP)
+
+
+def test_counter_reads_in_order(library, tmp_path):
+    traces = digital.run_deck(order_check.DECK, order_check.VCD, tmp_path, "d_clk", order_check.STOP)
+    assert order_check.check(traces) >= 25
+
+
+def test_reversed_output_list_fails(library, tmp_path):
+    traces = run_variant(tmp_path, INSTANCE,
+                         "Acounter [d_clk d_clear_n d_inc1 d_inc0] [m0 m1 q0 q1 q2 q3 q4 q5] counter")
+    with pytest.raises(ValueError, match="marker"):
+        order_check.check(traces)
+
+
+def test_swapped_input_bits_fail(library, tmp_path):
+    traces = run_variant(tmp_path, INSTANCE,
+                         "Acounter [d_clk d_clear_n d_inc0 d_inc1] [q5 q4 q3 q2 q1 q0 m1 m0] counter")
+    with pytest.raises(ValueError, match="count reads 2 "):
+        order_check.check(traces)
+
+
+def test_missing_library_fails(library, tmp_path):
+    with pytest.raises(RuntimeError):
+        run_variant(tmp_path, "build/cosim/logic_counter.so", "build/cosim/nothing_here.so")
+
+
+def test_short_run_fails(library, tmp_path):
+    with pytest.raises(RuntimeError, match="end of the analysis"):
+        run_variant(tmp_path, ".tran 10p 120n", ".tran 10p 60n")
+
+
+def test_garbled_vcd_fails():
+    good = "$timescale 1 fs $end\n$var wire 1 ! clk $end\n$enddefinitions $end\n#0\n0!\n#1000\n1!\n"
+    assert digital.read_vcd(good)["clk"].rising() == [pytest.approx(1e-12)]
+    with pytest.raises(ValueError):
+        digital.read_vcd(good.replace("1!", "7!"))
+    with pytest.raises(ValueError):
+        digital.read_vcd(good.replace("#1000", "#1k"))
+    with pytest.raises(ValueError):
+        digital.read_vcd("")
+    with pytest.raises(ValueError):
+        digital.read_vcd(good.replace("1 fs", "1 parsec"))

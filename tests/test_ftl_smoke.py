@@ -1,0 +1,67 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches" / "cosim"))
+import digital
+import ftl_smoke
+
+POL = "Vpol pol 0 PWL(0 0.7 121.3n 0.7 121.32n 0 204n 0 204.02n 0.7)"
+FRACTION = "+ d_frac d_zero d_frac d_frac d_zero"
+FIRST_LATE = "Vmain main 0 PWL(0 0.7 81.3n 0.7 81.32n 0"
+
+
+@pytest.fixture(scope="module")
+def library():
+    ftl_smoke.build()
+
+
+def run_variant(tmp_path, old, new):
+    text = ftl_smoke.DECK.read_text()
+    assert text.count(old) == 1
+    deck = tmp_path / "ftl_smoke.sp"
+    deck.write_text(text.replace(old, new))
+    return digital.run_deck(deck, ftl_smoke.VCD, tmp_path / "run", "d_clk_ref", ftl_smoke.STOP)
+
+
+def test_smoke_deck(library, tmp_path):
+    traces = digital.run_deck(ftl_smoke.DECK, ftl_smoke.VCD, tmp_path, "d_clk_ref", ftl_smoke.STOP)
+    figures = ftl_smoke.check(traces)
+    assert figures["latency_cycles"] == 3
+    assert figures["fine_average"] == pytest.approx(37.6875, abs=0.01)
+
+
+def test_inverted_decision_fails(library, tmp_path):
+    traces = run_variant(tmp_path, POL, "Vpol pol 0 PWL(0 0 121.3n 0 121.32n 0.7 204n 0.7 204.02n 0)")
+    with pytest.raises(ValueError, match="early from strobe 9 never moved fine up|stepped -1"):
+        ftl_smoke.check(traces)
+
+
+def test_reordered_fraction_fails(library, tmp_path):
+    traces = run_variant(tmp_path, FRACTION, "+ d_zero d_frac d_frac d_zero d_frac")
+    with pytest.raises(ValueError, match="averages 37.4"):
+        ftl_smoke.check(traces)
+
+
+def test_one_cycle_late_fails(library, tmp_path):
+    traces = run_variant(tmp_path, FIRST_LATE, "Vmain main 0 PWL(0 0.7 85.3n 0.7 85.32n 0")
+    with pytest.raises(ValueError, match="edge 23"):
+        ftl_smoke.check(traces)
+
+
+def test_missing_output_fails(library, tmp_path):
+    text = ftl_smoke.DECK.read_text().replace(" pw1 pw0 > build", " > build")
+    deck = tmp_path / "ftl_smoke.sp"
+    deck.write_text(text)
+    traces = digital.run_deck(deck, ftl_smoke.VCD, tmp_path / "run", "d_clk_ref", ftl_smoke.STOP)
+    with pytest.raises(KeyError, match="pw1"):
+        ftl_smoke.check(traces)
+
+
+def test_hold_check_rejects_other_values():
+    ftl_smoke.check_hold({"fine": 37, "band": 11, "pw": 0, "inj_en": 1, "out_en": 0}, "reset")
+    with pytest.raises(ValueError):
+        ftl_smoke.check_hold({"fine": 37, "band": 11, "pw": 0, "inj_en": 0, "out_en": 0}, "reset")
+    with pytest.raises(ValueError):
+        ftl_smoke.check_hold({"fine": 64, "band": 16, "pw": 0, "inj_en": 1, "out_en": 0}, "reset")
