@@ -2,11 +2,14 @@
 
 SIGNOFF_CONFIG := signoff/beaclk.toml
 
-.PHONY: all test pytest signoff loop clean
+.PHONY: all deps test pytest signoff loop-tt tuning-plot clean
 
 all:
 
-test: all pytest signoff
+deps:
+	python3 -m pip install -q -r requirements.txt
+
+test: deps all pytest signoff
 
 pytest:
 	python3 -m pytest -q tests
@@ -15,6 +18,15 @@ signoff:
 	@echo "PENDING (signoff/pending)"
 	@cat signoff/pending
 	signoff run $(SIGNOFF_CONFIG)
+
+# MAIN JOB
+# The closed loop at the typical corner, and its lock transient plot.
+LOOP_TT := build/signoff/beaclk.sim.loop/spec/loop/tt
+
+loop-tt: deps all
+	signoff sim $(SIGNOFF_CONFIG) loop --corner tt
+	python3 benches/plot_lock.py doc/lock_tt.png $(LOOP_TT)/lock_transient.csv \
+		"settling run at tt, N = 16: behavioural ring, transistor injection and detectors"
 
 clean:
 	rm -rf build

@@ -1,0 +1,402 @@
+#!/usr/bin/env python3
+import csv
+import os
+import re
+import resource
+import subprocess
+import sys
+import time as clock
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+from string import Template
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+trapezoid = getattr(np, "trapezoid", None) or np.trapz
+
+DECKS = Path(__file__).resolve().parent / "osc"
+WORKERS = 4
+
+BANDS = 32
+FINE_CODES = (0, 64, 127)
+FINE_STEPS = 127
+DRIFT_FINE = 64
+DRIFT_BANDS = tuple(range(0, 32, 2)) + (31,)
+TEMPERATURE_ENDS = (-40.0, 125.0)
+
+# Chain timing. Every code holds for about SEGMENT_PERIODS of its own period, the first
+# SKIPPED_EDGES crossings after a change are left out and at least LEAST_PERIODS are measured.
+# Trap reads the frequency low by about 0.08 % at 80 steps a period and 0.02 % at 160, so a
+# chain's step is set by its fastest code. The settling after a change shrinks about sevenfold
+# a period, so two halves of the window within 0.15 % leave the mean within 0.1 %.
+START = 1.5e-9
+CALIBRATION = 2.5e-9
+SEGMENT_PERIODS = 5.5
+SHORTEST_SEGMENT = 0.8e-9
+SKIPPED_EDGES = 2
+LEAST_PERIODS = 2
+STEPS_PER_PERIOD = 80
+LONGEST_STEP = 5e-12
+BIT_EDGE = 20e-12
+SETTLED_TOLERANCE = 0.0015
+HYSTERESIS = 0.1
+
+# Prescaler sweep, as ratios of the fastest ring setting: a coarse grid, then steps of
+# FINE_RATIO between the last pass and the first failure.
+COARSE_RATIOS = (1.0, 1.2, 1.4, 1.6, 1.8, 2.0, 2.4)
+FINE_RATIO = 0.05
+DIVIDE_RATIO = 8
+SKIPPED_PERIODS = 2
+JUDGED_PERIODS = 3
+CLOCK_STEPS = 40
+LONGEST_CLOCK_STEP = 3e-12
+
+RETRIES = 2
+RETRY_STEP = 0.6
+STALLED = re.compile(r"(?i)timestep too small")
+FATAL = re.compile(r"(?im)^.*(\berror\b|fatal|aborted|timestep too small|unknown model type|unable to find|"
+                   r"cannot open|is not a valid|simulation interrupted|no such vector).*$")
+
+
+class BenchError(Exception):
+    pass
+
+
+# MEASURES
+
+def window_frequency(time, vp, vn, start, stop, skip=SKIPPED_EDGES, least=LEAST_PERIODS,
+                     tolerance=SETTLED_TOLERANCE):
+    """Mean frequency of the rising crossings of vp - vn inside (start, stop], leaving out the
+    first skip crossings. The first and the last half of the periods must agree within tolerance."""
+    edges = measure.diff_crossings(time, vp, vn, "rise", HYSTERESIS)
+    edges = edges[(edges > start) & (edges <= stop)][skip:]
+    if edges.size < least + 1:
+        raise BenchError(f"{edges.size} rising crossings left between {start * 1e9:.3f} and {stop * 1e9:.3f} ns, "
+                         f"{least + 1} needed")
+    periods = np.diff(edges)
+    half = periods.size // 2
+    early, late = periods[:half].mean(), periods[-half:].mean()
+    if abs(late / early - 1.0) > tolerance:
+        raise BenchError(f"period moves by {(late / early - 1.0) * 100:.3f} % between {start * 1e9:.3f} "
+                         f"and {stop * 1e9:.3f} ns: not settled")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def band_figures(table):
+    """Range, overlap, step and fine figures from {(band, fine): f} at one temperature,
+    for every band and the fine codes 0, 64 and 127."""
+    missing = [(band, fine) for band in range(BANDS) for fine in FINE_CODES if (band, fine) not in table]
+    if missing:
+        raise BenchError(f"no frequency for band and fine codes {missing[:4]}")
+    f = {key: float(value) for key, value in table.items()}
+
+    # Band b covers [f(b, 127), f(b, 0)], and a higher band sits lower in frequency.
+    overlap = [(f[band + 1, 0] - f[band, FINE_STEPS]) / f[band, FINE_STEPS] * 100 for band in range(BANDS - 1)]
+    step = [(f[band, 64] - f[band + 1, 64]) / f[band + 1, 64] * 100 for band in range(BANDS - 1)]
+    fine = [(f[band, 0] - f[band, FINE_STEPS]) / f[band, FINE_STEPS] * 100 for band in range(BANDS)]
+    return {
+        "f_low_ghz": f[BANDS - 1, FINE_STEPS] / 1e9,
+        "f_high_ghz": f[0, 0] / 1e9,
+        "overlap_min_pct": min(overlap),
+        "band_step_max_pct": max(step),
+        "fine_range_min_pct": min(fine),
+        "fine_lsb_fast_pct": fine[0] / FINE_STEPS,
+        "fine_lsb_slow_pct": fine[BANDS - 1] / FINE_STEPS,
+    }
+
+
+def drift_pct(cold, hot, bands=DRIFT_BANDS):
+    """Per band, the change from cold to hot at the drift fine code, in % of the cold frequency."""
+    missing = [band for band in bands if (band, DRIFT_FINE) not in cold or (band, DRIFT_FINE) not in hot]
+    if missing:
+        raise BenchError(f"no drift pair for bands {missing[:4]}")
+    return [(hot[band, DRIFT_FINE] - cold[band, DRIFT_FINE]) / cold[band, DRIFT_FINE] * 100 for band in bands]
+
+
+def divides_by(time, clk, div, level, ratio=DIVIDE_RATIO, periods=JUDGED_PERIODS, skip=SKIPPED_PERIODS):
+    """True when each judged output period, after the first skip ones, holds exactly ratio clock edges."""
+    clock_edges = measure.crossings(time, clk, level, "rise", 0.2 * level)
+    output_edges = measure.crossings(time, div, level, "rise", 0.2 * level)
+    if output_edges.size < skip + periods + 1:
+        return False
+    judged = output_edges[skip:skip + periods + 1]
+    counts = [np.count_nonzero((clock_edges > begin) & (clock_edges <= end)) for begin, end in zip(judged[:-1], judged[1:])]
+    return all(count == ratio for count in counts)
+
+
+def highest_passing(ratios, passed):
+    """The largest ratio below the first failure, from the lowest ratio up, or 0 if the lowest fails."""
+    order = np.argsort(ratios)
+    best = 0.0
+    for index in order:
+        if not passed[index]:
+            break
+        best = float(ratios[index])
+    return best
+
+
+# DECKS
+
+def setting():
+    names = ("HEADER", "NETLIST", "DIR", "TEMP", "VDD")
+    missing = [f"SIGNOFF_{name}" for name in names if not os.environ.get(f"SIGNOFF_{name}")]
+    if missing:
+        raise BenchError(f"not started by signoff: {', '.join(missing)} unset")
+    return {
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "dir": Path(os.environ["SIGNOFF_DIR"]),
+        "temp": float(os.environ["SIGNOFF_TEMP"]),
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+    }
+
+
+def estimate(found):
+    """Frequency of any code from codes (0, 0), (0, 127) and (31, 127), with the period
+    linear in band and fine code as a binary bank makes it."""
+    period = {key: 1.0 / value for key, value in found.items()}
+    fine = (period[0, FINE_STEPS] - period[0, 0]) / FINE_STEPS
+    band = (period[BANDS - 1, FINE_STEPS] - period[0, FINE_STEPS]) / (BANDS - 1)
+
+    def frequency(b, f):
+        return 1.0 / (period[0, 0] + band * b + fine * f)
+    return frequency
+
+
+def segment(code, frequency):
+    return max(SHORTEST_SEGMENT, SEGMENT_PERIODS / frequency(*code))
+
+
+def step_for(frequency):
+    return min(LONGEST_STEP, 1.0 / (STEPS_PER_PERIOD * frequency))
+
+
+def schedule(codes, frequency):
+    """Change times of a chain (the first code holds from 0 and is measured after START) and its end."""
+    lengths = [segment(code, frequency) for code in codes]
+    changes = [0.0] + list(START + np.cumsum(lengths[:-1]))
+    return changes, START + sum(lengths)
+
+
+def code_sources(codes, changes):
+    """PWL bit sources that step through the codes at the change times, with real edges."""
+    lines = []
+    for name, count, index in (("band", 5, 0), ("fine", 7, 1)):
+        for bit in range(count):
+            levels = [(code[index] >> bit) & 1 for code in codes]
+            points = [(0.0, levels[0])]
+            for k in range(1, len(codes)):
+                if levels[k] != levels[k - 1]:
+                    points += [(changes[k], levels[k - 1]), (changes[k] + BIT_EDGE, levels[k])]
+            text = " ".join(f"{t:.5e} {'{vdd}' if level else 0}" for t, level in points)
+            lines.append(f"V{name}{bit} {name}{bit}_drive 0 pwl({text})")
+            lines.append(f"R{name}{bit} {name}{bit}_drive {name}{bit} {{1k*res_scale}}")
+            lines.append(f"Cw_{name}{bit} {name}{bit} 0 {{0.15f*cap_scale}}")
+    return "\n".join(lines)
+
+
+def temperature_line(temp, own):
+    return "" if temp == own else f".temp {temp:g}"
+
+
+def simulate(folder, render, step, vectors):
+    """Run the deck that render(step) gives in its own folder and return the named vectors.
+    Newton can stall at a bit edge when the step is long, so a stalled run is tried again
+    with shorter steps before it counts as a failure."""
+    folder.mkdir(parents=True, exist_ok=True)
+    raw = folder / "run.raw"
+    for attempt in range(RETRIES + 1):
+        (folder / "run.sp").write_text(render(step))
+        raw.unlink(missing_ok=True)
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=1800)
+        log = done.stdout + done.stderr
+        (folder / f"run{attempt}.log").write_text(log)
+        fatal = [match.group(0).strip() for match in FATAL.finditer(log)]
+        if not fatal or not STALLED.search(log) or attempt == RETRIES:
+            break
+        print(f"osc: {folder.name} stalled at a {step * 1e12:.2f} ps step, trying {step * RETRY_STEP * 1e12:.2f} ps",
+              file=sys.stderr)
+        step *= RETRY_STEP
+    if done.returncode != 0 or fatal:
+        raise BenchError(f"ngspice failed in {folder} (exit {done.returncode}): {'; '.join(fatal[:2])}")
+
+    # An aborted transient can still exit 0, so the closing rusage line is required.
+    if not re.search(r"Total analysis time \(seconds\) = +\S+", log) or not raw.exists():
+        raise BenchError(f"ngspice never finished its analysis in {folder}")
+    data = measure.read_raw(raw)
+    absent = [name for name in vectors if name not in data]
+    if absent:
+        raise BenchError(f"{folder}/run.raw lacks {', '.join(absent)}")
+    return data
+
+
+def run_chain(job):
+    """Simulate one chain of codes at one temperature. Returns (temp, band, fine, f, supply A, vring V)
+    rows. A calibration run (no vring to start from) holds one code and is judged loosely."""
+    folder, place, temp, codes, frequency, vring = job
+    calibrating = vring is None
+    changes, stop = schedule(codes, frequency)
+    if calibrating:
+        changes, stop = [0.0], START + CALIBRATION
+    step = step_for(max(frequency(*code) for code in codes))
+    deck = Template((DECKS / "tuning.sp").read_text())
+
+    def render(length):
+        return deck.substitute(
+            header=place["header"], netlist=place["netlist"], ring=place["ring"],
+            temperature=temperature_line(temp, place["temp"]), codes=code_sources(codes, changes),
+            initial="" if calibrating else f".ic v(xring.vring)={vring:.4f}",
+            step=f"{length:.4g}", stop=f"{stop:.5e}", output="run.raw")
+    data = simulate(folder, render, step, ("time", "v(ph0)", "v(ph5)", "v(xring.vring)", "i(vring)"))
+    rows = []
+    bounds = [START] + changes[1:] + [stop]
+    for code, start, end in zip(codes, bounds[:-1], bounds[1:]):
+        try:
+            value = window_frequency(data["time"], data["v(ph0)"], data["v(ph5)"], start, end,
+                                     skip=0 if calibrating else SKIPPED_EDGES,
+                                     tolerance=0.01 if calibrating else SETTLED_TOLERANCE)
+        except BenchError as error:
+            raise BenchError(f"band {code[0]} fine {code[1]} at {temp:g} C: {error}") from None
+        inside = (data["time"] >= start) & (data["time"] <= end)
+        supply = -trapezoid(data["i(vring)"][inside], data["time"][inside]) / (end - start)
+        vring = trapezoid(data["v(xring.vring)"][inside], data["time"][inside]) / (end - start)
+        rows.append((temp, code[0], code[1], value, supply, vring))
+    return rows
+
+
+def run_prescaler(job):
+    folder, place, frequency, swing = job
+    period = 1.0 / frequency
+    stop = (SKIPPED_PERIODS + JUDGED_PERIODS + 2.5) * DIVIDE_RATIO * period
+    # Steps longer than 3 ps let Newton jump into a point where the TSPC stages do not converge (cold).
+    step = min(period / CLOCK_STEPS, LONGEST_CLOCK_STEP)
+    deck = Template((DECKS / "prescaler.sp").read_text())
+
+    def render(length):
+        return deck.substitute(header=place["header"], netlist=place["netlist"], period=f"{period:.6e}",
+                               swing=f"{swing:.4f}", step=f"{length:.4e}", stop=f"{stop:.4e}", output="run.raw")
+    data = simulate(folder, render, step, ("time", "v(clk)", "v(div)"))
+    return divides_by(data["time"], data["v(clk)"], data["v(div)"], place["vdd"] / 2)
+
+
+def prescaler_grid(passed_coarse, coarse=COARSE_RATIOS):
+    """The fine ratios to try between the last coarse pass and the first coarse failure."""
+    best = highest_passing(np.array(coarse), passed_coarse)
+    if best == 0.0 or best == coarse[-1]:
+        return best, np.array([])
+    above = coarse[list(coarse).index(best) + 1]
+    return best, np.round(np.arange(best + FINE_RATIO, above - FINE_RATIO / 2, FINE_RATIO), 3)
+
+
+# BENCH
+
+def chains(temp, frequency, workers=WORKERS):
+    """Worker plans, each a list of (temperature, codes) chains run one after the other. Every band
+    at fine 0, 64 and 127 at temp is cut into chains of about equal simulation cost (segment over
+    step). Fine 64 of every other band, and of the last, at each temperature end that temp is not
+    gives the drift; it follows the last chain of temp on the last worker."""
+    def cost(codes):
+        return sum(segment(code, frequency) / step_for(frequency(*code)) for code in codes)
+
+    others = [end for end in TEMPERATURE_ENDS if end != temp]
+    drift = [(end, [(band, DRIFT_FINE) for band in DRIFT_BANDS]) for end in others]
+    codes = [(band, fine) for band in range(BANDS) for fine in FINE_CODES]
+    share = (cost(codes) + sum(cost(chain) for _, chain in drift)) / workers
+    spent = np.cumsum([cost([code]) for code in codes])
+    cuts = [0] + [min(len(codes), int(np.searchsorted(spent, share * k)) + 1) for k in range(1, workers)] + [len(codes)]
+    own = [(temp, codes[a:b]) for a, b in zip(cuts[:-1], cuts[1:])]
+    plans = [[chain] for chain in own[:-1] if chain[1]]
+    return plans + [[chain for chain in own[-1:] + drift if chain[1]]]
+
+
+def run_plan(job):
+    folder, place, plan, frequency, start = job
+    return [row for k, (temp, codes) in enumerate(plan)
+            for row in run_chain((folder / f"part{k}", place, temp, codes, frequency, start[temp]))]
+
+
+def main():
+    started = clock.time()
+    place = setting()
+    place["ring"] = str(Path.cwd() / "netlists" / "ring_osc.sp")
+    if not Path(place["ring"]).is_file():
+        raise BenchError(f"{place['ring']} is missing")
+    work = place["dir"]
+
+    # CALIBRATION
+    # Three codes give each code's period for the chain timing, and every temperature its vring.
+    guess = lambda band, fine: 2e9  # noqa: E731
+    points = [(place["temp"], code) for code in ((0, 0), (0, FINE_STEPS), (BANDS - 1, FINE_STEPS))]
+    points += [(end, (BANDS // 2, DRIFT_FINE)) for end in TEMPERATURE_ENDS if end != place["temp"]]
+    jobs = [(work / f"calibration{k}", place, temp, [code], guess, None) for k, (temp, code) in enumerate(points)]
+    with ThreadPoolExecutor(WORKERS) as pool:
+        found = [row for rows in pool.map(run_chain, jobs) for row in rows]
+    frequency = estimate({(band, fine): value for temp, band, fine, value, _, _ in found if temp == place["temp"]})
+    start = {temp: vring for temp, _, _, _, _, vring in found}
+
+    # TUNING
+    # The prescaler's coarse grid, taken from the calibrated fastest code, fills the workers
+    # that finish their chains first.
+    fastest = frequency(0, 0)
+    jobs = [(work / f"worker{k}", place, plan, frequency, start) for k, plan in enumerate(chains(place["temp"], frequency))]
+    dividing = (Path.cwd() / "netlists" / "prescaler.sp").is_file()
+    with ThreadPoolExecutor(WORKERS) as pool:
+        plans = [pool.submit(run_plan, job) for job in jobs]
+        coarse = [pool.submit(run_prescaler, (work / f"prescaler_coarse{k}", place, ratio * fastest, start[place["temp"]]))
+                  for k, ratio in enumerate(COARSE_RATIOS) if dividing]
+        results = [plan.result() for plan in plans]
+        passed_coarse = [check.result() for check in coarse]
+    rows = [row for chain in results for row in chain]
+    tables = {}
+    for temp, band, fine, value, _, _ in rows:
+        tables.setdefault(temp, {})[band, fine] = value
+    own = tables[place["temp"]]
+    figures = band_figures(own)
+
+    with open(work / "tuning.csv", "w", newline="") as stream:
+        table = csv.writer(stream)
+        table.writerow(["temp", "band", "fine", "f_ghz"])
+        for temp, band, fine, value, _, _ in sorted(rows):
+            table.writerow([f"{temp:g}", band, fine, f"{value / 1e9:.5f}"])
+
+    # DRIFT
+    ends = {end: tables.get(end, {}) for end in TEMPERATURE_ENDS}
+    drift = drift_pct(ends[TEMPERATURE_ENDS[0]], ends[TEMPERATURE_ENDS[1]])
+    figures["drift_max_pct"] = max(abs(value) for value in drift)
+
+    # SUPPLY
+    mine = [row for row in rows if row[0] == place["temp"]]
+    near = min(mine, key=lambda row: abs(row[3] - 4e9))
+    figures["vring_v"] = float(np.mean([row[5] for row in mine]))
+    figures["ring_current_ua"] = near[4] * 1e6
+    figures["ring_current_f_ghz"] = near[3] / 1e9
+
+    # PRESCALER
+    if not dividing:
+        print("osc: netlists/prescaler.sp is missing, so prescaler_fmax_ratio is not measured", file=sys.stderr)
+    else:
+        best, fine = prescaler_grid(passed_coarse)
+        jobs = [(work / f"prescaler_fine{k}", place, ratio * fastest, start[place["temp"]]) for k, ratio in enumerate(fine)]
+        with ThreadPoolExecutor(WORKERS) as pool:
+            passed_fine = list(pool.map(run_prescaler, jobs))
+        best = max(best, highest_passing(fine, passed_fine)) if fine.size else best
+        figures["prescaler_fmax_ratio"] = best * fastest / (figures["f_high_ghz"] * 1e9)
+        if best == COARSE_RATIOS[-1]:
+            print(f"osc: the prescaler divided by {DIVIDE_RATIO} up to the last ratio tried, {best:g}", file=sys.stderr)
+
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_s"] = children.ru_utime + children.ru_stime
+    figures["wall_s"] = clock.time() - started
+    for name, value in figures.items():
+        print(f"{name} = {value:.5g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError, OSError, subprocess.SubprocessError) as error:
+        print(f"osc: {error}", file=sys.stderr)
+        sys.exit(1)

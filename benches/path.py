@@ -1,0 +1,487 @@
+#!/usr/bin/env python3
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+from string import Template
+from time import monotonic
+
+import numpy as np
+
+trapezoid = getattr(np, "trapezoid", None) or np.trapz
+
+DECKS = Path(__file__).resolve().parent / "path"
+KIT_NETLIST = "asap7/netlist/asap7sc7p5t_28_R.sp"
+KIT_CELLS = ["BUFx2_ASAP7_75t_R"]
+
+GATE_FREQUENCY = 4.5e9
+SUPPLY_FREQUENCY = 4.0e9
+START_FREQUENCY = 4.0e9
+FMAX_STEPS = [8e9, 12e9]  # the sweep ends at 12 GHz, about twice the fastest ring, so 12 means at least 12
+FMIN_STEPS = [2e9, 1e9]  # it ends at 1 GHz, half the lowest rate the prescaler must serve, so 1 means at most 1
+RESOLUTION = 0.25e9
+DIVIDE_RATIO = 8
+DIVIDE_CYCLES = 48
+JUDGED_PERIODS = 4
+EVENTS = 20
+EVENT_CYCLES = 2  # the enable toggles faster than the retiming latency, so the flops hold several events at once
+SETTLE_CYCLES = 3
+TAIL_CYCLES = 6
+EN_EDGE = 30e-12
+
+
+class BenchError(Exception):
+    pass
+
+
+# WAVEFORM MEASURES
+
+def crossings(time, wave, level, rising=True):
+    """Interpolated times where wave passes level in one direction."""
+    time, wave = np.asarray(time, float), np.asarray(wave, float)
+    if rising:
+        index = np.where((wave[:-1] < level) & (wave[1:] >= level))[0]
+    else:
+        index = np.where((wave[:-1] >= level) & (wave[1:] < level))[0]
+    share = (level - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def divides_by(time, clock, output, vdd, ratio=DIVIDE_RATIO, periods=JUDGED_PERIODS):
+    """True when each of the last output periods holds exactly ratio clock periods."""
+    clock_edges = crossings(time, clock, vdd / 2)
+    output_edges = crossings(time, output, vdd / 2)
+    if len(output_edges) < periods + 1:
+        return False
+    judged = output_edges[-periods - 1:]
+    counts = [np.count_nonzero((clock_edges > start) & (clock_edges <= stop)) for start, stop in zip(judged[:-1], judged[1:])]
+    return all(count == ratio for count in counts)
+
+
+def pulse_widths(time, wave, vdd, start=None):
+    """Widths of complete high pulses and of the low gaps between them, with 0 for every runt."""
+    time, wave = np.asarray(time, float), np.asarray(wave, float)
+    if start is not None:
+        keep = time >= start
+        time, wave = time[keep], wave[keep]
+    widths = []
+
+    # RUNTS
+    # An excursion past 20 % of the swing that turns back before 80 % counts as a zero-width pulse.
+    # The state is taken only once the wave reaches a rail, so a window that opens on an edge adds no runt.
+    low, high = 0.2 * vdd, 0.8 * vdd
+    state = None
+    extreme = 0.0
+    for value in wave:
+        if state is None:
+            if value <= low or value >= high:
+                state = "low" if value <= low else "high"
+                extreme = value
+        elif state == "low":
+            if value >= high:
+                state = "high"
+                extreme = value
+            elif value > low:
+                extreme = max(extreme, value)
+            elif extreme > low:
+                widths.append(0.0)
+                extreme = value
+            else:
+                extreme = value
+        else:
+            if value <= low:
+                state = "low"
+                extreme = value
+            elif value < high:
+                extreme = min(extreme, value)
+            elif extreme < high:
+                widths.append(0.0)
+                extreme = value
+            else:
+                extreme = value
+
+    # WHOLE PULSES
+    rises = crossings(time, wave, vdd / 2, True)
+    falls = crossings(time, wave, vdd / 2, False)
+    for rise in rises:
+        later = falls[falls > rise]
+        if len(later):
+            widths.append(later[0] - rise)
+    for fall in falls:
+        later = rises[rises > fall]
+        earlier = rises[rises < fall]
+        if len(later) and len(earlier):
+            widths.append(later[0] - fall)
+    return widths
+
+
+def transition(time, wave, vdd, rising=True):
+    """Last complete 20 to 80 % transition time in one direction."""
+    if rising:
+        first, second = crossings(time, wave, 0.2 * vdd, True), crossings(time, wave, 0.8 * vdd, True)
+    else:
+        first, second = crossings(time, wave, 0.8 * vdd, False), crossings(time, wave, 0.2 * vdd, False)
+    for end in second[::-1]:
+        earlier = first[first < end]
+        if len(earlier):
+            return float(end - earlier[-1])
+    raise BenchError("no edge crossed both 20 % and 80 % of the supply")
+
+
+def delay(time, source, target, vdd, rising=True, after=0.0):
+    """Mean delay from each edge of source to the next edge of target in the same direction."""
+    starts = crossings(time, source, vdd / 2, rising)
+    ends = crossings(time, target, vdd / 2, rising)
+    starts = starts[starts >= after]
+    values = []
+    for start in starts:
+        later = ends[ends > start]
+        if len(later):
+            values.append(later[0] - start)
+    if not values:
+        raise BenchError("no edge pair for a delay")
+    return float(np.mean(values))
+
+
+def inside(time, start, stop):
+    """True when [start, stop] lies in the run, to within the digits that wrdata keeps."""
+    slack = 1e-6 * (time[-1] - time[0])
+    return time[0] - slack <= start < stop <= time[-1] + slack
+
+
+def average_current(time, current, start, stop):
+    """Mean current drawn from a supply source over [start, stop], positive when the supply delivers."""
+    time, current = np.asarray(time, float), np.asarray(current, float)
+    if not inside(time, start, stop):
+        raise BenchError("the averaging window lies outside the run")
+    grid = np.linspace(start, stop, 20001)
+    return -float(trapezoid(np.interp(grid, time, current), grid) / (stop - start))
+
+
+def edge_charge(time, current, start, stop):
+    """Charge delivered by a source over [start, stop]."""
+    time, current = np.asarray(time, float), np.asarray(current, float)
+    if not inside(time, start, stop):
+        raise BenchError("the charge window lies outside the run")
+    grid = np.linspace(start, stop, 20001)
+    return -float(trapezoid(np.interp(grid, time, current), grid))
+
+
+def phase_after(time, clock, signal, vdd, period, start=0.0):
+    """Phase in degrees of each move of signal from start on, after the last rising clock edge."""
+    edges = crossings(time, clock, vdd / 2)
+    moves = np.sort(np.concatenate([crossings(time, signal, vdd / 2, True), crossings(time, signal, vdd / 2, False)]))
+    moves = moves[moves >= start]
+    phases = []
+    for move in moves:
+        earlier = edges[edges <= move]
+        if len(earlier):
+            phases.append(float((move - earlier[-1]) / period * 360))
+    return phases
+
+
+def sample(time, clock, data, vdd, window=15e-12):
+    """(edge time, level) of data at each rising clock edge, level None when data moves within window of the edge."""
+    edges = crossings(time, clock, vdd / 2)
+    moves = np.concatenate([crossings(time, data, vdd / 2, True), crossings(time, data, vdd / 2, False)])
+    found = []
+    for edge in edges:
+        if len(moves) and np.min(np.abs(moves - edge)) < window:
+            found.append((edge, None))
+        else:
+            found.append((edge, bool(np.interp(edge, time, data) > vdd / 2)))
+    return found
+
+
+def pulses(time, clock, out, vdd):
+    """(edge time, pulsed) for each rising clock edge: whether out rises before the next one."""
+    edges = crossings(time, clock, vdd / 2)
+    rises = crossings(time, out, vdd / 2)
+    return [(edge, bool(np.any((rises >= edge) & (rises < following))))
+            for edge, following in zip(edges[:-1], edges[1:])]
+
+
+def follow_errors(samples, outputs, latencies=range(6)):
+    """Clock periods in which a gated output differs from the sampled enable, at the best fixed latency."""
+    if not samples or not outputs:
+        raise BenchError("no clock edge to compare the gate against")
+    times = np.array([edge for edge, _ in samples])
+    best = None
+    for latency in latencies:
+        errors = 0
+        for edge, pulsed in outputs:
+            index = int(np.searchsorted(times, edge, side="right")) - 1 - latency
+            if index < 0:
+                continue
+            level = samples[index][1]
+            if level is not None and level != pulsed:
+                errors += 1
+        best = errors if best is None else min(best, errors)
+    return best
+
+
+# KIT CELLS
+
+def kit_cell(text, name):
+    """A kit cell with its extracted capacitors, its resistors shorted, and devices named for the OSDI models."""
+    blocks = {}
+    for part in re.split(r"(?im)^\.subckt\s+", text)[1:]:
+        end = re.search(r"(?im)^\.ends\b", part)
+        if not end:
+            raise BenchError(f"the kit netlist has a .subckt with no .ends near {part.split(None, 1)[0]}")
+        body = re.sub(r"\n\+", " ", part[:end.start()])
+        lines = [re.sub(r"\s\$\S*", "", line).strip() for line in body.split("\n")]
+        blocks[part.split(None, 1)[0]] = [line for line in lines if line and not line.startswith("*")]
+    if name not in blocks:
+        raise BenchError(f"the kit netlist has no cell {name}")
+    header, *body = blocks[name]
+    ports = [port.lower() for port in header.split()[1:]]
+    parent = {}
+
+    def find(node):
+        node = node.lower()
+        while parent.get(node, node) != node:
+            node = parent[node]
+        return node
+
+    def join(first, second):
+        first, second = find(first), find(second)
+        if first != second:
+            keep, drop = (first, second) if first in ports else (second, first)
+            parent[drop] = keep
+
+    # The kit's sub-ohm resistors stall the operating point, so the cell is read as a C-only extraction.
+    devices, capacitors = [], []
+    for line in body:
+        words = line.split()
+        if words[0][0] in "Mm":
+            devices.append(words)
+        elif words[0][0] in "Xx":
+            if words[-1] not in blocks:
+                raise BenchError(f"{name} uses {words[-1]}, which the kit netlist does not define")
+            inner = blocks[words[-1]]
+            local = dict(zip((formal.lower() for formal in inner[0].split()[1:]), (actual.lower() for actual in words[1:-1])))
+            for item in inner[1:]:
+                parts = item.split()
+                nodes = [local.get(node.lower(), f"{words[0]}.{node}".lower()) for node in parts[1:3]]
+                if parts[0][0] in "Rr":
+                    join(*nodes)
+                elif parts[0][0] in "Cc":
+                    capacitors.append((*nodes, parts[3]))
+        elif words[0][0] in "Cc":
+            capacitors.append((words[1], words[2], words[3]))
+        else:
+            raise BenchError(f"{name} holds a line that is neither device, capacitor nor parasitic block: {line}")
+    names = {}
+
+    def node(raw):
+        found = find(raw)
+        if found in ports or found in ("vss", "vdd", "0"):
+            return found
+        return names.setdefault(found, f"n{len(names) + 1}")
+
+    lines = [f".subckt {name} {' '.join(ports)}"]
+    for words in devices:
+        values = [word.lower() for word in words[6:] if not word.lower().startswith("w=")]
+        lines.append(" ".join(["N" + words[0], *(node(item) for item in words[1:5]), words[5], *values]))
+    for number, (first, second, value) in enumerate(capacitors):
+        if find(first) != find(second):
+            lines.append(f"C{number} {node(first)} {node(second)} {value}")
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
+
+
+# RUNS
+
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    with open(path) as handle:
+        names = handle.readline().split()
+        rows = np.loadtxt(handle, ndmin=2)
+    if rows.shape[0] < 2 or rows.shape[1] != len(names):
+        raise BenchError(f"{path} holds {rows.shape} values under {len(names)} names")
+    return {name.lower(): rows[:, column] for column, name in enumerate(names)}
+
+
+def run_deck(folder, template, name, stop, **values):
+    """Fill a deck template, run ngspice in its own folder and return the written vectors."""
+    work = folder / name
+    work.mkdir(parents=True, exist_ok=True)
+    output = work / "wave.txt"
+    if output.exists():
+        output.unlink()
+    text = Template((DECKS / template).read_text()).substitute(output=output, tstop=f"{stop:.6g}", **values)
+    deck = work / "deck.sp"
+    deck.write_text(text)
+    begun = monotonic()
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, capture_output=True, text=True)
+    log = result.stdout + result.stderr + f"\nbench: ngspice took {monotonic() - begun:.1f} s\n"
+    (work / "deck.log").write_text(log)
+    trouble = [line for line in log.splitlines()
+               if re.match(r"\s*(Error|doAnalyses|run simulation\(s\) aborted)", line) or "Timestep too small" in line]
+    if result.returncode or trouble:
+        raise BenchError(f"ngspice failed on {work / 'deck.sp'}: {trouble[:2] or result.returncode}")
+    if not output.exists():
+        raise BenchError(f"ngspice wrote no waveform for {work / 'deck.sp'}")
+    data = read_wrdata(output)
+    if data["time"][-1] < stop * (1 - 1e-6):
+        raise BenchError(f"{work / 'deck.sp'} stopped at {data['time'][-1]:.4g} s of {stop:.4g} s")
+    return data
+
+
+class Bench:
+    def __init__(self):
+        try:
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            kit = Path(os.environ["PDK_ROOT"]) / KIT_NETLIST
+        except KeyError as missing:
+            raise BenchError(f"the environment lacks {missing}") from None
+        for path in (self.header, self.netlist, kit):
+            if not path.is_file():
+                raise BenchError(f"{path} is missing")
+        self.folder.mkdir(parents=True, exist_ok=True)
+        text = kit.read_text(errors="replace")
+        self.kit = self.folder / "kit_cells.sp"
+        self.kit.write_text("".join(kit_cell(text, name) for name in KIT_CELLS))
+        self.common = dict(header=self.header, netlist=self.netlist, kit=self.kit, dummy=DECKS / "tap_dummy.sp")
+        self.gate_input = None
+
+    # INPUT LOADS
+
+    def loads(self):
+        period = 1 / SUPPLY_FREQUENCY
+        stop = 5 * period
+        data = run_deck(self.folder, "loads.sp", "loads", stop, period=f"{period:.6g}", tmax=f"{period / 200:.4g}", **self.common)
+        start = 20e-12 + 3 * period
+        figures = {}
+
+        # The prescaler's first stage alternates between two states, so two whole periods are averaged.
+        for key, source, offset in (("phase_buf_cin_ff", "i(vbuf)", 0), ("prescaler_cin_ff", "i(vdiv)", 0),
+                                    ("tap_dummy_cin_ff", "i(vtap)", 0), ("gate_cin_ff", "i(vph1)", 1), ("gate_cin_ph3_ff", "i(vph3)", 3)):
+            rises, falls = [], []
+            for cycle in range(2):
+                begin = start + (offset / 10 + cycle - 1) * period
+                rises.append(edge_charge(data["time"], data[source], begin, begin + period / 2))
+                falls.append(edge_charge(data["time"], data[source], begin + period / 2, begin + period))
+            if min(rises) <= 0 or max(falls) >= 0:
+                raise BenchError(f"{source} drew charge of the wrong sign on an edge")
+            figures[key] = (sum(rises) - sum(falls)) / 4 / self.vdd * 1e15
+        self.gate_input = figures["gate_cin_ff"] * 1e-15
+        return figures
+
+    # PRESCALER
+
+    def divides(self, frequency):
+        period = 1 / frequency
+        stop = DIVIDE_CYCLES * period
+        data = run_deck(self.folder, "prescaler.sp", "prescaler", stop, period=f"{period:.6g}",
+                        tmax=f"{min(period / 100, 5e-12):.4g}", gate_input=f"{self.gate_input:.4g}", **self.common)
+        return divides_by(data["time"], data["v(clk)"], data["v(div)"], self.vdd)
+
+    def prescaler(self):
+        if self.gate_input is None:
+            raise BenchError("the gate input load was not measured")
+        if not self.divides(START_FREQUENCY):
+            raise BenchError(f"the prescaler does not divide by {DIVIDE_RATIO} at {START_FREQUENCY / 1e9:g} GHz")
+        return {"prescaler_fmax_ghz": self.edge(FMAX_STEPS) / 1e9, "prescaler_fmin_ghz": self.edge(FMIN_STEPS) / 1e9}
+
+    def edge(self, steps):
+        """The last frequency of the sweep that still divides, refined by bisection at the first failure."""
+        good = START_FREQUENCY
+        for frequency in steps:
+            if not self.divides(frequency):
+                bad = frequency
+                break
+            good = frequency
+        else:
+            return good
+        while abs(bad - good) > RESOLUTION:
+            middle = (good + bad) / 2
+            if self.divides(middle):
+                good = middle
+            else:
+                bad = middle
+        return good
+
+    # PHASE BUFFERS, GATE AND SUPPLY
+
+    def steady(self):
+        period = 1 / GATE_FREQUENCY
+        stop = 7 * period
+        data = run_deck(self.folder, "path.sp", "edges", stop, period=f"{period:.6g}", tmax=f"{period / 200:.4g}",
+                        enable="dc {vdd}", **self.common)
+        time, after = data["time"], stop - 3 * period
+        delays, slews, spreads, gate_delays, gate_slews = [], [], [], [], []
+        for k in range(10):
+            ring, phase, out = data[f"v(ring{k})"], data[f"v(ph{k})"], data[f"v(q{k})"]
+            rise = delay(time, ring, phase, self.vdd, True, after)
+            fall = delay(time, ring, phase, self.vdd, False, after)
+            delays += [rise, fall]
+            spreads.append(rise)
+            slews += [transition(time, phase, self.vdd, True), transition(time, phase, self.vdd, False)]
+            gate_delays += [delay(time, phase, out, self.vdd, True, after), delay(time, phase, out, self.vdd, False, after)]
+            gate_slews += [transition(time, out, self.vdd, True), transition(time, out, self.vdd, False)]
+        return {"phase_buf_delay_ps": max(delays) * 1e12, "phase_buf_slew_ps": max(slews) * 1e12,
+                "phase_buf_delay_spread_ps": (max(spreads) - min(spreads)) * 1e12,
+                "gate_delay_ps": max(gate_delays) * 1e12, "gate_slew_ps": max(gate_slews) * 1e12}
+
+    def supply(self):
+        period = 1 / SUPPLY_FREQUENCY
+        stop = (6 + DIVIDE_RATIO) * period
+        data = run_deck(self.folder, "path.sp", "supply", stop, period=f"{period:.6g}", tmax=f"{period / 100:.4g}",
+                        enable="dc {vdd}", **self.common)
+        start = stop - DIVIDE_RATIO * period
+        figures = {}
+        for key, source in (("phase_buf_idd_ua", "i(vbuf)"), ("out_gate_idd_ua", "i(vgate)"), ("prescaler_idd_ua", "i(vdiv)")):
+            figures[key] = average_current(data["time"], data[source], start, stop) * 1e6
+        figures["path_power_mw"] = sum(figures.values()) * 1e-6 * self.vdd * 1e3
+        return figures
+
+    def gate(self):
+        period = 1 / GATE_FREQUENCY
+        times = [SETTLE_CYCLES * period + i * (EVENT_CYCLES + 1 / EVENTS) * period for i in range(EVENTS)]
+        stop = times[-1] + TAIL_CYCLES * period
+        points = ["0 0"]
+        for i, moment in enumerate(times):
+            before, after = ("0", "{vdd}") if i % 2 == 0 else ("{vdd}", "0")
+            points += [f"{moment:.6g} {before}", f"{moment + EN_EDGE:.6g} {after}"]
+        # Pulse widths are judged to 1 % of a period, so 100 steps a period serve and halve the run time.
+        data = run_deck(self.folder, "path.sp", "gate", stop, period=f"{period:.6g}", tmax=f"{period / 100:.4g}",
+                        enable="pwl(" + " ".join(points) + ")", **self.common)
+        time, enable = data["time"], data["v(en)"]
+        samples = sample(time, data["v(ph3)"], enable, self.vdd)
+        shortest, errors = [], 0
+        for k in range(10):
+            out = data[f"v(q{k})"]
+            shortest += pulse_widths(time, out, self.vdd, start=times[0])
+            errors += follow_errors(samples, pulses(time, data[f"v(ph{k})"], out, self.vdd))
+        if not shortest:
+            raise BenchError("the gate outputs gave no pulse")
+
+        # RETIMED ENABLE
+        # Phase of each move of the retimed enable after ph0 rises; the first latch closes at 360 deg.
+        phases = phase_after(time, data["v(ph0)"], data["v(xgate.e_in)"], self.vdd, period, start=times[0])
+        if len(phases) < EVENTS // 2:
+            raise BenchError(f"the retimed enable moved {len(phases)} times for {EVENTS} toggles")
+        return {"gate_min_pulse_pct": min(shortest) / period * 100, "gate_errors": errors,
+                "gate_enable_phase_min_deg": min(phases), "gate_enable_phase_max_deg": max(phases)}
+
+
+def main():
+    try:
+        bench = Bench()
+        for step in (bench.loads, bench.steady, bench.supply, bench.gate, bench.prescaler):
+            for name, value in step().items():
+                print(f"{name} = {value:.6g}", flush=True)
+    except BenchError as error:
+        print(f"path bench failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

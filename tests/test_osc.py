@@ -1,0 +1,219 @@
+import numpy as np
+import pytest
+
+import osc
+
+
+def ring(frequency, stop, step=1e-12, chirp=0.0, amplitude=0.4):
+    """Differential pair of a ring node, optionally with a frequency that rises by chirp over the run."""
+    time = np.arange(0.0, stop, step)
+    phase = 2 * np.pi * frequency * (time + chirp * time ** 2 / (2 * stop))
+    common = amplitude / 2
+    return time, common + common * np.sin(phase), common - common * np.sin(phase)
+
+
+def table(period0=0.18e-9, band_step=6.0e-12, fine_step=0.33e-12, temp_gain=1.0):
+    return {(band, fine): temp_gain / (period0 + band_step * band + fine_step * fine)
+            for band in range(osc.BANDS) for fine in range(osc.FINE_STEPS + 1)}
+
+
+# WINDOW FREQUENCY
+
+def test_window_frequency_known_sine():
+    time, vp, vn = ring(4.0e9, 3e-9)
+    assert osc.window_frequency(time, vp, vn, 0.5e-9, 3e-9) == pytest.approx(4.0e9, rel=1e-5)
+
+
+def test_window_frequency_ignores_crossings_outside_and_skipped():
+    time, vp, vn = ring(3.0e9, 5e-9)
+    early = osc.window_frequency(time, vp, vn, 0.0, 2e-9, skip=0)
+    late = osc.window_frequency(time, vp, vn, 2.1e-9, 4.5e-9, skip=2)
+    assert early == pytest.approx(3.0e9, rel=1e-5)
+    assert late == pytest.approx(3.0e9, rel=1e-5)
+
+
+def test_window_frequency_swapped_pair_same_frequency():
+    time, vp, vn = ring(5.0e9, 2e-9)
+    assert osc.window_frequency(time, vn, vp, 0.2e-9, 2e-9) == pytest.approx(5.0e9, rel=1e-5)
+
+
+def test_window_frequency_rejects_unsettled():
+    time, vp, vn = ring(4.0e9, 3e-9, chirp=0.02)
+    with pytest.raises(osc.BenchError, match="not settled"):
+        osc.window_frequency(time, vp, vn, 0.5e-9, 3e-9)
+
+
+def test_window_frequency_rejects_too_few_crossings():
+    time, vp, vn = ring(1.0e9, 3e-9)
+    with pytest.raises(osc.BenchError, match="crossings"):
+        osc.window_frequency(time, vp, vn, 0.5e-9, 3e-9)
+
+
+def test_window_frequency_rejects_flat_pair():
+    time = np.arange(0.0, 2e-9, 1e-12)
+    with pytest.raises(osc.BenchError):
+        osc.window_frequency(time, np.full(time.size, 0.2), np.full(time.size, 0.2), 0.0, 2e-9)
+
+
+# BAND FIGURES
+
+def test_band_figures_known_table():
+    f = table()
+    found = osc.band_figures(f)
+    assert found["f_high_ghz"] == pytest.approx(1 / 0.18e-9 / 1e9)
+    assert found["f_low_ghz"] == pytest.approx(1 / (0.18e-9 + 31 * 6e-12 + 127 * 0.33e-12) / 1e9)
+
+    # Overlap is smallest at the slowest pair, step largest at the fastest pair
+    overlap = (f[31, 0] - f[30, 127]) / f[30, 127] * 100
+    step = (f[0, 64] - f[1, 64]) / f[1, 64] * 100
+    fine_slow = (f[31, 0] - f[31, 127]) / f[31, 127] * 100
+    fine_fast = (f[0, 0] - f[0, 127]) / f[0, 127] * 100
+    assert found["overlap_min_pct"] == pytest.approx(overlap)
+    assert found["band_step_max_pct"] == pytest.approx(step)
+    assert found["fine_range_min_pct"] == pytest.approx(fine_slow)
+    assert found["fine_lsb_fast_pct"] == pytest.approx(fine_fast / 127)
+    assert found["fine_lsb_slow_pct"] == pytest.approx(fine_slow / 127)
+    assert found["overlap_min_pct"] > 0 and found["fine_lsb_fast_pct"] > found["fine_lsb_slow_pct"]
+
+
+@pytest.mark.parametrize("band", [3, 24])
+def test_band_figures_finds_worst_overlap_wherever_it_is(band):
+    f = table()
+    f[band + 1, 0] = f[band, 127] * 1.005
+    assert osc.band_figures(f)["overlap_min_pct"] == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("band", [2, 27])
+def test_band_figures_finds_largest_step_wherever_it_is(band):
+    f = table()
+    f[band, 64] = f[band + 1, 64] * 1.09
+    assert osc.band_figures(f)["band_step_max_pct"] == pytest.approx(9.0)
+
+
+def test_band_figures_gap_is_negative_overlap():
+    f = table()
+    f[11, 0] = f[10, 127] * 0.98
+    assert osc.band_figures(f)["overlap_min_pct"] == pytest.approx(-2.0)
+
+
+def test_band_figures_missing_code_fails():
+    f = table()
+    del f[17, 64]
+    with pytest.raises(osc.BenchError, match="no frequency"):
+        osc.band_figures(f)
+
+
+# DRIFT
+
+def test_drift_sign_and_size():
+    cold = table()
+    hot = table(temp_gain=1.02)
+    drift = osc.drift_pct(cold, hot)
+    assert len(drift) == len(osc.DRIFT_BANDS) and osc.DRIFT_BANDS[-1] == 31
+    assert drift == pytest.approx([2.0] * len(osc.DRIFT_BANDS))
+    assert osc.drift_pct(hot, cold)[0] == pytest.approx(-100 * 0.02 / 1.02)
+
+
+def test_drift_per_band_order():
+    cold = table()
+    hot = dict(cold)
+    hot[0, 64] *= 0.99
+    hot[31, 64] *= 1.03
+    drift = osc.drift_pct(cold, hot)
+    assert drift[0] == pytest.approx(-1.0) and drift[-1] == pytest.approx(3.0)
+
+
+def test_drift_missing_band_fails():
+    cold = table()
+    hot = table()
+    del hot[4, osc.DRIFT_FINE]
+    with pytest.raises(osc.BenchError, match="drift"):
+        osc.drift_pct(cold, hot)
+
+
+# PRESCALER
+
+def square(time, period, delay=0.0):
+    return np.where(((time - delay) % period) < period / 2, 0.7, 0.0)
+
+
+@pytest.mark.parametrize("ratio, expected", [(8, True), (7, False), (16, False), (4, False)])
+def test_divides_by(ratio, expected):
+    time = np.arange(0.0, 80e-9, 5e-12)
+    clk = square(time, 1e-9)
+    div = square(time, ratio * 1e-9, delay=0.3e-9)
+    assert osc.divides_by(time, clk, div, 0.35) is expected
+
+
+def test_divides_by_short_run_fails():
+    time = np.arange(0.0, 20e-9, 5e-12)
+    assert osc.divides_by(time, square(time, 1e-9), square(time, 8e-9), 0.35) is False
+
+
+def test_divides_by_stuck_output_fails():
+    time = np.arange(0.0, 80e-9, 5e-12)
+    assert osc.divides_by(time, square(time, 1e-9), np.zeros(time.size), 0.35) is False
+
+
+def test_highest_passing():
+    assert osc.highest_passing(np.array([1.0, 1.2, 1.4, 1.6]), [True, True, False, True]) == 1.2
+    assert osc.highest_passing(np.array([1.4, 1.0, 1.2]), [False, True, True]) == 1.2
+    assert osc.highest_passing(np.array([1.0, 1.2]), [False, True]) == 0.0
+    assert osc.highest_passing(np.array([1.0, 1.2]), [True, True]) == 1.2
+
+
+def test_prescaler_grid():
+    best, fine = osc.prescaler_grid([True, True, False, False, True, False, False], (1.0, 1.2, 1.4, 1.6, 1.8, 2.0, 2.4))
+    assert best == 1.2 and list(fine) == [1.25, 1.3, 1.35]
+    best, fine = osc.prescaler_grid([False, True], (1.0, 1.2))
+    assert best == 0.0 and fine.size == 0
+    best, fine = osc.prescaler_grid([True, True], (1.0, 1.2))
+    assert best == 1.2 and fine.size == 0
+
+
+# SCHEDULE
+
+def test_estimate_reproduces_linear_period():
+    f = table()
+    guess = osc.estimate({key: f[key] for key in ((0, 0), (0, 127), (31, 127))})
+    for key in ((0, 0), (12, 64), (31, 0), (31, 127)):
+        assert guess(*key) == pytest.approx(f[key], rel=1e-9)
+
+
+def test_code_sources_step_at_changes():
+    text = osc.code_sources([(0, 0), (1, 127), (1, 64)], [0.0, 2e-9, 4e-9])
+    lines = dict(line.split(" ", 1) for line in text.split("\n"))
+    bits = [f"band{k}" for k in range(5)] + [f"fine{k}" for k in range(7)]
+    assert set(lines) == {f"{kind}{bit}" for bit in bits for kind in ("V", "R", "Cw_")}
+    assert lines["Vband0"] == "band0_drive 0 pwl(0.00000e+00 0 2.00000e-09 0 2.02000e-09 {vdd})"
+    assert lines["Vband1"] == "band1_drive 0 pwl(0.00000e+00 0)"
+    assert lines["Vfine6"] == "fine6_drive 0 pwl(0.00000e+00 0 2.00000e-09 0 2.02000e-09 {vdd})"
+    assert lines["Vfine0"].endswith("4.00000e-09 {vdd} 4.02000e-09 0)")
+    assert lines["Rfine0"] == "fine0_drive fine0 {1k*res_scale}"
+
+
+def test_chains_cover_every_code_once():
+    f = table()
+    plans = osc.chains(-40.0, lambda band, fine: f[band, fine])
+    chains = [chain for plan in plans for chain in plan]
+    own = [code for temp, codes in chains if temp == -40.0 for code in codes]
+    other = [code for temp, codes in chains if temp == 125.0 for code in codes]
+    assert sorted(own) == sorted((band, fine) for band in range(32) for fine in osc.FINE_CODES)
+    assert other == [(band, osc.DRIFT_FINE) for band in osc.DRIFT_BANDS]
+    assert len(plans) == osc.WORKERS and plans[-1][-1][0] == 125.0
+
+
+def test_chains_share_the_cost():
+    f = table()
+    frequency = lambda band, fine: f[band, fine]  # noqa: E731
+
+    def cost(plan):
+        return sum(osc.segment(code, frequency) / osc.step_for(frequency(*code)) for _, codes in plan for code in codes)
+    costs = [cost(plan) for plan in osc.chains(125.0, frequency)]
+    assert max(costs) < 1.1 * min(costs)
+
+
+def test_chains_off_end_temperature_runs_both_ends():
+    f = table()
+    temps = [temp for plan in osc.chains(25.0, lambda band, fine: f[band, fine]) for temp, _ in plan]
+    assert temps.count(-40.0) == 1 and temps.count(125.0) == 1 and temps.count(25.0) >= 3
