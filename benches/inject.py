@@ -1,0 +1,497 @@
+import math
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+from string import Template
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import measure  # noqa: E402
+import spice  # noqa: E402
+
+DECKS = Path(__file__).resolve().parent / "inject"
+RING = spice.ROOT / "netlists" / "ring_osc.sp"
+WORKERS = 2
+
+F_TARGET = 4e9
+F_REF = 250e6
+FINE = 64
+GUESS_BANDS = (8, 24)
+BANDS = 32
+FREQUENCY_TOLERANCE = 0.03
+ERROR_UI = 0.1
+PW_CODES = 4
+
+# Run timing. Every ring run starts from the settled state of the chosen band.
+STEP = 1e-12
+SETTLE = 4.5e-9
+SETTLE_WINDOW = 2.0e-9
+SETTLED_TOLERANCE = 0.001
+REF_EDGE = 30e-12
+FIRST_EDGE = 0.35e-9
+AFTER = 0.35e-9
+INJECT_STOP = 1.85e-9
+DECIDED = 0.6e-9
+PROBE = (-12e-12, 12e-12)
+REFINE = 1.5e-12
+TRISECTIONS = 3
+SEARCH_STEP = 12e-12
+HYSTERESIS = 0.1
+
+# Detector ramp and bias start-up
+RAMP_SPAN = 6e-3
+RAMP_CYCLES = 12
+RAMP_FIRST = 1e-9
+RAMP_STEP = 2e-12
+SUPPLY_DELAY = 0.1e-9
+SUPPLY_RAMP = 1e-9
+STARTUP_STEP = 5e-12
+STARTUP_STOP = 20e-9
+STARTUP_TOLERANCE = 0.02
+
+INJECT_SAVES = "v(ph0) v(ph5) v(bph0) v(bph5) v(inj) v(injb) v(strobe) v(q_main) v(q_pol) v(ref)"
+CURRENT_SAVES = INJECT_SAVES + " i(vdd_pulse) i(vdd_main) i(vdd_pol)"
+
+
+class BenchError(Exception):
+    pass
+
+
+# MEASURES
+
+def band_for(frequencies, target):
+    """Band whose period lands nearest the target, from a straight line of period against band
+    through the measured {band: frequency}."""
+    if len(frequencies) < 2:
+        raise BenchError("two bands are needed to place the target")
+    bands = np.array(sorted(frequencies), dtype=float)
+    periods = np.array([1.0 / frequencies[band] for band in sorted(frequencies)])
+    if not np.all(np.isfinite(periods)) or np.any(periods <= 0):
+        raise BenchError(f"unusable frequencies {frequencies}")
+    slope, offset = np.polyfit(bands, periods, 1)
+    if slope <= 0:
+        raise BenchError(f"frequency does not fall with the band code: {frequencies}")
+    return int(np.clip(round((1.0 / target - offset) / slope), 0, BANDS - 1))
+
+
+def settled_frequency(edges, start, stop, tolerance=SETTLED_TOLERANCE):
+    """Mean frequency of the edges in [start, stop]; the first and second half must agree."""
+    inside = np.asarray(edges)[(edges >= start) & (edges <= stop)]
+    if inside.size < 5:
+        raise BenchError(f"{inside.size} ring edges between {start * 1e9:.2f} and {stop * 1e9:.2f} ns: "
+                         "the ring does not oscillate")
+    periods = np.diff(inside)
+    half = periods.size // 2
+    drift = periods[-half:].mean() / periods[:half].mean() - 1.0
+    if abs(drift) > tolerance:
+        raise BenchError(f"ring period still moves by {drift * 100:.3f} % at {stop * 1e9:.2f} ns")
+    return (inside.size - 1) / (inside[-1] - inside[0])
+
+
+def edge_shift(base, shifted, start, end, period):
+    """Mean delay of the shifted edges against the base edges between start and half a period
+    before the end of the shifted run, edge by edge.
+    Each base edge must have exactly one partner within a third of a period."""
+    shifted = np.asarray(shifted)
+    base = np.asarray(base)
+    base = base[(base >= start) & (base <= end - period / 2)]
+    if base.size < 3:
+        raise BenchError(f"{base.size} base edges after {start * 1e9:.3f} ns, at least 3 needed")
+    delays = []
+    for edge in base:
+        near = shifted[np.abs(shifted - edge) < period / 3]
+        if near.size != 1:
+            raise BenchError(f"{near.size} shifted edges near the base edge at {edge * 1e9:.4f} ns")
+        delays.append(near[0] - edge)
+    delays = np.array(delays)
+    if np.ptp(delays) > 0.004 * period:
+        raise BenchError(f"phase shift still moves by {np.ptp(delays) * 1e12:.2f} ps after the injection")
+    return float(delays.mean())
+
+
+def zero_crossing(points, values):
+    """Where a sampled function changes sign, by straight interpolation between the two
+    samples nearest the change. The samples must hold exactly one change of sign."""
+    order = np.argsort(points)
+    x = np.asarray(points, dtype=float)[order]
+    y = np.asarray(values, dtype=float)[order]
+    signs = np.sign(y)
+    changes = np.flatnonzero(signs[:-1] * signs[1:] <= 0)
+    if changes.size != 1:
+        raise BenchError(f"{changes.size} changes of sign in {list(zip(x, y))}, one expected")
+    i = changes[0]
+    if y[i] == y[i + 1]:
+        return float(x[i])
+    return float(x[i] - y[i] * (x[i + 1] - x[i]) / (y[i + 1] - y[i]))
+
+
+def decision_bracket(points, decisions):
+    """The last point that decides 1 and the first that decides 0. Decisions must fall
+    from 1 to 0 exactly once along the points."""
+    order = np.argsort(points)
+    x = np.asarray(points, dtype=float)[order]
+    d = np.asarray(decisions, dtype=int)[order]
+    if set(d.tolist()) - {0, 1}:
+        raise BenchError(f"decisions must be 0 or 1, got {d.tolist()}")
+    falls = np.flatnonzero(np.diff(d) != 0)
+    if falls.size != 1 or d[0] != 1:
+        raise BenchError(f"detector decisions {d.tolist()} at {np.round(x * 1e12, 2).tolist()} ps "
+                         "do not change once from early to late")
+    return float(x[falls[0]]), float(x[falls[0] + 1])
+
+
+def betas(points, shifts, neutral, error):
+    """Share of the error removed on the early side (crossing before the neutral point) and the late side."""
+    x = np.asarray(points, dtype=float)
+    s = np.asarray(shifts, dtype=float)
+    early = np.argmin(np.abs(x - (neutral - error)))
+    late = np.argmin(np.abs(x - (neutral + error)))
+    if early == late or abs(x[early] - neutral + error) > 0.2 * error or abs(x[late] - neutral - error) > 0.2 * error:
+        raise BenchError("no injection near the imposed errors")
+    return float(-s[early] / (x[early] - neutral)), float(-s[late] / (x[late] - neutral))
+
+
+def pulse(time, value, level, after=0.0):
+    """Start and end of the first high pulse through level after a time."""
+    rises = measure.crossings(time, value, level, "rise")
+    rises = rises[rises >= after]
+    if rises.size == 0:
+        raise BenchError("no pulse")
+    falls = measure.crossings(time, value, level, "fall")
+    falls = falls[falls > rises[0]]
+    if falls.size == 0:
+        raise BenchError("the pulse never ends")
+    return float(rises[0]), float(falls[0])
+
+
+def mean_current(time, current, start, stop):
+    """Mean of a supply current (ngspice sign, into the source) over [start, stop], as a positive draw."""
+    inside = (time >= start) & (time <= stop)
+    if stop <= start or inside.sum() < 10:
+        raise BenchError(f"no samples of the current between {start} and {stop}")
+    t = np.concatenate(([start], time[inside], [stop]))
+    i = np.interp(t, time, current)
+    return float(-np.sum((i[1:] + i[:-1]) * np.diff(t)) / 2 / (stop - start))
+
+
+def ramp_offset(time, q, clock_edges, ramp):
+    """Input offset and hysteresis from a detector clocked on a slow triangular ramp.
+    ramp(t) gives the differential input; q must rise once on the way up and fall once on the way down."""
+    level = 0.5 * (np.max(q) + np.min(q))
+    rises = measure.crossings(time, q, level, "rise")
+    falls = measure.crossings(time, q, level, "fall")
+    if rises.size != 1 or falls.size != 1 or falls[0] < rises[0]:
+        raise BenchError(f"output rose {rises.size} and fell {falls.size} times on the ramp, once each expected")
+
+    # Each flip belongs to the last clock edge before it
+    up = clock_edges[clock_edges < rises[0]]
+    down = clock_edges[clock_edges < falls[0]]
+    if up.size == 0 or down.size == 0:
+        raise BenchError("an output flip came before any clock edge")
+    up_level, down_level = ramp(up[-1]), ramp(down[-1])
+    return 0.5 * (up_level + down_level), up_level - down_level
+
+
+def input_slope(time, vp, vn, edge):
+    """Slope of vp - vn through zero at one of its crossings, from a straight fit over 4 ps."""
+    near = np.abs(time - edge) <= 2e-12
+    if near.sum() < 3:
+        raise BenchError("too few samples at the detector input crossing")
+    return float(np.polyfit(time[near] - edge, vp[near] - vn[near], 1)[0])
+
+
+# DECKS
+
+def codes(band, vdd):
+    lines = [f"Vband{i} band{i} 0 {vdd if band >> i & 1 else 0}" for i in range(5)]
+    lines += [f"Vfine{i} fine{i} 0 {vdd if FINE >> i & 1 else 0}" for i in range(7)]
+    return "\n".join(lines)
+
+
+def wave(vdd, rises, falls=()):
+    """A PWL from 0 with edges of REF_EDGE starting at the given times."""
+    points = [(0.0, 0.0)]
+    for t, rising in sorted([(t, True) for t in rises] + [(t, False) for t in falls]):
+        low, high = (0.0, vdd) if rising else (vdd, 0.0)
+        points += [(t, low), (t + REF_EDGE, high)]
+    return " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
+
+
+def core(setting, name, band, stop, start, ref_rises=(), ref_falls=(), en=1, pw=0, saves=INJECT_SAVES,
+         start_time=0.0):
+    vdd = setting["vdd"]
+    return Template((DECKS / "core.sp").read_text()).substitute(
+        header=setting["header"], netlist=setting["netlist"], ring=RING, codes=codes(band, vdd),
+        ref_wave=wave(vdd, ref_rises, ref_falls), en_wave=f"0 {en * vdd}", pw0=pw & 1, pw1=pw >> 1 & 1,
+        start=start, saves=saves, step=f"{STEP:.3g}", stop=f"{stop:.6e}", start_time=f"{start_time:.6e}",
+        uic="", output=f"{name}.raw")
+
+
+def snapshot(data, time):
+    """.ic lines that restart every circuit node at one instant of a run."""
+    lines = []
+    for key, value in data.items():
+        if key.startswith("v(") and "#" not in key:
+            lines.append(f".ic {key}={np.interp(time, data['time'], value):.9g}")
+    if len(lines) < 100:
+        raise BenchError(f"only {len(lines)} nodes in the settled run")
+    return "\n".join(lines)
+
+
+def ramp_deck(setting, common, name="ramp"):
+    period = 1.0 / F_REF
+    return Template((DECKS / "ramp.sp").read_text()).substitute(
+        header=setting["header"], netlist=setting["netlist"], first_edge=f"{RAMP_FIRST:.4e}", edge=f"{REF_EDGE:.4e}",
+        common=f"{common:.5f}",
+        half_period=f"{period / 2:.6e}", period=f"{period:.6e}", span=f"{RAMP_SPAN:.4e}",
+        turn=f"{RAMP_FIRST + RAMP_CYCLES * period:.6e}", stop=f"{RAMP_FIRST + 2 * RAMP_CYCLES * period:.6e}",
+        step=f"{RAMP_STEP:.3g}", output=f"{name}.raw")
+
+
+def ramp_function(setting):
+    """Differential input of the ramp deck against time: up from -span to +span and back."""
+    turn = RAMP_FIRST + RAMP_CYCLES / F_REF
+    stop = RAMP_FIRST + 2 * RAMP_CYCLES / F_REF
+    return lambda t: float(np.interp(t, [0.0, turn, stop], [-RAMP_SPAN, RAMP_SPAN, -RAMP_SPAN]))
+
+
+def startup_deck(setting, kind, name=None):
+    vdd = setting["vdd"]
+    if kind == "supply":
+        supply, start = f"0 0 {SUPPLY_DELAY:.3e} 0 {SUPPLY_DELAY + SUPPLY_RAMP:.3e} {vdd}", ""
+    elif kind == "zero":
+        # Core mirror off and the start-up node discharged: the slowest start there is
+        supply, start = f"0 {vdd}", f".ic v(xbias.vpg)={vdd} v(vbn)=0 v(xbias.kick)=0 v(xbias.mid)=0"
+    else:
+        raise BenchError(f"unknown start-up case {kind}")
+    return Template((DECKS / "startup.sp").read_text()).substitute(
+        header=setting["header"], netlist=setting["netlist"], supply=supply, start=start,
+        step=f"{STARTUP_STEP:.3g}", stop=f"{STARTUP_STOP:.4e}", output=f"{name or 'startup_' + kind}.raw")
+
+
+def start_time(time, value, tolerance=STARTUP_TOLERANCE, least=0.2):
+    """Time after which value stays within tolerance of its final value. The final value must be
+    at least `least` volts and flat over the last tenth of the run."""
+    final = value[-1]
+    tail = time >= time[-1] - 0.1 * (time[-1] - time[0])
+    if final < least:
+        raise BenchError(f"bias ends at {final:.3f} V: it never started")
+    if np.ptp(value[tail]) > 0.2 * tolerance * final:
+        raise BenchError("bias still moving at the end of the start-up run")
+    outside = np.flatnonzero(np.abs(value - final) > tolerance * final)
+    return float(time[outside[-1] + 1]) if outside.size else float(time[0])
+
+
+# RUNS
+
+class Bench:
+    def __init__(self, setting):
+        self.setting = setting
+        self.folder = setting["dir"]
+        self.vdd = setting["vdd"]
+        self.pool = ThreadPoolExecutor(WORKERS)
+        self.cpu = 0.0
+
+    def submit(self, name, text):
+        return self.pool.submit(spice.run, self.folder / name, name, text)
+
+    def result(self, future):
+        log, data, cpu = future.result()
+        self.cpu += cpu
+        return data
+
+    def settle(self, band):
+        start = ".ic v(ph0)=0.35 v(ph5)=0.05"
+        return self.submit(f"settle{band}", core(self.setting, f"settle{band}", band, SETTLE, start,
+                                                 saves="all", start_time=SETTLE - SETTLE_WINDOW))
+
+    def tune(self):
+        runs = {band: self.settle(band) for band in GUESS_BANDS}
+        found = {band: self.result(run) for band, run in runs.items()}
+        frequencies = {band: settled_frequency(self.edges(data), SETTLE - SETTLE_WINDOW, SETTLE)
+                       for band, data in found.items()}
+        self.band = band_for(frequencies, F_TARGET)
+        if self.band not in found:
+            found[self.band] = self.result(self.settle(self.band))
+        data = found[self.band]
+        edges = self.edges(data)
+        self.frequency = settled_frequency(edges, SETTLE - SETTLE_WINDOW, SETTLE)
+        if abs(self.frequency / F_TARGET - 1) > FREQUENCY_TOLERANCE:
+            raise BenchError(f"band {self.band} runs at {self.frequency / 1e9:.3f} GHz, not near 4 GHz")
+        self.period = 1.0 / self.frequency
+
+        # Restart one period before the end, and extend the ring's own edges from there
+        restart = SETTLE - self.period
+        self.start = snapshot(data, restart)
+        (self.folder / "start.ic").write_text(self.start + "\n")
+        last = edges[edges <= SETTLE][-1] - restart
+        self.natural = last + self.period * np.arange(-1, 12)
+
+    def edges(self, data, a="v(ph0)", b="v(ph5)"):
+        return measure.diff_crossings(data["time"], data[a], data[b], "rise", HYSTERESIS)
+
+    def ring_run(self, name, **options):
+        return self.submit(name, core(self.setting, name, self.band, start=self.start, **options))
+
+    def injection(self, name, crossing_after_pulse, delay, en=1):
+        """One reference edge placed so that the ring's own crossing falls crossing_after_pulse
+        after the pulse centre, given the delay from the reference edge to the pulse centre."""
+        crossing = self.natural[np.searchsorted(self.natural, FIRST_EDGE + delay + 0.05e-9)]
+        edge = crossing - crossing_after_pulse - delay - REF_EDGE / 2
+        return self.ring_run(name, stop=INJECT_STOP, ref_rises=[edge], en=en), crossing
+
+    def read_injection(self, future, crossing, base_edges):
+        data = self.result(future)
+        time = data["time"]
+        rise, fall = pulse(time, data["v(inj)"], self.vdd / 2)
+        centre = 0.5 * (rise + fall)
+        shift = edge_shift(base_edges, self.edges(data), centre + AFTER, time[-1], self.period)
+        strobe = measure.crossings(time, data["v(strobe)"], self.vdd / 2, "rise")
+        if strobe.size != 1:
+            raise BenchError(f"{strobe.size} strobe edges in an injection run")
+        return {"point": crossing - centre, "shift": shift, "decision": self.decision(data, strobe[0]),
+                "polarity": self.decision(data, strobe[0], "v(q_pol)"), "centre": centre, "width": fall - rise,
+                "strobe": strobe[0]}
+
+    def decision(self, data, strobe, node="v(q_main)"):
+        q = np.interp(strobe + DECIDED, data["time"], data[node])
+        if 0.1 * self.vdd < q < 0.9 * self.vdd:
+            raise BenchError(f"{node} at {q:.3f} V {DECIDED * 1e9:.1f} ns after the strobe")
+        return int(q > self.vdd / 2)
+
+
+def run_bench(setting):
+    bench = Bench(setting)
+    figures = {}
+    bench.tune()
+    figures["band"] = bench.band
+    figures["f_ring_ghz"] = bench.frequency / 1e9
+
+    # Currents over one whole reference period, and the width at every trim
+    vdd = bench.vdd
+    ref_period = 1.0 / F_REF
+    current_run = bench.ring_run("current", stop=FIRST_EDGE + ref_period + 0.1e-9,
+                                 ref_rises=[FIRST_EDGE, FIRST_EDGE + ref_period],
+                                 ref_falls=[FIRST_EDGE + ref_period / 2], saves=CURRENT_SAVES)
+    trim_runs = [bench.ring_run(f"trim{code}", stop=FIRST_EDGE + 0.3e-9, ref_rises=[FIRST_EDGE], pw=code)
+                 for code in range(1, PW_CODES)]
+    base_run = bench.ring_run("base", stop=INJECT_STOP, ref_rises=[FIRST_EDGE], en=0)
+    startup_runs = [bench.submit(f"startup_{kind}", startup_deck(setting, kind)) for kind in ("supply", "zero")]
+
+    data = bench.result(current_run)
+    time = data["time"]
+    rise, fall = pulse(time, data["v(inj)"], vdd / 2)
+    figures["pulse_width_ps"] = figures["pulse_width_ps_pw0"] = (fall - rise) * 1e12
+    window = (FIRST_EDGE - 0.05e-9, FIRST_EDGE - 0.05e-9 + ref_period)
+    figures["pulse_current_ua"] = mean_current(time, data["i(vdd_pulse)"], *window) * 1e6
+    figures["detector_current_ua"] = mean_current(time, data["i(vdd_main)"], *window) * 1e6
+    delay = 0.5 * (rise + fall) - (FIRST_EDGE + REF_EDGE / 2)
+    figures["pulse_delay_ps"] = delay * 1e12
+    strobe = measure.crossings(time, data["v(strobe)"], vdd / 2, "rise")
+    figures["strobe_delay_ps"] = (strobe[0] - (FIRST_EDGE + REF_EDGE / 2)) * 1e12
+    injb_fall = measure.crossings(time, data["v(injb)"], vdd / 2, "fall")
+    figures["inj_skew_ps"] = (injb_fall[0] - rise) * 1e12
+
+    for code, run in zip(range(1, PW_CODES), trim_runs):
+        data = bench.result(run)
+        rise, fall = pulse(data["time"], data["v(inj)"], vdd / 2)
+        figures[f"pulse_width_ps_pw{code}"] = (fall - rise) * 1e12
+
+    # Base run: no pulse with en low, the detector input slope at the ring's own crossing
+    data = bench.result(base_run)
+    base_edges = bench.edges(data)
+    if np.max(data["v(inj)"]) > 0.1 * vdd or np.min(data["v(injb)"]) < 0.9 * vdd:
+        raise BenchError("injection pulse with en low")
+    buffered = bench.edges(data, "v(bph0)", "v(bph5)")[2]
+    slope = input_slope(data["time"], data["v(bph0)"], data["v(bph5)"], buffered)
+    common = 0.5 * np.interp(buffered, data["time"], data["v(bph0)"] + data["v(bph5)"])
+    ramp_run = bench.submit("ramp", ramp_deck(setting, common))
+
+    # Neutral point: first a coarse bracket about the pulse centre, then a close pair
+    results = []
+
+    def inject(points):
+        runs = [(bench.injection(f"inject{len(results) + i}", point, delay)) for i, point in enumerate(points)]
+        found = [bench.read_injection(future, crossing, base_edges) for future, crossing in runs]
+        results.extend(found)
+        return found
+
+    inject([0.0, *PROBE])
+    neutral = zero_crossing([r["point"] for r in results], [r["shift"] for r in results])
+    error = ERROR_UI * bench.period
+    inject([neutral - error, neutral + error])
+    inject([neutral - REFINE, neutral + REFINE])
+    close = sorted(results, key=lambda r: abs(r["point"] - neutral))[:2]
+    neutral = zero_crossing([r["point"] for r in close], [r["shift"] for r in close])
+    early, late = betas([r["point"] for r in results], [r["shift"] for r in results], neutral, error)
+
+    # Detector flip: widen the search up to a quarter period, then trisect the bracket
+    while True:
+        points = [r["point"] for r in results]
+        decisions = [r["decision"] for r in results]
+        if 0 in decisions and 1 in decisions:
+            break
+        side = 1 if decisions[0] == 1 else -1
+        reach = max(points) if side > 0 else min(points)
+        if abs(reach - neutral) >= 0.25 * bench.period:
+            raise BenchError(f"detector decides {decisions[0]} for every crossing within a quarter period")
+        inject([reach + side * SEARCH_STEP, reach + 2 * side * SEARCH_STEP])
+    for _ in range(TRISECTIONS):
+        low, high = decision_bracket([r["point"] for r in results], [r["decision"] for r in results])
+        inject([low + (high - low) / 3, low + 2 * (high - low) / 3])
+    low, high = decision_bracket([r["point"] for r in results], [r["decision"] for r in results])
+
+    figures["neutral_ps"] = neutral * 1e12
+    figures["beta_early"] = early
+    figures["beta_late"] = late
+    figures["beta"] = 0.5 * (early + late)
+    figures["lock_range_mhz"] = figures["beta"] * F_REF / (2 * math.pi) / 1e6
+    figures["lock_range_early_mhz"] = early * F_REF / (2 * math.pi) / 1e6
+    figures["lock_range_late_mhz"] = late * F_REF / (2 * math.pi) / 1e6
+    figures["strobe_offset_ps"] = (0.5 * (low + high) - neutral) * 1e12
+    near = [r["polarity"] for r in results if abs(r["point"] - neutral) <= 1.2 * error]
+    figures["polarity_high_share"] = float(np.mean(near))
+    figures["strobe_resolution_ps"] = (high - low) * 1e12
+
+    # Detector offset on a slow ramp, in time at the buffered slope
+    data = bench.result(ramp_run)
+    clock = measure.crossings(data["time"], data["v(strobe)"], vdd / 2, "rise")
+    decided = data["time"] > clock[0] + DECIDED
+    offset, hysteresis = ramp_offset(data["time"][decided], data["v(q_main)"][decided], clock, ramp_function(setting))
+    figures["detector_common_mv"] = common * 1e3
+    figures["detector_offset_mv"] = offset * 1e3
+    figures["detector_hysteresis_mv"] = hysteresis * 1e3
+    figures["detector_slope_mv_per_ps"] = slope * 1e-9
+    figures["detector_offset_ps"] = offset / slope * 1e12
+
+    # Bias start-up from a dead supply and from a zero-current state
+    starts = []
+    for run in startup_runs:
+        data = bench.result(run)
+        starts.append((start_time(data["time"], data["v(vbn)"]), data["v(vbn)"][-1]))
+    if abs(starts[0][1] / starts[1][1] - 1) > STARTUP_TOLERANCE:
+        raise BenchError(f"bias settles at {starts[0][1]:.4f} V and {starts[1][1]:.4f} V from the two starts")
+    figures["bias_start_ns"] = max(start for start, _ in starts) * 1e9
+    figures["vbn_mv"] = starts[0][1] * 1e3
+
+    bench.pool.shutdown()
+    figures["cpu_s"] = bench.cpu
+    return figures
+
+
+def main():
+    setting = spice.corner()
+    try:
+        figures = run_bench(setting)
+    except (BenchError, spice.RunError, ValueError) as error:
+        print(f"inject failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

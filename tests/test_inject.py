@@ -1,0 +1,185 @@
+import numpy as np
+import pytest
+
+import inject
+
+PERIOD = 250e-12
+
+
+def ramp_edges(start, count, period=PERIOD):
+    return start + period * np.arange(count)
+
+
+# TUNING
+
+def test_band_for_lands_on_the_target():
+    # period = 100 ps + 5 ps a code, so 4 GHz (250 ps) is code 30 and 5 GHz (200 ps) is code 20
+    table = {band: 1.0 / (100e-12 + 5e-12 * band) for band in (4, 12)}
+    assert inject.band_for(table, 4e9) == 30
+    assert inject.band_for(table, 5e9) == 20
+    assert inject.band_for(dict(reversed(list(table.items()))), 5e9) == 20
+
+
+def test_band_for_clips_and_refuses():
+    table = {band: 1.0 / (100e-12 + 5e-12 * band) for band in (4, 12)}
+    assert inject.band_for(table, 2e9) == 31
+    with pytest.raises(inject.BenchError):
+        inject.band_for({4: 4e9}, 4e9)
+    with pytest.raises(inject.BenchError):
+        inject.band_for({4: 4e9, 12: 5e9}, 4e9)
+    with pytest.raises(inject.BenchError):
+        inject.band_for({4: 4e9, 12: np.nan}, 4e9)
+
+
+def test_settled_frequency():
+    edges = ramp_edges(0.0, 20)
+    assert inject.settled_frequency(edges, 0.0, 5e-9) == pytest.approx(4e9)
+    stretched = np.cumsum(np.linspace(PERIOD, 1.01 * PERIOD, 20))
+    with pytest.raises(inject.BenchError):
+        inject.settled_frequency(stretched, 0.0, 6e-9)
+    with pytest.raises(inject.BenchError):
+        inject.settled_frequency(edges[:3], 0.0, 5e-9)
+
+
+# PHASE SHIFT
+
+def test_edge_shift_sign_and_size():
+    base = ramp_edges(0.1e-9, 12)
+    later = base + np.where(base > 0.5e-9, 7e-12, 0.0)
+    assert inject.edge_shift(base, later, 1e-9, 3.2e-9, PERIOD) == pytest.approx(7e-12)
+    assert inject.edge_shift(base, base - 3e-12, 1e-9, 3.2e-9, PERIOD) == pytest.approx(-3e-12)
+
+
+def test_edge_shift_ignores_edges_past_the_run():
+    base = ramp_edges(0.1e-9, 12)
+    shifted = base[base < 2.0e-9] + 5e-12
+    assert inject.edge_shift(base, shifted, 1e-9, 2.0e-9, PERIOD) == pytest.approx(5e-12)
+
+
+def test_edge_shift_refuses_bad_edges():
+    base = ramp_edges(0.1e-9, 12)
+    with pytest.raises(inject.BenchError):
+        inject.edge_shift(base, np.delete(base, 6), 1e-9, 3.2e-9, PERIOD)
+    drifting = base + np.linspace(0, 5e-12, base.size)
+    with pytest.raises(inject.BenchError):
+        inject.edge_shift(base, drifting, 1e-9, 3.2e-9, PERIOD)
+    with pytest.raises(inject.BenchError):
+        inject.edge_shift(base, base, 2.6e-9, 3.2e-9, PERIOD)
+
+
+def test_zero_crossing_both_orders():
+    points = [-10e-12, 0.0, 10e-12]
+    values = [6e-12, 2e-12, -2e-12]
+    assert inject.zero_crossing(points, values) == pytest.approx(5e-12)
+    assert inject.zero_crossing(points[::-1], values[::-1]) == pytest.approx(5e-12)
+
+
+def test_zero_crossing_refuses():
+    with pytest.raises(inject.BenchError):
+        inject.zero_crossing([0.0, 1.0, 2.0], [1.0, 2.0, 3.0])
+    with pytest.raises(inject.BenchError):
+        inject.zero_crossing([0.0, 1.0, 2.0], [1.0, -1.0, 1.0])
+
+
+def test_betas_sign_and_side():
+    # Neutral at 4 ps: 25 ps early is corrected by 18 ps, 25 ps late by 10 ps
+    points = [-21e-12, 4e-12, 29e-12]
+    shifts = [18e-12, 0.0, -10e-12]
+    early, late = inject.betas(points, shifts, 4e-12, 25e-12)
+    assert early == pytest.approx(0.72)
+    assert late == pytest.approx(0.40)
+    late2, early2 = inject.betas(points[::-1], shifts[::-1], 4e-12, 25e-12)[::-1]
+    assert (early2, late2) == pytest.approx((0.72, 0.40))
+
+
+def test_betas_needs_both_errors():
+    with pytest.raises(inject.BenchError):
+        inject.betas([-21e-12, 4e-12], [18e-12, 0.0], 4e-12, 25e-12)
+
+
+# DETECTOR
+
+def test_decision_bracket():
+    points = [5e-12, -10e-12, 1e-12, 10e-12]
+    decisions = [0, 1, 1, 0]
+    assert inject.decision_bracket(points, decisions) == pytest.approx((1e-12, 5e-12))
+
+
+@pytest.mark.parametrize("decisions", [[0, 0, 1, 1], [1, 0, 1, 0], [1, 1, 1, 1], [1, 2, 0, 0]])
+def test_decision_bracket_refuses(decisions):
+    with pytest.raises(inject.BenchError):
+        inject.decision_bracket([0.0, 1.0, 2.0, 3.0], decisions)
+
+
+def test_ramp_offset_and_hysteresis():
+    # Ramp from -6 to +6 mV and back over 12 clocks each way, 4 ns apart; threshold +1.2 mV up, +0.2 mV down
+    clock = 1e-9 + 4e-9 * np.arange(24)
+    ramp = inject.ramp_function(None)
+    time = np.linspace(0, 100e-9, 100001)
+    level = np.array([ramp(t) for t in clock])
+    up = clock[np.flatnonzero(level > 1.2e-3)[0]]
+    down = clock[np.flatnonzero((level < 0.2e-3) & (clock > up))[0]]
+    q = np.where((time > up + 50e-12) & (time < down + 50e-12), 0.7, 0.0)
+    offset, hysteresis = inject.ramp_offset(time, q, clock, ramp)
+    assert offset == pytest.approx(0.5 * (ramp(up) + ramp(down)))
+    assert 0.0 < hysteresis < 3e-3
+    assert 0.2e-3 < offset < 1.7e-3
+
+
+def test_ramp_offset_refuses_extra_flips():
+    clock = 1e-9 + 4e-9 * np.arange(24)
+    time = np.linspace(0, 100e-9, 10001)
+    q = np.where(np.sin(time * 3e8) > 0, 0.7, 0.0)
+    with pytest.raises(inject.BenchError):
+        inject.ramp_offset(time, q, clock, inject.ramp_function(None))
+
+
+def test_input_slope():
+    time = np.linspace(0, 100e-12, 1001)
+    vp = 0.35 + 20e-3 * (time - 40e-12) / 1e-12
+    vn = 0.35 - 10e-3 * (time - 40e-12) / 1e-12
+    assert inject.input_slope(time, vp, vn, 40e-12) == pytest.approx(30e-3 / 1e-12)
+
+
+# PULSES AND CURRENTS
+
+def test_pulse_edges():
+    time = np.linspace(0, 1e-9, 10001)
+    value = np.interp(time, [0, 100e-12, 110e-12, 130e-12, 140e-12], [0, 0, 0.7, 0.7, 0])
+    rise, fall = inject.pulse(time, value, 0.35)
+    assert rise == pytest.approx(105e-12, abs=1e-15)
+    assert fall - rise == pytest.approx(30e-12, abs=1e-15)
+    with pytest.raises(inject.BenchError):
+        inject.pulse(time, value, 0.35, after=200e-12)
+    with pytest.raises(inject.BenchError):
+        inject.pulse(time, np.where(time > 0.5e-9, 0.7, 0.0), 0.35)
+
+
+def test_mean_current_sign():
+    time = np.linspace(0, 4e-9, 4001)
+    current = np.where((time > 1e-9) & (time < 2e-9), -40e-6, -10e-6)
+    assert inject.mean_current(time, current, 0.0, 4e-9) == pytest.approx(17.5e-6, rel=1e-3)
+    with pytest.raises(inject.BenchError):
+        inject.mean_current(time, current, 2e-9, 1e-9)
+
+
+def test_start_time():
+    time = np.linspace(0, 20e-9, 2001)
+    value = 0.37 * (1 - np.exp(-time / 1e-9))
+    assert inject.start_time(time, value) == pytest.approx(-1e-9 * np.log(0.02), abs=2e-11)
+    with pytest.raises(inject.BenchError):
+        inject.start_time(time, 0.01 * value)
+    with pytest.raises(inject.BenchError):
+        inject.start_time(time, 0.37 * time / 20e-9)
+
+
+def test_snapshot_lines():
+    time = np.array([0.0, 1e-9])
+    data = {"time": time, "i(vdd)": time}
+    data.update({f"v(n{i})": np.array([0.0, 0.7]) for i in range(120)})
+    data["v(n.x1.m#di)"] = np.array([0.0, 1.0])
+    lines = inject.snapshot(data, 0.5e-9).split("\n")
+    assert len(lines) == 120
+    assert lines[0] == ".ic v(n0)=0.35"
+    with pytest.raises(inject.BenchError):
+        inject.snapshot({"time": time, "v(a)": time}, 0.5e-9)
