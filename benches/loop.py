@@ -109,7 +109,7 @@ Vdd vdd 0 {{vdd}}
 Xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 0 vdd {" ".join(codes)} vdd 0 ring_osc
 {buffers}
 .ic v(ph0)=0 v(ph5)={{vdd}} v(ph6)={{vdd}} v(ph1)=0
-.tran 1p 2.5n
+.tran 1p 3.2n
 .control
 run
 rusage all
