@@ -16,7 +16,7 @@ F_REF = 250e6
 F_OUT = N * F_REF
 WORKERS = 4
 START_ERROR_UI = 0.2  # a quarter period is the tie between the two crossings a shorting injection can take
-SETTLE_CYCLES = 16
+SETTLE_CYCLES = 8
 MEASURED_CYCLES = 64
 TRANSISTOR_CYCLES = 10
 TRACK_GEAR = 2  # 1/64 LSB, left for 2^-k after four reversals
@@ -50,6 +50,23 @@ Actrl [dclk_ref dclk_div drst_n dd_main dd_pol STRAPS]
 + [dinj_en dout_en dband4 dband3 dband2 dband1 dband0 dfine6 dfine5 dfine4 dfine3 dfine2 dfine1 dfine0 dpw1 dpw0] ctrl
 Adac [dinj_en dout_en dband4 dband3 dband2 dband1 dband0 dfine6 dfine5 dfine4 dfine3 dfine2 dfine1 dfine0 dpw1 dpw0]
 + [inj_en_l out_en_l band4_l band3_l band2_l band1_l band0_l fine6_l fine5_l fine4_l fine3_l fine2_l fine1_l fine0_l pw1_l pw0_l] dac
+* wire loads of the logic outputs; a bridge output with no load stalls the step control
+Cw_inj_en_l inj_en_l 0 {0.15f*cap_scale}
+Cw_out_en_l out_en_l 0 {0.15f*cap_scale}
+Cw_band4_l band4_l 0 {0.15f*cap_scale}
+Cw_band3_l band3_l 0 {0.15f*cap_scale}
+Cw_band2_l band2_l 0 {0.15f*cap_scale}
+Cw_band1_l band1_l 0 {0.15f*cap_scale}
+Cw_band0_l band0_l 0 {0.15f*cap_scale}
+Cw_fine6_l fine6_l 0 {0.15f*cap_scale}
+Cw_fine5_l fine5_l 0 {0.15f*cap_scale}
+Cw_fine4_l fine4_l 0 {0.15f*cap_scale}
+Cw_fine3_l fine3_l 0 {0.15f*cap_scale}
+Cw_fine2_l fine2_l 0 {0.15f*cap_scale}
+Cw_fine1_l fine1_l 0 {0.15f*cap_scale}
+Cw_fine0_l fine0_l 0 {0.15f*cap_scale}
+Cw_pw1_l pw1_l 0 {0.15f*cap_scale}
+Cw_pw0_l pw0_l 0 {0.15f*cap_scale}
 """
 
 
@@ -272,8 +289,6 @@ def settling_deck(setting, fit, shot):
 .model ringm ring_behav f0={f0} kf={kf} k2={k2} code0=64 fc={F_OUT} kinj={shot["kinj"]} phinj={shot["phinj"]}
 + theta0={start_phase(fit, fine + frac / 32)} trf=15p trfdiv=25p steps=60 injsteps=20
 Nring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 div inj injb fine0_l fine1_l fine2_l fine3_l fine4_l fine5_l fine6_l vdd 0 ringm
-Vclk_ref clk_ref ref_in 0
-Vclk_div clk_div div 0
 
 * INJECTION
 Xbias vbn vdd 0 pg_bias
@@ -288,8 +303,9 @@ Xbuf7 ph7 bph7 vdd 0 phase_buf
 Xbuf2 ph2 bph2 vdd 0 phase_buf
 Xpd_main bph0 bph5 strobe d_main vdd 0 bbpd
 Xpd_pol bph7 bph2 strobe d_pol vdd 0 bbpd
-{LOGIC.replace("COSIM", str(COSIM)).replace("STRAPS", straps(fit["band"], fine, frac, TRACK_GEAR, 0))}
-.tran 2p {1e-9 + cycles / F_REF}
+{LOGIC.replace("COSIM", str(COSIM)).replace("STRAPS", straps(fit["band"], fine, frac, TRACK_GEAR, 0))
+     .replace("[clk_ref clk_div rst_n", "[ref_in div rst_n")}
+.tran 1p {1e-9 + cycles / F_REF}
 .control
 pre_osdi {OSDI}
 run
@@ -362,7 +378,7 @@ def edges_per_cycle(edges, refs):
 def settle(setting, fit, shot):
     """The settling run and its figures. Also writes the lock transient for the plot."""
     folder = setting["dir"]
-    _, raw, cpu = spice.run(folder / "settling", "settling", settling_deck(setting, fit, shot), minutes=40)
+    _, raw, cpu = spice.run(folder / "settling", "settling", settling_deck(setting, fit, shot), minutes=60)
     edges, refs, phase = settled(raw)
     if len(phase) < SETTLE_CYCLES + MEASURED_CYCLES:
         raise spice.RunError(f"the settling run covered {len(phase)} reference cycles")
