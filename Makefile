@@ -26,7 +26,7 @@ LOOP_TT := build/signoff/beaclk.sim.loop/spec/loop/tt
 loop-tt: deps all
 	signoff sim $(SIGNOFF_CONFIG) loop --corner tt
 	python3 benches/plot_lock.py doc/lock_tt.png $(LOOP_TT)/lock_transient.csv \
-		"settling run at tt, N = 16: behavioural ring, transistor injection and detectors"
+		"settling run at tt, N = 16"
 
 clean:
 	rm -rf build

@@ -21,7 +21,7 @@ FINE = 64
 GUESS_BANDS = (8, 24)
 BANDS = 32
 FREQUENCY_TOLERANCE = 0.03
-ERROR_UI = 0.1
+ERROR_UI = 0.1  # imposed phase error, in ring periods
 PW_CODES = 4
 
 # Run timing. Every ring run starts from the settled state of the chosen band.

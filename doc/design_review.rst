@@ -59,3 +59,28 @@ State says what covers the case today. "Pending" names the part it waits for, an
      - medium
      - The search ends by counting bands b and b+1 over 64 cycles each and keeping the nearer.
      - Pending: the band search is not built. R4 extends this case.
+   * - R1
+     - Locked at N = 14, NDIV written to 18, the reference lost during the band search and returned. A stale codes-valid bit restarts tracking at a code near the 16th harmonic, where the FTL balances, the count never matches and nothing times out. A long outage with a 100 °C change has the same end.
+     - high
+     - Clear codes-valid on every entry to the band search, and return from tracking to the band search when lock has not asserted within a fixed number of reference cycles.
+     - Pending: the sequencer and loss-of-reference detection are not built (lor_detect, band_search in the pending list carry the rule).
+   * - R2
+     - In the two-run form the spur came from transistor cycles started at a code preset by a ring sweep, where no standing correction exists, so an 8 ps strobe offset that gives -30 dBc in use would read near -40 dBc.
+     - high
+     - The transistor run starts from the code at which the settling run's transistor detectors balanced, against a behavioural ring whose injection neutral point and strength are fitted from transistor injections at the same corner, and the logic keeps acting during the run.
+     - loop bench (spur_dbc at ss). Still open: the transistor run starts 1 LSB off that code to show the sign of the correction, so its spur includes that offset; ref_spur stays in the pending list.
+   * - R3
+     - N = 18, fastest band, beta = 0.55. One count in 64 cycles is 0.35 %, so a wrong decision at trial code 80 leaves the fine search 0.54 % off, outside the ±0.49 % lock range.
+     - high
+     - Centre fine[1:0], count once more over 128 cycles and move the code 4 LSB towards the target when two or more counts off.
+     - Pending: the fine search is not built (fine_search carries the rule).
+   * - R4
+     - After four binary steps the target can lie beside band b+2, which was rejected by a count error of 0.89 % at N = 14, so the search keeps b+1, 3.5 % off near the slowest band, and the fine code rails as the temperature moves.
+     - high
+     - Count b, b+1 and b+2 over 64 cycles each and keep the nearest (72 more cycles).
+     - Pending: the band search is not built (band_search carries the rule).
+   * - R5
+     - The reference misses two edges and returns shifted before the four-period watchdog expires, so injection realigns the ring while the gate is open. At beta = 0.75 a 50 % pulse shrinks to 38 %.
+     - high
+     - Block injection from the clk_div domain as soon as a reference edge is overdue, until the gate has closed. The lor bench sweeps the gap from one missed edge.
+     - Pending: lor_detect and the lor bench carry the rule and the sweep.

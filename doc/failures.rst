@@ -10,13 +10,25 @@ Kit buffer cells stall the transient
    The kit's cell netlists join nodes with 10 µΩ resistors. Eighteen BUFx2 cells made no progress in 5 minutes of a 2 ns transient. The benches raise every resistor under 10 mΩ to 10 mΩ in their copy of the cell netlist (benches/spice.py), which changes no delay. With that, 0.5 ns of the same deck took 2.7 s.
 
 Operating point of the whole core ends in NaN
-   With the codes held and the ring kicked by ``.ic``, gmin and source stepping ended in NaN at most codes. A shunt of 10 GΩ on every node (``.option rshunt=1e10``) lets it converge. It leaks 70 pA a node.
+   With the codes held and the ring kicked by ``.ic`` on two nodes, gmin and source stepping ended in NaN at most codes, and the output gate's latches had no single solution behind a ring at its metastable point. The core decks now set four ring stages to their logic levels with ``.ic``, start the operating point with gmin stepping (``.option noopiter``) and shunt every node with 1 GΩ. This converges at tt and ss, not yet at ff.
 
 Ring stays at zero behind a supply ramp
-   A supply ramp from 0 V with ``uic`` left the ring header at zero current, so the ring never started. The benches keep a real operating point with ``.ic`` on two ring nodes. The start-up of the ring bias from zero is a design case still to close (see the pending list).
+   A supply ramp from 0 V with ``uic`` left the ring header at zero current for the whole 1 ns run. A separate power-up run of the ring started within 7 to 26 ns after a 2 ns ramp, since the start-up device charges the 0.5 pF filter on the header gate slowly. The loop bench starts from an operating point instead. A faster start-up is still to be designed.
 
 Transient step of the settling run
-   A 4 ps step bound in the settling run stopped with "timestep too small" at 0.38 ns, where the co-simulated logic and the detectors switch together. The run keeps a 2 ps bound.
+   A 4 ps step bound in the settling run stopped with "timestep too small" at 0.38 ns, and a 2 ps bound stopped at 17 to 21 ns on a dac bridge once the real pulse generator was in. The run now uses a 1 ps bound, which finished at tt.
+
+Open: operating point of the transistor run
+   With the logic's bridges attached, the ten-cycle transistor run at tt finds no operating point, while the same core with static code sources converges. A likely cause is the bridges' undefined output level (half the supply) on the code inputs during the operating point; this is not confirmed yet.
+
+Open: settling run at ss
+   The settling run at ss stalled at 289 ns with "timestep too small" on a dac bridge output. At tt the same stall appeared at 17 to 21 ns with a 2 ps step bound and went away at 1 ps, and wire loads on the bridge outputs did not remove it.
+
+Open: operating point at ff
+   The whole core's operating point fails at ff (0.735 V, -40 °C) in the injection-strength run. A shunt of 100 Mohm, gmin of 1e-11, plain Newton and node guesses on the injection nodes each failed too.
+
+Open: FTL does not balance in the settling run
+   At tt both detectors called the ring early in all 64 measured cycles, so the integrator slewed the fine code from 72.9 to 75.5 and the phase drifted 3.4 ps. The strobe's position against the fitted injection's neutral point is the first thing to check.
 
 Transistor run length
    Ten reference cycles of the whole deck took over 30 minutes of wall time while two such runs shared the machine with other work. Alone, the deck runs at 15 s of CPU a nanosecond at 1 ps. The loop bench now makes one transistor run, whose start shows both the count and the sign of the correction, at a 1.25 ps step bound (200 steps a ring cycle).

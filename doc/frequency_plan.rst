@@ -123,4 +123,39 @@ The prescaler still divides beyond 18 GHz at ss with every device at one fin, so
 Injection, detector and loop
 ----------------------------
 
-LOOP_NUMBERS
+The loop bench measures these at the corner it runs, from its own transistor runs of the whole core (sweep decks with the ring and its loaded buffers, then single injections of the whole core). The numbers below are from ``signoff sim signoff/beaclk.toml loop --corner tt`` and ``--corner ss`` on the committed sources, read from the runs' own output files.
+
+.. list-table:: loop bench, transistors
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+   * - band for 4 GHz, and its frequency at fine 0 / 64 / 127 (GHz)
+     - 8: 4.423 / 4.057 / 3.750
+     - 1: 4.597 / 4.086 / 3.677
+   * - fine LSB at fine 64 (%)
+     - 0.132
+     - 0.181
+   * - injection pulse width, inj against injb crossing (ps)
+     - 20.6
+     - 28.0
+   * - phase shift of one injection 0.1 UI early / late (rad)
+     - -0.582 for +0.598 / +0.133 for -0.658
+     - -0.478 for +0.611 / +0.094 for -0.645
+   * - injection strength beta, linear through those two points
+     - 0.57
+     - 0.46
+   * - lock range beta × f_ref / 2π (MHz)
+     - 22.7
+     - 18.1
+   * - neutral point after the pulse's rising crossing (ps)
+     - 16.9
+     - 17.5
+
+What this does to the plan:
+
+- beta meets the 0.55 to 0.75 budget at tt and misses it at ss (0.46). The lock range at ss is 18.1 MHz, 0.45 % at N = 16, against a fine LSB of 0.18 %, so the loop still holds a code within the lock range, but with less margin than the plan's 0.49 %.
+- The correction is strongly asymmetric: an early ring is pulled back four times harder than a late ring is pushed forward. Its cause has not been analysed yet. It makes the detector's balance point, not the pulse centre, the place where the spur is lowest, and it argues for measuring the spur at the detectors' own balance.
+- The neutral point sits near the middle of the pulse (17 ps after its rising crossing for a 21 to 28 ps pulse), which is where the strobe must sample.
+

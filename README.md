@@ -15,7 +15,20 @@ A five-stage pseudo-differential inverter ring is realigned once per reference c
 
 ## Results
 
-RESULTS_TABLE
+All figures are from simulations of this configuration. "Transistors" means the transistor schematic with estimated wire loads; "settling run" means the loop bench's run with the behavioural ring and divider and transistor injection and detectors (doc/run_time.rst says why). Random jitter is not estimated yet.
+
+| Row | Limit | Figure | Run | Source |
+|---|---|---|---|---|
+| range_low | at most 3.5 GHz | 2.544 GHz at tt, 1.975 at ss, 3.273 at ff (worst temperature end) | osc bench | transistors |
+| range_high | at least 4.5 GHz | 5.412 GHz at tt, 4.723 at ss, 6.129 at ff (worst temperature end) | osc bench | transistors |
+| band_overlap | at least 3 % | 9.60 % at tt, 10.63 % at ss, 8.35 % at ff | osc bench | transistors |
+| prescaler_headroom | at least 1.1 | 1.59 at tt, 1.85 at ss, 1.145 at ff | osc bench | transistors |
+| lock_typical | at most 50 ppm | 34.5 ppm, no slip in the last 64 cycles; the bench then stops (see below) | loop bench, settling run at tt | settling run |
+| lock_settled | at most 2 ps | 3.4 ps at tt | loop bench, settling run at tt | settling run |
+
+The loop locks in its settling run at tt (doc/lock_tt.png), but the loop bench does not yet finish at any corner, so every loop row stands in the pending list. At tt the ten-cycle transistor run finds no operating point once the logic's bridges are attached, at ss the settling run's step control stalls at 289 ns on a logic bridge, and at ff the whole core's operating point fails in the injection-strength run. In the tt settling run both detectors called the ring early in every cycle, so the FTL slewed the fine code from 72.9 to 75.5 and never balanced. doc/failures.rst keeps these cases.
+
+Every other row of the specification is pending: signoff/pending lists each with its reason, and CI prints it.
 
 ## Blocks
 
