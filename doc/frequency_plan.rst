@@ -159,3 +159,38 @@ What this does to the plan:
 - The correction is strongly asymmetric: an early ring is pulled back four times harder than a late ring is pushed forward. Its cause has not been analysed yet. It makes the detector's balance point, not the pulse centre, the place where the spur is lowest, and it argues for measuring the spur at the detectors' own balance.
 - The neutral point sits near the middle of the pulse (17 ps after its rising crossing for a 21 to 28 ps pulse), which is where the strobe must sample.
 
+
+Pulse generator and detector
+----------------------------
+
+From the inject bench (``signoff sim signoff/beaclk.toml inject --corner C``), transistors. Its beta is the mean of the early and late sides, measured 0.1 UI about the neutral point found by bracketing, so it differs from the loop bench's two-point figure above.
+
+.. list-table:: inject bench
+   :header-rows: 1
+
+   * - Corner
+     - pulse width, trim 0 to 3 (ps)
+     - beta early / late / mean
+     - strobe offset from the neutral point (ps)
+     - pulse generator and bias / one detector (µA)
+   * - tt
+     - 22.7 / 25.7 / 27.9 / 31.0
+     - 0.830 / 0.377 / 0.603
+     - +17.1
+     - 26.5 / 0.72
+   * - ss
+     - 31.2 / 35.4 / 38.4 / 42.5
+     - 0.812 / 0.320 / 0.566
+     - +27.2
+     - 25.0 / 0.53
+   * - ff
+     - 19.8 / 22.2 / 24.3 / 26.8
+     - 0.893 / 0.396 / 0.644
+     - -58.2
+     - 29.3 / 0.82
+
+What this does to the plan:
+
+- The strobe misses the neutral point by 17 ps at tt against the 2 ps of the spur budget, which explains why the settling run's detectors called the ring early in every cycle. The ring crosses near 0.21 V (vring about 0.43 V), but the phase buffer switches at 0.34 to 0.36 V, so buffered ph5 falls about 20 ps before buffered ph0 rises and both detector inputs sit near 0 V around the crossing. No strobe position gives under 2 ps until the phase buffer's threshold matches the ring's crossing level. The same skew leaves buffered ph0 high for only 39 % of a period, below the 40 % of lor_clean_output.
+- The late side of the injection removes only 0.24 to 0.40 of an error at every corner, so the slow-side lock range is 12.7 to 15.7 MHz (0.32 to 0.39 %), below the plan's 0.49 %. A run with vring held by an ideal source showed that the header's droop adds part of this asymmetry. A stiffer ring supply, injection at two stages or current injection are the candidates.
+- The detector's systematic offset is under 0.05 ps. Its mismatch, estimated from 8 seeds at tt outside the bench, is about 10 mV sigma, or 1.5 ps at the present 6.6 mV/ps input slope.
