@@ -1,4 +1,3 @@
-import json
 import math
 import sys
 from pathlib import Path
