@@ -130,6 +130,7 @@ Xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 0 vdd {" ".join(codes)} vdd 0 ring
 run
 rusage all
 write sweep.raw v(ph0) v(ph5)
+quit
 .endc
 .end
 """
@@ -196,6 +197,7 @@ Xcore ref_in clk_ref clk_div d_main d_pol inj_en_l pw0_l pw1_l out_en_l band0_l 
 run
 rusage all
 write strength.raw v(xcore.ph0) v(xcore.ph5) v(xcore.inj) v(xcore.injb) v(ref_in)
+quit
 .endc
 .end
 """
@@ -311,6 +313,7 @@ run
 rusage all
 write settling.raw v(ph0) v(ph5) v(ref_in) v(strobe) v(d_main) v(d_pol) v(inj_en_l)
 + v(fine0_l) v(fine1_l) v(fine2_l) v(fine3_l) v(fine4_l) v(fine5_l) v(fine6_l)
+quit
 .endc
 .end
 """
@@ -355,6 +358,7 @@ run
 rusage all
 write {name}.raw v(xcore.ph0) v(xcore.ph5) v(ref_in) v(d_main) v(d_pol) v(clk_div) v(q0) v(inj_en_l)
 + v(fine0_l) v(fine1_l) v(fine2_l) v(fine3_l) v(fine4_l) v(fine5_l) v(fine6_l)
+quit
 .endc
 .end
 """

@@ -37,5 +37,6 @@ set wr_vecnames
 run
 rusage all
 wrdata free_run.txt v(vdd) v(ph0) v(ph2) v(ph5) v(ph7) v(div) v(nring#phase)
+quit
 .endc
 .end

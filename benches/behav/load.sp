@@ -58,5 +58,6 @@ set wr_vecnames
 run
 rusage all
 wrdata load.txt v(vdd) v(ph0) v(q0) v(div) v(nring#phase)
+quit
 .endc
 .end

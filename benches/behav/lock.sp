@@ -33,5 +33,6 @@ set wr_vecnames
 run
 rusage all
 wrdata lock.txt v(vdd) v(ph0) v(div) v(nring#phase)
+quit
 .endc
 .end

@@ -32,5 +32,6 @@ set wr_vecnames
 run
 rusage all
 wrdata pulse.txt v(vdd) v(ph0) v(inj) v(injb) v(nring#phase)
+quit
 .endc
 .end

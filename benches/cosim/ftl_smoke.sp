@@ -48,6 +48,7 @@ set num_threads=1
 run
 eprvcd d_clk_ref d_rst_n inj_en out_en band4 band3 band2 band1 band0
 + fine6 fine5 fine4 fine3 fine2 fine1 fine0 pw1 pw0 > build/cosim/ftl_smoke.vcd
+quit
 .endc
 
 .end

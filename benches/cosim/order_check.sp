@@ -25,6 +25,7 @@ Acounter [d_clk d_clear_n d_inc1 d_inc0] [q5 q4 q3 q2 q1 q0 m1 m0] counter
 set num_threads=1
 run
 eprvcd d_clk d_clear_n q5 q4 q3 q2 q1 q0 m1 m0 > build/cosim/order_check.vcd
+quit
 .endc
 
 .end

@@ -115,5 +115,6 @@ tran ${step} ${stop} ${start_time} ${uic}
 set filetype=binary
 write ${output}
 rusage all
+quit
 .endc
 .end

@@ -47,5 +47,6 @@ tran ${step} ${stop}
 set filetype=binary
 write ${output}
 rusage all
+quit
 .endc
 .end

@@ -24,5 +24,6 @@ tran ${step} ${stop} uic
 set filetype=binary
 write ${output}
 rusage all
+quit
 .endc
 .end

@@ -33,5 +33,6 @@ set num_threads=1
 run
 write ${output} v(clk) v(div)
 rusage time
+quit
 .endc
 .end

@@ -64,5 +64,6 @@ set num_threads=1
 run
 write ${output} v(ph0) v(ph5) v(xring.vring) i(vring)
 rusage time
+quit
 .endc
 .end

@@ -62,5 +62,6 @@ set wr_vecnames
 option numdgt=8
 run
 wrdata ${output} i(vbuf) i(vdiv) i(vtap) i(vph1) i(vph3)
+quit
 .endc
 .end

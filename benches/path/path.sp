@@ -116,5 +116,6 @@ option numdgt=8
 run
 wrdata ${output} v(ring0) v(ring1) v(ring2) v(ring3) v(ring4) v(ring5) v(ring6) v(ring7) v(ring8) v(ring9) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(en) v(xgate.e_in) v(div) i(vbuf) i(vgate) i(vdiv)
+quit
 .endc
 .end

@@ -36,5 +36,6 @@ set wr_vecnames
 option numdgt=8
 run
 wrdata ${output} v(clk) v(div)
+quit
 .endc
 .end

@@ -17,5 +17,6 @@ write measure_rc_ascii.raw v(a) v(b)
 ac dec 2 1meg 1g
 set filetype=binary
 write measure_rc_ac.raw v(a)
+quit
 .endc
 .end
