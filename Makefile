@@ -20,39 +20,59 @@ signoff:
 	signoff run $(SIGNOFF_CONFIG)
 
 # MAIN JOB
-# The closed loop at the typical corner, and its lock transient plot.
-LOOP_TT := build/signoff/beaclk.sim.loop/spec/loop/tt
+# The closed loop at the typical corner, and its lock transient plot. The loop, lor, inject and
+# path benches live in benches/extra.toml, which CI does not run.
+EXTRA_CONFIG := benches/extra.toml
+LOOP_TT := build/signoff/extra.sim.loop/spec/loop/tt
 
 loop-tt: deps all
-	signoff sim $(SIGNOFF_CONFIG) loop --corner tt
+	signoff sim $(EXTRA_CONFIG) loop --corner tt
 	python3 benches/plot_lock.py doc/lock_tt.png $(LOOP_TT)/lock_transient.csv \
 		"settling run at tt, N = 16"
+
+# BENCHES OUTSIDE CI
+CORNER ?= tt
+.PHONY: loop lor inject path
+
+loop lor inject path: deps all
+	signoff sim $(EXTRA_CONFIG) $@ --corner $(CORNER)
 
 clean:
 	rm -rf build
 
 # LOGIC
 RTL_TOP := rtl/beaclk_cosim.v
-RTL_SRC := rtl/beaclk_pkg.sv rtl/reset_sync.sv rtl/sync_bit.sv \
-           rtl/ftl_sampler.sv rtl/ftl_integrator.sv rtl/ftl_modulator.sv \
-           rtl/beaclk_seq.sv rtl/beaclk_ctrl.sv
+RTL_MODEL_TOP := rtl/beaclk_model_cosim.v
+RTL_LOR_TOP := rtl/beaclk_lor_cosim.v
+RTL_SRC := rtl/beaclk_pkg.sv rtl/sync_bit.sv rtl/freq_counter.sv rtl/cal_search.sv \
+           rtl/ftl_sampler.sv rtl/ftl_integrator.sv rtl/ftl_modulator.sv rtl/lock_detect.sv \
+           rtl/ref_watchdog.sv rtl/status_div.sv rtl/beaclk_regs.sv rtl/beaclk_seq.sv \
+           rtl/beaclk_ctrl.sv
 COSIM_DIR := build/cosim
 VLNGGEN := /usr/local/share/ngspice/scripts/vlnggen
 
-.PHONY: cosim lint icarus
+.PHONY: cosim lint icarus logic
 
 all: cosim
 
-cosim: $(COSIM_DIR)/beaclk_cosim.so
+cosim: $(COSIM_DIR)/beaclk_cosim.so $(COSIM_DIR)/beaclk_model_cosim.so $(COSIM_DIR)/beaclk_lor_cosim.so
 
 lint:
 	verilator --lint-only -Wall --top-module beaclk_cosim $(RTL_TOP) $(RTL_SRC)
+	verilator --lint-only -Wall --top-module beaclk_model_cosim $(RTL_MODEL_TOP) $(RTL_SRC)
+	verilator --lint-only -Wall --top-module beaclk_lor_cosim $(RTL_LOR_TOP) $(RTL_SRC)
+	verilator --lint-only -Wall --top-module beaclk_ctrl $(RTL_SRC)
 
 icarus:
 	mkdir -p build/icarus
 	iverilog -g2012 -Wall -Wno-timescale -s beaclk_cosim -o build/icarus/beaclk_cosim.vvp $(RTL_TOP) $(RTL_SRC)
+	iverilog -g2012 -Wall -Wno-timescale -s beaclk_model_cosim -o build/icarus/beaclk_model_cosim.vvp $(RTL_MODEL_TOP) $(RTL_SRC)
 	iverilog -g2012 -Wall -Wno-timescale -s logic_ftl_tb -o build/icarus/logic_ftl_tb.vvp $(RTL_SRC) tests/cases/logic_ftl_tb.sv
 	vvp -n build/icarus/logic_ftl_tb.vvp
+
+# The logic bench builds its own Verilator model and Icarus reset test.
+logic:
+	python3 benches/logic.py
 
 # vlnggen names the library after its first .v argument and writes it in the
 # working folder. ngspice exits 0 even when Verilator fails, so the library is
@@ -67,6 +87,12 @@ endef
 $(COSIM_DIR)/beaclk_cosim.so: $(RTL_TOP) $(RTL_SRC)
 	$(call vlnggen,beaclk_cosim,$(RTL_TOP) $(RTL_SRC))
 
+$(COSIM_DIR)/beaclk_model_cosim.so: $(RTL_MODEL_TOP) $(RTL_SRC)
+	$(call vlnggen,beaclk_model_cosim,$(RTL_MODEL_TOP) $(RTL_SRC))
+
+$(COSIM_DIR)/beaclk_lor_cosim.so: $(RTL_LOR_TOP) $(RTL_SRC)
+	$(call vlnggen,beaclk_lor_cosim,$(RTL_LOR_TOP) $(RTL_SRC))
+
 $(COSIM_DIR)/logic_counter.so: tests/cases/logic_counter.v
 	$(call vlnggen,logic_counter,$<)
 
@@ -77,7 +103,7 @@ MODEL_DIR := build/model
 
 all: model
 
-model: $(MODEL_DIR)/ring_behav.osdi
+model: $(MODEL_DIR)/ring_behav.osdi $(MODEL_DIR)/ilo_model.osdi
 
 $(MODEL_DIR)/%.osdi: model/%.va
 	mkdir -p $(MODEL_DIR)

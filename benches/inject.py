@@ -1,5 +1,6 @@
 import math
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from string import Template
@@ -13,10 +14,11 @@ import spice  # noqa: E402
 
 DECKS = Path(__file__).resolve().parent / "inject"
 RING = spice.ROOT / "netlists" / "ring_osc.sp"
-WORKERS = 2
+WORKERS = 3
 
-F_TARGET = 4e9
 F_REF = 250e6
+DIVIDERS = (14, 18)
+LOCK_RANGE_DIVIDER = 18
 FINE = 64
 GUESS_BANDS = (8, 24)
 BANDS = 32
@@ -51,7 +53,7 @@ STARTUP_STEP = 5e-12
 STARTUP_STOP = 20e-9
 STARTUP_TOLERANCE = 0.02
 
-INJECT_SAVES = "v(ph0) v(ph5) v(bph0) v(bph5) v(inj) v(injb) v(strobe) v(q_main) v(q_pol) v(ref)"
+INJECT_SAVES = "v(ph0) v(ph5) v(bph0) v(bph5) v(inj) v(injb) v(strobe) v(q_main) v(q_pol) v(ref) v(vring)"
 CURRENT_SAVES = INJECT_SAVES + " i(vdd_pulse) i(vdd_main) i(vdd_pol)"
 
 
@@ -151,6 +153,21 @@ def betas(points, shifts, neutral, error):
     if early == late or abs(x[early] - neutral + error) > 0.2 * error or abs(x[late] - neutral - error) > 0.2 * error:
         raise BenchError("no injection near the imposed errors")
     return float(-s[early] / (x[early] - neutral)), float(-s[late] / (x[late] - neutral))
+
+
+def lock_range_pct(beta, frequency, f_ref=F_REF):
+    """Lock range of one side, beta f_ref / 2 pi, in % of the ring frequency."""
+    if not 0 < beta < 2 or frequency <= 0:
+        raise BenchError(f"no lock range from beta {beta} at {frequency / 1e9:.3f} GHz")
+    return beta * f_ref / (2 * math.pi) / frequency * 100
+
+
+def largest(values):
+    """The value of largest magnitude, with its sign."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise BenchError(f"no finite values in {values.tolist()}")
+    return float(values[np.argmax(np.abs(values))])
 
 
 def pulse(time, value, level, after=0.0):
@@ -286,45 +303,77 @@ def start_time(time, value, tolerance=STARTUP_TOLERANCE, least=0.2):
 
 # RUNS
 
-class Bench:
+class Runner:
+    """One pool of ngspice runs for the whole bench, with its CPU count."""
+
     def __init__(self, setting):
         self.setting = setting
-        self.folder = setting["dir"]
-        self.vdd = setting["vdd"]
         self.pool = ThreadPoolExecutor(WORKERS)
         self.cpu = 0.0
+        self.lock = threading.Lock()
+        self.settled = {}
+        self.counted = set()
 
-    def submit(self, name, text):
-        return self.pool.submit(spice.run, self.folder / name, name, text)
+    def submit(self, folder, name, text):
+        return self.pool.submit(spice.run, folder / name, name, text)
 
     def result(self, future):
+        """The run's data. Its CPU counts once, however many benches read the run."""
         log, data, cpu = future.result()
-        self.cpu += cpu
+        with self.lock:
+            if id(future) not in self.counted:
+                self.counted.add(id(future))
+                self.cpu += cpu
         return data
 
     def settle(self, band):
-        start = ".ic v(ph0)=0.35 v(ph5)=0.05"
-        return self.submit(f"settle{band}", core(self.setting, f"settle{band}", band, SETTLE, start,
-                                                 saves="all", start_time=SETTLE - SETTLE_WINDOW))
+        """The free-running ring at one band, run once for the whole bench."""
+        with self.lock:
+            if band not in self.settled:
+                start = ".ic v(ph0)=0.35 v(ph5)=0.05"
+                self.settled[band] = self.submit(self.setting["dir"], f"settle{band}",
+                                                 core(self.setting, f"settle{band}", band, SETTLE, start,
+                                                      saves="all", start_time=SETTLE - SETTLE_WINDOW))
+            return self.settled[band]
+
+
+class Bench:
+    """The ring tuned to N times the reference, with its injection runs in their own folder."""
+
+    def __init__(self, runner, divider):
+        self.runner = runner
+        self.setting = runner.setting
+        self.divider = divider
+        self.target = divider * F_REF
+        self.folder = runner.setting["dir"] / f"n{divider}"
+        self.vdd = runner.setting["vdd"]
+
+    def submit(self, name, text):
+        return self.runner.submit(self.folder, name, text)
+
+    def result(self, future):
+        return self.runner.result(future)
 
     def tune(self):
-        runs = {band: self.settle(band) for band in GUESS_BANDS}
+        runs = {band: self.runner.settle(band) for band in GUESS_BANDS}
         found = {band: self.result(run) for band, run in runs.items()}
         frequencies = {band: settled_frequency(self.edges(data), SETTLE - SETTLE_WINDOW, SETTLE)
                        for band, data in found.items()}
-        self.band = band_for(frequencies, F_TARGET)
+        self.band = band_for(frequencies, self.target)
         if self.band not in found:
-            found[self.band] = self.result(self.settle(self.band))
+            found[self.band] = self.result(self.runner.settle(self.band))
         data = found[self.band]
         edges = self.edges(data)
         self.frequency = settled_frequency(edges, SETTLE - SETTLE_WINDOW, SETTLE)
-        if abs(self.frequency / F_TARGET - 1) > FREQUENCY_TOLERANCE:
-            raise BenchError(f"band {self.band} runs at {self.frequency / 1e9:.3f} GHz, not near 4 GHz")
+        if abs(self.frequency / self.target - 1) > FREQUENCY_TOLERANCE:
+            raise BenchError(f"band {self.band} runs at {self.frequency / 1e9:.3f} GHz, "
+                             f"not near {self.target / 1e9:.2f} GHz")
         self.period = 1.0 / self.frequency
 
         # Restart one period before the end, and extend the ring's own edges from there
         restart = SETTLE - self.period
         self.start = snapshot(data, restart)
+        self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / "start.ic").write_text(self.start + "\n")
         last = edges[edges <= SETTLE][-1] - restart
         self.natural = last + self.period * np.arange(-1, 12)
@@ -361,26 +410,88 @@ class Bench:
             raise BenchError(f"{node} at {q:.3f} V {DECIDED * 1e9:.1f} ns after the strobe")
         return int(q > self.vdd / 2)
 
+    def base(self):
+        """A run with en low: no pulse, and the ring's own edges to measure shifts against."""
+        data = self.result(self.ring_run("base", stop=INJECT_STOP, ref_rises=[FIRST_EDGE], en=0))
+        if np.max(data["v(inj)"]) > 0.1 * self.vdd or np.min(data["v(injb)"]) < 0.9 * self.vdd:
+            raise BenchError("injection pulse with en low")
+        self.base_data = data
+        self.base_edges = self.edges(data)
+        return data
+
+    def balance(self, delay):
+        """Neutral point, both sides' strength and the detector's flip point, from single injections."""
+        results = []
+
+        def inject(points):
+            runs = [(self.injection(f"inject{len(results) + i}", point, delay)) for i, point in enumerate(points)]
+            found = [self.read_injection(future, crossing, self.base_edges) for future, crossing in runs]
+            results.extend(found)
+            return found
+
+        # Neutral point: first a coarse bracket about the pulse centre, then a close pair
+        inject([0.0, *PROBE])
+        neutral = zero_crossing([r["point"] for r in results], [r["shift"] for r in results])
+        error = ERROR_UI * self.period
+        inject([neutral - error, neutral + error])
+        inject([neutral - REFINE, neutral + REFINE])
+        close = sorted(results, key=lambda r: abs(r["point"] - neutral))[:2]
+        neutral = zero_crossing([r["point"] for r in close], [r["shift"] for r in close])
+        early, late = betas([r["point"] for r in results], [r["shift"] for r in results], neutral, error)
+
+        # Detector flip: widen the search up to a quarter period, then trisect the bracket
+        while True:
+            points = [r["point"] for r in results]
+            decisions = [r["decision"] for r in results]
+            if 0 in decisions and 1 in decisions:
+                break
+            side = 1 if decisions[0] == 1 else -1
+            reach = max(points) if side > 0 else min(points)
+            if abs(reach - neutral) >= 0.25 * self.period:
+                raise BenchError(f"detector decides {decisions[0]} for every crossing within a quarter period")
+            inject([reach + side * SEARCH_STEP, reach + 2 * side * SEARCH_STEP])
+        for _ in range(TRISECTIONS):
+            low, high = decision_bracket([r["point"] for r in results], [r["decision"] for r in results])
+            inject([low + (high - low) / 3, low + 2 * (high - low) / 3])
+        low, high = decision_bracket([r["point"] for r in results], [r["decision"] for r in results])
+
+        near = [r["polarity"] for r in results if abs(r["point"] - neutral) <= 1.2 * error]
+        suffix = f"_n{self.divider}"
+        return {
+            "band" + suffix: self.band,
+            "f_ring_ghz" + suffix: self.frequency / 1e9,
+            "neutral_ps" + suffix: neutral * 1e12,
+            "beta_early" + suffix: early,
+            "beta_late" + suffix: late,
+            "lock_range_early_pct" + suffix: lock_range_pct(early, self.frequency),
+            "lock_range_late_pct" + suffix: lock_range_pct(late, self.frequency),
+            "balance_ps" + suffix: (0.5 * (low + high) - neutral) * 1e12,
+            "strobe_resolution_ps" + suffix: (high - low) * 1e12,
+            "strobe_after_centre_ps" + suffix: float(np.mean([r["strobe"] - r["centre"] for r in results])) * 1e12,
+            "polarity_high_share" + suffix: float(np.mean(near)),
+        }
+
 
 def run_bench(setting):
-    bench = Bench(setting)
+    runner = Runner(setting)
+    benches = [Bench(runner, divider) for divider in DIVIDERS]
+    with ThreadPoolExecutor(len(benches)) as tuning:
+        list(tuning.map(Bench.tune, benches))
+    first = benches[-1]
+    vdd = first.vdd
     figures = {}
-    bench.tune()
-    figures["band"] = bench.band
-    figures["f_ring_ghz"] = bench.frequency / 1e9
 
-    # Currents over one whole reference period, and the width at every trim
-    vdd = bench.vdd
+    # Currents over one whole reference period, and the width at every trim, at the last divider's band
     ref_period = 1.0 / F_REF
-    current_run = bench.ring_run("current", stop=FIRST_EDGE + ref_period + 0.1e-9,
+    current_run = first.ring_run("current", stop=FIRST_EDGE + ref_period + 0.1e-9,
                                  ref_rises=[FIRST_EDGE, FIRST_EDGE + ref_period],
                                  ref_falls=[FIRST_EDGE + ref_period / 2], saves=CURRENT_SAVES)
-    trim_runs = [bench.ring_run(f"trim{code}", stop=FIRST_EDGE + 0.3e-9, ref_rises=[FIRST_EDGE], pw=code)
+    trim_runs = [first.ring_run(f"trim{code}", stop=FIRST_EDGE + 0.3e-9, ref_rises=[FIRST_EDGE], pw=code)
                  for code in range(1, PW_CODES)]
-    base_run = bench.ring_run("base", stop=INJECT_STOP, ref_rises=[FIRST_EDGE], en=0)
-    startup_runs = [bench.submit(f"startup_{kind}", startup_deck(setting, kind)) for kind in ("supply", "zero")]
+    startup_runs = [runner.submit(setting["dir"], f"startup_{kind}", startup_deck(setting, kind))
+                    for kind in ("supply", "zero")]
 
-    data = bench.result(current_run)
+    data = first.result(current_run)
     time = data["time"]
     rise, fall = pulse(time, data["v(inj)"], vdd / 2)
     figures["pulse_width_ps"] = figures["pulse_width_ps_pw0"] = (fall - rise) * 1e12
@@ -390,76 +501,44 @@ def run_bench(setting):
     delay = 0.5 * (rise + fall) - (FIRST_EDGE + REF_EDGE / 2)
     figures["pulse_delay_ps"] = delay * 1e12
     strobe = measure.crossings(time, data["v(strobe)"], vdd / 2, "rise")
-    figures["strobe_delay_ps"] = (strobe[0] - (FIRST_EDGE + REF_EDGE / 2)) * 1e12
+    strobe_fall = measure.crossings(time, data["v(strobe)"], vdd / 2, "fall")
+    strobe_fall = strobe_fall[strobe_fall > strobe[0]] if strobe.size else strobe_fall
+    if strobe.size != 2 or strobe_fall.size == 0 or strobe_fall[0] > strobe[1]:
+        raise BenchError(f"{strobe.size} strobe rises for two pulses, or the first strobe never ends")
+    figures["strobe_after_pulse_ps"] = (strobe[0] - rise) * 1e12
+    figures["strobe_width_ps"] = (strobe_fall[0] - strobe[0]) * 1e12
     injb_fall = measure.crossings(time, data["v(injb)"], vdd / 2, "fall")
     figures["inj_skew_ps"] = (injb_fall[0] - rise) * 1e12
 
     for code, run in zip(range(1, PW_CODES), trim_runs):
-        data = bench.result(run)
+        data = first.result(run)
         rise, fall = pulse(data["time"], data["v(inj)"], vdd / 2)
         figures[f"pulse_width_ps_pw{code}"] = (fall - rise) * 1e12
 
-    # Base run: no pulse with en low, the detector input slope at the ring's own crossing
-    data = bench.result(base_run)
-    base_edges = bench.edges(data)
-    if np.max(data["v(inj)"]) > 0.1 * vdd or np.min(data["v(injb)"]) < 0.9 * vdd:
-        raise BenchError("injection pulse with en low")
-    buffered = bench.edges(data, "v(bph0)", "v(bph5)")[2]
+    # Base runs, and the detector input slope at the ring's own crossing
+    with ThreadPoolExecutor(len(benches)) as bases:
+        list(bases.map(Bench.base, benches))
+    data = first.base_data
+    buffered = first.edges(data, "v(bph0)", "v(bph5)")[2]
     slope = input_slope(data["time"], data["v(bph0)"], data["v(bph5)"], buffered)
     common = 0.5 * np.interp(buffered, data["time"], data["v(bph0)"] + data["v(bph5)"])
-    ramp_run = bench.submit("ramp", ramp_deck(setting, common))
+    vring = float(np.mean(data["v(vring)"]))
+    ramp_run = runner.submit(setting["dir"], "ramp", ramp_deck(setting, common))
 
-    # Neutral point: first a coarse bracket about the pulse centre, then a close pair
-    results = []
-
-    def inject(points):
-        runs = [(bench.injection(f"inject{len(results) + i}", point, delay)) for i, point in enumerate(points)]
-        found = [bench.read_injection(future, crossing, base_edges) for future, crossing in runs]
-        results.extend(found)
-        return found
-
-    inject([0.0, *PROBE])
-    neutral = zero_crossing([r["point"] for r in results], [r["shift"] for r in results])
-    error = ERROR_UI * bench.period
-    inject([neutral - error, neutral + error])
-    inject([neutral - REFINE, neutral + REFINE])
-    close = sorted(results, key=lambda r: abs(r["point"] - neutral))[:2]
-    neutral = zero_crossing([r["point"] for r in close], [r["shift"] for r in close])
-    early, late = betas([r["point"] for r in results], [r["shift"] for r in results], neutral, error)
-
-    # Detector flip: widen the search up to a quarter period, then trisect the bracket
-    while True:
-        points = [r["point"] for r in results]
-        decisions = [r["decision"] for r in results]
-        if 0 in decisions and 1 in decisions:
-            break
-        side = 1 if decisions[0] == 1 else -1
-        reach = max(points) if side > 0 else min(points)
-        if abs(reach - neutral) >= 0.25 * bench.period:
-            raise BenchError(f"detector decides {decisions[0]} for every crossing within a quarter period")
-        inject([reach + side * SEARCH_STEP, reach + 2 * side * SEARCH_STEP])
-    for _ in range(TRISECTIONS):
-        low, high = decision_bracket([r["point"] for r in results], [r["decision"] for r in results])
-        inject([low + (high - low) / 3, low + 2 * (high - low) / 3])
-    low, high = decision_bracket([r["point"] for r in results], [r["decision"] for r in results])
-
-    figures["neutral_ps"] = neutral * 1e12
-    figures["beta_early"] = early
-    figures["beta_late"] = late
-    figures["beta"] = 0.5 * (early + late)
-    figures["lock_range_mhz"] = figures["beta"] * F_REF / (2 * math.pi) / 1e6
-    figures["lock_range_early_mhz"] = early * F_REF / (2 * math.pi) / 1e6
-    figures["lock_range_late_mhz"] = late * F_REF / (2 * math.pi) / 1e6
-    figures["strobe_offset_ps"] = (0.5 * (low + high) - neutral) * 1e12
-    near = [r["polarity"] for r in results if abs(r["point"] - neutral) <= 1.2 * error]
-    figures["polarity_high_share"] = float(np.mean(near))
-    figures["strobe_resolution_ps"] = (high - low) * 1e12
+    # Neutral point and detector balance at every divider
+    with ThreadPoolExecutor(len(benches)) as searches:
+        for found in searches.map(lambda bench: bench.balance(delay), benches):
+            figures.update(found)
+    figures["balance_ps"] = largest([figures[f"balance_ps_n{divider}"] for divider in DIVIDERS])
+    figures["lock_range_early_pct"] = figures[f"lock_range_early_pct_n{LOCK_RANGE_DIVIDER}"]
+    figures["lock_range_late_pct"] = figures[f"lock_range_late_pct_n{LOCK_RANGE_DIVIDER}"]
 
     # Detector offset on a slow ramp, in time at the buffered slope
-    data = bench.result(ramp_run)
+    data = runner.result(ramp_run)
     clock = measure.crossings(data["time"], data["v(strobe)"], vdd / 2, "rise")
     decided = data["time"] > clock[0] + DECIDED
     offset, hysteresis = ramp_offset(data["time"][decided], data["v(q_main)"][decided], clock, ramp_function(setting))
+    figures["vring_v"] = vring
     figures["detector_common_mv"] = common * 1e3
     figures["detector_offset_mv"] = offset * 1e3
     figures["detector_hysteresis_mv"] = hysteresis * 1e3
@@ -469,15 +548,15 @@ def run_bench(setting):
     # Bias start-up from a dead supply and from a zero-current state
     starts = []
     for run in startup_runs:
-        data = bench.result(run)
+        data = runner.result(run)
         starts.append((start_time(data["time"], data["v(vbn)"]), data["v(vbn)"][-1]))
     if abs(starts[0][1] / starts[1][1] - 1) > STARTUP_TOLERANCE:
         raise BenchError(f"bias settles at {starts[0][1]:.4f} V and {starts[1][1]:.4f} V from the two starts")
     figures["bias_start_ns"] = max(start for start, _ in starts) * 1e9
     figures["vbn_mv"] = starts[0][1] * 1e3
 
-    bench.pool.shutdown()
-    figures["cpu_s"] = bench.cpu
+    runner.pool.shutdown()
+    figures["cpu_s"] = runner.cpu
     return figures
 
 

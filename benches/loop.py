@@ -1,5 +1,7 @@
 import math
+import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -13,15 +15,29 @@ import spice
 N = 16
 F_REF = 250e6
 F_OUT = N * F_REF
-WORKERS = 4
+WORKERS = 3
 START_ERROR_UI = 0.2  # a quarter period is the tie between the two crossings a shorting injection can take
-SETTLE_CYCLES = 8
+SETTLE_CYCLES = 48
 MEASURED_CYCLES = 64
 TRANSISTOR_CYCLES = 10
-TRACK_GEAR = 2  # 1/64 LSB, left for 2^-k after four reversals
+RESIDUAL = 0.004  # worst search residual, fast of target
+ACQUISITION_GEAR = 0  # 16-cycle hold, then 1/4, 1/16 and 1/64 LSB
+TRACK_GEAR = 1  # 1/16 LSB, tracking at once from a start in lock
 GAIN = 9
-OFFSET_LSB = 1  # the transistor run starts this far fast of the settled code
+OFFSET_LSB = 1
+SPUR_CYCLES = 6  # settled cycles of each transistor run that the spur reads
+RUN_MINUTES = 150  # wall-clock guard on the long runs, on a shared machine
 GATE_INPUT = "0.86f"  # output gate's phase input at tt, from the path bench
+BIAS_NODES = ("vpg", "vdeg", "kick", "mid")
+STATE_TIME = 1e-9  # long enough for the output gate and the prescaler to take their running states
+PROBE_EDGE = 1.2e-9
+SHOT_AFTER = 1.3e-9  # the pulse and four ring periods after it, past the detectors' decision
+FREE_START = 0.1e-9
+FREE_STOP = 1.5e-9
+FREE_SETTLED = 0.3e-9
+NEUTRAL_GUESS_UI = -0.07  # the neutral point sat about 17 ps after the pulse's rising crossing
+SHOT_OFFSETS = (0.03, -0.07, -0.17)  # UI of the pulse after the ring's crossing
+CORE_LOADS = "\n".join(f"Cout{k} q{k} 0 {{20f*cap_scale}}" for k in range(10))
 OSDI = spice.ROOT / "build" / "model" / "ring_behav.osdi"
 COSIM = spice.ROOT / "build" / "cosim" / "beaclk_cosim.so"
 
@@ -33,10 +49,16 @@ Rref ref_src ref_in {100*res_scale}
 Cref ref_in 0 {0.15f*cap_scale}
 """
 
+LOGIC_OUTPUTS = ["inj_en", "out_en", "band4", "band3", "band2", "band1", "band0",
+                 "fine6", "fine5", "fine4", "fine3", "fine2", "fine1", "fine0", "pw1", "pw0"]
+
 LOGIC = """
 * LOGIC
 .model adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=5p fall_delay=5p)
-.model dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p)
+* A logic output is unknown until the co-simulation's first event, so each bridge starts at the
+* level that the strapped presets drive from reset on.
+.model dac_low dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=20p t_fall=20p)
+.model dac_high dac_bridge(out_low=0 out_high={vdd} out_undef={vdd} t_rise=20p t_fall=20p)
 .model one d_pullup
 .model zero d_pulldown
 .model ctrl d_cosim(simulation="COSIM" delay=50p)
@@ -46,27 +68,24 @@ Aadc [clk_ref clk_div rst_n d_main d_pol] [dclk_ref dclk_div drst_n dd_main dd_p
 Aone d_one one
 Azero d_zero zero
 Actrl [dclk_ref dclk_div drst_n dd_main dd_pol STRAPS]
-+ [dinj_en dout_en dband4 dband3 dband2 dband1 dband0 dfine6 dfine5 dfine4 dfine3 dfine2 dfine1 dfine0 dpw1 dpw0] ctrl
-Adac [dinj_en dout_en dband4 dband3 dband2 dband1 dband0 dfine6 dfine5 dfine4 dfine3 dfine2 dfine1 dfine0 dpw1 dpw0]
-+ [inj_en_l out_en_l band4_l band3_l band2_l band1_l band0_l fine6_l fine5_l fine4_l fine3_l fine2_l fine1_l fine0_l pw1_l pw0_l] dac
-* wire loads of the logic outputs; a bridge output with no load stalls the step control
-Cw_inj_en_l inj_en_l 0 {0.15f*cap_scale}
-Cw_out_en_l out_en_l 0 {0.15f*cap_scale}
-Cw_band4_l band4_l 0 {0.15f*cap_scale}
-Cw_band3_l band3_l 0 {0.15f*cap_scale}
-Cw_band2_l band2_l 0 {0.15f*cap_scale}
-Cw_band1_l band1_l 0 {0.15f*cap_scale}
-Cw_band0_l band0_l 0 {0.15f*cap_scale}
-Cw_fine6_l fine6_l 0 {0.15f*cap_scale}
-Cw_fine5_l fine5_l 0 {0.15f*cap_scale}
-Cw_fine4_l fine4_l 0 {0.15f*cap_scale}
-Cw_fine3_l fine3_l 0 {0.15f*cap_scale}
-Cw_fine2_l fine2_l 0 {0.15f*cap_scale}
-Cw_fine1_l fine1_l 0 {0.15f*cap_scale}
-Cw_fine0_l fine0_l 0 {0.15f*cap_scale}
-Cw_pw1_l pw1_l 0 {0.15f*cap_scale}
-Cw_pw0_l pw0_l 0 {0.15f*cap_scale}
++ [DIGITAL] ctrl
+BRIDGES
 """
+
+
+def logic(cosim, strap_levels, start_levels, clocks=None):
+    """The co-simulated logic with its bridges and the wire loads of its outputs."""
+    text = LOGIC.replace("COSIM", str(cosim)).replace("STRAPS", strap_levels)
+    text = text.replace("DIGITAL", " ".join(f"d{name}" for name in LOGIC_OUTPUTS))
+    bridges = []
+    for name in LOGIC_OUTPUTS:
+        level = "high" if start_levels[name] else "low"
+        bridges.append(f"Adac_{name} [d{name}] [{name}_l] dac_{level}")
+        bridges.append(f"Cw_{name}_l {name}_l 0 {{0.15f*cap_scale}}")
+    text = text.replace("BRIDGES", "\n".join(bridges))
+    if clocks:
+        text = text.replace("[clk_ref clk_div rst_n", f"[{clocks} rst_n")
+    return text
 
 
 def bits(value, width):
@@ -74,9 +93,16 @@ def bits(value, width):
 
 
 def straps(band, fine, frac, gear, out_en):
-    """The logic's static inputs after d_pol, MSB first: preset_start, out_en_force, gear, gain, presets, pw_trim."""
+    """The logic's static inputs after d_pol, MSB first: test preset, output enable, gear, gain, presets, pulse width."""
     levels = [1, out_en] + bits(gear, 2) + bits(GAIN, 4) + bits(band, 5) + bits(fine, 7) + bits(frac, 5) + [0, 0]
     return " ".join("d_one" if level else "d_zero" for level in levels)
+
+
+def start_levels(band, fine):
+    """Logic outputs while the presets hold the codes: injection on, gate closed, pulse width 0."""
+    levels = {"inj_en": 1, "out_en": 0, "pw1": 0, "pw0": 0}
+    levels |= {f"band{k}": (band >> k) & 1 for k in range(5)}
+    return levels | {f"fine{k}": (fine >> k) & 1 for k in range(7)}
 
 
 def preset(code):
@@ -86,22 +112,115 @@ def preset(code):
 
 
 def core_deck(setting, title, body):
-    # A shunt of 1 Gohm on every node and a guess for the ring supply let the operating point of
-    # the whole core converge; without them gmin and source stepping end in NaN. The shunt leaks
-    # 0.7 nA a node.
     return (f"* {title}\n{spice.head(setting)}.include \"{spice.ROOT}/netlists/ring_osc.sp\"\n"
             f".include \"{spice.ROOT}/netlists/beaclk_core.sp\"\n"
-            f".option rshunt=1e9\n.nodeset v(xcore.xring.vring)=0.43\n"
             f".param f_ref={F_REF} t_ref=1n\nVdd vdd 0 {{vdd}}\n{body}")
 
 
-def ring_kick():
-    """A start for the ring: four stages at their logic levels, so every block behind the
-    buffers has one operating point. The fifth stage fights stage 0, which starts the ring.
-    Plain Newton from zero reaches biases where the device model returns NaN, hence noopiter."""
-    nodes = {"ph0": 0, "ph5": 1, "ph6": 1, "ph1": 0, "ph2": 0, "ph7": 1, "ph8": 1, "ph3": 0}
-    levels = " ".join(f"v(xcore.{node})={'{vdd}' if level else 0}" for node, level in nodes.items())
-    return f".ic {levels}\n.option noopiter\n"
+# START STATE
+# Newton from any guess ends in NaN for the whole core at most codes and every corner, with or
+# without the logic's bridges. Every core deck therefore sets each node with .ic from the core's
+# running state, which makes its operating point trivial, and a start run builds that state with
+# uic from the ring's own state in a ring run and the operating point of the pulse generator's bias.
+
+def bias_deck(setting):
+    return f"""* pulse generator bias
+{spice.head(setting)}Vdd vdd 0 {{vdd}}
+Xbias vbn vdd 0 pg_bias
+.control
+op
+print {" ".join(f"v(xbias.{node})" for node in BIAS_NODES)} v(vbn)
+rusage all
+quit
+.endc
+.end
+"""
+
+
+def bias_point(setting):
+    log, _, cpu = spice.run(setting["dir"] / "bias", "bias", bias_deck(setting), raw=False)
+    found = dict(re.findall(r"(?m)^v\((\S+)\)\s*=\s*(\S+)", log))
+    names = [f"xbias.{node}" for node in BIAS_NODES] + ["vbn"]
+    if any(name not in found for name in names):
+        raise spice.RunError("the bias operating point printed no node voltages")
+    return {name: float(found[name]) for name in names}, cpu
+
+
+def snapshot(raw, time, rename):
+    """Node voltages of a run at one instant, renamed to the deck they restart, device-internal nodes left out."""
+    state = {}
+    for key, value in raw.items():
+        match = re.fullmatch(r"v\(([^#()]+)\)", key)
+        name = match and rename(match[1])
+        if name:
+            state[name] = float(np.interp(time, raw["time"], value))
+    if len(state) < 50:
+        raise spice.RunError(f"only {len(state)} nodes in a start state")
+    return state
+
+
+def ring_state(raw):
+    """The ring's nodes in a ring run, renamed to their place in the core."""
+    def rename(node):
+        if re.fullmatch(r"ph\d|vring", node) or node.startswith("xring."):
+            return f"xcore.{node}"
+        return None
+    return snapshot(raw, raw["time"][-1], rename)
+
+
+def core_state(raw):
+    return snapshot(raw, raw["time"][-1], lambda node: node)
+
+
+def initial(state, levels=None):
+    """.ic lines from a state, with the code nodes inside the core set to the deck's own codes.
+
+    With uic a node left out starts at 0 V, supply nodes included, so that every capacitor to a
+    supply would start charged to the supply. The state must hold vdd for that reason."""
+    values = dict(state)
+    if "vdd" not in values:
+        raise spice.RunError("a start state without the supply")
+    for name, level in (levels or {}).items():
+        values[f"xcore.{name}"] = level
+        values[f"{name}_l"] = level
+    items = [f"v({name})={value:.7g}" for name, value in sorted(values.items())]
+    return "".join(f".ic {' '.join(items[k:k + 8])}\n" for k in range(0, len(items), 8))
+
+
+def code_levels(setting, band, fine):
+    levels = {f"band{k}": (band >> k) & 1 for k in range(5)} | {f"fine{k}": (fine >> k) & 1 for k in range(7)}
+    return {name: setting["vdd"] * level for name, level in levels.items()}
+
+
+def start_deck(setting, band, ring, bias):
+    """The whole core from the ring's state, free-running for STATE_TIME with injection idle.
+
+    Only this deck starts with uic, because the ring's nodes alone leave the operating point
+    of the rest to Newton."""
+    levels = code_levels(setting, band, 64)
+    sources = "\n".join(f"V{name} {name}_l 0 {value:.6g}" for name, value in levels.items())
+    body = f"""
+Vref ref_in 0 0
+{sources}
+Vinj_en inj_en_l 0 {{vdd}}
+Vout_en out_en_l 0 0
+Vpw0 pw0_l 0 0
+Vpw1 pw1_l 0 0
+Xcore ref_in clk_ref clk_div d_main d_pol inj_en_l pw0_l pw1_l out_en_l band0_l band1_l band2_l band3_l band4_l
++ fine0_l fine1_l fine2_l fine3_l fine4_l fine5_l fine6_l
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 vdd 0 beaclk_core
+{CORE_LOADS}
+{initial(ring | {f"xcore.{name}": value for name, value in bias.items()} | {"vdd": setting["vdd"]}, levels)}
+.tran 1p {STATE_TIME} {STATE_TIME - 20e-12} uic
+.control
+run
+rusage all
+write start.raw
+quit
+.endc
+.end
+"""
+    return core_deck(setting, "core start", body)
 
 
 # RING SWEEP
@@ -112,7 +231,7 @@ def sweep_deck(setting, band, fine):
     codes = [f"band{k}" for k in range(5)] + [f"fine{k}" for k in range(7)]
     levels = [(band >> k) & 1 for k in range(5)] + [(fine >> k) & 1 for k in range(7)]
     sources = "\n".join(f"V{name} {name} 0 {'{vdd}' if level else '0'}" for name, level in zip(codes, levels))
-    buffers = "\n".join(f"Xbuf{k} ph{k} bph{k} vdd 0 phase_buf\n"
+    buffers = "\n".join(f"Xbuf{k} ph{k} ph{(k + 5) % 10} bph{k} vdd 0 phase_buf\n"
                          f"Ndp{k} vdd bph{k} vdd vdd pmos_rvt l=20n nfin=4\n"
                          f"Ndn{k} 0 bph{k} 0 0 nmos_rvt l=20n nfin=3\n"
                          f"Ndd{k} 0 bph{k} 0 0 nmos_lvt l=40n nfin=2\n"
@@ -122,7 +241,7 @@ def sweep_deck(setting, band, fine):
 {spice.head(setting)}.include "{spice.ROOT}/netlists/ring_osc.sp"
 Vdd vdd 0 {{vdd}}
 {sources}
-Xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 0 vdd {" ".join(codes)} vdd 0 ring_osc
+Xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 0 vdd {" ".join(codes)} vring vdd 0 ring_osc
 {buffers}
 .ic v(ph0)=0 v(ph5)={{vdd}} v(ph6)={{vdd}} v(ph1)=0
 .tran 1p 3.2n
@@ -146,62 +265,154 @@ def ring_frequency(data):
 
 
 def sweep(setting, points):
+    """Frequency at each (band, fine) point whose deck finds an operating point, and the CPU."""
+    def attempt(job):
+        try:
+            return spice.run(*job)
+        except spice.RunError as error:
+            print(f"sweep point skipped: {error}", file=sys.stderr)
+            return None
+
     jobs = [(setting["dir"] / f"sweep_b{band}_f{fine}", "sweep", sweep_deck(setting, band, fine)) for band, fine in points]
-    results = spice.run_all(jobs, WORKERS)
-    return {point: ring_frequency(raw) for point, (_, raw, _) in zip(points, results)}, sum(cpu for *_, cpu in results)
+    with ThreadPoolExecutor(WORKERS) as pool:
+        results = list(pool.map(attempt, jobs))
+    found = {point: ring_frequency(result[1]) for point, result in zip(points, results) if result}
+    return found, sum(result[2] for result in results if result)
 
 
-def find_code(setting):
-    """Band and real fine code that put the free-running ring on N times the reference."""
+def find_band(setting):
+    """Band whose free-running ring at fine 64 lies nearest N times the reference.
+
+    The ring deck's operating point fails at some bands at ff, so a band whose deck fails is left
+    out of the interpolation, and the bands that remain must still bracket the target."""
     coarse, cpu = sweep(setting, [(band, 64) for band in range(0, 32, 4)])
+    if len(coarse) < 2:
+        raise spice.RunError("fewer than two bands of the ring sweep ran")
 
-    # Frequency falls with the band. The band is taken from a log-linear interpolation at fine
-    # 64, and its own fine sweep then has to reach the target.
+    # Frequency falls with the band, so the band comes from a log-linear interpolation.
     bands = sorted(band for band, _ in coarse)
     logs = [math.log(coarse[band, 64]) for band in bands]
     if not logs[-1] < math.log(F_OUT) < logs[0]:
         raise spice.RunError(f"{F_OUT / 1e9:g} GHz is outside the bands at fine 64: {coarse}")
-    band = int(np.interp(-math.log(F_OUT), [-value for value in logs], bands))
-
-    codes = [0, 32, 64, 96, 127]
-    points, used = sweep(setting, [(band, code) for code in codes if (band, code) not in coarse])
-    cpu += used
-    frequencies = [(coarse | points)[(band, code)] for code in codes]
-    f0, kf, k2 = ring_model.frequency_fit(codes, frequencies, 64)
-    grid = np.linspace(0, 127, 12701)
-    curve = f0 + kf * (grid - 64) + k2 * (grid - 64) ** 2
-    if not curve.min() <= F_OUT <= curve.max():
-        raise spice.RunError(f"band {band} does not reach {F_OUT / 1e9:g} GHz over its fine range: {frequencies}")
-    code = float(grid[np.argmin(abs(curve - F_OUT))])
-    return {"band": band, "code": code, "f0": f0, "kf": kf, "k2": k2, "codes": codes, "frequencies": frequencies}, cpu
+    return int(round(np.interp(-math.log(F_OUT), [-value for value in logs], bands))), cpu
 
 
-# INJECTION STRENGTH
-# One transistor injection on the ring at its operating code, early and late, gives beta,
-# and the pulse's own gate waveform turns that into the model's kinj.
+# FINE CURVE
+# The fine code's curve comes from the whole core, since the ring runs about 2 % slower there
+# than in the sweep deck with its dummy loads, which is many fine LSBs.
 
-def strength_deck(setting, fit, delay):
-    fine, frac = preset(fit["code"])
-    levels = {f"band{k}_l": (fit["band"] >> k) & 1 for k in range(5)} | {f"fine{k}_l": (fine >> k) & 1 for k in range(7)}
-    levels |= {"inj_en_l": 1, "out_en_l": 0, "pw0_l": 0, "pw1_l": 0}
-    sources = "\n".join(f"V{name} {name} 0 {'{vdd}' if level else '0'}" for name, level in levels.items())
+def free_deck(setting, band, fine, state):
+    levels = code_levels(setting, band, fine)
+    sources = "\n".join(f"V{name} {name}_l 0 {value:.6g}" for name, value in levels.items())
     body = f"""
-{REF_SOURCE.replace("{t_ref}", f"{delay}")}
+Vref ref_in 0 0
 {sources}
+Vinj_en inj_en_l 0 {{vdd}}
+Vout_en out_en_l 0 0
+Vpw0 pw0_l 0 0
+Vpw1 pw1_l 0 0
 Xcore ref_in clk_ref clk_div d_main d_pol inj_en_l pw0_l pw1_l out_en_l band0_l band1_l band2_l band3_l band4_l
 + fine0_l fine1_l fine2_l fine3_l fine4_l fine5_l fine6_l
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 vdd 0 beaclk_core
-{ring_kick()}
-.tran 1p {delay + 1.5e-9}
+{CORE_LOADS}
+{initial(state, levels)}
+.tran 1p {FREE_STOP}
 .control
 run
 rusage all
-write strength.raw v(xcore.ph0) v(xcore.ph5) v(xcore.inj) v(xcore.injb) v(ref_in)
+write free.raw v(xcore.ph0) v(xcore.ph5)
+quit
+.endc
+.end
+"""
+    return core_deck(setting, f"free-running core at fine {fine}", body)
+
+
+def find_code(setting, band, state):
+    """The fitted curve of the core's frequency against the fine code, and the code on target."""
+    codes = [0, 32, 64, 96, 127]
+    jobs = [(setting["dir"] / f"free_f{code}", "free", free_deck(setting, band, code, state)) for code in codes]
+    frequencies, cpu = [], 0.0
+    for _, raw, used in spice.run_all(jobs, WORKERS):
+        edges = measure.diff_crossings(raw["time"], raw["v(xcore.ph0)"], raw["v(xcore.ph5)"], "rise")
+        edges = edges[edges > FREE_SETTLED]
+        if len(edges) < 4:
+            raise spice.RunError(f"the free-running core gave {len(edges)} edges")
+        frequencies.append((len(edges) - 1) / (edges[-1] - edges[0]))
+        cpu += used
+    f0, kf, k2 = ring_model.frequency_fit(codes, frequencies, 64)
+    fit = {"band": band, "f0": f0, "kf": kf, "k2": k2, "codes": codes, "frequencies": frequencies}
+    fit["code"] = code_for(fit, F_OUT)
+    return fit, cpu
+
+
+def state_deck(setting, band, fine):
+    """The ring sweep deck at one code, with every node kept over its last 0.1 ns."""
+    text = sweep_deck(setting, band, fine)
+    for old, new in ((".tran 1p 3.2n\n", ".tran 1p 3.2n 3.1n\n"), ("write sweep.raw v(ph0) v(ph5)\n", "write sweep.raw\n")):
+        if old not in text:
+            raise spice.RunError(f"the sweep deck has no line '{old.strip()}'")
+        text = text.replace(old, new)
+    return text
+
+
+def core_start(setting, band):
+    """The whole core's running state at fine 64, and the CPU it took."""
+    jobs = [(setting["dir"] / "state_ring", "sweep", state_deck(setting, band, 64))]
+    with ThreadPoolExecutor(2) as pool:
+        ring_run = pool.submit(spice.run_all, jobs, 1)
+        bias, cpu = bias_point(setting)
+        _, raw, used = ring_run.result()[0]
+    ring = ring_state(raw)
+    _, start, more = spice.run(setting["dir"] / "state_core", "start", start_deck(setting, band, ring, bias))
+
+    # The uic start kicks the header's gate by several mV, and its 0.5 pF settles through the
+    # bias loop over tens of ns, so both bias loops take their nodes from their own runs.
+    held = {name: value for name, value in ring.items() if ".xbias." in name}
+    held |= {f"xcore.{name}": value for name, value in bias.items()}
+    return core_state(start) | held, cpu + used + more
+
+
+# INJECTION STRENGTH
+# Single transistor injections on the ring at its operating code, early, near the neutral point
+# and late, give both sides of the injection, and the pulse's own gate waveform turns them into
+# the model's strength on each side and its neutral point. The free-running part of the probe
+# run gives the ring's levels, crossing and edges.
+
+def strength_deck(setting, fit, delay, state):
+    fine, _ = preset(fit["code"])
+    levels = code_levels(setting, fit["band"], fine)
+    sources = "\n".join(f"V{name} {name}_l 0 {value:.6g}" for name, value in levels.items())
+    vring = vring_node(state)
+    body = f"""
+{REF_SOURCE.replace("{t_ref}", f"{delay}")}
+{sources}
+Vinj_en inj_en_l 0 {{vdd}}
+Vout_en out_en_l 0 0
+Vpw0 pw0_l 0 0
+Vpw1 pw1_l 0 0
+Xcore ref_in clk_ref clk_div d_main d_pol inj_en_l pw0_l pw1_l out_en_l band0_l band1_l band2_l band3_l band4_l
++ fine0_l fine1_l fine2_l fine3_l fine4_l fine5_l fine6_l
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 vdd 0 beaclk_core
+{CORE_LOADS}
+{initial(state, levels)}
+.tran 1p {delay + SHOT_AFTER}
+.control
+run
+rusage all
+write strength.raw v(xcore.ph0) v(xcore.ph5) v(xcore.inj) v(xcore.injb) v(ref_in) v({vring})
 quit
 .endc
 .end
 """
     return core_deck(setting, "one injection", body)
+
+
+def vring_node(state):
+    for name in ("xcore.vring", "xcore.xring.vring"):
+        if name in state:
+            return name
+    raise spice.RunError("the start state holds no ring supply node")
 
 
 def one_shot(raw, f_ring):
@@ -216,7 +427,7 @@ def one_shot(raw, f_ring):
     if len(pulse) != 1:
         raise spice.RunError(f"one reference edge gave {len(pulse)} injection pulses")
     period = 1 / f_ring
-    before = edges[(edges > 1e-9) & (edges < pulse[0] - 0.5 * period)]
+    before = edges[(edges > FREE_START) & (edges < pulse[0] - 0.5 * period)]
     after = edges[edges > pulse[0] + 0.5 * period]
     if len(before) < 3 or len(after) < 2:
         raise spice.RunError("too few ring edges about the injection")
@@ -232,64 +443,104 @@ def one_shot(raw, f_ring):
             "pulse": pulse[0], "nearest": nearest, "period": slope, "intercept": intercept, "time": time[window] - pulse[0], "gating": gating}
 
 
-def strength(setting, fit):
-    """beta and the neutral error of one transistor injection, and the model's kinj and phinj for them.
+def waveform(raw, stop, f_ring):
+    """Levels, crossing level and 20-80 % edges of the free-running ring at stage 0, and its supply."""
+    time = raw["time"]
+    inside = (time > FREE_START) & (time < stop)
+    vring = [key for key in raw if key.endswith("vring)")][0]
+    figures = measure.ring_waveform(time[inside], raw["v(xcore.ph0)"][inside], raw["v(xcore.ph5)"][inside])
+    figures["supply"] = float(np.mean(raw[vring][inside]))
+    figures["frequency"] = f_ring
+    return figures
 
-    A probe run finds the ring's crossings and the pulse's delay, then two runs place the pulse
-    0.1 UI after and before a crossing. The shift is taken as linear in the error between them.
+
+def strength(setting, fit, state):
+    """Phase shift of one transistor injection against the ring's error, and the model fitted to it.
+
+    A probe run finds the ring's crossings and the pulse's delay, then three runs place the pulse
+    about the expected neutral point and 0.1 UI either side of it. The probe's own pulse is a
+    fourth point.
     """
-    t_probe = 2.5e-9
-    _, raw, cpu = spice.run(setting["dir"] / "shot_probe", "strength", strength_deck(setting, fit, t_probe))
+    t_probe = PROBE_EDGE
+    _, raw, cpu = spice.run(setting["dir"] / "shot_probe", "strength", strength_deck(setting, fit, t_probe, state))
     probe = one_shot(raw, fit["f0"])
+    ring = waveform(raw, probe["pulse"] - 0.5 * probe["period"], 1 / probe["period"])
     delay = probe["pulse"] - t_probe
     target = probe["nearest"] + 2 * probe["period"]
-    jobs = [(setting["dir"] / f"shot_{name}", "strength", strength_deck(setting, fit, target + sign * 0.1 * probe["period"] - delay))
-            for name, sign in (("early", 1), ("late", -1))]
-    shots = []
-    for _, raw, used in spice.run_all(jobs, 2):
+
+    jobs = [(setting["dir"] / f"shot_{offset:+.2f}", "strength",
+             strength_deck(setting, fit, target + offset * probe["period"] - delay, state)) for offset in SHOT_OFFSETS]
+    shots = [probe]
+    for _, raw, used in spice.run_all(jobs, WORKERS):
         shots.append(one_shot(raw, fit["f0"]))
         cpu += used
-    (e1, s1), (e2, s2) = ((shot["error"], shot["shift"]) for shot in shots)
-    beta = -(s2 - s1) / (e2 - e1)
-    if not 0 < beta < 1:
-        raise spice.RunError(f"one injection removed {beta:.3f} of the phase error")
-    neutral = e1 + s1 / beta
-    shot = shots[0]
-    kinj = ring_model.kinj_for_strength(beta, fit["f0"], shot["time"], shot["gating"])
-    point, _ = ring_model.lock_point(kinj, fit["f0"], shot["time"], shot["gating"])
-    return {"beta": beta, "neutral": neutral, "kinj": kinj, "phinj": neutral - point, "delay": delay,
-            "grid": (probe["intercept"], probe["period"]),
-            "errors": (e1, e2), "shifts": (s1, s2), "cpu": cpu}
+    shots.sort(key=lambda shot: shot["error"])
+    errors = np.array([shot["error"] for shot in shots])
+    shifts = np.array([shot["shift"] for shot in shots])
+
+    # The model sees the gate waveform of the shot nearest the expected neutral point, on a ring
+    # at the probe's frequency.
+    shot = shots[int(np.argmin(abs(errors - 2 * math.pi * NEUTRAL_GUESS_UI)))]
+    model = ring_model.fit_injection(ring["frequency"], shot["time"], shot["gating"], errors, shifts)
+    model_shifts = ring_model.shifts(model, ring["frequency"], shot["time"], shot["gating"], errors)
+
+    # The lock reference is the error that the pulse retards least, from the fitted model.
+    grid = np.linspace(-math.pi / 2, math.pi / 2, 721)
+    curve = ring_model.shifts(model, ring["frequency"], shot["time"], shot["gating"], grid)
+    return {"errors": errors, "shifts": shifts, "model": model, "model_shifts": model_shifts,
+            "peak": float(grid[np.argmax(curve)]), "peak_shift": float(curve.max()), "ring": ring, "delay": delay,
+            "grid": (probe["intercept"], probe["period"]), "cpu": cpu}
 
 
 # SETTLING RUN
 # Behavioural ring and divider fitted above; pulse generator, its bias, the detectors and the
 # phase buffers that feed them are transistors, and the logic runs through d_cosim.
 
-def start_phase(fit, fine_code):
-    """theta0 that leaves the model START_ERROR_UI late at the first injection.
+def frequency(fit, code):
+    return fit["f0"] + fit["kf"] * (code - 64) + fit["k2"] * (code - 64) ** 2
 
-    The ring runs at fine 64 until the logic loads its preset (third clk_ref edge), then at the
-    preset, and injection starts at the fourth edge.
+
+def code_for(fit, target):
+    """Real fine code at which the fitted ring runs at target."""
+    grid = np.linspace(0, 127, 12701)
+    curve = frequency(fit, grid)
+    if not curve.min() <= target <= curve.max():
+        raise spice.RunError(f"band {fit['band']} does not reach {target / 1e9:.4f} GHz")
+    return float(grid[np.argmin(abs(curve - target))])
+
+
+def start_phase(fit, shot, code):
+    """theta0 that leaves the model START_ERROR_UI late of the lock reference at the first pulse.
+
+    The presets hold the code from reset on and injection is on from the first reference edge.
     """
-    def frequency(code):
-        return fit["f0"] + fit["kf"] * (code - 64) + fit["k2"] * (code - 64) ** 2
-
-    load, start = 1e-9 + 2 / F_REF, 1e-9 + 3 / F_REF
-    drift = 2 * math.pi * ((frequency(64) - F_OUT) * load + (frequency(fine_code) - F_OUT) * (start - load))
-    return -2 * math.pi * START_ERROR_UI - drift
+    first = 1e-9 + shot["delay"]
+    wanted = shot["peak"] - 2 * math.pi * START_ERROR_UI
+    return float(np.angle(np.exp(1j * (wanted - 2 * math.pi * frequency(fit, code) * first))))
 
 
-def settling_deck(setting, fit, shot):
-    fine, frac = preset(fit["code"])
-    f0, kf, k2 = fit["f0"], fit["kf"], fit["k2"]
-    cycles = SETTLE_CYCLES + MEASURED_CYCLES + 4
+def settling_deck(setting, fit, shot, bias):
+    """The settling run's deck, its preset code and its stop time.
+
+    Newton fails this deck's operating point at ss as it does the core's, so it starts with uic,
+    the pulse generator's bias at its own operating point and the rest settling within the first
+    reference period, before the first pulse."""
+    code = code_for(fit, F_OUT * (1 + RESIDUAL))
+    fine, frac = preset(code)
+    kinj, late, phinj, loss = shot["model"]
+    ring = shot["ring"]
+    slope = ring_model.slope_for_edge(ring["frequency"], 0.5 * (ring["rise"] + ring["fall"]),
+                                      (ring["crossing"] - ring["low"]) / (ring["high"] - ring["low"]))
+    stop = 1e-9 + (SETTLE_CYCLES + MEASURED_CYCLES + 1) / F_REF
     body = f"""
 {REF_SOURCE}
 * RING AND DIVIDER
-.model ringm ring_behav f0={f0} kf={kf} k2={k2} code0=64 fc={F_OUT} kinj={shot["kinj"]} phinj={shot["phinj"]}
-+ theta0={start_phase(fit, fine + frac / 32)} trf=15p trfdiv=25p steps=60 injsteps=20
-Nring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 div inj injb fine0_l fine1_l fine2_l fine3_l fine4_l fine5_l fine6_l vdd 0 ringm
+.model ringm ring_behav f0={fit["f0"]} kf={fit["kf"]} k2={fit["k2"]} code0=64 fc={F_OUT}
++ kinj={kinj} late={late} phinj={phinj} loss={loss} theta0={start_phase(fit, shot, fine + frac / 32)}
++ vsupply={ring["supply"]} vhigh={ring["high"]} vlow={ring["low"]}
++ crossing={(ring["crossing"] - ring["low"]) / (ring["high"] - ring["low"])}
++ trf={ring_model.transition_for_slope(fit["f0"], slope)} trfdiv=25p rout=200 steps=60 injsteps=20
+Nring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 div inj injb vring fine0_l fine1_l fine2_l fine3_l fine4_l fine5_l fine6_l vdd 0 ringm
 
 * INJECTION
 Xbias vbn vdd 0 pg_bias
@@ -298,26 +549,41 @@ Xpulse ref_in inj injb strobe inj_en_l pw0_l pw1_l vbn vdd 0 pulse_gen
 Xinj_load 0 vdd held_p held_n inj injb vdd 0 ring_stage
 
 * DETECTORS
-Xbuf0 ph0 bph0 vdd 0 phase_buf
-Xbuf5 ph5 bph5 vdd 0 phase_buf
-Xbuf7 ph7 bph7 vdd 0 phase_buf
-Xbuf2 ph2 bph2 vdd 0 phase_buf
+Xbuf0 ph0 ph5 bph0 vdd 0 phase_buf
+Xbuf5 ph5 ph0 bph5 vdd 0 phase_buf
+Xbuf7 ph7 ph2 bph7 vdd 0 phase_buf
+Xbuf2 ph2 ph7 bph2 vdd 0 phase_buf
 Xpd_main bph0 bph5 strobe d_main vdd 0 bbpd
 Xpd_pol bph7 bph2 strobe d_pol vdd 0 bbpd
-{LOGIC.replace("COSIM", str(COSIM)).replace("STRAPS", straps(fit["band"], fine, frac, TRACK_GEAR, 0))
-     .replace("[clk_ref clk_div rst_n", "[ref_in div rst_n")}
-.tran 1p {1e-9 + cycles / F_REF}
+{logic(COSIM, straps(fit["band"], fine, frac, ACQUISITION_GEAR, 0), start_levels(fit["band"], fine), "ref_in div")}
+* wire loads
+Cw_ph0 ph0 0 {{0.15f*cap_scale}}
+Cw_ph5 ph5 0 {{0.15f*cap_scale}}
+Cw_ph7 ph7 0 {{0.15f*cap_scale}}
+Cw_ph2 ph2 0 {{0.15f*cap_scale}}
+Cw_vring vring 0 {{0.15f*cap_scale}}
+Cw_div div 0 {{0.15f*cap_scale}}
+Cw_inj inj 0 {{0.15f*cap_scale}}
+Cw_injb injb 0 {{0.15f*cap_scale}}
+Cw_strobe strobe 0 {{0.15f*cap_scale}}
+{initial(bias | {"vdd": setting["vdd"]})}
+.tran 1p {stop} uic
 .control
 pre_osdi {OSDI}
 run
 rusage all
-write settling.raw v(ph0) v(ph5) v(ref_in) v(strobe) v(d_main) v(d_pol) v(inj_en_l)
+write settling.raw v(ph0) v(ph5) v(ref_in) v(inj) v(injb) v(strobe) v(d_main) v(d_pol) v(inj_en_l) v(vring)
 + v(fine0_l) v(fine1_l) v(fine2_l) v(fine3_l) v(fine4_l) v(fine5_l) v(fine6_l)
 quit
 .endc
 .end
 """
-    return core_deck(setting, "settling run", body)
+    return core_deck(setting, "settling run", body), code, stop
+
+
+def reached(raw, stop, name):
+    if raw["time"][-1] < stop - 1e-12:
+        raise spice.RunError(f"{name} stopped at {raw['time'][-1] * 1e9:.3f} ns of {stop * 1e9:.3f} ns")
 
 
 def settled(raw, prefix=""):
@@ -330,39 +596,50 @@ def settled(raw, prefix=""):
     return edges, refs, phase
 
 
+def pulses(raw, prefix=""):
+    time = raw["time"]
+    return measure.crossings(time, raw[f"v({prefix}inj)"] - raw[f"v({prefix}injb)"], 0.0, "rise")
+
+
 def fine_code(raw):
     """The fine code at each sample, from the logic side of the code buffers."""
     vdd = max(raw["v(ref_in)"])
     return sum((raw[f"v(fine{k}_l)"] > vdd / 2).astype(int) << k for k in range(7))
 
 
-# TRANSISTOR RUN
-# Every analog block as transistors and the logic through d_cosim, started from the codes that
-# the settling run left from reset on, and the ring kicked so that the first pulse finds it in lock.
+def time_mean(time, value, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 10:
+        raise spice.RunError("too few samples to average")
+    return float(np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
 
-def transistor_deck(setting, band, fine, frac, gear, out_en, name, t_ref):
-    stop = t_ref + (TRANSISTOR_CYCLES + 0.25) / F_REF
-    loads = "\n".join(f"Cout{k} q{k} 0 {{20f*cap_scale}}" for k in range(10))
+
+# TRANSISTOR RUNS
+# Every analog block as transistors and the logic through d_cosim, from the core's running state
+# at codes one LSB either side of the detectors' balance, the first reference edge placed so that
+# its pulse meets the ring at the neutral point.
+
+def transistor_deck(setting, band, fine, frac, state, t_ref, stop):
+    vring = vring_node(state)
     body = f"""
 {REF_SOURCE.replace("{t_ref}", f"{t_ref}")}
 Xcore ref_in clk_ref clk_div d_main d_pol inj_en_l pw0_l pw1_l out_en_l band0_l band1_l band2_l band3_l band4_l
 + fine0_l fine1_l fine2_l fine3_l fine4_l fine5_l fine6_l
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 vdd 0 beaclk_core
-{loads}
-{ring_kick()}
-{LOGIC.replace("COSIM", str(COSIM)).replace("STRAPS", straps(band, fine, frac, gear, out_en))}
-.tran 1.25p {stop}
-.meas tran supply_current avg i(Vdd) from={stop - 4 / F_REF} to={stop}
+{CORE_LOADS}
+{logic(COSIM, straps(band, fine, frac, TRACK_GEAR, 1), start_levels(band, fine))}
+{initial(state, code_levels(setting, band, fine) | {"inj_en": setting["vdd"], "out_en": 0, "pw0": 0, "pw1": 0})}
+.tran 1p {stop}
 .control
 run
 rusage all
-write {name}.raw v(xcore.ph0) v(xcore.ph5) v(ref_in) v(d_main) v(d_pol) v(clk_div) v(q0) v(inj_en_l)
-+ v(fine0_l) v(fine1_l) v(fine2_l) v(fine3_l) v(fine4_l) v(fine5_l) v(fine6_l)
+write transistor.raw v(xcore.ph0) v(xcore.ph5) v(ref_in) v(d_main) v(d_pol) v(clk_div) v(q0) v(xcore.inj) v(xcore.injb)
++ v(fine0_l) v(fine1_l) v(fine2_l) v(fine3_l) v(fine4_l) v(fine5_l) v(fine6_l) v({vring}) i(vdd)
 quit
 .endc
 .end
 """
-    return core_deck(setting, f"transistor run {name}", body)
+    return core_deck(setting, "transistor run", body)
 
 
 def decisions(raw, refs):
@@ -381,62 +658,99 @@ def edges_per_cycle(edges, refs):
 def settle(setting, fit, shot):
     """The settling run and its figures. Also writes the lock transient for the plot."""
     folder = setting["dir"]
-    _, raw, cpu = spice.run(folder / "settling", "settling", settling_deck(setting, fit, shot), minutes=60)
+    bias, cpu = bias_point(setting)
+    deck, start_code, stop = settling_deck(setting, fit, shot, bias)
+    _, raw, used = spice.run(folder / "settling", "settling", deck, minutes=RUN_MINUTES)
+    cpu += used
+    reached(raw, stop, "the settling run")
     edges, refs, phase = settled(raw)
     if len(phase) < SETTLE_CYCLES + MEASURED_CYCLES:
         raise spice.RunError(f"the settling run covered {len(phase)} reference cycles")
     counts = edges_per_cycle(edges, refs)[-MEASURED_CYCLES:]
     early = decisions(raw, refs)[-MEASURED_CYCLES:]
     code = fine_code(raw)
-    last = raw["time"] > refs[-MEASURED_CYCLES - 1]
-    np.savetxt(folder / "lock_transient.csv", np.column_stack([refs[:len(phase)], phase,
-               np.interp(refs[:len(phase)], raw["time"], code)]), delimiter=",",
+    time = raw["time"]
+    balanced = time_mean(time, code, refs[-MEASURED_CYCLES - 1], refs[-1])
+
+    # Detector point: the injected stage's crossing nearest each pulse, against its reference edge
+    injections = pulses(raw)
+    injections = injections[injections < refs[-1]]
+    detector = measure.nearest_offsets(edges, injections)
+    cycle = np.searchsorted(refs, injections) - 1
+    point = injections - refs[cycle] + detector
+    omega = 2 * math.pi * F_OUT
+    start_error = (detector[-MEASURED_CYCLES:].mean() - detector[0]) * F_OUT
+    np.savetxt(folder / "lock_transient.csv", np.column_stack([refs[cycle], point - point[-MEASURED_CYCLES:].mean(),
+               np.interp(refs[cycle], time, code)]), delimiter=",",
                header="time_s,phase_error_s,fine_code", comments="")
-    return {"freq_error_ppm": abs(measure.freq_error_ppm(edges, F_OUT, MEASURED_CYCLES / F_REF)),
-            "phase_drift_ps": measure.phase_drift_ps(phase[-MEASURED_CYCLES:]),
+    last = time > refs[-3]
+    model = measure.ring_waveform(time[last], raw["v(ph0)"][last], raw["v(ph5)"][last])
+    return {"model_ring_high_v": model["high"], "model_ring_low_v": model["low"],
+            "model_ring_crossing_v": model["crossing"], "model_ring_rise_ps": model["rise"] * 1e12,
+            "model_ring_fall_ps": model["fall"] * 1e12, "model_ring_supply_v": time_mean(time, raw["v(vring)"], refs[-3], refs[-1]),
+            "freq_error_ppm": abs(measure.freq_error_ppm(edges, F_OUT, MEASURED_CYCLES / F_REF)),
+            "phase_drift_ps": measure.phase_drift_ps(point[-MEASURED_CYCLES:]),
+            "settling_start_code": start_code,
+            "settling_start_offset_pct": (frequency(fit, start_code) / F_OUT - 1) * 100,
+            "settling_start_error_ui": start_error,
+            "settling_start_error_reference_ui": (shot["peak"] + omega * detector[0]) / (2 * math.pi),
             "settling_slips": int(np.sum(counts != N)),
             "settling_early_share": early.mean(),
-            "settling_fine_mean": code[last].mean(),
-            "settling_start_error_ui": (phase[1] - phase[-MEASURED_CYCLES:].mean()) * F_OUT,
+            "settling_fine_mean": balanced,
+            "settling_end_offset_pct": (frequency(fit, balanced) / F_OUT - 1) * 100,
             "settling_cpu_s": cpu}
 
 
-def transistor(setting, fit, shot, balanced):
-    """The ten-cycle transistor run and its figures.
-
-    It starts OFFSET_LSB fast of the code that the settling run left, in the 1/8 LSB gear, so
-    the detector must call the ring early and the logic must raise the fine code.
-    """
-    fine, frac = preset(balanced - OFFSET_LSB)
-
-    # The first reference edge is placed so that its pulse meets the ring's crossing at the
-    # neutral point, as the free-running start of the injection runs above showed it.
+def transistor_runs(setting, fit, shot, state, balanced):
+    """The two ten-cycle transistor runs, one LSB fast and one slow of the balanced code."""
     intercept, period = shot["grid"]
     crossing = intercept + period * math.ceil((1e-9 - intercept) / period)
-    t_ref = crossing + shot["neutral"] / (2 * math.pi) * period - shot["delay"]
-    deck = transistor_deck(setting, fit["band"], fine, frac, 1, 1, "transistor", t_ref)
-    log, raw, cpu = spice.run(setting["dir"] / "transistor", "transistor", deck, minutes=50)
+    t_ref = crossing + shot["peak"] / (2 * math.pi) * period - shot["delay"]
+    stop = t_ref + (TRANSISTOR_CYCLES + 0.25) / F_REF
+    runs = {"fast": balanced - OFFSET_LSB, "slow": balanced + OFFSET_LSB}
+    jobs = []
+    for name, code in runs.items():
+        fine, frac = preset(code)
+        jobs.append((setting["dir"] / f"transistor_{name}", "transistor",
+                     transistor_deck(setting, fit["band"], fine, frac, state, t_ref, stop), RUN_MINUTES))
+    figures, phases, errors, cpu = {}, [], 0, 0.0
+    for (name, code), (_, raw, used) in zip(runs.items(), spice.run_all(jobs, 2)):
+        reached(raw, stop, f"the {name} transistor run")
+        time = raw["time"]
+        edges, refs, _ = settled(raw, "xcore.")
+        window = refs[-TRANSISTOR_CYCLES - 1:]
+        if len(window) != TRANSISTOR_CYCLES + 1:
+            raise spice.RunError(f"the {name} transistor run covered {len(refs) - 1} reference cycles")
+        counts = edges_per_cycle(edges, window)
+        divided = measure.crossings(time, raw["v(clk_div)"], 0.5 * setting["vdd"], "rise")
+        divided_counts = edges_per_cycle(divided, window)
+        early = decisions(raw, window).mean()
+        fine, frac = preset(code)
+        rise = time_mean(time, fine_code(raw), window[-4], window[-1]) - (fine + frac / 32)
+        right = early > 0.5 and rise > 0 if name == "fast" else early < 0.5 and rise < 0
+        slips = int(np.sum(counts != N) + np.sum(divided_counts != N // 8))
+        errors += slips + (not right)
+        supply = -time_mean(time, raw["i(vdd)"], window[-5], window[-1]) * setting["vdd"] * 1e3
+        figures |= {f"transistor_{name}_count_errors": slips,
+                    f"transistor_{name}_early_share": early,
+                    f"transistor_{name}_fine_rise": rise,
+                    f"transistor_{name}_power_mw": supply,
+                    f"transistor_{name}_cpu_s": used}
+        cpu += used
+        if not slips:
+            phases.append(measure.edge_phase(edges, window[-SPUR_CYCLES - 1:], N))
+            figures[f"transistor_{name}_spur_dbc"] = measure.spur_dbc(
+                edges[(edges >= window[-SPUR_CYCLES - 1]) & (edges < window[-1])], F_REF, F_OUT)
+    figures["transistor_errors"] = errors
 
-    edges, refs, _ = settled(raw, "xcore.")
-    window = refs[-TRANSISTOR_CYCLES - 1:]
-    counts = edges_per_cycle(edges, window)
-    divided = measure.crossings(raw["time"], raw["v(clk_div)"], 0.5 * setting["vdd"], "rise")
-    gate = measure.crossings(raw["time"], raw["v(q0)"], 0.5 * setting["vdd"], "rise")
-    current = [float(line.split("=")[1].split()[0]) for line in log.split("\n") if line.startswith("supply_current")]
-    if len(current) != 1:
-        raise spice.RunError("the transistor run measured no supply current")
-    last = edges[edges > window[0]]
-    code = fine_code(raw)
-    return {"transistor_ring_edges_per_cycle_min": counts.min(),
-            "transistor_ring_edges_per_cycle_max": counts.max(),
-            "transistor_div_edges_per_cycle": len(divided[divided > window[0]]) / TRANSISTOR_CYCLES,
-            "transistor_gate_edges_per_cycle": len(gate[gate > window[0]]) / TRANSISTOR_CYCLES,
-            "transistor_freq_error_ppm": abs(measure.freq_error_ppm(last, F_OUT, (TRANSISTOR_CYCLES - 1) / F_REF)),
-            "transistor_early_share": decisions(raw, refs).mean(),
-            "transistor_fine_rise": code[raw["time"] > refs[-2]].mean() - (fine + frac / 32),
-            "spur_dbc": measure.spur_dbc(last[-(N * (TRANSISTOR_CYCLES - 1)):], F_REF, F_OUT),
-            "power_mw": -current[0] * setting["vdd"] * 1e3,
-            "transistor_cpu_s": cpu}
+    # A run that slipped has no settled spur, and the bench fails after printing the rest.
+    if len(phases) != len(runs):
+        print_figures(figures)
+        raise spice.RunError("a transistor run slipped a ring cycle, so the spur at the balanced code is not measured")
+    figures["spur_dbc"] = measure.balanced_spur_dbc(phases, N)
+    figures["power_mw"] = 0.5 * (figures["transistor_fast_power_mw"] + figures["transistor_slow_power_mw"])
+    figures["transistor_cpu_s"] = cpu
+    return figures
 
 
 def main():
@@ -445,15 +759,33 @@ def main():
         if not path.is_file():
             raise spice.RunError(f"{path} is missing: run make first")
 
-    fit, cpu = find_code(setting)
-    shot = strength(setting, fit)
-    figures = {"band": fit["band"], "fine_preset": fit["code"], "fine_lsb_pct": -fit["kf"] / F_OUT * 100,
-               "beta": shot["beta"], "lock_range_mhz": shot["beta"] * F_REF / (2 * math.pi) / 1e6,
-               "neutral_ps": shot["neutral"] / (2 * math.pi * F_OUT) * 1e12, "fit_cpu_s": cpu + shot["cpu"]}
-    figures |= settle(setting, fit, shot)
-    figures |= transistor(setting, fit, shot, figures["settling_fine_mean"])
+    band, cpu = find_band(setting)
+    state, used = core_start(setting, band)
+    fit, more = find_code(setting, band, state)
+    used += more
+    shot = strength(setting, fit, state)
+    ring = shot["ring"]
+    kinj, late, phinj, loss = shot["model"]
+    figures = {"band": fit["band"], "fine_target": fit["code"], "fine_lsb_pct": -fit["kf"] / F_OUT * 100}
+    for k, (error, shift, model) in enumerate(zip(shot["errors"], shot["shifts"], shot["model_shifts"])):
+        figures |= {f"injection{k}_error_ui": error / (2 * math.pi), f"injection{k}_shift_rad": shift,
+                    f"model_injection{k}_shift_rad": model}
+    figures |= {"model_kinj": kinj, "model_late": late, "model_phinj_rad": phinj, "model_loss": loss,
+                "lock_reference_ui": shot["peak"] / (2 * math.pi), "lock_reference_shift_rad": shot["peak_shift"],
+                "ring_high_v": ring["high"], "ring_low_v": ring["low"], "ring_crossing_v": ring["crossing"],
+                "ring_rise_ps": ring["rise"] * 1e12, "ring_fall_ps": ring["fall"] * 1e12, "ring_supply_v": ring["supply"],
+                "fit_cpu_s": cpu + used + shot["cpu"]}
+    print_figures(figures)
+    settling = settle(setting, fit, shot)
+    print_figures(settling)
+    transistors = transistor_runs(setting, fit, shot, state, settling["settling_fine_mean"])
+    print_figures(transistors)
+    print_figures({"loop_cpu_s": figures["fit_cpu_s"] + settling["settling_cpu_s"] + transistors["transistor_cpu_s"]})
+
+
+def print_figures(figures):
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value:.6g}", flush=True)
 
 
 if __name__ == "__main__":

@@ -122,6 +122,43 @@ def _edges(edge_times, least=2):
     return edges
 
 
+# RING WAVEFORM
+
+def ring_waveform(time, vp, vn):
+    """Levels, crossing level and 20-80 % edge times of a ring node vp beside its complement vn.
+
+    high and low are the means of vp's highest and lowest sample in each whole period between its
+    rising crossings with vn; crossing is the mean level of vp where it meets vn, both edges.
+    """
+    time = np.asarray(time, dtype=float)
+    vp = np.asarray(vp, dtype=float)
+    vn = np.asarray(vn, dtype=float)
+    if vp.shape != time.shape or vn.shape != time.shape:
+        raise ValueError("time, vp and vn must have the same length")
+    rises = diff_crossings(time, vp, vn, "rise")
+    falls = diff_crossings(time, vp, vn, "fall")
+    if rises.size < 3 or falls.size < 2:
+        raise ValueError(f"{rises.size} rising and {falls.size} falling crossings, a few whole periods needed")
+    periods = [(time >= start) & (time < stop) for start, stop in zip(rises[:-1], rises[1:])]
+    high = float(np.mean([vp[inside].max() for inside in periods]))
+    low = float(np.mean([vp[inside].min() for inside in periods]))
+    if not high > low:
+        raise ValueError("the node does not swing")
+    crossing = float(np.mean(np.interp(np.concatenate([rises, falls]), time, vp)))
+
+    # Each edge is timed from its last 20 % crossing to the next 80 % crossing
+    def edge(first, second, kind):
+        starts = crossings(time, vp, low + first * (high - low), kind)
+        ends = crossings(time, vp, low + second * (high - low), kind)
+        spans = [ends[ends > start][0] - start for start in starts if np.any(ends > start)]
+        if len(spans) < 2:
+            raise ValueError(f"fewer than two {kind} edges")
+        return float(np.mean(spans))
+
+    return {"high": high, "low": low, "crossing": crossing,
+            "rise": edge(0.2, 0.8, "rise"), "fall": edge(0.8, 0.2, "fall")}
+
+
 # FREQUENCY AND PHASE
 
 def freq_error_ppm(edge_times, f_target, window):
@@ -168,6 +205,20 @@ def phase_error(edge_times, ref_times, n, unit="s"):
     return np.array(means)
 
 
+def nearest_offsets(edge_times, instants):
+    """Offset of the edge nearest each instant from that instant, in seconds (positive = edge later)."""
+    edges = _edges(edge_times)
+    instants = np.asarray(instants, dtype=float)
+    if instants.ndim != 1 or instants.size == 0 or not np.all(np.isfinite(instants)):
+        raise ValueError("instants must be a non-empty 1-D array of finite times")
+    if instants.min() < edges[0] or instants.max() > edges[-1]:
+        raise ValueError("an instant lies outside the edges")
+    after = np.clip(np.searchsorted(edges, instants), 1, edges.size - 1)
+    before = after - 1
+    pick = np.where(edges[after] - instants < instants - edges[before], after, before)
+    return edges[pick] - instants
+
+
 def phase_drift_ps(per_cycle_phase, cycles=64):
     """Change of the mean phase error (seconds per reference cycle) between the
     two halves of the last `cycles` cycles, absolute, in ps."""
@@ -203,8 +254,16 @@ def sidebands_dbc(edge_times, f_ref, f_out):
     if abs(spacing * f_out - 1.0) > 0.01:
         raise ValueError(f"edge rate {1 / spacing:.6g} Hz is not f_out = {f_out:.6g} Hz")
     k = np.arange(edges.size)
-    phi = 2 * np.pi * f_out * (edges - edges[0] - k * spacing)
+    return phase_sidebands_dbc(2 * np.pi * f_out * (edges - edges[0] - k * spacing), n)
 
+
+def phase_sidebands_dbc(phi, n):
+    """Sideband levels in dBc at h * f_ref, h = 1 .. n/2, of a clock phase phi in radians sampled
+    at each of its edges, n edges a reference period, over whole reference periods."""
+    phi = np.asarray(phi, dtype=float)
+    if phi.ndim != 1 or phi.size < 2 * n or phi.size % n or not np.all(np.isfinite(phi)):
+        raise ValueError(f"{phi.size} phase samples are not two or more whole periods of {n}")
+    periods = phi.size // n
     peak = 2 * np.abs(np.fft.rfft(phi)) / phi.size
     harmonics = np.arange(1, n // 2 + 1)
     peak = peak[harmonics * periods]
@@ -221,6 +280,39 @@ def sidebands_dbc(edge_times, f_ref, f_out):
 def spur_dbc(edge_times, f_ref, f_out):
     """Largest reference sideband (any multiple of f_ref up to f_out / 2) in dBc."""
     return float(worst(sidebands_dbc(edge_times, f_ref, f_out)))
+
+
+def edge_phase(edge_times, ref_times, n):
+    """Phase in radians of each ring edge against a grid of n edges a reference period, fitted to
+    the edges themselves, over the whole reference periods between ref_times. Each period must hold
+    exactly n edges."""
+    edges = _edges(edge_times)
+    refs = _edges(ref_times)
+    inside = edges[(edges >= refs[0]) & (edges < refs[-1])]
+    counts = np.histogram(inside, bins=refs)[0]
+    if np.any(counts != n):
+        raise ValueError(f"reference periods hold {counts.tolist()} edges, {n} expected in each")
+    periods = counts.size
+    if periods < 2:
+        raise ValueError("two or more reference periods are needed")
+
+    # Grid from the first and last period means, as in sidebands_dbc
+    spacing = (inside[-n:].mean() - inside[:n].mean()) / ((periods - 1) * n)
+    k = np.arange(inside.size)
+    return 2 * np.pi * (inside - inside[0] - k * spacing) / spacing
+
+
+def balanced_spur_dbc(runs, n):
+    """Largest reference sideband of the mean phase of runs made at equal and opposite code
+    offsets, each given as the edge_phase of the same number of whole reference periods.
+
+    The offset's own sawtooth flips its sign between the runs and cancels, which leaves the
+    phase that the injection imposes at the code between them.
+    """
+    phases = [np.asarray(phase, dtype=float) for phase in runs]
+    if len(phases) < 2 or len({phase.size for phase in phases}) != 1:
+        raise ValueError("two or more runs of equal length are needed")
+    return float(worst(phase_sidebands_dbc(np.mean(phases, axis=0), n)))
 
 
 # WORST CASE

@@ -18,7 +18,7 @@ import measure  # noqa: E402
 trapezoid = getattr(np, "trapezoid", None) or np.trapz
 
 DECKS = Path(__file__).resolve().parent / "osc"
-WORKERS = 4
+WORKERS = 3
 
 BANDS = 32
 FINE_CODES = (0, 64, 127)
@@ -54,11 +54,24 @@ JUDGED_PERIODS = 3
 CLOCK_STEPS = 40
 LONGEST_CLOCK_STEP = 3e-12
 
+# Phase buffers. Each is judged over whole periods at the codes nearest these frequencies,
+# after the first BUFFER_SKIPPED periods of each code.
+BUFFER_FREQUENCIES = (3.5e9, 4.0e9, 4.5e9)
+BUFFER_PERIODS = 6
+BUFFER_SKIPPED = 2
+BUFFER_STEPS = 200
+LONGEST_BUFFER_STEP = 1e-12
+PAIRS = 5
+
 RETRIES = 2
 RETRY_STEP = 0.6
 STALLED = re.compile(r"(?i)timestep too small")
 FATAL = re.compile(r"(?im)^.*(\berror\b|fatal|aborted|timestep too small|unknown model type|unable to find|"
                    r"cannot open|is not a valid|simulation interrupted|no such vector).*$")
+
+
+RING_VECTORS = ("v(ph0)", "v(ph5)", "v(vring)", "i(vring)")
+BUFFER_VECTORS = tuple(f"v(ph{k})" for k in range(10)) + tuple(f"v(bph{k})" for k in range(10))
 
 
 class BenchError(Exception):
@@ -136,6 +149,51 @@ def highest_passing(ratios, passed):
             break
         best = float(ratios[index])
     return best
+
+
+def buffer_skew(time, ring, buffered, vdd, start, stop, period):
+    """Largest skew in seconds, either sign, between complementary buffered phases. At every
+    crossing of ring[k] and ring[k + 5] inside [start, stop], buffered[k] and buffered[k + 5] are
+    timed at vdd / 2 (one rising, one falling) and the skew is the first's time minus the second's.
+    Each must switch within half a period after the ring's crossing. Returns (skew, mean delay)."""
+    skews, delays = [], []
+    for k in range(PAIRS):
+        first, second = buffered[k], buffered[k + PAIRS]
+        for edge, other in (("rise", "fall"), ("fall", "rise")):
+            ring_edges = measure.diff_crossings(time, ring[k], ring[k + PAIRS], edge, HYSTERESIS)
+            ring_edges = ring_edges[(ring_edges >= start) & (ring_edges <= stop - period / 2)]
+            if ring_edges.size == 0:
+                raise BenchError(f"no {edge} crossing of ring nodes {k} and {k + PAIRS} in the window")
+            mine = measure.crossings(time, first, vdd / 2, edge, 0.2 * vdd)
+            theirs = measure.crossings(time, second, vdd / 2, other, 0.2 * vdd)
+            for crossing in ring_edges:
+                a = mine[(mine > crossing) & (mine < crossing + period / 2)]
+                b = theirs[(theirs > crossing) & (theirs < crossing + period / 2)]
+                if a.size != 1 or b.size != 1:
+                    raise BenchError(f"buffered phases {k} and {k + PAIRS} do not switch once each within half a "
+                                     f"period of the ring's crossing at {crossing * 1e9:.4f} ns")
+                skews.append(a[0] - b[0])
+                delays += [a[0] - crossing, b[0] - crossing]
+    skews = np.array(skews)
+    return float(skews[np.argmax(np.abs(skews))]), float(np.mean(delays))
+
+
+def buffer_duty(time, buffered, vdd, start, stop):
+    """Smallest and largest high time of the buffered phases at vdd / 2, in % of each whole period
+    between two rising crossings inside [start, stop]."""
+    duties = []
+    for k, wave in enumerate(buffered):
+        rises = measure.crossings(time, wave, vdd / 2, "rise", 0.2 * vdd)
+        falls = measure.crossings(time, wave, vdd / 2, "fall", 0.2 * vdd)
+        rises = rises[(rises >= start) & (rises <= stop)]
+        if rises.size < 2:
+            raise BenchError(f"buffered phase {k} has {rises.size} rising crossings in the window, 2 needed")
+        for begin, end in zip(rises[:-1], rises[1:]):
+            inside = falls[(falls > begin) & (falls < end)]
+            if inside.size != 1:
+                raise BenchError(f"buffered phase {k} falls {inside.size} times in one period")
+            duties.append((inside[0] - begin) / (end - begin) * 100)
+    return min(duties), max(duties)
 
 
 # DECKS
@@ -248,9 +306,9 @@ def run_chain(job):
         return deck.substitute(
             header=place["header"], netlist=place["netlist"], ring=place["ring"],
             temperature=temperature_line(temp, place["temp"]), codes=code_sources(codes, changes),
-            initial="" if calibrating else f".ic v(xring.vring)={vring:.4f}",
-            step=f"{length:.4g}", stop=f"{stop:.5e}", output="run.raw")
-    data = simulate(folder, render, step, ("time", "v(ph0)", "v(ph5)", "v(xring.vring)", "i(vring)"))
+            initial="" if calibrating else f".ic v(vring)={vring:.4f}",
+            step=f"{length:.4g}", stop=f"{stop:.5e}", vectors=" ".join(RING_VECTORS), output="run.raw")
+    data = simulate(folder, render, step, ("time",) + RING_VECTORS)
     rows = []
     bounds = [START] + changes[1:] + [stop]
     for code, start, end in zip(codes, bounds[:-1], bounds[1:]):
@@ -262,8 +320,49 @@ def run_chain(job):
             raise BenchError(f"band {code[0]} fine {code[1]} at {temp:g} C: {error}") from None
         inside = (data["time"] >= start) & (data["time"] <= end)
         supply = -trapezoid(data["i(vring)"][inside], data["time"][inside]) / (end - start)
-        vring = trapezoid(data["v(xring.vring)"][inside], data["time"][inside]) / (end - start)
+        vring = trapezoid(data["v(vring)"][inside], data["time"][inside]) / (end - start)
         rows.append((temp, code[0], code[1], value, supply, vring))
+    return rows
+
+
+def nearest_codes(frequency, targets=BUFFER_FREQUENCIES):
+    """The band and fine code whose estimated frequency lies nearest each target."""
+    grid = [(band, fine) for band in range(BANDS) for fine in range(FINE_STEPS + 1)]
+    return [min(grid, key=lambda code: abs(frequency(*code) - target)) for target in targets]
+
+
+def run_buffers(job):
+    """One chain through the buffer codes with every ring node and buffered phase saved. Returns
+    (skew s, mean delay s, smallest duty %, largest duty %, frequency Hz) for each code."""
+    folder, place, codes, frequency, vring = job
+    lengths = [BUFFER_PERIODS / frequency(*code) for code in codes]
+    changes = [0.0] + list(START + np.cumsum(lengths[:-1]))
+    stop = START + sum(lengths)
+    step = min(LONGEST_BUFFER_STEP, 1.0 / (BUFFER_STEPS * max(frequency(*code) for code in codes)))
+    deck = Template((DECKS / "tuning.sp").read_text())
+    vectors = RING_VECTORS + BUFFER_VECTORS
+
+    def render(length):
+        return deck.substitute(
+            header=place["header"], netlist=place["netlist"], ring=place["ring"], temperature="",
+            codes=code_sources(codes, changes), initial=f".ic v(vring)={vring:.4f}",
+            step=f"{length:.4g}", stop=f"{stop:.5e}", vectors=" ".join(vectors), output="run.raw")
+    data = simulate(folder, render, step, ("time",) + vectors)
+    time = data["time"]
+    ring = [data[f"v(ph{k})"] for k in range(10)]
+    buffered = [data[f"v(bph{k})"] for k in range(10)]
+    rows = []
+    bounds = [START] + changes[1:] + [stop]
+    for code, begin, end in zip(codes, bounds[:-1], bounds[1:]):
+        measured = window_frequency(time, ring[0], ring[PAIRS], begin, end, skip=SKIPPED_EDGES)
+        period = 1.0 / measured
+        start = begin + BUFFER_SKIPPED * period
+        try:
+            skew, delay = buffer_skew(time, ring, buffered, place["vdd"], start, end, period)
+            low, high = buffer_duty(time, buffered, place["vdd"], start, end)
+        except BenchError as error:
+            raise BenchError(f"band {code[0]} fine {code[1]}: {error}") from None
+        rows.append((skew, delay, low, high, measured))
     return rows
 
 
@@ -347,8 +446,11 @@ def main():
         plans = [pool.submit(run_plan, job) for job in jobs]
         coarse = [pool.submit(run_prescaler, (work / f"prescaler_coarse{k}", place, ratio * fastest, start[place["temp"]]))
                   for k, ratio in enumerate(COARSE_RATIOS) if dividing]
+        buffers = pool.submit(run_buffers, (work / "buffers", place, nearest_codes(frequency), frequency,
+                                            start[place["temp"]]))
         results = [plan.result() for plan in plans]
         passed_coarse = [check.result() for check in coarse]
+        buffer_rows = buffers.result()
     rows = [row for chain in results for row in chain]
     tables = {}
     for temp, band, fine, value, _, _ in rows:
@@ -373,6 +475,16 @@ def main():
     figures["vring_v"] = float(np.mean([row[5] for row in mine]))
     figures["ring_current_ua"] = near[4] * 1e6
     figures["ring_current_f_ghz"] = near[3] / 1e9
+
+    # PHASE BUFFERS
+    skews = [row[0] for row in buffer_rows]
+    figures["buf_skew_ps"] = max(abs(value) for value in skews) * 1e12
+    figures["buf_skew_signed_ps"] = skews[int(np.argmax(np.abs(skews)))] * 1e12
+    figures["buf_delay_ps"] = float(np.mean([row[1] for row in buffer_rows])) * 1e12
+    figures["buf_duty_min_pct"] = min(row[2] for row in buffer_rows)
+    figures["buf_duty_max_pct"] = max(row[3] for row in buffer_rows)
+    figures["buf_f_low_ghz"] = min(row[4] for row in buffer_rows) / 1e9
+    figures["buf_f_high_ghz"] = max(row[4] for row in buffer_rows) / 1e9
 
     # PRESCALER
     if not dividing:

@@ -144,6 +144,35 @@ def delay(time, source, target, vdd, rising=True, after=0.0):
     return float(np.mean(values))
 
 
+def ring_delay(time, ring, complement, target, vdd, rising=True, after=0.0):
+    """Mean delay from each crossing of ring over its complement to the next vdd / 2 crossing of
+    target in the same direction."""
+    time = np.asarray(time, float)
+    difference = np.asarray(ring, float) - np.asarray(complement, float)
+    starts = crossings(time, difference if rising else -difference, 0.0)
+    ends = crossings(time, target, vdd / 2, rising)
+    values = [ends[ends > start][0] - start for start in starts[starts >= after] if np.any(ends > start)]
+    if not values:
+        raise BenchError("no edge pair for a delay from the ring's crossing")
+    return float(np.mean(values))
+
+
+def duty(time, wave, vdd, after=0.0):
+    """Mean high time at vdd / 2 over the whole periods after a time, in % of each period."""
+    rises = crossings(time, wave, vdd / 2, True)
+    falls = crossings(time, wave, vdd / 2, False)
+    rises = rises[rises >= after]
+    shares = []
+    for begin, end in zip(rises[:-1], rises[1:]):
+        inside_period = falls[(falls > begin) & (falls < end)]
+        if inside_period.size != 1:
+            raise BenchError(f"{inside_period.size} falling edges in one period")
+        shares.append((inside_period[0] - begin) / (end - begin) * 100)
+    if not shares:
+        raise BenchError("no whole period for a duty cycle")
+    return float(np.mean(shares))
+
+
 def inside(time, start, stop):
     """True when [start, stop] lies in the run, to within the digits that wrdata keeps."""
     slack = 1e-6 * (time[-1] - time[0])
@@ -415,18 +444,26 @@ class Bench:
         data = run_deck(self.folder, "path.sp", "edges", stop, period=f"{period:.6g}", tmax=f"{period / 200:.4g}",
                         enable="dc {vdd}", **self.common)
         time, after = data["time"], stop - 3 * period
-        delays, slews, spreads, gate_delays, gate_slews = [], [], [], [], []
+        delays, slews, spreads, gate_delays, gate_slews, duties = [], [], [], [], [], []
+        rises, falls = {}, {}
         for k in range(10):
-            ring, phase, out = data[f"v(ring{k})"], data[f"v(ph{k})"], data[f"v(q{k})"]
-            rise = delay(time, ring, phase, self.vdd, True, after)
-            fall = delay(time, ring, phase, self.vdd, False, after)
-            delays += [rise, fall]
-            spreads.append(rise)
+            ring, complement = data[f"v(ring{k})"], data[f"v(ring{(k + 5) % 10})"]
+            phase, out = data[f"v(ph{k})"], data[f"v(q{k})"]
+            rises[k] = ring_delay(time, ring, complement, phase, self.vdd, True, after)
+            falls[k] = ring_delay(time, ring, complement, phase, self.vdd, False, after)
+            delays += [rises[k], falls[k]]
+            spreads.append(rises[k])
+            duties.append(duty(time, phase, self.vdd, after))
             slews += [transition(time, phase, self.vdd, True), transition(time, phase, self.vdd, False)]
             gate_delays += [delay(time, phase, out, self.vdd, True, after), delay(time, phase, out, self.vdd, False, after)]
             gate_slews += [transition(time, out, self.vdd, True), transition(time, out, self.vdd, False)]
+
+        # A phase rises at the same ring crossing at which its complement falls.
+        skews = [rises[k] - falls[(k + 5) % 10] for k in range(10)]
         return {"phase_buf_delay_ps": max(delays) * 1e12, "phase_buf_slew_ps": max(slews) * 1e12,
                 "phase_buf_delay_spread_ps": (max(spreads) - min(spreads)) * 1e12,
+                "phase_buf_skew_ps": max(skews, key=abs) * 1e12,
+                "phase_buf_duty_min_pct": min(duties), "phase_buf_duty_max_pct": max(duties),
                 "gate_delay_ps": max(gate_delays) * 1e12, "gate_slew_ps": max(gate_slews) * 1e12}
 
     def supply(self):

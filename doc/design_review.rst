@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began, by reads that had no part in writing it and saw only the requirements and the plan. Each finding below was worked as a concrete failing case, and the plan was fixed before any circuit was drawn. A second read of the plan added cases R1 to R5. No limit was eased.
+The plan was reviewed before design work began, by reads that had no part in writing it and saw only the requirements and the plan. Each finding below was worked as a concrete failing case, and the plan was fixed before any circuit was drawn. A second read of the plan added cases R1 to R5, and the review of the first closed loop added DR10 to DR20. No limit was eased.
 
 State says what covers the case today. "Pending" names the part it waits for, and that part stands in the pending list.
 
@@ -23,12 +23,12 @@ State says what covers the case today. "Pending" names the part it waits for, an
      - One fine LSB moves the detector point by about 8 ps. A truncated code limit-cycles at about 14 MHz with 2.4 to 3.1 ps rms, which alone breaks the 3 ps jitter row.
      - high
      - First-order delta-sigma modulator on 12 fractional integrator bits, driving fine[6:0] at clk_ref.
-     - Modulator is in the logic and in the loop bench. Jitter and ftl_bandwidth rows: pending, the model is not built.
+     - The modulator is in the logic and the model carries the code's quantiser. In a model run at tt and N = 16 the truncated code wanders 3.42 ps against 0.29 ps with the modulator. jitter and ftl_bandwidth stand in the pending list with their figures.
    * - DR3
      - With a 2^-7 LSB step the code moves under 1 LSB in 64 cycles, so a code-window lock test always passes. The 1 LSB gear limit-cycles over the whole lock range, so lock asserted with a -24 dBc spur.
      - high
      - Gears of 1, 1/8 and 1/64 LSB, each left after four sign reversals, then 2^-k. Lock on detector balance and a clk_div count within one of target.
-     - Gears are in the logic and its smoke test. Lock detection, logic bench and lock_time: pending, not built.
+     - Covered: gears of 1/4, 1/16 and 1/64 LSB (DR17), lock on balance and count. In the logic bench an inverted detector sign never locks in 20 µs over 216 ring placements, and the model bench's lock_time is met at tt and ss.
    * - DR4
      - Spur terms add in amplitude through the FTL. -38, -42 and -40 dBc sum to -30.3 dBc, which fails -32 dBc.
      - high
@@ -43,7 +43,7 @@ State says what covers the case today. "Pending" names the part it waits for, an
      - The reference drops during the band search and returns later. A restart at step 4 with a trial code far off, and a stale lock beside lor, let the gate reopen during realignment.
      - high
      - lock, lor and out_en in the clk_div domain. lor held until acknowledged. A codes-valid bit chooses the restart. The gate reopens only on a new lock.
-     - Pending: loss-of-reference detection and the lor bench are not built.
+     - Built: lock, lor and out_en in clk_div, lor held until acknowledged, codes-valid choosing the restart. The logic bench stops the reference in each search step and in lock and returns it at four phases. lor bench: see lor_latency and lor_clean_output.
    * - DR7
      - out_en launched on clk_div lands 85 to 225 ps after ph[0], so at ss it meets the closing edge of the gate latches and a runt ripples through all ten phases.
      - medium
@@ -58,12 +58,12 @@ State says what covers the case today. "Pending" names the part it waits for, an
      - A five-step binary band search can end a whole coarse step off, leaving no fine range for drift.
      - medium
      - The search ends by counting bands b and b+1 over 64 cycles each and keeping the nearer.
-     - Pending: the band search is not built. R4 extends this case.
+     - Covered: the logic bench places the target beside each end of a band. R4 extends this case.
    * - R1
      - Locked at N = 14, NDIV written to 18, the reference lost during the band search and returned. A stale codes-valid bit restarts tracking at a code near the 16th harmonic, where the FTL balances, the count never matches and nothing times out. A long outage with a 100 °C change has the same end.
      - high
      - Clear codes-valid on every entry to the band search, and return from tracking to the band search when lock has not asserted within a fixed number of reference cycles.
-     - Pending: the sequencer and loss-of-reference detection are not built (lor_detect, band_search in the pending list carry the rule).
+     - Covered: codes-valid is cleared on every entry to the band search, and tracking returns to it after 1024 cycles without lock. The logic bench writes NDIV during the search and then stops the reference.
    * - R2
      - In the two-run form the spur came from transistor cycles started at a code preset by a ring sweep, where no standing correction exists, so an 8 ps strobe offset that gives -30 dBc in use would read near -40 dBc.
      - high
@@ -73,14 +73,69 @@ State says what covers the case today. "Pending" names the part it waits for, an
      - N = 18, fastest band, beta = 0.55. One count in 64 cycles is 0.35 %, so a wrong decision at trial code 80 leaves the fine search 0.54 % off, outside the ±0.49 % lock range.
      - high
      - Centre fine[1:0], count once more over 128 cycles and move the code 4 LSB towards the target when two or more counts off.
-     - Pending: the fine search is not built (fine_search carries the rule).
+     - Covered: the logic bench forces a wrong first decision of the fine search.
    * - R4
      - After four binary steps the target can lie beside band b+2, which was rejected by a count error of 0.89 % at N = 14, so the search keeps b+1, 3.5 % off near the slowest band, and the fine code rails as the temperature moves.
      - high
      - Count b, b+1 and b+2 over 64 cycles each and keep the nearest (72 more cycles).
-     - Pending: the band search is not built (band_search carries the rule).
+     - Covered: the logic bench places the target beside each end of a band, b + 2 included.
    * - R5
      - The reference misses two edges and returns shifted before the four-period watchdog expires, so injection realigns the ring while the gate is open. At beta = 0.75 a 50 % pulse shrinks to 38 %.
      - high
      - Block injection from the clk_div domain as soon as a reference edge is overdue, until the gate has closed. The lor bench sweeps the gap from one missed edge.
-     - Pending: lor_detect and the lor bench carry the rule and the sweep.
+     - Built: injection is blocked from clk_div on an overdue edge. The logic bench returns the reference after one to eight missed edges. The lor bench carries the transistor part.
+   * - DR10
+     - The settling run preset the ring within 1/64 LSB of the code that solves its own fitted curve, so injection alone held the mean frequency. An FTL with its sign inverted, or disconnected, met lock_typical the same way, and the 0.2 UI start error reached the first pulse as about 0.016 UI.
+     - high
+     - The settling run starts a worst search residual fast of the target code with a 0.2 UI phase error measured at the first pulse. lock_settled is taken at the detector point, and two transistor rows gate the transistor runs.
+     - Built in the loop bench: the settling run starts 0.4 % fast (about 3 LSB at tt) and 0.2 UI late in the acquisition gear, prints the start error measured at the first pulse, and prints the frequency offset left at the balanced code. No complete run yet, so lock_typical and lock_settled stay pending.
+   * - DR11
+     - The behavioural ring swung 0 to 0.7 V and crossed at 0.35 V, where the transistor ring swings to 0.43 V and crosses near 0.21 V. Its injection had one symmetric strength (0.57 at tt) where transistors give 0.83 early and 0.38 late.
+     - high
+     - The behavioural ring takes swing, crossing level, edge rates, both sides of the injection and the neutral point from transistor runs at the same corner, and the bench prints the fitted figures beside the transistor ones.
+     - Built: the behavioural ring carries the header supply, levels, crossing level, edge, separate early and late strength and a per-pulse phase loss, fitted by least squares to a free-running probe and three single transistor injections, and each fitted figure is printed beside the transistor one. No complete settling run yet.
+   * - DR12
+     - No row read the ten-cycle transistor run. Three decisions reached the fine pins, and a ring started one LSB slow at tt sat inside the +17 ps strobe offset, so it was called early too.
+     - high
+     - Two ten-cycle runs of the whole transistor deck from the detectors' balanced code, one LSB fast and one slow. Count errors and wrong-sign majorities are loop.transistor_errors.
+     - Built in the loop bench (two parallel runs, count of ring and prescaler edges in every reference cycle, majority and code direction against the offset, stop time checked). The only runs so far were at tt with a replica strobe in the tree that is now removed, and read 5 errors. lock_transistor_typical and lock_transistor_corners stay pending.
+   * - DR13
+     - In ngspice batch mode a deck with a .tran line and a control block that calls run simulates twice unless the block ends in quit, so every bench spent twice its CPU and the loop bench never printed power or spur.
+     - high
+     - Every control block ends in quit.
+     - Covered: every control block ends in quit, and every bench prints its CPU.
+   * - DR14
+     - The phase drift averaged all ring edges, which move 0.70 to 0.80 as much as the detector point under an FTL ramp. The spur window held the start kick and the switch from preset to modulator, which alone gave -26 to -31 dBc at ss.
+     - medium
+     - Drift at the detector point, and the spur over settled cycles at the balanced code only.
+     - Built: phase drift at the injected stage's crossing nearest each pulse, and the spur from the mean phase of the two transistor runs at the balanced code plus and minus one LSB. No complete run yet (ref_spur pending).
+   * - DR15
+     - The buffers switched at 0.34 to 0.36 V while the starved ring crosses near 0.21 V. Complementary buffered phases were 20 ps apart and buffered ph0 had 39 % duty.
+     - high
+     - The phase buffer's first stage detects the crossing of its node and the complement, with about 3 mV of offset, and the path bench uses ring-like sources.
+     - Covered: the buffer compares node k with node k + 5. Own rows buffer_skew, buffer_duty_low and buffer_duty_high of the osc bench hold at every corner and both temperature ends (at most 1.99 ps, 49.4 to 50.9 %). The path bench uses 0.43 V, 40 ps ring-like sources.
+   * - DR16
+     - The open-loop strobe missed the injection's neutral point by +17, +27 and -58 ps at tt, ss and ff, because it shared no stage with the path it had to match.
+     - high
+     - Strobe launched by the injection pulse, through a replica ring stage on the ring's header supply with a cap-bank copy following the live code, then a phase-buffer replica. Offset calibration with skipped injections as the fallback.
+     - Open: three recorded attempts at the replica strobe failed, since any replica on the ring supply drains it. The reference-launched strobe sits +12.7 ps from the neutral point at tt (inject bench, outside CI). The offset calibration is next.
+   * - DR17
+     - At ss and N = 18 the late side holds 0.28 %. A 1 LSB first gear with three cycles of latency overshot by 5 to 8 LSB while injection pulled the phase in, and a per-cycle model slipped in all 200 starts.
+     - high
+     - FTL held 16 cycles after injection starts, gears of 1/4, 1/16 and 1/64 LSB, reversals counted only with the count within one, and a lock-range rule that includes the first gear's overshoot.
+     - Covered in the logic and the model: FTL held 16 cycles, gears of 1/4, 1/16 and 1/64 LSB, reversals counted only with the count within one. The logic bench locks from reset within 4.35 to 4.57 µs at N = 14, 16 and 18, and the model bench's lock_time is 4.61 µs at tt and 4.38 µs at ss.
+   * - DR18
+     - At ss one fine LSB moves the ring by 7.24 ps a reference cycle, so the detectors balance the median of a coarsely quantised phase. A perfect strobe left 1.16 ps a cycle, and 2 ps of offset gave 2.8 to 3.2 ps.
+     - high
+     - The modulator runs on a clock fast enough that quantisation moves the phase at the injection instant by at most 2 ps, and the model carries the quantiser.
+     - Covered: the modulator runs on clk_mod (the ring/4 tap, clk_div in the transistor wrapper) with a handshake from clk_ref. In a model run at tt and N = 16 the phase wander is 0.29 ps with clk_mod against 2.01 ps with the modulator at clk_ref.
+   * - DR19
+     - The rows needed about 99 whole-deck reference cycles a corner at 60 s each, plus settling runs, sweeps and faults, at least 370 core-minutes against the 240 of the plan.
+     - medium
+     - Decks run once, consolidated transistor runs, no-row benches out of CI, and CPU printed by every bench.
+     - Partly covered: decks run once and every bench prints its CPU. The loop and inject benches run by make targets outside CI until the loop finishes, and the model bench's fault runs only at release. The run-time note has the figures.
+   * - DR20
+     - At ff the whole core failed its operating point, at tt it failed once the logic's bridges were attached, and the ss settling run stalled at 289 ns on a bridge output.
+     - high
+     - Logic outputs start at defined levels, bridge edges are realistic, and each failing node is found in the log before options change.
+     - Covered for the operating point: every whole-core deck starts from a saved running state by .ic and converges at tt, ss and ff, the logic's bridges start at their strapped levels with 20 ps edges, and a 10 ns whole deck with the bridges reaches its stop time at ss and ff. No whole loop bench run has finished yet.

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while building the first closed loop, with its cause and the fix that is now in the sources.
+Each entry is a failure met while building the loop, with its cause and the fix that is now in the sources. Entries marked open have no fix yet.
 
 Loop and benches
 ----------------
@@ -13,28 +13,67 @@ Operating point of the whole core ends in NaN
    With the codes held and the ring kicked by ``.ic`` on two nodes, gmin and source stepping ended in NaN at most codes, and the output gate's latches had no single solution behind a ring at its metastable point. The core decks now set four ring stages to their logic levels with ``.ic``, start the operating point with gmin stepping (``.option noopiter``) and shunt every node with 1 GΩ. This converges at tt and ss, not yet at ff.
 
 Ring stays at zero behind a supply ramp
-   A supply ramp from 0 V with ``uic`` left the ring header at zero current for the whole 1 ns run. A separate power-up run of the ring started within 7 to 26 ns after a 2 ns ramp, since the start-up device charges the 0.5 pF filter on the header gate slowly. The loop bench starts from an operating point instead. A faster start-up is still to be designed.
+   A supply ramp from 0 V with ``uic`` left the ring header at zero current for the whole 1 ns run, and the first bias took 7 to 26 ns to start after a 2 ns ramp. With the quieter bias below, a 96-fin kick device held on by 300 fF from its gate to vdd carries the header gate just past its final level, and the ring runs within 1 % of its final frequency 66, 74 and 46 ns after the start of a 2 ns ramp at tt, ss and ff (transistor runs of the ring with its loaded buffers). The loop benches start from saved running states instead.
 
 Transient step of the settling run
    A 4 ps step bound in the settling run stopped with "timestep too small" at 0.38 ns, and a 2 ps bound stopped at 17 to 21 ns on a dac bridge once the real pulse generator was in. The run now uses a 1 ps bound, which finished at tt.
 
-Open: operating point of the transistor run
-   With the logic's bridges attached, the ten-cycle transistor run at tt finds no operating point, while the same core with static code sources converges. A likely cause is the bridges' undefined output level (half the supply) on the code inputs during the operating point; this is not confirmed yet.
+Operating point of the whole core
+   Newton ended in NaN at most codes and at every corner, with static code sources as well as with the logic's bridges, so the bridges' undefined level was not the cause. Every whole-core deck now sets every node by ``.ic`` from a saved running state of the core, and the solve converges at once at tt, ss and ff. A 10 ns run of the whole deck with the bridges attached reaches its stop time at ss and ff (loop bench functions run outside signoff).
 
-Open: settling run at ss
-   The settling run at ss stalled at 289 ns with "timestep too small" on a dac bridge output. At tt the same stall appeared at 17 to 21 ns with a 2 ps step bound and went away at 1 ps, and wire loads on the bridge outputs did not remove it.
+Start from ``uic``
+   Any node left out of ``.ic`` starts at 0 V under ``uic``, which put the header gate at 1.12 V, and even with the supply set the first step kicked the header gate by 8 mV, which its 0.5 pF settles over tens of ns. The supply is in every ``.ic``, both bias loops take their nodes from their own operating points, and only the run that makes the running state uses ``uic``.
 
-Open: operating point at ff
-   The whole core's operating point fails at ff (0.735 V, -40 °C) in the injection-strength run. A shunt of 100 Mohm, gmin of 1e-11, plain Newton and node guesses on the injection nodes each failed too.
+Settling deck at ss
+   The settling deck's own operating point ended in NaN at ss. It now starts with ``uic`` from the running state, with the pulse generator's bias at its own operating point, and a four-cycle deck reaches its stop time at tt, ss and ff. The earlier stall at 289 ns was not seen again, but no full ss settling run has been made since.
+
+Ring sweep deck against the core
+   At the same code the ring of the whole core runs 0.6 to 2.3 % off the ring of the sweep deck, which is 5 to 17 fine LSB. The loop bench now takes the fine curve from the whole core.
+
+Ring bias settles slowly in short sweeps
+   The header bias settles with a time constant of about 6 ns after the ring starts, so a 3.2 ns sweep reads the ring about 1 % fast at tt (a period of 250.5 ps at 2 ns against 253.2 ps at 28 ns). That is more than the late side's lock range. Open: every fit that presets a code must use a settled ring.
 
 Open: FTL does not balance in the settling run
-   At tt both detectors called the ring early in all 64 measured cycles, so the integrator slewed the fine code from 72.9 to 75.5 and the phase drifted 3.4 ps. The strobe's position against the fitted injection's neutral point is the first thing to check.
+   At tt both detectors called the ring early in all 64 measured cycles, so the integrator slewed the fine code from 72.9 to 75.5 and the phase drifted 3.4 ps. The phase buffers switched at 0.34 to 0.36 V while the starved ring crosses near 0.21 V, which put the detector's balance 17 ps from the injection's neutral point. The buffers now detect the ring's own crossing (see Phase buffers), and the balance moved to +12.7 ps at tt, which the strobe must still take out.
+
+Open: settling run stalls on a bridge
+   The tt settling run with the crossing buffers stopped at 242 ns of about 480 with "timestep too small" on the pw0 dac bridge's branch, after 1369 s of CPU (``make loop-tt``). The bridge's output is static in that run, so the cause is not an edge of the logic. This is the stall first seen at ss at 289 ns.
+
+Open: lor run not in lock
+   The lor bench took its fine code from a 1.2 ns free-running run after a ``uic`` start, which left the ring 0.65 % slow of target while the header bias was still settling. Injection could not hold it, and the ring slipped a cycle every three to four reference periods before the stop. The bench now fails when the ring slips before the stop. The code must come from a settled ring.
+
+Swapped band bits cannot fail lock time
+   With band2 and band3 swapped the model still locked at N = 14, 16 and 18 within 4.35 to 4.54 µs at tt. The binary search, the choice among bands b to b + 2 and the fine range absorb any swapped pair. The band fault instead wires band4's switch to the band3 net, which leaves a gap of about 3.1 to 3.8 GHz at tt, where N = 14 never locks.
+
+Open: tracking bandwidth above 2 MHz
+   With the reset gain k = 9 and the phase spread of a model run that carries no random noise, the weaker late side of the injection gives 2.35 MHz at tt and 2.45 MHz at ss (N = 18). A noiseless spread is small, so the bang-bang gain it gives is large. Open: the model run must carry the ring's estimated random phase noise, after which the gain is chosen again.
 
 Transistor run length
    Ten reference cycles of the whole deck took over 30 minutes of wall time while two such runs shared the machine with other work. Alone, the deck runs at 15 s of CPU a nanosecond at 1 ps. The loop bench now makes one transistor run, whose start shows both the count and the sign of the correction, at a 1.25 ps step bound (200 steps a ring cycle).
 
+Phase buffers and strobe
+------------------------
+
+Buffers off the ring's crossing
+   The single-ended buffer switched at 0.34 to 0.36 V on a ring that crosses near 0.21 V, so complementary buffered phases were 20 ps apart and buffered ph0 had 39 % duty. The buffer now compares node k with node k + 5 in a PMOS pair with an NMOS mirror, so it switches at the ring's crossing. The detector's input slope rose from 6.6 to 193 mV/ps.
+
+Skew of the buffer's output stage
+   With a 4:6 output stage the complementary skew reached 3.08 ps at ss and -40 °C, because the 1:1 mirror makes the falling edge slower by an amount that grows at ss and cold. A 6:8 stage centres the spread and gives at most 1.99 ps over the six osc points, which leaves almost no margin to the project's 2 ps row. Open: an equal standing current into both mirror sides would keep the mirror from switching off.
+
+Open: replica strobe on the ring supply
+   Three attempts placed the strobe with a replica ring stage and a cap-bank copy on the ring's header supply. Driven by the 23 ps injection pulse itself, the replica never finished an edge. Held by a one-shot, it sagged the ring supply from 0.437 to 0.391 V and moved the ring's edges by up to 90 ps. Behind 2 kohm and 0.3 pF the dip fell to 13 mV, but the ring still lost 10 to 20 ps a cycle for four cycles. Any replica on the ring supply takes about 10 fC a cycle out of the header current, so a working replica needs its own supply that follows the ring's (a follower, or a scaled copy of the header). The sources keep the reference-launched strobe, which misses the neutral point by +12.7 ps at tt.
+
 Logic through d_cosim
 ---------------------
+
+Lock chatter after the gears
+   Lock asserted and dropped again within a few hundred ns, because the last gear takes tens of decisions to remove what the 1/64 LSB gear leaves. Lock is now held from the 1/64 LSB gear on and drops only after two 64-cycle windows in a row miss the wider limits.
+
+Gears left too early
+   Single detector flips from noise counted as sign reversals, so each gear was left while still biased and lock took up to 5.15 µs with some noise seeds. A reversal is now a new sign held for two decisions, and lock takes 4.35 to 4.57 µs in the logic bench.
+
+Count test not ready at injection start
+   The lock detector's count window started only with tracking, which held the gears for 64 cycles. The window now runs on from the search into tracking.
 
 Detector polarity
    The polarity sampler and the main sampler both invert at the other lock polarity, so a plain XOR of the two gives the wrong sign in both. The sampler uses XNOR (rtl/ftl_sampler.sv derives it).
@@ -47,6 +86,9 @@ Codes at time zero
 
 Behavioural model
 -----------------
+
+Ring bias noise
+   The first jitter estimate put the ring term at 5.3 to 6.1 ps rms against a 1.2 ps budget, almost all of it from the ring supply. The bias loop ran its mirror at about 5 µA, and its current noise was copied 37.5:1 onto the 300-fin header with a pole near 17 MHz, inside the injection bandwidth. Every loop device is now 32 times its trimmed size at the same current density (300:256 mirror, about 158 µA a branch, 0.22 mW more), and the header gate's filter is 60 pF. The estimate's ring term at tt fell to 1.23 ps (schematic, jitter module run at tt). An RC between the loop and the header gate made it worse, since the resistor's noise reaches a 2 mS gate, and a larger capacitor alone slowed start-up to 0.5 to 1.4 µs.
 
 OpenVAF keyword
    ``edge`` is a keyword in OpenVAF, so the slope parameter is named ``slope``.

@@ -194,3 +194,97 @@ What this does to the plan:
 - The strobe misses the neutral point by 17 ps at tt against the 2 ps of the spur budget, which explains why the settling run's detectors called the ring early in every cycle. The ring crosses near 0.21 V (vring about 0.43 V), but the phase buffer switches at 0.34 to 0.36 V, so buffered ph5 falls about 20 ps before buffered ph0 rises and both detector inputs sit near 0 V around the crossing. No strobe position gives under 2 ps until the phase buffer's threshold matches the ring's crossing level. The same skew leaves buffered ph0 high for only 39 % of a period, below the 40 % of lor_clean_output.
 - The late side of the injection removes only 0.24 to 0.40 of an error at every corner, so the slow-side lock range is 12.7 to 15.7 MHz (0.32 to 0.39 %), below the plan's 0.49 %. A run with vring held by an ideal source showed that the header's droop adds part of this asymmetry. A stiffer ring supply, injection at two stages or current injection are the candidates.
 - The detector's systematic offset is under 0.05 ps. Its mismatch, estimated from 8 seeds at tt outside the bench, is about 10 mV sigma, or 1.5 ps at the present 6.6 mV/ps input slope.
+
+Phase buffers at the ring's crossing
+------------------------------------
+
+The phase buffer now compares ring node k with node k + 5 in a PMOS pair (pmos_slvt, l = 100 nm, two fins) with an NMOS 1:1 mirror, then two inverters to full swing. It switches at the ring's own crossing at every corner. Its input offset is about 3.2 mV sigma a device, 4.5 mV for the pair plus the mirror's share, above the plan's 3 mV. A longer or wider pair loads the ring more, and range_high at ss and 125 °C then falls to 4.53 GHz, so the offset was left there.
+
+.. list-table:: osc bench with the crossing buffers, transistors (``signoff sim signoff/beaclk.toml osc --corner C --at temp=T``)
+   :header-rows: 1
+
+   * - Corner, temperature
+     - lowest / highest (GHz)
+     - smallest overlap (%)
+     - prescaler ratio
+     - complementary skew (ps)
+     - duty, min to max (%)
+     - buffer delay (ps)
+   * - tt, -40 °C
+     - 2.459 / 5.382
+     - 9.89
+     - 2.41
+     - 0.19
+     - 49.94 to 50.10
+     - 32.4
+   * - tt, 125 °C
+     - 2.517 / 5.288
+     - 9.48
+     - 2.39
+     - 0.94
+     - 49.67 to 49.88
+     - 44.1
+   * - ss, -40 °C
+     - 1.937 / 4.795
+     - 10.94
+     - 2.41
+     - 1.99
+     - 50.48 to 50.90
+     - 41.1
+   * - ss, 125 °C
+     - 1.963 / 4.658
+     - 10.56
+     - 2.40
+     - 1.50
+     - 50.21 to 50.70
+     - 55.0
+   * - ff, -40 °C
+     - 3.130 / 5.967
+     - 8.58
+     - 2.41
+     - 0.83
+     - 49.70 to 49.74
+     - 25.8
+   * - ff, 125 °C
+     - 3.206 / 5.894
+     - 8.17
+     - 2.39
+     - 1.71
+     - 49.40 to 49.48
+     - 36.7
+
+What this does to the plan:
+
+- The ring-to-buffer interface budget (2 ps skew, 50 ± 2 % duty) holds at all six points, but the skew at ss and -40 °C is 1.99 ps, with no margin. The falling edge through the mirror slows at ss and cold.
+- The prescaler ratio at ff and 125 °C rose from 1.145 to 2.39, since the buffer now makes full swing at every corner.
+- Ten buffers draw 231 µA at 4 GHz and tt (path bench with 0.43 V, 40 ps ring-like sources), about 0.16 mW against the 3.5 mW of the power budget.
+
+Detector balance with the crossing buffers
+------------------------------------------
+
+From the inject bench at tt and -40 °C (``signoff sim benches/extra.toml inject --corner tt --at temp=-40``, transistors, 1070 s of CPU). No other corner or temperature was run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - N = 14
+     - N = 18
+   * - detector balance against the neutral point (ps)
+     - +12.67
+     - +12.80
+   * - neutral point after the pulse centre (ps)
+     - 5.61
+     - 6.46
+   * - beta early / late
+     - 0.908 / 0.381
+     - 0.947 / 0.279
+   * - lock range early / late (%)
+     - 1.039 / 0.435
+     - 0.844 / 0.249
+
+What this does to the plan:
+
+- The detector's input slope rose from 6.6 to 193 mV/ps, so 10 mV of detector mismatch is now about 0.05 ps.
+- The balance is the same at both N, so the reference-launched strobe is a fixed 12.7 ps late at tt. Three attempts at the replica strobe failed (see the design-failure note), so the offset calibration of the plan's fallback is the next step.
+- The late side's lock range at N = 18 is 0.249 %, below the search residual and first-gear overshoot that the plan's rule asks it to hold.

@@ -5,14 +5,14 @@
 `define BIT(node) (0.5 * (1.0 + tanh((V(node) - vmid) / wlogic)))
 
 // Ring node k, 36 degrees a node, through the output resistance
-`define PHASE(node, k) I(node, vss) <+ (V(node, vss) - ringswing * 0.5 * (1.0 + tanh(slope * sin(theta - (k) * `M_PI / 5.0)))) / rout
+`define PHASE(node, k) I(node, vss) <+ (V(node, vss) - low - (high - low) * 0.5 * (1.0 + tanh(slope * (sin(theta - (k) * `M_PI / 5.0) + bias)))) / rout
 
-module ring_behav(ph0, ph1, ph2, ph3, ph4, ph5, ph6, ph7, ph8, ph9, div, inj, injb,
+module ring_behav(ph0, ph1, ph2, ph3, ph4, ph5, ph6, ph7, ph8, ph9, div, inj, injb, vring,
                   fine0, fine1, fine2, fine3, fine4, fine5, fine6, vdd, vss);
 
-inout ph0, ph1, ph2, ph3, ph4, ph5, ph6, ph7, ph8, ph9, div, inj, injb;
+inout ph0, ph1, ph2, ph3, ph4, ph5, ph6, ph7, ph8, ph9, div, inj, injb, vring;
 input fine0, fine1, fine2, fine3, fine4, fine5, fine6, vdd, vss;
-electrical ph0, ph1, ph2, ph3, ph4, ph5, ph6, ph7, ph8, ph9, div, inj, injb;
+electrical ph0, ph1, ph2, ph3, ph4, ph5, ph6, ph7, ph8, ph9, div, inj, injb, vring;
 electrical fine0, fine1, fine2, fine3, fine4, fine5, fine6, vdd, vss;
 electrical phase;  // radians, ring phase less the frame phase and theta0
 
@@ -24,15 +24,22 @@ parameter real code0 = 64;
 parameter real fc = 0 from [0:inf);          // Hz, frame; 0 takes f0
 
 // INJECTION
-parameter real kinj = 0 from [0:inf);        // 1/s
+parameter real kinj = 0 from [0:inf);        // 1/s, early side
+parameter real late = 1 from (0:inf);        // late-side strength over the early side
+parameter real wside = 0.05 from (0:inf);    // blend between the sides, in sin(2 x)
 parameter real phinj = 0;                    // rad, crossing that the injection pulls to
+parameter real loss = 0 from [0:inf);        // 1/s, phase lost while the gate is on, whatever the phase
 parameter real wgate = 50e-3 from (0:inf);   // V
 parameter real cinj = 0 from [0:inf);        // F, gate load on inj and on injb
 
 // WAVEFORMS
 parameter real trf = 20e-12 from (0:inf);    // s, 20-80 % of the ring nodes at f0
 parameter real trfdiv = 20e-12 from (0:inf); // s, 20-80 % of div at f0 / 8
-parameter real swing = 1 from (0:inf);       // ring swing over vdd
+parameter real vsupply = 0 from [0:inf);     // V, header supply on vring; 0 takes vdd
+parameter real rsupply = 100 from (0:inf);   // ohm, header output resistance
+parameter real vhigh = 0 from [0:inf);       // V, ring node high level; 0 takes the header supply
+parameter real vlow = 0;                     // V, ring node low level
+parameter real crossing = 0.5 from (0:1);    // level where complementary nodes cross, share of the swing
 parameter real phid = 0;                     // rad, div phase against theta / 8
 parameter real rout = 1e3 from (0:inf);      // ohm
 parameter real wlogic = 20e-3 from (0:inf);  // V
@@ -43,11 +50,14 @@ parameter real steps = 50 from [4:inf);      // least time points a ring period
 parameter real injsteps = 20 from [1:inf);   // least time points in 1 / kinj while injecting
 parameter real cphase = 1e-9 from (0:inf);   // F, weight of the phase state in the step control
 
-real vmid, ringswing, divswing, code, ffree, fframe, theta, gate, rate, slope, slopediv, step;
+real vmid, supply, high, low, divswing, code, ffree, fframe, theta, gate, side, strength, rate, slope, bias,
+     slopediv, step;
 
 analog begin
     vmid = V(vss) + 0.5 * V(vdd, vss);
-    ringswing = swing * V(vdd, vss);
+    supply = (vsupply > 0) ? vsupply : V(vdd, vss);
+    high = (vhigh > 0) ? vhigh : supply;
+    low = vlow;
     divswing = V(vdd, vss);
 
     // FINE CODE AND FREE-RUNNING FREQUENCY
@@ -61,7 +71,10 @@ analog begin
     // lock and the relative tolerances keep their meaning over a long run.
     theta = 2 * `M_PI * fframe * $abstime + theta0 + V(phase);
     gate = 0.5 * (1.0 + tanh(0.5 * V(inj, injb) / wgate));
-    rate = 2 * `M_PI * (ffree - fframe) - gate * kinj * 0.5 * sin(2 * (theta - phinj));
+    // An early ring (theta past phinj) is pulled back with kinj, a late one pushed with late * kinj.
+    side = sin(2 * (theta - phinj));
+    strength = kinj * (0.5 * (1.0 + late) + 0.5 * (1.0 - late) * tanh(side / wside));
+    rate = 2 * `M_PI * (ffree - fframe) - gate * (strength * 0.5 * side + loss);
     I(phase) <+ cphase * ddt(V(phase));
     // Hold the state at zero in the operating point, where ddt is zero and the rate would
     // leave the node floating, so theta0 applies with or without uic.
@@ -74,8 +87,13 @@ analog begin
     I(inj, vss) <+ cinj * ddt(V(inj, vss));
     I(injb, vss) <+ cinj * ddt(V(injb, vss));
 
+    // HEADER SUPPLY
+    I(vring, vss) <+ (V(vring, vss) - supply) / rsupply;
+
     // RING NODES
+    // bias puts the crossing of complementary nodes at crossing of the swing
     slope = ln(2.0) / sin(`M_PI * f0 * trf);
+    bias = atanh(2 * crossing - 1) / slope;
     `PHASE(ph0, 0);
     `PHASE(ph1, 1);
     `PHASE(ph2, 2);

@@ -15,19 +15,19 @@ Xpulse ref_in inj injb strobe inj_en pw0 pw1 vbn vdd vss pulse_gen
 
 * RING
 Xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 inj injb band0 band1 band2 band3 band4
-+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 vdd vss ring_osc
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 vring vdd vss ring_osc
 
 * PHASE BUFFERS
-Xbuf0 ph0 bph0 vdd vss phase_buf
-Xbuf1 ph1 bph1 vdd vss phase_buf
-Xbuf2 ph2 bph2 vdd vss phase_buf
-Xbuf3 ph3 bph3 vdd vss phase_buf
-Xbuf4 ph4 bph4 vdd vss phase_buf
-Xbuf5 ph5 bph5 vdd vss phase_buf
-Xbuf6 ph6 bph6 vdd vss phase_buf
-Xbuf7 ph7 bph7 vdd vss phase_buf
-Xbuf8 ph8 bph8 vdd vss phase_buf
-Xbuf9 ph9 bph9 vdd vss phase_buf
+Xbuf0 ph0 ph5 bph0 vdd vss phase_buf
+Xbuf1 ph1 ph6 bph1 vdd vss phase_buf
+Xbuf2 ph2 ph7 bph2 vdd vss phase_buf
+Xbuf3 ph3 ph8 bph3 vdd vss phase_buf
+Xbuf4 ph4 ph9 bph4 vdd vss phase_buf
+Xbuf5 ph5 ph0 bph5 vdd vss phase_buf
+Xbuf6 ph6 ph1 bph6 vdd vss phase_buf
+Xbuf7 ph7 ph2 bph7 vdd vss phase_buf
+Xbuf8 ph8 ph3 bph8 vdd vss phase_buf
+Xbuf9 ph9 ph4 bph9 vdd vss phase_buf
 
 * TAPS
 * The main detector reads the injected stage, the polarity detector the pair a quarter period away.

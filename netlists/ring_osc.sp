@@ -1,5 +1,5 @@
 .subckt ring_osc ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 inj injb band0 band1 band2 band3 band4
-+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 vdd vss
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 vring vdd vss
 
 * BIAS
 Xbias vdd vss vring ring_bias

@@ -1,59 +1,168 @@
-// Clock controller logic: sequencer and frequency-tracking loop.
+// Clock controller logic: searches, frequency-tracking loop, lock and loss of reference.
 module beaclk_ctrl
   import beaclk_pkg::*;
+#(
+  parameter bit START_LOCKED = 1'b0      // test mode counts as locked until the first loss of reference
+)
 (
   input  logic       clk_ref,
   input  logic       clk_div,
+  input  logic       clk_mod,
   input  logic       rst_n,
   input  logic       d_main,
   input  logic       d_pol,
-  input  logic       preset_start,
-  input  logic       out_en_force,
-  input  logic [1:0] gear_sel,
-  input  logic [3:0] gain,
-  input  logic [4:0] preset_band,
-  input  logic [6:0] preset_fine,
-  input  logic [4:0] preset_frac,
-  input  logic [1:0] pw_trim,
+  input  logic [3:0] reg_addr,
+  input  logic [7:0] reg_wdata,
+  input  logic       reg_we,
+  output logic [7:0] reg_rdata,
+  input  logic       test_preset,        // test mode: track from the preset codes below
+  input  logic       test_out_en,
+  input  logic [1:0] test_gear,
+  input  logic [3:0] test_gain,
+  input  logic [4:0] test_band,
+  input  logic [6:0] test_fine,
+  input  logic [4:0] test_frac,          // top fractional bits of the preset
+  input  logic [1:0] test_pw,
   output logic       inj_en,
   output logic       out_en,
   output logic [4:0] band,
   output logic [6:0] fine,
-  output logic [1:0] pw
+  output logic [1:0] pw,
+  output logic       lock,
+  output logic       lor,
+  output logic       cal_fail
 );
 
-  logic                rst_ref_n;
-  logic                hold;
-  logic                inj_run;
-  logic [4:0]          band_run;
-  logic [6:0]          fine_run;
-  logic                rst_div_n;
-  logic                load;
-  logic [ACC_BITS-1:0] load_value;
-  gear_t               load_gear;
-  logic                early;
-  logic                valid;
-  logic [ACC_BITS-1:0] acc;
+  logic                 rst_ref_n;
+  logic                 rst_div_n;
+  logic                 rst_mod_n;
+  logic                 enable;
+  logic                 restart;
+  logic                 ftl_freeze;
+  logic [4:0]           ndiv;
+  logic [3:0]           gain_reg;
+  logic [1:0]           pw_trim;
+  logic                 band_ovr_en;
+  logic [4:0]           band_ovr;
+  logic                 fine_ovr_en;
+  logic [6:0]           fine_ovr;
+  logic [TICK_BITS-1:0] ticks;
+  logic                 search_start;
+  logic                 search_done;
+  logic                 search_fail;
+  logic [4:0]           search_band;
+  logic [6:0]           search_fine;
+  state_t               state;
+  logic [4:0]           band_run;
+  logic                 load;
+  gear_t                load_gear;
+  logic [ACC_BITS-1:0]  load_value;
+  logic                 inj_run;
+  logic                 ftl_hold;
+  logic                 detect_run;
+  logic                 lor_ack;
+  logic                 lor_ref;
+  logic                 lock_ref;
+  logic                 lock_status;
+  logic                 preset_lock;
+  logic                 lock_seen;
+  logic                 cal_fail_ref;
+  logic                 test_hold;
+  logic                 early;
+  logic                 valid;
+  logic                 count_ok;
+  logic                 settled;
+  logic [ACC_BITS-1:0]  acc;
+  logic [ACC_BITS-1:0]  acc_next;
+  logic [ACC_BITS-1:0]  mod_value;
+  logic                 at_rail;
+  logic [6:0]           fine_run;
+  logic                 ref_toggle;
+  logic                 inj_block;
+  logic                 lor_set;
+  logic                 searching;
 
   // RESETS
-  reset_sync u_rst_ref (.clk(clk_ref), .rst_n(rst_n), .rst_sync_n(rst_ref_n));
-  reset_sync u_rst_div (.clk(clk_div), .rst_n(rst_n), .rst_sync_n(rst_div_n));
+  sync_bit u_rst_ref (.clk(clk_ref), .rst_n(rst_n), .d(1'b1), .q(rst_ref_n));
+  sync_bit u_rst_div (.clk(clk_div), .rst_n(rst_n), .d(1'b1), .q(rst_div_n));
+  sync_bit u_rst_mod (.clk(clk_mod), .rst_n(rst_n), .d(1'b1), .q(rst_mod_n));
+
+  // REGISTERS
+  beaclk_regs u_regs (
+    .clk         (clk_ref),
+    .rst_n       (rst_ref_n),
+    .reg_addr    (reg_addr),
+    .reg_wdata   (reg_wdata),
+    .reg_we      (reg_we),
+    .reg_rdata   (reg_rdata),
+    .lock        (lock_status),
+    .lor         (lor_ref),
+    .cal_fail    (cal_fail_ref),
+    .state       (state),
+    .band        (band),
+    .fine        (acc[ACC_BITS-1:FRAC_BITS]),
+    .enable      (enable),
+    .restart     (restart),
+    .ftl_freeze  (ftl_freeze),
+    .ndiv        (ndiv),
+    .gain        (gain_reg),
+    .pw_trim     (pw_trim),
+    .band_ovr_en (band_ovr_en),
+    .band_ovr    (band_ovr),
+    .fine_ovr_en (fine_ovr_en),
+    .fine_ovr    (fine_ovr)
+  );
+
+  // FREQUENCY COUNT AND SEARCHES
+  assign searching = state == ST_SEARCH;
+
+  freq_counter u_counter (
+    .clk_div   (clk_div),
+    .rst_div_n (rst_div_n),
+    .clk_ref   (clk_ref),
+    .rst_ref_n (rst_ref_n),
+    .ticks     (ticks)
+  );
+
+  cal_search u_search (
+    .clk   (clk_ref),
+    .rst_n (rst_ref_n),
+    .start (search_start),
+    .run   (searching),
+    .ndiv  (ndiv),
+    .ticks (ticks),
+    .band  (search_band),
+    .fine  (search_fine),
+    .done  (search_done),
+    .fail  (search_fail)
+  );
 
   // SEQUENCER
   beaclk_seq u_seq (
     .clk          (clk_ref),
     .rst_n        (rst_ref_n),
-    .preset_start (preset_start),
-    .preset_band  (preset_band),
-    .preset_fine  (preset_fine),
-    .preset_frac  (preset_frac),
-    .gear_sel     (gear_sel),
+    .enable       (enable),
+    .restart      (restart),
+    .lor          (lor_ref),
+    .search_done  (search_done),
+    .search_fail  (search_fail),
+    .search_band  (search_band),
+    .lock         (lock_seen),
+    .at_rail      (at_rail),
+    .test_preset  (test_preset),
+    .test_gear    (test_gear),
+    .test_band    (test_band),
+    .state        (state),
     .band         (band_run),
-    .inj_en       (inj_run),
-    .hold         (hold),
+    .search_start (search_start),
     .load         (load),
-    .load_value   (load_value),
-    .load_gear    (load_gear)
+    .load_gear    (load_gear),
+    .inj_run      (inj_run),
+    .ftl_hold     (ftl_hold),
+    .detect_run   (detect_run),
+    .lor_ack      (lor_ack),
+    .cal_fail     (cal_fail_ref),
+    .test_hold    (test_hold)
   );
 
   // FREQUENCY-TRACKING LOOP
@@ -67,38 +176,125 @@ module beaclk_ctrl
     .valid  (valid)
   );
 
+  always_comb
+    case (state)
+      ST_IDLE:   load_value = test_preset ? {test_fine, test_frac, {(FRAC_BITS - 5){1'b0}}}
+                                          : {FINE_RESET, {FRAC_BITS{1'b0}}};
+      ST_SEARCH: load_value = {search_fine, {FRAC_BITS{1'b0}}};
+      default:   load_value = acc;
+    endcase
+
   ftl_integrator u_integrator (
     .clk        (clk_ref),
     .rst_n      (rst_ref_n),
     .load       (load),
     .load_value (load_value),
     .load_gear  (load_gear),
+    .hold       (ftl_hold || (ftl_freeze && !test_preset)),
     .valid      (valid),
     .early      (early),
-    .gain       (gain),
-    .acc        (acc)
+    .count_ok   (count_ok),
+    .gain       (test_preset ? test_gain : gain_reg),
+    .settled    (settled),
+    .acc        (acc),
+    .acc_next   (acc_next)
   );
 
+  assign at_rail = acc[ACC_BITS-1:FRAC_BITS] == '0 || acc[ACC_BITS-1:FRAC_BITS] == '1;
+
+  // The modulator launches the integrator's next value, and search codes
+  // bypass the integrator, each to save a reference cycle of latency.
+  always_comb
+    if (fine_ovr_en && !test_preset)
+      mod_value = {fine_ovr, {FRAC_BITS{1'b0}}};
+    else if (searching)
+      mod_value = {search_fine, {FRAC_BITS{1'b0}}};
+    else
+      mod_value = acc_next;
+
   ftl_modulator u_modulator (
-    .clk   (clk_ref),
-    .rst_n (rst_ref_n),
-    .acc   (acc),
-    .fine  (fine_run)
+    .clk_ref   (clk_ref),
+    .rst_ref_n (rst_ref_n),
+    .value     (mod_value),
+    .clk_mod   (clk_mod),
+    .rst_mod_n (rst_mod_n),
+    .fine      (fine_run)
+  );
+
+  // LOCK DETECTION
+  lock_detect u_lock (
+    .clk      (clk_ref),
+    .rst_n    (rst_ref_n),
+    .run      (detect_run),
+    .settled  (settled),
+    .valid    (valid),
+    .early    (early),
+    .ndiv     (ndiv),
+    .ticks    (ticks),
+    .lock     (lock_ref),
+    .count_ok (count_ok)
+  );
+
+  // LOSS OF REFERENCE
+  always_ff @(posedge clk_ref or negedge rst_ref_n)
+    if (!rst_ref_n)
+      ref_toggle <= 1'b0;
+    else
+      ref_toggle <= ~ref_toggle;
+
+  ref_watchdog u_watchdog (
+    .clk_div    (clk_div),
+    .rst_n      (rst_div_n),
+    .ref_toggle (ref_toggle),
+    .ack        (lor_ack),
+    .ndiv_half  (ndiv[4:1]),
+    .inj_block  (inj_block),
+    .lor        (lor),
+    .lor_set    (lor_set)
+  );
+
+  sync_bit u_lor_ref  (.clk(clk_ref), .rst_n(rst_ref_n), .d(lor), .q(lor_ref));
+  sync_bit u_lock_ref (.clk(clk_ref), .rst_n(rst_ref_n), .d(lock), .q(lock_status));
+
+  // PRESET LOCK
+  // A test start with START_LOCKED stands for a lock until the first loss of
+  // reference, so that codes-valid, lock and the gate enable all come from the
+  // product's own lock path. A transistor run cannot reach a real lock.
+  always_ff @(posedge clk_ref or negedge rst_ref_n)
+    if (!rst_ref_n)
+      preset_lock <= 1'b0;
+    else if (lor_ref)
+      preset_lock <= 1'b0;
+    else if (START_LOCKED && test_preset && state == ST_IDLE)
+      preset_lock <= 1'b1;
+
+  assign lock_seen = lock_ref || preset_lock;
+
+  // CLK_DIV STATUS
+  status_div u_status (
+    .clk_div      (clk_div),
+    .rst_n        (rst_div_n),
+    .lock_ref     (lock_seen),
+    .cal_fail_ref (cal_fail_ref),
+    .lor          (lor),
+    .lor_set      (lor_set),
+    .test_preset  (test_preset && !START_LOCKED),
+    .test_out_en  (test_out_en),
+    .lock         (lock),
+    .out_en       (out_en),
+    .cal_fail     (cal_fail)
   );
 
   // CODE OUTPUTS
-  assign band   = hold ? preset_band : band_run;
-  assign fine   = hold ? preset_fine : fine_run;
-  assign inj_en = hold | inj_run;
+  assign band   = test_hold ? test_band : (band_ovr_en && !test_preset) ? band_ovr : band_run;
+  assign fine   = test_hold ? test_fine : fine_run;
+  assign inj_en = test_hold || (inj_run && !inj_block);
 
   // PULSE-WIDTH TRIM
   always_ff @(posedge clk_ref or negedge rst_ref_n)
     if (!rst_ref_n)
       pw <= 2'd0;
     else
-      pw <= pw_trim;
-
-  // OUTPUT GATE ENABLE
-  sync_bit u_out_en (.clk(clk_div), .rst_n(rst_div_n), .d(out_en_force), .q(out_en));
+      pw <= test_preset ? test_pw : pw_trim;
 
 endmodule

@@ -9,24 +9,55 @@ package beaclk_pkg;
   // RESET CODES
   localparam logic [4:0] BAND_RESET = 5'd16;
   localparam logic [6:0] FINE_RESET = 7'd64;
+  localparam logic [4:0] NDIV_RESET = 5'd16;
+  localparam logic [3:0] GAIN_RESET = 4'd9;
 
   localparam logic [3:0] GAIN_MAX = 4'd12;    // largest tracking shift k
 
+  // FREQUENCY COUNT
+  localparam int TICK_BITS = 10;               // both-edge count modulo 1024, more than any window holds
+
+  // SEARCH TIMING IN REFERENCE CYCLES
+  localparam int SETTLE_CYCLES = 8;
+
+  // TRACKING
+  localparam int FTL_HOLD_CYCLES  = 16;
+  localparam int TRACK_TIMEOUT    = 1024;      // cycles without lock before a new band search
+  localparam int RAIL_CYCLES      = 64;
+  localparam int LOCK_BALANCE     = 8;
+  // Lock drops only at 56 of 64 decisions on one side, because the last gear
+  // takes tens of decisions to remove what the 1/64 LSB gear leaves, and the
+  // decisions lean one way for a window at a time meanwhile.
+  localparam int UNLOCK_BALANCE   = 48;
+  localparam int LOCK_COUNT_ERR   = 1;
+  localparam int UNLOCK_COUNT_ERR = 2;
+
+  // REGISTER ADDRESSES
+  localparam logic [3:0] REG_CTRL     = 4'd0;
+  localparam logic [3:0] REG_NDIV     = 4'd1;
+  localparam logic [3:0] REG_GAIN     = 4'd2;
+  localparam logic [3:0] REG_PW_TRIM  = 4'd3;
+  localparam logic [3:0] REG_BAND_OVR = 4'd4;
+  localparam logic [3:0] REG_FINE_OVR = 4'd5;
+  localparam logic [3:0] REG_STATUS   = 4'd6;
+  localparam logic [3:0] REG_BAND     = 4'd7;
+  localparam logic [3:0] REG_FINE     = 4'd8;
+
   // SEQUENCER STATES
   typedef enum logic [2:0] {
-    ST_RESET,
-    ST_BAND,
-    ST_FINE,
+    ST_IDLE,
+    ST_SEARCH,
     ST_TRACK,
+    ST_LOCKED,
     ST_FAIL
   } state_t;
 
   // FTL GEARS
-  // step per decision of 1, 1/8, 1/64 and 2^-k LSB
+  // step per decision of 1/4, 1/16 and 1/64 LSB, then 2^-k
   typedef enum logic [1:0] {
-    GEAR_COARSE,
-    GEAR_MEDIUM,
-    GEAR_FINE,
+    GEAR_QUARTER,
+    GEAR_SIXTEENTH,
+    GEAR_SIXTYFOURTH,
     GEAR_TRACK
   } gear_t;
 

@@ -1,61 +1,166 @@
-// Start-up sequencer that holds the codes in reset or starts tracking from presets.
+// Sequencer from reset through the searches to tracking, failure and restart.
 module beaclk_seq
   import beaclk_pkg::*;
 (
-  input  logic                clk,
-  input  logic                rst_n,
-  input  logic                preset_start,
-  input  logic [4:0]          preset_band,
-  input  logic [6:0]          preset_fine,
-  input  logic [4:0]          preset_frac,      // top fractional bits
-  input  logic [1:0]          gear_sel,
-  output logic [4:0]          band,
-  output logic                inj_en,
-  output logic                hold,             // presets drive the codes directly
-  output logic                load,
-  output logic [ACC_BITS-1:0] load_value,
-  output gear_t               load_gear
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       enable,
+  input  logic       restart,
+  input  logic       lor,                // synchronised from clk_div
+  input  logic       search_done,
+  input  logic       search_fail,
+  input  logic [4:0] search_band,
+  input  logic       lock,
+  input  logic       at_rail,
+  input  logic       test_preset,
+  input  logic [1:0] test_gear,
+  input  logic [4:0] test_band,
+  output state_t     state,
+  output logic [4:0] band,
+  output logic       search_start,
+  output logic       load,
+  output gear_t      load_gear,
+  output logic       inj_run,
+  output logic       ftl_hold,
+  output logic       detect_run,
+  output logic       lor_ack,
+  output logic       cal_fail,
+  output logic       test_hold           // test presets drive the codes and injection
 );
 
-  state_t     state;
-  logic [1:0] settle;
+  logic       tracking;
+  logic       lor_event;
+  logic       to_search;
+  logic       to_track;
+  logic       to_fail;
+  logic [4:0] hold_count;
+  logic [9:0] timeout;
+  logic [5:0] rail_count;
+  logic       codes_valid;
+  logic [2:0] settle;
 
-  assign load       = (state == ST_RESET) && preset_start;
-  assign load_value = {preset_fine, preset_frac, {(FRAC_BITS - 5){1'b0}}};
-  assign load_gear  = gear_t'(gear_sel);
+  assign tracking  = state == ST_TRACK || state == ST_LOCKED;
+  assign lor_event = lor && !lor_ack;
+  assign ftl_hold  = hold_count != '0;
+
+  // TRANSITIONS
+  // Priority: enable, register restart, return of the reference, then the
+  // state's own exits. The test mode loads its presets once and then only tracks.
+  always_comb begin
+    to_search = 1'b0;
+    to_track  = 1'b0;
+    to_fail   = 1'b0;
+    if (test_preset)
+      to_track = state == ST_IDLE || lor_event;
+    else if (enable && (restart || state == ST_IDLE))
+      to_search = 1'b1;
+    else if (enable && lor_event) begin
+      to_search = !codes_valid;
+      to_track  = codes_valid;
+    end else if (enable)
+      case (state)
+        ST_SEARCH: begin
+          to_track = search_done && !search_fail;
+          to_fail  = search_done && search_fail;
+        end
+        ST_TRACK: begin
+          to_search = timeout == 10'(TRACK_TIMEOUT - 1);
+          to_fail   = rail_count == 6'(RAIL_CYCLES - 1) && at_rail;
+        end
+        ST_LOCKED:
+          to_fail = rail_count == 6'(RAIL_CYCLES - 1) && at_rail;
+        default: ;
+      endcase
+  end
+
+  assign search_start = to_search;
+  assign load         = state == ST_IDLE || state == ST_SEARCH || to_track;
+  assign load_gear    = gear_t'(test_preset ? test_gear : 2'(GEAR_QUARTER));
 
   // STATE
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
-      state <= ST_RESET;
-    else if (load)
+      state <= ST_IDLE;
+    else if (!test_preset && !enable)
+      state <= ST_IDLE;
+    else if (to_search)
+      state <= ST_SEARCH;
+    else if (to_track)
+      state <= ST_TRACK;
+    else if (to_fail)
+      state <= ST_FAIL;
+    else if (state == ST_TRACK && lock)
+      state <= ST_LOCKED;
+    else if (state == ST_LOCKED && !lock)
       state <= ST_TRACK;
 
   // BAND
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
       band <= BAND_RESET;
-    else if (load)
-      band <= preset_band;
+    else if (test_preset && state == ST_IDLE)
+      band <= test_band;
+    else if (state == ST_IDLE)
+      band <= BAND_RESET;
+    else if (state == ST_SEARCH)
+      band <= search_band;
 
-  // Injection follows the state by one cycle so that the modulator already
-  // drives the preset fine code when the first pulse arrives.
+  // CODES VALID
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
-      inj_en <= 1'b0;
-    else
-      inj_en <= (state == ST_TRACK);
+      codes_valid <= 1'b0;
+    else if (to_search || to_fail || state == ST_IDLE)
+      codes_valid <= 1'b0;
+    else if (state == ST_LOCKED)
+      codes_valid <= 1'b1;
 
-  // PRESET HOLD
-  // With preset_start strapped, the presets reach the ring from reset on, with injection, until
-  // the modulator drives the loaded code. A transistor run can then start in lock without the
-  // reference cycles that the reset synchroniser and the load take.
+  // FTL HOLD
+  // Injection pulls the phase in for 16 cycles before the integrator moves.
+  // A test start in a later gear is taken as a start in lock and tracks at once.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
-      settle <= 2'd3;
-    else if (state == ST_TRACK && settle != 2'd0)
-      settle <= settle - 2'd1;
+      hold_count <= '0;
+    else if (to_track)
+      hold_count <= (test_preset && test_gear != 2'd0) ? 5'd0 : 5'(FTL_HOLD_CYCLES);
+    else if (hold_count != '0)
+      hold_count <= hold_count - 5'd1;
 
-  assign hold = preset_start && (settle != 2'd0);
+  // TIMEOUT AND RAIL
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      timeout    <= '0;
+      rail_count <= '0;
+    end else begin
+      timeout    <= (state == ST_TRACK && !to_track && !test_preset) ? timeout + 10'd1 : '0;
+      rail_count <= (tracking && !ftl_hold && at_rail && !to_track && !test_preset) ? rail_count + 6'd1 : '0;
+    end
+
+  // OUTPUTS
+  // The lock detector's count runs on from the search into tracking, so that
+  // the count test of the gears holds from the first decision. Lock itself
+  // needs decisions, which come only with injection.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      inj_run    <= 1'b0;
+      detect_run <= 1'b0;
+      lor_ack    <= 1'b0;
+      cal_fail   <= 1'b0;
+    end else begin
+      inj_run    <= tracking && !to_search && !to_fail;
+      detect_run <= (tracking || state == ST_SEARCH) && !to_search && !to_fail && !lor_event;
+      lor_ack    <= lor;
+      cal_fail   <= state == ST_FAIL && !to_search && !to_track;
+    end
+
+  // TEST PRESET HOLD
+  // The presets reach the ring from reset, with injection, until the
+  // modulator drives the loaded code through its crossing from clk_ref.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      settle <= 3'd5;
+    else if (state != ST_IDLE && settle != 3'd0)
+      settle <= settle - 3'd1;
+
+  assign test_hold = test_preset && settle != 3'd0;
 
 endmodule

@@ -7,10 +7,14 @@ module ftl_integrator
   input  logic                load,
   input  logic [ACC_BITS-1:0] load_value,
   input  gear_t               load_gear,
+  input  logic                hold,
   input  logic                valid,
   input  logic                early,
+  input  logic                count_ok,       // clk_div count within one of target
   input  logic [3:0]          gain,
-  output logic [ACC_BITS-1:0] acc
+  output logic                settled,        // in the 1/64 LSB gear or later
+  output logic [ACC_BITS-1:0] acc,
+  output logic [ACC_BITS-1:0] acc_next        // value after this cycle, for the modulator's launch
 );
 
   localparam logic [ACC_BITS-1:0] ONE_LSB  = ACC_BITS'(1) << FRAC_BITS;
@@ -22,18 +26,26 @@ module ftl_integrator
   logic [ACC_BITS:0]   raised;
   logic [ACC_BITS-1:0] next_up;
   logic [ACC_BITS-1:0] next_down;
+  logic                decide;
   logic                last_early;
   logic                last_valid;
+  logic                held;
+  logic                sign;
+  logic                sign_valid;
   logic [1:0]          reversals;
   logic                reversal;
+
+  // Lock may assert from the 1/64 LSB gear on, whose limit cycle is a few
+  // hundredths of an LSB. The coarser gears swing by up to a whole LSB.
+  assign settled = gear == GEAR_SIXTYFOURTH || gear == GEAR_TRACK;
 
   // STEP SIZE
   always_comb
     case (gear)
-      GEAR_COARSE: shift = 4'd0;
-      GEAR_MEDIUM: shift = 4'd3;
-      GEAR_FINE:   shift = 4'd6;
-      GEAR_TRACK:  shift = (gain > GAIN_MAX) ? GAIN_MAX : gain;
+      GEAR_QUARTER:     shift = 4'd2;
+      GEAR_SIXTEENTH:   shift = 4'd4;
+      GEAR_SIXTYFOURTH: shift = 4'd6;
+      default:          shift = (gain > GAIN_MAX) ? GAIN_MAX : gain;
     endcase
 
   assign step = ONE_LSB >> shift;
@@ -42,40 +54,59 @@ module ftl_integrator
   assign raised    = {1'b0, acc} + {1'b0, step};
   assign next_up   = raised[ACC_BITS] ? ACC_FULL : raised[ACC_BITS-1:0];
   assign next_down = (acc < step) ? '0 : acc - step;
+  assign decide    = valid && !hold;
+
+  always_comb
+    if (load)
+      acc_next = load_value;
+    else if (decide)
+      acc_next = early ? next_up : next_down;
+    else
+      acc_next = acc;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
       acc <= {FINE_RESET, {FRAC_BITS{1'b0}}};
-    else if (load)
-      acc <= load_value;
-    else if (valid)
-      acc <= early ? next_up : next_down;
+    else
+      acc <= acc_next;
 
   // GEAR SHIFT
-  assign reversal = valid && last_valid && (early != last_early);
+  // A reversal is a new sign held for two decisions, so that a single
+  // decision flipped by noise does not count. Reversals only count while the
+  // clk_div count is on target, because a ring that slips past the lock range
+  // also reverses and would leave the first gear too early.
+  assign held     = decide && last_valid && early == last_early;
+  assign reversal = held && sign_valid && early != sign && count_ok;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      gear       <= GEAR_COARSE;
+      gear       <= GEAR_QUARTER;
       reversals  <= 2'd0;
       last_early <= 1'b0;
       last_valid <= 1'b0;
+      sign       <= 1'b0;
+      sign_valid <= 1'b0;
     end else if (load) begin
       gear       <= load_gear;
       reversals  <= 2'd0;
       last_valid <= 1'b0;
+      sign_valid <= 1'b0;
     end else begin
-      if (valid) begin
+      if (decide) begin
         last_early <= early;
         last_valid <= 1'b1;
+      end
+      if (held) begin
+        sign       <= early;
+        sign_valid <= 1'b1;
       end
       if (reversal && gear != GEAR_TRACK) begin
         reversals <= reversals + 2'd1;
         if (reversals == 2'd3)
           case (gear)
-            GEAR_COARSE: gear <= GEAR_MEDIUM;
-            GEAR_MEDIUM: gear <= GEAR_FINE;
-            default:     gear <= GEAR_TRACK;
+            GEAR_QUARTER:   gear <= GEAR_SIXTEENTH;
+            GEAR_SIXTEENTH: gear <= GEAR_SIXTYFOURTH;
+            default:        gear <= GEAR_TRACK;
           endcase
       end
     end

@@ -1,22 +1,65 @@
-// First-order delta-sigma modulator from the integrator to the fine code.
+// First-order delta-sigma modulator from the integrator to the fine code, on clk_mod.
 module ftl_modulator
   import beaclk_pkg::*;
 (
-  input  logic                clk,
-  input  logic                rst_n,
-  input  logic [ACC_BITS-1:0] acc,
+  input  logic                clk_ref,
+  input  logic                rst_ref_n,
+  input  logic [ACC_BITS-1:0] value,
+  input  logic                clk_mod,
+  input  logic                rst_mod_n,
   output logic [INT_BITS-1:0] fine
 );
 
+  logic [1:0]          slot;
+  logic                request;
+  logic [ACC_BITS-1:0] held;
+  logic                request_sync;
+  logic                request_last;
+  logic [ACC_BITS-1:0] taken;
+  logic [ACC_BITS-1:0] level;
   logic [FRAC_BITS-1:0] residue;
-  logic [FRAC_BITS:0]   sum;
-  logic [INT_BITS:0]    code;
+  logic [FRAC_BITS:0]  sum;
+  logic [INT_BITS:0]   code;
 
-  assign sum  = {1'b0, residue} + {1'b0, acc[FRAC_BITS-1:0]};
-  assign code = {1'b0, acc[ACC_BITS-1:FRAC_BITS]} + {{INT_BITS{1'b0}}, sum[FRAC_BITS]};
+  // LAUNCH ON CLK_REF
+  // The value is launched on every third reference cycle and held for three.
+  // Synchroniser and capture take at most four clk_mod edges, one of them lost
+  // to metastability, so the held value is stable at capture for any clk_mod
+  // above 333 MHz (clk_div of a ring above 2.7 GHz).
+  always_ff @(posedge clk_ref or negedge rst_ref_n)
+    if (!rst_ref_n) begin
+      slot    <= 2'd0;
+      request <= 1'b0;
+      held    <= {FINE_RESET, {FRAC_BITS{1'b0}}};
+    end else begin
+      slot <= (slot == 2'd2) ? 2'd0 : slot + 2'd1;
+      if (slot == 2'd2) begin
+        held    <= value;
+        request <= ~request;
+      end
+    end
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+  // CAPTURE ON CLK_MOD
+  sync_bit u_request (.clk(clk_mod), .rst_n(rst_mod_n), .d(request), .q(request_sync));
+
+  always_ff @(posedge clk_mod or negedge rst_mod_n)
+    if (!rst_mod_n) begin
+      request_last <= 1'b0;
+      taken        <= {FINE_RESET, {FRAC_BITS{1'b0}}};
+    end else begin
+      request_last <= request_sync;
+      if (request_sync != request_last)
+        taken <= held;
+    end
+
+  // MODULATOR
+  // A new value is used in the cycle it is captured.
+  assign level = (request_sync != request_last) ? held : taken;
+  assign sum   = {1'b0, residue} + {1'b0, level[FRAC_BITS-1:0]};
+  assign code  = {1'b0, level[ACC_BITS-1:FRAC_BITS]} + {{INT_BITS{1'b0}}, sum[FRAC_BITS]};
+
+  always_ff @(posedge clk_mod or negedge rst_mod_n)
+    if (!rst_mod_n) begin
       residue <= '0;
       fine    <= FINE_RESET;
     end else begin

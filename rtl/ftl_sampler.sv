@@ -30,13 +30,9 @@ module ftl_sampler (
   // d_pol = 1, and a ring that runs ahead shows ph0 > ph5 at the strobe. At
   // the ph0-falling crossing both bits invert. early = d_main XNOR d_pol
   // therefore means the ring's own crossing came first in either lock.
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n)
-      early <= 1'b0;
-    else
-      early <= ~(main_q ^ pol_q);
+  assign early = ~(main_q ^ pol_q);
 
-  // A decision counts once injection was on for the whole cycle before its strobe.
+  // A decision counts once injection was on at its own edge and the one before.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       armed <= 1'b0;

@@ -1,4 +1,4 @@
-// Two-flop synchroniser for a level signal.
+// Two-flop synchroniser, also used with d tied high as a reset synchroniser.
 module sync_bit (
   input  logic clk,
   input  logic rst_n,

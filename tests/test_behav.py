@@ -9,6 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "behav"))
 
+import measure  # noqa: E402
 import ring_model  # noqa: E402
 import ring_smoke as smoke  # noqa: E402
 
@@ -127,6 +128,49 @@ def test_kinj_fit_round_trip():
         ring_model.kinj_for_strength(1.2, F0, time, gating)
 
 
+# BOTH SIDES OF THE INJECTION
+
+@pytest.mark.parametrize("middle", [-0.05, 0.05])
+def test_sides_of_a_known_map(middle):
+    # early side removes 0.8 of the error, late side 0.4, neutral at -0.1 rad
+    errors = np.array([-0.7, -0.1 + middle, 0.5])
+    shifts = np.where(errors > -0.1, -0.8, -0.4) * (errors + 0.1)
+    early, late, neutral = ring_model.sides(errors, shifts)
+    assert (early, late, neutral) == pytest.approx((0.8, 0.4, -0.1))
+
+
+def test_sides_refuse_a_map_without_a_neutral_point():
+    with pytest.raises(ValueError, match="change sign"):
+        ring_model.sides([-0.6, 0.0, 0.6], [0.2, 0.1, 0.05])
+    with pytest.raises(ValueError, match="rise strictly"):
+        ring_model.sides([0.6, 0.0, -0.6], [-0.3, 0.0, 0.3])
+
+
+def test_injection_fit_round_trip():
+    time, gating = ring_model.rectangle(20e-12, points=21)
+    model = (6e10, 0.45, -0.3, 2e10)
+    errors = np.array([-1.2, -0.8, -0.4, 0.0, 0.4])
+    shifts = ring_model.shifts(model, F0, time, gating, errors)
+    assert shifts.max() < 0  # the loss retards the ring at every error here
+    assert ring_model.fit_injection(F0, time, gating, errors, shifts) == pytest.approx(model, rel=1e-3, abs=1e-4)
+    assert ring_model.fit_injection(F0, time, gating, errors[::-1], shifts[::-1]) == pytest.approx(model, rel=1e-3, abs=1e-4)
+
+
+def test_injection_fit_refuses_too_few_points():
+    time, gating = ring_model.rectangle(20e-12, points=21)
+    with pytest.raises(ValueError, match="four or more"):
+        ring_model.fit_injection(F0, time, gating, [-0.5, 0.0, 0.5], [0.2, 0.0, -0.3])
+
+
+def test_edge_time_and_crossing():
+    slope = ring_model.slope_for_transition(F0, 15e-12)
+    assert ring_model.edge_time(F0, slope) == pytest.approx(15e-12)
+    assert ring_model.edge_time(F0, slope, 0.3) > ring_model.edge_time(F0, slope)
+    assert ring_model.edge_time(F0, ring_model.slope_for_edge(F0, 18e-12, 0.3), 0.3) == pytest.approx(18e-12)
+    with pytest.raises(ValueError):
+        ring_model.slope_for_edge(F0, 0.6 / F0, 0.5)
+
+
 # MODEL RUNS
 
 @pytest.mark.parametrize("code, k2", [(42, 0.0), (85, 0.0), (85, 2e4)])
@@ -195,3 +239,27 @@ def test_drives_transistors(built, tmp_path):
     assert result["freq_state"] == pytest.approx(4e9, rel=1e-3)
     assert result["freq_edges"] == pytest.approx(result["freq_state"], rel=1e-5)
     assert result["freq_buffered"] == pytest.approx(result["freq_state"], rel=1e-5)
+
+
+def test_crossing_level_and_supply(built, tmp_path):
+    result = smoke.run("free_run.sp", tmp_path, {"vhigh": 0.45, "crossing": 0.3, "trf": "18p", "steps": 400})
+    columns = result["columns"]
+    keep = columns["time"] > 1e-9
+    found = measure.ring_waveform(columns["time"][keep], columns["v(ph0)"][keep], columns["v(ph5)"][keep])
+    assert found["high"] == pytest.approx(0.45, abs=5e-3)
+    assert found["crossing"] == pytest.approx(0.3 * 0.45, abs=3e-3)
+    slope = ring_model.slope_for_transition(F0, 18e-12)
+    assert found["rise"] == pytest.approx(ring_model.edge_time(F0, slope, 0.3), rel=0.03)
+    assert columns["v(vring)"][-1] == pytest.approx(0.7, abs=1e-6)
+
+
+@pytest.mark.parametrize("error", [0.3, -0.3])
+def test_late_side_strength(built, tmp_path, error):
+    result = smoke.pulse(tmp_path, theta0=error, late=0.4, steps=200, injsteps=50)
+    values = result["values"]
+    time, gating = smoke.pulse_gate(values)
+    predicted = ring_model.error_after(values["kinj"], values["f0"], time, gating, error, late=0.4)
+    symmetric = ring_model.error_after(values["kinj"], values["f0"], time, gating, error)
+    assert result["state"] == pytest.approx(predicted, abs=1e-3)
+    if error < 0:
+        assert abs(predicted - symmetric) > 0.05

@@ -5,6 +5,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches" / "cosim"))
 import digital
+import model_order
 import order_check
 
 INSTANCE = "Acounter [d_clk d_clear_n d_inc1 d_inc0] [q5 q4 q3 q2 q1 q0 m1 m0] counter"
@@ -63,3 +64,50 @@ def test_garbled_vcd_fails():
         digital.read_vcd("")
     with pytest.raises(ValueError):
         digital.read_vcd(good.replace("1 fs", "1 parsec"))
+
+
+# MODEL WRAPPER
+
+MODEL_OUTPUTS = ["inj_en", "out_en", "band4", "band3", "band2", "band1", "band0", "fine6", "fine5", "fine4",
+                 "fine3", "fine2", "fine1", "fine0", "pw1", "pw0", "lock", "lor", "cal_fail"]
+
+
+@pytest.fixture(scope="module")
+def model_library():
+    model_order.build()
+
+
+def run_model_variant(tmp_path, old, new):
+    text = model_order.DECK.read_text()
+    assert text.count(old) == 1
+    deck = tmp_path / "model_order.sp"
+    deck.write_text(text.replace(old, new))
+    return digital.run_deck(deck, model_order.VCD, tmp_path / "run", "d_clk_div", model_order.STOP)
+
+
+def test_model_wrapper_reads_in_order(model_library, tmp_path):
+    traces = digital.run_deck(model_order.DECK, model_order.VCD, tmp_path, "d_clk_div", model_order.STOP)
+    figures = model_order.check(traces)
+    assert 1000 < figures["lock_edge"] < 1250
+    assert 4 <= figures["lor_periods"] <= 8
+
+
+def test_model_reversed_strap_fails(model_library, tmp_path):
+    # 01001 is N = 9, which the register refuses, so N stays 16 and the ring counts fast
+    traces = run_model_variant(tmp_path, "d_pol d_one d_zero d_zero d_one d_zero]",
+                               "d_pol d_zero d_one d_zero d_zero d_one]")
+    with pytest.raises(ValueError, match=r"search went through \[\(16, 64\), \(24, 64\)"):
+        model_order.check(traces)
+
+
+def test_model_swapped_clocks_fail(model_library, tmp_path):
+    traces = run_model_variant(tmp_path, "[d_clk_ref d_clk_div d_clk_mod", "[d_clk_ref d_clk_mod d_clk_div")
+    with pytest.raises(ValueError, match="search went through"):
+        model_order.check(traces)
+
+
+def test_model_reversed_outputs_fail(model_library, tmp_path):
+    traces = run_model_variant(tmp_path, "+ [" + " ".join(MODEL_OUTPUTS) + "] ctrl",
+                               "+ [" + " ".join(reversed(MODEL_OUTPUTS)) + "] ctrl")
+    with pytest.raises(ValueError, match="in reset"):
+        model_order.check(traces)

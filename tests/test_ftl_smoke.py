@@ -34,7 +34,7 @@ def test_smoke_deck(library, tmp_path):
 
 def test_inverted_decision_fails(library, tmp_path):
     traces = run_variant(tmp_path, POL, "Vpol pol 0 PWL(0 0 121.3n 0 121.32n 0.7 204n 0.7 204.02n 0)")
-    with pytest.raises(ValueError, match="early from strobe 9 never moved fine up|stepped -1"):
+    with pytest.raises(ValueError, match=r"edge 13: fine 35, one of \[37, 38, 39\]"):
         ftl_smoke.check(traces)
 
 
@@ -46,7 +46,7 @@ def test_reordered_fraction_fails(library, tmp_path):
 
 def test_one_cycle_late_fails(library, tmp_path):
     traces = run_variant(tmp_path, FIRST_LATE, "Vmain main 0 PWL(0 0.7 85.3n 0.7 85.32n 0")
-    with pytest.raises(ValueError, match="edge 23"):
+    with pytest.raises(ValueError, match=r"edge 22: fine 48, one of \[46, 47\]"):
         ftl_smoke.check(traces)
 
 

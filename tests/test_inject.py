@@ -183,3 +183,30 @@ def test_snapshot_lines():
     assert lines[0] == ".ic v(n0)=0.35"
     with pytest.raises(inject.BenchError):
         inject.snapshot({"time": time, "v(a)": time}, 0.5e-9)
+
+
+# LOCK RANGE AND BALANCE
+
+def test_lock_range_pct_known_answer():
+    # 0.5 of the error removed at 4.5 GHz: 0.5 * 250 MHz / 2 pi = 19.9 MHz, 0.442 %
+    assert inject.lock_range_pct(0.5, 4.5e9) == pytest.approx(100 * 0.5 * 250e6 / (2 * np.pi) / 4.5e9)
+    assert inject.lock_range_pct(0.5, 4.5e9) == pytest.approx(0.4421, abs=1e-4)
+    assert inject.lock_range_pct(0.25, 3.5e9) < inject.lock_range_pct(0.25, 3.0e9)
+
+
+@pytest.mark.parametrize("beta", [0.0, -0.3, 2.5, np.nan])
+def test_lock_range_pct_refuses_a_broken_beta(beta):
+    with pytest.raises(inject.BenchError):
+        inject.lock_range_pct(beta, 4.5e9)
+
+
+@pytest.mark.parametrize("values, expected", [([1.5, -2.5], -2.5), ([-1.5, 2.5], 2.5), ([2.5, -1.5], 2.5)])
+def test_largest_keeps_the_sign(values, expected):
+    assert inject.largest(values) == expected
+
+
+def test_largest_refuses_nothing_or_nan():
+    with pytest.raises(inject.BenchError):
+        inject.largest([])
+    with pytest.raises(inject.BenchError):
+        inject.largest([1.0, np.nan])

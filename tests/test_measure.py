@@ -325,3 +325,86 @@ def test_worst_bad_input():
         measure.worst([])
     with pytest.raises(ValueError, match="NaN"):
         measure.worst([1.0, float("nan"), 2.0])
+
+
+# RING WAVEFORM
+
+def ring_node(time, shift, crossing_level):
+    """A 4 GHz node from 0.02 to 0.42 V with straight 20 ps edges, ph5 when shift is half a period.
+    crossing_level moves its high time, so complementary nodes meet there."""
+    phase = ((time - shift) * F_OUT) % 1.0
+    edge = 20e-12 / 0.6 * F_OUT  # 20-80 % in 20 ps
+    duty = 0.5 + 2 * (crossing_level - 0.22) / 0.4 * edge
+    up = np.clip((phase - 0.25 + 0.5 * edge) / edge, 0, 1)
+    down = np.clip((0.25 + duty + 0.5 * edge - phase) / edge, 0, 1)
+    return 0.02 + 0.4 * np.minimum(up, down)
+
+
+@pytest.mark.parametrize("level", [0.18, 0.26])
+def test_ring_waveform_levels_and_edges(level):
+    time = np.arange(0, 3e-9, 0.1e-12)
+    node = ring_node(time, 0.0, level)
+    other = ring_node(time, 0.5 / F_OUT, level)
+    found = measure.ring_waveform(time, node, other)
+    assert found["high"] == pytest.approx(0.42, abs=1e-3)
+    assert found["low"] == pytest.approx(0.02, abs=1e-3)
+    assert found["crossing"] == pytest.approx(level, abs=2e-3)
+    assert found["rise"] == pytest.approx(20e-12, rel=0.01)
+    assert found["fall"] == pytest.approx(20e-12, rel=0.01)
+
+
+def test_ring_waveform_refuses_a_flat_node():
+    time = np.arange(0, 1e-9, 1e-12)
+    with pytest.raises(ValueError, match="crossings"):
+        measure.ring_waveform(time, np.full(time.size, 0.2), np.full(time.size, 0.1))
+    with pytest.raises(ValueError, match="same length"):
+        measure.ring_waveform(time, time[:-1], time)
+
+
+# DETECTOR POINT
+
+def test_nearest_offsets_sign():
+    edges = np.arange(10) * 250e-12
+    offsets = measure.nearest_offsets(edges, [1.02e-9, 0.98e-9, 1.2e-9])
+    assert offsets == pytest.approx([-20e-12, 20e-12, 50e-12])
+
+
+def test_nearest_offsets_outside():
+    with pytest.raises(ValueError, match="outside"):
+        measure.nearest_offsets(np.arange(10) * 250e-12, [3e-9])
+    with pytest.raises(ValueError, match="non-empty"):
+        measure.nearest_offsets(np.arange(10) * 250e-12, [])
+
+
+# SPUR AT THE BALANCED CODE
+
+def test_edge_phase_of_a_known_tone():
+    edges = ring_edges(lambda k: 0.02 * np.sin(2 * np.pi * k / N), periods=6)
+    refs = np.arange(7) / F_REF - 1e-12
+    phase = measure.edge_phase(edges, refs, N)
+    assert phase.size == 6 * N
+    assert measure.phase_sidebands_dbc(phase, N)[0] == pytest.approx(20 * np.log10(0.01), abs=0.3)
+
+
+def test_balanced_spur_cancels_the_offset():
+    # A code offset leaves a sawtooth of opposite sign either side; the shared tone remains
+    refs = np.arange(7) / F_REF - 1e-12
+    runs = []
+    for sign in (1, -1):
+        edges = ring_edges(lambda k: sign * 0.3 * (k % N) / N + 0.004 * np.cos(4 * np.pi * k / N), periods=6)
+        runs.append(measure.edge_phase(edges, refs, N))
+    assert measure.spur_dbc(ring_edges(lambda k: 0.3 * (k % N) / N, periods=6), F_REF, F_OUT) > -32
+    assert measure.balanced_spur_dbc(runs, N) == pytest.approx(20 * np.log10(0.002), abs=0.3)
+    assert measure.balanced_spur_dbc(runs[::-1], N) == pytest.approx(20 * np.log10(0.002), abs=0.3)
+
+
+def test_balanced_spur_bad_input():
+    refs = np.arange(7) / F_REF - 1e-12
+    edges = ring_edges(lambda k: 0.01 * np.sin(2 * np.pi * k / N), periods=6)
+    with pytest.raises(ValueError, match="expected in each"):
+        measure.edge_phase(np.delete(edges, 20), refs, N)
+    phase = measure.edge_phase(edges, refs, N)
+    with pytest.raises(ValueError, match="equal length"):
+        measure.balanced_spur_dbc([phase, phase[:-N]], N)
+    with pytest.raises(ValueError, match="equal length"):
+        measure.balanced_spur_dbc([phase], N)

@@ -217,3 +217,96 @@ def test_chains_off_end_temperature_runs_both_ends():
     f = table()
     temps = [temp for plan in osc.chains(25.0, lambda band, fine: f[band, fine]) for temp, _ in plan]
     assert temps.count(-40.0) == 1 and temps.count(125.0) == 1 and temps.count(25.0) >= 3
+
+
+# PHASE BUFFERS
+
+def phases(frequency=4e9, stop=2.5e-9, rise=None, fall=None, step=0.25e-12, edge=8e-12, vdd=0.7):
+    """Ten ring nodes 36 deg apart at the ring's swing, and buffered phases that rise rise[k] after
+    the crossing of node k over node k + 5 and fall fall[k] after the opposite crossing."""
+    period = 1 / frequency
+    time = np.arange(0.0, stop, step)
+    rise = rise or [20e-12] * 10
+    fall = fall or [20e-12] * 10
+    ring = [0.215 + 0.215 * np.sin(2 * np.pi * (frequency * time - k / 10)) for k in range(10)]
+    buffered = []
+    for k in range(10):
+        points, levels = [0.0], [0.0]
+        for n in range(-1, int(stop / period) + 2):
+            up = (k / 10 + n) * period + rise[k]
+            down = (k / 10 + 0.5 + n) * period + fall[k]
+            points += [up - edge / 2, up + edge / 2, down - edge / 2, down + edge / 2]
+            levels += [0.0, vdd, vdd, 0.0]
+        order = np.argsort(points)
+        buffered.append(np.interp(time, np.array(points)[order], np.array(levels)[order]))
+    return time, ring, buffered, period
+
+
+def test_buffer_skew_matched_buffers():
+    time, ring, buffered, period = phases()
+    skew, delay = osc.buffer_skew(time, ring, buffered, 0.7, 0.5e-9, 2.4e-9, period)
+    assert skew == pytest.approx(0.0, abs=0.05e-12)
+    assert delay == pytest.approx(20e-12, abs=0.05e-12)
+    low, high = osc.buffer_duty(time, buffered, 0.7, 0.5e-9, 2.4e-9)
+    assert low == pytest.approx(50.0, abs=0.02) and high == pytest.approx(50.0, abs=0.02)
+
+
+def test_buffer_skew_sign_follows_the_late_phase():
+    # Phase 2 rising late leads its pair, phase 7 rising late trails it
+    rise = [20e-12] * 10
+    rise[2] = 23e-12
+    time, ring, buffered, period = phases(rise=rise)
+    assert osc.buffer_skew(time, ring, buffered, 0.7, 0.5e-9, 2.4e-9, period)[0] == pytest.approx(3e-12, abs=0.05e-12)
+    rise = [20e-12] * 10
+    rise[7] = 23e-12
+    time, ring, buffered, period = phases(rise=rise)
+    assert osc.buffer_skew(time, ring, buffered, 0.7, 0.5e-9, 2.4e-9, period)[0] == pytest.approx(-3e-12, abs=0.05e-12)
+
+
+@pytest.mark.parametrize("first, second, expected", [(3e-12, -2e-12, 3e-12), (2e-12, -3e-12, -3e-12)])
+def test_buffer_skew_takes_the_largest_of_either_sign(first, second, expected):
+    fall = [20e-12] * 10
+    fall[6] = 20e-12 - first  # pair 1 at the rising crossing of node 1
+    fall[9] = 20e-12 - second  # pair 4
+    time, ring, buffered, period = phases(fall=fall)
+    skew, _ = osc.buffer_skew(time, ring, buffered, 0.7, 0.5e-9, 2.4e-9, period)
+    assert skew == pytest.approx(expected, abs=0.05e-12)
+
+
+@pytest.mark.parametrize("wide, narrow", [(3, 8), (8, 3)])
+def test_buffer_duty_extremes(wide, narrow):
+    fall = [20e-12] * 10
+    fall[wide] = 25e-12
+    fall[narrow] = 16e-12
+    time, ring, buffered, period = phases(fall=fall)
+    low, high = osc.buffer_duty(time, buffered, 0.7, 0.5e-9, 2.4e-9)
+    assert high == pytest.approx(50 + 5e-12 / period * 100, abs=0.02)
+    assert low == pytest.approx(50 - 4e-12 / period * 100, abs=0.02)
+
+
+def test_buffer_skew_stuck_phase_fails():
+    time, ring, buffered, period = phases()
+    buffered[4] = np.zeros(time.size)
+    with pytest.raises(osc.BenchError, match="buffered phases 4 and 9"):
+        osc.buffer_skew(time, ring, buffered, 0.7, 0.5e-9, 2.4e-9, period)
+    with pytest.raises(osc.BenchError, match="buffered phase 4"):
+        osc.buffer_duty(time, buffered, 0.7, 0.5e-9, 2.4e-9)
+
+
+def test_buffer_skew_half_swing_phase_fails():
+    time, ring, buffered, period = phases()
+    buffered[5] = 0.5 * buffered[5]
+    with pytest.raises(osc.BenchError):
+        osc.buffer_skew(time, ring, buffered, 0.7, 0.5e-9, 2.4e-9, period)
+
+
+def test_buffer_skew_window_without_crossings_fails():
+    time, ring, buffered, period = phases()
+    with pytest.raises(osc.BenchError, match="no rise crossing"):
+        osc.buffer_skew(time, ring, buffered, 0.7, 2.45e-9, 2.5e-9, period)
+
+
+def test_nearest_codes():
+    f = table()
+    codes = osc.nearest_codes(lambda band, fine: f[band, fine], (f[5, 30], f[20, 100]))
+    assert codes == [(5, 30), (20, 100)]

@@ -292,3 +292,45 @@ def test_a_window_that_opens_on_an_edge_adds_no_runt():
     wave = square(time, PERIOD)
     widths = path.pulse_widths(time, wave, VDD, start=52e-12)
     assert min(widths) == pytest.approx(50e-12, abs=1e-13)
+
+
+# RING-LIKE SOURCES
+
+def ring_pair(time, delay=0.0, swing=0.43):
+    """A ring node and its complement at the ring's swing, crossing at delay and every half period after."""
+    phase = 2 * np.pi * (time - delay) / PERIOD
+    return swing / 2 * (1 + np.sin(phase)), swing / 2 * (1 - np.sin(phase))
+
+
+def test_ring_delay_from_the_crossing_not_from_half_the_supply():
+    time = grid(6)
+    ring, complement = ring_pair(time)
+    rising = square(time, PERIOD, delay=12e-12 - 5e-12)
+    assert path.ring_delay(time, ring, complement, rising, VDD, True) == pytest.approx(12e-12, abs=1e-13)
+    assert path.ring_delay(time, ring, complement, rising, VDD, False) == pytest.approx(12e-12, abs=1e-13)
+    late_fall = square(time, PERIOD, duty=0.55, delay=12e-12 - 5e-12)
+    assert path.ring_delay(time, ring, complement, late_fall, VDD, False) == pytest.approx(17e-12, abs=1e-13)
+    assert path.ring_delay(time, complement, ring, late_fall, VDD, True) == pytest.approx(62e-12, abs=1e-13)
+
+
+def test_ring_delay_needs_edges():
+    time = grid(6)
+    ring, complement = ring_pair(time)
+    with pytest.raises(BenchError):
+        path.ring_delay(time, ring, complement, np.zeros_like(time), VDD)
+    with pytest.raises(BenchError):
+        path.ring_delay(time, ring, ring, square(time, PERIOD), VDD)
+
+
+@pytest.mark.parametrize("share", [0.45, 0.55])
+def test_duty_of_a_known_clock(share):
+    time = grid(8)
+    assert path.duty(time, square(time, PERIOD, duty=share, delay=3e-12), VDD) == pytest.approx(share * 100, abs=0.01)
+
+
+def test_duty_refuses_a_flat_or_stuck_wave():
+    time = grid(8)
+    with pytest.raises(BenchError):
+        path.duty(time, np.zeros_like(time), VDD)
+    with pytest.raises(BenchError):
+        path.duty(time, np.where(time > 2 * PERIOD, VDD, 0.0), VDD)

@@ -1,9 +1,11 @@
 import math
 
 import numpy as np
+from scipy import optimize
 
 LN2 = math.log(2.0)
 MICROSTEPS = 800
+SIDE_WIDTH = 0.05  # wside of the Verilog-A model
 
 
 # FREQUENCY AND EDGES
@@ -33,6 +35,35 @@ def transition_for_slope(frequency, slope):
     return math.asin(LN2 / slope) / (math.pi * frequency)
 
 
+def crossing_bias(slope, crossing):
+    """Offset on the sine that puts the crossing of complementary nodes at `crossing` of the swing."""
+    if not 0.0 < crossing < 1.0:
+        raise ValueError(f"crossing {crossing:g} must lie inside the swing")
+    return math.atanh(2.0 * crossing - 1.0) / slope
+
+
+def edge_time(frequency, slope, crossing=0.5):
+    """20-80 % edge of a model node with this slope and crossing level, the same both ways."""
+    bias = crossing_bias(slope, crossing)
+    upper, lower = LN2 / slope - bias, -LN2 / slope - bias
+    if not -1.0 < lower < upper < 1.0:
+        raise ValueError(f"slope {slope:g} with crossing {crossing:g} never reaches both levels")
+    return (math.asin(upper) - math.asin(lower)) / (2 * math.pi * frequency)
+
+
+def slope_for_edge(frequency, transition, crossing=0.5):
+    """Slope whose node has a 20-80 % edge of `transition` with its crossing at `crossing`."""
+    def miss(slope):
+        try:
+            return edge_time(frequency, slope, crossing) - transition
+        except ValueError:
+            return 1.0
+    low, high = 1.0, 1e3
+    if not miss(high) < 0 < miss(low):
+        raise ValueError(f"no slope gives a {transition:g} s edge at {frequency:g} Hz")
+    return optimize.brentq(miss, low, high, xtol=1e-9)
+
+
 def gate(vinj, vinjb, width):
     """Injection gate of the model, 0 (off) to 1 (on), from the inj and injb voltages."""
     return 0.5 * (1.0 + np.tanh(0.5 * (np.asarray(vinj, float) - np.asarray(vinjb, float)) / width))
@@ -46,11 +77,13 @@ def rectangle(width, points=3):
 
 # PHASE THROUGH A PULSE
 
-def error_after(kinj, frequency, time, gating, error, phinj=0.0):
+def error_after(kinj, frequency, time, gating, error, phinj=0.0, late=1.0, loss=0.0):
     """Phase error after the gate waveform, given the error before it.
 
-    The model's phase obeys dtheta/dt = 2 pi f - g(t) kinj sin(2 (theta - phinj)) / 2, so the
-    injection pulls it to the nearer crossing of stage 0 (phinj or phinj + pi). The error is
+    The model's phase obeys dtheta/dt = 2 pi f - g(t) k sin(2 (theta - phinj)) / 2, so the
+    injection pulls it to the nearer crossing of stage 0 (phinj or phinj + pi). k is kinj where
+    the sine is positive (an early ring) and late * kinj where it is negative, and loss takes a
+    further g(t) loss off the phase whatever it is (the ring slowing as its supply droops). The error is
     theta less 2 pi f t: a ring whose stage 0 crosses at the ideal time has zero error, and a
     positive error is a ring ahead of the injection (early). The gate is linear between its
     samples. kinj and error broadcast against each other.
@@ -71,7 +104,9 @@ def error_after(kinj, frequency, time, gating, error, phinj=0.0):
     g0, g1, g2 = (np.interp(start + step * k, time, gating) for k in (0.0, 0.5, 1.0))
 
     def rate(g, t, e):
-        return -g * kinj * 0.5 * np.sin(2.0 * (omega * t + e - phinj))
+        side = np.sin(2.0 * (omega * t + e - phinj))
+        strength = kinj * (0.5 * (1.0 + late) + 0.5 * (1.0 - late) * np.tanh(side / SIDE_WIDTH))
+        return -g * (strength * 0.5 * side + loss)
 
     for t, a, b, c in zip(start, g0, g1, g2):
         r1 = rate(a, t, error)
@@ -148,3 +183,70 @@ def kinj_for_strength(beta, frequency, time, gating, phinj=0.0):
         low, high = candidates[k - 1], candidates[k]
         candidates = np.linspace(low, high, 17)
     return 0.5 * (low + high)
+
+
+# BOTH SIDES OF THE INJECTION
+
+def sides(errors, shifts):
+    """(beta early, beta late, neutral error) from three single injections.
+
+    The errors rise strictly, the first and last lie on either side of the neutral point, and the
+    shift is taken as linear in the error on each side of it. The middle shot joins the outer
+    shot on its own side (a positive shift, the pulse moving the ring on, marks the late side).
+    """
+    errors = np.asarray(errors, float)
+    shifts = np.asarray(shifts, float)
+    if errors.shape != (3,) or shifts.shape != (3,) or not np.all(np.isfinite(shifts)):
+        raise ValueError("three injections with a finite shift each are needed")
+    if not np.all(np.diff(errors) > 0):
+        raise ValueError("the errors must rise strictly")
+    if not shifts[0] > 0 > shifts[2]:
+        raise ValueError(f"shifts {shifts} do not change sign across the neutral point")
+    pair = (0, 1) if shifts[1] > 0 else (1, 2)
+    slope = (shifts[pair[1]] - shifts[pair[0]]) / (errors[pair[1]] - errors[pair[0]])
+    if slope >= 0:
+        raise ValueError("the shift does not fall with the error")
+    neutral = errors[1] - shifts[1] / slope
+    late = -shifts[0] / (errors[0] - neutral)
+    early = -shifts[2] / (errors[2] - neutral)
+    return float(early), float(late), float(neutral)
+
+
+def shifts(model, frequency, time, gating, errors):
+    """Phase shift of one pulse for each error, with model = (kinj, late, phinj, loss)."""
+    kinj, late, phinj, loss = model
+    errors = np.asarray(errors, float)
+    return error_after(kinj, frequency, time, gating, errors, phinj, late, loss) - errors
+
+
+def fit_injection(frequency, time, gating, errors, measured, tolerance=0.03):
+    """(kinj, late, phinj, loss) whose pulse gives the measured shifts at the measured errors.
+
+    At least four injections are needed, spread over both sides of the largest shift.
+    """
+    errors = np.asarray(errors, float)
+    measured = np.asarray(measured, float)
+    if errors.ndim != 1 or errors.size < 4 or errors.shape != measured.shape or not np.all(np.isfinite(measured)):
+        raise ValueError("four or more injections with a finite shift each are needed")
+    width = float(np.trapezoid(gating, time))
+    if width <= 0:
+        raise ValueError("the gate is never on")
+
+    # Start from the largest shift as the neutral point and the steepest fall as the early side
+    order = np.argsort(errors)
+    top = order[np.argmax(measured[order])]
+    slopes = np.diff(measured[order]) / np.diff(errors[order])
+    beta = float(np.clip(-slopes.min(), 0.05, 0.95))
+    # The pulse pulls to either crossing, so the neutral guess is taken modulo half a period.
+    neutral = float((errors[top] + math.pi / 2) % math.pi - math.pi / 2)
+    guess = [-math.log(1.0 - beta) / width, 0.5, neutral, max(-measured.max(), 0.0) / width + 1e6]
+
+    def residual(values):
+        return shifts(values, frequency, time, gating, errors) - measured
+
+    found = optimize.least_squares(residual, guess, x_scale=[guess[0], 0.1, 0.1, guess[0] * 0.1],
+                                   bounds=([0.0, 0.01, -math.pi / 2, 0.0], [np.inf, 100.0, math.pi / 2, np.inf]))
+    miss = float(np.max(np.abs(found.fun)))
+    if not found.success or miss > tolerance:
+        raise ValueError(f"the model does not reach the measured shifts (worst miss {miss:.3g} rad)")
+    return tuple(float(value) for value in found.x)

@@ -6,8 +6,8 @@ Vclk_ref clk_ref 0 PULSE(0 0.7 1n 20p 20p 1.98n 4n)
 Vclk_div clk_div 0 PULSE(0 0.7 0.3n 20p 20p 0.98n 2n)
 
 * RESET
-* released for a section in the 1 LSB gear, then asserted again before a
-* section that starts in gear 3
+* released for a section at one LSB a decision, then asserted again before a
+* section at 2^-12 LSB
 Vrst_n rst_n 0 PWL(0 0 20.5n 0 20.52n 0.7 202.5n 0.7 202.52n 0 220.5n 0 220.52n 0.7)
 
 * DETECTOR
@@ -19,11 +19,12 @@ Vmain main 0 PWL(0 0.7 81.3n 0.7 81.32n 0 161.3n 0 161.32n 0.7
 Vpol pol 0 PWL(0 0.7 121.3n 0.7 121.32n 0 204n 0 204.02n 0.7)
 
 * SECOND SECTION SETTINGS
-Vgear gear 0 PWL(0 0 204n 0 204.02n 0.7)
+* gain 0 (one LSB a decision) in the first section, 12 in the second
+Vgain gain 0 PWL(0 0 204n 0 204.02n 0.7)
 Vfrac frac 0 PWL(0 0 204n 0 204.02n 0.7)
 
 * BRIDGES
-Aadc [clk_ref clk_div rst_n main pol gear frac] [d_clk_ref d_clk_div d_rst_n d_main d_pol d_gear d_frac] adc
+Aadc [clk_ref clk_div rst_n main pol gain frac] [d_clk_ref d_clk_div d_rst_n d_main d_pol d_gain d_frac] adc
 .model adc adc_bridge(in_low=0.35 in_high=0.35 rise_delay=10p fall_delay=10p)
 Aone d_one one
 Azero d_zero zero
@@ -31,9 +32,10 @@ Azero d_zero zero
 .model zero d_pulldown
 
 * LOGIC
-* gain 12, preset band 11, preset fine 37, preset fraction 0 then 22/32, pw_trim 2
-Actrl [d_clk_ref d_clk_div d_rst_n d_main d_pol d_one d_one d_gear d_gear
-+ d_one d_one d_zero d_zero
+* test mode in the tracking gear, so that the FTL hold does not apply; gain 0
+* then 12, preset band 11, preset fine 37, preset fraction 0 then 22/32, pw_trim 2
+Actrl [d_clk_ref d_clk_div d_rst_n d_main d_pol d_one d_one d_one d_one
++ d_gain d_gain d_zero d_zero
 + d_zero d_one d_zero d_one d_one
 + d_zero d_one d_zero d_zero d_one d_zero d_one
 + d_frac d_zero d_frac d_frac d_zero
@@ -46,7 +48,7 @@ Actrl [d_clk_ref d_clk_div d_rst_n d_main d_pol d_one d_one d_gear d_gear
 .control
 set num_threads=1
 run
-eprvcd d_clk_ref d_rst_n inj_en out_en band4 band3 band2 band1 band0
+eprvcd d_clk_ref d_clk_div d_rst_n inj_en out_en band4 band3 band2 band1 band0
 + fine6 fine5 fine4 fine3 fine2 fine1 fine0 pw1 pw0 > build/cosim/ftl_smoke.vcd
 quit
 .endc

@@ -30,19 +30,19 @@ Xpulse ref inj injb strobe en pw0 pw1 vbn vdd_pulse 0 pulse_gen
 
 * RING
 Xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 inj injb band0 band1 band2 band3 band4
-+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 vdd 0 ring_osc
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 vring vdd 0 ring_osc
 
 * PHASE BUFFERS
-Xbuf0 ph0 bph0 vdd 0 phase_buf
-Xbuf1 ph1 bph1 vdd 0 phase_buf
-Xbuf2 ph2 bph2 vdd 0 phase_buf
-Xbuf3 ph3 bph3 vdd 0 phase_buf
-Xbuf4 ph4 bph4 vdd 0 phase_buf
-Xbuf5 ph5 bph5 vdd 0 phase_buf
-Xbuf6 ph6 bph6 vdd 0 phase_buf
-Xbuf7 ph7 bph7 vdd 0 phase_buf
-Xbuf8 ph8 bph8 vdd 0 phase_buf
-Xbuf9 ph9 bph9 vdd 0 phase_buf
+Xbuf0 ph0 ph5 bph0 vdd 0 phase_buf
+Xbuf1 ph1 ph6 bph1 vdd 0 phase_buf
+Xbuf2 ph2 ph7 bph2 vdd 0 phase_buf
+Xbuf3 ph3 ph8 bph3 vdd 0 phase_buf
+Xbuf4 ph4 ph9 bph4 vdd 0 phase_buf
+Xbuf5 ph5 ph0 bph5 vdd 0 phase_buf
+Xbuf6 ph6 ph1 bph6 vdd 0 phase_buf
+Xbuf7 ph7 ph2 bph7 vdd 0 phase_buf
+Xbuf8 ph8 ph3 bph8 vdd 0 phase_buf
+Xbuf9 ph9 ph4 bph9 vdd 0 phase_buf
 
 * DETECTORS
 Xdetect_main bph0 bph5 strobe q_main vdd_main 0 bbpd

@@ -8,12 +8,18 @@ Vbuf vdd_buf 0 {vdd}
 Vdiv vdd_div 0 {vdd}
 
 * CLOCK
-* A sine of the ring's own swing into a ring-like node (1k and 4 fF), then a phase buffer.
+* Sines of the ring's own swing into two complementary ring-like nodes (1k and 4 fF), each the
+* input of one phase buffer and the complement of the other, as in the ring.
 Vclk src 0 sin({swing/2} {swing/2} {1/period})
+Vclkb srcb 0 sin({swing/2} {-swing/2} {1/period})
 Rclk src node {1k*res_scale}
+Rclkb srcb nodeb {1k*res_scale}
 Cnode node 0 {4f*cap_scale}
-Xbuf node clk vdd_buf 0 phase_buf
+Cnodeb nodeb 0 {4f*cap_scale}
+Xbuf node nodeb clk vdd_buf 0 phase_buf
+Xbufb nodeb node clkb vdd_buf 0 phase_buf
 Cgate clk 0 {0.6f*cap_scale}
+Cgateb clkb 0 {1.15f*cap_scale} ; tap and gate input, as on every other phase
 
 * PRESCALER
 Xdiv clk div vdd_div 0 prescaler
@@ -21,6 +27,8 @@ Cdiv div 0 {0.5f*cap_scale}
 
 * WIRES
 Cw_node node 0 {0.15f*cap_scale}
+Cw_nodeb nodeb 0 {0.15f*cap_scale}
+Cw_clkb clkb 0 {0.15f*cap_scale}
 Cw_clk clk 0 {0.15f*cap_scale}
 Cw_div div 0 {0.15f*cap_scale}
 

@@ -11,7 +11,7 @@ Vbuf vdd_buf 0 {vdd}
 * RING
 * Injection held off, as between reference edges, through the pulse generator's output resistance.
 Xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 inj injb band0 band1 band2 band3 band4
-+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 vdd_ring 0 ring_osc
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 vring vdd_ring 0 ring_osc
 Vinj inj_drive 0 0
 Rinj inj_drive inj {1k*res_scale}
 Vinjb injb_drive 0 {vdd}
@@ -26,16 +26,16 @@ ${codes}
 
 * PHASE BUFFERS
 * Each output carries about one output-gate input and one tap.
-Xbuf0 ph0 bph0 vdd_buf 0 phase_buf
-Xbuf1 ph1 bph1 vdd_buf 0 phase_buf
-Xbuf2 ph2 bph2 vdd_buf 0 phase_buf
-Xbuf3 ph3 bph3 vdd_buf 0 phase_buf
-Xbuf4 ph4 bph4 vdd_buf 0 phase_buf
-Xbuf5 ph5 bph5 vdd_buf 0 phase_buf
-Xbuf6 ph6 bph6 vdd_buf 0 phase_buf
-Xbuf7 ph7 bph7 vdd_buf 0 phase_buf
-Xbuf8 ph8 bph8 vdd_buf 0 phase_buf
-Xbuf9 ph9 bph9 vdd_buf 0 phase_buf
+Xbuf0 ph0 ph5 bph0 vdd_buf 0 phase_buf
+Xbuf1 ph1 ph6 bph1 vdd_buf 0 phase_buf
+Xbuf2 ph2 ph7 bph2 vdd_buf 0 phase_buf
+Xbuf3 ph3 ph8 bph3 vdd_buf 0 phase_buf
+Xbuf4 ph4 ph9 bph4 vdd_buf 0 phase_buf
+Xbuf5 ph5 ph0 bph5 vdd_buf 0 phase_buf
+Xbuf6 ph6 ph1 bph6 vdd_buf 0 phase_buf
+Xbuf7 ph7 ph2 bph7 vdd_buf 0 phase_buf
+Xbuf8 ph8 ph3 bph8 vdd_buf 0 phase_buf
+Xbuf9 ph9 ph4 bph9 vdd_buf 0 phase_buf
 Cl0 bph0 0 {1.15f*cap_scale}
 Cl1 bph1 0 {1.15f*cap_scale}
 Cl2 bph2 0 {1.15f*cap_scale}
@@ -58,11 +58,11 @@ ${initial}
 .option noopiter
 
 .tran ${step} ${stop}
-.save v(ph0) v(ph5) v(xring.vring) i(vring)
+.save ${vectors}
 .control
 set num_threads=1
 run
-write ${output} v(ph0) v(ph5) v(xring.vring) i(vring)
+write ${output} ${vectors}
 rusage time
 quit
 .endc

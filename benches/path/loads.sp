@@ -10,8 +10,10 @@ path input capacitance of the phase buffer, prescaler, output gate and tap dummy
 Vdd vdd 0 pwl(0 0 50p {vdd})
 
 * STIMULUS
-* Each input has its own source, so each source current is the charge of one input.
+* Each input has its own source, so each source current is the charge of one input. The
+* phase buffer's complement has its own source too, whose charge is not counted.
 Vbuf in_buf 0 pulse(0 {vdd} 20p 25p 25p {per/2-25p} {per})
+Vbufb inb_buf 0 pulse({vdd} 0 20p 25p 25p {per/2-25p} {per})
 Vdiv in_div 0 pulse(0 {vdd} 20p 25p 25p {per/2-25p} {per})
 Vtap in_tap 0 pulse(0 {vdd} 20p 25p 25p {per/2-25p} {per})
 Vph0 ph0 0 pulse(0 {vdd} {20p+0*per/10} 25p 25p {per/2-25p} {per})
@@ -26,7 +28,7 @@ Vph8 ph8 0 pulse(0 {vdd} {20p+8*per/10} 25p 25p {per/2-25p} {per})
 Vph9 ph9 0 pulse(0 {vdd} {20p+9*per/10} 25p 25p {per/2-25p} {per})
 
 * PHASE BUFFER
-Xbuf in_buf out_buf vdd 0 phase_buf
+Xbuf in_buf inb_buf out_buf vdd 0 phase_buf
 Xbuf_load out_buf vdd 0 tap_dummy
 Cw_out_buf out_buf 0 {0.15f*cap_scale}
 

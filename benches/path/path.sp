@@ -14,17 +14,19 @@ Vdiv vdd_div 0 pwl(0 0 50p {vdd})
 Vaux vdd_aux 0 pwl(0 0 50p {vdd})
 
 * RING PHASES
-* Real edges through the source resistance of a ring node, 36 deg apart.
-Vring0 src0 0 pulse(0 {vdd} {20p+0*per/10} 25p 25p {per/2-25p} {per})
-Vring1 src1 0 pulse(0 {vdd} {20p+1*per/10} 25p 25p {per/2-25p} {per})
-Vring2 src2 0 pulse(0 {vdd} {20p+2*per/10} 25p 25p {per/2-25p} {per})
-Vring3 src3 0 pulse(0 {vdd} {20p+3*per/10} 25p 25p {per/2-25p} {per})
-Vring4 src4 0 pulse(0 {vdd} {20p+4*per/10} 25p 25p {per/2-25p} {per})
-Vring5 src5 0 pulse(0 {vdd} {20p+5*per/10} 25p 25p {per/2-25p} {per})
-Vring6 src6 0 pulse(0 {vdd} {20p+6*per/10} 25p 25p {per/2-25p} {per})
-Vring7 src7 0 pulse(0 {vdd} {20p+7*per/10} 25p 25p {per/2-25p} {per})
-Vring8 src8 0 pulse(0 {vdd} {20p+8*per/10} 25p 25p {per/2-25p} {per})
-Vring9 src9 0 pulse(0 {vdd} {20p+9*per/10} 25p 25p {per/2-25p} {per})
+* Ring-like nodes 36 deg apart, swinging to the starved ring's supply with its edge times,
+* each through the source resistance of a ring node.
+.param swing=0.43 edge=40p
+Vring0 src0 0 pulse(0 {swing} {20p+0*per/10} {edge} {edge} {per/2-edge} {per})
+Vring1 src1 0 pulse(0 {swing} {20p+1*per/10} {edge} {edge} {per/2-edge} {per})
+Vring2 src2 0 pulse(0 {swing} {20p+2*per/10} {edge} {edge} {per/2-edge} {per})
+Vring3 src3 0 pulse(0 {swing} {20p+3*per/10} {edge} {edge} {per/2-edge} {per})
+Vring4 src4 0 pulse(0 {swing} {20p+4*per/10} {edge} {edge} {per/2-edge} {per})
+Vring5 src5 0 pulse(0 {swing} {20p+5*per/10} {edge} {edge} {per/2-edge} {per})
+Vring6 src6 0 pulse(0 {swing} {20p+6*per/10} {edge} {edge} {per/2-edge} {per})
+Vring7 src7 0 pulse(0 {swing} {20p+7*per/10} {edge} {edge} {per/2-edge} {per})
+Vring8 src8 0 pulse(0 {swing} {20p+8*per/10} {edge} {edge} {per/2-edge} {per})
+Vring9 src9 0 pulse(0 {swing} {20p+9*per/10} {edge} {edge} {per/2-edge} {per})
 Rring0 src0 ring0 {1k*res_scale}
 Rring1 src1 ring1 {1k*res_scale}
 Rring2 src2 ring2 {1k*res_scale}
@@ -37,16 +39,16 @@ Rring8 src8 ring8 {1k*res_scale}
 Rring9 src9 ring9 {1k*res_scale}
 
 * PHASE BUFFERS
-Xbuf0 ring0 ph0 vdd_buf 0 phase_buf
-Xbuf1 ring1 ph1 vdd_buf 0 phase_buf
-Xbuf2 ring2 ph2 vdd_buf 0 phase_buf
-Xbuf3 ring3 ph3 vdd_buf 0 phase_buf
-Xbuf4 ring4 ph4 vdd_buf 0 phase_buf
-Xbuf5 ring5 ph5 vdd_buf 0 phase_buf
-Xbuf6 ring6 ph6 vdd_buf 0 phase_buf
-Xbuf7 ring7 ph7 vdd_buf 0 phase_buf
-Xbuf8 ring8 ph8 vdd_buf 0 phase_buf
-Xbuf9 ring9 ph9 vdd_buf 0 phase_buf
+Xbuf0 ring0 ring5 ph0 vdd_buf 0 phase_buf
+Xbuf1 ring1 ring6 ph1 vdd_buf 0 phase_buf
+Xbuf2 ring2 ring7 ph2 vdd_buf 0 phase_buf
+Xbuf3 ring3 ring8 ph3 vdd_buf 0 phase_buf
+Xbuf4 ring4 ring9 ph4 vdd_buf 0 phase_buf
+Xbuf5 ring5 ring0 ph5 vdd_buf 0 phase_buf
+Xbuf6 ring6 ring1 ph6 vdd_buf 0 phase_buf
+Xbuf7 ring7 ring2 ph7 vdd_buf 0 phase_buf
+Xbuf8 ring8 ring3 ph8 vdd_buf 0 phase_buf
+Xbuf9 ring9 ring4 ph9 vdd_buf 0 phase_buf
 
 * TAPS
 * ph4 feeds the prescaler and ph3 clocks the retiming flops inside the gate, the rest carry a dummy.

@@ -2,6 +2,7 @@ path prescaler division at one input frequency
 .include ${header}
 .include ${netlist}
 .include ${kit}
+.include ${dummy}
 .param per=${period}
 
 * SUPPLIES
@@ -11,11 +12,18 @@ Vdiv vdd_div 0 pwl(0 0 50p {vdd})
 Vaux vdd_aux 0 pwl(0 0 50p {vdd})
 
 * CLOCK
-* A ring-like edge through a phase buffer, which also carries the gate input as its measured capacitance.
-Vclk src 0 pulse(0 {vdd} 20p 25p 25p {per/2-25p} {per})
+* A complementary pair of ring-like nodes through two phase buffers, as in the ring. Each buffer
+* also carries the gate input as its measured capacitance, and the second a tap dummy.
+.param swing=0.43 edge=40p
+Vclk src 0 pulse(0 {swing} 20p {edge} {edge} {per/2-edge} {per})
+Vclkb srcb 0 pulse({swing} 0 20p {edge} {edge} {per/2-edge} {per})
 Rclk src ring {1k*res_scale}
-Xbuf ring clk vdd_buf 0 phase_buf
+Rclkb srcb ringb {1k*res_scale}
+Xbuf ring ringb clk vdd_buf 0 phase_buf
+Xbufb ringb ring clkb vdd_buf 0 phase_buf
 Cgate clk 0 ${gate_input}
+Cgateb clkb 0 ${gate_input}
+Xtapb clkb vdd_aux 0 tap_dummy
 
 * PRESCALER
 Xdiv clk div vdd_div 0 prescaler
@@ -23,6 +31,8 @@ Xdiv_load 0 vdd_aux div clk_div BUFx2_ASAP7_75t_R
 
 * WIRE LOADS
 Cw_ring ring 0 {0.15f*cap_scale}
+Cw_ringb ringb 0 {0.15f*cap_scale}
+Cw_clkb clkb 0 {0.15f*cap_scale}
 Cw_clk clk 0 {0.15f*cap_scale}
 Cw_div div 0 {0.15f*cap_scale}
 Cw_clk_div clk_div 0 {0.15f*cap_scale}

@@ -1,40 +1,59 @@
-// Self-checking Icarus testbench of the FTL gears, saturation, latency and modulator.
+// Self-checking Icarus testbench of the FTL in the controller's test mode.
 `timescale 1ns / 1ps
 
 module logic_ftl_tb;
 
   logic       clk_ref = 1'b0;
   logic       clk_div = 1'b0;
+  logic       clk_mod = 1'b0;
   logic       rst_n;
   logic       d_main = 1'b0;
   logic       d_pol = 1'b1;
-  logic       preset_start = 1'b0;
-  logic       out_en_force = 1'b0;
-  logic [1:0] gear_sel = 2'd0;
-  logic [3:0] gain = 4'd9;
-  logic [4:0] preset_band = 5'd0;
-  logic [6:0] preset_fine = 7'd0;
-  logic [4:0] preset_frac = 5'd0;
-  logic [1:0] pw_trim = 2'd0;
+  logic [3:0] reg_addr = 4'd0;
+  logic [7:0] reg_wdata = 8'd0;
+  logic       reg_we = 1'b0;
+  logic [7:0] reg_rdata;
+  logic       test_preset = 1'b0;
+  logic       test_out_en = 1'b0;
+  logic [1:0] test_gear = 2'd0;
+  logic [3:0] test_gain = 4'd9;
+  logic [4:0] test_band = 5'd0;
+  logic [6:0] test_fine = 7'd0;
+  logic [4:0] test_frac = 5'd0;
+  logic [1:0] test_pw = 2'd0;
   logic       inj_en;
   logic       out_en;
   logic [4:0] band;
   logic [6:0] fine;
   logic [1:0] pw;
+  logic       lock;
+  logic       lor;
+  logic       cal_fail;
 
   integer errors = 0;
 
   beaclk_ctrl dut (.*);
 
+  // CLOCKS
+  // clk_div is exactly on target at N = 16, so the count test passes in tracking.
   always #2.0 clk_ref = ~clk_ref;
-  always #0.9 clk_div = ~clk_div;
+  always #1.0 clk_div = ~clk_div;
+  always #0.5 clk_mod = ~clk_mod;
 
   // DETECTOR MODEL
   // The latch outputs move 0.3 ns after the reference edge, as behind the strobe.
   logic next_early = 1'b1;
   logic next_pol   = 1'b1;
+  logic alternate  = 1'b0;
+  logic pairs      = 1'b0;
+  logic second     = 1'b0;
 
   always @(posedge clk_ref) begin
+    if (alternate) next_early = ~next_early;
+    if (pairs) begin
+      if (second) next_early = ~next_early;
+      second = ~second;
+    end
     #0.3;
     d_pol  = next_pol;
     d_main = next_pol ? next_early : ~next_early;
@@ -55,151 +74,174 @@ module logic_ftl_tb;
   task automatic restart(input logic [4:0] band_code, input logic [6:0] fine_code,
                          input logic [4:0] fraction, input logic [1:0] gear);
     rst_n = 1'b0;
-    preset_start = 1'b1;
-    preset_band = band_code;
-    preset_fine = fine_code;
-    preset_frac = fraction;
-    gear_sel = gear;
+    test_preset = 1'b1;
+    test_band = band_code;
+    test_fine = fine_code;
+    test_frac = fraction;
+    test_gear = gear;
     cycles(3);
     rst_n = 1'b1;
   endtask
 
-  // ACCUMULATOR TRACE
-  // Every decision below moves the integrator, so its distinct values give
-  // the step sequence without depending on the pipeline alignment.
-  integer trace [0:63];
-  integer trace_count = 0;
+  // STEP TRACE
+  // Distinct integrator steps after the count test first passes.
+  integer steps [0:63];
+  integer step_count = 0;
+  logic   tracing = 1'b0;
   logic [18:0] last_acc = '0;
 
   always @(posedge clk_ref) begin
     #0.1;
-    if (dut.u_integrator.acc !== last_acc) begin
-      if (trace_count < 64) trace[trace_count] = dut.u_integrator.acc;
-      trace_count = trace_count + 1;
-      last_acc = dut.u_integrator.acc;
+    if (tracing && dut.u_integrator.acc !== last_acc) begin
+      if (step_count < 64)
+        steps[step_count] = (dut.u_integrator.acc > last_acc) ? dut.u_integrator.acc - last_acc
+                                                              : last_acc - dut.u_integrator.acc;
+      step_count = step_count + 1;
     end
+    last_acc = dut.u_integrator.acc;
   end
 
-  integer expected [0:19];
   integer sum;
-  integer f1;
-  integer f2;
-  integer f3;
+  integer first;
+  integer changed;
+  integer quarter;
+  integer sixteenth;
+  integer sixtyfourth;
 
   initial begin
     // RESET VALUES
     // Reset falls from unknown before any clock edge, as at power-up.
     #0.01 rst_n = 1'b0;
     #0.1;
-    check("known before the first clock", !$isunknown({inj_en, out_en, band, fine, pw}));
+    check("known before the first clock",
+          !$isunknown({inj_en, out_en, band, fine, pw, lock, lor, cal_fail, reg_rdata}));
     check("reset values before the first clock",
-          {inj_en, out_en, band, fine, pw} === {1'b0, 1'b0, 5'd16, 7'd64, 2'd0});
-    cycles(4);
-    check("reset band", band === 5'd16);
-    check("reset fine", fine === 7'd64);
-    check("reset inj_en", inj_en === 1'b0);
-    check("reset out_en", out_en === 1'b0);
-    check("reset pw", pw === 2'd0);
+          {inj_en, out_en, band, fine, pw, lock, lor, cal_fail} ===
+          {1'b0, 1'b0, 5'd16, 7'd64, 2'd0, 1'b0, 1'b0, 1'b0});
 
-    // NO PRESET
-    rst_n = 1'b1;
-    pw_trim = 2'd2;
-    out_en_force = 1'b1;
+    // PRESET HOLD
+    test_preset = 1'b1;
+    test_band = 5'd11;
+    test_fine = 7'd40;
+    test_pw = 2'd2;
+    test_out_en = 1'b1;
+    #0.1;
+    check("preset hold drives the codes and injection in reset",
+          {inj_en, band, fine} === {1'b1, 5'd11, 7'd40});
+    restart(5'd11, 7'd40, 5'd0, 2'd0);
     cycles(12);
-    check("idle inj_en", inj_en === 1'b0);
-    check("idle band", band === 5'd16);
-    check("idle fine", fine === 7'd64);
-    check("pw follows trim", pw === 2'd2);
-    check("out_en follows force", out_en === 1'b1);
+    check("preset band after reset", band === 5'd11);
+    check("pw follows the test trim", pw === 2'd2);
+    check("out_en follows the test input", out_en === 1'b1);
 
     // GEARS
-    // E L E L E in each gear: four reversals in 1 LSB, 1/8 and 1/64, then k = 9
+    // Decisions in pairs, EELL: a reversal is a sign held for two decisions,
+    // so 1/4 LSB until four reversals with the count on target, then exactly
+    // eight steps each of 1/16 and 1/64, then 2^-9.
     restart(5'd11, 7'd64, 5'd0, 2'd0);
-    @(posedge dut.inj_run);
-    #0.2;
-    trace_count = 0;
-    last_acc = dut.u_integrator.acc;
-    check("preset band", band === 5'd11);
-    check("preset acc", dut.u_integrator.acc === 19'd262144);
-    for (integer i = 0; i < 20; i++) begin
+    pairs = 1'b1;
+    @(negedge dut.u_seq.ftl_hold);
+    @(posedge dut.u_lock.count_ok);
+    tracing = 1'b1;
+    cycles(50);
+    tracing = 1'b0;
+    pairs = 1'b0;
+    quarter = 0;
+    sixteenth = 0;
+    sixtyfourth = 0;
+    first = 0;
+    for (integer i = 0; i < 50; i++)
+      if (steps[i] == 1024) begin
+        quarter++;
+        check($sformatf("1/4 LSB step %0d after a smaller one", i), sixteenth == 0);
+      end else if (steps[i] == 256) sixteenth++;
+      else if (steps[i] == 64) sixtyfourth++;
+      else if (steps[i] == 8) begin
+        if (first == 0) first = i;
+      end else
+        check($sformatf("step %0d is %0d", i, steps[i]), 1'b0);
+    check($sformatf("1/4 LSB gear used (%0d steps)", quarter), quarter >= 1 && quarter <= 9);
+    check($sformatf("eight 1/16 LSB steps (%0d)", sixteenth), sixteenth == 8);
+    check($sformatf("eight 1/64 LSB steps (%0d)", sixtyfourth), sixtyfourth == 8);
+    check($sformatf("2^-9 steps follow (from step %0d)", first), first == quarter + 16);
+
+    // SINGLE FLIPS
+    // One late decision in every four early ones is no reversal.
+    restart(5'd11, 7'd40, 5'd0, 2'd0);
+    @(negedge dut.u_seq.ftl_hold);
+    @(posedge dut.u_lock.count_ok);
+    for (integer i = 0; i < 40; i++) begin
       @(posedge clk_ref);
-      next_early = (i % 5) % 2 == 0;
+      next_early = (i % 4) != 3;
     end
+    check($sformatf("single flips leave the 1/4 LSB gear (%0d)", dut.u_integrator.gear),
+          dut.u_integrator.gear == 2'd0);
     next_early = 1'b1;
-    cycles(6);
-    expected = '{266240, 262144, 266240, 262144, 266240,
-                 266752, 266240, 266752, 266240, 266752,
-                 266816, 266752, 266816, 266752, 266816,
-                 266824, 266816, 266824, 266816, 266824};
-    for (integer i = 0; i < 20; i++)
-      check($sformatf("gear step %0d (%0d, expected %0d)", i, trace[i], expected[i]),
-            trace[i] == expected[i]);
 
     // LATENCY
-    // Late from strobe n shows first as a lower fine code at edge n + 3.
+    // Late decisions from 40.0 show first as fine 39 about three cycles after
+    // the first strobe, the launch slot and the clk_mod crossing included.
     restart(5'd11, 7'd40, 5'd0, 2'd0);
-    check("preset hold drives the codes and injection",
-          {inj_en, band, fine} === {1'b1, 5'd11, 7'd40});
     next_early = 1'b1;
-    cycles(10);
+    @(negedge dut.u_seq.ftl_hold);
     @(posedge clk_ref);
     next_early = 1'b0;
-    @(posedge clk_ref);
-    #0.5 f1 = fine;
-    next_early = 1'b1;
-    @(posedge clk_ref);
-    #0.5 f2 = fine;
-    @(posedge clk_ref);
-    #0.5 f3 = fine;
-    check($sformatf("latency rise (%0d, %0d)", f1, f2), f2 == f1 + 1);
-    check($sformatf("latency fall (%0d, %0d)", f2, f3), f3 == f2 - 1);
+    changed = 0;
+    for (integer i = 1; i <= 8; i++) begin
+      @(posedge clk_ref);
+      for (integer j = 0; j < 4; j++) begin
+        @(posedge clk_mod);
+        #0.1;
+        if (changed == 0 && fine == 7'd39) changed = i;
+      end
+    end
+    check($sformatf("decision to code latency (%0d cycles)", changed), changed >= 2 && changed <= 4);
 
     // POLARITY
     restart(5'd11, 7'd40, 5'd0, 2'd0);
     next_pol = 1'b0;
     next_early = 1'b1;
-    cycles(20);
-    check($sformatf("early in the falling lock (%0d)", fine), fine > 7'd50);
+    cycles(40);
+    check($sformatf("early in the falling lock (%0d)", fine), fine > 7'd42);
     next_early = 1'b0;
-    cycles(30);
-    check($sformatf("late in the falling lock (%0d)", fine), fine < 7'd30);
+    cycles(60);
+    check($sformatf("late in the falling lock (%0d)", fine), fine < 7'd40);
     next_pol = 1'b1;
 
     // SATURATION
     restart(5'd11, 7'd126, 5'd31, 2'd0);
     next_early = 1'b1;
-    cycles(10);
+    cycles(30);
     check("top rail acc", dut.u_integrator.acc === 19'h7ffff);
     check("top rail fine", fine === 7'd127);
     restart(5'd11, 7'd1, 5'd2, 2'd0);
     next_early = 1'b0;
-    cycles(10);
+    cycles(30);
     check("bottom rail acc", dut.u_integrator.acc === 19'd0);
     check("bottom rail fine", fine === 7'd0);
 
     // GAIN CLAMP
-    gain = 4'd15;
+    test_gain = 4'd15;
     restart(5'd11, 7'd50, 5'd0, 2'd3);
     next_early = 1'b1;
-    @(posedge dut.inj_run);
-    cycles(8);
+    cycles(12);
     check($sformatf("gain above 12 clamps (%0d)", dut.u_integrator.acc),
           dut.u_integrator.acc > 19'd204800 && dut.u_integrator.acc < 19'd204800 + 19'd16);
-    gain = 4'd9;
 
     // MODULATOR AVERAGE
     // Alternating decisions at k = 12 hold the integrator at 37 + 22/32 within 2^-12.
-    gain = 4'd12;
+    test_gain = 4'd12;
     restart(5'd11, 7'd37, 5'd22, 2'd3);
-    @(posedge dut.inj_run);
+    alternate = 1'b1;
+    cycles(16);
     sum = 0;
-    for (integer i = 0; i < 1024; i++) begin
-      @(posedge clk_ref);
-      next_early = ~next_early;
-      #0.5 sum = sum + fine;
+    for (integer i = 0; i < 4096; i++) begin
+      @(posedge clk_mod);
+      #0.1 sum = sum + fine;
     end
-    check($sformatf("modulator average (%0d / 1024)", sum),
-          sum >= 37 * 1024 + 702 && sum <= 37 * 1024 + 706);
+    alternate = 1'b0;
+    check($sformatf("modulator average (%0d / 4096)", sum),
+          sum >= 37 * 4096 + 2800 && sum <= 37 * 4096 + 2832);
 
     if (errors != 0) $fatal(1, "FAILED %0d checks", errors);
     $display("PASS");

@@ -1,0 +1,804 @@
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <deque>
+#include <functional>
+#include <memory>
+#include <random>
+#include <string>
+#include <vector>
+
+#include "Vbeaclk_ctrl.h"
+#include "verilated.h"
+
+namespace {
+
+// MEASURED FIGURES
+// Transistor figures from the note Frequency plan against measured numbers.
+// The band step is 2.1 to 3.4 % over corners, and the fine LSB at the 4 GHz
+// band is 0.132 % at tt and 0.181 % at ss. An injection removes 0.81 to 0.89
+// of an early phase error and 0.32 to 0.40 of a late one. The ring below is
+// pulled less on the early side than measured (0.6) and takes the smallest
+// late figure (0.32), which gives lock ranges of 0.60 % early and 0.32 % late
+// at N = 16.
+constexpr double BAND_STEP = 0.030;
+constexpr double FINE_LSB = 0.0015;
+constexpr double FINE_LSB_TT = 0.00132;
+constexpr double FINE_LSB_SS = 0.00181;
+constexpr double BETA_EARLY = 0.60;
+constexpr double BETA_LATE = 0.32;
+
+// NOISE ESTIMATES
+// Ring phase wander in a reference period and detector input noise, rms, both
+// estimates, drawn with a fixed seed. Without noise the settled bang-bang loop
+// only replays its modulator's pattern.
+constexpr double RING_WANDER = 0.15e-12;
+constexpr double DETECTOR_NOISE = 0.2e-12;
+constexpr unsigned SEED = 20250;
+
+constexpr double F_REF = 250e6;
+constexpr double T_REF = 1.0 / F_REF;
+constexpr double PI = 3.14159265358979323846;
+constexpr double LOCK_TIME_LIMIT = 5e-6;
+constexpr double LOR_LIMIT_PERIODS = 8.0;
+constexpr double SEARCH_RESIDUAL = 0.004;
+
+// REGISTER ADDRESSES
+constexpr int CTRL = 0;
+constexpr int NDIV = 1;
+constexpr int GAIN = 2;
+constexpr int PW_TRIM = 3;
+constexpr int BAND_OVR = 4;
+constexpr int FINE_OVR = 5;
+constexpr int STATUS = 6;
+constexpr int BAND = 7;
+constexpr int FINE = 8;
+constexpr int ST_SEARCH = 1;           // STATUS.state of the searches
+
+struct Ring {
+    double f_top = 6e9;            // band 0 at fine 64
+    double band_step = BAND_STEP;
+    double fine_lsb = FINE_LSB;
+    double beta_early = BETA_EARLY;
+    double beta_late = BETA_LATE;
+    bool falling_lock = false;     // lock on the ph0-falling crossing
+    bool detector_inverted = false;
+
+    double frequency(int band, int fine) const {
+        return f_top / std::pow(1.0 + band_step, band) * (1.0 - fine_lsb * (fine - 64));
+    }
+};
+
+// Ring with band b at fine 64 placed so that N times the reference sits
+// offset band steps above it (positive is a faster band-b ring).
+Ring ring_at(int n, int band, double offset, double lsb = FINE_LSB) {
+    Ring ring;
+    ring.fine_lsb = lsb;
+    ring.f_top = n * F_REF * std::pow(1.0 + BAND_STEP, band) * (1.0 + offset * BAND_STEP);
+    return ring;
+}
+
+struct Cycle {
+    double time;
+    int band;
+    int fine;
+    bool inj_en;
+    bool injected;
+    bool lock;
+    bool lor;
+    bool cal_fail;
+    bool out_en;
+    int state;                     // STATUS.state
+    double error;                  // ring phase at the injection, cycles, positive early
+    double theta;
+};
+
+struct Write {
+    int address;
+    int data;
+};
+
+int failures = 0;
+int checks = 0;
+
+void check(const std::string &name, bool ok, const std::string &detail) {
+    ++checks;
+    if (ok) {
+        std::printf("PASS %s (%s)\n", name.c_str(), detail.c_str());
+    } else {
+        ++failures;
+        std::printf("MISS %s (%s)\n", name.c_str(), detail.c_str());
+    }
+    std::fflush(stdout);
+}
+
+std::string format(const char *pattern, double a = 0, double b = 0, double c = 0, double d = 0) {
+    char text[256];
+    std::snprintf(text, sizeof text, pattern, a, b, c, d);
+    return text;
+}
+
+// BENCH
+// The ring phase runs at the frequency of the present band and fine code. At
+// each reference edge with injection on, beta/2pi sin(2pi e) of the phase
+// error e is removed. clk_mod toggles every two ring cycles (ring/4) and
+// clk_div every four (ring/8).
+class Bench {
+  public:
+    explicit Bench(const Ring &ring, int n = 16) : ring_(ring), n_(n) {
+        context_ = std::make_unique<VerilatedContext>();
+        dut_ = std::make_unique<Vbeaclk_ctrl>(context_.get());
+        dut_->rst_n = 0;
+        dut_->d_pol = 1;
+        dut_->test_gain = 9;
+        dut_->eval();
+        ref_next_ = 1e-9;
+        frequency_ = ring_.frequency(dut_->band, dut_->fine);
+        run_for(3 * T_REF);
+        dut_->rst_n = 1;
+        dut_->eval();
+        release_ = time_;
+        if (n != 16) {
+            // after the reset synchroniser has released the registers
+            run_for(3 * T_REF);
+            write(NDIV, n);
+        }
+    }
+
+    Vbeaclk_ctrl &dut() { return *dut_; }
+    const std::vector<Cycle> &trace() const { return trace_; }
+    double time() const { return time_; }
+    double release() const { return release_; }
+    void set_n(int n) { n_ = n; }
+
+    void write(int address, int data) { writes_.push_back({address, data}); }
+
+    // A step in the ring's frequency at every code, as a temperature change would give.
+    void drift(double factor) { ring_.f_top *= factor; }
+
+    int read(int address) {
+        dut_->reg_addr = address;
+        dut_->eval();
+        return dut_->reg_rdata;
+    }
+
+    // The reference stops after its next falling edge and its next rising
+    // edge comes periods after the last one, shifted by phase periods.
+    void stop_reference(int periods, double phase) {
+        gap_periods_ = periods;
+        gap_phase_ = phase;
+    }
+
+    const std::vector<double> &lor_rises() const { return lor_rises_; }
+    const std::vector<double> &out_en_rises() const { return out_en_rises_; }
+    const std::vector<double> &lock_rises() const { return lock_rises_; }
+    const std::vector<double> &lock_with_lor() const { return lock_with_lor_; }
+    double gap_start() const { return gap_start_; }
+    double gap_end() const { return gap_end_; }
+
+    void run_for(double duration) { run_until(time_ + duration); }
+
+    void run_until(double end) {
+        while (time_ < end) {
+            double ring_edge = time_ + std::max(0.0, (2.0 * (mod_index_ + 1) - theta_) / frequency_);
+            if (ref_next_ <= ring_edge && ref_next_ <= end) {
+                advance(ref_next_);
+                reference_edge();
+            } else if (ring_edge <= end) {
+                advance(ring_edge);
+                ++mod_index_;
+                dut_->clk_mod = !dut_->clk_mod;
+                if (mod_index_ % 2 == 0) dut_->clk_div = !dut_->clk_div;
+                settle();
+            } else {
+                advance(end);
+            }
+        }
+    }
+
+    // Run until a condition on the last cycle holds, or give up at the limit.
+    bool run_to(const std::function<bool(const Cycle &)> &condition, double limit) {
+        double end = time_ + limit;
+        size_t seen = trace_.size();
+        while (time_ < end) {
+            run_for(T_REF);
+            for (; seen < trace_.size(); ++seen)
+                if (condition(trace_[seen])) return true;
+        }
+        return false;
+    }
+
+    // Mean ring frequency error from a time to the end of the trace, as a fraction.
+    double frequency_error(double from) const {
+        auto first = std::find_if(trace_.begin(), trace_.end(), [from](const Cycle &c) { return c.time >= from; });
+        if (first == trace_.end() || trace_.back().time - first->time < 64 * T_REF) return 1.0;
+        const Cycle &last = trace_.back();
+        double measured = (last.theta - first->theta) / (last.time - first->time);
+        return measured / (n_ * F_REF) - 1.0;
+    }
+
+  private:
+    void advance(double time) {
+        theta_ += frequency_ * (time - time_);
+        time_ = time;
+    }
+
+    void settle() {
+        dut_->eval();
+        frequency_ = ring_.frequency(dut_->band, dut_->fine);
+        if (dut_->lor && !lor_) lor_rises_.push_back(time_);
+        if (dut_->out_en && !out_en_) out_en_rises_.push_back(time_);
+        if (dut_->lock && !lock_) lock_rises_.push_back(time_);
+        if (dut_->lor && (dut_->lock || dut_->out_en)) lock_with_lor_.push_back(time_);
+        lor_ = dut_->lor;
+        lock_ = dut_->lock;
+        out_en_ = dut_->out_en;
+    }
+
+    void reference_edge() {
+        if (!dut_->clk_ref) {
+            // RISING EDGE
+            // The detector calls the phase before this edge's injection moves it.
+            bool injected = dut_->inj_en;
+            theta_ += RING_WANDER * frequency_ * gauss_(random_);
+            double error = theta_ - std::round(theta_);
+            bool early = error + DETECTOR_NOISE * frequency_ * gauss_(random_) > 0;
+            if (injected) {
+                double beta = error > 0 ? ring_.beta_early : ring_.beta_late;
+                theta_ -= beta / (2 * PI) * std::sin(2 * PI * error);
+            }
+            dut_->clk_ref = 1;
+            settle();
+            dut_->reg_we = 0;
+            bool called = early != ring_.detector_inverted;
+            dut_->d_pol = ring_.falling_lock ? 0 : 1;
+            dut_->d_main = ring_.falling_lock ? !called : called;
+            settle();
+            int state = (read(STATUS) >> 4) & 7;
+            trace_.push_back({time_, dut_->band, dut_->fine, (bool)dut_->inj_en, injected, (bool)dut_->lock,
+                              (bool)dut_->lor, (bool)dut_->cal_fail, (bool)dut_->out_en, state, error, theta_});
+            last_rise_ = time_;
+            ref_next_ = time_ + T_REF / 2;
+        } else {
+            // FALLING EDGE
+            // Register writes are set up here for the next rising edge.
+            dut_->clk_ref = 0;
+            if (!writes_.empty()) {
+                dut_->reg_addr = writes_.front().address;
+                dut_->reg_wdata = writes_.front().data;
+                dut_->reg_we = 1;
+                writes_.pop_front();
+            }
+            settle();
+            ref_next_ = time_ + T_REF / 2;
+            if (gap_periods_ > 0) {
+                gap_start_ = last_rise_;
+                ref_next_ = last_rise_ + (gap_periods_ + gap_phase_) * T_REF;
+                gap_end_ = ref_next_;
+                gap_periods_ = 0;
+            }
+        }
+    }
+
+    std::unique_ptr<VerilatedContext> context_;
+    std::unique_ptr<Vbeaclk_ctrl> dut_;
+    Ring ring_;
+    double time_ = 0;
+    double theta_ = 0.37;
+    double frequency_ = 4e9;
+    double ref_next_ = 0;
+    double release_ = 0;
+    double last_rise_ = 0;
+    double gap_start_ = 0;
+    double gap_end_ = 0;
+    int gap_periods_ = 0;
+    double gap_phase_ = 0;
+    long mod_index_ = 0;
+    int n_;
+    std::deque<Write> writes_;
+    std::vector<Cycle> trace_;
+    std::mt19937 random_{SEED};
+    std::normal_distribution<double> gauss_{0.0, 1.0};
+    bool lor_ = false;
+    bool lock_ = false;
+    bool out_en_ = false;
+    std::vector<double> lock_rises_;
+    std::vector<double> lor_rises_;
+    std::vector<double> out_en_rises_;
+    std::vector<double> lock_with_lor_;
+};
+
+// CHECK HELPERS
+
+// Time of the first rising lock at or after from, or a negative number.
+double lock_time(const Bench &bench, double from) {
+    for (const Cycle &cycle : bench.trace())
+        if (cycle.time >= from && cycle.lock) return cycle.time;
+    return -1;
+}
+
+// Start of the lock that lasts to the end of the trace, or a negative number.
+double final_lock(const Bench &bench) {
+    const auto &trace = bench.trace();
+    if (trace.empty() || !trace.back().lock) return -1;
+    size_t i = trace.size() - 1;
+    while (i > 0 && trace[i - 1].lock) --i;
+    return trace[i].time;
+}
+
+// The gate is open only while lock is high, and never with the ring slipping.
+bool gate_follows_lock(const Bench &bench, std::string &detail) {
+    const auto &trace = bench.trace();
+    for (size_t i = 1; i < trace.size(); ++i) {
+        if (trace[i].out_en && !trace[i].lock && !trace[i - 1].lock) {
+            detail = format("out_en open without lock at %.3f us", trace[i].time * 1e6);
+            return false;
+        }
+        if (trace[i].out_en && trace[i].injected && std::fabs(trace[i].error) > 0.25) {
+            detail = format("out_en open with a phase error of %.2f UI at %.3f us", trace[i].error,
+                            trace[i].time * 1e6);
+            return false;
+        }
+    }
+    return true;
+}
+
+// Lock held from the given time to the end with no slip and the mean frequency on target.
+bool holds_lock(const Bench &bench, double from, std::string &detail, bool gate = true) {
+    double worst = 0;
+    for (const Cycle &cycle : bench.trace()) {
+        if (cycle.time < from) continue;
+        if (!cycle.lock || (gate && !cycle.out_en)) {
+            detail = format("lock or out_en low at %.3f us", cycle.time * 1e6);
+            return false;
+        }
+        worst = std::max(worst, std::fabs(cycle.error));
+    }
+    double error = bench.frequency_error(from);
+    detail = format("largest phase error %.3f UI, mean frequency error %.2f ppm", worst, error * 1e6);
+    return worst < 0.25 && std::fabs(error) < 50e-6;
+}
+
+int band_nearest(const Ring &ring, int n) {
+    int best = 0;
+    for (int band = 1; band < 32; ++band)
+        if (std::fabs(std::log(ring.frequency(band, 64) / (n * F_REF))) <
+            std::fabs(std::log(ring.frequency(best, 64) / (n * F_REF))))
+            best = band;
+    return best;
+}
+
+// CASES
+
+// Lock from reset, within the lock-time limit, and held.
+void lock_from_reset(const std::string &name, const Ring &ring, int n, double run = 8e-6) {
+    Bench bench(ring, n);
+    bench.run_for(run);
+    double locked = lock_time(bench, bench.release());
+    double taken = locked - bench.release();
+    check(name + "_lock_time", locked > 0 && taken <= LOCK_TIME_LIMIT,
+          locked > 0 ? format("lock %.3f us after reset", taken * 1e6) : "no lock");
+    if (locked > 0) std::printf("%s_time_us = %.3f\n", name.c_str(), taken * 1e6);
+    std::string detail;
+    bool held = locked > 0 && holds_lock(bench, locked + 2 * T_REF, detail);
+    check(name + "_holds", held, detail.empty() ? "no lock" : detail);
+    std::string gate = "out_en only with lock";
+    check(name + "_gate", gate_follows_lock(bench, gate), gate);
+}
+
+// Band search ends on the nearest band at fine 64, within one count.
+void band_end(const std::string &name, int band, double offset) {
+    Ring ring = ring_at(16, band, offset);
+    Bench bench(ring);
+    bool started = bench.run_to([](const Cycle &cycle) { return cycle.inj_en; }, 6e-6);
+    int chosen = bench.trace().back().band;
+    int nearest = band_nearest(ring, 16);
+    double target = 16 * F_REF;
+    double miss_chosen = std::fabs(ring.frequency(chosen, 64) / target - 1);
+    double miss_nearest = std::fabs(ring.frequency(nearest, 64) / target - 1);
+    double count = 1.0 / (16 * 16);
+    check(name + "_band", started && miss_chosen <= miss_nearest + count,
+          format("band %.0f chosen, %.2f %% off; nearest %.0f, %.2f %% off", chosen, miss_chosen * 100, nearest,
+                 miss_nearest * 100));
+    bench.run_for(3e-6);
+    double locked = lock_time(bench, bench.release());
+    check(name + "_lock_time", locked > 0 && locked - bench.release() <= LOCK_TIME_LIMIT,
+          locked > 0 ? format("lock %.3f us after reset", (locked - bench.release()) * 1e6) : "no lock");
+}
+
+// A target close above fine 64 reads on target at the first fine trial, so
+// the first binary step clears fine[6] and the final count has to mend it.
+void fine_wrong_first() {
+    Ring ring = ring_at(16, 13, 0.0);
+    ring.f_top *= 1.0 + 0.3 * FINE_LSB;
+    Bench bench(ring);
+    bool fine_started = bench.run_to([](const Cycle &cycle) { return cycle.fine != 64; }, 4e-6);
+    int after_first = bench.trace().back().fine;
+    double target_code = 64 + 0.3;
+    check("fine_first_decision_wrong", fine_started && after_first < 64 && target_code > 64,
+          format("fine %.0f after the first step, target code %.1f", after_first, target_code));
+    bench.run_to([](const Cycle &cycle) { return cycle.inj_en; }, 4e-6);
+    int searched = bench.trace().back().fine;
+    double residual = std::fabs(searched - target_code) * FINE_LSB;
+    check("fine_wrong_first_residual", residual <= SEARCH_RESIDUAL,
+          format("search ends at fine %.0f for a target code of %.1f, %.2f %% off", searched, target_code,
+                 residual * 100));
+    bench.run_for(3e-6);
+    double locked = lock_time(bench, bench.release());
+    check("fine_wrong_first_lock_time", locked > 0 && locked - bench.release() <= LOCK_TIME_LIMIT,
+          locked > 0 ? format("lock %.3f us after reset", (locked - bench.release()) * 1e6) : "no lock");
+}
+
+// Tracking from a preset code off target, in the test mode.
+void ftl_start(const std::string &name, double offset, double lsb) {
+    Ring ring = ring_at(16, 13, 0.0, lsb);
+    Bench bench(ring);
+    // preset code whose frequency is offset (fraction, positive fast) from target
+    double code = 64 - offset / lsb;
+    int fine = (int)std::floor(code);
+    int fraction = (int)std::round((code - fine) * 32);
+    if (fraction == 32) {
+        ++fine;
+        fraction = 0;
+    }
+    Vbeaclk_ctrl &dut = bench.dut();
+    dut.rst_n = 0;
+    dut.test_preset = 1;
+    dut.test_band = 13;
+    dut.test_fine = fine;
+    dut.test_frac = fraction;
+    dut.test_gear = 0;
+    dut.test_gain = 9;
+    dut.test_out_en = 0;
+    dut.eval();
+    bench.run_for(3 * T_REF);
+    dut.rst_n = 1;
+    double start = bench.time();
+    bench.run_for(6e-6);
+    double locked = lock_time(bench, start);
+    std::string detail;
+    bool held = locked > 0 && holds_lock(bench, locked + 2 * T_REF, detail, false);
+    check(name, locked > 0 && locked - start <= 3e-6 && held,
+          locked > 0 ? format("lock %.3f us after the start; ", (locked - start) * 1e6) + detail : "no lock");
+}
+
+// Loss of reference at a point of the start-up, and its return.
+// where: 2 band search, 3 fine search, 4 FTL hold, 5 lock detection, 6 in lock.
+void lost_reference(const std::string &name, int where, int periods, double phase) {
+    Ring ring = ring_at(16, 13, 0.2);
+    Bench bench(ring);
+    bool reached = true;
+    switch (where) {
+        case 2:
+            bench.run_for(150 * T_REF);
+            break;
+        case 3:
+            reached = bench.run_to([](const Cycle &cycle) { return cycle.fine != 64; }, 5e-6);
+            bench.run_for(50 * T_REF);
+            break;
+        case 4:
+            reached = bench.run_to([](const Cycle &cycle) { return cycle.inj_en; }, 6e-6);
+            bench.run_for(8 * T_REF);
+            break;
+        case 5:
+            reached = bench.run_to([](const Cycle &cycle) { return cycle.inj_en; }, 6e-6);
+            bench.run_for(50 * T_REF);
+            reached = reached && !bench.trace().back().lock;
+            break;
+        default:
+            reached = bench.run_to([](const Cycle &cycle) { return cycle.lock; }, 6e-6);
+            bench.run_for(100 * T_REF);
+            break;
+    }
+    bench.stop_reference(periods, phase);
+    bench.run_for((periods + 2) * T_REF);
+    double returned = bench.gap_end();
+    bench.run_for(7e-6);
+
+    // flag
+    std::string detail;
+    bool ok = reached;
+    if (!reached) detail = "the stop point was not reached; ";
+    double flagged = -1;
+    for (double time : bench.lor_rises())
+        if (time > bench.gap_start()) {
+            flagged = time;
+            break;
+        }
+    double latency = (flagged - bench.gap_start()) / T_REF;
+    bool must_flag = periods > (int)LOR_LIMIT_PERIODS;
+    if (flagged > 0 && latency > LOR_LIMIT_PERIODS) {
+        ok = false;
+        detail += format("lor %.2f periods after the last edge; ", latency);
+    } else if (flagged < 0 && must_flag) {
+        ok = false;
+        detail += "no lor; ";
+    } else if (flagged > 0) {
+        detail += format("lor %.2f periods after the last edge; ", latency);
+    } else {
+        detail += "no lor; ";
+    }
+    if (!bench.lock_with_lor().empty()) {
+        ok = false;
+        detail += format("lock or out_en high beside lor at %.3f us; ", bench.lock_with_lor().front() * 1e6);
+    }
+
+    // restart path
+    // Codes valid only after a lock: tracking again with the held codes, otherwise a new search.
+    if (flagged > 0) {
+        bool searched = false;
+        for (const Cycle &cycle : bench.trace())
+            if (cycle.time > returned && cycle.time < returned + 400 * T_REF && cycle.state == ST_SEARCH)
+                searched = true;
+        bool expected = where != 6;
+        if (searched != expected) {
+            ok = false;
+            detail += searched ? "band search after a loss in lock; " : "no band search after a loss before lock; ";
+        }
+    }
+
+    // a lock that lasts, and the gate only with a new lock after lor
+    double locked = final_lock(bench);
+    if (locked < 0 || locked - returned > LOCK_TIME_LIMIT) {
+        ok = false;
+        detail += locked < 0 ? "no lock at the end" : format("lock from %.3f us after the return", (locked - returned) * 1e6);
+    } else {
+        detail += format("lock from %.3f us after the return", std::max(0.0, locked - returned) * 1e6);
+        std::string held;
+        if (!holds_lock(bench, std::max(locked, returned) + 2 * T_REF, held)) {
+            ok = false;
+            detail += "; " + held;
+        }
+    }
+    if (flagged > 0)
+        for (double time : bench.out_en_rises()) {
+            if (time < flagged) continue;
+            bool relocked = false;
+            for (double rise : bench.lock_rises()) relocked = relocked || (rise > flagged && rise <= time);
+            if (!relocked) {
+                ok = false;
+                detail += format("; out_en reopened at %.3f us without a new lock", time * 1e6);
+                break;
+            }
+        }
+    std::string gate = "";
+    if (!gate_follows_lock(bench, gate)) {
+        ok = false;
+        detail += "; " + gate;
+    }
+    check(name, ok, detail);
+}
+
+// NDIV written in the band search, then the reference lost and returned.
+void ndiv_then_lost() {
+    Ring ring = ring_at(18, 12, 0.2);
+    Bench bench(ring);
+    bench.run_for(200 * T_REF);
+    bench.write(NDIV, 18);
+    bench.set_n(18);
+    bench.run_for(200 * T_REF);
+    bench.stop_reference(20, 0.5);
+    bench.run_for(22 * T_REF);
+    double returned = bench.gap_end();
+    bench.run_for(7e-6);
+    bool flagged = !bench.lor_rises().empty();
+    double locked = lock_time(bench, returned + T_REF);
+    std::string detail;
+    bool held = locked > 0 && holds_lock(bench, locked + 2 * T_REF, detail);
+    check("ndiv_write_then_lost_reference",
+          flagged && locked > 0 && locked - returned <= LOCK_TIME_LIMIT && held && bench.read(NDIV) == 18,
+          format("lor %.0f, NDIV reads %.0f, ", flagged, bench.read(NDIV)) +
+              (locked > 0 ? format("lock at N = 18 %.3f us after the return; ", (locked - returned) * 1e6) + detail
+                          : "no lock"));
+}
+
+// Refused NDIV values while locked: cfg_err, old N kept, no restart.
+void ndiv_refused() {
+    Ring ring = ring_at(16, 13, 0.2);
+    Bench bench(ring);
+    bench.run_to([](const Cycle &cycle) { return cycle.lock; }, 6e-6);
+    bench.run_for(50 * T_REF);
+    for (int value : {13, 19, 0, 31}) {
+        double from = bench.time();
+        bench.write(NDIV, value);
+        bench.run_for(100 * T_REF);
+        int status = bench.read(STATUS);
+        int ndiv = bench.read(NDIV);
+        std::string detail;
+        bool held = holds_lock(bench, from, detail);
+        check(format("ndiv_refused_%.0f", value), (status & 0x08) && ndiv == 16 && held,
+              format("cfg_err %.0f, NDIV reads %.0f, ", (status >> 3) & 1, ndiv) + detail);
+    }
+}
+
+// A target outside every band: cal_fail, gate closed, codes frozen, no lock.
+void calibration_fails(const std::string &name, double f_top) {
+    Ring ring;
+    ring.f_top = f_top;
+    Bench bench(ring);
+    bool failed = bench.run_to([](const Cycle &cycle) { return cycle.cal_fail; }, 8e-6);
+    double at = bench.time();
+    bench.run_for(3e-6);
+    bool frozen = true;
+    bool lock = false;
+    bool gate = false;
+    int band = bench.trace().back().band;
+    int fine = bench.trace().back().fine;
+    for (const Cycle &cycle : bench.trace()) {
+        lock = lock || cycle.lock;
+        gate = gate || cycle.out_en;
+        if (cycle.time > at + 10 * T_REF && (cycle.band != band || cycle.fine != fine || !cycle.cal_fail))
+            frozen = false;
+    }
+    int status = bench.read(STATUS);
+    check(name, failed && frozen && !lock && !gate && (status & 0x04),
+          format("cal_fail %.0f at %.3f us, codes frozen %.0f, lock seen %.0f", failed, (at - bench.release()) * 1e6,
+                 frozen, lock) +
+              format(", gate opened %.0f, band %.0f, fine %.0f", gate, band, fine));
+}
+
+// A ring that drifts past the fine range while locked: cal_fail once the code
+// has sat on its rail for 64 cycles, then the gate closes and the codes freeze.
+// A tracking gain of 2^-4 lets the loop follow a drift of 12 % in 20 us.
+void fine_rail() {
+    Ring ring = ring_at(16, 13, 0.1);
+    Bench bench(ring);
+    bench.run_to([](const Cycle &cycle) { return cycle.lock; }, 6e-6);
+    bench.write(GAIN, 4);
+    bench.run_for(50 * T_REF);
+    double from = bench.time();
+    bool failed = false;
+    for (int i = 0; i < 5000 && !failed; ++i) {
+        bench.drift(1.0 + 0.12 / 5000);
+        bench.run_for(T_REF);
+        failed = bench.trace().back().cal_fail;
+    }
+    failed = failed || bench.run_to([](const Cycle &cycle) { return cycle.cal_fail; }, 2e-6);
+    double at = bench.time();
+    bench.run_for(2e-6);
+    const Cycle &last = bench.trace().back();
+    bool closed = true;
+    bool frozen = true;
+    for (const Cycle &cycle : bench.trace())
+        if (cycle.time > at + 10 * T_REF) {
+            closed = closed && !cycle.out_en && !cycle.lock;
+            frozen = frozen && cycle.band == last.band && cycle.fine == last.fine && cycle.cal_fail;
+        }
+    check("cal_fail_fine_rail_in_tracking", failed && closed && frozen && last.fine == 127,
+          format("cal_fail %.0f at %.3f us into the drift, gate closed %.0f, codes frozen %.0f", failed,
+                 (at - from) * 1e6, closed, frozen) +
+              format(" at fine %.0f", last.fine));
+}
+
+// With the detector's sign inverted the FTL runs away, and lock must never assert.
+void inverted_detector(const std::string &name, int n) {
+    Ring ring = ring_at(n, 13, 0.2);
+    ring.detector_inverted = true;
+    Bench bench(ring, n);
+    bench.run_for(16e-6);
+    bool lock = false;
+    bool gate = false;
+    for (const Cycle &cycle : bench.trace()) {
+        lock = lock || cycle.lock;
+        gate = gate || cycle.out_en;
+    }
+    check(name, !lock && !gate, format("lock seen %.0f, gate opened %.0f in 16 us", lock, gate));
+}
+
+// CTRL.restart closes the gate and searches again.
+void register_restart() {
+    Ring ring = ring_at(16, 13, -0.2);
+    Bench bench(ring);
+    bench.run_to([](const Cycle &cycle) { return cycle.lock; }, 6e-6);
+    bench.run_for(50 * T_REF);
+    double from = bench.time();
+    bench.write(CTRL, 0x03);
+    bench.run_for(20 * T_REF);
+    bool closed = !bench.trace().back().lock && !bench.trace().back().out_en && bench.trace().back().band == 16;
+    bench.run_for(6e-6);
+    double locked = lock_time(bench, from + 20 * T_REF);
+    std::string detail;
+    bool held = locked > 0 && holds_lock(bench, locked + 2 * T_REF, detail);
+    check("register_restart", closed && locked > 0 && locked - from <= LOCK_TIME_LIMIT && held,
+          format("gate closed and band 16 after the write %.0f, ", closed) +
+              (locked > 0 ? format("lock %.3f us after the write; ", (locked - from) * 1e6) + detail : "no lock"));
+}
+
+// Freeze, overrides and plain registers while locked.
+void register_controls() {
+    Ring ring = ring_at(16, 13, 0.1);
+    Bench bench(ring);
+    bench.run_to([](const Cycle &cycle) { return cycle.lock; }, 6e-6);
+    bench.run_for(50 * T_REF);
+
+    // freeze
+    bench.write(CTRL, 0x05);
+    bench.run_for(4 * T_REF);
+    int frozen = bench.read(FINE);
+    bool constant = true;
+    for (int i = 0; i < 100; ++i) {
+        bench.run_for(T_REF);
+        constant = constant && bench.read(FINE) == frozen;
+    }
+    bench.write(CTRL, 0x01);
+    bench.run_for(4 * T_REF);
+    check("register_ftl_freeze", constant && bench.trace().back().lock,
+          format("FINE held at %.0f for 100 cycles %.0f, lock %.0f", frozen, constant, bench.trace().back().lock));
+
+    // plain registers
+    bench.write(GAIN, 7);
+    bench.write(PW_TRIM, 3);
+    bench.run_for(4 * T_REF);
+    bool plain = bench.read(GAIN) == 7 && bench.read(PW_TRIM) == 3 && bench.dut().pw == 3;
+    check("register_gain_and_pw_trim", plain,
+          format("GAIN %.0f, PW_TRIM %.0f, pw %.0f", bench.read(GAIN), bench.read(PW_TRIM), bench.dut().pw));
+
+    // overrides reach the codes
+    bench.write(BAND_OVR, 0x80 | 5);
+    bench.write(FINE_OVR, 0x80 | 40);
+    bench.run_for(10 * T_REF);
+    int band = bench.dut().band;
+    int fine = bench.dut().fine;
+    bench.write(BAND_OVR, 0);
+    bench.write(FINE_OVR, 0);
+    bench.run_for(10 * T_REF);
+    check("register_overrides", band == 5 && fine == 40 && bench.read(BAND) == 13,
+          format("band %.0f and fine %.0f with overrides, BAND reads %.0f after", band, fine, bench.read(BAND)));
+}
+
+}  // namespace
+
+int main(int argc, char **argv) {
+    Verilated::commandArgs(argc, argv);
+
+    // LOCK FROM RESET
+    lock_from_reset("lock_n14", ring_at(14, 9, 0.3), 14);
+    lock_from_reset("lock_n16", ring_at(16, 13, 0.2), 16);
+    lock_from_reset("lock_n18", ring_at(18, 17, -0.3), 18);
+    lock_from_reset("lock_n16_fine_lsb_tt", ring_at(16, 13, -0.1, FINE_LSB_TT), 16);
+    lock_from_reset("lock_n16_fine_lsb_ss", ring_at(16, 13, 0.4, FINE_LSB_SS), 16);
+    Ring falling = ring_at(16, 13, 0.1);
+    falling.falling_lock = true;
+    lock_from_reset("lock_n16_falling_edge", falling, 16);
+
+    // BAND SEARCH AT BOTH ENDS OF A BAND
+    band_end("band_end_13_fast", 13, 0.48);
+    band_end("band_end_13_slow", 13, -0.48);
+    band_end("band_end_14_fast", 14, 0.48);
+    band_end("band_end_14_slow", 14, -0.48);
+
+    // FINE SEARCH
+    fine_wrong_first();
+
+    // FTL STARTS OFF TARGET
+    ftl_start("ftl_start_1pct_fast", 0.01, FINE_LSB_TT);
+    ftl_start("ftl_start_1pct_slow", -0.01, FINE_LSB_TT);
+    ftl_start("ftl_start_6lsb_fast", 6 * FINE_LSB_SS, FINE_LSB_SS);
+    ftl_start("ftl_start_6lsb_slow", -6 * FINE_LSB_SS, FINE_LSB_SS);
+
+    // LOSS OF REFERENCE
+    const char *steps[] = {"", "", "band_search", "fine_search", "ftl_hold", "lock_detection", "lock"};
+    for (int where = 2; where <= 6; ++where)
+        for (double phase : {0.0, 0.25, 0.5, 0.75})
+            lost_reference(std::string("lor_") + steps[where] + format("_phase_%.2f", phase), where, 20, phase);
+    for (int missed = 1; missed <= 8; ++missed)
+        lost_reference(format("lor_missed_%.0f_edges", missed), 6, missed + 1, 0.0);
+    ndiv_then_lost();
+
+    // REGISTERS
+    ndiv_refused();
+    register_restart();
+    register_controls();
+
+    // CALIBRATION THAT CANNOT SUCCEED
+    calibration_fails("cal_fail_target_above_every_band", 16 * F_REF * 0.80);
+    calibration_fails("cal_fail_target_below_every_band", 16 * F_REF * 3.0);
+    fine_rail();
+
+    // INVERTED DETECTOR SIGN
+    inverted_detector("inverted_detector_n16_no_lock", 16);
+    inverted_detector("inverted_detector_n14_no_lock", 14);
+
+    std::printf("checks = %d\nfailures = %d\n", checks, failures);
+    return 0;
+}

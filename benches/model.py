@@ -1,0 +1,246 @@
+import argparse
+import json
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE / "model"))
+sys.path.insert(0, str(HERE))
+
+import blocks  # noqa: E402
+import ftl_linear  # noqa: E402
+import loop_model  # noqa: E402
+import ring_fit  # noqa: E402
+import spice  # noqa: E402
+
+N_VALUES = (14, 16, 18)
+RAMP_N = (14, 18)
+F_REF = 250e6
+STARTS = 4                # start phases a value of N for the lock time, seeded
+SEED = 7
+LOCK_RUN = 7e-6
+SETTLED_AFTER = 2e-6      # from the lock flag to the first tracking sample
+TRACK_RECORD = 100e-6     # resolves 10 kHz
+RAMP_START = 10e-6
+RAMP_TIME = 100e-6
+RAMP_TEMPERATURES = (-40.0, 125.0)
+WORKERS = 2
+OSDI = spice.ROOT / "build" / "model" / "ilo_model.osdi"
+COSIM = spice.ROOT / "build" / "cosim" / "beaclk_model_cosim.so"
+PACKAGE = spice.ROOT / "rtl" / "beaclk_pkg.sv"
+
+
+def tracking_step():
+    """Integrator step of the tracking gear in LSB, 2^-k with the logic's reset gain."""
+    match = re.search(r"GAIN_RESET\s*=\s*\d+'d(\d+)", PACKAGE.read_text())
+    if not match:
+        raise spice.RunError(f"no GAIN_RESET in {PACKAGE}")
+    return 2.0 ** -int(match[1])
+
+
+# FIT AT THE CORNER
+
+def fit(setting):
+    fits, misfits, cpu = blocks.sweep(setting)
+    at_corner = ring_fit.at_temperature(fits, setting["temp"])
+    nearest = {ndiv: min(range(32), key=lambda band: abs(ndiv * F_REF * ring_fit.period(at_corner, band, 64) - 1))
+               for ndiv in N_VALUES}
+    shots, used = blocks.injections(setting, nearest)
+    points = {}
+    for ndiv in N_VALUES:
+        target = ndiv * F_REF
+
+        # A ring that cannot reach the target still runs the loop, whose lock time then fails.
+        try:
+            band, code, slope = ring_fit.operating_code(at_corner, target)
+        except ring_fit.FitError as error:
+            print(f"model: N = {ndiv}: {error}", file=sys.stderr)
+            band = code = slope = None
+        points[ndiv] = {"f_out_hz": target, "band": band, "code": code,
+                        "kvco_hz_per_lsb": None if slope is None else abs(slope)} | shots[ndiv]
+    return {"fits": fits, "misfits": misfits, "points": points, "cpu": cpu + used}
+
+
+# MODEL RUNS
+
+def run_cases(setting, found, cases, options):
+    vdd = setting["vdd"]
+    ring = ring_fit.model_parameters(found["fits"])
+    jobs = []
+    for case in cases:
+        point = found["points"][case.ndiv]
+        text = loop_model.deck(case, ring, point["model_beta_early"], point["model_beta_late"], vdd, OSDI,
+                               options.cosim)
+        jobs.append((setting["dir"] / "loop" / case.name, case.name, text))
+    results = spice.run_all([job + (90,) for job in jobs], WORKERS)
+    samples = [loop_model.cycles(raw, vdd, case.stop) for case, (_, raw, _) in zip(cases, results)]
+    return samples, sum(cpu for *_, cpu in results)
+
+
+def corner_cases(setting, options):
+    corner = [(0.0, setting["temp"])]
+    phases = loop_model.start_phases(options.starts, SEED)
+    common = {"detector_offset": options.detector_offset_ps * 1e-12, "modulator_clock": options.modulator_clock}
+    cases = []
+    for ndiv in options.ndiv:
+        for k, phase in enumerate(phases):
+            stop = LOCK_RUN + SETTLED_AFTER + TRACK_RECORD if k == 0 else LOCK_RUN
+            cases.append(loop_model.Case(f"lock_n{ndiv}_s{k}", ndiv, stop, phase, corner, **common))
+    if options.ramp:
+        for ndiv in [n for n in RAMP_N if n in options.ndiv]:
+            for name, (start, end) in (("up", RAMP_TEMPERATURES), ("down", RAMP_TEMPERATURES[::-1])):
+                ramp = [(0.0, start), (RAMP_START, start), (RAMP_START + RAMP_TIME, end)]
+                cases.append(loop_model.Case(f"ramp_{name}_n{ndiv}", ndiv, RAMP_START + RAMP_TIME + 1e-6,
+                                             phases[0], ramp, **common))
+    return cases
+
+
+def loop_figures(found, cases, samples, options):
+    figures, wander = {}, {}
+    step = tracking_step()
+    times, misses, bandwidths, margins = [], 0, [], []
+    for case, run in zip(cases, samples):
+        if case.name.startswith("lock"):
+            found_time = loop_model.lock_time(run)
+            if found_time is None:
+                misses += 1
+                print(f"model: {case.name} never locked in {case.stop * 1e6:g} us", file=sys.stderr)
+                found_time = case.stop - loop_model.RESET_RELEASE
+            times.append((case.ndiv, found_time))
+            point = found["points"][case.ndiv]
+            if case.stop > LOCK_RUN and found_time < LOCK_RUN and point["kvco_hz_per_lsb"]:
+                settled = run["time"] >= loop_model.RESET_RELEASE + found_time + SETTLED_AFTER
+                phase = run["phase"][settled]
+                loop = ftl_linear.tracking(phase, step, point["kvco_hz_per_lsb"],
+                                           (point["model_beta_early"], point["model_beta_late"]))
+                omega = 2 * math.pi * point["f_out_hz"]
+                wander[case.ndiv] = ftl_linear.integrated_rms(ftl_linear.wrapped(phase)) / omega * 1e12
+                figures[f"spread_ps_n{case.ndiv}"] = loop["spread_rad"] / omega * 1e12
+                figures[f"ftl_bandwidth_mhz_n{case.ndiv}"] = loop["bandwidth_hz"] / 1e6
+                figures[f"ftl_phase_margin_deg_n{case.ndiv}"] = loop["margin_deg"]
+                figures[f"wander_ps_n{case.ndiv}"] = wander[case.ndiv]
+                mean = float(np.mean(ftl_linear.wrapped(phase)))
+                figures[f"phase_mean_ps_n{case.ndiv}"] = mean / omega * 1e12
+
+                # A standing phase error is held by a standing frequency error, which the
+                # injection removes once a cycle: a sawtooth whose fundamental gives the spur.
+                side = point["model_beta_early"] if mean > 0 else point["model_beta_late"]
+                figures[f"static_spur_dbc_n{case.ndiv}"] = 20 * math.log10(max(side * abs(mean), 1e-12) / (2 * math.pi))
+                bandwidths.append(loop["bandwidth_hz"] / 1e6)
+                margins.append(loop["margin_deg"])
+    for ndiv in sorted({n for n, _ in times}):
+        figures[f"lock_time_us_n{ndiv}"] = max(t for n, t in times if n == ndiv) * 1e6
+    figures["lock_time_us"] = max(t for _, t in times) * 1e6
+    figures["lock_misses"] = misses
+    figures["lock_runs"] = len(times)
+    if len(bandwidths) == len(N_VALUES):
+        figures["ftl_bandwidth_mhz"] = max(bandwidths)
+        figures["ftl_phase_margin_deg"] = min(margins)
+    elif len(bandwidths) < len(options.ndiv):
+        print("model: the tracking loop was not linearised at every N, since a long run did not lock",
+              file=sys.stderr)
+
+    if options.ramp:
+        losses = 0
+        for case, run in zip(cases, samples):
+            if case.name.startswith("ramp"):
+                lost = loop_model.lock_losses(run, RAMP_START, RAMP_START + RAMP_TIME)
+                figures[f"ramp_losses_{case.name[5:]}"] = lost
+                losses += lost
+        figures["ramp_lock_losses"] = losses
+    return figures, wander
+
+
+# JITTER
+
+def jitter_figures(setting, found, wander):
+    """Random-jitter estimate: the block terms of the jitter budget and the model's wander,
+    in root-sum-square, and the CPU seconds of the block terms."""
+    try:
+        import jitter
+    except ImportError:
+        print("model: benches/jitter.py is missing, so the jitter total is not given", file=sys.stderr)
+        return {}, 0.0
+    fit = {ndiv: {key: point[key] for key in ("f_out_hz", "band", "code", "kvco_hz_per_lsb", "beta_early",
+                                                "beta_late", "neutral_ps")} for ndiv, point in found["points"].items()}
+    try:
+        result = jitter.estimate(setting, setting["dir"] / "jitter", fit)
+    except jitter.JitterError as error:
+        raise spice.RunError(f"jitter estimate: {error}") from None
+    figures, totals = {}, []
+    for ndiv in N_VALUES:
+        terms = {name: float(value) for name, value in result["by_n"][ndiv]["jitter_ps"].items() if name != "sum"}
+        if ndiv not in wander:
+            print(f"model: no wander term at N = {ndiv}, so the jitter total is not given", file=sys.stderr)
+            continue
+        terms["wander"] = wander[ndiv]
+        for name, value in terms.items():
+            figures[f"jitter_{name}_ps_n{ndiv}"] = value
+        totals.append(math.sqrt(sum(value ** 2 for value in terms.values())))
+    if len(totals) == len(N_VALUES):
+        figures["jitter_ps"] = max(totals)
+    return figures, float(result["cpu_s"])
+
+
+# MAIN
+
+def arguments(argv):
+    parser = argparse.ArgumentParser(description="behavioural loop model bench")
+    parser.add_argument("--fit", type=Path, help="reuse the fit that an earlier run wrote (fit.json)")
+    parser.add_argument("--cosim", type=Path, default=COSIM, help="logic library for d_cosim")
+    parser.add_argument("--modulator-clock", choices=("clk_mod", "clk_ref"), default="clk_mod")
+    parser.add_argument("--detector-offset-ps", type=float, default=0.0)
+    parser.add_argument("--no-ramp", dest="ramp", action="store_false", help="leave out the temperature ramps")
+    parser.add_argument("--no-jitter", dest="jitter", action="store_false", help="leave out the block jitter terms")
+    parser.add_argument("--starts", type=int, default=STARTS, help="start phases a value of N")
+    parser.add_argument("--ndiv", type=int, nargs="+", default=list(N_VALUES), choices=N_VALUES)
+    return parser.parse_args(argv)
+
+
+def run(setting, options):
+    for path in (OSDI, options.cosim):
+        if not Path(path).is_file():
+            raise spice.RunError(f"{path} is missing: run make first")
+
+    if options.fit:
+        found = json.loads(options.fit.read_text())
+        found["points"] = {int(ndiv): point for ndiv, point in found["points"].items()}
+        found["cpu"] = 0.0
+    else:
+        found = fit(setting)
+        (setting["dir"] / "fit.json").write_text(json.dumps(found, indent=1))
+
+    figures = {"fit_misfit_pct": max(found["misfits"]) * 100}
+    for ndiv, point in found["points"].items():
+        if point["band"] is not None:
+            figures[f"band_n{ndiv}"] = point["band"]
+            figures[f"fine_code_n{ndiv}"] = point["code"]
+            figures[f"fine_lsb_pct_n{ndiv}"] = point["kvco_hz_per_lsb"] / point["f_out_hz"] * 100
+        for key in ("beta_early", "beta_late", "neutral_ps", "model_beta_early", "model_beta_late"):
+            figures[f"{key}_n{ndiv}"] = point[key]
+    figures["fit_cpu_s"] = found["cpu"]
+
+    cases = corner_cases(setting, options)
+    samples, cpu = run_cases(setting, found, cases, options)
+    loop, wander = loop_figures(found, cases, samples, options)
+    figures |= loop
+    figures["loop_cpu_s"] = cpu
+    used = 0.0
+    if options.jitter:
+        terms, used = jitter_figures(setting, found, wander)
+        figures |= terms
+    figures["model_cpu_s"] = found["cpu"] + cpu + used
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}", flush=True)
+
+
+if __name__ == "__main__":
+    try:
+        run(spice.corner(), arguments(sys.argv[1:]))
+    except (spice.RunError, blocks.inject.BenchError, ValueError, RuntimeError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

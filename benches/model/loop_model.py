@@ -1,0 +1,157 @@
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+F_REF = 250e6
+PERIOD = 1 / F_REF
+RESET_RELEASE = 2e-9
+FIRST_EDGE = 4e-9             # reference cycle k samples the phase at k * PERIOD, k >= 1
+PULSE_DELAY = 50e-12          # reference edge to injection centre, as the pulse generator
+PULSE_RISE = 2e-12
+PULSE_FLAT = 10e-12
+PULSE_AREA = PULSE_FLAT + PULSE_RISE
+STROBE_LEAD = 32e-12          # the strobe window closes as the pulse starts
+STROBE_WIDTH = 26e-12
+SAMPLE_AFTER = 0              # phase sample at k * PERIOD, before the pulse rises
+MAX_STEP = 100e-12
+
+INPUTS = ["clk_ref", "clk_div", "clk_mod", "rst_n", "d_main", "d_pol"]
+OUTPUTS = (["inj_en", "out_en"] + [f"band{bit}" for bit in reversed(range(5))]
+           + [f"fine{bit}" for bit in reversed(range(7))] + ["pw1", "pw0", "lock", "lor", "cal_fail"])
+DRIVEN = ["inj_en"] + [f"band{bit}" for bit in range(5)] + [f"fine{bit}" for bit in range(7)] + ["lock", "cal_fail"]
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+@dataclass
+class Case:
+    """One run of the loop model."""
+    name: str
+    ndiv: int
+    stop: float
+    phase0: float = 0.0
+    temperature: list = field(default_factory=lambda: [(0.0, 25.0)])  # (s, degC) corners of a PWL
+    detector_offset: float = 0.0                                        # s
+    modulator_clock: str = "clk_mod"                                    # or clk_ref (DR18)
+
+
+def number(value):
+    return f"{value:.9g}"
+
+
+def ndiv_bits(ndiv):
+    if not 14 <= ndiv <= 18:
+        raise ModelError(f"N = {ndiv} is outside 14 to 18")
+    return ["d_one" if ndiv >> bit & 1 else "d_zero" for bit in reversed(range(5))]
+
+
+def deck(case, ring, beta_early, beta_late, vdd, osdi, cosim):
+    """ngspice deck of the loop model: the phase-domain ring, the logic through d_cosim, and
+    ideal clocks and pulses for the reference side. The phase is written once a cycle."""
+    centre = FIRST_EDGE + SAMPLE_AFTER + PULSE_RISE + 0.5 * PULSE_FLAT + 1e-12
+    edge = centre - PULSE_DELAY
+    temperature = " ".join(f"{number(t)} {number(value)}" for t, value in case.temperature)
+    parameters = ring | {"ndiv": case.ndiv, "fref": F_REF, "tinject": centre, "beta_early": beta_early,
+                         "beta_late": beta_late, "pulse_area": PULSE_AREA, "detector_offset": case.detector_offset,
+                         "phase0": case.phase0, "max_step": MAX_STEP}
+    model = "\n".join(f"+ {name}={number(value)}" for name, value in parameters.items())
+    clock_inputs = {"clk_ref": "dclk_ref", "clk_div": "dclk_div",
+                    "clk_mod": "dclk_ref" if case.modulator_clock == "clk_ref" else "dclk_mod"}
+    inputs = [clock_inputs[name] if name in clock_inputs else f"d{name}" for name in INPUTS] + ndiv_bits(case.ndiv)
+    driven = " ".join(f"d{name}" for name in DRIVEN)
+    levels = " ".join(f"{name}_l" for name in DRIVEN)
+    loads = "\n".join(f"Cw_{name} {name}_l 0 0.15f" for name in DRIVEN)
+    half = 0.5 * PERIOD
+    return f"""* loop model {case.name}
+.option method=trap reltol=1e-4
+.param vdd={vdd}
+Vdd vdd 0 {vdd}
+Vtemp temp 0 PWL({temperature})
+
+* REFERENCE SIDE
+Vref clk_ref 0 PULSE(0 {vdd} {number(edge - 10e-12)} 20p 20p {number(half - 20e-12)} {number(PERIOD)})
+Vinj inj 0 PULSE(0 {vdd} {number(centre - 0.5 * PULSE_FLAT - PULSE_RISE)} {number(PULSE_RISE)} {number(PULSE_RISE)} {number(PULSE_FLAT)} {number(PERIOD)})
+Vstrobe strobe 0 PULSE(0 {vdd} {number(FIRST_EDGE + SAMPLE_AFTER - STROBE_LEAD)} 2p 2p {number(STROBE_WIDTH)} {number(PERIOD)})
+Vrst rst_n 0 PWL(0 {vdd} 5p {vdd} 10p 0 {number(RESET_RELEASE)} 0 {number(RESET_RELEASE + 20e-12)} {vdd})
+
+* RING
+.model ring ilo_model
+{model}
+Nring clk_div clk_mod d_main d_pol phase inj inj_en_l strobe temp band0_l band1_l band2_l band3_l band4_l
++ fine0_l fine1_l fine2_l fine3_l fine4_l fine5_l fine6_l vdd 0 ring
+
+* LOGIC
+.model adc adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=5p fall_delay=5p)
+.model dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=20p t_fall=20p)
+.model one d_pullup
+.model zero d_pulldown
+.model ctrl d_cosim(simulation="{cosim}" delay=50p)
+Aadc [{" ".join(INPUTS)}] [{" ".join(f"d{name}" for name in INPUTS)}] adc
+Aone d_one one
+Azero d_zero zero
+Actrl [{" ".join(inputs)}] [{" ".join(f"d{name}" for name in OUTPUTS)}] ctrl
+Adac [{driven}] [{levels}] dac
+{loads}
+
+.tran {number(PERIOD)} {number(case.stop)}
+.control
+pre_osdi {osdi}
+set num_threads=1
+run
+rusage all
+linearize v(phase) v(lock_l) v(cal_fail_l) v(inj_en_l) {" ".join(f"v(fine{bit}_l)" for bit in range(7))} {" ".join(f"v(band{bit}_l)" for bit in range(5))}
+write {case.name}.raw
+quit
+.endc
+.end
+"""
+
+
+# READING A RUN
+
+def cycles(raw, vdd, stop):
+    """Per-cycle samples of a run: time, phase, lock, cal_fail, injection, band and fine code."""
+    time = raw["time"]
+    if len(time) < 3 or abs(time[-1] - stop) > 0.01 * PERIOD:
+        raise ModelError(f"the run ended at {time[-1] * 1e6:.3f} us, not {stop * 1e6:.3f} us")
+    if not np.allclose(np.diff(time), PERIOD, rtol=1e-6):
+        raise ModelError("the written run is not one sample a reference cycle")
+    inside = time >= FIRST_EDGE - 1e-13
+    level = lambda name: raw[f"v({name})"][inside] > vdd / 2
+    return {"time": time[inside], "phase": raw["v(phase)"][inside], "lock": level("lock_l"),
+            "cal_fail": level("cal_fail_l"), "inj_en": level("inj_en_l"),
+            "band": sum(level(f"band{bit}_l").astype(int) << bit for bit in range(5)),
+            "fine": sum(level(f"fine{bit}_l").astype(int) << bit for bit in range(7))}
+
+
+def lock_time(samples):
+    """Time from reset release to the first cycle with the lock flag high, or None."""
+    high = np.flatnonzero(samples["lock"])
+    if not high.size:
+        return None
+    return float(samples["time"][high[0]] - RESET_RELEASE)
+
+
+def slips(phase):
+    """Cycles in which the ring left its lock point for another (a multiple of pi away)."""
+    point = np.round(np.asarray(phase, float) / math.pi)
+    return int(np.count_nonzero(np.diff(point)))
+
+
+def lock_losses(samples, start, stop):
+    """Reference cycles within [start, stop) with the lock flag low or a slip."""
+    inside = (samples["time"] >= start) & (samples["time"] < stop)
+    if not inside.any():
+        raise ModelError("no cycles in the counted window")
+    phase = samples["phase"][inside]
+    point = np.round(phase / math.pi)
+    slipped = np.concatenate([[False], np.diff(point) != 0])
+    return int(np.count_nonzero(~samples["lock"][inside] | slipped))
+
+
+def start_phases(count, seed):
+    """Start phases of the ring, fixed by the seed."""
+    return list(np.random.default_rng(seed).uniform(0, 2 * math.pi, count))

@@ -1,0 +1,78 @@
+// Icarus run of the loss-of-reference wrapper: start in lock, stop the reference for eight edges, return it.
+`timescale 1ns / 1ps
+
+module lor_stop_tb;
+
+  localparam real REF_PERIOD = 4.0;
+  localparam real DIV_PERIOD = 2.0;        // N = 16
+  localparam real FIRST_EDGE = 1.6;
+  localparam int  LAST_EDGE  = 7;          // edges 0 to 7 arrive
+  localparam int  MISSED     = 8;
+  localparam real SHIFT      = 0.125;      // half a 4 GHz period
+  localparam real STOP       = 90.0;
+
+  logic        clk_ref = 1'b0;
+  logic        clk_div = 1'b0;
+  logic        rst_n = 1'b1;
+  logic        d_main = 1'b0;
+  logic [31:0] in;
+  logic [17:0] out;
+  logic        inj_en;
+  logic        out_en;
+  logic        lock;
+  logic        lor;
+
+  // STRAPS
+  // test preset, gear 1, gain 9, band 10, fine 64, fraction 0, pulse width 0
+  assign in = {clk_ref, clk_div, rst_n, d_main, ~d_main, 1'b1, 1'b0, 2'd1, 4'd9, 5'd10, 7'd64, 5'd0, 2'd0};
+  assign inj_en = out[17];
+  assign out_en = out[16];
+  assign lock   = out[1];
+  assign lor    = out[0];
+
+  beaclk_lor_cosim dut (.in(in), .out(out));
+
+  // CLOCKS
+  initial begin
+    #0.3;
+    forever #(DIV_PERIOD / 2) clk_div = ~clk_div;
+  end
+
+  always @(posedge clk_ref) d_main <= ~d_main;
+
+  initial begin
+    #(FIRST_EDGE);
+    for (int k = 0; k <= LAST_EDGE; k++) begin
+      clk_ref = 1'b1;
+      $display("ref %0.3f", $realtime);
+      #(REF_PERIOD / 2) clk_ref = 1'b0;
+      #(REF_PERIOD / 2);
+    end
+    #(MISSED * REF_PERIOD + SHIFT);
+    forever begin
+      clk_ref = 1'b1;
+      $display("ref %0.3f", $realtime);
+      #(REF_PERIOD / 2) clk_ref = 1'b0;
+      #(REF_PERIOD / 2);
+    end
+  end
+
+  // RESET
+  initial begin
+    #0.01 rst_n = 1'b0;
+    #1.51 rst_n = 1'b1;
+  end
+
+  // EVENTS
+  always @(inj_en) $display("inj_en %0d %0.3f", inj_en, $realtime);
+  always @(out_en) $display("out_en %0d %0.3f", out_en, $realtime);
+  always @(lock)   $display("lock %0d %0.3f", lock, $realtime);
+  always @(lor)    $display("lor %0d %0.3f", lor, $realtime);
+
+  initial begin
+    #(STOP);
+    $display("end %0.3f", $realtime);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,245 @@
+import math
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import numpy as np
+import pytest
+
+import jitter
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def fit(**changes):
+    entry = {"f_out_hz": 4e9, "band": 8, "code": 70.0, "beta_early": 0.8, "beta_late": 0.4}
+    found = {n: dict(entry, f_out_hz=n * 250e6) for n in (14, 16, 18)}
+    found[16].update(changes)
+    return found
+
+
+# INTEGRATION
+
+def test_flat_noise_integrates_to_known_jitter():
+    # -100 dBc/Hz from 10 kHz to 125 MHz: 2 * 1e-10 * (125e6 - 1e4) rad^2, 6.291 ps at 4 GHz
+    frequency = np.geomspace(1e4, 125e6, 50)
+    assert jitter.integrated_ps(frequency, np.full(50, -100.0), 4e9) == pytest.approx(6.2909, rel=1e-4)
+    assert jitter.integrated_ps(frequency, np.full(50, -110.0), 4e9) == pytest.approx(6.2909 / math.sqrt(10), rel=1e-4)
+    assert jitter.integrated_ps(frequency, np.full(50, -100.0), 2e9) == pytest.approx(2 * 6.2909, rel=1e-4)
+
+
+def test_sloped_noise_integrates_to_known_jitter():
+    # -20 dB/decade from -60 dBc/Hz at 10 kHz: integral of 2e-6 * (1e4 / f)^2 is 2e2 * (1 - 1e4 / 125e6)
+    frequency = np.geomspace(1e4, 125e6, 400)
+    level = -60 - 20 * np.log10(frequency / 1e4)
+    expected = math.sqrt(2e-6 * 1e8 * (1 / 1e4 - 1 / 125e6)) / (2 * math.pi * 4e9) * 1e12
+    assert jitter.integrated_ps(frequency, level, 4e9) == pytest.approx(expected, rel=1e-3)
+
+
+def test_integration_refuses_short_or_garbled_curves():
+    frequency = np.geomspace(1e5, 125e6, 50)
+    with pytest.raises(jitter.JitterError):
+        jitter.integrated_ps(frequency, np.full(50, -100.0), 4e9)
+    frequency = np.geomspace(1e4, 125e6, 50)
+    with pytest.raises(jitter.JitterError):
+        jitter.integrated_ps(frequency, np.full(49, -100.0), 4e9)
+    level = np.full(50, -100.0)
+    level[7] = np.nan
+    with pytest.raises(jitter.JitterError):
+        jitter.integrated_ps(frequency, level, 4e9)
+
+
+# INJECTION TRANSFER
+
+def test_no_injection_passes_the_ring():
+    frequency = np.geomspace(1e4, 125e6, 20)
+    to_ref, to_ring = jitter.injection_transfer(frequency, 0.0)
+    assert np.allclose(abs(to_ring), 1.0)
+    assert np.allclose(abs(to_ref), 0.0)
+
+
+def test_full_injection_rejects_the_ring():
+    frequency = np.geomspace(1e4, 125e6, 20)
+    to_ref, to_ring = jitter.injection_transfer(frequency, 1.0)
+    assert np.allclose(abs(to_ring), 0.0)
+    assert np.allclose(abs(to_ref), 1.0)
+
+
+def test_injection_corners():
+    beta = 0.4
+    to_ref, to_ring = jitter.injection_transfer(np.array([1e4, 125e6]), beta)
+    # far below the corner the ring is high-passed as (1 - beta) 2 pi f / (beta f_ref)
+    assert abs(to_ring[0]) == pytest.approx(0.6 * 2 * math.pi * 1e4 / (0.4 * 250e6), rel=1e-3)
+    assert abs(to_ref[0]) == pytest.approx(1.0, abs=1e-6)
+    # at half the reference rate z = -1
+    assert abs(to_ref[1]) == pytest.approx(beta / (2 - beta))
+    assert abs(to_ring[1]) == pytest.approx(2 * (1 - beta) / (2 - beta))
+    with pytest.raises(jitter.JitterError):
+        jitter.injection_transfer(np.array([1e6]), 1.2)
+
+
+def test_weaker_side_is_taken_in_either_order():
+    assert jitter.injection_strength({"beta_early": 0.8, "beta_late": 0.4}) == 0.4
+    assert jitter.injection_strength({"beta_early": 0.3, "beta_late": 0.7}) == 0.3
+
+
+# REFERENCE PROFILE
+
+def test_reference_profile_at_its_points_and_floor():
+    levels = jitter.reference_dbc([1e4, 1e5, 1e6, 1e7, 1e8])
+    assert levels == pytest.approx([-130, -145, -155, -160, -160])
+
+
+def test_reference_profile_between_points():
+    levels = jitter.reference_dbc([10 ** 4.5, 10 ** 5.5, 10 ** 6.25, 10 ** 6.5, 10 ** 6.75])
+    assert levels == pytest.approx([-137.5, -150, -157.5, -160, -160])
+    with pytest.raises(jitter.JitterError):
+        jitter.reference_dbc([0.0, 1e4])
+
+
+# NOISE AND TIMING
+
+def test_white_and_flicker_fit():
+    frequency = np.geomspace(1e3, 1e10, 71)
+    white, flicker = jitter.white_and_flicker(frequency, 2e-23 + 3e-18 / frequency)
+    assert white == pytest.approx(2e-23, rel=1e-3)
+    assert flicker == pytest.approx(3e-18, rel=1e-3)
+
+
+def test_stage_timing_density():
+    # 50 uA over a 10 ps window: white 4e-24 A^2/Hz gives 2 * (4e-24 * 1e-11 / (2 * 2.5e-9)) / 250e6 s^2/Hz
+    density = jitter.timing_density(np.array([1e6]), 4e-24, 0.0, 10e-12, 50e-6, 250e6)
+    assert density[0] == pytest.approx(2 * 4e-24 * 10e-12 / (2 * (50e-6) ** 2) / 250e6)
+    flicker = jitter.timing_density(np.array([1e4, 1e5]), 0.0, 1e-18, 10e-12, 50e-6, 250e6)
+    assert flicker[0] / flicker[1] == pytest.approx(10)
+    with pytest.raises(jitter.JitterError):
+        jitter.timing_density(np.array([1e6]), 4e-24, 0.0, 10e-12, 0.0, 250e6)
+
+
+def test_cycle_mean_of_scattered_samples():
+    phase = (np.arange(40) * jitter.KICK_WALK) % 1.0
+    assert jitter.cycle_mean(phase, np.sin(2 * np.pi * phase) ** 2) == pytest.approx(0.5, rel=1e-2)
+    assert jitter.cycle_mean(phase, np.full(40, 3.0)) == pytest.approx(3.0)
+
+
+def test_aliasing_counts_every_image():
+    frequency = np.array([1e6, 100e6])
+    assert jitter.aliased(lambda f: np.ones_like(f), frequency, count=5) == pytest.approx([11, 11])
+
+
+# KICKS
+
+def ring_run(plan, f_ring, delays):
+    """Ideal ring waveforms whose edges move by delays[i] from kick instant i on."""
+    time = np.arange(0, plan["stop"] + 1e-12, 1e-12)
+    instants = np.concatenate([plan["node"], plan["supply"]])
+    shift = sum(delay * (time >= instant) for delay, instant in zip(delays, instants))
+    raw = {"time": time}
+    for k, (a, b) in enumerate(jitter.PAIRS):
+        wave = np.sin(2 * np.pi * f_ring * (time - shift) - 2 * np.pi * k / 5)
+        raw[f"v({a})"], raw[f"v({b})"] = 0.2 + 0.2 * wave, 0.2 - 0.2 * wave
+    return raw
+
+
+def test_kick_shift_sign_and_size():
+    f_ring = 4e9
+    plan = jitter.kick_plan(f_ring)
+    count = jitter.KICKS + jitter.VRING_KICKS
+    delays = np.zeros(count)
+    delays[3], delays[10], delays[-1] = 50e-15, -20e-15, 300e-15
+    found = jitter.sensitivity(ring_run(plan, f_ring, np.zeros(count)), ring_run(plan, f_ring, delays), plan, f_ring)
+    omega = 2 * math.pi * f_ring
+    assert found["node_rad_per_c"][3] == pytest.approx(-omega * 50e-15 / jitter.KICK_CHARGE, rel=1e-3)
+    assert found["node_rad_per_c"][10] == pytest.approx(omega * 20e-15 / jitter.KICK_CHARGE, rel=1e-3)
+    assert abs(found["node_rad_per_c"][5]) < 1e-3 * abs(found["node_rad_per_c"][3])
+    assert found["supply_rad_per_c"][-1] == pytest.approx(-omega * 300e-15 / jitter.VRING_CHARGE, rel=1e-3)
+    assert found["phase"] == pytest.approx(((plan["node"] - plan["node"][0]) * f_ring) % 1.0, abs=2e-3)
+
+
+def test_kick_runs_that_stop_early_fail():
+    f_ring = 4e9
+    plan = jitter.kick_plan(f_ring)
+    base = ring_run(plan, f_ring, np.zeros(jitter.KICKS + jitter.VRING_KICKS))
+    short = {name: values[: len(values) // 2] for name, values in base.items()}
+    with pytest.raises(jitter.JitterError):
+        jitter.sensitivity(base, short, plan, f_ring)
+
+
+# INPUTS
+
+def test_fit_refuses_missing_or_garbled_entries():
+    assert jitter.checked(fit())[16]["band"] == 8
+    with pytest.raises(jitter.JitterError):
+        jitter.checked({16: fit()[16]})
+    with pytest.raises(jitter.JitterError):
+        jitter.checked(fit(beta_late=None))
+    with pytest.raises(jitter.JitterError):
+        jitter.checked(fit(beta_early=1.3))
+    with pytest.raises(jitter.JitterError):
+        jitter.checked(fit(f_out_hz=3.5e9))
+    with pytest.raises(jitter.JitterError):
+        jitter.checked(fit(band=40))
+    with pytest.raises(jitter.JitterError):
+        jitter.checked(["not", "a", "fit"])
+
+
+def test_fit_cases_load_and_garbled_case_fails(tmp_path):
+    for corner in ("tt", "ss", "ff"):
+        assert set(jitter.load_fit(CASES / f"jitter_fit_{corner}.json")) == {14, 16, 18}
+    with pytest.raises(jitter.JitterError):
+        jitter.load_fit(CASES / "jitter_fit_garbled.json")
+    with pytest.raises(jitter.JitterError):
+        jitter.load_fit(tmp_path / "missing.json")
+
+
+def test_noise_spectrum_reader(tmp_path):
+    good = tmp_path / "good.txt"
+    rows = "\n".join(f" {f:.6e} {1e-11:.6e}" for f in np.geomspace(1e3, 1e10, 20))
+    good.write_text(" frequency       onoise_spectrum\n" + rows + "\n")
+    frequency, density = jitter.read_spectrum(good)
+    assert density == pytest.approx(np.full(20, 1e-22))
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(" frequency       onoise_spectrum\n 1e3 nan\n 1e4 2e-11\n")
+    with pytest.raises(jitter.JitterError):
+        jitter.read_spectrum(garbled)
+    with pytest.raises(jitter.JitterError):
+        jitter.read_spectrum(tmp_path / "missing.txt")
+
+
+def test_flatten_renames_internal_nets():
+    text = ".subckt inv a y vdd vss\nNn y a vss vss nmos_lvt l=20n nfin=2 ; note\nCw y vss {0.15f*cap_scale}\n" \
+           "Nm m a vss vss nmos_lvt l=20n nfin=1\n.ends\n"
+    flat = jitter.flatten(text, "inv", {"a": "in", "y": "out", "vdd": "vdd", "vss": "0"}, "u1")
+    assert flat.split("\n") == ["Nn_u1 out in 0 0 nmos_lvt l=20n nfin=2", "Cw_u1 out 0 {0.15f*cap_scale}",
+                                "Nm_u1 m_u1 in 0 0 nmos_lvt l=20n nfin=1"]
+    assert jitter.nets(flat) == ["in", "m_u1", "out"]
+    with pytest.raises(jitter.JitterError):
+        jitter.flatten(text, "inv", {"a": "in"}, "u1")
+    with pytest.raises(jitter.JitterError):
+        jitter.flatten(text, "nand", {}, "u1")
+
+
+def test_ring_density_from_known_sensitivity():
+    # constant node ISF of 1e13 rad/C against 2e-23 A^2/Hz white noise on ten nodes, a supply ISF of
+    # 5e13 rad/C against 1e-21 A^2/Hz, and no noise from the supply's PMOS devices
+    phase = (np.arange(24) * jitter.KICK_WALK) % 1.0
+    sweep = np.geomspace(1e3, 1e10, 71)
+    point = {"ph0": (0.0, sweep, np.full(71, 2e-23)), "ph0_p": (0.0, sweep, np.full(71, 1e-40)),
+             "vring_header": (0.0, sweep, np.full(71, 1e-21))}
+    sensitivity = {"phase": phase, "node_rad_per_c": np.full(24, 1e13), "supply_rad_per_c": np.array([5e13, 5e13]),
+                   "supply_relaxation_s": 0.0}
+    parts, summary = jitter.ring_density(sensitivity, [point] * 24, 4e9)
+    omega = 2 * math.pi * 1e6
+    assert parts["node_white"](np.array([1e6]))[0] == pytest.approx(10 * 1e26 * 2e-23 / omega ** 2, rel=1e-3)
+    assert parts["supply"](np.array([1e6]))[0] == pytest.approx(25e26 * 1e-21 / omega ** 2, rel=1e-3)
+    assert parts["node_flicker"](np.array([1e6]))[0] < 1e-6 * parts["node_white"](np.array([1e6]))[0]
+    assert summary["isf_dc_rad_per_c"] == pytest.approx(1e13)
+
+
+def test_kicks_cover_the_cycle_with_a_small_frequency_error():
+    # the probe run reads the ring up to 1 % fast, since its bias is still settling
+    for planned, actual, widest in ((4e9, 4e9, 0.06), (4e9, 3.96e9, 0.15), (3.9e9, 3.87e9, 0.15)):
+        plan = jitter.kick_plan(planned)
+        phase = np.sort(((plan["node"] - plan["node"][0]) * actual) % 1.0)
+        gaps = np.diff(np.append(phase, phase[0] + 1.0))
+        assert gaps.max() < widest

@@ -1,0 +1,269 @@
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches" / "model"))
+
+import ftl_linear  # noqa: E402
+import loop_model  # noqa: E402
+import ring_fit  # noqa: E402
+
+TERMS = {"p0": 180e-12, "b0": 7e-12, "b1": 14e-12, "b2": 28e-12, "b3": 56e-12, "b4": 112e-12,
+         "u1": 0.30e-12, "x1": 0.002, "u2": 1e-16, "x2": 2e-7}
+
+
+def frequencies(terms):
+    return {(band, fine): 1 / ring_fit.period(terms, band, fine) for band, fine in ring_fit.SWEEP_POINTS}
+
+
+# RING FIT
+
+def test_fit_recovers_period_terms():
+    fit, misfit = ring_fit.fit_periods(frequencies(TERMS))
+    for name, value in TERMS.items():
+        assert fit[name] == pytest.approx(value, rel=1e-6, abs=1e-24)
+    assert misfit < 1e-9
+
+
+def test_swapped_band_bits_are_seen():
+    swapped = dict(TERMS, b2=TERMS["b3"], b3=TERMS["b2"])
+    fit, _ = ring_fit.fit_periods(frequencies(swapped))
+    assert fit["b2"] == pytest.approx(56e-12) and fit["b3"] == pytest.approx(28e-12)
+    assert ring_fit.period(fit, 4, 64) > ring_fit.period(fit, 8, 64)
+
+
+def test_fit_needs_every_point():
+    measured = frequencies(TERMS)
+    del measured[31, 127]
+    with pytest.raises(ring_fit.FitError, match="no frequency"):
+        ring_fit.fit_periods(measured)
+    measured = frequencies(TERMS)
+    measured[4, 64] = float("nan")
+    with pytest.raises(ring_fit.FitError):
+        ring_fit.fit_periods(measured)
+
+
+def test_temperature_interpolation():
+    hot = dict(TERMS, p0=190e-12)
+    middle = ring_fit.at_temperature([TERMS, hot], 42.5)
+    assert middle["p0"] == pytest.approx(185e-12)
+    assert ring_fit.at_temperature([TERMS, hot], -40)["p0"] == pytest.approx(180e-12)
+
+
+def test_operating_code_hits_the_target():
+    target = 1 / ring_fit.period(TERMS, 9, 80.25)
+    band, code, slope = ring_fit.operating_code(TERMS, target)
+    assert 1 / ring_fit.period(TERMS, band, code) == pytest.approx(target, rel=2e-4)
+    assert slope < 0
+    load = ring_fit.band_load(TERMS, band)
+    rise = TERMS["u1"] + TERMS["x1"] * load + 2 * (TERMS["u2"] + TERMS["x2"] * load) * (code - 64)
+    assert -slope == pytest.approx(rise / ring_fit.period(TERMS, band, code) ** 2, rel=1e-3)
+    with pytest.raises(ring_fit.FitError, match="no band"):
+        ring_fit.operating_code(TERMS, 20e9)
+
+
+def test_small_signal_beta_round_trip():
+    for beta in (0.85, 0.43):
+        for error in (0.6, -0.6, 0.05):
+            after = ring_fit.pulse_after(beta, error)
+            assert ring_fit.small_signal_beta(error, after - error) == pytest.approx(beta)
+    # large errors are pulled less than small ones
+    assert abs(ring_fit.pulse_after(0.85, 0.6) / 0.6) > abs(ring_fit.pulse_after(0.85, 0.05) / 0.05)
+
+
+def test_small_signal_beta_rejects_wrong_sign():
+    with pytest.raises(ring_fit.FitError):
+        ring_fit.small_signal_beta(0.6, 0.2)
+    with pytest.raises(ring_fit.FitError):
+        ring_fit.small_signal_beta(2.0, -0.5)
+
+
+# TRACKING LOOP
+
+def test_bang_bang_gain_of_a_gaussian():
+    spread = 0.01
+    phase = 4 * math.pi + np.random.default_rng(3).normal(0, spread, 20000)
+    gain, found = ftl_linear.bang_bang_gain(phase)
+    assert found == pytest.approx(spread, rel=0.03)
+    assert gain == pytest.approx(math.sqrt(2 / math.pi) / spread, rel=0.03)
+    with pytest.raises(ftl_linear.LoopError):
+        ftl_linear.bang_bang_gain(np.full(100, math.pi))
+
+
+def test_unity_gain_of_an_integrator():
+    # g z^-1 / (1 - z^-1) crosses unity near g / (2 pi T) with about 90 degrees of margin
+    import control
+    period = 1 / ftl_linear.F_REF
+    z = control.tf([1, 0], [1], period)
+    crossing, margin = ftl_linear.margins(0.01 * z ** -1 / (1 - z ** -1))
+    assert crossing == pytest.approx(0.01 / (2 * math.pi * period), rel=0.02)
+    assert 85 < margin < 90
+
+
+def test_loop_bandwidth_follows_the_detector_gain():
+    low = ftl_linear.margins(ftl_linear.open_loop(40, 2 ** -9, 6e6, 0.6))
+    high = ftl_linear.margins(ftl_linear.open_loop(80, 2 ** -9, 6e6, 0.6))
+    assert high[0] / low[0] == pytest.approx(2, rel=0.1)
+    assert high[1] < low[1]
+
+
+def test_tracking_takes_the_worse_side():
+    phase = np.random.default_rng(5).normal(0, 0.02, 5000)
+    one = ftl_linear.tracking(phase, 2 ** -9, 6e6, (0.85, 0.43))
+    other = ftl_linear.tracking(phase, 2 ** -9, 6e6, (0.43, 0.85))
+    weak = ftl_linear.margins(ftl_linear.open_loop(one["detector_gain"], 2 ** -9, 6e6, 0.43))
+    assert one["bandwidth_hz"] == other["bandwidth_hz"] == pytest.approx(weak[0])
+    assert one["margin_deg"] == other["margin_deg"]
+
+
+def test_integrated_rms_in_band():
+    time = np.arange(25000) / ftl_linear.F_REF
+    assert ftl_linear.integrated_rms(np.sin(2 * math.pi * 1.01e6 * time)) == pytest.approx(1 / math.sqrt(2), rel=0.01)
+    assert ftl_linear.integrated_rms(np.sin(2 * math.pi * 1e3 * time)) < 0.01
+    assert ftl_linear.integrated_rms(1e-3 * np.arange(25000.0)) < 1e-6
+    white = np.random.default_rng(2).normal(0, 1.0, 25000)
+    assert ftl_linear.integrated_rms(white) == pytest.approx(1.0, rel=0.03)
+
+
+def test_integrated_rms_needs_a_long_finite_record():
+    with pytest.raises(ftl_linear.LoopError, match="resolve"):
+        ftl_linear.integrated_rms(np.zeros(1000))
+    samples = np.zeros(25000)
+    samples[7] = np.nan
+    with pytest.raises(ftl_linear.LoopError):
+        ftl_linear.integrated_rms(samples)
+
+
+# LOOP MODEL RUNS
+
+def samples(lock, phase):
+    count = len(lock)
+    return {"time": loop_model.FIRST_EDGE + np.arange(count) * loop_model.PERIOD,
+            "lock": np.asarray(lock, bool), "phase": np.asarray(phase, float)}
+
+
+def test_lock_time_and_losses():
+    lock = [0] * 10 + [1] * 20 + [0] * 2 + [1] * 8
+    run = samples(lock, np.full(40, 2 * math.pi))
+    assert loop_model.lock_time(run) == pytest.approx(loop_model.FIRST_EDGE + 10 * loop_model.PERIOD
+                                                      - loop_model.RESET_RELEASE)
+    assert loop_model.lock_losses(run, run["time"][12], run["time"][-1] + 1e-9) == 2
+    assert loop_model.lock_time(samples([0] * 40, np.zeros(40))) is None
+
+
+def test_slips_are_counted_as_losses():
+    phase = np.concatenate([np.full(10, 0.1), np.full(10, math.pi + 0.1), np.full(10, 0.05)])
+    run = samples([1] * 30, phase)
+    assert loop_model.slips(phase) == 2
+    assert loop_model.lock_losses(run, 0, 1) == 2
+    assert loop_model.slips(phase + 0.2 * np.sin(np.arange(30))) == 2
+
+
+def test_cycles_checks_the_end_of_the_run():
+    time = np.arange(0, 2e-6 + 1e-12, loop_model.PERIOD)
+    raw = {"time": time, "v(phase)": np.zeros_like(time)}
+    for name in ["lock_l", "cal_fail_l", "inj_en_l"] + [f"fine{k}_l" for k in range(7)] + [f"band{k}_l" for k in range(5)]:
+        raw[f"v({name})"] = np.zeros_like(time)
+    raw["v(band4_l)"][:] = 0.7
+    assert set(loop_model.cycles(raw, 0.7, 2e-6)["band"]) == {16}
+    with pytest.raises(loop_model.ModelError, match="ended"):
+        loop_model.cycles(raw, 0.7, 3e-6)
+
+
+def test_deck_bit_order_matches_the_wrapper():
+    comment = (ROOT / "rtl" / "beaclk_model_cosim.v").read_text()
+    inputs = re.search(r"in\[10:0\] = ([^;]*);", comment)[1].split()
+    outputs = re.search(r"out\[18:0\] = (.*)", comment)[1].split()
+
+    def expand(names):
+        bits = []
+        for name in names:
+            match = re.fullmatch(r"(\w+)\[(\d+):0\]", name)
+            bits += [f"{match[1]}{k}" for k in reversed(range(int(match[2]) + 1))] if match else [name]
+        return bits
+
+    assert expand(inputs) == loop_model.INPUTS + [f"ndiv{k}" for k in reversed(range(5))]
+    assert expand(outputs) == loop_model.OUTPUTS
+
+
+def test_deck_straps_and_modulator_clock():
+    case = loop_model.Case("check", 18, 1e-6)
+    text = loop_model.deck(case, {}, 0.8, 0.4, 0.7, "ilo.osdi", "logic.so")
+    assert "Actrl [dclk_ref dclk_div dclk_mod drst_n dd_main dd_pol d_one d_zero d_zero d_one d_zero]" in text
+    case.modulator_clock = "clk_ref"
+    text = loop_model.deck(case, {}, 0.8, 0.4, 0.7, "ilo.osdi", "logic.so")
+    assert "Actrl [dclk_ref dclk_div dclk_ref drst_n" in text
+    with pytest.raises(loop_model.ModelError):
+        loop_model.deck(loop_model.Case("wrong", 19, 1e-6), {}, 0.8, 0.4, 0.7, "ilo.osdi", "logic.so")
+
+
+# BENCH FIGURES
+
+def bench_run(ndiv, lock_cycle, stop, spread=0.01, seed=0):
+    count = int(round((stop - loop_model.FIRST_EDGE) / loop_model.PERIOD)) + 1
+    lock = np.arange(count) >= lock_cycle
+    phase = 2 * math.pi + np.random.default_rng(seed).normal(0, spread, count)
+    return samples(lock, phase)
+
+
+def test_bench_takes_the_worst_lock_and_loop(monkeypatch):
+    import argparse
+    import model as bench
+    points = {ndiv: {"f_out_hz": ndiv * 250e6, "kvco_hz_per_lsb": 6e6, "model_beta_early": 0.85,
+                     "model_beta_late": 0.43} for ndiv in bench.N_VALUES}
+    options = argparse.Namespace(ramp=False, starts=2, ndiv=list(bench.N_VALUES))
+    long_stop = bench.LOCK_RUN + bench.SETTLED_AFTER + bench.TRACK_RECORD
+
+    def figures(lock_cycles, spreads):
+        cases, runs = [], []
+        for ndiv, cycles, spread in zip(bench.N_VALUES, lock_cycles, spreads):
+            for k, stop in enumerate((long_stop, bench.LOCK_RUN)):
+                cases.append(loop_model.Case(f"lock_n{ndiv}_s{k}", ndiv, stop))
+                runs.append(bench_run(ndiv, cycles[k], stop, spread))
+        return bench.loop_figures({"points": points}, cases, runs, options)[0]
+
+    one = figures([(900, 1000), (1100, 950), (1000, 1000)], (0.02, 0.01, 0.02))
+    other = figures([(1000, 1000), (950, 1100), (1000, 900)], (0.02, 0.02, 0.01))
+    for found in (one, other):
+        assert found["lock_time_us"] == pytest.approx((loop_model.FIRST_EDGE + 1100 * loop_model.PERIOD
+                                                       - loop_model.RESET_RELEASE) * 1e6)
+        assert found["lock_misses"] == 0
+    assert one["ftl_bandwidth_mhz"] == pytest.approx(other["ftl_bandwidth_mhz"], rel=0.05)
+    assert one["ftl_bandwidth_mhz"] == pytest.approx(one["ftl_bandwidth_mhz_n16"])
+    assert one["ftl_phase_margin_deg"] == pytest.approx(min(one[f"ftl_phase_margin_deg_n{n}"] for n in bench.N_VALUES))
+    assert other["ftl_bandwidth_mhz_n18"] > 1.5 * other["ftl_bandwidth_mhz_n16"]
+
+
+def test_bench_counts_a_run_that_never_locks():
+    import argparse
+    import model as bench
+    points = {ndiv: {"f_out_hz": ndiv * 250e6, "kvco_hz_per_lsb": 6e6, "model_beta_early": 0.85,
+                     "model_beta_late": 0.43} for ndiv in bench.N_VALUES}
+    cases = [loop_model.Case(f"lock_n{ndiv}_s1", ndiv, bench.LOCK_RUN) for ndiv in bench.N_VALUES]
+    runs = [bench_run(ndiv, 10 ** 6 if ndiv == 16 else 900, bench.LOCK_RUN) for ndiv in bench.N_VALUES]
+    found = bench.loop_figures({"points": points}, cases, runs, argparse.Namespace(ramp=False, ndiv=list(bench.N_VALUES)))[0]
+    assert found["lock_misses"] == 1
+    assert found["lock_time_us"] > 5
+    assert "ftl_bandwidth_mhz" not in found
+
+
+# FAULT
+
+def test_band_bits_patch_rewires_band4_on_every_bank(tmp_path):
+    import shutil
+    import subprocess
+    patch = ROOT / "tests" / "faults" / "band_bits.patch"
+    assert "deliberate test bug" in patch.read_text().splitlines()[0].lower()
+    (tmp_path / "netlists").mkdir()
+    shutil.copy(ROOT / "netlists" / "ring_osc.sp", tmp_path / "netlists")
+    done = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    banks = [line.split() for line in (tmp_path / "netlists" / "ring_osc.sp").read_text().splitlines()
+             if line.startswith("Xc")]
+    assert len(banks) == 10
+    assert all(bank[2:7] == ["band0", "band1", "band2", "band3", "band3"] for bank in banks)
