@@ -173,7 +173,8 @@ def jitter_figures(setting, found, wander):
         raise spice.RunError(f"jitter estimate: {error}") from None
     figures, totals = {}, []
     for ndiv in N_VALUES:
-        terms = {name: float(value) for name, value in result["by_n"][ndiv]["jitter_ps"].items() if name != "sum"}
+        terms = {name: float(value) for name, value in result["by_n"][ndiv]["jitter_ps"].items()
+                 if name not in ("sum", "subtotal")}
         if ndiv not in wander:
             print(f"model: no wander term at N = {ndiv}, so the jitter total is not given", file=sys.stderr)
             continue

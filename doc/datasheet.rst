@@ -41,39 +41,87 @@ Ports
      - 250 MHz reference
    * - ph_out[9:0]
      - output
-     - ten phases, ph_out[k] at k × 36°
+     - ten phases, ph_out[k] at k × 36°, each driving 20 fF of distribution
    * - rst_n
      - input
      - asynchronous reset, released per clock domain through a synchroniser
-   * - preset_start, preset_band[4:0], preset_fine[6:0], preset_frac[4:0], gear_sel[1:0], gain[3:0], pw_trim[1:0], out_en_force
+   * - reg_addr[3:0], reg_wdata[7:0], reg_we
      - input
-     - test straps of the logic: start tracking from preset codes, the gear to start in, the tracking gain k, the pulse-width trim and the output enable. With preset_start at 1 the presets drive the codes and injection from reset on
+     - register write port, on clk_ref
+   * - reg_rdata[7:0]
+     - output
+     - register read data
+   * - lock, lor, cal_fail
+     - output
+     - status from the clk_div domain, also in STATUS
 
-The register block, the band and fine searches, lock and loss-of-reference detection are not built yet. They stand in the pending list, and the ports above are the logic's straps until then.
-
-Codes and gears
----------------
+Registers
+---------
 
 .. list-table::
    :header-rows: 1
 
-   * - Code
+   * - Address
+     - Register
      - Bits
-     - Effect
-   * - band
+     - Reset
+     - Use
+   * - 0
+     - CTRL
+     - enable [0], restart [1], ftl_freeze [2]
+     - enable = 1
+     - start and restart acquisition, hold the integrator
+   * - 1
+     - NDIV
      - 5
-     - coarse capacitor on every ring node; a higher code lowers the frequency
-   * - fine
-     - 7
-     - fine capacitor, driven at clk_ref by a first-order delta-sigma modulator from an integrator of 7 integer and 12 fractional bits
-   * - gear
+     - 16
+     - N, 14 to 18. Other values are refused, STATUS.cfg_err is set and the old N is kept. A write that is accepted restarts from the band search
+   * - 2
+     - GAIN
+     - 4
+     - 9
+     - tracking step 2^-k LSB, 0 to 12
+   * - 3
+     - PW_TRIM
      - 2
-     - integrator step of 1, 1/8 and 1/64 LSB, each left after four sign reversals, then 2^-k LSB
+     - 0
+     - injection pulse width
+   * - 4
+     - BAND_OVR
+     - enable [7], band [4:0]
+     - off
+     - test override of the band
+   * - 5
+     - FINE_OVR
+     - enable [7], fine [6:0]
+     - off
+     - test override of the fine code
+   * - 6
+     - STATUS
+     - lock [0], lor [1], cal_fail [2], cfg_err [3], state [6:4]
+     - read only
+     -
+   * - 7, 8
+     - BAND, FINE
+     - 5, 7
+     - read only
+     - live codes
 
-The decision from detector to fine code takes three reference cycles. early = NOT (d_main XOR d_pol), where d_main samples buffered ph0 against ph5 and d_pol samples buffered ph7 against ph2 at the strobe. The second sampler tells which of the two crossings the shorting injection locked to.
+Operation
+---------
+
+After reset the ring runs with injection off at band 16 and fine 64, and the output gate is closed. A counter of both edges of clk_div (one count for four ring cycles) drives a binary band search of four steps, then bands b, b + 1 and b + 2 are counted over 64 cycles each and the nearest is kept. The fine search sets fine[6:2] in five binary steps, centres fine[1:0] and counts once more over 128 cycles. Injection then starts, the integrator is held for 16 cycles, and the FTL steps 1/4, 1/16 and 1/64 LSB per decision, leaving each gear after four sign reversals that count only while the clk_div count is within one of target, and then 2^-k. A first-order delta-sigma modulator drives fine[6:0] on clk_mod, with a handshake from clk_ref. clk_mod is meant for the prescaler's ring/4 tap, and the transistor decks feed it clk_div, since the prescaler does not bring that tap out yet.
+
+Lock asserts when over 64 decisions early and late differ by at most 8 and the clk_div count is within one of target, and out_en then opens the gate, which retimes it onto whole cycles. Lock drops only after two windows in a row miss wider limits (early and late more than 48 apart, or a count more than two off).
+
+A search that ends at band 0 or 31 off target, or a fine code held at a rail for 64 cycles, sets cal_fail, keeps the gate closed and freezes the codes. A watchdog in clk_div blocks injection once a reference edge is overdue and flags lor after about five reference periods. lock and out_en fall at once, lor is held until clk_ref acknowledges it, and the restart is from tracking with the held codes if they were valid, else from the band search. Tracking that has not locked within 1024 cycles returns to the band search.
+
+Note that a reference returning after one to three missed edges finds injection still on and the gate open, because the watchdog blocks injection only about 3.9 periods after the last edge. This case is open.
 
 Measured figures
 ----------------
+
+"CI run" is the clean-clone run of the project's CI on the committed sources. Random jitter is an estimate from simulated sensitivities and device noise.
 
 .. list-table::
    :header-rows: 1
@@ -82,31 +130,40 @@ Measured figures
      - Value
      - Run, source
    * - Frequency range, every band and fine code
-     - 2.49 to 5.54 GHz at tt; 1.95 to 4.88 GHz at ss; 3.21 to 6.26 GHz at ff (over -40 and 125 °C)
-     - osc bench, transistors
+     - 2.46 to 5.38 GHz at tt, 1.94 to 4.79 GHz at ss, 3.13 to 5.96 GHz at ff (over -40 and 125 °C)
+     - osc bench, CI run, transistors
    * - Smallest overlap of adjacent bands
-     - 8.35 % (ff, 125 °C)
-     - osc bench, transistors
-   * - Fine LSB at the 4 GHz band
-     - 0.132 % at tt, 0.181 % at ss
-     - loop bench sweep, transistors
-   * - Injection strength beta at 4 GHz
-     - 0.57 at tt, 0.46 at ss
-     - loop bench single injections, transistors
-   * - Injection pulse width
-     - 20.6 ps at tt, 28.0 ps at ss
-     - loop bench single injection, transistors
-   * - Output frequency error in lock, last 64 reference cycles
-     - 34.5 ppm at tt
-     - loop bench settling run at tt, behavioural ring
-   * - Shortest output pulse with the enable swept over one period
-     - 48.9 % (ss) to 49.6 % (ff)
-     - path bench, transistors
-   * - Ring with its bias at 4 GHz
-     - 196 µA at tt and 25 °C
-     - osc bench at 25 °C, transistors
-   * - Ten phase buffers, output gate with ten 20 fF loads, prescaler at 4 GHz
-     - 83.5, 878 and 4.4 µA at tt
-     - path bench, transistors
+     - 8.17 % (ff, 125 °C)
+     - osc bench, CI run, transistors
+   * - Prescaler headroom over the fastest setting
+     - 2.39 at every corner
+     - osc bench, CI run, transistors
+   * - Complementary skew of the buffered phases
+     - at most 0.94 ps at tt, 2.03 ps at ss (-40 °C), 1.71 ps at ff
+     - osc bench, CI run, transistors
+   * - Duty of the buffered phases
+     - 49.40 to 50.93 %
+     - osc bench, CI run, transistors
+   * - Lock from reset, band search included
+     - 4.57 µs at tt, 4.38 µs at ss, 4.51 µs at ff (worst of N = 14, 16, 18)
+     - model bench, CI run, model
+   * - Tracking-loop unity gain and phase margin
+     - 1.77 MHz and 77° at tt, 2.45 MHz and 71° at ss, 2.37 MHz and 73° at ff
+     - model bench, CI run, model
+   * - Random jitter, 10 kHz to 125 MHz
+     - 1.45 ps at tt, 1.64 ps at ss, 1.32 ps at ff (estimate, worst N; the ring term is 1.2 to 1.5 ps)
+     - model bench, CI run, model with transistor sensitivities and device noise
+   * - Detector balance against the injection's neutral point
+     - +12.7 ps at tt and -40 °C
+     - inject bench, transistors
+   * - Loss-of-reference flag after the last reference edge
+     - 5.2 periods at every corner, with the ring slipping before the stop
+     - lor bench, transistors
+   * - Ring start-up after a 2 ns supply ramp, within 1 % of final frequency
+     - 66 ns at tt, 74 ns at ss, 46 ns at ff
+     - start-up runs of the ring with its loaded buffers, transistors
+   * - Ten phase buffers at 4 GHz
+     - 231 µA at tt
+     - path bench with ring-like sources, transistors
 
-Power of the whole core, the reference spur and random jitter are not measured yet. They stand in the pending list.
+The closed loop has not locked on transistors yet, so the frequency error in lock, the reference spur and the power in lock are not measured. They stand in the pending list with their reasons. doc/lock_tt.png is the settling run of the first loop at tt, before the crossing buffers.

@@ -1,21 +1,66 @@
-Run time of the closed transistor loop
-======================================
+Run time
+========
 
-The whole analog deck (netlists/beaclk_core.sp with its leaf cells) holds 725 BSIM-CMG devices: 178 in the ring with its banks and bias, 222 in the output gate, 108 in the kit buffers between logic and transistors, 50 in the pulse generator, 35 in the prescaler, 31 in each detector and 40 in the phase buffers, plus the tap dummies. The logic adds nothing to the device count, since it runs through d_cosim.
+CI runs ``signoff run signoff/beaclk.toml`` whole, and every bench prints its own CPU time. The plan holds the benches of one run within 240 core-minutes. The benches whose figures cannot pass yet, and which cost the most, are kept out of that configuration and run by make targets from benches/extra.toml, with their rows in the pending list.
 
-Measured speed
---------------
+Benches in CI
+-------------
 
-A run of the whole deck at tt, injection on and the ring kicked from the operating point, covered 3 ns in 45 s of transient CPU after a 23 s operating point. The step was bounded at 1 ps, and ngspice took 3.1 Newton iterations a step at about 11 µs a device evaluation. That is 15 s a nanosecond, or 60 s a reference cycle, on one thread.
+CPU of each bench in the clean-clone run of ``.ci/run`` on the committed sources (eight cores, all benches side by side).
 
-The settling run of the loop bench (the behavioural ring, transistor injection, detectors and their buffers, and the logic) took 997 s of CPU for 76 reference cycles at tt with a 1 ps step bound. The ten-cycle transistor run was not completed in this session (see the pending list), so the figure at ss that the plan asks for is still to be recorded. From the tt rate, ten cycles of the whole deck take about 10 minutes on one thread.
+.. list-table::
+   :header-rows: 1
 
-What follows
-------------
+   * - Bench
+     - Runs
+     - CPU a run
+     - CPU in all
+   * - osc
+     - tt, ss, ff at -40 and 125 °C
+     - 698 to 753 s
+     - 73 core-minutes
+   * - model
+     - tt, ss, ff
+     - 4208 s at tt, 4191 s at ss, 3461 s at ff (fit 2146 s, loop 1336 s and jitter estimate at tt)
+     - 198 core-minutes
+   * - logic
+     - once, no corner
+     - about 20 s
+     - 0.3 core-minutes
+   * - fault detector_sign
+     - the logic bench on a patched copy
+     - about 20 s
+     - 0.3 core-minutes
 
-A closed loop on transistors from preset codes and a phase error needs the settling of the injection (a few cycles at beta near 0.5), a settling margin for the FTL and the 64 measured cycles of the lock rows, about 76 reference cycles in all. At 60 s a cycle that is 76 minutes at tt, and more at ss, well over the 30 minutes a corner at which the specification asks for two runs. The loop bench therefore uses the two-run form:
+That is about 272 core-minutes in all, over the plan's 240. The model bench's block fit (36 minutes a corner) is the place to cut: it sweeps every band end at both temperatures on the transistor ring. The whole CI run took 55 minutes of wall time on eight cores.
 
-- The settling run has the behavioural ring and divider (model/ring_behav.va), fitted at the same corner from transistor runs made by the same bench: a ring sweep for the frequency against the fine code, and single transistor injections 0.1 UI early and late for the injection strength and its neutral point. The pulse generator, its bias, the four phase buffers that feed the detectors and both detectors are transistors, and the logic runs through d_cosim. It covers 76 reference cycles with a 1 ps step bound, and its figures are freq_error_ppm, phase_drift_ps and the settling_* figures.
-- The transistor run has every analog block as transistors and the logic through d_cosim, and covers ten reference cycles. It starts at the code the settling run left, less one LSB, with the first reference edge placed so that its pulse meets the ring's crossing at the neutral point, so it starts in lock. Its figures are the transistor_* figures (edges a cycle, detector decisions and the direction of the fine code), spur_dbc and power_mw.
+The band-bits fault reruns the model bench at every corner, about 200 core-minutes, so it runs only with ``--release``.
 
-Each figure in the documents names the run that made it.
+Benches outside CI
+------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Make target
+     - CPU at one corner
+     - Why it is outside CI
+   * - loop
+     - ``make loop-tt``, ``make loop CORNER=ss``
+     - about 100 core-minutes when whole (fit 15, settling run 45, two transistor runs of 24 each)
+     - its settling run stops at 242 ns at tt on a bridge's step control, so no row can pass yet
+   * - lor
+     - ``make lor CORNER=tt``
+     - 61 to 67 core-minutes
+     - its ring does not start in lock yet
+   * - inject
+     - ``make inject CORNER=tt``
+     - about 18 core-minutes a temperature
+     - it holds the detector balance, which misses by 12.7 ps at tt
+   * - path
+     - ``make path``
+     - a few core-minutes
+     - no row reads it
+
+The whole transistor deck (netlists/beaclk_core.sp with its leaf cells) holds 775 BSIM-CMG devices, 50 more than in the first loop because each crossing buffer has nine devices where the old one had four. A ten-cycle run of it with the logic through d_cosim took about 24 CPU-minutes at tt on a loaded machine, where the first loop measured 60 s a reference cycle alone. At that rate a closed loop from preset codes over about 120 reference cycles would take two to four hours a corner, so the loop bench keeps the two-run form: a settling run with the behavioural ring and divider fitted at the corner, and two ten-cycle runs of the whole transistor deck started in lock, one fine LSB fast and one slow of the settling run's balanced code. Each figure names its run.

@@ -239,6 +239,32 @@ def test_bench_takes_the_worst_lock_and_loop(monkeypatch):
     assert other["ftl_bandwidth_mhz_n18"] > 1.5 * other["ftl_bandwidth_mhz_n16"]
 
 
+def test_jitter_total_adds_each_term_once(monkeypatch, tmp_path):
+    import types
+    import model as bench
+    blocks = {14: (0.06, 1.3, 0.17, 0.30), 16: (0.06, 1.5, 0.16, 0.28), 18: (0.06, 1.2, 0.16, 0.26)}
+
+    def estimate(setting, folder, fit):
+        by_n = {}
+        for ndiv, (reference, ring, pulse, buffers) in blocks.items():
+            terms = {"reference": reference, "ring": ring, "pulse_gen": pulse, "buffers": buffers}
+            terms["subtotal"] = math.sqrt(sum(value ** 2 for value in terms.values()))
+            by_n[ndiv] = {"jitter_ps": terms}
+        return {"by_n": by_n, "cpu_s": 1.0}
+
+    fake = types.ModuleType("jitter")
+    fake.estimate = estimate
+    fake.JitterError = RuntimeError
+    monkeypatch.setitem(sys.modules, "jitter", fake)
+    keys = ("f_out_hz", "band", "code", "kvco_hz_per_lsb", "beta_early", "beta_late", "neutral_ps")
+    found = {"points": {ndiv: dict.fromkeys(keys, 1.0) for ndiv in blocks}}
+    wander = {14: 0.4, 16: 0.5, 18: 0.9}
+    figures, _ = bench.jitter_figures({"dir": tmp_path}, found, wander)
+    totals = [math.sqrt(sum(value ** 2 for value in blocks[ndiv]) + wander[ndiv] ** 2) for ndiv in blocks]
+    assert figures["jitter_ps"] == pytest.approx(max(totals))
+    assert figures["jitter_ps"] == pytest.approx(totals[1])
+
+
 def test_bench_counts_a_run_that_never_locks():
     import argparse
     import model as bench

@@ -15,20 +15,29 @@ A five-stage pseudo-differential inverter ring is realigned once per reference c
 
 ## Results
 
-All figures are from simulations of this configuration. "Transistors" means the transistor schematic with estimated wire loads; "settling run" means the loop bench's run with the behavioural ring and divider and transistor injection and detectors (doc/run_time.rst says why). Random jitter is not estimated yet.
+All figures are from simulations of this configuration, and each names its run. "Transistors" means the transistor schematic with estimated wire loads, and "model" means the behavioural loop model with its parameters fitted from transistor block runs at the same corner. Random jitter is an estimate from simulated sensitivities and device noise. "CI run" is the clean-clone run of ``.ci/run`` on the committed sources.
 
 | Row | Limit | Figure | Run | Source |
 |---|---|---|---|---|
-| range_low | at most 3.5 GHz | 2.544 GHz at tt, 1.975 at ss, 3.273 at ff (worst temperature end) | osc bench | transistors |
-| range_high | at least 4.5 GHz | 5.412 GHz at tt, 4.723 at ss, 6.129 at ff (worst temperature end) | osc bench | transistors |
-| band_overlap | at least 3 % | 9.60 % at tt, 10.63 % at ss, 8.35 % at ff | osc bench | transistors |
-| prescaler_headroom | at least 1.1 | 1.59 at tt, 1.85 at ss, 1.145 at ff | osc bench | transistors |
-| lock_typical | at most 50 ppm | 34.5 ppm, no slip in the last 64 cycles; the bench then stops (see below) | loop bench, settling run at tt | settling run |
-| lock_settled | at most 2 ps | 3.4 ps at tt | loop bench, settling run at tt | settling run |
+| range_low | at most 3.5 GHz | 2.516 GHz at tt, 1.963 at ss, 3.206 at ff (worst temperature end) | osc bench, CI run | transistors |
+| range_high | at least 4.5 GHz | 5.287 GHz at tt, 4.658 at ss, 5.894 at ff (worst temperature end) | osc bench, CI run | transistors |
+| band_overlap | at least 3 % | 9.48 % at tt, 10.56 % at ss, 8.17 % at ff | osc bench, CI run | transistors |
+| prescaler_headroom | at least 1.1 | 2.39 at every corner | osc bench, CI run | transistors |
+| buffer_skew (own) | at most 2 ps | 0.94 ps at tt, 2.03 ps at ss (-40 °C, missed), 1.71 ps at ff | osc bench, CI run | transistors |
+| buffer_duty_low, buffer_duty_high (own) | 48 to 52 % | 49.40 to 50.93 % over all six points | osc bench, CI run | transistors |
+| lock_time | at most 5 µs | 4.57 µs at tt, 4.38 at ss, 4.51 at ff (worst of N = 14, 16, 18, 12 runs a corner) | model bench, CI run | model |
+| ftl_bandwidth | at most 2 MHz | 1.77 MHz at tt, 2.45 at ss (missed), 2.37 at ff (missed) | model bench, CI run | model |
+| ftl_phase_margin | at least 50° | 77.3° at tt, 71.4° at ss, 73.3° at ff | model bench, CI run | model |
+| temp_ramp | 0 cycles | 0 at tt and ss, 40078 at ff (missed) | model bench, CI run | model |
+| jitter | at most 3 ps | 1.45 ps at tt, 1.64 at ss, 1.32 at ff (worst N), an estimate | model bench, CI run, terms summed again (see below) | model with transistor sensitivities and device noise |
+| logic_bench | 0 failures | 0 of 75 checks | logic bench, CI run | Verilator around a behavioural ring |
+| logic_reset | 0 unknown outputs | 0 | logic bench, CI run | Icarus |
+| detector_balance (own, outside CI) | within ±2 ps | +12.67 ps (N = 14), +12.80 ps (N = 18) at tt and -40 °C | inject bench | transistors |
+| lor_latency | at most 8 cycles | 5.21 at tt, 5.26 at ss, 5.18 at ff, with the ring slipping before the stop | lor bench, outside CI | transistors |
 
-The loop locks in its settling run at tt (doc/lock_tt.png), but the loop bench does not yet finish at any corner, so every loop row stands in the pending list. At tt the ten-cycle transistor run finds no operating point once the logic's bridges are attached, at ss the settling run's step control stalls at 289 ns on a logic bridge, and at ff the whole core's operating point fails in the injection-strength run. In the tt settling run both detectors called the ring early in every cycle, so the FTL slewed the fine code from 72.9 to 75.5 and never balanced. doc/failures.rst keeps these cases.
+The jitter figures are root-sum-squares of the terms that the CI run printed. That run's own total counted the block subtotal twice and printed 1.98, 2.26 and 1.85 ps. The bench now adds each term once, with a unit test for it.
 
-Every other row of the specification is pending: signoff/pending lists each with its reason, and CI prints it.
+The closed loop does not lock on transistors yet. The crossing buffers put the detector 12.7 ps from the injection's neutral point at tt, three attempts at a replica strobe drained the ring supply, and the tt settling run stopped at 242 ns on a bridge's step control. The loop and lor benches run outside CI until they start in lock. Every row that is not met, and every part that is not built, stands in signoff/pending with its reason, and CI prints that list. doc/failures.rst keeps the failures and their causes.
 
 ## Blocks
 
@@ -36,17 +45,18 @@ Every other row of the specification is pending: signoff/pending lists each with
 |---|---|---|
 | ring_stage | netlists/ring_stage.sp | two inverters, a cross-coupled latch pair and the injection transmission gate (tied off on stages 1 to 4) |
 | cap_bank | netlists/cap_bank.sp | 5-bit coarse and 7-bit fine binary switched capacitors on one ring node |
-| ring_bias | netlists/ring_bias.sp | header bias that starves the ring lightly |
+| ring_bias | netlists/ring_bias.sp | header bias whose current follows 1/R, with a 60 pF filter on the header gate |
 | ring_osc | netlists/ring_osc.sp | five stages, ten banks and the header (parent) |
 | pulse_gen | netlists/pulse_gen.sp | reference edge to injection pulse, and the detector strobe from the same delay line |
 | pg_bias | netlists/pg_bias.sp | resistor-defined bias of the pulse-width delay, with start-up |
 | bbpd | netlists/bbpd.sp | StrongARM latch and SR latch clocked by the strobe |
 | prescaler | netlists/prescaler.sp | three TSPC divide-by-2 stages |
-| phase_buf | netlists/phase_buf.sp | two-stage CMOS buffer at twice minimum length |
+| phase_buf | netlists/phase_buf.sp | PMOS pair that compares node k with node k + 5, so it switches at the ring's crossing, then two inverters |
 | out_gate | netlists/out_gate.sp | two TSPC flops on ph3 that retime out_en, and ten latch-based clock gates |
 | logic_buf | netlists/logic_buf.sp | the kit buffer cells between the logic and the transistors |
 | beaclk_core | netlists/beaclk_core.sp | the analog top (parent) |
-| beaclk_ctrl | rtl/*.sv | preset sequencer, FTL sampler, integrator with gears, delta-sigma modulator |
+| beaclk_ctrl | rtl/*.sv | sequencer, band and fine searches, FTL with gears and delta-sigma modulator, lock, loss-of-reference watchdog, registers |
+| model | model/ilo_model.va | phase-domain ring with injection for the loop model; model/ring_behav.va is the settling run's behavioural ring |
 
 ## Running
 
@@ -54,8 +64,10 @@ Two commands do all the set-up on a fresh machine of this kind (ngspice 45, Veri
 
 | Command | What it does |
 |---|---|
-| `make loop-tt` | builds the logic and the behavioural model, runs the closed loop at the typical corner and plots its lock transient into doc/lock_tt.png |
+| `make loop-tt` | builds the logic and the behavioural models, runs the closed loop at the typical corner and plots its lock transient into doc/lock_tt.png |
 | `make test` | builds everything, runs the unit tests and then `signoff run signoff/beaclk.toml`, whole. This is what CI runs |
+
+The benches that CI does not run yet (loop, lor, inject, path) have make targets of their own, for example `make lor CORNER=ss`.
 
 The sign-off command `signoff` is a tool that the project needs. It judges every row of the specification from the project's benches, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints.
 
@@ -64,5 +76,5 @@ The sign-off command `signoff` is a tool that the project needs. It judges every
 - doc/datasheet.rst: ports, registers and measured figures.
 - doc/design_review.rst: the review of the plan and what covers each case.
 - doc/frequency_plan.rst: measured ring, injection and detector numbers against the plan's budgets.
-- doc/run_time.rst: the closed transistor loop's run time and the two-run form.
+- doc/run_time.rst: the CPU of every bench, the benches outside CI and the two-run form of the loop.
 - doc/failures.rst: design failures met, with cause and fix.
