@@ -192,16 +192,11 @@ def code_levels(setting, band, fine):
     return {name: setting["vdd"] * level for name, level in levels.items()}
 
 
-def start_deck(setting, band, ring, bias):
-    """The whole core from the ring's state, free-running for STATE_TIME with injection idle.
-
-    Only this deck starts with uic, because the ring's nodes alone leave the operating point
-    of the rest to Newton."""
-    levels = code_levels(setting, band, 64)
+def static_core(setting, band, fine):
+    """The code levels, and the whole core with its loads behind static code sources and injection enabled."""
+    levels = code_levels(setting, band, fine)
     sources = "\n".join(f"V{name} {name}_l 0 {value:.6g}" for name, value in levels.items())
-    body = f"""
-Vref ref_in 0 0
-{sources}
+    return levels, f"""{sources}
 Vinj_en inj_en_l 0 {{vdd}}
 Vout_en out_en_l 0 0
 Vpw0 pw0_l 0 0
@@ -210,7 +205,18 @@ Xcore ref_in clk_ref clk_div d_main d_pol inj_en_l pw0_l pw1_l out_en_l band0_l 
 + fine0_l fine1_l fine2_l fine3_l fine4_l fine5_l fine6_l
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 vdd 0 beaclk_core
 {CORE_LOADS}
-{initial(ring | {f"xcore.{name}": value for name, value in bias.items()} | {"vdd": setting["vdd"]}, levels)}
+"""
+
+
+def start_deck(setting, band, ring, bias):
+    """The whole core from the ring's state, free-running for STATE_TIME with injection idle.
+
+    Only this deck starts with uic, because the ring's nodes alone leave the operating point
+    of the rest to Newton."""
+    levels, core = static_core(setting, band, 64)
+    body = f"""
+Vref ref_in 0 0
+{core}{initial(ring | {f"xcore.{name}": value for name, value in bias.items()} | {"vdd": setting["vdd"]}, levels)}
 .tran 1p {STATE_TIME} {STATE_TIME - 20e-12} uic
 .control
 run
@@ -302,20 +308,10 @@ def find_band(setting):
 # than in the sweep deck with its dummy loads, which is many fine LSBs.
 
 def free_deck(setting, band, fine, state):
-    levels = code_levels(setting, band, fine)
-    sources = "\n".join(f"V{name} {name}_l 0 {value:.6g}" for name, value in levels.items())
+    levels, core = static_core(setting, band, fine)
     body = f"""
 Vref ref_in 0 0
-{sources}
-Vinj_en inj_en_l 0 {{vdd}}
-Vout_en out_en_l 0 0
-Vpw0 pw0_l 0 0
-Vpw1 pw1_l 0 0
-Xcore ref_in clk_ref clk_div d_main d_pol inj_en_l pw0_l pw1_l out_en_l band0_l band1_l band2_l band3_l band4_l
-+ fine0_l fine1_l fine2_l fine3_l fine4_l fine5_l fine6_l
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 vdd 0 beaclk_core
-{CORE_LOADS}
-{initial(state, levels)}
+{core}{initial(state, levels)}
 .tran 1p {FREE_STOP}
 .control
 run
@@ -381,21 +377,11 @@ def core_start(setting, band):
 
 def strength_deck(setting, fit, delay, state):
     fine, _ = preset(fit["code"])
-    levels = code_levels(setting, fit["band"], fine)
-    sources = "\n".join(f"V{name} {name}_l 0 {value:.6g}" for name, value in levels.items())
+    levels, core = static_core(setting, fit["band"], fine)
     vring = vring_node(state)
     body = f"""
 {REF_SOURCE.replace("{t_ref}", f"{delay}")}
-{sources}
-Vinj_en inj_en_l 0 {{vdd}}
-Vout_en out_en_l 0 0
-Vpw0 pw0_l 0 0
-Vpw1 pw1_l 0 0
-Xcore ref_in clk_ref clk_div d_main d_pol inj_en_l pw0_l pw1_l out_en_l band0_l band1_l band2_l band3_l band4_l
-+ fine0_l fine1_l fine2_l fine3_l fine4_l fine5_l fine6_l
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 vdd 0 beaclk_core
-{CORE_LOADS}
-{initial(state, levels)}
+{core}{initial(state, levels)}
 .tran 1p {delay + SHOT_AFTER}
 .control
 run
