@@ -20,21 +20,24 @@ signoff:
 	signoff run $(SIGNOFF_CONFIG)
 
 # MAIN JOB
-# The closed loop at the typical corner, and its lock transient plot. The loop, lor, inject and
-# path benches live in benches/extra.toml, which CI does not run.
-EXTRA_CONFIG := benches/extra.toml
-LOOP_TT := build/signoff/extra.sim.loop/spec/loop/tt
+# The closed loop at the typical corner, and its lock transient plot.
+LOOP_TT := build/signoff/beaclk.sim.loop/spec/loop/tt
 
 loop-tt: deps all
-	signoff sim $(EXTRA_CONFIG) loop --corner tt
+	signoff sim $(SIGNOFF_CONFIG) loop --corner tt
 	python3 benches/plot_lock.py doc/lock_tt.png $(LOOP_TT)/lock_transient.csv \
 		"settling run at tt, N = 16"
 
 # BENCHES OUTSIDE CI
+# CI runs the loop bench at tt only. The lor, inject and path benches live in benches/extra.toml.
+EXTRA_CONFIG := benches/extra.toml
 CORNER ?= tt
 .PHONY: loop lor inject path
 
-loop lor inject path: deps all
+loop: deps all
+	LOOP_EVERY_CORNER=1 signoff sim $(SIGNOFF_CONFIG) loop --corner $(CORNER)
+
+lor inject path: deps all
 	signoff sim $(EXTRA_CONFIG) $@ --corner $(CORNER)
 
 clean:

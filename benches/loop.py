@@ -1,4 +1,5 @@
 import math
+import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -17,16 +18,18 @@ F_REF = 250e6
 F_OUT = N * F_REF
 WORKERS = 3
 START_ERROR_UI = 0.2  # a quarter period is the tie between the two crossings a shorting injection can take
-SETTLE_CYCLES = 48
+STEP = "1.25p"  # 200 points a ring period at 4 GHz, for edge timing
+SETTLE_CYCLES = 72
 MEASURED_CYCLES = 64
 TRANSISTOR_CYCLES = 10
 RESIDUAL = 0.004  # worst search residual, fast of target
-ACQUISITION_GEAR = 0  # 16-cycle hold, then 1/4, 1/16 and 1/64 LSB
-TRACK_GEAR = 1  # 1/16 LSB, tracking at once from a start in lock
+TRACK_GEAR = 1  # 16-cycle hold, then 1/16 and 1/64 LSB
 GAIN = 9
 OFFSET_LSB = 1
+SETTLED_EDGES = 12  # crossings of the ring since the pulse before, for its error at a pulse
 SPUR_CYCLES = 6  # settled cycles of each transistor run that the spur reads
-RUN_MINUTES = 150  # wall-clock guard on the long runs, on a shared machine
+RUN_MINUTES = 150
+CI_CORNERS = ("tt",)  # the other corners run from a make target  # wall-clock guard on the long runs, on a shared machine
 GATE_INPUT = "0.86f"  # output gate's phase input at tt, from the path bench
 BIAS_NODES = ("vpg", "vdeg", "kick", "mid")
 STATE_TIME = 1e-9  # long enough for the output gate and the prescaler to take their running states
@@ -111,9 +114,12 @@ def preset(code):
     return scaled // 32, scaled % 32
 
 
-def core_deck(setting, title, body):
+def core_deck(setting, title, body, whole=True):
+    """A deck with the core's netlists included. KLU solves the whole core about 1.2 times faster
+    with the same waveforms, and is slower on the settling run's few devices."""
+    solver = ".options klu\n" if whole else ""
     return (f"* {title}\n{spice.head(setting)}.include \"{spice.ROOT}/netlists/ring_osc.sp\"\n"
-            f".include \"{spice.ROOT}/netlists/beaclk_core.sp\"\n"
+            f".include \"{spice.ROOT}/netlists/beaclk_core.sp\"\n{solver}"
             f".param f_ref={F_REF} t_ref=1n\nVdd vdd 0 {{vdd}}\n{body}")
 
 
@@ -217,7 +223,7 @@ def start_deck(setting, band, ring, bias):
     body = f"""
 Vref ref_in 0 0
 {core}{initial(ring | {f"xcore.{name}": value for name, value in bias.items()} | {"vdd": setting["vdd"]}, levels)}
-.tran 1p {STATE_TIME} {STATE_TIME - 20e-12} uic
+.tran {STEP} {STATE_TIME} {STATE_TIME - 20e-12} uic
 .control
 run
 rusage all
@@ -250,7 +256,7 @@ Vdd vdd 0 {{vdd}}
 Xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 0 vdd {" ".join(codes)} vring vdd 0 ring_osc
 {buffers}
 .ic v(ph0)=0 v(ph5)={{vdd}} v(ph6)={{vdd}} v(ph1)=0
-.tran 1p 3.2n
+.tran {STEP} 3.2n
 .control
 run
 rusage all
@@ -312,7 +318,7 @@ def free_deck(setting, band, fine, state):
     body = f"""
 Vref ref_in 0 0
 {core}{initial(state, levels)}
-.tran 1p {FREE_STOP}
+.tran {STEP} {FREE_STOP}
 .control
 run
 rusage all
@@ -345,7 +351,7 @@ def find_code(setting, band, state):
 def state_deck(setting, band, fine):
     """The ring sweep deck at one code, with every node kept over its last 0.1 ns."""
     text = sweep_deck(setting, band, fine)
-    for old, new in ((".tran 1p 3.2n\n", ".tran 1p 3.2n 3.1n\n"), ("write sweep.raw v(ph0) v(ph5)\n", "write sweep.raw\n")):
+    for old, new in ((f".tran {STEP} 3.2n\n", f".tran {STEP} 3.2n 3.1n\n"), ("write sweep.raw v(ph0) v(ph5)\n", "write sweep.raw\n")):
         if old not in text:
             raise spice.RunError(f"the sweep deck has no line '{old.strip()}'")
         text = text.replace(old, new)
@@ -382,7 +388,7 @@ def strength_deck(setting, fit, delay, state):
     body = f"""
 {REF_SOURCE.replace("{t_ref}", f"{delay}")}
 {core}{initial(state, levels)}
-.tran 1p {delay + SHOT_AFTER}
+.tran {STEP} {delay + SHOT_AFTER}
 .control
 run
 rusage all
@@ -496,17 +502,32 @@ def code_for(fit, target):
 
 
 def start_phase(fit, shot, code):
-    """theta0 that leaves the model START_ERROR_UI late of the lock reference at the first pulse.
-
-    The presets hold the code from reset on and injection is on from the first reference edge.
-    """
-    first = 1e-9 + shot["delay"]
+    """theta0 that would leave the model START_ERROR_UI late of the lock reference at the first
+    pulse, which comes on the second reference edge, once the logic's reset has let injection on.
+    A short probe run corrects it (aim_start)."""
+    first = 1e-9 + 1 / F_REF + shot["delay"]
     wanted = shot["peak"] - 2 * math.pi * START_ERROR_UI
     return float(np.angle(np.exp(1j * (wanted - 2 * math.pi * frequency(fit, code) * first))))
 
 
-def settling_deck(setting, fit, shot, bias):
+def error_at_pulse(edges, pulse, period, count=None):
+    """Error in radians of a ring at a pulse (positive early), from the grid of its crossings
+    before the pulse, or of the last `count` of them where earlier pulses moved the ring."""
+    before = edges[(edges > 1.5e-9) & (edges < pulse - 0.5 * period)]
+    before = before if count is None else before[-count:]
+    if len(before) < 4:
+        raise spice.RunError(f"{len(before)} ring crossings before the first pulse")
+    slope, intercept = np.polyfit(np.arange(len(before)), before, 1)
+    nearest = intercept + slope * np.round((pulse - intercept) / slope)
+    return 2 * math.pi * (pulse - nearest) / slope
+
+
+def settling_deck(setting, fit, shot, bias, theta0=None, stop=None):
     """The settling run's deck, its preset code and its stop time.
+
+    The run starts in the 1/16 LSB gear. The 1/4 LSB gear after a search counts its reversals only
+    once the 64-cycle count window is full, which from a preset would double the run, and the
+    model's lock time covers it.
 
     Newton fails this deck's operating point at ss as it does the core's, so it starts with uic,
     the pulse generator's bias at its own operating point and the rest settling within the first
@@ -517,20 +538,26 @@ def settling_deck(setting, fit, shot, bias):
     ring = shot["ring"]
     slope = ring_model.slope_for_edge(ring["frequency"], 0.5 * (ring["rise"] + ring["fall"]),
                                       (ring["crossing"] - ring["low"]) / (ring["high"] - ring["low"]))
-    stop = 1e-9 + (SETTLE_CYCLES + MEASURED_CYCLES + 1) / F_REF
+    stop = stop or 1e-9 + (SETTLE_CYCLES + MEASURED_CYCLES + 1) / F_REF
+    theta0 = start_phase(fit, shot, fine + frac / 32) if theta0 is None else theta0
     body = f"""
 {REF_SOURCE}
 * RING AND DIVIDER
 .model ringm ring_behav f0={fit["f0"]} kf={fit["kf"]} k2={fit["k2"]} code0=64 fc={F_OUT}
-+ kinj={kinj} late={late} phinj={phinj} loss={loss} theta0={start_phase(fit, shot, fine + frac / 32)}
++ kinj={kinj} late={late} phinj={phinj} loss={loss} theta0={theta0}
 + vsupply={ring["supply"]} vhigh={ring["high"]} vlow={ring["low"]}
 + crossing={(ring["crossing"] - ring["low"]) / (ring["high"] - ring["low"])}
 + trf={ring_model.transition_for_slope(fit["f0"], slope)} trfdiv=25p rout=200 steps=60 injsteps=20
 Nring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 div inj injb vring fine0_l fine1_l fine2_l fine3_l fine4_l fine5_l fine6_l vdd 0 ringm
 
 * INJECTION
+* The pulse generator's logic inputs come through kit buffers, as in the core, since a bridge
+* driving its gates directly stalls the step control at a reference edge.
 Xbias vbn vdd 0 pg_bias
-Xpulse ref_in inj injb strobe inj_en_l pw0_l pw1_l vbn vdd 0 pulse_gen
+xb_inj_en 0 vdd inj_en_l inj_en BUFx2_ASAP7_75t_R
+xb_pw0 0 vdd pw0_l pw0 BUFx2_ASAP7_75t_R
+xb_pw1 0 vdd pw1_l pw1 BUFx2_ASAP7_75t_R
+Xpulse ref_in inj injb strobe inj_en pw0 pw1 vbn vdd 0 pulse_gen
 * gate load of the injection pair, from a stage held static
 Xinj_load 0 vdd held_p held_n inj injb vdd 0 ring_stage
 
@@ -541,7 +568,7 @@ Xbuf7 ph7 ph2 bph7 vdd 0 phase_buf
 Xbuf2 ph2 ph7 bph2 vdd 0 phase_buf
 Xpd_main bph0 bph5 strobe d_main vdd 0 bbpd
 Xpd_pol bph7 bph2 strobe d_pol vdd 0 bbpd
-{logic(COSIM, straps(fit["band"], fine, frac, ACQUISITION_GEAR, 0), start_levels(fit["band"], fine), "ref_in div")}
+{logic(COSIM, straps(fit["band"], fine, frac, TRACK_GEAR, 0), start_levels(fit["band"], fine), "ref_in div")}
 * wire loads
 Cw_ph0 ph0 0 {{0.15f*cap_scale}}
 Cw_ph5 ph5 0 {{0.15f*cap_scale}}
@@ -552,8 +579,11 @@ Cw_div div 0 {{0.15f*cap_scale}}
 Cw_inj inj 0 {{0.15f*cap_scale}}
 Cw_injb injb 0 {{0.15f*cap_scale}}
 Cw_strobe strobe 0 {{0.15f*cap_scale}}
+Cw_inj_en inj_en 0 {{0.15f*cap_scale}}
+Cw_pw0 pw0 0 {{0.15f*cap_scale}}
+Cw_pw1 pw1 0 {{0.15f*cap_scale}}
 {initial(bias | {"vdd": setting["vdd"]})}
-.tran 1p {stop} uic
+.tran {STEP} {stop} uic
 .control
 pre_osdi {OSDI}
 run
@@ -564,7 +594,7 @@ quit
 .endc
 .end
 """
-    return core_deck(setting, "settling run", body), code, stop
+    return core_deck(setting, "settling run", body, whole=False), code, stop
 
 
 def reached(raw, stop, name):
@@ -615,7 +645,7 @@ Xcore ref_in clk_ref clk_div d_main d_pol inj_en_l pw0_l pw1_l out_en_l band0_l 
 {CORE_LOADS}
 {logic(COSIM, straps(band, fine, frac, TRACK_GEAR, 1), start_levels(band, fine))}
 {initial(state, code_levels(setting, band, fine) | {"inj_en": setting["vdd"], "out_en": 0, "pw0": 0, "pw1": 0})}
-.tran 1p {stop}
+.tran {STEP} {stop}
 .control
 run
 rusage all
@@ -645,10 +675,38 @@ def settle(setting, fit, shot):
     """The settling run and its figures. Also writes the lock transient for the plot."""
     folder = setting["dir"]
     bias, cpu = bias_point(setting)
-    deck, start_code, stop = settling_deck(setting, fit, shot, bias)
-    _, raw, used = spice.run(folder / "settling", "settling", deck, minutes=RUN_MINUTES)
-    cpu += used
+    theta0, aim, used = aim_start(setting, fit, shot, bias)
+    deck, start_code, stop = settling_deck(setting, fit, shot, bias, theta0)
+    _, raw, more = spice.run(folder / "settling", "settling", deck, minutes=RUN_MINUTES)
     reached(raw, stop, "the settling run")
+    return settling_figures(raw, folder, fit, shot, start_code, cpu + used + more) | aim
+
+
+def aim_start(setting, fit, shot, bias):
+    """theta0 corrected by a probe of the settling deck up to just past its first pulse.
+
+    The model's phase at the first pulse is set by its start phase, the fitted frequency and the
+    logic's start, so the probe measures the ring's free-running error at that pulse and the
+    start phase moves by what is missing."""
+    theta0 = start_phase(fit, shot, code_for(fit, F_OUT * (1 + RESIDUAL)))
+    stop = 1e-9 + 1 / F_REF + 0.5e-9
+    deck, _, _ = settling_deck(setting, fit, shot, bias, theta0, stop)
+    _, raw, cpu = spice.run(setting["dir"] / "settling_aim", "settling", deck)
+    reached(raw, stop, "the settling probe")
+    edges = measure.diff_crossings(raw["time"], raw["v(ph0)"], raw["v(ph5)"], "rise", hysteresis=0.05)
+    refs = measure.crossings(raw["time"], raw["v(ref_in)"], 0.5 * setting["vdd"], "rise")
+    found = pulses(raw)
+    found = found[found > refs[0]]
+    if len(found) != 1:
+        raise spice.RunError(f"the settling probe gave {len(found)} pulses after its first reference edge")
+    error = error_at_pulse(edges, found[0], 1 / frequency(fit, code_for(fit, F_OUT * (1 + RESIDUAL))))
+    wanted = shot["peak"] - 2 * math.pi * START_ERROR_UI
+    corrected = float(np.angle(np.exp(1j * (theta0 + wanted - error))))
+    return corrected, {"settling_aim_error_ui": (wanted - error) / (2 * math.pi)}, cpu
+
+
+def settling_figures(raw, folder, fit, shot, start_code, cpu):
+    """Figures of a finished settling run, and the lock transient for the plot."""
     edges, refs, phase = settled(raw)
     if len(phase) < SETTLE_CYCLES + MEASURED_CYCLES:
         raise spice.RunError(f"the settling run covered {len(phase)} reference cycles")
@@ -658,10 +716,12 @@ def settle(setting, fit, shot):
     time = raw["time"]
     balanced = time_mean(time, code, refs[-MEASURED_CYCLES - 1], refs[-1])
 
-    # Detector point: the injected stage's crossing nearest each pulse, against its reference edge
+    # Detector point: the injected stage's crossing nearest each pulse, against its reference edge,
+    # unwrapped so that a point near half a period from the crossing keeps its cycle. The start
+    # from uic gives a crossing of the pulse pair before the first reference edge.
     injections = pulses(raw)
-    injections = injections[injections < refs[-1]]
-    detector = measure.nearest_offsets(edges, injections)
+    injections = injections[(injections > refs[0]) & (injections < refs[-1])]
+    detector = np.unwrap(2 * math.pi * F_OUT * measure.nearest_offsets(edges, injections)) / (2 * math.pi * F_OUT)
     cycle = np.searchsorted(refs, injections) - 1
     point = injections - refs[cycle] + detector
     omega = 2 * math.pi * F_OUT
@@ -669,6 +729,10 @@ def settle(setting, fit, shot):
     np.savetxt(folder / "lock_transient.csv", np.column_stack([refs[cycle], point - point[-MEASURED_CYCLES:].mean(),
                np.interp(refs[cycle], time, code)]), delimiter=",",
                header="time_s,phase_error_s,fine_code", comments="")
+    # The ring's error at each settled pulse, from its crossings since the pulse before
+    settled_errors = [error_at_pulse(edges, moment, 1 / F_OUT, SETTLED_EDGES) for moment in injections[-MEASURED_CYCLES:]]
+    lock_error = float(np.angle(np.mean(np.exp(1j * np.array(settled_errors)))))
+
     last = time > refs[-3]
     model = measure.ring_waveform(time[last], raw["v(ph0)"][last], raw["v(ph5)"][last])
     return {"model_ring_high_v": model["high"], "model_ring_low_v": model["low"],
@@ -679,19 +743,22 @@ def settle(setting, fit, shot):
             "settling_start_code": start_code,
             "settling_start_offset_pct": (frequency(fit, start_code) / F_OUT - 1) * 100,
             "settling_start_error_ui": start_error,
-            "settling_start_error_reference_ui": (shot["peak"] + omega * detector[0]) / (2 * math.pi),
+            "settling_start_error_reference_ui": (error_at_pulse(edges, injections[0], 1 / F_OUT * (1 - RESIDUAL))
+                                                  - shot["peak"]) / (2 * math.pi),
             "settling_slips": int(np.sum(counts != N)),
             "settling_early_share": early.mean(),
             "settling_fine_mean": balanced,
+            "settling_lock_error_ui": lock_error / (2 * math.pi),
             "settling_end_offset_pct": (frequency(fit, balanced) / F_OUT - 1) * 100,
             "settling_cpu_s": cpu}
 
 
-def transistor_runs(setting, fit, shot, state, balanced):
-    """The two ten-cycle transistor runs, one LSB fast and one slow of the balanced code."""
+def transistor_runs(setting, fit, shot, state, balanced, lock_error):
+    """The two ten-cycle transistor runs, one LSB fast and one slow of the balanced code, whose
+    first pulse meets the ring where the settling run's pulses met it in lock."""
     intercept, period = shot["grid"]
     crossing = intercept + period * math.ceil((1e-9 - intercept) / period)
-    t_ref = crossing + shot["peak"] / (2 * math.pi) * period - shot["delay"]
+    t_ref = crossing + lock_error / (2 * math.pi) * period - shot["delay"]
     stop = t_ref + (TRANSISTOR_CYCLES + 0.25) / F_REF
     runs = {"fast": balanced - OFFSET_LSB, "slow": balanced + OFFSET_LSB}
     jobs = []
@@ -741,6 +808,9 @@ def transistor_runs(setting, fit, shot, state, balanced):
 
 def main():
     setting = spice.corner()
+    if setting["corner"] not in CI_CORNERS and not os.environ.get("LOOP_EVERY_CORNER"):
+        raise spice.RunError(f"not run at {setting['corner']} in CI, since a corner costs about 100 core-minutes "
+                             f"and CI holds 240 in all; `make loop CORNER={setting['corner']}` runs it")
     for path in (OSDI, COSIM):
         if not path.is_file():
             raise spice.RunError(f"{path} is missing: run make first")
@@ -764,7 +834,8 @@ def main():
     print_figures(figures)
     settling = settle(setting, fit, shot)
     print_figures(settling)
-    transistors = transistor_runs(setting, fit, shot, state, settling["settling_fine_mean"])
+    transistors = transistor_runs(setting, fit, shot, state, settling["settling_fine_mean"],
+                                  2 * math.pi * settling["settling_lock_error_ui"])
     print_figures(transistors)
     print_figures({"loop_cpu_s": figures["fit_cpu_s"] + settling["settling_cpu_s"] + transistors["transistor_cpu_s"]})
 

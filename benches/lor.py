@@ -133,7 +133,7 @@ def lor_deck(setting, band, fine, frac, state):
     # Status outputs drive only their wire loads.
     bridges = "".join(f"Adac_{name} [d{name}] [{name}_l] dac_low\nCw_{name}_l {name}_l 0 {{0.15f*cap_scale}}\n"
                       for name in LOGIC_STATUS)
-    text = replace_once(text, r"^\.tran .*$", f"{bridges}.tran 1p {stop}", ".tran lines")
+    text = replace_once(text, r"^\.tran .*$", f"{bridges}.tran {loop.STEP} {stop}", ".tran lines")
     probes = " ".join(f"v({name})" for name in PROBES + [f"q{k}" for k in range(10)])
     text = replace_once(text, r"^write transistor\.raw .*\n(\+.*\n)*", f"write lor.raw {probes}\n", "write lines")
     return text.replace("* transistor run", "* loss of reference", 1), edges, stop

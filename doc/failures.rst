@@ -16,7 +16,7 @@ Ring stays at zero behind a supply ramp
    A supply ramp from 0 V with ``uic`` left the ring header at zero current for the whole 1 ns run, and the first bias took 7 to 26 ns to start after a 2 ns ramp. With the quieter bias below, a 96-fin kick device held on by 300 fF from its gate to vdd carries the header gate just past its final level, and the ring runs within 1 % of its final frequency 66, 74 and 46 ns after the start of a 2 ns ramp at tt, ss and ff (transistor runs of the ring with its loaded buffers). The loop benches start from saved running states instead.
 
 Transient step of the settling run
-   A 4 ps step bound in the settling run stopped with "timestep too small" at 0.38 ns, and a 2 ps bound stopped at 17 to 21 ns on a dac bridge once the real pulse generator was in. The run now uses a 1 ps bound, which finished at tt.
+   A 4 ps step bound in the settling run stopped with "timestep too small" at 0.38 ns. Bounds of 2 ps and 0.8 ps stopped at reference edges for the reason below. The loop bench uses 1.25 ps in every deck, 200 points a ring period at 4 GHz. A free-running core ran 300 ppm slower at 2 ps than at 1 ps, and 1500 ppm slower at 4 ps.
 
 Operating point of the whole core
    Newton ended in NaN at most codes and at every corner, with static code sources as well as with the logic's bridges, so the bridges' undefined level was not the cause. Every whole-core deck now sets every node by ``.ic`` from a saved running state of the core, and the solve converges at once at tt, ss and ff. A 10 ns run of the whole deck with the bridges attached reaches its stop time at ss and ff (loop bench functions run outside signoff).
@@ -36,8 +36,8 @@ Ring bias settles slowly in short sweeps
 Open: FTL does not balance in the settling run
    At tt both detectors called the ring early in all 64 measured cycles, so the integrator slewed the fine code from 72.9 to 75.5 and the phase drifted 3.4 ps. The phase buffers switched at 0.34 to 0.36 V while the starved ring crosses near 0.21 V, which put the detector's balance 17 ps from the injection's neutral point. The buffers now detect the ring's own crossing (see Phase buffers), and the balance moved to +12.7 ps at tt, which the strobe must still take out.
 
-Open: settling run stalls on a bridge
-   The tt settling run with the crossing buffers stopped at 242 ns of about 480 with "timestep too small" on the pw0 dac bridge's branch, after 1369 s of CPU (``make loop-tt``). The bridge's output is static in that run, so the cause is not an edge of the logic. This is the stall first seen at ss at 289 ns.
+Settling run stalls on a reference edge
+   The tt settling run stopped at 242 ns with "timestep too small" on the pw0 dac bridge's branch, and copies of the deck stopped at 45 ns with a 0.8 ps bound and at 21 ns with a 2 ps bound, each time at a reference edge. With pw0 and pw1 held by plain DC sources the run stopped on the source's branch instead, and with the reference edges moved by 0.37 ps it stopped on the moved edge, so the logic was not the cause. What failed was an ideal source driving the gates of the pulse generator's width-trim switches, whose drains swing at every reference edge. A 1e-11 A abstol or a 50 fs minbreak each let the 2 ps copy finish, but changed the solver and not the circuit. The settling run now drives the pulse generator's logic inputs (inj_en, pw0, pw1) through kit buffer cells, as the core does. With all eighteen buffers of the core's logic_buf the run took twice the CPU, so only the three that drive transistors are placed.
 
 Open: lor run not in lock
    The lor bench took its fine code from a 1.2 ns free-running run after a ``uic`` start, which left the ring 0.65 % slow of target while the header bias was still settling. Injection could not hold it, and the ring slipped a cycle every three to four reference periods before the stop. The bench now fails when the ring slips before the stop. The code must come from a settled ring.

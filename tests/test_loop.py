@@ -1,0 +1,39 @@
+import math
+
+import numpy as np
+import pytest
+
+import loop
+import spice
+
+PERIOD = 250e-12
+
+
+def grid(count=12, period=PERIOD, start=2e-9):
+    return start + period * np.arange(count)
+
+
+def test_error_at_pulse_early_and_late():
+    edges = grid()
+    early = loop.error_at_pulse(edges, edges[10] + 0.25 * PERIOD, PERIOD)
+    late = loop.error_at_pulse(edges, edges[10] - 0.25 * PERIOD, PERIOD)
+    assert early == pytest.approx(math.pi / 2, abs=1e-9)
+    assert late == pytest.approx(-math.pi / 2, abs=1e-9)
+
+
+def test_error_at_pulse_takes_the_period_from_the_edges():
+    edges = grid(period=2 * PERIOD)
+    assert loop.error_at_pulse(edges, edges[8] + 0.25 * PERIOD, 2 * PERIOD) == pytest.approx(math.pi / 4, abs=1e-9)
+
+
+def test_error_at_pulse_ignores_crossings_after_the_pulse():
+    edges = grid()
+    moved = edges.copy()
+    moved[9:] += 40e-12
+    assert loop.error_at_pulse(moved, edges[9] + 0.1 * PERIOD, PERIOD) == pytest.approx(0.2 * math.pi, abs=1e-9)
+
+
+def test_error_at_pulse_needs_crossings_before_the_pulse():
+    edges = grid(count=3)
+    with pytest.raises(spice.RunError):
+        loop.error_at_pulse(edges, edges[-1] + 0.2 * PERIOD, PERIOD)
