@@ -18,7 +18,7 @@ import measure  # noqa: E402
 trapezoid = getattr(np, "trapezoid", None) or np.trapz
 
 DECKS = Path(__file__).resolve().parent / "osc"
-WORKERS = 3
+WORKERS = 2
 
 BANDS = 32
 FINE_CODES = (0, 64, 127)
