@@ -3,21 +3,22 @@
 * INPUT PAIR
 * A PMOS pair, because the ring's crossing sits near 0.21 V. The stage compares in with inb,
 * so it switches at the ring's own crossing whatever the ring's swing and the corner.
-Nmt tail vss vdd vdd pmos_lvt l=40n nfin=4 ; always on, wide enough that the pair sets the current
-Nm1 dn in tail vdd pmos_slvt l=100n nfin=2 ; 3.2 mV sigma a device, the most gate a ring node takes at ss, 125 C
-Nm2 a inb tail vdd pmos_slvt l=100n nfin=2 ; matches Nm1, so each ring node carries one of each
+Nmt tail vss vdd vdd pmos_lvt l=40n nfin=8 ; always on, wide enough that the pair sets the current
+Nm1 dn in tail vdd pmos_slvt l=50n nfin=4 ; gate area of 100n and 2 fins, so 3.2 mV sigma a device, with about twice the current
+Nm2 a inb tail vdd pmos_slvt l=50n nfin=4 ; matches Nm1, so each ring node carries one of each
 
 * MIRROR
-Nd dn dn vss vss nmos_lvt l=40n nfin=2 ; short, so the mirror pole stays well below the edge time
-Nm a dn vss vss nmos_lvt l=40n nfin=2 ; 1:1, a ratio moves the switching point off the crossing
+Nd dn dn vss vss nmos_lvt l=40n nfin=4 ; scaled with the pair, so the mirror pole stays well below the edge time
+Nm a dn vss vss nmos_lvt l=40n nfin=4 ; 1:1, a ratio moves the switching point off the crossing
 
 * OUTPUT STAGES
-* The mirror makes the falling edge slower than the rising one, by more at ss and cold. The
-* first inverter's raised threshold and the last stage's ratio centre that spread on zero.
+* The mirror makes the falling edge of a slower than its rising edge, by about 1 ps after the
+* pair's current was doubled. The first inverter's raised threshold and the last stage's
+* ratio centre what is left over the corners and both temperature ends.
 Nn1 b a vss vss nmos_lvt l=40n nfin=2 ; light load on a
 Np1 b a vdd vdd pmos_lvt l=40n nfin=3 ; raises the threshold, which speeds the falling edge
 Nn2 out b vss vss nmos_lvt l=40n nfin=6 ; detector or prescaler input, gate input and wire, 1.3 fF
-Np2 out b vdd vdd pmos_lvt l=40n nfin=8 ; 3:4, leaves 2.0 ps of skew at ss, -40 C and 1.7 ps at ff, 125 C
+Np2 out b vdd vdd pmos_lvt l=40n nfin=9 ; 2:3 centres the skew between ff, 125 C and ss, 125 C
 
 * WIRE LOADS
 Cw_tail tail vss {0.15f*cap_scale}
