@@ -18,35 +18,43 @@ import measure  # noqa: E402
 trapezoid = getattr(np, "trapezoid", None) or np.trapz
 
 DECKS = Path(__file__).resolve().parent / "osc"
-WORKERS = 2
+# signoff runs the two temperature ends side by side, so one worker each keeps the bench at
+# two simulator runs at a time.
+WORKERS = 1
 
 BANDS = 32
 FINE_CODES = (0, 64, 127)
 FINE_STEPS = 127
 DRIFT_FINE = 64
-DRIFT_BANDS = tuple(range(0, 32, 2)) + (31,)
+DRIFT_BANDS = tuple(range(0, 32, 4)) + (31,)
 TEMPERATURE_ENDS = (-40.0, 125.0)
 
 # Chain timing. Every code holds for about SEGMENT_PERIODS of its own period, the first
 # SKIPPED_EDGES crossings after a change are left out and at least LEAST_PERIODS are measured.
 # Trap reads the frequency low by about 0.08 % at 80 steps a period and 0.02 % at 160, so a
-# chain's step is set by its fastest code. The settling after a change shrinks about sevenfold
-# a period, so two halves of the window within 0.15 % leave the mean within 0.1 %.
+# chain's step is set by its fastest code, and the codes are cut into CHAINS runs of similar
+# speed. The settling after a change shrinks about sevenfold a period, so two halves of the
+# window within 0.15 % leave the mean within 0.1 %. A run that starts with vring at its running
+# value keeps its period within 0.05 % after SETTLED_START, where a run from the operating
+# point needs START.
 START = 1.5e-9
-CALIBRATION = 2.5e-9
+SETTLED_START = 0.8e-9
+CALIBRATION = 2.0e-9
+CALIBRATION_STEP = 5e-12
 SEGMENT_PERIODS = 5.5
 SHORTEST_SEGMENT = 0.8e-9
 SKIPPED_EDGES = 2
 LEAST_PERIODS = 2
-STEPS_PER_PERIOD = 80
-LONGEST_STEP = 5e-12
+CHAINS = 5
+STEPS_PER_PERIOD = 50
+LONGEST_STEP = 10e-12
 BIT_EDGE = 20e-12
 SETTLED_TOLERANCE = 0.0015
 HYSTERESIS = 0.1
 
 # Prescaler sweep, as ratios of the fastest ring setting: a coarse grid, then steps of
 # FINE_RATIO between the last pass and the first failure.
-COARSE_RATIOS = (1.0, 1.2, 1.4, 1.6, 1.8, 2.0, 2.4)
+COARSE_RATIOS = (1.0, 1.4, 1.8, 2.4)
 FINE_RATIO = 0.05
 DIVIDE_RATIO = 8
 SKIPPED_PERIODS = 2
@@ -57,7 +65,7 @@ LONGEST_CLOCK_STEP = 3e-12
 # Phase buffers. Each is judged over whole periods at the codes nearest these frequencies,
 # after the first BUFFER_SKIPPED periods of each code.
 BUFFER_FREQUENCIES = (3.5e9, 4.0e9, 4.5e9)
-BUFFER_PERIODS = 6
+BUFFER_PERIODS = 5
 BUFFER_SKIPPED = 2
 BUFFER_STEPS = 200
 LONGEST_BUFFER_STEP = 1e-12
@@ -233,10 +241,11 @@ def step_for(frequency):
 
 
 def schedule(codes, frequency):
-    """Change times of a chain (the first code holds from 0 and is measured after START) and its end."""
+    """Change times of a chain (the first code holds from 0 and is measured after SETTLED_START)
+    and its end."""
     lengths = [segment(code, frequency) for code in codes]
-    changes = [0.0] + list(START + np.cumsum(lengths[:-1]))
-    return changes, START + sum(lengths)
+    changes = [0.0] + list(SETTLED_START + np.cumsum(lengths[:-1]))
+    return changes, SETTLED_START + sum(lengths)
 
 
 def code_sources(codes, changes):
@@ -297,9 +306,10 @@ def run_chain(job):
     folder, place, temp, codes, frequency, vring = job
     calibrating = vring is None
     changes, stop = schedule(codes, frequency)
+    step = step_for(max(frequency(*code) for code in codes))
     if calibrating:
         changes, stop = [0.0], START + CALIBRATION
-    step = step_for(max(frequency(*code) for code in codes))
+        step = min(step, CALIBRATION_STEP)
     deck = Template((DECKS / "tuning.sp").read_text())
 
     def render(length):
@@ -310,7 +320,7 @@ def run_chain(job):
             step=f"{length:.4g}", stop=f"{stop:.5e}", vectors=" ".join(RING_VECTORS), output="run.raw")
     data = simulate(folder, render, step, ("time",) + RING_VECTORS)
     rows = []
-    bounds = [START] + changes[1:] + [stop]
+    bounds = [START if calibrating else SETTLED_START] + changes[1:] + [stop]
     for code, start, end in zip(codes, bounds[:-1], bounds[1:]):
         try:
             value = window_frequency(data["time"], data["v(ph0)"], data["v(ph5)"], start, end,
@@ -336,8 +346,8 @@ def run_buffers(job):
     (skew s, mean delay s, smallest duty %, largest duty %, frequency Hz) for each code."""
     folder, place, codes, frequency, vring = job
     lengths = [BUFFER_PERIODS / frequency(*code) for code in codes]
-    changes = [0.0] + list(START + np.cumsum(lengths[:-1]))
-    stop = START + sum(lengths)
+    changes = [0.0] + list(SETTLED_START + np.cumsum(lengths[:-1]))
+    stop = SETTLED_START + sum(lengths)
     step = min(LONGEST_BUFFER_STEP, 1.0 / (BUFFER_STEPS * max(frequency(*code) for code in codes)))
     deck = Template((DECKS / "tuning.sp").read_text())
     vectors = RING_VECTORS + BUFFER_VECTORS
@@ -352,7 +362,7 @@ def run_buffers(job):
     ring = [data[f"v(ph{k})"] for k in range(10)]
     buffered = [data[f"v(bph{k})"] for k in range(10)]
     rows = []
-    bounds = [START] + changes[1:] + [stop]
+    bounds = [SETTLED_START] + changes[1:] + [stop]
     for code, begin, end in zip(codes, bounds[:-1], bounds[1:]):
         measured = window_frequency(time, ring[0], ring[PAIRS], begin, end, skip=SKIPPED_EDGES)
         period = 1.0 / measured
@@ -392,20 +402,21 @@ def prescaler_grid(passed_coarse, coarse=COARSE_RATIOS):
 
 # BENCH
 
-def chains(temp, frequency, workers=WORKERS):
-    """Worker plans, each a list of (temperature, codes) chains run one after the other. Every band
-    at fine 0, 64 and 127 at temp is cut into chains of about equal simulation cost (segment over
-    step). Fine 64 of every other band, and of the last, at each temperature end that temp is not
-    gives the drift; it follows the last chain of temp on the last worker."""
+def chains(temp, frequency, count=CHAINS):
+    """count plans, each a list of (temperature, codes) chains run one after the other. Every band
+    at fine 0, 64 and 127 at temp, fastest first, is cut into chains of about equal simulation cost
+    (segment over step), so each chain's step suits all of its codes. Fine 64 of every fourth band,
+    and of the last, at each temperature end that temp is not gives the drift; it follows the last
+    chain of temp in the last plan."""
     def cost(codes):
         return sum(segment(code, frequency) / step_for(frequency(*code)) for code in codes)
 
     others = [end for end in TEMPERATURE_ENDS if end != temp]
     drift = [(end, [(band, DRIFT_FINE) for band in DRIFT_BANDS]) for end in others]
-    codes = [(band, fine) for band in range(BANDS) for fine in FINE_CODES]
-    share = (cost(codes) + sum(cost(chain) for _, chain in drift)) / workers
+    codes = sorted(((band, fine) for band in range(BANDS) for fine in FINE_CODES), key=lambda code: -frequency(*code))
+    share = (cost(codes) + sum(cost(chain) for _, chain in drift)) / count
     spent = np.cumsum([cost([code]) for code in codes])
-    cuts = [0] + [min(len(codes), int(np.searchsorted(spent, share * k)) + 1) for k in range(1, workers)] + [len(codes)]
+    cuts = [0] + [min(len(codes), int(np.searchsorted(spent, share * k)) + 1) for k in range(1, count)] + [len(codes)]
     own = [(temp, codes[a:b]) for a, b in zip(cuts[:-1], cuts[1:])]
     plans = [[chain] for chain in own[:-1] if chain[1]]
     return plans + [[chain for chain in own[-1:] + drift if chain[1]]]

@@ -200,7 +200,7 @@ def test_chains_cover_every_code_once():
     other = [code for temp, codes in chains if temp == 125.0 for code in codes]
     assert sorted(own) == sorted((band, fine) for band in range(32) for fine in osc.FINE_CODES)
     assert other == [(band, osc.DRIFT_FINE) for band in osc.DRIFT_BANDS]
-    assert len(plans) == osc.WORKERS and plans[-1][-1][0] == 125.0
+    assert len(plans) == osc.CHAINS and plans[-1][-1][0] == 125.0
 
 
 def test_chains_share_the_cost():
@@ -211,6 +211,16 @@ def test_chains_share_the_cost():
         return sum(osc.segment(code, frequency) / osc.step_for(frequency(*code)) for _, codes in plan for code in codes)
     costs = [cost(plan) for plan in osc.chains(125.0, frequency)]
     assert max(costs) < 1.1 * min(costs)
+
+
+def test_chains_run_fastest_first():
+    f = table()
+    f[31, 0], f[2, 127] = f[2, 127], f[31, 0]
+    frequency = lambda band, fine: f[band, fine]  # noqa: E731
+    own = [code for plan in osc.chains(-40.0, frequency) for temp, codes in plan if temp == -40.0 for code in codes]
+    speeds = [frequency(*code) for code in own]
+    assert speeds == sorted(speeds, reverse=True)
+    assert own.index((31, 0)) < own.index((2, 127))
 
 
 def test_chains_off_end_temperature_runs_both_ends():
