@@ -31,12 +31,12 @@ TEMPERATURE_ENDS = (-40.0, 125.0)
 
 # Chain timing. Every code holds for about SEGMENT_PERIODS of its own period, the first
 # SKIPPED_EDGES crossings after a change are left out and at least LEAST_PERIODS are measured.
-# Trap reads the frequency low by about 0.08 % at 80 steps a period and 0.02 % at 160, so a
-# chain's step is set by its fastest code, and the codes are cut into CHAINS runs of similar
-# speed. The settling after a change shrinks about sevenfold a period, so two halves of the
-# window within 0.15 % leave the mean within 0.1 %. A run that starts with vring at its running
-# value keeps its period within 0.05 % after SETTLED_START, where a run from the operating
-# point needs START.
+# Trap reads the frequency low by about 0.2 % at 50 steps a period, 0.08 % at 80 and 0.02 %
+# at 160, so a chain's step is set by its fastest code, and the codes are cut into CHAINS runs
+# of similar speed. The settling after a change shrinks about sevenfold a period, so two halves
+# of the window within 0.15 % leave the mean within 0.1 %. A run that starts with vring at its
+# running value keeps its period within 0.05 % after SETTLED_START, where a run from the
+# operating point needs START.
 START = 1.5e-9
 SETTLED_START = 0.8e-9
 CALIBRATION = 2.0e-9

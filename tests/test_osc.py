@@ -192,6 +192,19 @@ def test_code_sources_step_at_changes():
     assert lines["Rfine0"] == "fine0_drive fine0 {1k*res_scale}"
 
 
+def test_schedule_holds_each_code_for_its_segment():
+    f = table()
+    frequency = lambda band, fine: f[band, fine]  # noqa: E731
+    codes = [(0, 0), (31, 127), (12, 64)]
+    changes, stop = osc.schedule(codes, frequency)
+    lengths = [osc.segment(code, frequency) for code in codes]
+    assert changes[0] == 0.0
+    assert changes[1] == pytest.approx(osc.SETTLED_START + lengths[0])
+    assert changes[2] - changes[1] == pytest.approx(lengths[1])
+    assert stop - changes[2] == pytest.approx(lengths[2])
+    assert lengths[1] == pytest.approx(osc.SEGMENT_PERIODS / f[31, 127]) and lengths[1] > 2 * lengths[0]
+
+
 def test_chains_cover_every_code_once():
     f = table()
     plans = osc.chains(-40.0, lambda band, fine: f[band, fine])
