@@ -265,6 +265,13 @@ def code_sources(codes, changes):
     return "\n".join(lines)
 
 
+def running_start(vring):
+    """Initial conditions for a run that starts at the running vring. Two stages are set to their
+    logic levels, because the operating point of the ring at its metastable point, where every
+    buffer sits at its switching point, ended in NaN for some vring values."""
+    return f".ic v(vring)={vring:.4f} v(ph0)=0 v(ph5)={vring:.4f} v(ph6)={vring:.4f} v(ph1)=0"
+
+
 def temperature_line(temp, own):
     return "" if temp == own else f".temp {temp:g}"
 
@@ -316,7 +323,7 @@ def run_chain(job):
         return deck.substitute(
             header=place["header"], netlist=place["netlist"], ring=place["ring"],
             temperature=temperature_line(temp, place["temp"]), codes=code_sources(codes, changes),
-            initial="" if calibrating else f".ic v(vring)={vring:.4f}",
+            initial="" if calibrating else running_start(vring),
             step=f"{length:.4g}", stop=f"{stop:.5e}", vectors=" ".join(RING_VECTORS), output="run.raw")
     data = simulate(folder, render, step, ("time",) + RING_VECTORS)
     rows = []
@@ -355,7 +362,7 @@ def run_buffers(job):
     def render(length):
         return deck.substitute(
             header=place["header"], netlist=place["netlist"], ring=place["ring"], temperature="",
-            codes=code_sources(codes, changes), initial=f".ic v(vring)={vring:.4f}",
+            codes=code_sources(codes, changes), initial=running_start(vring),
             step=f"{length:.4g}", stop=f"{stop:.5e}", vectors=" ".join(vectors), output="run.raw")
     data = simulate(folder, render, step, ("time",) + vectors)
     time = data["time"]

@@ -205,6 +205,13 @@ def test_schedule_holds_each_code_for_its_segment():
     assert lengths[1] == pytest.approx(osc.SEGMENT_PERIODS / f[31, 127]) and lengths[1] > 2 * lengths[0]
 
 
+def test_running_start_sets_two_stages_apart():
+    line = osc.running_start(0.4432)
+    assert line.startswith(".ic ")
+    levels = dict(item.split("=") for item in line.split()[1:])
+    assert levels == {"v(vring)": "0.4432", "v(ph0)": "0", "v(ph5)": "0.4432", "v(ph6)": "0.4432", "v(ph1)": "0"}
+
+
 def test_chains_cover_every_code_once():
     f = table()
     plans = osc.chains(-40.0, lambda band, fine: f[band, fine])

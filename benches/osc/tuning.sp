@@ -48,8 +48,10 @@ Cl8 bph8 0 {1.15f*cap_scale}
 Cl9 bph9 0 {1.15f*cap_scale}
 
 * START
-* A 1 fC differential kick moves the ring off its metastable point. vring starts at its running
-* value, because the bias filter would otherwise take several ns to recover from the jump.
+* A 1 fC differential kick moves the ring off its metastable point in a run from the operating
+* point. A run that starts at the running vring also sets two stages to their logic levels.
+* vring starts at its running value there, because the bias filter would otherwise take
+* several ns to recover from the jump.
 Ikick ph5 ph0 pwl(0 0 10p 50u 30p 50u 40p 0)
 ${initial}
 
