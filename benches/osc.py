@@ -34,9 +34,11 @@ TEMPERATURE_ENDS = (-40.0, 125.0)
 # Trap reads the frequency low by about 0.2 % at 50 steps a period, 0.08 % at 80 and 0.02 %
 # at 160, so a chain's step is set by its fastest code, and the codes are cut into CHAINS runs
 # of similar speed. The settling after a change shrinks about sevenfold a period, so two halves
-# of the window within 0.15 % leave the mean within 0.1 %. A run that starts with vring at its
-# running value keeps its period within 0.05 % after SETTLED_START, where a run from the
-# operating point needs START.
+# of the window within 0.15 % leave the mean within 0.1 %. A run that starts at the running
+# vring with two stages set is within 0.1 % of its settled period two edges after
+# SETTLED_START, as close as a kicked start gets after START, and the last 0.1 % takes a few
+# ns more, so the first code of each chain reads up to 0.1 % fast. A run from the operating
+# point needs START.
 START = 1.5e-9
 SETTLED_START = 0.8e-9
 CALIBRATION = 2.0e-9
