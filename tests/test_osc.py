@@ -192,6 +192,26 @@ def test_code_sources_step_at_changes():
     assert lines["Rfine0"] == "fine0_drive fine0 {1k*res_scale}"
 
 
+def test_schedule_holds_each_code_for_its_segment():
+    f = table()
+    frequency = lambda band, fine: f[band, fine]  # noqa: E731
+    codes = [(0, 0), (31, 127), (12, 64)]
+    changes, stop = osc.schedule(codes, frequency)
+    lengths = [osc.segment(code, frequency) for code in codes]
+    assert changes[0] == 0.0
+    assert changes[1] == pytest.approx(osc.SETTLED_START + lengths[0])
+    assert changes[2] - changes[1] == pytest.approx(lengths[1])
+    assert stop - changes[2] == pytest.approx(lengths[2])
+    assert lengths[1] == pytest.approx(osc.SEGMENT_PERIODS / f[31, 127]) and lengths[1] > 2 * lengths[0]
+
+
+def test_running_start_sets_two_stages_apart():
+    line = osc.running_start(0.4432)
+    assert line.startswith(".ic ")
+    levels = dict(item.split("=") for item in line.split()[1:])
+    assert levels == {"v(vring)": "0.4432", "v(ph0)": "0", "v(ph5)": "0.4432", "v(ph6)": "0.4432", "v(ph1)": "0"}
+
+
 def test_chains_cover_every_code_once():
     f = table()
     plans = osc.chains(-40.0, lambda band, fine: f[band, fine])
@@ -200,7 +220,7 @@ def test_chains_cover_every_code_once():
     other = [code for temp, codes in chains if temp == 125.0 for code in codes]
     assert sorted(own) == sorted((band, fine) for band in range(32) for fine in osc.FINE_CODES)
     assert other == [(band, osc.DRIFT_FINE) for band in osc.DRIFT_BANDS]
-    assert len(plans) == osc.WORKERS and plans[-1][-1][0] == 125.0
+    assert len(plans) == osc.CHAINS and plans[-1][-1][0] == 125.0
 
 
 def test_chains_share_the_cost():
@@ -211,6 +231,16 @@ def test_chains_share_the_cost():
         return sum(osc.segment(code, frequency) / osc.step_for(frequency(*code)) for _, codes in plan for code in codes)
     costs = [cost(plan) for plan in osc.chains(125.0, frequency)]
     assert max(costs) < 1.1 * min(costs)
+
+
+def test_chains_run_fastest_first():
+    f = table()
+    f[31, 0], f[2, 127] = f[2, 127], f[31, 0]
+    frequency = lambda band, fine: f[band, fine]  # noqa: E731
+    own = [code for plan in osc.chains(-40.0, frequency) for temp, codes in plan if temp == -40.0 for code in codes]
+    speeds = [frequency(*code) for code in own]
+    assert speeds == sorted(speeds, reverse=True)
+    assert own.index((31, 0)) < own.index((2, 127))
 
 
 def test_chains_off_end_temperature_runs_both_ends():
