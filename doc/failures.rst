@@ -58,7 +58,13 @@ Buffers off the ring's crossing
    The single-ended buffer switched at 0.34 to 0.36 V on a ring that crosses near 0.21 V, so complementary buffered phases were 20 ps apart and buffered ph0 had 39 % duty. The buffer now compares node k with node k + 5 in a PMOS pair with an NMOS mirror, so it switches at the ring's crossing. The detector's input slope rose from 6.6 to 193 mV/ps.
 
 Skew of the buffer's output stage
-   With a 4:6 output stage the complementary skew reached 3.08 ps at ss and -40 °C, because the 1:1 mirror makes the falling edge slower by an amount that grows at ss and cold. A 6:8 stage centres the spread and gives at most 1.99 ps over the six osc points, which leaves almost no margin to the project's 2 ps row. Open: an equal standing current into both mirror sides would keep the mirror from switching off.
+   With a 4:6 output stage the complementary skew reached 3.08 ps at ss and -40 °C, because the 1:1 mirror makes the falling edge slower by an amount that grows at ss and cold. A 6:8 stage centred the spread and gave at most 1.99 ps over the six osc points, and 2.03 ps once the ring bias got quieter, against the project's 2 ps row.
+
+Slow first stage of the phase buffer
+   The mirror output of the l = 100 nm, 2-fin pair took 16 to 26 ps to switch, with 1.3 to 3.3 ps between its two edges, and the inverters' ratio corrected that differently at each corner, so the skew ran from +2.0 ps (ss, -40 °C) to -1.7 ps (ff, 125 °C). A standing current from an always-on PMOS into both mirror sides narrowed the mirror's swing and gave 4.8 ps at ss, -40 °C, so it was not kept. The pair is now l = 50 nm with 4 fins, the same gate area and offset (3.2 mV sigma a device) at about twice the current, so the first stage switches in about 8 ps with about 1 ps between its edges, and a 6:9 output stage centres the rest. The skew is at most 0.80 ps over the six osc points. Other sizings tried on a buffer chain gave 1.9 to 4.4 ps. The cost is a ring 1.6 to 2 % slower from the larger input load, which leaves range_high at 4.546 GHz at ss and 125 °C, and about 0.16 mW more for the ten buffers at tt.
+
+Operating point of the osc decks
+   With only the ring supply set by ``.ic`` the ring sits at its metastable point with every buffer at its switching point, and the operating point ended in NaN at ss and -40 °C for some supply values. Runs that start from the running ring supply also set ph0 and ph1 low and ph5 and ph6 to the ring supply, which converged in every case.
 
 Open: replica strobe on the ring supply
    Three attempts placed the strobe with a replica ring stage and a cap-bank copy on the ring's header supply. Driven by the 23 ps injection pulse itself, the replica never finished an edge. Held by a one-shot, it sagged the ring supply from 0.437 to 0.391 V and moved the ring's edges by up to 90 ps. Behind 2 kohm and 0.3 pF the dip fell to 13 mV, but the ring still lost 10 to 20 ps a cycle for four cycles. Any replica on the ring supply takes about 10 fC a cycle out of the header current, so a working replica needs its own supply that follows the ring's (a follower, or a scaled copy of the header). The sources keep the reference-launched strobe, which misses the neutral point by +12.7 ps at tt.
