@@ -31,14 +31,14 @@ STEP = 1e-12
 PROBE_STOP = 3e-9
 SETTLE = 2e-9
 KICKS = 24
-KICK_PERIODS = 4
+KICK_PERIODS = 3
 KICK_WALK = (math.sqrt(5) - 1) / 2  # golden-ratio steps spread the kicks over the cycle whatever the exact period
 KICK_CHARGE = 30e-18
 KICK_WIDTH = 2e-12
 VRING_KICKS = 2
 VRING_SPACING = 2.5e-9
 VRING_CHARGE = 0.5e-15
-SETTLED_AFTER = 3.0  # periods from a kick to the first averaged edge, as charge in the supply relaxes in 0.2 ns
+SETTLED_AFTER = 2.5  # periods from a kick to the first averaged edge, as charge in the supply relaxes in 0.2 ns
 VRING_SETTLED_AFTER = 1.5e-9
 
 # Noise runs
@@ -720,7 +720,8 @@ def estimate(setting, folder, fit):
 
     result = {"frequency_hz": frequency, "by_n": {}, "cpu_s": cpu, "ring": ring_summary,
               "pulse": {"stages": pulse_rows, "width_s": bias["width_s"],
-                        "centre_s_per_v": bias["seconds_per_volt"]}}
+                        "centre_s_per_v": bias["seconds_per_volt"], "timing_s2_hz": pulse_timing + pulse_bias},
+              "ring_parts": ring_parts}
     for n in N_VALUES:
         f_out = fit[n]["f_out_hz"]
         beta = injection_strength(fit[n])
@@ -747,6 +748,34 @@ def estimate(setting, folder, fit):
         result["by_n"][n] = {"jitter_ps": jitter, "ring_ps": ring_split, "dbc_hz": curves, "beta": beta,
                              "buffer_stages": buffer_rows}
     return result
+
+
+# SOURCES FOR THE LOOP MODEL
+
+def model_sources(result, n):
+    """The two noise inputs of the loop model at N = n, as one-sided densities over (0, F_REF / 2].
+
+    The first is the ring's own phase gained between two injections (rad^2/Hz of that increment),
+    the free-running phase noise sampled once a reference cycle. The second is the phase of the
+    injection instant in ring radians (rad^2/Hz), the reference multiplied by N and the pulse
+    generator's timing. Below the estimate's band both are held at its lowest frequency."""
+    f_out = n * F_REF
+    scale = (f_out / result["ring"]["f_ring_hz"]) ** 2
+    parts = list(result["ring_parts"].values())
+    grid = result["frequency_hz"]
+    pulse = np.asarray(result["pulse"]["timing_s2_hz"], float)
+
+    def ring(frequency):
+        frequency = np.asarray(frequency, float)
+        free = aliased(lambda f: scale * sum(part(f) for part in parts), frequency)
+        return 4 * np.sin(np.pi * frequency / F_REF) ** 2 * free
+
+    def injection(frequency):
+        frequency = np.maximum(np.asarray(frequency, float), grid[0])
+        timing = np.exp(np.interp(np.log(frequency), np.log(grid), np.log(pulse)))
+        return n ** 2 * 2 * 10 ** (reference_dbc(frequency) / 10) + (2 * np.pi * f_out) ** 2 * timing
+
+    return ring, injection
 
 
 # STANDALONE RUN

@@ -24,8 +24,8 @@ STARTS = 4                # start phases a value of N for the lock time, seeded
 SEED = 7
 LOCK_RUN = 7e-6
 SETTLED_AFTER = 2e-6      # from the lock flag to the first tracking sample
-TRACK_RECORD = 100e-6     # resolves 10 kHz
-RAMP_START = 10e-6
+TRACK_RECORD = 40e-6      # resolves 25 kHz, and the wander below is extended
+RAMP_START = 8e-6
 RAMP_TIME = 100e-6
 RAMP_TEMPERATURES = (-40.0, 125.0)
 WORKERS = 2
@@ -81,6 +81,19 @@ def run_cases(setting, found, cases, options):
     return samples, sum(cpu for *_, cpu in results)
 
 
+def with_noise(cases, sources):
+    """Each case with its own seeded noise: the ring's phase between injections less the move of
+    the injection instant, from the jitter estimate's sources at its N."""
+    for index, case in enumerate(cases):
+        ring, injection = sources[case.ndiv]
+        count = int(math.ceil(case.stop / loop_model.PERIOD)) + 2
+        seed = 2 * (SEED + index)
+        own = loop_model.shaped_noise(ring, count, seed)
+        moved = np.diff(loop_model.shaped_noise(injection, count + 1, seed + 1))
+        case.noise = own - moved
+    return cases
+
+
 def corner_cases(setting, options):
     corner = [(0.0, setting["temp"])]
     phases = loop_model.start_phases(options.starts, SEED)
@@ -118,7 +131,8 @@ def loop_figures(found, cases, samples, options):
                 loop = ftl_linear.tracking(phase, step, point["kvco_hz_per_lsb"],
                                            (point["model_beta_early"], point["model_beta_late"]))
                 omega = 2 * math.pi * point["f_out_hz"]
-                wander[case.ndiv] = ftl_linear.integrated_rms(ftl_linear.wrapped(phase)) / omega * 1e12
+                clean = run["clean"][settled]
+                wander[case.ndiv] = ftl_linear.integrated_rms(ftl_linear.wrapped(clean)) / omega * 1e12
                 figures[f"spread_ps_n{case.ndiv}"] = loop["spread_rad"] / omega * 1e12
                 figures[f"ftl_bandwidth_mhz_n{case.ndiv}"] = loop["bandwidth_hz"] / 1e6
                 figures[f"ftl_phase_margin_deg_n{case.ndiv}"] = loop["margin_deg"]
@@ -157,20 +171,25 @@ def loop_figures(found, cases, samples, options):
 
 # JITTER
 
-def jitter_figures(setting, found, wander):
-    """Random-jitter estimate: the block terms of the jitter budget and the model's wander,
-    in root-sum-square, and the CPU seconds of the block terms."""
-    try:
-        import jitter
-    except ImportError:
-        print("model: benches/jitter.py is missing, so the jitter total is not given", file=sys.stderr)
-        return {}, 0.0
+def jitter_estimate(setting, found):
+    """The jitter module's estimate at the corner, from the fitted operating points."""
+    import jitter
     fit = {ndiv: {key: point[key] for key in ("f_out_hz", "band", "code", "kvco_hz_per_lsb", "beta_early",
                                                 "beta_late", "neutral_ps")} for ndiv, point in found["points"].items()}
     try:
-        result = jitter.estimate(setting, setting["dir"] / "jitter", fit)
+        return jitter.estimate(setting, setting["dir"] / "jitter", fit)
     except jitter.JitterError as error:
         raise spice.RunError(f"jitter estimate: {error}") from None
+
+
+def noise_sources(result):
+    import jitter
+    return {ndiv: jitter.model_sources(result, ndiv) for ndiv in N_VALUES}
+
+
+def jitter_figures(result, wander):
+    """Random-jitter estimate: the block terms of the jitter budget and the model's wander,
+    in root-sum-square."""
     figures, totals = {}, []
     for ndiv in N_VALUES:
         terms = {name: float(value) for name, value in result["by_n"][ndiv]["jitter_ps"].items()
@@ -184,7 +203,7 @@ def jitter_figures(setting, found, wander):
         totals.append(math.sqrt(sum(value ** 2 for value in terms.values())))
     if len(totals) == len(N_VALUES):
         figures["jitter_ps"] = max(totals)
-    return figures, float(result["cpu_s"])
+    return figures
 
 
 # MAIN
@@ -196,7 +215,9 @@ def arguments(argv):
     parser.add_argument("--modulator-clock", choices=("clk_mod", "clk_ref"), default="clk_mod")
     parser.add_argument("--detector-offset-ps", type=float, default=0.0)
     parser.add_argument("--no-ramp", dest="ramp", action="store_false", help="leave out the temperature ramps")
-    parser.add_argument("--no-jitter", dest="jitter", action="store_false", help="leave out the block jitter terms")
+    parser.add_argument("--no-jitter", dest="jitter", action="store_false",
+                        help="leave out the block jitter terms, and with them the noise of the model runs")
+    parser.add_argument("--no-noise", dest="noise", action="store_false", help="model runs without noise")
     parser.add_argument("--starts", type=int, default=STARTS, help="start phases a value of N")
     parser.add_argument("--ndiv", type=int, nargs="+", default=list(N_VALUES), choices=N_VALUES)
     return parser.parse_args(argv)
@@ -225,15 +246,22 @@ def run(setting, options):
             figures[f"{key}_n{ndiv}"] = point[key]
     figures["fit_cpu_s"] = found["cpu"]
 
+    # The jitter estimate runs first, since its sources size the noise of the model runs.
+    estimate, used = None, 0.0
+    if options.jitter:
+        estimate = jitter_estimate(setting, found)
+        used = float(estimate["cpu_s"])
+    figures["jitter_cpu_s"] = used
+
     cases = corner_cases(setting, options)
+    if estimate is not None and options.noise:
+        cases = with_noise(cases, noise_sources(estimate))
     samples, cpu = run_cases(setting, found, cases, options)
     loop, wander = loop_figures(found, cases, samples, options)
     figures |= loop
     figures["loop_cpu_s"] = cpu
-    used = 0.0
-    if options.jitter:
-        terms, used = jitter_figures(setting, found, wander)
-        figures |= terms
+    if estimate is not None:
+        figures |= jitter_figures(estimate, wander)
     figures["model_cpu_s"] = found["cpu"] + cpu + used
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", flush=True)

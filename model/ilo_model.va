@@ -13,13 +13,13 @@
      + ((u1) + (x1) * ((b0) * band0_on + (b1) * band1_on + (b2) * band2_on + (b3) * band3_on + (b4) * band4_on)) * fine_step \
      + ((u2) + (x2) * ((b0) * band0_on + (b1) * band1_on + (b2) * band2_on + (b3) * band3_on + (b4) * band4_on)) * fine_step * fine_step)
 
-module ilo_model(clk_div, clk_mod, d_main, d_pol, phase, inj, inj_en, strobe, temp,
+module ilo_model(clk_div, clk_mod, d_main, d_pol, phase, clean, inj_en, temp, noise,
                  band0, band1, band2, band3, band4, fine0, fine1, fine2, fine3, fine4, fine5, fine6, vdd, vss);
 
-inout clk_div, clk_mod, d_main, d_pol, phase;
-input inj, inj_en, strobe, temp, band0, band1, band2, band3, band4;
+inout clk_div, clk_mod, d_main, d_pol, phase, clean;
+input inj_en, temp, noise, band0, band1, band2, band3, band4;
 input fine0, fine1, fine2, fine3, fine4, fine5, fine6, vdd, vss;
-electrical clk_div, clk_mod, d_main, d_pol, phase, inj, inj_en, strobe, temp;
+electrical clk_div, clk_mod, d_main, d_pol, phase, clean, inj_en, temp, noise;
 electrical band0, band1, band2, band3, band4, fine0, fine1, fine2, fine3, fine4, fine5, fine6, vdd, vss;
 electrical hold_main, hold_pol;
 
@@ -57,10 +57,14 @@ parameter real hot_x2 = 0;
 // INJECTION
 parameter real beta_early = 0 from [0:1);    // share of a small error removed, ring ahead
 parameter real beta_late = 0 from [0:1);     // same, ring behind
-parameter real pulse_area = 20e-12 from (0:inf);  // s, integral of the gate over one pulse
+parameter real pulse_flat = 10e-12 from (0:inf);  // s, gate fully on
+parameter real pulse_rise = 2e-12 from (0:inf);  // s, each edge of the gate
 parameter real side_width = 0.01 from (0:inf);    // rad, blend between the two sides
 
 // DETECTOR
+parameter real strobe_lead = 40e-12;         // s, strobe opening before the pulse centre
+parameter real strobe_width = 28e-12 from (0:inf);
+parameter real strobe_edge = 3e-12 from (0:inf);
 parameter real detector_offset = 0;          // s, balance point after the neutral point
 parameter real detector_width = 1e-4 from (0:inf);  // rad
 parameter real hold_time = 4e-12 from (0:inf);
@@ -75,10 +79,12 @@ parameter real wlogic = 20e-3 from (0:inf);
 parameter real phase0 = 0;                   // rad, ring phase at t = 0
 parameter real max_step = 100e-12 from (0:inf);
 parameter real pulse_step = 2e-12 from (0:inf);
+parameter real strobe_step = 2e-12 from (0:inf);
 parameter real cphase = 1e-9 from (0:inf);
 
 real vmid, vswing, band0_on, band1_on, band2_on, band3_on, band4_on, code, fine_step;
 real cold, hot, share, period, omega_frame, theta, gate, k_early, k_late, side, rate;
+real side_clean, rate_clean, pulse_area, since, ahead, to_pulse, strobe_at;
 real early_offset, target_main, target_pol, window, slope_div, slope_mod, div_angle, step;
 
 analog begin
@@ -107,11 +113,21 @@ analog begin
     // on each side.
     omega_frame = 2 * `M_PI * ndiv * fref;
     theta = omega_frame * ($abstime - tinject) + V(phase);
-    gate = max(0.0, min(1.0, V(inj, vss) / vswing)) * 0.5 * (1.0 + tanh((V(inj_en) - vmid) / wlogic));
+    // PULSE AND STROBE
+    // Both are drawn from time here rather than from sources, because every corner of a source is a
+    // breakpoint that cuts the step tenfold, and two ps edges left a tenth of a ps to climb from.
+    pulse_area = pulse_flat + pulse_rise;
+    since = $abstime - tinject + 0.5 / fref;
+    since = since - floor(since * fref) / fref - 0.5 / fref;   // from the nearest pulse centre
+    gate = max(0.0, min(1.0, (0.5 * pulse_flat + pulse_rise - abs(since)) / pulse_rise))
+         * 0.5 * (1.0 + tanh((V(inj_en) - vmid) / wlogic));
     k_early = -ln(1.0 - beta_early) / pulse_area;
     k_late = -ln(1.0 - beta_late) / pulse_area;
+    // V(noise) is the phase that the ring's own noise and the reference side's timing noise add
+    // between two injections, in radians, held from one pulse to the next.
     side = `STEP(sin(2 * V(phase)) / side_width);
-    rate = 2 * `M_PI / period - omega_frame - gate * (k_late + (k_early - k_late) * side) * 0.5 * sin(2 * V(phase));
+    rate = 2 * `M_PI / period - omega_frame - gate * (k_late + (k_early - k_late) * side) * 0.5 * sin(2 * V(phase))
+         + V(noise) * fref;
     I(phase) <+ cphase * ddt(V(phase));
     // Hold the state at its start in the operating point, where ddt is zero.
     if ($abstime > 0)
@@ -119,12 +135,24 @@ analog begin
     else
         I(phase) <+ V(phase) - phase0;
 
+    // NOISELESS TWIN
+    // The same ring on the same codes without V(noise), whose phase holds only what the codes do.
+    side_clean = `STEP(sin(2 * V(clean)) / side_width);
+    rate_clean = 2 * `M_PI / period - omega_frame
+               - gate * (k_late + (k_early - k_late) * side_clean) * 0.5 * sin(2 * V(clean));
+    I(clean) <+ cphase * ddt(V(clean));
+    if ($abstime > 0)
+        I(clean) <+ -cphase * rate_clean;
+    else
+        I(clean) <+ V(clean) - phase0;
+
     // DETECTORS
     // Each latch is a track and hold of its decision, open while the strobe is high.
     early_offset = omega_frame * detector_offset;
     target_main = `STEP(sin(V(phase) - early_offset) / detector_width);
     target_pol = `STEP(sin(V(phase) - 1.4 * `M_PI) / detector_width);  // ph7 against ph2
-    window = max(0.0, min(1.0, V(strobe, vss) / vswing));
+    strobe_at = since + strobe_lead;
+    window = max(0.0, min(1.0, min(strobe_at, strobe_width - strobe_at) / strobe_edge));
     I(hold_main) <+ hold_time * ddt(V(hold_main)) + window * (V(hold_main) - target_main);
     I(hold_pol) <+ hold_time * ddt(V(hold_pol)) + window * (V(hold_pol) - target_pol);
     // A small leak keeps each hold node defined in the operating point.
@@ -141,8 +169,17 @@ analog begin
     I(clk_mod, vss) <+ (V(clk_mod, vss) - vswing * 0.5 * (1.0 + tanh(slope_mod * sin(div_angle / 4)))) / rout;
 
     // TIME STEP
-    step = max_step;
-    if (gate > 1e-3 || window > 1e-3)
+    // The step lands on the strobe's opening and the pulse's start, and stays short through both.
+    ahead = -strobe_at;
+    if (ahead <= 0)
+        ahead = ahead + 1.0 / fref;
+    to_pulse = -(since + 0.5 * pulse_flat + pulse_rise);
+    if (to_pulse <= 0)
+        to_pulse = to_pulse + 1.0 / fref;
+    step = min(max_step, max(min(ahead, to_pulse), pulse_step));
+    if (window > 0)
+        step = strobe_step;
+    if (abs(since) < 0.5 * pulse_flat + pulse_rise + pulse_step)
         step = pulse_step;
     $bound_step(step);
 end

@@ -243,3 +243,21 @@ def test_kicks_cover_the_cycle_with_a_small_frequency_error():
         phase = np.sort(((plan["node"] - plan["node"][0]) * actual) % 1.0)
         gaps = np.diff(np.append(phase, phase[0] + 1.0))
         assert gaps.max() < widest
+
+
+# SOURCES OF THE LOOP MODEL
+
+def test_model_sources_of_white_ring_noise_and_the_reference():
+    # White frequency noise of 1e7 rad^2/Hz at 4 GHz: the ring's phase gained in one reference
+    # cycle is white, 1e7 / (2 pi f)^2 summed over every image, which is 1e7 T^2 whatever f.
+    result = {"ring": {"f_ring_hz": 4e9}, "ring_parts": {"white": lambda f: 1e7 / (2 * np.pi * f) ** 2},
+              "frequency_hz": np.geomspace(1e4, 125e6, 50), "pulse": {"timing_s2_hz": np.full(50, 1e-40)}}
+    period = 1 / jitter.F_REF
+    for n, scale in ((16, 1.0), (18, (18 / 16) ** 2)):
+        ring, injection = jitter.model_sources(result, n)
+        level = ring(np.array([1e5, 3e7, 1e8]))
+        assert level == pytest.approx(scale * 1e7 * period ** 2 * np.ones(3), rel=0.02)
+        # the reference is -160 dBc/Hz from 1 MHz on, multiplied by N
+        assert injection(np.array([5e7]))[0] == pytest.approx(n ** 2 * 2e-16, rel=1e-3)
+    _, injection = jitter.model_sources(dict(result, pulse={"timing_s2_hz": np.full(50, 1e-30)}), 16)
+    assert injection(np.array([5e7]))[0] == pytest.approx(16 ** 2 * 2e-16 + (2 * np.pi * 4e9) ** 2 * 1e-30, rel=1e-3)

@@ -130,9 +130,22 @@ def test_integrated_rms_in_band():
     assert ftl_linear.integrated_rms(white) == pytest.approx(1.0, rel=0.03)
 
 
+def test_integrated_rms_of_a_short_record():
+    # 40 us of white noise resolves 25 kHz: the part from 10 kHz is added as 1/f from the lowest bins
+    white = np.random.default_rng(6).normal(0, 1.0, 10000)
+    level = 2 / ftl_linear.F_REF
+    lowest = 25e3 - 12.5e3
+    below = level * lowest * math.log(lowest / 1e4)
+    found = ftl_linear.integrated_rms(white)
+    assert found ** 2 == pytest.approx(level * (125e6 - lowest) + below, rel=0.04)
+    assert found > ftl_linear.integrated_rms(white, band=(25e3, 125e6))
+
+
 def test_integrated_rms_needs_a_long_finite_record():
     with pytest.raises(ftl_linear.LoopError, match="resolve"):
         ftl_linear.integrated_rms(np.zeros(1000))
+    with pytest.raises(ftl_linear.LoopError, match="resolve"):
+        ftl_linear.integrated_rms(np.zeros(6000))
     samples = np.zeros(25000)
     samples[7] = np.nan
     with pytest.raises(ftl_linear.LoopError):
@@ -144,7 +157,7 @@ def test_integrated_rms_needs_a_long_finite_record():
 def samples(lock, phase):
     count = len(lock)
     return {"time": loop_model.FIRST_EDGE + np.arange(count) * loop_model.PERIOD,
-            "lock": np.asarray(lock, bool), "phase": np.asarray(phase, float)}
+            "lock": np.asarray(lock, bool), "phase": np.asarray(phase, float), "clean": np.asarray(phase, float)}
 
 
 def test_lock_time_and_losses():
@@ -166,13 +179,45 @@ def test_slips_are_counted_as_losses():
 
 def test_cycles_checks_the_end_of_the_run():
     time = np.arange(0, 2e-6 + 1e-12, loop_model.PERIOD)
-    raw = {"time": time, "v(phase)": np.zeros_like(time)}
+    raw = {"time": time, "v(phase)": np.zeros_like(time), "v(clean)": np.zeros_like(time)}
     for name in ["lock_l", "cal_fail_l", "inj_en_l"] + [f"fine{k}_l" for k in range(7)] + [f"band{k}_l" for k in range(5)]:
         raw[f"v({name})"] = np.zeros_like(time)
     raw["v(band4_l)"][:] = 0.7
     assert set(loop_model.cycles(raw, 0.7, 2e-6)["band"]) == {16}
     with pytest.raises(loop_model.ModelError, match="ended"):
         loop_model.cycles(raw, 0.7, 3e-6)
+
+
+def test_shaped_noise_has_its_density():
+    white = loop_model.shaped_noise(lambda f: np.full_like(f, 2e-9), 40000, 3)
+    assert np.var(white) == pytest.approx(2e-9 * loop_model.F_REF / 2, rel=0.03)
+    assert abs(np.mean(white)) < 1e-9
+    assert np.array_equal(white, loop_model.shaped_noise(lambda f: np.full_like(f, 2e-9), 40000, 3))
+    # a density only above 50 MHz leaves the series without slow content
+    high = loop_model.shaped_noise(lambda f: np.where(f > 50e6, 1e-9, 0.0), 40000, 4)
+    assert ftl_linear.integrated_rms(high, band=(1e4, 40e6)) < 0.01 * np.std(high)
+    with pytest.raises(loop_model.ModelError):
+        loop_model.shaped_noise(lambda f: np.full_like(f, -1.0), 1000, 3)
+    with pytest.raises(loop_model.ModelError):
+        loop_model.shaped_noise(lambda f: np.full(3, 1.0), 1000, 3)
+
+
+def test_noise_input_holds_each_increment_between_pulses():
+    centre = 4e-9
+    text = loop_model.noise_source([0.1, -0.2, 0.3], centre)
+    values = [float(word) for word in text[4:-1].replace("\n+", " ").split()]
+    time, level = np.array(values[0::2]), np.array(values[1::2])
+    grid = np.linspace(0, centre + 3 * loop_model.PERIOD, 400001)
+    wave = np.interp(grid, time, level)
+    # the change after each pulse leaves (NOISE_AFTER + NOISE_EDGE / 2) of the old value in its cycle
+    share = (loop_model.NOISE_AFTER + loop_model.NOISE_EDGE / 2) / loop_model.PERIOD
+    increments = (0.1, -0.2, 0.3)
+    for k, expected in enumerate(increments):
+        if k:
+            expected -= (increments[k] - increments[k - 1]) * share
+        inside = (grid >= centre + k * loop_model.PERIOD) & (grid < centre + (k + 1) * loop_model.PERIOD)
+        assert np.mean(wave[inside]) == pytest.approx(expected, abs=1e-4)
+    assert loop_model.noise_source(None, centre) == "0"
 
 
 def test_deck_bit_order_matches_the_wrapper():
@@ -239,30 +284,21 @@ def test_bench_takes_the_worst_lock_and_loop(monkeypatch):
     assert other["ftl_bandwidth_mhz_n18"] > 1.5 * other["ftl_bandwidth_mhz_n16"]
 
 
-def test_jitter_total_adds_each_term_once(monkeypatch, tmp_path):
-    import types
+def test_jitter_total_adds_each_term_once():
     import model as bench
     blocks = {14: (0.06, 1.3, 0.17, 0.30), 16: (0.06, 1.5, 0.16, 0.28), 18: (0.06, 1.2, 0.16, 0.26)}
-
-    def estimate(setting, folder, fit):
-        by_n = {}
-        for ndiv, (reference, ring, pulse, buffers) in blocks.items():
-            terms = {"reference": reference, "ring": ring, "pulse_gen": pulse, "buffers": buffers}
-            terms["subtotal"] = math.sqrt(sum(value ** 2 for value in terms.values()))
-            by_n[ndiv] = {"jitter_ps": terms}
-        return {"by_n": by_n, "cpu_s": 1.0}
-
-    fake = types.ModuleType("jitter")
-    fake.estimate = estimate
-    fake.JitterError = RuntimeError
-    monkeypatch.setitem(sys.modules, "jitter", fake)
-    keys = ("f_out_hz", "band", "code", "kvco_hz_per_lsb", "beta_early", "beta_late", "neutral_ps")
-    found = {"points": {ndiv: dict.fromkeys(keys, 1.0) for ndiv in blocks}}
+    by_n = {}
+    for ndiv, (reference, ring, pulse, buffers) in blocks.items():
+        terms = {"reference": reference, "ring": ring, "pulse_gen": pulse, "buffers": buffers}
+        terms["subtotal"] = math.sqrt(sum(value ** 2 for value in terms.values()))
+        by_n[ndiv] = {"jitter_ps": terms}
     wander = {14: 0.4, 16: 0.5, 18: 0.9}
-    figures, _ = bench.jitter_figures({"dir": tmp_path}, found, wander)
+    figures = bench.jitter_figures({"by_n": by_n, "cpu_s": 1.0}, wander)
     totals = [math.sqrt(sum(value ** 2 for value in blocks[ndiv]) + wander[ndiv] ** 2) for ndiv in blocks]
     assert figures["jitter_ps"] == pytest.approx(max(totals))
     assert figures["jitter_ps"] == pytest.approx(totals[1])
+    del wander[18]
+    assert "jitter_ps" not in bench.jitter_figures({"by_n": by_n}, wander)
 
 
 def test_bench_counts_a_run_that_never_locks():

@@ -5,11 +5,12 @@ import numpy as np
 
 import inject
 import loop
+import measure
 import ring_fit
 import spice
 
 WORKERS = 2
-PROBE = (0.0, -12e-12, 12e-12)  # ring crossing after the pulse centre
+PROBE = (0.0, 12e-12)  # ring crossing after the pulse centre; the neutral point has always lain between
 ERROR_UI = 0.1
 PROBE_STEP = 12e-12
 SHOT_STOP = 2.3e-9
@@ -17,30 +18,109 @@ SETTLED_TOLERANCE = 0.005  # every shift is taken against a base run from the sa
 
 
 # RING SWEEP
-# The ring with its loaded phase buffers, injection off, at both temperature ends.
+# The ring with its loaded phase buffers, injection off, one run at each temperature end. The run
+# steps the band and fine code through every sweep point, since a code change settles within a few
+# periods and the ring's start-up, which took a third of a run of its own, is then paid once.
 
-def sweep_deck(setting, band, fine, temperature):
-    text = loop.sweep_deck(setting, band, fine)
-    ring = f'.include "{spice.ROOT}/netlists/ring_osc.sp"\n'
-    if text.count(ring) != 1:
-        raise spice.RunError("the ring sweep deck no longer includes ring_osc once")
-    return text.replace(ring, f".temp {temperature:g}\n{ring}")
+# Points in order of period, so that each step is small. The heavy bands run at up to 500 ps at ss
+# and cold, so they get longer windows.
+SWEEP_ORDER = [(0, 0), (0, 64), (1, 64), (2, 64), (0, 127), (4, 64), (8, 64), (16, 64), (31, 0), (31, 64),
+               (31, 127)]
+FIRST_WINDOW = 1.2e-9     # the ring's start from .ic
+CODE_EDGE = 20e-12
+SETTLE_LIGHT, WINDOW_LIGHT = 0.5e-9, 1.0e-9
+SETTLE_HEAVY, WINDOW_HEAVY = 0.8e-9, 1.6e-9
+POINT_DRIFT = 0.002       # largest change of the period between the window's halves
+CODE_NETS = [f"band{k}" for k in range(5)] + [f"fine{k}" for k in range(7)]
+
+
+def schedule(points):
+    """(code edge, window start, window stop) of each point in the stepped run. The first point
+    runs from the start and has no code edge."""
+    rows, time = [], 0.0
+    for k, (band, _) in enumerate(points):
+        settle, window = (SETTLE_HEAVY, WINDOW_HEAVY) if band >= 16 else (SETTLE_LIGHT, WINDOW_LIGHT)
+        if k == 0:
+            settle, window = FIRST_WINDOW, WINDOW_LIGHT
+        start = time + (CODE_EDGE if k else 0.0) + settle
+        rows.append((time, start, start + window))
+        time = start + window
+    return rows
+
+
+def code_wave(points, net, vdd):
+    """PWL of one code bit that steps through `points`, each change a CODE_EDGE edge."""
+    kind, bit = net[:4], int(net[4:])
+    levels = [vdd * (((band if kind == "band" else fine) >> bit) & 1) for band, fine in points]
+    wave = [(0.0, levels[0])]
+    for k, (edge, _, _) in enumerate(schedule(points)[1:], start=1):
+        wave += [(edge, levels[k - 1]), (edge + CODE_EDGE, levels[k])]
+    return " ".join(f"{time:.6e} {level:.6g}" for time, level in wave)
+
+
+def sweep_deck(setting, points, temperature):
+    vdd = setting["vdd"]
+    sources = "\n".join(f"V{net} {net}_source 0 PWL({code_wave(points, net, vdd)})\n"
+                        f"R{net} {net}_source {net} {{1k*res_scale}}\n"
+                        f"Cw{net} {net} 0 {{0.15f*cap_scale}}" for net in CODE_NETS)
+    buffers = "\n".join(f"Xbuf{k} ph{k} ph{(k + 5) % 10} bph{k} vdd 0 phase_buf\n"
+                        f"Ndp{k} vdd bph{k} vdd vdd pmos_rvt l=20n nfin=4\n"
+                        f"Ndn{k} 0 bph{k} 0 0 nmos_rvt l=20n nfin=3\n"
+                        f"Ndd{k} 0 bph{k} 0 0 nmos_lvt l=40n nfin=2\n"
+                        f"Cg{k} bph{k} 0 {{{loop.GATE_INPUT}*cap_scale}}\n"
+                        f"Cw{k} bph{k} 0 {{0.15f*cap_scale}}" for k in range(10))
+    stop = schedule(points)[-1][2]
+    return f"""* ring sweep at {temperature:g} C, {len(points)} codes in turn
+{spice.head(setting)}.temp {temperature:g}
+.include "{spice.ROOT}/netlists/ring_osc.sp"
+Vdd vdd 0 {{vdd}}
+{sources}
+Xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 0 vdd {" ".join(CODE_NETS)} vring vdd 0 ring_osc
+{buffers}
+.ic v(ph0)=0 v(ph5)={{vdd}} v(ph6)={{vdd}} v(ph1)=0
+.tran 1p {stop:.6e}
+.control
+set num_threads=1
+run
+rusage all
+write sweep.raw v(ph0) v(ph5)
+quit
+.endc
+.end
+"""
+
+
+def point_frequencies(raw, points):
+    """{(band, fine): Hz} from the stepped run, each window checked for a settled period."""
+    stop = schedule(points)[-1][2]
+    if raw["time"][-1] < stop - 1e-12:
+        raise spice.RunError(f"the sweep run ended at {raw['time'][-1] * 1e9:.3f} ns, not {stop * 1e9:.3f} ns")
+    edges = measure.diff_crossings(raw["time"], raw["v(ph0)"], raw["v(ph5)"], "rise")
+    found = {}
+    for point, (_, start, stop) in zip(points, schedule(points)):
+        inside = edges[(edges >= start) & (edges <= stop)]
+        if inside.size < 4:
+            raise spice.RunError(f"{inside.size} ring edges at band {point[0]} fine {point[1]}")
+        periods = np.diff(inside)
+        half = periods.size // 2
+        drift = periods[-half:].mean() / periods[:half].mean() - 1
+        if abs(drift) > POINT_DRIFT:
+            raise spice.RunError(f"the period at band {point[0]} fine {point[1]} still moves by {drift * 100:.3f} %")
+        found[point] = (inside.size - 1) / (inside[-1] - inside[0])
+    return found
 
 
 def sweep(setting):
     """Period fits at both temperature ends, their largest misfits, and the CPU seconds."""
-    jobs, keys = [], []
-    for temperature in ring_fit.TEMPERATURES:
-        for band, fine in ring_fit.SWEEP_POINTS:
-            folder = setting["dir"] / f"sweep_t{temperature:g}_b{band}_f{fine}"
-            jobs.append((folder, "sweep", sweep_deck(setting, band, fine, temperature)))
-            keys.append((temperature, band, fine))
+    points = SWEEP_ORDER
+    if sorted(points) != sorted(ring_fit.SWEEP_POINTS):
+        raise spice.RunError("the sweep order does not hold every point of the fit")
+    jobs = [(setting["dir"] / f"sweep_t{temperature:g}", "sweep", sweep_deck(setting, points, temperature))
+            for temperature in ring_fit.TEMPERATURES]
     results = spice.run_all(jobs, WORKERS)
     fits, misfits = [], []
-    for temperature in ring_fit.TEMPERATURES:
-        frequencies = {(band, fine): loop.ring_frequency(raw)
-                       for (at, band, fine), (_, raw, _) in zip(keys, results) if at == temperature}
-        fit, misfit = ring_fit.fit_periods(frequencies)
+    for _, raw, _ in results:
+        fit, misfit = ring_fit.fit_periods(point_frequencies(raw, points))
         fits.append(fit)
         misfits.append(misfit)
     return fits, misfits, sum(cpu for *_, cpu in results)

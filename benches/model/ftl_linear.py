@@ -82,15 +82,18 @@ def tracking(phase, step_lsb, hz_per_lsb, betas):
 
 # WANDER
 
-def integrated_rms(samples, rate=F_REF, band=BAND):
+def integrated_rms(samples, rate=F_REF, band=BAND, reach=4.0):
     """rms of a series sampled at `rate` within `band`, from its periodogram.
 
-    The series must be long enough that the lowest frequency of the band is resolved.
+    A record too short to resolve the band's lowest frequency, by at most `reach` times, gets the
+    part below its lowest counted bin from the mean density of its four lowest bins, rising as
+    1/f towards band[0]. The tracking loop leaves a spectrum that falls there, so this adds more
+    than the record would have shown.
     """
     samples = np.asarray(samples, float)
     if samples.ndim != 1 or not np.all(np.isfinite(samples)):
         raise LoopError("the series must be finite and one-dimensional")
-    if len(samples) * band[0] < rate:
+    if len(samples) * band[0] * reach < rate:
         raise LoopError(f"{len(samples)} samples do not resolve {band[0]:g} Hz")
     # A straight line is taken out first, since the window would spread a drift into the band.
     index = np.arange(len(samples))
@@ -102,5 +105,13 @@ def integrated_rms(samples, rate=F_REF, band=BAND):
     density[0] /= 2
     if len(samples) % 2 == 0:
         density[-1] /= 2
-    inside = (frequency >= band[0]) & (frequency <= band[1])
-    return math.sqrt(np.sum(density[inside]) * rate / len(samples))
+    step = rate / len(samples)
+    inside = (frequency >= max(band[0], step)) & (frequency <= band[1])
+    power = np.sum(density[inside]) * step
+
+    # BELOW THE RECORD
+    # The lowest counted bin stands for the half bin below it, so the extension starts there.
+    lowest = frequency[inside][0] - step / 2
+    if lowest > band[0]:
+        power += np.mean(density[inside][:4]) * lowest * math.log(lowest / band[0])
+    return math.sqrt(power)

@@ -10,11 +10,13 @@ FIRST_EDGE = 4e-9             # reference cycle k samples the phase at k * PERIO
 PULSE_DELAY = 50e-12          # reference edge to injection centre, as the pulse generator
 PULSE_RISE = 2e-12
 PULSE_FLAT = 10e-12
-PULSE_AREA = PULSE_FLAT + PULSE_RISE
 STROBE_LEAD = 32e-12          # the strobe window closes as the pulse starts
-STROBE_WIDTH = 26e-12
+STROBE_WIDTH = 28e-12
+REF_EDGE = 100e-12            # the reference clock only feeds the logic
 SAMPLE_AFTER = 0              # phase sample at k * PERIOD, before the pulse rises
-MAX_STEP = 100e-12
+MAX_STEP = 250e-12           # under half a period of clk_mod at the fastest search band
+NOISE_AFTER = 20e-12          # the noise input changes just after the pulse
+NOISE_EDGE = 100e-12
 
 INPUTS = ["clk_ref", "clk_div", "clk_mod", "rst_n", "d_main", "d_pol"]
 OUTPUTS = (["inj_en", "out_en"] + [f"band{bit}" for bit in reversed(range(5))]
@@ -36,6 +38,7 @@ class Case:
     temperature: list = field(default_factory=lambda: [(0.0, 25.0)])  # (s, degC) corners of a PWL
     detector_offset: float = 0.0                                        # s
     modulator_clock: str = "clk_mod"                                    # or clk_ref (DR18)
+    noise: object = None                                                # rad a cycle, from injection k to k + 1
 
 
 def number(value):
@@ -48,14 +51,42 @@ def ndiv_bits(ndiv):
     return ["d_one" if ndiv >> bit & 1 else "d_zero" for bit in reversed(range(5))]
 
 
+def shaped_noise(density, count, seed, rate=F_REF):
+    """count samples at `rate` of Gaussian noise whose one-sided density (unit^2/Hz) is
+    density(frequency), fixed by the seed. The mean is zero."""
+    frequency = np.fft.rfftfreq(count, 1 / rate)[1:]
+    level = np.asarray(density(frequency), float)
+    if level.shape != frequency.shape or not np.all(np.isfinite(level)) or np.any(level < 0):
+        raise ModelError("the noise density must be finite and positive at every frequency")
+    rng = np.random.default_rng(seed)
+    spectrum = np.zeros(count // 2 + 1, complex)
+    spectrum[1:] = np.sqrt(level * count * rate / 4) * (rng.normal(size=level.size) + 1j * rng.normal(size=level.size))
+    return np.fft.irfft(spectrum, count)
+
+
+def noise_source(increments, centre):
+    """PWL of the noise input: increment k holds from just after injection k to just after k + 1."""
+    if increments is None:
+        return "0"
+    increments = np.asarray(increments, float)
+    points = [(0.0, increments[0])]
+    for k in range(1, increments.size):
+        change = centre + k * PERIOD + NOISE_AFTER
+        points += [(change, increments[k - 1]), (change + NOISE_EDGE, increments[k])]
+    pairs = [f"{t:.7e} {v:.5e}" for t, v in points]
+    return "PWL(" + "\n+ ".join(" ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8)) + ")"
+
+
 def deck(case, ring, beta_early, beta_late, vdd, osdi, cosim):
-    """ngspice deck of the loop model: the phase-domain ring, the logic through d_cosim, and
-    ideal clocks and pulses for the reference side. The phase is written once a cycle."""
+    """ngspice deck of the loop model: the phase-domain ring with its own pulses and strobes, the
+    logic through d_cosim, and an ideal reference clock. The phase is written once a cycle."""
     centre = FIRST_EDGE + SAMPLE_AFTER + PULSE_RISE + 0.5 * PULSE_FLAT + 1e-12
     edge = centre - PULSE_DELAY
     temperature = " ".join(f"{number(t)} {number(value)}" for t, value in case.temperature)
     parameters = ring | {"ndiv": case.ndiv, "fref": F_REF, "tinject": centre, "beta_early": beta_early,
-                         "beta_late": beta_late, "pulse_area": PULSE_AREA, "detector_offset": case.detector_offset,
+                         "beta_late": beta_late, "pulse_flat": PULSE_FLAT, "pulse_rise": PULSE_RISE,
+                         "strobe_lead": centre - (FIRST_EDGE + SAMPLE_AFTER - STROBE_LEAD),
+                         "strobe_width": STROBE_WIDTH, "detector_offset": case.detector_offset,
                          "phase0": case.phase0, "max_step": MAX_STEP}
     model = "\n".join(f"+ {name}={number(value)}" for name, value in parameters.items())
     clock_inputs = {"clk_ref": "dclk_ref", "clk_div": "dclk_div",
@@ -70,17 +101,16 @@ def deck(case, ring, beta_early, beta_late, vdd, osdi, cosim):
 .param vdd={vdd}
 Vdd vdd 0 {vdd}
 Vtemp temp 0 PWL({temperature})
+Vnoise noise 0 {noise_source(case.noise, centre)}
 
 * REFERENCE SIDE
-Vref clk_ref 0 PULSE(0 {vdd} {number(edge - 10e-12)} 20p 20p {number(half - 20e-12)} {number(PERIOD)})
-Vinj inj 0 PULSE(0 {vdd} {number(centre - 0.5 * PULSE_FLAT - PULSE_RISE)} {number(PULSE_RISE)} {number(PULSE_RISE)} {number(PULSE_FLAT)} {number(PERIOD)})
-Vstrobe strobe 0 PULSE(0 {vdd} {number(FIRST_EDGE + SAMPLE_AFTER - STROBE_LEAD)} 2p 2p {number(STROBE_WIDTH)} {number(PERIOD)})
+Vref clk_ref 0 PULSE(0 {vdd} {number(edge - 0.5 * REF_EDGE)} {number(REF_EDGE)} {number(REF_EDGE)} {number(half - REF_EDGE)} {number(PERIOD)})
 Vrst rst_n 0 PWL(0 {vdd} 5p {vdd} 10p 0 {number(RESET_RELEASE)} 0 {number(RESET_RELEASE + 20e-12)} {vdd})
 
 * RING
 .model ring ilo_model
 {model}
-Nring clk_div clk_mod d_main d_pol phase inj inj_en_l strobe temp band0_l band1_l band2_l band3_l band4_l
+Nring clk_div clk_mod d_main d_pol phase clean inj_en_l temp noise band0_l band1_l band2_l band3_l band4_l
 + fine0_l fine1_l fine2_l fine3_l fine4_l fine5_l fine6_l vdd 0 ring
 
 * LOGIC
@@ -102,7 +132,7 @@ pre_osdi {osdi}
 set num_threads=1
 run
 rusage all
-linearize v(phase) v(lock_l) v(cal_fail_l) v(inj_en_l) {" ".join(f"v(fine{bit}_l)" for bit in range(7))} {" ".join(f"v(band{bit}_l)" for bit in range(5))}
+linearize v(phase) v(clean) v(lock_l) v(cal_fail_l) v(inj_en_l) {" ".join(f"v(fine{bit}_l)" for bit in range(7))} {" ".join(f"v(band{bit}_l)" for bit in range(5))}
 write {case.name}.raw
 quit
 .endc
@@ -113,7 +143,7 @@ quit
 # READING A RUN
 
 def cycles(raw, vdd, stop):
-    """Per-cycle samples of a run: time, phase, lock, cal_fail, injection, band and fine code."""
+    """Per-cycle samples of a run: time, phase, its noiseless twin, lock, cal_fail, injection, band and fine code."""
     time = raw["time"]
     if len(time) < 3 or abs(time[-1] - stop) > 0.01 * PERIOD:
         raise ModelError(f"the run ended at {time[-1] * 1e6:.3f} us, not {stop * 1e6:.3f} us")
@@ -121,7 +151,7 @@ def cycles(raw, vdd, stop):
         raise ModelError("the written run is not one sample a reference cycle")
     inside = time >= FIRST_EDGE - 1e-13
     level = lambda name: raw[f"v({name})"][inside] > vdd / 2
-    return {"time": time[inside], "phase": raw["v(phase)"][inside], "lock": level("lock_l"),
+    return {"time": time[inside], "phase": raw["v(phase)"][inside], "clean": raw["v(clean)"][inside], "lock": level("lock_l"),
             "cal_fail": level("cal_fail_l"), "inj_en": level("inj_en_l"),
             "band": sum(level(f"band{bit}_l").astype(int) << bit for bit in range(5)),
             "fine": sum(level(f"fine{bit}_l").astype(int) << bit for bit in range(7))}
