@@ -22,9 +22,10 @@ RAMP_N = (14, 18)
 F_REF = 250e6
 STARTS = 4                # start phases a value of N for the lock time, seeded
 SEED = 7
-LOCK_RUN = 7e-6
+LOCK_RUN = 6e-6
 SETTLED_AFTER = 2e-6      # from the lock flag to the first tracking sample
-TRACK_RECORD = 40e-6      # resolves 25 kHz, and the wander below is extended
+TRACK_RECORD = 12e-6      # resolves 83 kHz, and the wander below that is extended as 1/f
+WANDER_REACH = 10
 RAMP_START = 8e-6
 RAMP_TIME = 100e-6
 RAMP_TEMPERATURES = (-40.0, 125.0)
@@ -34,12 +35,16 @@ COSIM = spice.ROOT / "build" / "cosim" / "beaclk_model_cosim.so"
 PACKAGE = spice.ROOT / "rtl" / "beaclk_pkg.sv"
 
 
-def tracking_step():
-    """Integrator step of the tracking gear in LSB, 2^-k with the logic's reset gain."""
+def tracking_step(band):
+    """Integrator step of the tracking gear in LSB, 2^-k with the logic's reset gain, doubled in
+    the heavy half of the bands as the integrator does."""
     match = re.search(r"GAIN_RESET\s*=\s*\d+'d(\d+)", PACKAGE.read_text())
     if not match:
         raise spice.RunError(f"no GAIN_RESET in {PACKAGE}")
-    return 2.0 ** -int(match[1])
+    shift = int(match[1])
+    if band >= 16 and shift > 0:
+        shift -= 1
+    return 2.0 ** -shift
 
 
 # FIT AT THE CORNER
@@ -114,7 +119,6 @@ def corner_cases(setting, options):
 
 def loop_figures(found, cases, samples, options):
     figures, wander = {}, {}
-    step = tracking_step()
     times, misses, bandwidths, margins = [], 0, [], []
     for case, run in zip(cases, samples):
         if case.name.startswith("lock"):
@@ -128,11 +132,12 @@ def loop_figures(found, cases, samples, options):
             if case.stop > LOCK_RUN and found_time < LOCK_RUN and point["kvco_hz_per_lsb"]:
                 settled = run["time"] >= loop_model.RESET_RELEASE + found_time + SETTLED_AFTER
                 phase = run["phase"][settled]
-                loop = ftl_linear.tracking(phase, step, point["kvco_hz_per_lsb"],
+                loop = ftl_linear.tracking(phase, tracking_step(point["band"]), point["kvco_hz_per_lsb"],
                                            (point["model_beta_early"], point["model_beta_late"]))
                 omega = 2 * math.pi * point["f_out_hz"]
                 clean = run["clean"][settled]
-                wander[case.ndiv] = ftl_linear.integrated_rms(ftl_linear.wrapped(clean)) / omega * 1e12
+                wander[case.ndiv] = (ftl_linear.integrated_rms(ftl_linear.wrapped(clean), reach=WANDER_REACH)
+                                     / omega * 1e12)
                 figures[f"spread_ps_n{case.ndiv}"] = loop["spread_rad"] / omega * 1e12
                 figures[f"ftl_bandwidth_mhz_n{case.ndiv}"] = loop["bandwidth_hz"] / 1e6
                 figures[f"ftl_phase_margin_deg_n{case.ndiv}"] = loop["margin_deg"]

@@ -68,6 +68,7 @@ parameter real strobe_edge = 3e-12 from (0:inf);
 parameter real detector_offset = 0;          // s, balance point after the neutral point
 parameter real detector_width = 1e-4 from (0:inf);  // rad
 parameter real hold_time = 4e-12 from (0:inf);
+parameter real hold_scale = 1e-3 from (0:inf);
 
 // CLOCKS
 parameter real divider_delay = 60e-12;       // s, ring crossing to clk_div edge
@@ -153,11 +154,13 @@ analog begin
     target_pol = `STEP(sin(V(phase) - 1.4 * `M_PI) / detector_width);  // ph7 against ph2
     strobe_at = since + strobe_lead;
     window = max(0.0, min(1.0, min(strobe_at, strobe_width - strobe_at) / strobe_edge));
-    I(hold_main) <+ hold_time * ddt(V(hold_main)) + window * (V(hold_main) - target_main);
-    I(hold_pol) <+ hold_time * ddt(V(hold_pol)) + window * (V(hold_pol) - target_pol);
+    // The hold equations carry a small scale, so that a decision that flips moves little charge
+    // and the step control does not crawl through the flip. The time constant is hold_time.
+    I(hold_main) <+ hold_scale * (hold_time * ddt(V(hold_main)) + window * (V(hold_main) - target_main));
+    I(hold_pol) <+ hold_scale * (hold_time * ddt(V(hold_pol)) + window * (V(hold_pol) - target_pol));
     // A small leak keeps each hold node defined in the operating point.
-    I(hold_main) <+ 1e-12 * V(hold_main);
-    I(hold_pol) <+ 1e-12 * V(hold_pol);
+    I(hold_main) <+ 1e-15 * V(hold_main);
+    I(hold_pol) <+ 1e-15 * V(hold_pol);
     I(d_main, vss) <+ (V(d_main, vss) - vswing * V(hold_main)) / rout;
     I(d_pol, vss) <+ (V(d_pol, vss) - vswing * V(hold_pol)) / rout;
 

@@ -195,6 +195,7 @@ module beaclk_ctrl
     .early      (early),
     .count_ok   (count_ok),
     .gain       (test_preset ? test_gain : gain_reg),
+    .heavy      (band[4]),
     .settled    (settled),
     .acc        (acc),
     .acc_next   (acc_next)

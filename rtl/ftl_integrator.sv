@@ -12,6 +12,7 @@ module ftl_integrator
   input  logic                early,
   input  logic                count_ok,       // clk_div count within one of target
   input  logic [3:0]          gain,
+  input  logic                heavy,          // band in the upper half of the codes
   output logic                settled,        // in the 1/64 LSB gear or later
   output logic [ACC_BITS-1:0] acc,
   output logic [ACC_BITS-1:0] acc_next        // value after this cycle, for the modulator's launch
@@ -22,6 +23,7 @@ module ftl_integrator
 
   gear_t               gear;
   logic [3:0]          shift;
+  logic [3:0]          track_shift;
   logic [ACC_BITS-1:0] step;
   logic [ACC_BITS:0]   raised;
   logic [ACC_BITS-1:0] next_up;
@@ -40,12 +42,16 @@ module ftl_integrator
   assign settled = gear == GEAR_SIXTYFOURTH || gear == GEAR_TRACK;
 
   // STEP SIZE
+  // A fine LSB moves the ring about half as far in the heavy bands as in the light ones, so the
+  // tracking step doubles there, which keeps the loop gain and the slew over temperature alike.
+  assign track_shift = (gain > GAIN_MAX) ? GAIN_MAX : gain;
+
   always_comb
     case (gear)
       GEAR_QUARTER:     shift = 4'd2;
       GEAR_SIXTEENTH:   shift = 4'd4;
       GEAR_SIXTYFOURTH: shift = 4'd6;
-      default:          shift = (gain > GAIN_MAX) ? GAIN_MAX : gain;
+      default:          shift = (heavy && track_shift != '0) ? track_shift - 4'd1 : track_shift;
     endcase
 
   assign step = ONE_LSB >> shift;

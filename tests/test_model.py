@@ -209,12 +209,7 @@ def test_noise_input_holds_each_increment_between_pulses():
     time, level = np.array(values[0::2]), np.array(values[1::2])
     grid = np.linspace(0, centre + 3 * loop_model.PERIOD, 400001)
     wave = np.interp(grid, time, level)
-    # the change after each pulse leaves (NOISE_AFTER + NOISE_EDGE / 2) of the old value in its cycle
-    share = (loop_model.NOISE_AFTER + loop_model.NOISE_EDGE / 2) / loop_model.PERIOD
-    increments = (0.1, -0.2, 0.3)
-    for k, expected in enumerate(increments):
-        if k:
-            expected -= (increments[k] - increments[k - 1]) * share
+    for k, expected in enumerate((0.1, -0.2, 0.3)):
         inside = (grid >= centre + k * loop_model.PERIOD) & (grid < centre + (k + 1) * loop_model.PERIOD)
         assert np.mean(wave[inside]) == pytest.approx(expected, abs=1e-4)
     assert loop_model.noise_source(None, centre) == "0"
@@ -260,7 +255,7 @@ def test_bench_takes_the_worst_lock_and_loop(monkeypatch):
     import argparse
     import model as bench
     points = {ndiv: {"f_out_hz": ndiv * 250e6, "kvco_hz_per_lsb": 6e6, "model_beta_early": 0.85,
-                     "model_beta_late": 0.43} for ndiv in bench.N_VALUES}
+                     "model_beta_late": 0.43, "band": 8} for ndiv in bench.N_VALUES}
     options = argparse.Namespace(ramp=False, starts=2, ndiv=list(bench.N_VALUES))
     long_stop = bench.LOCK_RUN + bench.SETTLED_AFTER + bench.TRACK_RECORD
 
@@ -299,6 +294,14 @@ def test_jitter_total_adds_each_term_once():
     assert figures["jitter_ps"] == pytest.approx(totals[1])
     del wander[18]
     assert "jitter_ps" not in bench.jitter_figures({"by_n": by_n}, wander)
+
+
+def test_tracking_step_doubles_in_the_heavy_bands():
+    import model as bench
+    shift = int(re.search(r"GAIN_RESET\s*=\s*\d+'d(\d+)", bench.PACKAGE.read_text())[1])
+    assert bench.tracking_step(15) == 2.0 ** -shift
+    assert bench.tracking_step(16) == 2.0 ** -(shift - 1)
+    assert bench.tracking_step(31) == 2 * bench.tracking_step(0)
 
 
 def test_bench_counts_a_run_that_never_locks():

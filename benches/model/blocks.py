@@ -13,8 +13,10 @@ WORKERS = 2
 PROBE = (0.0, 12e-12)  # ring crossing after the pulse centre; the neutral point has always lain between
 ERROR_UI = 0.1
 PROBE_STEP = 12e-12
-SHOT_STOP = 2.3e-9
+SHOT_STOP = 2.1e-9
 SETTLED_TOLERANCE = 0.005  # every shift is taken against a base run from the same start
+SETTLE = 3.2e-9
+SETTLE_WINDOW = 1.6e-9
 
 
 # RING SWEEP
@@ -26,10 +28,10 @@ SETTLED_TOLERANCE = 0.005  # every shift is taken against a base run from the sa
 # and cold, so they get longer windows.
 SWEEP_ORDER = [(0, 0), (0, 64), (1, 64), (2, 64), (0, 127), (4, 64), (8, 64), (16, 64), (31, 0), (31, 64),
                (31, 127)]
-FIRST_WINDOW = 1.2e-9     # the ring's start from .ic
+FIRST_WINDOW = 1.1e-9     # the ring's start from .ic
 CODE_EDGE = 20e-12
-SETTLE_LIGHT, WINDOW_LIGHT = 0.5e-9, 1.0e-9
-SETTLE_HEAVY, WINDOW_HEAVY = 0.8e-9, 1.6e-9
+SETTLE_LIGHT, WINDOW_LIGHT = 0.45e-9, 0.9e-9
+SETTLE_HEAVY, WINDOW_HEAVY = 0.7e-9, 1.4e-9
 POINT_DRIFT = 0.002       # largest change of the period between the window's halves
 CODE_NETS = [f"band{k}" for k in range(5)] + [f"fine{k}" for k in range(7)]
 
@@ -129,7 +131,8 @@ def sweep(setting):
 # SINGLE INJECTIONS
 # Pulse generator, bias, ring, buffers and detectors tuned near N times the reference, one
 # transistor injection at a time from the settled ring, on the inject bench's decks. The runs
-# are longer than that bench's, so that three ring periods follow every pulse at N = 14.
+# are longer than that bench's, so that three whole ring periods follow every pulse at N = 14
+# after the shift has settled, wherever the pulse lands in the first period.
 
 def pulse_delay(bench):
     data = bench.result(bench.ring_run("delay", stop=inject.FIRST_EDGE + 0.3e-9, ref_rises=[inject.FIRST_EDGE]))
@@ -166,20 +169,27 @@ def injections(setting, bands):
     return found, runner.cpu
 
 
+def settle(runner, band):
+    """The free-running ring at one band, from the inject bench's deck, in a shorter run than
+    that bench's, since the shots only need the period within a few tenths of a percent."""
+    text = inject.core(runner.setting, f"settle{band}", band, SETTLE, ".ic v(ph0)=0.35 v(ph5)=0.05", saves="all",
+                       start_time=SETTLE - SETTLE_WINDOW)
+    return runner.submit(runner.setting["dir"], f"settle{band}", text)
+
+
 def start_at(bench, band):
     """The settled ring at a band chosen from the ring fit, as the inject bench's own tuning
     leaves it. The fit knows each band bit, so a band code that does not rise in capacitance
     still gets the band nearest the target."""
-    data = bench.result(bench.runner.settle(band))
+    data = bench.result(settle(bench.runner, band))
     bench.band = band
     edges = bench.edges(data)
-    bench.frequency = inject.settled_frequency(edges, inject.SETTLE - inject.SETTLE_WINDOW, inject.SETTLE,
-                                               SETTLED_TOLERANCE)
+    bench.frequency = inject.settled_frequency(edges, SETTLE - SETTLE_WINDOW, SETTLE, SETTLED_TOLERANCE)
     bench.period = 1.0 / bench.frequency
-    restart = inject.SETTLE - bench.period
+    restart = SETTLE - bench.period
     bench.start = inject.snapshot(data, restart)
     bench.folder.mkdir(parents=True, exist_ok=True)
-    last = edges[edges <= inject.SETTLE][-1] - restart
+    last = edges[edges <= SETTLE][-1] - restart
     bench.natural = last + bench.period * np.arange(-1, 12)
 
 

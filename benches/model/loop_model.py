@@ -12,11 +12,12 @@ PULSE_RISE = 2e-12
 PULSE_FLAT = 10e-12
 STROBE_LEAD = 32e-12          # the strobe window closes as the pulse starts
 STROBE_WIDTH = 28e-12
-REF_EDGE = 100e-12            # the reference clock only feeds the logic
+STROBE_STEP = 4e-12
+REF_EDGE = 400e-12            # the reference clock only feeds the logic, and long edges cut the step less
 SAMPLE_AFTER = 0              # phase sample at k * PERIOD, before the pulse rises
 MAX_STEP = 250e-12           # under half a period of clk_mod at the fastest search band
 NOISE_AFTER = 20e-12          # the noise input changes just after the pulse
-NOISE_EDGE = 100e-12
+NOISE_EDGE = 1e-9
 
 INPUTS = ["clk_ref", "clk_div", "clk_mod", "rst_n", "d_main", "d_pol"]
 OUTPUTS = (["inj_en", "out_en"] + [f"band{bit}" for bit in reversed(range(5))]
@@ -65,14 +66,23 @@ def shaped_noise(density, count, seed, rate=F_REF):
 
 
 def noise_source(increments, centre):
-    """PWL of the noise input: increment k holds from just after injection k to just after k + 1."""
+    """PWL of the noise input whose integral from injection k to k + 1 is increment k.
+
+    Each new level is reached over NOISE_EDGE after the pulse, since a short edge is a pair of
+    breakpoints that cut the time step. The levels are solved so that the share of the old level
+    in each cycle is taken back."""
     if increments is None:
         return "0"
     increments = np.asarray(increments, float)
-    points = [(0.0, increments[0])]
+    share = (NOISE_AFTER + NOISE_EDGE / 2) / PERIOD
+    levels = np.empty_like(increments)
+    levels[0] = increments[0]
     for k in range(1, increments.size):
+        levels[k] = (increments[k] - share * levels[k - 1]) / (1 - share)
+    points = [(0.0, levels[0])]
+    for k in range(1, levels.size):
         change = centre + k * PERIOD + NOISE_AFTER
-        points += [(change, increments[k - 1]), (change + NOISE_EDGE, increments[k])]
+        points += [(change, levels[k - 1]), (change + NOISE_EDGE, levels[k])]
     pairs = [f"{t:.7e} {v:.5e}" for t, v in points]
     return "PWL(" + "\n+ ".join(" ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8)) + ")"
 
@@ -86,7 +96,8 @@ def deck(case, ring, beta_early, beta_late, vdd, osdi, cosim):
     parameters = ring | {"ndiv": case.ndiv, "fref": F_REF, "tinject": centre, "beta_early": beta_early,
                          "beta_late": beta_late, "pulse_flat": PULSE_FLAT, "pulse_rise": PULSE_RISE,
                          "strobe_lead": centre - (FIRST_EDGE + SAMPLE_AFTER - STROBE_LEAD),
-                         "strobe_width": STROBE_WIDTH, "detector_offset": case.detector_offset,
+                         "strobe_width": STROBE_WIDTH, "strobe_step": STROBE_STEP,
+                         "detector_offset": case.detector_offset,
                          "phase0": case.phase0, "max_step": MAX_STEP}
     model = "\n".join(f"+ {name}={number(value)}" for name, value in parameters.items())
     clock_inputs = {"clk_ref": "dclk_ref", "clk_div": "dclk_div",
