@@ -80,7 +80,11 @@ def run_cases(setting, found, cases, options):
         point = found["points"][case.ndiv]
         text = loop_model.deck(case, ring, point["model_beta_early"], point["model_beta_late"], vdd, OSDI,
                                options.cosim)
-        jobs.append((setting["dir"] / "loop" / case.name, case.name, text))
+        folder = setting["dir"] / "loop" / case.name
+        if case.noise is not None:
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / loop_model.noise_file(case)).write_text(loop_model.noise_table(case.noise, loop_model.pulse_centre()))
+        jobs.append((folder, case.name, text))
     results = spice.run_all([job + (90,) for job in jobs], WORKERS)
     samples = [loop_model.cycles(raw, vdd, case.stop) for case, (_, raw, _) in zip(cases, results)]
     return samples, sum(cpu for *_, cpu in results)

@@ -204,15 +204,17 @@ def test_shaped_noise_has_its_density():
 
 def test_noise_input_holds_each_increment_between_pulses():
     centre = 4e-9
-    text = loop_model.noise_source([0.1, -0.2, 0.3], centre)
-    values = [float(word) for word in text[4:-1].replace("\n+", " ").split()]
-    time, level = np.array(values[0::2]), np.array(values[1::2])
+    table = np.loadtxt(loop_model.noise_table([0.1, -0.2, 0.3], centre).splitlines())
+    time, level = table[:, 0], table[:, 1]
     grid = np.linspace(0, centre + 3 * loop_model.PERIOD, 400001)
     wave = np.interp(grid, time, level)
     for k, expected in enumerate((0.1, -0.2, 0.3)):
         inside = (grid >= centre + k * loop_model.PERIOD) & (grid < centre + (k + 1) * loop_model.PERIOD)
         assert np.mean(wave[inside]) == pytest.approx(expected, abs=1e-4)
-    assert loop_model.noise_source(None, centre) == "0"
+    case = loop_model.Case("quiet", 16, 1e-6)
+    assert "Vnoise noise 0 0" in loop_model.deck(case, {}, 0.8, 0.4, 0.7, "ilo.osdi", "logic.so")
+    case.noise = [0.1]
+    assert 'file="quiet.noise"' in loop_model.deck(case, {}, 0.8, 0.4, 0.7, "ilo.osdi", "logic.so")
 
 
 def test_deck_bit_order_matches_the_wrapper():

@@ -65,14 +65,14 @@ def shaped_noise(density, count, seed, rate=F_REF):
     return np.fft.irfft(spectrum, count)
 
 
-def noise_source(increments, centre):
-    """PWL of the noise input whose integral from injection k to k + 1 is increment k.
+def noise_table(increments, centre):
+    """Time and level lines of the noise input, whose integral from injection k to k + 1 is
+    increment k.
 
-    Each new level is reached over NOISE_EDGE after the pulse, since a short edge is a pair of
-    breakpoints that cut the time step. The levels are solved so that the share of the old level
-    in each cycle is taken back."""
-    if increments is None:
-        return "0"
+    Each new level is reached over NOISE_EDGE after the pulse, since a short edge would cut the
+    time step. The levels are solved so that the share of the old level in each cycle is taken
+    back. The table is read by a file source, because ngspice searches a PWL from its start at
+    every evaluation, which tripled the run time at 27000 points."""
     increments = np.asarray(increments, float)
     share = (NOISE_AFTER + NOISE_EDGE / 2) / PERIOD
     levels = np.empty_like(increments)
@@ -83,14 +83,21 @@ def noise_source(increments, centre):
     for k in range(1, levels.size):
         change = centre + k * PERIOD + NOISE_AFTER
         points += [(change, levels[k - 1]), (change + NOISE_EDGE, levels[k])]
-    pairs = [f"{t:.7e} {v:.5e}" for t, v in points]
-    return "PWL(" + "\n+ ".join(" ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8)) + ")"
+    return "".join(f"{t:.9e} {v:.6e}\n" for t, v in points)
+
+
+def noise_file(case):
+    return f"{case.name}.noise"
+
+
+def pulse_centre():
+    return FIRST_EDGE + SAMPLE_AFTER + PULSE_RISE + 0.5 * PULSE_FLAT + 1e-12
 
 
 def deck(case, ring, beta_early, beta_late, vdd, osdi, cosim):
     """ngspice deck of the loop model: the phase-domain ring with its own pulses and strobes, the
     logic through d_cosim, and an ideal reference clock. The phase is written once a cycle."""
-    centre = FIRST_EDGE + SAMPLE_AFTER + PULSE_RISE + 0.5 * PULSE_FLAT + 1e-12
+    centre = pulse_centre()
     edge = centre - PULSE_DELAY
     temperature = " ".join(f"{number(t)} {number(value)}" for t, value in case.temperature)
     parameters = ring | {"ndiv": case.ndiv, "fref": F_REF, "tinject": centre, "beta_early": beta_early,
@@ -107,12 +114,16 @@ def deck(case, ring, beta_early, beta_late, vdd, osdi, cosim):
     levels = " ".join(f"{name}_l" for name in DRIVEN)
     loads = "\n".join(f"Cw_{name} {name}_l 0 0.15f" for name in DRIVEN)
     half = 0.5 * PERIOD
+    noise_line = "Vnoise noise 0 0"
+    if case.noise is not None:
+        noise_line = (f"Anoise %v([noise]) noise_table\n.model noise_table filesource(file=\"{noise_file(case)}\" "
+                      "amploffset=[0] amplscale=[1] timeoffset=0 timescale=1 timerelative=false amplstep=false)")
     return f"""* loop model {case.name}
 .option method=trap reltol=1e-4
 .param vdd={vdd}
 Vdd vdd 0 {vdd}
 Vtemp temp 0 PWL({temperature})
-Vnoise noise 0 {noise_source(case.noise, centre)}
+{noise_line}
 
 * REFERENCE SIDE
 Vref clk_ref 0 PULSE(0 {vdd} {number(edge - 0.5 * REF_EDGE)} {number(REF_EDGE)} {number(REF_EDGE)} {number(half - REF_EDGE)} {number(PERIOD)})
