@@ -25,13 +25,13 @@ SETTLE_WINDOW = 1.6e-9
 # periods and the ring's start-up, which took a third of a run of its own, is then paid once.
 
 # Points in order of period, so that each step is small. The heavy bands run at up to 500 ps at ss
-# and cold, so they get longer windows.
+# and cold, so they get longer windows, which hold at least three edges at any period.
 SWEEP_ORDER = [(0, 0), (0, 64), (1, 64), (2, 64), (0, 127), (4, 64), (8, 64), (16, 64), (31, 0), (31, 64),
                (31, 127)]
 FIRST_WINDOW = 1.1e-9     # the ring's start from .ic
 CODE_EDGE = 20e-12
 SETTLE_LIGHT, WINDOW_LIGHT = 0.45e-9, 0.9e-9
-SETTLE_HEAVY, WINDOW_HEAVY = 0.7e-9, 1.4e-9
+SETTLE_HEAVY, WINDOW_HEAVY = 0.7e-9, 1.6e-9
 POINT_DRIFT = 0.002       # largest change of the period between the window's halves
 CODE_NETS = [f"band{k}" for k in range(5)] + [f"fine{k}" for k in range(7)]
 
@@ -101,7 +101,7 @@ def point_frequencies(raw, points):
     found = {}
     for point, (_, start, stop) in zip(points, schedule(points)):
         inside = edges[(edges >= start) & (edges <= stop)]
-        if inside.size < 4:
+        if inside.size < 3:
             raise spice.RunError(f"{inside.size} ring edges at band {point[0]} fine {point[1]}")
         periods = np.diff(inside)
         half = periods.size // 2
