@@ -334,3 +334,49 @@ def test_band_bits_patch_rewires_band4_on_every_bank(tmp_path):
              if line.startswith("Xc")]
     assert len(banks) == 10
     assert all(bank[2:7] == ["band0", "band1", "band2", "band3", "band3"] for bank in banks)
+
+
+# STEPPED RING SWEEP
+
+def stepped_run(frequencies, stop=None):
+    import blocks
+    rows = blocks.schedule(blocks.SWEEP_ORDER)
+    time = np.arange(0, stop or rows[-1][2] + 1e-12, 0.5e-12)
+    rate = np.full_like(time, frequencies[0])
+    for (edge, _, _), frequency in zip(rows[1:], frequencies[1:]):
+        rate[time >= edge] = frequency
+    phase = 2 * math.pi * np.concatenate([[0.0], np.cumsum(rate[1:] * np.diff(time))])
+    return {"time": time, "v(ph0)": np.sin(phase), "v(ph5)": -np.sin(phase)}
+
+
+def test_stepped_sweep_reads_each_point():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import blocks
+    assert sorted(blocks.SWEEP_ORDER) == sorted(ring_fit.SWEEP_POINTS)
+    frequencies = [5.3e9 - 0.25e9 * k for k in range(len(blocks.SWEEP_ORDER))]
+    found = blocks.point_frequencies(stepped_run(frequencies), blocks.SWEEP_ORDER)
+    for point, frequency in zip(blocks.SWEEP_ORDER, frequencies):
+        assert found[point] == pytest.approx(frequency, rel=1e-4)
+    # the slowest point of the slow corner still gets three edges
+    slow = frequencies[:-1] + [1.9e9]
+    assert blocks.point_frequencies(stepped_run(slow), blocks.SWEEP_ORDER)[blocks.SWEEP_ORDER[-1]] == \
+        pytest.approx(1.9e9, rel=1e-4)
+
+
+def test_stepped_sweep_refuses_a_short_run():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import blocks
+    import spice
+    frequencies = [4e9] * len(blocks.SWEEP_ORDER)
+    with pytest.raises(spice.RunError, match="ended"):
+        blocks.point_frequencies(stepped_run(frequencies, stop=10e-9), blocks.SWEEP_ORDER)
+
+    # a ring still drifting by 2 % over the first window is refused
+    run = stepped_run(frequencies)
+    first = run["time"] < blocks.schedule(blocks.SWEEP_ORDER)[1][0]
+    rate = 4e9 * (1 + 0.02 * run["time"] / 2.1e-9)
+    phase = 2 * math.pi * np.concatenate([[0.0], np.cumsum(rate[1:] * np.diff(run["time"]))])
+    run["v(ph0)"] = np.where(first, np.sin(phase), run["v(ph0)"])
+    run["v(ph5)"] = -run["v(ph0)"]
+    with pytest.raises(spice.RunError, match="still moves"):
+        blocks.point_frequencies(run, blocks.SWEEP_ORDER)
