@@ -80,7 +80,7 @@ Registers
      - GAIN
      - 4
      - 9
-     - tracking step 2^-k LSB, 0 to 12
+     - tracking step 2^-k LSB, 0 to 12, doubled in bands 16 to 31
    * - 3
      - PW_TRIM
      - 2
@@ -110,7 +110,7 @@ Registers
 Operation
 ---------
 
-After reset the ring runs with injection off at band 16 and fine 64, and the output gate is closed. A counter of both edges of clk_div (one count for four ring cycles) drives a binary band search of four steps, then bands b, b + 1 and b + 2 are counted over 64 cycles each and the nearest is kept. The fine search sets fine[6:2] in five binary steps, centres fine[1:0] and counts once more over 128 cycles. Injection then starts, the integrator is held for 16 cycles, and the FTL steps 1/4, 1/16 and 1/64 LSB per decision, leaving each gear after four sign reversals that count only while the clk_div count is within one of target, and then 2^-k. A first-order delta-sigma modulator drives fine[6:0] on clk_mod, with a handshake from clk_ref. clk_mod is meant for the prescaler's ring/4 tap, and the transistor decks feed it clk_div, since the prescaler does not bring that tap out yet.
+After reset the ring runs with injection off at band 16 and fine 64, and the output gate is closed. A counter of both edges of clk_div (one count for four ring cycles) drives a binary band search of four steps, then bands b, b + 1 and b + 2 are counted over 64 cycles each and the nearest is kept. The fine search sets fine[6:2] in five binary steps, centres fine[1:0] and counts once more over 128 cycles. Injection then starts, the integrator is held for 16 cycles, and the FTL steps 1/4, 1/16 and 1/64 LSB per decision, leaving each gear after four sign reversals that count only while the clk_div count is within one of target, and then 2^-k. In bands 16 to 31 the tracking step is 2^-(k-1), because a fine LSB moves the ring there about half as far as in the light bands, and the slew must hold a temperature ramp. A first-order delta-sigma modulator drives fine[6:0] on clk_mod, with a handshake from clk_ref. clk_mod is meant for the prescaler's ring/4 tap, and the transistor decks feed it clk_div, since the prescaler does not bring that tap out yet.
 
 Lock asserts when over 64 decisions early and late differ by at most 8 and the clk_div count is within one of target, and out_en then opens the gate, which retimes it onto whole cycles. Lock drops only after two windows in a row miss wider limits (early and late more than 48 apart, or a count more than two off).
 

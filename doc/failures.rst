@@ -45,8 +45,11 @@ Open: lor run not in lock
 Swapped band bits cannot fail lock time
    With band2 and band3 swapped the model still locked at N = 14, 16 and 18 within 4.35 to 4.54 µs at tt. The binary search, the choice among bands b to b + 2 and the fine range absorb any swapped pair. The band fault instead wires band4's switch to the band3 net, which leaves a gap of about 3.1 to 3.8 GHz at tt, where N = 14 never locks.
 
-Open: tracking bandwidth above 2 MHz
-   With the reset gain k = 9 and the phase spread of a model run that carries no random noise, the weaker late side of the injection gives 2.35 MHz at tt and 2.45 MHz at ss (N = 18). A noiseless spread is small, so the bang-bang gain it gives is large. Open: the model run must carry the ring's estimated random phase noise, after which the gain is chosen again.
+Tracking bandwidth from a noiseless model run
+   With the reset gain k = 9 the linearised tracking loop read 1.77 MHz at tt, 2.45 MHz at ss and 2.37 MHz at ff (N = 18, model, clean-clone CI run). The model run carried no random noise, so the phase spread at the detector was only the modulator's 0.26 to 0.54 ps and the bang-bang gain read three to four times too high. Every model run now carries a seeded phase noise from the jitter estimate's ring, reference and pulse generator sources at the corner, and a noiseless twin of the ring on the same codes gives the wander term. The spread at tt rose to 1.63 to 1.65 ps and the bandwidth fell to 0.37 to 0.45 MHz (model, first noisy run at tt).
+
+Tracking slew in the heavy bands at ff
+   temp_ramp lost 40078 reference cycles at ff, all at N = 14 (band 26) and in both directions, while N = 18 lost none. The fine code stayed between 62 and 76, so nothing railed. Band 26 has a fine LSB of 0.080 %, so the 165 °C ramp asks for 25.5 LSB in 100 µs, half the slew of the tracking gear at k = 9. Windows of 56 decisions on one side then came twice in a row and dropped the lock flag, which cannot return under the ramp because it needs a balance within 8, and after 1024 cycles a new band search slipped the ring. The tracking step now doubles in bands 16 to 31, where a fine LSB moves the ring about half as far (rtl/ftl_integrator.sv). Both ff ramps at N = 14 then lost no cycle (model runs at ff with a white stand-in noise of 0.025 rad a cycle).
 
 Transistor run length
    Ten reference cycles of the whole deck took over 30 minutes of wall time while two such runs shared the machine with other work. Alone, the deck runs at 15 s of CPU a nanosecond at 1 ps. The loop bench now makes one transistor run, whose start shows both the count and the sign of the correction, at a 1.25 ps step bound (200 steps a ring cycle).
@@ -89,6 +92,12 @@ Behavioural model
 
 Ring bias noise
    The first jitter estimate put the ring term at 5.3 to 6.1 ps rms against a 1.2 ps budget, almost all of it from the ring supply. The bias loop ran its mirror at about 5 µA, and its current noise was copied 37.5:1 onto the 300-fin header with a pole near 17 MHz, inside the injection bandwidth. Every loop device is now 32 times its trimmed size at the same current density (300:256 mirror, about 158 µA a branch, 0.22 mW more), and the header gate's filter is 60 pF. The estimate's ring term at tt fell to 1.23 ps (schematic, jitter module run at tt). An RC between the loop and the header gate made it worse, since the resistor's noise reaches a 2 mS gate, and a larger capacitor alone slowed start-up to 0.5 to 1.4 µs.
+
+Long PWL source in the loop model
+   The first noisy ramp runs took 3.7 s of CPU a microsecond against 1.2 s without the noise. ngspice searches a PWL source from its first point at every evaluation, and the noise input held 55000 points. The noise is now read by a file source, and a 20 µs run took 1.2 s a microsecond again (model, ff).
+
+Detector flips slow the model run
+   Each flip of a detector decision drove the step down to 0.03 ps for about 35 steps, because the hold node swung a full volt in 4 ps. The hold equations now carry a scale of 1e-3 at the same time constant, and the pulse, the strobe and the noise input no longer put short-edged breakpoints into every cycle. A flip costs about ten steps.
 
 OpenVAF keyword
    ``edge`` is a keyword in OpenVAF, so the slope parameter is named ``slope``.

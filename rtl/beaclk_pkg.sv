@@ -25,10 +25,12 @@ package beaclk_pkg;
   localparam int TRACK_TIMEOUT    = 1024;      // cycles without lock before a new band search
   localparam int RAIL_CYCLES      = 64;
   localparam int LOCK_BALANCE     = 8;
-  // Lock drops only at 56 of 64 decisions on one side, because the last gear
-  // takes tens of decisions to remove what the 1/64 LSB gear leaves, and the
-  // decisions lean one way for a window at a time meanwhile.
-  localparam int UNLOCK_BALANCE   = 48;
+  // Lock drops only at 61 of 64 decisions on one side. The last gear takes tens
+  // of decisions to remove what the 1/64 LSB gear leaves, and under the ring's
+  // own noise the slow tracking loop wanders by a ps for hundreds of cycles, so
+  // the decisions lean one way for a window at a time while the ring holds lock.
+  // A ring that slips is caught by the count test.
+  localparam int UNLOCK_BALANCE   = 56;
   localparam int LOCK_COUNT_ERR   = 1;
   localparam int UNLOCK_COUNT_ERR = 2;
 
