@@ -145,14 +145,20 @@ Measured figures
      - 49.40 to 50.93 %
      - osc bench, CI run, transistors
    * - Lock from reset, band search included
-     - 4.57 µs at tt, 4.38 µs at ss, 4.51 µs at ff (worst of N = 14, 16, 18)
-     - model bench, CI run, model
+     - 4.51 µs at tt, 4.57 µs at ss, 4.57 µs at ff (worst of N = 14, 16, 18, four start phases each)
+     - model bench at each corner, model with the estimated ring and reference noise
    * - Tracking-loop unity gain and phase margin
-     - 1.77 MHz and 77° at tt, 2.45 MHz and 71° at ss, 2.37 MHz and 73° at ff
-     - model bench, CI run, model
+     - 0.53 MHz and 86° at tt, 0.72 MHz and 85° at ss, 0.63 MHz and 86° at ff (worst N)
+     - model bench at each corner, model with the estimated ring and reference noise
+   * - Phase spread at the detector in tracking
+     - 1.53 to 1.60 ps at ff over N (model); 0.26 to 0.54 ps in the earlier noiseless runs
+     - model bench at ff, model with the estimated ring and reference noise
+   * - Reference cycles with lock low or a slip, temperature ramped between -40 and 125 °C in 100 µs
+     - none at tt, ss and ff (N = 14 and 18, both directions); at ff and N = 14 the fine code moved from 66 to 92 rising and from 56 to 32 falling
+     - model bench at each corner, model with the estimated ring and reference noise
    * - Random jitter, 10 kHz to 125 MHz
-     - 1.45 ps at tt, 1.64 ps at ss, 1.32 ps at ff (estimate, worst N; the ring term is 1.2 to 1.5 ps)
-     - model bench, CI run, model with transistor sensitivities and device noise
+     - 1.41 ps at tt, 1.69 ps at ss, 1.34 ps at ff (estimate, worst N; the ring term is 1.1 to 1.5 ps)
+     - model bench at each corner, model with transistor sensitivities and device noise
    * - Detector balance against the injection's neutral point
      - +12.7 ps at tt and -40 °C
      - inject bench, transistors

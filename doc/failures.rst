@@ -51,6 +51,9 @@ Tracking bandwidth from a noiseless model run
 Tracking slew in the heavy bands at ff
    temp_ramp lost 40078 reference cycles at ff, all at N = 14 (band 26) and in both directions, while N = 18 lost none. The fine code stayed between 62 and 76, so nothing railed. Band 26 has a fine LSB of 0.080 %, so the 165 °C ramp asks for 25.5 LSB in 100 µs, half the slew of the tracking gear at k = 9. Windows of 56 decisions on one side then came twice in a row and dropped the lock flag, which cannot return under the ramp because it needs a balance within 8, and after 1024 cycles a new band search slipped the ring. The tracking step now doubles in bands 16 to 31, where a fine LSB moves the ring about half as far (rtl/ftl_integrator.sv). Both ff ramps at N = 14 then lost no cycle (model runs at ff with a white stand-in noise of 0.025 rad a cycle).
 
+Lock dropped under the ring's noise
+   With the estimated noise in the model, the falling ff ramps still lost 184 cycles at N = 14 and 64 at N = 18, with no slip and no rail. Each was one drop of the lock flag at 82 °C and 116 °C, where the mean phase had wandered to -0.7 and -1.0 ps for a few hundred cycles against a spread of 1.6 ps. The tracking loop, at 0.4 to 0.6 MHz, is slow enough to lean one way that long, and two windows of 56 decisions on one side then met the unlock test. Lock now drops at 61 of 64 decisions on one side (UNLOCK_BALANCE = 56), and a ring that slips is still caught by the count test. The ff ramps then lost no cycle, and the logic bench still passed its 75 checks (model bench at ff, logic bench).
+
 Transistor run length
    Ten reference cycles of the whole deck took over 30 minutes of wall time while two such runs shared the machine with other work. Alone, the deck runs at 15 s of CPU a nanosecond at 1 ps. The loop bench now makes one transistor run, whose start shows both the count and the sign of the correction, at a 1.25 ps step bound (200 steps a ring cycle).
 

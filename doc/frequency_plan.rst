@@ -78,7 +78,7 @@ The ring is current-starved from a header whose current follows 1/R (a weak-inve
 What this does to the plan:
 
 - Coverage of 3.3 to 4.7 GHz, the band step (at most 3.44 % against 3.5 %), the overlap (at least 8.35 % against 4 %) and the fine range (at least 9.69 % against about 9.5 %) hold at all six points.
-- The band drift from -40 to 125 °C is up to 2.12 %, against the 1.5 % budget of DR1. Low bands are device-limited and slow down when hot, while high bands are current-limited and speed up, so trimming the bias slope only moves the error between them. With the measured drift, the plan's rule for the fine range (twice the drift plus half the largest step plus a count of 0.9 % plus 1 %) asks for 2 × (2.12 + 1.72 + 0.9 + 1) = 11.5 %, and the smallest measured fine range is 9.69 % (ff, 125 °C), so the rule is missed by about 1.8 %. The temp_ramp row of the model will show whether a band hop is needed, as the plan's fallback.
+- The band drift from -40 to 125 °C is up to 2.12 %, against the 1.5 % budget of DR1. Low bands are device-limited and slow down when hot, while high bands are current-limited and speed up, so trimming the bias slope only moves the error between them. With the measured drift, the plan's rule for the fine range (twice the drift plus half the largest step plus a count of 0.9 % plus 1 %) asks for 2 × (2.12 + 1.72 + 0.9 + 1) = 11.5 %, and the smallest measured fine range is 9.69 % (ff, 125 °C), so the rule is missed by about 1.8 %. The temp_ramp row of the model shows that no band hop is needed. Ramped between -40 and 125 °C in 100 µs at ff, where the drift in fine LSB is largest, the fine code at N = 14 moved from 66 to 92 rising (band 26) and from 56 to 32 falling (band 28), and no cycle had lock low (model bench at ff with the estimated ring and reference noise). The limit there is the tracking slew, not the fine range, which is why the tracking step doubles in bands 16 to 31.
 - The fine LSB at the fastest band is 0.13 to 0.22 %, against about 0.1 %. The coarse range must be about 2.3× wide to cover the corner spread, so the same fine bank gives a larger LSB there. This raises the modulator's quantisation term in the jitter and spur budgets.
 - The ring with its bias draws 196 µA at 4 GHz at tt and 25 °C (0.14 mW), far below the 4.2 mW of the power budget. The ring's phase noise must therefore come from measured sensitivities, not from the power budget.
 - The ring swings only to its starved supply, about 0.43 V. With that swing the phase buffer's output reaches 0.68 V at 6.1 GHz at ff and 125 °C, and it is the phase buffer, not the prescaler, that limits prescaler_headroom (1.145 against 1.1). Re-centring the phase buffer's input threshold is the next step.

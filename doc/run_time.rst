@@ -6,7 +6,7 @@ CI runs ``signoff run signoff/beaclk.toml`` whole, and every bench prints its ow
 Benches in CI
 -------------
 
-CPU of each bench in the clean-clone run of ``.ci/run`` on the committed sources (eight cores, all benches side by side).
+CPU of each bench in the clean-clone run of ``.ci/run`` on the committed sources (eight cores, all benches side by side), before the model bench was cut.
 
 .. list-table::
    :header-rows: 1
@@ -32,7 +32,40 @@ CPU of each bench in the clean-clone run of ``.ci/run`` on the committed sources
      - about 20 s
      - 0.3 core-minutes
 
-That is about 272 core-minutes in all, over the plan's 240. The model bench's block fit (36 minutes a corner) is the place to cut: it sweeps every band end at both temperatures on the transistor ring. The whole CI run took 55 minutes of wall time on eight cores.
+That is about 272 core-minutes in all, over the plan's 240. The whole CI run took 55 minutes of wall time on eight cores.
+
+Model bench after the cut
+-------------------------
+
+The model bench was cut from about 70 to about 32 CPU-minutes a corner, which is still over the 25 minutes that the CI budget leaves it. The figures below are from ``signoff sim`` runs of the bench alone at each corner, two ngspice runs at a time, on a machine that other runs kept fully loaded, so they read higher than a quiet machine would give.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - What it runs
+     - CPU at ff
+   * - fit
+     - one stepped ring run at each temperature end (11 codes each), and at N = 14, 16 and 18 a settled ring, the pulse delay, a base run and four single injections
+     - 785 s (570 s at ss, 711 s at tt)
+   * - jitter estimate
+     - two kick runs of the ring, pulse generator and buffer edges, and the held-bias noise decks
+     - 592 s (502 s at ss, 420 s at tt)
+   * - loop
+     - twelve lock runs of 6 µs (three of them 20 µs, for the tracking figures) and four temperature ramps of 109 µs, each with seeded noise
+     - 545 s
+   * - model bench in all
+     -
+     - 1922 s, or 32 minutes (1835 s in an earlier run of the same sources)
+
+The cuts, each checked against the runs it replaced:
+
+- The ring sweep steps the codes through one run at each temperature end. It agreed with the 22 separate runs of the CI run within 0.04 % at every point at tt, and took about 400 s of CPU against their 1420 s.
+- The injections start from a 3.2 ns settled ring, probe the neutral point with two shots instead of three, and stop at 2.1 ns.
+- The kicks of the jitter estimate are 3.6 periods apart instead of 4.6.
+- The loop model draws its pulse and strobe from time instead of from sources, reads its noise from a file, and scales its detector's hold equations, which took a flip of the decision from about 35 time steps to about 10. The tracking record is 12 µs, and the wander below its lowest resolved frequency is extended as 1/f.
+
+The four temperature ramps are 437 µs of the 560 µs of loop time, and the row needs all of them. The next cuts would be fewer kicks (16 would save about 150 s, with a coarser sensitivity function) and fewer shots at N = 16.
 
 The band-bits fault reruns the model bench at every corner, about 200 core-minutes, so it runs only with ``--release``.
 
