@@ -56,7 +56,7 @@ The model bench was cut from about 70 to about 32 CPU-minutes a corner, which is
      - 545 s
    * - model bench in all
      -
-     - 1922 s, or 32 minutes (1835 s in an earlier run of the same sources)
+     - 1922 s, or 32 minutes (1835 s in the run before the unlock change)
 
 The cuts, each checked against the runs it replaced:
 
