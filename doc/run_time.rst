@@ -47,16 +47,16 @@ The model bench was cut from about 70 to about 32 CPU-minutes a corner, which is
      - CPU at ff
    * - fit
      - one stepped ring run at each temperature end (11 codes each), and at N = 14, 16 and 18 a settled ring, the pulse delay, a base run and four single injections
-     - 785 s (570 s at ss, 711 s at tt)
+     - 785 s (570 s at ss, 658 s at tt)
    * - jitter estimate
      - two kick runs of the ring, pulse generator and buffer edges, and the held-bias noise decks
-     - 592 s (502 s at ss, 420 s at tt)
+     - 592 s (502 s at ss, 463 s at tt)
    * - loop
      - twelve lock runs of 6 µs (three of them 20 µs, for the tracking figures) and four temperature ramps of 109 µs, each with seeded noise
-     - 545 s
+     - 545 s (587 s at tt)
    * - model bench in all
      -
-     - 1922 s, or 32 minutes (1835 s in the run before the unlock change)
+     - 1922 s, or 32 minutes (1835 s in the run before the unlock change, 1709 s at tt)
 
 The cuts, each checked against the runs it replaced:
 
