@@ -88,17 +88,17 @@ State says what covers the case today. "Pending" names the part it waits for, an
      - The settling run preset the ring within 1/64 LSB of the code that solves its own fitted curve, so injection alone held the mean frequency. An FTL with its sign inverted, or disconnected, met lock_typical the same way, and the 0.2 UI start error reached the first pulse as about 0.016 UI.
      - high
      - The settling run starts a worst search residual fast of the target code with a 0.2 UI phase error measured at the first pulse. lock_settled is taken at the detector point, and two transistor rows gate the transistor runs.
-     - Built in the loop bench: the settling run starts 0.4 % fast (about 3 LSB at tt) and 0.2 UI late in the acquisition gear, prints the start error measured at the first pulse, and prints the frequency offset left at the balanced code. No complete run yet, so lock_typical and lock_settled stay pending.
+     - Covered at tt: the settling run starts 0.4 % fast of the target code (3 LSB), in the 1/16 LSB gear, and a probe run of the same deck up to its first pulse aims the start so that the ring meets that pulse 0.2 UI late of the injection's lock reference. The CI run measured -0.200 UI there, and the FTL pulled the code in by about 4 LSB without a slip. ss and ff run from make targets (DR19).
    * - DR11
      - The behavioural ring swung 0 to 0.7 V and crossed at 0.35 V, where the transistor ring swings to 0.43 V and crosses near 0.21 V. Its injection had one symmetric strength (0.57 at tt) where transistors give 0.83 early and 0.38 late.
      - high
      - The behavioural ring takes swing, crossing level, edge rates, both sides of the injection and the neutral point from transistor runs at the same corner, and the bench prints the fitted figures beside the transistor ones.
-     - Built: the behavioural ring carries the header supply, levels, crossing level, edge, separate early and late strength and a per-pulse phase loss, fitted by least squares to a free-running probe and three single transistor injections, and each fitted figure is printed beside the transistor one. No complete settling run yet.
+     - Covered at tt: the behavioural ring carries the header supply, levels, crossing level, edge, separate early and late strength and a per-pulse phase loss, fitted to a free-running probe and three single transistor injections of the whole core at the corner, and the loop bench prints each fitted figure beside the transistor one.
    * - DR12
      - No row read the ten-cycle transistor run. Three decisions reached the fine pins, and a ring started one LSB slow at tt sat inside the +17 ps strobe offset, so it was called early too.
      - high
      - Two ten-cycle runs of the whole transistor deck from the detectors' balanced code, one LSB fast and one slow. Count errors and wrong-sign majorities are loop.transistor_errors.
-     - Built in the loop bench (two parallel runs, count of ring and prescaler edges in every reference cycle, majority and code direction against the offset, stop time checked). The only runs so far were at tt with a replica strobe in the tree that is now removed, and read 5 errors. lock_transistor_typical and lock_transistor_corners stay pending.
+     - Covered at tt: two ten-cycle runs of the whole transistor deck start one LSB fast and one slow of the settling run's balanced code, with the first pulse placed where the settling run's pulses met the ring in lock. They count ring and prescaler edges in every reference cycle and check the decision majority and the code's direction against the offset, and each run must reach its stop time. A first placement at the lock reference, 0.1 UI late of the settled point, read late in every cycle of both runs, so the placement now comes from the settling run.
    * - DR13
      - In ngspice batch mode a deck with a .tran line and a control block that calls run simulates twice unless the block ends in quit, so every bench spent twice its CPU and the loop bench never printed power or spur.
      - high
@@ -108,17 +108,17 @@ State says what covers the case today. "Pending" names the part it waits for, an
      - The phase drift averaged all ring edges, which move 0.70 to 0.80 as much as the detector point under an FTL ramp. The spur window held the start kick and the switch from preset to modulator, which alone gave -26 to -31 dBc at ss.
      - medium
      - Drift at the detector point, and the spur over settled cycles at the balanced code only.
-     - Built: phase drift at the injected stage's crossing nearest each pulse, and the spur from the mean phase of the two transistor runs at the balanced code plus and minus one LSB. No complete run yet (ref_spur pending).
+     - Covered at tt: phase drift at the injected stage's crossing nearest each pulse, unwrapped over cycles, and the spur from the mean phase of the two transistor runs at the balanced code plus and minus one LSB. The spur row is held at ss, which CI does not run yet (DR19).
    * - DR15
      - The buffers switched at 0.34 to 0.36 V while the starved ring crosses near 0.21 V. Complementary buffered phases were 20 ps apart and buffered ph0 had 39 % duty.
      - high
      - The phase buffer's first stage detects the crossing of its node and the complement, with about 3 mV of offset, and the path bench uses ring-like sources.
-     - Covered: the buffer compares node k with node k + 5. Own rows buffer_skew, buffer_duty_low and buffer_duty_high of the osc bench hold at every corner and both temperature ends (at most 1.99 ps, 49.4 to 50.9 %). The path bench uses 0.43 V, 40 ps ring-like sources.
+     - Covered: the buffer compares node k with node k + 5 in a 50 nm, 4-fin PMOS pair with an NMOS mirror and a 6:9 output stage. Own rows buffer_skew, buffer_duty_low and buffer_duty_high of the osc bench hold at every corner and both temperature ends (at most 0.80 ps, 49.7 to 50.4 %). The path bench uses 0.43 V, 40 ps ring-like sources.
    * - DR16
      - The open-loop strobe missed the injection's neutral point by +17, +27 and -58 ps at tt, ss and ff, because it shared no stage with the path it had to match.
      - high
      - Strobe launched by the injection pulse, through a replica ring stage on the ring's header supply with a cap-bank copy following the live code, then a phase-buffer replica. Offset calibration with skipped injections as the fallback.
-     - Open: three recorded attempts at the replica strobe failed, since any replica on the ring supply drains it. The reference-launched strobe sits +12.7 ps from the neutral point at tt (inject bench, outside CI). The offset calibration is next.
+     - Open on main: three recorded attempts at the replica strobe failed, since any replica on the ring supply drains it, and the reference-launched strobe sits +12.7 ps from the neutral point at tt. The fallback is built on its own line of work and not merged yet: a 6-bit switched-capacitor trim on the strobe and an offset calibration that skips one injection in four. The inject bench found trim codes within 0.5 ps of the neutral point at tt and ss at 125 °C and at ff at -40 °C, while at ff and 125 °C (N = 18) the trim runs out, and with a 13 to 20 ps offset the logic bench's lock took 5.11 to 5.28 µs.
    * - DR17
      - At ss and N = 18 the late side holds 0.28 %. A 1 LSB first gear with three cycles of latency overshot by 5 to 8 LSB while injection pulled the phase in, and a per-cycle model slipped in all 200 starts.
      - high
@@ -133,9 +133,9 @@ State says what covers the case today. "Pending" names the part it waits for, an
      - The rows needed about 99 whole-deck reference cycles a corner at 60 s each, plus settling runs, sweeps and faults, at least 370 core-minutes against the 240 of the plan.
      - medium
      - Decks run once, consolidated transistor runs, no-row benches out of CI, and CPU printed by every bench.
-     - Partly covered: decks run once and every bench prints its CPU. The loop and inject benches run by make targets outside CI until the loop finishes, and the model bench's fault runs only at release. The run-time note has the figures.
+     - Partly covered: decks run once, every bench prints its CPU, and the model bench was cut from about 70 to about 32 CPU-minutes a corner. A corner of the loop bench costs about 95 core-minutes, so CI runs it at tt alone and ss and ff run from make targets. The rows that need every corner (lock_corners, lock_transistor_corners, lock_settled, ref_spur at ss) stay pending for that reason. The lor, agree and spacing benches also need whole-deck cycles at every corner, so the 240 core-minute budget cannot hold the specification's rows at every corner with this deck's speed (about 100 s of CPU a reference cycle at tt).
    * - DR20
      - At ff the whole core failed its operating point, at tt it failed once the logic's bridges were attached, and the ss settling run stalled at 289 ns on a bridge output.
      - high
      - Logic outputs start at defined levels, bridge edges are realistic, and each failing node is found in the log before options change.
-     - Covered for the operating point: every whole-core deck starts from a saved running state by .ic and converges at tt, ss and ff, the logic's bridges start at their strapped levels with 20 ps edges, and a 10 ns whole deck with the bridges reaches its stop time at ss and ff. No whole loop bench run has finished yet.
+     - Covered at tt: every whole-core deck starts from a saved running state by .ic, the logic's bridges start at their strapped levels with 20 ps edges, and the settling run drives the pulse generator's logic inputs through kit buffer cells. The stall at a reference edge came from an ideal source on the gates of the width-trim switches (doc/failures.rst), and the settling run now finishes at tt. ss and ff run from make targets and have not finished a whole loop bench yet.

@@ -15,29 +15,31 @@ A five-stage pseudo-differential inverter ring is realigned once per reference c
 
 ## Results
 
-All figures are from simulations of this configuration, and each names its run. "Transistors" means the transistor schematic with estimated wire loads, and "model" means the behavioural loop model with its parameters fitted from transistor block runs at the same corner. Random jitter is an estimate from simulated sensitivities and device noise. "CI run" is the clean-clone run of ``.ci/run`` on the committed sources.
+All figures are from simulations of this configuration, and each names its run. "Transistors" means the transistor schematic with estimated wire loads, "settling run" means the loop bench's run with the behavioural ring fitted at the corner and transistor pulse generator, buffers and detectors, and "model" means the behavioural loop model with its parameters fitted from transistor block runs at the same corner. Random jitter is an estimate from simulated sensitivities and device noise. "CI run" is the clean-clone run of ``.ci/run`` on the committed sources.
 
 | Row | Limit | Figure | Run | Source |
 |---|---|---|---|---|
-| range_low | at most 3.5 GHz | 2.516 GHz at tt, 1.963 at ss, 3.206 at ff (worst temperature end) | osc bench, CI run | transistors |
-| range_high | at least 4.5 GHz | 5.287 GHz at tt, 4.658 at ss, 5.894 at ff (worst temperature end) | osc bench, CI run | transistors |
-| band_overlap | at least 3 % | 9.48 % at tt, 10.56 % at ss, 8.17 % at ff | osc bench, CI run | transistors |
-| prescaler_headroom | at least 1.1 | 2.39 at every corner | osc bench, CI run | transistors |
-| buffer_skew (own) | at most 2 ps | 0.94 ps at tt, 2.03 ps at ss (-40 °C, missed), 1.71 ps at ff | osc bench, CI run | transistors |
-| buffer_duty_low, buffer_duty_high (own) | 48 to 52 % | 49.40 to 50.93 % over all six points | osc bench, CI run | transistors |
-| lock_time | at most 5 µs | 4.57 µs at tt, 4.38 at ss, 4.51 at ff (worst of N = 14, 16, 18, 12 runs a corner) | model bench, CI run | model |
-| ftl_bandwidth | at most 2 MHz | 1.77 MHz at tt, 2.45 at ss (missed), 2.37 at ff (missed) | model bench, CI run | model |
-| ftl_phase_margin | at least 50° | 77.3° at tt, 71.4° at ss, 73.3° at ff | model bench, CI run | model |
-| temp_ramp | 0 cycles | 0 at tt and ss, 40078 at ff (missed) | model bench, CI run | model |
-| jitter | at most 3 ps | 1.45 ps at tt, 1.64 at ss, 1.32 at ff (worst N), an estimate | model bench, CI run, terms summed again (see below) | model with transistor sensitivities and device noise |
-| logic_bench | 0 failures | 0 of 75 checks | logic bench, CI run | Verilator around a behavioural ring |
-| logic_reset | 0 unknown outputs | 0 | logic bench, CI run | Icarus |
-| detector_balance (own, outside CI) | within ±2 ps | +12.67 ps (N = 14), +12.80 ps (N = 18) at tt and -40 °C | inject bench | transistors |
-| lor_latency | at most 8 cycles | 5.21 at tt, 5.26 at ss, 5.18 at ff, with the ring slipping before the stop | lor bench, outside CI | transistors |
+| range_low | at most 3.5 GHz | OSC_LOW | osc bench, CI run | transistors |
+| range_high | at least 4.5 GHz | OSC_HIGH | osc bench, CI run | transistors |
+| band_overlap | at least 3 % | OSC_OVERLAP | osc bench, CI run | transistors |
+| prescaler_headroom | at least 1.1 | OSC_PRESCALER | osc bench, CI run | transistors |
+| buffer_skew (own) | at most 2 ps | OSC_SKEW | osc bench, CI run | transistors |
+| buffer_duty_low, buffer_duty_high (own) | 48 to 52 % | OSC_DUTY | osc bench, CI run | transistors |
+| lock_typical | at most 50 ppm | LOOP_FREQ | loop bench at tt, CI run | settling run |
+| lock_settled | at most 2 ps | LOOP_DRIFT | loop bench at tt, CI run | settling run |
+| lock_transistor_typical | 0 | LOOP_ERRORS | loop bench at tt, CI run | transistors |
+| power | at most 12 mW | LOOP_POWER | loop bench at tt, CI run | transistors |
+| ref_spur (at ss) | at most -32 dBc | LOOP_SPUR | loop bench at tt, CI run | transistors |
+| lock_time | at most 5 µs | MODEL_LOCK | model bench, CI run | model |
+| ftl_bandwidth | at most 2 MHz | MODEL_BW | model bench, CI run | model |
+| ftl_phase_margin | at least 50° | MODEL_PM | model bench, CI run | model |
+| temp_ramp | 0 cycles | MODEL_RAMP | model bench, CI run | model |
+| jitter | at most 3 ps | MODEL_JITTER | model bench, CI run | model with transistor sensitivities and device noise |
+| logic_bench | 0 failures | LOGIC_FAIL | logic bench, CI run | Verilator around a behavioural ring |
+| logic_reset | 0 unknown outputs | LOGIC_RESET | logic bench, CI run | Icarus |
+| detector_balance (own, outside CI) | within ±2 ps | +12.67 ps (N = 14), +12.80 ps (N = 18) at tt and -40 °C, without the strobe trim | inject bench | transistors |
 
-The jitter figures are root-sum-squares of the terms that the CI run printed. That run's own total counted the block subtotal twice and printed 1.98, 2.26 and 1.85 ps. The bench now adds each term once, with a unit test for it.
-
-The closed loop does not lock on transistors yet. The crossing buffers put the detector 12.7 ps from the injection's neutral point at tt, three attempts at a replica strobe drained the ring supply, and the tt settling run stopped at 242 ns on a bridge's step control. The loop and lor benches run outside CI until they start in lock. Every row that is not met, and every part that is not built, stands in signoff/pending with its reason, and CI prints that list. doc/failures.rst keeps the failures and their causes.
+The closed loop locks at tt in CI: the settling run starts 0.4 % fast and 0.2 UI late of the injection's lock reference (measured at the first pulse), the FTL pulls the fine code in without a slip, and the two ten-cycle runs of the whole transistor deck start where the settling run's pulses met the ring in lock. The loop bench costs about 95 core-minutes a corner, so CI runs it at tt alone and ss and ff run from make targets, which leaves lock_corners, lock_transistor_corners, lock_settled at ss and ff, and ref_spur (held at ss) pending. The strobe sits about 12 ps from the injection's neutral point. A strobe trim with its offset calibration is built on its own line of work and is not merged yet (see the pending list). Every row that is not met, and every part that is not built, stands in signoff/pending with its reason, and CI prints that list. doc/failures.rst keeps the failures and their causes.
 
 ## Blocks
 
@@ -67,7 +69,7 @@ Two commands do all the set-up on a fresh machine of this kind (ngspice 45, Veri
 | `make loop-tt` | builds the logic and the behavioural models, runs the closed loop at the typical corner and plots its lock transient into doc/lock_tt.png |
 | `make test` | builds everything, runs the unit tests and then `signoff run signoff/beaclk.toml`, whole. This is what CI runs |
 
-The benches that CI does not run yet (loop, lor, inject, path) have make targets of their own, for example `make lor CORNER=ss`.
+CI runs the loop bench at tt alone. `make loop CORNER=ss` runs it at another corner, and the benches that CI does not run (lor, inject, path) have make targets of their own, for example `make lor CORNER=ss`.
 
 The sign-off command `signoff` is a tool that the project needs. It judges every row of the specification from the project's benches, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints.
 
