@@ -240,24 +240,25 @@ quit
 # The ring with its phase buffers, each buffer loaded as in the core (a detector input, a
 # prescaler clock input and the output gate's input), with injection off and the codes held.
 
-def sweep_deck(setting, band, fine):
-    codes = [f"band{k}" for k in range(5)] + [f"fine{k}" for k in range(7)]
-    levels = [(band >> k) & 1 for k in range(5)] + [(fine >> k) & 1 for k in range(7)]
-    sources = "\n".join(f"V{name} {name} 0 {'{vdd}' if level else '0'}" for name, level in zip(codes, levels))
-    buffers = "\n".join(f"Xbuf{k} ph{k} ph{(k + 5) % 10} bph{k} vdd 0 phase_buf\n"
-                         f"Ndp{k} vdd bph{k} vdd vdd pmos_rvt l=20n nfin=4\n"
-                         f"Ndn{k} 0 bph{k} 0 0 nmos_rvt l=20n nfin=3\n"
-                         f"Ndd{k} 0 bph{k} 0 0 nmos_lvt l=40n nfin=2\n"
-                         f"Cg{k} bph{k} 0 {{{GATE_INPUT}*cap_scale}}\n"
-                         f"Cw{k} bph{k} 0 {{0.15f*cap_scale}}" for k in range(10))
-    return f"""* ring sweep band {band} fine {fine}
-{spice.head(setting)}.include "{spice.ROOT}/netlists/ring_osc.sp"
+def loaded_buffers():
+    return "\n".join(f"Xbuf{k} ph{k} ph{(k + 5) % 10} bph{k} vdd 0 phase_buf\n"
+                     f"Ndp{k} vdd bph{k} vdd vdd pmos_rvt l=20n nfin=4\n"
+                     f"Ndn{k} 0 bph{k} 0 0 nmos_rvt l=20n nfin=3\n"
+                     f"Ndd{k} 0 bph{k} 0 0 nmos_lvt l=40n nfin=2\n"
+                     f"Cg{k} bph{k} 0 {{{GATE_INPUT}*cap_scale}}\n"
+                     f"Cw{k} bph{k} 0 {{0.15f*cap_scale}}" for k in range(10))
+
+
+def ring_deck(setting, title, sources, nets, stop, step, head=""):
+    """The ring with its loaded buffers behind the code sources, free-running from a kicked start."""
+    return f"""* {title}
+{spice.head(setting)}{head}.include "{spice.ROOT}/netlists/ring_osc.sp"
 Vdd vdd 0 {{vdd}}
 {sources}
-Xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 0 vdd {" ".join(codes)} vring vdd 0 ring_osc
-{buffers}
+Xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 0 vdd {" ".join(nets)} vring vdd 0 ring_osc
+{loaded_buffers()}
 .ic v(ph0)=0 v(ph5)={{vdd}} v(ph6)={{vdd}} v(ph1)=0
-.tran {STEP} 3.2n
+.tran {step} {stop}
 .control
 run
 rusage all
@@ -266,6 +267,13 @@ quit
 .endc
 .end
 """
+
+
+def sweep_deck(setting, band, fine):
+    codes = [f"band{k}" for k in range(5)] + [f"fine{k}" for k in range(7)]
+    levels = [(band >> k) & 1 for k in range(5)] + [(fine >> k) & 1 for k in range(7)]
+    sources = "\n".join(f"V{name} {name} 0 {'{vdd}' if level else '0'}" for name, level in zip(codes, levels))
+    return ring_deck(setting, f"ring sweep band {band} fine {fine}", sources, codes, "3.2n", STEP)
 
 
 def ring_frequency(data):

@@ -112,7 +112,7 @@ Operation
 
 After reset the ring runs with injection off at band 16 and fine 64, and the output gate is closed. A counter of both edges of clk_div (one count for four ring cycles) drives a binary band search of four steps, then bands b, b + 1 and b + 2 are counted over 64 cycles each and the nearest is kept. The fine search sets fine[6:2] in five binary steps, centres fine[1:0] and counts once more over 128 cycles. Injection then starts, the integrator is held for 16 cycles, and the FTL steps 1/4, 1/16 and 1/64 LSB per decision, leaving each gear after four sign reversals that count only while the clk_div count is within one of target, and then 2^-k. In bands 16 to 31 the tracking step is 2^-(k-1), because a fine LSB moves the ring there about half as far as in the light bands, and the slew must hold a temperature ramp. A first-order delta-sigma modulator drives fine[6:0] on clk_mod, with a handshake from clk_ref. clk_mod is meant for the prescaler's ring/4 tap, and the transistor decks feed it clk_div, since the prescaler does not bring that tap out yet.
 
-Lock asserts when over 64 decisions early and late differ by at most 8 and the clk_div count is within one of target, and out_en then opens the gate, which retimes it onto whole cycles. Lock drops only after two windows in a row miss wider limits (early and late more than 48 apart, or a count more than two off).
+Lock asserts when over 64 decisions early and late differ by at most 8 and the clk_div count is within one of target, and out_en then opens the gate, which retimes it onto whole cycles. Lock drops only after two windows in a row miss wider limits (early and late more than 56 apart, or a count more than two off).
 
 A search that ends at band 0 or 31 off target, or a fine code held at a rail for 64 cycles, sets cal_fail, keeps the gate closed and freezes the codes. A watchdog in clk_div blocks injection once a reference edge is overdue and flags lor after about five reference periods. lock and out_en fall at once, lor is held until clk_ref acknowledges it, and the restart is from tracking with the held codes if they were valid, else from the band search. Tracking that has not locked within 1024 cycles returns to the band search.
 
@@ -130,20 +130,32 @@ Measured figures
      - Value
      - Run, source
    * - Frequency range, every band and fine code
-     - 2.46 to 5.38 GHz at tt, 1.94 to 4.79 GHz at ss, 3.13 to 5.96 GHz at ff (over -40 and 125 °C)
+     - DS_RANGE
      - osc bench, CI run, transistors
    * - Smallest overlap of adjacent bands
-     - 8.17 % (ff, 125 °C)
+     - DS_OVERLAP
      - osc bench, CI run, transistors
    * - Prescaler headroom over the fastest setting
-     - 2.39 at every corner
+     - DS_PRESCALER
      - osc bench, CI run, transistors
    * - Complementary skew of the buffered phases
-     - at most 0.94 ps at tt, 2.03 ps at ss (-40 °C), 1.71 ps at ff
+     - DS_SKEW
      - osc bench, CI run, transistors
    * - Duty of the buffered phases
-     - 49.40 to 50.93 %
+     - DS_DUTY
      - osc bench, CI run, transistors
+   * - Mean frequency error over the last 64 of 137 reference cycles, from 0.4 % fast and 0.2 UI late
+     - DS_FREQ
+     - loop bench at tt, CI run, settling run
+   * - Change of the detector-point phase between the halves of those 64 cycles
+     - DS_DRIFT
+     - loop bench at tt, CI run, settling run
+   * - Ring-cycle count errors and wrong-sign corrections, two ten-cycle runs from the balanced code
+     - DS_ERRORS
+     - loop bench at tt, CI run, transistors
+   * - Supply power of every transistor block in lock at 4 GHz
+     - DS_POWER
+     - loop bench at tt, CI run, transistors
    * - Lock from reset, band search included
      - 4.51 µs at tt, 4.57 µs at ss, 4.57 µs at ff (worst of N = 14, 16, 18, four start phases each)
      - model bench at each corner, model with the estimated ring and reference noise
@@ -168,8 +180,8 @@ Measured figures
    * - Ring start-up after a 2 ns supply ramp, within 1 % of final frequency
      - 66 ns at tt, 74 ns at ss, 46 ns at ff
      - start-up runs of the ring with its loaded buffers, transistors
-   * - Ten phase buffers at 4 GHz
-     - 231 µA at tt
-     - path bench with ring-like sources, transistors
+   * - Phase buffer supply current at 4.5 GHz
+     - 47 µA a buffer at tt (24 µA with the earlier 100 nm input pair)
+     - buffer chain runs of the osc bench's deck, transistors
 
-The closed loop has not locked on transistors yet, so the frequency error in lock, the reference spur and the power in lock are not measured. They stand in the pending list with their reasons. doc/lock_tt.png is the settling run of the first loop at tt, before the crossing buffers.
+The loop bench runs in CI at tt alone, so the loop's figures at ss and ff, the reference spur at ss among them, are not measured yet. They stand in the pending list with their reasons. doc/lock_tt.png is the settling run at tt (phase at the detector point and fine code against time).

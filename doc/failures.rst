@@ -33,8 +33,17 @@ Ring sweep deck against the core
 Ring bias settles slowly in short sweeps
    The header bias settles with a time constant of about 6 ns after the ring starts, so a 3.2 ns sweep reads the ring about 1 % fast at tt (a period of 250.5 ps at 2 ns against 253.2 ps at 28 ns). That is more than the late side's lock range. Open: every fit that presets a code must use a settled ring.
 
-Open: FTL does not balance in the settling run
-   At tt both detectors called the ring early in all 64 measured cycles, so the integrator slewed the fine code from 72.9 to 75.5 and the phase drifted 3.4 ps. The phase buffers switched at 0.34 to 0.36 V while the starved ring crosses near 0.21 V, which put the detector's balance 17 ps from the injection's neutral point. The buffers now detect the ring's own crossing (see Phase buffers), and the balance moved to +12.7 ps at tt, which the strobe must still take out.
+FTL does not balance in the settling run
+   At tt both detectors called the ring early in all 64 measured cycles of the first loop, so the integrator slewed the fine code from 72.9 to 75.5 and the phase drifted 3.4 ps. The phase buffers switched at 0.34 to 0.36 V while the starved ring crosses near 0.21 V. With the crossing buffers the settling run now balances at tt: 56 % early decisions over the measured cycles and 1.6 ps of drift, with the strobe still about 12 ps from the injection's neutral point.
+
+Settling run start aimed at the wrong pulse
+   The settling run placed its 0.2 UI start error at the first reference edge, but injection starts on the second, once the logic's reset has let it on, and the error measured at the first pulse was 0.02 UI. A probe of the same deck up to its first pulse now measures the ring's error there and corrects the start phase, and the run measured -0.200 UI against the lock reference at tt.
+
+Settling run too short for the first gear
+   In the 1/4 LSB gear the loop limit-cycled with a period of about 19 reference cycles and ±15 ps at the detector, and its reversals count only once the 64-cycle count window is full, so the finer gears came after the 112 cycles of the run. The run now starts in the 1/16 LSB gear and lasts 137 cycles. The 1/16 LSB gear still limit-cycles with about ±8 ps and a period of about 25 cycles over the measured window, which the drift row reads as 1.6 ps.
+
+Open: transistor runs start off the settled phase
+   The first transistor runs placed their first pulse at the lock reference of the fitted injection, 0.1 UI late of where the settling run's pulses met the ring, and both runs read late in every cycle, since the late side of the injection pulls in about a tenth of the error a cycle. Placed at the settling run's lock phase, both read early instead, and the run one LSB fast counted 17 and 15 ring cycles in its first two reference cycles. Two causes were found. The preset hold drives the whole part of the code for about seven cycles before the modulator takes over, so the fractional part of each start code was missing for most of the run. The runs now use whole codes, half to one and a half LSB from the balance. The core decks also start from the saved state with the ring about 15 % fast for their first nanosecond (periods of 213 to 240 ps at tt), which biases the free-running grid that places the first pulse and counts an extra edge in the first cycle. The first cycle is now a lead-in that is not counted. Open: the saved state must be settled before the shots, the fine curve and the transistor runs use it.
 
 Settling run stalls on a reference edge
    The tt settling run stopped at 242 ns with "timestep too small" on the pw0 dac bridge's branch, and copies of the deck stopped at 45 ns with a 0.8 ps bound and at 21 ns with a 2 ps bound, each time at a reference edge. With pw0 and pw1 held by plain DC sources the run stopped on the source's branch instead, and with the reference edges moved by 0.37 ps it stopped on the moved edge, so the logic was not the cause. What failed was an ideal source driving the gates of the pulse generator's width-trim switches, whose drains swing at every reference edge. A 1e-11 A abstol or a 50 fs minbreak each let the 2 ps copy finish, but changed the solver and not the circuit. The settling run now drives the pulse generator's logic inputs (inj_en, pw0, pw1) through kit buffer cells, as the core does. With all eighteen buffers of the core's logic_buf the run took twice the CPU, so only the three that drive transistors are placed.
@@ -55,7 +64,7 @@ Lock dropped under the ring's noise
    With the estimated noise in the model, the falling ff ramps still lost 184 cycles at N = 14 and 64 at N = 18, with no slip and no rail. Each was one drop of the lock flag at 82 °C and 116 °C, where the mean phase had wandered to -0.7 and -1.0 ps for a few hundred cycles against a spread of 1.6 ps. The tracking loop, at 0.4 to 0.6 MHz, is slow enough to lean one way that long, and two windows of 56 decisions on one side then met the unlock test. Lock now drops at 61 of 64 decisions on one side (UNLOCK_BALANCE = 56), and a ring that slips is still caught by the count test. The ff ramps then lost no cycle, and the logic bench still passed its 75 checks (model bench at ff, logic bench).
 
 Transistor run length
-   Ten reference cycles of the whole deck took over 30 minutes of wall time while two such runs shared the machine with other work. Alone, the deck runs at 15 s of CPU a nanosecond at 1 ps. The loop bench now makes one transistor run, whose start shows both the count and the sign of the correction, at a 1.25 ps step bound (200 steps a ring cycle).
+   Ten reference cycles of the whole deck took over 30 minutes of wall time while two such runs shared the machine with other work. Alone, the deck runs at 15 s of CPU a nanosecond at 1 ps. The loop bench makes two transistor runs of ten counted cycles side by side, at a 1.25 ps step bound (200 steps a ring cycle) and with KLU, which solved the whole core 1.2 times faster than the default solver with the same waveforms. A run now takes about 1300 s of CPU at tt on a loaded machine.
 
 Phase buffers and strobe
 ------------------------

@@ -198,7 +198,7 @@ What this does to the plan:
 Phase buffers at the ring's crossing
 ------------------------------------
 
-The phase buffer now compares ring node k with node k + 5 in a PMOS pair (pmos_slvt, l = 100 nm, two fins) with an NMOS 1:1 mirror, then two inverters to full swing. It switches at the ring's own crossing at every corner. Its input offset is about 3.2 mV sigma a device, 4.5 mV for the pair plus the mirror's share, above the plan's 3 mV. A longer or wider pair loads the ring more, and range_high at ss and 125 °C then falls to 4.53 GHz, so the offset was left there.
+The phase buffer compares ring node k with node k + 5 in a PMOS pair (pmos_slvt, l = 50 nm, four fins, first l = 100 nm with two fins) with an NMOS 1:1 mirror, then two inverters to full swing (2:3, then 6:9). It switches at the ring's own crossing at every corner. Its input offset is about 3.2 mV sigma a device, as with the earlier pair of the same gate area, 4.5 mV for the pair plus the mirror's share, above the plan's 3 mV. The 50 nm pair has about twice the current and input load of the 100 nm one, which made the ring 1.6 to 2 % slower and left range_high at 4.546 GHz at ss and 125 °C (osc bench, transistors). The figures below were measured with the 100 nm pair, except where a run says otherwise.
 
 .. list-table:: osc bench with the crossing buffers, transistors (``signoff sim signoff/beaclk.toml osc --corner C --at temp=T``)
    :header-rows: 1

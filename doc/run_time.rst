@@ -1,12 +1,12 @@
 Run time
 ========
 
-CI runs ``signoff run signoff/beaclk.toml`` whole, and every bench prints its own CPU time. The plan holds the benches of one run within 240 core-minutes. The benches whose figures cannot pass yet, and which cost the most, are kept out of that configuration and run by make targets from benches/extra.toml, with their rows in the pending list.
+CI runs ``signoff run signoff/beaclk.toml`` whole, and every bench prints its own CPU time. The plan holds the benches of one run within 240 core-minutes. A corner of the loop bench costs about 95 core-minutes, so CI runs it at tt alone, and ss and ff run from ``make loop CORNER=ss`` and ``CORNER=ff``. The benches that no row in CI reads, or whose rows cannot pass yet, run by make targets from benches/extra.toml.
 
 Benches in CI
 -------------
 
-CPU of each bench in the clean-clone run of ``.ci/run`` on the committed sources (eight cores, all benches side by side), before the model bench was cut.
+CPU of each bench in the clean-clone run of ``.ci/run`` on the committed sources (eight cores, all benches side by side, so every figure reads higher than a quiet machine would give).
 
 .. list-table::
    :header-rows: 1
@@ -17,12 +17,16 @@ CPU of each bench in the clean-clone run of ``.ci/run`` on the committed sources
      - CPU in all
    * - osc
      - tt, ss, ff at -40 and 125 °C
-     - 698 to 753 s
-     - 73 core-minutes
+     - CI_OSC_RUN
+     - CI_OSC_ALL
    * - model
      - tt, ss, ff
-     - 4208 s at tt, 4191 s at ss, 3461 s at ff (fit 2146 s, loop 1336 s and jitter estimate at tt)
-     - 198 core-minutes
+     - CI_MODEL_RUN
+     - CI_MODEL_ALL
+   * - loop
+     - tt
+     - CI_LOOP_RUN
+     - CI_LOOP_ALL
    * - logic
      - once, no corner
      - about 20 s
@@ -32,7 +36,9 @@ CPU of each bench in the clean-clone run of ``.ci/run`` on the committed sources
      - about 20 s
      - 0.3 core-minutes
 
-That is about 272 core-minutes in all, over the plan's 240. The whole CI run took 55 minutes of wall time on eight cores.
+That is CI_TOTAL core-minutes in all. The whole CI run took CI_WALL minutes of wall time on eight cores, set by the loop bench, whose settling run is one ngspice run of about 40 minutes.
+
+Before this configuration, the osc bench took 73 core-minutes and the model bench 198 (CI run of the earlier sources). The osc bench now runs its frequency chains at 50 steps a period from the running ring supply, and the model bench's cuts follow.
 
 Model bench after the cut
 -------------------------
@@ -79,21 +85,23 @@ Benches outside CI
      - Make target
      - CPU at one corner
      - Why it is outside CI
-   * - loop
-     - ``make loop-tt``, ``make loop CORNER=ss``
-     - about 100 core-minutes when whole (fit 15, settling run 45, two transistor runs of 24 each)
-     - its settling run stops at 242 ns at tt on a bridge's step control, so no row can pass yet
+   * - loop at ss and ff
+     - ``make loop CORNER=ss``, ``make loop CORNER=ff``
+     - about 95 core-minutes, as at tt
+     - two more corners would take CI to about 400 core-minutes
    * - lor
      - ``make lor CORNER=tt``
-     - 61 to 67 core-minutes
+     - 61 to 67 core-minutes (earlier sources)
      - its ring does not start in lock yet
    * - inject
      - ``make inject CORNER=tt``
      - about 18 core-minutes a temperature
-     - it holds the detector balance, which misses by 12.7 ps at tt
+     - it holds the detector balance, which misses by 12.7 ps at tt without the strobe trim
    * - path
      - ``make path``
      - a few core-minutes
      - no row reads it
 
-The whole transistor deck (netlists/beaclk_core.sp with its leaf cells) holds 775 BSIM-CMG devices, 50 more than in the first loop because each crossing buffer has nine devices where the old one had four. A ten-cycle run of it with the logic through d_cosim took about 24 CPU-minutes at tt on a loaded machine, where the first loop measured 60 s a reference cycle alone. At that rate a closed loop from preset codes over about 120 reference cycles would take two to four hours a corner, so the loop bench keeps the two-run form: a settling run with the behavioural ring and divider fitted at the corner, and two ten-cycle runs of the whole transistor deck started in lock, one fine LSB fast and one slow of the settling run's balanced code. Each figure names its run.
+The loop bench at tt in the dry run before CI: the fit (band sweep, core start, five free-running core runs and four single injections) took 774 s, the settling run 2349 s for 137 reference cycles of the behavioural ring with transistor pulse generator, buffers and detectors, and each ten-cycle transistor run of the whole deck about 1300 s. The whole transistor deck holds 775 BSIM-CMG devices and runs at about 100 to 120 s of CPU a reference cycle at tt with KLU and a 1.25 ps step on a loaded machine. A closed loop on transistors from preset codes over about 140 reference cycles would take four to five hours a corner, so the loop bench keeps the two-run form that the specification allows, and each figure names its run.
+
+The specification's rows need whole-deck cycles at every corner in the loop, lor, agree and spacing benches. At this deck's speed those cannot fit in 240 core-minutes at three corners, so those rows stay pending at ss and ff until the deck gets faster or the budget changes.

@@ -65,31 +65,9 @@ def sweep_deck(setting, points, temperature):
     sources = "\n".join(f"V{net} {net}_source 0 PWL({code_wave(points, net, vdd)})\n"
                         f"R{net} {net}_source {net} {{1k*res_scale}}\n"
                         f"Cw{net} {net} 0 {{0.15f*cap_scale}}" for net in CODE_NETS)
-    buffers = "\n".join(f"Xbuf{k} ph{k} ph{(k + 5) % 10} bph{k} vdd 0 phase_buf\n"
-                        f"Ndp{k} vdd bph{k} vdd vdd pmos_rvt l=20n nfin=4\n"
-                        f"Ndn{k} 0 bph{k} 0 0 nmos_rvt l=20n nfin=3\n"
-                        f"Ndd{k} 0 bph{k} 0 0 nmos_lvt l=40n nfin=2\n"
-                        f"Cg{k} bph{k} 0 {{{loop.GATE_INPUT}*cap_scale}}\n"
-                        f"Cw{k} bph{k} 0 {{0.15f*cap_scale}}" for k in range(10))
     stop = schedule(points)[-1][2]
-    return f"""* ring sweep at {temperature:g} C, {len(points)} codes in turn
-{spice.head(setting)}.temp {temperature:g}
-.include "{spice.ROOT}/netlists/ring_osc.sp"
-Vdd vdd 0 {{vdd}}
-{sources}
-Xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 0 vdd {" ".join(CODE_NETS)} vring vdd 0 ring_osc
-{buffers}
-.ic v(ph0)=0 v(ph5)={{vdd}} v(ph6)={{vdd}} v(ph1)=0
-.tran 1p {stop:.6e}
-.control
-set num_threads=1
-run
-rusage all
-write sweep.raw v(ph0) v(ph5)
-quit
-.endc
-.end
-"""
+    return loop.ring_deck(setting, f"ring sweep at {temperature:g} C, {len(points)} codes in turn", sources,
+                          CODE_NETS, f"{stop:.6e}", "1p", head=f".temp {temperature:g}\n")
 
 
 def point_frequencies(raw, points):
