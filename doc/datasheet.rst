@@ -130,38 +130,38 @@ Measured figures
      - Value
      - Run, source
    * - Frequency range, every band and fine code
-     - DS_RANGE
+     - 2.43 to 5.25 GHz at tt, 1.92 to 4.68 GHz at ss, 3.10 to 5.84 GHz at ff (over -40 and 125 °C)
      - osc bench, CI run, transistors
    * - Smallest overlap of adjacent bands
-     - DS_OVERLAP
+     - 8.08 % (ff, 125 °C)
      - osc bench, CI run, transistors
    * - Prescaler headroom over the fastest setting
-     - DS_PRESCALER
+     - 2.39 at every corner
      - osc bench, CI run, transistors
    * - Complementary skew of the buffered phases
-     - DS_SKEW
+     - at most 0.38 ps at tt, 0.80 ps at ss, 0.63 ps at ff
      - osc bench, CI run, transistors
    * - Duty of the buffered phases
-     - DS_DUTY
+     - 49.73 to 50.39 %
      - osc bench, CI run, transistors
    * - Mean frequency error over the last 64 of 137 reference cycles, from 0.4 % fast and 0.2 UI late
-     - DS_FREQ
+     - 15.2 ppm at tt
      - loop bench at tt, CI run, settling run
    * - Change of the detector-point phase between the halves of those 64 cycles
-     - DS_DRIFT
+     - 1.61 ps at tt
      - loop bench at tt, CI run, settling run
    * - Ring-cycle count errors and wrong-sign corrections, two ten-cycle runs from the balanced code
-     - DS_ERRORS
+     - 2 at tt (the slow run drifts late out of lock)
      - loop bench at tt, CI run, transistors
    * - Supply power of every transistor block in lock at 4 GHz
-     - DS_POWER
+     - 1.31 mW at tt
      - loop bench at tt, CI run, transistors
    * - Lock from reset, band search included
-     - 4.51 µs at tt, 4.57 µs at ss, 4.57 µs at ff (worst of N = 14, 16, 18, four start phases each)
-     - model bench at each corner, model with the estimated ring and reference noise
+     - 5.05 µs at tt, 5.40 µs at ss, 5.06 µs at ff (worst of N = 14, 16, 18, four start phases each), over the 5 µs of the specification
+     - model bench, CI run, model with the estimated ring and reference noise
    * - Tracking-loop unity gain and phase margin
      - 0.53 MHz and 86° at tt, 0.72 MHz and 85° at ss, 0.63 MHz and 86° at ff (worst N)
-     - model bench at each corner, model with the estimated ring and reference noise
+     - model bench, CI run, model with the estimated ring and reference noise
    * - Phase spread at the detector in tracking
      - 1.53 to 1.60 ps at ff over N (model); 0.26 to 0.54 ps in the earlier noiseless runs
      - model bench at ff, model with the estimated ring and reference noise
@@ -169,8 +169,8 @@ Measured figures
      - none at tt, ss and ff (N = 14 and 18, both directions); at ff and N = 14 the fine code moved from 66 to 92 rising and from 56 to 32 falling
      - model bench at each corner, model with the estimated ring and reference noise
    * - Random jitter, 10 kHz to 125 MHz
-     - 1.41 ps at tt, 1.69 ps at ss, 1.34 ps at ff (estimate, worst N; the ring term is 1.1 to 1.5 ps)
-     - model bench at each corner, model with transistor sensitivities and device noise
+     - 1.44 ps at tt, 1.66 ps at ss, 1.34 ps at ff (estimate, worst N; the ring term is 1.1 to 1.5 ps)
+     - model bench, CI run, model with transistor sensitivities and device noise
    * - Detector balance against the injection's neutral point
      - +12.7 ps at tt and -40 °C
      - inject bench, transistors

@@ -28,7 +28,7 @@ State says what covers the case today. "Pending" names the part it waits for, an
      - With a 2^-7 LSB step the code moves under 1 LSB in 64 cycles, so a code-window lock test always passes. The 1 LSB gear limit-cycles over the whole lock range, so lock asserted with a -24 dBc spur.
      - high
      - Gears of 1, 1/8 and 1/64 LSB, each left after four sign reversals, then 2^-k. Lock on detector balance and a clk_div count within one of target.
-     - Covered: gears of 1/4, 1/16 and 1/64 LSB (DR17), lock on balance and count. In the logic bench an inverted detector sign never locks in 20 µs over 216 ring placements, and the model bench's lock_time is met at tt and ss.
+     - Covered: gears of 1/4, 1/16 and 1/64 LSB (DR17), lock on balance and count. In the logic bench an inverted detector sign never locks in 20 µs over 216 ring placements, and the model bench's lock_time was met at every corner in the earlier CI run but reads 5.05 to 5.40 µs in the latest one (see DR17).
    * - DR4
      - Spur terms add in amplitude through the FTL. -38, -42 and -40 dBc sum to -30.3 dBc, which fails -32 dBc.
      - high
@@ -98,7 +98,7 @@ State says what covers the case today. "Pending" names the part it waits for, an
      - No row read the ten-cycle transistor run. Three decisions reached the fine pins, and a ring started one LSB slow at tt sat inside the +17 ps strobe offset, so it was called early too.
      - high
      - Two ten-cycle runs of the whole transistor deck from the detectors' balanced code, one LSB fast and one slow. Count errors and wrong-sign majorities are loop.transistor_errors.
-     - Covered at tt: two ten-cycle runs of the whole transistor deck start one LSB fast and one slow of the settling run's balanced code, with the first pulse placed where the settling run's pulses met the ring in lock. They count ring and prescaler edges in every reference cycle and check the decision majority and the code's direction against the offset, and each run must reach its stop time. A first placement at the lock reference, 0.1 UI late of the settled point, read late in every cycle of both runs, so the placement now comes from the settling run.
+     - Open at tt (2 errors): two ten-cycle runs of the whole transistor deck start at whole codes half to one and a half LSB fast and slow of the settling run's balanced code, with the first pulse placed where the settling run's pulses met the ring in lock. They count ring and prescaler edges in every reference cycle and check the decision majority and the code's direction against the offset, and each run must reach its stop time. A first placement at the lock reference, 0.1 UI late of the settled point, read late in every cycle of both runs, so the placement now comes from the settling run. The slow run then drifts out of lock, since the strobe's offset parks the balance at the edge of the late side's lock range (doc/failures.rst).
    * - DR13
      - In ngspice batch mode a deck with a .tran line and a control block that calls run simulates twice unless the block ends in quit, so every bench spent twice its CPU and the loop bench never printed power or spur.
      - high
@@ -123,7 +123,7 @@ State says what covers the case today. "Pending" names the part it waits for, an
      - At ss and N = 18 the late side holds 0.28 %. A 1 LSB first gear with three cycles of latency overshot by 5 to 8 LSB while injection pulled the phase in, and a per-cycle model slipped in all 200 starts.
      - high
      - FTL held 16 cycles after injection starts, gears of 1/4, 1/16 and 1/64 LSB, reversals counted only with the count within one, and a lock-range rule that includes the first gear's overshoot.
-     - Covered in the logic and the model: FTL held 16 cycles, gears of 1/4, 1/16 and 1/64 LSB, reversals counted only with the count within one. The logic bench locks from reset within 4.35 to 4.57 µs at N = 14, 16 and 18, and the model bench's lock_time is 4.61 µs at tt and 4.38 µs at ss.
+     - Covered in the logic and the model: FTL held 16 cycles, gears of 1/4, 1/16 and 1/64 LSB, reversals counted only with the count within one. The logic bench locks from reset within 4.35 to 4.57 µs at N = 14, 16 and 18, The model bench's lock_time, with the estimated ring and reference noise in the model, was 4.51 µs at tt and 4.57 µs at ss and ff with the 100 nm buffer pair, and with the 50 nm pair the CI run read 5.05 µs at tt, 5.40 µs at ss and 5.06 µs at ff, over the row. Open: that regression.
    * - DR18
      - At ss one fine LSB moves the ring by 7.24 ps a reference cycle, so the detectors balance the median of a coarsely quantised phase. A perfect strobe left 1.16 ps a cycle, and 2 ps of offset gave 2.8 to 3.2 ps.
      - high

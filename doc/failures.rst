@@ -45,6 +45,9 @@ Settling run too short for the first gear
 Open: transistor runs start off the settled phase
    The first transistor runs placed their first pulse at the lock reference of the fitted injection, 0.1 UI late of where the settling run's pulses met the ring, and both runs read late in every cycle, since the late side of the injection pulls in about a tenth of the error a cycle. Placed at the settling run's lock phase, both read early instead, and the run one LSB fast counted 17 and 15 ring cycles in its first two reference cycles. Two causes were found. The preset hold drives the whole part of the code for about seven cycles before the modulator takes over, so the fractional part of each start code was missing for most of the run. The runs now use whole codes, half to one and a half LSB from the balance. The core decks also start from the saved state with the ring about 15 % fast for their first nanosecond (periods of 213 to 240 ps at tt), which biases the free-running grid that places the first pulse and counts an extra edge in the first cycle. The first cycle is now a lead-in that is not counted. Open: the saved state must be settled before the shots, the fine curve and the transistor runs use it.
 
+Open: balance at the edge of the late lock range
+   With whole codes and the lead-in, the run 0.74 LSB fast of the balance held at -0.07 UI with 9 of 10 decisions early and no count error, but the run 1.26 LSB slow drifted from -0.03 to -0.47 UI in ten cycles, with 5 of 10 decisions early (loop bench at tt, transistors). The strobe's offset puts the balance 0.16 % slow of the ring's free-running target, where the injection's late side, about a tenth as strong as its early side, has almost no lock range left. The strobe trim and its offset calibration must bring the balance onto the neutral point. The preset hold also drives the whole code for about eight of the ten cycles, so the code's direction cannot be read in a run this short.
+
 Settling run stalls on a reference edge
    The tt settling run stopped at 242 ns with "timestep too small" on the pw0 dac bridge's branch, and copies of the deck stopped at 45 ns with a 0.8 ps bound and at 21 ns with a 2 ps bound, each time at a reference edge. With pw0 and pw1 held by plain DC sources the run stopped on the source's branch instead, and with the reference edges moved by 0.37 ps it stopped on the moved edge, so the logic was not the cause. What failed was an ideal source driving the gates of the pulse generator's width-trim switches, whose drains swing at every reference edge. A 1e-11 A abstol or a 50 fs minbreak each let the 2 ps copy finish, but changed the solver and not the circuit. The settling run now drives the pulse generator's logic inputs (inj_en, pw0, pw1) through kit buffer cells, as the core does. With all eighteen buffers of the core's logic_buf the run took twice the CPU, so only the three that drive transistors are placed.
 
@@ -137,3 +140,6 @@ Slow enable ripple
 
 TSPC nodes without a DC solution
    The prescaler's and the output gate's dynamic nodes have no unique DC solution with the clock held. The path bench ramps its supplies from 0 V, and the core decks use the node shunt above.
+
+Open: lock time over 5 µs after the buffer change
+   The CI run with the 50 nm buffer pair and the model's estimated ring and reference noise read lock_time 5.05 µs at tt (N = 14), 5.40 µs at ss (N = 16, whose search ends in band 0) and 5.06 µs at ff (N = 14), worst of four start phases each. The earlier CI run read 4.38 to 4.57 µs without the noise, and the noisy model gave 4.51 to 4.57 µs with the 100 nm pair. The larger buffer input slows the ring by 1.6 to 2 %, which moves the bands and the fitted injection. The search and gear timing that the extra 0.5 to 0.8 µs comes from is not analysed yet.

@@ -288,3 +288,41 @@ What this does to the plan:
 - The detector's input slope rose from 6.6 to 193 mV/ps, so 10 mV of detector mismatch is now about 0.05 ps.
 - The balance is the same at both N, so the reference-launched strobe is a fixed 12.7 ps late at tt. Three attempts at the replica strobe failed (see the design-failure note), so the offset calibration of the plan's fallback is the next step.
 - The late side's lock range at N = 18 is 0.249 %, below the search residual and first-gear overshoot that the plan's rule asks it to hold.
+
+Closed loop at tt
+-----------------
+
+From the loop bench at tt with the 50 nm buffer pair (``signoff sim signoff/beaclk.toml loop --corner tt`` before the CI run, same sources). The fit and the settling run are the CI run's as well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Source
+   * - Band and fine code at 4 GHz
+     - band 7, fine 55.5 of the fitted free-running curve, LSB 0.127 %
+     - whole-core free-running runs, transistors
+   * - Injection strength, fitted
+     - early 1.9e11 /s, late 0.11 of it, lock reference -0.165 UI
+     - four single injections of the whole core, transistors
+   * - Settling run start
+     - 0.40 % fast (fine 52.4) and -0.200 UI from the lock reference at the first pulse
+     - settling run
+   * - Balanced code
+     - 56.74, which is 0.16 % slow of the free-running target
+     - settling run, mean over the last 64 cycles
+   * - Decisions and drift over the last 64 cycles
+     - 56 % early, 1.6 ps, no slip, 15 ppm
+     - settling run
+   * - Transistor runs from the balance
+     - 0.74 LSB fast: held at -0.07 UI, 9 of 10 early; 1.26 LSB slow: drifted from -0.03 to -0.47 UI, 5 of 10 early
+     - whole transistor deck, ten counted cycles each
+   * - Supply power at 4 GHz
+     - 1.31 mW
+     - whole transistor deck, last five cycles
+
+What this does to the plan:
+
+- The detector's offset from the neutral point moves the balance 0.16 % slow of the free-running target, onto the weak late side of the injection. A 1.26 LSB slow start then leaves lock within ten cycles, so the lock-range rule of the plan (worst residual plus the first gear's overshoot plus 0.1 %) cannot hold on the late side until the strobe trim brings the balance onto the neutral point.
+- The late side pulls in about a tenth of the error a cycle, so a start 0.2 UI late takes tens of cycles to pull in, which the settling run shows as a slow ramp over its first 300 ns.

@@ -17,12 +17,12 @@ CPU of each bench in the clean-clone run of ``.ci/run`` on the committed sources
      - CPU in all
    * - osc
      - tt, ss, ff at -40 and 125 °C
-     - CI_OSC_RUN
-     - CI_OSC_ALL
+     - 533 to 586 s
+     - 56 core-minutes
    * - model
      - tt, ss, ff
-     - CI_MODEL_RUN
-     - CI_MODEL_ALL
+     - 2555 s at tt, 2244 s at ss, 2245 s at ff (fit 897 to 1306 s, jitter terms 585 to 639 s, loop 610 to 745 s)
+     - 117 core-minutes
    * - loop
      - tt
      - CI_LOOP_RUN
@@ -73,7 +73,7 @@ The cuts, each checked against the runs it replaced:
 
 The four temperature ramps are 437 µs of the 560 µs of loop time, and the row needs all of them. The next cuts would be fewer kicks (16 would save about 150 s, with a coarser sensitivity function) and fewer shots at N = 16.
 
-The band-bits fault reruns the model bench at every corner, about 200 core-minutes, so it runs only with ``--release``.
+The band-bits fault reruns the model bench at every corner, about 90 core-minutes, so it runs only with ``--release``.
 
 Benches outside CI
 ------------------

@@ -19,27 +19,27 @@ All figures are from simulations of this configuration, and each names its run. 
 
 | Row | Limit | Figure | Run | Source |
 |---|---|---|---|---|
-| range_low | at most 3.5 GHz | OSC_LOW | osc bench, CI run | transistors |
-| range_high | at least 4.5 GHz | OSC_HIGH | osc bench, CI run | transistors |
-| band_overlap | at least 3 % | OSC_OVERLAP | osc bench, CI run | transistors |
-| prescaler_headroom | at least 1.1 | OSC_PRESCALER | osc bench, CI run | transistors |
-| buffer_skew (own) | at most 2 ps | OSC_SKEW | osc bench, CI run | transistors |
-| buffer_duty_low, buffer_duty_high (own) | 48 to 52 % | OSC_DUTY | osc bench, CI run | transistors |
-| lock_typical | at most 50 ppm | LOOP_FREQ | loop bench at tt, CI run | settling run |
-| lock_settled | at most 2 ps | LOOP_DRIFT | loop bench at tt, CI run | settling run |
-| lock_transistor_typical | 0 | LOOP_ERRORS | loop bench at tt, CI run | transistors |
-| power | at most 12 mW | LOOP_POWER | loop bench at tt, CI run | transistors |
-| ref_spur (at ss) | at most -32 dBc | LOOP_SPUR | loop bench at tt, CI run | transistors |
-| lock_time | at most 5 µs | MODEL_LOCK | model bench, CI run | model |
-| ftl_bandwidth | at most 2 MHz | MODEL_BW | model bench, CI run | model |
-| ftl_phase_margin | at least 50° | MODEL_PM | model bench, CI run | model |
-| temp_ramp | 0 cycles | MODEL_RAMP | model bench, CI run | model |
-| jitter | at most 3 ps | MODEL_JITTER | model bench, CI run | model with transistor sensitivities and device noise |
-| logic_bench | 0 failures | LOGIC_FAIL | logic bench, CI run | Verilator around a behavioural ring |
-| logic_reset | 0 unknown outputs | LOGIC_RESET | logic bench, CI run | Icarus |
+| range_low | at most 3.5 GHz | 2.490 GHz at tt, 1.943 at ss, 3.171 at ff (worst temperature end) | osc bench, CI run | transistors |
+| range_high | at least 4.5 GHz | 5.163 GHz at tt, 4.546 at ss, 5.765 at ff (worst temperature end) | osc bench, CI run | transistors |
+| band_overlap | at least 3 % | 9.39 % at tt, 10.46 % at ss, 8.08 % at ff | osc bench, CI run | transistors |
+| prescaler_headroom | at least 1.1 | 2.39 at every corner | osc bench, CI run | transistors |
+| buffer_skew (own) | at most 2 ps | 0.38 ps at tt, 0.80 ps at ss, 0.63 ps at ff | osc bench, CI run | transistors |
+| buffer_duty_low, buffer_duty_high (own) | 48 to 52 % | 49.73 to 50.39 % over all six points | osc bench, CI run | transistors |
+| lock_typical | at most 50 ppm | 15.2 ppm at tt (ss and ff not run in CI) | loop bench at tt, CI run | settling run |
+| lock_settled | at most 2 ps | 1.61 ps at tt (ss and ff not run in CI) | loop bench at tt, CI run | settling run |
+| lock_transistor_typical | 0 | 2 at tt (missed, see below) | loop bench at tt, CI run | transistors |
+| power | at most 12 mW | 1.31 mW at tt | loop bench at tt, CI run | transistors |
+| ref_spur (at ss) | at most -32 dBc | not run at ss in CI (the tt runs printed -38.4 dBc, but one of them drifts out of lock, so that is no spur in lock) | loop bench at tt, CI run | transistors |
+| lock_time | at most 5 µs | 5.05 µs at tt, 5.40 at ss, 5.06 at ff (worst of N = 14, 16, 18, four start phases each; missed, a regression) | model bench, CI run | model |
+| ftl_bandwidth | at most 2 MHz | 0.53 MHz at tt, 0.72 at ss, 0.63 at ff | model bench, CI run | model |
+| ftl_phase_margin | at least 50° | 86° at tt, 85° at ss, 86° at ff | model bench, CI run | model |
+| temp_ramp | 0 cycles | 0 at tt, ss and ff | model bench, CI run | model |
+| jitter | at most 3 ps | 1.44 ps at tt, 1.66 at ss, 1.34 at ff (worst N), an estimate | model bench, CI run | model with transistor sensitivities and device noise |
+| logic_bench | 0 failures | 0 of 75 checks | logic bench, CI run | Verilator around a behavioural ring |
+| logic_reset | 0 unknown outputs | 0 | logic bench, CI run | Icarus |
 | detector_balance (own, outside CI) | within ±2 ps | +12.67 ps (N = 14), +12.80 ps (N = 18) at tt and -40 °C, without the strobe trim | inject bench | transistors |
 
-The closed loop locks at tt in CI: the settling run starts 0.4 % fast and 0.2 UI late of the injection's lock reference (measured at the first pulse), the FTL pulls the fine code in without a slip, and the two ten-cycle runs of the whole transistor deck start where the settling run's pulses met the ring in lock. The loop bench costs about 95 core-minutes a corner, so CI runs it at tt alone and ss and ff run from make targets, which leaves lock_corners, lock_transistor_corners, lock_settled at ss and ff, and ref_spur (held at ss) pending. The strobe sits about 12 ps from the injection's neutral point. A strobe trim with its offset calibration is built on its own line of work and is not merged yet (see the pending list). Every row that is not met, and every part that is not built, stands in signoff/pending with its reason, and CI prints that list. doc/failures.rst keeps the failures and their causes.
+The closed loop locks at tt in CI: the settling run starts 0.4 % fast and 0.2 UI late of the injection's lock reference (measured at the first pulse), the FTL pulls the fine code in without a slip, and the two ten-cycle runs of the whole transistor deck start where the settling run's pulses met the ring in lock. The run 0.74 LSB fast of the balance holds with 9 of 10 decisions early, but the run 1.26 LSB slow drifts late out of lock, because the strobe's offset parks the balance at the edge of the late side's lock range, so lock_transistor_typical is still pending. The loop bench costs about 95 core-minutes a corner, so CI runs it at tt alone and ss and ff run from make targets, which leaves lock_corners, lock_transistor_corners, lock_settled at ss and ff, and ref_spur (held at ss) pending. The strobe sits about 12 ps from the injection's neutral point. A strobe trim with its offset calibration is built on its own line of work and is not merged yet (see the pending list). Every row that is not met, and every part that is not built, stands in signoff/pending with its reason, and CI prints that list. doc/failures.rst keeps the failures and their causes.
 
 ## Blocks
 
