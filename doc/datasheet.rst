@@ -136,7 +136,7 @@ Measured figures
      - 8.08 % (ff, 125 °C)
      - osc bench, CI run, transistors
    * - Prescaler headroom over the fastest setting
-     - 2.39 at every corner
+     - 2.39 to 2.40 at every corner and temperature end
      - osc bench, CI run, transistors
    * - Complementary skew of the buffered phases
      - at most 0.38 ps at tt, 0.80 ps at ss, 0.63 ps at ff

@@ -22,7 +22,7 @@ All figures are from simulations of this configuration, and each names its run. 
 | range_low | at most 3.5 GHz | 2.490 GHz at tt, 1.943 at ss, 3.171 at ff (worst temperature end) | osc bench, CI run | transistors |
 | range_high | at least 4.5 GHz | 5.163 GHz at tt, 4.546 at ss, 5.765 at ff (worst temperature end) | osc bench, CI run | transistors |
 | band_overlap | at least 3 % | 9.39 % at tt, 10.46 % at ss, 8.08 % at ff | osc bench, CI run | transistors |
-| prescaler_headroom | at least 1.1 | 2.39 at every corner | osc bench, CI run | transistors |
+| prescaler_headroom | at least 1.1 | 2.39 to 2.40 at every point | osc bench, CI run | transistors |
 | buffer_skew (own) | at most 2 ps | 0.38 ps at tt, 0.80 ps at ss, 0.63 ps at ff | osc bench, CI run | transistors |
 | buffer_duty_low, buffer_duty_high (own) | 48 to 52 % | 49.73 to 50.39 % over all six points | osc bench, CI run | transistors |
 | lock_typical | at most 50 ppm | 15.2 ppm at tt (ss and ff not run in CI) | loop bench at tt, CI run | settling run |
