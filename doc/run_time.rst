@@ -25,8 +25,8 @@ CPU of each bench in the clean-clone run of ``.ci/run`` on the committed sources
      - 117 core-minutes
    * - loop
      - tt
-     - CI_LOOP_RUN
-     - CI_LOOP_ALL
+     - 7062 s (fit 1302 s, settling run 2961 s, two transistor runs 2799 s)
+     - 118 core-minutes
    * - logic
      - once, no corner
      - about 20 s
@@ -36,7 +36,7 @@ CPU of each bench in the clean-clone run of ``.ci/run`` on the committed sources
      - about 20 s
      - 0.3 core-minutes
 
-That is CI_TOTAL core-minutes in all. The whole CI run took CI_WALL minutes of wall time on eight cores, set by the loop bench, whose settling run is one ngspice run of about 40 minutes.
+That is about 292 core-minutes in all. The whole CI run took 88 minutes of wall time on eight cores, set by the loop bench, whose settling run is one ngspice run of about 45 minutes. The total is over the plan's 240 core-minutes, and the first half hour of the run shared the machine with two more transistor runs, which inflates every CPU figure above.
 
 Before this configuration, the osc bench took 73 core-minutes and the model bench 198 (CI run of the earlier sources). The osc bench now runs its frequency chains at 50 steps a period from the running ring supply, and the model bench's cuts follow.
 
