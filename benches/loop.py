@@ -24,13 +24,13 @@ MEASURED_CYCLES = 64
 TRANSISTOR_CYCLES = 10
 LEAD_CYCLES = 1  # the first cycle of a transistor run holds the start from the saved state, and is not counted
 RESIDUAL = 0.004  # worst search residual, fast of target
-TRACK_GEAR = 1  # 16-cycle hold, then 1/16 and 1/64 LSB
+TRACK_GEAR = 1  # 1/16 LSB from the first decision, then 1/64 LSB
 GAIN = 9
 OFFSET_LSB = 1
 SETTLED_EDGES = 12  # crossings of the ring since the pulse before, for its error at a pulse
 SPUR_CYCLES = 6  # settled cycles of each transistor run that the spur reads
-RUN_MINUTES = 150
-CI_CORNERS = ("tt",)  # the other corners run from a make target  # wall-clock guard on the long runs, on a shared machine
+RUN_MINUTES = 150  # wall-clock guard on the long runs, on a shared machine
+CI_CORNERS = ("tt",)  # the other corners run from a make target
 GATE_INPUT = "0.86f"  # output gate's phase input at tt, from the path bench
 BIAS_NODES = ("vpg", "vdeg", "kick", "mid")
 STATE_TIME = 1e-9  # long enough for the output gate and the prescaler to take their running states
@@ -531,7 +531,7 @@ def error_at_pulse(edges, pulse, period, count=None):
     return 2 * math.pi * (pulse - nearest) / slope
 
 
-def settling_deck(setting, fit, shot, bias, theta0=None, stop=None):
+def settling_deck(setting, fit, shot, bias, theta0, stop=None):
     """The settling run's deck, its preset code and its stop time.
 
     The run starts in the 1/16 LSB gear. The 1/4 LSB gear after a search counts its reversals only
@@ -548,7 +548,6 @@ def settling_deck(setting, fit, shot, bias, theta0=None, stop=None):
     slope = ring_model.slope_for_edge(ring["frequency"], 0.5 * (ring["rise"] + ring["fall"]),
                                       (ring["crossing"] - ring["low"]) / (ring["high"] - ring["low"]))
     stop = stop or 1e-9 + (SETTLE_CYCLES + MEASURED_CYCLES + 1) / F_REF
-    theta0 = start_phase(fit, shot, fine + frac / 32) if theta0 is None else theta0
     body = f"""
 {REF_SOURCE}
 * RING AND DIVIDER
@@ -697,7 +696,8 @@ def aim_start(setting, fit, shot, bias):
     The model's phase at the first pulse is set by its start phase, the fitted frequency and the
     logic's start, so the probe measures the ring's free-running error at that pulse and the
     start phase moves by what is missing."""
-    theta0 = start_phase(fit, shot, code_for(fit, F_OUT * (1 + RESIDUAL)))
+    code = code_for(fit, F_OUT * (1 + RESIDUAL))
+    theta0 = start_phase(fit, shot, code)
     stop = 1e-9 + 1 / F_REF + 0.5e-9
     deck, _, _ = settling_deck(setting, fit, shot, bias, theta0, stop)
     _, raw, cpu = spice.run(setting["dir"] / "settling_aim", "settling", deck)
@@ -708,7 +708,7 @@ def aim_start(setting, fit, shot, bias):
     found = found[found > refs[0]]
     if len(found) != 1:
         raise spice.RunError(f"the settling probe gave {len(found)} pulses after its first reference edge")
-    error = error_at_pulse(edges, found[0], 1 / frequency(fit, code_for(fit, F_OUT * (1 + RESIDUAL))))
+    error = error_at_pulse(edges, found[0], 1 / frequency(fit, code))
     wanted = shot["peak"] - 2 * math.pi * START_ERROR_UI
     corrected = float(np.angle(np.exp(1j * (theta0 + wanted - error))))
     return corrected, {"settling_aim_error_ui": (wanted - error) / (2 * math.pi)}, cpu
@@ -733,7 +733,6 @@ def settling_figures(raw, folder, fit, shot, start_code, cpu):
     detector = np.unwrap(2 * math.pi * F_OUT * measure.nearest_offsets(edges, injections)) / (2 * math.pi * F_OUT)
     cycle = np.searchsorted(refs, injections) - 1
     point = injections - refs[cycle] + detector
-    omega = 2 * math.pi * F_OUT
     start_error = (detector[-MEASURED_CYCLES:].mean() - detector[0]) * F_OUT
     np.savetxt(folder / "lock_transient.csv", np.column_stack([refs[cycle], point - point[-MEASURED_CYCLES:].mean(),
                np.interp(refs[cycle], time, code)]), delimiter=",",
