@@ -23,11 +23,13 @@ module beaclk_ctrl
   input  logic [6:0] test_fine,
   input  logic [4:0] test_frac,          // top fractional bits of the preset
   input  logic [1:0] test_pw,
+  input  logic [6:0] test_trim,
   output logic       inj_en,
   output logic       out_en,
   output logic [4:0] band,
   output logic [6:0] fine,
   output logic [1:0] pw,
+  output logic [6:0] trim,
   output logic       lock,
   output logic       lor,
   output logic       cal_fail
@@ -39,6 +41,7 @@ module beaclk_ctrl
   logic                 enable;
   logic                 restart;
   logic                 ftl_freeze;
+  logic                 offset_track;
   logic [4:0]           ndiv;
   logic [3:0]           gain_reg;
   logic [1:0]           pw_trim;
@@ -46,6 +49,8 @@ module beaclk_ctrl
   logic [4:0]           band_ovr;
   logic                 fine_ovr_en;
   logic [6:0]           fine_ovr;
+  logic                 trim_ovr_en;
+  logic [6:0]           trim_ovr;
   logic [TICK_BITS-1:0] ticks;
   logic                 search_start;
   logic                 search_done;
@@ -72,6 +77,17 @@ module beaclk_ctrl
   logic                 valid;
   logic                 count_ok;
   logic                 settled;
+  logic                 cal_run;
+  logic                 cal_ran;
+  logic                 cal_end;
+  logic                 ftl_load;
+  gear_t                ftl_gear;
+  logic                 cal_skip;
+  logic                 cal_valid;
+  logic                 trim_settled;
+  logic                 trim_rail;
+  logic                 ftl_valid;
+  logic                 lock_settled;
   logic [ACC_BITS-1:0]  acc;
   logic [ACC_BITS-1:0]  acc_next;
   logic [ACC_BITS-1:0]  mod_value;
@@ -101,16 +117,21 @@ module beaclk_ctrl
     .state       (state),
     .band        (band),
     .fine        (acc[ACC_BITS-1:FRAC_BITS]),
+    .trim        (trim),
+    .trim_settled(trim_settled),
     .enable      (enable),
     .restart     (restart),
     .ftl_freeze  (ftl_freeze),
+    .offset_track(offset_track),
     .ndiv        (ndiv),
     .gain        (gain_reg),
     .pw_trim     (pw_trim),
     .band_ovr_en (band_ovr_en),
     .band_ovr    (band_ovr),
     .fine_ovr_en (fine_ovr_en),
-    .fine_ovr    (fine_ovr)
+    .fine_ovr    (fine_ovr),
+    .trim_ovr_en (trim_ovr_en),
+    .trim_ovr    (trim_ovr)
   );
 
   // FREQUENCY COUNT AND SEARCHES
@@ -149,6 +170,7 @@ module beaclk_ctrl
     .search_band  (search_band),
     .lock         (lock_seen),
     .at_rail      (at_rail),
+    .trim_rail    (trim_rail),
     .test_preset  (test_preset),
     .test_gear    (test_gear),
     .test_band    (test_band),
@@ -187,14 +209,15 @@ module beaclk_ctrl
   ftl_integrator u_integrator (
     .clk        (clk_ref),
     .rst_n      (rst_ref_n),
-    .load       (load),
+    .load       (ftl_load),
     .load_value (load_value),
-    .load_gear  (load_gear),
+    .load_gear  (ftl_gear),
     .hold       (ftl_hold || (ftl_freeze && !test_preset)),
-    .valid      (valid),
+    .valid      (ftl_valid),
     .early      (early),
     .count_ok   (count_ok),
     .gain       (test_preset ? test_gain : gain_reg),
+    .sparse     (cal_run),
     .settled    (settled),
     .acc        (acc),
     .acc_next   (acc_next)
@@ -221,12 +244,57 @@ module beaclk_ctrl
     .fine      (fine_run)
   );
 
+  // OFFSET CALIBRATION
+  // Once the FTL has reached its 1/64 LSB gear, skipped injections split
+  // the decisions between the FTL and the strobe trim until lock, and on in
+  // lock with CTRL.offset_track. A trim override or the test mode stops it.
+  assign cal_run = inj_run && !ftl_hold && settled && !trim_ovr_en && !test_preset && !ftl_freeze
+                   && (state == ST_TRACK || (state == ST_LOCKED && offset_track));
+
+  offset_cal u_offset (
+    .clk         (clk_ref),
+    .rst_n       (rst_ref_n),
+    .run         (cal_run),
+    .restart     (load),
+    .valid       (valid),
+    .early       (early),
+    .ovr_en      (trim_ovr_en),
+    .ovr         (trim_ovr),
+    .test_preset (test_preset),
+    .test_trim   (test_trim),
+    .skip        (cal_skip),
+    .ftl_valid   (cal_valid),
+    .trim        (trim),
+    .settled     (trim_settled),
+    .rail        (trim_rail)
+  );
+
+  assign ftl_valid    = cal_run ? cal_valid : valid;
+
+  // When calibration stops, the FTL goes back to its 1/64 LSB gear on every
+  // decision, so that it takes out the last part of a trim code at once and
+  // the decisions do not lean one way for long enough to drop lock.
+  always_ff @(posedge clk_ref or negedge rst_ref_n)
+    if (!rst_ref_n)
+      cal_ran <= 1'b0;
+    else
+      cal_ran <= cal_run;
+
+  assign cal_end  = cal_ran && !cal_run && !load;
+  assign ftl_load = load || cal_end;
+  always_comb
+    if (cal_end)
+      ftl_gear = GEAR_SIXTYFOURTH;
+    else
+      ftl_gear = load_gear;
+  assign lock_settled = settled && (trim_settled || trim_ovr_en || test_preset);
+
   // LOCK DETECTION
   lock_detect u_lock (
     .clk      (clk_ref),
     .rst_n    (rst_ref_n),
     .run      (detect_run),
-    .settled  (settled),
+    .settled  (lock_settled),
     .valid    (valid),
     .early    (early),
     .ndiv     (ndiv),
@@ -288,7 +356,7 @@ module beaclk_ctrl
   // CODE OUTPUTS
   assign band   = test_hold ? test_band : (band_ovr_en && !test_preset) ? band_ovr : band_run;
   assign fine   = test_hold ? test_fine : fine_run;
-  assign inj_en = test_hold || (inj_run && !inj_block);
+  assign inj_en = test_hold || (inj_run && !inj_block && !cal_skip);
 
   // PULSE-WIDTH TRIM
   always_ff @(posedge clk_ref or negedge rst_ref_n)

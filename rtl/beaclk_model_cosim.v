@@ -1,8 +1,8 @@
 // Single-vector wrapper of the clock controller for the behavioural loop model.
-// in[10:0] = clk_ref clk_div clk_mod rst_n d_main d_pol ndiv[4:0]; out[18:0] = inj_en out_en band[4:0] fine[6:0] pw[1:0] lock lor cal_fail
+// in[10:0] = clk_ref clk_div clk_mod rst_n d_main d_pol ndiv[4:0]; out[25:0] = inj_en out_en band[4:0] fine[6:0] pw[1:0] lock lor cal_fail trim[6:0]
 module beaclk_model_cosim (
   input  wire [10:0] in,
-  output wire [18:0] out
+  output wire [25:0] out
 );
 
   wire       clk_ref = in[10];
@@ -40,14 +40,16 @@ module beaclk_model_cosim (
     .test_fine   (7'd0),
     .test_frac   (5'd0),
     .test_pw     (2'd0),
-    .inj_en      (out[18]),
-    .out_en      (out[17]),
-    .band        (out[16:12]),
-    .fine        (out[11:5]),
-    .pw          (out[4:3]),
-    .lock        (out[2]),
-    .lor         (out[1]),
-    .cal_fail    (out[0])
+    .test_trim   (7'd0),
+    .inj_en      (out[25]),
+    .out_en      (out[24]),
+    .band        (out[23:19]),
+    .fine        (out[18:12]),
+    .pw          (out[11:10]),
+    .lock        (out[9]),
+    .lor         (out[8]),
+    .cal_fail    (out[7]),
+    .trim        (out[6:0])
   );
 
 endmodule

@@ -14,16 +14,21 @@ module beaclk_regs
   input  state_t     state,
   input  logic [4:0] band,
   input  logic [6:0] fine,
+  input  logic [6:0] trim,
+  input  logic       trim_settled,
   output logic       enable,
   output logic       restart,            // one cycle, also on an accepted NDIV write
   output logic       ftl_freeze,
+  output logic       offset_track,       // keep the offset calibration running in lock
   output logic [4:0] ndiv,
   output logic [3:0] gain,
   output logic [1:0] pw_trim,
   output logic       band_ovr_en,
   output logic [4:0] band_ovr,
   output logic       fine_ovr_en,
-  output logic [6:0] fine_ovr
+  output logic [6:0] fine_ovr,
+  output logic       trim_ovr_en,
+  output logic [6:0] trim_ovr
 );
 
   logic cfg_err;
@@ -37,6 +42,7 @@ module beaclk_regs
       enable      <= 1'b1;
       restart     <= 1'b0;
       ftl_freeze  <= 1'b0;
+      offset_track <= 1'b0;
       ndiv        <= NDIV_RESET;
       cfg_err     <= 1'b0;
       gain        <= GAIN_RESET;
@@ -45,6 +51,8 @@ module beaclk_regs
       band_ovr    <= BAND_RESET;
       fine_ovr_en <= 1'b0;
       fine_ovr    <= FINE_RESET;
+      trim_ovr_en <= 1'b0;
+      trim_ovr    <= TRIM_RESET;
     end else begin
       restart <= 1'b0;
       if (reg_we)
@@ -53,6 +61,7 @@ module beaclk_regs
             enable     <= reg_wdata[0];
             restart    <= reg_wdata[1];
             ftl_freeze <= reg_wdata[2];
+            offset_track <= reg_wdata[3];
           end
           REG_NDIV:
             if (ndiv_ok) begin
@@ -65,6 +74,7 @@ module beaclk_regs
           REG_PW_TRIM:  pw_trim <= reg_wdata[1:0];
           REG_BAND_OVR: {band_ovr_en, band_ovr} <= {reg_wdata[7], reg_wdata[4:0]};
           REG_FINE_OVR: {fine_ovr_en, fine_ovr} <= {reg_wdata[7], reg_wdata[6:0]};
+          REG_TRIM_OVR: {trim_ovr_en, trim_ovr} <= {reg_wdata[7], reg_wdata[6:0]};
           default: ;
         endcase
     end
@@ -72,15 +82,17 @@ module beaclk_regs
   // READS
   always_comb
     case (reg_addr)
-      REG_CTRL:     reg_rdata = {5'd0, ftl_freeze, 1'b0, enable};
+      REG_CTRL:     reg_rdata = {4'd0, offset_track, ftl_freeze, 1'b0, enable};
       REG_NDIV:     reg_rdata = {3'd0, ndiv};
       REG_GAIN:     reg_rdata = {4'd0, gain};
       REG_PW_TRIM:  reg_rdata = {6'd0, pw_trim};
       REG_BAND_OVR: reg_rdata = {band_ovr_en, 2'd0, band_ovr};
       REG_FINE_OVR: reg_rdata = {fine_ovr_en, fine_ovr};
-      REG_STATUS:   reg_rdata = {1'b0, state, cfg_err, cal_fail, lor, lock};
+      REG_STATUS:   reg_rdata = {trim_settled, state, cfg_err, cal_fail, lor, lock};
       REG_BAND:     reg_rdata = {3'd0, band};
       REG_FINE:     reg_rdata = {1'b0, fine};
+      REG_TRIM_OVR: reg_rdata = {trim_ovr_en, trim_ovr};
+      REG_TRIM:     reg_rdata = {1'b0, trim};
       default:      reg_rdata = 8'd0;
     endcase
 

@@ -12,6 +12,7 @@ module beaclk_seq
   input  logic [4:0] search_band,
   input  logic       lock,
   input  logic       at_rail,
+  input  logic       trim_rail,          // strobe offset beyond the trim range
   input  logic       test_preset,
   input  logic [1:0] test_gear,
   input  logic [4:0] test_band,
@@ -64,11 +65,11 @@ module beaclk_seq
           to_fail  = search_done && search_fail;
         end
         ST_TRACK: begin
-          to_search = timeout == 10'(TRACK_TIMEOUT - 1);
-          to_fail   = rail_count == 6'(RAIL_CYCLES - 1) && at_rail;
+          to_search = timeout == 10'(TRACK_TIMEOUT - 1) && !trim_rail;
+          to_fail   = (rail_count == 6'(RAIL_CYCLES - 1) && at_rail) || trim_rail;
         end
         ST_LOCKED:
-          to_fail = rail_count == 6'(RAIL_CYCLES - 1) && at_rail;
+          to_fail = (rail_count == 6'(RAIL_CYCLES - 1) && at_rail) || trim_rail;
         default: ;
       endcase
   end

@@ -12,6 +12,7 @@ module ftl_integrator
   input  logic                early,
   input  logic                count_ok,       // clk_div count within one of target
   input  logic [3:0]          gain,
+  input  logic                sparse,         // one decision in four while calibrating
   output logic                settled,        // in the 1/64 LSB gear or later
   output logic [ACC_BITS-1:0] acc,
   output logic [ACC_BITS-1:0] acc_next        // value after this cycle, for the modulator's launch
@@ -21,6 +22,7 @@ module ftl_integrator
   localparam logic [ACC_BITS-1:0] ACC_FULL = '1;
 
   gear_t               gear;
+  logic [3:0]          gear_shift;
   logic [3:0]          shift;
   logic [ACC_BITS-1:0] step;
   logic [ACC_BITS:0]   raised;
@@ -42,12 +44,16 @@ module ftl_integrator
   // STEP SIZE
   always_comb
     case (gear)
-      GEAR_QUARTER:     shift = 4'd2;
-      GEAR_SIXTEENTH:   shift = 4'd4;
-      GEAR_SIXTYFOURTH: shift = 4'd6;
-      default:          shift = (gain > GAIN_MAX) ? GAIN_MAX : gain;
+      GEAR_QUARTER:     gear_shift = 4'd2;
+      GEAR_SIXTEENTH:   gear_shift = 4'd4;
+      GEAR_SIXTYFOURTH: gear_shift = 4'd6;
+      default:          gear_shift = (gain > GAIN_MAX) ? GAIN_MAX : gain;
     endcase
 
+  // While calibrating, each decision steps 1/16 LSB whatever the gear, four
+  // times the 1/64 LSB gear in which calibration starts. The trim can then
+  // move the phase before injection no faster than the FTL follows it.
+  assign shift = sparse ? 4'(6 - CAL_SKIP_SHIFT) : gear_shift;
   assign step = ONE_LSB >> shift;
 
   // SATURATING UPDATE

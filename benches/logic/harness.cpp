@@ -28,6 +28,13 @@ constexpr double FINE_LSB_SS = 0.00181;
 constexpr double BETA_EARLY = 0.60;
 constexpr double BETA_LATE = 0.32;
 
+// STROBE TRIM
+// The detector's balance against the injection's neutral point at the mid
+// trim code, and its move for one trim code, from the inject bench at tt.
+constexpr int TRIM_MID = 64;
+constexpr int TRIM_TOP = 127;
+constexpr double TRIM_STEP = 1.2e-12;
+
 // NOISE ESTIMATES
 // Ring phase wander in a reference period and detector input noise, rms, both
 // estimates, drawn with a fixed seed. Without noise the settled bang-bang loop
@@ -53,6 +60,8 @@ constexpr int FINE_OVR = 5;
 constexpr int STATUS = 6;
 constexpr int BAND = 7;
 constexpr int FINE = 8;
+constexpr int TRIM_OVR = 9;
+constexpr int TRIM = 10;
 constexpr int ST_SEARCH = 1;           // STATUS.state of the searches
 
 struct Ring {
@@ -63,6 +72,11 @@ struct Ring {
     double beta_late = BETA_LATE;
     bool falling_lock = false;     // lock on the ph0-falling crossing
     bool detector_inverted = false;
+    double strobe_offset = 0;      // balance at the mid trim code, positive calls a late ring early
+    double trim_step = TRIM_STEP;
+
+    // Balance against the neutral point at a trim code, in seconds.
+    double balance(int trim) const { return strobe_offset + (trim - TRIM_MID) * trim_step; }
 
     double frequency(int band, int fine) const {
         return f_top / std::pow(1.0 + band_step, band) * (1.0 - fine_lsb * (fine - 64));
@@ -82,6 +96,7 @@ struct Cycle {
     double time;
     int band;
     int fine;
+    int trim;
     bool inj_en;
     bool injected;
     bool lock;
@@ -155,6 +170,10 @@ class Bench {
 
     // A step in the ring's frequency at every code, as a temperature change would give.
     void drift(double factor) { ring_.f_top *= factor; }
+
+    // A step in the detector's balance, as a temperature change would give.
+    void move_strobe(double seconds) { ring_.strobe_offset += seconds; }
+    const Ring &ring() const { return ring_; }
 
     int read(int address) {
         dut_->reg_addr = address;
@@ -242,7 +261,8 @@ class Bench {
             bool injected = dut_->inj_en;
             theta_ += RING_WANDER * frequency_ * gauss_(random_);
             double error = theta_ - std::round(theta_);
-            bool early = error + DETECTOR_NOISE * frequency_ * gauss_(random_) > 0;
+            double strobe = ring_.balance(dut_->trim);
+            bool early = error + DETECTOR_NOISE * frequency_ * gauss_(random_) + strobe * frequency_ > 0;
             if (injected) {
                 double beta = error > 0 ? ring_.beta_early : ring_.beta_late;
                 theta_ -= beta / (2 * PI) * std::sin(2 * PI * error);
@@ -255,7 +275,7 @@ class Bench {
             dut_->d_main = ring_.falling_lock ? !called : called;
             settle();
             int state = (read(STATUS) >> 4) & 7;
-            trace_.push_back({time_, dut_->band, dut_->fine, (bool)dut_->inj_en, injected, (bool)dut_->lock,
+            trace_.push_back({time_, dut_->band, dut_->fine, dut_->trim, (bool)dut_->inj_en, injected, (bool)dut_->lock,
                               (bool)dut_->lor, (bool)dut_->cal_fail, (bool)dut_->out_en, state, error, theta_});
             last_rise_ = time_;
             ref_next_ = time_ + T_REF / 2;
@@ -449,6 +469,7 @@ void ftl_start(const std::string &name, double offset, double lsb) {
     dut.test_frac = fraction;
     dut.test_gear = 0;
     dut.test_gain = 9;
+    dut.test_trim = TRIM_MID;
     dut.test_out_en = 0;
     dut.eval();
     bench.run_for(3 * T_REF);
@@ -746,6 +767,106 @@ void register_controls() {
           format("band %.0f and fine %.0f with overrides, BAND reads %.0f after", band, fine, bench.read(BAND)));
 }
 
+// Offset calibration from reset with the detector's balance off the neutral
+// point: lock held on target, and the trim within one code of the code nearest
+// the neutral point, with a spread of at most one code once settled. The lock
+// time is printed, since the calibration lengthens it with the offset.
+void offset_calibration(const std::string &name, int n, int band, double offset) {
+    Ring ring = ring_at(n, band, 0.2);
+    ring.strobe_offset = offset;
+    Bench bench(ring, n);
+    bench.run_for(9e-6);
+    double locked = lock_time(bench, bench.release());
+    double taken = locked - bench.release();
+    std::string detail;
+    bool held = locked > 0 && holds_lock(bench, locked + 2 * T_REF, detail);
+    int last = bench.trace().back().trim;
+    int low = TRIM_TOP;
+    int high = 0;
+    for (const Cycle &cycle : bench.trace())
+        if (cycle.time > bench.time() - 2e-6) {
+            low = std::min(low, cycle.trim);
+            high = std::max(high, cycle.trim);
+        }
+    int nearest = (int)std::lround(TRIM_MID - offset / ring.trim_step);
+    double residual = ring.balance(last);
+    bool settled = (bench.read(STATUS) & 0x80) != 0;
+    check(name, locked > 0 && held && std::abs(last - nearest) <= 1 && high - low <= 1 && settled &&
+                    bench.read(TRIM) == last,
+          (locked > 0 ? format("lock %.3f us after reset; ", taken * 1e6) : std::string("no lock; ")) + detail +
+              format("; trim %.0f against %.0f nearest, leaves %.2f ps, codes %.0f", last, nearest, residual * 1e12,
+                     low) +
+              format(" to %.0f in the last 2 us", high));
+    if (locked > 0) std::printf("%s_time_us = %.3f\n", name.c_str(), taken * 1e6);
+    std::printf("%s_residual_ps = %.3f\n", name.c_str(), residual * 1e12);
+}
+
+// In the offset-tracking mode the trim follows a step of the balance in lock.
+void offset_tracking(double offset, double step) {
+    Ring ring = ring_at(16, 13, 0.2);
+    ring.strobe_offset = offset;
+    Bench bench(ring);
+    bench.run_for(3 * T_REF);
+    bench.write(CTRL, 0x09);
+    bool locked = bench.run_to([](const Cycle &cycle) { return cycle.lock; }, 7e-6);
+    bench.run_for(1e-6);
+    bench.move_strobe(step);
+    bench.run_for(8e-6);
+    int last = bench.trace().back().trim;
+    double residual = bench.ring().balance(last);
+    std::string detail;
+    bool held = locked && holds_lock(bench, bench.time() - 2e-6, detail);
+    check("offset_tracking_step", locked && held && std::fabs(residual) <= bench.ring().trim_step,
+          (locked ? std::string("") : std::string("no lock; ")) + detail +
+              format("; trim %.0f leaves %.2f ps after a %.1f ps step", last, residual * 1e12, step * 1e12));
+}
+
+// A balance beyond the trim range: cal_fail, gate closed, no lock, trim on its rail.
+void offset_beyond_trim(const std::string &name, double offset, double trim_step) {
+    Ring ring = ring_at(16, 13, 0.2);
+    ring.strobe_offset = offset;
+    ring.trim_step = trim_step;
+    Bench bench(ring);
+    bool failed = bench.run_to([](const Cycle &cycle) { return cycle.cal_fail; }, 9e-6);
+    bench.run_for(2e-6);
+    bool lock = false;
+    bool gate = false;
+    for (const Cycle &cycle : bench.trace()) {
+        lock = lock || cycle.lock;
+        gate = gate || cycle.out_en;
+    }
+    int trim = bench.trace().back().trim;
+    bool rail = offset > 0 ? trim == 0 : trim == TRIM_TOP;
+    int status = bench.read(STATUS);
+    check(name, failed && !lock && !gate && rail && (status & 0x04) && bench.trace().back().cal_fail,
+          format("cal_fail %.0f, lock seen %.0f, gate opened %.0f, trim %.0f", failed, lock, gate, trim));
+}
+
+// The trim override reaches the code and reads back, and the calibration stays off under it.
+void trim_override() {
+    Ring ring = ring_at(16, 13, 0.1);
+    Bench bench(ring);
+    bench.run_for(3 * T_REF);
+    bench.write(TRIM_OVR, 0x80 | 40);
+    bench.run_for(7e-6);
+    int forced = bench.dut().trim;
+    int readback = bench.read(TRIM_OVR);
+    int live = bench.read(TRIM);
+    bool skipped = false;
+    bool locked = false;
+    const auto &trace = bench.trace();
+    for (size_t i = 1; i + 1 < trace.size(); ++i) {
+        skipped = skipped || (trace[i - 1].inj_en && !trace[i].inj_en && trace[i + 1].inj_en);
+        locked = locked || trace[i].lock;
+    }
+    bench.write(TRIM_OVR, 0);
+    bench.run_for(4 * T_REF);
+    check("register_trim_override", forced == 40 && live == 40 && readback == (0x80 | 40) && !skipped && locked,
+          format("trim %.0f, TRIM reads %.0f, TRIM_OVR reads %.0f, injection skipped %.0f", forced, live,
+                 readback, skipped) +
+              format(", lock %.0f", locked));
+}
+
 }  // namespace
 
 int main(int argc, char **argv) {
@@ -794,6 +915,16 @@ int main(int argc, char **argv) {
     calibration_fails("cal_fail_target_above_every_band", 16 * F_REF * 0.80);
     calibration_fails("cal_fail_target_below_every_band", 16 * F_REF * 3.0);
     fine_rail();
+
+    // STROBE OFFSET CALIBRATION
+    offset_calibration("offset_cal_plus_13ps_n16", 16, 13, 13e-12);
+    offset_calibration("offset_cal_minus_20ps_n16", 16, 13, -20e-12);
+    offset_calibration("offset_cal_plus_13ps_n14", 14, 9, 13e-12);
+    offset_calibration("offset_cal_minus_20ps_n18", 18, 17, -20e-12);
+    offset_tracking(13e-12, -6e-12);
+    trim_override();
+    offset_beyond_trim("cal_fail_offset_above_trim_range", 45e-12, 0.5e-12);
+    offset_beyond_trim("cal_fail_offset_below_trim_range", -45e-12, 0.5e-12);
 
     // INVERTED DETECTOR SIGN
     inverted_detector("inverted_detector_n16_no_lock", 16);

@@ -18,12 +18,13 @@ module logic_reset_tb;
   logic [4:0] band;
   logic [6:0] fine;
   logic [1:0] pw;
+  logic [6:0] trim;
   logic       lock;
   logic       lor;
   logic       cal_fail;
 
-  localparam int OUTPUT_BITS = 19;
-  localparam int REGISTERS   = 9;
+  localparam int OUTPUT_BITS = 26;
+  localparam int REGISTERS   = 11;
 
   beaclk_ctrl dut (
     .clk_ref     (clk_ref),
@@ -44,11 +45,13 @@ module logic_reset_tb;
     .test_fine   (7'd0),
     .test_frac   (5'd0),
     .test_pw     (2'd0),
+    .test_trim   (7'd0),
     .inj_en      (inj_en),
     .out_en      (out_en),
     .band        (band),
     .fine        (fine),
     .pw          (pw),
+    .trim        (trim),
     .lock        (lock),
     .lor         (lor),
     .cal_fail    (cal_fail)
@@ -69,7 +72,7 @@ module logic_reset_tb;
 
   task automatic sample;
     logic [OUTPUT_BITS-1:0] outputs;
-    outputs = {inj_en, out_en, band, fine, pw, lock, lor, cal_fail};
+    outputs = {inj_en, out_en, band, fine, pw, trim, lock, lor, cal_fail};
     for (int i = 0; i < OUTPUT_BITS; i++)
       if (outputs[i] === 1'bx || outputs[i] === 1'bz) unknown[i] = 1'b1;
     for (int address = 0; address < REGISTERS; address++) begin
