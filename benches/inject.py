@@ -14,7 +14,7 @@ import spice  # noqa: E402
 
 DECKS = Path(__file__).resolve().parent / "inject"
 RING = spice.ROOT / "netlists" / "ring_osc.sp"
-WORKERS = 3
+WORKERS = 2
 
 F_REF = 250e6
 DIVIDERS = (14, 18)
@@ -26,6 +26,14 @@ FREQUENCY_TOLERANCE = 0.03
 ERROR_UI = 0.1  # imposed phase error, in ring periods
 PW_CODES = 4
 
+# Strobe trim
+TRIM_BITS = 6
+TRIM_MID = 32
+TRIM_TOP = 63
+TRIM_STEP_GUESS = 0.75e-12      # balance moved by one code, to place the first code of the search
+FLIP_SPAN = 3e-12               # first bracket of a trimmed flip point, from the neutral point
+TRIMMED_TRISECTIONS = 2
+
 # Run timing. Every ring run starts from the settled state of the chosen band.
 STEP = 1e-12
 SETTLE = 4.5e-9
@@ -36,6 +44,8 @@ FIRST_EDGE = 0.35e-9
 AFTER = 0.35e-9
 INJECT_STOP = 1.85e-9
 DECIDED = 0.6e-9
+QUICK_STOP = 0.35e-9            # a run that only needs the decision stops this long after the crossing
+QUICK_DECIDED = 0.2e-9
 PROBE = (-12e-12, 12e-12)
 REFINE = 1.5e-12
 TRISECTIONS = 3
@@ -76,6 +86,19 @@ def band_for(frequencies, target):
     if slope <= 0:
         raise BenchError(f"frequency does not fall with the band code: {frequencies}")
     return int(np.clip(round((1.0 / target - offset) / slope), 0, BANDS - 1))
+
+
+def fine_for(mid, end_frequency, end, target, mid_code=FINE):
+    """Fine code whose period lands on the target, on a straight line of period through the
+    frequencies at the mid code and at an end code."""
+    slope = (1 / end_frequency - 1 / mid) / (end - mid_code)
+    if not np.isfinite(slope) or slope <= 0:
+        raise BenchError(f"period does not rise with the fine code: {mid / 1e9:.3f} GHz at {mid_code}, "
+                         f"{end_frequency / 1e9:.3f} GHz at {end}")
+    code = mid_code + (1 / target - 1 / mid) / slope
+    if not 0 <= code <= 127:
+        raise BenchError(f"the target {target / 1e9:.2f} GHz needs fine code {code:.1f}, outside 0 to 127")
+    return int(round(code))
 
 
 def settled_frequency(edges, start, stop, tolerance=SETTLED_TOLERANCE):
@@ -142,6 +165,71 @@ def decision_bracket(points, decisions):
         raise BenchError(f"detector decisions {d.tolist()} at {np.round(x * 1e12, 2).tolist()} ps "
                          "do not change once from early to late")
     return float(x[falls[0]]), float(x[falls[0] + 1])
+
+
+def trim_bracket(decides, guess, top=TRIM_TOP):
+    """The two adjacent trim codes between which the detector's decision at the neutral point
+    changes, as (below, above): decides(code) is 0 at below and 1 at above, and must rise with
+    the code. The search starts at the guess, widens by doubling and then bisects."""
+    seen = {}
+
+    def at(code):
+        if code not in seen:
+            seen[code] = decides(code)
+            if seen[code] not in (0, 1):
+                raise BenchError(f"decision {seen[code]} at trim code {code}, 0 or 1 expected")
+        return seen[code]
+
+    start = int(np.clip(round(guess), 0, top))
+    first = at(start)
+    step = 1
+    other = start
+    while True:
+        other = int(np.clip(start + (step if first == 0 else -step), 0, top))
+        if at(other) != first:
+            break
+        if other in (0, top):
+            raise BenchError(f"the detector decides {first} at the neutral point at every trim code "
+                             f"from {start} to {other}: the balance is beyond the trim range")
+        step *= 2
+    below, above = sorted((start if first == 0 else other, other if first == 0 else start))
+    if at(below) != 0 or at(above) != 1:
+        raise BenchError(f"decisions {seen} do not rise with the trim code")
+    while above - below > 1:
+        middle = (below + above) // 2
+        if at(middle):
+            above = middle
+        else:
+            below = middle
+    return below, above
+
+
+def flip_point(decide, neutral, side, span=FLIP_SPAN, trisections=TRIMMED_TRISECTIONS, reach=4):
+    """Crossing point at which the detector's decision falls from 1 to 0, known to lie before the
+    neutral point for side -1 and after it for side 1. decide(points) gives the decisions."""
+    inner = neutral
+    wanted = 1 if side < 0 else 0
+    for k in range(1, reach + 1):
+        outer = neutral + side * k * span
+        if decide([outer])[0] == wanted:
+            break
+        inner = outer
+    else:
+        raise BenchError(f"no flip within {reach * span * 1e12:.1f} ps {'before' if side < 0 else 'after'} "
+                         "the neutral point")
+    low, high = sorted((inner, outer))
+    for _ in range(trisections):
+        first, second = low + (high - low) / 3, low + 2 * (high - low) / 3
+        a, b = decide([first, second])
+        if a == 0 and b == 1:
+            raise BenchError(f"decisions rise again between {first * 1e12:.2f} and {second * 1e12:.2f} ps")
+        if a == 0:
+            high = first
+        elif b == 0:
+            low, high = first, second
+        else:
+            low = second
+    return 0.5 * (low + high)
 
 
 def betas(points, shifts, neutral, error):
@@ -221,9 +309,10 @@ def input_slope(time, vp, vn, edge):
 
 # DECKS
 
-def codes(band, vdd):
+def codes(band, vdd, trim=TRIM_MID, fine=FINE):
     lines = [f"Vband{i} band{i} 0 {vdd if band >> i & 1 else 0}" for i in range(5)]
-    lines += [f"Vfine{i} fine{i} 0 {vdd if FINE >> i & 1 else 0}" for i in range(7)]
+    lines += [f"Vfine{i} fine{i} 0 {vdd if fine >> i & 1 else 0}" for i in range(7)]
+    lines += [f"Vtrim{i} trim{i} 0 {vdd if trim >> i & 1 else 0}" for i in range(TRIM_BITS)]
     return "\n".join(lines)
 
 
@@ -237,10 +326,12 @@ def wave(vdd, rises, falls=()):
 
 
 def core(setting, name, band, stop, start, ref_rises=(), ref_falls=(), en=1, pw=0, saves=INJECT_SAVES,
-         start_time=0.0):
+         start_time=0.0, trim=TRIM_MID, fine=FINE):
     vdd = setting["vdd"]
+    if not 0 <= trim <= TRIM_TOP:
+        raise BenchError(f"trim code {trim} outside 0 to {TRIM_TOP}")
     return Template((DECKS / "core.sp").read_text()).substitute(
-        header=setting["header"], netlist=setting["netlist"], ring=RING, codes=codes(band, vdd),
+        header=setting["header"], netlist=setting["netlist"], ring=RING, codes=codes(band, vdd, trim, fine),
         ref_wave=wave(vdd, ref_rises, ref_falls), en_wave=f"0 {en * vdd}", pw0=pw & 1, pw1=pw >> 1 & 1,
         start=start, saves=saves, step=f"{STEP:.3g}", stop=f"{stop:.6e}", start_time=f"{start_time:.6e}",
         uic="", output=f"{name}.raw")
@@ -326,15 +417,16 @@ class Runner:
                 self.cpu += cpu
         return data
 
-    def settle(self, band):
-        """The free-running ring at one band, run once for the whole bench."""
+    def settle(self, band, fine=FINE):
+        """The free-running ring at one band and fine code, run once for the whole bench."""
         with self.lock:
-            if band not in self.settled:
+            if (band, fine) not in self.settled:
                 start = ".ic v(ph0)=0.35 v(ph5)=0.05"
-                self.settled[band] = self.submit(self.setting["dir"], f"settle{band}",
-                                                 core(self.setting, f"settle{band}", band, SETTLE, start,
-                                                      saves="all", start_time=SETTLE - SETTLE_WINDOW))
-            return self.settled[band]
+                name = f"settle{band}" if fine == FINE else f"settle{band}_fine{fine}"
+                self.settled[band, fine] = self.submit(self.setting["dir"], name,
+                                                       core(self.setting, name, band, SETTLE, start, saves="all",
+                                                            start_time=SETTLE - SETTLE_WINDOW, fine=fine))
+            return self.settled[band, fine]
 
 
 class Bench:
@@ -347,6 +439,7 @@ class Bench:
         self.target = divider * F_REF
         self.folder = runner.setting["dir"] / f"n{divider}"
         self.vdd = runner.setting["vdd"]
+        self.fine = FINE
 
     def submit(self, name, text):
         return self.runner.submit(self.folder, name, text)
@@ -365,6 +458,16 @@ class Bench:
         data = found[self.band]
         edges = self.edges(data)
         self.frequency = settled_frequency(edges, SETTLE - SETTLE_WINDOW, SETTLE)
+
+        # An end band that misses the target at the mid fine code moves its fine code
+        if self.band in (0, BANDS - 1) and abs(self.frequency / self.target - 1) > FREQUENCY_TOLERANCE:
+            end = 0 if self.frequency < self.target else 127
+            far = settled_frequency(self.edges(self.result(self.runner.settle(self.band, end))),
+                                    SETTLE - SETTLE_WINDOW, SETTLE)
+            self.fine = fine_for(self.frequency, far, end, self.target)
+            data = self.result(self.runner.settle(self.band, self.fine))
+            edges = self.edges(data)
+            self.frequency = settled_frequency(edges, SETTLE - SETTLE_WINDOW, SETTLE)
         if abs(self.frequency / self.target - 1) > FREQUENCY_TOLERANCE:
             raise BenchError(f"band {self.band} runs at {self.frequency / 1e9:.3f} GHz, "
                              f"not near {self.target / 1e9:.2f} GHz")
@@ -382,32 +485,37 @@ class Bench:
         return measure.diff_crossings(data["time"], data[a], data[b], "rise", HYSTERESIS)
 
     def ring_run(self, name, **options):
-        return self.submit(name, core(self.setting, name, self.band, start=self.start, **options))
+        return self.submit(name, core(self.setting, name, self.band, start=self.start, fine=self.fine, **options))
 
-    def injection(self, name, crossing_after_pulse, delay, en=1):
+    def injection(self, name, crossing_after_pulse, delay, en=1, trim=TRIM_MID, quick=False):
         """One reference edge placed so that the ring's own crossing falls crossing_after_pulse
-        after the pulse centre, given the delay from the reference edge to the pulse centre."""
+        after the pulse centre, given the delay from the reference edge to the pulse centre.
+        A quick run stops once the detector has decided, so it gives no shift."""
         crossing = self.natural[np.searchsorted(self.natural, FIRST_EDGE + delay + 0.05e-9)]
         edge = crossing - crossing_after_pulse - delay - REF_EDGE / 2
-        return self.ring_run(name, stop=INJECT_STOP, ref_rises=[edge], en=en), crossing
+        stop = crossing + QUICK_STOP if quick else INJECT_STOP
+        return self.ring_run(name, stop=stop, ref_rises=[edge], en=en, trim=trim), crossing
 
-    def read_injection(self, future, crossing, base_edges):
+    def read_injection(self, future, crossing, base_edges, quick=False):
         data = self.result(future)
         time = data["time"]
         rise, fall = pulse(time, data["v(inj)"], self.vdd / 2)
         centre = 0.5 * (rise + fall)
-        shift = edge_shift(base_edges, self.edges(data), centre + AFTER, time[-1], self.period)
+        shift = None if quick else edge_shift(base_edges, self.edges(data), centre + AFTER, time[-1], self.period)
         strobe = measure.crossings(time, data["v(strobe)"], self.vdd / 2, "rise")
         if strobe.size != 1:
             raise BenchError(f"{strobe.size} strobe edges in an injection run")
-        return {"point": crossing - centre, "shift": shift, "decision": self.decision(data, strobe[0]),
-                "polarity": self.decision(data, strobe[0], "v(q_pol)"), "centre": centre, "width": fall - rise,
-                "strobe": strobe[0]}
+        after = QUICK_DECIDED if quick else DECIDED
+        return {"point": crossing - centre, "shift": shift, "decision": self.decision(data, strobe[0], after=after),
+                "polarity": self.decision(data, strobe[0], "v(q_pol)", after), "centre": centre,
+                "width": fall - rise, "strobe": strobe[0]}
 
-    def decision(self, data, strobe, node="v(q_main)"):
-        q = np.interp(strobe + DECIDED, data["time"], data[node])
+    def decision(self, data, strobe, node="v(q_main)", after=DECIDED):
+        if data["time"][-1] < strobe + after:
+            raise BenchError(f"the run ends {(strobe + after - data['time'][-1]) * 1e12:.0f} ps before {node} is read")
+        q = np.interp(strobe + after, data["time"], data[node])
         if 0.1 * self.vdd < q < 0.9 * self.vdd:
-            raise BenchError(f"{node} at {q:.3f} V {DECIDED * 1e9:.1f} ns after the strobe")
+            raise BenchError(f"{node} at {q:.3f} V {after * 1e9:.1f} ns after the strobe")
         return int(q > self.vdd / 2)
 
     def base(self):
@@ -420,13 +528,19 @@ class Bench:
         return data
 
     def balance(self, delay):
-        """Neutral point, both sides' strength and the detector's flip point, from single injections."""
+        """Neutral point, both sides' strength and the detector's flip point at the mid trim code, then
+        the trim code whose flip point lies nearest the neutral point, from single injections."""
         results = []
+        count = [0]
 
-        def inject(points):
-            runs = [(self.injection(f"inject{len(results) + i}", point, delay)) for i, point in enumerate(points)]
-            found = [self.read_injection(future, crossing, self.base_edges) for future, crossing in runs]
-            results.extend(found)
+        def inject(points, trim=TRIM_MID, quick=False):
+            runs = []
+            for point in points:
+                runs.append(self.injection(f"inject{count[0]}", point, delay, trim=trim, quick=quick))
+                count[0] += 1
+            found = [self.read_injection(future, crossing, self.base_edges, quick) for future, crossing in runs]
+            if trim == TRIM_MID:
+                results.extend(found)
             return found
 
         # Neutral point: first a coarse bracket about the pulse centre, then a close pair
@@ -449,23 +563,40 @@ class Bench:
             reach = max(points) if side > 0 else min(points)
             if abs(reach - neutral) >= 0.25 * self.period:
                 raise BenchError(f"detector decides {decisions[0]} for every crossing within a quarter period")
-            inject([reach + side * SEARCH_STEP, reach + 2 * side * SEARCH_STEP])
+            inject([reach + side * SEARCH_STEP, reach + 2 * side * SEARCH_STEP], quick=True)
         for _ in range(TRISECTIONS):
             low, high = decision_bracket([r["point"] for r in results], [r["decision"] for r in results])
-            inject([low + (high - low) / 3, low + 2 * (high - low) / 3])
+            inject([low + (high - low) / 3, low + 2 * (high - low) / 3], quick=True)
         low, high = decision_bracket([r["point"] for r in results], [r["decision"] for r in results])
+        untrimmed = 0.5 * (low + high) - neutral
+
+        # Trim codes either side of the neutral point, then the flip point at each
+        def decides(trim):
+            return inject([neutral], trim=trim, quick=True)[0]["decision"]
+
+        below, above = trim_bracket(decides, TRIM_MID - untrimmed / TRIM_STEP_GUESS)
+        flips = {}
+        for trim, side in ((below, -1), (above, 1)):
+            flips[trim] = flip_point(lambda points, trim=trim: [r["decision"] for r in inject(points, trim, True)],
+                                     neutral, side)
+        trimmed = {trim: flip - neutral for trim, flip in flips.items()}
+        best = min(trimmed, key=lambda trim: abs(trimmed[trim]))
 
         near = [r["polarity"] for r in results if abs(r["point"] - neutral) <= 1.2 * error]
         suffix = f"_n{self.divider}"
         return {
             "band" + suffix: self.band,
+            "fine" + suffix: self.fine,
             "f_ring_ghz" + suffix: self.frequency / 1e9,
             "neutral_ps" + suffix: neutral * 1e12,
             "beta_early" + suffix: early,
             "beta_late" + suffix: late,
             "lock_range_early_pct" + suffix: lock_range_pct(early, self.frequency),
             "lock_range_late_pct" + suffix: lock_range_pct(late, self.frequency),
-            "balance_ps" + suffix: (0.5 * (low + high) - neutral) * 1e12,
+            "balance_ps" + suffix: trimmed[best] * 1e12,
+            "trim_code" + suffix: best,
+            "trim_step_ps" + suffix: (trimmed[above] - trimmed[below]) * 1e12,
+            "untrimmed_balance_ps" + suffix: untrimmed * 1e12,
             "strobe_resolution_ps" + suffix: (high - low) * 1e12,
             "strobe_after_centre_ps" + suffix: float(np.mean([r["strobe"] - r["centre"] for r in results])) * 1e12,
             "polarity_high_share" + suffix: float(np.mean(near)),

@@ -37,6 +37,10 @@ FREE_STOP = 1.5e-9
 FREE_SETTLED = 0.3e-9
 NEUTRAL_GUESS_UI = -0.07  # the neutral point sat about 17 ps after the pulse's rising crossing
 SHOT_OFFSETS = (0.03, -0.07, -0.17)  # UI of the pulse after the ring's crossing
+# Strobe trim code of the settling and transistor runs at each corner's own temperature, from the
+# inject bench's trim_code (tt from the mean of its -40 and 125 C codes).
+TRIM_PRESET = {"tt": 32, "ss": 32, "ff": 32}
+TRIM_BITS = 6
 CORE_LOADS = "\n".join(f"Cout{k} q{k} 0 {{20f*cap_scale}}" for k in range(10))
 OSDI = spice.ROOT / "build" / "model" / "ring_behav.osdi"
 COSIM = spice.ROOT / "build" / "cosim" / "beaclk_cosim.so"
@@ -50,7 +54,8 @@ Cref ref_in 0 {0.15f*cap_scale}
 """
 
 LOGIC_OUTPUTS = ["inj_en", "out_en", "band4", "band3", "band2", "band1", "band0",
-                 "fine6", "fine5", "fine4", "fine3", "fine2", "fine1", "fine0", "pw1", "pw0"]
+                 "fine6", "fine5", "fine4", "fine3", "fine2", "fine1", "fine0", "pw1", "pw0",
+                 "trim5", "trim4", "trim3", "trim2", "trim1", "trim0"]
 
 LOGIC = """
 * LOGIC
@@ -92,17 +97,24 @@ def bits(value, width):
     return [(value >> bit) & 1 for bit in reversed(range(width))]
 
 
-def straps(band, fine, frac, gear, out_en):
-    """The logic's static inputs after d_pol, MSB first: test preset, output enable, gear, gain, presets, pulse width."""
+def straps(band, fine, frac, gear, out_en, trim):
+    """The logic's static inputs after d_pol, MSB first: test preset, output enable, gear, gain, presets,
+    pulse width, strobe trim."""
     levels = [1, out_en] + bits(gear, 2) + bits(GAIN, 4) + bits(band, 5) + bits(fine, 7) + bits(frac, 5) + [0, 0]
+    levels += bits(trim, TRIM_BITS)
     return " ".join("d_one" if level else "d_zero" for level in levels)
 
 
-def start_levels(band, fine):
+def start_levels(band, fine, trim):
     """Logic outputs while the presets hold the codes: injection on, gate closed, pulse width 0."""
     levels = {"inj_en": 1, "out_en": 0, "pw1": 0, "pw0": 0}
     levels |= {f"band{k}": (band >> k) & 1 for k in range(5)}
+    levels |= {f"trim{k}": (trim >> k) & 1 for k in range(TRIM_BITS)}
     return levels | {f"fine{k}": (fine >> k) & 1 for k in range(7)}
+
+
+def trim_preset(setting):
+    return TRIM_PRESET[setting["corner"]]
 
 
 def preset(code):
@@ -189,6 +201,7 @@ def initial(state, levels=None):
 
 def code_levels(setting, band, fine):
     levels = {f"band{k}": (band >> k) & 1 for k in range(5)} | {f"fine{k}": (fine >> k) & 1 for k in range(7)}
+    levels |= {f"trim{k}": (trim_preset(setting) >> k) & 1 for k in range(TRIM_BITS)}
     return {name: setting["vdd"] * level for name, level in levels.items()}
 
 
@@ -202,7 +215,7 @@ Vout_en out_en_l 0 0
 Vpw0 pw0_l 0 0
 Vpw1 pw1_l 0 0
 Xcore ref_in clk_ref clk_div d_main d_pol inj_en_l pw0_l pw1_l out_en_l band0_l band1_l band2_l band3_l band4_l
-+ fine0_l fine1_l fine2_l fine3_l fine4_l fine5_l fine6_l
++ fine0_l fine1_l fine2_l fine3_l fine4_l fine5_l fine6_l trim0_l trim1_l trim2_l trim3_l trim4_l trim5_l
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 vdd 0 beaclk_core
 {CORE_LOADS}
 """
@@ -530,7 +543,7 @@ Nring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 div inj injb vring fine0_l fine1_l
 
 * INJECTION
 Xbias vbn vdd 0 pg_bias
-Xpulse ref_in inj injb strobe inj_en_l pw0_l pw1_l vbn vdd 0 pulse_gen
+Xpulse ref_in inj injb strobe inj_en_l pw0_l pw1_l trim0_l trim1_l trim2_l trim3_l trim4_l trim5_l vbn vdd 0 pulse_gen
 * gate load of the injection pair, from a stage held static
 Xinj_load 0 vdd held_p held_n inj injb vdd 0 ring_stage
 
@@ -541,7 +554,8 @@ Xbuf7 ph7 ph2 bph7 vdd 0 phase_buf
 Xbuf2 ph2 ph7 bph2 vdd 0 phase_buf
 Xpd_main bph0 bph5 strobe d_main vdd 0 bbpd
 Xpd_pol bph7 bph2 strobe d_pol vdd 0 bbpd
-{logic(COSIM, straps(fit["band"], fine, frac, ACQUISITION_GEAR, 0), start_levels(fit["band"], fine), "ref_in div")}
+{logic(COSIM, straps(fit["band"], fine, frac, ACQUISITION_GEAR, 0, trim_preset(setting)),
+       start_levels(fit["band"], fine, trim_preset(setting)), "ref_in div")}
 * wire loads
 Cw_ph0 ph0 0 {{0.15f*cap_scale}}
 Cw_ph5 ph5 0 {{0.15f*cap_scale}}
@@ -610,10 +624,10 @@ def transistor_deck(setting, band, fine, frac, state, t_ref, stop):
     body = f"""
 {REF_SOURCE.replace("{t_ref}", f"{t_ref}")}
 Xcore ref_in clk_ref clk_div d_main d_pol inj_en_l pw0_l pw1_l out_en_l band0_l band1_l band2_l band3_l band4_l
-+ fine0_l fine1_l fine2_l fine3_l fine4_l fine5_l fine6_l
++ fine0_l fine1_l fine2_l fine3_l fine4_l fine5_l fine6_l trim0_l trim1_l trim2_l trim3_l trim4_l trim5_l
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 vdd 0 beaclk_core
 {CORE_LOADS}
-{logic(COSIM, straps(band, fine, frac, TRACK_GEAR, 1), start_levels(band, fine))}
+{logic(COSIM, straps(band, fine, frac, TRACK_GEAR, 1, trim_preset(setting)), start_levels(band, fine, trim_preset(setting)))}
 {initial(state, code_levels(setting, band, fine) | {"inj_en": setting["vdd"], "out_en": 0, "pw0": 0, "pw1": 0})}
 .tran 1p {stop}
 .control

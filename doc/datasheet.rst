@@ -68,9 +68,9 @@ Registers
      - Use
    * - 0
      - CTRL
-     - enable [0], restart [1], ftl_freeze [2]
+     - enable [0], restart [1], ftl_freeze [2], offset_track [3]
      - enable = 1
-     - start and restart acquisition, hold the integrator
+     - start and restart acquisition, hold the integrator, keep the offset calibration running in lock
    * - 1
      - NDIV
      - 5
@@ -98,7 +98,7 @@ Registers
      - test override of the fine code
    * - 6
      - STATUS
-     - lock [0], lor [1], cal_fail [2], cfg_err [3], state [6:4]
+     - lock [0], lor [1], cal_fail [2], cfg_err [3], state [6:4], trim_settled [7]
      - read only
      -
    * - 7, 8
@@ -106,15 +106,27 @@ Registers
      - 5, 7
      - read only
      - live codes
+   * - 9
+     - TRIM_OVR
+     - enable [7], trim [5:0]
+     - off, 32
+     - override of the strobe trim, which also stops the offset calibration
+   * - 10
+     - TRIM
+     - 6
+     - read only
+     - live strobe trim code
 
 Operation
 ---------
 
 After reset the ring runs with injection off at band 16 and fine 64, and the output gate is closed. A counter of both edges of clk_div (one count for four ring cycles) drives a binary band search of four steps, then bands b, b + 1 and b + 2 are counted over 64 cycles each and the nearest is kept. The fine search sets fine[6:2] in five binary steps, centres fine[1:0] and counts once more over 128 cycles. Injection then starts, the integrator is held for 16 cycles, and the FTL steps 1/4, 1/16 and 1/64 LSB per decision, leaving each gear after four sign reversals that count only while the clk_div count is within one of target, and then 2^-k. A first-order delta-sigma modulator drives fine[6:0] on clk_mod, with a handshake from clk_ref. clk_mod is meant for the prescaler's ring/4 tap, and the transistor decks feed it clk_div, since the prescaler does not bring that tap out yet.
 
+Once the FTL has reached its 1/64 LSB gear, the offset calibration starts. One injection in four is skipped. The detector decision two reference edges after the skipped injection comes from a ring that ran free for two periods, so it carries the frequency error and not the strobe's offset, and only these decisions drive the FTL, at 1/16 LSB each. Every other decision drives the 6-bit strobe trim, by 1/4 code each at first. The trim's gears (1/4, 1/16 and 1/64 code) are left on a block of 64 cycles in which both kinds of decision are balanced, the second one also only once the block's mean code has moved by less than half a code, and each gear starts from the mean code of the block that ended it. In the second gear the FTL steps 1/64 LSB. Lock may assert from the trim's second gear on, and the calibration then runs on in lock until the trim reaches its last gear, for at most eight blocks. The trim code is then held and the FTL goes back to every decision. With CTRL.offset_track set the calibration keeps running in lock. A trim code pushed against either end of its range for 63 decisions in a row sets cal_fail.
+
 Lock asserts when over 64 decisions early and late differ by at most 8 and the clk_div count is within one of target, and out_en then opens the gate, which retimes it onto whole cycles. Lock drops only after two windows in a row miss wider limits (early and late more than 48 apart, or a count more than two off).
 
-A search that ends at band 0 or 31 off target, or a fine code held at a rail for 64 cycles, sets cal_fail, keeps the gate closed and freezes the codes. A watchdog in clk_div blocks injection once a reference edge is overdue and flags lor after about five reference periods. lock and out_en fall at once, lor is held until clk_ref acknowledges it, and the restart is from tracking with the held codes if they were valid, else from the band search. Tracking that has not locked within 1024 cycles returns to the band search.
+A search that ends at band 0 or 31 off target, a fine code held at a rail for 64 cycles, or a strobe offset beyond the trim range sets cal_fail, keeps the gate closed and freezes the codes. A watchdog in clk_div blocks injection once a reference edge is overdue and flags lor after about five reference periods. lock and out_en fall at once, lor is held until clk_ref acknowledges it, and the restart is from tracking with the held codes if they were valid, else from the band search. Tracking that has not locked within 1024 cycles returns to the band search.
 
 Note that a reference returning after one to three missed edges finds injection still on and the gate open, because the watchdog blocks injection only about 3.9 periods after the last edge. This case is open.
 

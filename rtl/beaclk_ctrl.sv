@@ -23,13 +23,13 @@ module beaclk_ctrl
   input  logic [6:0] test_fine,
   input  logic [4:0] test_frac,          // top fractional bits of the preset
   input  logic [1:0] test_pw,
-  input  logic [6:0] test_trim,
+  input  logic [5:0] test_trim,
   output logic       inj_en,
   output logic       out_en,
   output logic [4:0] band,
   output logic [6:0] fine,
   output logic [1:0] pw,
-  output logic [6:0] trim,
+  output logic [5:0] trim,
   output logic       lock,
   output logic       lor,
   output logic       cal_fail
@@ -50,7 +50,7 @@ module beaclk_ctrl
   logic                 fine_ovr_en;
   logic [6:0]           fine_ovr;
   logic                 trim_ovr_en;
-  logic [6:0]           trim_ovr;
+  logic [5:0]           trim_ovr;
   logic [TICK_BITS-1:0] ticks;
   logic                 search_start;
   logic                 search_done;
@@ -77,6 +77,9 @@ module beaclk_ctrl
   logic                 valid;
   logic                 count_ok;
   logic                 settled;
+  logic                 cal_finish;
+  logic [2:0]           cal_blocks;
+  logic                 cal_block_end;
   logic                 cal_run;
   logic                 cal_ran;
   logic                 cal_end;
@@ -85,6 +88,7 @@ module beaclk_ctrl
   logic                 cal_skip;
   logic                 cal_valid;
   logic                 trim_settled;
+  logic                 trim_fine;
   logic                 trim_rail;
   logic                 ftl_valid;
   logic                 lock_settled;
@@ -218,6 +222,7 @@ module beaclk_ctrl
     .count_ok   (count_ok),
     .gain       (test_preset ? test_gain : gain_reg),
     .sparse     (cal_run),
+    .sparse_fine(trim_fine),
     .settled    (settled),
     .acc        (acc),
     .acc_next   (acc_next)
@@ -249,7 +254,7 @@ module beaclk_ctrl
   // the decisions between the FTL and the strobe trim until lock, and on in
   // lock with CTRL.offset_track. A trim override or the test mode stops it.
   assign cal_run = inj_run && !ftl_hold && settled && !trim_ovr_en && !test_preset && !ftl_freeze
-                   && (state == ST_TRACK || (state == ST_LOCKED && offset_track));
+                   && (state == ST_TRACK || (state == ST_LOCKED && (offset_track || cal_finish)));
 
   offset_cal u_offset (
     .clk         (clk_ref),
@@ -265,15 +270,18 @@ module beaclk_ctrl
     .skip        (cal_skip),
     .ftl_valid   (cal_valid),
     .trim        (trim),
+    .fine_gear   (trim_fine),
+    .block_end   (cal_block_end),
     .settled     (trim_settled),
     .rail        (trim_rail)
   );
 
   assign ftl_valid    = cal_run ? cal_valid : valid;
 
-  // When calibration stops, the FTL goes back to its 1/64 LSB gear on every
-  // decision, so that it takes out the last part of a trim code at once and
-  // the decisions do not lean one way for long enough to drop lock.
+  // When calibration stops, the FTL goes back to every decision in its 1/64 LSB
+  // gear, or in the tracking gear if GAIN asks for a larger step, so that it
+  // takes out the last part of a trim code at once and the decisions do not
+  // lean one way for long enough to drop lock.
   always_ff @(posedge clk_ref or negedge rst_ref_n)
     if (!rst_ref_n)
       cal_ran <= 1'b0;
@@ -283,11 +291,31 @@ module beaclk_ctrl
   assign cal_end  = cal_ran && !cal_run && !load;
   assign ftl_load = load || cal_end;
   always_comb
-    if (cal_end)
+    if (cal_end && gain_reg >= 4'd6)
       ftl_gear = GEAR_SIXTYFOURTH;
+    else if (cal_end)
+      ftl_gear = GEAR_TRACK;
     else
       ftl_gear = load_gear;
-  assign lock_settled = settled && (trim_settled || trim_ovr_en || test_preset);
+  assign lock_settled = settled && (trim_fine || trim_ovr_en || test_preset);
+
+  // CALIBRATION AFTER LOCK
+  // Lock may assert once the trim has left its first gear. The calibration then
+  // runs on in lock until the trim reaches its last gear, for at most eight
+  // blocks, and the mean of the last block sets the held trim code.
+  always_ff @(posedge clk_ref or negedge rst_ref_n)
+    if (!rst_ref_n) begin
+      cal_finish <= 1'b0;
+      cal_blocks <= '0;
+    end else if (state != ST_LOCKED) begin
+      cal_finish <= state == ST_TRACK && cal_run && trim_fine && !trim_settled;
+      cal_blocks <= '0;
+    end else if (cal_block_end) begin
+      cal_blocks <= cal_blocks + 3'd1;
+      if (cal_blocks == 3'd7)
+        cal_finish <= 1'b0;
+    end else if (trim_settled)
+      cal_finish <= 1'b0;
 
   // LOCK DETECTION
   lock_detect u_lock (

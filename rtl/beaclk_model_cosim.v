@@ -1,8 +1,8 @@
 // Single-vector wrapper of the clock controller for the behavioural loop model.
-// in[10:0] = clk_ref clk_div clk_mod rst_n d_main d_pol ndiv[4:0]; out[25:0] = inj_en out_en band[4:0] fine[6:0] pw[1:0] lock lor cal_fail trim[6:0]
+// in[10:0] = clk_ref clk_div clk_mod rst_n d_main d_pol ndiv[4:0]; out[24:0] = inj_en out_en band[4:0] fine[6:0] pw[1:0] lock lor cal_fail trim[5:0]
 module beaclk_model_cosim (
   input  wire [10:0] in,
-  output wire [25:0] out
+  output wire [24:0] out
 );
 
   wire       clk_ref = in[10];
@@ -40,16 +40,16 @@ module beaclk_model_cosim (
     .test_fine   (7'd0),
     .test_frac   (5'd0),
     .test_pw     (2'd0),
-    .test_trim   (7'd0),
-    .inj_en      (out[25]),
-    .out_en      (out[24]),
-    .band        (out[23:19]),
-    .fine        (out[18:12]),
-    .pw          (out[11:10]),
-    .lock        (out[9]),
-    .lor         (out[8]),
-    .cal_fail    (out[7]),
-    .trim        (out[6:0])
+    .test_trim   (6'd0),
+    .inj_en      (out[24]),
+    .out_en      (out[23]),
+    .band        (out[22:18]),
+    .fine        (out[17:11]),
+    .pw          (out[10:9]),
+    .lock        (out[8]),
+    .lor         (out[7]),
+    .cal_fail    (out[6]),
+    .trim        (out[5:0])
   );
 
 endmodule

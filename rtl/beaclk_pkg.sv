@@ -11,19 +11,18 @@ package beaclk_pkg;
   localparam logic [6:0] FINE_RESET = 7'd64;
   localparam logic [4:0] NDIV_RESET = 5'd16;
   localparam logic [3:0] GAIN_RESET = 4'd9;
-  localparam logic [6:0] TRIM_RESET = 7'd64;   // strobe trim at mid range
+  localparam logic [5:0] TRIM_RESET = 6'd32;   // strobe trim at mid range
 
   localparam logic [3:0] GAIN_MAX = 4'd12;    // largest tracking shift k
 
   // STROBE TRIM
-  localparam int TRIM_BITS = 7;
+  localparam int TRIM_BITS = 6;
   localparam int TRIM_FRAC = 6;
   localparam int TRIM_ACC  = TRIM_BITS + TRIM_FRAC;
   // One injection in four (2^CAL_SKIP_SHIFT) is skipped while calibrating. From
   // its 1/64 LSB gear on, the FTL then steps four times as far on the one
   // decision in four that it sees.
   localparam int CAL_SKIP_SHIFT = 2;
-  localparam int TRIM_REVERSALS = 3;           // sign reversals before each finer trim gear
 
   // FREQUENCY COUNT
   localparam int TICK_BITS = 10;               // both-edge count modulo 1024, more than any window holds

@@ -14,7 +14,7 @@ module beaclk_regs
   input  state_t     state,
   input  logic [4:0] band,
   input  logic [6:0] fine,
-  input  logic [6:0] trim,
+  input  logic [5:0] trim,
   input  logic       trim_settled,
   output logic       enable,
   output logic       restart,            // one cycle, also on an accepted NDIV write
@@ -28,7 +28,7 @@ module beaclk_regs
   output logic       fine_ovr_en,
   output logic [6:0] fine_ovr,
   output logic       trim_ovr_en,
-  output logic [6:0] trim_ovr
+  output logic [5:0] trim_ovr
 );
 
   logic cfg_err;
@@ -74,7 +74,7 @@ module beaclk_regs
           REG_PW_TRIM:  pw_trim <= reg_wdata[1:0];
           REG_BAND_OVR: {band_ovr_en, band_ovr} <= {reg_wdata[7], reg_wdata[4:0]};
           REG_FINE_OVR: {fine_ovr_en, fine_ovr} <= {reg_wdata[7], reg_wdata[6:0]};
-          REG_TRIM_OVR: {trim_ovr_en, trim_ovr} <= {reg_wdata[7], reg_wdata[6:0]};
+          REG_TRIM_OVR: {trim_ovr_en, trim_ovr} <= {reg_wdata[7], reg_wdata[5:0]};
           default: ;
         endcase
     end
@@ -91,8 +91,8 @@ module beaclk_regs
       REG_STATUS:   reg_rdata = {trim_settled, state, cfg_err, cal_fail, lor, lock};
       REG_BAND:     reg_rdata = {3'd0, band};
       REG_FINE:     reg_rdata = {1'b0, fine};
-      REG_TRIM_OVR: reg_rdata = {trim_ovr_en, trim_ovr};
-      REG_TRIM:     reg_rdata = {1'b0, trim};
+      REG_TRIM_OVR: reg_rdata = {trim_ovr_en, 1'b0, trim_ovr};
+      REG_TRIM:     reg_rdata = {2'd0, trim};
       default:      reg_rdata = 8'd0;
     endcase
 

@@ -13,6 +13,7 @@ module ftl_integrator
   input  logic                count_ok,       // clk_div count within one of target
   input  logic [3:0]          gain,
   input  logic                sparse,         // one decision in four while calibrating
+  input  logic                sparse_fine,    // calibration past its first trim gear
   output logic                settled,        // in the 1/64 LSB gear or later
   output logic [ACC_BITS-1:0] acc,
   output logic [ACC_BITS-1:0] acc_next        // value after this cycle, for the modulator's launch
@@ -23,6 +24,7 @@ module ftl_integrator
 
   gear_t               gear;
   logic [3:0]          gear_shift;
+  logic [3:0]          cal_shift;
   logic [3:0]          shift;
   logic [ACC_BITS-1:0] step;
   logic [ACC_BITS:0]   raised;
@@ -50,10 +52,12 @@ module ftl_integrator
       default:          gear_shift = (gain > GAIN_MAX) ? GAIN_MAX : gain;
     endcase
 
-  // While calibrating, each decision steps 1/16 LSB whatever the gear, four
-  // times the 1/64 LSB gear in which calibration starts. The trim can then
-  // move the phase before injection no faster than the FTL follows it.
-  assign shift = sparse ? 4'(6 - CAL_SKIP_SHIFT) : gear_shift;
+  // While calibrating, the FTL sees one decision in four and steps four times
+  // as far on it, at most 1/16 LSB in the trim's first gear and 1/64 LSB after
+  // it, so that the trim moves the phase before injection no faster than the
+  // FTL follows, and the FTL's step leaves the trim within a code.
+  assign cal_shift = (gear_shift < (sparse_fine ? 4'd8 : 4'd6)) ? gear_shift : (sparse_fine ? 4'd8 : 4'd6);
+  assign shift     = sparse ? cal_shift - 4'(CAL_SKIP_SHIFT) : gear_shift;
   assign step = ONE_LSB >> shift;
 
   // SATURATING UPDATE

@@ -15,7 +15,9 @@ module offset_cal
   output logic                 skip,           // injection off at the next reference edge
   output logic                 ftl_valid,      // the decision after a skipped injection
   output logic [TRIM_BITS-1:0] trim,
-  output logic                 settled,        // past the first trim gear
+  output logic                 fine_gear,      // past the first trim gear
+  output logic                 block_end,
+  output logic                 settled,        // in the last trim gear
   output logic                 rail            // pushed against a trim rail for RAIL_CYCLES decisions
 );
 
@@ -31,19 +33,17 @@ module offset_cal
   logic [TRIM_ACC:0]   raised;
   logic                at_top;
   logic                at_bottom;
-  logic                last_early;
-  logic                last_valid;
-  logic                sign;
-  logic                sign_valid;
-  logic                held;
-  logic                reversal;
-  logic [1:0]          reversals;
   logic [5:0]          push_count;
   logic                outward;
   logic [5:0]          block;
   logic [4:0]          gap_early;
   logic [5:0]          trim_early;
   logic                balanced;
+  logic [TRIM_ACC+5:0] acc_sum;
+  logic [TRIM_ACC-1:0] mean;
+  logic [TRIM_ACC-1:0] last_mean;
+  logic [TRIM_ACC-1:0] moved;
+  logic                steady;
 
   // SKIP PATTERN
   // slot counts reference cycles while calibrating. The injection after slot 0
@@ -93,6 +93,8 @@ module offset_cal
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
       acc <= ACC_RESET;
+    else if (balanced && gear != 2'd2)
+      acc <= mean;
     else if (decide)
       acc <= early ? (at_bottom ? '0 : acc - step) : (at_top ? ACC_FULL : raised[TRIM_ACC-1:0]);
 
@@ -117,50 +119,51 @@ module offset_cal
       trim_early <= trim_early + 6'(decide && early);
     end
 
-  // 16 decisions after gaps and 48 others in a block, within 3 and 6 of even
-  assign balanced = block == '1 && gap_early >= 5'd5 && gap_early <= 5'd11
-                    && trim_early >= 6'd18 && trim_early <= 6'd30;
+  // A gear limit-cycles by up to a code, so the next starts from the block's
+  // mean rather than from wherever the cycle left the code.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      acc_sum <= '0;
+    else if (!run || restart || block == '1)
+      acc_sum <= '0;
+    else
+      acc_sum <= acc_sum + (TRIM_ACC + 6)'(acc);
 
-  // GEARS
-  // Steps of 1/4, 1/16 and 1/64 code. In the later gears, as in the FTL, a
-  // reversal is a new sign held for two decisions. Lock may follow from the
-  // second gear on.
-  assign held     = decide && last_valid && early == last_early;
-  assign reversal = held && sign_valid && early != sign && gear == 2'd1;
-  assign settled  = gear != 2'd0;
+  assign block_end = block == '1;
+
+  // The trim approaches its end at the FTL's pace, with both kinds of decision
+  // close to balanced all the way, so the second gear is also left only once
+  // the block's mean code has moved by less than half a code.
+  assign mean   = acc_sum[TRIM_ACC+5:6];
+  assign moved  = (mean > last_mean) ? mean - last_mean : last_mean - mean;
+  assign steady = moved < (TRIM_ACC'(1) << (TRIM_FRAC - 1));
 
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      gear       <= 2'd0;
-      reversals  <= 2'd0;
-      last_early <= 1'b0;
-      last_valid <= 1'b0;
-      sign       <= 1'b0;
-      sign_valid <= 1'b0;
-    end else if (restart) begin
-      gear       <= 2'd0;
-      reversals  <= 2'd0;
-      last_valid <= 1'b0;
-      sign_valid <= 1'b0;
-    end else begin
-      if (decide) begin
-        last_early <= early;
-        last_valid <= 1'b1;
-      end
-      if (held) begin
-        sign       <= early;
-        sign_valid <= 1'b1;
-      end
-      if (gear == 2'd0 && balanced)
-        gear <= 2'd1;
-      else if (reversal) begin
-        if (reversals == 2'(TRIM_REVERSALS - 1)) begin
-          reversals <= 2'd0;
-          gear      <= gear + 2'd1;
-        end else
-          reversals <= reversals + 2'd1;
-      end
-    end
+    if (!rst_n)
+      last_mean <= '0;
+    else if (block == '1)
+      last_mean <= mean;
+
+  // 16 decisions after gaps and 48 others in a block, within 3 and 6 of even,
+  // and within 2 and 4 to leave the second gear
+  assign balanced = block == '1 && (gear == 2'd0 ? gap_early >= 5'd5 && gap_early <= 5'd11
+                                                   && trim_early >= 6'd18 && trim_early <= 6'd30
+                                                 : gap_early >= 5'd6 && gap_early <= 5'd10
+                                                   && trim_early >= 6'd20 && trim_early <= 6'd28 && steady);
+
+  // GEARS
+  // Steps of 1/4, 1/16 and 1/64 code, each gear left on a balanced block.
+  // Lock may follow from the second gear on.
+  assign fine_gear = gear != 2'd0;
+  assign settled   = gear == 2'd2;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      gear <= 2'd0;
+    else if (restart)
+      gear <= 2'd0;
+    else if (balanced && gear != 2'd2)
+      gear <= gear + 2'd1;
 
   // RAIL
   // An offset beyond the trim range keeps pushing the code against one end.

@@ -31,6 +31,19 @@ def test_band_for_clips_and_refuses():
         inject.band_for({4: 4e9, 12: np.nan}, 4e9)
 
 
+def test_fine_for_on_a_straight_line_of_period():
+    # 250 ps at fine 64 and 230 ps at fine 0: 238.1 ps (4.2 GHz) sits at code 25.9
+    assert inject.fine_for(4e9, 1 / 230e-12, 0, 4.2e9) == 26
+    assert inject.fine_for(4e9, 1 / 270e-12, 127, 1 / 256e-12) == 83
+
+
+def test_fine_for_refuses_out_of_reach_or_a_wrong_slope():
+    with pytest.raises(inject.BenchError):
+        inject.fine_for(4e9, 1 / 230e-12, 0, 4.5e9)
+    with pytest.raises(inject.BenchError):
+        inject.fine_for(4e9, 1 / 270e-12, 0, 4.2e9)
+
+
 def test_settled_frequency():
     edges = ramp_edges(0.0, 20)
     assert inject.settled_frequency(edges, 0.0, 5e-9) == pytest.approx(4e9)
@@ -210,3 +223,69 @@ def test_largest_refuses_nothing_or_nan():
         inject.largest([])
     with pytest.raises(inject.BenchError):
         inject.largest([1.0, np.nan])
+
+
+# TRIM SEARCH
+
+def counted(decides):
+    calls = []
+
+    def wrapped(code):
+        calls.append(code)
+        return decides(code)
+    return wrapped, calls
+
+
+@pytest.mark.parametrize("guess", [0, 37, 38, 64, 127, 200, -5])
+def test_trim_bracket_finds_the_neighbours(guess):
+    # the balance crosses zero between codes 37 and 38
+    decides, calls = counted(lambda code: int(code > 37.4))
+    assert inject.trim_bracket(decides, guess) == (37, 38)
+    assert len(calls) == len(set(calls)) <= 16
+
+
+def test_trim_bracket_at_the_ends_of_the_range():
+    assert inject.trim_bracket(lambda code: int(code >= 1), 32) == (0, 1)
+    top = inject.TRIM_TOP
+    assert inject.trim_bracket(lambda code: int(code >= top), 32) == (top - 1, top)
+
+
+@pytest.mark.parametrize("decides", [lambda code: 1, lambda code: 0])
+def test_trim_bracket_refuses_a_balance_beyond_the_range(decides):
+    with pytest.raises(inject.BenchError):
+        inject.trim_bracket(decides, 64)
+
+
+def test_trim_bracket_refuses_a_falling_detector():
+    # decisions that fall with the code, as with the trim's sign swapped
+    with pytest.raises(inject.BenchError):
+        inject.trim_bracket(lambda code: int(code < 37.4), 64)
+
+
+def decide_at(flip):
+    return lambda points: [int(point < flip) for point in points]
+
+
+@pytest.mark.parametrize("flip, side", [(-1.37e-12, -1), (-5.2e-12, -1), (0.61e-12, 1), (7.9e-12, 1)])
+def test_flip_point_both_sides(flip, side):
+    found = inject.flip_point(decide_at(flip), 0.0, side)
+    resolution = inject.FLIP_SPAN * np.ceil(abs(flip) / inject.FLIP_SPAN) / 3 ** inject.TRIMMED_TRISECTIONS
+    assert found == pytest.approx(flip, abs=resolution / 2 + 1e-15)
+
+
+def test_flip_point_about_a_neutral_point_off_zero():
+    assert inject.flip_point(decide_at(21.3e-12), 20e-12, 1) == pytest.approx(21.3e-12, abs=0.2e-12)
+
+
+def test_flip_point_refuses_no_flip_within_reach():
+    with pytest.raises(inject.BenchError):
+        inject.flip_point(decide_at(40e-12), 0.0, 1)
+    with pytest.raises(inject.BenchError):
+        inject.flip_point(decide_at(-40e-12), 0.0, -1)
+
+
+def test_flip_point_refuses_decisions_that_rise_again():
+    def noisy(points):
+        return [0 if 0.9e-12 < point < 1.1e-12 else int(point < 2.5e-12) for point in points]
+    with pytest.raises(inject.BenchError):
+        inject.flip_point(noisy, 0.0, 1)

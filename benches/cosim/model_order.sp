@@ -29,7 +29,8 @@ Azero d_zero zero
 * LOGIC
 * ndiv strap 18
 Actrl [d_clk_ref d_clk_div d_clk_mod d_rst_n d_main d_pol d_one d_zero d_zero d_one d_zero]
-+ [inj_en out_en band4 band3 band2 band1 band0 fine6 fine5 fine4 fine3 fine2 fine1 fine0 pw1 pw0 lock lor cal_fail] ctrl
++ [inj_en out_en band4 band3 band2 band1 band0 fine6 fine5 fine4 fine3 fine2 fine1 fine0 pw1 pw0 lock lor cal_fail
++ trim5 trim4 trim3 trim2 trim1 trim0] ctrl
 .model ctrl d_cosim(simulation="build/cosim/beaclk_model_cosim.so" delay=50p)
 
 .tran 10p 5200n

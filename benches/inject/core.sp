@@ -26,7 +26,7 @@ ${codes}
 
 * INJECTION
 Xbias vbn vdd_pulse 0 pg_bias
-Xpulse ref inj injb strobe en pw0 pw1 vbn vdd_pulse 0 pulse_gen
+Xpulse ref inj injb strobe en pw0 pw1 trim0 trim1 trim2 trim3 trim4 trim5 vbn vdd_pulse 0 pulse_gen
 
 * RING
 Xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 inj injb band0 band1 band2 band3 band4

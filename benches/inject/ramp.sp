@@ -13,7 +13,8 @@ Ven en 0 {vdd}
 * STROBE
 * The pulse generator drives its own strobe and injection loads, one ring stage for the pair.
 Xbias vbn vdd 0 pg_bias
-Xpulse ref inj injb strobe en 0 0 vbn vdd 0 pulse_gen
+* Trim at its mid code
+Xpulse ref inj injb strobe en 0 0 0 0 0 0 0 vdd vbn vdd 0 pulse_gen
 Xstage 0 vdd outp outn inj injb vdd 0 ring_stage
 
 * DETECTORS

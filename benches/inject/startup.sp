@@ -8,7 +8,7 @@ Vdd vdd 0 pwl(${supply})
 * BIAS AND ITS LOAD
 * Reference held low, so only the bias draws current once started.
 Xbias vbn vdd 0 pg_bias
-Xpulse 0 inj injb strobe vdd 0 0 vbn vdd 0 pulse_gen
+Xpulse 0 inj injb strobe vdd 0 0 0 0 0 0 0 vdd vbn vdd 0 pulse_gen
 Cw_vbn vbn 0 {0.15f*cap_scale}
 Cw_inj inj 0 {0.15f*cap_scale}
 Cw_injb injb 0 {0.15f*cap_scale}

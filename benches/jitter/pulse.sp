@@ -17,6 +17,13 @@ Cwref ref 0 {0.15f*cap_scale}
 Ven en 0 {vdd}
 Vpw0 pw0 0 0
 Vpw1 pw1 0 0
+* strobe trim at its mid code
+Vtrim0 trim0 0 0
+Vtrim1 trim1 0 0
+Vtrim2 trim2 0 0
+Vtrim3 trim3 0 0
+Vtrim4 trim4 0 0
+Vtrim5 trim5 0 {vdd}
 
 * BIAS
 Xbias vbn vdd 0 pg_bias

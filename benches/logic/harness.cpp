@@ -31,9 +31,9 @@ constexpr double BETA_LATE = 0.32;
 // STROBE TRIM
 // The detector's balance against the injection's neutral point at the mid
 // trim code, and its move for one trim code, from the inject bench at tt.
-constexpr int TRIM_MID = 64;
-constexpr int TRIM_TOP = 127;
-constexpr double TRIM_STEP = 1.2e-12;
+constexpr int TRIM_MID = 32;
+constexpr int TRIM_TOP = 63;
+constexpr double TRIM_STEP = 0.75e-12;
 
 // NOISE ESTIMATES
 // Ring phase wander in a reference period and detector input noise, rms, both

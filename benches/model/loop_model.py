@@ -18,7 +18,8 @@ MAX_STEP = 100e-12
 
 INPUTS = ["clk_ref", "clk_div", "clk_mod", "rst_n", "d_main", "d_pol"]
 OUTPUTS = (["inj_en", "out_en"] + [f"band{bit}" for bit in reversed(range(5))]
-           + [f"fine{bit}" for bit in reversed(range(7))] + ["pw1", "pw0", "lock", "lor", "cal_fail"])
+           + [f"fine{bit}" for bit in reversed(range(7))] + ["pw1", "pw0", "lock", "lor", "cal_fail"]
+           + [f"trim{bit}" for bit in reversed(range(6))])
 DRIVEN = ["inj_en"] + [f"band{bit}" for bit in range(5)] + [f"fine{bit}" for bit in range(7)] + ["lock", "cal_fail"]
 
 

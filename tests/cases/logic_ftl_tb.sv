@@ -21,13 +21,13 @@ module logic_ftl_tb;
   logic [6:0] test_fine = 7'd0;
   logic [4:0] test_frac = 5'd0;
   logic [1:0] test_pw = 2'd0;
-  logic [6:0] test_trim = 7'd64;
+  logic [5:0] test_trim = 6'd32;
   logic       inj_en;
   logic       out_en;
   logic [4:0] band;
   logic [6:0] fine;
   logic [1:0] pw;
-  logic [6:0] trim;
+  logic [5:0] trim;
   logic       lock;
   logic       lor;
   logic       cal_fail;
@@ -119,14 +119,14 @@ module logic_ftl_tb;
           !$isunknown({inj_en, out_en, band, fine, pw, lock, lor, cal_fail, reg_rdata}) && !$isunknown(trim));
     check("reset values before the first clock",
           {inj_en, out_en, band, fine, pw, trim, lock, lor, cal_fail} ===
-          {1'b0, 1'b0, 5'd16, 7'd64, 2'd0, 7'd64, 1'b0, 1'b0, 1'b0});
+          {1'b0, 1'b0, 5'd16, 7'd64, 2'd0, 6'd32, 1'b0, 1'b0, 1'b0});
 
     // PRESET HOLD
     test_preset = 1'b1;
     test_band = 5'd11;
     test_fine = 7'd40;
     test_pw = 2'd2;
-    test_trim = 7'd50;
+    test_trim = 6'd40;
     test_out_en = 1'b1;
     #0.1;
     check("preset hold drives the codes and injection in reset",
@@ -135,7 +135,7 @@ module logic_ftl_tb;
     cycles(12);
     check("preset band after reset", band === 5'd11);
     check("pw follows the test trim", pw === 2'd2);
-    check("strobe trim follows the test preset", trim === 7'd50);
+    check("strobe trim follows the test preset", trim === 6'd40);
     check("out_en follows the test input", out_en === 1'b1);
 
     // GEARS

@@ -18,12 +18,12 @@ module logic_reset_tb;
   logic [4:0] band;
   logic [6:0] fine;
   logic [1:0] pw;
-  logic [6:0] trim;
+  logic [5:0] trim;
   logic       lock;
   logic       lor;
   logic       cal_fail;
 
-  localparam int OUTPUT_BITS = 26;
+  localparam int OUTPUT_BITS = 25;
   localparam int REGISTERS   = 11;
 
   beaclk_ctrl dut (
@@ -45,7 +45,7 @@ module logic_reset_tb;
     .test_fine   (7'd0),
     .test_frac   (5'd0),
     .test_pw     (2'd0),
-    .test_trim   (7'd0),
+    .test_trim   (6'd0),
     .inj_en      (inj_en),
     .out_en      (out_en),
     .band        (band),

@@ -15,18 +15,18 @@ module lor_stop_tb;
   logic        clk_div = 1'b0;
   logic        rst_n = 1'b1;
   logic        d_main = 1'b0;
-  logic [31:0] in;
-  logic [17:0] out;
+  logic [37:0] in;
+  logic [23:0] out;
   logic        inj_en;
   logic        out_en;
   logic        lock;
   logic        lor;
 
   // STRAPS
-  // test preset, gear 1, gain 9, band 10, fine 64, fraction 0, pulse width 0
-  assign in = {clk_ref, clk_div, rst_n, d_main, ~d_main, 1'b1, 1'b0, 2'd1, 4'd9, 5'd10, 7'd64, 5'd0, 2'd0};
-  assign inj_en = out[17];
-  assign out_en = out[16];
+  // test preset, gear 1, gain 9, band 10, fine 64, fraction 0, pulse width 0, strobe trim 32
+  assign in = {clk_ref, clk_div, rst_n, d_main, ~d_main, 1'b1, 1'b0, 2'd1, 4'd9, 5'd10, 7'd64, 5'd0, 2'd0, 6'd32};
+  assign inj_en = out[23];
+  assign out_en = out[22];
   assign lock   = out[1];
   assign lor    = out[0];
 
