@@ -63,8 +63,29 @@ Skew of the buffer's output stage
 Open: replica strobe on the ring supply
    Three attempts placed the strobe with a replica ring stage and a cap-bank copy on the ring's header supply. Driven by the 23 ps injection pulse itself, the replica never finished an edge. Held by a one-shot, it sagged the ring supply from 0.437 to 0.391 V and moved the ring's edges by up to 90 ps. Behind 2 kohm and 0.3 pF the dip fell to 13 mV, but the ring still lost 10 to 20 ps a cycle for four cycles. Any replica on the ring supply takes about 10 fC a cycle out of the header current, so a working replica needs its own supply that follows the ring's (a follower, or a scaled copy of the header). The sources keep the reference-launched strobe, which misses the neutral point by +12.7 ps at tt.
 
+Strobe trim bottom plates clamped
+   The first strobe trim switched each capacitor's bottom plate to vss through an NMOS, as the ring's cap bank does. On sb, which swings the full supply, the falling edge pushed an off bit's floating plate below vss until its own switch turned on, so an off bit kept most of its capacitance. Code 0 came 11.6 ps after the bank-free node, bit 5 gave 24 of its 32 steps, and code 32 came 0.74 ps before code 31 (tt, -40 °C, strobe characterisation deck, transistors). The bottom plate is now tied to vdd by a PMOS driven by the inverted bit, which an off plate pushed downwards cannot turn on. Codes 31 and 32 are then 0.34 ps apart in the right order, and the code 0 delay fell to 11.57 ps after the pulse centre from 15.88 ps.
+
+Floating trim plates without an operating point
+   With PMOS switches, every node of the whole strobe characterisation deck read NaN in the operating point, since an off plate had no DC path at all. A 100 MΩ resistor to vdd on each plate sets its level, with a 30 ns time constant against the 4 ns reference period.
+
+Trim step several times the strobe step
+   The trim was sized for a detector balance that moves about 2.4 times as far as the strobe, from the ring's crossing, which near the flip point moves 0.35 to 0.5 times as far as the free-running crossing (ff, -40 °C, inject bench runs). In the inject bench at tt and -40 °C the mid code moved the strobe 6.2 ps earlier and the balance from +12.7 ps to about -10 ps, so the balance moves about 4 times as far as the strobe, and the mid code sits at about -10 ps rather than near zero. The trim range still covers ±39 ps of balance at the mid code, and the code search takes the offset out.
+
+Inject bench out of range at ss and 125 °C
+   The inject bench tunes the ring by band at fine 64. At ss and 125 °C band 0 runs at 4.131 GHz, so N = 18 (4.5 GHz) failed the 3 % tuning test before any injection. The bench now moves the fine code of an end band on a straight line of period through fine 64 and the end code.
+
 Logic through d_cosim
 ---------------------
+
+Calibration gears left on noise
+   The first trim integrator left each gear after three sign reversals, as the FTL does. Calibration starts from a ring that the FTL has balanced on the strobe, so the trim's decisions are balanced at first and reverse at once. The trim reached its fine gear early and stopped up to 9.4 ps from the neutral point in the logic bench (a 1.2 ps trim step then). Each gear is now left on a 64-cycle block in which the decisions after the gaps and the others are balanced, the second also only once the block's mean code moved by less than half a code, and each gear starts from the block's mean.
+
+Lock lost after calibration
+   When calibration stopped at lock, the trim's last fraction of a code left the ring a fraction of a picosecond off the detector's balance, and the FTL in its 2^-9 LSB tracking gear took long enough to follow that two lock windows missed. The FTL now goes back to its 1/64 LSB gear when calibration stops, or to the tracking gear if GAIN asks for a larger step, since a 1/64 LSB gear could not follow the logic bench's 12 % drift with GAIN = 4.
+
+Open: lock time with a strobe offset
+   With the detector's balance 13 or 20 ps off the neutral point at the mid code, lock from reset takes 5.40 to 5.56 µs in the logic bench (behavioural ring with the measured betas), against 4.61 to 4.71 µs with no offset and the 5 µs limit. The trim moves at the pace at which the FTL, which sees one decision in four, follows the phase before injection. A mid code nearer each corner's own offset, or a stored code, shortens it.
 
 Lock chatter after the gears
    Lock asserted and dropped again within a few hundred ns, because the last gear takes tens of decisions to remove what the 1/64 LSB gear leaves. Lock is now held from the 1/64 LSB gear on and drops only after two 64-cycle windows in a row miss the wider limits.

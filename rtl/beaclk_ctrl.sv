@@ -250,10 +250,12 @@ module beaclk_ctrl
   );
 
   // OFFSET CALIBRATION
-  // Once the FTL has reached its 1/64 LSB gear, skipped injections split
-  // the decisions between the FTL and the strobe trim until lock, and on in
-  // lock with CTRL.offset_track. A trim override or the test mode stops it.
-  assign cal_run = inj_run && !ftl_hold && settled && !trim_ovr_en && !test_preset && !ftl_freeze
+  // Once the FTL has reached its 1/64 LSB gear, skipped injections split the
+  // decisions between the FTL and the strobe trim until the trim has settled,
+  // and for good with CTRL.offset_track. A trim override or the test mode
+  // stops it. ftl_freeze holds the FTL but not the trim, which then keeps the
+  // decisions balanced.
+  assign cal_run = inj_run && !ftl_hold && settled && !trim_ovr_en && !test_preset
                    && (state == ST_TRACK || (state == ST_LOCKED && (offset_track || cal_finish)));
 
   offset_cal u_offset (
