@@ -30,7 +30,7 @@ PW_CODES = 4
 TRIM_BITS = 6
 TRIM_MID = 32
 TRIM_TOP = 63
-TRIM_STEP_GUESS = 0.75e-12      # balance moved by one code, to place the first code of the search
+TRIM_STEP_GUESS = 1.25e-12      # balance moved by one code, to place the first code of the search
 FLIP_SPAN = 3e-12               # first bracket of a trimmed flip point, from the neutral point
 TRIMMED_TRISECTIONS = 2
 

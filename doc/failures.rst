@@ -85,7 +85,7 @@ Lock lost after calibration
    When calibration stopped at lock, the trim's last fraction of a code left the ring a fraction of a picosecond off the detector's balance, and the FTL in its 2^-9 LSB tracking gear took long enough to follow that two lock windows missed. The FTL now goes back to its 1/64 LSB gear when calibration stops, or to the tracking gear if GAIN asks for a larger step, since a 1/64 LSB gear could not follow the logic bench's 12 % drift with GAIN = 4.
 
 Open: lock time with a strobe offset
-   With the detector's balance 13 or 20 ps off the neutral point at the mid code, lock from reset takes 5.40 to 5.56 µs in the logic bench (behavioural ring with the measured betas), against 4.61 to 4.71 µs with no offset and the 5 µs limit. The trim moves at the pace at which the FTL, which sees one decision in four, follows the phase before injection. A mid code nearer each corner's own offset, or a stored code, shortens it.
+   With the detector's balance 13 or 20 ps off the neutral point at the mid code, lock from reset takes 5.11 to 5.28 µs in the logic bench (behavioural ring with the measured betas, 1.67 ps a trim code), against 4.61 to 4.69 µs with no offset and the 5 µs limit. The trim moves at the pace at which the FTL, which sees one decision in four, follows the phase before injection. A mid code nearer each corner's own offset, or a stored code, shortens it.
 
 Lock chatter after the gears
    Lock asserted and dropped again within a few hundred ns, because the last gear takes tens of decisions to remove what the 1/64 LSB gear leaves. Lock is now held from the 1/64 LSB gear on and drops only after two 64-cycle windows in a row miss the wider limits.

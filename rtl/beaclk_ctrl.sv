@@ -253,10 +253,10 @@ module beaclk_ctrl
   // Once the FTL has reached its 1/64 LSB gear, skipped injections split the
   // decisions between the FTL and the strobe trim until the trim has settled,
   // and for good with CTRL.offset_track. A trim override or the test mode
-  // stops it. ftl_freeze holds the FTL but not the trim, which then keeps the
-  // decisions balanced.
+  // stops it. ftl_freeze holds the FTL, and the trim then runs in lock to keep
+  // the decisions balanced on the held code.
   assign cal_run = inj_run && !ftl_hold && settled && !trim_ovr_en && !test_preset
-                   && (state == ST_TRACK || (state == ST_LOCKED && (offset_track || cal_finish)));
+                   && (state == ST_TRACK || (state == ST_LOCKED && (offset_track || cal_finish || ftl_freeze)));
 
   offset_cal u_offset (
     .clk         (clk_ref),

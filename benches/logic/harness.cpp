@@ -30,10 +30,10 @@ constexpr double BETA_LATE = 0.32;
 
 // STROBE TRIM
 // The detector's balance against the injection's neutral point is set per
-// case. One trim code moves it by about 1.25 ps (inject bench at tt, -40 C).
+// case. One trim code moves it by about 1.67 ps (inject bench at tt, -40 C).
 constexpr int TRIM_MID = 32;
 constexpr int TRIM_TOP = 63;
-constexpr double TRIM_STEP = 1.25e-12;
+constexpr double TRIM_STEP = 1.67e-12;
 
 // NOISE ESTIMATES
 // Ring phase wander in a reference period and detector input noise, rms, both
