@@ -63,7 +63,7 @@ Npy2 inj y1 vdd vdd pmos_rvt l=20n nfin=4
 * STROBE
 * Two starved stages on vbn track the width line, then a copy of the phase buffer stages. The
 * trim bank on sb places the detector's sampling instant. Both starved stages run at twice the
-* width line's current, so that the mid trim code lands near the injection's neutral point at tt.
+* width line's current and carry no fixed capacitor, which makes room for the bank's own load.
 Nnst1 st1 refp sst1 vss nmos_rvt l=20n nfin=2
 Npst1 st1 refp vdd vdd pmos_rvt l=20n nfin=2
 Nsst1 sst1 vbn vss vss nmos_lvt l=40n nfin=12 ; six times the bias diode, about 60 uA
@@ -79,47 +79,48 @@ Nssb ssb vbn vss vss nmos_lvt l=40n nfin=12 ; six times the bias diode, about 11
 * pushes it down, which no off PMOS can clamp. An NMOS switch to vss turned on there and held
 * most of the capacitance of an off bit. Each capacitor is sized so that its step C*C/(C + Cp) is
 * binary, where Cp is the bottom-plate wire (0.15 fF) and the drain overlap of the off switch
-* (11.3 aF a fin). The step is 33 aF, about 0.36 ps of strobe and 0.9 ps of detector balance at
-* tt. Switch widths keep every time constant under 2 ps.
+* (11.3 aF a fin). The step is 33 aF, about 0.31 ps of strobe and 1.7 ps of detector balance at
+* tt, since the ring's crossing under injection moves much less than the free-running one. Switch
+* widths keep every time constant under 2 ps.
 Nitr0 trb0 trim0 vss vss nmos_rvt l=20n nfin=1 ; static, minimum
 Nipr0 trb0 trim0 vdd vdd pmos_rvt l=20n nfin=1
-Ctr0 sb xtr0 {91.3a*cap_scale}
-Nstr0 xtr0 trb0 vdd vdd pmos_lvt l=20n nfin=1
+Ctr0 sb xtr0 {91.3a*cap_scale} ; 33 aF step
+Nstr0 xtr0 trb0 vdd vdd pmos_lvt l=20n nfin=1 ; time constant under 2 ps
 Rktr0 xtr0 vdd {100meg*res_scale} ; sets an off plate's level, 30 ns against the 4 ns period
 Cwtr0 xtr0 vss {0.15f*cap_scale}
 Cwtrb0 trb0 vss {0.15f*cap_scale}
 Nitr1 trb1 trim1 vss vss nmos_rvt l=20n nfin=1 ; static, minimum
 Nipr1 trb1 trim1 vdd vdd pmos_rvt l=20n nfin=1
-Ctr1 sb xtr1 {141.3a*cap_scale}
-Nstr1 xtr1 trb1 vdd vdd pmos_lvt l=20n nfin=1
+Ctr1 sb xtr1 {141.3a*cap_scale} ; 66 aF step
+Nstr1 xtr1 trb1 vdd vdd pmos_lvt l=20n nfin=1 ; time constant under 2 ps
 Rktr1 xtr1 vdd {100meg*res_scale}
 Cwtr1 xtr1 vss {0.15f*cap_scale}
 Cwtrb1 trb1 vss {0.15f*cap_scale}
 Nitr2 trb2 trim2 vss vss nmos_rvt l=20n nfin=1 ; static, minimum
 Nipr2 trb2 trim2 vdd vdd pmos_rvt l=20n nfin=1
-Ctr2 sb xtr2 {226.1a*cap_scale}
-Nstr2 xtr2 trb2 vdd vdd pmos_lvt l=20n nfin=1
+Ctr2 sb xtr2 {226.1a*cap_scale} ; 132 aF step
+Nstr2 xtr2 trb2 vdd vdd pmos_lvt l=20n nfin=1 ; time constant under 2 ps
 Rktr2 xtr2 vdd {100meg*res_scale}
 Cwtr2 xtr2 vss {0.15f*cap_scale}
 Cwtrb2 trb2 vss {0.15f*cap_scale}
 Nitr3 trb3 trim3 vss vss nmos_rvt l=20n nfin=1 ; static, minimum
 Nipr3 trb3 trim3 vdd vdd pmos_rvt l=20n nfin=1
-Ctr3 sb xtr3 {383.0a*cap_scale}
-Nstr3 xtr3 trb3 vdd vdd pmos_lvt l=20n nfin=2
+Ctr3 sb xtr3 {383.0a*cap_scale} ; 264 aF step
+Nstr3 xtr3 trb3 vdd vdd pmos_lvt l=20n nfin=2 ; time constant under 2 ps
 Rktr3 xtr3 vdd {100meg*res_scale}
 Cwtr3 xtr3 vss {0.15f*cap_scale}
 Cwtrb3 trb3 vss {0.15f*cap_scale}
 Nitr4 trb4 trim4 vss vss nmos_rvt l=20n nfin=1 ; static, minimum
 Nipr4 trb4 trim4 vdd vdd pmos_rvt l=20n nfin=1
-Ctr4 sb xtr4 {672.4a*cap_scale}
-Nstr4 xtr4 trb4 vdd vdd pmos_lvt l=20n nfin=3
+Ctr4 sb xtr4 {672.4a*cap_scale} ; 528 aF step
+Nstr4 xtr4 trb4 vdd vdd pmos_lvt l=20n nfin=3 ; time constant under 2 ps
 Rktr4 xtr4 vdd {100meg*res_scale}
 Cwtr4 xtr4 vss {0.15f*cap_scale}
 Cwtrb4 trb4 vss {0.15f*cap_scale}
 Nitr5 trb5 trim5 vss vss nmos_rvt l=20n nfin=1 ; static, minimum
 Nipr5 trb5 trim5 vdd vdd pmos_rvt l=20n nfin=1
-Ctr5 sb xtr5 {1232.9a*cap_scale}
-Nstr5 xtr5 trb5 vdd vdd pmos_lvt l=20n nfin=5
+Ctr5 sb xtr5 {1232.9a*cap_scale} ; 1056 aF step
+Nstr5 xtr5 trb5 vdd vdd pmos_lvt l=20n nfin=5 ; time constant under 2 ps
 Rktr5 xtr5 vdd {100meg*res_scale}
 Cwtr5 xtr5 vss {0.15f*cap_scale}
 Cwtrb5 trb5 vss {0.15f*cap_scale}
