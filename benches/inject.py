@@ -44,6 +44,7 @@ FIRST_EDGE = 0.35e-9
 AFTER = 0.35e-9
 INJECT_STOP = 1.85e-9
 DECIDED = 0.6e-9
+STROBE_AFTER = 0.2e-9          # the second reference edge's strobe comes about 95 ps after it at ss, 125 C
 QUICK_STOP = 0.35e-9            # a run that only needs the decision stops this long after the crossing
 QUICK_DECIDED = 0.2e-9
 PROBE = (-12e-12, 12e-12)
@@ -614,7 +615,7 @@ def run_bench(setting):
 
     # Currents over one whole reference period, and the width at every trim, at the last divider's band
     ref_period = 1.0 / F_REF
-    current_run = first.ring_run("current", stop=FIRST_EDGE + ref_period + 0.1e-9,
+    current_run = first.ring_run("current", stop=FIRST_EDGE + ref_period + STROBE_AFTER,
                                  ref_rises=[FIRST_EDGE, FIRST_EDGE + ref_period],
                                  ref_falls=[FIRST_EDGE + ref_period / 2], saves=CURRENT_SAVES)
     trim_runs = [first.ring_run(f"trim{code}", stop=FIRST_EDGE + 0.3e-9, ref_rises=[FIRST_EDGE], pw=code)
