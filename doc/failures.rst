@@ -75,6 +75,9 @@ Trim step several times the strobe step
 Inject bench out of range at ss and 125 °C
    The inject bench tunes the ring by band at fine 64. At ss and 125 °C band 0 runs at 4.131 GHz, so N = 18 (4.5 GHz) failed the 3 % tuning test before any injection. The bench now moves the fine code of an end band on a straight line of period through fine 64 and the end code.
 
+Inject bench current run too short at ss and 125 °C
+   The run that reads the supply currents over one reference period stopped 100 ps after the second reference edge, and at ss and 125 °C the strobe comes about 95 ps after its edge, so the bench found one strobe for two edges and failed. The run now lasts 200 ps past the second edge.
+
 Logic through d_cosim
 ---------------------
 
