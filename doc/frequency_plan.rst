@@ -288,3 +288,33 @@ What this does to the plan:
 - The detector's input slope rose from 6.6 to 193 mV/ps, so 10 mV of detector mismatch is now about 0.05 ps.
 - The balance is the same at both N, so the reference-launched strobe is a fixed 12.7 ps late at tt. Three attempts at the replica strobe failed (see the design-failure note), so the offset calibration of the plan's fallback is the next step.
 - The late side's lock range at N = 18 is 0.249 %, below the search residual and first-gear overshoot that the plan's rule asks it to hold.
+
+Strobe trim
+-----------
+
+The reference-launched strobe now passes a 6-bit capacitor bank on its second starved node (sb), and the detector's balance is taken at the trim code that the inject bench finds nearest the injection's neutral point. Both starved stages of the strobe run at twice their former current and carry no fixed capacitor, so that the bank's own load leaves the mid code about 6 ps earlier than the former strobe. A set bit ties its capacitor's bottom plate to vdd through a PMOS. One code moves the strobe by about 0.31 ps and the balance by 1.0 to 1.7 ps, since near the flip point the ring's crossing under injection moves several times less than its free-running crossing. The range at the mid code covers about -31 to +32 codes.
+
+From the inject bench (``signoff sim benches/extra.toml inject --corner C --at temp=T``, transistors). "Untrimmed" is the balance at the mid code 32, and the step is the balance between the two codes either side of the neutral point. Trimmed flip points are resolved to 0.33 ps and the untrimmed ones to about 0.45 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, temperature
+     - untrimmed balance N = 14 / 18 (ps)
+     - trim code N = 14 / 18
+     - step N = 14 / 18 (ps)
+     - trimmed balance N = 14 / 18 (ps)
+     - CPU (s)
+   * - tt, -40 °C
+     - -11.41 / -10.07
+     - 41 / 39
+     - 1.67 / 1.67
+     - +0.17 / +0.17
+     - 1481
+   * - ff, -40 °C
+     - -13.08 / -13.22
+     - 51 / 48
+     - 1.00 / 1.33
+     - -0.17 / +0.17
+     - 931
+

@@ -178,7 +178,7 @@ def test_cycles_checks_the_end_of_the_run():
 def test_deck_bit_order_matches_the_wrapper():
     comment = (ROOT / "rtl" / "beaclk_model_cosim.v").read_text()
     inputs = re.search(r"in\[10:0\] = ([^;]*);", comment)[1].split()
-    outputs = re.search(r"out\[18:0\] = (.*)", comment)[1].split()
+    outputs = re.search(r"out\[24:0\] = (.*)", comment)[1].split()
 
     def expand(names):
         bits = []
