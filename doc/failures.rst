@@ -78,6 +78,9 @@ Inject bench out of range at ss and 125 °C
 Inject bench current run too short at ss and 125 °C
    The run that reads the supply currents over one reference period stopped 100 ps after the second reference edge, and at ss and 125 °C the strobe comes about 95 ps after its edge, so the bench found one strobe for two edges and failed. The run now lasts 200 ps past the second edge.
 
+Detector unresolved in the short injection runs
+   To save CPU the flip-point searches run only until the detector has decided. With the decision read 0.2 ns after the strobe, a crossing 0.3 ps from the flip point at ss and 125 °C left q_main at 0.254 V, and the bench stopped. The short runs now read the detector 0.6 ns after the strobe, as the full runs do, and stop 0.7 ns after the ring's crossing instead of 1.85 ns after the start.
+
 Logic through d_cosim
 ---------------------
 
