@@ -72,6 +72,9 @@ Floating trim plates without an operating point
 Trim step several times the strobe step
    The trim was sized for a detector balance that moves about 2.4 times as far as the strobe, from the ring's crossing, which near the flip point moves 0.35 to 0.5 times as far as the free-running crossing (ff, -40 °C, inject bench runs). In the inject bench at tt and -40 °C the mid code moved the strobe 6.2 ps earlier and the balance from +12.7 ps to about -10 ps, so the balance moves about 4 times as far as the strobe, and the mid code sits at about -10 ps rather than near zero. The trim range still covers ±39 ps of balance at the mid code, and the code search takes the offset out.
 
+Trim range off centre
+   The first trim netlist had no fixed capacitor on sb. Its mid code left the balance at -11.41 and -10.07 ps at tt and -40 °C and at -13.08 and -13.22 ps at ff and -40 °C (N = 14 and 18), so the bench found codes 39 to 51 there. At tt and 125 °C the mid code left about -18.4 ps, code 63 still decided late at the neutral point, and the bench stopped with the balance beyond the trim range. At ss and 125 °C its search runs reached codes 55 to 57 before the bench stopped on an unresolved decision (next entry but one). A fixed 0.6 fF on sb moves every code by about 20 codes, which centres the range on these balances (inject bench, transistors).
+
 Inject bench out of range at ss and 125 °C
    The inject bench tunes the ring by band at fine 64. At ss and 125 °C band 0 runs at 4.131 GHz, so N = 18 (4.5 GHz) failed the 3 % tuning test before any injection. The bench now moves the fine code of an end band on a straight line of period through fine 64 and the end code.
 

@@ -63,7 +63,7 @@ Npy2 inj y1 vdd vdd pmos_rvt l=20n nfin=4
 * STROBE
 * Two starved stages on vbn track the width line, then a copy of the phase buffer stages. The
 * trim bank on sb places the detector's sampling instant. Both starved stages run at twice the
-* width line's current and carry no fixed capacitor, which makes room for the bank's own load.
+* width line's current, which makes room for the bank's own load.
 Nnst1 st1 refp sst1 vss nmos_rvt l=20n nfin=2
 Npst1 st1 refp vdd vdd pmos_rvt l=20n nfin=2
 Nsst1 sst1 vbn vss vss nmos_lvt l=40n nfin=12 ; six times the bias diode, about 60 uA
@@ -72,6 +72,7 @@ Npsa sa st1 vdd vdd pmos_rvt l=20n nfin=1
 Nnsb sb sa ssb vss nmos_rvt l=20n nfin=4 ; keeps the starved device in saturation at 60 uA
 Npsb sb sa vdd vdd pmos_rvt l=20n nfin=2
 Nssb ssb vbn vss vss nmos_lvt l=40n nfin=12 ; six times the bias diode, about 11 ps/fF on sb at tt
+Csb sb vss {0.6f*cap_scale} ; about 20 codes, centres the trim range on the corners' balances
 
 * STROBE TRIM
 * Binary capacitors from sb to a bottom plate that a PMOS switch ties to vdd, driven by the
