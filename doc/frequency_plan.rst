@@ -292,9 +292,9 @@ What this does to the plan:
 Strobe trim
 -----------
 
-The reference-launched strobe now passes a 6-bit capacitor bank on its second starved node (sb), and the detector's balance is taken at the trim code that the inject bench finds nearest the injection's neutral point. Both starved stages of the strobe run at twice their former current and carry no fixed capacitor, so that the bank's own load leaves the mid code about 6 ps earlier than the former strobe. A set bit ties its capacitor's bottom plate to vdd through a PMOS. One code moves the strobe by about 0.31 ps and the balance by 1.0 to 1.7 ps, since near the flip point the ring's crossing under injection moves several times less than its free-running crossing. The range at the mid code covers about -31 to +32 codes.
+The reference-launched strobe now passes a 6-bit capacitor bank on its second starved node (sb), and the detector's balance is taken at the trim code that the inject bench finds nearest the injection's neutral point. Both starved stages of the strobe run at twice their former current, which makes room for the bank's own load, and a fixed 0.6 fF on sb places the corners' codes inside the range. A set bit ties its capacitor's bottom plate to vdd through a PMOS. One code moves the strobe by 0.23 to 0.33 ps, and the balance by 1.0 to 1.7 ps near the codes found, since near the flip point the ring's crossing under injection moves several times less than its free-running crossing. The balance per code is smallest at 125 °C.
 
-From the inject bench (``signoff sim benches/extra.toml inject --corner C --at temp=T``, transistors). "Untrimmed" is the balance at the mid code 32, and the step is the balance between the two codes either side of the neutral point. Trimmed flip points are resolved to 0.33 ps and the untrimmed ones to about 0.45 ps.
+From the inject bench (``signoff sim benches/extra.toml inject --corner C --at temp=T``, transistors). "Untrimmed" is the balance at the mid code 32, and the step is the balance between the two codes either side of the neutral point. Trimmed flip points are resolved to 0.33 ps, so a step reads to ±0.33 ps, and the untrimmed ones to about 0.5 ps.
 
 .. list-table::
    :header-rows: 1
@@ -305,16 +305,9 @@ From the inject bench (``signoff sim benches/extra.toml inject --corner C --at t
      - step N = 14 / 18 (ps)
      - trimmed balance N = 14 / 18 (ps)
      - CPU (s)
-   * - tt, -40 °C
-     - -11.41 / -10.07
-     - 41 / 39
-     - 1.67 / 1.67
+   * - tt, 125 °C
+     - -13.20 / -12.50
+     - 55 / 50
+     - 1.00 / 1.00
      - +0.17 / +0.17
-     - 1481
-   * - ff, -40 °C
-     - -13.08 / -13.22
-     - 51 / 48
-     - 1.00 / 1.33
-     - -0.17 / +0.17
-     - 931
-
+     - 1364
