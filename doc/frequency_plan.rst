@@ -324,6 +324,6 @@ What this does to the plan:
 
 - The detector's balance is within 0.5 ps of the neutral point at the trim code found, wherever the bench has run, against the ±2 ps of the row. The step is 1.0 to 1.7 ps, so the code nearest the neutral point leaves at most about 0.85 ps.
 - The codes found so far span 36 to 55 of 0 to 63, so the range leaves at least 8 codes at the top at tt and 125 °C, where one code moves the balance least.
-- The untrimmed balance moves by about 8 ps between corners and temperature ends, much less than the open-loop strobe's +17, +27 and -58 ps, since the strobe now passes the same phase-buffer copy as before and only its starved part is trimmed.
+- The untrimmed balance moves by about 8 ps between the points run, far less than the +17, +27 and -58 ps of the first loop's open-loop strobe.
 - The offset calibration lengthens lock from reset with an offset at the mid code (see the design-failure note), so a stored code, or a mid code nearer each corner's own, shortens it.
 
