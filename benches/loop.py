@@ -37,9 +37,9 @@ FREE_STOP = 1.5e-9
 FREE_SETTLED = 0.3e-9
 NEUTRAL_GUESS_UI = -0.07  # the neutral point sat about 17 ps after the pulse's rising crossing
 SHOT_OFFSETS = (0.03, -0.07, -0.17)  # UI of the pulse after the ring's crossing
-# Strobe trim code of the settling and transistor runs at each corner's own temperature, from the
-# inject bench's trim_code (tt from the mean of its -40 and 125 C codes).
-TRIM_PRESET = {"tt": 32, "ss": 32, "ff": 32}
+# Strobe trim code of the settling and transistor runs at each corner's own temperature (tt at 25 C,
+# ss at 125 C, ff at -40 C), between the inject bench's trim_code at N = 14 and 18.
+TRIM_PRESET = {"tt": 37, "ss": 38, "ff": 31}
 TRIM_BITS = 6
 CORE_LOADS = "\n".join(f"Cout{k} q{k} 0 {{20f*cap_scale}}" for k in range(10))
 OSDI = spice.ROOT / "build" / "model" / "ring_behav.osdi"

@@ -317,13 +317,19 @@ From the inject bench (``signoff sim benches/extra.toml inject --corner C --at t
      - 1.33 / 1.33
      - -0.50 / -0.50
      - 1454
+   * - ff, -40 °C
+     - +0.33 / +3.68
+     - 32 / 29
+     - 1.33 / 1.33
+     - +0.17 / +0.50
+     - 1269
 
 The first trim netlist, without the fixed capacitor, found codes 41 and 39 at tt and -40 °C (untrimmed -11.41 and -10.07 ps, trimmed +0.17 ps at both N, 1481 s of CPU) and 51 and 48 at ff and -40 °C (untrimmed -13.08 and -13.22 ps, trimmed -0.17 and +0.17 ps, 931 s). At tt and 125 °C its range ran out (see the design-failure note). tt and ss at -40 °C were not run with the present netlist.
 
 What this does to the plan:
 
 - The detector's balance is within 0.5 ps of the neutral point at the trim code found, wherever the bench has run, against the ±2 ps of the row. The step is 1.0 to 1.7 ps, so the code nearest the neutral point leaves at most about 0.85 ps.
-- The codes found so far span 36 to 55 of 0 to 63, so the range leaves at least 8 codes at the top at tt and 125 °C, where one code moves the balance least.
-- The untrimmed balance moves by about 8 ps between the points run, far less than the +17, +27 and -58 ps of the first loop's open-loop strobe.
+- The codes found so far span 29 to 55 of 0 to 63, so the range leaves at least 8 codes at the top at tt and 125 °C, where one code moves the balance least.
+- The untrimmed balance moves by about 17 ps between the points run, far less than the +17, +27 and -58 ps of the first loop's open-loop strobe.
 - The offset calibration lengthens lock from reset with an offset at the mid code (see the design-failure note), so a stored code, or a mid code nearer each corner's own, shortens it.
 
