@@ -329,7 +329,7 @@ The first trim netlist, without the fixed capacitor, found codes 41 and 39 at tt
 What this does to the plan:
 
 - The detector's balance is within 0.5 ps of the neutral point at the trim code found, wherever the bench has run, against the ±2 ps of the row. The step is 1.0 to 1.7 ps, so the code nearest the neutral point leaves at most about 0.85 ps.
-- The codes found so far span 29 to 55 of 0 to 63, so the range leaves at least 8 codes at the top at tt and 125 °C, where one code moves the balance least.
+- The codes found span 29 to 55 of 0 to 63 at the points in the table. At ff and 125 °C one code moves the strobe by only about 0.15 ps, and at N = 18 code 63 still left the flip point before the neutral point (untrimmed about -11.6 ps from the search runs), so the range runs out there. At N = 14 the bench stopped earlier, since its two injections either side of the first neutral estimate shifted the ring the same way. ff at 125 °C therefore has no figure yet.
 - The untrimmed balance moves by about 17 ps between the points run, far less than the +17, +27 and -58 ps of the first loop's open-loop strobe.
 - The offset calibration lengthens lock from reset with an offset at the mid code (see the design-failure note), so a stored code, or a mid code nearer each corner's own, shortens it.
 
