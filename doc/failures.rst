@@ -87,8 +87,44 @@ Operating point of the osc decks
 Open: replica strobe on the ring supply
    Three attempts placed the strobe with a replica ring stage and a cap-bank copy on the ring's header supply. Driven by the 23 ps injection pulse itself, the replica never finished an edge. Held by a one-shot, it sagged the ring supply from 0.437 to 0.391 V and moved the ring's edges by up to 90 ps. Behind 2 kohm and 0.3 pF the dip fell to 13 mV, but the ring still lost 10 to 20 ps a cycle for four cycles. Any replica on the ring supply takes about 10 fC a cycle out of the header current, so a working replica needs its own supply that follows the ring's (a follower, or a scaled copy of the header). The sources keep the reference-launched strobe, which misses the neutral point by +12.7 ps at tt.
 
+Strobe trim bottom plates clamped
+   The first strobe trim switched each capacitor's bottom plate to vss through an NMOS, as the ring's cap bank does. On sb, which swings the full supply, the falling edge pushed an off bit's floating plate below vss until its own switch turned on, so an off bit kept most of its capacitance. Code 0 came 11.6 ps after the bank-free node, bit 5 gave 24 of its 32 steps, and code 32 came 0.74 ps before code 31 (tt, -40 °C, strobe characterisation deck, transistors). The bottom plate is now tied to vdd by a PMOS driven by the inverted bit, which an off plate pushed downwards cannot turn on. Codes 31 and 32 are then 0.34 ps apart in the right order, and the code 0 delay fell to 11.57 ps after the pulse centre from 15.88 ps.
+
+Floating trim plates without an operating point
+   With PMOS switches, every node of the whole strobe characterisation deck read NaN in the operating point, since an off plate had no DC path at all. A 100 MΩ resistor to vdd on each plate sets its level, with a 30 ns time constant against the 4 ns reference period.
+
+Trim step several times the strobe step
+   The trim was sized for a detector balance that moves about 2.4 times as far as the strobe, from the ring's crossing, which near the flip point moves 0.35 to 0.5 times as far as the free-running crossing (ff, -40 °C, inject bench runs). In the inject bench at tt and -40 °C the mid code moved the strobe 6.2 ps earlier and the balance from +12.7 ps to about -10 ps, so the balance moves about 4 times as far as the strobe, and the mid code sits at about -10 ps rather than near zero. The trim range still covers ±39 ps of balance at the mid code, and the code search takes the offset out.
+
+Trim range off centre
+   The first trim netlist had no fixed capacitor on sb. Its mid code left the balance at -11.41 and -10.07 ps at tt and -40 °C and at -13.08 and -13.22 ps at ff and -40 °C (N = 14 and 18), so the bench found codes 39 to 51 there. At tt and 125 °C the mid code left about -18.4 ps, code 63 still decided late at the neutral point, and the bench stopped with the balance beyond the trim range. At ss and 125 °C its search runs reached codes 55 to 57 before the bench stopped on an unresolved decision (next entry but one). A fixed 0.6 fF on sb moves every code by about 20 codes, which centres the range on these balances (inject bench, transistors).
+
+Open: trim range at ff and 125 °C
+   With the fixed 0.6 fF on sb, the inject bench at ff and 125 °C found the detector deciding late at the neutral point at every code from 42 to 63 for N = 18, so the balance there lies beyond the trim range. One code moves the strobe by about 0.15 ps there, against 0.23 to 0.33 ps elsewhere. The range needs more capacitance in the upper bits or a larger step at hot corners. At N = 14 the bench's neutral-point search stopped first, because both injections of its close pair shifted the ring the same way.
+
+Inject bench out of range at ss and 125 °C
+   The inject bench tunes the ring by band at fine 64. At ss and 125 °C band 0 runs at 4.131 GHz, so N = 18 (4.5 GHz) failed the 3 % tuning test before any injection. The bench now moves the fine code of an end band on a straight line of period through fine 64 and the end code.
+
+Inject bench current run too short at ss and 125 °C
+   The run that reads the supply currents over one reference period stopped 100 ps after the second reference edge, and at ss and 125 °C the strobe comes about 95 ps after its edge, so the bench found one strobe for two edges and failed. The run now lasts 200 ps past the second edge.
+
+Detector unresolved in the short injection runs
+   To save CPU the flip-point searches run only until the detector has decided. With the decision read 0.2 ns after the strobe, a crossing 0.3 ps from the flip point at ss and 125 °C left q_main at 0.254 V, and the bench stopped. The short runs now read the detector 0.6 ns after the strobe, as the full runs do, and stop 0.7 ns after the ring's crossing instead of 1.85 ns after the start.
+
 Logic through d_cosim
 ---------------------
+
+Inputs past bit 31 of a d_cosim port
+   With the six trim bits the test wrapper's input vector grew to 38 bits, and the logic never left reset in the FTL smoke deck: the clocks, the reset and the test preset sat in bits 32 to 37. The vlnggen shim sets an input bit with a shift of the int 1, so no port may be wider than 32 bits. The loop and lor wrappers now take their first six bits in a port of their own, in_head, which Verilator places first as the narrower port, so the decks' node lists are unchanged; the bit-order and smoke decks pass again.
+
+Calibration gears left on noise
+   The first trim integrator left each gear after three sign reversals, as the FTL does. Calibration starts from a ring that the FTL has balanced on the strobe, so the trim's decisions are balanced at first and reverse at once. The trim reached its fine gear early and stopped up to 9.4 ps from the neutral point in the logic bench (a 1.2 ps trim step then). Each gear is now left on a 64-cycle block in which the decisions after the gaps and the others are balanced, the second also only once the block's mean code moved by less than half a code, and each gear starts from the block's mean.
+
+Lock lost after calibration
+   When calibration stopped at lock, the trim's last fraction of a code left the ring a fraction of a picosecond off the detector's balance, and the FTL in its 2^-9 LSB tracking gear took long enough to follow that two lock windows missed. The FTL now goes back to its 1/64 LSB gear when calibration stops, or to the tracking gear if GAIN asks for a larger step, since a 1/64 LSB gear could not follow the logic bench's 12 % drift with GAIN = 4.
+
+Open: lock time with a strobe offset
+   With the detector's balance 13 or 20 ps off the neutral point at the mid code, lock from reset takes 5.11 to 5.28 µs in the logic bench (behavioural ring with the measured betas, 1.67 ps a trim code), against 4.61 to 4.69 µs with no offset and the 5 µs limit. The trim moves at the pace at which the FTL, which sees one decision in four, follows the phase before injection. A mid code nearer each corner's own offset, or a stored code, shortens it.
 
 Lock chatter after the gears
    Lock asserted and dropped again within a few hundred ns, because the last gear takes tens of decisions to remove what the 1/64 LSB gear leaves. Lock is now held from the 1/64 LSB gear on and drops only after two 64-cycle windows in a row miss the wider limits.

@@ -1,7 +1,9 @@
-// Single-vector wrapper of the clock controller in its test mode, for the transistor loop.
+// Wrapper of the clock controller in its test mode, for the transistor loop. The instance's input
+// list is in_head then in, MSB first, one 38-bit vector as the decks see it.
 module beaclk_cosim (
-  input  wire [31:0] in,
-  output wire [15:0] out
+  input  wire [5:0]  in_head,      // bits 37 to 32 of the list: Verilator puts this narrower port first
+  input  wire [31:0] in,           // bits 31 to 0; the vlnggen shim sets bits by a 32-bit shift
+  output wire [21:0] out
 );
 
   wire [7:0] unused_rdata;
@@ -11,29 +13,31 @@ module beaclk_cosim (
 
   // clk_div also clocks the modulator, since the transistor decks have no ring/4 tap.
   beaclk_ctrl u_ctrl (
-    .clk_ref     (in[31]),
-    .clk_div     (in[30]),
-    .clk_mod     (in[30]),
-    .rst_n       (in[29]),
-    .d_main      (in[28]),
-    .d_pol       (in[27]),
+    .clk_ref     (in_head[5]),
+    .clk_div     (in_head[4]),
+    .clk_mod     (in_head[4]),
+    .rst_n       (in_head[3]),
+    .d_main      (in_head[2]),
+    .d_pol       (in_head[1]),
     .reg_addr    (4'd0),
     .reg_wdata   (8'd0),
     .reg_we      (1'b0),
     .reg_rdata   (unused_rdata),
-    .test_preset (in[26]),
-    .test_out_en (in[25]),
-    .test_gear   (in[24:23]),
-    .test_gain   (in[22:19]),
-    .test_band   (in[18:14]),
-    .test_fine   (in[13:7]),
-    .test_frac   (in[6:2]),
-    .test_pw     (in[1:0]),
-    .inj_en      (out[15]),
-    .out_en      (out[14]),
-    .band        (out[13:9]),
-    .fine        (out[8:2]),
-    .pw          (out[1:0]),
+    .test_preset (in_head[0]),
+    .test_out_en (in[31]),
+    .test_gear   (in[30:29]),
+    .test_gain   (in[28:25]),
+    .test_band   (in[24:20]),
+    .test_fine   (in[19:13]),
+    .test_frac   (in[12:8]),
+    .test_pw     (in[7:6]),
+    .test_trim   (in[5:0]),
+    .inj_en      (out[21]),
+    .out_en      (out[20]),
+    .band        (out[19:15]),
+    .fine        (out[14:8]),
+    .pw          (out[7:6]),
+    .trim        (out[5:0]),
     .lock        (unused_lock),
     .lor         (unused_lor),
     .cal_fail    (unused_cal_fail)

@@ -1,7 +1,9 @@
-// Single-vector wrapper of the clock controller started in lock, for the loss-of-reference run.
+// Wrapper of the clock controller started in lock, for the loss-of-reference run. The instance's
+// input list is in_head then in, MSB first, one 38-bit vector as the decks see it.
 module beaclk_lor_cosim (
-  input  wire [31:0] in,
-  output wire [17:0] out
+  input  wire [5:0]  in_head,      // bits 37 to 32 of the list: Verilator puts this narrower port first
+  input  wire [31:0] in,           // bits 31 to 0; the vlnggen shim sets bits by a 32-bit shift
+  output wire [23:0] out
 );
 
   wire [7:0] unused_rdata;
@@ -10,29 +12,31 @@ module beaclk_lor_cosim (
   // The input vector is the loop wrapper's. test_out_en has no effect here,
   // since the gate follows the lock path.
   beaclk_ctrl #(.START_LOCKED(1'b1)) u_ctrl (
-    .clk_ref     (in[31]),
-    .clk_div     (in[30]),
-    .clk_mod     (in[30]),
-    .rst_n       (in[29]),
-    .d_main      (in[28]),
-    .d_pol       (in[27]),
+    .clk_ref     (in_head[5]),
+    .clk_div     (in_head[4]),
+    .clk_mod     (in_head[4]),
+    .rst_n       (in_head[3]),
+    .d_main      (in_head[2]),
+    .d_pol       (in_head[1]),
     .reg_addr    (4'd0),
     .reg_wdata   (8'd0),
     .reg_we      (1'b0),
     .reg_rdata   (unused_rdata),
-    .test_preset (in[26]),
-    .test_out_en (in[25]),
-    .test_gear   (in[24:23]),
-    .test_gain   (in[22:19]),
-    .test_band   (in[18:14]),
-    .test_fine   (in[13:7]),
-    .test_frac   (in[6:2]),
-    .test_pw     (in[1:0]),
-    .inj_en      (out[17]),
-    .out_en      (out[16]),
-    .band        (out[15:11]),
-    .fine        (out[10:4]),
-    .pw          (out[3:2]),
+    .test_preset (in_head[0]),
+    .test_out_en (in[31]),
+    .test_gear   (in[30:29]),
+    .test_gain   (in[28:25]),
+    .test_band   (in[24:20]),
+    .test_fine   (in[19:13]),
+    .test_frac   (in[12:8]),
+    .test_pw     (in[7:6]),
+    .test_trim   (in[5:0]),
+    .inj_en      (out[23]),
+    .out_en      (out[22]),
+    .band        (out[21:17]),
+    .fine        (out[16:10]),
+    .pw          (out[9:8]),
+    .trim        (out[7:2]),
     .lock        (out[1]),
     .lor         (out[0]),
     .cal_fail    (unused_cal_fail)

@@ -13,6 +13,8 @@ module ftl_integrator
   input  logic                count_ok,       // clk_div count within one of target
   input  logic [3:0]          gain,
   input  logic                heavy,          // band in the upper half of the codes
+  input  logic                sparse,         // one decision in four while calibrating
+  input  logic                sparse_fine,    // calibration past its first trim gear
   output logic                settled,        // in the 1/64 LSB gear or later
   output logic [ACC_BITS-1:0] acc,
   output logic [ACC_BITS-1:0] acc_next        // value after this cycle, for the modulator's launch
@@ -22,6 +24,8 @@ module ftl_integrator
   localparam logic [ACC_BITS-1:0] ACC_FULL = '1;
 
   gear_t               gear;
+  logic [3:0]          gear_shift;
+  logic [3:0]          cal_shift;
   logic [3:0]          shift;
   logic [3:0]          track_shift;
   logic [ACC_BITS-1:0] step;
@@ -48,12 +52,18 @@ module ftl_integrator
 
   always_comb
     case (gear)
-      GEAR_QUARTER:     shift = 4'd2;
-      GEAR_SIXTEENTH:   shift = 4'd4;
-      GEAR_SIXTYFOURTH: shift = 4'd6;
-      default:          shift = (heavy && track_shift != '0) ? track_shift - 4'd1 : track_shift;
+      GEAR_QUARTER:     gear_shift = 4'd2;
+      GEAR_SIXTEENTH:   gear_shift = 4'd4;
+      GEAR_SIXTYFOURTH: gear_shift = 4'd6;
+      default:          gear_shift = (heavy && track_shift != '0) ? track_shift - 4'd1 : track_shift;
     endcase
 
+  // While calibrating, the FTL sees one decision in four and steps four times
+  // as far on it, at most 1/16 LSB in the trim's first gear and 1/64 LSB after
+  // it, so that the trim moves the phase before injection no faster than the
+  // FTL follows, and the FTL's step leaves the trim within a code.
+  assign cal_shift = (gear_shift < (sparse_fine ? 4'd8 : 4'd6)) ? gear_shift : (sparse_fine ? 4'd8 : 4'd6);
+  assign shift     = sparse ? cal_shift - 4'(CAL_SKIP_SHIFT) : gear_shift;
   assign step = ONE_LSB >> shift;
 
   // SATURATING UPDATE

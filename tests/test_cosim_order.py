@@ -70,6 +70,7 @@ def test_garbled_vcd_fails():
 
 MODEL_OUTPUTS = ["inj_en", "out_en", "band4", "band3", "band2", "band1", "band0", "fine6", "fine5", "fine4",
                  "fine3", "fine2", "fine1", "fine0", "pw1", "pw0", "lock", "lor", "cal_fail"]
+MODEL_TRIM = ["trim5", "trim4", "trim3", "trim2", "trim1", "trim0"]
 
 
 @pytest.fixture(scope="module")
@@ -107,7 +108,8 @@ def test_model_swapped_clocks_fail(model_library, tmp_path):
 
 
 def test_model_reversed_outputs_fail(model_library, tmp_path):
-    traces = run_model_variant(tmp_path, "+ [" + " ".join(MODEL_OUTPUTS) + "] ctrl",
-                               "+ [" + " ".join(reversed(MODEL_OUTPUTS)) + "] ctrl")
+    outputs = MODEL_OUTPUTS + MODEL_TRIM
+    traces = run_model_variant(tmp_path, "+ [" + " ".join(MODEL_OUTPUTS) + "\n+ " + " ".join(MODEL_TRIM) + "] ctrl",
+                               "+ [" + " ".join(reversed(outputs)) + "] ctrl")
     with pytest.raises(ValueError, match="in reset"):
         model_order.check(traces)

@@ -220,7 +220,7 @@ def test_noise_input_holds_each_increment_between_pulses():
 def test_deck_bit_order_matches_the_wrapper():
     comment = (ROOT / "rtl" / "beaclk_model_cosim.v").read_text()
     inputs = re.search(r"in\[10:0\] = ([^;]*);", comment)[1].split()
-    outputs = re.search(r"out\[18:0\] = (.*)", comment)[1].split()
+    outputs = re.search(r"out\[24:0\] = (.*)", comment)[1].split()
 
     def expand(names):
         bits = []

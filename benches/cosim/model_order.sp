@@ -10,10 +10,12 @@ Vclk_mod clk_mod 0 PULSE(0 0.7 0.1n 20p 20p 0.48n 1n)
 .param DIV_PERIOD=1.7796n
 
 * RESET AND DETECTOR
-* d_main changes with every second reference cycle, so early and late balance
-* and each change is a reversal of the FTL's gears.
+* d_main changes with every fourth reference cycle, so early and late balance
+* and each change is a reversal of the FTL's gears. The period of eight cycles
+* also balances the offset calibration's one decision in four, and its other
+* three.
 Vrst_n rst_n 0 PWL(0 0 20.5n 0 20.52n 0.7)
-Vmain main 0 PULSE(0 0.7 1.3n 20p 20p 7.98n 16n)
+Vmain main 0 PULSE(0 0.7 1.3n 20p 20p 15.98n 32n)
 Vpol pol 0 0.7
 
 * BRIDGES
@@ -29,7 +31,8 @@ Azero d_zero zero
 * LOGIC
 * ndiv strap 18
 Actrl [d_clk_ref d_clk_div d_clk_mod d_rst_n d_main d_pol d_one d_zero d_zero d_one d_zero]
-+ [inj_en out_en band4 band3 band2 band1 band0 fine6 fine5 fine4 fine3 fine2 fine1 fine0 pw1 pw0 lock lor cal_fail] ctrl
++ [inj_en out_en band4 band3 band2 band1 band0 fine6 fine5 fine4 fine3 fine2 fine1 fine0 pw1 pw0 lock lor cal_fail
++ trim5 trim4 trim3 trim2 trim1 trim0] ctrl
 .model ctrl d_cosim(simulation="build/cosim/beaclk_model_cosim.so" delay=50p)
 
 .tran 10p 5200n
