@@ -118,7 +118,7 @@ State says what covers the case today. "Pending" names the part it waits for, an
      - The open-loop strobe missed the injection's neutral point by +17, +27 and -58 ps at tt, ss and ff, because it shared no stage with the path it had to match.
      - high
      - Strobe launched by the injection pulse, through a replica ring stage on the ring's header supply with a cap-bank copy following the live code, then a phase-buffer replica. Offset calibration with skipped injections as the fallback.
-     - Built: after three failed attempts at a replica strobe, the reference-launched strobe has a 6-bit capacitor trim and the logic an offset calibration with one injection in four skipped. The inject bench finds a code within 0.5 ps of the neutral point at tt and ss at 125 °C and at ff at -40 °C (see the frequency-plan note). At ff and 125 °C the range runs out at N = 18, and tt and ss at -40 °C were not run with the present netlist, and the logic bench's calibration ends within one code of the neutral point from +13 and -20 ps at the mid code, but lock then takes up to 5.28 µs.
+     - Built, open at ss and ff: after three failed attempts at a replica strobe, the reference-launched strobe has a 6-bit capacitor trim and the logic an offset calibration with one injection in four skipped. On the present netlist the inject bench finds codes 7 to 13 within 0.5 ps of the neutral point at tt at -40, 25 and 125 °C, and the loop bench presets code 10 at tt. ss and ff have not been run on it, and the earlier netlist's spread puts them below code 0, so the range needs recentring. The logic bench's calibration ends within about 1.6 ps of the neutral point from +13 and -20 ps at the mid code, and lock then takes up to 5.28 µs.
    * - DR17
      - At ss and N = 18 the late side holds 0.28 %. A 1 LSB first gear with three cycles of latency overshot by 5 to 8 LSB while injection pulled the phase in, and a per-cycle model slipped in all 200 starts.
      - high

@@ -99,8 +99,11 @@ Trim step several times the strobe step
 Trim range off centre
    The first trim netlist had no fixed capacitor on sb. Its mid code left the balance at -11.41 and -10.07 ps at tt and -40 °C and at -13.08 and -13.22 ps at ff and -40 °C (N = 14 and 18), so the bench found codes 39 to 51 there. At tt and 125 °C the mid code left about -18.4 ps, code 63 still decided late at the neutral point, and the bench stopped with the balance beyond the trim range. At ss and 125 °C its search runs reached codes 55 to 57 before the bench stopped on an unresolved decision (next entry but one). A fixed 0.6 fF on sb moves every code by about 20 codes, which centres the range on these balances (inject bench, transistors).
 
+Trim range after the phase-buffer change
+   The 50 nm input pair of the phase buffer passes the ring's crossing to the detectors earlier than the 100 nm pair did, and the strobe has no stage that follows it. The untrimmed balance at tt and 125 °C moved from -13.2 to about +22.5 ps, and the inject bench stopped at code 0 at tt at both temperature ends with the balance beyond the trim range. The fixed 0.6 fF on sb is gone, and tt now takes codes 7 to 13 (inject bench, transistors). Open: ss and ff are not run on this netlist, and the earlier spread puts them below code 0.
+
 Open: trim range at ff and 125 °C
-   With the fixed 0.6 fF on sb, the inject bench at ff and 125 °C found the detector deciding late at the neutral point at every code from 42 to 63 for N = 18, so the balance there lies beyond the trim range. One code moves the strobe by about 0.15 ps there, against 0.23 to 0.33 ps elsewhere. The range needs more capacitance in the upper bits or a larger step at hot corners. At N = 14 the bench's neutral-point search stopped first, because both injections of its close pair shifted the ring the same way.
+   On the earlier netlist, with the fixed 0.6 fF on sb, the inject bench at ff and 125 °C found the detector deciding late at the neutral point at every code from 42 to 63 for N = 18, so the balance there lies beyond the trim range. One code moves the strobe by about 0.15 ps there, against 0.23 to 0.33 ps elsewhere. The range needs more capacitance in the upper bits or a larger step at hot corners. At N = 14 the bench's neutral-point search stopped first, because both injections of its close pair shifted the ring the same way.
 
 Inject bench out of range at ss and 125 °C
    The inject bench tunes the ring by band at fine 64. At ss and 125 °C band 0 runs at 4.131 GHz, so N = 18 (4.5 GHz) failed the 3 % tuning test before any injection. The bench now moves the fine code of an end band on a straight line of period through fine 64 and the end code.

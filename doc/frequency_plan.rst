@@ -292,9 +292,9 @@ What this does to the plan:
 Strobe trim
 -----------
 
-The reference-launched strobe now passes a 6-bit capacitor bank on its second starved node (sb), and the detector's balance is taken at the trim code that the inject bench finds nearest the injection's neutral point. Both starved stages of the strobe run at twice their former current, which makes room for the bank's own load, and a fixed 0.6 fF on sb places the corners' codes inside the range. A set bit ties its capacitor's bottom plate to vdd through a PMOS. One code moves the strobe by 0.23 to 0.33 ps, and the balance by 1.0 to 1.7 ps near the codes found, since near the flip point the ring's crossing under injection moves several times less than its free-running crossing. The balance per code is smallest at 125 °C.
+The reference-launched strobe passes a 6-bit capacitor bank on its second starved node (sb), and the detector's balance is taken at the trim code that the inject bench finds nearest the injection's neutral point. Both starved stages of the strobe run at twice their former current, which makes room for the bank's own load. A set bit ties its capacitor's bottom plate to vdd through a PMOS. One code moves the strobe by 0.23 to 0.33 ps, and the balance by 1.0 to 1.7 ps near the codes found, since near the flip point the ring's crossing under injection moves several times less than its free-running crossing.
 
-From the inject bench (``signoff sim benches/extra.toml inject --corner C --at temp=T``, transistors). "Untrimmed" is the balance at the mid code 32, and the step is the balance between the two codes either side of the neutral point. Trimmed flip points are resolved to 0.33 ps, so a step reads to ±0.33 ps, and the untrimmed ones to about 0.5 ps.
+From the inject bench on the present netlist (``signoff sim benches/extra.toml inject --corner tt``, and ``--at temp=25``, transistors). "Untrimmed" is the balance at the mid code 32, and the step is the balance between the two codes either side of the neutral point. Trimmed flip points are resolved to 0.33 ps, so a step reads to ±0.33 ps, and the untrimmed ones to about 0.8 ps.
 
 .. list-table::
    :header-rows: 1
@@ -305,34 +305,32 @@ From the inject bench (``signoff sim benches/extra.toml inject --corner C --at t
      - step N = 14 / 18 (ps)
      - trimmed balance N = 14 / 18 (ps)
      - CPU (s)
-   * - tt, 125 °C
-     - -13.20 / -12.50
-     - 55 / 50
+   * - tt, -40 °C
+     - +20.10 / +17.17
+     - 8 / 7
      - 1.00 / 1.00
-     - +0.17 / +0.17
-     - 1364
-   * - ss, 125 °C
-     - -9.35 / -5.60
-     - 39 / 36
-     - 1.33 / 1.33
-     - -0.50 / -0.50
-     - 1454
-   * - ff, -40 °C
-     - +0.33 / +3.68
-     - 32 / 29
-     - 1.33 / 1.33
-     - +0.17 / +0.50
-     - 1269
+     - -0.50 / -0.17
+     - 1692
+   * - tt, 25 °C
+     - +17.67 / +16.74
+     - 11 / 8
+     - 1.00 / 1.00
+     - +0.17 / -0.50
+     - 1907
+   * - tt, 125 °C
+     - +14.66 / +14.89
+     - 13 / 10
+     - 1.00 / 1.00
+     - -0.17 / +0.17
+     - 1773
 
-The first trim netlist, without the fixed capacitor, found codes 41 and 39 at tt and -40 °C (untrimmed -11.41 and -10.07 ps, trimmed +0.17 ps at both N, 1481 s of CPU) and 51 and 48 at ff and -40 °C (untrimmed -13.08 and -13.22 ps, trimmed -0.17 and +0.17 ps, 931 s). At tt and 125 °C its range ran out (see the design-failure note). tt and ss at -40 °C were not run with the present netlist.
+ss and ff have not been run on the present netlist. The same bench on the earlier netlist, with the 100 nm phase-buffer pair and a fixed 0.6 fF on sb, found codes 55 / 50 at tt and 125 °C, 39 / 36 at ss and 125 °C and 32 / 29 at ff and -40 °C, and ran out of range at ff and 125 °C (N = 18). The 50 nm pair of the present phase buffer passes the ring's crossing to the detectors several picoseconds earlier, which moved the untrimmed balance at tt and 125 °C from -13.2 to about +22.5 ps (the search's first bracket with the fixed capacitor), beyond what code 0 can take out: the bench stopped at code 0 at tt at both ends. Without the fixed capacitor the balance moved by about -8 ps, and the tt codes now sit at 7 to 13.
 
 What this does to the plan:
 
-- The detector's balance is within 0.5 ps of the neutral point at the trim code found, wherever the bench has run, against the ±2 ps of the row. The step is 1.0 to 1.7 ps, so the code nearest the neutral point leaves at most about 0.85 ps.
-- The codes found span 29 to 55 of 0 to 63 at the points in the table. At ff and 125 °C one code moves the strobe by only about 0.15 ps, and at N = 18 code 63 still left the flip point before the neutral point (untrimmed about -11.6 ps from the search runs), so the range runs out there. At N = 14 the bench stopped earlier, since its two injections either side of the first neutral estimate shifted the ring the same way. ff at 125 °C therefore has no figure yet.
-- The untrimmed balance moves by about 17 ps between the points run, far less than the +17, +27 and -58 ps of the first loop's open-loop strobe.
-- The offset calibration lengthens lock from reset with an offset at the mid code (see the design-failure note), so a stored code, or a mid code nearer each corner's own, shortens it.
-
+- The detector's balance is within 0.5 ps of the neutral point at the trim code found at tt, against the ±2 ps of the row. The step is 1.0 to 1.7 ps, so the code nearest the neutral point leaves at most about 0.85 ps.
+- The tt codes lie in the lower quarter of the range. If the corners keep the spread that the earlier netlist showed (ss at 125 °C about 15 codes and ff at -40 °C about 22 codes below tt at 125 °C), both fall below code 0, so the strobe must move earlier by about 20 ps of balance before ss and ff can hold the row.
+- The offset calibration lengthens lock from reset with an offset at the mid code (see the design-failure note), so a reset code nearer the corners' own shortens it.
 
 Closed loop at tt
 -----------------
