@@ -118,6 +118,12 @@ def start_levels(band, fine, trim):
     return levels | {f"fine{k}": (fine >> k) & 1 for k in range(7)}
 
 
+def trim_sources(setting):
+    code = trim_preset(setting)
+    return "\n".join(f"Vtrim{k} trim{k} 0 {{vdd}}" if (code >> k) & 1 else f"Vtrim{k} trim{k} 0 0"
+                     for k in range(TRIM_BITS))
+
+
 def trim_preset(setting):
     if setting["corner"] not in TRIM_PRESET:
         raise spice.RunError(f"no strobe trim code is measured at {setting['corner']} for the present strobe")
@@ -578,11 +584,14 @@ Nring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 div inj injb vring fine0_l fine1_l
 * The pulse generator's logic inputs come through kit buffers, as in the core, since a bridge
 * driving its gates directly stalls the step control at a reference edge.
 Xbias vbn vdd 0 pg_bias
-* The trim bits only drive static inverters in the pulse generator, so the bridge drives them.
 xb_inj_en 0 vdd inj_en_l inj_en BUFx2_ASAP7_75t_R
 xb_pw0 0 vdd pw0_l pw0 BUFx2_ASAP7_75t_R
 xb_pw1 0 vdd pw1_l pw1 BUFx2_ASAP7_75t_R
-Xpulse ref_in inj injb strobe inj_en pw0 pw1 trim0_l trim1_l trim2_l trim3_l trim4_l trim5_l vbn vdd 0 pulse_gen
+* The trim holds its preset in test mode, so static sources set it, and the logic's trim bridges
+* drive only their wire loads. A bridge on a trim input stopped the step control at the logic's
+* first event.
+{trim_sources(setting)}
+Xpulse ref_in inj injb strobe inj_en pw0 pw1 trim0 trim1 trim2 trim3 trim4 trim5 vbn vdd 0 pulse_gen
 * gate load of the injection pair, from a stage held static
 Xinj_load 0 vdd held_p held_n inj injb vdd 0 ring_stage
 
