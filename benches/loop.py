@@ -62,6 +62,8 @@ LOGIC_OUTPUTS = ["inj_en", "out_en", "band4", "band3", "band2", "band1", "band0"
                  "fine6", "fine5", "fine4", "fine3", "fine2", "fine1", "fine0", "pw1", "pw0",
                  "trim5", "trim4", "trim3", "trim2", "trim1", "trim0"]
 
+UNTRIMMED_OUTPUTS = [name for name in LOGIC_OUTPUTS if not name.startswith("trim")]
+
 LOGIC = """
 * LOGIC
 .model adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=5p fall_delay=5p)
@@ -83,12 +85,12 @@ BRIDGES
 """
 
 
-def logic(cosim, strap_levels, start_levels, clocks=None):
+def logic(cosim, strap_levels, start_levels, clocks=None, bridged=LOGIC_OUTPUTS):
     """The co-simulated logic with its bridges and the wire loads of its outputs."""
     text = LOGIC.replace("COSIM", str(cosim)).replace("STRAPS", strap_levels)
     text = text.replace("DIGITAL", " ".join(f"d{name}" for name in LOGIC_OUTPUTS))
     bridges = []
-    for name in LOGIC_OUTPUTS:
+    for name in bridged:
         level = "high" if start_levels[name] else "low"
         bridges.append(f"Adac_{name} [d{name}] [{name}_l] dac_{level}")
         bridges.append(f"Cw_{name}_l {name}_l 0 {{0.15f*cap_scale}}")
@@ -122,6 +124,16 @@ def trim_sources(setting):
     code = trim_preset(setting)
     return "\n".join(f"Vtrim{k} trim{k} 0 {{vdd}}" if (code >> k) & 1 else f"Vtrim{k} trim{k} 0 0"
                      for k in range(TRIM_BITS))
+
+
+def trim_state(setting):
+    """Static nodes of the strobe trim at the preset, for a deck that starts with uic.
+
+    Every plate sits at vdd, through its switch or its keeper resistor, whose 30 ns would
+    otherwise leave an off plate low for the first reference periods."""
+    code, vdd = trim_preset(setting), setting["vdd"]
+    state = {f"xpulse.xtr{k}": vdd for k in range(TRIM_BITS)}
+    return state | {f"xpulse.trb{k}": 0.0 if (code >> k) & 1 else vdd for k in range(TRIM_BITS)}
 
 
 def trim_preset(setting):
@@ -587,9 +599,9 @@ Xbias vbn vdd 0 pg_bias
 xb_inj_en 0 vdd inj_en_l inj_en BUFx2_ASAP7_75t_R
 xb_pw0 0 vdd pw0_l pw0 BUFx2_ASAP7_75t_R
 xb_pw1 0 vdd pw1_l pw1 BUFx2_ASAP7_75t_R
-* The trim holds its preset in test mode, so static sources set it, and the logic's trim bridges
-* drive only their wire loads. A bridge on a trim input stopped the step control at the logic's
-* first event.
+* The trim holds its preset in test mode, so static sources set it and the logic's trim outputs
+* stay digital. Bridges on them, loaded only by their wires, stopped the step control at the
+* first injection with 1.25 ps steps.
 {trim_sources(setting)}
 Xpulse ref_in inj injb strobe inj_en pw0 pw1 trim0 trim1 trim2 trim3 trim4 trim5 vbn vdd 0 pulse_gen
 * gate load of the injection pair, from a stage held static
@@ -603,7 +615,7 @@ Xbuf2 ph2 ph7 bph2 vdd 0 phase_buf
 Xpd_main bph0 bph5 strobe d_main vdd 0 bbpd
 Xpd_pol bph7 bph2 strobe d_pol vdd 0 bbpd
 {logic(COSIM, straps(fit["band"], fine, frac, TRACK_GEAR, 0, trim_preset(setting)),
-       start_levels(fit["band"], fine, trim_preset(setting)), "ref_in div")}
+       start_levels(fit["band"], fine, trim_preset(setting)), "ref_in div", UNTRIMMED_OUTPUTS)}
 * wire loads
 Cw_ph0 ph0 0 {{0.15f*cap_scale}}
 Cw_ph5 ph5 0 {{0.15f*cap_scale}}
@@ -617,7 +629,7 @@ Cw_strobe strobe 0 {{0.15f*cap_scale}}
 Cw_inj_en inj_en 0 {{0.15f*cap_scale}}
 Cw_pw0 pw0 0 {{0.15f*cap_scale}}
 Cw_pw1 pw1 0 {{0.15f*cap_scale}}
-{initial(bias | {"vdd": setting["vdd"]})}
+{initial(bias | trim_state(setting) | {"vdd": setting["vdd"]})}
 .tran {STEP} {stop} uic
 .control
 pre_osdi {OSDI}
