@@ -42,9 +42,9 @@ FREE_SETTLED = 0.3e-9
 NEUTRAL_GUESS_UI = -0.07  # the neutral point sat about 17 ps after the pulse's rising crossing
 SHOT_OFFSETS = (0.03, -0.07, -0.17)  # UI of the pulse after the ring's crossing
 # Strobe trim code of the settling and transistor runs at each corner's own temperature, between
-# the inject bench's trim_code at N = 14 and 18 (11 and 8 at tt and 25 C). ss and ff have no
-# figure yet with the present strobe, and a run there stops rather than guess.
-TRIM_PRESET = {"tt": 10}
+# the inject bench's trim_code at N = 14 and 18 (11 and 8 at tt and 25 C, 14 and 12 at ff and
+# -40 C). ss has no figure yet with the present strobe, and a run there stops rather than guess.
+TRIM_PRESET = {"tt": 10, "ff": 13}
 TRIM_BITS = 6
 CORE_LOADS = "\n".join(f"Cout{k} q{k} 0 {{20f*cap_scale}}" for k in range(10))
 OSDI = spice.ROOT / "build" / "model" / "ring_behav.osdi"

@@ -294,7 +294,7 @@ Strobe trim
 
 The reference-launched strobe passes a 6-bit capacitor bank on its second starved node (sb), and the detector's balance is taken at the trim code that the inject bench finds nearest the injection's neutral point. Both starved stages of the strobe run at twice their former current, which makes room for the bank's own load. A set bit ties its capacitor's bottom plate to vdd through a PMOS. One code moves the strobe by 0.23 to 0.33 ps, and the balance by 1.0 to 1.7 ps near the codes found, since near the flip point the ring's crossing under injection moves several times less than its free-running crossing.
 
-From the inject bench on the present netlist (``signoff sim benches/extra.toml inject --corner tt``, and ``--at temp=25``, transistors). "Untrimmed" is the balance at the mid code 32, and the step is the balance between the two codes either side of the neutral point. Trimmed flip points are resolved to 0.33 ps, so a step reads to ±0.33 ps, and the untrimmed ones to about 0.8 ps.
+From the inject bench on the present netlist (``signoff sim benches/extra.toml inject --corner C``, with ``--at temp=T`` where the row's two ends are not both run, transistors). "Untrimmed" is the balance at the mid code 32, and the step is the balance between the two codes either side of the neutral point. Trimmed flip points are resolved to 0.33 ps, so a step reads to ±0.33 ps, and the untrimmed ones to about 0.8 ps.
 
 .. list-table::
    :header-rows: 1
@@ -323,13 +323,19 @@ From the inject bench on the present netlist (``signoff sim benches/extra.toml i
      - 1.00 / 1.00
      - -0.17 / +0.17
      - 1773
+   * - ff, -40 °C
+     - +13.77 / +13.27
+     - 14 / 12
+     - 1.00 / 1.00
+     - -0.50 / -0.17
+     - 2122
 
-ss and ff have not been run on the present netlist. The same bench on the earlier netlist, with the 100 nm phase-buffer pair and a fixed 0.6 fF on sb, found codes 55 / 50 at tt and 125 °C, 39 / 36 at ss and 125 °C and 32 / 29 at ff and -40 °C, and ran out of range at ff and 125 °C (N = 18). The 50 nm pair of the present phase buffer passes the ring's crossing to the detectors several picoseconds earlier, which moved the untrimmed balance at tt and 125 °C from -13.2 to about +22.5 ps (the search's first bracket with the fixed capacitor), beyond what code 0 can take out: the bench stopped at code 0 at tt at both ends. Without the fixed capacitor the balance moved by about -8 ps, and the tt codes now sit at 7 to 13.
+ss, and ff at 125 °C, have not been run on the present netlist. The same bench on the earlier netlist, with the 100 nm phase-buffer pair and a fixed 0.6 fF on sb, found codes 55 / 50 at tt and 125 °C, 39 / 36 at ss and 125 °C and 32 / 29 at ff and -40 °C, and ran out of range at ff and 125 °C (N = 18). The 50 nm pair of the present phase buffer passes the ring's crossing to the detectors several picoseconds earlier, which moved the untrimmed balance at tt and 125 °C from -13.2 to about +22.5 ps (the search's first bracket with the fixed capacitor), beyond what code 0 can take out: the bench stopped at code 0 at tt at both ends. Without the fixed capacitor the balance moved by about -8 ps, and the tt codes now sit at 7 to 13.
 
 What this does to the plan:
 
 - The detector's balance is within 0.5 ps of the neutral point at the trim code found at tt, against the ±2 ps of the row. The step is 1.0 to 1.7 ps, so the code nearest the neutral point leaves at most about 0.85 ps.
-- The tt codes lie in the lower quarter of the range. If the corners keep the spread that the earlier netlist showed (ss at 125 °C about 15 codes and ff at -40 °C about 22 codes below tt at 125 °C), both fall below code 0, so the strobe must move earlier by about 20 ps of balance before ss and ff can hold the row.
+- The codes found lie between 7 and 14, in the lower quarter of the range. The earlier netlist put ff at -40 °C about 22 codes below tt at 125 °C, but the present one puts it one code above, so the phase buffer's change moved the corners by different amounts. ss, and ff at 125 °C, must be run before the range is known to hold everywhere.
 - The offset calibration lengthens lock from reset with an offset at the mid code (see the design-failure note), so a reset code nearer the corners' own shortens it.
 
 Closed loop at tt
