@@ -120,10 +120,9 @@ def start_levels(band, fine, trim):
     return levels | {f"fine{k}": (fine >> k) & 1 for k in range(7)}
 
 
-def trim_sources(setting):
+def trim_pins(setting):
     code = trim_preset(setting)
-    return "\n".join(f"Vtrim{k} trim{k} 0 {{vdd}}" if (code >> k) & 1 else f"Vtrim{k} trim{k} 0 0"
-                     for k in range(TRIM_BITS))
+    return " ".join("vdd" if (code >> k) & 1 else "0" for k in range(TRIM_BITS))
 
 
 def trim_state(setting):
@@ -599,11 +598,10 @@ Xbias vbn vdd 0 pg_bias
 xb_inj_en 0 vdd inj_en_l inj_en BUFx2_ASAP7_75t_R
 xb_pw0 0 vdd pw0_l pw0 BUFx2_ASAP7_75t_R
 xb_pw1 0 vdd pw1_l pw1 BUFx2_ASAP7_75t_R
-* The trim holds its preset in test mode, so static sources set it and the logic's trim outputs
-* stay digital. Bridges on them, loaded only by their wires, stopped the step control at the
-* first injection with 1.25 ps steps.
-{trim_sources(setting)}
-Xpulse ref_in inj injb strobe inj_en pw0 pw1 trim0 trim1 trim2 trim3 trim4 trim5 vbn vdd 0 pulse_gen
+* The trim holds its preset in test mode, so its inputs are tied to the rails and the logic's trim
+* outputs stay digital. A source or bridge on a trim input carries only a gate's current, which
+* stopped the step control within 60 ns at 1.25 ps steps.
+Xpulse ref_in inj injb strobe inj_en pw0 pw1 {trim_pins(setting)} vbn vdd 0 pulse_gen
 * gate load of the injection pair, from a stage held static
 Xinj_load 0 vdd held_p held_n inj injb vdd 0 ring_stage
 
