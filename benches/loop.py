@@ -798,6 +798,17 @@ def settling_figures(raw, folder, fit, shot, start_code, cpu):
             "settling_cpu_s": cpu}
 
 
+def wrong_sign(name, early_share):
+    """1 when the decisions' majority disagrees with a run's start offset, a tie included.
+
+    A fast ring runs early, so its decisions must be mostly early, and a slow one mostly late.
+    The fine code is not read here: the tracking gear moves it by about 0.02 LSB in ten cycles,
+    far less than the modulator's pattern moves a few cycles' mean."""
+    if name not in ("fast", "slow") or not 0 <= early_share <= 1:
+        raise ValueError(f"run {name!r} with an early share of {early_share}")
+    return int(early_share <= 0.5 if name == "fast" else early_share >= 0.5)
+
+
 def transistor_runs(setting, fit, shot, state, balanced, lock_error):
     """The two ten-cycle transistor runs, one LSB fast and one slow of the balanced code, whose
     first pulse meets the ring where the settling run's pulses met it in lock."""
@@ -826,16 +837,12 @@ def transistor_runs(setting, fit, shot, state, balanced, lock_error):
         divided = measure.crossings(time, raw["v(clk_div)"], 0.5 * setting["vdd"], "rise")
         divided_counts = edges_per_cycle(divided, window)
         early = decisions(raw, window).mean()
-        fine, frac = preset(code)
-        rise = time_mean(time, fine_code(raw), window[-4], window[-1]) - (fine + frac / 32)
-        right = early > 0.5 and rise > 0 if name == "fast" else early < 0.5 and rise < 0
         slips = int(np.sum(counts != N) + np.sum(divided_counts != N // 8))
-        errors += slips + (not right)
+        errors += slips + wrong_sign(name, early)
         supply = -time_mean(time, raw["i(vdd)"], window[-5], window[-1]) * setting["vdd"] * 1e3
         figures |= {f"transistor_{name}_offset_lsb": code - balanced,
                     f"transistor_{name}_count_errors": slips,
                     f"transistor_{name}_early_share": early,
-                    f"transistor_{name}_fine_rise": rise,
                     f"transistor_{name}_power_mw": supply,
                     f"transistor_{name}_cpu_s": used}
         cpu += used

@@ -37,3 +37,19 @@ def test_error_at_pulse_needs_crossings_before_the_pulse():
     edges = grid(count=3)
     with pytest.raises(spice.RunError):
         loop.error_at_pulse(edges, edges[-1] + 0.2 * PERIOD, PERIOD)
+
+
+def test_wrong_sign_follows_the_start_offset():
+    assert loop.wrong_sign("fast", 0.9) == 0
+    assert loop.wrong_sign("slow", 0.9) == 1
+    assert loop.wrong_sign("fast", 0.1) == 1
+    assert loop.wrong_sign("slow", 0.1) == 0
+    assert loop.wrong_sign("fast", 0.5) == 1
+    assert loop.wrong_sign("slow", 0.5) == 1
+
+
+def test_wrong_sign_refuses_a_garbled_run():
+    with pytest.raises(ValueError):
+        loop.wrong_sign("fats", 0.9)
+    with pytest.raises(ValueError):
+        loop.wrong_sign("fast", 1.5)
