@@ -55,7 +55,7 @@ Settling run stalls on the strobe trim
    With the strobe trim merged, the settling run stopped with "timestep too small" at the first injection (5 ns) on the branch of a trim bit's dac bridge, and with static sources on the trim bits at 60 ns on a source's branch. A trim bit drives only the gates of a static inverter, so each source carries a gate's current, as on the width-trim switches above. A copy of the deck ran to 70 ns at a 1 ps step bound, and at 1.25 ps with the trim inputs tied to the rails, and not with a 1 MΩ keeper on the plates or a shunt on every node. The trim holds its preset in test mode, so the settling deck ties its inputs to the rails and leaves the logic's trim outputs digital.
 
 Fine-code rise in the transistor runs
-   The transistor runs first also asked that the fine code rise in the fast run and fall in the slow one. Both runs of the last CI run read 0.26 LSB below their preset over their last four cycles, because the tracking gear moves the code by about 0.02 LSB in ten cycles while the modulator's pattern moves a few cycles' mean by a quarter of an LSB. A wrong sign is now the decisions' majority against the start offset, as the row defines it.
+   The transistor runs first also asked that the fine code rise in the fast run and fall in the slow one. In a tt run of the loop bench before the last CI run, both runs read 0.26 LSB below their preset over their last four cycles, because the tracking gear moves the code by about 0.02 LSB in ten cycles while the modulator's pattern moves a few cycles' mean by a quarter of an LSB. A wrong sign is now the decisions' majority against the start offset, as the row defines it.
 
 Open: lor run not in lock
    The lor bench took its fine code from a 1.2 ns free-running run after a ``uic`` start, which left the ring 0.65 % slow of target while the header bias was still settling. Injection could not hold it, and the ring slipped a cycle every three to four reference periods before the stop. The bench now fails when the ring slips before the stop. The code must come from a settled ring.
