@@ -34,6 +34,14 @@ OSDI = spice.ROOT / "build" / "model" / "ilo_model.osdi"
 COSIM = spice.ROOT / "build" / "cosim" / "beaclk_model_cosim.so"
 PACKAGE = spice.ROOT / "rtl" / "beaclk_pkg.sv"
 
+# STROBE BALANCE
+# Inject bench on transistors: the detector's balance at the mid trim code against the injection's
+# neutral point, at N = 14 and 18 (ps, positive calls a late ring early), and its move by one trim
+# code (ps). The tt figures were measured at 125 C and the tt corner runs at 25 C, so tt takes a
+# rounded -12 ps until the 25 C run is in.
+TRIM_MID = 32
+STROBE_BALANCE = {"tt": ((-12.0, -12.0), 1.0), "ss": ((-9.35, -5.60), 1.33), "ff": ((0.33, 3.68), 1.33)}
+
 
 def tracking_step(band):
     """Integrator step of the tracking gear in LSB, 2^-k with the logic's reset gain, doubled in
@@ -103,17 +111,31 @@ def with_noise(cases, sources):
     return cases
 
 
+def strobe(corner, ndiv, extra_ps=0.0):
+    """Detector offset and trim step of the model at a corner and N, in seconds. The model's
+    offset is the ring's lead at the balance, so it is the measured balance with its sign
+    turned, and the balance is taken as linear in N."""
+    if corner not in STROBE_BALANCE:
+        raise spice.RunError(f"no strobe balance for corner {corner}")
+    (low, high), step = STROBE_BALANCE[corner]
+    balance = low + (high - low) * (ndiv - N_VALUES[0]) / (N_VALUES[-1] - N_VALUES[0])
+    return {"detector_offset": -(balance + extra_ps) * 1e-12, "trim_step": step * 1e-12}
+
+
 def corner_cases(setting, options):
     corner = [(0.0, setting["temp"])]
     phases = loop_model.start_phases(options.starts, SEED)
-    common = {"detector_offset": options.detector_offset_ps * 1e-12, "modulator_clock": options.modulator_clock}
     cases = []
     for ndiv in options.ndiv:
+        common = {"modulator_clock": options.modulator_clock} | strobe(setting["corner"], ndiv,
+                                                                       options.detector_offset_ps)
         for k, phase in enumerate(phases):
             stop = LOCK_RUN + SETTLED_AFTER + TRACK_RECORD if k == 0 else LOCK_RUN
             cases.append(loop_model.Case(f"lock_n{ndiv}_s{k}", ndiv, stop, phase, corner, **common))
     if options.ramp:
         for ndiv in [n for n in RAMP_N if n in options.ndiv]:
+            common = {"modulator_clock": options.modulator_clock} | strobe(setting["corner"], ndiv,
+                                                                           options.detector_offset_ps)
             for name, (start, end) in (("up", RAMP_TEMPERATURES), ("down", RAMP_TEMPERATURES[::-1])):
                 ramp = [(0.0, start), (RAMP_START, start), (RAMP_START + RAMP_TIME, end)]
                 cases.append(loop_model.Case(f"ramp_{name}_n{ndiv}", ndiv, RAMP_START + RAMP_TIME + 1e-6,
@@ -123,7 +145,7 @@ def corner_cases(setting, options):
 
 def loop_figures(found, cases, samples, options):
     figures, wander = {}, {}
-    times, misses, bandwidths, margins = [], 0, [], []
+    times, parts, misses, bandwidths, margins = [], [], 0, [], []
     for case, run in zip(cases, samples):
         if case.name.startswith("lock"):
             found_time = loop_model.lock_time(run)
@@ -132,9 +154,17 @@ def loop_figures(found, cases, samples, options):
                 print(f"model: {case.name} never locked in {case.stop * 1e6:g} us", file=sys.stderr)
                 found_time = case.stop - loop_model.RESET_RELEASE
             times.append((case.ndiv, found_time))
+            searched, skipped, locked = loop_model.stages(run)
+            if searched is not None and skipped is not None and locked is not None:
+                parts.append((case.ndiv, searched, skipped - searched, locked - skipped))
+            else:
+                print(f"model: {case.name} did not reach every stage of lock", file=sys.stderr)
             point = found["points"][case.ndiv]
             if case.stop > LOCK_RUN and found_time < LOCK_RUN and point["kvco_hz_per_lsb"]:
                 settled = run["time"] >= loop_model.RESET_RELEASE + found_time + SETTLED_AFTER
+                figures[f"trim_code_n{case.ndiv}"] = int(run["trim"][-1])
+                figures[f"trim_residual_ps_n{case.ndiv}"] = (case.detector_offset - (run["trim"][-1] - TRIM_MID)
+                                                             * case.trim_step) * 1e12
                 phase = run["phase"][settled]
                 loop = ftl_linear.tracking(phase, tracking_step(point["band"]), point["kvco_hz_per_lsb"],
                                            (point["model_beta_early"], point["model_beta_late"]))
@@ -158,6 +188,12 @@ def loop_figures(found, cases, samples, options):
     for ndiv in sorted({n for n, _ in times}):
         figures[f"lock_time_us_n{ndiv}"] = max(t for n, t in times if n == ndiv) * 1e6
     figures["lock_time_us"] = max(t for _, t in times) * 1e6
+
+    # Where the time goes: searches, tracking up to the first skipped injection, and
+    # calibration up to the lock flag, each the worst of its N
+    for ndiv in sorted({n for n, *_ in parts}):
+        for index, name in enumerate(("search", "track", "calibrate")):
+            figures[f"{name}_us_n{ndiv}"] = max(part[index + 1] for part in parts if part[0] == ndiv) * 1e6
     figures["lock_misses"] = misses
     figures["lock_runs"] = len(times)
     if len(bandwidths) == len(N_VALUES):
@@ -222,7 +258,8 @@ def arguments(argv):
     parser.add_argument("--fit", type=Path, help="reuse the fit that an earlier run wrote (fit.json)")
     parser.add_argument("--cosim", type=Path, default=COSIM, help="logic library for d_cosim")
     parser.add_argument("--modulator-clock", choices=("clk_mod", "clk_ref"), default="clk_mod")
-    parser.add_argument("--detector-offset-ps", type=float, default=0.0)
+    parser.add_argument("--detector-offset-ps", type=float, default=0.0,
+                        help="added to the corner's strobe balance, positive calls a late ring early")
     parser.add_argument("--no-ramp", dest="ramp", action="store_false", help="leave out the temperature ramps")
     parser.add_argument("--no-jitter", dest="jitter", action="store_false",
                         help="leave out the block jitter terms, and with them the noise of the model runs")

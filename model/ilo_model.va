@@ -14,13 +14,15 @@
      + ((u2) + (x2) * ((b0) * band0_on + (b1) * band1_on + (b2) * band2_on + (b3) * band3_on + (b4) * band4_on)) * fine_step * fine_step)
 
 module ilo_model(clk_div, clk_mod, d_main, d_pol, phase, clean, inj_en, temp, noise,
-                 band0, band1, band2, band3, band4, fine0, fine1, fine2, fine3, fine4, fine5, fine6, vdd, vss);
+                 band0, band1, band2, band3, band4, fine0, fine1, fine2, fine3, fine4, fine5, fine6,
+                 trim0, trim1, trim2, trim3, trim4, trim5, vdd, vss);
 
 inout clk_div, clk_mod, d_main, d_pol, phase, clean;
 input inj_en, temp, noise, band0, band1, band2, band3, band4;
-input fine0, fine1, fine2, fine3, fine4, fine5, fine6, vdd, vss;
+input fine0, fine1, fine2, fine3, fine4, fine5, fine6, trim0, trim1, trim2, trim3, trim4, trim5, vdd, vss;
 electrical clk_div, clk_mod, d_main, d_pol, phase, clean, inj_en, temp, noise;
 electrical band0, band1, band2, band3, band4, fine0, fine1, fine2, fine3, fine4, fine5, fine6, vdd, vss;
+electrical trim0, trim1, trim2, trim3, trim4, trim5;
 electrical hold_main, hold_pol;
 
 // FRAME
@@ -65,7 +67,9 @@ parameter real side_width = 0.01 from (0:inf);    // rad, blend between the two 
 parameter real strobe_lead = 40e-12;         // s, strobe opening before the pulse centre
 parameter real strobe_width = 28e-12 from (0:inf);
 parameter real strobe_edge = 3e-12 from (0:inf);
-parameter real detector_offset = 0;          // s, balance point after the neutral point
+parameter real detector_offset = 0;          // s, ring lead at the balance point, mid trim code
+parameter real trim_step = 0 from [0:inf);   // s, balance moved later by one trim code
+parameter integer trim_mid = 32;
 parameter real detector_width = 1e-4 from (0:inf);  // rad
 parameter real hold_time = 4e-12 from (0:inf);
 parameter real hold_scale = 1e-3 from (0:inf);
@@ -83,7 +87,7 @@ parameter real pulse_step = 2e-12 from (0:inf);
 parameter real strobe_step = 2e-12 from (0:inf);
 parameter real cphase = 1e-9 from (0:inf);
 
-real vmid, vswing, band0_on, band1_on, band2_on, band3_on, band4_on, code, fine_step;
+real vmid, vswing, band0_on, band1_on, band2_on, band3_on, band4_on, code, fine_step, trim;
 real cold, hot, share, period, omega_frame, theta, gate, k_early, k_late, side, rate;
 real side_clean, rate_clean, pulse_area, since, ahead, to_pulse, strobe_at;
 real early_offset, target_main, target_pol, window, slope_div, slope_mod, div_angle, step;
@@ -101,6 +105,7 @@ analog begin
     code = `BIT(fine0) + 2 * `BIT(fine1) + 4 * `BIT(fine2) + 8 * `BIT(fine3)
          + 16 * `BIT(fine4) + 32 * `BIT(fine5) + 64 * `BIT(fine6);
     fine_step = code - 64;
+    trim = `BIT(trim0) + 2 * `BIT(trim1) + 4 * `BIT(trim2) + 8 * `BIT(trim3) + 16 * `BIT(trim4) + 32 * `BIT(trim5);
 
     // FREE-RUNNING PERIOD, LINEAR IN TEMPERATURE
     cold = `PERIOD(cold_p0, cold_b0, cold_b1, cold_b2, cold_b3, cold_b4, cold_u1, cold_x1, cold_u2, cold_x2);
@@ -148,8 +153,9 @@ analog begin
         I(clean) <+ V(clean) - phase0;
 
     // DETECTORS
-    // Each latch is a track and hold of its decision, open while the strobe is high.
-    early_offset = omega_frame * detector_offset;
+    // Each latch is a track and hold of its decision, open while the strobe is high. A set trim
+    // bit delays the strobe, which then calls a ring early from a later phase.
+    early_offset = omega_frame * (detector_offset - (trim - trim_mid) * trim_step);
     target_main = `STEP(sin(V(phase) - early_offset) / detector_width);
     target_pol = `STEP(sin(V(phase) - 1.4 * `M_PI) / detector_width);  // ph7 against ph2
     strobe_at = since + strobe_lead;

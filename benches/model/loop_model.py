@@ -23,7 +23,8 @@ INPUTS = ["clk_ref", "clk_div", "clk_mod", "rst_n", "d_main", "d_pol"]
 OUTPUTS = (["inj_en", "out_en"] + [f"band{bit}" for bit in reversed(range(5))]
            + [f"fine{bit}" for bit in reversed(range(7))] + ["pw1", "pw0", "lock", "lor", "cal_fail"]
            + [f"trim{bit}" for bit in reversed(range(6))])
-DRIVEN = ["inj_en"] + [f"band{bit}" for bit in range(5)] + [f"fine{bit}" for bit in range(7)] + ["lock", "cal_fail"]
+DRIVEN = (["inj_en"] + [f"band{bit}" for bit in range(5)] + [f"fine{bit}" for bit in range(7)] + ["lock", "cal_fail"]
+          + [f"trim{bit}" for bit in range(6)])
 
 
 class ModelError(RuntimeError):
@@ -38,7 +39,8 @@ class Case:
     stop: float
     phase0: float = 0.0
     temperature: list = field(default_factory=lambda: [(0.0, 25.0)])  # (s, degC) corners of a PWL
-    detector_offset: float = 0.0                                        # s
+    detector_offset: float = 0.0                                        # s, ring lead at the balance, mid trim code
+    trim_step: float = 0.0                                              # s, balance moved later by one trim code
     modulator_clock: str = "clk_mod"                                    # or clk_ref (DR18)
     noise: object = None                                                # rad a cycle, from injection k to k + 1
 
@@ -105,7 +107,7 @@ def deck(case, ring, beta_early, beta_late, vdd, osdi, cosim):
                          "beta_late": beta_late, "pulse_flat": PULSE_FLAT, "pulse_rise": PULSE_RISE,
                          "strobe_lead": centre - (FIRST_EDGE + SAMPLE_AFTER - STROBE_LEAD),
                          "strobe_width": STROBE_WIDTH, "strobe_step": STROBE_STEP,
-                         "detector_offset": case.detector_offset,
+                         "detector_offset": case.detector_offset, "trim_step": case.trim_step,
                          "phase0": case.phase0, "max_step": MAX_STEP}
     model = "\n".join(f"+ {name}={number(value)}" for name, value in parameters.items())
     clock_inputs = {"clk_ref": "dclk_ref", "clk_div": "dclk_div",
@@ -134,7 +136,7 @@ Vrst rst_n 0 PWL(0 {vdd} 5p {vdd} 10p 0 {number(RESET_RELEASE)} 0 {number(RESET_
 .model ring ilo_model
 {model}
 Nring clk_div clk_mod d_main d_pol phase clean inj_en_l temp noise band0_l band1_l band2_l band3_l band4_l
-+ fine0_l fine1_l fine2_l fine3_l fine4_l fine5_l fine6_l vdd 0 ring
++ fine0_l fine1_l fine2_l fine3_l fine4_l fine5_l fine6_l trim0_l trim1_l trim2_l trim3_l trim4_l trim5_l vdd 0 ring
 
 * LOGIC
 .model adc adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=5p fall_delay=5p)
@@ -155,7 +157,7 @@ pre_osdi {osdi}
 set num_threads=1
 run
 rusage all
-linearize v(phase) v(clean) v(lock_l) v(cal_fail_l) v(inj_en_l) {" ".join(f"v(fine{bit}_l)" for bit in range(7))} {" ".join(f"v(band{bit}_l)" for bit in range(5))}
+linearize v(phase) v(clean) v(lock_l) v(cal_fail_l) v(inj_en_l) {" ".join(f"v(fine{bit}_l)" for bit in range(7))} {" ".join(f"v(band{bit}_l)" for bit in range(5))} {" ".join(f"v(trim{bit}_l)" for bit in range(6))}
 write {case.name}.raw
 quit
 .endc
@@ -166,7 +168,8 @@ quit
 # READING A RUN
 
 def cycles(raw, vdd, stop):
-    """Per-cycle samples of a run: time, phase, its noiseless twin, lock, cal_fail, injection, band and fine code."""
+    """Per-cycle samples of a run: time, phase, its noiseless twin, lock, cal_fail, injection, band, fine and
+    trim code."""
     time = raw["time"]
     if len(time) < 3 or abs(time[-1] - stop) > 0.01 * PERIOD:
         raise ModelError(f"the run ended at {time[-1] * 1e6:.3f} us, not {stop * 1e6:.3f} us")
@@ -177,7 +180,8 @@ def cycles(raw, vdd, stop):
     return {"time": time[inside], "phase": raw["v(phase)"][inside], "clean": raw["v(clean)"][inside], "lock": level("lock_l"),
             "cal_fail": level("cal_fail_l"), "inj_en": level("inj_en_l"),
             "band": sum(level(f"band{bit}_l").astype(int) << bit for bit in range(5)),
-            "fine": sum(level(f"fine{bit}_l").astype(int) << bit for bit in range(7))}
+            "fine": sum(level(f"fine{bit}_l").astype(int) << bit for bit in range(7)),
+            "trim": sum(level(f"trim{bit}_l").astype(int) << bit for bit in range(6))}
 
 
 def lock_time(samples):
@@ -186,6 +190,17 @@ def lock_time(samples):
     if not high.size:
         return None
     return float(samples["time"][high[0]] - RESET_RELEASE)
+
+
+def stages(samples):
+    """Times from reset release to the end of the searches (first injection), to the first skipped
+    injection of the offset calibration, and to the lock flag. A stage not reached is None."""
+    time = samples["time"] - RESET_RELEASE
+    injected = np.flatnonzero(samples["inj_en"])
+    if not injected.size:
+        return None, None, lock_time(samples)
+    skipped = injected[0] + np.flatnonzero(~samples["inj_en"][injected[0]:])
+    return float(time[injected[0]]), float(time[skipped[0]]) if skipped.size else None, lock_time(samples)
 
 
 def slips(phase):
