@@ -32,6 +32,7 @@ module cal_search
   logic [4:0]           base_band;
   logic [4:0]           best_band;
   logic [TICK_BITS:0]   best_distance;
+  logic                 best_fast;
   logic [7:0]           window;
   logic [TICK_BITS-1:0] count;
   logic [TICK_BITS-1:0] target;
@@ -39,9 +40,18 @@ module cal_search
   logic [TICK_BITS:0]   distance;
   logic                 fast;
   logic                 window_end;
+  logic [7:0]           elapsed;
+  logic [13:0]          counted;
+  logic [13:0]          expected;
+  logic                 sure_fast;
+  logic                 sure_slow;
+  logic                 early_end;
+  logic                 step_end;
+  logic                 step_fast;
   logic [4:0]           band_kept;
   logic [6:0]           fine_kept;
   logic [4:0]           pick_band;
+  logic                 pick_fast;
   logic [4:0]           next_candidate;
   logic                 more_candidates;
 
@@ -70,15 +80,33 @@ module cal_search
   assign fast       = !error[TICK_BITS] && error != '0;
   assign window_end = counting && timer == 8'd1;
 
+  // EARLY DECISION
+  // A binary step ends as soon as its count runs two counts ahead of or behind
+  // N/4 a cycle. The count is within one of the ring's edges, so the ring is then
+  // surely fast or slow over the whole window, and the step takes the decision
+  // that its full window would give. Counts are compared in quarters.
+  assign elapsed   = window - timer + 8'd1;
+  assign counted   = {2'b00, count, 2'b00};
+  assign expected  = 14'(ndiv) * 14'(elapsed);
+  assign sure_fast = counted >= expected + 14'd8;
+  assign sure_slow = counted + 14'd8 <= expected;
+  assign early_end = counting && timer != 8'd1 && (phase == PH_BAND || phase == PH_FINE)
+                     && (sure_fast || sure_slow);
+  assign step_end  = window_end || early_end;
+  assign step_fast = early_end ? sure_fast : fast;
+
   // BINARY STEP RESULTS
   // A ring that still counts fast at a trial code needs more capacitance, so the trial bit stays.
-  assign band_kept = fast ? band : band & ~(5'd1 << bit_index);
-  assign fine_kept = fast ? fine : fine & ~(7'd1 << bit_index);
+  assign band_kept = step_fast ? band : band & ~(5'd1 << bit_index);
+  assign fine_kept = step_fast ? fine : fine & ~(7'd1 << bit_index);
 
   // NEAREST BAND
+  // Each candidate is slower than the one before by a band, several counts in
+  // the window, so once one counts slow the ones after it are farther off.
   assign pick_band       = (candidate == 2'd0 || distance < best_distance) ? band : best_band;
+  assign pick_fast       = (candidate == 2'd0 || distance < best_distance) ? fast : best_fast;
   assign next_candidate  = base_band + 5'(candidate) + 5'd1;
-  assign more_candidates = candidate != 2'd2 && !(base_band == 5'd30 && candidate == 2'd1);
+  assign more_candidates = candidate != 2'd2 && !(base_band == 5'd30 && candidate == 2'd1) && fast;
 
   // SEQUENCE
   always_ff @(posedge clk or negedge rst_n)
@@ -92,6 +120,7 @@ module cal_search
       base_band     <= '0;
       best_band     <= '0;
       best_distance <= '0;
+      best_fast     <= 1'b0;
       band          <= BAND_RESET;
       fine          <= FINE_RESET;
       done          <= 1'b0;
@@ -114,7 +143,7 @@ module cal_search
         tick_start <= ticks;
       end
 
-      if (window_end) begin
+      if (step_end) begin
         counting <= 1'b0;
         timer    <= 8'(SETTLE_CYCLES);
 
@@ -130,17 +159,20 @@ module cal_search
               band      <= band_kept;
             end
 
+          // The picked band's count at fine 64 is the fine search's first
+          // step, so the search goes on from fine[5].
           PH_PICK: begin
             best_band     <= pick_band;
             best_distance <= (pick_band == band) ? distance : best_distance;
+            best_fast     <= pick_fast;
             if (more_candidates) begin
               candidate <= candidate + 2'd1;
               band      <= next_candidate;
             end else begin
               phase     <= PH_FINE;
               band      <= pick_band;
-              bit_index <= 3'd6;
-              fine      <= 7'd64;
+              bit_index <= 3'd5;
+              fine      <= {pick_fast, 6'b100000};
             end
           end
 

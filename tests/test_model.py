@@ -154,10 +154,12 @@ def test_integrated_rms_needs_a_long_finite_record():
 
 # LOOP MODEL RUNS
 
-def samples(lock, phase):
+def samples(lock, phase, inj_en=None, trim=32):
     count = len(lock)
+    injected = np.ones(count, bool) if inj_en is None else np.asarray(inj_en, bool)
     return {"time": loop_model.FIRST_EDGE + np.arange(count) * loop_model.PERIOD,
-            "lock": np.asarray(lock, bool), "phase": np.asarray(phase, float), "clean": np.asarray(phase, float)}
+            "lock": np.asarray(lock, bool), "phase": np.asarray(phase, float), "clean": np.asarray(phase, float),
+            "inj_en": injected, "trim": np.full(count, trim)}
 
 
 def test_lock_time_and_losses():
@@ -180,12 +182,59 @@ def test_slips_are_counted_as_losses():
 def test_cycles_checks_the_end_of_the_run():
     time = np.arange(0, 2e-6 + 1e-12, loop_model.PERIOD)
     raw = {"time": time, "v(phase)": np.zeros_like(time), "v(clean)": np.zeros_like(time)}
-    for name in ["lock_l", "cal_fail_l", "inj_en_l"] + [f"fine{k}_l" for k in range(7)] + [f"band{k}_l" for k in range(5)]:
+    for name in (["lock_l", "cal_fail_l", "inj_en_l"] + [f"fine{k}_l" for k in range(7)] + [f"band{k}_l" for k in range(5)]
+                 + [f"trim{k}_l" for k in range(6)]):
         raw[f"v({name})"] = np.zeros_like(time)
     raw["v(band4_l)"][:] = 0.7
-    assert set(loop_model.cycles(raw, 0.7, 2e-6)["band"]) == {16}
+    raw["v(trim5_l)"][:] = 0.7
+    raw["v(trim1_l)"][:] = 0.7
+    found = loop_model.cycles(raw, 0.7, 2e-6)
+    assert set(found["band"]) == {16}
+    assert set(found["trim"]) == {34}
     with pytest.raises(loop_model.ModelError, match="ended"):
         loop_model.cycles(raw, 0.7, 3e-6)
+
+
+def test_stages_of_lock():
+    # searches to cycle 100, skips at 140 and 144, lock at 230
+    inj_en = np.arange(300) >= 100
+    inj_en[[140, 144]] = False
+    run = samples(np.arange(300) >= 230, np.zeros(300), inj_en)
+    searched, skipped, locked = loop_model.stages(run)
+    start = loop_model.FIRST_EDGE - loop_model.RESET_RELEASE
+    assert searched == pytest.approx(start + 100 * loop_model.PERIOD)
+    assert skipped == pytest.approx(start + 140 * loop_model.PERIOD)
+    assert locked == pytest.approx(start + 230 * loop_model.PERIOD)
+    # a run still searching, and one that never skips
+    assert loop_model.stages(samples(np.zeros(300), np.zeros(300), np.zeros(300)))[:2] == (None, None)
+    assert loop_model.stages(samples(np.zeros(300), np.zeros(300), np.arange(300) >= 100))[1] is None
+    with pytest.raises(KeyError):
+        loop_model.stages({"time": run["time"], "lock": run["lock"]})
+
+
+def test_trim_moves_the_detector_balance():
+    case = loop_model.Case("trimmed", 16, 1e-6, detector_offset=12e-12, trim_step=1.3e-12)
+    text = loop_model.deck(case, {}, 0.8, 0.4, 0.7, "ilo.osdi", "logic.so")
+    assert "+ detector_offset=1.2e-11" in text and "+ trim_step=1.3e-12" in text
+    ring = re.search(r"Nring (.*)\n\+ (.*) ring", text)
+    assert ring[2].split()[7:13] == [f"trim{bit}_l" for bit in range(6)]
+    assert all(f"Cw_trim{bit} trim{bit}_l 0" in text for bit in range(6))
+    va = (ROOT / "model" / "ilo_model.va").read_text()
+    assert "early_offset = omega_frame * (detector_offset - (trim - trim_mid) * trim_step);" in va
+
+
+def test_strobe_balance_at_the_corners():
+    import model as bench
+    import spice
+    # a balance of -12 ps calls an early ring late, so the ring leads by 12 ps at the balance
+    assert bench.strobe("tt", 16) == {"detector_offset": pytest.approx(12e-12), "trim_step": pytest.approx(1e-12)}
+    assert bench.strobe("ss", 14)["detector_offset"] == pytest.approx(9.35e-12)
+    assert bench.strobe("ss", 18)["detector_offset"] == pytest.approx(5.60e-12)
+    assert bench.strobe("ss", 16)["detector_offset"] == pytest.approx(7.475e-12)
+    assert bench.strobe("ff", 18)["detector_offset"] == pytest.approx(-3.68e-12)
+    assert bench.strobe("ff", 14, 2.0)["detector_offset"] == pytest.approx(-2.33e-12)
+    with pytest.raises(spice.RunError, match="nokit"):
+        bench.strobe("nokit", 16)
 
 
 def test_shaped_noise_has_its_density():
@@ -279,6 +328,27 @@ def test_bench_takes_the_worst_lock_and_loop(monkeypatch):
     assert one["ftl_bandwidth_mhz"] == pytest.approx(one["ftl_bandwidth_mhz_n16"])
     assert one["ftl_phase_margin_deg"] == pytest.approx(min(one[f"ftl_phase_margin_deg_n{n}"] for n in bench.N_VALUES))
     assert other["ftl_bandwidth_mhz_n18"] > 1.5 * other["ftl_bandwidth_mhz_n16"]
+
+
+def test_bench_takes_the_worst_stage_times():
+    import argparse
+    import model as bench
+    points = {16: {"f_out_hz": 4e9, "kvco_hz_per_lsb": None, "model_beta_early": 0.85, "model_beta_late": 0.43}}
+    options = argparse.Namespace(ramp=False, ndiv=[16])
+
+    def run(searched, skipped, locked):
+        inj_en = np.arange(1500) >= searched
+        inj_en[skipped] = False
+        return samples(np.arange(1500) >= locked, np.zeros(1500), inj_en)
+
+    slow_search, slow_lock = run(900, 950, 1000), run(700, 800, 1100)
+    cases = [loop_model.Case(f"lock_n16_s{k}", 16, bench.LOCK_RUN) for k in range(2)]
+    for runs in ([slow_search, slow_lock], [slow_lock, slow_search]):
+        found = bench.loop_figures({"points": points}, cases, runs, options)[0]
+        assert found["search_us_n16"] == pytest.approx(900 * loop_model.PERIOD * 1e6 + 0.002)
+        assert found["track_us_n16"] == pytest.approx(100 * loop_model.PERIOD * 1e6)
+        assert found["calibrate_us_n16"] == pytest.approx(300 * loop_model.PERIOD * 1e6)
+        assert found["lock_time_us"] == pytest.approx(1100 * loop_model.PERIOD * 1e6 + 0.002)
 
 
 def test_jitter_total_adds_each_term_once():

@@ -715,7 +715,12 @@ void register_restart() {
     double from = bench.time();
     bench.write(CTRL, 0x03);
     bench.run_for(20 * T_REF);
-    bool closed = !bench.trace().back().lock && !bench.trace().back().out_en && bench.trace().back().band == 16;
+    // The search's first step may already be decided 20 cycles on, so band 16 is looked for
+    // from the write on.
+    bool searched = false;
+    for (const Cycle &cycle : bench.trace())
+        searched = searched || (cycle.time > from && cycle.state == ST_SEARCH && cycle.band == 16);
+    bool closed = !bench.trace().back().lock && !bench.trace().back().out_en && searched;
     bench.run_for(6e-6);
     double locked = lock_time(bench, from + 20 * T_REF);
     std::string detail;
