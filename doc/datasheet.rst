@@ -120,9 +120,9 @@ Registers
 Operation
 ---------
 
-After reset the ring runs with injection off at band 16 and fine 64, and the output gate is closed. A counter of both edges of clk_div (one count for four ring cycles) drives a binary band search of four steps, then bands b, b + 1 and b + 2 are counted over 64 cycles each and the nearest is kept. The fine search sets fine[6:2] in five binary steps, centres fine[1:0] and counts once more over 128 cycles. Injection then starts, the integrator is held for 16 cycles, and the FTL steps 1/4, 1/16 and 1/64 LSB per decision, leaving each gear after four sign reversals that count only while the clk_div count is within one of target, and then 2^-k. In bands 16 to 31 the tracking step is 2^-(k-1), because a fine LSB moves the ring there about half as far as in the light bands, and the slew must hold a temperature ramp. A first-order delta-sigma modulator drives fine[6:0] on clk_mod, with a handshake from clk_ref. clk_mod is meant for the prescaler's ring/4 tap, and the transistor decks feed it clk_div, since the prescaler does not bring that tap out yet.
+After reset the ring runs with injection off at band 16 and fine 64, and the output gate is closed. A counter of both edges of clk_div (one count for four ring cycles) drives a binary band search of four steps, then bands b, b + 1 and b + 2 are counted over 64 cycles each and the nearest is kept. The pick stops at the first band that counts slow, since the bands after it are slower still. The picked band's count at fine 64 decides fine[6], and the fine search sets fine[5:2] in four more binary steps, centres fine[1:0] and counts once more over 128 cycles. A binary step counts for 32 cycles in the band search and for 64 or 128 cycles in the fine search, but it ends as soon as its running count is two counts above or below N/4 a cycle. The count is within one of the ring's edges, so such a step takes the decision that its whole window would give, and only a step whose trial code lies close to the target runs its whole window. Injection then starts, the integrator is held for 16 cycles, and the FTL steps 1/4, 1/16 and 1/64 LSB per decision, leaving each gear after four sign reversals that count only while the clk_div count is within one of target, and then 2^-k. In bands 16 to 31 the tracking step is 2^-(k-1), because a fine LSB moves the ring there about half as far as in the light bands, and the slew must hold a temperature ramp. A first-order delta-sigma modulator drives fine[6:0] on clk_mod, with a handshake from clk_ref. clk_mod is meant for the prescaler's ring/4 tap, and the transistor decks feed it clk_div, since the prescaler does not bring that tap out yet.
 
-Once the FTL has reached its 1/64 LSB gear, the offset calibration starts. One injection in four is skipped. The detector decision two reference edges after the skipped injection comes from a ring that ran free for two periods, so it carries the frequency error and not the strobe's offset, and only these decisions drive the FTL, at 1/16 LSB each. Every other decision drives the 6-bit strobe trim, by 1/4 code each at first. The trim's gears (1/4, 1/16 and 1/64 code) are left on a block of 64 cycles in which both kinds of decision are balanced, the second one also only once the block's mean code has moved by less than half a code, and each gear starts from the mean code of the block that ended it. In the second gear the FTL steps 1/64 LSB. Lock may assert from the trim's second gear on, and the calibration then runs on in lock until the trim reaches its last gear, for at most eight blocks. The trim code is then held and the FTL goes back to every decision. With CTRL.offset_track set the calibration keeps running in lock, and while CTRL.ftl_freeze holds the FTL in lock the trim alone keeps the decisions balanced. A trim code pushed against either end of its range for 63 decisions in a row sets cal_fail.
+Once the FTL has reached its 1/64 LSB gear, the offset calibration starts. One injection in four is skipped. The detector decision two reference edges after the skipped injection comes from a ring that ran free for two periods, so it carries the frequency error and not the strobe's offset, and only these decisions drive the FTL, at 1/16 LSB each. Every other decision drives the 6-bit strobe trim, by 1/4 code each at first, from code 38, which lies between the codes that the corners need. The trim's gears (1/4, 1/16 and 1/64 code) are left on a block of 64 cycles in which both kinds of decision are balanced, the second one also only once the block's mean code has moved by less than half a code, and each gear starts from the mean code of the block that ended it. In the second gear the FTL steps 1/64 LSB. Lock may assert from the trim's second gear on, and the calibration then runs on in lock until the trim reaches its last gear, for at most eight blocks. The trim code is then held and the FTL goes back to every decision. With CTRL.offset_track set the calibration keeps running in lock, and while CTRL.ftl_freeze holds the FTL in lock the trim alone keeps the decisions balanced. A trim code pushed against either end of its range for 63 decisions in a row sets cal_fail.
 
 Lock asserts when over 64 decisions early and late differ by at most 8 and the clk_div count is within one of target, and out_en then opens the gate, which retimes it onto whole cycles. Lock drops only after two windows in a row miss wider limits (early and late more than 56 apart, or a count more than two off).
 

@@ -126,6 +126,15 @@ Lock lost after calibration
 Open: lock time with a strobe offset
    With the detector's balance 13 or 20 ps off the neutral point at the mid code, lock from reset takes 5.11 to 5.28 µs in the logic bench (behavioural ring with the measured betas, 1.67 ps a trim code), against 4.61 to 4.69 µs with no offset and the 5 µs limit. The trim moves at the pace at which the FTL, which sees one decision in four, follows the phase before injection. A mid code nearer each corner's own offset, or a stored code, shortens it.
 
+Restart case read the band at a fixed cycle
+   The logic bench's restart case looked for band 16 twenty reference cycles after the restart write. Once a binary search step could end as soon as its count was sure, the first band step had already moved the band by then, and the case failed with a correct restart. It now looks for band 16 in the search state from the write on.
+
+Open: trim's second gear left two codes short
+   In a sweep of the logic bench's four offset calibration cases and two more (-5 and -12 ps) over ring placements of -0.45 to 0.45 band (114 calibration runs, harness copies outside the bench), the trim sometimes left its second gear on a block whose mean code had moved by 0.16 to 0.4 of a code while the approach, at the FTL's pace, still had two codes to go, and the held code left about 3 ps. The merged logic did so in 2 of the 114 runs, the logic with the faster searches in none, and variants of it tried on the way (other trim reset codes, the fine search's first step counted again) in up to 5. Leaving the gear only after two such blocks in a row removed the short codes, but then the calibration in lock reached its eight-block limit in 2 or 3 runs without setting trim_settled, so the rule is unchanged.
+
+Open: false lock with the offset beyond the trim range
+   With the balance at +45 ps and a 0.5 ps trim step, the FTL can settle with the ring slipping about once every 20 cycles, two fine LSB past the code that holds it. Both kinds of decision then balance, the trim stays near its reset code, its first gear is left and lock asserts with the gate open, because a slip of one ring cycle moves the 64-cycle clk_div count by only a quarter count. Whether the ring starts slipping depends on which way the final 128-cycle fine count rounds, 1.5 counts from its threshold in that case, so the outcome moves with any change of the search timing: the bench's own case passes, and in the sweep above (19 placements) the merged logic failed at one placement and the logic with the faster searches at four. The polarity decision flips at every slip and would show it, and so would a count over 256 cycles.
+
 Lock chatter after the gears
    Lock asserted and dropped again within a few hundred ns, because the last gear takes tens of decisions to remove what the 1/64 LSB gear leaves. Lock is now held from the 1/64 LSB gear on and drops only after two 64-cycle windows in a row miss the wider limits.
 

@@ -18,7 +18,7 @@ module cal_search
     PH_IDLE,
     PH_BAND,     // binary steps on band[4:1]
     PH_PICK,     // nearest of bands b, b+1 and b+2
-    PH_FINE,     // binary steps on fine[6:2]
+    PH_FINE,     // binary steps on fine[5:2], fine[6] from the pick
     PH_TRIM,     // final count with fine[1:0] centred
     PH_DONE
   } phase_t;
