@@ -89,7 +89,7 @@ def run_model_variant(tmp_path, old, new):
 def test_model_wrapper_reads_in_order(model_library, tmp_path):
     traces = digital.run_deck(model_order.DECK, model_order.VCD, tmp_path, "d_clk_div", model_order.STOP)
     figures = model_order.check(traces)
-    assert 1000 < figures["lock_edge"] < 1250
+    assert 800 < figures["lock_edge"] < 1250
     assert 4 <= figures["lor_periods"] <= 8
 
 

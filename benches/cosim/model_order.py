@@ -16,10 +16,10 @@ LOR_LIMIT_PERIODS = 8
 
 # SEARCH TRACE
 # clk_div sits 0.1 % below N = 18, so every count reads on target or one low
-# and every binary step clears its bit. A strap read as any other N, or a
+# and every binary step clears its bit. The pick stops at band 0, which counts
+# slow, and its count clears fine[6]. A strap read as any other N, or a
 # reordered band or fine bus, gives another sequence.
-SEARCH = [(16, 64), (8, 64), (4, 64), (2, 64), (0, 64), (1, 64), (2, 64), (0, 64),
-          (0, 32), (0, 16), (0, 8), (0, 4), (0, 2)]
+SEARCH = [(16, 64), (8, 64), (4, 64), (2, 64), (0, 64), (0, 32), (0, 16), (0, 8), (0, 4), (0, 2)]
 
 
 def edge_time(k):
