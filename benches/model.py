@@ -1,6 +1,7 @@
 import argparse
 import json
 import math
+import os
 import re
 import sys
 from pathlib import Path
@@ -29,7 +30,7 @@ WANDER_REACH = 10
 RAMP_START = 8e-6
 RAMP_TIME = 100e-6
 RAMP_TEMPERATURES = (-40.0, 125.0)
-WORKERS = 2
+WORKERS = int(os.environ.get("MODEL_WORKERS", "2"))   # ngspice runs at a time, fewer on a shared machine
 OSDI = spice.ROOT / "build" / "model" / "ilo_model.osdi"
 COSIM = spice.ROOT / "build" / "cosim" / "beaclk_model_cosim.so"
 PACKAGE = spice.ROOT / "rtl" / "beaclk_pkg.sv"
@@ -58,6 +59,7 @@ def tracking_step(band):
 # FIT AT THE CORNER
 
 def fit(setting):
+    blocks.WORKERS = WORKERS
     fits, misfits, cpu = blocks.sweep(setting)
     at_corner = ring_fit.at_temperature(fits, setting["temp"])
     nearest = {ndiv: min(range(32), key=lambda band: abs(ndiv * F_REF * ring_fit.period(at_corner, band, 64) - 1))
@@ -219,6 +221,7 @@ def loop_figures(found, cases, samples, options):
 def jitter_estimate(setting, found):
     """The jitter module's estimate at the corner, from the fitted operating points."""
     import jitter
+    jitter.WORKERS = WORKERS
     fit = {ndiv: {key: point[key] for key in ("f_out_hz", "band", "code", "kvco_hz_per_lsb", "beta_early",
                                                 "beta_late", "neutral_ps")} for ndiv, point in found["points"].items()}
     try:
