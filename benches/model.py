@@ -38,8 +38,8 @@ PACKAGE = spice.ROOT / "rtl" / "beaclk_pkg.sv"
 # STROBE BALANCE
 # Inject bench on transistors: the detector's balance at the mid trim code against the injection's
 # neutral point, at N = 14 and 18 (ps, positive calls a late ring early), and its move by one trim
-# code (ps). The tt figures were measured at 125 C and the tt corner runs at 25 C, so tt takes a
-# rounded -12 ps until the 25 C run is in.
+# code (ps). The tt figures come from 125 C and the tt corner runs at 25 C, so its -12 ps at both N
+# is an estimate.
 TRIM_MID = 32
 STROBE_BALANCE = {"tt": ((-12.0, -12.0), 1.0), "ss": ((-9.35, -5.60), 1.33), "ff": ((0.33, 3.68), 1.33)}
 
