@@ -123,14 +123,14 @@ Calibration gears left on noise
 Lock lost after calibration
    When calibration stopped at lock, the trim's last fraction of a code left the ring a fraction of a picosecond off the detector's balance, and the FTL in its 2^-9 LSB tracking gear took long enough to follow that two lock windows missed. The FTL now goes back to its 1/64 LSB gear when calibration stops, or to the tracking gear if GAIN asks for a larger step, since a 1/64 LSB gear could not follow the logic bench's 12 % drift with GAIN = 4.
 
-Open: lock time with a strobe offset
-   With the detector's balance 13 or 20 ps off the neutral point at the mid code, lock from reset takes 5.11 to 5.28 µs in the logic bench (behavioural ring with the measured betas, 1.67 ps a trim code), against 4.61 to 4.69 µs with no offset and the 5 µs limit. The trim moves at the pace at which the FTL, which sees one decision in four, follows the phase before injection. A mid code nearer each corner's own offset, or a stored code, shortens it.
+Lock time with a strobe offset
+   With the detector's balance 13 or 20 ps off the neutral point at the mid code, lock from reset took 5.11 to 5.28 µs in the logic bench (behavioural ring with the measured betas, 1.67 ps a trim code), against 4.61 to 4.69 µs with no offset and the 5 µs limit. The trim moves at the pace at which the FTL, which sees one decision in four, follows the phase before injection. With the shorter searches below and the trim reset at code 38, the same cases lock in 3.64 to 4.23 µs, and the cases without an offset in 2.84 to 4.23 µs.
 
 Restart case read the band at a fixed cycle
    The logic bench's restart case looked for band 16 twenty reference cycles after the restart write. Once a binary search step could end as soon as its count was sure, the first band step had already moved the band by then, and the case failed with a correct restart. It now looks for band 16 in the search state from the write on.
 
 Open: trim's second gear left two codes short
-   In a sweep of the logic bench's four offset calibration cases and two more (-5 and -12 ps) over ring placements of -0.45 to 0.45 band (114 calibration runs, harness copies outside the bench), the trim sometimes left its second gear on a block whose mean code had moved by 0.16 to 0.4 of a code while the approach, at the FTL's pace, still had two codes to go, and the held code left about 3 ps. The merged logic did so in 2 of the 114 runs, the logic with the faster searches in none, and variants of it tried on the way (other trim reset codes, the fine search's first step counted again) in up to 5. Leaving the gear only after two such blocks in a row removed the short codes, but then the calibration in lock reached its eight-block limit in 2 or 3 runs without setting trim_settled, so the rule is unchanged.
+   In a sweep of the logic bench's four offset calibration cases and two more (-5 and -12 ps) over ring placements of -0.45 to 0.45 band (114 calibration runs, harness copies outside the bench), the trim sometimes left its second gear on a block whose mean code had moved by 0.16 to 0.4 of a code while the approach, at the FTL's pace, still had two codes to go, and the held code left about 3 ps. The merged logic did so in 2 of the 114 runs, the logic with the faster searches in none, and variants of it tried on the way (other trim reset codes, the fine search's first step counted again) in up to 5. Leaving the gear only after two such blocks in a row removed the short codes, but then the calibration in lock reached its eight-block limit in 2 or 3 runs without setting trim_settled, so the rule is unchanged. The model bench at ff, where the trim comes down from its reset code 38 to the 29 to 32 that the corner needs, held codes 34, 33 and 31 at N = 14, 16 and 18, which leave 3.0, 3.3 and 2.4 ps (this branch's run, model with the estimated noise). At tt and ss the held codes leave at most 1.6 ps.
 
 Open: false lock with the offset beyond the trim range
    With the balance at +45 ps and a 0.5 ps trim step, the FTL can settle with the ring slipping about once every 20 cycles, two fine LSB past the code that holds it. Both kinds of decision then balance, the trim stays near its reset code, its first gear is left and lock asserts with the gate open, because a slip of one ring cycle moves the 64-cycle clk_div count by only a quarter count. Whether the ring starts slipping depends on which way the final 128-cycle fine count rounds, 1.5 counts from its threshold in that case, so the outcome moves with any change of the search timing: the bench's own case passes, and in the sweep above (19 placements) the merged logic failed at one placement and the logic with the faster searches at four. The polarity decision flips at every slip and would show it, and so would a count over 256 cycles.
@@ -186,5 +186,5 @@ Slow enable ripple
 TSPC nodes without a DC solution
    The prescaler's and the output gate's dynamic nodes have no unique DC solution with the clock held. The path bench ramps its supplies from 0 V, and the core decks use the node shunt above.
 
-Open: lock time over 5 µs after the buffer change
-   The CI run with the 50 nm buffer pair and the model's estimated ring and reference noise read lock_time 5.05 µs at tt (N = 14), 5.40 µs at ss (N = 16, whose search ends in band 0) and 5.06 µs at ff (N = 14), worst of four start phases each. The earlier CI run read 4.38 to 4.57 µs without the noise, and the noisy model gave 4.51 to 4.57 µs with the 100 nm pair. The larger buffer input slows the ring by 1.6 to 2 %, which moves the bands and the fitted injection. At tt and N = 14 the searches end and injection starts 4.03 µs after reset in all four starts, and lock follows 0.32 to 1.02 µs later, so the noisy tracking to lock is what varies, and the searches leave it under 1 µs. Shorter counts in the first binary band steps, where a coarse step of about 3.5 % needs no fine count, would give that part back.
+Lock time over 5 µs after the buffer change
+   The CI run with the 50 nm buffer pair and the model's estimated ring and reference noise read lock_time 5.05 µs at tt (N = 14), 5.40 µs at ss (N = 16, whose search ends in band 0) and 5.06 µs at ff (N = 14), worst of four start phases each. The earlier CI run read 4.38 to 4.57 µs without the noise, and the noisy model gave 4.51 to 4.57 µs with the 100 nm pair. The larger buffer input slows the ring by 1.6 to 2 %, which moves the bands and the fitted injection. At tt and N = 14 the searches end and injection starts 4.03 µs after reset in all four starts, and lock follows 0.32 to 1.02 µs later, so the noisy tracking to lock is what varies, and the searches leave it under 1 µs. With the strobe trim moving the model's detector, the merged logic read 5.72 µs at tt (N = 18): searches 4.03 µs, tracking to the first skipped injection 0.38 to 0.40 µs and calibration to lock 1.04 to 1.31 µs. Shorter fixed windows for the coarse steps would not do, because a wrong step is mended only when the target lies within half a band of its trial, whatever the step's weight. A binary step now ends once its count is two counts from N/4 a cycle, which gives the decision of its whole window, the pick stops at the first band that counts slow, the picked band's count decides fine[6], and the trim resets to code 38. The model bench then read 4.28 µs at tt (N = 14, searches 2.94 µs), 3.26 µs at ss (N = 14) and 4.51 µs at ff (N = 18), worst of four start phases each (this branch's runs, model with the estimated ring and reference noise).
