@@ -85,9 +85,25 @@ BRIDGES
 """
 
 
-def logic(cosim, strap_levels, start_levels, clocks=None, bridged=LOGIC_OUTPUTS):
-    """The co-simulated logic with its bridges and the wire loads of its outputs."""
+WAKE = """* The two-state logic starts with its synchronised reset already low, so no flop sees a reset
+* edge, and until a clock edge its outputs read zero: band 0, fine 0 and injection off. A wake
+* edge on the logic's clk_ref in reset loads the presets 70 ps into the run.
+Vrst rst_n 0 PWL(0 0 1.5n 0 1.52n {vdd})
+Vwake wake 0 PWL(0 0 1p 0 2p {vdd} 12p {vdd} 13p 0)
+.model wake_or d_or(rise_delay=1p fall_delay=1p)
+Aadc [clk_ref clk_div rst_n d_main d_pol wake] [dclk_ref_in dclk_div drst_n dd_main dd_pol dwake] adc
+Awake [dclk_ref_in dwake] dclk_ref wake_or
+"""
+
+
+def logic(cosim, strap_levels, start_levels, clocks=None, bridged=LOGIC_OUTPUTS, wake=False):
+    """The co-simulated logic with its bridges and the wire loads of its outputs. With wake, the
+    presets drive the codes and injection from the start instead of from the first reference edge."""
     text = LOGIC.replace("COSIM", str(cosim)).replace("STRAPS", strap_levels)
+    if wake:
+        start = text.index("* A falling edge at the start")
+        end = text.index("Aone d_one one")
+        text = text[:start] + WAKE + text[end:]
     text = text.replace("DIGITAL", " ".join(f"d{name}" for name in LOGIC_OUTPUTS))
     bridges = []
     for name in bridged:
@@ -680,7 +696,7 @@ def time_mean(time, value, start, stop):
 # at codes one LSB either side of the detectors' balance, the first reference edge placed so that
 # its pulse meets the ring at the neutral point.
 
-def transistor_deck(setting, band, fine, frac, state, t_ref, stop):
+def transistor_deck(setting, band, fine, frac, state, t_ref, stop, wake=False):
     vring = vring_node(state)
     body = f"""
 {REF_SOURCE.replace("{t_ref}", f"{t_ref}")}
@@ -688,7 +704,8 @@ Xcore ref_in clk_ref clk_div d_main d_pol inj_en_l pw0_l pw1_l out_en_l band0_l 
 + fine0_l fine1_l fine2_l fine3_l fine4_l fine5_l fine6_l trim0_l trim1_l trim2_l trim3_l trim4_l trim5_l
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 vdd 0 beaclk_core
 {CORE_LOADS}
-{logic(COSIM, straps(band, fine, frac, TRACK_GEAR, 1, trim_preset(setting)), start_levels(band, fine, trim_preset(setting)))}
+{logic(COSIM, straps(band, fine, frac, TRACK_GEAR, 1, trim_preset(setting)), start_levels(band, fine, trim_preset(setting)),
+       wake=wake)}
 {initial(state, code_levels(setting, band, fine) | {"inj_en": setting["vdd"], "out_en": 0, "pw0": 0, "pw1": 0})}
 .tran {STEP} {stop}
 .control
@@ -824,7 +841,7 @@ def transistor_runs(setting, fit, shot, state, balanced, lock_error):
     for name, code in runs.items():
         fine, frac = preset(code)
         jobs.append((setting["dir"] / f"transistor_{name}", "transistor",
-                     transistor_deck(setting, fit["band"], fine, frac, state, t_ref, stop), RUN_MINUTES))
+                     transistor_deck(setting, fit["band"], fine, frac, state, t_ref, stop, wake=True), RUN_MINUTES))
     figures, phases, errors, cpu = {}, [], 0, 0.0
     for (name, code), (_, raw, used) in zip(runs.items(), spice.run_all(jobs, 2)):
         reached(raw, stop, f"the {name} transistor run")
