@@ -26,7 +26,7 @@ DIVIDE_CYCLES = 48
 JUDGED_PERIODS = 4
 EVENTS = 20
 EVENT_CYCLES = 2  # the enable toggles faster than the retiming latency, so the flops hold several events at once
-SETTLE_CYCLES = 3
+SETTLE_CYCLES = 5  # the retiming flops power up in either state, and the gates pass it on for about three periods
 TAIL_CYCLES = 6
 EN_EDGE = 30e-12
 
@@ -231,8 +231,11 @@ def pulses(time, clock, out, vdd):
             for edge, following in zip(edges[:-1], edges[1:])]
 
 
-def follow_errors(samples, outputs, latencies=range(6)):
-    """Clock periods in which a gated output differs from the sampled enable, at the best fixed latency."""
+def follow_errors(samples, outputs, latencies=range(6), start=None):
+    """Clock periods from start on in which a gated output differs from the sampled enable, at the
+    best fixed latency."""
+    if start is not None:
+        outputs = [(edge, pulsed) for edge, pulsed in outputs if edge >= start]
     if not samples or not outputs:
         raise BenchError("no clock edge to compare the gate against")
     times = np.array([edge for edge, _ in samples])
@@ -492,10 +495,14 @@ class Bench:
         time, enable = data["time"], data["v(en)"]
         samples = sample(time, data["v(ph3)"], enable, self.vdd)
         shortest, errors = [], 0
+
+        # GATING
+        # Both checks begin at the first enable move, so that no pulse from the flops' power-up
+        # state counts as a gating error.
         for k in range(10):
             out = data[f"v(q{k})"]
             shortest += pulse_widths(time, out, self.vdd, start=times[0])
-            errors += follow_errors(samples, pulses(time, data[f"v(ph{k})"], out, self.vdd))
+            errors += follow_errors(samples, pulses(time, data[f"v(ph{k})"], out, self.vdd), start=times[0])
         if not shortest:
             raise BenchError("the gate outputs gave no pulse")
 

@@ -144,6 +144,28 @@ def test_follow_errors_count_a_dropped_and_an_extra_pulse():
     assert path.follow_errors(samples, path.pulses(time, reference, gated(time, range(4, 11), 2), VDD)) == 1
 
 
+def test_follow_errors_leave_out_pulses_before_start():
+    time = grid(20)
+    clock = square(time, PERIOD)
+    enable = np.where((time > 5.5 * PERIOD) & (time < 11.5 * PERIOD), VDD, 0.0)
+    samples = path.sample(time, clock, enable, VDD)
+    reference = square(time, PERIOD, delay=10e-12)
+    powered_up = gated(time, [0, 1, *range(6, 12)], 2)
+    assert path.follow_errors(samples, path.pulses(time, reference, powered_up, VDD)) == 2
+    assert path.follow_errors(samples, path.pulses(time, reference, powered_up, VDD), start=5 * PERIOD) == 0
+    dropped = gated(time, [0, 1, 6, 7, 9, 10, 11], 2)
+    assert path.follow_errors(samples, path.pulses(time, reference, dropped, VDD), start=5 * PERIOD) == 1
+
+
+def test_follow_errors_need_an_edge_after_start():
+    time = grid(6)
+    clock = square(time, PERIOD)
+    samples = path.sample(time, clock, np.zeros_like(time), VDD)
+    outputs = path.pulses(time, square(time, PERIOD, delay=10e-12), np.zeros_like(time), VDD)
+    with pytest.raises(BenchError):
+        path.follow_errors(samples, outputs, start=10 * PERIOD)
+
+
 def test_sample_marks_an_enable_edge_at_the_clock_edge():
     time = grid(6)
     clock = square(time, PERIOD)
