@@ -1,3 +1,4 @@
+import math
 import re
 import resource
 import sys
@@ -13,14 +14,16 @@ F_REF = loop.F_REF
 F_OUT = loop.F_OUT
 N = loop.N
 COSIM = spice.ROOT / "build" / "cosim" / "beaclk_lor_cosim.so"
-FIRST_EDGE = 1.6e-9  # first edge after the logic's reset release, since the preset hold counts edges from there
+FIRST_EDGE = 1.6e-9  # earliest first edge, after the logic's reset release, since the preset hold counts edges from there
 LOCKED_EDGES = 8  # the preset hold ends on the eighth edge, and injection is the product's from then on
 MISSED_EDGES = 8
 RETURN_UI = 0.5
 AFTER_RETURN = 4.25  # reference periods, past the acknowledge and the first injection after it
 LOCK_CHECKED = 3  # reference periods before the stop whose ring edges are counted
+GRID_START = 0.4e-9  # the ring's first crossings still carry the start from the saved state
+AIM_AFTER = 0.5e-9  # the aim probe stops this long after its first reference edge, past the first pulse
 LOGIC_STATUS = ["lock", "lor"]
-PROBES = ["ref_in", "lor_l", "lock_l", "out_en_l", "inj_en_l", "xcore.ph0", "xcore.ph5", "clk_div"]
+PROBES = ["ref_in", "lor_l", "lock_l", "out_en_l", "inj_en_l", "xcore.ph0", "xcore.ph5", "xcore.inj", "xcore.injb", "clk_div"]
 
 
 # MEASURES
@@ -94,12 +97,60 @@ def edges_after(time, outputs, vdd, moment):
                for wave in outputs.values())
 
 
+# START IN LOCK
+
+def neutral_point(errors, shifts):
+    """Ring error in UI at which a pulse moves the ring by nothing, interpolated between the two
+    shots about the point where the shift turns from an advance into a retard."""
+    errors, shifts = np.asarray(errors, dtype=float), np.asarray(shifts, dtype=float)
+    if errors.size < 2 or errors.shape != shifts.shape or not np.all(np.isfinite(errors + shifts)):
+        raise ValueError("the shots give no usable error and shift pairs")
+    order = np.argsort(errors)
+    errors, shifts = errors[order], shifts[order]
+    for k in range(errors.size - 1):
+        if shifts[k] > 0 >= shifts[k + 1]:
+            share = shifts[k] / (shifts[k] - shifts[k + 1])
+            return float(errors[k] + share * (errors[k + 1] - errors[k])) / (2 * math.pi)
+    raise ValueError("no pair of shots brackets the neutral point")
+
+
+def first_edge(grid, delay, neutral, earliest=FIRST_EDGE):
+    """First reference edge at or after earliest whose pulse meets the ring's free-running
+    crossings (intercept, period) at the neutral error, in UI."""
+    intercept, period = grid
+    offset = neutral * period - delay
+    crossing = intercept + period * math.ceil((earliest - offset - intercept) / period)
+    return crossing + offset
+
+
+def pulse_error(edges, pulse, period, start=GRID_START):
+    """Error in UI of the free-running ring at one pulse (positive early), from its crossings
+    between start and half a period before the pulse."""
+    edges = np.asarray(edges, dtype=float)
+    before = edges[(edges > start) & (edges < pulse - 0.5 * period)]
+    if before.size < 4:
+        raise ValueError(f"{before.size} ring crossings before the first pulse, at least 4 needed")
+    slope, intercept = np.polyfit(np.arange(before.size), before, 1)
+    return float(pulse - (intercept + slope * np.round((pulse - intercept) / slope))) / slope
+
+
+def first_pulse_error(raw, first, period):
+    """Error in UI of the ring at the first pulse after the reference edge at first."""
+    time = raw["time"]
+    ring = measure.diff_crossings(time, raw["v(xcore.ph0)"], raw["v(xcore.ph5)"], "rise", hysteresis=0.05)
+    found = measure.crossings(time, raw["v(xcore.inj)"] - raw["v(xcore.injb)"], 0.0, "rise")
+    found = found[found > first]
+    if found.size == 0:
+        raise ValueError("the first reference edge gave no injection pulse")
+    return pulse_error(ring, found[0], period)
+
+
 # DECK
 
-def reference_times():
+def reference_times(first=FIRST_EDGE):
     """Rising reference edges: locked edges, a gap of MISSED_EDGES, then the return RETURN_UI late."""
     period = 1 / F_REF
-    locked = [FIRST_EDGE + k * period for k in range(LOCKED_EDGES)]
+    locked = [first + k * period for k in range(LOCKED_EDGES)]
     back = locked[-1] + (MISSED_EDGES + 1) * period + RETURN_UI / F_OUT
     returned = [back + k * period for k in range(int(AFTER_RETURN) + 1)]
     return locked + returned, back + AFTER_RETURN * period
@@ -120,10 +171,12 @@ def replace_once(text, pattern, new, what):
     return found[0]
 
 
-def lor_deck(setting, band, fine, frac, state):
-    """The loop's whole transistor deck with the stopping reference and the loss-of-reference wrapper."""
-    edges, stop = reference_times()
-    text = loop.transistor_deck(setting, band, fine, frac, state, FIRST_EDGE, stop)
+def lor_deck(setting, band, fine, frac, state, first, stop=None):
+    """The loop's whole transistor deck with the stopping reference and the loss-of-reference wrapper,
+    run to the end of the reference or to an earlier stop."""
+    edges, end = reference_times(first)
+    stop = stop or end
+    text = loop.transistor_deck(setting, band, fine, frac, state, first, stop)
     text = replace_once(text, r"PULSE\([^)]*\)", reference_source(edges, setting["vdd"]), "reference pulse sources")
     text = replace_once(text, re.escape(str(loop.COSIM)), str(COSIM), "co-simulation libraries")
     outputs = " ".join(f"d{name}" for name in loop.LOGIC_OUTPUTS)
@@ -154,13 +207,37 @@ def shunted(deck):
     return build
 
 
-def stop_run(setting):
-    """The whole transistor deck in lock, the reference stopped and returned, and its figures."""
-    band, _ = loop.find_band(setting)
-    state, _ = loop.core_start(setting, band)
-    fit, _ = loop.find_code(setting, band, state)
+def start_in_lock(setting):
+    """Band, code, start state, neutral point and first reference edge of a run that starts in lock.
+
+    With the strobe trim preset the detectors balance at the neutral point, where the ring runs at
+    its free-running frequency, so the whole core's fitted target code is the balanced code. Single
+    transistor injections give the neutral point, the pulse's delay and the ring's crossings, and
+    a probe of the stop deck up to its first pulse corrects the first edge by what it missed."""
+    band, cpu = loop.find_band(setting)
+    state, used = loop.core_start(setting, band)
+    fit, more = loop.find_code(setting, band, state)
     fine, frac = loop.preset(fit["code"])
-    deck, edges, stop = lor_deck(setting, band, fine, frac, state)
+    shot = loop.strength(setting, fit, state)
+    cpu += used + more + shot["cpu"]
+    neutral = neutral_point(shot["errors"], shot["shifts"])
+    period = shot["grid"][1]
+    first = first_edge(shot["grid"], shot["delay"], neutral, FIRST_EDGE + period / 2)
+
+    deck, _, stop = lor_deck(setting, band, fine, frac, state, first, first + AIM_AFTER)
+    _, raw, used = spice.run(setting["dir"] / "aim", "lor", deck)
+    loop.reached(raw, stop, "the aim probe")
+    missed = (first_pulse_error(raw, first, period) - neutral + 0.5) % 1 - 0.5
+    first -= missed * period
+    return {"band": band, "fine": fine, "frac": frac, "state": state, "neutral": neutral,
+            "period": period, "first": first, "missed": missed, "cpu": cpu + used}
+
+
+def stop_run(setting):
+    """The whole transistor deck started in lock, the reference stopped and returned, and its figures."""
+    start = start_in_lock(setting)
+    band, fine, frac = start["band"], start["fine"], start["frac"]
+    deck, edges, stop = lor_deck(setting, band, fine, frac, start["state"], start["first"])
     _, raw, cpu = spice.run(setting["dir"] / "stop", "lor", deck, minutes=120)
     loop.reached(raw, stop, "the loss-of-reference run")
 
@@ -175,7 +252,8 @@ def stop_run(setting):
     ring = measure.diff_crossings(time, raw["v(xcore.ph0)"], raw["v(xcore.ph5)"], "rise", hysteresis=0.05)
     locked = refs[refs <= gap[0]][-LOCK_CHECKED - 1:]
     counts = np.histogram(ring, bins=locked)[0]
-    return {"band": band, "fine": fine + frac / 32,
+    return {"band": band, "fine": fine + frac / 32, "neutral_ui": start["neutral"], "aim_error_ui": start["missed"],
+            "start_error_ui": first_pulse_error(raw, start["first"], start["period"]) - start["neutral"],
             "lock_slips": int(np.sum(counts != N)),
             "gate_open_cycles": (gap[0] - first_rise(time, raw["v(out_en_l)"], vdd, "out_en")) / period,
             "flags_before_stop": int(np.sum(rises(time, raw["v(lor_l)"], vdd) <= gap[0])),
@@ -185,7 +263,7 @@ def stop_run(setting):
             "lor_held": int(np.interp(gap[1] + period, time, raw["v(lor_l)"]) > vdd / 2),
             "edges_after_return": edges_after(time, outputs, vdd, gap[1]),
             "min_pulse_stop_pct": shortest_pulse_pct(time, outputs, vdd, gap[0], time[-1], 1 / F_OUT),
-            "stop_cpu_s": cpu}
+            "start_cpu_s": start["cpu"], "stop_cpu_s": cpu}
 
 
 def enable_sweep():
@@ -204,9 +282,9 @@ def main():
     if not COSIM.is_file():
         raise spice.RunError(f"{COSIM} is missing: run make cosim first")
 
-    # One simulation at a time, since the stop run alone sets the bench's length.
-    loop.WORKERS = 1
-    for name in ("sweep_deck", "start_deck", "free_deck", "transistor_deck"):
+    # Two simulations at a time before the stop run, which alone sets the bench's length.
+    loop.WORKERS = 2
+    for name in ("sweep_deck", "start_deck", "free_deck", "strength_deck", "transistor_deck"):
         setattr(loop, name, shunted(getattr(loop, name)))
 
     sweep = enable_sweep()

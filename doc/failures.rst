@@ -177,5 +177,8 @@ Slow enable ripple
 TSPC nodes without a DC solution
    The prescaler's and the output gate's dynamic nodes have no unique DC solution with the clock held. The path bench ramps its supplies from 0 V, and the core decks use the node shunt above.
 
+Enable sweep counted the flops' power-up state
+   The path bench's enable sweep counted ten gating errors at tt and none at ss and ff. Every output gave one or two whole pulses before the enable first moved at 0.67 ns, with the enable still low. The two retiming flops came out of the supply ramp holding a high, passed it on for two ph3 cycles, and the gates rippled it out as far as ph9 at 0.73 ns. The count began at the start of the run, so each output carried one error, while every pulse was whole and every output followed the enable at one fixed latency from the first move on. At ss and ff the flops came up low. The sweep now holds the enable low for five periods and counts from its first move. In the part, out_en stays low from reset for many cycles before the gate first opens, which clears the flops long before.
+
 Open: lock time over 5 µs after the buffer change
    The CI run with the 50 nm buffer pair and the model's estimated ring and reference noise read lock_time 5.05 µs at tt (N = 14), 5.40 µs at ss (N = 16, whose search ends in band 0) and 5.06 µs at ff (N = 14), worst of four start phases each. The earlier CI run read 4.38 to 4.57 µs without the noise, and the noisy model gave 4.51 to 4.57 µs with the 100 nm pair. The larger buffer input slows the ring by 1.6 to 2 %, which moves the bands and the fitted injection. At tt and N = 14 the searches end and injection starts 4.03 µs after reset in all four starts, and lock follows 0.32 to 1.02 µs later, so the noisy tracking to lock is what varies, and the searches leave it under 1 µs. Shorter counts in the first binary band steps, where a coarse step of about 3.5 % needs no fine count, would give that part back.

@@ -145,6 +145,54 @@ def test_flag_cycles_fail_when_the_flag_rises_after_the_return():
         lor.cycles_to(time, wave, VDD, gap, REF_PERIOD)
 
 
+# START IN LOCK
+
+def test_neutral_point_between_the_bracketing_shots():
+    errors = 2 * np.pi * np.array([-0.17, -0.07, -0.02, 0.03])
+    shifts = np.array([0.2, 0.08, -0.12, -0.46])
+    assert lor.neutral_point(errors, shifts) == pytest.approx(-0.05, abs=1e-9)
+    order = [3, 1, 0, 2]
+    assert lor.neutral_point(errors[order], shifts[order]) == pytest.approx(-0.05, abs=1e-9)
+
+
+def test_neutral_point_takes_the_falling_crossing():
+    errors = 2 * np.pi * np.array([-0.4, -0.3, -0.1, 0.1])
+    shifts = np.array([-0.1, 0.1, 0.1, -0.1])
+    assert lor.neutral_point(errors, shifts) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_neutral_point_fails_without_a_bracket():
+    with pytest.raises(ValueError, match="brackets"):
+        lor.neutral_point([-1.0, -0.5, 0.2], [0.3, 0.2, 0.1])
+    with pytest.raises(ValueError):
+        lor.neutral_point([-1.0, np.nan], [0.3, -0.2])
+
+
+@pytest.mark.parametrize("neutral", [-0.2, 0.1])
+def test_first_edge_puts_its_pulse_at_the_neutral_point(neutral):
+    intercept, period, delay = 0.1e-9, 250e-12, 60e-12
+    first = lor.first_edge((intercept, period), delay, neutral, earliest=1.6e-9)
+    assert 1.6e-9 <= first < 1.6e-9 + period
+    pulse = first + delay
+    nearest = intercept + period * round((pulse - intercept) / period)
+    assert (pulse - nearest) / period == pytest.approx(neutral, abs=1e-9)
+
+
+@pytest.mark.parametrize("error", [-0.3, 0.15])
+def test_pulse_error_of_a_known_grid(error):
+    period = 250e-12
+    edges = 0.1e-9 + period * np.arange(12)
+    pulse = edges[8] + error * period
+    assert lor.pulse_error(edges, pulse, period) == pytest.approx(error, abs=1e-6)
+
+
+def test_pulse_error_needs_crossings_before_the_pulse():
+    period = 250e-12
+    edges = 0.1e-9 + period * np.arange(12)
+    with pytest.raises(ValueError, match="crossings"):
+        lor.pulse_error(edges, edges[3], period)
+
+
 # DECK
 
 def test_reference_misses_the_stated_edges_and_returns_half_a_period_late():
