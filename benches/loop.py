@@ -41,9 +41,10 @@ FREE_STOP = 1.5e-9
 FREE_SETTLED = 0.3e-9
 NEUTRAL_GUESS_UI = -0.07  # the neutral point sat about 17 ps after the pulse's rising crossing
 SHOT_OFFSETS = (0.03, -0.07, -0.17)  # UI of the pulse after the ring's crossing
-# Strobe trim code of the settling and transistor runs at each corner's own temperature (tt at 25 C,
-# ss at 125 C, ff at -40 C), between the inject bench's trim_code at N = 14 and 18.
-TRIM_PRESET = {"tt": 37, "ss": 38, "ff": 31}
+# Strobe trim code of the settling and transistor runs at each corner's own temperature, between
+# the inject bench's trim_code at N = 14 and 18 (11 and 8 at tt and 25 C). ss and ff have no
+# figure yet with the present strobe, and a run there stops rather than guess.
+TRIM_PRESET = {"tt": 10}
 TRIM_BITS = 6
 CORE_LOADS = "\n".join(f"Cout{k} q{k} 0 {{20f*cap_scale}}" for k in range(10))
 OSDI = spice.ROOT / "build" / "model" / "ring_behav.osdi"
@@ -118,6 +119,8 @@ def start_levels(band, fine, trim):
 
 
 def trim_preset(setting):
+    if setting["corner"] not in TRIM_PRESET:
+        raise spice.RunError(f"no strobe trim code is measured at {setting['corner']} for the present strobe")
     return TRIM_PRESET[setting["corner"]]
 
 

@@ -72,7 +72,6 @@ Npsa sa st1 vdd vdd pmos_rvt l=20n nfin=1
 Nnsb sb sa ssb vss nmos_rvt l=20n nfin=4 ; keeps the starved device in saturation at 60 uA
 Npsb sb sa vdd vdd pmos_rvt l=20n nfin=2
 Nssb ssb vbn vss vss nmos_lvt l=40n nfin=12 ; six times the bias diode, about 11 ps/fF on sb at tt
-Csb sb vss {0.6f*cap_scale} ; about 20 codes, centres the trim range on the corners' balances
 
 * STROBE TRIM
 * Binary capacitors from sb to a bottom plate that a PMOS switch ties to vdd, driven by the
