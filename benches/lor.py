@@ -1,4 +1,3 @@
-import math
 import re
 import resource
 import sys
@@ -14,14 +13,14 @@ F_REF = loop.F_REF
 F_OUT = loop.F_OUT
 N = loop.N
 COSIM = spice.ROOT / "build" / "cosim" / "beaclk_lor_cosim.so"
-FIRST_EDGE = 1.6e-9  # earliest first edge, after the logic's reset release, since the preset hold counts edges from there
+FIRST_EDGE = 1.6e-9  # first edge after the logic's reset release, since the preset hold counts edges from there
 LOCKED_EDGES = 8  # the preset hold ends on the eighth edge, and injection is the product's from then on
 MISSED_EDGES = 8
 RETURN_UI = 0.5
 AFTER_RETURN = 4.25  # reference periods, past the acknowledge and the first injection after it
 LOCK_CHECKED = 3  # reference periods before the stop whose ring edges are counted
-GRID_START = 0.4e-9  # the ring's first crossings still carry the start from the saved state
-AIM_AFTER = 0.5e-9  # the aim probe stops this long after its first reference edge, past the first pulse
+SWITCH_SETTLED = 1e-9  # after the first edge, past the ring's move from the reset codes to the presets
+AIM_AFTER = 0.5e-9  # the aim probe stops this long after the second reference edge, past its pulse
 LOGIC_STATUS = ["lock", "lor"]
 PROBES = ["ref_in", "lor_l", "lock_l", "out_en_l", "inj_en_l", "xcore.ph0", "xcore.ph5", "xcore.inj", "xcore.injb", "clk_div"]
 
@@ -98,32 +97,12 @@ def edges_after(time, outputs, vdd, moment):
 
 
 # START IN LOCK
+# The logic drives its reset codes with injection off until the first reference edge reaches it,
+# so the ring runs about 17 % fast up to that edge and only the second edge gives a pulse. The
+# first edge stays where it is, and the second is delayed so that its pulse meets the ring at
+# the neutral point.
 
-def neutral_point(errors, shifts):
-    """Ring error in UI at which a pulse moves the ring by nothing, interpolated between the two
-    shots about the point where the shift turns from an advance into a retard."""
-    errors, shifts = np.asarray(errors, dtype=float), np.asarray(shifts, dtype=float)
-    if errors.size < 2 or errors.shape != shifts.shape or not np.all(np.isfinite(errors + shifts)):
-        raise ValueError("the shots give no usable error and shift pairs")
-    order = np.argsort(errors)
-    errors, shifts = errors[order], shifts[order]
-    for k in range(errors.size - 1):
-        if shifts[k] > 0 >= shifts[k + 1]:
-            share = shifts[k] / (shifts[k] - shifts[k + 1])
-            return float(errors[k] + share * (errors[k + 1] - errors[k])) / (2 * math.pi)
-    raise ValueError("no pair of shots brackets the neutral point")
-
-
-def first_edge(grid, delay, neutral, earliest=FIRST_EDGE):
-    """First reference edge at or after earliest whose pulse meets the ring's free-running
-    crossings (intercept, period) at the neutral error, in UI."""
-    intercept, period = grid
-    offset = neutral * period - delay
-    crossing = intercept + period * math.ceil((earliest - offset - intercept) / period)
-    return crossing + offset
-
-
-def pulse_error(edges, pulse, period, start=GRID_START):
+def pulse_error(edges, pulse, period, start):
     """Error in UI of the free-running ring at one pulse (positive early), from its crossings
     between start and half a period before the pulse."""
     edges = np.asarray(edges, dtype=float)
@@ -134,23 +113,29 @@ def pulse_error(edges, pulse, period, start=GRID_START):
     return float(pulse - (intercept + slope * np.round((pulse - intercept) / slope))) / slope
 
 
-def first_pulse_error(raw, first, period):
-    """Error in UI of the ring at the first pulse after the reference edge at first."""
+def first_pulse_error(raw, period):
+    """Error in UI of the ring at the first pulse, the second reference edge's."""
     time = raw["time"]
     ring = measure.diff_crossings(time, raw["v(xcore.ph0)"], raw["v(xcore.ph5)"], "rise", hysteresis=0.05)
     found = measure.crossings(time, raw["v(xcore.inj)"] - raw["v(xcore.injb)"], 0.0, "rise")
-    found = found[found > first]
+    found = found[found > FIRST_EDGE + 0.5 / F_REF]
     if found.size == 0:
-        raise ValueError("the first reference edge gave no injection pulse")
-    return pulse_error(ring, found[0], period)
+        raise ValueError("the second reference edge gave no injection pulse")
+    return pulse_error(ring, found[0], period, FIRST_EDGE + SWITCH_SETTLED)
+
+
+def edge_delay(error, neutral, period):
+    """Delay in [0, period) of the second reference edge that moves its pulse from error to neutral, in UI."""
+    return (neutral - error) % 1.0 * period
 
 
 # DECK
 
-def reference_times(first=FIRST_EDGE):
-    """Rising reference edges: locked edges, a gap of MISSED_EDGES, then the return RETURN_UI late."""
+def reference_times(delay=0.0):
+    """Rising reference edges: locked edges, the second and later ones delayed, a gap of MISSED_EDGES,
+    then the return RETURN_UI late."""
     period = 1 / F_REF
-    locked = [first + k * period for k in range(LOCKED_EDGES)]
+    locked = [FIRST_EDGE] + [FIRST_EDGE + delay + k * period for k in range(1, LOCKED_EDGES)]
     back = locked[-1] + (MISSED_EDGES + 1) * period + RETURN_UI / F_OUT
     returned = [back + k * period for k in range(int(AFTER_RETURN) + 1)]
     return locked + returned, back + AFTER_RETURN * period
@@ -171,12 +156,12 @@ def replace_once(text, pattern, new, what):
     return found[0]
 
 
-def lor_deck(setting, band, fine, frac, state, first, stop=None):
+def lor_deck(setting, band, fine, frac, state, delay=0.0, stop=None):
     """The loop's whole transistor deck with the stopping reference and the loss-of-reference wrapper,
     run to the end of the reference or to an earlier stop."""
-    edges, end = reference_times(first)
+    edges, end = reference_times(delay)
     stop = stop or end
-    text = loop.transistor_deck(setting, band, fine, frac, state, first, stop)
+    text = loop.transistor_deck(setting, band, fine, frac, state, FIRST_EDGE, stop)
     text = replace_once(text, r"PULSE\([^)]*\)", reference_source(edges, setting["vdd"]), "reference pulse sources")
     text = replace_once(text, re.escape(str(loop.COSIM)), str(COSIM), "co-simulation libraries")
     outputs = " ".join(f"d{name}" for name in loop.LOGIC_OUTPUTS)
@@ -208,36 +193,30 @@ def shunted(deck):
 
 
 def start_in_lock(setting):
-    """Band, code, start state, neutral point and first reference edge of a run that starts in lock.
+    """Band, code, start state and delay of the second reference edge of a run that starts in lock.
 
     With the strobe trim preset the detectors balance at the neutral point, where the ring runs at
-    its free-running frequency, so the whole core's fitted target code is the balanced code. Single
-    transistor injections give the neutral point, the pulse's delay and the ring's crossings, and
-    a probe of the stop deck up to its first pulse corrects the first edge by what it missed."""
+    its free-running frequency, so the whole core's fitted target code is the balanced code. A probe
+    of the stop deck up to the second edge's pulse reads the ring's error there."""
     band, cpu = loop.find_band(setting)
     state, used = loop.core_start(setting, band)
     fit, more = loop.find_code(setting, band, state)
     fine, frac = loop.preset(fit["code"])
-    shot = loop.strength(setting, fit, state)
-    cpu += used + more + shot["cpu"]
-    neutral = neutral_point(shot["errors"], shot["shifts"])
-    period = shot["grid"][1]
-    first = first_edge(shot["grid"], shot["delay"], neutral, FIRST_EDGE + period / 2)
 
-    deck, _, stop = lor_deck(setting, band, fine, frac, state, first, first + AIM_AFTER)
-    _, raw, used = spice.run(setting["dir"] / "aim", "lor", deck)
+    stop = FIRST_EDGE + 1 / F_REF + AIM_AFTER
+    deck, _, _ = lor_deck(setting, band, fine, frac, state, 0.0, stop)
+    _, raw, aim = spice.run(setting["dir"] / "aim", "lor", deck)
     loop.reached(raw, stop, "the aim probe")
-    missed = (first_pulse_error(raw, first, period) - neutral + 0.5) % 1 - 0.5
-    first -= missed * period
-    return {"band": band, "fine": fine, "frac": frac, "state": state, "neutral": neutral,
-            "period": period, "first": first, "missed": missed, "cpu": cpu + used}
+    error = first_pulse_error(raw, 1 / F_OUT)
+    return {"band": band, "fine": fine, "frac": frac, "state": state, "aim_error_ui": error,
+            "delay": edge_delay(error, loop.NEUTRAL_GUESS_UI, 1 / F_OUT), "cpu": cpu + used + more + aim}
 
 
 def stop_run(setting):
     """The whole transistor deck started in lock, the reference stopped and returned, and its figures."""
     start = start_in_lock(setting)
     band, fine, frac = start["band"], start["fine"], start["frac"]
-    deck, edges, stop = lor_deck(setting, band, fine, frac, start["state"], start["first"])
+    deck, edges, stop = lor_deck(setting, band, fine, frac, start["state"], start["delay"])
     _, raw, cpu = spice.run(setting["dir"] / "stop", "lor", deck, minutes=120)
     loop.reached(raw, stop, "the loss-of-reference run")
 
@@ -252,8 +231,8 @@ def stop_run(setting):
     ring = measure.diff_crossings(time, raw["v(xcore.ph0)"], raw["v(xcore.ph5)"], "rise", hysteresis=0.05)
     locked = refs[refs <= gap[0]][-LOCK_CHECKED - 1:]
     counts = np.histogram(ring, bins=locked)[0]
-    return {"band": band, "fine": fine + frac / 32, "neutral_ui": start["neutral"], "aim_error_ui": start["missed"],
-            "start_error_ui": first_pulse_error(raw, start["first"], start["period"]) - start["neutral"],
+    return {"band": band, "fine": fine + frac / 32, "aim_error_ui": start["aim_error_ui"],
+            "start_delay_ps": start["delay"] * 1e12, "start_error_ui": first_pulse_error(raw, 1 / F_OUT),
             "lock_slips": int(np.sum(counts != N)),
             "gate_open_cycles": (gap[0] - first_rise(time, raw["v(out_en_l)"], vdd, "out_en")) / period,
             "flags_before_stop": int(np.sum(rises(time, raw["v(lor_l)"], vdd) <= gap[0])),
@@ -284,7 +263,7 @@ def main():
 
     # Two simulations at a time before the stop run, which alone sets the bench's length.
     loop.WORKERS = 2
-    for name in ("sweep_deck", "start_deck", "free_deck", "strength_deck", "transistor_deck"):
+    for name in ("sweep_deck", "start_deck", "free_deck", "transistor_deck"):
         setattr(loop, name, shunted(getattr(loop, name)))
 
     sweep = enable_sweep()

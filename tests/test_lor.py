@@ -147,50 +147,34 @@ def test_flag_cycles_fail_when_the_flag_rises_after_the_return():
 
 # START IN LOCK
 
-def test_neutral_point_between_the_bracketing_shots():
-    errors = 2 * np.pi * np.array([-0.17, -0.07, -0.02, 0.03])
-    shifts = np.array([0.2, 0.08, -0.12, -0.46])
-    assert lor.neutral_point(errors, shifts) == pytest.approx(-0.05, abs=1e-9)
-    order = [3, 1, 0, 2]
-    assert lor.neutral_point(errors[order], shifts[order]) == pytest.approx(-0.05, abs=1e-9)
-
-
-def test_neutral_point_takes_the_falling_crossing():
-    errors = 2 * np.pi * np.array([-0.4, -0.3, -0.1, 0.1])
-    shifts = np.array([-0.1, 0.1, 0.1, -0.1])
-    assert lor.neutral_point(errors, shifts) == pytest.approx(0.0, abs=1e-9)
-
-
-def test_neutral_point_fails_without_a_bracket():
-    with pytest.raises(ValueError, match="brackets"):
-        lor.neutral_point([-1.0, -0.5, 0.2], [0.3, 0.2, 0.1])
-    with pytest.raises(ValueError):
-        lor.neutral_point([-1.0, np.nan], [0.3, -0.2])
-
-
-@pytest.mark.parametrize("neutral", [-0.2, 0.1])
-def test_first_edge_puts_its_pulse_at_the_neutral_point(neutral):
-    intercept, period, delay = 0.1e-9, 250e-12, 60e-12
-    first = lor.first_edge((intercept, period), delay, neutral, earliest=1.6e-9)
-    assert 1.6e-9 <= first < 1.6e-9 + period
-    pulse = first + delay
-    nearest = intercept + period * round((pulse - intercept) / period)
-    assert (pulse - nearest) / period == pytest.approx(neutral, abs=1e-9)
-
-
 @pytest.mark.parametrize("error", [-0.3, 0.15])
 def test_pulse_error_of_a_known_grid(error):
     period = 250e-12
     edges = 0.1e-9 + period * np.arange(12)
     pulse = edges[8] + error * period
-    assert lor.pulse_error(edges, pulse, period) == pytest.approx(error, abs=1e-6)
+    assert lor.pulse_error(edges, pulse, period, 0.4e-9) == pytest.approx(error, abs=1e-6)
+
+
+def test_pulse_error_leaves_out_crossings_before_start():
+    period = 250e-12
+    edges = np.concatenate([0.1e-9 + 210e-12 * np.arange(5), 1.2e-9 + period * np.arange(12)])
+    pulse = edges[13] + 0.1 * period
+    assert lor.pulse_error(edges, pulse, period, 1.1e-9) == pytest.approx(0.1, abs=1e-6)
 
 
 def test_pulse_error_needs_crossings_before_the_pulse():
     period = 250e-12
     edges = 0.1e-9 + period * np.arange(12)
     with pytest.raises(ValueError, match="crossings"):
-        lor.pulse_error(edges, edges[3], period)
+        lor.pulse_error(edges, edges[3], period, 0.4e-9)
+
+
+@pytest.mark.parametrize("error, neutral, share", [(0.1, -0.07, 0.83), (-0.3, -0.07, 0.23), (-0.07, -0.07, 0.0)])
+def test_edge_delay_moves_the_pulse_onto_the_neutral_point(error, neutral, share):
+    period = 250e-12
+    delay = lor.edge_delay(error, neutral, period)
+    assert delay == pytest.approx(share * period, abs=1e-15)
+    assert 0 <= delay < period
 
 
 # DECK
@@ -201,6 +185,14 @@ def test_reference_misses_the_stated_edges_and_returns_half_a_period_late():
     assert (gap[1] - gap[0]) * lor.F_REF == pytest.approx(lor.MISSED_EDGES + 1 + lor.RETURN_UI * lor.F_REF / lor.F_OUT)
     assert edges.index(gap[0]) == lor.LOCKED_EDGES - 1
     assert stop > edges[-1]
+
+
+def test_second_edge_delay_moves_every_later_edge():
+    plain, plain_stop = lor.reference_times()
+    edges, stop = lor.reference_times(100e-12)
+    assert edges[0] == plain[0] == lor.FIRST_EDGE
+    assert np.allclose(np.array(edges[1:]) - np.array(plain[1:]), 100e-12)
+    assert stop - plain_stop == pytest.approx(100e-12)
 
 
 def test_deck_edit_fails_when_the_loop_deck_changes_shape():
