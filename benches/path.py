@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -521,6 +522,8 @@ def main():
         for step in (bench.loads, bench.steady, bench.supply, bench.gate, bench.prescaler):
             for name, value in step().items():
                 print(f"{name} = {value:.6g}", flush=True)
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"path_cpu_s = {usage.ru_utime + usage.ru_stime:.6g}", flush=True)
     except BenchError as error:
         print(f"path bench failed: {error}", file=sys.stderr)
         return 1
