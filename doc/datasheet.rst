@@ -187,7 +187,7 @@ Measured figures
      - +12.7 ps at tt and -40 °C
      - inject bench, transistors
    * - Loss-of-reference flag after the last reference edge
-     - 5.2 periods at every corner, with the ring slipping before the stop
+     - 5.5 periods at tt, started in lock; 5.2 periods at every corner in the earlier runs, with the ring slipping before the stop
      - lor bench, transistors
    * - Ring start-up after a 2 ns supply ramp, within 1 % of final frequency
      - 66 ns at tt, 74 ns at ss, 46 ns at ff

@@ -51,8 +51,8 @@ Open: balance at the edge of the late lock range
 Settling run stalls on a reference edge
    The tt settling run stopped at 242 ns with "timestep too small" on the pw0 dac bridge's branch, and copies of the deck stopped at 45 ns with a 0.8 ps bound and at 21 ns with a 2 ps bound, each time at a reference edge. With pw0 and pw1 held by plain DC sources the run stopped on the source's branch instead, and with the reference edges moved by 0.37 ps it stopped on the moved edge, so the logic was not the cause. What failed was an ideal source driving the gates of the pulse generator's width-trim switches, whose drains swing at every reference edge. A 1e-11 A abstol or a 50 fs minbreak each let the 2 ps copy finish, but changed the solver and not the circuit. The settling run now drives the pulse generator's logic inputs (inj_en, pw0, pw1) through kit buffer cells, as the core does. With all eighteen buffers of the core's logic_buf the run took twice the CPU, so only the three that drive transistors are placed.
 
-Open: lor run not in lock
-   The lor bench took its fine code from a 1.2 ns free-running run after a ``uic`` start, which left the ring 0.65 % slow of target while the header bias was still settling. Injection could not hold it, and the ring slipped a cycle every three to four reference periods before the stop. The bench now fails when the ring slips before the stop. The code must come from a settled ring.
+lor run not in lock
+   The lor bench took its fine code from a 1.2 ns free-running run after a ``uic`` start, which left the ring 0.65 % slow of target while the header bias was still settling. Injection could not hold it, and the ring slipped a cycle every three to four reference periods before the stop. The bench now fails when the ring slips before the stop. With the present 60 pF bias the ring no longer drifts that far: a 24 ns run of the ring with its loaded buffers at band 8 moved by 470 ppm after its first nanosecond (ring deck at tt, transistors). The start phase was the other cause. The co-simulated logic drives band 0 with injection off until its first reference edge, where the same RTL under Icarus drives the presets from reset, so the ring ran at 4.69 GHz up to that edge and met the first pulse at whatever phase it had reached. The first edge now only wakes the logic, and a probe of the stop deck up to the second edge reads the ring's error at that edge's pulse (-0.25 UI at tt). The second and later edges are then delayed by 45 ps, so that the first pulse meets the ring at the neutral point. At tt the stop run's first pulse came at -0.070 UI, the pulses settled at -0.048 UI, and the ring counted 16 cycles in every period before the stop (lor bench at tt, transistors).
 
 Swapped band bits cannot fail lock time
    With band2 and band3 swapped the model still locked at N = 14, 16 and 18 within 4.35 to 4.54 µs at tt. The binary search, the choice among bands b to b + 2 and the fine range absorb any swapped pair. The band fault instead wires band4's switch to the band3 net, which leaves a gap of about 3.1 to 3.8 GHz at tt, where N = 14 never locks.

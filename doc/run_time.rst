@@ -91,8 +91,8 @@ Benches outside CI
      - two more corners would take CI to about 400 core-minutes
    * - lor
      - ``make lor CORNER=tt``
-     - 61 to 67 core-minutes (earlier sources)
-     - its ring does not start in lock yet
+     - 58 core-minutes at tt, 42 of them in the stop run
+     - its rows need every corner, which CI cannot hold
    * - inject
      - ``make inject CORNER=tt``
      - about 18 core-minutes a temperature
