@@ -19,8 +19,10 @@ MISSED_EDGES = 8
 RETURN_UI = 0.5
 AFTER_RETURN = 4.25  # reference periods, past the acknowledge and the first injection after it
 LOCK_CHECKED = 3  # reference periods before the stop whose ring edges are counted
+SWITCH_SETTLED = 1e-9  # after the first edge, past the ring's move from the reset codes to the presets
+AIM_AFTER = 0.5e-9  # the aim probe stops this long after the second reference edge, past its pulse
 LOGIC_STATUS = ["lock", "lor"]
-PROBES = ["ref_in", "lor_l", "lock_l", "out_en_l", "inj_en_l", "xcore.ph0", "xcore.ph5", "clk_div"]
+PROBES = ["ref_in", "lor_l", "lock_l", "out_en_l", "inj_en_l", "xcore.ph0", "xcore.ph5", "xcore.inj", "xcore.injb", "clk_div"]
 
 
 # MEASURES
@@ -94,12 +96,46 @@ def edges_after(time, outputs, vdd, moment):
                for wave in outputs.values())
 
 
+# START IN LOCK
+# The logic drives its reset codes with injection off until the first reference edge reaches it,
+# so the ring runs about 17 % fast up to that edge and only the second edge gives a pulse. The
+# first edge stays where it is, and the second is delayed so that its pulse meets the ring at
+# the neutral point.
+
+def pulse_error(edges, pulse, period, start):
+    """Error in UI of the free-running ring at one pulse (positive early), from its crossings
+    between start and half a period before the pulse."""
+    edges = np.asarray(edges, dtype=float)
+    before = edges[(edges > start) & (edges < pulse - 0.5 * period)]
+    if before.size < 4:
+        raise ValueError(f"{before.size} ring crossings before the first pulse, at least 4 needed")
+    slope, intercept = np.polyfit(np.arange(before.size), before, 1)
+    return float(pulse - (intercept + slope * np.round((pulse - intercept) / slope))) / slope
+
+
+def first_pulse_error(raw, period):
+    """Error in UI of the ring at the first pulse, the second reference edge's."""
+    time = raw["time"]
+    ring = measure.diff_crossings(time, raw["v(xcore.ph0)"], raw["v(xcore.ph5)"], "rise", hysteresis=0.05)
+    found = measure.crossings(time, raw["v(xcore.inj)"] - raw["v(xcore.injb)"], 0.0, "rise")
+    found = found[found > FIRST_EDGE + 0.5 / F_REF]
+    if found.size == 0:
+        raise ValueError("the second reference edge gave no injection pulse")
+    return pulse_error(ring, found[0], period, FIRST_EDGE + SWITCH_SETTLED)
+
+
+def edge_delay(error, neutral, period):
+    """Delay in [0, period) of the second reference edge that moves its pulse from error to neutral, in UI."""
+    return (neutral - error) % 1.0 * period
+
+
 # DECK
 
-def reference_times():
-    """Rising reference edges: locked edges, a gap of MISSED_EDGES, then the return RETURN_UI late."""
+def reference_times(delay=0.0):
+    """Rising reference edges: locked edges, the second and later ones delayed, a gap of MISSED_EDGES,
+    then the return RETURN_UI late."""
     period = 1 / F_REF
-    locked = [FIRST_EDGE + k * period for k in range(LOCKED_EDGES)]
+    locked = [FIRST_EDGE] + [FIRST_EDGE + delay + k * period for k in range(1, LOCKED_EDGES)]
     back = locked[-1] + (MISSED_EDGES + 1) * period + RETURN_UI / F_OUT
     returned = [back + k * period for k in range(int(AFTER_RETURN) + 1)]
     return locked + returned, back + AFTER_RETURN * period
@@ -120,9 +156,11 @@ def replace_once(text, pattern, new, what):
     return found[0]
 
 
-def lor_deck(setting, band, fine, frac, state):
-    """The loop's whole transistor deck with the stopping reference and the loss-of-reference wrapper."""
-    edges, stop = reference_times()
+def lor_deck(setting, band, fine, frac, state, delay=0.0, stop=None):
+    """The loop's whole transistor deck with the stopping reference and the loss-of-reference wrapper,
+    run to the end of the reference or to an earlier stop."""
+    edges, end = reference_times(delay)
+    stop = stop or end
     text = loop.transistor_deck(setting, band, fine, frac, state, FIRST_EDGE, stop)
     text = replace_once(text, r"PULSE\([^)]*\)", reference_source(edges, setting["vdd"]), "reference pulse sources")
     text = replace_once(text, re.escape(str(loop.COSIM)), str(COSIM), "co-simulation libraries")
@@ -154,13 +192,31 @@ def shunted(deck):
     return build
 
 
-def stop_run(setting):
-    """The whole transistor deck in lock, the reference stopped and returned, and its figures."""
-    band, _ = loop.find_band(setting)
-    state, _ = loop.core_start(setting, band)
-    fit, _ = loop.find_code(setting, band, state)
+def start_in_lock(setting):
+    """Band, code, start state and delay of the second reference edge of a run that starts in lock.
+
+    With the strobe trim preset the detectors balance at the neutral point, where the ring runs at
+    its free-running frequency, so the whole core's fitted target code is the balanced code. A probe
+    of the stop deck up to the second edge's pulse reads the ring's error there."""
+    band, cpu = loop.find_band(setting)
+    state, used = loop.core_start(setting, band)
+    fit, more = loop.find_code(setting, band, state)
     fine, frac = loop.preset(fit["code"])
-    deck, edges, stop = lor_deck(setting, band, fine, frac, state)
+
+    stop = FIRST_EDGE + 1 / F_REF + AIM_AFTER
+    deck, _, _ = lor_deck(setting, band, fine, frac, state, 0.0, stop)
+    _, raw, aim = spice.run(setting["dir"] / "aim", "lor", deck)
+    loop.reached(raw, stop, "the aim probe")
+    error = first_pulse_error(raw, 1 / F_OUT)
+    return {"band": band, "fine": fine, "frac": frac, "state": state, "aim_error_ui": error,
+            "delay": edge_delay(error, loop.NEUTRAL_GUESS_UI, 1 / F_OUT), "cpu": cpu + used + more + aim}
+
+
+def stop_run(setting):
+    """The whole transistor deck started in lock, the reference stopped and returned, and its figures."""
+    start = start_in_lock(setting)
+    band, fine, frac = start["band"], start["fine"], start["frac"]
+    deck, edges, stop = lor_deck(setting, band, fine, frac, start["state"], start["delay"])
     _, raw, cpu = spice.run(setting["dir"] / "stop", "lor", deck, minutes=120)
     loop.reached(raw, stop, "the loss-of-reference run")
 
@@ -175,7 +231,8 @@ def stop_run(setting):
     ring = measure.diff_crossings(time, raw["v(xcore.ph0)"], raw["v(xcore.ph5)"], "rise", hysteresis=0.05)
     locked = refs[refs <= gap[0]][-LOCK_CHECKED - 1:]
     counts = np.histogram(ring, bins=locked)[0]
-    return {"band": band, "fine": fine + frac / 32,
+    return {"band": band, "fine": fine + frac / 32, "aim_error_ui": start["aim_error_ui"],
+            "start_delay_ps": start["delay"] * 1e12, "start_error_ui": first_pulse_error(raw, 1 / F_OUT),
             "lock_slips": int(np.sum(counts != N)),
             "gate_open_cycles": (gap[0] - first_rise(time, raw["v(out_en_l)"], vdd, "out_en")) / period,
             "flags_before_stop": int(np.sum(rises(time, raw["v(lor_l)"], vdd) <= gap[0])),
@@ -185,7 +242,7 @@ def stop_run(setting):
             "lor_held": int(np.interp(gap[1] + period, time, raw["v(lor_l)"]) > vdd / 2),
             "edges_after_return": edges_after(time, outputs, vdd, gap[1]),
             "min_pulse_stop_pct": shortest_pulse_pct(time, outputs, vdd, gap[0], time[-1], 1 / F_OUT),
-            "stop_cpu_s": cpu}
+            "start_cpu_s": start["cpu"], "stop_cpu_s": cpu}
 
 
 def enable_sweep():
@@ -204,8 +261,8 @@ def main():
     if not COSIM.is_file():
         raise spice.RunError(f"{COSIM} is missing: run make cosim first")
 
-    # One simulation at a time, since the stop run alone sets the bench's length.
-    loop.WORKERS = 1
+    # Two simulations at a time before the stop run, which alone sets the bench's length.
+    loop.WORKERS = 2
     for name in ("sweep_deck", "start_deck", "free_deck", "transistor_deck"):
         setattr(loop, name, shunted(getattr(loop, name)))
 

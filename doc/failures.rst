@@ -57,8 +57,11 @@ Settling run stalls on the strobe trim
 Fine-code rise in the transistor runs
    The transistor runs first also asked that the fine code rise in the fast run and fall in the slow one. In a tt run of the loop bench before the last CI run, both runs read 0.26 LSB below their preset over their last four cycles, because the tracking gear moves the code by about 0.02 LSB in ten cycles while the modulator's pattern moves a few cycles' mean by a quarter of an LSB. A wrong sign is now the decisions' majority against the start offset, as the row defines it.
 
-Open: lor run not in lock
-   The lor bench took its fine code from a 1.2 ns free-running run after a ``uic`` start, which left the ring 0.65 % slow of target while the header bias was still settling. Injection could not hold it, and the ring slipped a cycle every three to four reference periods before the stop. The bench now fails when the ring slips before the stop. The code must come from a settled ring.
+Transistor runs off the lock phase at their first pulse
+   The co-simulated logic drove band 0, fine 0 and injection off for the first nanosecond of every transistor run, until the first reference edge, and that edge gave no pulse. The two-state model starts with its synchronised reset already low, so no flop sees a reset edge until a clock edge comes (seen in a 2.2 ns copy of a transistor deck at tt, with the code bridges at band 0 up to 1.0 ns). The ring ran about 17 % fast over that nanosecond, and its first pulse met it far from the lock phase that the run was placed on. The transistor decks now put a wake edge on the logic's clk_ref 2 ps into the run, with reset held low from the start, so the presets and injection drive the core from 70 ps on and the first reference edge injects.
+
+lor run not in lock
+   The lor bench took its fine code from a 1.2 ns free-running run after a ``uic`` start, which left the ring 0.65 % slow of target while the header bias was still settling. Injection could not hold it, and the ring slipped a cycle every three to four reference periods before the stop. The bench now fails when the ring slips before the stop. With the present 60 pF bias the ring no longer drifts that far: a 24 ns run of the ring with its loaded buffers at band 8 moved by 470 ppm after its first nanosecond (ring deck at tt, transistors). The start phase was the other cause. The co-simulated logic drives band 0 with injection off until its first reference edge, where the same RTL under Icarus drives the presets from reset, so the ring ran at 4.69 GHz up to that edge and met the first pulse at whatever phase it had reached. The first edge now only wakes the logic, and a probe of the stop deck up to the second edge reads the ring's error at that edge's pulse (-0.25 UI at tt). The second and later edges are then delayed by 45 ps, so that the first pulse meets the ring at the neutral point. At tt the stop run's first pulse came at -0.070 UI, the pulses settled at -0.048 UI, and the ring counted 16 cycles in every period before the stop (lor bench at tt, transistors).
 
 Swapped band bits cannot fail lock time
    With band2 and band3 swapped the model still locked at N = 14, 16 and 18 within 4.35 to 4.54 µs at tt. The binary search, the choice among bands b to b + 2 and the fine range absorb any swapped pair. The band fault instead wires band4's switch to the band3 net, which leaves a gap of about 3.1 to 3.8 GHz at tt, where N = 14 never locks.
@@ -194,6 +197,9 @@ Slow enable ripple
 
 TSPC nodes without a DC solution
    The prescaler's and the output gate's dynamic nodes have no unique DC solution with the clock held. The path bench ramps its supplies from 0 V, and the core decks use the node shunt above.
+
+Enable sweep counted the flops' power-up state
+   The path bench's enable sweep counted ten gating errors at tt and none at ss and ff. Every output gave one or two whole pulses before the enable first moved at 0.67 ns, with the enable still low. The two retiming flops came out of the supply ramp holding a high, passed it on for two ph3 cycles, and the gates rippled it out as far as ph9 at 0.73 ns. The count began at the start of the run, so each output carried one error, while every pulse was whole and every output followed the enable at one fixed latency from the first move on. At ss and ff the flops came up low. The sweep now holds the enable low for five periods and counts from its first move. In the part, out_en stays low from reset for many cycles before the gate first opens, which clears the flops long before.
 
 Lock time over 5 µs after the buffer change
    The CI run with the 50 nm buffer pair and the model's estimated ring and reference noise read lock_time 5.05 µs at tt (N = 14), 5.40 µs at ss (N = 16, whose search ends in band 0) and 5.06 µs at ff (N = 14), worst of four start phases each. The earlier CI run read 4.38 to 4.57 µs without the noise, and the noisy model gave 4.51 to 4.57 µs with the 100 nm pair. The larger buffer input slows the ring by 1.6 to 2 %, which moves the bands and the fitted injection. At tt and N = 14 the searches end and injection starts 4.03 µs after reset in all four starts, and lock follows 0.32 to 1.02 µs later, so the noisy tracking to lock is what varies, and the searches leave it under 1 µs. With the strobe trim moving the model's detector, the merged logic read 5.72 µs at tt (N = 18): searches 4.03 µs, tracking to the first skipped injection 0.38 to 0.40 µs and calibration to lock 1.04 to 1.31 µs. Shorter fixed windows for the coarse steps would not do, because a wrong step is mended only when the target lies within half a band of its trial, whatever the step's weight. A binary step now ends once its count is two counts from N/4 a cycle, which gives the decision of its whole window, the pick stops at the first band that counts slow, the picked band's count decides fine[6], and the trim resets to code 38. The model bench then read 4.28 µs at tt (N = 14, searches 2.94 µs), 3.26 µs at ss (N = 14) and 4.51 µs at ff (N = 18), worst of four start phases each (this branch's runs, model with the estimated ring and reference noise).

@@ -145,6 +145,38 @@ def test_flag_cycles_fail_when_the_flag_rises_after_the_return():
         lor.cycles_to(time, wave, VDD, gap, REF_PERIOD)
 
 
+# START IN LOCK
+
+@pytest.mark.parametrize("error", [-0.3, 0.15])
+def test_pulse_error_of_a_known_grid(error):
+    period = 250e-12
+    edges = 0.1e-9 + period * np.arange(12)
+    pulse = edges[8] + error * period
+    assert lor.pulse_error(edges, pulse, period, 0.4e-9) == pytest.approx(error, abs=1e-6)
+
+
+def test_pulse_error_leaves_out_crossings_before_start():
+    period = 250e-12
+    edges = np.concatenate([0.1e-9 + 210e-12 * np.arange(5), 1.2e-9 + period * np.arange(12)])
+    pulse = edges[13] + 0.1 * period
+    assert lor.pulse_error(edges, pulse, period, 1.1e-9) == pytest.approx(0.1, abs=1e-6)
+
+
+def test_pulse_error_needs_crossings_before_the_pulse():
+    period = 250e-12
+    edges = 0.1e-9 + period * np.arange(12)
+    with pytest.raises(ValueError, match="crossings"):
+        lor.pulse_error(edges, edges[3], period, 0.4e-9)
+
+
+@pytest.mark.parametrize("error, neutral, share", [(0.1, -0.07, 0.83), (-0.3, -0.07, 0.23), (-0.07, -0.07, 0.0)])
+def test_edge_delay_moves_the_pulse_onto_the_neutral_point(error, neutral, share):
+    period = 250e-12
+    delay = lor.edge_delay(error, neutral, period)
+    assert delay == pytest.approx(share * period, abs=1e-15)
+    assert 0 <= delay < period
+
+
 # DECK
 
 def test_reference_misses_the_stated_edges_and_returns_half_a_period_late():
@@ -153,6 +185,14 @@ def test_reference_misses_the_stated_edges_and_returns_half_a_period_late():
     assert (gap[1] - gap[0]) * lor.F_REF == pytest.approx(lor.MISSED_EDGES + 1 + lor.RETURN_UI * lor.F_REF / lor.F_OUT)
     assert edges.index(gap[0]) == lor.LOCKED_EDGES - 1
     assert stop > edges[-1]
+
+
+def test_second_edge_delay_moves_every_later_edge():
+    plain, plain_stop = lor.reference_times()
+    edges, stop = lor.reference_times(100e-12)
+    assert edges[0] == plain[0] == lor.FIRST_EDGE
+    assert np.allclose(np.array(edges[1:]) - np.array(plain[1:]), 100e-12)
+    assert stop - plain_stop == pytest.approx(100e-12)
 
 
 def test_deck_edit_fails_when_the_loop_deck_changes_shape():
