@@ -37,7 +37,9 @@ All figures are from simulations of this configuration, and each names its run. 
 | jitter | at most 3 ps | 1.44 ps at tt, 1.66 at ss, 1.34 at ff (worst N), an estimate | model bench, CI run | model with transistor sensitivities and device noise |
 | logic_bench | 0 failures | 0 of 75 checks | logic bench, CI run | Verilator around a behavioural ring |
 | logic_reset | 0 unknown outputs | 0 | logic bench, CI run | Icarus |
-| detector_balance (own, outside CI) | within ±2 ps | +12.67 ps (N = 14), +12.80 ps (N = 18) at tt and -40 °C, without the strobe trim | inject bench | transistors |
+| detector_balance (own, outside CI) | within ±2 ps | -0.5 to +0.17 ps at tt (-40, 25 and 125 °C) and ff (-40 °C) at the trim codes found (7 to 14); ss at 125 °C stopped on the bench's ring-start check, ff at 125 °C and ss at -40 °C not run | inject bench | transistors |
+| lor_latency (outside CI) | at most 8 periods | 5.52 periods at tt, ring in lock before the stop; ss and ff not run | lor bench at tt | transistors |
+| lor_clean_output (outside CI) | at least 40 % | 48.7 % at tt over the stop, the return and the enable sweep; ss and ff not run | lor bench at tt | transistors and output path |
 
 The closed loop locks at tt in CI: the settling run starts 0.4 % fast and 0.2 UI late of the injection's lock reference (measured at the first pulse), the FTL pulls the fine code in without a slip, and the two ten-cycle runs of the whole transistor deck start where the settling run's pulses met the ring in lock. The run 0.74 LSB fast of the balance holds with 9 of 10 decisions early, but the run 1.26 LSB slow drifts late out of lock, because the strobe's offset parks the balance at the edge of the late side's lock range, so lock_transistor_typical is still pending. The loop bench costs about 95 core-minutes a corner, so CI runs it at tt alone and ss and ff run from make targets, which leaves lock_corners, lock_transistor_corners, lock_settled at ss and ff, and ref_spur (held at ss) pending. The strobe sits about 12 ps from the injection's neutral point. A strobe trim with its offset calibration is built on its own line of work and is not merged yet (see the pending list). Every row that is not met, and every part that is not built, stands in signoff/pending with its reason, and CI prints that list. doc/failures.rst keeps the failures and their causes.
 
