@@ -37,11 +37,11 @@ PACKAGE = spice.ROOT / "rtl" / "beaclk_pkg.sv"
 
 # STROBE BALANCE
 # Inject bench on transistors: the detector's balance at the mid trim code against the injection's
-# neutral point, at N = 14 and 18 (ps, positive calls a late ring early), and its move by one trim
-# code (ps). The tt figures come from 125 C and the tt corner runs at 25 C, so its -12 ps at both N
-# is an estimate.
+# neutral point, at N = 14 and 18 (ps, positive calls a late ring early), and its mean move per code
+# between the mid code and the code found, so that the model's trim lands on the bench's code. tt is
+# at 25 C and ff at -40 C. ss has no figure on the present strobe, and tt at 125 C stands in for it.
 TRIM_MID = 32
-STROBE_BALANCE = {"tt": ((-12.0, -12.0), 1.0), "ss": ((-9.35, -5.60), 1.33), "ff": ((0.33, 3.68), 1.33)}
+STROBE_BALANCE = {"tt": ((17.67, 16.74), 0.77), "ss": ((14.66, 14.89), 0.72), "ff": ((13.77, 13.27), 0.71)}
 
 
 def tracking_step(band):
