@@ -30,11 +30,11 @@ All figures are from simulations of this configuration, and each names its run. 
 | lock_transistor_typical | 0 | 2 at tt (missed, see below) | loop bench at tt, CI run | transistors |
 | power | at most 12 mW | 1.31 mW at tt | loop bench at tt, CI run | transistors |
 | ref_spur (at ss) | at most -32 dBc | not run at ss in CI (the tt runs printed -38.4 dBc, but one of them drifts out of lock, so that is no spur in lock) | loop bench at tt, CI run | transistors |
-| lock_time | at most 5 µs | 5.05 µs at tt, 5.40 at ss, 5.06 at ff (worst of N = 14, 16, 18, four start phases each; missed, a regression) | model bench, CI run | model |
-| ftl_bandwidth | at most 2 MHz | 0.53 MHz at tt, 0.72 at ss, 0.63 at ff | model bench, CI run | model |
-| ftl_phase_margin | at least 50° | 86° at tt, 85° at ss, 86° at ff | model bench, CI run | model |
-| temp_ramp | 0 cycles | 0 at tt, ss and ff | model bench, CI run | model |
-| jitter | at most 3 ps | 1.44 ps at tt, 1.66 at ss, 1.34 at ff (worst N), an estimate | model bench, CI run | model with transistor sensitivities and device noise |
+| lock_time | at most 5 µs | 4.92 µs at tt, 4.83 at ss, 5.11 at ff (worst of N = 14, 16, 18, four start phases each; missed at ff) | model bench, `signoff sim` runs of these sources | model with the strobe's measured offset and trim |
+| ftl_bandwidth | at most 2 MHz | 0.45 MHz at tt, 0.61 at ss, 0.55 at ff | model bench, `signoff sim` runs of these sources | model |
+| ftl_phase_margin | at least 50° | 86.7° at tt, 85.4° at ss, 86.3° at ff | model bench, `signoff sim` runs of these sources | model |
+| temp_ramp | 0 cycles | 0 at tt and ff, 56 at ss (N = 18, falling ramp; missed) | model bench, `signoff sim` runs of these sources | model |
+| jitter | at most 3 ps | 1.44 ps at tt, 1.72 at ss, 1.32 at ff (worst N), an estimate | model bench, `signoff sim` runs of these sources | model with transistor sensitivities and device noise |
 | logic_bench | 0 failures | 0 of 75 checks | logic bench, CI run | Verilator around a behavioural ring |
 | logic_reset | 0 unknown outputs | 0 | logic bench, CI run | Icarus |
 | detector_balance (own, outside CI) | within ±2 ps | -0.5 to +0.17 ps at tt (-40, 25 and 125 °C) and ff (-40 °C) at the trim codes found (7 to 14); ss at 125 °C stopped on the bench's ring-start check, ff at 125 °C and ss at -40 °C not run | inject bench | transistors |
