@@ -202,7 +202,7 @@ Enable sweep counted the flops' power-up state
    The path bench's enable sweep counted ten gating errors at tt and none at ss and ff. Every output gave one or two whole pulses before the enable first moved at 0.67 ns, with the enable still low. The two retiming flops came out of the supply ramp holding a high, passed it on for two ph3 cycles, and the gates rippled it out as far as ph9 at 0.73 ns. The count began at the start of the run, so each output carried one error, while every pulse was whole and every output followed the enable at one fixed latency from the first move on. At ss and ff the flops came up low. The sweep now holds the enable low for five periods and counts from its first move. In the part, out_en stays low from reset for many cycles before the gate first opens, which clears the flops long before.
 
 Open: lock time over 5 µs after the buffer change
-   The CI run with the 50 nm buffer pair and the model's estimated ring and reference noise read lock_time 5.05 µs at tt (N = 14), 5.40 µs at ss (N = 16, whose search ends in band 0) and 5.06 µs at ff (N = 14), worst of four start phases each. The earlier CI run read 4.38 to 4.57 µs without the noise, and the noisy model gave 4.51 to 4.57 µs with the 100 nm pair. The larger buffer input slows the ring by 1.6 to 2 %, which moves the bands and the fitted injection. At tt and N = 14 the searches end and injection starts 4.03 µs after reset in all four starts, and lock follows 0.32 to 1.02 µs later, so the noisy tracking to lock is what varies, and the searches leave it under 1 µs. With the strobe trim moving the model's detector, the merged logic read 5.72 µs at tt (N = 18): searches 4.03 µs, tracking to the first skipped injection 0.38 to 0.40 µs and calibration to lock 1.04 to 1.31 µs. Shorter fixed windows for the coarse steps would not do, because a wrong step is mended only when the target lies within half a band of its trial, whatever the step's weight. A binary step now ends once its count is two counts from N/4 a cycle, which gives the decision of its whole window, the pick stops at the first band that counts slow, the picked band's count decides fine[6], and the trim resets to code 38. The model bench then read 4.28 µs at tt (N = 14, searches 2.94 µs), 3.26 µs at ss (N = 14) and 4.51 µs at ff (N = 18), worst of four start phases each (this branch's runs, model with the estimated ring and reference noise). With the strobe's balance and trim step measured on the present netlist (codes near 12 to 16 in the model against the reset code 38), the model bench read 4.92 µs at tt, 4.83 µs at ss and 5.11 µs at ff, calibration taking 1.3 to 1.7 µs of it (``signoff sim`` runs of the merged sources, model). A reset code of 11 failed three logic bench cases, two of them a lock with the trim 35 to 53 ps off, so the reset code stays until the trim range is recentred or that lock is mended.
+   The CI run with the 50 nm buffer pair and the model's estimated ring and reference noise read lock_time 5.05 µs at tt (N = 14), 5.40 µs at ss (N = 16, whose search ends in band 0) and 5.06 µs at ff (N = 14), worst of four start phases each. The earlier CI run read 4.38 to 4.57 µs without the noise, and the noisy model gave 4.51 to 4.57 µs with the 100 nm pair. The larger buffer input slows the ring by 1.6 to 2 %, which moves the bands and the fitted injection. At tt and N = 14 the searches end and injection starts 4.03 µs after reset in all four starts, and lock follows 0.32 to 1.02 µs later, so the noisy tracking to lock is what varies, and the searches leave it under 1 µs. With the strobe trim moving the model's detector, the merged logic read 5.72 µs at tt (N = 18): searches 4.03 µs, tracking to the first skipped injection 0.38 to 0.40 µs and calibration to lock 1.04 to 1.31 µs. Shorter fixed windows for the coarse steps would not do, because a wrong step is mended only when the target lies within half a band of its trial, whatever the step's weight. A binary step now ends once its count is two counts from N/4 a cycle, which gives the decision of its whole window, the pick stops at the first band that counts slow, the picked band's count decides fine[6], and the trim resets to code 38. The model bench then read 4.28 µs at tt (N = 14, searches 2.94 µs), 3.26 µs at ss (N = 14) and 4.51 µs at ff (N = 18), worst of four start phases each (model bench runs with the earlier netlist's strobe figures and the estimated ring and reference noise). With the strobe's balance and trim step measured on the present netlist (codes near 12 to 16 in the model against the reset code 38), the model bench read 4.92 µs at tt, 4.83 µs at ss and 5.11 µs at ff, calibration taking 1.3 to 1.7 µs of it (``signoff sim`` runs of the merged sources, model). A reset code of 11 failed three logic bench cases, two of them a lock with the trim 35 to 53 ps off, so the reset code stays until the trim range is recentred or that lock is mended.
 
 Open: temperature ramp at ss with the strobe offset
    With the measured strobe offset in the model, the calibration at ss left the trim short, at code 16 and -3.4 ps at N = 18 and at code 22 and -7.6 ps at N = 16, and the falling ramp at N = 18 held the lock flag low for 56 cycles (model bench at ss). The trim's second gear is left after one quiet block, which a pause in the trim's slow approach passes. Requiring two quiet blocks hit the eight-block limit in lock in the logic bench's offset sweep, so the exit rule is not changed yet.
