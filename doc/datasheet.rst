@@ -122,7 +122,7 @@ Operation
 
 After reset the ring runs with injection off at band 16 and fine 64, and the output gate is closed. A counter of both edges of clk_div (one count for four ring cycles) drives a binary band search of four steps, then bands b, b + 1 and b + 2 are counted over 64 cycles each and the nearest is kept. The pick stops at the first band that counts slow, since the bands after it are slower still. The picked band's count at fine 64 decides fine[6], and the fine search sets fine[5:2] in four more binary steps, centres fine[1:0] and counts once more over 128 cycles. A binary step counts for 32 cycles in the band search and for 64 or 128 cycles in the fine search, but it ends as soon as its running count is two counts above or below N/4 a cycle. The count is within one of the ring's edges, so such a step takes the decision that its whole window would give, and only a step whose trial code lies close to the target runs its whole window. Injection then starts, the integrator is held for 16 cycles, and the FTL steps 1/4, 1/16 and 1/64 LSB per decision, leaving each gear after four sign reversals that count only while the clk_div count is within one of target, and then 2^-k. In bands 16 to 31 the tracking step is 2^-(k-1), because a fine LSB moves the ring there about half as far as in the light bands, and the slew must hold a temperature ramp. A first-order delta-sigma modulator drives fine[6:0] on clk_mod, with a handshake from clk_ref. clk_mod is meant for the prescaler's ring/4 tap, and the transistor decks feed it clk_div, since the prescaler does not bring that tap out yet.
 
-Once the FTL has reached its 1/64 LSB gear, the offset calibration starts. One injection in four is skipped. The detector decision two reference edges after the skipped injection comes from a ring that ran free for two periods, so it carries the frequency error and not the strobe's offset, and only these decisions drive the FTL, at 1/16 LSB each. Every other decision drives the 6-bit strobe trim, by 1/4 code each at first, from code 38, which lies between the codes that the corners need. The trim's gears (1/4, 1/16 and 1/64 code) are left on a block of 64 cycles in which both kinds of decision are balanced, the second one also only once the block's mean code has moved by less than half a code, and each gear starts from the mean code of the block that ended it. In the second gear the FTL steps 1/64 LSB. Lock may assert from the trim's second gear on, and the calibration then runs on in lock until the trim reaches its last gear, for at most eight blocks. The trim code is then held and the FTL goes back to every decision. With CTRL.offset_track set the calibration keeps running in lock, and while CTRL.ftl_freeze holds the FTL in lock the trim alone keeps the decisions balanced. A trim code pushed against either end of its range for 63 decisions in a row sets cal_fail.
+Once the FTL has reached its 1/64 LSB gear, the offset calibration starts. One injection in four is skipped. The detector decision two reference edges after the skipped injection comes from a ring that ran free for two periods, so it carries the frequency error and not the strobe's offset, and only these decisions drive the FTL, at 1/16 LSB each. Every other decision drives the 6-bit strobe trim, by 1/4 code each at first, from code 38, the middle of the codes that the earlier strobe needed. The present strobe needs codes 7 to 14 at tt and ff, so the range is still to be recentred on the reset code. The trim's gears (1/4, 1/16 and 1/64 code) are left on a block of 64 cycles in which both kinds of decision are balanced, the second one also only once the block's mean code has moved by less than half a code, and each gear starts from the mean code of the block that ended it. In the second gear the FTL steps 1/64 LSB. Lock may assert from the trim's second gear on, and the calibration then runs on in lock until the trim reaches its last gear, for at most eight blocks. The trim code is then held and the FTL goes back to every decision. With CTRL.offset_track set the calibration keeps running in lock, and while CTRL.ftl_freeze holds the FTL in lock the trim alone keeps the decisions balanced. A trim code pushed against either end of its range for 63 decisions in a row sets cal_fail.
 
 Lock asserts when over 64 decisions early and late differ by at most 8 and the clk_div count is within one of target, and out_en then opens the gate, which retimes it onto whole cycles. Lock drops only after two windows in a row miss wider limits (early and late more than 56 apart, or a count more than two off).
 
@@ -169,26 +169,26 @@ Measured figures
      - 1.31 mW at tt
      - loop bench at tt, CI run, transistors
    * - Lock from reset, band search included
-     - 5.05 µs at tt, 5.40 µs at ss, 5.06 µs at ff (worst of N = 14, 16, 18, four start phases each), over the 5 µs of the specification
-     - model bench, CI run, model with the estimated ring and reference noise
+     - 4.92 µs at tt, 4.83 µs at ss, 5.11 µs at ff (worst of N = 14, 16, 18, four start phases each), over the 5 µs of the specification at ff; calibration takes 1.3 to 1.7 µs of it
+     - model bench, ``signoff sim`` runs of these sources, model with the estimated ring and reference noise and the strobe's measured offset
    * - Tracking-loop unity gain and phase margin
-     - 0.53 MHz and 86° at tt, 0.72 MHz and 85° at ss, 0.63 MHz and 86° at ff (worst N)
-     - model bench, CI run, model with the estimated ring and reference noise
+     - 0.45 MHz and 86.7° at tt, 0.61 MHz and 85.4° at ss, 0.55 MHz and 86.3° at ff (worst N)
+     - model bench, ``signoff sim`` runs of these sources, model with the estimated ring and reference noise
    * - Phase spread at the detector in tracking
      - 1.53 to 1.60 ps at ff over N (model); 0.26 to 0.54 ps in the earlier noiseless runs
      - model bench at ff, model with the estimated ring and reference noise
    * - Reference cycles with lock low or a slip, temperature ramped between -40 and 125 °C in 100 µs
-     - none at tt, ss and ff (N = 14 and 18, both directions); at ff and N = 14 the fine code moved from 66 to 92 rising and from 56 to 32 falling
-     - model bench at each corner, model with the estimated ring and reference noise
+     - none at tt and ff, 56 at ss (N = 18, falling), where the calibration left the trim 3.4 ps short (N = 14 and 18, both directions)
+     - model bench at each corner, ``signoff sim`` runs of these sources, model with the estimated ring and reference noise and the strobe's measured offset
    * - Random jitter, 10 kHz to 125 MHz
-     - 1.44 ps at tt, 1.66 ps at ss, 1.34 ps at ff (estimate, worst N; the ring term is 1.1 to 1.5 ps)
-     - model bench, CI run, model with transistor sensitivities and device noise
+     - 1.44 ps at tt, 1.72 ps at ss, 1.32 ps at ff (estimate, worst N; the ring term is 1.1 to 1.5 ps)
+     - model bench, ``signoff sim`` runs of these sources, model with transistor sensitivities and device noise
    * - Detector balance against the injection's neutral point
-     - +12.7 ps at tt and -40 °C
+     - -0.5 to +0.17 ps at tt (-40, 25 and 125 °C) and ff (-40 °C) at the trim code found, codes 7 to 14; +14.7 to +20.1 ps at the mid code
      - inject bench, transistors
    * - Loss-of-reference flag after the last reference edge
-     - 5.5 periods at tt, started in lock; 5.2 periods at every corner in the earlier runs, with the ring slipping before the stop
-     - lor bench, transistors
+     - 5.52 periods at tt, started in lock, shortest output pulse 48.7 %; ss and ff not run
+     - lor bench at tt, transistors
    * - Ring start-up after a 2 ns supply ramp, within 1 % of final frequency
      - 66 ns at tt, 74 ns at ss, 46 ns at ff
      - start-up runs of the ring with its loaded buffers, transistors
