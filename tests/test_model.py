@@ -226,13 +226,13 @@ def test_trim_moves_the_detector_balance():
 def test_strobe_balance_at_the_corners():
     import model as bench
     import spice
-    # a balance of -12 ps calls an early ring late, so the ring leads by 12 ps at the balance
-    assert bench.strobe("tt", 16) == {"detector_offset": pytest.approx(12e-12), "trim_step": pytest.approx(1e-12)}
-    assert bench.strobe("ss", 14)["detector_offset"] == pytest.approx(9.35e-12)
-    assert bench.strobe("ss", 18)["detector_offset"] == pytest.approx(5.60e-12)
-    assert bench.strobe("ss", 16)["detector_offset"] == pytest.approx(7.475e-12)
-    assert bench.strobe("ff", 18)["detector_offset"] == pytest.approx(-3.68e-12)
-    assert bench.strobe("ff", 14, 2.0)["detector_offset"] == pytest.approx(-2.33e-12)
+    # a balance of +17.67 ps calls a late ring early, so the ring lags by 17.67 ps at the balance
+    assert bench.strobe("tt", 14) == {"detector_offset": pytest.approx(-17.67e-12), "trim_step": pytest.approx(0.77e-12)}
+    assert bench.strobe("tt", 18)["detector_offset"] == pytest.approx(-16.74e-12)
+    assert bench.strobe("tt", 16)["detector_offset"] == pytest.approx(-17.205e-12)
+    assert bench.strobe("ss", 14)["detector_offset"] == pytest.approx(-14.66e-12)
+    assert bench.strobe("ff", 18)["detector_offset"] == pytest.approx(-13.27e-12)
+    assert bench.strobe("ff", 14, 2.0)["detector_offset"] == pytest.approx(-15.77e-12)
     with pytest.raises(spice.RunError, match="nokit"):
         bench.strobe("nokit", 16)
 
