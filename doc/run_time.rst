@@ -95,8 +95,8 @@ Benches outside CI
      - its rows need every corner, which CI cannot hold
    * - inject
      - ``make inject CORNER=tt``
-     - about 18 core-minutes a temperature
-     - it holds the detector balance, which misses by 12.7 ps at tt without the strobe trim
+     - 28 to 35 core-minutes a temperature with the strobe trim search (1692 to 2122 s at tt and ff)
+     - it holds the project's own detector-balance row, which ss does not reach yet
    * - path
      - ``make path``
      - a few core-minutes
@@ -105,3 +105,8 @@ Benches outside CI
 The loop bench at tt in the dry run before CI: the fit (band sweep, core start, five free-running core runs and four single injections) took 774 s, the settling run 2349 s for 137 reference cycles of the behavioural ring with transistor pulse generator, buffers and detectors, and each ten-cycle transistor run of the whole deck about 1300 s. The whole transistor deck holds 775 BSIM-CMG devices and runs at about 100 to 120 s of CPU a reference cycle at tt with KLU and a 1.25 ps step on a loaded machine. A closed loop on transistors from preset codes over about 140 reference cycles would take four to five hours a corner, so the loop bench keeps the two-run form that the specification allows, and each figure names its run.
 
 The specification's rows need whole-deck cycles at every corner in the loop, lor, agree and spacing benches. At this deck's speed those cannot fit in 240 core-minutes at three corners, so those rows stay pending at ss and ff until the deck gets faster or the budget changes.
+
+Model bench with the strobe trim
+--------------------------------
+
+With the strobe's measured offset and the calibration in the model, ``signoff sim`` of the model bench at each corner, the three corners side by side with one ngspice run each (MODEL_WORKERS=1) and the loop bench beside them, took 2354 s at tt, 2364 s at ss and 2304 s at ff: the fit 851 to 984 s, the jitter terms 608 to 673 s and the loop runs 750 to 780 s. That is about 117 core-minutes for the three corners, as in the last CI run.
