@@ -157,17 +157,17 @@ Measured figures
      - 49.73 to 50.39 %
      - osc bench, CI run, transistors
    * - Mean frequency error over the last 64 of 137 reference cycles, from 0.4 % fast and 0.2 UI late
-     - 15.2 ppm at tt
-     - loop bench at tt, CI run, settling run
+     - 5.5 ppm at tt
+     - loop bench at tt, ``signoff sim`` run of these sources, settling run
    * - Change of the detector-point phase between the halves of those 64 cycles
-     - 1.61 ps at tt
-     - loop bench at tt, CI run, settling run
+     - 0.09 ps at tt
+     - loop bench at tt, ``signoff sim`` run of these sources, settling run
    * - Ring-cycle count errors and wrong-sign corrections, two ten-cycle runs from the balanced code
-     - 2 at tt (the slow run drifts late out of lock)
-     - loop bench at tt, CI run, transistors
+     - 1 at tt (both runs hold lock; the run 0.81 LSB fast reads late in 7 of 10 cycles)
+     - loop bench at tt, ``signoff sim`` run of these sources, transistors
    * - Supply power of every transistor block in lock at 4 GHz
      - 1.31 mW at tt
-     - loop bench at tt, CI run, transistors
+     - loop bench at tt, ``signoff sim`` run of these sources, transistors
    * - Lock from reset, band search included
      - 4.92 µs at tt, 4.83 µs at ss, 5.11 µs at ff (worst of N = 14, 16, 18, four start phases each), over the 5 µs of the specification at ff; calibration takes 1.3 to 1.7 µs of it
      - model bench, ``signoff sim`` runs of these sources, model with the estimated ring and reference noise and the strobe's measured offset

@@ -98,7 +98,7 @@ State says what covers the case today. "Pending" names the part it waits for, an
      - No row read the ten-cycle transistor run. Three decisions reached the fine pins, and a ring started one LSB slow at tt sat inside the +17 ps strobe offset, so it was called early too.
      - high
      - Two ten-cycle runs of the whole transistor deck from the detectors' balanced code, one LSB fast and one slow. Count errors and wrong-sign majorities are loop.transistor_errors.
-     - Open at tt (2 errors): two ten-cycle runs of the whole transistor deck start at whole codes half to one and a half LSB fast and slow of the settling run's balanced code, with the first pulse placed where the settling run's pulses met the ring in lock. They count ring and prescaler edges in every reference cycle and check the decision majority and the code's direction against the offset, and each run must reach its stop time. A first placement at the lock reference, 0.1 UI late of the settled point, read late in every cycle of both runs, so the placement now comes from the settling run. The slow run then drifts out of lock, since the strobe's offset parks the balance at the edge of the late side's lock range (doc/failures.rst).
+     - Open at tt (1 error): two ten-cycle runs of the whole transistor deck start at whole codes half to one and a half LSB fast and slow of the settling run's balanced code, with the first pulse placed where the settling run's pulses met the ring in lock and a wake edge that loads the presets from the run's start. They count ring and prescaler edges in every reference cycle and check the decision majority against the offset, and each run must reach its stop time. With the strobe trim at code 10 both runs hold lock with 16 cycles a period, the slow run reads late, and the fast run, settled 0.6 ps from the settling run's balance, reads late in 7 of 10 cycles, since the trim code comes from the ring-only inject bench and not the whole core (doc/failures.rst).
    * - DR13
      - In ngspice batch mode a deck with a .tran line and a control block that calls run simulates twice unless the block ends in quit, so every bench spent twice its CPU and the loop bench never printed power or spur.
      - high

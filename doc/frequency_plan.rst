@@ -341,7 +341,7 @@ What this does to the plan:
 Closed loop at tt
 -----------------
 
-From the loop bench at tt with the 50 nm buffer pair (``signoff sim signoff/beaclk.toml loop --corner tt`` before the CI run, same sources). The fit and the settling run are the CI run's as well.
+From the loop bench at tt with the strobe trim at code 10 (``signoff sim signoff/beaclk.toml loop --corner tt`` on the sources of the last CI run).
 
 .. list-table::
    :header-rows: 1
@@ -353,25 +353,28 @@ From the loop bench at tt with the 50 nm buffer pair (``signoff sim signoff/beac
      - band 7, fine 55.5 of the fitted free-running curve, LSB 0.127 %
      - whole-core free-running runs, transistors
    * - Injection strength, fitted
-     - early 1.9e11 /s, late 0.11 of it, lock reference -0.165 UI
+     - early 1.9e11 /s, late 0.11 of it, lock reference -0.164 UI
      - four single injections of the whole core, transistors
    * - Settling run start
      - 0.40 % fast (fine 52.4) and -0.200 UI from the lock reference at the first pulse
      - settling run
    * - Balanced code
-     - 56.74, which is 0.16 % slow of the free-running target
+     - 55.81, which is 0.04 % slow of the free-running target (56.74 and 0.16 % without the trim)
      - settling run, mean over the last 64 cycles
    * - Decisions and drift over the last 64 cycles
-     - 56 % early, 1.6 ps, no slip, 15 ppm
+     - 55 % early, 0.09 ps, no slip, 5.5 ppm
      - settling run
    * - Transistor runs from the balance
-     - 0.74 LSB fast: held at -0.07 UI, 9 of 10 early; 1.26 LSB slow: drifted from -0.03 to -0.47 UI, 5 of 10 early
+     - 0.81 LSB fast: pulses settled 0.442 UI after the ring's crossing, 3 of 10 early; 1.19 LSB slow: 0.387 UI, 2 of 10 early; 16 ring cycles in every period of both
      - whole transistor deck, ten counted cycles each
+   * - Reference spur at the balanced code
+     - -37.2 dBc (-42.5 dBc fast, -29.1 dBc slow)
+     - whole transistor deck, mean phase of the two runs
    * - Supply power at 4 GHz
      - 1.31 mW
      - whole transistor deck, last five cycles
 
 What this does to the plan:
 
-- The detector's offset from the neutral point moves the balance 0.16 % slow of the free-running target, onto the weak late side of the injection. A 1.26 LSB slow start then leaves lock within ten cycles, so the lock-range rule of the plan (worst residual plus the first gear's overshoot plus 0.1 %) cannot hold on the late side until the strobe trim brings the balance onto the neutral point.
-- The late side pulls in about a tenth of the error a cycle, so a start 0.2 UI late takes tens of cycles to pull in, which the settling run shows as a slow ramp over its first 300 ns.
+- With the trim, the balance sits within 0.04 % of the free-running target, and both runs a whole LSB either side hold lock, so the lock-range rule of the plan has room on both sides at tt.
+- The early side settles a fast ring within a few picoseconds of the neutral point, so the sign of its decisions needs the whole core's detector balance within about a picosecond. The trim code from the ring-only inject bench leaves the fast run reading late, so the trim must be found on the whole core, or by the offset calibration in the run itself.

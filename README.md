@@ -25,11 +25,11 @@ All figures are from simulations of this configuration, and each names its run. 
 | prescaler_headroom | at least 1.1 | 2.39 to 2.40 at every point | osc bench, CI run | transistors |
 | buffer_skew (own) | at most 2 ps | 0.38 ps at tt, 0.80 ps at ss, 0.63 ps at ff | osc bench, CI run | transistors |
 | buffer_duty_low, buffer_duty_high (own) | 48 to 52 % | 49.73 to 50.39 % over all six points | osc bench, CI run | transistors |
-| lock_typical | at most 50 ppm | 15.2 ppm at tt (ss and ff not run in CI) | loop bench at tt, CI run | settling run |
-| lock_settled | at most 2 ps | 1.61 ps at tt (ss and ff not run in CI) | loop bench at tt, CI run | settling run |
-| lock_transistor_typical | 0 | 2 at tt (missed, see below) | loop bench at tt, CI run | transistors |
-| power | at most 12 mW | 1.31 mW at tt | loop bench at tt, CI run | transistors |
-| ref_spur (at ss) | at most -32 dBc | not run at ss in CI (the tt runs printed -38.4 dBc, but one of them drifts out of lock, so that is no spur in lock) | loop bench at tt, CI run | transistors |
+| lock_typical | at most 50 ppm | 5.5 ppm at tt (ss and ff not run in CI) | loop bench at tt, `signoff sim` run of these sources | settling run |
+| lock_settled | at most 2 ps | 0.09 ps at tt (ss and ff not run in CI) | loop bench at tt, `signoff sim` run of these sources | settling run |
+| lock_transistor_typical | 0 | 1 at tt (missed: the run 0.81 LSB fast reads late in 7 of 10 cycles, see below) | loop bench at tt, `signoff sim` run of these sources | transistors |
+| power | at most 12 mW | 1.31 mW at tt | loop bench at tt, `signoff sim` run of these sources | transistors |
+| ref_spur (at ss) | at most -32 dBc | not run at ss (the tt runs at the balanced code give -37.2 dBc, both in lock) | loop bench at tt, `signoff sim` run of these sources | transistors |
 | lock_time | at most 5 µs | 4.92 µs at tt, 4.83 at ss, 5.11 at ff (worst of N = 14, 16, 18, four start phases each; missed at ff) | model bench, `signoff sim` runs of these sources | model with the strobe's measured offset and trim |
 | ftl_bandwidth | at most 2 MHz | 0.45 MHz at tt, 0.61 at ss, 0.55 at ff | model bench, `signoff sim` runs of these sources | model |
 | ftl_phase_margin | at least 50° | 86.7° at tt, 85.4° at ss, 86.3° at ff | model bench, `signoff sim` runs of these sources | model |
