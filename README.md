@@ -27,7 +27,7 @@ All figures are from simulations of this configuration, and each names its run. 
 | buffer_duty_low, buffer_duty_high (own) | 48 to 52 % | 49.73 to 50.39 % over all six points | osc bench, CI run | transistors |
 | lock_typical | at most 50 ppm | 5.5 ppm at tt (ss and ff not run in CI) | loop bench at tt, `signoff sim` run of these sources | settling run |
 | lock_settled | at most 2 ps | 0.09 ps at tt (ss and ff not run in CI) | loop bench at tt, `signoff sim` run of these sources | settling run |
-| lock_transistor_typical | 0 | 1 at tt (missed: the run 0.81 LSB fast reads late in 7 of 10 cycles, see below) | loop bench at tt, `signoff sim` run of these sources | transistors |
+| lock_transistor_typical | 0 | 1 at tt (missed: the run 0.81 LSB fast reads late in 7 of 10 cycles) | loop bench at tt, `signoff sim` run of these sources | transistors |
 | power | at most 12 mW | 1.31 mW at tt | loop bench at tt, `signoff sim` run of these sources | transistors |
 | ref_spur (at ss) | at most -32 dBc | not run at ss (the tt runs at the balanced code give -37.2 dBc, both in lock) | loop bench at tt, `signoff sim` run of these sources | transistors |
 | lock_time | at most 5 µs | 4.92 µs at tt, 4.83 at ss, 5.11 at ff (worst of N = 14, 16, 18, four start phases each; missed at ff) | model bench, `signoff sim` runs of these sources | model with the strobe's measured offset and trim |
@@ -41,7 +41,7 @@ All figures are from simulations of this configuration, and each names its run. 
 | lor_latency (outside CI) | at most 8 periods | 5.52 periods at tt, ring in lock before the stop; ss and ff not run | lor bench at tt | transistors |
 | lor_clean_output (outside CI) | at least 40 % | 48.7 % at tt over the stop, the return and the enable sweep; ss and ff not run | lor bench at tt | transistors and output path |
 
-The closed loop locks at tt in CI: the settling run starts 0.4 % fast and 0.2 UI late of the injection's lock reference (measured at the first pulse), the FTL pulls the fine code in without a slip, and the two ten-cycle runs of the whole transistor deck start where the settling run's pulses met the ring in lock. The run 0.74 LSB fast of the balance holds with 9 of 10 decisions early, but the run 1.26 LSB slow drifts late out of lock, because the strobe's offset parks the balance at the edge of the late side's lock range, so lock_transistor_typical is still pending. The loop bench costs about 95 core-minutes a corner, so CI runs it at tt alone and ss and ff run from make targets, which leaves lock_corners, lock_transistor_corners, lock_settled at ss and ff, and ref_spur (held at ss) pending. The strobe sits about 12 ps from the injection's neutral point. A strobe trim with its offset calibration is built on its own line of work and is not merged yet (see the pending list). Every row that is not met, and every part that is not built, stands in signoff/pending with its reason, and CI prints that list. doc/failures.rst keeps the failures and their causes.
+The closed loop locks at tt in CI: the settling run starts 0.4 % fast and 0.2 UI late of the injection's lock reference (measured at the first pulse), the FTL pulls the fine code in without a slip, and the two ten-cycle runs of the whole transistor deck start where the settling run's pulses met the ring in lock. The strobe carries a 6-bit trim, which the loop bench presets at the code the inject bench finds, and the logic an offset calibration that skips one injection in four. With the trim the balance sits 0.04 % slow of the free-running target, both transistor runs hold lock with 16 ring cycles in every period, and the slow run reads late, but the run 0.81 LSB fast settles within a picosecond of the settling run's balance and reads late in 7 of 10 cycles, so lock_transistor_typical is still pending at one error. The loop bench costs about 95 core-minutes a corner, so CI runs it at tt alone and ss and ff run from make targets, which leaves lock_corners, lock_transistor_corners, lock_settled at ss and ff, and ref_spur (held at ss) pending. Every row that is not met, and every part that is not built, stands in signoff/pending with its reason, and CI prints that list. doc/failures.rst keeps the failures and their causes.
 
 ## Blocks
 
