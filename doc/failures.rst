@@ -49,7 +49,7 @@ Balance at the edge of the late lock range
    With whole codes and the lead-in, the run 0.74 LSB fast of the balance held at -0.07 UI with 9 of 10 decisions early and no count error, but the run 1.26 LSB slow drifted from -0.03 to -0.47 UI in ten cycles, with 5 of 10 decisions early (loop bench at tt, transistors). The strobe's offset puts the balance 0.16 % slow of the ring's free-running target, where the injection's late side, about a tenth as strong as its early side, has almost no lock range left. The strobe trim and its offset calibration must bring the balance onto the neutral point. The preset hold also drives the whole code for about eight of the ten cycles, so the code's direction cannot be read in a run this short.
 
 Open: fast transistor run reads late
-   With the strobe trim at code 10, the settling run balanced at fine 55.81, 0.04 % slow of the free-running target, where it had balanced 0.16 % slow without the trim, and its detector-point drift fell from 1.61 to 0.09 ps. Both ten-cycle runs then held lock with 16 ring cycles in every reference period and the slow run read late in 8 of 10 cycles, but the run 0.81 LSB fast settled with its pulses 0.442 UI after the ring's crossing, 0.6 ps from the 0.440 UI where the settling run's detectors balanced, and read late in 7 of 10 cycles (loop bench at tt, transistors, one error). On the strong early side a fast ring settles only a few picoseconds from the neutral point, so the sign needs the whole core's detector balance within about a picosecond of it. The trim code comes from the inject bench's ring-only deck, whose loads and supply differ from the whole core's, and the settling run's detectors see the behavioural ring's edges. This is the third recorded attempt at the row (2 errors in each of the two before). The next step is a trim code found on the whole core, or the offset calibration running in the settling run.
+   With the strobe trim at code 10, the settling run balanced at fine 55.81, 0.04 % slow of the free-running target, where it had balanced 0.16 % slow without the trim, and its detector-point drift fell from 1.61 to 0.09 ps. Both ten-cycle runs then held lock with 16 ring cycles in every reference period and the slow run read late in 8 of 10 cycles, but the run 0.81 LSB fast settled with its pulses 0.442 UI after the ring's crossing, 0.6 ps from the 0.440 UI where the settling run's detectors balanced, and read late in 7 of 10 cycles (loop bench at tt, transistors, one error). On the strong early side a fast ring settles only a few picoseconds from the neutral point, so the sign needs the whole core's detector balance within about a picosecond of it. The trim code comes from the inject bench's ring-only deck, whose loads and supply differ from the whole core's, and the settling run's detectors see the behavioural ring's edges. Copies of the fast run with trim codes 9 and 11 read early in 2 and 3 of 10 cycles, so one code either way does not flip the sign, and the whole core's balance lies more than a code from the inject bench's (transistor runs at tt outside the bench). This is the third recorded attempt at the row (2 errors in each of the two before). The next step is a trim code found on the whole core, or the offset calibration running in the settling run.
 
 Settling run stalls on a reference edge
    The tt settling run stopped at 242 ns with "timestep too small" on the pw0 dac bridge's branch, and copies of the deck stopped at 45 ns with a 0.8 ps bound and at 21 ns with a 2 ps bound, each time at a reference edge. With pw0 and pw1 held by plain DC sources the run stopped on the source's branch instead, and with the reference edges moved by 0.37 ps it stopped on the moved edge, so the logic was not the cause. What failed was an ideal source driving the gates of the pulse generator's width-trim switches, whose drains swing at every reference edge. A 1e-11 A abstol or a 50 fs minbreak each let the 2 ps copy finish, but changed the solver and not the circuit. The settling run now drives the pulse generator's logic inputs (inj_en, pw0, pw1) through kit buffer cells, as the core does. With all eighteen buffers of the core's logic_buf the run took twice the CPU, so only the three that drive transistors are placed.
