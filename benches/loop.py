@@ -74,9 +74,7 @@ LOGIC = """
 .model one d_pullup
 .model zero d_pulldown
 .model ctrl d_cosim(simulation="COSIM" delay=50p)
-* A falling edge at the start applies the asynchronous reset in the co-simulated logic.
-Vrst rst_n 0 PWL(0 {vdd} 5p {vdd} 10p 0 1.5n 0 1.52n {vdd})
-Aadc [clk_ref clk_div rst_n d_main d_pol] [dclk_ref dclk_div drst_n dd_main dd_pol] adc
+RESET
 Aone d_one one
 Azero d_zero zero
 Actrl [dclk_ref dclk_div drst_n dd_main dd_pol STRAPS]
@@ -84,6 +82,11 @@ Actrl [dclk_ref dclk_div drst_n dd_main dd_pol STRAPS]
 BRIDGES
 """
 
+
+RESET = """* A falling edge at the start applies the asynchronous reset in the co-simulated logic.
+Vrst rst_n 0 PWL(0 {vdd} 5p {vdd} 10p 0 1.5n 0 1.52n {vdd})
+Aadc [clk_ref clk_div rst_n d_main d_pol] [dclk_ref dclk_div drst_n dd_main dd_pol] adc
+"""
 
 WAKE = """* The two-state logic starts with its synchronised reset already low, so no flop sees a reset
 * edge, and until a clock edge its outputs read zero: band 0, fine 0 and injection off. A wake
@@ -100,10 +103,7 @@ def logic(cosim, strap_levels, start_levels, clocks=None, bridged=LOGIC_OUTPUTS,
     """The co-simulated logic with its bridges and the wire loads of its outputs. With wake, the
     presets drive the codes and injection from the start instead of from the first reference edge."""
     text = LOGIC.replace("COSIM", str(cosim)).replace("STRAPS", strap_levels)
-    if wake:
-        start = text.index("* A falling edge at the start")
-        end = text.index("Aone d_one one")
-        text = text[:start] + WAKE + text[end:]
+    text = text.replace("RESET\n", WAKE if wake else RESET)
     text = text.replace("DIGITAL", " ".join(f"d{name}" for name in LOGIC_OUTPUTS))
     bridges = []
     for name in bridged:
