@@ -41,7 +41,7 @@ module beaclk_ctrl
   logic                 enable;
   logic                 restart;
   logic                 ftl_freeze;
-  logic                 offset_track;
+  logic                 skip_long;
   logic [4:0]           ndiv;
   logic [3:0]           gain_reg;
   logic [1:0]           pw_trim;
@@ -72,26 +72,27 @@ module beaclk_ctrl
   logic                 preset_lock;
   logic                 lock_seen;
   logic                 cal_fail_ref;
+  logic                 trim_fail;
   logic                 test_hold;
   logic                 early;
+  logic                 polarity;
   logic                 valid;
   logic                 count_ok;
   logic                 settled;
-  logic                 cal_finish;
-  logic [2:0]           cal_blocks;
-  logic                 cal_block_end;
-  logic                 cal_run;
-  logic                 cal_ran;
-  logic                 cal_end;
-  logic                 ftl_load;
-  gear_t                ftl_gear;
-  logic                 cal_skip;
-  logic                 cal_valid;
-  logic                 trim_settled;
+  logic                 loops_run;
+  logic                 long_wanted;
+  logic                 long_period;
+  logic                 inj_clear;
+  logic                 gap_valid;
+  logic                 ordinary_valid;
+  logic                 pair_valid;
+  logic                 last_polarity;
+  logic                 polarity_seen;
+  logic                 slip;
   logic                 trim_fine;
   logic                 trim_rail;
-  logic                 ftl_valid;
-  logic                 lock_settled;
+  logic                 trim_preset;
+  logic [5:0]           trim_start;
   logic [ACC_BITS-1:0]  acc;
   logic [ACC_BITS-1:0]  acc_next;
   logic [ACC_BITS-1:0]  mod_value;
@@ -118,15 +119,15 @@ module beaclk_ctrl
     .lock        (lock_status),
     .lor         (lor_ref),
     .cal_fail    (cal_fail_ref),
+    .trim_fail   (trim_fail),
     .state       (state),
     .band        (band),
     .fine        (acc[ACC_BITS-1:FRAC_BITS]),
     .trim        (trim),
-    .trim_settled(trim_settled),
     .enable      (enable),
     .restart     (restart),
     .ftl_freeze  (ftl_freeze),
-    .offset_track(offset_track),
+    .skip_long   (skip_long),
     .ndiv        (ndiv),
     .gain        (gain_reg),
     .pw_trim     (pw_trim),
@@ -188,20 +189,63 @@ module beaclk_ctrl
     .detect_run   (detect_run),
     .lor_ack      (lor_ack),
     .cal_fail     (cal_fail_ref),
+    .trim_fail    (trim_fail),
     .test_hold    (test_hold)
   );
 
-  // FREQUENCY-TRACKING LOOP
+  // DETECTOR DECISIONS
   ftl_sampler u_sampler (
-    .clk    (clk_ref),
-    .rst_n  (rst_ref_n),
-    .d_main (d_main),
-    .d_pol  (d_pol),
-    .inj_en (inj_run),
-    .early  (early),
-    .valid  (valid)
+    .clk      (clk_ref),
+    .rst_n    (rst_ref_n),
+    .d_main   (d_main),
+    .d_pol    (d_pol),
+    .inj_en   (inj_run),
+    .early    (early),
+    .polarity (polarity),
+    .valid    (valid)
   );
 
+  // SKIP PATTERN
+  // M = 4 until lock, then the SKIP register's value. The test mode keeps M = 4.
+  assign long_wanted = skip_long && state == ST_LOCKED && !test_preset;
+  assign inj_clear   = inj_block || !(rst_ref_n || test_preset);
+
+  skip_pattern u_skip (
+    .clk_ref        (clk_ref),
+    .rst_n          (rst_n),
+    .rst_ref_n      (rst_ref_n),
+    .inject         (test_hold || inj_run),
+    .block          (inj_clear),
+    .long_wanted    (long_wanted),
+    .valid          (valid),
+    .early          (early),
+    .inj_en         (inj_en),
+    .long_period    (long_period),
+    .gap_valid      (gap_valid),
+    .ordinary_valid (ordinary_valid),
+    .pair_valid     (pair_valid)
+  );
+
+  // Both loops run from the end of the FTL hold in every mode. CTRL.ftl_freeze
+  // holds both, for test.
+  assign loops_run = inj_run && !ftl_hold && !(ftl_freeze && !test_preset);
+
+  // SLIPS
+  // The polarity detector's bit flips at every slip of the ring.
+  always_ff @(posedge clk_ref or negedge rst_ref_n)
+    if (!rst_ref_n) begin
+      last_polarity <= 1'b1;
+      polarity_seen <= 1'b0;
+    end else if (!detect_run) begin
+      polarity_seen <= 1'b0;
+    end else if (gap_valid || ordinary_valid) begin
+      last_polarity <= polarity;
+      polarity_seen <= 1'b1;
+    end
+
+  assign slip = (gap_valid || ordinary_valid) && polarity_seen && polarity != last_polarity;
+
+  // FREQUENCY-TRACKING LOOP
   always_comb
     case (state)
       ST_IDLE:   load_value = test_preset ? {test_fine, test_frac, {(FRAC_BITS - 5){1'b0}}}
@@ -211,22 +255,22 @@ module beaclk_ctrl
     endcase
 
   ftl_integrator u_integrator (
-    .clk        (clk_ref),
-    .rst_n      (rst_ref_n),
-    .load       (ftl_load),
-    .load_value (load_value),
-    .load_gear  (ftl_gear),
-    .hold       (ftl_hold || (ftl_freeze && !test_preset)),
-    .valid      (ftl_valid),
-    .early      (early),
-    .count_ok   (count_ok),
-    .gain       (test_preset ? test_gain : gain_reg),
-    .heavy      (band[4]),
-    .sparse     (cal_run),
-    .sparse_fine(trim_fine),
-    .settled    (settled),
-    .acc        (acc),
-    .acc_next   (acc_next)
+    .clk         (clk_ref),
+    .rst_n       (rst_ref_n),
+    .load        (load),
+    .load_value  (load_value),
+    .load_gear   (load_gear),
+    .hold        (!loops_run),
+    .gap_valid   (gap_valid),
+    .pair_valid  (pair_valid),
+    .early       (early),
+    .count_ok    (count_ok),
+    .gain        (test_preset ? test_gain : gain_reg),
+    .heavy       (band[4]),
+    .long_period (long_period),
+    .settled     (settled),
+    .acc         (acc),
+    .acc_next    (acc_next)
   );
 
   assign at_rail = acc[ACC_BITS-1:FRAC_BITS] == '0 || acc[ACC_BITS-1:FRAC_BITS] == '1;
@@ -250,93 +294,55 @@ module beaclk_ctrl
     .fine      (fine_run)
   );
 
-  // OFFSET CALIBRATION
-  // Once the FTL has reached its 1/64 LSB gear, skipped injections split the
-  // decisions between the FTL and the strobe trim until the trim has settled,
-  // and for good with CTRL.offset_track. A trim override or the test mode
-  // stops it. ftl_freeze holds the FTL, and the trim then runs in lock to keep
-  // the decisions balanced on the held code.
-  assign cal_run = inj_run && !ftl_hold && settled && !trim_ovr_en && !test_preset
-                   && (state == ST_TRACK || (state == ST_LOCKED && (offset_track || cal_finish || ftl_freeze)));
+  // STROBE TRIM LOOP
+  // The trim takes the reset code or the test preset at start, and keeps its
+  // code through later restarts, which start it again in its first gear (in
+  // the test gear in test mode). A trim at a rail counts towards cal_fail only
+  // once the FTL has left its acquisition gears, because until then the search
+  // residual can hold the locked phase beyond the trim's range.
+  // Icarus does not resolve package names inside port connections, so these
+  // two are assigned here.
+  assign trim_preset = state == ST_IDLE;
+  assign trim_start  = test_preset ? test_trim : TRIM_RESET;
 
-  offset_cal u_offset (
-    .clk         (clk_ref),
-    .rst_n       (rst_ref_n),
-    .run         (cal_run),
-    .restart     (load),
-    .valid       (valid),
-    .early       (early),
-    .ovr_en      (trim_ovr_en),
-    .ovr         (trim_ovr),
-    .test_preset (test_preset),
-    .test_trim   (test_trim),
-    .skip        (cal_skip),
-    .ftl_valid   (cal_valid),
-    .trim        (trim),
-    .fine_gear   (trim_fine),
-    .block_end   (cal_block_end),
-    .settled     (trim_settled),
-    .rail        (trim_rail)
+  strobe_trim u_trim (
+    .clk          (clk_ref),
+    .rst_n        (rst_ref_n),
+    .preset       (trim_preset),
+    .preset_code  (trim_start),
+    .restart      (load),
+    .restart_gear (test_preset ? test_gear : 2'd0),
+    .decide       (ordinary_valid && loops_run && !(trim_ovr_en && !test_preset)),
+    .early        (early),
+    .watch        (settled),
+    .ovr_en       (trim_ovr_en && !test_preset),
+    .ovr          (trim_ovr),
+    .trim         (trim),
+    .fine_gear    (trim_fine),
+    .rail         (trim_rail)
   );
-
-  assign ftl_valid    = cal_run ? cal_valid : valid;
-
-  // When calibration stops, the FTL goes back to every decision in its 1/64 LSB
-  // gear, or in the tracking gear if GAIN asks for a larger step, so that it
-  // takes out the last part of a trim code at once and the decisions do not
-  // lean one way for long enough to drop lock.
-  always_ff @(posedge clk_ref or negedge rst_ref_n)
-    if (!rst_ref_n)
-      cal_ran <= 1'b0;
-    else
-      cal_ran <= cal_run;
-
-  assign cal_end  = cal_ran && !cal_run && !load;
-  assign ftl_load = load || cal_end;
-  always_comb
-    if (cal_end && gain_reg >= 4'd6)
-      ftl_gear = GEAR_SIXTYFOURTH;
-    else if (cal_end)
-      ftl_gear = GEAR_TRACK;
-    else
-      ftl_gear = load_gear;
-  assign lock_settled = settled && (trim_fine || trim_ovr_en || test_preset);
-
-  // CALIBRATION AFTER LOCK
-  // Lock may assert once the trim has left its first gear. The calibration then
-  // runs on in lock until the trim reaches its last gear, for at most eight
-  // blocks, and the mean of the last block sets the held trim code.
-  always_ff @(posedge clk_ref or negedge rst_ref_n)
-    if (!rst_ref_n) begin
-      cal_finish <= 1'b0;
-      cal_blocks <= '0;
-    end else if (state != ST_LOCKED) begin
-      cal_finish <= state == ST_TRACK && cal_run && trim_fine && !trim_settled;
-      cal_blocks <= '0;
-    end else if (cal_block_end) begin
-      cal_blocks <= cal_blocks + 3'd1;
-      if (cal_blocks == 3'd7)
-        cal_finish <= 1'b0;
-    end else if (trim_settled)
-      cal_finish <= 1'b0;
 
   // LOCK DETECTION
   lock_detect u_lock (
-    .clk      (clk_ref),
-    .rst_n    (rst_ref_n),
-    .run      (detect_run),
-    .settled  (lock_settled),
-    .valid    (valid),
-    .early    (early),
-    .ndiv     (ndiv),
-    .ticks    (ticks),
-    .lock     (lock_ref),
-    .count_ok (count_ok)
+    .clk            (clk_ref),
+    .rst_n          (rst_ref_n),
+    .run            (detect_run),
+    .settled        (settled && (trim_fine || (trim_ovr_en && !test_preset))),
+    .gap_valid      (gap_valid),
+    .ordinary_valid (ordinary_valid),
+    .early          (early),
+    .slip           (slip),
+    .ndiv           (ndiv),
+    .ticks          (ticks),
+    .lock           (lock_ref),
+    .count_ok       (count_ok)
   );
 
   // LOSS OF REFERENCE
-  always_ff @(posedge clk_ref or negedge rst_ref_n)
-    if (!rst_ref_n)
+  // The toggle runs from the release of rst_n itself, so that the watchdog sees
+  // reference edges while the synchronised reset is still held.
+  always_ff @(posedge clk_ref or negedge rst_n)
+    if (!rst_n)
       ref_toggle <= 1'b0;
     else
       ref_toggle <= ~ref_toggle;
@@ -387,7 +393,6 @@ module beaclk_ctrl
   // CODE OUTPUTS
   assign band   = test_hold ? test_band : (band_ovr_en && !test_preset) ? band_ovr : band_run;
   assign fine   = test_hold ? test_fine : fine_run;
-  assign inj_en = test_hold || (inj_run && !inj_block && !cal_skip);
 
   // PULSE-WIDTH TRIM
   always_ff @(posedge clk_ref or negedge rst_ref_n)

@@ -19,10 +19,14 @@ package beaclk_pkg;
   localparam int TRIM_BITS = 6;
   localparam int TRIM_FRAC = 6;
   localparam int TRIM_ACC  = TRIM_BITS + TRIM_FRAC;
-  // One injection in four (2^CAL_SKIP_SHIFT) is skipped while calibrating. From
-  // its 1/64 LSB gear on, the FTL then steps four times as far on the one
-  // decision in four that it sees.
-  localparam int CAL_SKIP_SHIFT = 2;
+
+  // SKIP PATTERN
+  // A pattern of M reference edges starts with the skipped edge (slot 0), whose
+  // decision meets no injection, then the gap decision (slot 1), then M - 2
+  // ordinary decisions.
+  localparam int SLOT_BITS  = 4;
+  localparam int SLOT_RESET = 2;               // first skipped edge: the second after rst_n rises
+  localparam logic [1:0] SKIP_RESET = 2'd2;    // M = 16 in lock
 
   // FREQUENCY COUNT
   localparam int TICK_BITS = 10;               // both-edge count modulo 1024, more than any window holds
@@ -34,13 +38,17 @@ package beaclk_pkg;
   localparam int FTL_HOLD_CYCLES  = 16;
   localparam int TRACK_TIMEOUT    = 1024;      // cycles without lock before a new band search
   localparam int RAIL_CYCLES      = 64;
-  localparam int LOCK_BALANCE     = 8;
-  // Lock drops only at 61 of 64 decisions on one side. The last gear takes tens
-  // of decisions to remove what the 1/64 LSB gear leaves, and under the ring's
-  // own noise the slow tracking loop wanders by a ps for hundreds of cycles, so
-  // the decisions lean one way for a window at a time while the ring holds lock.
-  // A ring that slips is caught by the count test.
-  localparam int UNLOCK_BALANCE   = 56;
+  localparam int TRIM_RAIL_DECISIONS = 64;
+
+  // LOCK TEST
+  // Over 64 cycles at M = 4: 16 gap and 32 ordinary decisions.
+  localparam int GAP_WINDOW          = 16;
+  localparam int ORDINARY_WINDOW     = 32;
+  localparam int QUIET_CYCLES        = 64;     // cycles without a slip
+  localparam int GAP_LOCK_BALANCE    = 8;      // |early - late|
+  localparam int GAP_UNLOCK_ALIKE    = 15;
+  localparam int ORDINARY_LOCK_BALANCE   = 8;
+  localparam int ORDINARY_UNLOCK_BALANCE = 24;
   localparam int LOCK_COUNT_ERR   = 1;
   localparam int UNLOCK_COUNT_ERR = 2;
 
@@ -56,6 +64,7 @@ package beaclk_pkg;
   localparam logic [3:0] REG_FINE     = 4'd8;
   localparam logic [3:0] REG_TRIM_OVR = 4'd9;
   localparam logic [3:0] REG_TRIM     = 4'd10;
+  localparam logic [3:0] REG_SKIP     = 4'd11;
 
   // SEQUENCER STATES
   typedef enum logic [2:0] {
@@ -67,7 +76,7 @@ package beaclk_pkg;
   } state_t;
 
   // FTL GEARS
-  // step per decision of 1/4, 1/16 and 1/64 LSB, then 2^-k
+  // step per gap decision of 1/4, 1/16 and 1/64 LSB, then 2^-k
   typedef enum logic [1:0] {
     GEAR_QUARTER,
     GEAR_SIXTEENTH,

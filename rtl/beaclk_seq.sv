@@ -26,6 +26,7 @@ module beaclk_seq
   output logic       detect_run,
   output logic       lor_ack,
   output logic       cal_fail,
+  output logic       trim_fail,          // cal_fail from the strobe trim
   output logic       test_hold           // test presets drive the codes and injection
 );
 
@@ -39,6 +40,7 @@ module beaclk_seq
   logic [5:0] rail_count;
   logic       codes_valid;
   logic [2:0] settle;
+  logic       fail_trim;
 
   assign tracking  = state == ST_TRACK || state == ST_LOCKED;
   assign lor_event = lor && !lor_ack;
@@ -136,6 +138,15 @@ module beaclk_seq
       rail_count <= (tracking && !ftl_hold && at_rail && !to_track && !test_preset) ? rail_count + 6'd1 : '0;
     end
 
+  // FAILURE CAUSE
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      fail_trim <= 1'b0;
+    else if (to_fail)
+      fail_trim <= trim_rail;
+    else if (to_search || to_track || state == ST_IDLE)
+      fail_trim <= 1'b0;
+
   // OUTPUTS
   // The lock detector's count runs on from the search into tracking, so that
   // the count test of the gears holds from the first decision. Lock itself
@@ -146,11 +157,13 @@ module beaclk_seq
       detect_run <= 1'b0;
       lor_ack    <= 1'b0;
       cal_fail   <= 1'b0;
+      trim_fail  <= 1'b0;
     end else begin
       inj_run    <= tracking && !to_search && !to_fail;
       detect_run <= (tracking || state == ST_SEARCH) && !to_search && !to_fail && !lor_event;
       lor_ack    <= lor;
       cal_fail   <= state == ST_FAIL && !to_search && !to_track;
+      trim_fail  <= state == ST_FAIL && !to_search && !to_track && fail_trim;
     end
 
   // TEST PRESET HOLD

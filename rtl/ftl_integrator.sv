@@ -8,13 +8,13 @@ module ftl_integrator
   input  logic [ACC_BITS-1:0] load_value,
   input  gear_t               load_gear,
   input  logic                hold,
-  input  logic                valid,
+  input  logic                gap_valid,      // a gap decision
+  input  logic                pair_valid,     // a gap decision that differs from the ordinary one before it
   input  logic                early,
   input  logic                count_ok,       // clk_div count within one of target
   input  logic [3:0]          gain,
   input  logic                heavy,          // band in the upper half of the codes
-  input  logic                sparse,         // one decision in four while calibrating
-  input  logic                sparse_fine,    // calibration past its first trim gear
+  input  logic                long_period,    // M = 16, else 4
   output logic                settled,        // in the 1/64 LSB gear or later
   output logic [ACC_BITS-1:0] acc,
   output logic [ACC_BITS-1:0] acc_next        // value after this cycle, for the modulator's launch
@@ -24,10 +24,9 @@ module ftl_integrator
   localparam logic [ACC_BITS-1:0] ACC_FULL = '1;
 
   gear_t               gear;
-  logic [3:0]          gear_shift;
-  logic [3:0]          cal_shift;
   logic [3:0]          shift;
   logic [3:0]          track_shift;
+  logic [3:0]          period_shift;
   logic [ACC_BITS-1:0] step;
   logic [ACC_BITS:0]   raised;
   logic [ACC_BITS-1:0] next_up;
@@ -41,36 +40,41 @@ module ftl_integrator
   logic [1:0]          reversals;
   logic                reversal;
 
-  // Lock may assert from the 1/64 LSB gear on, whose limit cycle is a few
-  // hundredths of an LSB. The coarser gears swing by up to a whole LSB.
+  // Lock may assert from the 1/64 LSB gear on. The coarser gears swing by up
+  // to a whole LSB.
   assign settled = gear == GEAR_SIXTYFOURTH || gear == GEAR_TRACK;
 
   // STEP SIZE
-  // A fine LSB moves the ring about half as far in the heavy bands as in the light ones, so the
-  // tracking step doubles there, which keeps the loop gain and the slew over temperature alike.
-  assign track_shift = (gain > GAIN_MAX) ? GAIN_MAX : gain;
+  // GAIN sets the mean step per reference cycle, 2^-k LSB. A gap decision comes
+  // every M cycles and about half of them step, so the last gear steps
+  // 2^(log2(M) + 1 - k) LSB, and the bandwidth stays the same at both M. A fine
+  // LSB moves the ring about half as far in the heavy bands as in the light
+  // ones, so the tracking step doubles there.
+  assign track_shift  = (gain > GAIN_MAX) ? GAIN_MAX : gain;
+  assign period_shift = (long_period ? 4'd5 : 4'd3) + 4'(heavy);
 
   always_comb
     case (gear)
-      GEAR_QUARTER:     gear_shift = 4'd2;
-      GEAR_SIXTEENTH:   gear_shift = 4'd4;
-      GEAR_SIXTYFOURTH: gear_shift = 4'd6;
-      default:          gear_shift = (heavy && track_shift != '0) ? track_shift - 4'd1 : track_shift;
+      GEAR_QUARTER:     shift = 4'd2;
+      GEAR_SIXTEENTH:   shift = 4'd4;
+      GEAR_SIXTYFOURTH: shift = 4'd6;
+      default:          shift = (track_shift > period_shift) ? track_shift - period_shift : 4'd0;
     endcase
 
-  // While calibrating, the FTL sees one decision in four and steps four times
-  // as far on it, at most 1/16 LSB in the trim's first gear and 1/64 LSB after
-  // it, so that the trim moves the phase before injection no faster than the
-  // FTL follows, and the FTL's step leaves the trim within a code.
-  assign cal_shift = (gear_shift < (sparse_fine ? 4'd8 : 4'd6)) ? gear_shift : (sparse_fine ? 4'd8 : 4'd6);
-  assign shift     = sparse ? cal_shift - 4'(CAL_SKIP_SHIFT) : gear_shift;
   assign step = ONE_LSB >> shift;
 
   // SATURATING UPDATE
   assign raised    = {1'b0, acc} + {1'b0, step};
   assign next_up   = raised[ACC_BITS] ? ACC_FULL : raised[ACC_BITS-1:0];
   assign next_down = (acc < step) ? '0 : acc - step;
-  assign decide    = valid && !hold;
+  // The FTL steps on every gap decision in its 1/4 and 1/16 LSB gears, and from
+  // the 1/64 LSB gear on only on a gap decision that differs from the ordinary
+  // decision just before it. That pair carries the sign of the drift alone,
+  // whatever the trim's gear, so the tracking bandwidth does not depend on how
+  // fast the trim follows the locked phase. During acquisition the search
+  // residual can hold the locked phase beyond the trim's reach, where both
+  // decisions of a pair agree and carry the sign of the frequency error.
+  assign decide    = (settled ? pair_valid : gap_valid) && !hold;
 
   always_comb
     if (load)

@@ -6,6 +6,7 @@ module ftl_sampler (
   input  logic d_pol,            // buffered ph7 > ph2 at the strobe
   input  logic inj_en,
   output logic early,
+  output logic polarity,         // d_pol as sampled, which flips at every slip
   output logic valid
 );
 
@@ -41,5 +42,7 @@ module ftl_sampler (
       armed <= inj_en;
       valid <= armed & inj_en;
     end
+
+  assign polarity = pol_q;
 
 endmodule

@@ -1,136 +1,151 @@
-// Lock detection on detector balance and clk_div count over the last 64 cycles.
+// Lock detection on gap and ordinary decision balance, slips and the clk_div count.
 module lock_detect
   import beaclk_pkg::*;
 (
   input  logic                 clk,
   input  logic                 rst_n,
   input  logic                 run,
-  input  logic                 settled,        // FTL past its acquisition gears
-  input  logic                 valid,
+  input  logic                 settled,        // FTL and trim past their first gears
+  input  logic                 gap_valid,
+  input  logic                 ordinary_valid,
   input  logic                 early,
+  input  logic                 slip,
   input  logic [4:0]           ndiv,
   input  logic [TICK_BITS-1:0] ticks,
   output logic                 lock,
   output logic                 count_ok
 );
 
-  // The 64-cycle window slides in blocks of 8, so lock is tested every 8 cycles.
+  // The count window slides in blocks of 8, so the count is tested every 8 cycles.
   localparam int BLOCK  = 8;
   localparam int BLOCKS = 8;
-  localparam int WINDOW = BLOCK * BLOCKS;
 
-  logic [2:0]           cycle;
-  logic [3:0]           filled;
-  logic [3:0]           block_early;
-  logic [3:0]           block_late;
-  logic [3:0]           early_history [BLOCKS-1];
-  logic [3:0]           late_history  [BLOCKS-1];
-  logic [TICK_BITS-1:0] tick_history  [BLOCKS];
-  logic [3:0]           early_block;
-  logic [3:0]           late_block;
-  logic [6:0]           early_sum;
-  logic [6:0]           late_sum;
-  logic [6:0]           balance;
-  logic [TICK_BITS-1:0] count;
-  logic [TICK_BITS-1:0] target;
-  logic [TICK_BITS-1:0] count_error;
-  logic                 block_end;
-  logic                 full;
-  logic                 pass;
-  logic                 miss;
-  logic                 missed;
+  logic [2:0]                   cycle;
+  logic [3:0]                   filled;
+  logic [TICK_BITS-1:0]         tick_history [BLOCKS];
+  logic [TICK_BITS-1:0]         count;
+  logic [TICK_BITS-1:0]         target;
+  logic [TICK_BITS-1:0]         count_error;
+  logic                         block_end;
+  logic                         full;
+  logic [GAP_WINDOW-1:0]        gap_history;
+  logic [4:0]                   gap_seen;
+  logic [ORDINARY_WINDOW-1:0]   ordinary_history;
+  logic [5:0]                   ordinary_seen;
+  logic [6:0]                   quiet;
+  logic [4:0]                   gap_early;
+  logic [5:0]                   ordinary_early;
+  logic [5:0]                   gap_balance;
+  logic [6:0]                   ordinary_balance;
+  logic                         gap_alike;
+  logic                         pass;
+  logic                         miss;
 
-  assign block_end = run && cycle == 3'(BLOCK - 1);
-  assign full      = filled == 4'(BLOCKS - 1);
-
-  // WINDOW SUMS
-  // The block that ends in this cycle is added with its last decision.
-  assign early_block = block_early + 4'(valid && early);
-  assign late_block  = block_late + 4'(valid && !early);
+  // DECISION WINDOWS
+  // The last 16 gap and 32 ordinary decisions, and the cycles since the last slip.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      gap_history      <= '0;
+      gap_seen         <= '0;
+      ordinary_history <= '0;
+      ordinary_seen    <= '0;
+      quiet            <= '0;
+    end else if (!run) begin
+      gap_history      <= '0;
+      gap_seen         <= '0;
+      ordinary_history <= '0;
+      ordinary_seen    <= '0;
+      quiet            <= '0;
+    end else begin
+      if (gap_valid) begin
+        gap_history <= {gap_history[GAP_WINDOW-2:0], early};
+        if (gap_seen != 5'(GAP_WINDOW))
+          gap_seen <= gap_seen + 5'd1;
+      end
+      if (ordinary_valid) begin
+        ordinary_history <= {ordinary_history[ORDINARY_WINDOW-2:0], early};
+        if (ordinary_seen != 6'(ORDINARY_WINDOW))
+          ordinary_seen <= ordinary_seen + 6'd1;
+      end
+      if (slip)
+        quiet <= '0;
+      else if (quiet != 7'(QUIET_CYCLES))
+        quiet <= quiet + 7'd1;
+    end
 
   always_comb begin
-    early_sum = 7'(early_block);
-    late_sum  = 7'(late_block);
-    for (int i = 0; i < BLOCKS - 1; i++) begin
-      early_sum = early_sum + 7'(early_history[i]);
-      late_sum  = late_sum + 7'(late_history[i]);
-    end
+    gap_early = '0;
+    for (int i = 0; i < GAP_WINDOW; i++)
+      gap_early = gap_early + 5'(gap_history[i]);
+    ordinary_early = '0;
+    for (int i = 0; i < ORDINARY_WINDOW; i++)
+      ordinary_early = ordinary_early + 6'(ordinary_history[i]);
   end
 
-  assign balance     = (early_sum > late_sum) ? early_sum - late_sum : late_sum - early_sum;
+  // |early - late| of each window
+  assign gap_balance      = ({gap_early, 1'b0} > 6'(GAP_WINDOW)) ? {gap_early, 1'b0} - 6'(GAP_WINDOW)
+                                                                 : 6'(GAP_WINDOW) - {gap_early, 1'b0};
+  assign ordinary_balance = ({ordinary_early, 1'b0} > 7'(ORDINARY_WINDOW))
+                            ? {ordinary_early, 1'b0} - 7'(ORDINARY_WINDOW)
+                            : 7'(ORDINARY_WINDOW) - {ordinary_early, 1'b0};
+  assign gap_alike        = gap_seen == 5'(GAP_WINDOW)
+                            && (gap_early >= 5'(GAP_UNLOCK_ALIKE)
+                                || gap_early <= 5'(GAP_WINDOW - GAP_UNLOCK_ALIKE));
+
+  // COUNT
+  assign block_end   = run && cycle == 3'(BLOCK - 1);
+  assign full        = filled == 4'(BLOCKS - 1);
   assign count       = ticks - tick_history[BLOCKS-1];
   assign target      = TICK_BITS'({ndiv, 4'b0000});
   assign count_error = (count > target) ? count - target : target - count;
 
-  // The window runs on from the search, so lock also waits for 64 decisions in it.
-  assign pass = full && settled && early_sum + late_sum == 7'(WINDOW) && balance <= 7'(LOCK_BALANCE)
-                && count_error <= TICK_BITS'(LOCK_COUNT_ERR);
-  assign miss = balance > 7'(UNLOCK_BALANCE) || count_error > TICK_BITS'(UNLOCK_COUNT_ERR);
-
-  // BLOCKS
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      cycle       <= '0;
-      filled      <= '0;
-      block_early <= '0;
-      block_late  <= '0;
-      for (int i = 0; i < BLOCKS - 1; i++) begin
-        early_history[i] <= '0;
-        late_history[i]  <= '0;
-      end
+      cycle  <= '0;
+      filled <= '0;
       for (int i = 0; i < BLOCKS; i++)
         tick_history[i] <= '0;
     end else if (!run) begin
-      cycle       <= '0;
-      filled      <= '0;
-      block_early <= '0;
-      block_late  <= '0;
-      for (int i = 0; i < BLOCKS - 1; i++) begin
-        early_history[i] <= '0;
-        late_history[i]  <= '0;
-      end
+      cycle  <= '0;
+      filled <= '0;
       for (int i = 0; i < BLOCKS; i++)
         tick_history[i] <= ticks;
     end else begin
       cycle <= cycle + 3'd1;
       if (block_end) begin
-        block_early      <= '0;
-        block_late       <= '0;
-        early_history[0] <= early_block;
-        late_history[0]  <= late_block;
-        for (int i = 1; i < BLOCKS - 1; i++) begin
-          early_history[i] <= early_history[i-1];
-          late_history[i]  <= late_history[i-1];
-        end
         tick_history[0] <= ticks;
         for (int i = 1; i < BLOCKS; i++)
           tick_history[i] <= tick_history[i-1];
         if (!full)
           filled <= filled + 4'd1;
-      end else begin
-        block_early <= early_block;
-        block_late  <= late_block;
       end
     end
 
   // LOCK WITH HYSTERESIS
-  // Lock drops on two windows in a row that miss the wider limits.
+  // Lock is tested at the end of each count block. It drops at once on 15 of
+  // the last 16 gap decisions alike, on ordinary decisions outside their wider
+  // limit, or on a slip, and at a block end on a count more than two off.
+  assign pass = full && settled && quiet == 7'(QUIET_CYCLES)
+                && gap_seen == 5'(GAP_WINDOW) && gap_balance <= 6'(GAP_LOCK_BALANCE)
+                && ordinary_seen == 6'(ORDINARY_WINDOW) && ordinary_balance <= 7'(ORDINARY_LOCK_BALANCE)
+                && count_error <= TICK_BITS'(LOCK_COUNT_ERR);
+  assign miss = gap_alike || slip
+                || (ordinary_seen == 6'(ORDINARY_WINDOW) && ordinary_balance > 7'(ORDINARY_UNLOCK_BALANCE));
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       lock     <= 1'b0;
-      missed   <= 1'b0;
       count_ok <= 1'b0;
     end else if (!run) begin
       lock     <= 1'b0;
-      missed   <= 1'b0;
       count_ok <= 1'b0;
-    end else if (block_end) begin
-      count_ok <= full && count_error <= TICK_BITS'(LOCK_COUNT_ERR);
-      missed   <= miss;
-      if (!lock && pass)
-        lock <= 1'b1;
-      else if (lock && miss && missed)
+    end else begin
+      if (block_end)
+        count_ok <= full && count_error <= TICK_BITS'(LOCK_COUNT_ERR);
+      if (lock && (miss || (block_end && count_error > TICK_BITS'(UNLOCK_COUNT_ERR))))
         lock <= 1'b0;
+      else if (!lock && block_end && pass)
+        lock <= 1'b1;
     end
 
 endmodule

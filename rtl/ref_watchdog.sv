@@ -17,6 +17,7 @@ module ref_watchdog (
   logic [4:0] overdue_limit;
   logic [4:0] lor_limit;
   logic       overdue;
+  logic       seen;
 
   sync_bit u_toggle (.clk(clk_div), .rst_n(rst_n), .d(ref_toggle), .q(toggle_sync));
   sync_bit u_ack    (.clk(clk_div), .rst_n(rst_n), .d(ack), .q(ack_sync));
@@ -30,19 +31,23 @@ module ref_watchdog (
   assign lor_limit     = 5'(ndiv_half) - 5'd1;
 
   // CYCLES SINCE THE LAST EDGE
+  // An edge is overdue only once one has been seen since reset. The two resets
+  // are released on different clocks, and the first toggle can be missed.
   always_ff @(posedge clk_div or negedge rst_n)
     if (!rst_n) begin
       toggle_last <= 1'b0;
       since       <= '0;
+      seen        <= 1'b0;
     end else begin
       toggle_last <= toggle_sync;
-      if (toggle_sync != toggle_last)
+      if (toggle_sync != toggle_last) begin
         since <= '0;
-      else if (since != '1)
+        seen  <= 1'b1;
+      end else if (since != '1)
         since <= since + 5'd1;
     end
 
-  assign overdue = since >= overdue_limit;
+  assign overdue = seen && since >= overdue_limit;
   assign lor_set = since >= lor_limit && !ack_sync;
 
   // FLAG AND INJECTION BLOCK

@@ -29,11 +29,15 @@ constexpr double BETA_EARLY = 0.60;
 constexpr double BETA_LATE = 0.32;
 
 // STROBE TRIM
-// The detector's balance against the injection's neutral point is set per
-// case. One trim code moves it by about 1.67 ps (inject bench at tt, -40 C).
-constexpr int TRIM_MID = 32;
+// The detector's balance against the injection's neutral point, at the trim's
+// reset code, is set per case. One trim code moves it by about 0.74 ps (0.71
+// to 0.77 ps measured on the inject bench). The untrimmed balance of the
+// present strobe is +13 to +20 ps at the reset code, and within about 10 ps
+// either way once the strobe is recentred.
 constexpr int TRIM_TOP = 63;
-constexpr double TRIM_STEP = 1.67e-12;
+constexpr double TRIM_STEP = 0.74e-12;
+const std::vector<double> RESET_BALANCES = {13e-12, 20e-12, -10e-12, 10e-12};
+constexpr double TRIM_RESIDUAL_LIMIT = 1e-12;
 
 // NOISE ESTIMATES
 // Ring phase wander in a reference period and detector input noise, rms, both
@@ -62,7 +66,9 @@ constexpr int BAND = 7;
 constexpr int FINE = 8;
 constexpr int TRIM_OVR = 9;
 constexpr int TRIM = 10;
+constexpr int SKIP = 11;
 constexpr int ST_SEARCH = 1;           // STATUS.state of the searches
+constexpr int ST_TRACK = 2;
 
 struct Ring {
     double f_top = 6e9;            // band 0 at fine 64
@@ -72,11 +78,12 @@ struct Ring {
     double beta_late = BETA_LATE;
     bool falling_lock = false;     // lock on the ph0-falling crossing
     bool detector_inverted = false;
-    double strobe_offset = 0;      // balance at the mid trim code, positive calls a late ring early
+    double strobe_offset = 0;      // balance at the reset trim code, positive calls a late ring early
     double trim_step = TRIM_STEP;
+    int trim_reset = 38;           // read from the logic in reset
 
     // Balance against the neutral point at a trim code, in seconds.
-    double balance(int trim) const { return strobe_offset + (trim - TRIM_MID) * trim_step; }
+    double balance(int trim) const { return strobe_offset + (trim - trim_reset) * trim_step; }
 
     double frequency(int band, int fine) const {
         return f_top / std::pow(1.0 + band_step, band) * (1.0 - fine_lsb * (fine - 64));
@@ -106,6 +113,7 @@ struct Cycle {
     int state;                     // STATUS.state
     double error;                  // ring phase at the injection, cycles, positive early
     double theta;
+    long edge;                     // rising clk_ref edges since rst_n rose
 };
 
 struct Write {
@@ -150,8 +158,8 @@ class Bench {
         ref_next_ = 1e-9;
         frequency_ = ring_.frequency(dut_->band, dut_->fine);
         run_for(3 * T_REF);
-        dut_->rst_n = 1;
-        dut_->eval();
+        ring_.trim_reset = dut_->trim;
+        release_reset();
         release_ = time_;
         if (n != 16) {
             // after the reset synchroniser has released the registers
@@ -165,6 +173,18 @@ class Bench {
     double time() const { return time_; }
     double release() const { return release_; }
     void set_n(int n) { n_ = n; }
+
+    void release_reset() {
+        dut_->rst_n = 1;
+        dut_->eval();
+        edges_ = 0;
+    }
+
+    // Rising clk_ref edges since rst_n rose.
+    long edges() const { return edges_; }
+
+    // Detector decisions taken from a script of the edge count instead of the ring.
+    void script(const std::function<bool(long)> &decide) { script_ = decide; }
 
     void write(int address, int data) { writes_.push_back({address, data}); }
 
@@ -270,13 +290,18 @@ class Bench {
             dut_->clk_ref = 1;
             settle();
             dut_->reg_we = 0;
+            ++edges_;
+            if (script_) early = script_(edges_);
+            // The polarity detector reads the ring a quarter period away, so its bit
+            // flips whenever the phase error passes a quarter period, at every slip.
             bool called = early != ring_.detector_inverted;
-            dut_->d_pol = ring_.falling_lock ? 0 : 1;
-            dut_->d_main = ring_.falling_lock ? !called : called;
+            bool polarity = (std::fabs(error) < 0.25) != ring_.falling_lock;
+            dut_->d_pol = polarity;
+            dut_->d_main = polarity ? called : !called;
             settle();
             int state = (read(STATUS) >> 4) & 7;
             trace_.push_back({time_, dut_->band, dut_->fine, dut_->trim, (bool)dut_->inj_en, injected, (bool)dut_->lock,
-                              (bool)dut_->lor, (bool)dut_->cal_fail, (bool)dut_->out_en, state, error, theta_});
+                              (bool)dut_->lor, (bool)dut_->cal_fail, (bool)dut_->out_en, state, error, theta_, edges_});
             last_rise_ = time_;
             ref_next_ = time_ + T_REF / 2;
         } else {
@@ -314,6 +339,8 @@ class Bench {
     int gap_periods_ = 0;
     double gap_phase_ = 0;
     long mod_index_ = 0;
+    long edges_ = 0;
+    std::function<bool(long)> script_;
     int n_;
     std::deque<Write> writes_;
     std::vector<Cycle> trace_;
@@ -469,11 +496,11 @@ void ftl_start(const std::string &name, double offset, double lsb) {
     dut.test_frac = fraction;
     dut.test_gear = 0;
     dut.test_gain = 9;
-    dut.test_trim = TRIM_MID;
+    dut.test_trim = bench.ring().trim_reset;
     dut.test_out_en = 0;
     dut.eval();
     bench.run_for(3 * T_REF);
-    dut.rst_n = 1;
+    bench.release_reset();
     double start = bench.time();
     bench.run_for(6e-6);
     double locked = lock_time(bench, start);
@@ -772,11 +799,42 @@ void register_controls() {
           format("band %.0f and fine %.0f with overrides, BAND reads %.0f after", band, fine, bench.read(BAND)));
 }
 
-// Offset calibration from reset with the detector's balance off the neutral
-// point: lock held on target, and the trim within one code of the code nearest
-// the neutral point, with a spread of at most one code once settled. The lock
-// time is printed, since the calibration lengthens it with the offset.
-void offset_calibration(const std::string &name, int n, int band, double offset) {
+// Skipped edges in a stretch of the trace, as edge counts, and the largest and
+// smallest spacing between them.
+std::vector<long> skipped_edges(const Bench &bench, double from, double to) {
+    std::vector<long> skipped;
+    for (const Cycle &cycle : bench.trace())
+        if (cycle.time >= from && cycle.time < to && !cycle.injected) skipped.push_back(cycle.edge);
+    return skipped;
+}
+
+bool evenly_spaced(const std::vector<long> &skipped, long period) {
+    if (skipped.size() < 3) return false;
+    for (size_t i = 1; i < skipped.size(); ++i)
+        if (skipped[i] - skipped[i - 1] != period) return false;
+    return true;
+}
+
+// Mean balance of the strobe over the trim codes of a stretch of the trace, in seconds.
+double trim_residual(const Bench &bench, double from, int &low, int &high) {
+    double sum = 0;
+    int count = 0;
+    low = TRIM_TOP;
+    high = 0;
+    for (const Cycle &cycle : bench.trace())
+        if (cycle.time >= from) {
+            sum += bench.ring().balance(cycle.trim);
+            ++count;
+            low = std::min(low, cycle.trim);
+            high = std::max(high, cycle.trim);
+        }
+    return count ? sum / count : 1.0;
+}
+
+// Trim calibration from reset with the detector's balance off the neutral
+// point at the reset code: lock within the limit and held, and the trim's mean
+// residual within 1 ps over the last 2 us.
+void trim_calibration(const std::string &name, int n, int band, double offset) {
     Ring ring = ring_at(n, band, 0.2);
     ring.strobe_offset = offset;
     Bench bench(ring, n);
@@ -785,52 +843,44 @@ void offset_calibration(const std::string &name, int n, int band, double offset)
     double taken = locked - bench.release();
     std::string detail;
     bool held = locked > 0 && holds_lock(bench, locked + 2 * T_REF, detail);
-    int last = bench.trace().back().trim;
-    int low = TRIM_TOP;
+    int low = 0;
     int high = 0;
-    for (const Cycle &cycle : bench.trace())
-        if (cycle.time > bench.time() - 2e-6) {
-            low = std::min(low, cycle.trim);
-            high = std::max(high, cycle.trim);
-        }
-    int nearest = (int)std::lround(TRIM_MID - offset / ring.trim_step);
-    double residual = ring.balance(last);
-    bool settled = (bench.read(STATUS) & 0x80) != 0;
-    check(name, locked > 0 && held && std::abs(last - nearest) <= 1 && high - low <= 1 && settled &&
-                    bench.read(TRIM) == last,
+    double residual = trim_residual(bench, bench.time() - 2e-6, low, high);
+    int nearest = (int)std::lround(bench.ring().trim_reset - offset / ring.trim_step);
+    check(name, locked > 0 && taken <= LOCK_TIME_LIMIT && held && std::fabs(residual) <= TRIM_RESIDUAL_LIMIT &&
+                    bench.read(TRIM) == bench.trace().back().trim,
           (locked > 0 ? format("lock %.3f us after reset; ", taken * 1e6) : std::string("no lock; ")) + detail +
-              format("; trim %.0f against %.0f nearest, leaves %.2f ps, codes %.0f", last, nearest, residual * 1e12,
-                     low) +
-              format(" to %.0f in the last 2 us", high));
+              format("; trim %.0f to %.0f in the last 2 us against %.0f nearest, mean residual %.2f ps", low, high,
+                     nearest, residual * 1e12));
     if (locked > 0) std::printf("%s_time_us = %.3f\n", name.c_str(), taken * 1e6);
     std::printf("%s_residual_ps = %.3f\n", name.c_str(), residual * 1e12);
 }
 
-// In the offset-tracking mode the trim follows a step of the balance in lock.
+// The trim follows a step of the balance in lock, as a temperature change would give.
 void offset_tracking(double offset, double step) {
     Ring ring = ring_at(16, 13, 0.2);
     ring.strobe_offset = offset;
     Bench bench(ring);
-    bench.run_for(3 * T_REF);
-    bench.write(CTRL, 0x09);
     bool locked = bench.run_to([](const Cycle &cycle) { return cycle.lock; }, 7e-6);
     bench.run_for(1e-6);
     bench.move_strobe(step);
     bench.run_for(8e-6);
-    int last = bench.trace().back().trim;
-    double residual = bench.ring().balance(last);
+    int low = 0;
+    int high = 0;
+    double residual = trim_residual(bench, bench.time() - 2e-6, low, high);
     std::string detail;
     bool held = locked && holds_lock(bench, bench.time() - 2e-6, detail);
-    check("offset_tracking_step", locked && held && std::fabs(residual) <= bench.ring().trim_step,
+    check("offset_tracking_step", locked && held && std::fabs(residual) <= TRIM_RESIDUAL_LIMIT,
           (locked ? std::string("") : std::string("no lock; ")) + detail +
-              format("; trim %.0f leaves %.2f ps after a %.1f ps step", last, residual * 1e12, step * 1e12));
+              format("; trim %.0f to %.0f leaves %.2f ps after a %.1f ps step", low, high, residual * 1e12,
+                     step * 1e12));
 }
 
-// A balance beyond the trim range: cal_fail, gate closed, no lock, trim on its rail.
-void offset_beyond_trim(const std::string &name, double offset, double trim_step) {
+// A balance beyond the trim range: cal_fail with its own STATUS bit, gate
+// closed, no lock, trim on its rail.
+void offset_beyond_trim(const std::string &name, double offset) {
     Ring ring = ring_at(16, 13, 0.2);
     ring.strobe_offset = offset;
-    ring.trim_step = trim_step;
     Bench bench(ring);
     bool failed = bench.run_to([](const Cycle &cycle) { return cycle.cal_fail; }, 9e-6);
     bench.run_for(2e-6);
@@ -843,13 +893,28 @@ void offset_beyond_trim(const std::string &name, double offset, double trim_step
     int trim = bench.trace().back().trim;
     bool rail = offset > 0 ? trim == 0 : trim == TRIM_TOP;
     int status = bench.read(STATUS);
-    check(name, failed && !lock && !gate && rail && (status & 0x04) && bench.trace().back().cal_fail,
-          format("cal_fail %.0f, lock seen %.0f, gate opened %.0f, trim %.0f", failed, lock, gate, trim));
+    check(name, failed && !lock && !gate && rail && (status & 0x04) && (status & 0x80) && bench.trace().back().cal_fail,
+          format("cal_fail %.0f, lock seen %.0f, gate opened %.0f, trim %.0f", failed, lock, gate, trim) +
+              format(", STATUS cal_fail %.0f and trim %.0f", (status >> 2) & 1, (status >> 7) & 1));
 }
 
-// The trim override reaches the code and reads back, and the calibration stays off under it.
+// cal_fail from the band search leaves the trim's STATUS bit low.
+void trim_bit_only_for_trim() {
+    Ring ring;
+    ring.f_top = 16 * F_REF * 0.80;
+    Bench bench(ring);
+    bool failed = bench.run_to([](const Cycle &cycle) { return cycle.cal_fail; }, 8e-6);
+    bench.run_for(10 * T_REF);
+    int status = bench.read(STATUS);
+    check("status_trim_bit_low_on_band_fail", failed && (status & 0x04) && !(status & 0x80),
+          format("cal_fail %.0f, STATUS %.0f", failed, status));
+}
+
+// The trim override reaches the code and reads back, the trim loop holds under
+// it, and the skip pattern runs on.
 void trim_override() {
     Ring ring = ring_at(16, 13, 0.1);
+    ring.strobe_offset = -2 * ring.trim_step;   // code 40 balanced
     Bench bench(ring);
     bench.run_for(3 * T_REF);
     bench.write(TRIM_OVR, 0x80 | 40);
@@ -857,19 +922,128 @@ void trim_override() {
     int forced = bench.dut().trim;
     int readback = bench.read(TRIM_OVR);
     int live = bench.read(TRIM);
-    bool skipped = false;
-    bool locked = false;
-    const auto &trace = bench.trace();
-    for (size_t i = 1; i + 1 < trace.size(); ++i) {
-        skipped = skipped || (trace[i - 1].inj_en && !trace[i].inj_en && trace[i + 1].inj_en);
-        locked = locked || trace[i].lock;
-    }
+    bool constant = true;
+    for (const Cycle &cycle : bench.trace())
+        if (cycle.time > bench.release() + 10 * T_REF) constant = constant && cycle.trim == 40;
+    auto skipped = skipped_edges(bench, bench.time() - 1e-6, bench.time());
     bench.write(TRIM_OVR, 0);
     bench.run_for(4 * T_REF);
-    check("register_trim_override", forced == 40 && live == 40 && readback == (0x80 | 40) && !skipped && locked,
-          format("trim %.0f, TRIM reads %.0f, TRIM_OVR reads %.0f, injection skipped %.0f", forced, live,
-                 readback, skipped) +
-              format(", lock %.0f", locked));
+    check("register_trim_override", forced == 40 && live == 40 && readback == (0x80 | 40) && constant &&
+                                        evenly_spaced(skipped, 16),
+          format("trim %.0f, TRIM reads %.0f, TRIM_OVR reads %.0f, held %.0f", forced, live, readback, constant) +
+              format(", %.0f edges skipped in the last us", skipped.size()));
+}
+
+// The skip pattern: one edge in four until lock, one in sixteen in lock, and
+// one in four again after SKIP selects M = 4.
+void skip_periods() {
+    Ring ring = ring_at(16, 13, 0.2);
+    ring.strobe_offset = 13e-12;
+    Bench bench(ring);
+    bool locked = bench.run_to([](const Cycle &cycle) { return cycle.lock; }, 7e-6);
+    double at = bench.time();
+    bench.run_for(2e-6);
+    double tracking = at;
+    for (const Cycle &cycle : bench.trace())
+        if (cycle.time > bench.release() && cycle.state == ST_TRACK) {
+            tracking = cycle.time;
+            break;
+        }
+    auto before = skipped_edges(bench, tracking + 4 * T_REF, at - 8 * T_REF);
+    auto during = skipped_edges(bench, at + 20 * T_REF, bench.time());
+    bench.write(SKIP, 1);
+    bench.run_for(20 * T_REF);
+    double from = bench.time();
+    bench.run_for(1e-6);
+    auto after = skipped_edges(bench, from, bench.time());
+    std::string detail;
+    bool held = locked && holds_lock(bench, at + 2 * T_REF, detail);
+    check("skip_period_4_until_lock", locked && evenly_spaced(before, 4),
+          format("%.0f edges skipped in the us before lock", before.size()));
+    check("skip_period_16_in_lock", locked && evenly_spaced(during, 16),
+          format("%.0f edges skipped in 2 us of lock", during.size()));
+    check("skip_register_selects_4", locked && evenly_spaced(after, 4) && bench.read(SKIP) == 1 && held,
+          format("%.0f edges skipped in 1 us, SKIP reads %.0f; ", after.size(), bench.read(SKIP)) + detail);
+    bench.write(SKIP, 3);
+    bench.run_for(4 * T_REF);
+    check("skip_register_refuses_3", bench.read(SKIP) == 1 && (bench.read(STATUS) & 0x08),
+          format("SKIP reads %.0f, cfg_err %.0f", bench.read(SKIP), (bench.read(STATUS) >> 3) & 1));
+}
+
+// Lock held over 20 us at M = 16, with no drop.
+void lock_held_long() {
+    Ring ring = ring_at(16, 13, -0.2);
+    ring.strobe_offset = 20e-12;
+    Bench bench(ring);
+    bool locked = bench.run_to([](const Cycle &cycle) { return cycle.lock; }, 7e-6);
+    double from = bench.time() + 2 * T_REF;
+    bench.run_for(20e-6);
+    std::string detail;
+    bool held = locked && holds_lock(bench, from, detail);
+    int low = 0;
+    int high = 0;
+    double residual = trim_residual(bench, bench.time() - 2e-6, low, high);
+    check("lock_held_20us_m16", held && std::fabs(residual) <= TRIM_RESIDUAL_LIMIT,
+          (locked ? detail : std::string("no lock")) + format("; trim residual %.2f ps", residual * 1e12));
+}
+
+// In test mode, with decisions from a script, a gap decision that differs from
+// the ordinary decision before it steps the fine code the right way, and one
+// that agrees with it does not. The skipped edges are the 2nd, 6th, 10th and
+// so on after rst_n rises, and the gap decisions those of the edges after them.
+void gap_decision(const std::string &name, bool gap_early, bool ordinary_early, int expected) {
+    Ring ring = ring_at(16, 13, 0.0);
+    Bench bench(ring);
+    Vbeaclk_ctrl &dut = bench.dut();
+    dut.rst_n = 0;
+    dut.test_preset = 1;
+    dut.test_band = 13;
+    dut.test_fine = 64;
+    dut.test_frac = 16;
+    dut.test_gear = 3;
+    dut.test_gain = 3;             // one LSB a step at M = 4
+    dut.test_trim = bench.ring().trim_reset;
+    dut.test_out_en = 0;
+    dut.eval();
+    bench.run_for(3 * T_REF);
+    bench.script([gap_early, ordinary_early](long edge) { return edge % 4 == 3 ? gap_early : ordinary_early; });
+    bench.release_reset();
+    double start = bench.time();
+    bench.run_for(12 * T_REF);
+    int first = bench.read(FINE);
+    bench.run_for(16 * T_REF);
+    int moved = bench.read(FINE) - first;
+    auto skipped = skipped_edges(bench, start, bench.time());
+    bool phase = skipped.size() >= 6 && skipped.front() == 2 && evenly_spaced(skipped, 4);
+    std::string edges;
+    for (long edge : skipped) edges += format(" %.0f", edge);
+    check(name, moved == expected && phase,
+          format("FINE moved %.0f in 16 cycles (%.0f expected), skipped edges", moved, expected) + edges);
+}
+
+// CTRL.ftl_freeze holds both the fine code and the trim, and tracking resumes after it.
+void ftl_freeze() {
+    Ring ring = ring_at(16, 13, 0.1);
+    ring.strobe_offset = 13e-12;
+    Bench bench(ring);
+    bool locked = bench.run_to([](const Cycle &cycle) { return cycle.lock; }, 7e-6);
+    bench.run_for(50 * T_REF);
+    bench.write(CTRL, 0x05);
+    bench.run_for(4 * T_REF);
+    int fine = bench.read(FINE);
+    int trim = bench.read(TRIM);
+    bench.move_strobe(3e-12);      // would move the trim if it ran
+    bool constant = true;
+    for (int i = 0; i < 200; ++i) {
+        bench.run_for(T_REF);
+        constant = constant && bench.read(FINE) == fine && bench.read(TRIM) == trim;
+    }
+    bench.write(CTRL, 0x01);
+    bench.run_for(2e-6);
+    bool resumed = bench.read(TRIM) != trim;
+    check("register_ftl_freeze_holds_both", locked && constant && resumed,
+          format("FINE %.0f and TRIM %.0f held for 200 cycles %.0f, trim moved after release %.0f", fine, trim,
+                 constant, resumed));
 }
 
 }  // namespace
@@ -921,15 +1095,28 @@ int main(int argc, char **argv) {
     calibration_fails("cal_fail_target_below_every_band", 16 * F_REF * 3.0);
     fine_rail();
 
-    // STROBE OFFSET CALIBRATION
-    offset_calibration("offset_cal_plus_13ps_n16", 16, 13, 13e-12);
-    offset_calibration("offset_cal_minus_20ps_n16", 16, 13, -20e-12);
-    offset_calibration("offset_cal_plus_13ps_n14", 14, 9, 13e-12);
-    offset_calibration("offset_cal_minus_20ps_n18", 18, 17, -20e-12);
+    // STROBE TRIM
+    for (double balance : RESET_BALANCES) {
+        std::string sign = balance < 0 ? "minus" : "plus";
+        std::string ps = format("%.0fps", std::fabs(balance) * 1e12);
+        trim_calibration("trim_" + sign + "_" + ps + "_n16", 16, 13, balance);
+        trim_calibration("trim_" + sign + "_" + ps + "_n14", 14, 9, balance);
+        trim_calibration("trim_" + sign + "_" + ps + "_n18", 18, 17, balance);
+    }
     offset_tracking(13e-12, -6e-12);
     trim_override();
-    offset_beyond_trim("cal_fail_offset_above_trim_range", 45e-12, 0.5e-12);
-    offset_beyond_trim("cal_fail_offset_below_trim_range", -45e-12, 0.5e-12);
+    offset_beyond_trim("cal_fail_offset_above_trim_range", 45e-12);
+    offset_beyond_trim("cal_fail_offset_below_trim_range", -45e-12);
+    trim_bit_only_for_trim();
+
+    // SKIP PATTERN AND GAP DECISIONS
+    skip_periods();
+    lock_held_long();
+    gap_decision("gap_early_steps_fine_up", true, false, 4);
+    gap_decision("gap_late_steps_fine_down", false, true, -4);
+    gap_decision("gap_like_ordinary_early_holds", true, true, 0);
+    gap_decision("gap_like_ordinary_late_holds", false, false, 0);
+    ftl_freeze();
 
     // INVERTED DETECTOR SIGN
     inverted_detector("inverted_detector_n16_no_lock", 16);
