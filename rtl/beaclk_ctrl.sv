@@ -79,6 +79,7 @@ module beaclk_ctrl
   logic                 valid;
   logic                 count_ok;
   logic                 settled;
+  logic                 ftl_tracking;
   logic                 loops_run;
   logic                 long_wanted;
   logic                 long_period;
@@ -269,6 +270,7 @@ module beaclk_ctrl
     .heavy       (band[4]),
     .long_period (long_period),
     .settled     (settled),
+    .tracking    (ftl_tracking),
     .acc         (acc),
     .acc_next    (acc_next)
   );
@@ -289,6 +291,7 @@ module beaclk_ctrl
     .clk_ref   (clk_ref),
     .rst_ref_n (rst_ref_n),
     .value     (mod_value),
+    .dither_en (inj_run && !(fine_ovr_en && !test_preset)),
     .clk_mod   (clk_mod),
     .rst_mod_n (rst_mod_n),
     .fine      (fine_run)
@@ -327,8 +330,9 @@ module beaclk_ctrl
     .clk            (clk_ref),
     .rst_n          (rst_ref_n),
     .run            (detect_run),
-    .settled        (settled && (trim_fine || (trim_ovr_en && !test_preset))),
+    .settled        (ftl_tracking && (trim_fine || (trim_ovr_en && !test_preset))),
     .gap_valid      (gap_valid),
+    .step_valid     (pair_valid && loops_run),
     .ordinary_valid (ordinary_valid),
     .early          (early),
     .slip           (slip),

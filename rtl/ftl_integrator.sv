@@ -16,6 +16,7 @@ module ftl_integrator
   input  logic                heavy,          // band in the upper half of the codes
   input  logic                long_period,    // M = 16, else 4
   output logic                settled,        // in the 1/64 LSB gear or later
+  output logic                tracking,       // in the last gear
   output logic [ACC_BITS-1:0] acc,
   output logic [ACC_BITS-1:0] acc_next        // value after this cycle, for the modulator's launch
 );
@@ -32,6 +33,7 @@ module ftl_integrator
   logic [ACC_BITS-1:0] next_up;
   logic [ACC_BITS-1:0] next_down;
   logic                decide;
+  logic                counted;
   logic                last_early;
   logic                last_valid;
   logic                held;
@@ -40,9 +42,11 @@ module ftl_integrator
   logic [1:0]          reversals;
   logic                reversal;
 
-  // Lock may assert from the 1/64 LSB gear on. The coarser gears swing by up
-  // to a whole LSB.
-  assign settled = gear == GEAR_SIXTYFOURTH || gear == GEAR_TRACK;
+  // Lock may assert in the last gear only. The 1/64 LSB gear steps a sixteenth
+  // as often per cycle at M = 16 as the last gear, too slowly to take out what
+  // it leaves before the gap decisions lean far enough to drop lock.
+  assign settled  = gear == GEAR_SIXTYFOURTH || gear == GEAR_TRACK;
+  assign tracking = gear == GEAR_TRACK;
 
   // STEP SIZE
   // GAIN sets the mean step per reference cycle, 2^-k LSB. A gap decision comes
@@ -91,11 +95,13 @@ module ftl_integrator
       acc <= acc_next;
 
   // GEAR SHIFT
-  // A reversal is a new sign held for two decisions, so that a single
-  // decision flipped by noise does not count. Reversals only count while the
-  // clk_div count is on target, because a ring that slips past the lock range
-  // also reverses and would leave the first gear too early.
-  assign held     = decide && last_valid && early == last_early;
+  // Reversals are counted on every gap decision, also where the FTL steps
+  // only on pairs. A reversal is a new sign held for two decisions, so that a
+  // single decision flipped by noise does not count. Reversals only count
+  // while the clk_div count is on target, because a ring that slips past the
+  // lock range also reverses and would leave the first gear too early.
+  assign counted  = gap_valid && !hold;
+  assign held     = counted && last_valid && early == last_early;
   assign reversal = held && sign_valid && early != sign && count_ok;
 
   always_ff @(posedge clk or negedge rst_n)
@@ -112,7 +118,7 @@ module ftl_integrator
       last_valid <= 1'b0;
       sign_valid <= 1'b0;
     end else begin
-      if (decide) begin
+      if (counted) begin
         last_early <= early;
         last_valid <= 1'b1;
       end

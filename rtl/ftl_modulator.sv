@@ -5,12 +5,16 @@ module ftl_modulator
   input  logic                clk_ref,
   input  logic                rst_ref_n,
   input  logic [ACC_BITS-1:0] value,
+  input  logic                dither_en,      // tracking, not a search or override code
   input  logic                clk_mod,
   input  logic                rst_mod_n,
   output logic [INT_BITS-1:0] fine
 );
 
   logic [1:0]          slot;
+  logic [14:0]         lfsr;
+  logic [ACC_BITS:0]   dithered;
+  logic [ACC_BITS-1:0] launch;
   logic                request;
   logic [ACC_BITS-1:0] held;
   logic                request_sync;
@@ -20,6 +24,24 @@ module ftl_modulator
   logic [FRAC_BITS-1:0] residue;
   logic [FRAC_BITS:0]  sum;
   logic [INT_BITS:0]   code;
+
+  // DITHER
+  // The FTL's steps leave the value on a grid of 1/64 LSB, where the
+  // modulator's pattern repeats every 64 clk_mod cycles, exactly one skip
+  // pattern at M = 16 and N = 16. The pattern then meets every free-running
+  // gap at the same place, and its quantisation error of up to 1.5 ps reads as
+  // a steady drift. A random offset below 1/64 LSB, new at every launch, moves
+  // the pattern from one skip pattern to the next.
+  assign dithered = {1'b0, value} + {{(ACC_BITS - 5){1'b0}}, lfsr[5:0]};
+  always_comb
+    if (!dither_en)
+      launch = value;
+    else if (dithered < (ACC_BITS + 1)'(32))
+      launch = '0;
+    else if (dithered - (ACC_BITS + 1)'(32) > {1'b0, {ACC_BITS{1'b1}}})
+      launch = '1;
+    else
+      launch = ACC_BITS'(dithered - (ACC_BITS + 1)'(32));
 
   // LAUNCH ON CLK_REF
   // The value is launched on every third reference cycle and held for three.
@@ -31,11 +53,13 @@ module ftl_modulator
       slot    <= 2'd0;
       request <= 1'b0;
       held    <= {FINE_RESET, {FRAC_BITS{1'b0}}};
+      lfsr    <= 15'h5a5a;
     end else begin
       slot <= (slot == 2'd2) ? 2'd0 : slot + 2'd1;
       if (slot == 2'd2) begin
-        held    <= value;
+        held    <= launch;
         request <= ~request;
+        lfsr    <= {lfsr[13:0], lfsr[14] ^ lfsr[13]};
       end
     end
 

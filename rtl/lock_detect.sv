@@ -7,6 +7,7 @@ module lock_detect
   input  logic                 run,
   input  logic                 settled,        // FTL and trim past their first gears
   input  logic                 gap_valid,
+  input  logic                 step_valid,     // a gap decision that the FTL steps on
   input  logic                 ordinary_valid,
   input  logic                 early,
   input  logic                 slip,
@@ -30,6 +31,9 @@ module lock_detect
   logic                         full;
   logic [GAP_WINDOW-1:0]        gap_history;
   logic [4:0]                   gap_seen;
+  logic [GAP_WINDOW-1:0]        step_history;
+  logic [4:0]                   step_seen;
+  logic [4:0]                   step_early;
   logic [ORDINARY_WINDOW-1:0]   ordinary_history;
   logic [5:0]                   ordinary_seen;
   logic [6:0]                   quiet;
@@ -42,17 +46,22 @@ module lock_detect
   logic                         miss;
 
   // DECISION WINDOWS
-  // The last 16 gap and 32 ordinary decisions, and the cycles since the last slip.
+  // The last 16 gap decisions, the last 16 that the FTL stepped on, the last
+  // 32 ordinary decisions, and the cycles since the last slip.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       gap_history      <= '0;
       gap_seen         <= '0;
+      step_history     <= '0;
+      step_seen        <= '0;
       ordinary_history <= '0;
       ordinary_seen    <= '0;
       quiet            <= '0;
     end else if (!run) begin
       gap_history      <= '0;
       gap_seen         <= '0;
+      step_history     <= '0;
+      step_seen        <= '0;
       ordinary_history <= '0;
       ordinary_seen    <= '0;
       quiet            <= '0;
@@ -61,6 +70,11 @@ module lock_detect
         gap_history <= {gap_history[GAP_WINDOW-2:0], early};
         if (gap_seen != 5'(GAP_WINDOW))
           gap_seen <= gap_seen + 5'd1;
+      end
+      if (step_valid) begin
+        step_history <= {step_history[GAP_WINDOW-2:0], early};
+        if (step_seen != 5'(GAP_WINDOW))
+          step_seen <= step_seen + 5'd1;
       end
       if (ordinary_valid) begin
         ordinary_history <= {ordinary_history[ORDINARY_WINDOW-2:0], early};
@@ -74,9 +88,12 @@ module lock_detect
     end
 
   always_comb begin
-    gap_early = '0;
-    for (int i = 0; i < GAP_WINDOW; i++)
-      gap_early = gap_early + 5'(gap_history[i]);
+    gap_early  = '0;
+    step_early = '0;
+    for (int i = 0; i < GAP_WINDOW; i++) begin
+      gap_early  = gap_early + 5'(gap_history[i]);
+      step_early = step_early + 5'(step_history[i]);
+    end
     ordinary_early = '0;
     for (int i = 0; i < ORDINARY_WINDOW; i++)
       ordinary_early = ordinary_early + 6'(ordinary_history[i]);
@@ -88,9 +105,13 @@ module lock_detect
   assign ordinary_balance = ({ordinary_early, 1'b0} > 7'(ORDINARY_WINDOW))
                             ? {ordinary_early, 1'b0} - 7'(ORDINARY_WINDOW)
                             : 7'(ORDINARY_WINDOW) - {ordinary_early, 1'b0};
-  assign gap_alike        = gap_seen == 5'(GAP_WINDOW)
-                            && (gap_early >= 5'(GAP_UNLOCK_ALIKE)
-                                || gap_early <= 5'(GAP_WINDOW - GAP_UNLOCK_ALIKE));
+  // Lock drops on the gap decisions that the FTL steps on, not on all of them.
+  // The tracking step at M = 16 moves the drift by more than the gap
+  // decision's noise, so the FTL's limit cycle alone leans all gap decisions
+  // one way for a window at a time, while the steps themselves alternate.
+  assign gap_alike        = step_seen == 5'(GAP_WINDOW)
+                            && (step_early >= 5'(GAP_UNLOCK_ALIKE)
+                                || step_early <= 5'(GAP_WINDOW - GAP_UNLOCK_ALIKE));
 
   // COUNT
   assign block_end   = run && cycle == 3'(BLOCK - 1);
@@ -123,8 +144,8 @@ module lock_detect
 
   // LOCK WITH HYSTERESIS
   // Lock is tested at the end of each count block. It drops at once on 15 of
-  // the last 16 gap decisions alike, on ordinary decisions outside their wider
-  // limit, or on a slip, and at a block end on a count more than two off.
+  // the last 16 steps alike, on ordinary decisions outside their wider limit,
+  // or on a slip, and at a block end on a count more than two off.
   assign pass = full && settled && quiet == 7'(QUIET_CYCLES)
                 && gap_seen == 5'(GAP_WINDOW) && gap_balance <= 6'(GAP_LOCK_BALANCE)
                 && ordinary_seen == 6'(ORDINARY_WINDOW) && ordinary_balance <= 7'(ORDINARY_LOCK_BALANCE)

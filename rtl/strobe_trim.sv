@@ -38,16 +38,16 @@ module strobe_trim
   logic [1:0]          reversals;
 
   // STEP SIZE
-  // 1, 1/2 and 1/4 code a decision. The last gear must follow the locked phase
-  // as the FTL's limit cycle moves it, about 1.2 ps for a 1/16 LSB step on the
-  // late side, or the ordinary decisions lean one way for long enough to drop
-  // lock. An early ring means the strobe is late against the locked phase, and
-  // a lower code takes capacitance off the strobe path.
+  // 2, 1 and 1/2 code a decision. The last gear must follow the locked phase
+  // as the FTL's limit cycle moves it, up to 2.6 ps for one tracking step on
+  // the late side, or the ordinary decisions lean one way for long enough to
+  // drop lock. An early ring means the strobe is late against the locked
+  // phase, and a lower code takes capacitance off the strobe path.
   always_comb
     case (gear)
-      2'd0:    step = TRIM_ACC'(1) << TRIM_FRAC;
-      2'd1:    step = TRIM_ACC'(1) << (TRIM_FRAC - 1);
-      default: step = TRIM_ACC'(1) << (TRIM_FRAC - 2);
+      2'd0:    step = TRIM_ACC'(2) << TRIM_FRAC;
+      2'd1:    step = TRIM_ACC'(1) << TRIM_FRAC;
+      default: step = TRIM_ACC'(1) << (TRIM_FRAC - 1);
     endcase
 
   assign raised    = {1'b0, acc} + {1'b0, step};

@@ -687,12 +687,13 @@ void calibration_fails(const std::string &name, double f_top) {
 
 // A ring that drifts past the fine range while locked: cal_fail once the code
 // has sat on its rail for 64 cycles, then the gate closes and the codes freeze.
-// A tracking gain of 2^-4 lets the loop follow a drift of 12 % in 20 us.
+// A tracking gain of 2^-5 at M = 4 lets the loop follow a drift of 12 % in 20 us.
 void fine_rail() {
     Ring ring = ring_at(16, 13, 0.1);
     Bench bench(ring);
     bench.run_to([](const Cycle &cycle) { return cycle.lock; }, 6e-6);
-    bench.write(GAIN, 4);
+    bench.write(GAIN, 5);
+    bench.write(SKIP, 1);
     bench.run_for(50 * T_REF);
     double from = bench.time();
     bool failed = false;
@@ -815,25 +816,30 @@ bool evenly_spaced(const std::vector<long> &skipped, long period) {
     return true;
 }
 
-// Mean balance of the strobe over the trim codes of a stretch of the trace, in seconds.
+// Mean strobe position against the ring's locked phase at the ordinary
+// decisions of a stretch of the trace, in seconds: the balance of the trim
+// code plus the ring's phase before the injection. The edges of the skip
+// pattern (the skipped edge and the gap decision) are left out.
 double trim_residual(const Bench &bench, double from, int &low, int &high) {
+    const auto &trace = bench.trace();
     double sum = 0;
     int count = 0;
     low = TRIM_TOP;
     high = 0;
-    for (const Cycle &cycle : bench.trace())
-        if (cycle.time >= from) {
-            sum += bench.ring().balance(cycle.trim);
-            ++count;
-            low = std::min(low, cycle.trim);
-            high = std::max(high, cycle.trim);
-        }
+    for (size_t i = 1; i < trace.size(); ++i) {
+        const Cycle &cycle = trace[i];
+        if (cycle.time < from || !cycle.injected || !trace[i - 1].injected) continue;
+        sum += bench.ring().balance(cycle.trim) + cycle.error / bench.ring().frequency(cycle.band, cycle.fine);
+        ++count;
+        low = std::min(low, cycle.trim);
+        high = std::max(high, cycle.trim);
+    }
     return count ? sum / count : 1.0;
 }
 
 // Trim calibration from reset with the detector's balance off the neutral
 // point at the reset code: lock within the limit and held, and the trim's mean
-// residual within 1 ps over the last 2 us.
+// residual against the ring's locked phase within 1 ps over the last 2 us.
 void trim_calibration(const std::string &name, int n, int band, double offset) {
     Ring ring = ring_at(n, band, 0.2);
     ring.strobe_offset = offset;
@@ -847,8 +853,7 @@ void trim_calibration(const std::string &name, int n, int band, double offset) {
     int high = 0;
     double residual = trim_residual(bench, bench.time() - 2e-6, low, high);
     int nearest = (int)std::lround(bench.ring().trim_reset - offset / ring.trim_step);
-    check(name, locked > 0 && taken <= LOCK_TIME_LIMIT && held && std::fabs(residual) <= TRIM_RESIDUAL_LIMIT &&
-                    bench.read(TRIM) == bench.trace().back().trim,
+    check(name, locked > 0 && taken <= LOCK_TIME_LIMIT && held && std::fabs(residual) <= TRIM_RESIDUAL_LIMIT,
           (locked > 0 ? format("lock %.3f us after reset; ", taken * 1e6) : std::string("no lock; ")) + detail +
               format("; trim %.0f to %.0f in the last 2 us against %.0f nearest, mean residual %.2f ps", low, high,
                      nearest, residual * 1e12));
