@@ -264,6 +264,7 @@ module beaclk_ctrl
     .hold        (!loops_run),
     .gap_valid   (gap_valid),
     .pair_valid  (pair_valid),
+    .pairs       (!(trim_ovr_en && !test_preset)),
     .early       (early),
     .count_ok    (count_ok),
     .gain        (test_preset ? test_gain : gain_reg),

@@ -10,6 +10,7 @@ module ftl_integrator
   input  logic                hold,
   input  logic                gap_valid,      // a gap decision
   input  logic                pair_valid,     // a gap decision that differs from the ordinary one before it
+  input  logic                pairs,          // the trim runs, so pairs may be used
   input  logic                early,
   input  logic                count_ok,       // clk_div count within one of target
   input  logic [3:0]          gain,
@@ -77,8 +78,10 @@ module ftl_integrator
   // whatever the trim's gear, so the tracking bandwidth does not depend on how
   // fast the trim follows the locked phase. During acquisition the search
   // residual can hold the locked phase beyond the trim's reach, where both
-  // decisions of a pair agree and carry the sign of the frequency error.
-  assign decide    = (settled ? pair_valid : gap_valid) && !hold;
+  // decisions of a pair agree and carry the sign of the frequency error. With
+  // the trim overridden the ordinary decisions keep the strobe's offset and
+  // the pairs may never differ, so every gap decision is used then too.
+  assign decide    = ((settled && pairs) ? pair_valid : gap_valid) && !hold;
 
   always_comb
     if (load)

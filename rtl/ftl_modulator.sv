@@ -13,7 +13,9 @@ module ftl_modulator
 
   logic [1:0]          slot;
   logic [14:0]         lfsr;
-  logic [ACC_BITS:0]   dithered;
+  logic [FRAC_BITS:0]  dithered;
+  logic [INT_BITS-1:0] value_code;
+  logic [FRAC_BITS-1:0] value_fraction;
   logic [ACC_BITS-1:0] launch;
   logic                request;
   logic [ACC_BITS-1:0] held;
@@ -31,17 +33,22 @@ module ftl_modulator
   // pattern at M = 16 and N = 16. The pattern then meets every free-running
   // gap at the same place, and its quantisation error of up to 1.5 ps reads as
   // a steady drift. A random offset below 1/64 LSB, new at every launch, moves
-  // the pattern from one skip pattern to the next.
-  assign dithered = {1'b0, value} + {{(ACC_BITS - 5){1'b0}}, lfsr[5:0]};
+  // the pattern from one skip pattern to the next. It stays inside the integer
+  // code, and a value without a fraction, which the modulator holds exactly,
+  // is left as it is.
+  assign value_code     = value[ACC_BITS-1:FRAC_BITS];
+  assign value_fraction = value[FRAC_BITS-1:0];
+  assign dithered       = {1'b0, value_fraction} + (FRAC_BITS + 1)'(lfsr[5:0]);
+
   always_comb
-    if (!dither_en)
+    if (!dither_en || value_fraction == '0)
       launch = value;
-    else if (dithered < (ACC_BITS + 1)'(32))
-      launch = '0;
-    else if (dithered - (ACC_BITS + 1)'(32) > {1'b0, {ACC_BITS{1'b1}}})
-      launch = '1;
+    else if (dithered <= (FRAC_BITS + 1)'(32))
+      launch = {value_code, FRAC_BITS'(1)};
+    else if (dithered - (FRAC_BITS + 1)'(32) > (FRAC_BITS + 1)'({FRAC_BITS{1'b1}}))
+      launch = {value_code, {FRAC_BITS{1'b1}}};
     else
-      launch = ACC_BITS'(dithered - (ACC_BITS + 1)'(32));
+      launch = {value_code, FRAC_BITS'(dithered - (FRAC_BITS + 1)'(32))};
 
   // LAUNCH ON CLK_REF
   // The value is launched on every third reference cycle and held for three.

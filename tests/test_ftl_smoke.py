@@ -9,7 +9,6 @@ import ftl_smoke
 
 POL = "Vpol pol 0 PWL(0 0.7 121.3n 0.7 121.32n 0 204n 0 204.02n 0.7)"
 FRACTION = "+ d_frac d_zero d_frac d_frac d_zero"
-FIRST_LATE = "Vmain main 0 PWL(0 0.7 81.3n 0.7 81.32n 0"
 
 
 @pytest.fixture(scope="module")
@@ -28,13 +27,13 @@ def run_variant(tmp_path, old, new):
 def test_smoke_deck(library, tmp_path):
     traces = digital.run_deck(ftl_smoke.DECK, ftl_smoke.VCD, tmp_path, "d_clk_ref", ftl_smoke.STOP)
     figures = ftl_smoke.check(traces)
-    assert figures["latency_cycles"] == 3
+    assert figures["latency_cycles"] == 4
     assert figures["fine_average"] == pytest.approx(37.6875, abs=0.01)
 
 
 def test_inverted_decision_fails(library, tmp_path):
     traces = run_variant(tmp_path, POL, "Vpol pol 0 PWL(0 0 121.3n 0 121.32n 0.7 204n 0.7 204.02n 0)")
-    with pytest.raises(ValueError, match=r"edge 13: fine 35, one of \[37, 38, 39\]"):
+    with pytest.raises(ValueError, match=r"edge 19: fine 36, one of \[38\]"):
         ftl_smoke.check(traces)
 
 
@@ -45,9 +44,15 @@ def test_reordered_fraction_fails(library, tmp_path):
 
 
 def test_one_cycle_late_fails(library, tmp_path):
-    traces = run_variant(tmp_path, FIRST_LATE, "Vmain main 0 PWL(0 0.7 85.3n 0.7 85.32n 0")
-    with pytest.raises(ValueError, match=r"edge 22: fine 48, one of \[46, 47\]"):
+    traces = run_variant(tmp_path, ftl_smoke.main_source(), ftl_smoke.main_source(shift=1))
+    with pytest.raises(ValueError, match=r"edge 19: fine 37, one of \[38\]"):
         ftl_smoke.check(traces)
+
+
+def test_deck_detector_matches_its_schedule():
+    assert ftl_smoke.main_source() in ftl_smoke.DECK.read_text()
+    assert [k for k in range(10, 50) if ftl_smoke.gap(k)][:2] == [11, 15]
+    assert ftl_smoke.early(15) and not ftl_smoke.early(13) and not ftl_smoke.early(23) and ftl_smoke.early(21)
 
 
 def test_missing_output_fails(library, tmp_path):

@@ -52,7 +52,7 @@ def test_reset_garbled_or_missing_fails(text):
 def test_reset_test_passes_on_the_controller(tmp_path):
     figures = logic.parse_reset(logic.reset_test(tmp_path))
     assert figures["unknown_outputs"] == 0
-    assert figures["outputs_checked"] == 113
+    assert figures["outputs_checked"] == 121
 
 
 def test_reset_test_counts_an_unknown_bit(tmp_path):

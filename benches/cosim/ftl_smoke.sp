@@ -12,9 +12,14 @@ Vrst_n rst_n 0 PWL(0 0 20.5n 0 20.52n 0.7 202.5n 0.7 202.52n 0 220.5n 0 220.52n 
 
 * DETECTOR
 * Latch outputs move 0.3 ns after the reference edge, as behind the strobe.
-* The first section goes early, late, then early and late in the falling-edge
-* lock. The second alternates every cycle so that the integrator holds.
-Vmain main 0 PWL(0 0.7 81.3n 0.7 81.32n 0 161.3n 0 161.32n 0.7
+* The first section's gap decisions go early, late, then early and late in the
+* falling-edge lock, each ordinary decision against the next gap decision. The
+* second alternates every cycle so that the integrator holds.
+Vmain main 0 PWL(0 0.7 41.3n 0.7 41.32n 0 45.3n 0 45.32n 0.7 49.3n 0.7 49.32n 0
++ 61.3n 0 61.32n 0.7 65.3n 0.7 65.32n 0 77.3n 0 77.32n 0.7 93.3n 0.7 93.32n 0
++ 97.3n 0 97.32n 0.7 109.3n 0.7 109.32n 0 121.3n 0 121.32n 0.7 125.3n 0.7 125.32n 0
++ 129.3n 0 129.32n 0.7 141.3n 0.7 141.32n 0 145.3n 0 145.32n 0.7 157.3n 0.7 157.32n 0
++ 173.3n 0 173.32n 0.7 177.3n 0.7 177.32n 0 189.3n 0 189.32n 0.7
 + 225.3n 0.7 225.32n 0 229.3n 0 229.32n 0.7 233.3n 0.7 r=225.3n)
 Vpol pol 0 PWL(0 0.7 121.3n 0.7 121.32n 0 204n 0 204.02n 0.7)
 

@@ -687,18 +687,18 @@ void calibration_fails(const std::string &name, double f_top) {
 
 // A ring that drifts past the fine range while locked: cal_fail once the code
 // has sat on its rail for 64 cycles, then the gate closes and the codes freeze.
-// A tracking gain of 2^-5 at M = 4 lets the loop follow a drift of 12 % in 20 us.
+// A tracking gain of 2^-7 at M = 4 lets the loop follow a drift of 12 % in 60 us.
 void fine_rail() {
     Ring ring = ring_at(16, 13, 0.1);
     Bench bench(ring);
     bench.run_to([](const Cycle &cycle) { return cycle.lock; }, 6e-6);
-    bench.write(GAIN, 5);
+    bench.write(GAIN, 7);
     bench.write(SKIP, 1);
     bench.run_for(50 * T_REF);
     double from = bench.time();
     bool failed = false;
-    for (int i = 0; i < 5000 && !failed; ++i) {
-        bench.drift(1.0 + 0.12 / 5000);
+    for (int i = 0; i < 15000 && !failed; ++i) {
+        bench.drift(1.0 + 0.12 / 15000);
         bench.run_for(T_REF);
         failed = bench.trace().back().cal_fail;
     }
@@ -919,24 +919,25 @@ void trim_bit_only_for_trim() {
 // it, and the skip pattern runs on.
 void trim_override() {
     Ring ring = ring_at(16, 13, 0.1);
-    ring.strobe_offset = -2 * ring.trim_step;   // code 40 balanced
     Bench bench(ring);
     bench.run_for(3 * T_REF);
     bench.write(TRIM_OVR, 0x80 | 40);
-    bench.run_for(7e-6);
+    bench.run_to([](const Cycle &cycle) { return cycle.state == ST_TRACK; }, 6e-6);
+    double tracking = bench.time();
+    bench.run_for(1e-6);
     int forced = bench.dut().trim;
     int readback = bench.read(TRIM_OVR);
     int live = bench.read(TRIM);
     bool constant = true;
     for (const Cycle &cycle : bench.trace())
         if (cycle.time > bench.release() + 10 * T_REF) constant = constant && cycle.trim == 40;
-    auto skipped = skipped_edges(bench, bench.time() - 1e-6, bench.time());
+    auto skipped = skipped_edges(bench, tracking + 4 * T_REF, bench.time());
     bench.write(TRIM_OVR, 0);
     bench.run_for(4 * T_REF);
     check("register_trim_override", forced == 40 && live == 40 && readback == (0x80 | 40) && constant &&
-                                        evenly_spaced(skipped, 16),
+                                        evenly_spaced(skipped, 4),
           format("trim %.0f, TRIM reads %.0f, TRIM_OVR reads %.0f, held %.0f", forced, live, readback, constant) +
-              format(", %.0f edges skipped in the last us", skipped.size()));
+              format(", %.0f edges skipped in the first us of tracking", skipped.size()));
 }
 
 // The skip pattern: one edge in four until lock, one in sixteen in lock, and

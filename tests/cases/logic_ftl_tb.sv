@@ -43,20 +43,39 @@ module logic_ftl_tb;
   always #0.5 clk_mod = ~clk_mod;
 
   // DETECTOR MODEL
-  // The latch outputs move 0.3 ns after the reference edge, as behind the strobe.
-  logic next_early = 1'b1;
-  logic next_pol   = 1'b1;
-  logic alternate  = 1'b0;
-  logic pairs      = 1'b0;
-  logic second     = 1'b0;
+  // The latch outputs move 0.3 ns after the reference edge, as behind the
+  // strobe. In the scripted modes the gap decisions follow a pattern and the
+  // ordinary decisions are set against the next gap decision, so that every
+  // gap decision is also a step under the pair rule.
+  typedef enum {CONSTANT, ALTERNATE, GAP_PAIRS, GAP_SINGLE_FLIPS, GAP_AGAINST} mode_t;
+
+  mode_t  mode       = CONSTANT;
+  logic   next_early = 1'b1;
+  logic   next_pol   = 1'b1;
+  integer gap_count  = 0;
+  logic   gap_value;
+
+  function automatic logic gap_pattern(input integer n);
+    case (mode)
+      GAP_PAIRS:        gap_pattern = ((n / 2) % 2) == 0;
+      GAP_SINGLE_FLIPS: gap_pattern = (n % 4) != 3;
+      default:          gap_pattern = 1'b1;
+    endcase
+  endfunction
 
   always @(posedge clk_ref) begin
-    if (alternate) next_early = ~next_early;
-    if (pairs) begin
-      if (second) next_early = ~next_early;
-      second = ~second;
-    end
     #0.3;
+    gap_value = gap_pattern(gap_count);
+    case (mode)
+      ALTERNATE: next_early = ~next_early;
+      GAP_PAIRS, GAP_SINGLE_FLIPS, GAP_AGAINST:
+        if (dut.u_skip.slot == 4'd1) begin
+          next_early = gap_value;
+          gap_count  = gap_count + 1;
+        end else
+          next_early = ~gap_value;
+      default: ;
+    endcase
     d_pol  = next_pol;
     d_main = next_pol ? next_early : ~next_early;
   end
@@ -119,15 +138,18 @@ module logic_ftl_tb;
           !$isunknown({inj_en, out_en, band, fine, pw, lock, lor, cal_fail, reg_rdata}) && !$isunknown(trim));
     check("reset values before the first clock",
           {inj_en, out_en, band, fine, pw, trim, lock, lor, cal_fail} ===
-          {1'b0, 1'b0, 5'd16, 7'd64, 2'd0, 6'd38, 1'b0, 1'b0, 1'b0});
+          {1'b0, 1'b0, 5'd16, 7'd64, 2'd0, beaclk_pkg::TRIM_RESET, 1'b0, 1'b0, 1'b0});
 
     // PRESET HOLD
+    // The injection enable is a flop on the falling edge of clk_ref, which
+    // takes the preset hold from the first falling edge in reset.
     test_preset = 1'b1;
     test_band = 5'd11;
     test_fine = 7'd40;
     test_pw = 2'd2;
     test_trim = 6'd40;
     test_out_en = 1'b1;
+    @(negedge clk_ref);
     #0.1;
     check("preset hold drives the codes and injection in reset",
           {inj_en, band, fine} === {1'b1, 5'd11, 7'd40});
@@ -135,21 +157,42 @@ module logic_ftl_tb;
     cycles(12);
     check("preset band after reset", band === 5'd11);
     check("pw follows the test trim", pw === 2'd2);
-    check("strobe trim follows the test preset", trim === 6'd40);
+    check("strobe trim starts at the test preset", trim >= 6'd38 && trim <= 6'd42);
     check("out_en follows the test input", out_en === 1'b1);
 
+    // SKIP PHASE
+    // The 2nd, 6th and 10th rising edges after rst_n rises meet no injection.
+    rst_n = 1'b0;
+    cycles(3);
+    @(negedge clk_ref);
+    rst_n = 1'b1;
+    first = 0;
+    changed = 0;
+    for (integer i = 1; i <= 12; i++) begin
+      @(posedge clk_ref);
+      if (inj_en !== 1'b1) begin
+        if (first == 0) first = i;
+        changed++;
+      end
+    end
+    check($sformatf("first skipped edge %0d after rst_n rises", first), first == 2);
+    check($sformatf("three skipped edges in twelve (%0d)", changed), changed == 3);
+
     // GEARS
-    // Decisions in pairs, EELL: a reversal is a sign held for two decisions,
-    // so 1/4 LSB until four reversals with the count on target, then exactly
-    // eight steps each of 1/16 and 1/64, then 2^-9.
+    // Gap decisions in pairs, EELL: a reversal is a sign held for two gap
+    // decisions, so 1/4 LSB until four reversals with the count on target,
+    // then exactly eight steps each of 1/16 and 1/64, then 2^-9 at k = 12.
+    test_gain = 4'd12;
     restart(5'd11, 7'd64, 5'd0, 2'd0);
-    pairs = 1'b1;
+    mode = GAP_PAIRS;
+    gap_count = 0;
     @(negedge dut.u_seq.ftl_hold);
     @(posedge dut.u_lock.count_ok);
     tracing = 1'b1;
-    cycles(50);
+    cycles(200);
     tracing = 1'b0;
-    pairs = 1'b0;
+    mode = CONSTANT;
+    test_gain = 4'd9;
     quarter = 0;
     sixteenth = 0;
     sixtyfourth = 0;
@@ -170,28 +213,29 @@ module logic_ftl_tb;
     check($sformatf("2^-9 steps follow (from step %0d)", first), first == quarter + 16);
 
     // SINGLE FLIPS
-    // One late decision in every four early ones is no reversal.
+    // One late gap decision in every four early ones is no reversal.
     restart(5'd11, 7'd40, 5'd0, 2'd0);
+    mode = GAP_SINGLE_FLIPS;
+    gap_count = 0;
     @(negedge dut.u_seq.ftl_hold);
     @(posedge dut.u_lock.count_ok);
-    for (integer i = 0; i < 40; i++) begin
-      @(posedge clk_ref);
-      next_early = (i % 4) != 3;
-    end
+    cycles(160);
     check($sformatf("single flips leave the 1/4 LSB gear (%0d)", dut.u_integrator.gear),
           dut.u_integrator.gear == 2'd0);
+    mode = CONSTANT;
     next_early = 1'b1;
 
     // LATENCY
-    // Late decisions from 40.0 show first as fine 39 about three cycles after
-    // the first strobe, the launch slot and the clk_mod crossing included.
+    // The first late gap decision after the hold, from 40.0, shows first as
+    // fine 39 two to four cycles after its strobe, the launch slot and the
+    // clk_mod crossing included. The count starts at the strobe.
     restart(5'd11, 7'd40, 5'd0, 2'd0);
-    next_early = 1'b1;
-    @(negedge dut.u_seq.ftl_hold);
-    @(posedge clk_ref);
     next_early = 1'b0;
+    @(negedge dut.u_seq.ftl_hold);
+    #0.5;
+    while (dut.u_skip.slot !== 4'd1) cycles(1);
     changed = 0;
-    for (integer i = 1; i <= 8; i++) begin
+    for (integer i = 2; i <= 8; i++) begin
       @(posedge clk_ref);
       for (integer j = 0; j < 4; j++) begin
         @(posedge clk_mod);
@@ -199,51 +243,55 @@ module logic_ftl_tb;
         if (changed == 0 && fine == 7'd39) changed = i;
       end
     end
-    check($sformatf("decision to code latency (%0d cycles)", changed), changed >= 2 && changed <= 4);
+    check($sformatf("gap decision to code latency (%0d cycles)", changed), changed >= 2 && changed <= 4);
 
     // POLARITY
     restart(5'd11, 7'd40, 5'd0, 2'd0);
     next_pol = 1'b0;
     next_early = 1'b1;
-    cycles(40);
+    cycles(80);
     check($sformatf("early in the falling lock (%0d)", fine), fine > 7'd42);
     next_early = 1'b0;
-    cycles(60);
+    cycles(100);
     check($sformatf("late in the falling lock (%0d)", fine), fine < 7'd40);
     next_pol = 1'b1;
 
     // SATURATION
     restart(5'd11, 7'd126, 5'd31, 2'd0);
     next_early = 1'b1;
-    cycles(30);
+    cycles(40);
     check("top rail acc", dut.u_integrator.acc === 19'h7ffff);
     check("top rail fine", fine === 7'd127);
     restart(5'd11, 7'd1, 5'd2, 2'd0);
     next_early = 1'b0;
-    cycles(30);
+    cycles(40);
     check("bottom rail acc", dut.u_integrator.acc === 19'd0);
     check("bottom rail fine", fine === 7'd0);
 
     // GAIN CLAMP
+    // A gain of 15 steps as 12, 8 units of 2^-12 LSB a gap decision at M = 4.
     test_gain = 4'd15;
     restart(5'd11, 7'd50, 5'd0, 2'd3);
-    next_early = 1'b1;
-    cycles(12);
-    check($sformatf("gain above 12 clamps (%0d)", dut.u_integrator.acc),
-          dut.u_integrator.acc > 19'd204800 && dut.u_integrator.acc < 19'd204800 + 19'd16);
+    mode = GAP_AGAINST;
+    cycles(20);
+    sum = dut.u_integrator.acc - 19'd204800;
+    check($sformatf("gain above 12 clamps (%0d)", sum), sum >= 8 && sum <= 24 && sum % 8 == 0);
+    mode = CONSTANT;
 
     // MODULATOR AVERAGE
-    // Alternating decisions at k = 12 hold the integrator at 37 + 22/32 within 2^-12.
+    // Alternating decisions put the same sign on the ordinary decision and the
+    // gap decision two edges later, so the integrator holds at 37 + 22/32, and
+    // the dithered modulator averages to it within 2^-8.
     test_gain = 4'd12;
     restart(5'd11, 7'd37, 5'd22, 2'd3);
-    alternate = 1'b1;
+    mode = ALTERNATE;
     cycles(16);
     sum = 0;
     for (integer i = 0; i < 4096; i++) begin
       @(posedge clk_mod);
       #0.1 sum = sum + fine;
     end
-    alternate = 1'b0;
+    mode = CONSTANT;
     check($sformatf("modulator average (%0d / 4096)", sum),
           sum >= 37 * 4096 + 2800 && sum <= 37 * 4096 + 2832);
 

@@ -24,7 +24,7 @@ module logic_reset_tb;
   logic       cal_fail;
 
   localparam int OUTPUT_BITS = 25;
-  localparam int REGISTERS   = 11;
+  localparam int REGISTERS   = 12;
 
   beaclk_ctrl dut (
     .clk_ref     (clk_ref),
