@@ -68,9 +68,9 @@ Registers
      - Use
    * - 0
      - CTRL
-     - enable [0], restart [1], ftl_freeze [2], offset_track [3]
+     - enable [0], restart [1], ftl_freeze [2]
      - enable = 1
-     - start and restart acquisition, hold the integrator, keep the offset calibration running in lock
+     - start and restart acquisition; ftl_freeze holds both the FTL and the strobe trim, for test
    * - 1
      - NDIV
      - 5
@@ -80,7 +80,7 @@ Registers
      - GAIN
      - 4
      - 9
-     - tracking step 2^-k LSB, 0 to 12, doubled in bands 16 to 31
+     - mean tracking step 2^-k LSB a reference cycle, 0 to 12. The last gear steps 2^-(k-3) LSB a gap decision at M = 4 and 2^-(k-5) at M = 16, doubled in bands 16 to 31
    * - 3
      - PW_TRIM
      - 2
@@ -98,9 +98,9 @@ Registers
      - test override of the fine code
    * - 6
      - STATUS
-     - lock [0], lor [1], cal_fail [2], cfg_err [3], state [6:4], trim_settled [7]
+     - lock [0], lor [1], cal_fail [2], cfg_err [3], state [6:4], trim_fail [7]
      - read only
-     -
+     - trim_fail is set with cal_fail when the strobe trim was held at code 0 or 63 for 64 ordinary decisions
    * - 7, 8
      - BAND, FINE
      - 5, 7
@@ -109,13 +109,18 @@ Registers
    * - 9
      - TRIM_OVR
      - enable [7], trim [5:0]
-     - off, 32
-     - override of the strobe trim, which also stops the offset calibration
+     - off, the trim's reset code
+     - test override of the strobe trim, which holds the trim loop; the FTL then steps on every gap decision
    * - 10
      - TRIM
      - 6
      - read only
      - live strobe trim code
+   * - 11
+     - SKIP
+     - 2
+     - 2
+     - skip period M in lock, 1 for M = 4 and 2 for M = 16. Until lock M is 4. Other values are refused and STATUS.cfg_err is set
 
 Operation
 ---------

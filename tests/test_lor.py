@@ -221,8 +221,12 @@ def test_logic_flags_blocks_and_holds_a_stopped_reference(tmp_path):
     # Lock and the gate come from the preset lock, before the reference stops.
     assert moves("lock", 1) and moves("lock", 1)[0] < moves("out_en", 1)[0] < gap[0]
 
-    # Injection is blocked before the flag, and the flag closes the gate at once.
-    block, flag = moves("inj_en", 0)[0], moves("lor", 1)[0]
+    # Injection is blocked before the flag, and the flag closes the gate at once. Before the stop
+    # inj_en falls only for the skip pattern's edges, one in four.
+    skips = [time for time in moves("inj_en", 0) if time < gap[0]]
+    assert skips and all(abs((later - earlier) - 4 * 4.0) < 0.01 for earlier, later in zip(skips, skips[1:]))
+    block = next(time for time in moves("inj_en", 0) if time > gap[0])
+    flag = moves("lor", 1)[0]
     assert gap[0] < block < flag < gap[1]
     assert 4 <= (flag - gap[0]) / 4.0 <= 8
     assert moves("out_en", 0)[0] == flag and moves("lock", 0)[0] == flag
