@@ -40,6 +40,7 @@ module lock_detect
   logic [4:0]                   gap_early;
   logic [5:0]                   ordinary_early;
   logic [5:0]                   gap_balance;
+  logic [5:0]                   step_balance;
   logic [6:0]                   ordinary_balance;
   logic                         gap_alike;
   logic                         pass;
@@ -102,6 +103,8 @@ module lock_detect
   // |early - late| of each window
   assign gap_balance      = ({gap_early, 1'b0} > 6'(GAP_WINDOW)) ? {gap_early, 1'b0} - 6'(GAP_WINDOW)
                                                                  : 6'(GAP_WINDOW) - {gap_early, 1'b0};
+  assign step_balance     = ({step_early, 1'b0} > 6'(GAP_WINDOW)) ? {step_early, 1'b0} - 6'(GAP_WINDOW)
+                                                                   : 6'(GAP_WINDOW) - {step_early, 1'b0};
   assign ordinary_balance = ({ordinary_early, 1'b0} > 7'(ORDINARY_WINDOW))
                             ? {ordinary_early, 1'b0} - 7'(ORDINARY_WINDOW)
                             : 7'(ORDINARY_WINDOW) - {ordinary_early, 1'b0};
@@ -146,8 +149,11 @@ module lock_detect
   // Lock is tested at the end of each count block. It drops at once on 15 of
   // the last 16 steps alike, on ordinary decisions outside their wider limit,
   // or on a slip, and at a block end on a count more than two off.
-  assign pass = full && settled && quiet == 7'(QUIET_CYCLES)
+  // Lock also waits for the FTL's last 16 steps to balance, so that it never
+  // asserts while the FTL is still slewing towards the limit at which it drops.
+  assign pass = full && settled && quiet == 7'(QUIET_CYCLES) && !miss
                 && gap_seen == 5'(GAP_WINDOW) && gap_balance <= 6'(GAP_LOCK_BALANCE)
+                && step_seen == 5'(GAP_WINDOW) && step_balance <= 6'(GAP_LOCK_BALANCE)
                 && ordinary_seen == 6'(ORDINARY_WINDOW) && ordinary_balance <= 7'(ORDINARY_LOCK_BALANCE)
                 && count_error <= TICK_BITS'(LOCK_COUNT_ERR);
   assign miss = gap_alike || slip

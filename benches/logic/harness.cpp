@@ -78,6 +78,7 @@ struct Ring {
     double beta_late = BETA_LATE;
     bool falling_lock = false;     // lock on the ph0-falling crossing
     bool detector_inverted = false;
+    bool band_bits_swapped = false; // band3 and band4 exchanged in the ring
     double strobe_offset = 0;      // balance at the reset trim code, positive calls a late ring early
     double trim_step = TRIM_STEP;
     int trim_reset = 38;           // read from the logic in reset
@@ -86,6 +87,7 @@ struct Ring {
     double balance(int trim) const { return strobe_offset + (trim - trim_reset) * trim_step; }
 
     double frequency(int band, int fine) const {
+        if (band_bits_swapped) band = (band & 0x7) | ((band & 0x8) << 1) | ((band & 0x10) >> 1);
         return f_top / std::pow(1.0 + band_step, band) * (1.0 - fine_lsb * (fine - 64));
     }
 };
@@ -734,6 +736,27 @@ void inverted_detector(const std::string &name, int n) {
     check(name, !lock && !gate, format("lock seen %.0f, gate opened %.0f in 16 us", lock, gate));
 }
 
+// With band3 and band4 exchanged in the ring the bands leave a gap that the
+// fine range cannot bridge (physical bands 19 and 20 at this step). A target
+// in it must give no lock, a closed gate and cal_fail.
+void swapped_band_bits(const std::string &name, int band, double offset) {
+    Ring ring = ring_at(16, band, offset);
+    ring.band_bits_swapped = true;
+    Bench bench(ring);
+    bench.run_for(16e-6);
+    bool lock = false;
+    bool gate = false;
+    bool failed = false;
+    for (const Cycle &cycle : bench.trace()) {
+        lock = lock || cycle.lock;
+        gate = gate || cycle.out_en;
+        failed = failed || cycle.cal_fail;
+    }
+    check(name, !lock && !gate && failed,
+          format("lock seen %.0f, gate opened %.0f, cal_fail %.0f in 16 us", lock, gate, failed) +
+              format(", last band %.0f and fine %.0f", bench.trace().back().band, bench.trace().back().fine));
+}
+
 // CTRL.restart closes the gate and searches again.
 void register_restart() {
     Ring ring = ring_at(16, 13, -0.2);
@@ -1127,6 +1150,10 @@ int main(int argc, char **argv) {
     // INVERTED DETECTOR SIGN
     inverted_detector("inverted_detector_n16_no_lock", 16);
     inverted_detector("inverted_detector_n14_no_lock", 14);
+
+    // SWAPPED BAND BITS
+    swapped_band_bits("band_bits_swapped_no_lock_band_19", 19, 0.0);
+    swapped_band_bits("band_bits_swapped_no_lock_band_20", 20, 0.3);
 
     std::printf("checks = %d\nfailures = %d\n", checks, failures);
     return 0;
