@@ -6,7 +6,7 @@ module skip_pattern
   input  logic rst_n,              // unsynchronised reset
   input  logic rst_ref_n,
   input  logic inject,             // injection wanted, apart from the skipped edges
-  input  logic block,              // watchdog block or reset, asynchronous
+  input  logic block,              // watchdog block or reset, asynchronous clear
   input  logic long_wanted,        // M = 16, else M = 4
   input  logic valid,              // decision of the last edge, with injection running
   input  logic early,
@@ -44,8 +44,8 @@ module skip_pattern
 
   // INJECTION ENABLE
   // One flop on the falling edge of clk_ref, half a period before the edge
-  // that launches the pulse. The watchdog's block and the reset clear it
-  // asynchronously, and no other clock domain reaches its input.
+  // that launches the pulse. The watchdog's block, and the reset outside test
+  // mode, clear it asynchronously, and no other clock domain reaches its input.
   always_ff @(negedge clk_ref or posedge block)
     if (block)
       inj_en <= 1'b0;

@@ -10,13 +10,13 @@ Vclk_mod clk_mod 0 PULSE(0 0.7 0.1n 20p 20p 0.48n 1n)
 .param DIV_PERIOD=1.7796n
 
 * RESET AND DETECTOR
-* d_main changes with every eighth reference cycle, so that the gap decisions
+* d_main changes with every ninth reference cycle, so that the gap decisions
 * (one in four) come in pairs of each sign, and each change is a reversal of
-* the FTL's gears. The ordinary decisions balance in every window of 32, and
-* each gap decision differs from the ordinary decision before it at every
-* second skip pattern.
+* the FTL's gears. The changes walk through the skip pattern, so that half of
+* them fall between a gap decision and the ordinary decision before it, and
+* the FTL's steps alternate in sign.
 Vrst_n rst_n 0 PWL(0 0 20.5n 0 20.52n 0.7)
-Vmain main 0 PULSE(0 0.7 1.3n 20p 20p 31.98n 64n)
+Vmain main 0 PULSE(0 0.7 1.3n 20p 20p 35.98n 72n)
 Vpol pol 0 0.7
 
 * BRIDGES
