@@ -843,8 +843,7 @@ bool evenly_spaced(const std::vector<long> &skipped, long period) {
 // decisions of a stretch of the trace, in seconds: the balance of the trim
 // code plus the ring's phase before the injection. The edges of the skip
 // pattern (the skipped edge and the gap decision) are left out.
-double trim_residual(const Bench &bench, double from, int &low, int &high) {
-    const auto &trace = bench.trace();
+double trim_residual(const std::vector<Cycle> &trace, const Ring &ring, double from, int &low, int &high) {
     double sum = 0;
     int count = 0;
     low = TRIM_TOP;
@@ -852,12 +851,41 @@ double trim_residual(const Bench &bench, double from, int &low, int &high) {
     for (size_t i = 1; i < trace.size(); ++i) {
         const Cycle &cycle = trace[i];
         if (cycle.time < from || !cycle.injected || !trace[i - 1].injected) continue;
-        sum += bench.ring().balance(cycle.trim) + cycle.error / bench.ring().frequency(cycle.band, cycle.fine);
+        sum += ring.balance(cycle.trim) + cycle.error / ring.frequency(cycle.band, cycle.fine);
         ++count;
         low = std::min(low, cycle.trim);
         high = std::max(high, cycle.trim);
     }
     return count ? sum / count : 1.0;
+}
+
+double trim_residual(const Bench &bench, double from, int &low, int &high) {
+    return trim_residual(bench.trace(), bench.ring(), from, low, high);
+}
+
+// Known answers of the two trace measurements. The residual of a trace whose
+// ordinary edges sit 2.48 ps on one side of the strobe must read +2.48 ps and
+// not its negative or double, the skipped edge and the gap decision must not
+// count, and an empty trace must read as a failure.
+void measurement_known_answers() {
+    Ring ring = ring_at(16, 13, 0.0);
+    ring.strobe_offset = 2e-12;
+    ring.trim_reset = 38;
+    double period = 1.0 / ring.frequency(13, 64);
+    auto cycle = [&](double time, bool injected, double error_s) {
+        return Cycle{time, 13, 64, 40, injected, injected, false, false, false, false, ST_TRACK, error_s / period, 0, 0};
+    };
+    std::vector<Cycle> trace = {cycle(0, true, 0), cycle(4e-9, true, -1e-12), cycle(8e-9, false, 30e-12),
+                                cycle(12e-9, true, -25e-12), cycle(16e-9, true, -1e-12)};
+    int low = 0;
+    int high = 0;
+    double residual = trim_residual(trace, ring, 0, low, high);
+    double empty = trim_residual(std::vector<Cycle>{}, ring, 0, low, high);
+    check("harness_trim_residual_known_answer", std::fabs(residual - 2.48e-12) < 0.01e-12 && empty >= 1.0,
+          format("%.3f ps for 2.48 ps, empty trace %.0f s", residual * 1e12, empty));
+    bool spaced = evenly_spaced({2, 6, 10, 14}, 4) && !evenly_spaced({2, 6, 11, 14}, 4) &&
+                  !evenly_spaced({2, 6, 10, 14}, 16) && !evenly_spaced({2, 6}, 4);
+    check("harness_skip_spacing_known_answer", spaced, format("evenly spaced test %.0f", spaced));
 }
 
 // Trim calibration from reset with the detector's balance off the neutral
@@ -1079,6 +1107,9 @@ void ftl_freeze() {
 
 int main(int argc, char **argv) {
     Verilated::commandArgs(argc, argv);
+
+    // MEASUREMENTS
+    measurement_known_answers();
 
     // LOCK FROM RESET
     lock_from_reset("lock_n14", ring_at(14, 9, 0.3), 14);
