@@ -78,6 +78,8 @@ module beaclk_ctrl
   logic                 polarity;
   logic                 valid;
   logic                 count_ok;
+  logic                 count_far;
+  logic                 count_fast;
   logic                 settled;
   logic                 ftl_tracking;
   logic                 loops_run;
@@ -267,6 +269,8 @@ module beaclk_ctrl
     .pairs       (!(trim_ovr_en && !test_preset)),
     .early       (early),
     .count_ok    (count_ok),
+    .count_far   (count_far),
+    .count_fast  (count_fast),
     .gain        (test_preset ? test_gain : gain_reg),
     .heavy       (band[4]),
     .long_period (long_period),
@@ -340,7 +344,9 @@ module beaclk_ctrl
     .ndiv           (ndiv),
     .ticks          (ticks),
     .lock           (lock_ref),
-    .count_ok       (count_ok)
+    .count_ok       (count_ok),
+    .count_far      (count_far),
+    .count_fast     (count_fast)
   );
 
   // LOSS OF REFERENCE

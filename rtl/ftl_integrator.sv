@@ -13,6 +13,8 @@ module ftl_integrator
   input  logic                pairs,          // the trim runs, so pairs may be used
   input  logic                early,
   input  logic                count_ok,       // clk_div count within one of target
+  input  logic                count_far,      // count more than one off, at a block end
+  input  logic                count_fast,
   input  logic [3:0]          gain,
   input  logic                heavy,          // band in the upper half of the codes
   input  logic                long_period,    // M = 16, else 4
@@ -83,9 +85,16 @@ module ftl_integrator
   // the pairs may never differ, so every gap decision is used then too.
   assign decide    = ((settled && pairs) ? pair_valid : gap_valid) && !hold;
 
+  // PULL-IN
+  // A count more than one off (0.4 % at N = 16) means a ring that slips past
+  // the lock range, whose gap decisions carry little of the frequency error's
+  // sign. The first gear then also steps once a count block, by the count's
+  // sign, and a ring that counts fast is slowed like an early one.
   always_comb
     if (load)
       acc_next = load_value;
+    else if (count_far && gear == GEAR_QUARTER && !hold)
+      acc_next = count_fast ? next_up : next_down;
     else if (decide)
       acc_next = early ? next_up : next_down;
     else

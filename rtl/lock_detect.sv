@@ -14,7 +14,9 @@ module lock_detect
   input  logic [4:0]           ndiv,
   input  logic [TICK_BITS-1:0] ticks,
   output logic                 lock,
-  output logic                 count_ok
+  output logic                 count_ok,
+  output logic                 count_far,      // a block end with the count more than one off
+  output logic                 count_fast      // the count is above target
 );
 
   // The count window slides in blocks of 8, so the count is tested every 8 cycles.
@@ -144,6 +146,9 @@ module lock_detect
           filled <= filled + 4'd1;
       end
     end
+
+  assign count_far  = block_end && full && count_error > TICK_BITS'(LOCK_COUNT_ERR);
+  assign count_fast = count > target;
 
   // LOCK WITH HYSTERESIS
   // Lock is tested at the end of each count block. It drops at once on 15 of
