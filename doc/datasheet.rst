@@ -125,13 +125,18 @@ Registers
 Operation
 ---------
 
-After reset the ring runs with injection off at band 16 and fine 64, and the output gate is closed. A counter of both edges of clk_div (one count for four ring cycles) drives a binary band search of four steps, then bands b, b + 1 and b + 2 are counted over 64 cycles each and the nearest is kept. The pick stops at the first band that counts slow, since the bands after it are slower still. The picked band's count at fine 64 decides fine[6], and the fine search sets fine[5:2] in four more binary steps, centres fine[1:0] and counts once more over 128 cycles. A binary step counts for 32 cycles in the band search and for 64 or 128 cycles in the fine search, but it ends as soon as its running count is two counts above or below N/4 a cycle. The count is within one of the ring's edges, so such a step takes the decision that its whole window would give, and only a step whose trial code lies close to the target runs its whole window. Injection then starts, the integrator is held for 16 cycles, and the FTL steps 1/4, 1/16 and 1/64 LSB per decision, leaving each gear after four sign reversals that count only while the clk_div count is within one of target, and then 2^-k. In bands 16 to 31 the tracking step is 2^-(k-1), because a fine LSB moves the ring there about half as far as in the light bands, and the slew must hold a temperature ramp. A first-order delta-sigma modulator drives fine[6:0] on clk_mod, with a handshake from clk_ref. clk_mod is meant for the prescaler's ring/4 tap, and the transistor decks feed it clk_div, since the prescaler does not bring that tap out yet.
+After reset the ring runs with injection off at band 16 and fine 64, and the output gate is closed. A counter of both edges of clk_div (one count for four ring cycles) drives a binary band search of four steps, then bands b, b + 1 and b + 2 are counted over 64 cycles each and the nearest is kept. The pick stops at the first band that counts slow, since the bands after it are slower still. The picked band's count at fine 64 decides fine[6], and the fine search sets fine[5:2] in four more binary steps, centres fine[1:0] and counts once more over 128 cycles. A binary step counts for 32 cycles in the band search and for 64 or 128 cycles in the fine search, but it ends as soon as its running count is two counts above or below N/4 a cycle.
 
-Once the FTL has reached its 1/64 LSB gear, the offset calibration starts. One injection in four is skipped. The detector decision two reference edges after the skipped injection comes from a ring that ran free for two periods, so it carries the frequency error and not the strobe's offset, and only these decisions drive the FTL, at 1/16 LSB each. Every other decision drives the 6-bit strobe trim, by 1/4 code each at first, from code 38, the middle of the codes that the earlier strobe needed. The present strobe needs codes 7 to 14 at tt and ff, so the range is still to be recentred on the reset code. The trim's gears (1/4, 1/16 and 1/64 code) are left on a block of 64 cycles in which both kinds of decision are balanced, the second one also only once the block's mean code has moved by less than half a code, and each gear starts from the mean code of the block that ended it. In the second gear the FTL steps 1/64 LSB. Lock may assert from the trim's second gear on, and the calibration then runs on in lock until the trim reaches its last gear, for at most eight blocks. The trim code is then held and the FTL goes back to every decision. With CTRL.offset_track set the calibration keeps running in lock, and while CTRL.ftl_freeze holds the FTL in lock the trim alone keeps the decisions balanced. A trim code pushed against either end of its range for 63 decisions in a row sets cal_fail.
+Injection then starts with one reference edge in M skipped (M = 4 until lock, then the SKIP register's value). After a skipped edge the ring has run free for a whole reference period, so the detector's decision at the next injection, the gap decision, carries the sign of the frequency error alone, whatever the strobe's offset and however unequal the injection's two sides are. The other decisions, the ordinary ones, read the ring's locked phase against the strobe. Two loops run on them from the end of a 16-cycle hold, in every mode:
 
-Lock asserts when over 64 decisions early and late differ by at most 8 and the clk_div count is within one of target, and out_en then opens the gate, which retimes it onto whole cycles. Lock drops only after two windows in a row miss wider limits (early and late more than 56 apart, or a count more than two off).
+- The FTL integrates the gap decisions onto the fine code, at 1/4, 1/16 and 1/64 LSB a decision. Each gear is left after four sign reversals that count only while the clk_div count is within one of target. From the 1/64 LSB gear on, the FTL steps only on a gap decision that differs from the ordinary decision before it, since that pair carries the sign of the drift alone, and the last gear steps 2^-(k-3) LSB at M = 4 and 2^-(k-5) LSB at M = 16, twice that in bands 16 to 31. While the count is more than one off in the first gear, the FTL also steps once every eight cycles by the count's sign, which pulls in a ring that slips past the lock range.
+- The strobe trim integrates the ordinary decisions onto its 6-bit code at 2, 1 and 1/2 code a decision, from its reset code. A gear is left after four reversals of the majority of three decisions in a row. The last gear runs on in lock, so the strobe follows the ring's locked phase over temperature.
 
-A search that ends at band 0 or 31 off target, a fine code held at a rail for 64 cycles, or a strobe offset beyond the trim range sets cal_fail, keeps the gate closed and freezes the codes. A watchdog in clk_div blocks injection once a reference edge is overdue and flags lor after about five reference periods. lock and out_en fall at once, lor is held until clk_ref acknowledges it, and the restart is from tracking with the held codes if they were valid, else from the band search. Tracking that has not locked within 1024 cycles returns to the band search.
+A first-order delta-sigma modulator drives fine[6:0] on clk_mod, with a handshake from clk_ref, and adds a random offset below 1/64 LSB at each launch so that its pattern does not repeat with the skip pattern. inj_en leaves one flop on the falling edge of clk_ref, half a period before the edge that launches the pulse.
+
+Lock asserts in the FTL's last gear when, at M = 4, the last 16 gap decisions and the last 32 ordinary decisions each balance within 8, the last 16 steps of the FTL balance, no slip was seen for 64 cycles (the polarity detector flips at every slip) and the clk_div count is within one of target. out_en then opens the gate, which retimes it onto whole cycles, and M changes to the SKIP value. Lock drops when 15 of the last 16 gap decisions on which the FTL stepped are alike, the ordinary decisions differ by more than 24 of 32, a slip is seen or the count is two off. The drop test reads the stepping gap decisions rather than every gap decision, because at M = 16 the FTL's own limit cycle tilts the gap decisions one way for longer than 16 of them.
+
+A search that ends at band 0 or 31 off target, a fine code held at a rail for 64 cycles, or a trim held at code 0 or 63 for 64 ordinary decisions sets cal_fail, keeps the gate closed and freezes the codes. The trim's case also sets STATUS.trim_fail. A watchdog in clk_div blocks injection once a reference edge is overdue and flags lor after about five reference periods. lock and out_en fall at once, lor is held until clk_ref acknowledges it, and the restart is from tracking with the held codes if they were valid, else from the band search. Tracking that has not locked within 1024 cycles returns to the band search.
 
 Note that a reference returning after one to three missed edges finds injection still on and the gate open, because the watchdog blocks injection only about 3.9 periods after the last edge. This case is open.
 
