@@ -1,4 +1,6 @@
 import math
+import os
+import resource
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -14,7 +16,7 @@ import spice  # noqa: E402
 
 DECKS = Path(__file__).resolve().parent / "inject"
 RING = spice.ROOT / "netlists" / "ring_osc.sp"
-WORKERS = 2
+WORKERS = int(os.environ.get("INJECT_WORKERS", "2"))  # ngspice runs at a time
 
 F_REF = 250e6
 DIVIDERS = (14, 18)
@@ -102,12 +104,20 @@ def fine_for(mid, end_frequency, end, target, mid_code=FINE):
     return int(round(code))
 
 
-def settled_frequency(edges, start, stop, tolerance=SETTLED_TOLERANCE):
-    """Mean frequency of the edges in [start, stop]; the first and second half must agree."""
+def settled_frequency(edges, start, stop, tolerance=SETTLED_TOLERANCE, least=4, gap=1.25):
+    """Mean frequency of the edges in [start, stop]. The edges must fill the window, with no gap
+    at either end or between them over `gap` mean periods, and the first and second half must agree."""
     inside = np.asarray(edges)[(edges >= start) & (edges <= stop)]
-    if inside.size < 5:
+    if inside.size < least:
         raise BenchError(f"{inside.size} ring edges between {start * 1e9:.2f} and {stop * 1e9:.2f} ns: "
                          "the ring does not oscillate")
+
+    # A slow band gives few edges, so the check is on coverage, not on a count
+    period = (inside[-1] - inside[0]) / (inside.size - 1)
+    gaps = np.concatenate(([inside[0] - start], np.diff(inside), [stop - inside[-1]]))
+    if np.max(gaps) > gap * period:
+        raise BenchError(f"ring edges leave a gap of {np.max(gaps) * 1e12:.0f} ps against a {period * 1e12:.0f} ps "
+                         f"period between {start * 1e9:.2f} and {stop * 1e9:.2f} ns: the ring has not started")
     periods = np.diff(inside)
     half = periods.size // 2
     drift = periods[-half:].mean() / periods[:half].mean() - 1.0
@@ -203,6 +213,28 @@ def trim_bracket(decides, guess, top=TRIM_TOP):
         else:
             below = middle
     return below, above
+
+
+def null_code(below, above, balance_below, balance_above):
+    """Trim code, with its fraction, at which the balance crosses zero, on a straight line between two
+    adjacent codes whose balances lie either side of it, the lower code's below zero."""
+    if above != below + 1:
+        raise BenchError(f"trim codes {below} and {above} are not adjacent")
+    if not (np.isfinite(balance_below) and np.isfinite(balance_above) and balance_below <= 0 <= balance_above
+            and balance_below < balance_above):
+        raise BenchError(f"balances {balance_below * 1e12:.2f} and {balance_above * 1e12:.2f} ps at codes {below} and "
+                         f"{above} do not rise through zero")
+    return below - balance_below / (balance_above - balance_below)
+
+
+def spare_codes(nulls, top=TRIM_TOP):
+    """Codes left between the nearer end of the trim range and the nulling code, the least of several."""
+    nulls = np.asarray(nulls, dtype=float)
+    if nulls.size == 0 or not np.all(np.isfinite(nulls)):
+        raise BenchError(f"no usable nulling codes in {nulls.tolist()}")
+    if np.any(nulls < 0) or np.any(nulls > top):
+        raise BenchError(f"nulling codes {nulls.tolist()} outside 0 to {top}")
+    return float(np.min(np.minimum(nulls, top - nulls)))
 
 
 def flip_point(decide, neutral, side, span=FLIP_SPAN, trisections=TRIMMED_TRISECTIONS, reach=4):
@@ -401,22 +433,14 @@ class Runner:
     def __init__(self, setting):
         self.setting = setting
         self.pool = ThreadPoolExecutor(WORKERS)
-        self.cpu = 0.0
         self.lock = threading.Lock()
         self.settled = {}
-        self.counted = set()
 
     def submit(self, folder, name, text):
         return self.pool.submit(spice.run, folder / name, name, text)
 
     def result(self, future):
-        """The run's data. Its CPU counts once, however many benches read the run."""
-        log, data, cpu = future.result()
-        with self.lock:
-            if id(future) not in self.counted:
-                self.counted.add(id(future))
-                self.cpu += cpu
-        return data
+        return future.result()[1]
 
     def settle(self, band, fine=FINE):
         """The free-running ring at one band and fine code, run once for the whole bench."""
@@ -570,6 +594,8 @@ class Bench:
             inject([low + (high - low) / 3, low + 2 * (high - low) / 3], quick=True)
         low, high = decision_bracket([r["point"] for r in results], [r["decision"] for r in results])
         untrimmed = 0.5 * (low + high) - neutral
+        print(f"N = {self.divider}: untrimmed balance {untrimmed * 1e12:+.2f} ps at code {TRIM_MID}", file=sys.stderr,
+              flush=True)
 
         # Trim codes either side of the neutral point, then the flip point at each
         def decides(trim):
@@ -582,6 +608,7 @@ class Bench:
                                      neutral, side)
         trimmed = {trim: flip - neutral for trim, flip in flips.items()}
         best = min(trimmed, key=lambda trim: abs(trimmed[trim]))
+        null = null_code(below, above, trimmed[below], trimmed[above])
 
         near = [r["polarity"] for r in results if abs(r["point"] - neutral) <= 1.2 * error]
         suffix = f"_n{self.divider}"
@@ -596,6 +623,7 @@ class Bench:
             "lock_range_late_pct" + suffix: lock_range_pct(late, self.frequency),
             "balance_ps" + suffix: trimmed[best] * 1e12,
             "trim_code" + suffix: best,
+            "null_code" + suffix: null,
             "trim_step_ps" + suffix: (trimmed[above] - trimmed[below]) * 1e12,
             "untrimmed_balance_ps" + suffix: untrimmed * 1e12,
             "strobe_resolution_ps" + suffix: (high - low) * 1e12,
@@ -604,7 +632,15 @@ class Bench:
         }
 
 
+def child_cpu():
+    """CPU seconds of every finished ngspice run, from the operating system, since ngspice's own
+    timer reads wall time."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def run_bench(setting):
+    started = child_cpu()
     runner = Runner(setting)
     benches = [Bench(runner, divider) for divider in DIVIDERS]
     with ThreadPoolExecutor(len(benches)) as tuning:
@@ -662,6 +698,7 @@ def run_bench(setting):
         for found in searches.map(lambda bench: bench.balance(delay), benches):
             figures.update(found)
     figures["balance_ps"] = largest([figures[f"balance_ps_n{divider}"] for divider in DIVIDERS])
+    figures["trim_spare_codes"] = spare_codes([figures[f"null_code_n{divider}"] for divider in DIVIDERS])
     figures["lock_range_early_pct"] = figures[f"lock_range_early_pct_n{LOCK_RANGE_DIVIDER}"]
     figures["lock_range_late_pct"] = figures[f"lock_range_late_pct_n{LOCK_RANGE_DIVIDER}"]
 
@@ -688,7 +725,7 @@ def run_bench(setting):
     figures["vbn_mv"] = starts[0][1] * 1e3
 
     runner.pool.shutdown()
-    figures["cpu_s"] = runner.cpu
+    figures["cpu_s"] = child_cpu() - started
     return figures
 
 

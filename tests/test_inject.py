@@ -54,6 +54,22 @@ def test_settled_frequency():
         inject.settled_frequency(edges[:3], 0.0, 5e-9)
 
 
+def test_settled_frequency_of_a_slow_band():
+    # 2.1 GHz: four edges in a 2 ns window
+    slow = ramp_edges(2.6e-9, 4, 1 / 2.1e9)
+    assert inject.settled_frequency(slow, 2.5e-9, 4.5e-9) == pytest.approx(2.1e9)
+
+
+def test_settled_frequency_refuses_a_ring_that_starts_late():
+    # regular edges, but only from the second half of the window on
+    late = ramp_edges(3.3e-9, 6, 0.2e-9)
+    with pytest.raises(inject.BenchError):
+        inject.settled_frequency(late, 2.5e-9, 4.5e-9)
+    early_stop = ramp_edges(2.55e-9, 6, 0.2e-9)
+    with pytest.raises(inject.BenchError):
+        inject.settled_frequency(early_stop, 2.5e-9, 4.5e-9)
+
+
 # PHASE SHIFT
 
 def test_edge_shift_sign_and_size():
@@ -289,3 +305,36 @@ def test_flip_point_refuses_decisions_that_rise_again():
         return [0 if 0.9e-12 < point < 1.1e-12 else int(point < 2.5e-12) for point in points]
     with pytest.raises(inject.BenchError):
         inject.flip_point(noisy, 0.0, 1)
+
+
+# NULLING CODE AND SPARE CODES
+
+def test_null_code_on_the_line_between_codes():
+    # -0.3 ps at code 20 and +0.6 ps at code 21: zero a third of the way
+    assert inject.null_code(20, 21, -0.3e-12, 0.6e-12) == pytest.approx(20 + 1 / 3)
+    assert inject.null_code(20, 21, -0.6e-12, 0.3e-12) == pytest.approx(20 + 2 / 3)
+    assert inject.null_code(0, 1, 0.0, 0.7e-12) == 0.0
+
+
+@pytest.mark.parametrize("below, above, low, high", [
+    (20, 21, 0.6e-12, -0.3e-12),      # balance falls with the code
+    (20, 21, 0.2e-12, 0.6e-12),       # no zero between the codes
+    (20, 22, -0.3e-12, 0.6e-12),      # not adjacent
+    (21, 20, -0.3e-12, 0.6e-12),      # codes swapped
+    (20, 21, np.nan, 0.6e-12),
+])
+def test_null_code_refuses(below, above, low, high):
+    with pytest.raises(inject.BenchError):
+        inject.null_code(below, above, low, high)
+
+
+@pytest.mark.parametrize("nulls, expected", [([12.4, 40.0], 12.4), ([40.0, 12.4], 12.4), ([50.5, 30.0], 12.5),
+                                             ([30.0, 50.5], 12.5), ([31.5], 31.5), ([0.0, 63.0], 0.0)])
+def test_spare_codes_takes_the_nearer_end_and_the_least(nulls, expected):
+    assert inject.spare_codes(nulls) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("nulls", [[], [12.0, np.nan], [-0.5, 30.0], [30.0, 63.5]])
+def test_spare_codes_refuses_missing_or_garbled(nulls):
+    with pytest.raises(inject.BenchError):
+        inject.spare_codes(nulls)
