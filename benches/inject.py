@@ -574,8 +574,10 @@ class Bench:
         error = ERROR_UI * self.period
         inject([neutral - error, neutral + error])
         inject([neutral - REFINE, neutral + REFINE])
-        close = sorted(results, key=lambda r: abs(r["point"] - neutral))[:2]
-        neutral = zero_crossing([r["point"] for r in close], [r["shift"] for r in close])
+
+        # The pulse lands a little off the point asked for, so the two points nearest the first estimate
+        # can lie on one side of the neutral point; the pair either side of the change of sign is used.
+        neutral = zero_crossing([r["point"] for r in results], [r["shift"] for r in results])
         early, late = betas([r["point"] for r in results], [r["shift"] for r in results], neutral, error)
 
         # Detector flip: widen the search up to a quarter period, then trisect the bracket

@@ -103,6 +103,15 @@ def test_zero_crossing_both_orders():
     assert inject.zero_crossing(points[::-1], values[::-1]) == pytest.approx(5e-12)
 
 
+def test_zero_crossing_takes_the_pair_about_the_change():
+    # ff, 125 C, N = 14: the two points nearest a first estimate of 1.8 ps both shift the ring later
+    points = [-26.79e-12, -11.84e-12, 0.18e-12, 0.51e-12, 3.48e-12, 12.08e-12, 30.44e-12]
+    shifts = [11.32e-12, 8.84e-12, 1.08e-12, 0.86e-12, -1.21e-12, -6.73e-12, -10.06e-12]
+    expected = 0.51e-12 + 0.86e-12 * (3.48e-12 - 0.51e-12) / (0.86e-12 + 1.21e-12)
+    assert inject.zero_crossing(points, shifts) == pytest.approx(expected)
+    assert inject.zero_crossing(points[::-1], shifts[::-1]) == pytest.approx(expected)
+
+
 def test_zero_crossing_refuses():
     with pytest.raises(inject.BenchError):
         inject.zero_crossing([0.0, 1.0, 2.0], [1.0, 2.0, 3.0])
