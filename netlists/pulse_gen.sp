@@ -61,12 +61,12 @@ Nny2 inj y1 vss vss nmos_rvt l=20n nfin=4
 Npy2 inj y1 vdd vdd pmos_rvt l=20n nfin=4
 
 * STROBE
-* Two starved stages on vbn track the width line, then a copy of the phase buffer stages. The
-* trim bank on sb places the detector's sampling instant. Both starved stages run at twice the
-* width line's current, which makes room for the bank's own load.
+* Two starved stages on vbn track the width line, then three buffer stages. The trim bank on sb
+* places the detector's sampling instant. The second starved stage runs at twice the width
+* line's current, which makes room for the bank's own load, and the first at four times.
 Nnst1 st1 refp sst1 vss nmos_rvt l=20n nfin=2
 Npst1 st1 refp vdd vdd pmos_rvt l=20n nfin=2
-Nsst1 sst1 vbn vss vss nmos_lvt l=40n nfin=12 ; six times the bias diode, about 60 uA
+Nsst1 sst1 vbn vss vss nmos_lvt l=40n nfin=24 ; twelve times the bias diode, about 120 uA, which takes about 0.9 ps out of the strobe at tt
 Nnsa sa st1 vss vss nmos_rvt l=20n nfin=1
 Npsa sa st1 vdd vdd pmos_rvt l=20n nfin=1
 Nnsb sb sa ssb vss nmos_rvt l=20n nfin=4 ; keeps the starved device in saturation at 60 uA
@@ -126,8 +126,8 @@ Cwtr5 xtr5 vss {0.15f*cap_scale}
 Cwtrb5 trb5 vss {0.15f*cap_scale}
 
 * STROBE BUFFER
-Nnst2 st2 sb vss vss nmos_lvt l=40n nfin=2 ; phase buffer input stage at l = 40n
-Npst2 st2 sb vdd vdd pmos_lvt l=40n nfin=2
+Nnst2 st2 sb vss vss nmos_lvt l=20n nfin=2 ; l = 20n halves the gate load on sb and takes 3 to 5 ps out of the strobe
+Npst2 st2 sb vdd vdd pmos_lvt l=20n nfin=2
 Nnst3 st3 st2 vss vss nmos_lvt l=40n nfin=2
 Npst3 st3 st2 vdd vdd pmos_lvt l=40n nfin=2
 Nnst4 strobe st3 vss vss nmos_lvt l=40n nfin=5 ; clocks of two detectors and wire, 10 ps edges typical
