@@ -63,7 +63,7 @@ Npy2 inj y1 vdd vdd pmos_rvt l=20n nfin=4
 * STROBE
 * Two starved stages on vbn track the width line, then three buffer stages. The trim bank on sb
 * places the detector's sampling instant. The second starved stage runs at twice the width
-* line's current, which makes room for the bank's own load, and the first at seven times.
+* line's current, which makes room for the bank's own load.
 Nnst1 st1 refp sst1 vss nmos_rvt l=20n nfin=2
 Npst1 st1 refp vdd vdd pmos_rvt l=20n nfin=2
 Nsst1 sst1 vbn vss vss nmos_lvt l=40n nfin=28 ; fourteen times the bias diode, about 140 uA, which takes about 1 ps out of the strobe at tt
