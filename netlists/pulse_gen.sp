@@ -79,9 +79,9 @@ Nssb ssb vbn vss vss nmos_lvt l=40n nfin=12 ; six times the bias diode, about 11
 * pushes it down, which no off PMOS can clamp. An NMOS switch to vss turned on there and held
 * most of the capacitance of an off bit. Each capacitor is sized so that its step C*C/(C + Cp) is
 * binary, where Cp is the bottom-plate wire (0.15 fF) and the drain overlap of the off switch
-* (11.3 aF a fin). The step is 33 aF, about 0.31 ps of strobe and 1.7 ps of detector balance at
-* tt, since the ring's crossing under injection moves much less than the free-running one. Switch
-* widths keep every time constant under 2 ps.
+* (11.3 aF a fin). The step is 33 aF, about 0.21 to 0.29 ps of strobe and 0.7 to 1.0 ps of
+* detector balance at tt from 125 to -40 C, since the ring's crossing under injection moves much
+* less than the free-running one. Switch widths keep every time constant under 2 ps.
 Nitr0 trb0 trim0 vss vss nmos_rvt l=20n nfin=1 ; static, minimum
 Nipr0 trb0 trim0 vdd vdd pmos_rvt l=20n nfin=1
 Ctr0 sb xtr0 {91.3a*cap_scale} ; 33 aF step
@@ -126,7 +126,7 @@ Cwtr5 xtr5 vss {0.15f*cap_scale}
 Cwtrb5 trb5 vss {0.15f*cap_scale}
 
 * STROBE BUFFER
-Nnst2 st2 sb vss vss nmos_lvt l=20n nfin=2 ; l = 20n halves the gate load on sb and takes 3 to 5 ps out of the strobe
+Nnst2 st2 sb vss vss nmos_lvt l=20n nfin=2 ; l = 20n lightens sb and takes 3 to 6 ps out of the strobe
 Npst2 st2 sb vdd vdd pmos_lvt l=20n nfin=2
 Nnst3 st3 st2 vss vss nmos_lvt l=40n nfin=2
 Npst3 st3 st2 vdd vdd pmos_lvt l=40n nfin=2
