@@ -147,6 +147,15 @@ def edge_shift(base, shifted, start, end, period):
     return float(delays.mean())
 
 
+def shift_stop(crossing, period, floor=INJECT_STOP):
+    """End of a run that measures the phase shift of an injection placed near a crossing: up to
+    0.15 period for a pulse after it, AFTER to settle, and then enough ring periods that at least
+    three edges lie more than half a period before the end."""
+    if not period > 0 or not np.isfinite(crossing):
+        raise BenchError(f"no run length from a crossing at {crossing} s and a period of {period} s")
+    return max(floor, crossing + AFTER + 3.9 * period)
+
+
 def zero_crossing(points, values):
     """Where a sampled function changes sign, by straight interpolation between the two
     samples nearest the change. The samples must hold exactly one change of sign."""
@@ -516,10 +525,14 @@ class Bench:
         """One reference edge placed so that the ring's own crossing falls crossing_after_pulse
         after the pulse centre, given the delay from the reference edge to the pulse centre.
         A quick run stops once the detector has decided, so it gives no shift."""
-        crossing = self.natural[np.searchsorted(self.natural, FIRST_EDGE + delay + 0.05e-9)]
+        crossing = self.crossing(delay)
         edge = crossing - crossing_after_pulse - delay - REF_EDGE / 2
-        stop = crossing + QUICK_STOP if quick else INJECT_STOP
+        stop = crossing + QUICK_STOP if quick else shift_stop(crossing, self.period)
         return self.ring_run(name, stop=stop, ref_rises=[edge], en=en, trim=trim), crossing
+
+    def crossing(self, delay):
+        """The ring's own crossing that every injection is placed about."""
+        return self.natural[np.searchsorted(self.natural, FIRST_EDGE + delay + 0.05e-9)]
 
     def read_injection(self, future, crossing, base_edges, quick=False):
         data = self.result(future)
@@ -543,9 +556,10 @@ class Bench:
             raise BenchError(f"{node} at {q:.3f} V {after * 1e9:.1f} ns after the strobe")
         return int(q > self.vdd / 2)
 
-    def base(self):
+    def base(self, delay):
         """A run with en low: no pulse, and the ring's own edges to measure shifts against."""
-        data = self.result(self.ring_run("base", stop=INJECT_STOP, ref_rises=[FIRST_EDGE], en=0))
+        stop = shift_stop(self.crossing(delay), self.period)
+        data = self.result(self.ring_run("base", stop=stop, ref_rises=[FIRST_EDGE], en=0))
         if np.max(data["v(inj)"]) > 0.1 * self.vdd or np.min(data["v(injb)"]) < 0.9 * self.vdd:
             raise BenchError("injection pulse with en low")
         self.base_data = data
@@ -687,7 +701,7 @@ def run_bench(setting):
 
     # Base runs, and the detector input slope at the ring's own crossing
     with ThreadPoolExecutor(len(benches)) as bases:
-        list(bases.map(Bench.base, benches))
+        list(bases.map(lambda bench: bench.base(delay), benches))
     data = first.base_data
     buffered = first.edges(data, "v(bph0)", "v(bph5)")[2]
     slope = input_slope(data["time"], data["v(bph0)"], data["v(bph5)"], buffered)

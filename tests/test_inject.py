@@ -85,6 +85,25 @@ def test_edge_shift_ignores_edges_past_the_run():
     assert inject.edge_shift(base, shifted, 1e-9, 2.0e-9, PERIOD) == pytest.approx(5e-12)
 
 
+def test_shift_stop_leaves_three_edges_for_a_slow_ring():
+    # 3.5 GHz at ss and -40 C: a pulse 0.15 period after a crossing at 0.76 ns
+    period = 1 / 3.5e9
+    crossing = 0.76e-9
+    stop = inject.shift_stop(crossing, period)
+    assert stop == pytest.approx(crossing + inject.AFTER + 3.9 * period)
+    base = crossing + period * np.arange(-2, 12)
+    start = crossing + 0.15 * period + inject.AFTER
+    assert inject.edge_shift(base, base + 2e-12, start, stop, period) == pytest.approx(2e-12)
+    assert inject.shift_stop(0.5e-9, 1 / 4.5e9) == inject.INJECT_STOP
+
+
+def test_shift_stop_refuses_a_broken_period():
+    with pytest.raises(inject.BenchError):
+        inject.shift_stop(0.5e-9, 0.0)
+    with pytest.raises(inject.BenchError):
+        inject.shift_stop(np.nan, 250e-12)
+
+
 def test_edge_shift_refuses_bad_edges():
     base = ramp_edges(0.1e-9, 12)
     with pytest.raises(inject.BenchError):
