@@ -442,14 +442,22 @@ class Runner:
     def __init__(self, setting):
         self.setting = setting
         self.pool = ThreadPoolExecutor(WORKERS)
+        self.cpu = 0.0
         self.lock = threading.Lock()
         self.settled = {}
+        self.counted = set()
 
     def submit(self, folder, name, text):
         return self.pool.submit(spice.run, folder / name, name, text)
 
     def result(self, future):
-        return future.result()[1]
+        """The run's data. Its time by ngspice's own timer, which the model bench sums, counts once."""
+        log, data, cpu = future.result()
+        with self.lock:
+            if id(future) not in self.counted:
+                self.counted.add(id(future))
+                self.cpu += cpu
+        return data
 
     def settle(self, band, fine=FINE):
         """The free-running ring at one band and fine code, run once for the whole bench."""
