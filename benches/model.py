@@ -35,22 +35,19 @@ OSDI = spice.ROOT / "build" / "model" / "ilo_model.osdi"
 COSIM = spice.ROOT / "build" / "cosim" / "beaclk_model_cosim.so"
 PACKAGE = spice.ROOT / "rtl" / "beaclk_pkg.sv"
 
-# STROBE BALANCE
-# Inject bench on transistors: the detector's balance at the mid trim code against the injection's
-# neutral point, at N = 14 and 18 (ps, positive calls a late ring early), and its mean move per code
-# between the mid code and the code found, so that the model's trim lands on the bench's code. tt is
-# at 25 C and ff at -40 C. ss has no figure on the present strobe, and tt at 125 C stands in for it.
-TRIM_MID = 32
-STROBE_BALANCE = {"tt": ((17.67, 16.74), 0.77), "ss": ((14.66, 14.89), 0.72), "ff": ((13.77, 13.27), 0.71)}
+
+
+def package_value(name):
+    match = re.search(rf"{name}\s*=\s*\d+'d(\d+)", PACKAGE.read_text())
+    if not match:
+        raise spice.RunError(f"no {name} in {PACKAGE}")
+    return int(match[1])
 
 
 def tracking_step(band):
     """Integrator step of the tracking gear in LSB, 2^-k with the logic's reset gain, doubled in
     the heavy half of the bands as the integrator does."""
-    match = re.search(r"GAIN_RESET\s*=\s*\d+'d(\d+)", PACKAGE.read_text())
-    if not match:
-        raise spice.RunError(f"no GAIN_RESET in {PACKAGE}")
-    shift = int(match[1])
+    shift = package_value("GAIN_RESET")
     if band >= 16 and shift > 0:
         shift -= 1
     return 2.0 ** -shift
@@ -58,13 +55,66 @@ def tracking_step(band):
 
 # FIT AT THE CORNER
 
+INJECTION_FIGURES = ("beta_early", "beta_late", "model_beta_early", "model_beta_late", "neutral_ps", "balance_ps",
+                     "trim_step_ps")
+
+
+def shots_from_json(shots):
+    """Injection measurements as fit.json holds them, with number keys again."""
+    return {float(temperature): {(int(key) if key.isdigit() else key): value for key, value in end.items()}
+            for temperature, end in shots.items()}
+
+
+def injection_at(shots, temperature, ndiv):
+    """The injection's figures and the trim step at a temperature and N, straight between the
+    two temperature ends and between the two measured N. A missing or unusable measurement is
+    refused."""
+    ends = tuple(sorted(shots))
+    if ends != ring_fit.TEMPERATURES:
+        raise spice.RunError(f"injection measurements at {ends} C, not at {ring_fit.TEMPERATURES}")
+    if not blocks.SHOT_N[0] <= ndiv <= blocks.SHOT_N[-1]:
+        raise spice.RunError(f"N = {ndiv} lies outside the measured N {blocks.SHOT_N}")
+
+    def number(end, key, where):
+        value = where.get(key) if isinstance(where, dict) else None
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise spice.RunError(f"no usable {key} at {end:g} C: {value!r}")
+        if key == "trim_step_ps" and value <= 0:
+            raise spice.RunError(f"trim step of {value:.3f} ps at {end:g} C")
+        return float(value)
+
+    share_t = (temperature - ends[0]) / (ends[1] - ends[0])
+    share_n = (ndiv - blocks.SHOT_N[0]) / (blocks.SHOT_N[-1] - blocks.SHOT_N[0])
+    found = {}
+    for key in INJECTION_FIGURES:
+        at_end = [number(end, key, shots[end].get(low)) * (1 - share_n) + number(end, key, shots[end].get(high)) * share_n
+                  for end in ends for low, high in [blocks.SHOT_N]]
+        found[key] = at_end[0] + share_t * (at_end[1] - at_end[0])
+    return found
+
+
+def injection_parameters(shots, ndiv, extra_ps=0.0):
+    """The ring model's injection and detector at each temperature end. The model's offset is the
+    ring's lead at the balance, so it is the measured balance with its sign turned."""
+    reset = package_value("TRIM_RESET")
+    found = {"trim_mid": reset}
+    for end, temperature in zip(("cold", "hot"), ring_fit.TEMPERATURES):
+        point = injection_at(shots, temperature, ndiv)
+        found |= {f"{end}_beta_early": point["model_beta_early"], f"{end}_beta_late": point["model_beta_late"],
+                  f"{end}_detector_offset": -(point["balance_ps"] + extra_ps) * 1e-12,
+                  f"{end}_trim_step": point["trim_step_ps"] * 1e-12}
+    return loop_model.injection_checked(found)
+
+
 def fit(setting):
     blocks.WORKERS = WORKERS
     fits, misfits, cpu = blocks.sweep(setting)
+    bands = {}
+    for temperature, end in zip(ring_fit.TEMPERATURES, fits):
+        bands[temperature] = {ndiv: min(range(32), key=lambda band: abs(ndiv * F_REF * ring_fit.period(end, band, 64) - 1))
+                              for ndiv in blocks.SHOT_N}
+    shots, used = blocks.injections(setting, bands, package_value("TRIM_RESET"))
     at_corner = ring_fit.at_temperature(fits, setting["temp"])
-    nearest = {ndiv: min(range(32), key=lambda band: abs(ndiv * F_REF * ring_fit.period(at_corner, band, 64) - 1))
-               for ndiv in N_VALUES}
-    shots, used = blocks.injections(setting, nearest)
     points = {}
     for ndiv in N_VALUES:
         target = ndiv * F_REF
@@ -76,8 +126,8 @@ def fit(setting):
             print(f"model: N = {ndiv}: {error}", file=sys.stderr)
             band = code = slope = None
         points[ndiv] = {"f_out_hz": target, "band": band, "code": code,
-                        "kvco_hz_per_lsb": None if slope is None else abs(slope)} | shots[ndiv]
-    return {"fits": fits, "misfits": misfits, "points": points, "cpu": cpu + used}
+                        "kvco_hz_per_lsb": None if slope is None else abs(slope)} | injection_at(shots, setting["temp"], ndiv)
+    return {"fits": fits, "misfits": misfits, "shots": shots, "points": points, "cpu": cpu + used}
 
 
 # MODEL RUNS
@@ -88,8 +138,7 @@ def run_cases(setting, found, cases, options):
     jobs = []
     for case in cases:
         point = found["points"][case.ndiv]
-        text = loop_model.deck(case, ring, point["model_beta_early"], point["model_beta_late"], vdd, OSDI,
-                               options.cosim)
+        text = loop_model.deck(case, ring, vdd, OSDI, options.cosim)
         folder = setting["dir"] / "loop" / case.name
         if case.noise is not None:
             folder.mkdir(parents=True, exist_ok=True)
@@ -113,36 +162,35 @@ def with_noise(cases, sources):
     return cases
 
 
-def strobe(corner, ndiv, extra_ps=0.0):
-    """Detector offset and trim step of the model at a corner and N, in seconds. The model's
-    offset is the ring's lead at the balance, so it is the measured balance with its sign
-    turned, and the balance is taken as linear in N."""
-    if corner not in STROBE_BALANCE:
-        raise spice.RunError(f"no strobe balance for corner {corner}")
-    (low, high), step = STROBE_BALANCE[corner]
-    balance = low + (high - low) * (ndiv - N_VALUES[0]) / (N_VALUES[-1] - N_VALUES[0])
-    return {"detector_offset": -(balance + extra_ps) * 1e-12, "trim_step": step * 1e-12}
-
-
-def corner_cases(setting, options):
+def corner_cases(setting, found, options):
     corner = [(0.0, setting["temp"])]
     phases = loop_model.start_phases(options.starts, SEED)
     cases = []
     for ndiv in options.ndiv:
-        common = {"modulator_clock": options.modulator_clock} | strobe(setting["corner"], ndiv,
-                                                                       options.detector_offset_ps)
+        common = {"modulator_clock": options.modulator_clock,
+                  "injection": injection_parameters(found["shots"], ndiv, options.detector_offset_ps)}
         for k, phase in enumerate(phases):
             stop = LOCK_RUN + SETTLED_AFTER + TRACK_RECORD if k == 0 else LOCK_RUN
             cases.append(loop_model.Case(f"lock_n{ndiv}_s{k}", ndiv, stop, phase, corner, **common))
     if options.ramp:
         for ndiv in [n for n in RAMP_N if n in options.ndiv]:
-            common = {"modulator_clock": options.modulator_clock} | strobe(setting["corner"], ndiv,
-                                                                           options.detector_offset_ps)
+            common = {"modulator_clock": options.modulator_clock,
+                      "injection": injection_parameters(found["shots"], ndiv, options.detector_offset_ps)}
             for name, (start, end) in (("up", RAMP_TEMPERATURES), ("down", RAMP_TEMPERATURES[::-1])):
                 ramp = [(0.0, start), (RAMP_START, start), (RAMP_START + RAMP_TIME, end)]
                 cases.append(loop_model.Case(f"ramp_{name}_n{ndiv}", ndiv, RAMP_START + RAMP_TIME + 1e-6,
                                              phases[0], ramp, **common))
     return cases
+
+
+def trim_residual(run, settled, case, omega):
+    """Mean time (s) by which the detector's balance at the trim's code leads the ring's phase at
+    the injection, over the settled cycles whose injection and the one before it were not skipped."""
+    ordinary = settled & run["inj_en"] & np.concatenate([[False], run["inj_en"][:-1]])
+    if not ordinary.any():
+        raise spice.RunError(f"{case.name} has no settled cycle between two injections")
+    balance = loop_model.detector_lead(case.injection, case.temperature[-1][1], run["trim"][ordinary])
+    return float(np.mean(balance - ftl_linear.wrapped(run["phase"][ordinary]) / omega))
 
 
 def loop_figures(found, cases, samples, options):
@@ -164,13 +212,12 @@ def loop_figures(found, cases, samples, options):
             point = found["points"][case.ndiv]
             if case.stop > LOCK_RUN and found_time < LOCK_RUN and point["kvco_hz_per_lsb"]:
                 settled = run["time"] >= loop_model.RESET_RELEASE + found_time + SETTLED_AFTER
-                figures[f"trim_code_n{case.ndiv}"] = int(run["trim"][-1])
-                figures[f"trim_residual_ps_n{case.ndiv}"] = (case.detector_offset - (run["trim"][-1] - TRIM_MID)
-                                                             * case.trim_step) * 1e12
+                omega = 2 * math.pi * point["f_out_hz"]
+                figures[f"trim_code_n{case.ndiv}"] = float(np.mean(run["trim"][settled]))
+                figures[f"trim_residual_ps_n{case.ndiv}"] = trim_residual(run, settled, case, omega) * 1e12
                 phase = run["phase"][settled]
                 loop = ftl_linear.tracking(phase, tracking_step(point["band"]), point["kvco_hz_per_lsb"],
                                            (point["model_beta_early"], point["model_beta_late"]))
-                omega = 2 * math.pi * point["f_out_hz"]
                 clean = run["clean"][settled]
                 wander[case.ndiv] = (ftl_linear.integrated_rms(ftl_linear.wrapped(clean), reach=WANDER_REACH)
                                      / omega * 1e12)
@@ -190,6 +237,9 @@ def loop_figures(found, cases, samples, options):
     for ndiv in sorted({n for n, _ in times}):
         figures[f"lock_time_us_n{ndiv}"] = max(t for n, t in times if n == ndiv) * 1e6
     figures["lock_time_us"] = max(t for _, t in times) * 1e6
+    residuals = [figures[f"trim_residual_ps_n{ndiv}"] for ndiv in N_VALUES if f"trim_residual_ps_n{ndiv}" in figures]
+    if residuals:
+        figures["trim_residual_ps"] = max(residuals, key=abs)
 
     # Where the time goes: searches, tracking up to the first skipped injection, and
     # calibration up to the lock flag, each the worst of its N
@@ -280,6 +330,7 @@ def run(setting, options):
     if options.fit:
         found = json.loads(options.fit.read_text())
         found["points"] = {int(ndiv): point for ndiv, point in found["points"].items()}
+        found["shots"] = shots_from_json(found["shots"])
         found["cpu"] = 0.0
     else:
         found = fit(setting)
@@ -291,8 +342,14 @@ def run(setting, options):
             figures[f"band_n{ndiv}"] = point["band"]
             figures[f"fine_code_n{ndiv}"] = point["code"]
             figures[f"fine_lsb_pct_n{ndiv}"] = point["kvco_hz_per_lsb"] / point["f_out_hz"] * 100
-        for key in ("beta_early", "beta_late", "neutral_ps", "model_beta_early", "model_beta_late"):
+        for key in INJECTION_FIGURES:
             figures[f"{key}_n{ndiv}"] = point[key]
+    for temperature, end in found["shots"].items():
+        tag = f"t{temperature:g}".replace("-", "m")
+        figures[f"strobe_step_ps_{tag}"] = end["strobe_step_ps"]
+        for ndiv in blocks.SHOT_N:
+            for key in ("beta_early", "beta_late", "neutral_ps", "balance_ps", "trim_step_ps", "input_slope"):
+                figures[f"{key}_n{ndiv}_{tag}"] = end[ndiv][key]
     figures["fit_cpu_s"] = found["cpu"]
 
     # The jitter estimate runs first, since its sources size the noise of the model runs.
@@ -302,7 +359,7 @@ def run(setting, options):
         used = float(estimate["cpu_s"])
     figures["jitter_cpu_s"] = used
 
-    cases = corner_cases(setting, options)
+    cases = corner_cases(setting, found, options)
     if estimate is not None and options.noise:
         cases = with_noise(cases, noise_sources(estimate))
     samples, cpu = run_cases(setting, found, cases, options)

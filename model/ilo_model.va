@@ -56,9 +56,11 @@ parameter real hot_x1 = 0;
 parameter real hot_u2 = 0;
 parameter real hot_x2 = 0;
 
-// INJECTION
-parameter real beta_early = 0 from [0:1);    // share of a small error removed, ring ahead
-parameter real beta_late = 0 from [0:1);     // same, ring behind
+// INJECTION AT EACH TEMPERATURE END
+parameter real cold_beta_early = 0 from [0:1);   // share of a small error removed, ring ahead
+parameter real cold_beta_late = 0 from [0:1);    // same, ring behind
+parameter real hot_beta_early = 0 from [0:1);
+parameter real hot_beta_late = 0 from [0:1);
 parameter real pulse_flat = 10e-12 from (0:inf);  // s, gate fully on
 parameter real pulse_rise = 2e-12 from (0:inf);  // s, each edge of the gate
 parameter real side_width = 0.01 from (0:inf);    // rad, blend between the two sides
@@ -67,8 +69,10 @@ parameter real side_width = 0.01 from (0:inf);    // rad, blend between the two 
 parameter real strobe_lead = 40e-12;         // s, strobe opening before the pulse centre
 parameter real strobe_width = 28e-12 from (0:inf);
 parameter real strobe_edge = 3e-12 from (0:inf);
-parameter real detector_offset = 0;          // s, ring lead at the balance point, mid trim code
-parameter real trim_step = 0 from [0:inf);   // s, balance moved later by one trim code
+parameter real cold_detector_offset = 0;     // s, ring lead at the balance point, trim code trim_mid
+parameter real hot_detector_offset = 0;
+parameter real cold_trim_step = 0 from [0:inf);   // s, balance moved later by one trim code
+parameter real hot_trim_step = 0 from [0:inf);
 parameter integer trim_mid = 32;
 parameter real detector_width = 1e-4 from (0:inf);  // rad
 parameter real hold_time = 4e-12 from (0:inf);
@@ -90,6 +94,7 @@ parameter real cphase = 1e-9 from (0:inf);
 real vmid, vswing, band0_on, band1_on, band2_on, band3_on, band4_on, code, fine_step, trim;
 real cold, hot, share, period, omega_frame, theta, gate, k_early, k_late, side, rate;
 real side_clean, rate_clean, pulse_area, since, ahead, to_pulse, strobe_at;
+real beta_early, beta_late, detector_offset, trim_step;
 real early_offset, target_main, target_pol, window, slope_div, slope_mod, div_angle, step;
 
 analog begin
@@ -107,11 +112,15 @@ analog begin
     fine_step = code - 64;
     trim = `BIT(trim0) + 2 * `BIT(trim1) + 4 * `BIT(trim2) + 8 * `BIT(trim3) + 16 * `BIT(trim4) + 32 * `BIT(trim5);
 
-    // FREE-RUNNING PERIOD, LINEAR IN TEMPERATURE
+    // FREE-RUNNING PERIOD AND INJECTION, LINEAR IN TEMPERATURE
     cold = `PERIOD(cold_p0, cold_b0, cold_b1, cold_b2, cold_b3, cold_b4, cold_u1, cold_x1, cold_u2, cold_x2);
     hot = `PERIOD(hot_p0, hot_b0, hot_b1, hot_b2, hot_b3, hot_b4, hot_u1, hot_x1, hot_u2, hot_x2);
     share = (V(temp) - cold_temp) / (hot_temp - cold_temp);
     period = cold + share * (hot - cold);
+    beta_early = cold_beta_early + share * (hot_beta_early - cold_beta_early);
+    beta_late = cold_beta_late + share * (hot_beta_late - cold_beta_late);
+    detector_offset = cold_detector_offset + share * (hot_detector_offset - cold_detector_offset);
+    trim_step = cold_trim_step + share * (hot_trim_step - cold_trim_step);
 
     // PHASE AGAINST N TIMES THE REFERENCE
     // V(phase) is the ring phase at the injection instant, 0 at the neutral point of a rising

@@ -13,6 +13,9 @@ import ftl_linear  # noqa: E402
 import loop_model  # noqa: E402
 import ring_fit  # noqa: E402
 
+INJECTION = {"cold_beta_early": 0.8, "hot_beta_early": 0.7, "cold_beta_late": 0.4, "hot_beta_late": 0.3,
+             "cold_detector_offset": 12e-12, "hot_detector_offset": 4e-12, "cold_trim_step": 1.3e-12,
+             "hot_trim_step": 0.9e-12, "trim_mid": 32}
 TERMS = {"p0": 180e-12, "b0": 7e-12, "b1": 14e-12, "b2": 28e-12, "b3": 56e-12, "b4": 112e-12,
          "u1": 0.30e-12, "x1": 0.002, "u2": 1e-16, "x2": 2e-7}
 
@@ -213,28 +216,118 @@ def test_stages_of_lock():
 
 
 def test_trim_moves_the_detector_balance():
-    case = loop_model.Case("trimmed", 16, 1e-6, detector_offset=12e-12, trim_step=1.3e-12)
-    text = loop_model.deck(case, {}, 0.8, 0.4, 0.7, "ilo.osdi", "logic.so")
-    assert "+ detector_offset=1.2e-11" in text and "+ trim_step=1.3e-12" in text
+    case = loop_model.Case("trimmed", 16, 1e-6, injection=INJECTION)
+    text = loop_model.deck(case, {}, 0.7, "ilo.osdi", "logic.so")
+    assert "+ cold_detector_offset=1.2e-11" in text and "+ hot_trim_step=9e-13" in text
+    assert "+ cold_beta_late=0.4" in text and "+ hot_beta_early=0.7" in text and "+ trim_mid=32" in text
     ring = re.search(r"Nring (.*)\n\+ (.*) ring", text)
     assert ring[2].split()[7:13] == [f"trim{bit}_l" for bit in range(6)]
     assert all(f"Cw_trim{bit} trim{bit}_l 0" in text for bit in range(6))
     va = (ROOT / "model" / "ilo_model.va").read_text()
     assert "early_offset = omega_frame * (detector_offset - (trim - trim_mid) * trim_step);" in va
+    assert "detector_offset = cold_detector_offset + share * (hot_detector_offset - cold_detector_offset);" in va
+    assert "beta_late = cold_beta_late + share * (hot_beta_late - cold_beta_late);" in va
 
 
-def test_strobe_balance_at_the_corners():
+def test_deck_refuses_missing_or_garbled_injection():
+    for name in ("hot_detector_offset", "cold_trim_step", "trim_mid", "cold_beta_late"):
+        broken = {key: value for key, value in INJECTION.items() if key != name}
+        with pytest.raises(loop_model.ModelError, match=name):
+            loop_model.deck(loop_model.Case("broken", 16, 1e-6, injection=broken), {}, 0.7, "ilo.osdi", "logic.so")
+    for name, value in (("hot_trim_step", float("nan")), ("cold_beta_early", 1.2), ("hot_detector_offset", None)):
+        with pytest.raises(loop_model.ModelError):
+            loop_model.deck(loop_model.Case("broken", 16, 1e-6, injection=INJECTION | {name: value}), {}, 0.7,
+                            "ilo.osdi", "logic.so")
+
+
+def test_detector_lead_in_temperature_and_trim():
+    # 12 ps cold and 4 ps hot at code 32, 1.3 and 0.9 ps a code: the ring model's own arithmetic
+    assert loop_model.detector_lead(INJECTION, -40, 32) == pytest.approx(12e-12)
+    assert loop_model.detector_lead(INJECTION, 125, 32) == pytest.approx(4e-12)
+    assert loop_model.detector_lead(INJECTION, 42.5, 32) == pytest.approx(8e-12)
+    assert loop_model.detector_lead(INJECTION, -40, 35) == pytest.approx(12e-12 - 3 * 1.3e-12)
+    assert loop_model.detector_lead(INJECTION, 125, 30) == pytest.approx(4e-12 + 2 * 0.9e-12)
+
+
+def shots(changes=None):
+    """Injection measurements at both ends and N = 14 and 18, each figure linear in N and temperature."""
+    found = {}
+    for temperature, warm in ((-40.0, 0.0), (125.0, 1.0)):
+        found[temperature] = {"strobe_step_ps": 0.3, "pulse_delay_ps": 40.0}
+        for ndiv, heavy in ((14, 0.0), (18, 1.0)):
+            found[temperature][ndiv] = {"beta_early": 0.9 - 0.1 * warm, "beta_late": 0.3 + 0.04 * heavy,
+                                        "model_beta_early": 0.85, "model_beta_late": 0.35 + 0.04 * heavy - 0.1 * warm,
+                                        "neutral_ps": 16 + 2 * heavy, "balance_ps": 10.0 - 6 * warm + 2 * heavy,
+                                        "trim_step_ps": 0.7 + 0.2 * warm}
+    for (temperature, ndiv, key), value in (changes or {}).items():
+        if ndiv is None:
+            found[temperature][key] = value
+        elif key is None:
+            del found[temperature][ndiv]
+        else:
+            found[temperature][ndiv][key] = value
+    return found
+
+
+def test_injection_at_interpolates_in_temperature_and_n():
+    import model as bench
+    middle = bench.injection_at(shots(), 42.5, 16)
+    assert middle["balance_ps"] == pytest.approx(10 - 3 + 1)
+    assert middle["model_beta_late"] == pytest.approx(0.35 + 0.02 - 0.05)
+    assert middle["neutral_ps"] == pytest.approx(17)
+    assert middle["trim_step_ps"] == pytest.approx(0.8)
+    assert bench.injection_at(shots(), 125, 18)["balance_ps"] == pytest.approx(6)
+    assert bench.injection_at(shots(), -40, 14)["beta_early"] == pytest.approx(0.9)
+
+
+def test_injection_parameters_turn_the_balance_into_a_lead(monkeypatch):
+    import model as bench
+    monkeypatch.setattr(bench, "package_value", lambda name: {"TRIM_RESET": 30}[name])
+    found = bench.injection_parameters(shots(), 18)
+    # a balance of +12 ps calls a late ring early, so the ring lags by 12 ps at the balance
+    assert found["cold_detector_offset"] == pytest.approx(-12e-12)
+    assert found["hot_detector_offset"] == pytest.approx(-6e-12)
+    assert found["hot_trim_step"] == pytest.approx(0.9e-12)
+    assert found["cold_beta_late"] == pytest.approx(0.39) and found["hot_beta_late"] == pytest.approx(0.29)
+    assert found["trim_mid"] == 30
+    assert bench.injection_parameters(shots(), 14, 2.0)["cold_detector_offset"] == pytest.approx(-12e-12)
+
+
+def test_injection_refuses_a_missing_measurement():
     import model as bench
     import spice
-    # a balance of +17.67 ps calls a late ring early, so the ring lags by 17.67 ps at the balance
-    assert bench.strobe("tt", 14) == {"detector_offset": pytest.approx(-17.67e-12), "trim_step": pytest.approx(0.77e-12)}
-    assert bench.strobe("tt", 18)["detector_offset"] == pytest.approx(-16.74e-12)
-    assert bench.strobe("tt", 16)["detector_offset"] == pytest.approx(-17.205e-12)
-    assert bench.strobe("ss", 14)["detector_offset"] == pytest.approx(-14.66e-12)
-    assert bench.strobe("ff", 18)["detector_offset"] == pytest.approx(-13.27e-12)
-    assert bench.strobe("ff", 14, 2.0)["detector_offset"] == pytest.approx(-15.77e-12)
-    with pytest.raises(spice.RunError, match="nokit"):
-        bench.strobe("nokit", 16)
+    broken = [shots({(125.0, 18, "balance_ps"): None}), shots({(-40.0, 14, None): None}),
+              shots({(125.0, 14, "trim_step_ps"): float("nan")}), shots({(-40.0, 18, "model_beta_late"): "0.3"}),
+              {125.0: shots()[125.0]}, shots({(125.0, 18, "trim_step_ps"): -2.0})]
+    del broken[0][125.0][18]["balance_ps"]
+    for found in broken:
+        with pytest.raises(spice.RunError):
+            bench.injection_at(found, 25, 16)
+    with pytest.raises(spice.RunError):
+        bench.injection_at(shots(), 25, 19)
+
+
+def test_injection_measurements_survive_the_fit_file():
+    import json
+    import model as bench
+    again = bench.shots_from_json(json.loads(json.dumps(shots())))
+    assert again == shots()
+
+
+def test_trim_residual_from_the_locked_phase():
+    import model as bench
+    case = loop_model.Case("lock_n16_s0", 16, 1e-6, temperature=[(0.0, -40.0)], injection=INJECTION)
+    omega = 2 * math.pi * 4e9
+    inj_en = np.ones(40, bool)
+    inj_en[[9, 29]] = False
+    phase = np.full(40, omega * -2e-12)
+    phase[[9, 10, 29, 30]] = omega * 30e-12     # skipped edges and gap decisions are left out
+    run = samples(np.ones(40), 2 * math.pi + phase, inj_en, trim=35)
+    settled = np.arange(40) >= 5
+    # balance at code 35: 12 - 3 * 1.3 = 8.1 ps of lead, against a ring 2 ps behind
+    assert bench.trim_residual(run, settled, case, omega) == pytest.approx(10.1e-12)
+    run["trim"] = np.where(np.arange(40) % 2, 35, 36)
+    assert bench.trim_residual(run, settled, case, omega) == pytest.approx(10.1e-12 - 0.65e-12, rel=1e-3)
 
 
 def test_shaped_noise_has_its_density():
@@ -260,10 +353,10 @@ def test_noise_input_holds_each_increment_between_pulses():
     for k, expected in enumerate((0.1, -0.2, 0.3)):
         inside = (grid >= centre + k * loop_model.PERIOD) & (grid < centre + (k + 1) * loop_model.PERIOD)
         assert np.mean(wave[inside]) == pytest.approx(expected, abs=1e-4)
-    case = loop_model.Case("quiet", 16, 1e-6)
-    assert "Vnoise noise 0 0" in loop_model.deck(case, {}, 0.8, 0.4, 0.7, "ilo.osdi", "logic.so")
+    case = loop_model.Case("quiet", 16, 1e-6, injection=INJECTION)
+    assert "Vnoise noise 0 0" in loop_model.deck(case, {}, 0.7, "ilo.osdi", "logic.so")
     case.noise = [0.1]
-    assert 'file="quiet.noise"' in loop_model.deck(case, {}, 0.8, 0.4, 0.7, "ilo.osdi", "logic.so")
+    assert 'file="quiet.noise"' in loop_model.deck(case, {}, 0.7, "ilo.osdi", "logic.so")
 
 
 def test_deck_bit_order_matches_the_wrapper():
@@ -283,14 +376,14 @@ def test_deck_bit_order_matches_the_wrapper():
 
 
 def test_deck_straps_and_modulator_clock():
-    case = loop_model.Case("check", 18, 1e-6)
-    text = loop_model.deck(case, {}, 0.8, 0.4, 0.7, "ilo.osdi", "logic.so")
+    case = loop_model.Case("check", 18, 1e-6, injection=INJECTION)
+    text = loop_model.deck(case, {}, 0.7, "ilo.osdi", "logic.so")
     assert "Actrl [dclk_ref dclk_div dclk_mod drst_n dd_main dd_pol d_one d_zero d_zero d_one d_zero]" in text
     case.modulator_clock = "clk_ref"
-    text = loop_model.deck(case, {}, 0.8, 0.4, 0.7, "ilo.osdi", "logic.so")
+    text = loop_model.deck(case, {}, 0.7, "ilo.osdi", "logic.so")
     assert "Actrl [dclk_ref dclk_div dclk_ref drst_n" in text
     with pytest.raises(loop_model.ModelError):
-        loop_model.deck(loop_model.Case("wrong", 19, 1e-6), {}, 0.8, 0.4, 0.7, "ilo.osdi", "logic.so")
+        loop_model.deck(loop_model.Case("wrong", 19, 1e-6, injection=INJECTION), {}, 0.7, "ilo.osdi", "logic.so")
 
 
 # BENCH FIGURES
@@ -314,7 +407,7 @@ def test_bench_takes_the_worst_lock_and_loop(monkeypatch):
         cases, runs = [], []
         for ndiv, cycles, spread in zip(bench.N_VALUES, lock_cycles, spreads):
             for k, stop in enumerate((long_stop, bench.LOCK_RUN)):
-                cases.append(loop_model.Case(f"lock_n{ndiv}_s{k}", ndiv, stop))
+                cases.append(loop_model.Case(f"lock_n{ndiv}_s{k}", ndiv, stop, injection=INJECTION))
                 runs.append(bench_run(ndiv, cycles[k], stop, spread))
         return bench.loop_figures({"points": points}, cases, runs, options)[0]
 
@@ -450,3 +543,50 @@ def test_stepped_sweep_refuses_a_short_run():
     run["v(ph5)"] = -run["v(ph0)"]
     with pytest.raises(spice.RunError, match="still moves"):
         blocks.point_frequencies(run, blocks.SWEEP_ORDER)
+
+
+# DETECTOR BALANCE FROM SHOTS
+
+def test_flip_bracket_closes_on_the_flip_point():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import blocks
+    for flip in (7.3e-12, -15.2e-12):
+        results = [{"point": point, "decision": int(point < flip)} for point in (-20e-12, 0.0, 12e-12, 20e-12)]
+
+        def place(points, quick=False):
+            assert quick
+            results.extend({"point": point, "decision": int(point < flip)} for point in points)
+
+        low, high = blocks.flip_bracket(results, 0.0, 250e-12, place)
+        assert low < flip < high and high - low <= blocks.BALANCE_RESOLUTION
+
+
+def test_flip_bracket_searches_outwards_and_gives_up():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import blocks
+    import spice
+    flip = 40e-12
+    results = [{"point": point, "decision": 1} for point in (-20e-12, 0.0, 20e-12)]
+
+    def place(points, quick=False):
+        results.extend({"point": point, "decision": int(point < flip)} for point in points)
+
+    low, high = blocks.flip_bracket(results, 0.0, 250e-12, place)
+    assert low < flip < high
+    stuck = [{"point": point, "decision": 0} for point in (-20e-12, 0.0, 20e-12)]
+    with pytest.raises(spice.RunError, match="quarter period"):
+        blocks.flip_bracket(stuck, 0.0, 250e-12, lambda points, quick=False: stuck.extend(
+            {"point": point, "decision": 0} for point in points))
+
+
+def test_crossing_slope_of_the_detector_input():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import blocks
+    import spice
+    shots = [{"point": point, "input": 3e-12 + 0.4 * point} for point in np.linspace(-6e-12, 6e-12, 5)]
+    shots.append({"point": 30e-12, "input": 0.0})   # far from the flip, left out
+    assert blocks.crossing_slope(shots, 0.0) == pytest.approx(0.4)
+    with pytest.raises(spice.RunError, match="too few"):
+        blocks.crossing_slope(shots[:2], 0.0)
+    with pytest.raises(spice.RunError, match="moves"):
+        blocks.crossing_slope([dict(shot, input=-shot["input"]) for shot in shots], 0.0)

@@ -108,79 +108,190 @@ def sweep(setting):
 
 # SINGLE INJECTIONS
 # Pulse generator, bias, ring, buffers and detectors tuned near N times the reference, one
-# transistor injection at a time from the settled ring, on the inject bench's decks. The runs
-# are longer than that bench's, so that three whole ring periods follow every pulse at N = 14
-# after the shift has settled, wherever the pulse lands in the first period.
+# transistor injection at a time from the settled ring, on the inject bench's decks, at each
+# temperature end and at N = 14 and 18. The runs are longer than that bench's, so that three
+# whole ring periods follow every pulse at N = 14 after the shift has settled, wherever the pulse
+# lands in the first period. Every shot also gives the detector's decision at the reset trim code,
+# and quick shots that stop once the detector has decided close in on its flip point.
+#
+# The trim moves the strobe, and the balance moves by the strobe's step over the slope of the
+# injected ring's crossing at the detector against the free-running crossing, which the shots near
+# the flip point give. Injection pulls that crossing towards the pulse, so the balance moves about
+# twice as far as the strobe.
 
-def pulse_delay(bench):
-    data = bench.result(bench.ring_run("delay", stop=inject.FIRST_EDGE + 0.3e-9, ref_rises=[inject.FIRST_EDGE]))
+SHOT_N = (14, 18)
+BALANCE_RESOLUTION = 1.0e-12   # width of the last bracket of the flip point
+SEARCH_STEP = 12e-12
+TRIM_SPAN = 8                  # codes either side of the reset code for the trim step
+SLOPE_REACH = 8e-12
+STROBE_STOP = 0.3e-9
+
+
+def temperature_line(temperature):
+    # The header sets the corner's temperature, and a later .temp line overrides it.
+    return f"\n.temp {temperature:g}\n"
+
+
+def strobe_edge(bench, name, trim):
+    """A run of one reference edge at a trim code: (pulse centre, strobe rise) against the
+    reference edge."""
+    future = bench.ring_run(name, stop=inject.FIRST_EDGE + STROBE_STOP, ref_rises=[inject.FIRST_EDGE], trim=trim)
+    data = bench.result(future)
     rise, fall = inject.pulse(data["time"], data["v(inj)"], bench.vdd / 2)
-    return 0.5 * (rise + fall) - (inject.FIRST_EDGE + inject.REF_EDGE / 2)
+    strobe = measure.crossings(data["time"], data["v(strobe)"], bench.vdd / 2, "rise")
+    if strobe.size != 1:
+        raise spice.RunError(f"{strobe.size} strobe edges in the run at trim code {trim}")
+    launch = inject.FIRST_EDGE + inject.REF_EDGE / 2
+    return 0.5 * (rise + fall) - launch, float(strobe[0]) - launch
 
 
-def shot(bench, name, point, delay):
-    """A run whose ring crossing falls `point` after the pulse centre, and the crossing."""
+def strobe_step(bench, reset):
+    """The strobe's move per trim code about the reset code, from single edges at two codes."""
+    low, high = max(0, reset - TRIM_SPAN), min(inject.TRIM_TOP, reset + TRIM_SPAN)
+    (_, early), (_, late) = [strobe_edge(bench, f"strobe{trim}", trim) for trim in (low, high)]
+    step = (late - early) / (high - low)
+    if not step > 0:
+        raise spice.RunError(f"the strobe moves {step * 1e12:.3f} ps a trim code from code {low} to {high}")
+    return step
+
+
+def shot(bench, name, point, delay, trim, quick=False):
+    """A run whose ring crossing falls `point` after the pulse centre, and the crossing. A quick
+    run stops once the detector has decided."""
     crossing = bench.natural[np.searchsorted(bench.natural, inject.FIRST_EDGE + delay + 0.05e-9)]
     edge = crossing - point - delay - inject.REF_EDGE / 2
-    return bench.ring_run(name, stop=SHOT_STOP, ref_rises=[edge]), crossing
+    stop = crossing + inject.QUICK_STOP if quick else SHOT_STOP
+    return bench.ring_run(name, stop=stop, ref_rises=[edge], trim=trim), crossing
 
 
-def shift(bench, future, crossing, base):
+def read_shot(bench, future, crossing, base, quick=False):
+    """Crossing after the pulse centre, the ring's shift (none from a quick run) and the detector's
+    decision (1 calls the ring early)."""
     data = bench.result(future)
     rise, fall = inject.pulse(data["time"], data["v(inj)"], bench.vdd / 2)
     centre = 0.5 * (rise + fall)
-    moved = inject.edge_shift(base, bench.edges(data), centre + inject.AFTER, data["time"][-1], bench.period)
-    return {"point": crossing - centre, "shift": moved}
+    strobe = measure.crossings(data["time"], data["v(strobe)"], bench.vdd / 2, "rise")
+    if strobe.size != 1:
+        raise spice.RunError(f"{strobe.size} strobe edges in an injection run")
+    moved = None
+    if not quick:
+        moved = inject.edge_shift(base, bench.edges(data), centre + inject.AFTER, data["time"][-1], bench.period)
+    decided = bench.decision(data, strobe[0], after=inject.QUICK_DECIDED if quick else inject.DECIDED)
+    inputs = bench.edges(data, "v(bph0)", "v(bph5)")
+    if inputs.size == 0:
+        raise spice.RunError("no crossing at the detector's input")
+    seen = inputs[np.argmin(np.abs(inputs - strobe[0]))]
+    return {"point": crossing - centre, "shift": moved, "decision": decided, "input": seen - centre}
 
 
-def injections(setting, bands):
-    """At each N of {N: band}: beta early and late at 0.1 UI about the neutral point, the
-    neutral point, and the model's small-signal betas for them. Returns them by N, and the CPU
-    seconds."""
-    runner = inject.Runner(dict(setting, dir=setting["dir"] / "inject"))
-    runner.pool.shutdown()
-    runner.pool = ThreadPoolExecutor(WORKERS)
-    try:
-        found = {ndiv: balance(inject.Bench(runner, ndiv), band) for ndiv, band in bands.items()}
-    finally:
+def crossing_slope(results, flip, reach=SLOPE_REACH):
+    """Move of the detector's input crossing for a move of the free-running crossing, fitted over
+    the shots within `reach` of the flip point."""
+    near = [r for r in results if abs(r["point"] - flip) <= reach]
+    points = np.array([r["point"] for r in near])
+    if len(near) < 3 or np.ptp(points) < 0.25 * reach:
+        raise spice.RunError(f"{len(near)} shots within {reach * 1e12:.0f} ps of the flip point, too few for a slope")
+    slope = np.polyfit(points, [r["input"] for r in near], 1)[0]
+    if not 0.05 < slope < 1.5:
+        raise spice.RunError(f"the detector's input crossing moves {slope:.3f} times the ring's")
+    return float(slope)
+
+
+def injections(setting, bands, reset):
+    """At each temperature end, {temperature: {"strobe_step_ps": ..., "pulse_delay_ps": ..., N: figures}} for
+    bands {temperature: {N: band}}, with the detector's balance taken at the reset trim code, and
+    the CPU seconds."""
+    pool = ThreadPoolExecutor(WORKERS)
+    runners = {}
+    for temperature in bands:
+        runner = inject.Runner(dict(setting, dir=setting["dir"] / f"inject_t{temperature:g}"))
         runner.pool.shutdown()
-    return found, runner.cpu
+        runner.pool = pool
+        runners[temperature] = runner
+    benches = {(temperature, ndiv): inject.Bench(runners[temperature], ndiv)
+               for temperature in bands for ndiv in bands[temperature]}
+
+    def measure_end(temperature):
+        settled = {ndiv: settle(runners[temperature], f"settle_n{ndiv}", band, temperature)
+                   for ndiv, band in bands[temperature].items()}
+        first = benches[temperature, min(bands[temperature])]
+        start_at(first, bands[temperature][first.divider], settled[first.divider], temperature)
+        delay = strobe_edge(first, "delay", reset)[0]
+
+        def side(ndiv):
+            bench = benches[temperature, ndiv]
+            if bench is not first:
+                start_at(bench, bands[temperature][ndiv], settled[ndiv], temperature)
+            return balance(bench, delay, reset)
+
+        with ThreadPoolExecutor(len(bands[temperature]) + 1) as sides:
+            step = sides.submit(strobe_step, first, reset)
+            found = dict(zip(bands[temperature], sides.map(side, bands[temperature])))
+            step = step.result()
+        for entry in found.values():
+            entry["trim_step_ps"] = step / entry["input_slope"] * 1e12
+        return {"strobe_step_ps": step * 1e12, "pulse_delay_ps": delay * 1e12} | found
+
+    try:
+        with ThreadPoolExecutor(len(bands)) as ends:
+            found = dict(zip(bands, ends.map(measure_end, bands)))
+    finally:
+        pool.shutdown()
+    return found, sum(runner.cpu for runner in runners.values())
 
 
-def settle(runner, band):
+def settle(runner, name, band, temperature):
     """The free-running ring at one band, from the inject bench's deck, in a shorter run than
     that bench's, since the shots only need the period within a few tenths of a percent."""
-    text = inject.core(runner.setting, f"settle{band}", band, SETTLE, ".ic v(ph0)=0.35 v(ph5)=0.05", saves="all",
-                       start_time=SETTLE - SETTLE_WINDOW)
-    return runner.submit(runner.setting["dir"], f"settle{band}", text)
+    start = ".ic v(ph0)=0.35 v(ph5)=0.05" + temperature_line(temperature)
+    text = inject.core(runner.setting, name, band, SETTLE, start, saves="all", start_time=SETTLE - SETTLE_WINDOW)
+    return runner.submit(runner.setting["dir"], name, text)
 
 
-def start_at(bench, band):
+def start_at(bench, band, settled, temperature):
     """The settled ring at a band chosen from the ring fit, as the inject bench's own tuning
     leaves it. The fit knows each band bit, so a band code that does not rise in capacitance
     still gets the band nearest the target."""
-    data = bench.result(settle(bench.runner, band))
+    data = bench.result(settled)
     bench.band = band
     edges = bench.edges(data)
     bench.frequency = inject.settled_frequency(edges, SETTLE - SETTLE_WINDOW, SETTLE, SETTLED_TOLERANCE)
     bench.period = 1.0 / bench.frequency
     restart = SETTLE - bench.period
-    bench.start = inject.snapshot(data, restart)
+    bench.start = inject.snapshot(data, restart) + temperature_line(temperature)
     bench.folder.mkdir(parents=True, exist_ok=True)
     last = edges[edges <= SETTLE][-1] - restart
     bench.natural = last + bench.period * np.arange(-1, 12)
 
 
-def balance(bench, band):
-    start_at(bench, band)
+def flip_bracket(results, neutral, period, place):
+    """Bracket of the crossing point at which the detector's decision falls from early to late,
+    searched outwards up to a quarter period and then halved to BALANCE_RESOLUTION."""
+    while True:
+        points = [r["point"] for r in results]
+        decisions = [r["decision"] for r in results]
+        if 0 in decisions and 1 in decisions:
+            break
+        side = 1 if decisions[0] == 1 else -1
+        reach = max(points) if side > 0 else min(points)
+        if abs(reach - neutral) >= 0.25 * period:
+            raise spice.RunError(f"the detector decides {decisions[0]} for every crossing within a quarter period")
+        place([reach + side * SEARCH_STEP], quick=True)
+    low, high = inject.decision_bracket([r["point"] for r in results], [r["decision"] for r in results])
+    while high - low > BALANCE_RESOLUTION:
+        place([0.5 * (low + high)], quick=True)
+        low, high = inject.decision_bracket([r["point"] for r in results], [r["decision"] for r in results])
+    return low, high
+
+
+def balance(bench, delay, trim):
     base_run = bench.ring_run("base", stop=SHOT_STOP, ref_rises=[inject.FIRST_EDGE], en=0)
-    delay = pulse_delay(bench)
     base = bench.edges(bench.result(base_run))
     results = []
 
-    def place(points):
-        runs = [shot(bench, f"inject{len(results) + k}", point, delay) for k, point in enumerate(points)]
-        results.extend(shift(bench, future, crossing, base) for future, crossing in runs)
+    def place(points, quick=False):
+        runs = [shot(bench, f"inject{len(results) + k}", point, delay, trim, quick) for k, point in enumerate(points)]
+        results.extend(read_shot(bench, future, crossing, base, quick) for future, crossing in runs)
 
     # Walk the probe outwards until the shift changes sign, as far as a quarter period
     place(PROBE)
@@ -190,10 +301,14 @@ def balance(bench, band):
         if abs(reach) >= 0.25 * bench.period:
             raise spice.RunError(f"no neutral point within a quarter period of the pulse at N = {bench.divider}")
         place([reach + side * PROBE_STEP])
-    neutral = inject.zero_crossing([r["point"] for r in results], [r["shift"] for r in results])
+    shifted = [r for r in results if r["shift"] is not None]
+    neutral = inject.zero_crossing([r["point"] for r in shifted], [r["shift"] for r in shifted])
     error = ERROR_UI * bench.period
     place([neutral - error, neutral + error])
-    early, late = inject.betas([r["point"] for r in results], [r["shift"] for r in results], neutral, error)
+    shifted = [r for r in results if r["shift"] is not None]
+    early, late = inject.betas([r["point"] for r in shifted], [r["shift"] for r in shifted], neutral, error)
+    low, high = flip_bracket(results, neutral, bench.period, place)
+    slope = crossing_slope(results, 0.5 * (low + high))
 
     # The inject bench's points are ring crossings after the pulse, so an early ring has a
     # negative point, and its shifts are delays. The model counts phase the other way.
@@ -203,4 +318,6 @@ def balance(bench, band):
         sign = 1 if side == "early" else -1
         model[side] = ring_fit.small_signal_beta(sign * omega * error, -sign * omega * error * share)
     return {"shot_band": bench.band, "f_ring_hz": bench.frequency, "beta_early": early, "beta_late": late,
-            "neutral_ps": neutral * 1e12, "model_beta_early": model["early"], "model_beta_late": model["late"]}
+            "neutral_ps": neutral * 1e12, "balance_ps": (0.5 * (low + high) - neutral) * 1e12,
+            "balance_bracket_ps": (high - low) * 1e12, "shots": len(results), "input_slope": slope,
+            "model_beta_early": model["early"], "model_beta_late": model["late"]}

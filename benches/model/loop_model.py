@@ -3,6 +3,8 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
+import ring_fit
+
 F_REF = 250e6
 PERIOD = 1 / F_REF
 RESET_RELEASE = 2e-9
@@ -27,8 +29,38 @@ DRIVEN = (["inj_en"] + [f"band{bit}" for bit in range(5)] + [f"fine{bit}" for bi
           + [f"trim{bit}" for bit in range(6)])
 
 
+# Both sides of the injection and the detector's balance at each temperature end, with the trim
+# code at which the balance was taken: ring lead at the balance (s) and its move a code (s).
+INJECTION_PARAMETERS = tuple(f"{end}_{name}" for name in ("beta_early", "beta_late", "detector_offset", "trim_step")
+                             for end in ("cold", "hot")) + ("trim_mid",)
+COLD, HOT = ring_fit.TEMPERATURES
+
+
 class ModelError(RuntimeError):
     pass
+
+
+def injection_checked(injection):
+    """The injection parameters of a case, every one present and finite."""
+    missing = [name for name in INJECTION_PARAMETERS if name not in injection]
+    if missing:
+        raise ModelError(f"no {', '.join(missing)} for the ring model")
+    for name in INJECTION_PARAMETERS:
+        value = injection[name]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ModelError(f"{name} is {value!r}")
+    for name in INJECTION_PARAMETERS:
+        if "beta" in name and not 0 < injection[name] < 1:
+            raise ModelError(f"{name} = {injection[name]} is outside 0 to 1")
+    return injection
+
+
+def detector_lead(injection, temperature, trim):
+    """Ring lead (s) at which the model's detector balances, at a temperature and trim code, as
+    the ring model computes it."""
+    share = (np.asarray(temperature, float) - COLD) / (HOT - COLD)
+    at = lambda name: injection[f"cold_{name}"] + share * (injection[f"hot_{name}"] - injection[f"cold_{name}"])
+    return at("detector_offset") - (np.asarray(trim, float) - injection["trim_mid"]) * at("trim_step")
 
 
 @dataclass
@@ -39,8 +71,7 @@ class Case:
     stop: float
     phase0: float = 0.0
     temperature: list = field(default_factory=lambda: [(0.0, 25.0)])  # (s, degC) corners of a PWL
-    detector_offset: float = 0.0                                        # s, ring lead at the balance, mid trim code
-    trim_step: float = 0.0                                              # s, balance moved later by one trim code
+    injection: dict = field(default_factory=dict)                       # INJECTION_PARAMETERS of the ring
     modulator_clock: str = "clk_mod"                                    # or clk_ref (DR18)
     noise: object = None                                                # rad a cycle, from injection k to k + 1
 
@@ -97,18 +128,16 @@ def pulse_centre():
     return FIRST_EDGE + SAMPLE_AFTER + PULSE_RISE + 0.5 * PULSE_FLAT + 1e-12
 
 
-def deck(case, ring, beta_early, beta_late, vdd, osdi, cosim):
+def deck(case, ring, vdd, osdi, cosim):
     """ngspice deck of the loop model: the phase-domain ring with its own pulses and strobes, the
     logic through d_cosim, and an ideal reference clock. The phase is written once a cycle."""
     centre = pulse_centre()
     edge = centre - PULSE_DELAY
     temperature = " ".join(f"{number(t)} {number(value)}" for t, value in case.temperature)
-    parameters = ring | {"ndiv": case.ndiv, "fref": F_REF, "tinject": centre, "beta_early": beta_early,
-                         "beta_late": beta_late, "pulse_flat": PULSE_FLAT, "pulse_rise": PULSE_RISE,
-                         "strobe_lead": centre - (FIRST_EDGE + SAMPLE_AFTER - STROBE_LEAD),
-                         "strobe_width": STROBE_WIDTH, "strobe_step": STROBE_STEP,
-                         "detector_offset": case.detector_offset, "trim_step": case.trim_step,
-                         "phase0": case.phase0, "max_step": MAX_STEP}
+    parameters = ring | injection_checked(case.injection) | {
+        "ndiv": case.ndiv, "fref": F_REF, "tinject": centre, "pulse_flat": PULSE_FLAT, "pulse_rise": PULSE_RISE,
+        "strobe_lead": centre - (FIRST_EDGE + SAMPLE_AFTER - STROBE_LEAD), "strobe_width": STROBE_WIDTH,
+        "strobe_step": STROBE_STEP, "phase0": case.phase0, "max_step": MAX_STEP}
     model = "\n".join(f"+ {name}={number(value)}" for name, value in parameters.items())
     clock_inputs = {"clk_ref": "dclk_ref", "clk_div": "dclk_div",
                     "clk_mod": "dclk_ref" if case.modulator_clock == "clk_ref" else "dclk_mod"}
