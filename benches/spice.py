@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -62,22 +63,38 @@ def run(folder, name, text, minutes=30, raw=True):
     deck.write_text(text)
     result = folder / f"{name}.raw"
     result.unlink(missing_ok=True)
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                              timeout=60 * minutes)
-    except subprocess.TimeoutExpired:
-        raise RunError(f"{name} ran past {minutes} minutes") from None
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
+    returncode, cpu = ngspice(folder, deck.name, f"{name}.log", minutes)
+    log = (folder / f"{name}.log").read_text(errors="replace")
+    if returncode is None:
+        raise RunError(f"{name} ran past {minutes} minutes")
     found = [match[0].strip() for match in FATAL.findall(log)]
-    if done.returncode != 0 or found:
-        raise RunError(f"{name} failed (exit {done.returncode}): {'; '.join(found[:3])}; see {folder}")
+    if returncode != 0 or found:
+        raise RunError(f"{name} failed (exit {returncode}): {'; '.join(found[:3])}; see {folder}")
 
     # An aborted transient can still exit 0, so every deck ends with rusage and its total is required.
-    cpu = re.search(r"Total analysis time \(seconds\) = (\S+)", log)
-    if not cpu:
+    if not re.search(r"Total analysis time \(seconds\) = (\S+)", log):
         raise RunError(f"{name} never finished its analysis; see {folder}")
-    return log, (measure.read_raw(result) if raw else None), float(cpu[1])
+    return log, (measure.read_raw(result) if raw else None), cpu
+
+
+def ngspice(folder, deck, output, minutes):
+    """Run ngspice on a deck. Returns its exit code (None after a time-out) and the CPU seconds
+    that the operating system counted for it, since ngspice's own timer gives wall time."""
+    with open(Path(folder) / output, "w") as out:
+        process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    deadline = time.monotonic() + 60 * minutes
+    while True:
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid:
+            break
+        if time.monotonic() > deadline:
+            process.kill()
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = -9
+            return None, usage.ru_utime + usage.ru_stime
+        time.sleep(0.1)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
 
 
 def run_all(jobs, workers):

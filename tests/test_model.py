@@ -590,3 +590,18 @@ def test_crossing_slope_of_the_detector_input():
         blocks.crossing_slope(shots[:2], 0.0)
     with pytest.raises(spice.RunError, match="moves"):
         blocks.crossing_slope([dict(shot, input=-shot["input"]) for shot in shots], 0.0)
+
+
+# RUN CPU
+
+def test_run_counts_cpu_not_wall_time(tmp_path):
+    import time
+    sys.path.insert(0, str(ROOT / "benches"))
+    import spice
+    deck = "* idle\nV1 a 0 1\nR1 a 0 1k\n.control\nset num_threads=1\nop\nshell sleep 1.5\nrusage all\nquit\n.endc\n.end\n"
+    start = time.monotonic()
+    _, _, cpu = spice.run(tmp_path / "idle", "idle", deck, raw=False)
+    assert time.monotonic() - start > 1.5
+    assert 0 < cpu < 0.5
+    with pytest.raises(spice.RunError, match="failed"):
+        spice.run(tmp_path / "broken", "broken", deck.replace("op\n", "nosuchcommand\n"), raw=False)
