@@ -19,7 +19,8 @@ WORKERS = 2
 
 F_REF = 250e6
 N_VALUES = (14, 16, 18)
-N_RING = 16  # the ring's sensitivity is measured at its 4 GHz code
+N_KICKS = (14, 18)  # the ring's sensitivity is measured at these codes, and N = 16 lies between
+SKIP_PERIODS = (4, 16)
 BAND = (1e4, 125e6)
 CURVE_POINTS = 400
 REFERENCE_PROFILE = ((1e4, -130.0), (1e5, -145.0), (1e6, -155.0))
@@ -28,7 +29,6 @@ ALIASES = 40
 
 # Kick run
 STEP = 1e-12
-PROBE_STOP = 3e-9
 SETTLE = 2e-9
 KICKS = 24
 KICK_PERIODS = 3
@@ -552,7 +552,7 @@ def buffer_stages(setting, netlist, cells, folder, base, f_ring):
         crossing, window = transition(time, raw[f"v({net})"], launch - 0.2 / f_ring, edge)
         stages.append((net, window, 1.0))
         points.append(snapshot(raw, held, crossing))
-    return block, stages, points, cpu
+    return block, stages, points, raw, cpu
 
 
 # PULSE GENERATOR
@@ -565,6 +565,10 @@ PULSE_PATH = (("refb_pg", "fall", 1.0), ("refp_pg", "rise", 1.0),
               ("d1_pg", "fall", 0.25), ("d2_pg", "rise", 0.25), ("d3_pg", "fall", 0.25),
               ("pb_pg", "rise", 0.25), ("x1_pg", "fall", 1 / 16), ("injb", "rise", 1 / 16),
               ("y1_pg", "rise", 1 / 16), ("inj", "fall", 1 / 16))
+# The strobe's own stages after refp, whose timing noise moves the detector's sampling instant
+# against the injection. The stages before refp move both alike.
+STROBE_PATH = (("st1_pg", "fall", 1.0), ("sa_pg", "rise", 1.0), ("sb_pg", "fall", 1.0), ("st2_pg", "rise", 1.0),
+               ("st3_pg", "fall", 1.0), ("strobe", "rise", 1.0))
 T_REF_EDGE = 1e-9
 PULSE_STOP = 1.6e-9
 VBN_CURRENT = 0.2e-6
@@ -585,6 +589,14 @@ def pulse_centre(raw):
         raise JitterError(f"one reference edge gave {rises.size} pulse starts and {falls.size} ends")
     bias = (time > T_REF_EDGE - 0.5e-9) & (time < T_REF_EDGE)
     return (rises[0] + falls[0]) / 2, falls[0] - rises[0], float(raw["v(vbn)"][bias].mean())
+
+
+def strobe_rise(raw, vdd):
+    rises = measure.crossings(raw["time"], raw["v(strobe)"], vdd / 2, "rise")
+    rises = rises[rises > T_REF_EDGE]
+    if rises.size != 1:
+        raise JitterError(f"one reference edge gave {rises.size} strobe edges")
+    return float(rises[0])
 
 
 def pulse_stages(setting, netlist, cells, folder, ring):
@@ -608,16 +620,151 @@ def pulse_stages(setting, netlist, cells, folder, ring):
     if abs(vbn_moved - vbn) < 1e-4:
         raise JitterError(f"the bias step moved vbn by only {1e6 * (vbn_moved - vbn):.1f} uV")
     slope = (moved - centre) / (vbn_moved - vbn)
+    strobe = strobe_rise(raw, setting["vdd"])
+    strobe_slope = (strobe_rise(results[1][1], setting["vdd"]) - strobe) / (vbn_moved - vbn) - slope
 
     time = raw["time"]
     stages, points = [], []
-    for net, edge, weight in PULSE_PATH:
+    for net, edge, weight in PULSE_PATH + STROBE_PATH:
         crossing, window = transition(time, raw[f"v({net})"], T_REF_EDGE, edge)
         stages.append((net, window, weight))
         points.append(snapshot(raw, held, crossing))
     frequency, vbn_noise = read_spectrum(folder / "pulse_edge" / "vbn_noise.txt")
-    return block, stages, points, {"seconds_per_volt": slope, "frequency": frequency, "density_v2_hz": vbn_noise,
-                                   "width_s": width}, cpu
+    return block, stages, points, {"seconds_per_volt": slope, "strobe_seconds_per_volt": strobe_slope,
+                                   "frequency": frequency, "density_v2_hz": vbn_noise, "width_s": width,
+                                   "strobe_s": strobe, "raw": raw}, cpu
+
+
+# DETECTOR
+# The StrongARM latch integrates its input pair's current on x1 and x2 from the strobe's edge until
+# its outputs regenerate. Noise charge over that window is an input offset, and the buffered phases'
+# slope at their crossing turns it into time.
+
+DETECTOR_STOP = 0.25e-9
+DETECTOR_LEAD = 60e-12       # replayed strobe before its crossing
+DETECTOR_SPLIT = 1e-3        # each input's distance from the crossing level
+DETECTOR_STEP = 1e-3         # input step for the pair's transconductance
+REGENERATION = 0.35          # share of the supply on op or on that ends the integration
+
+
+def detector_block(cells):
+    ports, _ = subckt(cells, "bbpd")
+    nodes = {"inp": "bph0", "inn": "bph5", "clk": "strobe", "q": "q", "vdd": "vdd", "vss": "0"}
+    missing = [port for port in ports if port not in nodes]
+    if missing:
+        raise JitterError(f"bbpd has ports {missing} that the bench does not drive")
+    return flatten(cells, "bbpd", nodes, "d")
+
+
+def input_crossing(raw):
+    """(level, slope in V/s) of bph0 - bph5 at its first rising crossing in a buffer run."""
+    time = raw["time"]
+    difference = raw["v(bph0)"] - raw["v(bph5)"]
+    crossing = measure.crossings(time, difference, 0.0, "rise")
+    if crossing.size == 0:
+        raise JitterError("the buffered phases never cross")
+    near = np.abs(time - crossing[0]) <= 2e-12
+    if near.sum() < 3:
+        raise JitterError("too few samples at the buffered phases' crossing")
+    slope = float(np.polyfit(time[near] - crossing[0], difference[near], 1)[0])
+    level = float(np.interp(crossing[0], time, 0.5 * (raw["v(bph0)"] + raw["v(bph5)"])))
+    return level, slope
+
+
+def integration_window(raw, vdd):
+    """(strobe crossing, window) of the latch: from the strobe's mid level to the first output
+    reaching REGENERATION of the supply."""
+    time = raw["time"]
+    strobe = measure.crossings(time, raw["v(strobe)"], vdd / 2, "rise")
+    if strobe.size != 1:
+        raise JitterError(f"{strobe.size} strobe edges in the detector run")
+    outputs = np.maximum(raw["v(op_d)"], raw["v(on_d)"])
+    ends = measure.crossings(time, outputs, REGENERATION * vdd, "rise")
+    ends = ends[ends > strobe[0]]
+    if ends.size == 0:
+        raise JitterError("the latch never regenerates after the strobe")
+    return float(strobe[0]), float(ends[0] - strobe[0])
+
+
+def detector_stage(setting, netlist, cells, folder, pulse_raw, buffer_raw):
+    """The detector's bias point halfway through its integration, its input step and the figures
+    that turn noise current into time."""
+    vdd = setting["vdd"]
+    block = detector_block(cells)
+    held = [net for net in nets(block) if net != "vdd"]
+    level, slope = input_crossing(buffer_raw)
+    strobe = strobe_rise(pulse_raw, vdd)
+    inside = pulse_raw["time"] >= strobe - DETECTOR_LEAD
+    wave = " ".join(f"{t:.6e} {v:.6e}" for t, v in zip(pulse_raw["time"][inside] - (strobe - DETECTOR_LEAD),
+                                                      pulse_raw["v(strobe)"][inside]))
+    deck = fill("detector.sp", title="held at the crossing", header=setting["header"], netlist=netlist,
+                inp=f"{level + DETECTOR_SPLIT:.6e}", inn=f"{level - DETECTOR_SPLIT:.6e}", strobe_wave=wave,
+                detector=block, stop=f"{DETECTOR_STOP:.4e}", name="detector",
+                saves=" ".join(f"v({net})" for net in held))
+    _, raw, cpu = spice.run(folder / "detector_edge", "detector", deck)
+    if raw["time"][-1] < DETECTOR_STOP * 0.999:
+        raise JitterError("the detector run stopped early")
+    start, window = integration_window(raw, vdd)
+    point = snapshot(raw, held, start + window / 2)
+    stepped = dict(point, bph0=point["bph0"] + DETECTOR_STEP)
+    return block, [point, stepped], [["x1_d", "x2_d"], ["x1_d"]], {"window_s": window, "slope_v_per_s": slope,
+                                                                  "level_v": level}, cpu
+
+
+def detector_variance(noise, figures):
+    """(white variance in s^2 of one decision, flicker coefficient in s^2) of the detector, from
+    the held deck's two points: the pair's noise current and its transconductance."""
+    base, stepped = noise
+    gm = abs(stepped["x1_d"][0] - base["x1_d"][0]) / DETECTOR_STEP
+    if not gm > 0:
+        raise JitterError("the detector's input step moved no current")
+    white = flicker = 0.0
+    for net in ("x1_d", "x2_d"):
+        a, b = white_and_flicker(*base[net][1:])
+        white, flicker = white + a, flicker + b
+    current = gm * figures["window_s"] * abs(figures["slope_v_per_s"])
+    return stage_variance(white, flicker, figures["window_s"], current)
+
+
+def stage_variance(white, flicker, window, current):
+    """(variance in s^2 of one edge, flicker coefficient in s^2) of a stage that integrates a noise
+    current over `window` against `current`, as timing_density counts it."""
+    if current <= 0 or window <= 0:
+        raise JitterError(f"a switching stage needs a charging current and a window ({current}, {window})")
+    scale = (window / current) ** 2
+    return scale * white / (2 * window), scale * flicker
+
+
+def decision_density(frequency, variance, flicker, rate):
+    """One-sided density (s^2/Hz) of a timing error drawn once a decision at `rate`."""
+    return 2 * variance / rate + flicker / np.asarray(frequency, dtype=float)
+
+
+# SKIPPED INJECTIONS
+
+def skip_excess(increment, beta, period, cycles=400):
+    """Phase variance (rad^2) that one skipped injection in `period` adds, averaged over the cycles,
+    to a ring whose phase gains `increment` rad^2 a reference period and which loses beta of its
+    error at every other injection. At the skipped edge the ring keeps its error, so it runs free
+    for two periods."""
+    if not 0 < beta <= 1 or period < 2 or increment < 0:
+        raise JitterError(f"no skip term for beta {beta}, M = {period}, increment {increment}")
+    steady = (1 - beta) ** 2 * increment / (1 - (1 - beta) ** 2)
+    variance, seen = steady, []
+    for k in range(cycles * period):
+        kept = 1.0 if k % period == 0 else (1 - beta) ** 2
+        variance = kept * (variance + increment)
+        if k >= (cycles - 1) * period:
+            seen.append(variance)
+    return float(np.mean(seen)) - steady
+
+
+def increment_variance(ring, band=BAND):
+    """Variance (rad^2) of the ring's phase gain over one reference period, from its density over
+    the band's low edge to half the reference."""
+    grid = np.geomspace(band[0], F_REF / 2, 4000)
+    level = ring(grid)
+    return float(np.sum((level[1:] + level[:-1]) / 2 * np.diff(grid)))
 
 
 # ESTIMATE
@@ -631,7 +778,7 @@ def checked(fit):
     for n in N_VALUES:
         if n not in fit:
             raise JitterError(f"fit has no N = {n}")
-        for name in ("f_out_hz", "beta_early", "beta_late") + (("band", "code") if n == N_RING else ()):
+        for name in ("f_out_hz", "beta_early", "beta_late") + (("band", "code") if n in N_KICKS else ()):
             value = fit[n].get(name)
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise JitterError(f"fit N = {n}: {name} is {value!r}")
@@ -640,10 +787,11 @@ def checked(fit):
         for side in ("beta_early", "beta_late"):
             if not 0 < fit[n][side] < 1:
                 raise JitterError(f"fit N = {n}: {side} = {fit[n][side]} is outside 0 to 1")
-    ring = fit[N_RING]
-    if ring["band"] != int(ring["band"]) or not 0 <= ring["band"] <= 31 or not 0 <= ring["code"] <= 127:
-        raise JitterError(f"fit N = {N_RING}: band {ring['band']} or code {ring['code']} out of range")
-    ring["band"] = int(ring["band"])
+    for n in N_KICKS:
+        ring = fit[n]
+        if ring["band"] != int(ring["band"]) or not 0 <= ring["band"] <= 31 or not 0 <= ring["code"] <= 127:
+            raise JitterError(f"fit N = {n}: band {ring['band']} or code {ring['code']} out of range")
+        ring["band"] = int(ring["band"])
     return fit
 
 
@@ -668,6 +816,57 @@ def run_held(setting, netlist, jobs):
         return list(pool.map(lambda job: held_noise(setting, netlist, *job), jobs))
 
 
+def kick_runs(setting, netlist, cells, folder, fit):
+    """Kick runs at each N of N_KICKS: {N: (reference run, sensitivity, plan, ring frequency)}, and
+    the CPU seconds. The kicks are placed from the fitted frequency, which the kick plan tolerates
+    to about 1 %."""
+    plans = {n: kick_plan(fit[n]["f_out_hz"]) for n in N_KICKS}
+    jobs = [(folder / f"kick_n{n}_{name}", "kicks", kick_deck(setting, netlist, cells, fit[n], plans[n], "kicks", kicked))
+            for n in N_KICKS for name, kicked in (("reference", False), ("charge", True))]
+    results = spice.run_all(jobs, WORKERS)
+    found = {}
+    for k, n in enumerate(N_KICKS):
+        base, kicked = results[2 * k][1], results[2 * k + 1][1]
+        f_ring = ring_frequency(base, plans[n]["node"][0])
+        found[n] = (base, sensitivity(base, kicked, plans[n], f_ring), plans[n], f_ring)
+    return found, sum(cpu for *_, cpu in results)
+
+
+def combine(frequency, f_out, beta, parts):
+    """Phase noise curves (dBc/Hz) and jitter (ps) by source at one N.
+
+    parts: ring (free-running rad^2/Hz before sampling), reference (dBc/Hz of the reference),
+    pulse (timing s^2/Hz of the injection instant), buffers (timing s^2/Hz of the output path) and
+    skip (rad^2 of excess variance from the skipped injections, spread evenly to half the
+    reference)."""
+    to_ref, to_ring = injection_transfer(frequency, beta)
+    omega = 2 * math.pi * f_out
+    densities = {
+        "reference": (f_out / F_REF) ** 2 * 2 * 10 ** (parts["reference"] / 10) * abs(to_ref) ** 2,
+        "ring": abs(to_ring) ** 2 * aliased(parts["ring"], frequency),
+        "pulse_gen": omega ** 2 * parts["pulse"] * abs(to_ref) ** 2,
+        "buffers": omega ** 2 * parts["buffers"],
+        "skip": np.full_like(frequency, parts["skip"] / (F_REF / 2)),
+    }
+    curves = {name: to_dbc(density) for name, density in densities.items()}
+    jitter = {name: integrated_ps(frequency, curves[name], f_out) for name in densities}
+    jitter["subtotal"] = math.sqrt(sum(value ** 2 for value in jitter.values()))
+    return curves, jitter
+
+
+def ring_at(result, n):
+    """Free-running ring phase density (rad^2/Hz) at N = n: each kicked N's density scaled as f
+    squared to n's frequency, and straight in N between the kicked N."""
+    low, high = N_KICKS
+    share = min(max((n - low) / (high - low), 0.0), 1.0)
+    f_out = n * F_REF
+    kicked = []
+    for m in N_KICKS:
+        scale = (f_out / result["ring"][m]["f_ring_hz"]) ** 2
+        kicked.append(lambda f, scale=scale, parts=result["ring_parts"][m]: scale * sum(part(f) for part in parts.values()))
+    return lambda frequency: (1 - share) * kicked[0](frequency) + share * kicked[1](frequency)
+
+
 def estimate(setting, folder, fit):
     """Random-jitter estimate by source for each N, in ps rms over BAND, with the phase noise curves.
 
@@ -678,76 +877,93 @@ def estimate(setting, folder, fit):
     folder.mkdir(parents=True, exist_ok=True)
     netlist = spice.solvable(setting["netlist"], folder)
     cells = Path(setting["netlist"]).read_text()
-    ring = fit[N_RING]
 
-    # ring kicks, placed from a short probe run of the same deck
-    probe = {"node": np.array([]), "supply": np.array([]), "stop": PROBE_STOP}
-    _, raw, cpu = spice.run(folder / "kick_probe", "kicks",
-                            kick_deck(setting, netlist, cells, ring, probe, "kicks", False))
-    plan = kick_plan(ring_frequency(raw, PROBE_STOP / 2))
-    jobs = [(folder / f"kick_{name}", "kicks", kick_deck(setting, netlist, cells, ring, plan, "kicks", kicked))
-            for name, kicked in (("reference", False), ("charge", True))]
-    (_, base, used), (_, kicked, more) = spice.run_all(jobs, WORKERS)
-    cpu += used + more
-    f_ring = ring_frequency(base, plan["node"][0])
-    sens = sensitivity(base, kicked, plan, f_ring)
+    # ring kicks at N = 14 and 18
+    kicks, cpu = kick_runs(setting, netlist, cells, folder, fit)
 
-    # switching edges
-    pulse, pulse_path, pulse_points, bias, used = pulse_stages(setting, netlist, cells, folder, ring)
+    # switching edges of the pulse generator, strobe, buffers and detector
+    pulse, pulse_path, pulse_points, bias, used = pulse_stages(setting, netlist, cells, folder, fit[N_KICKS[-1]])
     cpu += used
-    buffer, buffer_path, buffer_points, used = buffer_stages(setting, netlist, cells, folder, base, f_ring)
+    base, _, _, f_fast = kicks[N_KICKS[-1]]
+    buffer, buffer_path, buffer_points, buffer_raw, used = buffer_stages(setting, netlist, cells, folder, base, f_fast)
+    cpu += used
+    detector, detector_points, detector_sensed, detector_figures, used = detector_stage(
+        setting, netlist, cells, folder, bias["raw"], buffer_raw)
     cpu += used
 
     # noise at the held bias points
-    fixed = code_sources(ring["band"], int(round(ring["code"]))) + "\nVinj inj 0 0\nVinjb injb 0 {vdd}"
-    held = run_held(setting, netlist, [
-        (folder / "ring_noise", "ring at its kick instants", ring_noise_text(cells), ring_points(base, plan),
-         [["ph0", "ph0_p", "vring_header"]] * KICKS, fixed),
-        (folder / "pulse_noise", "pulse generator at its crossings", pulse, pulse_points,
-         [[net] for net, _, _ in pulse_path], ""),
-        (folder / "buffer_noise", "phase buffer and gate at their crossings", buffer, buffer_points,
-         [[net] for net, _, _ in buffer_path], "")])
-    (ring_noise, used_ring), (pulse_noise, used_pulse), (buffer_noise, used_buffer) = held
-    cpu += used_ring + used_pulse + used_buffer
+    held_jobs = []
+    for n in N_KICKS:
+        ring = fit[n]
+        fixed = code_sources(ring["band"], int(round(ring["code"]))) + "\nVinj inj 0 0\nVinjb injb 0 {vdd}"
+        base, _, plan, _ = kicks[n]
+        held_jobs.append((folder / f"ring_noise_n{n}", "ring at its kick instants", ring_noise_text(cells),
+                          ring_points(base, plan), [["ph0", "ph0_p", "vring_header"]] * KICKS, fixed))
+    held_jobs += [(folder / "pulse_noise", "pulse generator and strobe at their crossings", pulse, pulse_points,
+                   [[net] for net, _, _ in pulse_path], ""),
+                  (folder / "buffer_noise", "phase buffer and gate at their crossings", buffer, buffer_points,
+                   [[net] for net, _, _ in buffer_path], ""),
+                  (folder / "detector_noise", "detector halfway through its integration", detector, detector_points,
+                   detector_sensed, "")]
+    held = run_held(setting, netlist, held_jobs)
+    cpu += sum(used for _, used in held)
+    ring_noise = {n: held[k][0] for k, n in enumerate(N_KICKS)}
+    pulse_noise, buffer_noise, detector_noise = (entry[0] for entry in held[len(N_KICKS):])
 
     # phase noise by source
     frequency = np.geomspace(BAND[0], BAND[1], CURVE_POINTS)
-    ring_parts, ring_summary = ring_density(sens, ring_noise, f_ring)
-    pulse_timing, pulse_rows = stage_densities(pulse_path, pulse_noise, frequency, F_REF)
+    result = {"frequency_hz": frequency, "by_n": {}, "cpu_s": cpu, "ring": {}, "ring_parts": {}}
+    for n in N_KICKS:
+        _, sens, _, f_ring = kicks[n]
+        result["ring_parts"][n], result["ring"][n] = ring_density(sens, ring_noise[n], f_ring)
+    count = len(PULSE_PATH)
+    pulse_timing, pulse_rows = stage_densities(pulse_path[:count], pulse_noise[:count], frequency, F_REF)
+    strobe_timing, strobe_rows = stage_densities(pulse_path[count:], pulse_noise[count:], frequency, F_REF)
     vbn_sweep, vbn_density = bias["frequency"], bias["density_v2_hz"]
-    pulse_bias = bias["seconds_per_volt"] ** 2 * aliased(
-        lambda f: np.exp(np.interp(np.log(f), np.log(vbn_sweep), np.log(vbn_density))), frequency)
+    vbn = aliased(lambda f: np.exp(np.interp(np.log(f), np.log(vbn_sweep), np.log(vbn_density))), frequency)
+    pulse_bias = bias["seconds_per_volt"] ** 2 * vbn
+    strobe_variance = [stage_variance(row["white_a2_hz"], row["flicker_a2"], row["window_s"], abs(row["current_a"]))
+                       for row in strobe_rows]
+    detector_white, detector_flicker = detector_variance(detector_noise, detector_figures)
+    result["pulse"] = {"stages": pulse_rows, "width_s": bias["width_s"], "centre_s_per_v": bias["seconds_per_volt"],
+                       "timing_s2_hz": pulse_timing + pulse_bias}
+    result["decision"] = {
+        "strobe_stages": strobe_rows, "strobe_s_per_v": bias["strobe_seconds_per_volt"],
+        "strobe_variance_s2": sum(w for w, _ in strobe_variance), "strobe_flicker_s2": sum(f for _, f in strobe_variance),
+        "detector_variance_s2": detector_white, "detector_flicker_s2": detector_flicker,
+        "bias_s2_hz": bias["strobe_seconds_per_volt"] ** 2 * vbn} | detector_figures
 
-    result = {"frequency_hz": frequency, "by_n": {}, "cpu_s": cpu, "ring": ring_summary,
-              "pulse": {"stages": pulse_rows, "width_s": bias["width_s"],
-                        "centre_s_per_v": bias["seconds_per_volt"], "timing_s2_hz": pulse_timing + pulse_bias},
-              "ring_parts": ring_parts}
     for n in N_VALUES:
         f_out = fit[n]["f_out_hz"]
         beta = injection_strength(fit[n])
-        to_ref, to_ring = injection_transfer(frequency, beta)
-
-        # The ring is measured at its 4 GHz code only, so its phase noise is scaled as f squared to the
-        # other N. The reference profile already describes its sampled edges, so it is not folded.
-        scale = (f_out / f_ring) ** 2
+        ring = ring_at(result, n)
         buffer_timing, buffer_rows = stage_densities(buffer_path, buffer_noise, frequency, f_out)
-        omega = 2 * math.pi * f_out
-        ring_out = {name: abs(to_ring) ** 2 * aliased(lambda f: scale * part(f), frequency)
-                    for name, part in ring_parts.items()}
-        densities = {
-            "reference": n ** 2 * 2 * 10 ** (reference_dbc(frequency) / 10) * abs(to_ref) ** 2,
-            "ring": sum(ring_out.values()),
-            "pulse_gen": omega ** 2 * (pulse_timing + pulse_bias) * abs(to_ref) ** 2,
-            "buffers": omega ** 2 * buffer_timing,
-        }
-        curves = {name: to_dbc(density) for name, density in densities.items()}
-        curves["ring_free_running"] = to_dbc(scale * sum(part(frequency) for part in ring_parts.values()))
-        jitter = {name: integrated_ps(frequency, curves[name], f_out) for name in densities}
-        jitter["subtotal"] = math.sqrt(sum(value ** 2 for value in jitter.values()))
-        ring_split = {name: integrated_ps(frequency, to_dbc(density), f_out) for name, density in ring_out.items()}
-        result["by_n"][n] = {"jitter_ps": jitter, "ring_ps": ring_split, "dbc_hz": curves, "beta": beta,
-                             "buffer_stages": buffer_rows}
+        increment = increment_variance(lambda f: 4 * np.sin(np.pi * f / F_REF) ** 2 * aliased(ring, f))
+        skips = {period: skip_excess(increment, beta, period) for period in SKIP_PERIODS}
+        parts = {"ring": ring, "reference": reference_dbc(frequency), "pulse": pulse_timing + pulse_bias,
+                 "buffers": buffer_timing, "skip": max(skips.values())}
+        curves, jitter = combine(frequency, f_out, beta, parts)
+        curves["ring_free_running"] = to_dbc(ring(frequency))
+        to_ring = injection_transfer(frequency, beta)[1]
+        ring_split = {}
+        for m in N_KICKS:
+            scale = (f_out / result["ring"][m]["f_ring_hz"]) ** 2
+            ring_split |= {f"{name}_n{m}": integrated_ps(frequency, to_dbc(abs(to_ring) ** 2 * aliased(
+                lambda f, part=part: scale * part(f), frequency)), f_out) for name, part in result["ring_parts"][m].items()}
+        skip_ps = {f"skip_m{period}": math.sqrt(value) / (2 * math.pi * f_out) * 1e12 for period, value in skips.items()}
+        result["by_n"][n] = {"jitter_ps": jitter, "ring_ps": ring_split, "skip_ps": skip_ps, "dbc_hz": curves,
+                             "beta": beta, "buffer_stages": buffer_rows}
     return result
+
+
+def decision_timing(result, frequency, period):
+    """Timing density (s^2/Hz) of the detector's decision against the ring, strobe and detector
+    together, for decisions taken once every `period` reference cycles."""
+    found = result["decision"]
+    rate = F_REF / period
+    return (decision_density(frequency, found["strobe_variance_s2"] + found["detector_variance_s2"],
+                             found["strobe_flicker_s2"] + found["detector_flicker_s2"], rate)
+            + np.interp(frequency, result["frequency_hz"], found["bias_s2_hz"]))
 
 
 # SOURCES FOR THE LOOP MODEL
@@ -760,15 +976,13 @@ def model_sources(result, n):
     injection instant in ring radians (rad^2/Hz), the reference multiplied by N and the pulse
     generator's timing. Below the estimate's band both are held at its lowest frequency."""
     f_out = n * F_REF
-    scale = (f_out / result["ring"]["f_ring_hz"]) ** 2
-    parts = list(result["ring_parts"].values())
+    free = ring_at(result, n)
     grid = result["frequency_hz"]
     pulse = np.asarray(result["pulse"]["timing_s2_hz"], float)
 
     def ring(frequency):
         frequency = np.asarray(frequency, float)
-        free = aliased(lambda f: scale * sum(part(f) for part in parts), frequency)
-        return 4 * np.sin(np.pi * frequency / F_REF) ** 2 * free
+        return 4 * np.sin(np.pi * frequency / F_REF) ** 2 * aliased(free, frequency)
 
     def injection(frequency):
         frequency = np.maximum(np.asarray(frequency, float), grid[0])
@@ -797,11 +1011,17 @@ def main():
         for name, value in entry["ring_ps"].items():
             print(f"jitter_ring_{name}_n{n}_ps = {value:.4f}")
         print(f"jitter_beta_n{n} = {entry['beta']:.4f}")
-    ring = result["ring"]
-    print(f"jitter_f_ring_ghz = {ring['f_ring_hz'] / 1e9:.4f}")
-    print(f"jitter_isf_peak_rad_per_fc = {ring['isf_peak_rad_per_c'] * 1e-15:.5f}")
-    print(f"jitter_isf_dc_rad_per_fc = {ring['isf_dc_rad_per_c'] * 1e-15:.5f}")
-    print(f"jitter_supply_rad_per_fc = {ring['supply_rad_per_c'] * 1e-15:.5f}")
+        for name, value in entry["skip_ps"].items():
+            print(f"jitter_{name}_n{n}_ps = {value:.4f}")
+    for n, ring in result["ring"].items():
+        print(f"jitter_f_ring_n{n}_ghz = {ring['f_ring_hz'] / 1e9:.4f}")
+        print(f"jitter_isf_peak_n{n}_rad_per_fc = {ring['isf_peak_rad_per_c'] * 1e-15:.5f}")
+        print(f"jitter_isf_dc_n{n}_rad_per_fc = {ring['isf_dc_rad_per_c'] * 1e-15:.5f}")
+        print(f"jitter_supply_n{n}_rad_per_fc = {ring['supply_rad_per_c'] * 1e-15:.5f}")
+    decision = result["decision"]
+    print(f"jitter_strobe_ps = {math.sqrt(decision['strobe_variance_s2']) * 1e12:.4f}")
+    print(f"jitter_detector_ps = {math.sqrt(decision['detector_variance_s2']) * 1e12:.4f}")
+    print(f"jitter_detector_window_ps = {decision['window_s'] * 1e12:.2f}")
     print(f"jitter_pulse_width_ps = {result['pulse']['width_s'] * 1e12:.2f}")
     print(f"jitter_pulse_ps_per_mv = {result['pulse']['centre_s_per_v'] * 1e9:.4f}")
     print(f"jitter_cpu_s = {result['cpu_s']:.1f}")

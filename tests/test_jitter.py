@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -14,7 +15,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 def fit(**changes):
     entry = {"f_out_hz": 4e9, "band": 8, "code": 70.0, "beta_early": 0.8, "beta_late": 0.4}
     found = {n: dict(entry, f_out_hz=n * 250e6) for n in (14, 16, 18)}
-    found[16].update(changes)
+    found[18].update(changes)
     return found
 
 
@@ -168,7 +169,7 @@ def test_kick_runs_that_stop_early_fail():
 # INPUTS
 
 def test_fit_refuses_missing_or_garbled_entries():
-    assert jitter.checked(fit())[16]["band"] == 8
+    assert jitter.checked(fit())[18]["band"] == 8
     with pytest.raises(jitter.JitterError):
         jitter.checked({16: fit()[16]})
     with pytest.raises(jitter.JitterError):
@@ -176,7 +177,7 @@ def test_fit_refuses_missing_or_garbled_entries():
     with pytest.raises(jitter.JitterError):
         jitter.checked(fit(beta_early=1.3))
     with pytest.raises(jitter.JitterError):
-        jitter.checked(fit(f_out_hz=3.5e9))
+        jitter.checked(fit(f_out_hz=4.0e9))
     with pytest.raises(jitter.JitterError):
         jitter.checked(fit(band=40))
     with pytest.raises(jitter.JitterError):
@@ -247,17 +248,152 @@ def test_kicks_cover_the_cycle_with_a_small_frequency_error():
 
 # SOURCES OF THE LOOP MODEL
 
+def white_ring_result(level=1e7, pulse=1e-40):
+    """White frequency noise of `level` rad^2/Hz at each kicked N's own frequency."""
+    return {"ring": {14: {"f_ring_hz": 3.5e9}, 18: {"f_ring_hz": 4.5e9}},
+            "ring_parts": {n: {"white": lambda f: level / (2 * np.pi * f) ** 2} for n in (14, 18)},
+            "frequency_hz": np.geomspace(1e4, 125e6, 50), "pulse": {"timing_s2_hz": np.full(50, pulse)}}
+
+
 def test_model_sources_of_white_ring_noise_and_the_reference():
-    # White frequency noise of 1e7 rad^2/Hz at 4 GHz: the ring's phase gained in one reference
-    # cycle is white, 1e7 / (2 pi f)^2 summed over every image, which is 1e7 T^2 whatever f.
-    result = {"ring": {"f_ring_hz": 4e9}, "ring_parts": {"white": lambda f: 1e7 / (2 * np.pi * f) ** 2},
-              "frequency_hz": np.geomspace(1e4, 125e6, 50), "pulse": {"timing_s2_hz": np.full(50, 1e-40)}}
+    # The ring's phase gained in one reference cycle is white, level / (2 pi f)^2 summed over every
+    # image, which is level T^2 whatever f. N = 16 lies halfway between the kicked N, each scaled as f^2.
+    result = white_ring_result()
     period = 1 / jitter.F_REF
-    for n, scale in ((16, 1.0), (18, (18 / 16) ** 2)):
+    for n, scale in ((14, 1.0), (18, 1.0), (16, 0.5 * (16 / 14) ** 2 + 0.5 * (16 / 18) ** 2)):
         ring, injection = jitter.model_sources(result, n)
         level = ring(np.array([1e5, 3e7, 1e8]))
         assert level == pytest.approx(scale * 1e7 * period ** 2 * np.ones(3), rel=0.02)
         # the reference is -160 dBc/Hz from 1 MHz on, multiplied by N
         assert injection(np.array([5e7]))[0] == pytest.approx(n ** 2 * 2e-16, rel=1e-3)
-    _, injection = jitter.model_sources(dict(result, pulse={"timing_s2_hz": np.full(50, 1e-30)}), 16)
+    _, injection = jitter.model_sources(white_ring_result(pulse=1e-30), 16)
     assert injection(np.array([5e7]))[0] == pytest.approx(16 ** 2 * 2e-16 + (2 * np.pi * 4e9) ** 2 * 1e-30, rel=1e-3)
+
+
+# KNOWN ANSWERS OF THE ESTIMATE
+
+def test_kick_deck_carries_30_attocoulombs_a_kick():
+    # every node kick must carry 30 aC and every supply kick 0.5 fC, typed in here
+    plan = jitter.kick_plan(4e9)
+    for charge, times in ((30e-18, plan["node"]), (0.5e-15, plan["supply"])):
+        wave = np.array(jitter.pulses(times, charge, jitter.KICK_WIDTH).split(), float).reshape(-1, 2)
+        area = np.sum((wave[1:, 1] + wave[:-1, 1]) / 2 * np.diff(wave[:, 0]))
+        assert area == pytest.approx(charge * len(times), rel=1e-6)
+    assert jitter.KICK_CHARGE == 30e-18 and jitter.VRING_CHARGE == 0.5e-15
+    cells = (Path(__file__).resolve().parent.parent / "netlists" / "phase_buf.sp").read_text()
+    text = jitter.kick_deck({"header": "h.spice"}, "cells.spice", cells, {"band": 8, "code": 70.0}, plan, "kicks", True)
+    kick = re.search(r"Ikick 0 ph0 pwl\((.*)\)", text)[1].split()
+    wave = np.array(kick, float).reshape(-1, 2)
+    assert np.sum((wave[1:, 1] + wave[:-1, 1]) / 2 * np.diff(wave[:, 0])) == pytest.approx(30e-18 * jitter.KICKS, rel=1e-6)
+
+
+def test_kick_sensitivity_in_typed_units():
+    # a 50 fs delay from a 30 aC kick at 4 GHz is -2 pi 4e9 50e-15 / 30e-18 rad/C
+    f_ring = 4e9
+    plan = jitter.kick_plan(f_ring)
+    count = jitter.KICKS + jitter.VRING_KICKS
+    delays = np.zeros(count)
+    delays[3] = 50e-15
+    found = jitter.sensitivity(ring_run(plan, f_ring, np.zeros(count)), ring_run(plan, f_ring, delays), plan, f_ring)
+    assert found["node_rad_per_c"][3] == pytest.approx(-4.18879e13, rel=1e-3)
+
+
+def test_every_source_reaches_the_estimate():
+    frequency = np.geomspace(1e4, 125e6, 200)
+    width = 125e6 - 1e4
+    quiet = {"ring": lambda f: np.zeros_like(f), "reference": np.full(200, -300.0), "pulse": np.zeros(200),
+             "buffers": np.zeros(200), "skip": 0.0}
+    f_out = 4e9
+    omega = 2 * math.pi * f_out
+
+    # one source at a time, with full injection (the ring is rejected) or none (the reference is)
+    cases = {
+        "buffers": (1.0, {"buffers": np.full(200, 1e-33)}, math.sqrt(1e-33 * width) * 1e12),
+        "pulse_gen": (1.0, {"pulse": np.full(200, 4e-33)}, math.sqrt(4e-33 * width) * 1e12),
+        "reference": (1.0, {"reference": np.full(200, -150.0)}, math.sqrt(2 * 16 ** 2 * 1e-15 * width) / omega * 1e12),
+        "skip": (1.0, {"skip": 2e-6}, math.sqrt(2e-6 * width / 125e6) / omega * 1e12),
+    }
+    for name, (beta, part, expected) in cases.items():
+        _, found = jitter.combine(frequency, f_out, beta, quiet | part)
+        assert found[name] == pytest.approx(expected, rel=2e-3), name
+        assert found["subtotal"] == pytest.approx(expected, rel=2e-3), name
+    assert set(found) == {"reference", "ring", "pulse_gen", "buffers", "skip", "subtotal"}
+
+    # white frequency noise of the ring with no injection: 1e7 / (2 pi f)^2 rad^2/Hz from 10 kHz
+    _, found = jitter.combine(frequency, f_out, 0.0, quiet | {"ring": lambda f: 1e7 / (2 * np.pi * f) ** 2})
+    expected = math.sqrt(1e7 / (2 * math.pi) ** 2 * (1 / 1e4 - 1 / 125e6)) / omega * 1e12
+    assert found["ring"] == pytest.approx(expected, rel=0.02)
+
+    # every term at once adds in root-sum-square
+    loud = {"ring": lambda f: 1e7 / (2 * np.pi * f) ** 2, "reference": np.full(200, -150.0),
+            "pulse": np.full(200, 4e-33), "buffers": np.full(200, 1e-33), "skip": 2e-6}
+    _, found = jitter.combine(frequency, f_out, 0.5, loud)
+    terms = [found[name] for name in ("reference", "ring", "pulse_gen", "buffers", "skip")]
+    assert all(term > 0 for term in terms)
+    assert found["subtotal"] == pytest.approx(math.sqrt(sum(term ** 2 for term in terms)))
+
+
+def test_skip_excess_of_a_fully_injected_ring():
+    # With beta = 1 every injection clears the ring, so only the skipped edge leaves its period's
+    # gain standing for one cycle in M.
+    for period in (4, 16):
+        assert jitter.skip_excess(2e-6, 1.0, period) == pytest.approx(2e-6 / period, rel=1e-9)
+    weak, strong = jitter.skip_excess(2e-6, 0.3, 4), jitter.skip_excess(2e-6, 0.9, 4)
+    assert weak > strong > 0
+    assert jitter.skip_excess(2e-6, 0.3, 4) > jitter.skip_excess(2e-6, 0.3, 16)
+    for bad in ((2e-6, 0.0, 4), (2e-6, 0.5, 1), (-1.0, 0.5, 4)):
+        with pytest.raises(jitter.JitterError):
+            jitter.skip_excess(*bad)
+
+
+def test_increment_variance_of_white_frequency_noise():
+    # the phase gained over one period by white frequency noise h / (2 pi f)^2 has h T / 2 in all,
+    # most of it above 10 kHz
+    ring = lambda f: 4 * np.sin(np.pi * f / jitter.F_REF) ** 2 * jitter.aliased(lambda g: 1e7 / (2 * np.pi * g) ** 2, f)
+    assert jitter.increment_variance(ring) == pytest.approx(0.5 * 1e7 / jitter.F_REF, rel=0.03)
+
+
+def test_detector_variance_from_its_pair():
+    # 1e-22 A^2/Hz on each side, 50 uA/V from a 1 mV step, a 10 ps window and 20 mV/ps at the input:
+    # sigma = sqrt(2e-22 * 10e-12 / 2) / (50e-6 * 10e-12 * 2e10)
+    sweep = np.geomspace(1e3, 1e10, 71)
+    base = {"x1_d": (20e-6, sweep, np.full(71, 1e-22)), "x2_d": (20e-6, sweep, np.full(71, 1e-22))}
+    stepped = {"x1_d": (20e-6 - 50e-9, sweep, np.full(71, 1e-22))}
+    figures = {"window_s": 10e-12, "slope_v_per_s": 2e10}
+    variance, flicker = jitter.detector_variance([base, stepped], figures)
+    assert math.sqrt(variance) == pytest.approx(math.sqrt(2e-22 * 10e-12 / 2) / (50e-6 * 10e-12 * 2e10), rel=1e-3)
+    assert flicker < 1e-6 * variance
+    with pytest.raises(jitter.JitterError):
+        jitter.detector_variance([base, dict(stepped, x1_d=base["x1_d"])], figures)
+
+
+def test_decision_density_at_its_rate():
+    assert jitter.decision_density(np.array([1e6]), 1e-26, 0.0, 62.5e6)[0] == pytest.approx(2e-26 / 62.5e6)
+    assert jitter.decision_density(np.array([1e4, 1e5]), 0.0, 1e-30, 62.5e6) == pytest.approx([1e-34, 1e-35])
+
+
+def strobe_and_latch(rise=True):
+    time = np.arange(0, 200e-12, 0.25e-12)
+    strobe = np.clip((time - 50e-12) / 10e-12, 0, 1) * 0.7
+    if not rise:
+        strobe = 0.7 - strobe
+    op = np.clip((time - 55e-12) / 20e-12, 0, 1) * 0.7
+    return {"time": time, "v(strobe)": strobe, "v(op_d)": op, "v(on_d)": 0.5 * op}
+
+
+def test_integration_window_from_strobe_to_regeneration():
+    # strobe at half supply at 55 ps, op at 0.35 of the supply at 62 ps
+    start, window = jitter.integration_window(strobe_and_latch(), 0.7)
+    assert start == pytest.approx(55e-12, abs=0.2e-12)
+    assert window == pytest.approx(7e-12, abs=0.3e-12)
+    with pytest.raises(jitter.JitterError):
+        jitter.integration_window(strobe_and_latch(rise=False), 0.7)
+
+
+def test_input_crossing_level_and_slope():
+    time = np.arange(0, 100e-12, 0.25e-12)
+    raw = {"time": time, "v(bph0)": 0.3 + 10e9 * (time - 40e-12), "v(bph5)": 0.3 - 10e9 * (time - 40e-12)}
+    level, slope = jitter.input_crossing(raw)
+    assert level == pytest.approx(0.3) and slope == pytest.approx(20e9)
+    with pytest.raises(jitter.JitterError):
+        jitter.input_crossing({"time": time, "v(bph0)": raw["v(bph5)"], "v(bph5)": raw["v(bph0)"]})

@@ -605,3 +605,38 @@ def test_run_counts_cpu_not_wall_time(tmp_path):
     assert 0 < cpu < 0.5
     with pytest.raises(spice.RunError, match="failed"):
         spice.run(tmp_path / "broken", "broken", deck.replace("op\n", "nosuchcommand\n"), raw=False)
+
+
+# TRACKING ON GAP DECISIONS
+
+def test_gap_loop_crosses_where_its_gain_says():
+    # 40 decisions/rad, 2^-9 LSB a gap decision and 6 MHz an LSB drift 2 pi 6e6 / 250e6 = 0.1508 rad
+    # an LSB, so the integrator's unity gain at M = 4 lies at 0.01178 * 250e6 / (2 pi 4) = 117 kHz,
+    # and with beta near 1 the trim adds nothing
+    crossing, margin = ftl_linear.gap_margins(40, 2 ** -9, 6e6, 0.999, 4, 0.0)
+    assert crossing == pytest.approx(117.2e3, rel=0.02)
+    assert 85 < margin < 90
+    assert ftl_linear.gap_margins(40, 2 ** -9, 6e6, 0.999, 16, 0.0)[0] == pytest.approx(117.2e3 / 4, rel=0.02)
+
+
+def test_gap_loop_reads_the_locked_phase_above_the_trim():
+    # With the trim frozen, a late side of beta 0.3 reads 1 + 0.7 / 0.3 times the drift, and a
+    # fast trim takes that back
+    frozen = ftl_linear.gap_margins(40, 2 ** -9, 6e6, 0.3, 4, 0.0)[0]
+    assert frozen == pytest.approx(117.2e3 * (1 + 0.7 / 0.3), rel=0.03)
+    fast = ftl_linear.gap_margins(40, 2 ** -9, 6e6, 0.3, 4, 0.5)[0]
+    assert fast < 1.2 * 117.2e3
+    one = ftl_linear.gap_tracking(0.02, 2 ** -9, 6e6, (0.9, 0.3), 4, 0.0)
+    other = ftl_linear.gap_tracking(0.02, 2 ** -9, 6e6, (0.3, 0.9), 4, 0.0)
+    assert one == other
+    assert one["bandwidth_hz"] == pytest.approx(ftl_linear.gap_margins(one["detector_gain"], 2 ** -9, 6e6, 0.3, 4, 0.0)[0])
+    with pytest.raises(ftl_linear.LoopError):
+        ftl_linear.gap_margins(40, 2 ** -9, 6e6, 0.3, 1, 0.0)
+    with pytest.raises(ftl_linear.LoopError):
+        ftl_linear.gap_tracking(0.0, 2 ** -9, 6e6, (0.9, 0.3), 4, 0.0)
+
+
+def test_closed_loop_passes_slow_noise_and_stops_fast():
+    frequency = np.array([1e3, 30e6])
+    passed = ftl_linear.closed_loop(frequency, 40, 2 ** -9, 6e6, 0.999, 4, 0.0)
+    assert passed[0] == pytest.approx(1, rel=0.01) and passed[1] < 0.01

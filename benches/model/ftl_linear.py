@@ -80,6 +80,79 @@ def tracking(phase, step_lsb, hz_per_lsb, betas):
             "spread_rad": spread, "detector_gain": gain}
 
 
+# TRACKING ON GAP DECISIONS
+# The FTL steps once every M cycles on the gap decision, which reads the ring's drift over the free
+# period, 2 pi K T a fine LSB. The trim loop moves the strobe onto the locked phase, which a
+# frequency error moves by (1 - beta) / beta of the drift, and what the trim has not yet followed
+# adds to the gap decision's reading.
+
+def drift_per_lsb(hz_per_lsb):
+    """Ring phase (rad) gained over one free reference period for a fine LSB."""
+    return 2 * math.pi * hz_per_lsb / F_REF
+
+
+def gap_response(frequency, detector_gain, step_lsb, hz_per_lsb, beta, period, trim_gain):
+    """Open-loop response of the tracking loop at `frequency` (Hz).
+
+    detector_gain is in decisions per rad, step_lsb the integrator's step per gap decision,
+    period the skip period M, and trim_gain the trim loop's open-loop gain per reference cycle (rad
+    of strobe for a rad of error, each ordinary decision weighted)."""
+    if not 0 < beta < 1:
+        raise LoopError(f"beta {beta:g} must lie between 0 and 1")
+    if detector_gain <= 0 or step_lsb <= 0 or hz_per_lsb <= 0 or trim_gain < 0 or period < 2:
+        raise LoopError("the loop gains must be positive and the skip period at least 2")
+    z = np.exp(2j * np.pi * np.asarray(frequency, float) / F_REF)
+    every = z ** period
+    tracking = detector_gain * step_lsb * drift_per_lsb(hz_per_lsb) / (every - 1)
+    trim = trim_gain / (z - 1)
+    return tracking * (1 + (1 - beta) / beta / (1 + trim))
+
+
+def response_margins(frequency, response):
+    """(unity-gain frequency in Hz, phase margin in degrees) from a sampled open-loop response
+    that starts above unity gain."""
+    gain = np.abs(response)
+    if gain[0] <= 1:
+        raise LoopError("the open loop is below unity gain at its lowest frequency")
+    below = np.flatnonzero(gain < 1)
+    if not below.size:
+        raise LoopError("the open loop has no unity-gain crossing")
+    k = below[0]
+    share = math.log(gain[k - 1]) / (math.log(gain[k - 1]) - math.log(gain[k]))
+    crossing = math.exp(math.log(frequency[k - 1]) + share * (math.log(frequency[k]) - math.log(frequency[k - 1])))
+    angle = np.unwrap(np.angle(response))
+    phase = angle[k - 1] + share * (angle[k] - angle[k - 1])
+    return crossing, float(math.degrees(phase) + 180.0)
+
+
+def gap_margins(detector_gain, step_lsb, hz_per_lsb, beta, period, trim_gain):
+    frequency = np.geomspace(1e3, 0.5 * F_REF / period, 20000)
+    return response_margins(frequency, gap_response(frequency, detector_gain, step_lsb, hz_per_lsb, beta, period,
+                                                    trim_gain))
+
+
+def spread_gain(spread):
+    """Decisions per radian of a bang-bang detector whose input has a Gaussian spread (rad)."""
+    if not np.isfinite(spread) or spread <= 0:
+        raise LoopError("the phase at the detector has no spread")
+    return math.sqrt(2 / math.pi) / spread
+
+
+def gap_tracking(spread, step_lsb, hz_per_lsb, betas, period, trim_gain):
+    """Worst unity-gain frequency and phase margin over the injection's two sides, with the
+    detector gain from the phase spread (rad) at the gap decisions."""
+    gain = spread_gain(spread)
+    results = [gap_margins(gain, step_lsb, hz_per_lsb, beta, period, trim_gain) for beta in betas]
+    return {"bandwidth_hz": max(result[0] for result in results), "margin_deg": min(result[1] for result in results),
+            "detector_gain": gain}
+
+
+def closed_loop(frequency, detector_gain, step_lsb, hz_per_lsb, beta, period, trim_gain):
+    """|L / (1 + L)| of the tracking loop, the share of the decisions' own noise that it passes on."""
+    loop = gap_response(frequency, detector_gain, step_lsb, hz_per_lsb, beta, period, trim_gain)
+    return np.abs(loop / (1 + loop))
+
+
 # WANDER
 
 def integrated_rms(samples, rate=F_REF, band=BAND, reach=4.0):
