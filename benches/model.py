@@ -30,6 +30,8 @@ WANDER_REACH = 10
 RAMP_START = 8e-6
 RAMP_TIME = 100e-6
 RAMP_TEMPERATURES = (-40.0, 125.0)
+SKIP_PERIODS = (4, 16)
+TRIM_TRACK_STEP = 2.0 ** -6     # trim codes a decision in the trim's last gear
 WORKERS = int(os.environ.get("MODEL_WORKERS", "2"))   # ngspice runs at a time, fewer on a shared machine
 OSDI = spice.ROOT / "build" / "model" / "ilo_model.osdi"
 COSIM = spice.ROOT / "build" / "cosim" / "beaclk_model_cosim.so"
@@ -44,7 +46,7 @@ def package_value(name):
     return int(match[1])
 
 
-def tracking_step(band):
+def tracking_step(band, skip=16):
     """Integrator step of the tracking gear in LSB, 2^-k with the logic's reset gain, doubled in
     the heavy half of the bands as the integrator does."""
     shift = package_value("GAIN_RESET")
@@ -193,8 +195,59 @@ def trim_residual(run, settled, case, omega):
     return float(np.mean(balance - ftl_linear.wrapped(run["phase"][ordinary]) / omega))
 
 
+def decision_kinds(run, settled):
+    """Masks of the settled gap decisions (the injection after a skipped one), of the ordinary
+    decisions (an injection after an injection), and the skip period M seen in them."""
+    injected = run["inj_en"]
+    before = np.concatenate([[True], injected[:-1]])
+    gap = settled & injected & ~before
+    ordinary = settled & injected & before
+    skipped = np.flatnonzero(settled & ~injected)
+    if skipped.size < 3 or not gap.any() or not ordinary.any():
+        raise spice.RunError("the settled run holds too few skipped injections to read the tracking loop")
+    period = int(np.median(np.diff(skipped)))
+    return gap, ordinary, period
+
+
+def tracking_figures(case, run, point, settled):
+    """Linearised tracking loop from the settled run: the phase spread that the gap decisions and
+    the ordinary decisions see against the strobe's balance, the detector gains from them, and the
+    unity-gain frequency and margin on both sides of the injection at the run's own M and at the
+    other skip period."""
+    omega = 2 * math.pi * point["f_out_hz"]
+    temperature = case.temperature[-1][1]
+    gap, ordinary, period = decision_kinds(run, settled)
+    reading = ftl_linear.wrapped(run["phase"]) - omega * loop_model.detector_lead(case.injection, temperature, run["trim"])
+    spread_gap = float(np.std(reading[gap]))
+    spread_ordinary = float(np.std(reading[ordinary]))
+    step = loop_model.detector_lead(case.injection, temperature, 0) - loop_model.detector_lead(case.injection,
+                                                                                               temperature, 1)
+    betas = (point["model_beta_early"], point["model_beta_late"])
+    found = {"skip_period": period, "spread_gap_ps": spread_gap / omega * 1e12,
+             "spread_ordinary_ps": spread_ordinary / omega * 1e12,
+             "phase_mean_ps": float(np.mean(ftl_linear.wrapped(run["phase"][ordinary]))) / omega * 1e12}
+    loops = {}
+    for skip in SKIP_PERIODS:
+        trim_gain = (ftl_linear.spread_gain(spread_ordinary) * TRIM_TRACK_STEP * step * omega * (skip - 1) / skip)
+        loop = ftl_linear.gap_tracking(spread_gap, tracking_step(point["band"], skip), point["kvco_hz_per_lsb"],
+                                       betas, skip, trim_gain)
+        loops[skip] = {"detector_gain": loop["detector_gain"], "step_lsb": tracking_step(point["band"], skip),
+                       "hz_per_lsb": point["kvco_hz_per_lsb"], "betas": betas, "trim_gain": trim_gain}
+        found[f"ftl_bandwidth_mhz_m{skip}"] = loop["bandwidth_hz"] / 1e6
+        found[f"ftl_phase_margin_deg_m{skip}"] = loop["margin_deg"]
+    found["ftl_bandwidth_mhz"] = max(found[f"ftl_bandwidth_mhz_m{skip}"] for skip in SKIP_PERIODS)
+    found["ftl_phase_margin_deg"] = min(found[f"ftl_phase_margin_deg_m{skip}"] for skip in SKIP_PERIODS)
+
+    # A standing phase error is held by a standing frequency error, which the injection removes
+    # once a cycle: a sawtooth whose fundamental gives the spur.
+    mean = found["phase_mean_ps"] * 1e-12 * omega
+    side = betas[0] if mean > 0 else betas[1]
+    found["static_spur_dbc"] = 20 * math.log10(max(side * abs(mean), 1e-12) / (2 * math.pi))
+    return found, loops
+
+
 def loop_figures(found, cases, samples, options):
-    figures, wander = {}, {}
+    figures, wander, loops = {}, {}, {}
     times, parts, misses, bandwidths, margins = [], [], 0, [], []
     for case, run in zip(cases, samples):
         if case.name.startswith("lock"):
@@ -215,25 +268,15 @@ def loop_figures(found, cases, samples, options):
                 omega = 2 * math.pi * point["f_out_hz"]
                 figures[f"trim_code_n{case.ndiv}"] = float(np.mean(run["trim"][settled]))
                 figures[f"trim_residual_ps_n{case.ndiv}"] = trim_residual(run, settled, case, omega) * 1e12
-                phase = run["phase"][settled]
-                loop = ftl_linear.tracking(phase, tracking_step(point["band"]), point["kvco_hz_per_lsb"],
-                                           (point["model_beta_early"], point["model_beta_late"]))
+                tracked, loops[case.ndiv] = tracking_figures(case, run, point, settled)
+                for name, value in tracked.items():
+                    figures[f"{name}_n{case.ndiv}"] = value
                 clean = run["clean"][settled]
                 wander[case.ndiv] = (ftl_linear.integrated_rms(ftl_linear.wrapped(clean), reach=WANDER_REACH)
                                      / omega * 1e12)
-                figures[f"spread_ps_n{case.ndiv}"] = loop["spread_rad"] / omega * 1e12
-                figures[f"ftl_bandwidth_mhz_n{case.ndiv}"] = loop["bandwidth_hz"] / 1e6
-                figures[f"ftl_phase_margin_deg_n{case.ndiv}"] = loop["margin_deg"]
                 figures[f"wander_ps_n{case.ndiv}"] = wander[case.ndiv]
-                mean = float(np.mean(ftl_linear.wrapped(phase)))
-                figures[f"phase_mean_ps_n{case.ndiv}"] = mean / omega * 1e12
-
-                # A standing phase error is held by a standing frequency error, which the
-                # injection removes once a cycle: a sawtooth whose fundamental gives the spur.
-                side = point["model_beta_early"] if mean > 0 else point["model_beta_late"]
-                figures[f"static_spur_dbc_n{case.ndiv}"] = 20 * math.log10(max(side * abs(mean), 1e-12) / (2 * math.pi))
-                bandwidths.append(loop["bandwidth_hz"] / 1e6)
-                margins.append(loop["margin_deg"])
+                bandwidths.append(tracked["ftl_bandwidth_mhz"])
+                margins.append(tracked["ftl_phase_margin_deg"])
     for ndiv in sorted({n for n, _ in times}):
         figures[f"lock_time_us_n{ndiv}"] = max(t for n, t in times if n == ndiv) * 1e6
     figures["lock_time_us"] = max(t for _, t in times) * 1e6
@@ -263,7 +306,7 @@ def loop_figures(found, cases, samples, options):
                 figures[f"ramp_losses_{case.name[5:]}"] = lost
                 losses += lost
         figures["ramp_lock_losses"] = losses
-    return figures, wander
+    return figures, wander, loops
 
 
 # JITTER
@@ -285,17 +328,36 @@ def noise_sources(result):
     return {ndiv: jitter.model_sources(result, ndiv) for ndiv in N_VALUES}
 
 
-def jitter_figures(result, wander):
-    """Random-jitter estimate: the block terms of the jitter budget and the model's wander,
-    in root-sum-square."""
+def decision_term(result, loops, f_out):
+    """Jitter (s) that the detector's and the strobe's own noise leaves on the ring through the
+    tracking loop, worst of both sides of the injection and both skip periods. The loop drives
+    the drift against the noise of the gap decisions, and the ring's locked phase follows the drift
+    by (1 - beta) / beta."""
+    import jitter
+    frequency = result["frequency_hz"]
+    worst = 0.0
+    for skip, loop in loops.items():
+        timing = jitter.decision_timing(result, frequency, skip)
+        for beta in loop["betas"]:
+            passed = ftl_linear.closed_loop(frequency, loop["detector_gain"], loop["step_lsb"], loop["hz_per_lsb"],
+                                            beta, skip, loop["trim_gain"])
+            density = timing * (passed * (1 - beta) / beta) ** 2
+            worst = max(worst, float(np.sum((density[1:] + density[:-1]) / 2 * np.diff(frequency))))
+    return math.sqrt(worst)
+
+
+def jitter_figures(result, wander, loops):
+    """Random-jitter estimate: the block terms of the jitter budget, the decisions' noise through
+    the tracking loop and the model's wander, in root-sum-square."""
     figures, totals = {}, []
     for ndiv in N_VALUES:
         terms = {name: float(value) for name, value in result["by_n"][ndiv]["jitter_ps"].items()
                  if name not in ("sum", "subtotal")}
-        if ndiv not in wander:
-            print(f"model: no wander term at N = {ndiv}, so the jitter total is not given", file=sys.stderr)
+        if ndiv not in wander or ndiv not in loops:
+            print(f"model: no wander or loop at N = {ndiv}, so the jitter total is not given", file=sys.stderr)
             continue
         terms["wander"] = wander[ndiv]
+        terms["detector_strobe"] = decision_term(result, loops[ndiv], ndiv * F_REF) * 1e12
         for name, value in terms.items():
             figures[f"jitter_{name}_ps_n{ndiv}"] = value
         totals.append(math.sqrt(sum(value ** 2 for value in terms.values())))
@@ -363,11 +425,11 @@ def run(setting, options):
     if estimate is not None and options.noise:
         cases = with_noise(cases, noise_sources(estimate))
     samples, cpu = run_cases(setting, found, cases, options)
-    loop, wander = loop_figures(found, cases, samples, options)
+    loop, wander, loops = loop_figures(found, cases, samples, options)
     figures |= loop
     figures["loop_cpu_s"] = cpu
     if estimate is not None:
-        figures |= jitter_figures(estimate, wander)
+        figures |= jitter_figures(estimate, wander, loops)
     figures["model_cpu_s"] = found["cpu"] + cpu + used
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", flush=True)

@@ -389,10 +389,13 @@ def test_deck_straps_and_modulator_clock():
 # BENCH FIGURES
 
 def bench_run(ndiv, lock_cycle, stop, spread=0.01, seed=0):
+    """A run that locks at lock_cycle, with one injection in 16 skipped and the ring at the
+    balance of INJECTION's detector at the reset code, spread about it."""
     count = int(round((stop - loop_model.FIRST_EDGE) / loop_model.PERIOD)) + 1
     lock = np.arange(count) >= lock_cycle
-    phase = 2 * math.pi + np.random.default_rng(seed).normal(0, spread, count)
-    return samples(lock, phase)
+    omega = 2 * math.pi * ndiv * 250e6
+    phase = 2 * math.pi + omega * 12e-12 + np.random.default_rng(seed).normal(0, spread, count)
+    return samples(lock, phase, np.arange(count) % 16 != 5)
 
 
 def test_bench_takes_the_worst_lock_and_loop(monkeypatch):
@@ -444,6 +447,17 @@ def test_bench_takes_the_worst_stage_times():
         assert found["lock_time_us"] == pytest.approx(1100 * loop_model.PERIOD * 1e6 + 0.002)
 
 
+def decision_result(strobe=1e-26, detector=1e-26):
+    frequency = np.geomspace(1e4, 125e6, 400)
+    return {"frequency_hz": frequency, "decision": {"strobe_variance_s2": strobe, "detector_variance_s2": detector,
+                                                    "strobe_flicker_s2": 0.0, "detector_flicker_s2": 0.0,
+                                                    "bias_s2_hz": np.zeros(400)}}
+
+
+LOOPS = {skip: {"detector_gain": 40.0, "step_lsb": 2 ** -9, "hz_per_lsb": 6e6, "betas": (0.9, 0.5), "trim_gain": 0.0}
+         for skip in (4, 16)}
+
+
 def test_jitter_total_adds_each_term_once():
     import model as bench
     blocks = {14: (0.06, 1.3, 0.17, 0.30), 16: (0.06, 1.5, 0.16, 0.28), 18: (0.06, 1.2, 0.16, 0.26)}
@@ -453,12 +467,29 @@ def test_jitter_total_adds_each_term_once():
         terms["subtotal"] = math.sqrt(sum(value ** 2 for value in terms.values()))
         by_n[ndiv] = {"jitter_ps": terms}
     wander = {14: 0.4, 16: 0.5, 18: 0.9}
-    figures = bench.jitter_figures({"by_n": by_n, "cpu_s": 1.0}, wander)
-    totals = [math.sqrt(sum(value ** 2 for value in blocks[ndiv]) + wander[ndiv] ** 2) for ndiv in blocks]
+    loops = {ndiv: LOOPS for ndiv in blocks}
+    result = decision_result() | {"by_n": by_n, "cpu_s": 1.0}
+    decision = bench.decision_term(result, LOOPS, 4e9) * 1e12
+    assert decision > 0
+    figures = bench.jitter_figures(result, wander, loops)
+    totals = [math.sqrt(sum(value ** 2 for value in blocks[ndiv]) + wander[ndiv] ** 2 + decision ** 2) for ndiv in blocks]
     assert figures["jitter_ps"] == pytest.approx(max(totals))
     assert figures["jitter_ps"] == pytest.approx(totals[1])
+    assert figures["jitter_detector_strobe_ps_n16"] == pytest.approx(decision)
     del wander[18]
-    assert "jitter_ps" not in bench.jitter_figures({"by_n": by_n}, wander)
+    assert "jitter_ps" not in bench.jitter_figures(result, wander, loops)
+
+
+def test_decision_term_holds_the_strobe_and_the_detector():
+    import model as bench
+    both = bench.decision_term(decision_result(), LOOPS, 4e9)
+    strobe = bench.decision_term(decision_result(detector=0.0), LOOPS, 4e9)
+    detector = bench.decision_term(decision_result(strobe=0.0), LOOPS, 4e9)
+    assert strobe == pytest.approx(detector) and both == pytest.approx(math.sqrt(2) * strobe)
+    assert bench.decision_term(decision_result(0.0, 0.0), LOOPS, 4e9) == 0.0
+    # the locked phase follows the drift by (1 - beta) / beta on the weaker side: 1 at 0.5, 3 at 0.25
+    weaker = {skip: dict(loop, betas=(0.25, 0.9)) for skip, loop in LOOPS.items()}
+    assert bench.decision_term(decision_result(), weaker, 4e9) > 2.5 * both
 
 
 def test_tracking_step_doubles_in_the_heavy_bands():
