@@ -195,6 +195,21 @@ def trim_residual(run, settled, case, omega):
     return float(np.mean(balance - ftl_linear.wrapped(run["phase"][ordinary]) / omega))
 
 
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    return max(values, key=abs)
+
+
+def search_residual(run, ring, ndiv):
+    """Free-running frequency error (%) of the ring at the codes that the searches leave, where
+    injection starts, from the ring's fit at the run's temperature. Negative is slow."""
+    first = np.flatnonzero(run["inj_en"])
+    if not first.size:
+        raise spice.RunError("the run never starts injection")
+    band, fine = int(run["band"][first[0]]), int(run["fine"][first[0]])
+    return (1.0 / (ring_fit.period(ring, band, fine) * ndiv * F_REF) - 1) * 100
+
+
 def decision_kinds(run, settled):
     """Masks of the settled gap decisions (the injection after a skipped one), of the ordinary
     decisions (an injection after an injection), and the skip period M seen in them."""
@@ -248,7 +263,7 @@ def tracking_figures(case, run, point, settled):
 
 def loop_figures(found, cases, samples, options):
     figures, wander, loops = {}, {}, {}
-    times, parts, misses, bandwidths, margins = [], [], 0, [], []
+    times, parts, misses, bandwidths, margins, cycles, residuals = [], [], 0, [], [], [], []
     for case, run in zip(cases, samples):
         if case.name.startswith("lock"):
             found_time = loop_model.lock_time(run)
@@ -260,9 +275,13 @@ def loop_figures(found, cases, samples, options):
             searched, skipped, locked = loop_model.stages(run)
             if searched is not None and skipped is not None and locked is not None:
                 parts.append((case.ndiv, searched, skipped - searched, locked - skipped))
+                cycles.append(round((locked - searched) / loop_model.PERIOD))
             else:
                 print(f"model: {case.name} did not reach every stage of lock", file=sys.stderr)
             point = found["points"][case.ndiv]
+            if searched is not None and "fits" in found:
+                ring = ring_fit.at_temperature(found["fits"], case.temperature[0][1])
+                residuals.append(search_residual(run, ring, case.ndiv))
             if case.stop > LOCK_RUN and found_time < LOCK_RUN and point["kvco_hz_per_lsb"]:
                 settled = run["time"] >= loop_model.RESET_RELEASE + found_time + SETTLED_AFTER
                 omega = 2 * math.pi * point["f_out_hz"]
@@ -289,6 +308,13 @@ def loop_figures(found, cases, samples, options):
     for ndiv in sorted({n for n, *_ in parts}):
         for index, name in enumerate(("search", "track", "calibrate")):
             figures[f"{name}_us_n{ndiv}"] = max(part[index + 1] for part in parts if part[0] == ndiv) * 1e6
+    if cycles:
+        figures["lock_cycles_min"] = min(cycles)
+        figures["lock_cycles_median"] = float(np.median(cycles))
+        figures["lock_cycles_max"] = max(cycles)
+    if residuals:
+        figures["search_residual_pct"] = worst(residuals)
+        figures["search_residual_slow_pct"] = min(residuals)
     figures["lock_misses"] = misses
     figures["lock_runs"] = len(times)
     if len(bandwidths) == len(N_VALUES):
@@ -412,6 +438,7 @@ def run(setting, options):
         for ndiv in blocks.SHOT_N:
             for key in ("beta_early", "beta_late", "neutral_ps", "balance_ps", "trim_step_ps", "input_slope"):
                 figures[f"{key}_n{ndiv}_{tag}"] = end[ndiv][key]
+    figures["lock_range_late_pct_n18"] = blocks.inject.lock_range_pct(found["points"][18]["beta_late"], 18 * F_REF)
     figures["fit_cpu_s"] = found["cpu"]
 
     # The jitter estimate runs first, since its sources size the noise of the model runs.

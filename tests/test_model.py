@@ -671,3 +671,16 @@ def test_closed_loop_passes_slow_noise_and_stops_fast():
     frequency = np.array([1e3, 30e6])
     passed = ftl_linear.closed_loop(frequency, 40, 2 ** -9, 6e6, 0.999, 4, 0.0)
     assert passed[0] == pytest.approx(1, rel=0.01) and passed[1] < 0.01
+
+
+def test_search_residual_from_the_codes_where_injection_starts():
+    import model as bench
+    target = 16 * 250e6
+    run = samples(np.zeros(10), np.zeros(10), np.arange(10) >= 4)
+    run["band"] = np.full(10, 9)
+    run["fine"] = np.where(np.arange(10) >= 4, 80, 64)
+    found = bench.search_residual(run, TERMS, 16)
+    assert found == pytest.approx((1 / (ring_fit.period(TERMS, 9, 80) * target) - 1) * 100)
+    with pytest.raises(Exception, match="never starts"):
+        bench.search_residual(samples(np.zeros(10), np.zeros(10), np.zeros(10)), TERMS, 16)
+    assert bench.worst([0.1, -0.3, 0.2]) == -0.3 and bench.worst([-0.1, 0.3, -0.2]) == 0.3
