@@ -327,14 +327,14 @@ def wave(vdd, rises, falls=()):
 
 
 def core(setting, name, band, stop, start, ref_rises=(), ref_falls=(), en=1, pw=0, saves=INJECT_SAVES,
-         start_time=0.0, trim=TRIM_MID, fine=FINE):
+         start_time=0.0, trim=TRIM_MID, fine=FINE, step=STEP):
     vdd = setting["vdd"]
     if not 0 <= trim <= TRIM_TOP:
         raise BenchError(f"trim code {trim} outside 0 to {TRIM_TOP}")
     return Template((DECKS / "core.sp").read_text()).substitute(
         header=setting["header"], netlist=setting["netlist"], ring=RING, codes=codes(band, vdd, trim, fine),
         ref_wave=wave(vdd, ref_rises, ref_falls), en_wave=f"0 {en * vdd}", pw0=pw & 1, pw1=pw >> 1 & 1,
-        start=start, saves=saves, step=f"{STEP:.3g}", stop=f"{stop:.6e}", start_time=f"{start_time:.6e}",
+        start=start, saves=saves, step=f"{step:.3g}", stop=f"{stop:.6e}", start_time=f"{start_time:.6e}",
         uic="", output=f"{name}.raw")
 
 

@@ -684,3 +684,16 @@ def test_search_residual_from_the_codes_where_injection_starts():
     with pytest.raises(Exception, match="never starts"):
         bench.search_residual(samples(np.zeros(10), np.zeros(10), np.zeros(10)), TERMS, 16)
     assert bench.worst([0.1, -0.3, 0.2]) == -0.3 and bench.worst([-0.1, 0.3, -0.2]) == 0.3
+
+
+def test_neutral_point_from_three_shots():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import blocks
+    # shifts of a ring 16 ps from its neutral point's early side pulled by 0.9, late side by 0.3
+    shift = lambda x: -(0.9 if x < 16e-12 else 0.3) * (x - 16e-12)
+    for middle in (13e-12, 19e-12):
+        points = [middle - 22e-12, middle + 22e-12, middle]
+        neutral, early, late = blocks.kinked_neutral(points, [shift(x) for x in points])
+        assert neutral == pytest.approx(16e-12) and early == pytest.approx(0.9) and late == pytest.approx(0.3)
+    assert blocks.kinked_neutral([40e-12, 62e-12, 84e-12], [shift(x) for x in (40e-12, 62e-12, 84e-12)]) is None
+    assert blocks.kinked_neutral([0.0, 1e-12], [1e-12, -1e-12]) is None

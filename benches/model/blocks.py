@@ -10,7 +10,6 @@ import ring_fit
 import spice
 
 WORKERS = 2
-PROBE = (0.0, 12e-12)  # ring crossing after the pulse centre; the neutral point has always lain between
 ERROR_UI = 0.1
 PROBE_STEP = 12e-12
 SHOT_STOP = 2.1e-9
@@ -34,6 +33,7 @@ SETTLE_LIGHT, WINDOW_LIGHT = 0.45e-9, 0.9e-9
 SETTLE_HEAVY, WINDOW_HEAVY = 0.7e-9, 1.6e-9
 POINT_DRIFT = 0.002       # largest change of the period between the window's halves
 CODE_NETS = [f"band{k}" for k in range(5)] + [f"fine{k}" for k in range(7)]
+SWEEP_STEP = "2p"         # 90 steps a period at the fastest point
 
 
 def schedule(points):
@@ -67,7 +67,7 @@ def sweep_deck(setting, points, temperature):
                         f"Cw{net} {net} 0 {{0.15f*cap_scale}}" for net in CODE_NETS)
     stop = schedule(points)[-1][2]
     return loop.ring_deck(setting, f"ring sweep at {temperature:g} C, {len(points)} codes in turn", sources,
-                          CODE_NETS, f"{stop:.6e}", "1p", head=f".temp {temperature:g}\n")
+                          CODE_NETS, f"{stop:.6e}", SWEEP_STEP, head=f".temp {temperature:g}\n")
 
 
 def point_frequencies(raw, points):
@@ -120,7 +120,9 @@ def sweep(setting):
 # twice as far as the strobe.
 
 SHOT_N = (14, 18)
-BALANCE_RESOLUTION = 1.0e-12   # width of the last bracket of the flip point
+BALANCE_RESOLUTION = 2.0e-12   # width of the last bracket of the flip point
+NEUTRAL_GUESS_UI = 0.07        # the neutral point has lain 15 to 19 ps after the pulse at N = 14 to 18
+SETTLE_STEP = 2e-12            # 90 steps a period or more: the settled state only starts the shots
 SEARCH_STEP = 12e-12
 TRIM_SPAN = 8                  # codes either side of the reset code for the trim step
 SLOPE_REACH = 8e-12
@@ -200,7 +202,8 @@ def crossing_slope(results, flip, reach=SLOPE_REACH):
 def injections(setting, bands, reset):
     """At each temperature end, {temperature: {"strobe_step_ps": ..., "pulse_delay_ps": ..., N: figures}} for
     bands {temperature: {N: band}}, with the detector's balance taken at the reset trim code, and
-    the CPU seconds."""
+    the CPU seconds. The two ends run side by side and the N of each end in turn, since the second
+    N starts from the first one's neutral point and detector threshold."""
     pool = ThreadPoolExecutor(WORKERS)
     runners = {}
     for temperature in bands:
@@ -208,25 +211,23 @@ def injections(setting, bands, reset):
         runner.pool.shutdown()
         runner.pool = pool
         runners[temperature] = runner
-    benches = {(temperature, ndiv): inject.Bench(runners[temperature], ndiv)
-               for temperature in bands for ndiv in bands[temperature]}
 
     def measure_end(temperature):
-        settled = {ndiv: settle(runners[temperature], f"settle_n{ndiv}", band, temperature)
-                   for ndiv, band in bands[temperature].items()}
-        first = benches[temperature, min(bands[temperature])]
-        start_at(first, bands[temperature][first.divider], settled[first.divider], temperature)
+        order = sorted(bands[temperature])
+        benches = {ndiv: inject.Bench(runners[temperature], ndiv) for ndiv in order}
+        settled = {ndiv: settle(runners[temperature], f"settle_n{ndiv}", bands[temperature][ndiv], temperature)
+                   for ndiv in order}
+        first = benches[order[0]]
+        start_at(first, bands[temperature][order[0]], settled[order[0]], temperature)
         delay = strobe_edge(first, "delay", reset)[0]
-
-        def side(ndiv):
-            bench = benches[temperature, ndiv]
-            if bench is not first:
-                start_at(bench, bands[temperature][ndiv], settled[ndiv], temperature)
-            return balance(bench, delay, reset)
-
-        with ThreadPoolExecutor(len(bands[temperature]) + 1) as sides:
-            step = sides.submit(strobe_step, first, reset)
-            found = dict(zip(bands[temperature], sides.map(side, bands[temperature])))
+        found, known = {}, {"neutral_ui": NEUTRAL_GUESS_UI, "threshold": None}
+        with ThreadPoolExecutor(1) as aside:
+            step = aside.submit(strobe_step, first, reset)
+            for ndiv in order:
+                bench = benches[ndiv]
+                if bench is not first:
+                    start_at(bench, bands[temperature][ndiv], settled[ndiv], temperature)
+                found[ndiv] = balance(bench, delay, reset, known)
             step = step.result()
         for entry in found.values():
             entry["trim_step_ps"] = step / entry["input_slope"] * 1e12
@@ -244,7 +245,8 @@ def settle(runner, name, band, temperature):
     """The free-running ring at one band, from the inject bench's deck, in a shorter run than
     that bench's, since the shots only need the period within a few tenths of a percent."""
     start = ".ic v(ph0)=0.35 v(ph5)=0.05" + temperature_line(temperature)
-    text = inject.core(runner.setting, name, band, SETTLE, start, saves="all", start_time=SETTLE - SETTLE_WINDOW)
+    text = inject.core(runner.setting, name, band, SETTLE, start, saves="all", start_time=SETTLE - SETTLE_WINDOW,
+                       step=SETTLE_STEP)
     return runner.submit(runner.setting["dir"], name, text)
 
 
@@ -264,9 +266,12 @@ def start_at(bench, band, settled, temperature):
     bench.natural = last + bench.period * np.arange(-1, 12)
 
 
-def flip_bracket(results, neutral, period, place):
+def flip_bracket(results, neutral, period, place, guess=None):
     """Bracket of the crossing point at which the detector's decision falls from early to late,
-    searched outwards up to a quarter period and then halved to BALANCE_RESOLUTION."""
+    searched outwards up to a quarter period and then halved to BALANCE_RESOLUTION. A guess is
+    tried first with a shot half the resolution either side."""
+    if guess is not None:
+        place([guess - BALANCE_RESOLUTION / 2, guess + BALANCE_RESOLUTION / 2], quick=True)
     while True:
         points = [r["point"] for r in results]
         decisions = [r["decision"] for r in results]
@@ -278,13 +283,35 @@ def flip_bracket(results, neutral, period, place):
             raise spice.RunError(f"the detector decides {decisions[0]} for every crossing within a quarter period")
         place([reach + side * SEARCH_STEP], quick=True)
     low, high = inject.decision_bracket([r["point"] for r in results], [r["decision"] for r in results])
-    while high - low > BALANCE_RESOLUTION:
+    while high - low > BALANCE_RESOLUTION * (1 + 1e-9):
         place([0.5 * (low + high)], quick=True)
         low, high = inject.decision_bracket([r["point"] for r in results], [r["decision"] for r in results])
     return low, high
 
 
-def balance(bench, delay, trim):
+def kinked_neutral(points, shifts):
+    """Neutral point and the shares removed on each side from three shots, one either side of the
+    neutral point and one near it. The middle shot and the outer one on its side fix a line
+    through the neutral point, and the third shot gives the other side's share. Returns None
+    unless the outer shots straddle the neutral point."""
+    order = np.argsort(points)
+    x = np.asarray(points, float)[order]
+    s = np.asarray(shifts, float)[order]
+    if len(x) != 3 or not s[0] > 0 > s[2]:
+        return None
+    pair = (0, 1) if s[1] > 0 else (1, 2)
+    a, b = pair
+    if s[a] == s[b]:
+        return None
+    neutral = x[a] - s[a] * (x[b] - x[a]) / (s[b] - s[a])
+    if not x[0] < neutral < x[2]:
+        return None
+    return float(neutral), float(-s[0] / (x[0] - neutral)), float(-s[2] / (x[2] - neutral))
+
+
+def balance(bench, delay, trim, known):
+    """Neutral point, both sides' shares and the detector's balance at one N. known carries the
+    neutral point (in ring periods) and the detector's input threshold from the N before."""
     base_run = bench.ring_run("base", stop=SHOT_STOP, ref_rises=[inject.FIRST_EDGE], en=0)
     base = bench.edges(bench.result(base_run))
     results = []
@@ -293,31 +320,48 @@ def balance(bench, delay, trim):
         runs = [shot(bench, f"inject{len(results) + k}", point, delay, trim, quick) for k, point in enumerate(points)]
         results.extend(read_shot(bench, future, crossing, base, quick) for future, crossing in runs)
 
-    # Walk the probe outwards until the shift changes sign, as far as a quarter period
-    place(PROBE)
-    while all(r["shift"] > 0 for r in results) or all(r["shift"] < 0 for r in results):
-        side = 1 if results[0]["shift"] > 0 else -1
-        reach = max(r["point"] for r in results) if side > 0 else min(r["point"] for r in results)
-        if abs(reach) >= 0.25 * bench.period:
-            raise spice.RunError(f"no neutral point within a quarter period of the pulse at N = {bench.divider}")
-        place([reach + side * PROBE_STEP])
-    shifted = [r for r in results if r["shift"] is not None]
-    neutral = inject.zero_crossing([r["point"] for r in shifted], [r["shift"] for r in shifted])
+    # Three shots about the expected neutral point, and the inject bench's walk where they miss it
     error = ERROR_UI * bench.period
-    place([neutral - error, neutral + error])
-    shifted = [r for r in results if r["shift"] is not None]
-    early, late = inject.betas([r["point"] for r in shifted], [r["shift"] for r in shifted], neutral, error)
-    low, high = flip_bracket(results, neutral, bench.period, place)
-    slope = crossing_slope(results, 0.5 * (low + high))
+    guess = known["neutral_ui"] * bench.period
+    place([guess - error, guess, guess + error])
+    found = kinked_neutral([r["point"] for r in results], [r["shift"] for r in results])
+    if found is None:
+        while all(r["shift"] > 0 for r in results) or all(r["shift"] < 0 for r in results):
+            side = 1 if results[0]["shift"] > 0 else -1
+            reach = max(r["point"] for r in results) if side > 0 else min(r["point"] for r in results)
+            if abs(reach) >= 0.25 * bench.period:
+                raise spice.RunError(f"no neutral point within a quarter period of the pulse at N = {bench.divider}")
+            place([reach + side * PROBE_STEP])
+        neutral = inject.zero_crossing([r["point"] for r in results], [r["shift"] for r in results])
+        place([neutral - error, neutral + error])
+        early, late = inject.betas([r["point"] for r in results], [r["shift"] for r in results], neutral, error)
+        sides = {"early": (early, error), "late": (late, error)}
+    else:
+        neutral, early, late = found
+        points = sorted(r["point"] for r in results)
+        sides = {"early": (early, neutral - points[0]), "late": (late, points[-1] - neutral)}
+    known["neutral_ui"] = neutral / bench.period
+
+    # The flip point lies where the detector's input crossing meets the threshold that the N
+    # before found, since the strobe and the latch do not depend on N.
+    guess = None
+    if known["threshold"] is not None:
+        line = np.polyfit([r["point"] for r in results], [r["input"] for r in results], 1)
+        guess = (known["threshold"] - line[1]) / line[0]
+    low, high = flip_bracket(results, neutral, bench.period, place, guess)
+    flip = 0.5 * (low + high)
+    slope = crossing_slope(results, flip)
+    near = sorted(results, key=lambda r: abs(r["point"] - flip))[:2]
+    known["threshold"] = float(np.mean([r["input"] + slope * (flip - r["point"]) for r in near]))
 
     # The inject bench's points are ring crossings after the pulse, so an early ring has a
     # negative point, and its shifts are delays. The model counts phase the other way.
     omega = 2 * math.pi * bench.frequency
     model = {}
-    for side, share in (("early", early), ("late", late)):
+    for side, (share, distance) in sides.items():
         sign = 1 if side == "early" else -1
-        model[side] = ring_fit.small_signal_beta(sign * omega * error, -sign * omega * error * share)
+        model[side] = ring_fit.small_signal_beta(sign * omega * distance, -sign * omega * distance * share)
     return {"shot_band": bench.band, "f_ring_hz": bench.frequency, "beta_early": early, "beta_late": late,
-            "neutral_ps": neutral * 1e12, "balance_ps": (0.5 * (low + high) - neutral) * 1e12,
-            "balance_bracket_ps": (high - low) * 1e12, "shots": len(results), "input_slope": slope,
+            "neutral_ps": neutral * 1e12, "balance_ps": (flip - neutral) * 1e12, "balance_bracket_ps": (high - low) * 1e12,
+            "shots": len(results), "input_slope": slope, "input_threshold_ps": known["threshold"] * 1e12,
             "model_beta_early": model["early"], "model_beta_late": model["late"]}
