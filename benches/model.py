@@ -26,15 +26,17 @@ SEED = 7
 LOCK_RUN = 6e-6
 SETTLED_AFTER = 2e-6      # from the lock flag to the first tracking sample
 TRACK_RECORD = 12e-6      # resolves 83 kHz, and the wander below that is extended as 1/f
+TRACK_RECORD_M4 = 4e-6    # spreads and gains only; the wander is taken at M = 16
 WANDER_REACH = 10
 RAMP_START = 8e-6
 RAMP_TIME = 100e-6
 RAMP_TEMPERATURES = (-40.0, 125.0)
 SKIP_PERIODS = (4, 16)
-TRIM_TRACK_STEP = 2.0 ** -6     # trim codes a decision in the trim's last gear
 WORKERS = int(os.environ.get("MODEL_WORKERS", "2"))   # ngspice runs at a time, fewer on a shared machine
 OSDI = spice.ROOT / "build" / "model" / "ilo_model.osdi"
 COSIM = spice.ROOT / "build" / "cosim" / "beaclk_model_cosim.so"
+COSIM_M4 = spice.ROOT / "build" / "cosim" / "model_m4" / "beaclk_model_cosim.so"   # SKIP resets to M = 4
+TRIM_LOGIC = spice.ROOT / "rtl" / "strobe_trim.sv"
 PACKAGE = spice.ROOT / "rtl" / "beaclk_pkg.sv"
 
 
@@ -46,13 +48,22 @@ def package_value(name):
     return int(match[1])
 
 
-def tracking_step(band, skip=16):
-    """Integrator step of the tracking gear in LSB, 2^-k with the logic's reset gain, doubled in
-    the heavy half of the bands as the integrator does."""
-    shift = package_value("GAIN_RESET")
-    if band >= 16 and shift > 0:
-        shift -= 1
-    return 2.0 ** -shift
+def tracking_step(band, skip):
+    """Integrator step in LSB of a stepping gap decision in the tracking gear, as the integrator
+    sets it from the logic's reset gain k: 2^(log2(M) + 1 - k), doubled in the heavy half of the
+    bands."""
+    if skip not in SKIP_PERIODS:
+        raise spice.RunError(f"no tracking step for M = {skip}")
+    shift = package_value("GAIN_RESET") - (3 if skip == 4 else 5) - (1 if band >= 16 else 0)
+    return 2.0 ** -max(shift, 0)
+
+
+def trim_track_step():
+    """Trim codes a decision in the trim loop's last gear, from the logic."""
+    match = re.search(r"default:\s*step = TRIM_ACC'\(1\) << \(TRIM_FRAC - (\d+)\);", TRIM_LOGIC.read_text())
+    if not match:
+        raise spice.RunError(f"no last-gear step in {TRIM_LOGIC}")
+    return 2.0 ** -int(match[1])
 
 
 # FIT AT THE CORNER
@@ -140,7 +151,7 @@ def run_cases(setting, found, cases, options):
     jobs = []
     for case in cases:
         point = found["points"][case.ndiv]
-        text = loop_model.deck(case, ring, vdd, OSDI, options.cosim)
+        text = loop_model.deck(case, ring, vdd, OSDI, case.logic or options.cosim)
         folder = setting["dir"] / "loop" / case.name
         if case.noise is not None:
             folder.mkdir(parents=True, exist_ok=True)
@@ -174,6 +185,13 @@ def corner_cases(setting, found, options):
         for k, phase in enumerate(phases):
             stop = LOCK_RUN + SETTLED_AFTER + TRACK_RECORD if k == 0 else LOCK_RUN
             cases.append(loop_model.Case(f"lock_n{ndiv}_s{k}", ndiv, stop, phase, corner, **common))
+
+        # M = 4 in lock needs the SKIP register at M = 4, which the model's wrapper does not write,
+        # so the run takes a copy of the logic whose SKIP resets there. Its lock is a start like the others.
+        if options.track_m4:
+            phase = loop_model.start_phases(options.starts + 1, SEED)[-1]
+            cases.append(loop_model.Case(f"lock_m4_n{ndiv}", ndiv, LOCK_RUN + SETTLED_AFTER + TRACK_RECORD_M4, phase,
+                                         corner, logic=options.cosim_m4, **common))
     if options.ramp:
         for ndiv in [n for n in RAMP_N if n in options.ndiv]:
             common = {"modulator_clock": options.modulator_clock,
@@ -225,40 +243,34 @@ def decision_kinds(run, settled):
 
 
 def tracking_figures(case, run, point, settled):
-    """Linearised tracking loop from the settled run: the phase spread that the gap decisions and
-    the ordinary decisions see against the strobe's balance, the detector gains from them, and the
-    unity-gain frequency and margin on both sides of the injection at the run's own M and at the
-    other skip period."""
+    """Linearised tracking loop from the settled run at its own skip period: the phase spread that
+    the gap decisions and the ordinary decisions see against the strobe's balance, the detector
+    gains from them, and the unity-gain frequency and margin on both sides of the injection."""
     omega = 2 * math.pi * point["f_out_hz"]
     temperature = case.temperature[-1][1]
     gap, ordinary, period = decision_kinds(run, settled)
     reading = ftl_linear.wrapped(run["phase"]) - omega * loop_model.detector_lead(case.injection, temperature, run["trim"])
     spread_gap = float(np.std(reading[gap]))
     spread_ordinary = float(np.std(reading[ordinary]))
-    step = loop_model.detector_lead(case.injection, temperature, 0) - loop_model.detector_lead(case.injection,
+    code = loop_model.detector_lead(case.injection, temperature, 0) - loop_model.detector_lead(case.injection,
                                                                                                temperature, 1)
     betas = (point["model_beta_early"], point["model_beta_late"])
+    step = tracking_step(point["band"], period)
+    loop = ftl_linear.gap_tracking(spread_gap, spread_ordinary, step, point["kvco_hz_per_lsb"], betas, period,
+                                   trim_track_step() * code * omega)
     found = {"skip_period": period, "spread_gap_ps": spread_gap / omega * 1e12,
              "spread_ordinary_ps": spread_ordinary / omega * 1e12,
-             "phase_mean_ps": float(np.mean(ftl_linear.wrapped(run["phase"][ordinary]))) / omega * 1e12}
-    loops = {}
-    for skip in SKIP_PERIODS:
-        trim_gain = (ftl_linear.spread_gain(spread_ordinary) * TRIM_TRACK_STEP * step * omega * (skip - 1) / skip)
-        loop = ftl_linear.gap_tracking(spread_gap, tracking_step(point["band"], skip), point["kvco_hz_per_lsb"],
-                                       betas, skip, trim_gain)
-        loops[skip] = {"detector_gain": loop["detector_gain"], "step_lsb": tracking_step(point["band"], skip),
-                       "hz_per_lsb": point["kvco_hz_per_lsb"], "betas": betas, "trim_gain": trim_gain}
-        found[f"ftl_bandwidth_mhz_m{skip}"] = loop["bandwidth_hz"] / 1e6
-        found[f"ftl_phase_margin_deg_m{skip}"] = loop["margin_deg"]
-    found["ftl_bandwidth_mhz"] = max(found[f"ftl_bandwidth_mhz_m{skip}"] for skip in SKIP_PERIODS)
-    found["ftl_phase_margin_deg"] = min(found[f"ftl_phase_margin_deg_m{skip}"] for skip in SKIP_PERIODS)
+             "phase_mean_ps": float(np.mean(ftl_linear.wrapped(run["phase"][ordinary]))) / omega * 1e12,
+             "ftl_bandwidth_mhz": loop["bandwidth_hz"] / 1e6, "ftl_phase_margin_deg": loop["margin_deg"]}
+    inputs = {"gap_gain": loop["gap_gain"], "ordinary_gain": loop["ordinary_gain"], "step_lsb": step,
+              "hz_per_lsb": point["kvco_hz_per_lsb"], "betas": betas, "trim_gain": loop["trim_gain"]}
 
     # A standing phase error is held by a standing frequency error, which the injection removes
     # once a cycle: a sawtooth whose fundamental gives the spur.
     mean = found["phase_mean_ps"] * 1e-12 * omega
     side = betas[0] if mean > 0 else betas[1]
     found["static_spur_dbc"] = 20 * math.log10(max(side * abs(mean), 1e-12) / (2 * math.pi))
-    return found, loops
+    return found, period, inputs
 
 
 def loop_figures(found, cases, samples, options):
@@ -285,23 +297,26 @@ def loop_figures(found, cases, samples, options):
             if case.stop > LOCK_RUN and found_time < LOCK_RUN and point["kvco_hz_per_lsb"]:
                 settled = run["time"] >= loop_model.RESET_RELEASE + found_time + SETTLED_AFTER
                 omega = 2 * math.pi * point["f_out_hz"]
-                figures[f"trim_code_n{case.ndiv}"] = float(np.mean(run["trim"][settled]))
-                figures[f"trim_residual_ps_n{case.ndiv}"] = trim_residual(run, settled, case, omega) * 1e12
-                tracked, loops[case.ndiv] = tracking_figures(case, run, point, settled)
+                tracked, period, inputs = tracking_figures(case, run, point, settled)
+                tag = f"n{case.ndiv}_m{period}"
+                loops.setdefault(case.ndiv, {})[period] = inputs
+                figures[f"trim_code_{tag}"] = float(np.mean(run["trim"][settled]))
+                figures[f"trim_residual_ps_{tag}"] = trim_residual(run, settled, case, omega) * 1e12
                 for name, value in tracked.items():
-                    figures[f"{name}_n{case.ndiv}"] = value
-                clean = run["clean"][settled]
-                wander[case.ndiv] = (ftl_linear.integrated_rms(ftl_linear.wrapped(clean), reach=WANDER_REACH)
-                                     / omega * 1e12)
-                figures[f"wander_ps_n{case.ndiv}"] = wander[case.ndiv]
+                    figures[f"{name}_{tag}"] = value
                 bandwidths.append(tracked["ftl_bandwidth_mhz"])
                 margins.append(tracked["ftl_phase_margin_deg"])
+                if period == 16:
+                    clean = run["clean"][settled]
+                    wander[case.ndiv] = (ftl_linear.integrated_rms(ftl_linear.wrapped(clean), reach=WANDER_REACH)
+                                         / omega * 1e12)
+                    figures[f"wander_ps_n{case.ndiv}"] = wander[case.ndiv]
     for ndiv in sorted({n for n, _ in times}):
         figures[f"lock_time_us_n{ndiv}"] = max(t for n, t in times if n == ndiv) * 1e6
     figures["lock_time_us"] = max(t for _, t in times) * 1e6
-    residuals = [figures[f"trim_residual_ps_n{ndiv}"] for ndiv in N_VALUES if f"trim_residual_ps_n{ndiv}" in figures]
-    if residuals:
-        figures["trim_residual_ps"] = max(residuals, key=abs)
+    trims = [value for name, value in figures.items() if name.startswith("trim_residual_ps_n")]
+    if trims:
+        figures["trim_residual_ps"] = worst(trims)
 
     # Where the time goes: searches, tracking up to the first skipped injection, and
     # calibration up to the lock flag, each the worst of its N
@@ -317,12 +332,13 @@ def loop_figures(found, cases, samples, options):
         figures["search_residual_slow_pct"] = min(residuals)
     figures["lock_misses"] = misses
     figures["lock_runs"] = len(times)
-    if len(bandwidths) == len(N_VALUES):
+    wanted = len(N_VALUES) * (len(SKIP_PERIODS) if getattr(options, "track_m4", False) else 1)
+    if len(bandwidths) == wanted:
         figures["ftl_bandwidth_mhz"] = max(bandwidths)
         figures["ftl_phase_margin_deg"] = min(margins)
-    elif len(bandwidths) < len(options.ndiv):
-        print("model: the tracking loop was not linearised at every N, since a long run did not lock",
-              file=sys.stderr)
+    else:
+        print(f"model: the tracking loop was linearised in {len(bandwidths)} of {wanted} long runs, since a long run "
+              "did not lock", file=sys.stderr)
 
     if options.ramp:
         losses = 0
@@ -356,17 +372,18 @@ def noise_sources(result):
 
 def decision_term(result, loops, f_out):
     """Jitter (s) that the detector's and the strobe's own noise leaves on the ring through the
-    tracking loop, worst of both sides of the injection and both skip periods. The loop drives
-    the drift against the noise of the gap decisions, and the ring's locked phase follows the drift
-    by (1 - beta) / beta."""
+    tracking loop, worst of both sides of the injection and both skip periods. The FTL steps on
+    the difference of a gap decision and the ordinary one before it, so the noise of both reaches
+    it. The loop drives the drift against that noise, and the ring's locked phase follows the
+    drift by (1 - beta) / beta."""
     import jitter
     frequency = result["frequency_hz"]
     worst = 0.0
     for skip, loop in loops.items():
-        timing = jitter.decision_timing(result, frequency, skip)
+        timing = 2 * jitter.decision_timing(result, frequency, skip)
         for beta in loop["betas"]:
-            passed = ftl_linear.closed_loop(frequency, loop["detector_gain"], loop["step_lsb"], loop["hz_per_lsb"],
-                                            beta, skip, loop["trim_gain"])
+            passed = ftl_linear.closed_loop(frequency, loop["gap_gain"], loop["ordinary_gain"], loop["step_lsb"],
+                                            loop["hz_per_lsb"], beta, skip, loop["trim_gain"])
             density = timing * (passed * (1 - beta) / beta) ** 2
             worst = max(worst, float(np.sum((density[1:] + density[:-1]) / 2 * np.diff(frequency))))
     return math.sqrt(worst)
@@ -398,6 +415,8 @@ def arguments(argv):
     parser = argparse.ArgumentParser(description="behavioural loop model bench")
     parser.add_argument("--fit", type=Path, help="reuse the fit that an earlier run wrote (fit.json)")
     parser.add_argument("--cosim", type=Path, default=COSIM, help="logic library for d_cosim")
+    parser.add_argument("--cosim-m4", type=Path, default=COSIM_M4, help="logic library whose SKIP resets to M = 4")
+    parser.add_argument("--no-m4", dest="track_m4", action="store_false", help="leave out the runs at M = 4 in lock")
     parser.add_argument("--modulator-clock", choices=("clk_mod", "clk_ref"), default="clk_mod")
     parser.add_argument("--detector-offset-ps", type=float, default=0.0,
                         help="added to the corner's strobe balance, positive calls a late ring early")
@@ -411,7 +430,7 @@ def arguments(argv):
 
 
 def run(setting, options):
-    for path in (OSDI, options.cosim):
+    for path in (OSDI, options.cosim) + ((options.cosim_m4,) if options.track_m4 else ()):
         if not Path(path).is_file():
             raise spice.RunError(f"{path} is missing: run make first")
 

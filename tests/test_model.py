@@ -388,14 +388,14 @@ def test_deck_straps_and_modulator_clock():
 
 # BENCH FIGURES
 
-def bench_run(ndiv, lock_cycle, stop, spread=0.01, seed=0):
-    """A run that locks at lock_cycle, with one injection in 16 skipped and the ring at the
+def bench_run(ndiv, lock_cycle, stop, spread=0.01, seed=0, period=16):
+    """A run that locks at lock_cycle, with one injection in `period` skipped and the ring at the
     balance of INJECTION's detector at the reset code, spread about it."""
     count = int(round((stop - loop_model.FIRST_EDGE) / loop_model.PERIOD)) + 1
     lock = np.arange(count) >= lock_cycle
     omega = 2 * math.pi * ndiv * 250e6
     phase = 2 * math.pi + omega * 12e-12 + np.random.default_rng(seed).normal(0, spread, count)
-    return samples(lock, phase, np.arange(count) % 16 != 5)
+    return samples(lock, phase, np.arange(count) % period != 1)
 
 
 def test_bench_takes_the_worst_lock_and_loop(monkeypatch):
@@ -403,7 +403,7 @@ def test_bench_takes_the_worst_lock_and_loop(monkeypatch):
     import model as bench
     points = {ndiv: {"f_out_hz": ndiv * 250e6, "kvco_hz_per_lsb": 6e6, "model_beta_early": 0.85,
                      "model_beta_late": 0.43, "band": 8} for ndiv in bench.N_VALUES}
-    options = argparse.Namespace(ramp=False, starts=2, ndiv=list(bench.N_VALUES))
+    options = argparse.Namespace(ramp=False, starts=2, ndiv=list(bench.N_VALUES), track_m4=True)
     long_stop = bench.LOCK_RUN + bench.SETTLED_AFTER + bench.TRACK_RECORD
 
     def figures(lock_cycles, spreads):
@@ -412,6 +412,9 @@ def test_bench_takes_the_worst_lock_and_loop(monkeypatch):
             for k, stop in enumerate((long_stop, bench.LOCK_RUN)):
                 cases.append(loop_model.Case(f"lock_n{ndiv}_s{k}", ndiv, stop, injection=INJECTION))
                 runs.append(bench_run(ndiv, cycles[k], stop, spread))
+            stop = bench.LOCK_RUN + bench.SETTLED_AFTER + bench.TRACK_RECORD_M4
+            cases.append(loop_model.Case(f"lock_m4_n{ndiv}", ndiv, stop, injection=INJECTION))
+            runs.append(bench_run(ndiv, 900, stop, 0.04, period=4))
         return bench.loop_figures({"points": points}, cases, runs, options)[0]
 
     one = figures([(900, 1000), (1100, 950), (1000, 1000)], (0.02, 0.01, 0.02))
@@ -421,9 +424,12 @@ def test_bench_takes_the_worst_lock_and_loop(monkeypatch):
                                                        - loop_model.RESET_RELEASE) * 1e6)
         assert found["lock_misses"] == 0
     assert one["ftl_bandwidth_mhz"] == pytest.approx(other["ftl_bandwidth_mhz"], rel=0.05)
-    assert one["ftl_bandwidth_mhz"] == pytest.approx(one["ftl_bandwidth_mhz_n16"])
-    assert one["ftl_phase_margin_deg"] == pytest.approx(min(one[f"ftl_phase_margin_deg_n{n}"] for n in bench.N_VALUES))
-    assert other["ftl_bandwidth_mhz_n18"] > 1.5 * other["ftl_bandwidth_mhz_n16"]
+    assert one["ftl_bandwidth_mhz"] == pytest.approx(one["ftl_bandwidth_mhz_n16_m16"])
+    assert one["ftl_phase_margin_deg"] == pytest.approx(min(one[f"ftl_phase_margin_deg_n{n}_m{m}"]
+                                                            for n in bench.N_VALUES for m in (4, 16)))
+    assert other["ftl_bandwidth_mhz_n18_m16"] > 1.5 * other["ftl_bandwidth_mhz_n16_m16"]
+    assert one["ftl_bandwidth_mhz_n16_m4"] < one["ftl_bandwidth_mhz_n16_m16"]
+    assert one["skip_period_n16_m4"] == 4 and one["skip_period_n14_m16"] == 16
 
 
 def test_bench_takes_the_worst_stage_times():
@@ -454,8 +460,8 @@ def decision_result(strobe=1e-26, detector=1e-26):
                                                     "bias_s2_hz": np.zeros(400)}}
 
 
-LOOPS = {skip: {"detector_gain": 40.0, "step_lsb": 2 ** -9, "hz_per_lsb": 6e6, "betas": (0.9, 0.5), "trim_gain": 0.0}
-         for skip in (4, 16)}
+LOOPS = {skip: {"gap_gain": 40.0, "ordinary_gain": 40.0, "step_lsb": 2 ** -9, "hz_per_lsb": 6e6, "betas": (0.9, 0.5),
+                "trim_gain": 0.0} for skip in (4, 16)}
 
 
 def test_jitter_total_adds_each_term_once():
@@ -492,12 +498,18 @@ def test_decision_term_holds_the_strobe_and_the_detector():
     assert bench.decision_term(decision_result(), weaker, 4e9) > 2.5 * both
 
 
-def test_tracking_step_doubles_in_the_heavy_bands():
+def test_tracking_step_follows_the_skip_period_and_the_heavy_bands():
     import model as bench
+    import spice
     shift = int(re.search(r"GAIN_RESET\s*=\s*\d+'d(\d+)", bench.PACKAGE.read_text())[1])
-    assert bench.tracking_step(15) == 2.0 ** -shift
-    assert bench.tracking_step(16) == 2.0 ** -(shift - 1)
-    assert bench.tracking_step(31) == 2 * bench.tracking_step(0)
+    # the integrator's own rule: 2^(log2(M) + 1 - k) a stepping gap decision, doubled in bands 16 to 31
+    assert bench.tracking_step(15, 4) == 2.0 ** -(shift - 3)
+    assert bench.tracking_step(15, 16) == 2.0 ** -(shift - 5)
+    assert bench.tracking_step(16, 16) == 2.0 ** -(shift - 6)
+    assert bench.tracking_step(31, 4) == 2 * bench.tracking_step(0, 4)
+    with pytest.raises(spice.RunError):
+        bench.tracking_step(8, 8)
+    assert bench.trim_track_step() == 0.25
 
 
 def test_bench_counts_a_run_that_never_locks():
@@ -641,35 +653,40 @@ def test_run_counts_cpu_not_wall_time(tmp_path):
 # TRACKING ON GAP DECISIONS
 
 def test_gap_loop_crosses_where_its_gain_says():
-    # 40 decisions/rad, 2^-9 LSB a gap decision and 6 MHz an LSB drift 2 pi 6e6 / 250e6 = 0.1508 rad
-    # an LSB, so the integrator's unity gain at M = 4 lies at 0.01178 * 250e6 / (2 pi 4) = 117 kHz,
-    # and with beta near 1 the trim adds nothing
-    crossing, margin = ftl_linear.gap_margins(40, 2 ** -9, 6e6, 0.999, 4, 0.0)
-    assert crossing == pytest.approx(117.2e3, rel=0.02)
+    # 40 decisions/rad, 2^-9 LSB a stepping gap decision and 6 MHz an LSB, which drifts
+    # 2 pi 6e6 / 250e6 = 0.1508 rad an LSB. The pair steps half as often, so the integrator's unity
+    # gain at M = 4 lies at 0.5 * 0.01178 * 250e6 / (2 pi 4) = 58.6 kHz. Equal gains on both
+    # decisions leave the locked phase out.
+    crossing, margin = ftl_linear.gap_margins(40, 40, 2 ** -9, 6e6, 0.3, 4, 0.0)
+    assert crossing == pytest.approx(58.6e3, rel=0.02)
     assert 85 < margin < 90
-    assert ftl_linear.gap_margins(40, 2 ** -9, 6e6, 0.999, 16, 0.0)[0] == pytest.approx(117.2e3 / 4, rel=0.02)
+    assert ftl_linear.gap_margins(40, 40, 2 ** -9, 6e6, 0.3, 16, 0.0)[0] == pytest.approx(58.6e3 / 4, rel=0.02)
 
 
-def test_gap_loop_reads_the_locked_phase_above_the_trim():
-    # With the trim frozen, a late side of beta 0.3 reads 1 + 0.7 / 0.3 times the drift, and a
-    # fast trim takes that back
-    frozen = ftl_linear.gap_margins(40, 2 ** -9, 6e6, 0.3, 4, 0.0)[0]
-    assert frozen == pytest.approx(117.2e3 * (1 + 0.7 / 0.3), rel=0.03)
-    fast = ftl_linear.gap_margins(40, 2 ** -9, 6e6, 0.3, 4, 0.5)[0]
-    assert fast < 1.2 * 117.2e3
-    one = ftl_linear.gap_tracking(0.02, 2 ** -9, 6e6, (0.9, 0.3), 4, 0.0)
-    other = ftl_linear.gap_tracking(0.02, 2 ** -9, 6e6, (0.3, 0.9), 4, 0.0)
+def test_gap_loop_reads_the_locked_phase_that_the_pair_leaves():
+    # With no ordinary gain and the trim frozen, a late side of beta 0.3 reads 1 + 0.7 / 0.3 times
+    # the drift, and a fast trim takes that back
+    frozen = ftl_linear.gap_margins(40, 0.0, 2 ** -9, 6e6, 0.3, 4, 0.0)[0]
+    assert frozen == pytest.approx(58.6e3 * (1 + 0.7 / 0.3), rel=0.03)
+    fast = ftl_linear.gap_margins(40, 0.0, 2 ** -9, 6e6, 0.3, 4, 0.5)[0]
+    assert fast < 1.2 * 58.6e3
+    half = ftl_linear.gap_margins(40, 20, 2 ** -9, 6e6, 0.3, 4, 0.0)[0]
+    assert half == pytest.approx(58.6e3 * (1 + 0.5 * 0.7 / 0.3), rel=0.03)
+    one = ftl_linear.gap_tracking(0.02, 0.03, 2 ** -9, 6e6, (0.9, 0.3), 4, 0.01)
+    other = ftl_linear.gap_tracking(0.02, 0.03, 2 ** -9, 6e6, (0.3, 0.9), 4, 0.01)
     assert one == other
-    assert one["bandwidth_hz"] == pytest.approx(ftl_linear.gap_margins(one["detector_gain"], 2 ** -9, 6e6, 0.3, 4, 0.0)[0])
+    weak = ftl_linear.gap_margins(one["gap_gain"], one["ordinary_gain"], 2 ** -9, 6e6, 0.3, 4, one["trim_gain"])
+    assert one["bandwidth_hz"] == pytest.approx(weak[0])
+    assert one["trim_gain"] == pytest.approx(math.sqrt(2 / math.pi) / 0.03 * 0.01 * 2 / 4)
     with pytest.raises(ftl_linear.LoopError):
-        ftl_linear.gap_margins(40, 2 ** -9, 6e6, 0.3, 1, 0.0)
+        ftl_linear.gap_margins(40, 40, 2 ** -9, 6e6, 0.3, 1, 0.0)
     with pytest.raises(ftl_linear.LoopError):
-        ftl_linear.gap_tracking(0.0, 2 ** -9, 6e6, (0.9, 0.3), 4, 0.0)
+        ftl_linear.gap_tracking(0.0, 0.02, 2 ** -9, 6e6, (0.9, 0.3), 4, 0.0)
 
 
 def test_closed_loop_passes_slow_noise_and_stops_fast():
     frequency = np.array([1e3, 30e6])
-    passed = ftl_linear.closed_loop(frequency, 40, 2 ** -9, 6e6, 0.999, 4, 0.0)
+    passed = ftl_linear.closed_loop(frequency, 40, 40, 2 ** -9, 6e6, 0.5, 4, 0.0)
     assert passed[0] == pytest.approx(1, rel=0.01) and passed[1] < 0.01
 
 

@@ -81,31 +81,32 @@ def tracking(phase, step_lsb, hz_per_lsb, betas):
 
 
 # TRACKING ON GAP DECISIONS
-# The FTL steps once every M cycles on the gap decision, which reads the ring's drift over the free
-# period, 2 pi K T a fine LSB. The trim loop moves the strobe onto the locked phase, which a
-# frequency error moves by (1 - beta) / beta of the drift, and what the trim has not yet followed
-# adds to the gap decision's reading.
+# The FTL steps once every M cycles at most, on a gap decision that differs from the ordinary
+# decision before it, so its mean step is half the difference of the two decisions' means. The
+# gap decision reads the ring's drift over the free period, 2 pi K T a fine LSB, on top of what
+# the ordinary one reads. Both read the locked phase that the trim has not yet followed, which a
+# frequency error moves by (1 - beta) / beta of the drift, and that cancels in the pair as far as
+# the two decisions' gains agree.
 
 def drift_per_lsb(hz_per_lsb):
     """Ring phase (rad) gained over one free reference period for a fine LSB."""
     return 2 * math.pi * hz_per_lsb / F_REF
 
 
-def gap_response(frequency, detector_gain, step_lsb, hz_per_lsb, beta, period, trim_gain):
+def gap_response(frequency, gap_gain, ordinary_gain, step_lsb, hz_per_lsb, beta, period, trim_gain):
     """Open-loop response of the tracking loop at `frequency` (Hz).
 
-    detector_gain is in decisions per rad, step_lsb the integrator's step per gap decision,
-    period the skip period M, and trim_gain the trim loop's open-loop gain per reference cycle (rad
-    of strobe for a rad of error, each ordinary decision weighted)."""
+    gap_gain and ordinary_gain are the two decisions' gains in decisions per rad, step_lsb the
+    integrator's step per stepping gap decision, period the skip period M, and trim_gain the trim
+    loop's open-loop gain per reference cycle (rad of strobe for a rad of error)."""
     if not 0 < beta < 1:
         raise LoopError(f"beta {beta:g} must lie between 0 and 1")
-    if detector_gain <= 0 or step_lsb <= 0 or hz_per_lsb <= 0 or trim_gain < 0 or period < 2:
+    if gap_gain <= 0 or ordinary_gain < 0 or step_lsb <= 0 or hz_per_lsb <= 0 or trim_gain < 0 or period < 2:
         raise LoopError("the loop gains must be positive and the skip period at least 2")
     z = np.exp(2j * np.pi * np.asarray(frequency, float) / F_REF)
-    every = z ** period
-    tracking = detector_gain * step_lsb * drift_per_lsb(hz_per_lsb) / (every - 1)
-    trim = trim_gain / (z - 1)
-    return tracking * (1 + (1 - beta) / beta / (1 + trim))
+    tracking = 0.5 * gap_gain * step_lsb * drift_per_lsb(hz_per_lsb) / (z ** period - 1)
+    residue = (1 - beta) / beta / (1 + trim_gain / (z - 1))
+    return tracking * (1 + (1 - ordinary_gain / gap_gain) * residue)
 
 
 def response_margins(frequency, response):
@@ -125,10 +126,10 @@ def response_margins(frequency, response):
     return crossing, float(math.degrees(phase) + 180.0)
 
 
-def gap_margins(detector_gain, step_lsb, hz_per_lsb, beta, period, trim_gain):
+def gap_margins(gap_gain, ordinary_gain, step_lsb, hz_per_lsb, beta, period, trim_gain):
     frequency = np.geomspace(1e3, 0.5 * F_REF / period, 20000)
-    return response_margins(frequency, gap_response(frequency, detector_gain, step_lsb, hz_per_lsb, beta, period,
-                                                    trim_gain))
+    return response_margins(frequency, gap_response(frequency, gap_gain, ordinary_gain, step_lsb, hz_per_lsb, beta,
+                                                    period, trim_gain))
 
 
 def spread_gain(spread):
@@ -138,18 +139,20 @@ def spread_gain(spread):
     return math.sqrt(2 / math.pi) / spread
 
 
-def gap_tracking(spread, step_lsb, hz_per_lsb, betas, period, trim_gain):
-    """Worst unity-gain frequency and phase margin over the injection's two sides, with the
-    detector gain from the phase spread (rad) at the gap decisions."""
-    gain = spread_gain(spread)
-    results = [gap_margins(gain, step_lsb, hz_per_lsb, beta, period, trim_gain) for beta in betas]
+def gap_tracking(gap_spread, ordinary_spread, step_lsb, hz_per_lsb, betas, period, trim_step_rad):
+    """Worst unity-gain frequency and phase margin over the injection's two sides, with each
+    decision's gain from its phase spread (rad) against the strobe, and the trim's gain from the
+    ordinary decisions, M - 2 of every M, each moving the strobe by trim_step_rad."""
+    gap, ordinary = spread_gain(gap_spread), spread_gain(ordinary_spread)
+    trim_gain = ordinary * trim_step_rad * (period - 2) / period
+    results = [gap_margins(gap, ordinary, step_lsb, hz_per_lsb, beta, period, trim_gain) for beta in betas]
     return {"bandwidth_hz": max(result[0] for result in results), "margin_deg": min(result[1] for result in results),
-            "detector_gain": gain}
+            "gap_gain": gap, "ordinary_gain": ordinary, "trim_gain": trim_gain}
 
 
-def closed_loop(frequency, detector_gain, step_lsb, hz_per_lsb, beta, period, trim_gain):
+def closed_loop(frequency, gap_gain, ordinary_gain, step_lsb, hz_per_lsb, beta, period, trim_gain):
     """|L / (1 + L)| of the tracking loop, the share of the decisions' own noise that it passes on."""
-    loop = gap_response(frequency, detector_gain, step_lsb, hz_per_lsb, beta, period, trim_gain)
+    loop = gap_response(frequency, gap_gain, ordinary_gain, step_lsb, hz_per_lsb, beta, period, trim_gain)
     return np.abs(loop / (1 + loop))
 
 

@@ -73,6 +73,7 @@ class Case:
     temperature: list = field(default_factory=lambda: [(0.0, 25.0)])  # (s, degC) corners of a PWL
     injection: dict = field(default_factory=dict)                       # INJECTION_PARAMETERS of the ring
     modulator_clock: str = "clk_mod"                                    # or clk_ref (DR18)
+    logic: object = None                                                # d_cosim library, when not the bench's
     noise: object = None                                                # rad a cycle, from injection k to k + 1
 
 
