@@ -53,13 +53,15 @@ RTL_SRC := rtl/beaclk_pkg.sv rtl/sync_bit.sv rtl/freq_counter.sv rtl/cal_search.
            rtl/ref_watchdog.sv rtl/status_div.sv rtl/beaclk_regs.sv rtl/beaclk_seq.sv \
            rtl/beaclk_ctrl.sv
 COSIM_DIR := build/cosim
+MODEL_M4_DIR := $(COSIM_DIR)/model_m4
 VLNGGEN := /usr/local/share/ngspice/scripts/vlnggen
 
 .PHONY: cosim lint icarus logic
 
 all: cosim
 
-cosim: $(COSIM_DIR)/beaclk_cosim.so $(COSIM_DIR)/beaclk_model_cosim.so $(COSIM_DIR)/beaclk_lor_cosim.so
+cosim: $(COSIM_DIR)/beaclk_cosim.so $(COSIM_DIR)/beaclk_model_cosim.so $(COSIM_DIR)/beaclk_lor_cosim.so \
+       $(MODEL_M4_DIR)/beaclk_model_cosim.so
 
 lint:
 	verilator --lint-only -Wall --top-module beaclk_cosim $(RTL_TOP) $(RTL_SRC)
@@ -96,6 +98,17 @@ $(COSIM_DIR)/beaclk_model_cosim.so: $(RTL_MODEL_TOP) $(RTL_SRC)
 
 $(COSIM_DIR)/beaclk_lor_cosim.so: $(RTL_LOR_TOP) $(RTL_SRC)
 	$(call vlnggen,beaclk_lor_cosim,$(RTL_LOR_TOP) $(RTL_SRC))
+
+# The model's runs at M = 4 in lock use a copy of the logic whose SKIP register resets to M = 4,
+# since the model's wrapper writes only NDIV.
+$(MODEL_M4_DIR)/beaclk_model_cosim.so: $(RTL_MODEL_TOP) $(RTL_SRC)
+	rm -rf $(MODEL_M4_DIR)
+	mkdir -p $(MODEL_M4_DIR)
+	sed "s/SKIP_RESET = 2'd2;/SKIP_RESET = 2'd1;/" rtl/beaclk_pkg.sv > $(MODEL_M4_DIR)/beaclk_pkg.sv
+	grep -q "SKIP_RESET = 2'd1;" $(MODEL_M4_DIR)/beaclk_pkg.sv
+	cd $(MODEL_M4_DIR) && ngspice -b $(VLNGGEN) -- -j 2 --top-module beaclk_model_cosim $(abspath $(RTL_MODEL_TOP)) \
+		$(abspath $(MODEL_M4_DIR)/beaclk_pkg.sv) $(abspath $(filter-out rtl/beaclk_pkg.sv,$(RTL_SRC))) > build.log 2>&1
+	@test -f $@ || { tail -30 $(MODEL_M4_DIR)/build.log; echo "vlnggen failed for the M = 4 model logic"; exit 1; }
 
 $(COSIM_DIR)/logic_counter.so: tests/cases/logic_counter.v
 	$(call vlnggen,logic_counter,$<)

@@ -32,6 +32,7 @@ RAMP_START = 8e-6
 RAMP_TIME = 100e-6
 RAMP_TEMPERATURES = (-40.0, 125.0)
 SKIP_PERIODS = (4, 16)
+FTL_LATENCY = 3           # reference cycles from a decision to the fine code
 WORKERS = int(os.environ.get("MODEL_WORKERS", "2"))   # ngspice runs at a time, fewer on a shared machine
 OSDI = spice.ROOT / "build" / "model" / "ilo_model.osdi"
 COSIM = spice.ROOT / "build" / "cosim" / "beaclk_model_cosim.so"
@@ -293,7 +294,7 @@ def loop_figures(found, cases, samples, options):
             point = found["points"][case.ndiv]
             if searched is not None and "fits" in found:
                 ring = ring_fit.at_temperature(found["fits"], case.temperature[0][1])
-                residuals.append(search_residual(run, ring, case.ndiv))
+                residuals.append((case.ndiv, search_residual(run, ring, case.ndiv)))
             if case.stop > LOCK_RUN and found_time < LOCK_RUN and point["kvco_hz_per_lsb"]:
                 settled = run["time"] >= loop_model.RESET_RELEASE + found_time + SETTLED_AFTER
                 omega = 2 * math.pi * point["f_out_hz"]
@@ -328,8 +329,10 @@ def loop_figures(found, cases, samples, options):
         figures["lock_cycles_median"] = float(np.median(cycles))
         figures["lock_cycles_max"] = max(cycles)
     if residuals:
-        figures["search_residual_pct"] = worst(residuals)
-        figures["search_residual_slow_pct"] = min(residuals)
+        figures["search_residual_pct"] = worst([value for _, value in residuals])
+        figures["search_residual_slow_pct"] = min(value for _, value in residuals)
+        for ndiv in sorted({n for n, _ in residuals}):
+            figures[f"search_residual_slow_pct_n{ndiv}"] = min(value for n, value in residuals if n == ndiv)
     figures["lock_misses"] = misses
     figures["lock_runs"] = len(times)
     wanted = len(N_VALUES) * (len(SKIP_PERIODS) if getattr(options, "track_m4", False) else 1)
@@ -457,7 +460,13 @@ def run(setting, options):
         for ndiv in blocks.SHOT_N:
             for key in ("beta_early", "beta_late", "neutral_ps", "balance_ps", "trim_step_ps", "input_slope"):
                 figures[f"{key}_n{ndiv}_{tag}"] = end[ndiv][key]
-    figures["lock_range_late_pct_n18"] = blocks.inject.lock_range_pct(found["points"][18]["beta_late"], 18 * F_REF)
+    # The late side must hold the worst slow residual, the first gear's overshoot of (latency + 2)
+    # steps of 1/4 LSB and 0.1 %.
+    point = found["points"][18]
+    figures["lock_range_late_pct_n18"] = blocks.inject.lock_range_pct(point["beta_late"], 18 * F_REF)
+    if point["kvco_hz_per_lsb"]:
+        overshoot = (FTL_LATENCY + 2) * 0.25 * point["kvco_hz_per_lsb"] / point["f_out_hz"] * 100
+        figures["lock_range_overshoot_pct_n18"] = overshoot
     figures["fit_cpu_s"] = found["cpu"]
 
     # The jitter estimate runs first, since its sources size the noise of the model runs.

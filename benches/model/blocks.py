@@ -121,7 +121,7 @@ def sweep(setting):
 
 SHOT_N = (14, 18)
 BALANCE_RESOLUTION = 2.0e-12   # width of the last bracket of the flip point
-NEUTRAL_GUESS_UI = 0.07        # the neutral point has lain 15 to 19 ps after the pulse at N = 14 to 18
+NEUTRAL_GUESS_UI = 0.02        # the neutral point lay 4.4 to 5.3 ps after the pulse at tt, N = 14 to 18
 SETTLE_STEP = 2e-12            # 90 steps a period or more: the settled state only starts the shots
 SEARCH_STEP = 12e-12
 TRIM_SPAN = 8                  # codes either side of the reset code for the trim step
