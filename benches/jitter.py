@@ -30,7 +30,7 @@ ALIASES = 40
 # Kick run
 STEP = 1e-12
 SETTLE = 2e-9
-KICKS = 24
+KICKS = 12
 KICK_PERIODS = 3
 KICK_WALK = (math.sqrt(5) - 1) / 2  # golden-ratio steps spread the kicks over the cycle whatever the exact period
 KICK_CHARGE = 30e-18

@@ -238,12 +238,14 @@ def test_ring_density_from_known_sensitivity():
 
 
 def test_kicks_cover_the_cycle_with_a_small_frequency_error():
-    # the probe run reads the ring up to 1 % fast, since its bias is still settling
-    for planned, actual, widest in ((4e9, 4e9, 0.06), (4e9, 3.96e9, 0.15), (3.9e9, 3.87e9, 0.15)):
+    # The plan comes from the fitted frequency, and the kick deck's ring ran 0.7 to 0.8 % slower
+    # than that at tt. Twelve golden-ratio steps leave gaps of 0.146 of a cycle at the exact
+    # frequency, 0.091 at 1 % slow and 0.234 at 1 % fast.
+    for planned, actual, widest in ((4e9, 4e9, 1.8), (4e9, 3.96e9, 1.8), (3.5e9, 3.465e9, 1.8), (4.5e9, 4.545e9, 3.0)):
         plan = jitter.kick_plan(planned)
         phase = np.sort(((plan["node"] - plan["node"][0]) * actual) % 1.0)
         gaps = np.diff(np.append(phase, phase[0] + 1.0))
-        assert gaps.max() < widest
+        assert gaps.max() < widest / jitter.KICKS
 
 
 # SOURCES OF THE LOOP MODEL
