@@ -188,11 +188,11 @@ def corner_cases(setting, found, options):
             cases.append(loop_model.Case(f"lock_n{ndiv}_s{k}", ndiv, stop, phase, corner, **common))
 
         # M = 4 in lock needs the SKIP register at M = 4, which the model's wrapper does not write,
-        # so the run takes a copy of the logic whose SKIP resets there. Its lock is a start like the others.
-        if options.track_m4:
-            phase = loop_model.start_phases(options.starts + 1, SEED)[-1]
-            cases.append(loop_model.Case(f"lock_m4_n{ndiv}", ndiv, LOCK_RUN + SETTLED_AFTER + TRACK_RECORD_M4, phase,
-                                         corner, logic=options.cosim_m4, **common))
+        # so the second start runs on a copy of the logic whose SKIP resets there, and runs on.
+        # Up to lock the two are the same logic.
+        if options.track_m4 and len(phases) > 1:
+            cases[-len(phases) + 1].stop = LOCK_RUN + SETTLED_AFTER + TRACK_RECORD_M4
+            cases[-len(phases) + 1].logic = options.cosim_m4
     if options.ramp:
         for ndiv in [n for n in RAMP_N if n in options.ndiv]:
             common = {"modulator_clock": options.modulator_clock,

@@ -413,7 +413,7 @@ def test_bench_takes_the_worst_lock_and_loop(monkeypatch):
                 cases.append(loop_model.Case(f"lock_n{ndiv}_s{k}", ndiv, stop, injection=INJECTION))
                 runs.append(bench_run(ndiv, cycles[k], stop, spread))
             stop = bench.LOCK_RUN + bench.SETTLED_AFTER + bench.TRACK_RECORD_M4
-            cases.append(loop_model.Case(f"lock_m4_n{ndiv}", ndiv, stop, injection=INJECTION))
+            cases.append(loop_model.Case(f"lock_n{ndiv}_s2", ndiv, stop, injection=INJECTION, logic="m4.so"))
             runs.append(bench_run(ndiv, 900, stop, 0.04, period=4))
         return bench.loop_figures({"points": points}, cases, runs, options)[0]
 
@@ -714,3 +714,15 @@ def test_neutral_point_from_three_shots():
         assert neutral == pytest.approx(16e-12) and early == pytest.approx(0.9) and late == pytest.approx(0.3)
     assert blocks.kinked_neutral([40e-12, 62e-12, 84e-12], [shift(x) for x in (40e-12, 62e-12, 84e-12)]) is None
     assert blocks.kinked_neutral([0.0, 1e-12], [1e-12, -1e-12]) is None
+
+
+def test_second_start_runs_on_at_m4():
+    import argparse
+    import model as bench
+    options = argparse.Namespace(starts=3, ndiv=[16], track_m4=True, cosim_m4="m4.so", ramp=False,
+                                 modulator_clock="clk_mod", detector_offset_ps=0.0)
+    cases = bench.corner_cases({"temp": 25.0}, {"shots": shots()}, options)
+    assert [case.logic for case in cases] == [None, "m4.so", None]
+    assert cases[1].stop == pytest.approx(bench.LOCK_RUN + bench.SETTLED_AFTER + bench.TRACK_RECORD_M4)
+    assert cases[0].stop == pytest.approx(bench.LOCK_RUN + bench.SETTLED_AFTER + bench.TRACK_RECORD)
+    assert cases[2].stop == bench.LOCK_RUN
