@@ -759,11 +759,11 @@ def skip_excess(increment, beta, period, cycles=400):
     return float(np.mean(seen)) - steady
 
 
-def increment_variance(ring, band=BAND):
+def increment_variance(ring, band=BAND, kept=None):
     """Variance (rad^2) of the ring's phase gain over one reference period, from its density over
-    the band's low edge to half the reference."""
+    the band's low edge to half the reference, times kept(frequency) where given."""
     grid = np.geomspace(band[0], F_REF / 2, 4000)
-    level = ring(grid)
+    level = ring(grid) * (1.0 if kept is None else kept(grid))
     return float(np.sum((level[1:] + level[:-1]) / 2 * np.diff(grid)))
 
 
@@ -938,8 +938,8 @@ def estimate(setting, folder, fit):
         beta = injection_strength(fit[n])
         ring = ring_at(result, n)
         buffer_timing, buffer_rows = stage_densities(buffer_path, buffer_noise, frequency, f_out)
-        increment = increment_variance(lambda f: 4 * np.sin(np.pi * f / F_REF) ** 2 * aliased(ring, f))
-        skips = {period: skip_excess(increment, beta, period) for period in SKIP_PERIODS}
+        gained = lambda f, ring=ring: 4 * np.sin(np.pi * f / F_REF) ** 2 * aliased(ring, f)
+        skips = {period: skip_excess(increment_variance(gained), beta, period) for period in SKIP_PERIODS}
         parts = {"ring": ring, "reference": reference_dbc(frequency), "pulse": pulse_timing + pulse_bias,
                  "buffers": buffer_timing, "skip": max(skips.values())}
         curves, jitter = combine(frequency, f_out, beta, parts)
@@ -951,7 +951,7 @@ def estimate(setting, folder, fit):
             ring_split |= {f"{name}_n{m}": integrated_ps(frequency, to_dbc(abs(to_ring) ** 2 * aliased(
                 lambda f, part=part: scale * part(f), frequency)), f_out) for name, part in result["ring_parts"][m].items()}
         skip_ps = {f"skip_m{period}": math.sqrt(value) / (2 * math.pi * f_out) * 1e12 for period, value in skips.items()}
-        result["by_n"][n] = {"jitter_ps": jitter, "ring_ps": ring_split, "skip_ps": skip_ps, "dbc_hz": curves,
+        result["by_n"][n] = {"jitter_ps": jitter, "ring_ps": ring_split, "skip_ps": skip_ps, "gained": gained, "dbc_hz": curves,
                              "beta": beta, "buffer_stages": buffer_rows}
     return result
 

@@ -392,17 +392,41 @@ def decision_term(result, loops, f_out):
     return math.sqrt(worst)
 
 
+def skip_term(result, loops, ndiv):
+    """Jitter (s) of the skipped injections at N: the ring's own phase gain over the free periods,
+    worst of both skip periods. The FTL takes out the ring's frequency wander below its bandwidth
+    from the gap decisions, so only what it leaves counts; above half the gap decisions' rate it
+    leaves everything."""
+    import jitter
+    entry = result["by_n"][ndiv]
+    worst = 0.0
+    for skip, loop in loops.items():
+        def kept(frequency, loop=loop, skip=skip):
+            found = np.ones_like(frequency)
+            low = frequency < 0.5 * F_REF / skip
+            left = [np.abs(1 / (1 + ftl_linear.gap_response(frequency[low], loop["gap_gain"], loop["ordinary_gain"],
+                                                            loop["step_lsb"], loop["hz_per_lsb"], beta, skip,
+                                                            loop["trim_gain"]))) ** 2 for beta in loop["betas"]]
+            found[low] = np.maximum.reduce(left)
+            return found
+
+        excess = jitter.skip_excess(jitter.increment_variance(entry["gained"], kept=kept), entry["beta"], skip)
+        worst = max(worst, excess)
+    return math.sqrt(worst) / (2 * math.pi * ndiv * F_REF)
+
+
 def jitter_figures(result, wander, loops):
     """Random-jitter estimate: the block terms of the jitter budget, the decisions' noise through
     the tracking loop and the model's wander, in root-sum-square."""
     figures, totals = {}, []
     for ndiv in N_VALUES:
         terms = {name: float(value) for name, value in result["by_n"][ndiv]["jitter_ps"].items()
-                 if name not in ("sum", "subtotal")}
+                 if name not in ("sum", "subtotal", "skip")}
         if ndiv not in wander or ndiv not in loops:
             print(f"model: no wander or loop at N = {ndiv}, so the jitter total is not given", file=sys.stderr)
             continue
         terms["wander"] = wander[ndiv]
+        terms["skip"] = skip_term(result, loops[ndiv], ndiv) * 1e12
         terms["detector_strobe"] = decision_term(result, loops[ndiv], ndiv * F_REF) * 1e12
         for name, value in terms.items():
             figures[f"jitter_{name}_ps_n{ndiv}"] = value

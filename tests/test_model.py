@@ -471,14 +471,18 @@ def test_jitter_total_adds_each_term_once():
     for ndiv, (reference, ring, pulse, buffers) in blocks.items():
         terms = {"reference": reference, "ring": ring, "pulse_gen": pulse, "buffers": buffers}
         terms["subtotal"] = math.sqrt(sum(value ** 2 for value in terms.values()))
-        by_n[ndiv] = {"jitter_ps": terms}
+        terms["skip"] = 10.0                    # the estimate's unfiltered skip term, which the bench replaces
+        by_n[ndiv] = {"jitter_ps": terms, "gained": lambda f: np.full_like(f, 1e-11), "beta": 0.4}
     wander = {14: 0.4, 16: 0.5, 18: 0.9}
     loops = {ndiv: LOOPS for ndiv in blocks}
     result = decision_result() | {"by_n": by_n, "cpu_s": 1.0}
     decision = bench.decision_term(result, LOOPS, 4e9) * 1e12
     assert decision > 0
     figures = bench.jitter_figures(result, wander, loops)
-    totals = [math.sqrt(sum(value ** 2 for value in blocks[ndiv]) + wander[ndiv] ** 2 + decision ** 2) for ndiv in blocks]
+    skips = {ndiv: bench.skip_term(result, LOOPS, ndiv) * 1e12 for ndiv in blocks}
+    assert 0 < skips[16] < 1
+    totals = [math.sqrt(sum(value ** 2 for value in blocks[ndiv]) + wander[ndiv] ** 2 + decision ** 2 + skips[ndiv] ** 2)
+              for ndiv in blocks]
     assert figures["jitter_ps"] == pytest.approx(max(totals))
     assert figures["jitter_ps"] == pytest.approx(totals[1])
     assert figures["jitter_detector_strobe_ps_n16"] == pytest.approx(decision)
@@ -726,3 +730,18 @@ def test_second_start_runs_on_at_m4():
     assert cases[1].stop == pytest.approx(bench.LOCK_RUN + bench.SETTLED_AFTER + bench.TRACK_RECORD_M4)
     assert cases[0].stop == pytest.approx(bench.LOCK_RUN + bench.SETTLED_AFTER + bench.TRACK_RECORD)
     assert cases[2].stop == bench.LOCK_RUN
+
+
+def test_skip_term_leaves_what_the_ftl_takes_out():
+    import jitter
+    import model as bench
+    # White phase gain passes the FTL almost whole, since its loop is far below the band
+    white = {"by_n": {16: {"gained": lambda f: np.full_like(f, 1e-11), "beta": 0.4}}}
+    whole = math.sqrt(max(jitter.skip_excess(jitter.increment_variance(lambda f: np.full_like(f, 1e-11)), 0.4, m)
+                          for m in (4, 16))) / (2 * math.pi * 4e9)
+    assert bench.skip_term(white, LOOPS, 16) == pytest.approx(whole, rel=0.01)
+    # gain that falls as 1/f is mostly slow frequency wander, which the FTL removes
+    slow = {"by_n": {16: {"gained": lambda f: 1e-4 / f, "beta": 0.4}}}
+    unfiltered = math.sqrt(jitter.skip_excess(jitter.increment_variance(lambda f: 1e-4 / f), 0.4, 4)) / (2 * math.pi * 4e9)
+    strong = {m: dict(loop, gap_gain=4000.0, ordinary_gain=4000.0) for m, loop in LOOPS.items()}
+    assert bench.skip_term(slow, strong, 16) < 0.8 * unfiltered
