@@ -88,40 +88,15 @@ def test_small_signal_beta_rejects_wrong_sign():
 
 # TRACKING LOOP
 
-def test_bang_bang_gain_of_a_gaussian():
+def test_spread_gain_of_a_gaussian():
+    # a bang-bang detector behind a Gaussian spread sigma decides sqrt(2 / pi) / sigma a radian
     spread = 0.01
-    phase = 4 * math.pi + np.random.default_rng(3).normal(0, spread, 20000)
-    gain, found = ftl_linear.bang_bang_gain(phase)
-    assert found == pytest.approx(spread, rel=0.03)
-    assert gain == pytest.approx(math.sqrt(2 / math.pi) / spread, rel=0.03)
+    phase = np.random.default_rng(3).normal(0, spread, 200000)
+    assert np.mean(np.sign(phase + 2e-3)) / 2e-3 == pytest.approx(ftl_linear.spread_gain(spread), rel=0.04)
+    assert ftl_linear.spread_gain(spread) == pytest.approx(math.sqrt(2 / math.pi) / spread)
     with pytest.raises(ftl_linear.LoopError):
-        ftl_linear.bang_bang_gain(np.full(100, math.pi))
-
-
-def test_unity_gain_of_an_integrator():
-    # g z^-1 / (1 - z^-1) crosses unity near g / (2 pi T) with about 90 degrees of margin
-    import control
-    period = 1 / ftl_linear.F_REF
-    z = control.tf([1, 0], [1], period)
-    crossing, margin = ftl_linear.margins(0.01 * z ** -1 / (1 - z ** -1))
-    assert crossing == pytest.approx(0.01 / (2 * math.pi * period), rel=0.02)
-    assert 85 < margin < 90
-
-
-def test_loop_bandwidth_follows_the_detector_gain():
-    low = ftl_linear.margins(ftl_linear.open_loop(40, 2 ** -9, 6e6, 0.6))
-    high = ftl_linear.margins(ftl_linear.open_loop(80, 2 ** -9, 6e6, 0.6))
-    assert high[0] / low[0] == pytest.approx(2, rel=0.1)
-    assert high[1] < low[1]
-
-
-def test_tracking_takes_the_worse_side():
-    phase = np.random.default_rng(5).normal(0, 0.02, 5000)
-    one = ftl_linear.tracking(phase, 2 ** -9, 6e6, (0.85, 0.43))
-    other = ftl_linear.tracking(phase, 2 ** -9, 6e6, (0.43, 0.85))
-    weak = ftl_linear.margins(ftl_linear.open_loop(one["detector_gain"], 2 ** -9, 6e6, 0.43))
-    assert one["bandwidth_hz"] == other["bandwidth_hz"] == pytest.approx(weak[0])
-    assert one["margin_deg"] == other["margin_deg"]
+        ftl_linear.spread_gain(0.0)
+    assert ftl_linear.wrapped(np.array([2 * math.pi + 0.1, math.pi - 0.2]))[0] == pytest.approx(0.1)
 
 
 def test_integrated_rms_in_band():

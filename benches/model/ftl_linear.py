@@ -1,23 +1,9 @@
 import math
-import warnings
 
-import control
 import numpy as np
 
 F_REF = 250e6
 BAND = (1e4, 125e6)
-
-# Decision to fine code: the integrator registers the decision one reference cycle after its
-# strobe, the value is launched on every third cycle and held for three, and clk_mod captures
-# it within about one more cycle.
-INTEGRATOR_DELAY = 1
-LAUNCH_CYCLES = 3
-CAPTURE_DELAY = 1
-
-
-class LoopError(ValueError):
-    pass
-
 
 # DETECTOR
 
@@ -27,57 +13,8 @@ def wrapped(phase):
     return phase - math.pi * np.round(phase / math.pi)
 
 
-def bang_bang_gain(phase):
-    """Decisions per radian of a bang-bang detector whose input spread is Gaussian."""
-    spread = float(np.std(wrapped(phase)))
-    if not np.isfinite(spread) or spread <= 0:
-        raise LoopError("the phase at the detector has no spread")
-    return math.sqrt(2 / math.pi) / spread, spread
-
-
-# LINEARISED TRACKING LOOP
-
-def open_loop(detector_gain, step_lsb, hz_per_lsb, beta):
-    """Open-loop transfer function of the tracking loop, one sample a reference cycle.
-
-    Decisions from the phase before injection step the integrator by step_lsb, the code moves
-    the ring by hz_per_lsb, and each injection removes beta of the phase error.
-    """
-    if not 0 < beta < 1:
-        raise LoopError(f"beta {beta:g} must lie between 0 and 1")
-    if detector_gain <= 0 or step_lsb <= 0 or hz_per_lsb <= 0:
-        raise LoopError("the loop gains must be positive")
-    period = 1 / F_REF
-    z = control.tf([1, 0], [1], period)
-    integrator = step_lsb * z ** -INTEGRATOR_DELAY / (1 - z ** -1)
-    launch = sum(z ** -k for k in range(LAUNCH_CYCLES)) / LAUNCH_CYCLES
-    ring = 2 * math.pi * hz_per_lsb * period * z ** -1 / (1 - (1 - beta) * z ** -1)
-    return control.minreal(detector_gain * integrator * launch * z ** -CAPTURE_DELAY * ring, verbose=False)
-
-
-def margins(loop):
-    """(unity-gain frequency in Hz, phase margin in degrees) of an open loop.
-
-    The polynomial method is asked for, since the default falls back to a frequency grid that
-    misses the crossing next to the integrator's pole at z = 1.
-    """
-    with warnings.catch_warnings():
-        warnings.simplefilter("ignore", RuntimeWarning)
-        _, phase, _, _, crossings, _ = control.stability_margins(loop, method="poly", returnall=True)
-    found = [(w, margin) for w, margin in zip(np.atleast_1d(crossings), np.atleast_1d(phase)) if np.isfinite(w) and w > 0]
-    if not found:
-        raise LoopError("the open loop has no unity-gain crossing")
-    crossing, margin = min(found)
-    return crossing / (2 * math.pi), float(margin)
-
-
-def tracking(phase, step_lsb, hz_per_lsb, betas):
-    """Worst unity-gain frequency and phase margin over the injection's two sides."""
-    gain, spread = bang_bang_gain(phase)
-    results = [margins(open_loop(gain, step_lsb, hz_per_lsb, beta)) for beta in betas]
-    return {"bandwidth_hz": max(result[0] for result in results),
-            "margin_deg": min(result[1] for result in results),
-            "spread_rad": spread, "detector_gain": gain}
+class LoopError(ValueError):
+    pass
 
 
 # TRACKING ON GAP DECISIONS
