@@ -720,3 +720,16 @@ def test_skip_term_leaves_what_the_ftl_takes_out():
     unfiltered = math.sqrt(jitter.skip_excess(jitter.increment_variance(lambda f: 1e-4 / f), 0.4, 4)) / (2 * math.pi * 4e9)
     strong = {m: dict(loop, gap_gain=4000.0, ordinary_gain=4000.0) for m, loop in LOOPS.items()}
     assert bench.skip_term(slow, strong, 16) < 0.8 * unfiltered
+
+
+def test_walk_slope_from_the_neutral_point_to_the_flip():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import blocks
+    import spice
+    # input crossing 2 ps after the pulse at the neutral point, threshold 10 ps, flip 20 ps further
+    middle = {"point": 5e-12, "input": 2e-12}
+    assert blocks.walk_slope(middle, 25e-12, 10e-12, 0.9) == pytest.approx(0.4)
+    # a flip next to the neutral point takes the local slope
+    assert blocks.walk_slope(middle, 9e-12, 10e-12, 0.9) == 0.9
+    with pytest.raises(spice.RunError):
+        blocks.walk_slope(middle, 25e-12, -10e-12, 0.9)

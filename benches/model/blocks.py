@@ -115,9 +115,9 @@ def sweep(setting):
 # and quick shots that stop once the detector has decided close in on its flip point.
 #
 # The trim moves the strobe, and the balance moves by the strobe's step over the slope of the
-# injected ring's crossing at the detector against the free-running crossing, which the shots near
-# the flip point give. Injection pulls that crossing towards the pulse, so the balance moves about
-# twice as far as the strobe.
+# injected ring's crossing at the detector against the free-running crossing. Injection pulls that
+# crossing towards the pulse, hardest near the neutral point, so the balance moves two to three
+# times as far as the strobe there and less far out at the untrimmed flip point.
 
 SHOT_N = (14, 18)
 BALANCE_RESOLUTION = 2.0e-12   # width of the last bracket of the flip point
@@ -289,6 +289,20 @@ def flip_bracket(results, neutral, period, place, guess=None):
     return low, high
 
 
+def walk_slope(middle, flip, threshold, local, reach=SLOPE_REACH):
+    """Mean move of the detector's input crossing for a move of the free-running crossing, over the
+    trim's walk from the flip point at the reset code to the neutral point: the secant from the
+    shot nearest the neutral point to the flip, or the local slope where the two lie within
+    `reach`. The trim step is the strobe's step over this slope, so that the model's trim walks
+    as many codes to its null as the circuit's."""
+    if abs(flip - middle["point"]) < reach:
+        return local
+    slope = (threshold - middle["input"]) / (flip - middle["point"])
+    if not 0.05 < slope < 1.5:
+        raise spice.RunError(f"the detector's input crossing moves {slope:.3f} times the ring's over the trim's walk")
+    return float(slope)
+
+
 def kinked_neutral(points, shifts):
     """Neutral point and the shares removed on each side from three shots, one either side of the
     neutral point and one near it. The middle shot and the outer one on its side fix a line
@@ -350,9 +364,11 @@ def balance(bench, delay, trim, known):
         guess = (known["threshold"] - line[1]) / line[0]
     low, high = flip_bracket(results, neutral, bench.period, place, guess)
     flip = 0.5 * (low + high)
-    slope = crossing_slope(results, flip)
+    local = crossing_slope(results, flip)
     near = sorted(results, key=lambda r: abs(r["point"] - flip))[:2]
-    known["threshold"] = float(np.mean([r["input"] + slope * (flip - r["point"]) for r in near]))
+    known["threshold"] = float(np.mean([r["input"] + local * (flip - r["point"]) for r in near]))
+    middle = min([r for r in results if r["shift"] is not None], key=lambda r: abs(r["point"] - neutral))
+    slope = walk_slope(middle, flip, known["threshold"], local)
 
     # The inject bench's points are ring crossings after the pulse, so an early ring has a
     # negative point, and its shifts are delays. The model counts phase the other way.
@@ -363,5 +379,6 @@ def balance(bench, delay, trim, known):
         model[side] = ring_fit.small_signal_beta(sign * omega * distance, -sign * omega * distance * share)
     return {"shot_band": bench.band, "f_ring_hz": bench.frequency, "beta_early": early, "beta_late": late,
             "neutral_ps": neutral * 1e12, "balance_ps": (flip - neutral) * 1e12, "balance_bracket_ps": (high - low) * 1e12,
-            "shots": len(results), "input_slope": slope, "input_threshold_ps": known["threshold"] * 1e12,
+            "shots": len(results), "input_slope": slope, "input_slope_at_flip": local,
+            "input_threshold_ps": known["threshold"] * 1e12,
             "model_beta_early": model["early"], "model_beta_late": model["late"]}
