@@ -682,19 +682,6 @@ def test_search_residual_from_the_codes_where_injection_starts():
     assert bench.worst([0.1, -0.3, 0.2]) == -0.3 and bench.worst([-0.1, 0.3, -0.2]) == 0.3
 
 
-def test_neutral_point_from_three_shots():
-    sys.path.insert(0, str(ROOT / "benches"))
-    import blocks
-    # shifts of a ring 16 ps from its neutral point's early side pulled by 0.9, late side by 0.3
-    shift = lambda x: -(0.9 if x < 16e-12 else 0.3) * (x - 16e-12)
-    for middle in (13e-12, 19e-12):
-        points = [middle - 22e-12, middle + 22e-12, middle]
-        neutral, early, late = blocks.kinked_neutral(points, [shift(x) for x in points])
-        assert neutral == pytest.approx(16e-12) and early == pytest.approx(0.9) and late == pytest.approx(0.3)
-    assert blocks.kinked_neutral([40e-12, 62e-12, 84e-12], [shift(x) for x in (40e-12, 62e-12, 84e-12)]) is None
-    assert blocks.kinked_neutral([0.0, 1e-12], [1e-12, -1e-12]) is None
-
-
 def test_second_start_runs_on_at_m4():
     import argparse
     import model as bench
@@ -733,3 +720,21 @@ def test_walk_slope_from_the_neutral_point_to_the_flip():
     assert blocks.walk_slope(middle, 9e-12, 10e-12, 0.9) == 0.9
     with pytest.raises(spice.RunError):
         blocks.walk_slope(middle, 25e-12, -10e-12, 0.9)
+
+
+def test_injection_sides_from_the_outer_shots():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import blocks
+    import inject
+    # a ring 16 ps from its neutral point's early side pulled by 0.9, late side by 0.3
+    shift = lambda x: -(0.9 if x < 16e-12 else 0.3) * (x - 16e-12)
+    points = [-9e-12, 13e-12, 25e-12, 39e-12]
+    results = [{"point": x, "shift": shift(x)} for x in points]
+    neutral = inject.zero_crossing(points, [shift(x) for x in points])
+    assert neutral == pytest.approx(16e-12)
+    sides = blocks.injection_sides(results, neutral, 24e-12)
+    assert sides["early"] == (pytest.approx(0.9), pytest.approx(25e-12))
+    assert sides["late"] == (pytest.approx(0.3), pytest.approx(23e-12))
+    # the sides come out the same in either order, and a missing side is refused
+    assert blocks.injection_sides(results[::-1], neutral, 24e-12) == sides
+    assert blocks.injection_sides(results[:3], neutral, 24e-12) is None

@@ -303,24 +303,17 @@ def walk_slope(middle, flip, threshold, local, reach=SLOPE_REACH):
     return float(slope)
 
 
-def kinked_neutral(points, shifts):
-    """Neutral point and the shares removed on each side from three shots, one either side of the
-    neutral point and one near it. The middle shot and the outer one on its side fix a line
-    through the neutral point, and the third shot gives the other side's share. Returns None
-    unless the outer shots straddle the neutral point."""
-    order = np.argsort(points)
-    x = np.asarray(points, float)[order]
-    s = np.asarray(shifts, float)[order]
-    if len(x) != 3 or not s[0] > 0 > s[2]:
+def injection_sides(results, neutral, error):
+    """{side: (share of the error removed, distance from the neutral point)} from the outermost
+    shots either side of the neutral point, each within a quarter of `error` of `error` away, or
+    None where a side has no such shot."""
+    outer = [r for r in results if r["shift"] is not None and abs(abs(r["point"] - neutral) - error) <= 0.25 * error]
+    early = [r for r in outer if r["point"] < neutral]
+    late = [r for r in outer if r["point"] > neutral]
+    if not early or not late:
         return None
-    pair = (0, 1) if s[1] > 0 else (1, 2)
-    a, b = pair
-    if s[a] == s[b]:
-        return None
-    neutral = x[a] - s[a] * (x[b] - x[a]) / (s[b] - s[a])
-    if not x[0] < neutral < x[2]:
-        return None
-    return float(neutral), float(-s[0] / (x[0] - neutral)), float(-s[2] / (x[2] - neutral))
+    return {name: (-shot["shift"] / (shot["point"] - neutral), abs(shot["point"] - neutral))
+            for name, shot in (("early", min(early, key=lambda r: r["point"])), ("late", max(late, key=lambda r: r["point"])))}
 
 
 def balance(bench, delay, trim, known):
@@ -334,26 +327,27 @@ def balance(bench, delay, trim, known):
         runs = [shot(bench, f"inject{len(results) + k}", point, delay, trim, quick) for k, point in enumerate(points)]
         results.extend(read_shot(bench, future, crossing, base, quick) for future, crossing in runs)
 
-    # Three shots about the expected neutral point, and the inject bench's walk where they miss it
+    # Three shots about the expected neutral point, then one 12 ps from the middle towards it, so
+    # that two close shots straddle it as the inject bench's probes do. The walk takes over where
+    # the outer shots miss it.
     error = ERROR_UI * bench.period
     guess = known["neutral_ui"] * bench.period
     place([guess - error, guess, guess + error])
-    found = kinked_neutral([r["point"] for r in results], [r["shift"] for r in results])
-    if found is None:
-        while all(r["shift"] > 0 for r in results) or all(r["shift"] < 0 for r in results):
-            side = 1 if results[0]["shift"] > 0 else -1
-            reach = max(r["point"] for r in results) if side > 0 else min(r["point"] for r in results)
-            if abs(reach) >= 0.25 * bench.period:
-                raise spice.RunError(f"no neutral point within a quarter period of the pulse at N = {bench.divider}")
-            place([reach + side * PROBE_STEP])
-        neutral = inject.zero_crossing([r["point"] for r in results], [r["shift"] for r in results])
+    ordered = sorted(results, key=lambda r: r["point"])
+    if ordered[0]["shift"] > 0 > ordered[-1]["shift"]:
+        place([guess + (PROBE_STEP if ordered[1]["shift"] > 0 else -PROBE_STEP)])
+    while all(r["shift"] > 0 for r in results) or all(r["shift"] < 0 for r in results):
+        side = 1 if results[0]["shift"] > 0 else -1
+        reach = max(r["point"] for r in results) if side > 0 else min(r["point"] for r in results)
+        if abs(reach) >= 0.25 * bench.period:
+            raise spice.RunError(f"no neutral point within a quarter period of the pulse at N = {bench.divider}")
+        place([reach + side * PROBE_STEP])
+    neutral = inject.zero_crossing([r["point"] for r in results], [r["shift"] for r in results])
+    sides = injection_sides(results, neutral, error)
+    if sides is None:
         place([neutral - error, neutral + error])
-        early, late = inject.betas([r["point"] for r in results], [r["shift"] for r in results], neutral, error)
-        sides = {"early": (early, error), "late": (late, error)}
-    else:
-        neutral, early, late = found
-        points = sorted(r["point"] for r in results)
-        sides = {"early": (early, neutral - points[0]), "late": (late, points[-1] - neutral)}
+        sides = injection_sides(results, neutral, error)
+    early, late = sides["early"][0], sides["late"][0]
     known["neutral_ui"] = neutral / bench.period
 
     # The flip point lies where the detector's input crossing meets the threshold that the N
