@@ -730,8 +730,11 @@ def test_injection_sides_from_the_outer_shots():
     shift = lambda x: -(0.9 if x < 16e-12 else 0.3) * (x - 16e-12)
     points = [-9e-12, 13e-12, 25e-12, 39e-12]
     results = [{"point": x, "shift": shift(x)} for x in points]
-    neutral = inject.zero_crossing(points, [shift(x) for x in points])
+    # a straight line through the two shots next to the change misses the neutral point by 3 ps
+    assert inject.zero_crossing(points, [shift(x) for x in points]) == pytest.approx(19e-12)
+    neutral = blocks.kinked_zero(results)
     assert neutral == pytest.approx(16e-12)
+    assert blocks.kinked_zero(results[::-1]) == pytest.approx(16e-12)
     sides = blocks.injection_sides(results, neutral, 24e-12)
     assert sides["early"] == (pytest.approx(0.9), pytest.approx(25e-12))
     assert sides["late"] == (pytest.approx(0.3), pytest.approx(23e-12))

@@ -303,6 +303,26 @@ def walk_slope(middle, flip, threshold, local, reach=SLOPE_REACH):
     return float(slope)
 
 
+def kinked_zero(results):
+    """The neutral point where the shift changes sign. Injection pulls the two sides by different
+    shares, so a straight line through the two shots either side of it would miss it. Each side's
+    line runs through its shot next to the change and its outermost shot, and the neutral point
+    is the mean of where the two lines cross zero."""
+    shots = sorted((r for r in results if r["shift"] is not None), key=lambda r: r["point"])
+    points = [r["point"] for r in shots]
+    shifts = [r["shift"] for r in shots]
+    straight = inject.zero_crossing(points, shifts)
+    change = int(np.searchsorted(points, straight))
+    zeros = []
+    for near, far in ((change - 1, 0), (change, len(shots) - 1)):
+        if near != far and shifts[near] != shifts[far]:
+            zeros.append(points[near] - shifts[near] * (points[far] - points[near]) / (shifts[far] - shifts[near]))
+    if len(zeros) < 2:
+        return straight
+    neutral = float(np.mean(zeros))
+    return neutral if points[change - 1] <= neutral <= points[change] else straight
+
+
 def injection_sides(results, neutral, error):
     """{side: (share of the error removed, distance from the neutral point)} from the outermost
     shots either side of the neutral point, each within a quarter of `error` of `error` away, or
@@ -342,7 +362,7 @@ def balance(bench, delay, trim, known):
         if abs(reach) >= 0.25 * bench.period:
             raise spice.RunError(f"no neutral point within a quarter period of the pulse at N = {bench.divider}")
         place([reach + side * PROBE_STEP])
-    neutral = inject.zero_crossing([r["point"] for r in results], [r["shift"] for r in results])
+    neutral = kinked_zero(results)
     sides = injection_sides(results, neutral, error)
     if sides is None:
         place([neutral - error, neutral + error])
