@@ -78,7 +78,10 @@ module beaclk_ctrl
   logic                 polarity;
   logic                 valid;
   logic                 count_ok;
+  logic                 count_far;
+  logic                 count_fast;
   logic                 settled;
+  logic                 ftl_tracking;
   logic                 loops_run;
   logic                 long_wanted;
   logic                 long_period;
@@ -263,12 +266,16 @@ module beaclk_ctrl
     .hold        (!loops_run),
     .gap_valid   (gap_valid),
     .pair_valid  (pair_valid),
+    .pairs       (!(trim_ovr_en && !test_preset)),
     .early       (early),
     .count_ok    (count_ok),
+    .count_far   (count_far),
+    .count_fast  (count_fast),
     .gain        (test_preset ? test_gain : gain_reg),
     .heavy       (band[4]),
     .long_period (long_period),
     .settled     (settled),
+    .tracking    (ftl_tracking),
     .acc         (acc),
     .acc_next    (acc_next)
   );
@@ -289,6 +296,7 @@ module beaclk_ctrl
     .clk_ref   (clk_ref),
     .rst_ref_n (rst_ref_n),
     .value     (mod_value),
+    .dither_en (inj_run && !(fine_ovr_en && !test_preset)),
     .clk_mod   (clk_mod),
     .rst_mod_n (rst_mod_n),
     .fine      (fine_run)
@@ -327,15 +335,18 @@ module beaclk_ctrl
     .clk            (clk_ref),
     .rst_n          (rst_ref_n),
     .run            (detect_run),
-    .settled        (settled && (trim_fine || (trim_ovr_en && !test_preset))),
+    .settled        (ftl_tracking && (trim_fine || (trim_ovr_en && !test_preset))),
     .gap_valid      (gap_valid),
+    .step_valid     (pair_valid && loops_run),
     .ordinary_valid (ordinary_valid),
     .early          (early),
     .slip           (slip),
     .ndiv           (ndiv),
     .ticks          (ticks),
     .lock           (lock_ref),
-    .count_ok       (count_ok)
+    .count_ok       (count_ok),
+    .count_far      (count_far),
+    .count_fast     (count_fast)
   );
 
   // LOSS OF REFERENCE

@@ -10,12 +10,16 @@ module ftl_integrator
   input  logic                hold,
   input  logic                gap_valid,      // a gap decision
   input  logic                pair_valid,     // a gap decision that differs from the ordinary one before it
+  input  logic                pairs,          // the trim runs, so pairs may be used
   input  logic                early,
   input  logic                count_ok,       // clk_div count within one of target
+  input  logic                count_far,      // count more than one off, at a block end
+  input  logic                count_fast,
   input  logic [3:0]          gain,
   input  logic                heavy,          // band in the upper half of the codes
   input  logic                long_period,    // M = 16, else 4
   output logic                settled,        // in the 1/64 LSB gear or later
+  output logic                tracking,       // in the last gear
   output logic [ACC_BITS-1:0] acc,
   output logic [ACC_BITS-1:0] acc_next        // value after this cycle, for the modulator's launch
 );
@@ -32,6 +36,7 @@ module ftl_integrator
   logic [ACC_BITS-1:0] next_up;
   logic [ACC_BITS-1:0] next_down;
   logic                decide;
+  logic                counted;
   logic                last_early;
   logic                last_valid;
   logic                held;
@@ -40,9 +45,11 @@ module ftl_integrator
   logic [1:0]          reversals;
   logic                reversal;
 
-  // Lock may assert from the 1/64 LSB gear on. The coarser gears swing by up
-  // to a whole LSB.
-  assign settled = gear == GEAR_SIXTYFOURTH || gear == GEAR_TRACK;
+  // Lock may assert in the last gear only. The 1/64 LSB gear steps a sixteenth
+  // as often per cycle at M = 16 as the last gear, too slowly to take out what
+  // it leaves before the gap decisions lean far enough to drop lock.
+  assign settled  = gear == GEAR_SIXTYFOURTH || gear == GEAR_TRACK;
+  assign tracking = gear == GEAR_TRACK;
 
   // STEP SIZE
   // GAIN sets the mean step per reference cycle, 2^-k LSB. A gap decision comes
@@ -73,12 +80,21 @@ module ftl_integrator
   // whatever the trim's gear, so the tracking bandwidth does not depend on how
   // fast the trim follows the locked phase. During acquisition the search
   // residual can hold the locked phase beyond the trim's reach, where both
-  // decisions of a pair agree and carry the sign of the frequency error.
-  assign decide    = (settled ? pair_valid : gap_valid) && !hold;
+  // decisions of a pair agree and carry the sign of the frequency error. With
+  // the trim overridden the ordinary decisions keep the strobe's offset and
+  // the pairs may never differ, so every gap decision is used then too.
+  assign decide    = ((settled && pairs) ? pair_valid : gap_valid) && !hold;
 
+  // PULL-IN
+  // A count more than one off (0.4 % at N = 16) means a ring that slips past
+  // the lock range, whose gap decisions carry little of the frequency error's
+  // sign. The first gear then also steps once a count block, by the count's
+  // sign, and a ring that counts fast is slowed like an early one.
   always_comb
     if (load)
       acc_next = load_value;
+    else if (count_far && gear == GEAR_QUARTER && !hold)
+      acc_next = count_fast ? next_up : next_down;
     else if (decide)
       acc_next = early ? next_up : next_down;
     else
@@ -91,11 +107,13 @@ module ftl_integrator
       acc <= acc_next;
 
   // GEAR SHIFT
-  // A reversal is a new sign held for two decisions, so that a single
-  // decision flipped by noise does not count. Reversals only count while the
-  // clk_div count is on target, because a ring that slips past the lock range
-  // also reverses and would leave the first gear too early.
-  assign held     = decide && last_valid && early == last_early;
+  // Reversals are counted on every gap decision, also where the FTL steps
+  // only on pairs. A reversal is a new sign held for two decisions, so that a
+  // single decision flipped by noise does not count. Reversals only count
+  // while the clk_div count is on target, because a ring that slips past the
+  // lock range also reverses and would leave the first gear too early.
+  assign counted  = gap_valid && !hold;
+  assign held     = counted && last_valid && early == last_early;
   assign reversal = held && sign_valid && early != sign && count_ok;
 
   always_ff @(posedge clk or negedge rst_n)
@@ -112,7 +130,7 @@ module ftl_integrator
       last_valid <= 1'b0;
       sign_valid <= 1'b0;
     end else begin
-      if (decide) begin
+      if (counted) begin
         last_early <= early;
         last_valid <= 1'b1;
       end
