@@ -488,7 +488,7 @@ def test_tracking_step_follows_the_skip_period_and_the_heavy_bands():
     assert bench.tracking_step(31, 4) == 2 * bench.tracking_step(0, 4)
     with pytest.raises(spice.RunError):
         bench.tracking_step(8, 8)
-    assert bench.trim_track_step() == 0.25
+    assert bench.trim_track_step() == 0.5
 
 
 def test_bench_counts_a_run_that_never_locks():
