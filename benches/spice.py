@@ -1,7 +1,7 @@
 import os
 import re
 import subprocess
-import time
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -63,10 +63,10 @@ def run(folder, name, text, minutes=30, raw=True):
     deck.write_text(text)
     result = folder / f"{name}.raw"
     result.unlink(missing_ok=True)
-    returncode, cpu = ngspice(folder, deck.name, f"{name}.log", minutes)
-    log = (folder / f"{name}.log").read_text(errors="replace")
-    if returncode is None:
+    returncode, cpu, late = child(["ngspice", "-b", deck.name], folder, folder / f"{name}.log", minutes)
+    if late:
         raise RunError(f"{name} ran past {minutes} minutes")
+    log = (folder / f"{name}.log").read_text(errors="replace")
     found = [match[0].strip() for match in FATAL.findall(log)]
     if returncode != 0 or found:
         raise RunError(f"{name} failed (exit {returncode}): {'; '.join(found[:3])}; see {folder}")
@@ -77,24 +77,27 @@ def run(folder, name, text, minutes=30, raw=True):
     return log, (measure.read_raw(result) if raw else None), cpu
 
 
-def ngspice(folder, deck, output, minutes):
-    """Run ngspice on a deck. Returns its exit code (None after a time-out) and the CPU seconds
-    that the operating system counted for it, since ngspice's own timer gives wall time."""
-    with open(Path(folder) / output, "w") as out:
-        process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    deadline = time.monotonic() + 60 * minutes
-    while True:
-        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
-        if pid:
-            break
-        if time.monotonic() > deadline:
-            process.kill()
+def child(command, folder, log, minutes):
+    """(exit code, CPU seconds, timed out) of one process, its CPU from the operating system.
+
+    ngspice's own timers give wall time in this build, and the children's total of the bench's
+    process mixes the runs of parallel workers, so each run is reaped by its own wait4."""
+    late = threading.Event()
+
+    def stop():
+        late.set()
+        process.kill()
+
+    with open(log, "w") as output:
+        process = subprocess.Popen(command, cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+        timer = threading.Timer(60 * minutes, stop)
+        timer.start()
+        try:
             _, status, usage = os.wait4(process.pid, 0)
-            process.returncode = -9
-            return None, usage.ru_utime + usage.ru_stime
-        time.sleep(0.1)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    return process.returncode, usage.ru_utime + usage.ru_stime
+        finally:
+            timer.cancel()
+        process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime, late.is_set()
 
 
 def run_all(jobs, workers):
