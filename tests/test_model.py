@@ -741,3 +741,18 @@ def test_injection_sides_from_the_outer_shots():
     # the sides come out the same in either order, and a missing side is refused
     assert blocks.injection_sides(results[::-1], neutral, 24e-12) == sides
     assert blocks.injection_sides(results[:3], neutral, 24e-12) is None
+
+
+def test_injection_runs_count_their_cpu_once():
+    from concurrent.futures import Future, ThreadPoolExecutor
+    sys.path.insert(0, str(ROOT / "benches"))
+    import blocks
+    with ThreadPoolExecutor(1) as pool:
+        runner = blocks.Runner({"dir": Path("/tmp")}, pool)
+        first, second = Future(), Future()
+        first.set_result(("log", {"v(ph0)": 1}, 2.5))
+        second.set_result(("log", {"v(ph0)": 2}, 4.0))
+        assert runner.result(first) == {"v(ph0)": 1}
+        runner.result(first)
+        runner.result(second)
+        assert runner.cpu == pytest.approx(6.5)

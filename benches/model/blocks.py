@@ -199,18 +199,33 @@ def crossing_slope(results, flip, reach=SLOPE_REACH):
     return float(slope)
 
 
+class Runner(inject.Runner):
+    """The inject bench's pool of runs, with the CPU of every run it reads counted once."""
+
+    def __init__(self, setting, pool):
+        super().__init__(setting)
+        self.pool.shutdown()
+        self.pool = pool
+        self.cpu = 0.0
+        self.counted = set()
+
+    def result(self, future):
+        _, data, cpu = future.result()
+        with self.lock:
+            if id(future) not in self.counted:
+                self.counted.add(id(future))
+                self.cpu += cpu
+        return data
+
+
 def injections(setting, bands, reset):
     """At each temperature end, {temperature: {"strobe_step_ps": ..., "pulse_delay_ps": ..., N: figures}} for
     bands {temperature: {N: band}}, with the detector's balance taken at the reset trim code, and
     the CPU seconds. The two ends run side by side and the N of each end in turn, since the second
     N starts from the first one's neutral point and detector threshold."""
     pool = ThreadPoolExecutor(WORKERS)
-    runners = {}
-    for temperature in bands:
-        runner = inject.Runner(dict(setting, dir=setting["dir"] / f"inject_t{temperature:g}"))
-        runner.pool.shutdown()
-        runner.pool = pool
-        runners[temperature] = runner
+    runners = {temperature: Runner(dict(setting, dir=setting["dir"] / f"inject_t{temperature:g}"), pool)
+               for temperature in bands}
 
     def measure_end(temperature):
         order = sorted(bands[temperature])
