@@ -13,6 +13,9 @@ import ftl_linear  # noqa: E402
 import loop_model  # noqa: E402
 import ring_fit  # noqa: E402
 
+INJECTION = {"cold_beta_early": 0.8, "hot_beta_early": 0.7, "cold_beta_late": 0.4, "hot_beta_late": 0.3,
+             "cold_detector_offset": 12e-12, "hot_detector_offset": 4e-12, "cold_trim_step": 1.3e-12,
+             "hot_trim_step": 0.9e-12, "trim_mid": 32}
 TERMS = {"p0": 180e-12, "b0": 7e-12, "b1": 14e-12, "b2": 28e-12, "b3": 56e-12, "b4": 112e-12,
          "u1": 0.30e-12, "x1": 0.002, "u2": 1e-16, "x2": 2e-7}
 
@@ -85,40 +88,15 @@ def test_small_signal_beta_rejects_wrong_sign():
 
 # TRACKING LOOP
 
-def test_bang_bang_gain_of_a_gaussian():
+def test_spread_gain_of_a_gaussian():
+    # a bang-bang detector behind a Gaussian spread sigma decides sqrt(2 / pi) / sigma a radian
     spread = 0.01
-    phase = 4 * math.pi + np.random.default_rng(3).normal(0, spread, 20000)
-    gain, found = ftl_linear.bang_bang_gain(phase)
-    assert found == pytest.approx(spread, rel=0.03)
-    assert gain == pytest.approx(math.sqrt(2 / math.pi) / spread, rel=0.03)
+    phase = np.random.default_rng(3).normal(0, spread, 200000)
+    assert np.mean(np.sign(phase + 2e-3)) / 2e-3 == pytest.approx(ftl_linear.spread_gain(spread), rel=0.04)
+    assert ftl_linear.spread_gain(spread) == pytest.approx(math.sqrt(2 / math.pi) / spread)
     with pytest.raises(ftl_linear.LoopError):
-        ftl_linear.bang_bang_gain(np.full(100, math.pi))
-
-
-def test_unity_gain_of_an_integrator():
-    # g z^-1 / (1 - z^-1) crosses unity near g / (2 pi T) with about 90 degrees of margin
-    import control
-    period = 1 / ftl_linear.F_REF
-    z = control.tf([1, 0], [1], period)
-    crossing, margin = ftl_linear.margins(0.01 * z ** -1 / (1 - z ** -1))
-    assert crossing == pytest.approx(0.01 / (2 * math.pi * period), rel=0.02)
-    assert 85 < margin < 90
-
-
-def test_loop_bandwidth_follows_the_detector_gain():
-    low = ftl_linear.margins(ftl_linear.open_loop(40, 2 ** -9, 6e6, 0.6))
-    high = ftl_linear.margins(ftl_linear.open_loop(80, 2 ** -9, 6e6, 0.6))
-    assert high[0] / low[0] == pytest.approx(2, rel=0.1)
-    assert high[1] < low[1]
-
-
-def test_tracking_takes_the_worse_side():
-    phase = np.random.default_rng(5).normal(0, 0.02, 5000)
-    one = ftl_linear.tracking(phase, 2 ** -9, 6e6, (0.85, 0.43))
-    other = ftl_linear.tracking(phase, 2 ** -9, 6e6, (0.43, 0.85))
-    weak = ftl_linear.margins(ftl_linear.open_loop(one["detector_gain"], 2 ** -9, 6e6, 0.43))
-    assert one["bandwidth_hz"] == other["bandwidth_hz"] == pytest.approx(weak[0])
-    assert one["margin_deg"] == other["margin_deg"]
+        ftl_linear.spread_gain(0.0)
+    assert ftl_linear.wrapped(np.array([2 * math.pi + 0.1, math.pi - 0.2]))[0] == pytest.approx(0.1)
 
 
 def test_integrated_rms_in_band():
@@ -213,28 +191,118 @@ def test_stages_of_lock():
 
 
 def test_trim_moves_the_detector_balance():
-    case = loop_model.Case("trimmed", 16, 1e-6, detector_offset=12e-12, trim_step=1.3e-12)
-    text = loop_model.deck(case, {}, 0.8, 0.4, 0.7, "ilo.osdi", "logic.so")
-    assert "+ detector_offset=1.2e-11" in text and "+ trim_step=1.3e-12" in text
+    case = loop_model.Case("trimmed", 16, 1e-6, injection=INJECTION)
+    text = loop_model.deck(case, {}, 0.7, "ilo.osdi", "logic.so")
+    assert "+ cold_detector_offset=1.2e-11" in text and "+ hot_trim_step=9e-13" in text
+    assert "+ cold_beta_late=0.4" in text and "+ hot_beta_early=0.7" in text and "+ trim_mid=32" in text
     ring = re.search(r"Nring (.*)\n\+ (.*) ring", text)
     assert ring[2].split()[7:13] == [f"trim{bit}_l" for bit in range(6)]
     assert all(f"Cw_trim{bit} trim{bit}_l 0" in text for bit in range(6))
     va = (ROOT / "model" / "ilo_model.va").read_text()
     assert "early_offset = omega_frame * (detector_offset - (trim - trim_mid) * trim_step);" in va
+    assert "detector_offset = cold_detector_offset + share * (hot_detector_offset - cold_detector_offset);" in va
+    assert "beta_late = cold_beta_late + share * (hot_beta_late - cold_beta_late);" in va
 
 
-def test_strobe_balance_at_the_corners():
+def test_deck_refuses_missing_or_garbled_injection():
+    for name in ("hot_detector_offset", "cold_trim_step", "trim_mid", "cold_beta_late"):
+        broken = {key: value for key, value in INJECTION.items() if key != name}
+        with pytest.raises(loop_model.ModelError, match=name):
+            loop_model.deck(loop_model.Case("broken", 16, 1e-6, injection=broken), {}, 0.7, "ilo.osdi", "logic.so")
+    for name, value in (("hot_trim_step", float("nan")), ("cold_beta_early", 1.2), ("hot_detector_offset", None)):
+        with pytest.raises(loop_model.ModelError):
+            loop_model.deck(loop_model.Case("broken", 16, 1e-6, injection=INJECTION | {name: value}), {}, 0.7,
+                            "ilo.osdi", "logic.so")
+
+
+def test_detector_lead_in_temperature_and_trim():
+    # 12 ps cold and 4 ps hot at code 32, 1.3 and 0.9 ps a code: the ring model's own arithmetic
+    assert loop_model.detector_lead(INJECTION, -40, 32) == pytest.approx(12e-12)
+    assert loop_model.detector_lead(INJECTION, 125, 32) == pytest.approx(4e-12)
+    assert loop_model.detector_lead(INJECTION, 42.5, 32) == pytest.approx(8e-12)
+    assert loop_model.detector_lead(INJECTION, -40, 35) == pytest.approx(12e-12 - 3 * 1.3e-12)
+    assert loop_model.detector_lead(INJECTION, 125, 30) == pytest.approx(4e-12 + 2 * 0.9e-12)
+
+
+def shots(changes=None):
+    """Injection measurements at both ends and N = 14 and 18, each figure linear in N and temperature."""
+    found = {}
+    for temperature, warm in ((-40.0, 0.0), (125.0, 1.0)):
+        found[temperature] = {"strobe_step_ps": 0.3, "pulse_delay_ps": 40.0}
+        for ndiv, heavy in ((14, 0.0), (18, 1.0)):
+            found[temperature][ndiv] = {"beta_early": 0.9 - 0.1 * warm, "beta_late": 0.3 + 0.04 * heavy,
+                                        "model_beta_early": 0.85, "model_beta_late": 0.35 + 0.04 * heavy - 0.1 * warm,
+                                        "neutral_ps": 16 + 2 * heavy, "balance_ps": 10.0 - 6 * warm + 2 * heavy,
+                                        "trim_step_ps": 0.7 + 0.2 * warm}
+    for (temperature, ndiv, key), value in (changes or {}).items():
+        if ndiv is None:
+            found[temperature][key] = value
+        elif key is None:
+            del found[temperature][ndiv]
+        else:
+            found[temperature][ndiv][key] = value
+    return found
+
+
+def test_injection_at_interpolates_in_temperature_and_n():
+    import model as bench
+    middle = bench.injection_at(shots(), 42.5, 16)
+    assert middle["balance_ps"] == pytest.approx(10 - 3 + 1)
+    assert middle["model_beta_late"] == pytest.approx(0.35 + 0.02 - 0.05)
+    assert middle["neutral_ps"] == pytest.approx(17)
+    assert middle["trim_step_ps"] == pytest.approx(0.8)
+    assert bench.injection_at(shots(), 125, 18)["balance_ps"] == pytest.approx(6)
+    assert bench.injection_at(shots(), -40, 14)["beta_early"] == pytest.approx(0.9)
+
+
+def test_injection_parameters_turn_the_balance_into_a_lead(monkeypatch):
+    import model as bench
+    monkeypatch.setattr(bench, "package_value", lambda name: {"TRIM_RESET": 30}[name])
+    found = bench.injection_parameters(shots(), 18)
+    # a balance of +12 ps calls a late ring early, so the ring lags by 12 ps at the balance
+    assert found["cold_detector_offset"] == pytest.approx(-12e-12)
+    assert found["hot_detector_offset"] == pytest.approx(-6e-12)
+    assert found["hot_trim_step"] == pytest.approx(0.9e-12)
+    assert found["cold_beta_late"] == pytest.approx(0.39) and found["hot_beta_late"] == pytest.approx(0.29)
+    assert found["trim_mid"] == 30
+    assert bench.injection_parameters(shots(), 14, 2.0)["cold_detector_offset"] == pytest.approx(-12e-12)
+
+
+def test_injection_refuses_a_missing_measurement():
     import model as bench
     import spice
-    # a balance of +17.67 ps calls a late ring early, so the ring lags by 17.67 ps at the balance
-    assert bench.strobe("tt", 14) == {"detector_offset": pytest.approx(-17.67e-12), "trim_step": pytest.approx(0.77e-12)}
-    assert bench.strobe("tt", 18)["detector_offset"] == pytest.approx(-16.74e-12)
-    assert bench.strobe("tt", 16)["detector_offset"] == pytest.approx(-17.205e-12)
-    assert bench.strobe("ss", 14)["detector_offset"] == pytest.approx(-14.66e-12)
-    assert bench.strobe("ff", 18)["detector_offset"] == pytest.approx(-13.27e-12)
-    assert bench.strobe("ff", 14, 2.0)["detector_offset"] == pytest.approx(-15.77e-12)
-    with pytest.raises(spice.RunError, match="nokit"):
-        bench.strobe("nokit", 16)
+    broken = [shots({(125.0, 18, "balance_ps"): None}), shots({(-40.0, 14, None): None}),
+              shots({(125.0, 14, "trim_step_ps"): float("nan")}), shots({(-40.0, 18, "model_beta_late"): "0.3"}),
+              {125.0: shots()[125.0]}, shots({(125.0, 18, "trim_step_ps"): -2.0})]
+    del broken[0][125.0][18]["balance_ps"]
+    for found in broken:
+        with pytest.raises(spice.RunError):
+            bench.injection_at(found, 25, 16)
+    with pytest.raises(spice.RunError):
+        bench.injection_at(shots(), 25, 19)
+
+
+def test_injection_measurements_survive_the_fit_file():
+    import json
+    import model as bench
+    again = bench.shots_from_json(json.loads(json.dumps(shots())))
+    assert again == shots()
+
+
+def test_trim_residual_from_the_locked_phase():
+    import model as bench
+    case = loop_model.Case("lock_n16_s0", 16, 1e-6, temperature=[(0.0, -40.0)], injection=INJECTION)
+    omega = 2 * math.pi * 4e9
+    inj_en = np.ones(40, bool)
+    inj_en[[9, 29]] = False
+    phase = np.full(40, omega * -2e-12)
+    phase[[9, 10, 29, 30]] = omega * 30e-12     # skipped edges and gap decisions are left out
+    run = samples(np.ones(40), 2 * math.pi + phase, inj_en, trim=35)
+    settled = np.arange(40) >= 5
+    # balance at code 35: 12 - 3 * 1.3 = 8.1 ps of lead, against a ring 2 ps behind
+    assert bench.trim_residual(run, settled, case, omega) == pytest.approx(10.1e-12)
+    run["trim"] = np.where(np.arange(40) % 2, 35, 36)
+    assert bench.trim_residual(run, settled, case, omega) == pytest.approx(10.1e-12 - 0.65e-12, rel=1e-3)
 
 
 def test_shaped_noise_has_its_density():
@@ -260,10 +328,10 @@ def test_noise_input_holds_each_increment_between_pulses():
     for k, expected in enumerate((0.1, -0.2, 0.3)):
         inside = (grid >= centre + k * loop_model.PERIOD) & (grid < centre + (k + 1) * loop_model.PERIOD)
         assert np.mean(wave[inside]) == pytest.approx(expected, abs=1e-4)
-    case = loop_model.Case("quiet", 16, 1e-6)
-    assert "Vnoise noise 0 0" in loop_model.deck(case, {}, 0.8, 0.4, 0.7, "ilo.osdi", "logic.so")
+    case = loop_model.Case("quiet", 16, 1e-6, injection=INJECTION)
+    assert "Vnoise noise 0 0" in loop_model.deck(case, {}, 0.7, "ilo.osdi", "logic.so")
     case.noise = [0.1]
-    assert 'file="quiet.noise"' in loop_model.deck(case, {}, 0.8, 0.4, 0.7, "ilo.osdi", "logic.so")
+    assert 'file="quiet.noise"' in loop_model.deck(case, {}, 0.7, "ilo.osdi", "logic.so")
 
 
 def test_deck_bit_order_matches_the_wrapper():
@@ -283,23 +351,26 @@ def test_deck_bit_order_matches_the_wrapper():
 
 
 def test_deck_straps_and_modulator_clock():
-    case = loop_model.Case("check", 18, 1e-6)
-    text = loop_model.deck(case, {}, 0.8, 0.4, 0.7, "ilo.osdi", "logic.so")
+    case = loop_model.Case("check", 18, 1e-6, injection=INJECTION)
+    text = loop_model.deck(case, {}, 0.7, "ilo.osdi", "logic.so")
     assert "Actrl [dclk_ref dclk_div dclk_mod drst_n dd_main dd_pol d_one d_zero d_zero d_one d_zero]" in text
     case.modulator_clock = "clk_ref"
-    text = loop_model.deck(case, {}, 0.8, 0.4, 0.7, "ilo.osdi", "logic.so")
+    text = loop_model.deck(case, {}, 0.7, "ilo.osdi", "logic.so")
     assert "Actrl [dclk_ref dclk_div dclk_ref drst_n" in text
     with pytest.raises(loop_model.ModelError):
-        loop_model.deck(loop_model.Case("wrong", 19, 1e-6), {}, 0.8, 0.4, 0.7, "ilo.osdi", "logic.so")
+        loop_model.deck(loop_model.Case("wrong", 19, 1e-6, injection=INJECTION), {}, 0.7, "ilo.osdi", "logic.so")
 
 
 # BENCH FIGURES
 
-def bench_run(ndiv, lock_cycle, stop, spread=0.01, seed=0):
+def bench_run(ndiv, lock_cycle, stop, spread=0.01, seed=0, period=16):
+    """A run that locks at lock_cycle, with one injection in `period` skipped and the ring at the
+    balance of INJECTION's detector at the reset code, spread about it."""
     count = int(round((stop - loop_model.FIRST_EDGE) / loop_model.PERIOD)) + 1
     lock = np.arange(count) >= lock_cycle
-    phase = 2 * math.pi + np.random.default_rng(seed).normal(0, spread, count)
-    return samples(lock, phase)
+    omega = 2 * math.pi * ndiv * 250e6
+    phase = 2 * math.pi + omega * 12e-12 + np.random.default_rng(seed).normal(0, spread, count)
+    return samples(lock, phase, np.arange(count) % period != 1)
 
 
 def test_bench_takes_the_worst_lock_and_loop(monkeypatch):
@@ -307,15 +378,18 @@ def test_bench_takes_the_worst_lock_and_loop(monkeypatch):
     import model as bench
     points = {ndiv: {"f_out_hz": ndiv * 250e6, "kvco_hz_per_lsb": 6e6, "model_beta_early": 0.85,
                      "model_beta_late": 0.43, "band": 8} for ndiv in bench.N_VALUES}
-    options = argparse.Namespace(ramp=False, starts=2, ndiv=list(bench.N_VALUES))
+    options = argparse.Namespace(ramp=False, starts=2, ndiv=list(bench.N_VALUES), track_m4=True)
     long_stop = bench.LOCK_RUN + bench.SETTLED_AFTER + bench.TRACK_RECORD
 
     def figures(lock_cycles, spreads):
         cases, runs = [], []
         for ndiv, cycles, spread in zip(bench.N_VALUES, lock_cycles, spreads):
             for k, stop in enumerate((long_stop, bench.LOCK_RUN)):
-                cases.append(loop_model.Case(f"lock_n{ndiv}_s{k}", ndiv, stop))
+                cases.append(loop_model.Case(f"lock_n{ndiv}_s{k}", ndiv, stop, injection=INJECTION))
                 runs.append(bench_run(ndiv, cycles[k], stop, spread))
+            stop = bench.LOCK_RUN + bench.SETTLED_AFTER + bench.TRACK_RECORD_M4
+            cases.append(loop_model.Case(f"lock_n{ndiv}_s2", ndiv, stop, injection=INJECTION, logic="m4.so"))
+            runs.append(bench_run(ndiv, 900, stop, 0.04, period=4))
         return bench.loop_figures({"points": points}, cases, runs, options)[0]
 
     one = figures([(900, 1000), (1100, 950), (1000, 1000)], (0.02, 0.01, 0.02))
@@ -325,9 +399,12 @@ def test_bench_takes_the_worst_lock_and_loop(monkeypatch):
                                                        - loop_model.RESET_RELEASE) * 1e6)
         assert found["lock_misses"] == 0
     assert one["ftl_bandwidth_mhz"] == pytest.approx(other["ftl_bandwidth_mhz"], rel=0.05)
-    assert one["ftl_bandwidth_mhz"] == pytest.approx(one["ftl_bandwidth_mhz_n16"])
-    assert one["ftl_phase_margin_deg"] == pytest.approx(min(one[f"ftl_phase_margin_deg_n{n}"] for n in bench.N_VALUES))
-    assert other["ftl_bandwidth_mhz_n18"] > 1.5 * other["ftl_bandwidth_mhz_n16"]
+    assert one["ftl_bandwidth_mhz"] == pytest.approx(one["ftl_bandwidth_mhz_n16_m16"])
+    assert one["ftl_phase_margin_deg"] == pytest.approx(min(one[f"ftl_phase_margin_deg_n{n}_m{m}"]
+                                                            for n in bench.N_VALUES for m in (4, 16)))
+    assert other["ftl_bandwidth_mhz_n18_m16"] > 1.5 * other["ftl_bandwidth_mhz_n16_m16"]
+    assert one["ftl_bandwidth_mhz_n16_m4"] < one["ftl_bandwidth_mhz_n16_m16"]
+    assert one["skip_period_n16_m4"] == 4 and one["skip_period_n14_m16"] == 16
 
 
 def test_bench_takes_the_worst_stage_times():
@@ -351,6 +428,17 @@ def test_bench_takes_the_worst_stage_times():
         assert found["lock_time_us"] == pytest.approx(1100 * loop_model.PERIOD * 1e6 + 0.002)
 
 
+def decision_result(strobe=1e-26, detector=1e-26):
+    frequency = np.geomspace(1e4, 125e6, 400)
+    return {"frequency_hz": frequency, "decision": {"strobe_variance_s2": strobe, "detector_variance_s2": detector,
+                                                    "strobe_flicker_s2": 0.0, "detector_flicker_s2": 0.0,
+                                                    "bias_s2_hz": np.zeros(400)}}
+
+
+LOOPS = {skip: {"gap_gain": 40.0, "ordinary_gain": 40.0, "step_lsb": 2 ** -9, "hz_per_lsb": 6e6, "betas": (0.9, 0.5),
+                "trim_gain": 0.0} for skip in (4, 16)}
+
+
 def test_jitter_total_adds_each_term_once():
     import model as bench
     blocks = {14: (0.06, 1.3, 0.17, 0.30), 16: (0.06, 1.5, 0.16, 0.28), 18: (0.06, 1.2, 0.16, 0.26)}
@@ -358,22 +446,49 @@ def test_jitter_total_adds_each_term_once():
     for ndiv, (reference, ring, pulse, buffers) in blocks.items():
         terms = {"reference": reference, "ring": ring, "pulse_gen": pulse, "buffers": buffers}
         terms["subtotal"] = math.sqrt(sum(value ** 2 for value in terms.values()))
-        by_n[ndiv] = {"jitter_ps": terms}
+        terms["skip"] = 10.0                    # the estimate's unfiltered skip term, which the bench replaces
+        by_n[ndiv] = {"jitter_ps": terms, "gained": lambda f: np.full_like(f, 1e-11), "beta": 0.4}
     wander = {14: 0.4, 16: 0.5, 18: 0.9}
-    figures = bench.jitter_figures({"by_n": by_n, "cpu_s": 1.0}, wander)
-    totals = [math.sqrt(sum(value ** 2 for value in blocks[ndiv]) + wander[ndiv] ** 2) for ndiv in blocks]
+    loops = {ndiv: LOOPS for ndiv in blocks}
+    result = decision_result() | {"by_n": by_n, "cpu_s": 1.0}
+    decision = bench.decision_term(result, LOOPS, 4e9) * 1e12
+    assert decision > 0
+    figures = bench.jitter_figures(result, wander, loops)
+    skips = {ndiv: bench.skip_term(result, LOOPS, ndiv) * 1e12 for ndiv in blocks}
+    assert 0 < skips[16] < 1
+    totals = [math.sqrt(sum(value ** 2 for value in blocks[ndiv]) + wander[ndiv] ** 2 + decision ** 2 + skips[ndiv] ** 2)
+              for ndiv in blocks]
     assert figures["jitter_ps"] == pytest.approx(max(totals))
     assert figures["jitter_ps"] == pytest.approx(totals[1])
+    assert figures["jitter_detector_strobe_ps_n16"] == pytest.approx(decision)
     del wander[18]
-    assert "jitter_ps" not in bench.jitter_figures({"by_n": by_n}, wander)
+    assert "jitter_ps" not in bench.jitter_figures(result, wander, loops)
 
 
-def test_tracking_step_doubles_in_the_heavy_bands():
+def test_decision_term_holds_the_strobe_and_the_detector():
     import model as bench
+    both = bench.decision_term(decision_result(), LOOPS, 4e9)
+    strobe = bench.decision_term(decision_result(detector=0.0), LOOPS, 4e9)
+    detector = bench.decision_term(decision_result(strobe=0.0), LOOPS, 4e9)
+    assert strobe == pytest.approx(detector) and both == pytest.approx(math.sqrt(2) * strobe)
+    assert bench.decision_term(decision_result(0.0, 0.0), LOOPS, 4e9) == 0.0
+    # the locked phase follows the drift by (1 - beta) / beta on the weaker side: 1 at 0.5, 3 at 0.25
+    weaker = {skip: dict(loop, betas=(0.25, 0.9)) for skip, loop in LOOPS.items()}
+    assert bench.decision_term(decision_result(), weaker, 4e9) > 2.5 * both
+
+
+def test_tracking_step_follows_the_skip_period_and_the_heavy_bands():
+    import model as bench
+    import spice
     shift = int(re.search(r"GAIN_RESET\s*=\s*\d+'d(\d+)", bench.PACKAGE.read_text())[1])
-    assert bench.tracking_step(15) == 2.0 ** -shift
-    assert bench.tracking_step(16) == 2.0 ** -(shift - 1)
-    assert bench.tracking_step(31) == 2 * bench.tracking_step(0)
+    # the integrator's own rule: 2^(log2(M) + 1 - k) a stepping gap decision, doubled in bands 16 to 31
+    assert bench.tracking_step(15, 4) == 2.0 ** -(shift - 3)
+    assert bench.tracking_step(15, 16) == 2.0 ** -(shift - 5)
+    assert bench.tracking_step(16, 16) == 2.0 ** -(shift - 6)
+    assert bench.tracking_step(31, 4) == 2 * bench.tracking_step(0, 4)
+    with pytest.raises(spice.RunError):
+        bench.tracking_step(8, 8)
+    assert bench.trim_track_step() == 0.5
 
 
 def test_bench_counts_a_run_that_never_locks():
@@ -450,3 +565,194 @@ def test_stepped_sweep_refuses_a_short_run():
     run["v(ph5)"] = -run["v(ph0)"]
     with pytest.raises(spice.RunError, match="still moves"):
         blocks.point_frequencies(run, blocks.SWEEP_ORDER)
+
+
+# DETECTOR BALANCE FROM SHOTS
+
+def test_flip_bracket_closes_on_the_flip_point():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import blocks
+    for flip in (7.3e-12, -15.2e-12):
+        results = [{"point": point, "decision": int(point < flip)} for point in (-20e-12, 0.0, 12e-12, 20e-12)]
+
+        def place(points, quick=False):
+            assert quick
+            results.extend({"point": point, "decision": int(point < flip)} for point in points)
+
+        low, high = blocks.flip_bracket(results, 0.0, 250e-12, place)
+        assert low < flip < high and high - low <= blocks.BALANCE_RESOLUTION
+
+
+def test_flip_bracket_searches_outwards_and_gives_up():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import blocks
+    import spice
+    flip = 40e-12
+    results = [{"point": point, "decision": 1} for point in (-20e-12, 0.0, 20e-12)]
+
+    def place(points, quick=False):
+        results.extend({"point": point, "decision": int(point < flip)} for point in points)
+
+    low, high = blocks.flip_bracket(results, 0.0, 250e-12, place)
+    assert low < flip < high
+    stuck = [{"point": point, "decision": 0} for point in (-20e-12, 0.0, 20e-12)]
+    with pytest.raises(spice.RunError, match="quarter period"):
+        blocks.flip_bracket(stuck, 0.0, 250e-12, lambda points, quick=False: stuck.extend(
+            {"point": point, "decision": 0} for point in points))
+
+
+def test_crossing_slope_of_the_detector_input():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import blocks
+    import spice
+    shots = [{"point": point, "input": 3e-12 + 0.4 * point} for point in np.linspace(-6e-12, 6e-12, 5)]
+    shots.append({"point": 30e-12, "input": 0.0})   # far from the flip, left out
+    assert blocks.crossing_slope(shots, 0.0) == pytest.approx(0.4)
+    with pytest.raises(spice.RunError, match="too few"):
+        blocks.crossing_slope(shots[:2], 0.0)
+    with pytest.raises(spice.RunError, match="moves"):
+        blocks.crossing_slope([dict(shot, input=-shot["input"]) for shot in shots], 0.0)
+
+
+# RUN CPU
+
+def test_run_counts_cpu_not_wall_time(tmp_path):
+    import time
+    sys.path.insert(0, str(ROOT / "benches"))
+    import spice
+    deck = "* idle\nV1 a 0 1\nR1 a 0 1k\n.control\nset num_threads=1\nop\nshell sleep 1.5\nrusage all\nquit\n.endc\n.end\n"
+    start = time.monotonic()
+    _, _, cpu = spice.run(tmp_path / "idle", "idle", deck, raw=False)
+    assert time.monotonic() - start > 1.5
+    assert 0 < cpu < 0.5
+    with pytest.raises(spice.RunError, match="failed"):
+        spice.run(tmp_path / "broken", "broken", deck.replace("op\n", "nosuchcommand\n"), raw=False)
+
+
+# TRACKING ON GAP DECISIONS
+
+def test_gap_loop_crosses_where_its_gain_says():
+    # 40 decisions/rad, 2^-9 LSB a stepping gap decision and 6 MHz an LSB, which drifts
+    # 2 pi 6e6 / 250e6 = 0.1508 rad an LSB. The pair steps half as often, so the integrator's unity
+    # gain at M = 4 lies at 0.5 * 0.01178 * 250e6 / (2 pi 4) = 58.6 kHz. Equal gains on both
+    # decisions leave the locked phase out.
+    crossing, margin = ftl_linear.gap_margins(40, 40, 2 ** -9, 6e6, 0.3, 4, 0.0)
+    assert crossing == pytest.approx(58.6e3, rel=0.02)
+    assert 85 < margin < 90
+    assert ftl_linear.gap_margins(40, 40, 2 ** -9, 6e6, 0.3, 16, 0.0)[0] == pytest.approx(58.6e3 / 4, rel=0.02)
+
+
+def test_gap_loop_reads_the_locked_phase_that_the_pair_leaves():
+    # With no ordinary gain and the trim frozen, a late side of beta 0.3 reads 1 + 0.7 / 0.3 times
+    # the drift, and a fast trim takes that back
+    frozen = ftl_linear.gap_margins(40, 0.0, 2 ** -9, 6e6, 0.3, 4, 0.0)[0]
+    assert frozen == pytest.approx(58.6e3 * (1 + 0.7 / 0.3), rel=0.03)
+    fast = ftl_linear.gap_margins(40, 0.0, 2 ** -9, 6e6, 0.3, 4, 0.5)[0]
+    assert fast < 1.2 * 58.6e3
+    half = ftl_linear.gap_margins(40, 20, 2 ** -9, 6e6, 0.3, 4, 0.0)[0]
+    assert half == pytest.approx(58.6e3 * (1 + 0.5 * 0.7 / 0.3), rel=0.03)
+    one = ftl_linear.gap_tracking(0.02, 0.03, 2 ** -9, 6e6, (0.9, 0.3), 4, 0.01)
+    other = ftl_linear.gap_tracking(0.02, 0.03, 2 ** -9, 6e6, (0.3, 0.9), 4, 0.01)
+    assert one == other
+    weak = ftl_linear.gap_margins(one["gap_gain"], one["ordinary_gain"], 2 ** -9, 6e6, 0.3, 4, one["trim_gain"])
+    assert one["bandwidth_hz"] == pytest.approx(weak[0])
+    assert one["trim_gain"] == pytest.approx(math.sqrt(2 / math.pi) / 0.03 * 0.01 * 2 / 4)
+    with pytest.raises(ftl_linear.LoopError):
+        ftl_linear.gap_margins(40, 40, 2 ** -9, 6e6, 0.3, 1, 0.0)
+    with pytest.raises(ftl_linear.LoopError):
+        ftl_linear.gap_tracking(0.0, 0.02, 2 ** -9, 6e6, (0.9, 0.3), 4, 0.0)
+
+
+def test_closed_loop_passes_slow_noise_and_stops_fast():
+    frequency = np.array([1e3, 30e6])
+    passed = ftl_linear.closed_loop(frequency, 40, 40, 2 ** -9, 6e6, 0.5, 4, 0.0)
+    assert passed[0] == pytest.approx(1, rel=0.01) and passed[1] < 0.01
+
+
+def test_search_residual_from_the_codes_where_injection_starts():
+    import model as bench
+    target = 16 * 250e6
+    run = samples(np.zeros(10), np.zeros(10), np.arange(10) >= 4)
+    run["band"] = np.full(10, 9)
+    run["fine"] = np.where(np.arange(10) >= 4, 80, 64)
+    found = bench.search_residual(run, TERMS, 16)
+    assert found == pytest.approx((1 / (ring_fit.period(TERMS, 9, 80) * target) - 1) * 100)
+    with pytest.raises(Exception, match="never starts"):
+        bench.search_residual(samples(np.zeros(10), np.zeros(10), np.zeros(10)), TERMS, 16)
+    assert bench.worst([0.1, -0.3, 0.2]) == -0.3 and bench.worst([-0.1, 0.3, -0.2]) == 0.3
+
+
+def test_second_start_runs_on_at_m4():
+    import argparse
+    import model as bench
+    options = argparse.Namespace(starts=3, ndiv=[16], track_m4=True, cosim_m4="m4.so", ramp=False,
+                                 modulator_clock="clk_mod", detector_offset_ps=0.0)
+    cases = bench.corner_cases({"temp": 25.0}, {"shots": shots()}, options)
+    assert [case.logic for case in cases] == [None, "m4.so", None]
+    assert cases[1].stop == pytest.approx(bench.LOCK_RUN + bench.SETTLED_AFTER + bench.TRACK_RECORD_M4)
+    assert cases[0].stop == pytest.approx(bench.LOCK_RUN + bench.SETTLED_AFTER + bench.TRACK_RECORD)
+    assert cases[2].stop == bench.LOCK_RUN
+
+
+def test_skip_term_leaves_what_the_ftl_takes_out():
+    import jitter
+    import model as bench
+    # White phase gain passes the FTL almost whole, since its loop is far below the band
+    white = {"by_n": {16: {"gained": lambda f: np.full_like(f, 1e-11), "beta": 0.4}}}
+    whole = math.sqrt(max(jitter.skip_excess(jitter.increment_variance(lambda f: np.full_like(f, 1e-11)), 0.4, m)
+                          for m in (4, 16))) / (2 * math.pi * 4e9)
+    assert bench.skip_term(white, LOOPS, 16) == pytest.approx(whole, rel=0.01)
+    # gain that falls as 1/f is mostly slow frequency wander, which the FTL removes
+    slow = {"by_n": {16: {"gained": lambda f: 1e-4 / f, "beta": 0.4}}}
+    unfiltered = math.sqrt(jitter.skip_excess(jitter.increment_variance(lambda f: 1e-4 / f), 0.4, 4)) / (2 * math.pi * 4e9)
+    strong = {m: dict(loop, gap_gain=4000.0, ordinary_gain=4000.0) for m, loop in LOOPS.items()}
+    assert bench.skip_term(slow, strong, 16) < 0.8 * unfiltered
+
+
+def test_walk_slope_from_the_neutral_point_to_the_flip():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import blocks
+    import spice
+    # input crossing 2 ps after the pulse at the neutral point, threshold 10 ps, flip 20 ps further
+    middle = {"point": 5e-12, "input": 2e-12}
+    assert blocks.walk_slope(middle, 25e-12, 10e-12, 0.9) == pytest.approx(0.4)
+    # a flip next to the neutral point takes the local slope
+    assert blocks.walk_slope(middle, 9e-12, 10e-12, 0.9) == 0.9
+    with pytest.raises(spice.RunError):
+        blocks.walk_slope(middle, 25e-12, -10e-12, 0.9)
+
+
+def test_injection_sides_from_the_outer_shots():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import blocks
+    import inject
+    # a ring 16 ps from its neutral point's early side pulled by 0.9, late side by 0.3
+    shift = lambda x: -(0.9 if x < 16e-12 else 0.3) * (x - 16e-12)
+    points = [-9e-12, 13e-12, 25e-12, 39e-12]
+    results = [{"point": x, "shift": shift(x)} for x in points]
+    # a straight line through the two shots next to the change misses the neutral point by 3 ps
+    assert inject.zero_crossing(points, [shift(x) for x in points]) == pytest.approx(19e-12)
+    neutral = blocks.kinked_zero(results)
+    assert neutral == pytest.approx(16e-12)
+    assert blocks.kinked_zero(results[::-1]) == pytest.approx(16e-12)
+    sides = blocks.injection_sides(results, neutral, 24e-12)
+    assert sides["early"] == (pytest.approx(0.9), pytest.approx(25e-12))
+    assert sides["late"] == (pytest.approx(0.3), pytest.approx(23e-12))
+    # the sides come out the same in either order, and a missing side is refused
+    assert blocks.injection_sides(results[::-1], neutral, 24e-12) == sides
+    assert blocks.injection_sides(results[:3], neutral, 24e-12) is None
+
+
+def test_injection_runs_count_their_cpu_once():
+    from concurrent.futures import Future, ThreadPoolExecutor
+    sys.path.insert(0, str(ROOT / "benches"))
+    import blocks
+    with ThreadPoolExecutor(1) as pool:
+        runner = blocks.Runner({"dir": Path("/tmp")}, pool)
+        first, second = Future(), Future()
+        first.set_result(("log", {"v(ph0)": 1}, 2.5))
+        second.set_result(("log", {"v(ph0)": 2}, 4.0))
+        assert runner.result(first) == {"v(ph0)": 1}
+        runner.result(first)
+        runner.result(second)
+        assert runner.cpu == pytest.approx(6.5)

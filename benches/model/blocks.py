@@ -10,7 +10,6 @@ import ring_fit
 import spice
 
 WORKERS = 2
-PROBE = (0.0, 12e-12)  # ring crossing after the pulse centre; the neutral point has always lain between
 ERROR_UI = 0.1
 PROBE_STEP = 12e-12
 SHOT_STOP = 2.1e-9
@@ -34,6 +33,7 @@ SETTLE_LIGHT, WINDOW_LIGHT = 0.45e-9, 0.9e-9
 SETTLE_HEAVY, WINDOW_HEAVY = 0.7e-9, 1.6e-9
 POINT_DRIFT = 0.002       # largest change of the period between the window's halves
 CODE_NETS = [f"band{k}" for k in range(5)] + [f"fine{k}" for k in range(7)]
+SWEEP_STEP = "2p"         # 90 steps a period at the fastest point
 
 
 def schedule(points):
@@ -67,7 +67,7 @@ def sweep_deck(setting, points, temperature):
                         f"Cw{net} {net} 0 {{0.15f*cap_scale}}" for net in CODE_NETS)
     stop = schedule(points)[-1][2]
     return loop.ring_deck(setting, f"ring sweep at {temperature:g} C, {len(points)} codes in turn", sources,
-                          CODE_NETS, f"{stop:.6e}", "1p", head=f".temp {temperature:g}\n")
+                          CODE_NETS, f"{stop:.6e}", SWEEP_STEP, head=f".temp {temperature:g}\n")
 
 
 def point_frequencies(raw, points):
@@ -108,99 +108,306 @@ def sweep(setting):
 
 # SINGLE INJECTIONS
 # Pulse generator, bias, ring, buffers and detectors tuned near N times the reference, one
-# transistor injection at a time from the settled ring, on the inject bench's decks. The runs
-# are longer than that bench's, so that three whole ring periods follow every pulse at N = 14
-# after the shift has settled, wherever the pulse lands in the first period.
+# transistor injection at a time from the settled ring, on the inject bench's decks, at each
+# temperature end and at N = 14 and 18. The runs are longer than that bench's, so that three
+# whole ring periods follow every pulse at N = 14 after the shift has settled, wherever the pulse
+# lands in the first period. Every shot also gives the detector's decision at the reset trim code,
+# and quick shots that stop once the detector has decided close in on its flip point.
+#
+# The trim moves the strobe, and the balance moves by the strobe's step over the slope of the
+# injected ring's crossing at the detector against the free-running crossing. Injection pulls that
+# crossing towards the pulse, hardest near the neutral point, so the balance moves two to three
+# times as far as the strobe there and less far out at the untrimmed flip point.
 
-def pulse_delay(bench):
-    data = bench.result(bench.ring_run("delay", stop=inject.FIRST_EDGE + 0.3e-9, ref_rises=[inject.FIRST_EDGE]))
+SHOT_N = (14, 18)
+BALANCE_RESOLUTION = 2.0e-12   # width of the last bracket of the flip point
+NEUTRAL_GUESS_UI = 0.02        # the neutral point lay 4.4 to 5.3 ps after the pulse at tt, N = 14 to 18
+SETTLE_STEP = 2e-12            # 90 steps a period or more: the settled state only starts the shots
+SEARCH_STEP = 12e-12
+TRIM_SPAN = 8                  # codes either side of the reset code for the trim step
+SLOPE_REACH = 8e-12
+STROBE_STOP = 0.3e-9
+
+
+def temperature_line(temperature):
+    # The header sets the corner's temperature, and a later .temp line overrides it.
+    return f"\n.temp {temperature:g}\n"
+
+
+def strobe_edge(bench, name, trim):
+    """A run of one reference edge at a trim code: (pulse centre, strobe rise) against the
+    reference edge."""
+    future = bench.ring_run(name, stop=inject.FIRST_EDGE + STROBE_STOP, ref_rises=[inject.FIRST_EDGE], trim=trim)
+    data = bench.result(future)
     rise, fall = inject.pulse(data["time"], data["v(inj)"], bench.vdd / 2)
-    return 0.5 * (rise + fall) - (inject.FIRST_EDGE + inject.REF_EDGE / 2)
+    strobe = measure.crossings(data["time"], data["v(strobe)"], bench.vdd / 2, "rise")
+    if strobe.size != 1:
+        raise spice.RunError(f"{strobe.size} strobe edges in the run at trim code {trim}")
+    launch = inject.FIRST_EDGE + inject.REF_EDGE / 2
+    return 0.5 * (rise + fall) - launch, float(strobe[0]) - launch
 
 
-def shot(bench, name, point, delay):
-    """A run whose ring crossing falls `point` after the pulse centre, and the crossing."""
+def strobe_step(bench, reset):
+    """The strobe's move per trim code about the reset code, from single edges at two codes."""
+    low, high = max(0, reset - TRIM_SPAN), min(inject.TRIM_TOP, reset + TRIM_SPAN)
+    (_, early), (_, late) = [strobe_edge(bench, f"strobe{trim}", trim) for trim in (low, high)]
+    step = (late - early) / (high - low)
+    if not step > 0:
+        raise spice.RunError(f"the strobe moves {step * 1e12:.3f} ps a trim code from code {low} to {high}")
+    return step
+
+
+def shot(bench, name, point, delay, trim, quick=False):
+    """A run whose ring crossing falls `point` after the pulse centre, and the crossing. A quick
+    run stops once the detector has decided."""
     crossing = bench.natural[np.searchsorted(bench.natural, inject.FIRST_EDGE + delay + 0.05e-9)]
     edge = crossing - point - delay - inject.REF_EDGE / 2
-    return bench.ring_run(name, stop=SHOT_STOP, ref_rises=[edge]), crossing
+    stop = crossing + inject.QUICK_STOP if quick else SHOT_STOP
+    return bench.ring_run(name, stop=stop, ref_rises=[edge], trim=trim), crossing
 
 
-def shift(bench, future, crossing, base):
+def read_shot(bench, future, crossing, base, quick=False):
+    """Crossing after the pulse centre, the ring's shift (none from a quick run) and the detector's
+    decision (1 calls the ring early)."""
     data = bench.result(future)
     rise, fall = inject.pulse(data["time"], data["v(inj)"], bench.vdd / 2)
     centre = 0.5 * (rise + fall)
-    moved = inject.edge_shift(base, bench.edges(data), centre + inject.AFTER, data["time"][-1], bench.period)
-    return {"point": crossing - centre, "shift": moved}
+    strobe = measure.crossings(data["time"], data["v(strobe)"], bench.vdd / 2, "rise")
+    if strobe.size != 1:
+        raise spice.RunError(f"{strobe.size} strobe edges in an injection run")
+    moved = None
+    if not quick:
+        moved = inject.edge_shift(base, bench.edges(data), centre + inject.AFTER, data["time"][-1], bench.period)
+    decided = bench.decision(data, strobe[0], after=inject.QUICK_DECIDED if quick else inject.DECIDED)
+    inputs = bench.edges(data, "v(bph0)", "v(bph5)")
+    if inputs.size == 0:
+        raise spice.RunError("no crossing at the detector's input")
+    seen = inputs[np.argmin(np.abs(inputs - strobe[0]))]
+    return {"point": crossing - centre, "shift": moved, "decision": decided, "input": seen - centre}
 
 
-def injections(setting, bands):
-    """At each N of {N: band}: beta early and late at 0.1 UI about the neutral point, the
-    neutral point, and the model's small-signal betas for them. Returns them by N, and the CPU
-    seconds."""
-    runner = inject.Runner(dict(setting, dir=setting["dir"] / "inject"))
-    runner.pool.shutdown()
-    runner.pool = ThreadPoolExecutor(WORKERS)
+def crossing_slope(results, flip, reach=SLOPE_REACH):
+    """Move of the detector's input crossing for a move of the free-running crossing, fitted over
+    the shots within `reach` of the flip point."""
+    near = [r for r in results if abs(r["point"] - flip) <= reach]
+    points = np.array([r["point"] for r in near])
+    if len(near) < 3 or np.ptp(points) < 0.25 * reach:
+        raise spice.RunError(f"{len(near)} shots within {reach * 1e12:.0f} ps of the flip point, too few for a slope")
+    slope = np.polyfit(points, [r["input"] for r in near], 1)[0]
+    if not 0.05 < slope < 1.5:
+        raise spice.RunError(f"the detector's input crossing moves {slope:.3f} times the ring's")
+    return float(slope)
+
+
+class Runner(inject.Runner):
+    """The inject bench's pool of runs, with the CPU of every run it reads counted once."""
+
+    def __init__(self, setting, pool):
+        super().__init__(setting)
+        self.pool.shutdown()
+        self.pool = pool
+        self.cpu = 0.0
+        self.counted = set()
+
+    def result(self, future):
+        _, data, cpu = future.result()
+        with self.lock:
+            if id(future) not in self.counted:
+                self.counted.add(id(future))
+                self.cpu += cpu
+        return data
+
+
+def injections(setting, bands, reset):
+    """At each temperature end, {temperature: {"strobe_step_ps": ..., "pulse_delay_ps": ..., N: figures}} for
+    bands {temperature: {N: band}}, with the detector's balance taken at the reset trim code, and
+    the CPU seconds. The two ends run side by side and the N of each end in turn, since the second
+    N starts from the first one's neutral point and detector threshold."""
+    pool = ThreadPoolExecutor(WORKERS)
+    runners = {temperature: Runner(dict(setting, dir=setting["dir"] / f"inject_t{temperature:g}"), pool)
+               for temperature in bands}
+
+    def measure_end(temperature):
+        order = sorted(bands[temperature])
+        benches = {ndiv: inject.Bench(runners[temperature], ndiv) for ndiv in order}
+        settled = {ndiv: settle(runners[temperature], f"settle_n{ndiv}", bands[temperature][ndiv], temperature)
+                   for ndiv in order}
+        first = benches[order[0]]
+        start_at(first, bands[temperature][order[0]], settled[order[0]], temperature)
+        delay = strobe_edge(first, "delay", reset)[0]
+        found, known = {}, {"neutral_ui": NEUTRAL_GUESS_UI, "threshold": None}
+        with ThreadPoolExecutor(1) as aside:
+            step = aside.submit(strobe_step, first, reset)
+            for ndiv in order:
+                bench = benches[ndiv]
+                if bench is not first:
+                    start_at(bench, bands[temperature][ndiv], settled[ndiv], temperature)
+                found[ndiv] = balance(bench, delay, reset, known)
+            step = step.result()
+        for entry in found.values():
+            entry["trim_step_ps"] = step / entry["input_slope"] * 1e12
+        return {"strobe_step_ps": step * 1e12, "pulse_delay_ps": delay * 1e12} | found
+
     try:
-        found = {ndiv: balance(inject.Bench(runner, ndiv), band) for ndiv, band in bands.items()}
+        with ThreadPoolExecutor(len(bands)) as ends:
+            found = dict(zip(bands, ends.map(measure_end, bands)))
     finally:
-        runner.pool.shutdown()
-    return found, runner.cpu
+        pool.shutdown()
+    return found, sum(runner.cpu for runner in runners.values())
 
 
-def settle(runner, band):
+def settle(runner, name, band, temperature):
     """The free-running ring at one band, from the inject bench's deck, in a shorter run than
     that bench's, since the shots only need the period within a few tenths of a percent."""
-    text = inject.core(runner.setting, f"settle{band}", band, SETTLE, ".ic v(ph0)=0.35 v(ph5)=0.05", saves="all",
-                       start_time=SETTLE - SETTLE_WINDOW)
-    return runner.submit(runner.setting["dir"], f"settle{band}", text)
+    start = ".ic v(ph0)=0.35 v(ph5)=0.05" + temperature_line(temperature)
+    text = inject.core(runner.setting, name, band, SETTLE, start, saves="all", start_time=SETTLE - SETTLE_WINDOW,
+                       step=SETTLE_STEP)
+    return runner.submit(runner.setting["dir"], name, text)
 
 
-def start_at(bench, band):
+def start_at(bench, band, settled, temperature):
     """The settled ring at a band chosen from the ring fit, as the inject bench's own tuning
     leaves it. The fit knows each band bit, so a band code that does not rise in capacitance
     still gets the band nearest the target."""
-    data = bench.result(settle(bench.runner, band))
+    data = bench.result(settled)
     bench.band = band
     edges = bench.edges(data)
     bench.frequency = inject.settled_frequency(edges, SETTLE - SETTLE_WINDOW, SETTLE, SETTLED_TOLERANCE)
     bench.period = 1.0 / bench.frequency
     restart = SETTLE - bench.period
-    bench.start = inject.snapshot(data, restart)
+    bench.start = inject.snapshot(data, restart) + temperature_line(temperature)
     bench.folder.mkdir(parents=True, exist_ok=True)
     last = edges[edges <= SETTLE][-1] - restart
     bench.natural = last + bench.period * np.arange(-1, 12)
 
 
-def balance(bench, band):
-    start_at(bench, band)
+def flip_bracket(results, neutral, period, place, guess=None):
+    """Bracket of the crossing point at which the detector's decision falls from early to late,
+    searched outwards up to a quarter period and then halved to BALANCE_RESOLUTION. A guess is
+    tried first with a shot half the resolution either side."""
+    if guess is not None:
+        place([guess - BALANCE_RESOLUTION / 2, guess + BALANCE_RESOLUTION / 2], quick=True)
+    while True:
+        points = [r["point"] for r in results]
+        decisions = [r["decision"] for r in results]
+        if 0 in decisions and 1 in decisions:
+            break
+        side = 1 if decisions[0] == 1 else -1
+        reach = max(points) if side > 0 else min(points)
+        if abs(reach - neutral) >= 0.25 * period:
+            raise spice.RunError(f"the detector decides {decisions[0]} for every crossing within a quarter period")
+        place([reach + side * SEARCH_STEP], quick=True)
+    low, high = inject.decision_bracket([r["point"] for r in results], [r["decision"] for r in results])
+    while high - low > BALANCE_RESOLUTION * (1 + 1e-9):
+        place([0.5 * (low + high)], quick=True)
+        low, high = inject.decision_bracket([r["point"] for r in results], [r["decision"] for r in results])
+    return low, high
+
+
+def walk_slope(middle, flip, threshold, local, reach=SLOPE_REACH):
+    """Mean move of the detector's input crossing for a move of the free-running crossing, over the
+    trim's walk from the flip point at the reset code to the neutral point: the secant from the
+    shot nearest the neutral point to the flip, or the local slope where the two lie within
+    `reach`. The trim step is the strobe's step over this slope, so that the model's trim walks
+    as many codes to its null as the circuit's."""
+    if abs(flip - middle["point"]) < reach:
+        return local
+    slope = (threshold - middle["input"]) / (flip - middle["point"])
+    if not 0.05 < slope < 1.5:
+        raise spice.RunError(f"the detector's input crossing moves {slope:.3f} times the ring's over the trim's walk")
+    return float(slope)
+
+
+def kinked_zero(results):
+    """The neutral point where the shift changes sign. Injection pulls the two sides by different
+    shares, so a straight line through the two shots either side of it would miss it. Each side's
+    line runs through its shot next to the change and its outermost shot, and the neutral point
+    is the mean of where the two lines cross zero."""
+    shots = sorted((r for r in results if r["shift"] is not None), key=lambda r: r["point"])
+    points = [r["point"] for r in shots]
+    shifts = [r["shift"] for r in shots]
+    straight = inject.zero_crossing(points, shifts)
+    change = int(np.searchsorted(points, straight))
+    zeros = []
+    for near, far in ((change - 1, 0), (change, len(shots) - 1)):
+        if near != far and shifts[near] != shifts[far]:
+            zeros.append(points[near] - shifts[near] * (points[far] - points[near]) / (shifts[far] - shifts[near]))
+    if len(zeros) < 2:
+        return straight
+    neutral = float(np.mean(zeros))
+    return neutral if points[change - 1] <= neutral <= points[change] else straight
+
+
+def injection_sides(results, neutral, error):
+    """{side: (share of the error removed, distance from the neutral point)} from the outermost
+    shots either side of the neutral point, each within a quarter of `error` of `error` away, or
+    None where a side has no such shot."""
+    outer = [r for r in results if r["shift"] is not None and abs(abs(r["point"] - neutral) - error) <= 0.25 * error]
+    early = [r for r in outer if r["point"] < neutral]
+    late = [r for r in outer if r["point"] > neutral]
+    if not early or not late:
+        return None
+    return {name: (-shot["shift"] / (shot["point"] - neutral), abs(shot["point"] - neutral))
+            for name, shot in (("early", min(early, key=lambda r: r["point"])), ("late", max(late, key=lambda r: r["point"])))}
+
+
+def balance(bench, delay, trim, known):
+    """Neutral point, both sides' shares and the detector's balance at one N. known carries the
+    neutral point (in ring periods) and the detector's input threshold from the N before."""
     base_run = bench.ring_run("base", stop=SHOT_STOP, ref_rises=[inject.FIRST_EDGE], en=0)
-    delay = pulse_delay(bench)
     base = bench.edges(bench.result(base_run))
     results = []
 
-    def place(points):
-        runs = [shot(bench, f"inject{len(results) + k}", point, delay) for k, point in enumerate(points)]
-        results.extend(shift(bench, future, crossing, base) for future, crossing in runs)
+    def place(points, quick=False):
+        runs = [shot(bench, f"inject{len(results) + k}", point, delay, trim, quick) for k, point in enumerate(points)]
+        results.extend(read_shot(bench, future, crossing, base, quick) for future, crossing in runs)
 
-    # Walk the probe outwards until the shift changes sign, as far as a quarter period
-    place(PROBE)
+    # Three shots about the expected neutral point, then one 12 ps from the middle towards it, so
+    # that two close shots straddle it as the inject bench's probes do. The walk takes over where
+    # the outer shots miss it.
+    error = ERROR_UI * bench.period
+    guess = known["neutral_ui"] * bench.period
+    place([guess - error, guess, guess + error])
+    ordered = sorted(results, key=lambda r: r["point"])
+    if ordered[0]["shift"] > 0 > ordered[-1]["shift"]:
+        place([guess + (PROBE_STEP if ordered[1]["shift"] > 0 else -PROBE_STEP)])
     while all(r["shift"] > 0 for r in results) or all(r["shift"] < 0 for r in results):
         side = 1 if results[0]["shift"] > 0 else -1
         reach = max(r["point"] for r in results) if side > 0 else min(r["point"] for r in results)
         if abs(reach) >= 0.25 * bench.period:
             raise spice.RunError(f"no neutral point within a quarter period of the pulse at N = {bench.divider}")
         place([reach + side * PROBE_STEP])
-    neutral = inject.zero_crossing([r["point"] for r in results], [r["shift"] for r in results])
-    error = ERROR_UI * bench.period
-    place([neutral - error, neutral + error])
-    early, late = inject.betas([r["point"] for r in results], [r["shift"] for r in results], neutral, error)
+    neutral = kinked_zero(results)
+    sides = injection_sides(results, neutral, error)
+    if sides is None:
+        place([neutral - error, neutral + error])
+        sides = injection_sides(results, neutral, error)
+    early, late = sides["early"][0], sides["late"][0]
+    known["neutral_ui"] = neutral / bench.period
+
+    # The flip point lies where the detector's input crossing meets the threshold that the N
+    # before found, since the strobe and the latch do not depend on N.
+    guess = None
+    if known["threshold"] is not None:
+        line = np.polyfit([r["point"] for r in results], [r["input"] for r in results], 1)
+        guess = (known["threshold"] - line[1]) / line[0]
+    low, high = flip_bracket(results, neutral, bench.period, place, guess)
+    flip = 0.5 * (low + high)
+    local = crossing_slope(results, flip)
+    near = sorted(results, key=lambda r: abs(r["point"] - flip))[:2]
+    known["threshold"] = float(np.mean([r["input"] + local * (flip - r["point"]) for r in near]))
+    middle = min([r for r in results if r["shift"] is not None], key=lambda r: abs(r["point"] - neutral))
+    slope = walk_slope(middle, flip, known["threshold"], local)
 
     # The inject bench's points are ring crossings after the pulse, so an early ring has a
     # negative point, and its shifts are delays. The model counts phase the other way.
     omega = 2 * math.pi * bench.frequency
     model = {}
-    for side, share in (("early", early), ("late", late)):
+    for side, (share, distance) in sides.items():
         sign = 1 if side == "early" else -1
-        model[side] = ring_fit.small_signal_beta(sign * omega * error, -sign * omega * error * share)
+        model[side] = ring_fit.small_signal_beta(sign * omega * distance, -sign * omega * distance * share)
     return {"shot_band": bench.band, "f_ring_hz": bench.frequency, "beta_early": early, "beta_late": late,
-            "neutral_ps": neutral * 1e12, "model_beta_early": model["early"], "model_beta_late": model["late"]}
+            "neutral_ps": neutral * 1e12, "balance_ps": (flip - neutral) * 1e12, "balance_bracket_ps": (high - low) * 1e12,
+            "shots": len(results), "input_slope": slope, "input_slope_at_flip": local,
+            "input_threshold_ps": known["threshold"] * 1e12,
+            "model_beta_early": model["early"], "model_beta_late": model["late"]}

@@ -1,23 +1,9 @@
 import math
-import warnings
 
-import control
 import numpy as np
 
 F_REF = 250e6
 BAND = (1e4, 125e6)
-
-# Decision to fine code: the integrator registers the decision one reference cycle after its
-# strobe, the value is launched on every third cycle and held for three, and clk_mod captures
-# it within about one more cycle.
-INTEGRATOR_DELAY = 1
-LAUNCH_CYCLES = 3
-CAPTURE_DELAY = 1
-
-
-class LoopError(ValueError):
-    pass
-
 
 # DETECTOR
 
@@ -27,57 +13,84 @@ def wrapped(phase):
     return phase - math.pi * np.round(phase / math.pi)
 
 
-def bang_bang_gain(phase):
-    """Decisions per radian of a bang-bang detector whose input spread is Gaussian."""
-    spread = float(np.std(wrapped(phase)))
-    if not np.isfinite(spread) or spread <= 0:
-        raise LoopError("the phase at the detector has no spread")
-    return math.sqrt(2 / math.pi) / spread, spread
+class LoopError(ValueError):
+    pass
 
 
-# LINEARISED TRACKING LOOP
+# TRACKING ON GAP DECISIONS
+# The FTL steps once every M cycles at most, on a gap decision that differs from the ordinary
+# decision before it, so its mean step is half the difference of the two decisions' means. The
+# gap decision reads the ring's drift over the free period, 2 pi K T a fine LSB, on top of what
+# the ordinary one reads. Both read the locked phase that the trim has not yet followed, which a
+# frequency error moves by (1 - beta) / beta of the drift, and that cancels in the pair as far as
+# the two decisions' gains agree.
 
-def open_loop(detector_gain, step_lsb, hz_per_lsb, beta):
-    """Open-loop transfer function of the tracking loop, one sample a reference cycle.
+def drift_per_lsb(hz_per_lsb):
+    """Ring phase (rad) gained over one free reference period for a fine LSB."""
+    return 2 * math.pi * hz_per_lsb / F_REF
 
-    Decisions from the phase before injection step the integrator by step_lsb, the code moves
-    the ring by hz_per_lsb, and each injection removes beta of the phase error.
-    """
+
+def gap_response(frequency, gap_gain, ordinary_gain, step_lsb, hz_per_lsb, beta, period, trim_gain):
+    """Open-loop response of the tracking loop at `frequency` (Hz).
+
+    gap_gain and ordinary_gain are the two decisions' gains in decisions per rad, step_lsb the
+    integrator's step per stepping gap decision, period the skip period M, and trim_gain the trim
+    loop's open-loop gain per reference cycle (rad of strobe for a rad of error)."""
     if not 0 < beta < 1:
         raise LoopError(f"beta {beta:g} must lie between 0 and 1")
-    if detector_gain <= 0 or step_lsb <= 0 or hz_per_lsb <= 0:
-        raise LoopError("the loop gains must be positive")
-    period = 1 / F_REF
-    z = control.tf([1, 0], [1], period)
-    integrator = step_lsb * z ** -INTEGRATOR_DELAY / (1 - z ** -1)
-    launch = sum(z ** -k for k in range(LAUNCH_CYCLES)) / LAUNCH_CYCLES
-    ring = 2 * math.pi * hz_per_lsb * period * z ** -1 / (1 - (1 - beta) * z ** -1)
-    return control.minreal(detector_gain * integrator * launch * z ** -CAPTURE_DELAY * ring, verbose=False)
+    if gap_gain <= 0 or ordinary_gain < 0 or step_lsb <= 0 or hz_per_lsb <= 0 or trim_gain < 0 or period < 2:
+        raise LoopError("the loop gains must be positive and the skip period at least 2")
+    z = np.exp(2j * np.pi * np.asarray(frequency, float) / F_REF)
+    tracking = 0.5 * gap_gain * step_lsb * drift_per_lsb(hz_per_lsb) / (z ** period - 1)
+    residue = (1 - beta) / beta / (1 + trim_gain / (z - 1))
+    return tracking * (1 + (1 - ordinary_gain / gap_gain) * residue)
 
 
-def margins(loop):
-    """(unity-gain frequency in Hz, phase margin in degrees) of an open loop.
-
-    The polynomial method is asked for, since the default falls back to a frequency grid that
-    misses the crossing next to the integrator's pole at z = 1.
-    """
-    with warnings.catch_warnings():
-        warnings.simplefilter("ignore", RuntimeWarning)
-        _, phase, _, _, crossings, _ = control.stability_margins(loop, method="poly", returnall=True)
-    found = [(w, margin) for w, margin in zip(np.atleast_1d(crossings), np.atleast_1d(phase)) if np.isfinite(w) and w > 0]
-    if not found:
+def response_margins(frequency, response):
+    """(unity-gain frequency in Hz, phase margin in degrees) from a sampled open-loop response
+    that starts above unity gain."""
+    gain = np.abs(response)
+    if gain[0] <= 1:
+        raise LoopError("the open loop is below unity gain at its lowest frequency")
+    below = np.flatnonzero(gain < 1)
+    if not below.size:
         raise LoopError("the open loop has no unity-gain crossing")
-    crossing, margin = min(found)
-    return crossing / (2 * math.pi), float(margin)
+    k = below[0]
+    share = math.log(gain[k - 1]) / (math.log(gain[k - 1]) - math.log(gain[k]))
+    crossing = math.exp(math.log(frequency[k - 1]) + share * (math.log(frequency[k]) - math.log(frequency[k - 1])))
+    angle = np.unwrap(np.angle(response))
+    phase = angle[k - 1] + share * (angle[k] - angle[k - 1])
+    return crossing, float(math.degrees(phase) + 180.0)
 
 
-def tracking(phase, step_lsb, hz_per_lsb, betas):
-    """Worst unity-gain frequency and phase margin over the injection's two sides."""
-    gain, spread = bang_bang_gain(phase)
-    results = [margins(open_loop(gain, step_lsb, hz_per_lsb, beta)) for beta in betas]
-    return {"bandwidth_hz": max(result[0] for result in results),
-            "margin_deg": min(result[1] for result in results),
-            "spread_rad": spread, "detector_gain": gain}
+def gap_margins(gap_gain, ordinary_gain, step_lsb, hz_per_lsb, beta, period, trim_gain):
+    frequency = np.geomspace(1e3, 0.5 * F_REF / period, 20000)
+    return response_margins(frequency, gap_response(frequency, gap_gain, ordinary_gain, step_lsb, hz_per_lsb, beta,
+                                                    period, trim_gain))
+
+
+def spread_gain(spread):
+    """Decisions per radian of a bang-bang detector whose input has a Gaussian spread (rad)."""
+    if not np.isfinite(spread) or spread <= 0:
+        raise LoopError("the phase at the detector has no spread")
+    return math.sqrt(2 / math.pi) / spread
+
+
+def gap_tracking(gap_spread, ordinary_spread, step_lsb, hz_per_lsb, betas, period, trim_step_rad):
+    """Worst unity-gain frequency and phase margin over the injection's two sides, with each
+    decision's gain from its phase spread (rad) against the strobe, and the trim's gain from the
+    ordinary decisions, M - 2 of every M, each moving the strobe by trim_step_rad."""
+    gap, ordinary = spread_gain(gap_spread), spread_gain(ordinary_spread)
+    trim_gain = ordinary * trim_step_rad * (period - 2) / period
+    results = [gap_margins(gap, ordinary, step_lsb, hz_per_lsb, beta, period, trim_gain) for beta in betas]
+    return {"bandwidth_hz": max(result[0] for result in results), "margin_deg": min(result[1] for result in results),
+            "gap_gain": gap, "ordinary_gain": ordinary, "trim_gain": trim_gain}
+
+
+def closed_loop(frequency, gap_gain, ordinary_gain, step_lsb, hz_per_lsb, beta, period, trim_gain):
+    """|L / (1 + L)| of the tracking loop, the share of the decisions' own noise that it passes on."""
+    loop = gap_response(frequency, gap_gain, ordinary_gain, step_lsb, hz_per_lsb, beta, period, trim_gain)
+    return np.abs(loop / (1 + loop))
 
 
 # WANDER
