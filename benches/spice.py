@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -62,22 +63,41 @@ def run(folder, name, text, minutes=30, raw=True):
     deck.write_text(text)
     result = folder / f"{name}.raw"
     result.unlink(missing_ok=True)
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                              timeout=60 * minutes)
-    except subprocess.TimeoutExpired:
-        raise RunError(f"{name} ran past {minutes} minutes") from None
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
+    returncode, cpu, late = child(["ngspice", "-b", deck.name], folder, folder / f"{name}.log", minutes)
+    if late:
+        raise RunError(f"{name} ran past {minutes} minutes")
+    log = (folder / f"{name}.log").read_text(errors="replace")
     found = [match[0].strip() for match in FATAL.findall(log)]
-    if done.returncode != 0 or found:
-        raise RunError(f"{name} failed (exit {done.returncode}): {'; '.join(found[:3])}; see {folder}")
+    if returncode != 0 or found:
+        raise RunError(f"{name} failed (exit {returncode}): {'; '.join(found[:3])}; see {folder}")
 
     # An aborted transient can still exit 0, so every deck ends with rusage and its total is required.
-    cpu = re.search(r"Total analysis time \(seconds\) = (\S+)", log)
-    if not cpu:
+    if not re.search(r"Total analysis time \(seconds\) = (\S+)", log):
         raise RunError(f"{name} never finished its analysis; see {folder}")
-    return log, (measure.read_raw(result) if raw else None), float(cpu[1])
+    return log, (measure.read_raw(result) if raw else None), cpu
+
+
+def child(command, folder, log, minutes):
+    """(exit code, CPU seconds, timed out) of one process, its CPU from the operating system.
+
+    ngspice's own timers give wall time in this build, and the children's total of the bench's
+    process mixes the runs of parallel workers, so each run is reaped by its own wait4."""
+    late = threading.Event()
+
+    def stop():
+        late.set()
+        process.kill()
+
+    with open(log, "w") as output:
+        process = subprocess.Popen(command, cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+        timer = threading.Timer(60 * minutes, stop)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+        process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime, late.is_set()
 
 
 def run_all(jobs, workers):
