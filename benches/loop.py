@@ -19,6 +19,9 @@ F_OUT = N * F_REF
 WORKERS = 3
 START_ERROR_UI = 0.2  # a quarter period is the tie between the two crossings a shorting injection can take
 STEP = "1.25p"  # 200 points a ring period at 4 GHz, for edge timing
+TRANSISTOR_STEP = STEP
+SETTLING_STEP = "5p"  # bound between the reference edges' windows, where the behavioural ring runs free
+WINDOW = (100e-12, 400e-12)  # fine steps from before to after each reference edge, pulse, strobe and decision inside
 SETTLE_CYCLES = 72
 MEASURED_CYCLES = 64
 TRANSISTOR_CYCLES = 10
@@ -28,23 +31,21 @@ TRACK_GEAR = 1  # 1/16 LSB from the first decision, then 1/64 LSB
 GAIN = 9
 OFFSET_LSB = 1
 SETTLED_EDGES = 12  # crossings of the ring since the pulse before, for its error at a pulse
-SPUR_CYCLES = 6  # settled cycles of each transistor run that the spur reads
+SPUR_CYCLES = 8  # two skip periods at the end of the run at the balance, for the spur and the skip tones
+GAP_CYCLES = (1, 5, 9)  # counted cycles 2, 6 and 10, from zero
 RUN_MINUTES = 150  # wall-clock guard on the long runs, on a shared machine
 CI_CORNERS = ("tt",)  # the other corners run from a make target
 GATE_INPUT = "0.86f"  # output gate's phase input at tt, from the path bench
 BIAS_NODES = ("vpg", "vdeg", "kick", "mid")
 STATE_TIME = 1e-9  # long enough for the output gate and the prescaler to take their running states
 PROBE_EDGE = 1.2e-9
+SKIP = 4  # one reference edge in four skipped, until lock and in these runs
 SHOT_AFTER = 1.3e-9  # the pulse and four ring periods after it, past the detectors' decision
 FREE_START = 0.1e-9
 FREE_STOP = 1.5e-9
 FREE_SETTLED = 0.3e-9
 NEUTRAL_GUESS_UI = -0.07  # the neutral point sat about 17 ps after the pulse's rising crossing
 SHOT_OFFSETS = (0.03, -0.07, -0.17)  # UI of the pulse after the ring's crossing
-# Strobe trim code of the settling and transistor runs at each corner's own temperature, between
-# the inject bench's trim_code at N = 14 and 18 (11 and 8 at tt and 25 C, 14 and 12 at ff and
-# -40 C). ss has no figure yet with the present strobe, and a run there stops rather than guess.
-TRIM_PRESET = {"tt": 10, "ff": 13}
 TRIM_BITS = 6
 CORE_LOADS = "\n".join(f"Cout{k} q{k} 0 {{20f*cap_scale}}" for k in range(10))
 OSDI = spice.ROOT / "build" / "model" / "ring_behav.osdi"
@@ -58,11 +59,14 @@ Rref ref_src ref_in {100*res_scale}
 Cref ref_in 0 {0.15f*cap_scale}
 """
 
+# A bridge that drives a gate alone stopped the step control at the logic's events, so each
+# logic output reaches its buffer through the output resistance of a small cell.
+LOGIC_OUTPUT_OHMS = 1000
 LOGIC_OUTPUTS = ["inj_en", "out_en", "band4", "band3", "band2", "band1", "band0",
                  "fine6", "fine5", "fine4", "fine3", "fine2", "fine1", "fine0", "pw1", "pw0",
                  "trim5", "trim4", "trim3", "trim2", "trim1", "trim0"]
 
-UNTRIMMED_OUTPUTS = [name for name in LOGIC_OUTPUTS if not name.startswith("trim")]
+TRIMS = tuple(f"trim{k}" for k in range(6))
 
 LOGIC = """
 * LOGIC
@@ -108,7 +112,8 @@ def logic(cosim, strap_levels, start_levels, clocks=None, bridged=LOGIC_OUTPUTS,
     bridges = []
     for name in bridged:
         level = "high" if start_levels[name] else "low"
-        bridges.append(f"Adac_{name} [d{name}] [{name}_l] dac_{level}")
+        bridges.append(f"Adac_{name} [d{name}] [{name}_d] dac_{level}")
+        bridges.append(f"Rout_{name} {name}_d {name}_l {{{LOGIC_OUTPUT_OHMS}*res_scale}}")
         bridges.append(f"Cw_{name}_l {name}_l 0 {{0.15f*cap_scale}}")
     text = text.replace("BRIDGES", "\n".join(bridges))
     if clocks:
@@ -136,25 +141,22 @@ def start_levels(band, fine, trim):
     return levels | {f"fine{k}": (fine >> k) & 1 for k in range(7)}
 
 
-def trim_pins(setting):
-    code = trim_preset(setting)
-    return " ".join("vdd" if (code >> k) & 1 else "0" for k in range(TRIM_BITS))
-
-
-def trim_state(setting):
-    """Static nodes of the strobe trim at the preset, for a deck that starts with uic.
+def trim_state(code, vdd, prefix=""):
+    """Static nodes of the strobe trim at a code, for a deck that starts with uic or from a state
+    saved at another code.
 
     Every plate sits at vdd, through its switch or its keeper resistor, whose 30 ns would
     otherwise leave an off plate low for the first reference periods."""
-    code, vdd = trim_preset(setting), setting["vdd"]
-    state = {f"xpulse.xtr{k}": vdd for k in range(TRIM_BITS)}
-    return state | {f"xpulse.trb{k}": 0.0 if (code >> k) & 1 else vdd for k in range(TRIM_BITS)}
+    state = {f"{prefix}xpulse.xtr{k}": vdd for k in range(TRIM_BITS)}
+    return state | {f"{prefix}xpulse.trb{k}": 0.0 if (code >> k) & 1 else vdd for k in range(TRIM_BITS)}
 
 
-def trim_preset(setting):
-    if setting["corner"] not in TRIM_PRESET:
-        raise spice.RunError(f"no strobe trim code is measured at {setting['corner']} for the present strobe")
-    return TRIM_PRESET[setting["corner"]]
+def trim_reset():
+    """The strobe trim's reset code, from the logic's package."""
+    found = re.search(r"TRIM_RESET\s*=\s*6'd(\d+)\s*;", (spice.ROOT / "rtl" / "beaclk_pkg.sv").read_text())
+    if not found or not 0 <= int(found[1]) < 1 << TRIM_BITS:
+        raise spice.RunError("the logic's package gives no 6-bit TRIM_RESET")
+    return int(found[1])
 
 
 def preset(code):
@@ -242,15 +244,16 @@ def initial(state, levels=None):
     return "".join(f".ic {' '.join(items[k:k + 8])}\n" for k in range(0, len(items), 8))
 
 
-def code_levels(setting, band, fine):
+def code_levels(setting, band, fine, trim):
     levels = {f"band{k}": (band >> k) & 1 for k in range(5)} | {f"fine{k}": (fine >> k) & 1 for k in range(7)}
-    levels |= {f"trim{k}": (trim_preset(setting) >> k) & 1 for k in range(TRIM_BITS)}
+    levels |= {f"trim{k}": (trim >> k) & 1 for k in range(TRIM_BITS)}
     return {name: setting["vdd"] * level for name, level in levels.items()}
 
 
 def static_core(setting, band, fine):
-    """The code levels, and the whole core with its loads behind static code sources and injection enabled."""
-    levels = code_levels(setting, band, fine)
+    """The code levels, and the whole core with its loads behind static code sources and injection
+    enabled, the strobe trim at its reset code."""
+    levels = code_levels(setting, band, fine, trim_reset())
     sources = "\n".join(f"V{name} {name}_l 0 {value:.6g}" for name, value in levels.items())
     return levels, f"""{sources}
 Vinj_en inj_en_l 0 {{vdd}}
@@ -597,6 +600,10 @@ def settling_deck(setting, fit, shot, bias, theta0, stop=None):
     slope = ring_model.slope_for_edge(ring["frequency"], 0.5 * (ring["rise"] + ring["fall"]),
                                       (ring["crossing"] - ring["low"]) / (ring["high"] - ring["low"]))
     stop = stop or 1e-9 + (SETTLE_CYCLES + MEASURED_CYCLES + 1) / F_REF
+    buffers = "\n".join(f"xb_{name} {name}_l {name} vdd 0 logic_buffer" for name in ("inj_en", "pw0", "pw1") + TRIMS)
+    trim_wires = "\n".join(f"Cw_{name} {name} 0 {{0.15f*cap_scale}}" for name in TRIMS)
+    trim_levels = {f"{name}{end}": setting["vdd"] * ((trim_reset() >> k) & 1)
+                   for k, name in enumerate(TRIMS) for end in ("", "_l", "_d")}
     body = f"""
 {REF_SOURCE}
 * RING AND DIVIDER
@@ -605,19 +612,15 @@ def settling_deck(setting, fit, shot, bias, theta0, stop=None):
 + vsupply={ring["supply"]} vhigh={ring["high"]} vlow={ring["low"]}
 + crossing={(ring["crossing"] - ring["low"]) / (ring["high"] - ring["low"])}
 + trf={ring_model.transition_for_slope(fit["f0"], slope)} trfdiv=25p rout=200 steps=60 injsteps=20
++ finestep={STEP} tedge=1n tperiod={1 / F_REF} before={WINDOW[0]} after={WINDOW[1]}
 Nring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 div inj injb vring fine0_l fine1_l fine2_l fine3_l fine4_l fine5_l fine6_l vdd 0 ringm
 
 * INJECTION
-* The pulse generator's logic inputs come through kit buffers, as in the core, since a bridge
-* driving its gates directly stalls the step control at a reference edge.
+* The pulse generator's logic inputs come through the core's logic buffers, since a bridge or a
+* source driving its gates directly stalls the step control at a reference edge.
 Xbias vbn vdd 0 pg_bias
-xb_inj_en 0 vdd inj_en_l inj_en BUFx2_ASAP7_75t_R
-xb_pw0 0 vdd pw0_l pw0 BUFx2_ASAP7_75t_R
-xb_pw1 0 vdd pw1_l pw1 BUFx2_ASAP7_75t_R
-* The trim holds its preset in test mode, so its inputs are tied to the rails and the logic's trim
-* outputs stay digital. A source or bridge on a trim input carries only a gate's current, which
-* stopped the step control within 60 ns at 1.25 ps steps.
-Xpulse ref_in inj injb strobe inj_en pw0 pw1 {trim_pins(setting)} vbn vdd 0 pulse_gen
+{buffers}
+Xpulse ref_in inj injb strobe inj_en pw0 pw1 trim0 trim1 trim2 trim3 trim4 trim5 vbn vdd 0 pulse_gen
 * gate load of the injection pair, from a stage held static
 Xinj_load 0 vdd held_p held_n inj injb vdd 0 ring_stage
 
@@ -628,8 +631,8 @@ Xbuf7 ph7 ph2 bph7 vdd 0 phase_buf
 Xbuf2 ph2 ph7 bph2 vdd 0 phase_buf
 Xpd_main bph0 bph5 strobe d_main vdd 0 bbpd
 Xpd_pol bph7 bph2 strobe d_pol vdd 0 bbpd
-{logic(COSIM, straps(fit["band"], fine, frac, TRACK_GEAR, 0, trim_preset(setting)),
-       start_levels(fit["band"], fine, trim_preset(setting)), "ref_in div", UNTRIMMED_OUTPUTS)}
+{logic(COSIM, straps(fit["band"], fine, frac, TRACK_GEAR, 0, trim_reset()),
+       start_levels(fit["band"], fine, trim_reset()), "ref_in div")}
 * wire loads
 Cw_ph0 ph0 0 {{0.15f*cap_scale}}
 Cw_ph5 ph5 0 {{0.15f*cap_scale}}
@@ -643,14 +646,16 @@ Cw_strobe strobe 0 {{0.15f*cap_scale}}
 Cw_inj_en inj_en 0 {{0.15f*cap_scale}}
 Cw_pw0 pw0 0 {{0.15f*cap_scale}}
 Cw_pw1 pw1 0 {{0.15f*cap_scale}}
-{initial(bias | trim_state(setting) | {"vdd": setting["vdd"]})}
-.tran {STEP} {stop} uic
+{trim_wires}
+{initial(bias | trim_state(trim_reset(), setting["vdd"]) | trim_levels | {"vdd": setting["vdd"]})}
+.tran {STEP} {stop} 0 {SETTLING_STEP} uic
 .control
 pre_osdi {OSDI}
 run
 rusage all
 write settling.raw v(ph0) v(ph5) v(ref_in) v(inj) v(injb) v(strobe) v(d_main) v(d_pol) v(inj_en_l) v(vring)
 + v(fine0_l) v(fine1_l) v(fine2_l) v(fine3_l) v(fine4_l) v(fine5_l) v(fine6_l)
++ v(trim0_l) v(trim1_l) v(trim2_l) v(trim3_l) v(trim4_l) v(trim5_l)
 quit
 .endc
 .end
@@ -680,8 +685,16 @@ def pulses(raw, prefix=""):
 
 def fine_code(raw):
     """The fine code at each sample, from the logic side of the code buffers."""
+    return logic_code(raw, "fine", 7)
+
+
+def trim_code(raw):
+    return logic_code(raw, "trim", TRIM_BITS)
+
+
+def logic_code(raw, name, width):
     vdd = max(raw["v(ref_in)"])
-    return sum((raw[f"v(fine{k}_l)"] > vdd / 2).astype(int) << k for k in range(7))
+    return sum((raw[f"v({name}{k}_l)"] > vdd / 2).astype(int) << k for k in range(width))
 
 
 def time_mean(time, value, start, stop):
@@ -696,23 +709,24 @@ def time_mean(time, value, start, stop):
 # at codes one LSB either side of the detectors' balance, the first reference edge placed so that
 # its pulse meets the ring at the neutral point.
 
-def transistor_deck(setting, band, fine, frac, state, t_ref, stop, wake=False):
+def transistor_deck(setting, band, fine, frac, trim, state, t_ref, stop):
     vring = vring_node(state)
+    levels = code_levels(setting, band, fine, trim) | {"inj_en": setting["vdd"], "out_en": 0, "pw0": 0, "pw1": 0}
     body = f"""
 {REF_SOURCE.replace("{t_ref}", f"{t_ref}")}
 Xcore ref_in clk_ref clk_div d_main d_pol inj_en_l pw0_l pw1_l out_en_l band0_l band1_l band2_l band3_l band4_l
 + fine0_l fine1_l fine2_l fine3_l fine4_l fine5_l fine6_l trim0_l trim1_l trim2_l trim3_l trim4_l trim5_l
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 vdd 0 beaclk_core
 {CORE_LOADS}
-{logic(COSIM, straps(band, fine, frac, TRACK_GEAR, 1, trim_preset(setting)), start_levels(band, fine, trim_preset(setting)),
-       wake=wake)}
-{initial(state, code_levels(setting, band, fine) | {"inj_en": setting["vdd"], "out_en": 0, "pw0": 0, "pw1": 0})}
-.tran {STEP} {stop}
+{logic(COSIM, straps(band, fine, frac, TRACK_GEAR, 1, trim), start_levels(band, fine, trim), wake=True)}
+{initial(state | trim_state(trim, setting["vdd"], "xcore."), levels)}
+.tran {TRANSISTOR_STEP} {stop}
 .control
 run
 rusage all
 write transistor.raw v(xcore.ph0) v(xcore.ph5) v(ref_in) v(d_main) v(d_pol) v(clk_div) v(q0) v(xcore.inj) v(xcore.injb)
 + v(fine0_l) v(fine1_l) v(fine2_l) v(fine3_l) v(fine4_l) v(fine5_l) v(fine6_l) v({vring}) i(vdd)
++ v(trim0_l) v(trim1_l) v(trim2_l) v(trim3_l) v(trim4_l) v(trim5_l) v(xcore.strobe)
 quit
 .endc
 .end
@@ -768,32 +782,64 @@ def aim_start(setting, fit, shot, bias):
     return corrected, {"settling_aim_error_ui": (wanted - error) / (2 * math.pi)}, cpu
 
 
+def injected_cycles(found, refs):
+    """Whether the reference edge that starts each cycle gave an injection pulse, one a cycle."""
+    refs = np.asarray(refs, dtype=float)
+    found = np.asarray(found, dtype=float)
+    if refs.ndim != 1 or refs.size < 2 or np.any(np.diff(refs) <= 0):
+        raise ValueError("reference edges must be two or more rising times")
+    starts, ends = refs[:-1], refs[:-1] + 0.5 * np.diff(refs)
+    return np.array([np.any((found >= start) & (found < end)) for start, end in zip(starts, ends)])
+
+
+def gap_cycles(injected):
+    """Cycles whose edge injects after a cycle whose edge was skipped: the gap decisions."""
+    injected = np.asarray(injected, dtype=bool)
+    return np.flatnonzero(injected[1:] & ~injected[:-1]) + 1
+
+
 def settling_figures(raw, folder, fit, shot, start_code, cpu):
     """Figures of a finished settling run, and the lock transient for the plot."""
     edges, refs, phase = settled(raw)
     if len(phase) < SETTLE_CYCLES + MEASURED_CYCLES:
         raise spice.RunError(f"the settling run covered {len(phase)} reference cycles")
-    counts = edges_per_cycle(edges, refs)[-MEASURED_CYCLES:]
-    early = decisions(raw, refs)[-MEASURED_CYCLES:]
+    window = refs[-MEASURED_CYCLES - 1:]
+    counts = edges_per_cycle(edges, window)
+    early = decisions(raw, window)
     code = fine_code(raw)
+    trim = trim_code(raw)
     time = raw["time"]
-    balanced = time_mean(time, code, refs[-MEASURED_CYCLES - 1], refs[-1])
+    balanced = time_mean(time, code, window[0], window[-1])
+
+    # Skip pattern over the measured cycles
+    injections = pulses(raw)
+    injections = injections[(injections > refs[0]) & (injections < refs[-1])]
+    injected = injected_cycles(injections, window)
+    gaps = gap_cycles(injected)
+    ordinary = np.setdiff1d(np.flatnonzero(injected), gaps)
+    if injected.all() or gaps.size < MEASURED_CYCLES // SKIP - 1:
+        raise spice.RunError(f"{gaps.size} gap decisions in {MEASURED_CYCLES} settled cycles, "
+                             f"where the skip pattern gives one in {SKIP}")
 
     # Detector point: the injected stage's crossing nearest each pulse, against its reference edge,
     # unwrapped so that a point near half a period from the crossing keeps its cycle. The start
     # from uic gives a crossing of the pulse pair before the first reference edge.
-    injections = pulses(raw)
-    injections = injections[(injections > refs[0]) & (injections < refs[-1])]
     detector = np.unwrap(2 * math.pi * F_OUT * measure.nearest_offsets(edges, injections)) / (2 * math.pi * F_OUT)
     cycle = np.searchsorted(refs, injections) - 1
     point = injections - refs[cycle] + detector
-    start_error = (detector[-MEASURED_CYCLES:].mean() - detector[0]) * F_OUT
-    np.savetxt(folder / "lock_transient.csv", np.column_stack([refs[cycle], point - point[-MEASURED_CYCLES:].mean(),
-               np.interp(refs[cycle], time, code)]), delimiter=",",
-               header="time_s,phase_error_s,fine_code", comments="")
+    inside = injections > window[0]
+    start_error = (detector[inside].mean() - detector[0]) * F_OUT
+    np.savetxt(folder / "lock_transient.csv", np.column_stack([refs[cycle], point - point[inside].mean(),
+               np.interp(refs[cycle], time, code), np.interp(refs[cycle], time, trim)]), delimiter=",",
+               header="time_s,phase_error_s,fine_code,trim_code", comments="")
+
     # The ring's error at each settled pulse, from its crossings since the pulse before
-    settled_errors = [error_at_pulse(edges, moment, 1 / F_OUT, SETTLED_EDGES) for moment in injections[-MEASURED_CYCLES:]]
+    settled_errors = [error_at_pulse(edges, moment, 1 / F_OUT, SETTLED_EDGES) for moment in injections[inside]]
     lock_error = float(np.angle(np.mean(np.exp(1j * np.array(settled_errors)))))
+
+    # Tones of the behavioural ring over the settled skip periods
+    settled_edges = edges[(edges >= window[0]) & (edges < window[-1])]
+    tones = measure.skip_tones_dbc(settled_edges, F_REF, F_OUT, SKIP) if not np.any(counts != N) else [np.nan]
 
     last = time > refs[-3]
     model = measure.ring_waveform(time[last], raw["v(ph0)"][last], raw["v(ph5)"][last])
@@ -801,17 +847,22 @@ def settling_figures(raw, folder, fit, shot, start_code, cpu):
             "model_ring_crossing_v": model["crossing"], "model_ring_rise_ps": model["rise"] * 1e12,
             "model_ring_fall_ps": model["fall"] * 1e12, "model_ring_supply_v": time_mean(time, raw["v(vring)"], refs[-3], refs[-1]),
             "freq_error_ppm": abs(measure.freq_error_ppm(edges, F_OUT, MEASURED_CYCLES / F_REF)),
-            "phase_drift_ps": measure.phase_drift_ps(point[-MEASURED_CYCLES:]),
+            "phase_drift_ps": measure.phase_drift_ps(point[inside], int(inside.sum()) // 2 * 2),
+            "code_error_lsb": abs(balanced - fit["code"]),
+            "slips": int(np.sum(counts != N)),
             "settling_start_code": start_code,
             "settling_start_offset_pct": (frequency(fit, start_code) / F_OUT - 1) * 100,
             "settling_start_error_ui": start_error,
-            "settling_start_error_reference_ui": (error_at_pulse(edges, injections[0], 1 / F_OUT * (1 - RESIDUAL))
+            "settling_start_error_reference_ui": (error_at_pulse(edges, injections[0], 1 / frequency(fit, start_code))
                                                   - shot["peak"]) / (2 * math.pi),
-            "settling_slips": int(np.sum(counts != N)),
-            "settling_early_share": early.mean(),
+            "settling_cycles": len(phase),
+            "settling_gap_early_share": early[gaps].mean(),
+            "settling_ordinary_early_share": early[ordinary].mean(),
             "settling_fine_mean": balanced,
+            "settling_trim_mean": time_mean(time, trim, window[0], window[-1]),
             "settling_lock_error_ui": lock_error / (2 * math.pi),
             "settling_end_offset_pct": (frequency(fit, balanced) / F_OUT - 1) * 100,
+            "settling_skip_tone_dbc": float(np.max(tones)),
             "settling_cpu_s": cpu}
 
 
@@ -826,24 +877,23 @@ def wrong_sign(name, early_share):
     return int(early_share <= 0.5 if name == "fast" else early_share >= 0.5)
 
 
-def transistor_runs(setting, fit, shot, state, balanced, lock_error):
-    """The two ten-cycle transistor runs, one LSB fast and one slow of the balanced code, whose
-    first pulse meets the ring where the settling run's pulses met it in lock."""
+def transistor_runs(setting, fit, shot, state, settling):
+    """The ten-cycle transistor runs one LSB fast and one slow of the settling run's code, and one at
+    it for the spur, whose first pulse meets the ring where the settling run's pulses met it in lock."""
     intercept, period = shot["grid"]
     crossing = intercept + period * math.ceil((1e-9 - intercept) / period)
-    t_ref = crossing + lock_error / (2 * math.pi) * period - shot["delay"]
+    t_ref = crossing + settling["settling_lock_error_ui"] * period - shot["delay"]
     stop = t_ref + (LEAD_CYCLES + TRANSISTOR_CYCLES + 0.25) / F_REF
-
-    # Whole codes, so that the preset hold at the start drives the same code as the modulator
-    # after it. Each lies half an LSB to one and a half LSB from the balance.
-    runs = {"fast": math.floor(balanced - 0.5 * OFFSET_LSB), "slow": math.ceil(balanced + 0.5 * OFFSET_LSB)}
+    balanced = settling["settling_fine_mean"]
+    trim = int(round(settling["settling_trim_mean"]))
+    runs = {"fast": balanced - OFFSET_LSB, "slow": balanced + OFFSET_LSB, "balanced": balanced}
     jobs = []
     for name, code in runs.items():
         fine, frac = preset(code)
         jobs.append((setting["dir"] / f"transistor_{name}", "transistor",
-                     transistor_deck(setting, fit["band"], fine, frac, state, t_ref, stop, wake=True), RUN_MINUTES))
-    figures, phases, errors, cpu = {}, [], 0, 0.0
-    for (name, code), (_, raw, used) in zip(runs.items(), spice.run_all(jobs, 2)):
+                     transistor_deck(setting, fit["band"], fine, frac, trim, state, t_ref, stop), RUN_MINUTES))
+    figures, errors, cpu = {"transistor_trim": trim}, 0, 0.0
+    for (name, code), (_, raw, used) in zip(runs.items(), spice.run_all(jobs, len(jobs))):
         reached(raw, stop, f"the {name} transistor run")
         time = raw["time"]
         edges, refs, _ = settled(raw, "xcore.")
@@ -853,30 +903,35 @@ def transistor_runs(setting, fit, shot, state, balanced, lock_error):
         counts = edges_per_cycle(edges, window)
         divided = measure.crossings(time, raw["v(clk_div)"], 0.5 * setting["vdd"], "rise")
         divided_counts = edges_per_cycle(divided, window)
-        early = decisions(raw, window).mean()
         slips = int(np.sum(counts != N) + np.sum(divided_counts != N // 8))
-        errors += slips + wrong_sign(name, early)
-        supply = -time_mean(time, raw["i(vdd)"], window[-5], window[-1]) * setting["vdd"] * 1e3
+        gaps = gap_cycles(injected_cycles(pulses(raw, "xcore."), window))
+        if gaps.tolist() != list(GAP_CYCLES):
+            raise spice.RunError(f"the {name} transistor run has gap decisions in counted cycles {(gaps + 1).tolist()}, "
+                                 f"not {[cycle + 1 for cycle in GAP_CYCLES]}")
+        early = decisions(raw, window)
         figures |= {f"transistor_{name}_offset_lsb": code - balanced,
                     f"transistor_{name}_count_errors": slips,
-                    f"transistor_{name}_early_share": early,
-                    f"transistor_{name}_power_mw": supply,
+                    f"transistor_{name}_gap_early": int(early[gaps].sum()),
+                    f"transistor_{name}_early_share": early.mean(),
                     f"transistor_{name}_cpu_s": used}
         cpu += used
-        if not slips:
-            phases.append(measure.edge_phase(edges, window[-SPUR_CYCLES - 1:], N))
-            figures[f"transistor_{name}_spur_dbc"] = measure.spur_dbc(
-                edges[(edges >= window[-SPUR_CYCLES - 1]) & (edges < window[-1])], F_REF, F_OUT)
-    figures["transistor_errors"] = errors
+        if name != "balanced":
+            errors += slips + wrong_sign(name, early[gaps].mean())
+            continue
 
-    # A run that slipped has no settled spur. Its count errors stand in the figure above.
-    if len(phases) == len(runs):
-        figures["spur_dbc"] = measure.balanced_spur_dbc(phases, N)
-    else:
-        print("loop bench: a transistor run slipped a ring cycle, so the spur at the balanced code is not measured",
-              file=sys.stderr)
-    figures["power_mw"] = 0.5 * (figures["transistor_fast_power_mw"] + figures["transistor_slow_power_mw"])
+        # Spur, skip tones and power of the run at the balance, over its last whole skip periods
+        last = window[-SPUR_CYCLES - 1:]
+        figures["power_mw"] = -time_mean(time, raw["i(vdd)"], last[0], last[-1]) * setting["vdd"] * 1e3
+        if slips:
+            print("loop bench: the transistor run at the balance slipped a ring cycle, so it gives no spur",
+                  file=sys.stderr)
+            continue
+        spurred = edges[(edges >= last[0]) & (edges < last[-1])]
+        figures["spur_dbc"] = measure.spur_dbc(spurred, F_REF, F_OUT)
+        figures["skip_tone_dbc"] = float(np.max(measure.skip_tones_dbc(spurred, F_REF, F_OUT, SKIP)))
+    figures["transistor_errors"] = errors
     figures["transistor_cpu_s"] = cpu
+    figures["cpu_per_cycle_s"] = cpu / (len(runs) * (LEAD_CYCLES + TRANSISTOR_CYCLES + 0.25))
     return figures
 
 
@@ -908,8 +963,7 @@ def main():
     print_figures(figures)
     settling = settle(setting, fit, shot)
     print_figures(settling)
-    transistors = transistor_runs(setting, fit, shot, state, settling["settling_fine_mean"],
-                                  2 * math.pi * settling["settling_lock_error_ui"])
+    transistors = transistor_runs(setting, fit, shot, state, settling)
     print_figures(transistors)
     print_figures({"loop_cpu_s": figures["fit_cpu_s"] + settling["settling_cpu_s"] + transistors["transistor_cpu_s"]})
 

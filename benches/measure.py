@@ -282,37 +282,14 @@ def spur_dbc(edge_times, f_ref, f_out):
     return float(worst(sidebands_dbc(edge_times, f_ref, f_out)))
 
 
-def edge_phase(edge_times, ref_times, n):
-    """Phase in radians of each ring edge against a grid of n edges a reference period, fitted to
-    the edges themselves, over the whole reference periods between ref_times. Each period must hold
-    exactly n edges."""
-    edges = _edges(edge_times)
-    refs = _edges(ref_times)
-    inside = edges[(edges >= refs[0]) & (edges < refs[-1])]
-    counts = np.histogram(inside, bins=refs)[0]
-    if np.any(counts != n):
-        raise ValueError(f"reference periods hold {counts.tolist()} edges, {n} expected in each")
-    periods = counts.size
-    if periods < 2:
-        raise ValueError("two or more reference periods are needed")
-
-    # Grid from the first and last period means, as in sidebands_dbc
-    spacing = (inside[-n:].mean() - inside[:n].mean()) / ((periods - 1) * n)
-    k = np.arange(inside.size)
-    return 2 * np.pi * (inside - inside[0] - k * spacing) / spacing
-
-
-def balanced_spur_dbc(runs, n):
-    """Largest reference sideband of the mean phase of runs made at equal and opposite code
-    offsets, each given as the edge_phase of the same number of whole reference periods.
-
-    The offset's own sawtooth flips its sign between the runs and cancels, which leaves the
-    phase that the injection imposes at the code between them.
-    """
-    phases = [np.asarray(phase, dtype=float) for phase in runs]
-    if len(phases) < 2 or len({phase.size for phase in phases}) != 1:
-        raise ValueError("two or more runs of equal length are needed")
-    return float(worst(phase_sidebands_dbc(np.mean(phases, axis=0), n)))
+def skip_tones_dbc(edge_times, f_ref, f_out, m):
+    """Levels in dBc of the tones at h f_ref / m that are not multiples of f_ref, h = 1 up to
+    f_out / 2, from edges over whole skip periods of m reference cycles (the last ones are kept)."""
+    if int(m) != m or m < 2:
+        raise ValueError(f"the skip period must be a whole number of reference cycles, not {m}")
+    levels = sidebands_dbc(edge_times, f_ref / m, f_out)
+    harmonics = np.arange(1, levels.size + 1)
+    return levels[harmonics % m != 0]
 
 
 # WORST CASE

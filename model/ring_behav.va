@@ -49,9 +49,14 @@ parameter real theta0 = 0;                   // rad, phase at t = 0
 parameter real steps = 50 from [4:inf);      // least time points a ring period
 parameter real injsteps = 20 from [1:inf);   // least time points in 1 / kinj while injecting
 parameter real cphase = 1e-9 from (0:inf);   // F, weight of the phase state in the step control
+parameter real finestep = 0 from [0:inf);    // s, bound about each reference edge; 0 leaves it out
+parameter real tedge = 0;                    // s, a reference edge
+parameter real tperiod = 4e-9 from (0:inf);  // s, reference period
+parameter real before = 100e-12 from [0:inf);
+parameter real after = 400e-12 from [0:inf);
 
 real vmid, supply, high, low, divswing, code, ffree, fframe, theta, gate, side, strength, rate, slope, bias,
-     slopediv, step;
+     slopediv, step, window;
 
 analog begin
     vmid = V(vss) + 0.5 * V(vdd, vss);
@@ -113,6 +118,14 @@ analog begin
     step = 1.0 / (fframe * steps);
     if (gate > 1e-3 && kinj > 0)
         step = min(step, 1.0 / (kinj * injsteps));
+    // The transistor blocks that the ring drives decide within a window about each reference
+    // edge, so only that window takes the fine step and the free-running span between is coarser.
+    if (finestep > 0) begin
+        window = $abstime - tedge + before;
+        window = window - tperiod * floor(window / tperiod);
+        if (window < before + after)
+            step = min(step, finestep);
+    end
     $bound_step(step);
 end
 

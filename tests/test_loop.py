@@ -53,3 +53,33 @@ def test_wrong_sign_refuses_a_garbled_run():
         loop.wrong_sign("fats", 0.9)
     with pytest.raises(ValueError):
         loop.wrong_sign("fast", 1.5)
+
+
+# SKIP PATTERN
+
+REF_PERIOD = 4e-9
+
+
+def test_injected_cycles_finds_the_skipped_edges():
+    refs = 1e-9 + REF_PERIOD * np.arange(9)
+    found = np.delete(refs[:-1], [1, 5]) + 40e-12
+    assert loop.injected_cycles(found, refs).tolist() == [1, 0, 1, 1, 1, 0, 1, 1]
+
+
+def test_injected_cycles_ignores_a_pulse_late_in_the_cycle():
+    refs = 1e-9 + REF_PERIOD * np.arange(3)
+    assert loop.injected_cycles([refs[0] + 3e-9, refs[1] + 30e-12], refs).tolist() == [0, 1]
+
+
+def test_gap_cycles_follow_each_skip():
+    injected = [1, 0, 1, 1, 1, 0, 1, 1, 1, 0, 1]
+    assert loop.gap_cycles(injected).tolist() == [2, 6, 10]
+    assert loop.gap_cycles([0, 1, 1, 1]).tolist() == [1]
+    assert loop.gap_cycles([1, 1, 1, 0]).tolist() == []
+
+
+def test_injected_cycles_refuses_garbled_references():
+    with pytest.raises(ValueError):
+        loop.injected_cycles([1e-9], [1e-9])
+    with pytest.raises(ValueError):
+        loop.injected_cycles([1e-9], [5e-9, 1e-9])

@@ -376,35 +376,44 @@ def test_nearest_offsets_outside():
         measure.nearest_offsets(np.arange(10) * 250e-12, [])
 
 
-# SPUR AT THE BALANCED CODE
+# SKIP TONES
 
-def test_edge_phase_of_a_known_tone():
-    edges = ring_edges(lambda k: 0.02 * np.sin(2 * np.pi * k / N), periods=6)
-    refs = np.arange(7) / F_REF - 1e-12
-    phase = measure.edge_phase(edges, refs, N)
-    assert phase.size == 6 * N
-    assert measure.phase_sidebands_dbc(phase, N)[0] == pytest.approx(20 * np.log10(0.01), abs=0.3)
+def test_skip_tone_of_a_known_tone():
+    # One tone at f_ref / 4 and a larger one at f_ref, which is the reference spur and not a skip tone
+    def phase(k):
+        return 0.01 * np.sin(2 * np.pi * k / (4 * N)) + 0.05 * np.sin(2 * np.pi * k / N)
 
-
-def test_balanced_spur_cancels_the_offset():
-    # A code offset leaves a sawtooth of opposite sign either side; the shared tone remains
-    refs = np.arange(7) / F_REF - 1e-12
-    runs = []
-    for sign in (1, -1):
-        edges = ring_edges(lambda k: sign * 0.3 * (k % N) / N + 0.004 * np.cos(4 * np.pi * k / N), periods=6)
-        runs.append(measure.edge_phase(edges, refs, N))
-    assert measure.spur_dbc(ring_edges(lambda k: 0.3 * (k % N) / N, periods=6), F_REF, F_OUT) > -32
-    assert measure.balanced_spur_dbc(runs, N) == pytest.approx(20 * np.log10(0.002), abs=0.3)
-    assert measure.balanced_spur_dbc(runs[::-1], N) == pytest.approx(20 * np.log10(0.002), abs=0.3)
+    tones = measure.skip_tones_dbc(ring_edges(phase, periods=8), F_REF, F_OUT, 4)
+    assert tones.size == 2 * N - N // 2
+    assert tones.max() == pytest.approx(20 * np.log10(0.005), abs=0.3)
+    assert tones[0] == pytest.approx(20 * np.log10(0.005), abs=0.3)
 
 
-def test_balanced_spur_bad_input():
-    refs = np.arange(7) / F_REF - 1e-12
-    edges = ring_edges(lambda k: 0.01 * np.sin(2 * np.pi * k / N), periods=6)
-    with pytest.raises(ValueError, match="expected in each"):
-        measure.edge_phase(np.delete(edges, 20), refs, N)
-    phase = measure.edge_phase(edges, refs, N)
-    with pytest.raises(ValueError, match="equal length"):
-        measure.balanced_spur_dbc([phase, phase[:-N]], N)
-    with pytest.raises(ValueError, match="equal length"):
-        measure.balanced_spur_dbc([phase], N)
+def test_skip_tone_worst_both_orders():
+    def tones(first, second):
+        return lambda k: first * np.sin(2 * np.pi * k / (4 * N)) + second * np.sin(6 * np.pi * k / (4 * N) + 0.4)
+
+    for first, second in ((0.004, 0.02), (0.02, 0.004)):
+        levels = measure.skip_tones_dbc(ring_edges(tones(first, second), periods=8), F_REF, F_OUT, 4)
+        assert measure.worst(levels) == pytest.approx(20 * np.log10(0.01), abs=0.3)
+        assert levels[0] == pytest.approx(20 * np.log10(first / 2), abs=0.3)
+        assert levels[2] == pytest.approx(20 * np.log10(second / 2), abs=0.3)
+
+
+def test_skip_tone_of_one_cycle_in_four():
+    # A phase step of a held for one reference cycle in four: a rectangle of duty 1/4, whose
+    # harmonic h peaks at 2 a sin(pi h / 4) / (pi h), with f_ref itself left out
+    step = 0.02
+    levels = measure.skip_tones_dbc(ring_edges(lambda k: step * ((k % (4 * N)) >= 3 * N), periods=8), F_REF, F_OUT, 4)
+    for h, level in zip((1, 2, 3, 5), levels):
+        assert level == pytest.approx(20 * np.log10(step * abs(np.sin(np.pi * h / 4)) / (np.pi * h)), abs=0.1)
+
+
+def test_skip_tone_bad_input():
+    edges = ring_edges(lambda k: 0.01 * np.sin(2 * np.pi * k / (4 * N)), periods=8)
+    with pytest.raises(ValueError, match="whole number"):
+        measure.skip_tones_dbc(edges, F_REF, F_OUT, 2.5)
+    with pytest.raises(ValueError, match="fewer than two"):
+        measure.skip_tones_dbc(edges[:6 * N], F_REF, F_OUT, 4)
+    with pytest.raises(ValueError, match="not f_out"):
+        measure.skip_tones_dbc(edges * 1.05, F_REF, F_OUT, 4)
