@@ -2,6 +2,7 @@ import math
 import os
 import re
 import sys
+from time import monotonic
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -839,7 +840,8 @@ def settling_figures(raw, folder, fit, shot, start_code, cpu):
 
     # Tones of the behavioural ring over the settled skip periods
     settled_edges = edges[(edges >= window[0]) & (edges < window[-1])]
-    tones = measure.skip_tones_dbc(settled_edges, F_REF, F_OUT, SKIP) if not np.any(counts != N) else [np.nan]
+    tones = {} if np.any(counts != N) else {
+        "settling_skip_tone_dbc": float(np.max(measure.skip_tones_dbc(settled_edges, F_REF, F_OUT, SKIP)))}
 
     last = time > refs[-3]
     model = measure.ring_waveform(time[last], raw["v(ph0)"][last], raw["v(ph5)"][last])
@@ -862,8 +864,7 @@ def settling_figures(raw, folder, fit, shot, start_code, cpu):
             "settling_trim_mean": time_mean(time, trim, window[0], window[-1]),
             "settling_lock_error_ui": lock_error / (2 * math.pi),
             "settling_end_offset_pct": (frequency(fit, balanced) / F_OUT - 1) * 100,
-            "settling_skip_tone_dbc": float(np.max(tones)),
-            "settling_cpu_s": cpu}
+            "settling_cpu_s": cpu} | tones
 
 
 def wrong_sign(name, early_share):
@@ -936,6 +937,7 @@ def transistor_runs(setting, fit, shot, state, settling):
 
 
 def main():
+    start = monotonic()
     setting = spice.corner()
     if setting["corner"] not in CI_CORNERS and not os.environ.get("LOOP_EVERY_CORNER"):
         raise spice.RunError(f"not run at {setting['corner']} in CI, since a corner costs about 100 core-minutes "
@@ -963,9 +965,13 @@ def main():
     print_figures(figures)
     settling = settle(setting, fit, shot)
     print_figures(settling)
+    if os.environ.get("LOOP_SETTLING_ONLY"):
+        print("loop bench: LOOP_SETTLING_ONLY is set, so the transistor runs are not made", file=sys.stderr)
+        return
     transistors = transistor_runs(setting, fit, shot, state, settling)
     print_figures(transistors)
-    print_figures({"loop_cpu_s": figures["fit_cpu_s"] + settling["settling_cpu_s"] + transistors["transistor_cpu_s"]})
+    print_figures({"loop_cpu_s": figures["fit_cpu_s"] + settling["settling_cpu_s"] + transistors["transistor_cpu_s"],
+                   "loop_wall_s": monotonic() - start})
 
 
 def print_figures(figures):
