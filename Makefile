@@ -40,6 +40,24 @@ loop: deps all
 lor inject path: deps all
 	signoff sim $(EXTRA_CONFIG) $@ --corner $(CORNER)
 
+# FTL FAULTS
+# Each patch is applied to a copy of the tree, whose settling run at tt must miss lock_typical or
+# the settled code's distance from the fitted free-running target. The copies run side by side
+# with one fit worker each.
+FTL_FAULTS := ftl_frozen ftl_inverted
+FAULT_DIR := build/faults
+.PHONY: loop-faults $(addprefix loop-fault-,$(FTL_FAULTS))
+
+loop-faults: $(addprefix loop-fault-,$(FTL_FAULTS))
+
+$(addprefix loop-fault-,$(FTL_FAULTS)): loop-fault-%: deps
+	rm -rf $(FAULT_DIR)/$*
+	mkdir -p $(FAULT_DIR)/$*
+	git ls-files -z | xargs -0 cp --parents -t $(FAULT_DIR)/$*
+	cd $(FAULT_DIR)/$* && patch -p1 < tests/faults/$*.patch && $(MAKE) all
+	cd $(FAULT_DIR)/$* && LOOP_SETTLING_ONLY=1 LOOP_WORKERS=1 signoff sim $(SIGNOFF_CONFIG) loop --corner tt \
+		2>&1 | tee ../$*.log
+
 clean:
 	rm -rf build
 

@@ -17,7 +17,7 @@ import spice
 N = 16
 F_REF = 250e6
 F_OUT = N * F_REF
-WORKERS = 3
+WORKERS = int(os.environ.get("LOOP_WORKERS", 3))  # parallel ngspice runs of the fits
 START_ERROR_UI = 0.2  # a quarter period is the tie between the two crossings a shorting injection can take
 STEP = "1.25p"  # 200 points a ring period at 4 GHz, for edge timing
 TRANSISTOR_STEP = STEP
@@ -27,8 +27,9 @@ SETTLE_CYCLES = 72
 MEASURED_CYCLES = 64
 TRANSISTOR_CYCLES = 10
 LEAD_CYCLES = 1  # the first cycle of a transistor run holds the start from the saved state, and is not counted
-RESIDUAL = 0.004  # worst search residual, fast of target
-TRACK_GEAR = 1  # 1/16 LSB from the first decision, then 1/64 LSB
+RESIDUAL = -0.0025  # worst search residual, slow of target, on the weaker late side of the injection
+TRACK_GEAR = 0  # FTL at 1/4 LSB a gap decision and the strobe trim in its first gear, as after the searches
+LOCKED_GEAR = 3  # both loops in their tracking gears, for the runs that start in lock
 GAIN = 9
 OFFSET_LSB = 1
 SETTLED_EDGES = 12  # crossings of the ring since the pulse before, for its error at a pulse
@@ -95,8 +96,9 @@ Aadc [clk_ref clk_div rst_n d_main d_pol] [dclk_ref dclk_div drst_n dd_main dd_p
 
 WAKE = """* The two-state logic starts with its synchronised reset already low, so no flop sees a reset
 * edge, and until a clock edge its outputs read zero: band 0, fine 0 and injection off. A wake
-* edge on the logic's clk_ref in reset loads the presets 70 ps into the run.
-Vrst rst_n 0 PWL(0 0 1.5n 0 1.52n {vdd})
+* edge on the logic's clk_ref in reset loads the presets 70 ps into the run. The reset ends before
+* the first reference edge, which is then the skip pattern's first edge.
+Vrst rst_n 0 PWL(0 0 0.5n 0 0.52n {vdd})
 Vwake wake 0 PWL(0 0 1p 0 2p {vdd} 12p {vdd} 13p 0)
 .model wake_or d_or(rise_delay=1p fall_delay=1p)
 Aadc [clk_ref clk_div rst_n d_main d_pol wake] [dclk_ref_in dclk_div drst_n dd_main dd_pol dwake] adc
@@ -587,9 +589,8 @@ def error_at_pulse(edges, pulse, period, count=None):
 def settling_deck(setting, fit, shot, bias, theta0, stop=None):
     """The settling run's deck, its preset code and its stop time.
 
-    The run starts in the 1/16 LSB gear. The 1/4 LSB gear after a search counts its reversals only
-    once the 64-cycle count window is full, which from a preset would double the run, and the
-    model's lock time covers it.
+    The run starts where the searches leave the loop: the worst search residual slow, the FTL in its
+    first gear, the strobe trim at its reset code in its first gear and one edge in four skipped.
 
     Newton fails this deck's operating point at ss as it does the core's, so it starts with uic,
     the pulse generator's bias at its own operating point and the rest settling within the first
@@ -710,7 +711,7 @@ def time_mean(time, value, start, stop):
 # at codes one LSB either side of the detectors' balance, the first reference edge placed so that
 # its pulse meets the ring at the neutral point.
 
-def transistor_deck(setting, band, fine, frac, trim, state, t_ref, stop):
+def transistor_deck(setting, band, fine, frac, trim, state, t_ref, stop, wake=True):
     vring = vring_node(state)
     levels = code_levels(setting, band, fine, trim) | {"inj_en": setting["vdd"], "out_en": 0, "pw0": 0, "pw1": 0}
     body = f"""
@@ -719,7 +720,7 @@ Xcore ref_in clk_ref clk_div d_main d_pol inj_en_l pw0_l pw1_l out_en_l band0_l 
 + fine0_l fine1_l fine2_l fine3_l fine4_l fine5_l fine6_l trim0_l trim1_l trim2_l trim3_l trim4_l trim5_l
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 vdd 0 beaclk_core
 {CORE_LOADS}
-{logic(COSIM, straps(band, fine, frac, TRACK_GEAR, 1, trim), start_levels(band, fine, trim), wake=True)}
+{logic(COSIM, straps(band, fine, frac, LOCKED_GEAR, 1, trim), start_levels(band, fine, trim), wake=wake)}
 {initial(state | trim_state(trim, setting["vdd"], "xcore."), levels)}
 .tran {TRANSISTOR_STEP} {stop}
 .control

@@ -161,7 +161,7 @@ def lor_deck(setting, band, fine, frac, state, delay=0.0, stop=None):
     run to the end of the reference or to an earlier stop."""
     edges, end = reference_times(delay)
     stop = stop or end
-    text = loop.transistor_deck(setting, band, fine, frac, state, FIRST_EDGE, stop)
+    text = loop.transistor_deck(setting, band, fine, frac, loop.trim_reset(), state, FIRST_EDGE, stop, wake=False)
     text = replace_once(text, r"PULSE\([^)]*\)", reference_source(edges, setting["vdd"]), "reference pulse sources")
     text = replace_once(text, re.escape(str(loop.COSIM)), str(COSIM), "co-simulation libraries")
     outputs = " ".join(f"d{name}" for name in loop.LOGIC_OUTPUTS)
