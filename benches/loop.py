@@ -21,7 +21,8 @@ WORKERS = int(os.environ.get("LOOP_WORKERS", 3))  # parallel ngspice runs of the
 START_ERROR_UI = 0.2  # a quarter period is the tie between the two crossings a shorting injection can take
 STEP = "1.25p"  # 200 points a ring period at 4 GHz, for edge timing
 TRANSISTOR_STEP = STEP
-SETTLING_STEP = "5p"  # bound between the reference edges' windows, where the behavioural ring runs free
+SETTLING_STEP = "2.5p"  # bound between the reference edges' windows, where the behavioural ring runs free
+RING_STEPS = 60  # least time points a ring period of the behavioural ring outside those windows
 WINDOW = (100e-12, 400e-12)  # fine steps from before to after each reference edge, pulse, strobe and decision inside
 SETTLE_CYCLES = 72
 MEASURED_CYCLES = 64
@@ -613,7 +614,7 @@ def settling_deck(setting, fit, shot, bias, theta0, stop=None):
 + kinj={kinj} late={late} phinj={phinj} loss={loss} theta0={theta0}
 + vsupply={ring["supply"]} vhigh={ring["high"]} vlow={ring["low"]}
 + crossing={(ring["crossing"] - ring["low"]) / (ring["high"] - ring["low"])}
-+ trf={ring_model.transition_for_slope(fit["f0"], slope)} trfdiv=25p rout=200 steps=60 injsteps=20
++ trf={ring_model.transition_for_slope(fit["f0"], slope)} trfdiv=25p rout=200 steps={RING_STEPS} injsteps=20
 + finestep={STEP} tedge=1n tperiod={1 / F_REF} before={WINDOW[0]} after={WINDOW[1]}
 Nring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 div inj injb vring fine0_l fine1_l fine2_l fine3_l fine4_l fine5_l fine6_l vdd 0 ringm
 
