@@ -5,12 +5,18 @@ module ftl_modulator
   input  logic                clk_ref,
   input  logic                rst_ref_n,
   input  logic [ACC_BITS-1:0] value,
+  input  logic                dither_en,      // tracking, not a search or override code
   input  logic                clk_mod,
   input  logic                rst_mod_n,
   output logic [INT_BITS-1:0] fine
 );
 
   logic [1:0]          slot;
+  logic [14:0]         lfsr;
+  logic [FRAC_BITS:0]  dithered;
+  logic [INT_BITS-1:0] value_code;
+  logic [FRAC_BITS-1:0] value_fraction;
+  logic [ACC_BITS-1:0] launch;
   logic                request;
   logic [ACC_BITS-1:0] held;
   logic                request_sync;
@@ -20,6 +26,29 @@ module ftl_modulator
   logic [FRAC_BITS-1:0] residue;
   logic [FRAC_BITS:0]  sum;
   logic [INT_BITS:0]   code;
+
+  // DITHER
+  // The FTL's steps leave the value on a grid of 1/64 LSB, where the
+  // modulator's pattern repeats every 64 clk_mod cycles, exactly one skip
+  // pattern at M = 16 and N = 16. The pattern then meets every free-running
+  // gap at the same place, and its quantisation error of up to 1.5 ps reads as
+  // a steady drift. A random offset below 1/64 LSB, new at every launch, moves
+  // the pattern from one skip pattern to the next. It stays inside the integer
+  // code, and a value without a fraction, which the modulator holds exactly,
+  // is left as it is.
+  assign value_code     = value[ACC_BITS-1:FRAC_BITS];
+  assign value_fraction = value[FRAC_BITS-1:0];
+  assign dithered       = {1'b0, value_fraction} + (FRAC_BITS + 1)'(lfsr[5:0]);
+
+  always_comb
+    if (!dither_en || value_fraction == '0)
+      launch = value;
+    else if (dithered <= (FRAC_BITS + 1)'(32))
+      launch = {value_code, FRAC_BITS'(1)};
+    else if (dithered - (FRAC_BITS + 1)'(32) > (FRAC_BITS + 1)'({FRAC_BITS{1'b1}}))
+      launch = {value_code, {FRAC_BITS{1'b1}}};
+    else
+      launch = {value_code, FRAC_BITS'(dithered - (FRAC_BITS + 1)'(32))};
 
   // LAUNCH ON CLK_REF
   // The value is launched on every third reference cycle and held for three.
@@ -31,11 +60,13 @@ module ftl_modulator
       slot    <= 2'd0;
       request <= 1'b0;
       held    <= {FINE_RESET, {FRAC_BITS{1'b0}}};
+      lfsr    <= 15'h5a5a;
     end else begin
       slot <= (slot == 2'd2) ? 2'd0 : slot + 2'd1;
       if (slot == 2'd2) begin
-        held    <= value;
+        held    <= launch;
         request <= ~request;
+        lfsr    <= {lfsr[13:0], lfsr[14] ^ lfsr[13]};
       end
     end
 

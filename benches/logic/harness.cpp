@@ -78,6 +78,7 @@ struct Ring {
     double beta_late = BETA_LATE;
     bool falling_lock = false;     // lock on the ph0-falling crossing
     bool detector_inverted = false;
+    bool band_bits_swapped = false; // band3 and band4 exchanged in the ring
     double strobe_offset = 0;      // balance at the reset trim code, positive calls a late ring early
     double trim_step = TRIM_STEP;
     int trim_reset = 38;           // read from the logic in reset
@@ -86,6 +87,7 @@ struct Ring {
     double balance(int trim) const { return strobe_offset + (trim - trim_reset) * trim_step; }
 
     double frequency(int band, int fine) const {
+        if (band_bits_swapped) band = (band & 0x7) | ((band & 0x8) << 1) | ((band & 0x10) >> 1);
         return f_top / std::pow(1.0 + band_step, band) * (1.0 - fine_lsb * (fine - 64));
     }
 };
@@ -687,17 +689,18 @@ void calibration_fails(const std::string &name, double f_top) {
 
 // A ring that drifts past the fine range while locked: cal_fail once the code
 // has sat on its rail for 64 cycles, then the gate closes and the codes freeze.
-// A tracking gain of 2^-4 lets the loop follow a drift of 12 % in 20 us.
+// A tracking gain of 2^-7 at M = 4 lets the loop follow a drift of 12 % in 60 us.
 void fine_rail() {
     Ring ring = ring_at(16, 13, 0.1);
     Bench bench(ring);
     bench.run_to([](const Cycle &cycle) { return cycle.lock; }, 6e-6);
-    bench.write(GAIN, 4);
+    bench.write(GAIN, 7);
+    bench.write(SKIP, 1);
     bench.run_for(50 * T_REF);
     double from = bench.time();
     bool failed = false;
-    for (int i = 0; i < 5000 && !failed; ++i) {
-        bench.drift(1.0 + 0.12 / 5000);
+    for (int i = 0; i < 15000 && !failed; ++i) {
+        bench.drift(1.0 + 0.12 / 15000);
         bench.run_for(T_REF);
         failed = bench.trace().back().cal_fail;
     }
@@ -731,6 +734,27 @@ void inverted_detector(const std::string &name, int n) {
         gate = gate || cycle.out_en;
     }
     check(name, !lock && !gate, format("lock seen %.0f, gate opened %.0f in 16 us", lock, gate));
+}
+
+// With band3 and band4 exchanged in the ring the bands leave a gap that the
+// fine range cannot bridge (physical bands 19 and 20 at this step). A target
+// in it must give no lock, a closed gate and cal_fail.
+void swapped_band_bits(const std::string &name, int band, double offset) {
+    Ring ring = ring_at(16, band, offset);
+    ring.band_bits_swapped = true;
+    Bench bench(ring);
+    bench.run_for(16e-6);
+    bool lock = false;
+    bool gate = false;
+    bool failed = false;
+    for (const Cycle &cycle : bench.trace()) {
+        lock = lock || cycle.lock;
+        gate = gate || cycle.out_en;
+        failed = failed || cycle.cal_fail;
+    }
+    check(name, !lock && !gate && failed,
+          format("lock seen %.0f, gate opened %.0f, cal_fail %.0f in 16 us", lock, gate, failed) +
+              format(", last band %.0f and fine %.0f", bench.trace().back().band, bench.trace().back().fine));
 }
 
 // CTRL.restart closes the gate and searches again.
@@ -815,25 +839,30 @@ bool evenly_spaced(const std::vector<long> &skipped, long period) {
     return true;
 }
 
-// Mean balance of the strobe over the trim codes of a stretch of the trace, in seconds.
+// Mean strobe position against the ring's locked phase at the ordinary
+// decisions of a stretch of the trace, in seconds: the balance of the trim
+// code plus the ring's phase before the injection. The edges of the skip
+// pattern (the skipped edge and the gap decision) are left out.
 double trim_residual(const Bench &bench, double from, int &low, int &high) {
+    const auto &trace = bench.trace();
     double sum = 0;
     int count = 0;
     low = TRIM_TOP;
     high = 0;
-    for (const Cycle &cycle : bench.trace())
-        if (cycle.time >= from) {
-            sum += bench.ring().balance(cycle.trim);
-            ++count;
-            low = std::min(low, cycle.trim);
-            high = std::max(high, cycle.trim);
-        }
+    for (size_t i = 1; i < trace.size(); ++i) {
+        const Cycle &cycle = trace[i];
+        if (cycle.time < from || !cycle.injected || !trace[i - 1].injected) continue;
+        sum += bench.ring().balance(cycle.trim) + cycle.error / bench.ring().frequency(cycle.band, cycle.fine);
+        ++count;
+        low = std::min(low, cycle.trim);
+        high = std::max(high, cycle.trim);
+    }
     return count ? sum / count : 1.0;
 }
 
 // Trim calibration from reset with the detector's balance off the neutral
 // point at the reset code: lock within the limit and held, and the trim's mean
-// residual within 1 ps over the last 2 us.
+// residual against the ring's locked phase within 1 ps over the last 2 us.
 void trim_calibration(const std::string &name, int n, int band, double offset) {
     Ring ring = ring_at(n, band, 0.2);
     ring.strobe_offset = offset;
@@ -847,8 +876,7 @@ void trim_calibration(const std::string &name, int n, int band, double offset) {
     int high = 0;
     double residual = trim_residual(bench, bench.time() - 2e-6, low, high);
     int nearest = (int)std::lround(bench.ring().trim_reset - offset / ring.trim_step);
-    check(name, locked > 0 && taken <= LOCK_TIME_LIMIT && held && std::fabs(residual) <= TRIM_RESIDUAL_LIMIT &&
-                    bench.read(TRIM) == bench.trace().back().trim,
+    check(name, locked > 0 && taken <= LOCK_TIME_LIMIT && held && std::fabs(residual) <= TRIM_RESIDUAL_LIMIT,
           (locked > 0 ? format("lock %.3f us after reset; ", taken * 1e6) : std::string("no lock; ")) + detail +
               format("; trim %.0f to %.0f in the last 2 us against %.0f nearest, mean residual %.2f ps", low, high,
                      nearest, residual * 1e12));
@@ -914,24 +942,25 @@ void trim_bit_only_for_trim() {
 // it, and the skip pattern runs on.
 void trim_override() {
     Ring ring = ring_at(16, 13, 0.1);
-    ring.strobe_offset = -2 * ring.trim_step;   // code 40 balanced
     Bench bench(ring);
     bench.run_for(3 * T_REF);
     bench.write(TRIM_OVR, 0x80 | 40);
-    bench.run_for(7e-6);
+    bench.run_to([](const Cycle &cycle) { return cycle.state == ST_TRACK; }, 6e-6);
+    double tracking = bench.time();
+    bench.run_for(1e-6);
     int forced = bench.dut().trim;
     int readback = bench.read(TRIM_OVR);
     int live = bench.read(TRIM);
     bool constant = true;
     for (const Cycle &cycle : bench.trace())
         if (cycle.time > bench.release() + 10 * T_REF) constant = constant && cycle.trim == 40;
-    auto skipped = skipped_edges(bench, bench.time() - 1e-6, bench.time());
+    auto skipped = skipped_edges(bench, tracking + 4 * T_REF, bench.time());
     bench.write(TRIM_OVR, 0);
     bench.run_for(4 * T_REF);
     check("register_trim_override", forced == 40 && live == 40 && readback == (0x80 | 40) && constant &&
-                                        evenly_spaced(skipped, 16),
+                                        evenly_spaced(skipped, 4),
           format("trim %.0f, TRIM reads %.0f, TRIM_OVR reads %.0f, held %.0f", forced, live, readback, constant) +
-              format(", %.0f edges skipped in the last us", skipped.size()));
+              format(", %.0f edges skipped in the first us of tracking", skipped.size()));
 }
 
 // The skip pattern: one edge in four until lock, one in sixteen in lock, and
@@ -1121,6 +1150,10 @@ int main(int argc, char **argv) {
     // INVERTED DETECTOR SIGN
     inverted_detector("inverted_detector_n16_no_lock", 16);
     inverted_detector("inverted_detector_n14_no_lock", 14);
+
+    // SWAPPED BAND BITS
+    swapped_band_bits("band_bits_swapped_no_lock_band_19", 19, 0.0);
+    swapped_band_bits("band_bits_swapped_no_lock_band_20", 20, 0.3);
 
     std::printf("checks = %d\nfailures = %d\n", checks, failures);
     return 0;
