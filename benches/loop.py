@@ -39,6 +39,9 @@ GAP_CYCLES = (1, 5, 9)  # counted cycles 2, 6 and 10, from zero
 RUN_MINUTES = 150  # wall-clock guard on the long runs, on a shared machine
 CI_CORNERS = ("tt",)  # the other corners run from a make target
 GATE_INPUT = "0.86f"  # output gate's phase input at tt, from the path bench
+GATE_EDGE = 10e-12  # phase buffer's output edge, for the closed gate's load
+GATE_PERIODS = 6
+BUFFER_PROBE = "1e9"  # Hz, where a static buffer output's impedance is read
 BIAS_NODES = ("vpg", "vdeg", "kick", "mid")
 STATE_TIME = 1e-9  # long enough for the output gate and the prescaler to take their running states
 PROBE_EDGE = 1.2e-9
@@ -254,21 +257,140 @@ def code_levels(setting, band, fine, trim):
     return {name: setting["vdd"] * level for name, level in levels.items()}
 
 
-def static_core(setting, band, fine):
-    """The code levels, and the whole core with its loads behind static code sources and injection
-    enabled, the strobe trim at its reset code."""
+def static_core(setting, band, fine, loads=None):
+    """The code levels, and the core behind static code sources with injection enabled and the
+    strobe trim at its reset code: the whole core with its loads, or with measured loads the fit core."""
     levels = code_levels(setting, band, fine, trim_reset())
     sources = "\n".join(f"V{name} {name}_l 0 {value:.6g}" for name, value in levels.items())
-    return levels, f"""{sources}
-Vinj_en inj_en_l 0 {{vdd}}
-Vout_en out_en_l 0 0
-Vpw0 pw0_l 0 0
-Vpw1 pw1_l 0 0
+    sources += "\nVinj_en inj_en_l 0 {vdd}\nVpw0 pw0_l 0 0\nVpw1 pw1_l 0 0\n"
+    if loads:
+        ports = " ".join(f"{name}_l" for name in LOGIC_OUTPUTS if name != "out_en")
+        core = fit_core(levels | {"inj_en": setting["vdd"]}, loads)
+        return levels, f"""{sources}{core}
+Xcore ref_in clk_ref clk_div d_main d_pol {ports} vdd 0 beaclk_core_fit
+"""
+    return levels, f"""{sources}Vout_en out_en_l 0 0
 Xcore ref_in clk_ref clk_div d_main d_pol inj_en_l pw0_l pw1_l out_en_l band0_l band1_l band2_l band3_l band4_l
 + fine0_l fine1_l fine2_l fine3_l fine4_l fine5_l fine6_l trim0_l trim1_l trim2_l trim3_l trim4_l trim5_l
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 vdd 0 beaclk_core
 {CORE_LOADS}
 """
+
+
+# MEASURED LOADS
+# The fits run the core with the closed output gate and the static code buffers replaced by the
+# loads that they present, measured here at the corner. The ten-cycle runs never do.
+
+def gate_load_deck(setting):
+    period = 1 / F_OUT
+    sources = "\n".join(f"Vph{k} drive{k} 0 PULSE(0 {{vdd}} {0.2e-9 + k * period / 10:.6g} {GATE_EDGE} {GATE_EDGE} "
+                         f"{period / 2 - GATE_EDGE:.6g} {period:.6g})\nVmeter{k} drive{k} bph{k} 0" for k in range(10))
+    outputs = " ".join(f"q{k}" for k in range(10))
+    loads = "\n".join(f"Cq{k} q{k} 0 {{20f*cap_scale}}" for k in range(10))
+    return f"""* closed output gate load
+{spice.head(setting)}Vdd vdd 0 {{vdd}}
+{sources}
+Xgate {" ".join(f"bph{k}" for k in range(10))} 0 {outputs} vdd 0 out_gate
+{loads}
+.tran 0.5p {0.2e-9 + GATE_PERIODS * period:.6g}
+.control
+run
+rusage all
+write gate.raw {" ".join(f"i(vmeter{k})" for k in range(10))}
+quit
+.endc
+.end
+"""
+
+
+def gate_loads(raw, vdd):
+    """Capacitance that each phase input of the closed gate presents, from the charge that its
+    driver moves over the last two whole periods: 2 C vdd a period."""
+    time = raw["time"]
+    last = time >= time[-1] - 2 / F_OUT
+    if last.sum() < 100:
+        raise spice.RunError("the gate load run is too short")
+    loads = [float(np.trapezoid(abs(raw[f"i(vmeter{k})"][last]), time[last])) / (2 * 2 * vdd) for k in range(10)]
+    if not all(0.05e-15 < load < 20e-15 for load in loads):
+        raise spice.RunError(f"gate loads of {[f'{load * 1e15:.3g}' for load in loads]} fF")
+    return loads
+
+
+def buffer_load_deck(setting):
+    return f"""* static code buffer load
+{spice.head(setting)}Vdd vdd 0 {{vdd}}
+Xlow 0 low vdd 0 logic_buffer
+Xhigh vdd high vdd 0 logic_buffer
+Ilow 0 low DC 0 AC 1
+Ihigh 0 high DC 0 AC 1
+.control
+ac lin 1 {BUFFER_PROBE} {BUFFER_PROBE}
+print v(low) v(high)
+rusage all
+quit
+.endc
+.end
+"""
+
+
+def buffer_loads(log):
+    """(resistance, capacitance) of a static buffer output held low and held high, from its
+    impedance under a 1 A test current at BUFFER_PROBE."""
+    found = {}
+    for name in ("low", "high"):
+        match = re.search(rf"(?m)^v\({name}\)\s*=\s*(\S+),\s*(\S+)", log)
+        if not match:
+            raise spice.RunError(f"the buffer load run printed no impedance for the output held {name}")
+        admittance = 1 / complex(float(match[1]), float(match[2]))
+        resistance, capacitance = 1 / admittance.real, admittance.imag / (2 * math.pi * float(BUFFER_PROBE))
+        if not (100 < resistance < 1e6 and 0 < capacitance < 5e-15):
+            raise spice.RunError(f"buffer output held {name}: {resistance:.4g} ohm and {capacitance:.4g} F")
+        found[name] = (resistance, capacitance)
+    return found
+
+
+def measured_loads(setting):
+    """Loads of the closed gate and of the static code buffers at the corner, and the CPU."""
+    jobs = [(setting["dir"] / "gate_load", "gate", gate_load_deck(setting)),
+            (setting["dir"] / "buffer_load", "buffer", buffer_load_deck(setting), 5, False)]
+    (_, gate, gate_cpu), (log, _, buffer_cpu) = spice.run_all(jobs, 2)
+    return {"gate": gate_loads(gate, setting["vdd"]), "buffer": buffer_loads(log)}, gate_cpu + buffer_cpu
+
+
+def fit_core(levels, loads):
+    """The core for the fits, named beaclk_core_fit: the code buffers become their measured
+    output loads to the level of their static source, the closed gate becomes its phase inputs'
+    loads, and the clock buffers to the logic stay."""
+    text = (spice.ROOT / "netlists" / "beaclk_core.sp").read_text()
+    logic = re.search(r"(?m)^Xlogic .*\n(\+.*\n)*", text)
+    gate = re.search(r"(?m)^Xgate .*\n(\+.*\n)*", text)
+    header = re.search(r"(?m)^\.subckt beaclk_core .*\n(\+.*\n)*", text)
+    if not (logic and gate and header and text.count(".ends beaclk_core") == 1):
+        raise spice.RunError("beaclk_core.sp has no single logic instance, gate instance and header")
+    codes = []
+    for name in LOGIC_OUTPUTS:
+        if name == "out_en":
+            continue
+        level = levels.get(name, 0.0)
+        resistance, capacitance = loads["buffer"]["high" if level > 0 else "low"]
+        codes.append(f"Rb_{name} {name}_l {name} {resistance:.5g}\nCb_{name} {name} vss {capacitance:.5g}\n"
+                     f"Cw_{name} {name} vss {{0.15f*cap_scale}}")
+    clocks = ("Xb_ref ref_in clk_ref vdd vss logic_buffer\nXb_div div clk_div vdd vss logic_buffer\n"
+              "Cw_clk_ref clk_ref vss {0.15f*cap_scale}\nCw_clk_div clk_div vss {0.15f*cap_scale}")
+    # Measured at this corner with its cap_scale, so the loads carry no scale of their own
+    gate_loads_text = "\n".join(f"Cgate{k} bph{k} vss {load:.5g}" for k, load in enumerate(loads["gate"]))
+    ports = " ".join(["ref_in clk_ref clk_div d_main d_pol"] + [f"{name}_l" for name in LOGIC_OUTPUTS if name != "out_en"]
+                     + ["vdd vss"])
+    text = text.replace(header[0], f".subckt beaclk_core_fit {ports}\n")
+    text = text.replace(logic[0], "\n".join(codes) + "\n" + clocks + "\n")
+    text = text.replace(gate[0], gate_loads_text + "\n")
+    return text.replace(".ends beaclk_core", ".ends beaclk_core_fit")
+
+
+def fit_state(state):
+    """A core state without the nodes that the fit core leaves out."""
+    return {name: value for name, value in state.items()
+            if not re.match(r"xcore\.(xlogic|xgate)\.|q\d$|xcore\.ph_out\d$|xcore\.out_en$", name)}
 
 
 def start_deck(setting, band, ring, bias):
@@ -378,11 +500,11 @@ def find_band(setting):
 # The fine code's curve comes from the whole core, since the ring runs about 2 % slower there
 # than in the sweep deck with its dummy loads, which is many fine LSBs.
 
-def free_deck(setting, band, fine, state):
-    levels, core = static_core(setting, band, fine)
+def free_deck(setting, band, fine, state, loads=None):
+    levels, core = static_core(setting, band, fine, loads)
     body = f"""
 Vref ref_in 0 0
-{core}{initial(state, levels)}
+{core}{initial(fit_state(state), levels)}
 .tran {STEP} {FREE_STOP}
 .control
 run
@@ -395,10 +517,10 @@ quit
     return core_deck(setting, f"free-running core at fine {fine}", body)
 
 
-def find_code(setting, band, state):
-    """The fitted curve of the core's frequency against the fine code, and the code on target."""
+def find_code(setting, band, state, loads=None):
+    """The fitted curve of the fit core's frequency against the fine code, and the code on target."""
     codes = [0, 32, 64, 96, 127]
-    jobs = [(setting["dir"] / f"free_f{code}", "free", free_deck(setting, band, code, state)) for code in codes]
+    jobs = [(setting["dir"] / f"free_f{code}", "free", free_deck(setting, band, code, state, loads)) for code in codes]
     frequencies, cpu = [], 0.0
     for _, raw, used in spice.run_all(jobs, WORKERS):
         edges = measure.diff_crossings(raw["time"], raw["v(xcore.ph0)"], raw["v(xcore.ph5)"], "rise")
@@ -446,13 +568,13 @@ def core_start(setting, band):
 # the model's strength on each side and its neutral point. The free-running part of the probe
 # run gives the ring's levels, crossing and edges.
 
-def strength_deck(setting, fit, delay, state):
+def strength_deck(setting, fit, delay, state, loads=None):
     fine, _ = preset(fit["code"])
-    levels, core = static_core(setting, fit["band"], fine)
+    levels, core = static_core(setting, fit["band"], fine, loads)
     vring = vring_node(state)
     body = f"""
 {REF_SOURCE.replace("{t_ref}", f"{delay}")}
-{core}{initial(state, levels)}
+{core}{initial(fit_state(state), levels)}
 .tran {STEP} {delay + SHOT_AFTER}
 .control
 run
@@ -511,7 +633,7 @@ def waveform(raw, stop, f_ring):
     return figures
 
 
-def strength(setting, fit, state):
+def strength(setting, fit, state, loads=None):
     """Phase shift of one transistor injection against the ring's error, and the model fitted to it.
 
     A probe run finds the ring's crossings and the pulse's delay, then three runs place the pulse
@@ -519,14 +641,14 @@ def strength(setting, fit, state):
     fourth point.
     """
     t_probe = PROBE_EDGE
-    _, raw, cpu = spice.run(setting["dir"] / "shot_probe", "strength", strength_deck(setting, fit, t_probe, state))
+    _, raw, cpu = spice.run(setting["dir"] / "shot_probe", "strength", strength_deck(setting, fit, t_probe, state, loads))
     probe = one_shot(raw, fit["f0"])
     ring = waveform(raw, probe["pulse"] - 0.5 * probe["period"], 1 / probe["period"])
     delay = probe["pulse"] - t_probe
     target = probe["nearest"] + 2 * probe["period"]
 
     jobs = [(setting["dir"] / f"shot_{offset:+.2f}", "strength",
-             strength_deck(setting, fit, target + offset * probe["period"] - delay, state)) for offset in SHOT_OFFSETS]
+             strength_deck(setting, fit, target + offset * probe["period"] - delay, state, loads)) for offset in SHOT_OFFSETS]
     shots = [probe]
     for _, raw, used in spice.run_all(jobs, WORKERS):
         shots.append(one_shot(raw, fit["f0"]))
@@ -949,10 +1071,11 @@ def main():
             raise spice.RunError(f"{path} is missing: run make first")
 
     band, cpu = find_band(setting)
+    loads, measured = measured_loads(setting)
     state, used = core_start(setting, band)
-    fit, more = find_code(setting, band, state)
-    used += more
-    shot = strength(setting, fit, state)
+    fit, more = find_code(setting, band, state, loads)
+    used += more + measured
+    shot = strength(setting, fit, state, loads)
     ring = shot["ring"]
     kinj, late, phinj, loss = shot["model"]
     figures = {"band": fit["band"], "fine_target": fit["code"], "fine_lsb_pct": -fit["kf"] / F_OUT * 100}
@@ -963,6 +1086,9 @@ def main():
                 "lock_reference_ui": shot["peak"] / (2 * math.pi), "lock_reference_shift_rad": shot["peak_shift"],
                 "ring_high_v": ring["high"], "ring_low_v": ring["low"], "ring_crossing_v": ring["crossing"],
                 "ring_rise_ps": ring["rise"] * 1e12, "ring_fall_ps": ring["fall"] * 1e12, "ring_supply_v": ring["supply"],
+                "gate_load_max_ff": max(loads["gate"]) * 1e15, "gate_load_min_ff": min(loads["gate"]) * 1e15,
+                "buffer_low_ohm": loads["buffer"]["low"][0], "buffer_high_ohm": loads["buffer"]["high"][0],
+                "buffer_output_ff": loads["buffer"]["low"][1] * 1e15,
                 "fit_cpu_s": cpu + used + shot["cpu"]}
     print_figures(figures)
     settling = settle(setting, fit, shot)

@@ -83,3 +83,71 @@ def test_injected_cycles_refuses_garbled_references():
         loop.injected_cycles([1e-9], [1e-9])
     with pytest.raises(ValueError):
         loop.injected_cycles([1e-9], [5e-9, 1e-9])
+
+
+# MEASURED LOADS
+
+def gate_raw(loads, vdd=0.7):
+    """Currents into ten capacitors driven by full-swing trapezoids at the output rate."""
+    period = 1 / loop.F_OUT
+    time = np.arange(0, 6 * period, 0.25e-12)
+    raw = {"time": time}
+    for k, load in enumerate(loads):
+        phase = ((time - k * period / 10) % period) / period
+        slope = vdd / loop.GATE_EDGE
+        rising = phase < loop.GATE_EDGE / period
+        falling = (phase >= 0.5) & (phase < 0.5 + loop.GATE_EDGE / period)
+        raw[f"i(vmeter{k})"] = load * slope * (rising.astype(float) - falling)
+    return raw
+
+
+def test_gate_loads_known_capacitance():
+    loads = [0.5e-15 + 0.1e-15 * k for k in range(10)]
+    found = loop.gate_loads(gate_raw(loads), 0.7)
+    assert found == pytest.approx(loads, rel=0.03)
+
+
+def test_gate_loads_refuse_a_missing_or_absurd_input():
+    raw = gate_raw([1e-15] * 10)
+    with pytest.raises(spice.RunError):
+        loop.gate_loads({"time": raw["time"][:50], **{key: value[:50] for key, value in raw.items() if key != "time"}}, 0.7)
+    with pytest.raises(spice.RunError):
+        loop.gate_loads(gate_raw([1e-15] * 9 + [0.0]), 0.7)
+    with pytest.raises(KeyError):
+        loop.gate_loads({key: value for key, value in raw.items() if key != "i(vmeter3)"}, 0.7)
+
+
+def impedance(resistance, capacitance):
+    return 1 / (1 / resistance + 2j * math.pi * float(loop.BUFFER_PROBE) * capacitance)
+
+
+def test_buffer_loads_known_answers_both_levels():
+    low, high = impedance(2000, 0.3e-15), impedance(3000, 0.2e-15)
+    log = f"v(low) = {low.real:.9e},{low.imag:.9e}\nv(high) = {high.real:.9e},{high.imag:.9e}\n"
+    found = loop.buffer_loads(log)
+    assert found["low"] == pytest.approx((2000, 0.3e-15), rel=1e-4)
+    assert found["high"] == pytest.approx((3000, 0.2e-15), rel=1e-4)
+
+
+def test_buffer_loads_refuse_a_missing_or_garbled_line():
+    low = impedance(2000, 0.3e-15)
+    with pytest.raises(spice.RunError):
+        loop.buffer_loads(f"v(low) = {low.real:.9e},{low.imag:.9e}\n")
+    with pytest.raises((spice.RunError, ValueError)):
+        loop.buffer_loads("v(low) = nonsense,1\nv(high) = 1,1\n")
+
+
+def test_fit_core_replaces_the_logic_buffers_and_the_gate():
+    loads = {"gate": [0.8e-15] * 10, "buffer": {"low": (2000.0, 0.3e-15), "high": (3000.0, 0.2e-15)}}
+    text = loop.fit_core({"band0": 0.7, "fine3": 0.0}, loads)
+    assert ".subckt beaclk_core_fit ref_in clk_ref clk_div d_main d_pol inj_en_l band4_l" in text
+    assert "Xlogic" not in text and "Xgate" not in text and "out_en" not in text
+    assert "Rb_band0 band0_l band0 3000" in text and "Rb_fine3 fine3_l fine3 2000" in text
+    assert text.count("Cgate") == 10 and "Xb_div div clk_div vdd vss logic_buffer" in text
+    assert text.rstrip().endswith(".ends beaclk_core_fit")
+
+
+def test_fit_state_leaves_out_the_gate_and_buffers():
+    state = {"vdd": 0.7, "xcore.xlogic.xb_fine0.mid": 0.1, "xcore.xgate.e0": 0.0, "q3": 0.2, "xcore.ph0": 0.3,
+             "xcore.out_en": 0.0, "xcore.fine0": 0.7}
+    assert loop.fit_state(state) == {"vdd": 0.7, "xcore.ph0": 0.3, "xcore.fine0": 0.7}
