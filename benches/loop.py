@@ -1056,7 +1056,7 @@ def transistor_runs(setting, fit, shot, state, settling):
         figures["skip_tone_dbc"] = float(np.max(measure.skip_tones_dbc(spurred, F_REF, F_OUT, SKIP)))
     figures["transistor_errors"] = errors
     figures["transistor_cpu_s"] = cpu
-    figures["cpu_per_cycle_s"] = cpu / (len(runs) * (LEAD_CYCLES + TRANSISTOR_CYCLES + 0.25))
+    figures["cpu_per_cycle_s"] = cpu / (len(runs) * stop * F_REF)
     return figures
 
 

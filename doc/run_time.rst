@@ -110,3 +110,32 @@ Model bench with the strobe trim
 --------------------------------
 
 With the strobe's measured offset and the calibration in the model, ``signoff sim`` of the model bench at each corner, the three corners side by side with one ngspice run each (MODEL_WORKERS=1) and the loop bench beside them, took 2354 s at tt, 2364 s at ss and 2304 s at ff: the fit 851 to 984 s, the jitter terms 608 to 673 s and the loop runs 750 to 780 s. That is about 117 core-minutes for the three corners, as in the last CI run.
+
+Cheaper decks
+-------------
+
+Each lever was measured as a ratio of CPU on one deck at tt against the run that it replaces, both runs side by side on the shared machine, with every run's CPU taken from the operating system. The checks compare the detector decisions, the pulse and strobe crossings and the ring's crossings of the two runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lever
+     - Deck and runs
+     - CPU ratio
+     - Check
+     - Used
+   * - own two-inverter buffers sized as the kit's BUFx2 in place of the extracted kit cells
+     - whole transistor deck with the logic, 4.25 reference cycles at 1.25 ps: 421.7 s against 471.5 s
+     - 0.89
+     - the same four decisions, pulses within 0.035 ps and strobes within 0.028 ps; the ring's crossings within 1.4 ps, since each run starts from its own start run
+     - every deck
+   * - 2.5 ps step in place of 1.25 ps
+     - the same deck with own buffers: 274.4 s against 421.7 s
+     - 0.65
+     - the same four decisions, but pulses 0.14 ps, strobes 0.32 ps and ring crossings up to 4.3 ps apart, against the 0.1 ps allowed
+     - nowhere
+   * - 1.25 ps only from 100 ps before to 400 ps after each reference edge, 2.5 ps between
+     - settling deck, 6 reference cycles: 74.5 s against 112.5 s at 1.25 ps throughout
+     - 0.66
+     - the same six decisions, pulses within 0.005 ps, strobes within 0.017 ps, ring crossings within 0.011 ps and buffered crossings inside the windows within 0.054 ps
+     - settling run
