@@ -367,6 +367,7 @@ def fit_core(levels, loads):
     header = re.search(r"(?m)^\.subckt beaclk_core .*\n(\+.*\n)*", text)
     if not (logic and gate and header and text.count(".ends beaclk_core") == 1):
         raise spice.RunError("beaclk_core.sp has no single logic instance, gate instance and header")
+    # Both loads are measured at this corner, its cap_scale included, so they carry no scale of their own
     codes = []
     for name in LOGIC_OUTPUTS:
         if name == "out_en":
@@ -377,7 +378,6 @@ def fit_core(levels, loads):
                      f"Cw_{name} {name} vss {{0.15f*cap_scale}}")
     clocks = ("Xb_ref ref_in clk_ref vdd vss logic_buffer\nXb_div div clk_div vdd vss logic_buffer\n"
               "Cw_clk_ref clk_ref vss {0.15f*cap_scale}\nCw_clk_div clk_div vss {0.15f*cap_scale}")
-    # Measured at this corner with its cap_scale, so the loads carry no scale of their own
     gate_loads_text = "\n".join(f"Cgate{k} bph{k} vss {load:.5g}" for k, load in enumerate(loads["gate"]))
     ports = " ".join(["ref_in clk_ref clk_div d_main d_pol"] + [f"{name}_l" for name in LOGIC_OUTPUTS if name != "out_en"]
                      + ["vdd vss"])
