@@ -24,7 +24,7 @@ TRANSISTOR_STEP = STEP
 SETTLING_STEP = "2.5p"  # bound between the reference edges' windows, where the behavioural ring runs free
 RING_STEPS = 60  # least time points a ring period of the behavioural ring outside those windows
 WINDOW = (100e-12, 400e-12)  # fine steps from before to after each reference edge, pulse, strobe and decision inside
-SETTLE_CYCLES = 300  # cycles before the measured ones, from the first settling run on the logic with gap decisions
+SETTLE_CYCLES = 176  # cycles before the measured ones, about the model's median from injection-on to lock at tt less the lock window
 MEASURED_CYCLES = 64
 TRANSISTOR_CYCLES = 10
 LEAD_CYCLES = 1  # the first cycle of a transistor run holds the start from the saved state, and is not counted
@@ -282,6 +282,8 @@ Xcore ref_in clk_ref clk_div d_main d_pol inj_en_l pw0_l pw1_l out_en_l band0_l 
 # loads that they present, measured here at the corner. The ten-cycle runs never do.
 
 def gate_load_deck(setting):
+    """The closed gate driven at its phase inputs. Its TSPC nodes have no DC solution with the
+    clocks held, so the run starts with uic and reads only its last periods."""
     period = 1 / F_OUT
     sources = "\n".join(f"Vph{k} drive{k} 0 PULSE(0 {{vdd}} {0.2e-9 + k * period / 10:.6g} {GATE_EDGE} {GATE_EDGE} "
                          f"{period / 2 - GATE_EDGE:.6g} {period:.6g})\nVmeter{k} drive{k} bph{k} 0" for k in range(10))
@@ -292,7 +294,7 @@ def gate_load_deck(setting):
 {sources}
 Xgate {" ".join(f"bph{k}" for k in range(10))} 0 {outputs} vdd 0 out_gate
 {loads}
-.tran 0.5p {0.2e-9 + GATE_PERIODS * period:.6g}
+.tran 0.5p {0.2e-9 + GATE_PERIODS * period:.6g} uic
 .control
 run
 rusage all
@@ -504,7 +506,7 @@ def free_deck(setting, band, fine, state, loads=None):
     levels, core = static_core(setting, band, fine, loads)
     body = f"""
 Vref ref_in 0 0
-{core}{initial(fit_state(state), levels)}
+{core}{initial(fit_state(state) if loads else state, levels)}
 .tran {STEP} {FREE_STOP}
 .control
 run
@@ -574,7 +576,7 @@ def strength_deck(setting, fit, delay, state, loads=None):
     vring = vring_node(state)
     body = f"""
 {REF_SOURCE.replace("{t_ref}", f"{delay}")}
-{core}{initial(fit_state(state), levels)}
+{core}{initial(fit_state(state) if loads else state, levels)}
 .tran {STEP} {delay + SHOT_AFTER}
 .control
 run
