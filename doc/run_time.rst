@@ -139,3 +139,10 @@ Each lever was measured as a ratio of CPU on one deck at tt against the run that
      - 0.66
      - the same six decisions, pulses within 0.005 ps, strobes within 0.017 ps, ring crossings within 0.011 ps and buffered crossings inside the windows within 0.054 ps
      - settling run
+   * - closed output gate and static code buffers replaced by their loads, measured at the corner (0.57 to 0.92 fF a phase input, 969 and 1330 ohm with 0.22 fF a buffer output at tt)
+     - five free-running core runs and four single injections: 93.6 s against 184.5 s and 115.6 s against 246.9 s
+     - 0.51 and 0.47
+     - free-running frequencies within 1.2 ppm, the same target code, injection shifts within 0.0022 rad, lock reference within 0.0007 UI, pulse delay within 0.001 ps
+     - fits
+
+A 3.3 ps bound between the settling run's windows ran at 0.55 of the 1.25 ps run and passed the same check over six cycles, and a 5 ps bound rang on the phase buffers' outputs and stopped at 3.46 ns with a time step too small. The settling run keeps 2.5 ps, which ran 364 cycles without a stop.
