@@ -119,7 +119,7 @@ module logic_ftl_tb;
           !$isunknown({inj_en, out_en, band, fine, pw, lock, lor, cal_fail, reg_rdata}) && !$isunknown(trim));
     check("reset values before the first clock",
           {inj_en, out_en, band, fine, pw, trim, lock, lor, cal_fail} ===
-          {1'b0, 1'b0, 5'd16, 7'd64, 2'd0, 6'd32, 1'b0, 1'b0, 1'b0});
+          {1'b0, 1'b0, 5'd16, 7'd64, 2'd0, 6'd34, 1'b0, 1'b0, 1'b0});
 
     // PRESET HOLD
     test_preset = 1'b1;
