@@ -110,3 +110,40 @@ Model bench with the strobe trim
 --------------------------------
 
 With the strobe's measured offset and the calibration in the model, ``signoff sim`` of the model bench at each corner, the three corners side by side with one ngspice run each (MODEL_WORKERS=1) and the loop bench beside them, took 2354 s at tt, 2364 s at ss and 2304 s at ff: the fit 851 to 984 s, the jitter terms 608 to 673 s and the loop runs 750 to 780 s. That is about 117 core-minutes for the three corners, as in the last CI run.
+
+Model bench with its own offsets
+--------------------------------
+
+The model bench measures the injection and the detector itself at both temperature ends of its corner, at N = 14 and 18, and the jitter estimate kicks the ring at both N. Each run's CPU is the operating system's count for its ngspice process, where the earlier figures above were ngspice's own timer, which gives wall time. ``signoff sim`` of the bench alone at each corner, two ngspice runs at a time, corners one after the other, on a machine that other benches kept loaded:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - What it runs
+     - CPU at tt
+   * - fit
+     - one stepped ring run at each temperature end at 2 ps, and at each end and N = 14 and 18 a settled ring, a base run, four injections and up to six quick shots for the detector's flip point, with a pulse delay run and two strobe runs at each end
+     - 1125 s (1011 s at ss, FF_FIT at ff)
+   * - jitter estimate
+     - two kick runs at each of N = 14 and 18 (12 node kicks and one supply kick), pulse generator, strobe, buffer and detector edges, and the held-bias noise decks
+     - 604 s (438 s at ss, FF_JITTER at ff)
+   * - loop
+     - twelve lock runs (for each N one of 20 µs, one of 12 µs that runs on at M = 4, two of 6 µs) and four temperature ramps of 109 µs
+     - 841 s (715 s at ss, FF_LOOP at ff)
+   * - model bench in all
+     -
+     - 2569 s (2163 s at ss, FF_ALL at ff)
+
+The new measurements doubled the injection runs and the kick runs, and these cuts hold the total near the 2244 to 2555 s of the last CI run. Each was checked against the run it replaces:
+
+- The ring sweep runs at 2 ps instead of 1 ps, which halves it (about 120 s a temperature end). Every sweep point read 0.011 to 0.057 % slower than the 1 ps sweep at tt, under half a fine LSB.
+- The settled ring that starts the shots runs at 2 ps. The shots run at 1 ps from its state, and their base run starts from the same state, so the shifts and the flip point are taken against the same ring.
+- N = 16 is interpolated between N = 14 and 18. At tt the interpolated shares at N = 16, 0.813 early and 0.379 late, were within 0.002 of those measured at N = 16 and 25 °C by the bench before this change.
+- The corner's own temperature is interpolated between the two ends. At tt and 25 °C the shares moved by up to 0.055 at N = 14 and 18 against those measured directly, and the model's small-signal shares at N = 16 by 0.005.
+- The flip point is bracketed to 2 ps by halving. At tt the untrimmed balance at code 32 came within 0.6 ps of the inject bench's figures at all four points, and the trim step within 0.12 ps.
+- The jitter estimate kicks each ring node 12 times instead of 24. On the same runs at tt the ring term moved by 2.6 % at N = 14 and 2.3 % at N = 18. One supply kick replaces two, which agreed within 0.13 %, and the kick plan comes from the fitted frequency instead of a probe run. The kick deck's ring ran 0.70 to 0.77 % slower than that at tt, which leaves no gap over 0.146 of a cycle between kicks.
+- The second start at each N runs on at M = 4 after lock instead of a run of its own.
+
+A shorter injection run (1.8 ns instead of 2.1 ns) left two ring edges after the shift at N = 14, fewer than the three that the shift needs, so the runs keep their length.
+
