@@ -174,19 +174,19 @@ Measured figures
      - 1.31 mW at tt
      - loop bench at tt, ``signoff sim`` run of these sources, transistors
    * - Lock from reset, band search included
-     - 4.92 µs at tt, 4.83 µs at ss, 5.11 µs at ff (worst of N = 14, 16, 18, four start phases each), over the 5 µs of the specification at ff; calibration takes 1.3 to 1.7 µs of it
-     - model bench, ``signoff sim`` runs of these sources, model with the estimated ring and reference noise and the strobe's measured offset
+     - 4.12 µs at tt, 3.77 µs at ss, 4.47 µs at ff (worst of N = 14, 16, 18, four start phases each, the trim from its reset code 32); 182 to 356 reference cycles from the first injection to lock
+     - model bench, ``signoff sim`` runs of these sources, model with the estimated ring and reference noise and the injection and strobe balance that the bench measures at the corner
    * - Tracking-loop unity gain and phase margin
-     - 0.45 MHz and 86.7° at tt, 0.61 MHz and 85.4° at ss, 0.55 MHz and 86.3° at ff (worst N)
+     - 0.154 MHz and 87.8° at tt, 0.204 MHz and 87.1° at ss, 0.203 MHz and 87.2° at ff (worst of N, of M = 4 and 16 and of the injection's two sides, with the trim running)
      - model bench, ``signoff sim`` runs of these sources, model with the estimated ring and reference noise
    * - Phase spread at the detector in tracking
-     - 1.53 to 1.60 ps at ff over N (model); 0.26 to 0.54 ps in the earlier noiseless runs
-     - model bench at ff, model with the estimated ring and reference noise
+     - 2.2 to 2.6 ps at the gap decisions and 1.8 to 2.1 ps at the ordinary ones at tt and ss over N and M
+     - model bench, ``signoff sim`` runs of these sources, model with the estimated ring and reference noise
    * - Reference cycles with lock low or a slip, temperature ramped between -40 and 125 °C in 100 µs
-     - none at tt and ff, 56 at ss (N = 18, falling), where the calibration left the trim 3.4 ps short (N = 14 and 18, both directions)
-     - model bench at each corner, ``signoff sim`` runs of these sources, model with the estimated ring and reference noise and the strobe's measured offset
+     - none at tt and ss, 220 at ff in the falling ramps (91 at N = 14, 129 at N = 18), where the trim's 0.23 to 0.35 ps a code at 125 °C cannot follow the locked phase (N = 14 and 18, both directions)
+     - model bench at each corner, ``signoff sim`` runs of these sources, model with the estimated ring and reference noise and the injection and strobe balance measured at both temperature ends
    * - Random jitter, 10 kHz to 125 MHz
-     - 1.44 ps at tt, 1.72 ps at ss, 1.32 ps at ff (estimate, worst N; the ring term is 1.1 to 1.5 ps)
+     - 2.32 ps at tt, 2.23 ps at ss, 1.91 ps at ff (estimate, worst N; the ring term is 1.0 to 1.3 ps, the model's wander 0.9 to 1.8 ps, the skipped injections 0.8 to 1.0 ps and the detector and strobe 0.12 to 0.41 ps)
      - model bench, ``signoff sim`` runs of these sources, model with transistor sensitivities and device noise
    * - Detector balance against the injection's neutral point
      - -0.5 to +0.17 ps at tt (-40, 25 and 125 °C) and ff (-40 °C) at the trim code found, codes 7 to 14; +14.7 to +20.1 ps at the mid code

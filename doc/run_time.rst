@@ -124,18 +124,18 @@ The model bench measures the injection and the detector itself at both temperatu
      - CPU at tt
    * - fit
      - one stepped ring run at each temperature end at 2 ps, and at each end and N = 14 and 18 a settled ring, a base run, four injections and up to six quick shots for the detector's flip point, with a pulse delay run and two strobe runs at each end
-     - 1125 s (1011 s at ss, FF_FIT at ff)
+     - 1125 s (1011 s at ss, 1386 s at ff)
    * - jitter estimate
      - two kick runs at each of N = 14 and 18 (12 node kicks and one supply kick), pulse generator, strobe, buffer and detector edges, and the held-bias noise decks
-     - 604 s (438 s at ss, FF_JITTER at ff)
+     - 604 s (438 s at ss, 548 s at ff)
    * - loop
      - twelve lock runs (for each N one of 20 µs, one of 12 µs that runs on at M = 4, two of 6 µs) and four temperature ramps of 109 µs
-     - 841 s (715 s at ss, FF_LOOP at ff)
+     - 841 s (715 s at ss, 714 s at ff)
    * - model bench in all
      -
-     - 2569 s (2163 s at ss, FF_ALL at ff)
+     - 2569 s (2163 s at ss, 2648 s at ff)
 
-The new measurements doubled the injection runs and the kick runs, and these cuts hold the total near the 2244 to 2555 s of the last CI run. Each was checked against the run it replaces:
+The new measurements doubled the injection runs and the kick runs. With the cuts below the bench took 2163 to 2648 s a corner, against the 2244 to 2555 s that ngspice's timer gave in the last CI run. Each cut was checked against the run it replaces:
 
 - The ring sweep runs at 2 ps instead of 1 ps, which halves it (about 120 s a temperature end). Every sweep point read 0.011 to 0.057 % slower than the 1 ps sweep at tt, under half a fine LSB.
 - The settled ring that starts the shots runs at 2 ps. The shots run at 1 ps from its state, and their base run starts from the same state, so the shifts and the flip point are taken against the same ring.

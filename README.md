@@ -30,11 +30,11 @@ All figures are from simulations of this configuration, and each names its run. 
 | lock_transistor_typical | 0 | 1 at tt (missed: the run 0.81 LSB fast reads late in 7 of 10 cycles) | loop bench at tt, `signoff sim` run of these sources | transistors |
 | power | at most 12 mW | 1.31 mW at tt | loop bench at tt, `signoff sim` run of these sources | transistors |
 | ref_spur (at ss) | at most -32 dBc | not run at ss (the tt runs at the balanced code give -37.2 dBc, both in lock) | loop bench at tt, `signoff sim` run of these sources | transistors |
-| lock_time | at most 5 µs | 4.92 µs at tt, 4.83 at ss, 5.11 at ff (worst of N = 14, 16, 18, four start phases each; missed at ff) | model bench, `signoff sim` runs of these sources | model with the strobe's measured offset and trim |
-| ftl_bandwidth | at most 2 MHz | 0.45 MHz at tt, 0.61 at ss, 0.55 at ff | model bench, `signoff sim` runs of these sources | model |
-| ftl_phase_margin | at least 50° | 86.7° at tt, 85.4° at ss, 86.3° at ff | model bench, `signoff sim` runs of these sources | model |
-| temp_ramp | 0 cycles | 0 at tt and ff, 56 at ss (N = 18, falling ramp; missed) | model bench, `signoff sim` runs of these sources | model |
-| jitter | at most 3 ps | 1.44 ps at tt, 1.72 at ss, 1.32 at ff (worst N), an estimate | model bench, `signoff sim` runs of these sources | model with transistor sensitivities and device noise |
+| lock_time | at most 5 µs | 4.12 µs at tt, 3.77 at ss, 4.47 at ff (worst of N = 14, 16, 18, four start phases each, the trim from its reset code 32) | model bench, `signoff sim` runs of these sources | model with the injection and the strobe's balance measured by the bench at the corner |
+| ftl_bandwidth | at most 2 MHz | 0.154 MHz at tt, 0.204 at ss, 0.203 at ff (worst of N and of M = 4 and 16, both sides of the injection, trim running) | model bench, `signoff sim` runs of these sources | model |
+| ftl_phase_margin | at least 50° | 87.8° at tt, 87.1° at ss, 87.2° at ff | model bench, `signoff sim` runs of these sources | model |
+| temp_ramp | 0 cycles | 0 at tt and ss, 220 at ff (falling ramps, 91 at N = 14 and 129 at N = 18; missed) | model bench, `signoff sim` runs of these sources | model |
+| jitter | at most 3 ps | 2.32 ps at tt, 2.23 at ss, 1.91 at ff (worst N), an estimate | model bench, `signoff sim` runs of these sources | model with transistor sensitivities and device noise |
 | logic_bench | 0 failures | 0 of 75 checks | logic bench, CI run | Verilator around a behavioural ring |
 | logic_reset | 0 unknown outputs | 0 | logic bench, CI run | Icarus |
 | detector_balance (own, outside CI) | within ±2 ps | -0.5 to +0.17 ps at tt (-40, 25 and 125 °C) and ff (-40 °C) at the trim codes found (7 to 14); ss at 125 °C stopped on the bench's ring-start check, ff at 125 °C and ss at -40 °C not run | inject bench | transistors |
