@@ -183,7 +183,7 @@ Measured figures
      - 2.2 to 2.6 ps at the gap decisions and 1.8 to 2.1 ps at the ordinary ones at tt and ss over N and M
      - model bench, ``signoff sim`` runs of these sources, model with the estimated ring and reference noise
    * - Reference cycles with lock low or a slip, temperature ramped between -40 and 125 °C in 100 µs
-     - none at tt and ss, 220 at ff in the falling ramps (91 at N = 14, 129 at N = 18), where the trim's 0.23 to 0.35 ps a code at 125 °C cannot follow the locked phase (N = 14 and 18, both directions)
+     - none at tt and ss, 220 at ff in the falling ramps (91 at N = 14, 129 at N = 18), where the trim steps 0.23 to 0.35 ps a code at 125 °C, ran over 48 to 63 at N = 18 and reached code 63, while the locked phase wandered by 3 to 5 ps (N = 14 and 18, both directions)
      - model bench at each corner, ``signoff sim`` runs of these sources, model with the estimated ring and reference noise and the injection and strobe balance measured at both temperature ends
    * - Random jitter, 10 kHz to 125 MHz
      - 2.32 ps at tt, 2.23 ps at ss, 1.91 ps at ff (estimate, worst N; the ring term is 1.0 to 1.3 ps, the model's wander 0.9 to 1.8 ps, the skipped injections 0.8 to 1.0 ps and the detector and strobe 0.12 to 0.41 ps)
