@@ -139,3 +139,93 @@ State says what covers the case today. "Pending" names the part it waits for, an
      - high
      - Logic outputs start at defined levels, bridge edges are realistic, and each failing node is found in the log before options change.
      - Covered at tt: every whole-core deck starts from a saved running state by .ic, the logic's bridges start at their strapped levels with 20 ps edges, and the settling run drives the pulse generator's logic inputs through kit buffer cells. The stall at a reference edge came from an ideal source on the gates of the width-trim switches (doc/failures.rst), and the settling run now finishes at tt. ss and ff run from make targets and have not finished a whole loop bench yet.
+   * - DR21
+     - tt, N = 16. The locked phase moved 0.74 ps for a fine LSB fast and 11 ps for an LSB slow, since injection removes 0.91 to 0.95 of an early error and 0.28 to 0.38 of a late one. A detector that reads the locked phase with 2 ps of residual offset parked the FTL about 2.7 LSB fast, about -32 dBc at tt.
+     - high
+     - One reference edge in M is skipped, and the FTL integrates only the gap decision at the injection after it, where the ring has run free for a whole period. The strobe trim integrates the ordinary decisions. Both loops run in every mode.
+     - STATE21
+   * - DR22
+     - The settling deck tied the trim pins to the rails and the trim reset to code 38 where the corners needed 7 to 14. Gear 0 was left on one balanced block, and in lock the calibration stopped after eight blocks, 3.4 ps short at ss and N = 18.
+     - high
+     - Fixed delay taken out of the strobe so that the nulling codes sit mid-range, reset at the middle of the corners' spread, gears left on reversals of the decisions' majority, the decision at a skipped edge masked, and the trim running on in lock.
+     - STATE22
+   * - DR23
+     - The settling run started 0.4 % fast, inside the early lock range, so injection alone held N times the reference and a frozen FTL read about 0 ppm. The ten-cycle rows read the detector pins, so a sign inverted inside the logic passed.
+     - high
+     - Start the worst search residual slow, on the weak side, in the first gear. Own rows for the settled code's distance from the fitted free-running target and for slips after settling. Recorded runs with the FTL frozen and with its sign inverted inside the logic.
+     - STATE23
+   * - DR24
+     - ref_spur was taken from the mean phase of the fast and slow transistor runs, which cancels their static errors: -37.2 dBc printed where the runs alone read -42.5 and -29.1 dBc.
+     - high
+     - The spur comes from one settled transistor run at the balance, with the modulator and the skip pattern running, and the skip tones are printed beside it.
+     - STATE24
+   * - DR25
+     - "Balanced" was the settling run's balance against a behavioural ring, and the trim code came from a ring-only bench with ideal sources on its pins. Whole codes rounded about 55.81 gave 0.81 and 1.19 LSB, and one trim code exceeded the fast run's 0.6 ps signal.
+     - high
+     - The transistor runs start from the settling run's calibrated trim and fractional code, exactly one LSB either side, with the modulator running, and are judged on the gap decisions that drive the fine code.
+     - STATE25
+   * - DR26
+     - tt, -40 °C, N = 18: the late side holds 0.249 %, where the planned search residual is 0.4 % plus the first gear's overshoot. A ring left 0.3 % slow slips until the FTL has pulled it in, and its decisions carry no frequency sign meanwhile.
+     - high
+     - The model prints the worst residual after the fine search beside the late lock range. The logic's first gear also steps by the count's sign while the clk_div count is more than one off, which pulls in a slipping ring.
+     - STATE26
+   * - DR27
+     - The watchdog declared an edge overdue about 3.9 reference periods after the last one, so a reference returning 0.5 UI away after one to three missed edges met injection on and the gate open, a runt of about 15 % on every lane.
+     - high
+     - A counter on clk_mod that every reference edge clears drops inj_en and out_en 1.1 to 1.5 periods after the last edge. Injection returns after four edges, the gate after a new lock.
+     - Pending: not built (lor_early_block in the pending list). inj_en now leaves one flop whose asynchronous clear the watchdog drives (DR32).
+   * - DR28
+     - The model's strobe offset and trim step came from a typed-in table, with ss taken from tt at 125 °C, and β and the neutral point only at the corner's own temperature, so temp_ramp saw none of the 5 ps by which the balance moves over temperature.
+     - high
+     - The model bench measures the untrimmed balance, the trim step, β on both sides and the neutral point at both temperature ends of its corner, interpolates them in temperature, and refuses a missing measurement.
+     - STATE28
+   * - DR29
+     - Doubling every kick's charge, dropping the pulse generator from the sources or dropping 2π from the loop gain each passed every test. The detector's and strobe's noise were not in the estimate, and the kicks were taken at N = 16 only.
+     - medium
+     - Known-answer tests that fail on each of those changes, the detector and strobe from .noise at their bias points, the skipped injections' term, and kicks at N = 14 and 18.
+     - STATE29
+   * - DR30
+     - The logic bench took 1.67 ps a trim code where 0.71 to 0.77 ps was measured, and had no lock-time bound, so a 5.28 µs lock passed.
+     - medium
+     - The measured step and mid-code balances in the harness, and lock within 5 µs with the trim residual within 1 ps in every offset case.
+     - STATE30
+   * - DR31
+     - The whole deck cost 90 to 124 s of CPU a reference cycle at tt, about 335 core-minutes for the rows at three corners before the settling runs, and CI took 96 of its 120 minutes with the loop at tt alone.
+     - high
+     - Own two-inverter buffers in place of the kit cells, fine steps only around the reference edges in the settling run, the closed gate and static code buffers replaced by their loads in the fits, and the loop bench listed first.
+     - STATE31
+   * - DR32
+     - inj_en was a combinational mix of signals from clk_ref, clk_div and clk_mod, so a change in one domain could glitch it at a reference edge and cut an injection short.
+     - medium
+     - inj_en leaves one flop on the falling edge of clk_ref, and the watchdog's block reaches it through the flop's asynchronous clear.
+     - Built. The logic bench and the Icarus reset test run on it. The flow's timing report is pending (logic_setup_slack and logic_hold_slack, not built).
+   * - DR33
+     - The dummy loads on bph1, 3, 4, 6, 8 and 9 were 2-fin NMOS at 40 nm where the detector's input is a 4-fin PMOS at 40 nm, a systematic spacing error that no bench measured.
+     - medium
+     - The dummies copy the detector's input devices.
+     - Pending: the spacing bench is not built.
+   * - DR34
+     - tt, search residual 0.2 to 0.4 %, trim reset 6 ps from its null. With gap decisions every four cycles the gears ended 144 to 196 cycles after injection starts, and the worst of 360 starts with the trim 6 ps off took 654 cycles (6.6 µs).
+     - high
+     - Gears counted in gap decisions, the trim's settling from its worst reset offset inside lock_time, shorter search windows, and the settling run sized from the model's distribution of cycles to lock.
+     - STATE34
+   * - DR35
+     - Above the trim's bandwidth the gap decision also reads the locked phase, about 16 ps an LSB slow and 6 ps fast instead of 5, so a k set for 1 MHz crossed at 3.3 MHz at M = 16 and about 13 MHz at M = 4.
+     - high
+     - From the 1/64 LSB gear on, the FTL steps only on a gap decision that differs from the ordinary decision before it, since that pair carries the sign of the drift alone, and k is set for each M.
+     - STATE35
+   * - DR36
+     - At M = 4 a static drift of 1 ps a period gives an f_ref/4 tone of about -45 dBc, and the drift terms add to 1.8 to 2.4 ps. At M = 16 a 64-cycle lock window holds four gap decisions, all alike in 2 to 10 % of windows from noise alone.
+     - high
+     - Lock asserts at M = 4 over 16 gap decisions, then M changes to the SKIP value (reset M = 16). Lock drops when 15 of the last 16 gap decisions on which the FTL stepped are alike, since at M = 16 the FTL's own limit cycle tilts every gap decision one way for longer than 16 of them.
+     - STATE36
+   * - DR37
+     - A period holds N/4 clk_mod cycles. A fixed watchdog threshold of 5 trips every other period at N = 18, one of 6 trips at up to 1.7 periods at N = 14, and a clear through a synchroniser adds 2 to 3 counts.
+     - medium
+     - The threshold follows N (5 for N = 14 and 15, 6 for N = 16 to 18), and every reference edge clears the counter asynchronously.
+     - Pending with DR27 (lor_early_block).
+   * - DR38
+     - A trim held at code 0 or 63 makes every ordinary decision alike, so lock never asserts and the FTL parks off target while cal_fail watches only the band and fine codes.
+     - medium
+     - cal_fail with its own STATUS bit (trim_fail) when the trim is held at code 0 or 63 for 64 ordinary decisions.
+     - STATE38

@@ -112,10 +112,22 @@ Trim range off centre
    The first trim netlist had no fixed capacitor on sb. Its mid code left the balance at -11.41 and -10.07 ps at tt and -40 °C and at -13.08 and -13.22 ps at ff and -40 °C (N = 14 and 18), so the bench found codes 39 to 51 there. At tt and 125 °C the mid code left about -18.4 ps, code 63 still decided late at the neutral point, and the bench stopped with the balance beyond the trim range. At ss and 125 °C its search runs reached codes 55 to 57 before the bench stopped on an unresolved decision (next entry but one). A fixed 0.6 fF on sb moves every code by about 20 codes, which centres the range on these balances (inject bench, transistors).
 
 Trim range after the phase-buffer change
-   The 50 nm input pair of the phase buffer passes the ring's crossing to the detectors earlier than the 100 nm pair did, and the strobe has no stage that follows it. The untrimmed balance at tt and 125 °C moved from -13.2 to about +22.5 ps, and the inject bench stopped at code 0 at tt at both temperature ends with the balance beyond the trim range. The fixed 0.6 fF on sb is gone, and tt now takes codes 7 to 13 (inject bench, transistors). Open: ss and ff are not run on this netlist, and the earlier spread puts them below code 0.
+   The 50 nm input pair of the phase buffer passes the ring's crossing to the detectors earlier than the 100 nm pair did, and the strobe has no stage that follows it. The untrimmed balance at tt and 125 °C moved from -13.2 to about +22.5 ps, and the inject bench stopped at code 0 at tt at both temperature ends with the balance beyond the trim range. The fixed 0.6 fF on sb is gone, and tt now takes codes 7 to 13 (inject bench, transistors). ss and -40 °C then left 3.75 codes to spare, below the 8 that the trim_spare_codes row asks for (inject bench, transistors), which the recentred strobe below mends.
 
-Open: trim range at ff and 125 °C
-   On the earlier netlist, with the fixed 0.6 fF on sb, the inject bench at ff and 125 °C found the detector deciding late at the neutral point at every code from 42 to 63 for N = 18, so the balance there lies beyond the trim range. One code moves the strobe by about 0.15 ps there, against 0.23 to 0.33 ps elsewhere. The range needs more capacitance in the upper bits or a larger step at hot corners. At N = 14 the bench's neutral-point search stopped first, because both injections of its close pair shifted the ring the same way.
+Trim range at ff and 125 °C
+   On the earlier netlist, with the fixed 0.6 fF on sb, the inject bench at ff and 125 °C found the detector deciding late at the neutral point at every code from 42 to 63 for N = 18, so the balance there lies beyond the trim range. One code moves the strobe by about 0.15 ps there, against 0.23 to 0.33 ps elsewhere. The range needs more capacitance in the upper bits or a larger step at hot corners. At N = 14 the bench's neutral-point search stopped first, because both injections of its close pair shifted the ring the same way. The neutral point is now taken at the change of sign over all the injections, and the recentred strobe below nulls ff and 125 °C at codes 50.5 and 45.5 (N = 14 and 18) with 12.5 codes to spare.
+
+Recentred strobe
+   With the trim running in every mode and resetting to the middle of the corners' spread, the nulling codes had to sit mid-range. They sat at 4 to 21.5 over the six points (inject bench, transistors). The first starved stage of the strobe went from 12 to 28 fins and the first strobe buffer stage from l = 40n to l = 20n, which take about 1 ps and 3 to 6 ps out of the strobe. The nulling codes now span 17.5 (ss, -40 °C, N = 18) to 50.5 (ff, 125 °C, N = 14), the trim resets to code 34, and at least 12.5 codes are spare at each end (inject bench at all six points, transistors). The spread grew from about 18 to 33 codes, because the l = 20n stage tracks temperature differently from the starved node. The trim step is 0.67 to 1.05 ps of balance a code except at ff and 125 °C, where it is 0.31 to 0.40 ps.
+
+Strobe operating point at 24 fins
+   With the first starved stage at 24 fins the inject bench's settling run at tt and -40 °C found no operating point ("trouble with node ref" after gmin and source stepping). Each change alone converged, and so did 16, 20, 22 and 28 fins. The sources use 28 fins, and the settling run's start was checked at all six points at bands 8 and 24. The old netlist also needed gmin stepping there, so this operating point stays fragile.
+
+Inject bench ring-start check at ss and 125 °C
+   The check asked for five ring edges in 2 ns, and a slow band at ss and 125 °C gives four. It now asks for at least four edges with no gap longer than 1.25 periods, which still refuses a ring that has not started.
+
+Short shift runs at ss and -40 °C
+   A run to 1.85 ns left two ring edges after the injection at N = 14 (3.5 GHz) at ss and -40 °C. The runs that measure a phase shift now last at least 3.9 ring periods past the injection's settling.
 
 Inject bench out of range at ss and 125 °C
    The inject bench tunes the ring by band at fine 64. At ss and 125 °C band 0 runs at 4.131 GHz, so N = 18 (4.5 GHz) failed the 3 % tuning test before any injection. The bench now moves the fine code of an end band on a straight line of period through fine 64 and the end code.
@@ -128,6 +140,30 @@ Detector unresolved in the short injection runs
 
 Logic through d_cosim
 ---------------------
+
+Pair rule stalls the FTL after the search
+   With the FTL stepping only on a gap decision that differs from the ordinary one before it, from its first gear on, a search residual that held the locked phase 0.2 UI late and beyond the trim's reach left both decisions of every pair alike, so the FTL never stepped. The trim ran to code 63 and set cal_fail (logic bench). The 1/4 and 1/16 LSB gears now step on every gap decision, the pair rule starts at the 1/64 LSB gear, and the trim's rail count starts there too.
+
+Slipping ring after the search
+   Three logic bench starts (1 % slow, 6 LSB fast, 6 LSB slow) locked 3.03 to 3.32 µs after their start against the bench's 3 µs, because a ring that slips past the lock range gives gap decisions with little of the frequency error's sign. In the first gear the FTL now also steps once every eight cycles by the count's sign while the clk_div count is more than one off, and the same starts lock in 1.65 to 1.91 µs.
+
+Lock drop at M = 16
+   At M = 16 one tracking step moves the drift by about 0.375 ps, more than the gap decision's noise of about 0.3 ps, so the FTL's limit cycle tilted every gap decision one way for 16 of them and lock dropped in the logic bench. The modulator's pattern also repeated once a skip period, which gave the gap decisions a steady 1.5 ps bias. Lock now drops on 15 of the last 16 gap decisions on which the FTL stepped, the modulator adds a random offset below 1/64 LSB at each launch, and a trim last gear of 1/16 code, which lagged the locked phase, became 1/2 code.
+
+Lock flapping
+   Lock asserted, dropped and asserted again within a few windows. It now also waits for the FTL's last 16 steps to balance and for no drop condition to be present.
+
+Watchdog blocked the fifth edge in test mode
+   In test mode the watchdog blocked injection at the fifth reference edge, because its first reference toggle was lost across the two reset releases. The toggle now runs from rst_n itself, and the block waits for a first reference edge.
+
+Trim override stalls the FTL
+   With TRIM_OVR set the ordinary decisions keep the strobe's offset and the pairs may never differ, so tracking timed out into a new search. Under a trim override the FTL steps on every gap decision.
+
+Package constants in port connections under Icarus
+   Icarus turned package names used inside port connections into implicit wires without a message. They are now assigned in the module body.
+
+Fine-rail case at M = 16
+   The logic bench's fine-rail case at GAIN 4 and M = 16 stepped a whole LSB a decision and slipped. It now runs at M = 4 and GAIN 7 over 60 µs.
 
 Inputs past bit 31 of a d_cosim port
    With the six trim bits the test wrapper's input vector grew to 38 bits, and the logic never left reset in the FTL smoke deck: the clocks, the reset and the test preset sat in bits 32 to 37. The vlnggen shim sets an input bit with a shift of the int 1, so no port may be wider than 32 bits. The loop and lor wrappers now take their first six bits in a port of their own, in_head, which Verilator places first as the narrower port, so the decks' node lists are unchanged; the bit-order and smoke decks pass again.
@@ -170,6 +206,15 @@ Codes at time zero
 
 Behavioural model
 -----------------
+
+Trim step from the local slope
+   The model bench first took the trim step from the local slope of the detector's decision at its flip point and read 0.31 to 0.40 ps a code against the inject bench's 0.71 to 0.77 ps, which would have put the nulling codes below 0. The step is now the secant from the neutral point to the untrimmed flip point, 0.62 to 0.82 ps at tt (model bench at tt, before the recentred strobe).
+
+Neutral point from three shots
+   Three single injections about the neutral point gave a late share of 0.59 above an early share of 0.53 at 125 °C and N = 18, because the two sides are pulled by different shares and a straight line through shots on both sides misses the neutral point by about 3 ps. Four shots now give each side its own line, and the neutral point is where they cross zero.
+
+Open: temperature ramp at ff
+   At ff the falling ramps lost lock for 220 cycles (91 at N = 14, where lock dropped near 89 and 82 °C, and 129 at N = 18, where the trim climbed to code 63 by 7.9 µs). At 125 °C the trim moves the balance only 0.23 to 0.35 ps a code and the locked phase wanders 3 to 5 ps, so the trim runs out of range and out of speed at the hot end (model bench at ff, trim reset 32). A run with the hot trim step set to the cold one (0.84 to 0.86 ps), a diagnosis and not a fix, gave no lost cycles at N = 14 falling, and at N = 18 falling did not lock before the ramp began. This is the first recorded attempt at the row. A larger strobe step at ff and 125 °C, or a faster last trim gear, is the next one.
 
 Ring bias noise
    The first jitter estimate put the ring term at 5.3 to 6.1 ps rms against a 1.2 ps budget, almost all of it from the ring supply. The bias loop ran its mirror at about 5 µA, and its current noise was copied 37.5:1 onto the 300-fin header with a pole near 17 MHz, inside the injection bandwidth. Every loop device is now 32 times its trimmed size at the same current density (300:256 mirror, about 158 µA a branch, 0.22 mW more), and the header gate's filter is 60 pF. The estimate's ring term at tt fell to 1.23 ps (schematic, jitter module run at tt). An RC between the loop and the header gate made it worse, since the resistor's noise reaches a 2 mS gate, and a larger capacitor alone slowed start-up to 0.5 to 1.4 µs.
