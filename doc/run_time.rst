@@ -146,3 +146,8 @@ Each lever was measured as a ratio of CPU on one deck at tt against the run that
      - fits
 
 A 3.3 ps bound between the settling run's windows ran at 0.55 of the 1.25 ps run and passed the same check over six cycles, and a 5 ps bound rang on the phase buffers' outputs and stopped at 3.46 ns with a time step too small. The settling run keeps 2.5 ps, which ran 364 cycles without a stop.
+
+Loop bench at tt with gap decisions
+-----------------------------------
+
+``signoff sim signoff/beaclk.toml loop --corner tt`` of the merged sources (logic with the skip pattern and the running trim, recentred strobe) took 83 minutes of wall time beside two model bench runs. The fit took 463 s of CPU and about 4 minutes, the settling run 3384 s for 240 reference cycles (14.1 s a cycle), and the three ten-cycle transistor runs 1120 to 1143 s each, 98 s of CPU a simulated reference cycle. The bench's CPU was 7245 s. The settling run's 176 cycles before the measured 64 follow the model's median from injection-on to lock at tt (257 cycles), and the bench is over the 70 minutes aimed at.
