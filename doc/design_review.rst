@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began, by reads that had no part in writing it and saw only the requirements and the plan. Each finding below was worked as a concrete failing case, and the plan was fixed before any circuit was drawn. A second read of the plan added cases R1 to R5, and the review of the first closed loop added DR10 to DR20. No limit was eased.
+The plan was reviewed before design work began, by reads that had no part in writing it and saw only the requirements and the plan. Each finding below was worked as a concrete failing case, and the plan was fixed before any circuit was drawn. A second read of the plan added cases R1 to R5, the review of the first closed loop added DR10 to DR20, and the review of the logic and model landing added DR21 to DR38. No limit was eased.
 
 State says what covers the case today. "Pending" names the part it waits for, and that part stands in the pending list.
 
@@ -98,7 +98,7 @@ State says what covers the case today. "Pending" names the part it waits for, an
      - No row read the ten-cycle transistor run. Three decisions reached the fine pins, and a ring started one LSB slow at tt sat inside the +17 ps strobe offset, so it was called early too.
      - high
      - Two ten-cycle runs of the whole transistor deck from the detectors' balanced code, one LSB fast and one slow. Count errors and wrong-sign majorities are loop.transistor_errors.
-     - Open at tt (1 error): two ten-cycle runs of the whole transistor deck start at whole codes half to one and a half LSB fast and slow of the settling run's balanced code, with the first pulse placed where the settling run's pulses met the ring in lock and a wake edge that loads the presets from the run's start. They count ring and prescaler edges in every reference cycle and check the decision majority against the offset, and each run must reach its stop time. With the strobe trim at code 10 both runs hold lock with 16 cycles a period, the slow run reads late, and the fast run, settled 0.6 ps from the settling run's balance, reads late in 7 of 10 cycles, since the trim code comes from the ring-only inject bench and not the whole core (doc/failures.rst).
+     - Covered at tt: two ten-cycle runs of the whole transistor deck start exactly one LSB fast and slow of the settling run's calibrated code, with the settled trim, and count ring and prescaler edges in every reference cycle and the majority of the three gap decisions against the offset (DR25). loop.transistor_errors read 0 at tt. ss and ff run from make targets.
    * - DR13
      - In ngspice batch mode a deck with a .tran line and a control block that calls run simulates twice unless the block ends in quit, so every bench spent twice its CPU and the loop bench never printed power or spur.
      - high
@@ -108,7 +108,7 @@ State says what covers the case today. "Pending" names the part it waits for, an
      - The phase drift averaged all ring edges, which move 0.70 to 0.80 as much as the detector point under an FTL ramp. The spur window held the start kick and the switch from preset to modulator, which alone gave -26 to -31 dBc at ss.
      - medium
      - Drift at the detector point, and the spur over settled cycles at the balanced code only.
-     - Covered at tt: phase drift at the injected stage's crossing nearest each pulse, unwrapped over cycles, and the spur from the mean phase of the two transistor runs at the balanced code plus and minus one LSB. The spur row is held at ss, which CI does not run yet (DR19).
+     - Covered at tt: phase drift at the injected stage's crossing nearest each pulse, unwrapped over cycles, and the spur from one settled transistor run at the settling run's code (DR24). The spur row is held at ss, which CI does not run yet.
    * - DR15
      - The buffers switched at 0.34 to 0.36 V while the starved ring crosses near 0.21 V. Complementary buffered phases were 20 ps apart and buffered ph0 had 39 % duty.
      - high
@@ -118,7 +118,7 @@ State says what covers the case today. "Pending" names the part it waits for, an
      - The open-loop strobe missed the injection's neutral point by +17, +27 and -58 ps at tt, ss and ff, because it shared no stage with the path it had to match.
      - high
      - Strobe launched by the injection pulse, through a replica ring stage on the ring's header supply with a cap-bank copy following the live code, then a phase-buffer replica. Offset calibration with skipped injections as the fallback.
-     - Built, open at ss and ff: after three failed attempts at a replica strobe, the reference-launched strobe has a 6-bit capacitor trim and the logic an offset calibration with one injection in four skipped. On the present netlist the inject bench finds codes 7 to 13 within 0.5 ps of the neutral point at tt at -40, 25 and 125 °C, and the loop bench presets code 10 at tt. ss and ff have not been run on it, and the earlier netlist's spread puts them below code 0, so the range needs recentring. The logic bench's calibration ends within about 1.6 ps of the neutral point from +13 and -20 ps at the mid code, and lock then takes up to 5.28 µs.
+     - Built: after three failed attempts at a replica strobe, the reference-launched strobe has a 6-bit capacitor trim that the logic's trim loop drives from the ordinary decisions in every mode, and the frequency loop reads only the gap decisions (DR21). The recentred strobe nulls at codes 17.5 to 50.5 over the six points, with the trimmed balance within ±0.5 ps of the neutral point (inject bench, transistors, own rows detector_balance and trim_spare_codes outside CI).
    * - DR17
      - At ss and N = 18 the late side holds 0.28 %. A 1 LSB first gear with three cycles of latency overshot by 5 to 8 LSB while injection pulled the phase in, and a per-cycle model slipped in all 200 starts.
      - high
@@ -143,32 +143,32 @@ State says what covers the case today. "Pending" names the part it waits for, an
      - tt, N = 16. The locked phase moved 0.74 ps for a fine LSB fast and 11 ps for an LSB slow, since injection removes 0.91 to 0.95 of an early error and 0.28 to 0.38 of a late one. A detector that reads the locked phase with 2 ps of residual offset parked the FTL about 2.7 LSB fast, about -32 dBc at tt.
      - high
      - One reference edge in M is skipped, and the FTL integrates only the gap decision at the injection after it, where the ring has run free for a whole period. The strobe trim integrates the ordinary decisions. Both loops run in every mode.
-     - STATE21
+     - Built and run at tt: the logic skips one edge in M and the FTL reads only the gap decisions. In the loop bench at tt the settling run, started 0.25 % slow with the trim at its reset code, settled 0.11 LSB from the fitted free-running target, and both ten-cycle transistor runs one LSB either side read the right sign in the majority of their gap decisions. ss and ff run from make targets.
    * - DR22
      - The settling deck tied the trim pins to the rails and the trim reset to code 38 where the corners needed 7 to 14. Gear 0 was left on one balanced block, and in lock the calibration stopped after eight blocks, 3.4 ps short at ss and N = 18.
      - high
      - Fixed delay taken out of the strobe so that the nulling codes sit mid-range, reset at the middle of the corners' spread, gears left on reversals of the decisions' majority, the decision at a skipped edge masked, and the trim running on in lock.
-     - STATE22
+     - Built: the strobe was recentred (nulling codes 17.5 to 50.5 over tt, ss and ff at both temperature ends and N = 14 and 18, reset code 34, at least 12.5 codes spare, inject bench, transistors, own row trim_spare_codes). The trim reaches the strobe through the logic's own buffers in the settling run and runs in every mode. Open: at ff and 125 °C the trim moves the balance only 0.31 to 0.40 ps a code, and temp_ramp at ff loses lock there (DR28).
    * - DR23
      - The settling run started 0.4 % fast, inside the early lock range, so injection alone held N times the reference and a frozen FTL read about 0 ppm. The ten-cycle rows read the detector pins, so a sign inverted inside the logic passed.
      - high
      - Start the worst search residual slow, on the weak side, in the first gear. Own rows for the settled code's distance from the fitted free-running target and for slips after settling. Recorded runs with the FTL frozen and with its sign inverted inside the logic.
-     - STATE23
+     - Covered at tt: the settling run starts 0.25 % slow in the first gear and 0.20 UI off at the first pulse, and own rows loop_code_error and loop_slips read it. The recorded settling runs with the FTL frozen and with its sign inverted inside the logic (make loop-faults, on the sources before the recentred strobe) read 2354 and 7346 ppm, 1.69 and 3.56 LSB of code error and 2 and 8 slips, each missing lock_typical and loop_code_error.
    * - DR24
      - ref_spur was taken from the mean phase of the fast and slow transistor runs, which cancels their static errors: -37.2 dBc printed where the runs alone read -42.5 and -29.1 dBc.
      - high
      - The spur comes from one settled transistor run at the balance, with the modulator and the skip pattern running, and the skip tones are printed beside it.
-     - STATE24
+     - Covered at tt: a third ten-cycle transistor run at the settling run's code gives the spur (-62.3 dBc at tt) and the skip tones, with the modulator and the skip pattern running. The rows are held at ss, which CI does not run yet. At tt the transistor run's skip tone read -37.9 dBc at M = 4.
    * - DR25
      - "Balanced" was the settling run's balance against a behavioural ring, and the trim code came from a ring-only bench with ideal sources on its pins. Whole codes rounded about 55.81 gave 0.81 and 1.19 LSB, and one trim code exceeded the fast run's 0.6 ps signal.
      - high
      - The transistor runs start from the settling run's calibrated trim and fractional code, exactly one LSB either side, with the modulator running, and are judged on the gap decisions that drive the fine code.
-     - STATE25
+     - Covered at tt: the transistor runs start from the settling run's trim and fractional code, exactly one LSB either side, with the skips placed so that gap decisions fall on counted cycles 2, 6 and 10, which the bench checks. loop.transistor_errors read 0 at tt. Open: the trim's output register holds its reset code until the falling edge after the preset loads, so the lead cycle and the first gap decision see the reset code.
    * - DR26
      - tt, -40 °C, N = 18: the late side holds 0.249 %, where the planned search residual is 0.4 % plus the first gear's overshoot. A ring left 0.3 % slow slips until the FTL has pulled it in, and its decisions carry no frequency sign meanwhile.
      - high
      - The model prints the worst residual after the fine search beside the late lock range. The logic's first gear also steps by the count's sign while the clk_div count is more than one off, which pulls in a slipping ring.
-     - STATE26
+     - Measured in the model: the worst slow search residual is 0.163 % at tt and 0.156 % at ss, against a late lock range at N = 18 of 0.348 and 0.324 %, and the first gear's overshoot of 0.18 and 0.24 % makes the rule of the plan fail at tt and ss. The count-aided pull-in is built and the logic bench's slipping starts lock within 1.91 µs. Open: a longer last fine count or a stronger late side.
    * - DR27
      - The watchdog declared an edge overdue about 3.9 reference periods after the last one, so a reference returning 0.5 UI away after one to three missed edges met injection on and the gate open, a runt of about 15 % on every lane.
      - high
@@ -178,22 +178,22 @@ State says what covers the case today. "Pending" names the part it waits for, an
      - The model's strobe offset and trim step came from a typed-in table, with ss taken from tt at 125 °C, and β and the neutral point only at the corner's own temperature, so temp_ramp saw none of the 5 ps by which the balance moves over temperature.
      - high
      - The model bench measures the untrimmed balance, the trim step, β on both sides and the neutral point at both temperature ends of its corner, interpolates them in temperature, and refuses a missing measurement.
-     - STATE28
+     - Built: the model bench measures the shares removed on each side, the neutral point, the untrimmed balance at the reset code and the trim step at -40 and 125 °C and N = 14 and 18, interpolates them in N and temperature, and fails on a missing or garbled measurement (tests). temp_ramp is met at tt and ss and missed at ff (220 cycles), where the trim's hot step is 0.23 to 0.35 ps a code.
    * - DR29
      - Doubling every kick's charge, dropping the pulse generator from the sources or dropping 2π from the loop gain each passed every test. The detector's and strobe's noise were not in the estimate, and the kicks were taken at N = 16 only.
      - medium
      - Known-answer tests that fail on each of those changes, the detector and strobe from .noise at their bias points, the skipped injections' term, and kicks at N = 14 and 18.
-     - STATE29
+     - Covered: known-answer tests fail on doubled kick charge, a dropped source and a dropped 2π. The estimate carries the strobe stages and the detector from .noise at their bias points, the skipped injections' term at each M and ring kicks at N = 14 and 18. Jitter estimate 2.32 ps at tt, 2.23 at ss, 1.91 at ff (model bench).
    * - DR30
      - The logic bench took 1.67 ps a trim code where 0.71 to 0.77 ps was measured, and had no lock-time bound, so a 5.28 µs lock passed.
      - medium
      - The measured step and mid-code balances in the harness, and lock within 5 µs with the trim residual within 1 ps in every offset case.
-     - STATE30
+     - Covered: the harness takes 0.74 ps a trim code and balances of +13, +20, -10 and +10 ps at the reset code, and every offset case must lock within 5 µs with the trim residual within 1 ps. The logic bench passes 106 checks.
    * - DR31
      - The whole deck cost 90 to 124 s of CPU a reference cycle at tt, about 335 core-minutes for the rows at three corners before the settling runs, and CI took 96 of its 120 minutes with the loop at tt alone.
      - high
      - Own two-inverter buffers in place of the kit cells, fine steps only around the reference edges in the settling run, the closed gate and static code buffers replaced by their loads in the fits, and the loop bench listed first.
-     - STATE31
+     - Partly covered: own buffers (0.89 of the CPU), fine steps only around the reference edges in the settling run (0.66) and measured loads in the fits (0.47 to 0.51) are in use; a 2.5 ps step throughout moved the strobe by 0.32 ps and is not used. The whole deck runs at 98 s of CPU a reference cycle at tt, against the 50 s aimed at, and the loop bench at tt took 83 minutes of wall time beside two model runs.
    * - DR32
      - inj_en was a combinational mix of signals from clk_ref, clk_div and clk_mod, so a change in one domain could glitch it at a reference edge and cut an injection short.
      - medium
@@ -208,17 +208,17 @@ State says what covers the case today. "Pending" names the part it waits for, an
      - tt, search residual 0.2 to 0.4 %, trim reset 6 ps from its null. With gap decisions every four cycles the gears ended 144 to 196 cycles after injection starts, and the worst of 360 starts with the trim 6 ps off took 654 cycles (6.6 µs).
      - high
      - Gears counted in gap decisions, the trim's settling from its worst reset offset inside lock_time, shorter search windows, and the settling run sized from the model's distribution of cycles to lock.
-     - STATE34
+     - Covered in the model: lock_time from the trim's reset code is 4.12 µs at tt, 3.77 at ss and 4.47 at ff, and the cycles from injection-on to lock are 223 to 356 at tt, 182 to 332 at ss and 203 to 303 at ff. The settling run holds 176 cycles before its measured 64.
    * - DR35
      - Above the trim's bandwidth the gap decision also reads the locked phase, about 16 ps an LSB slow and 6 ps fast instead of 5, so a k set for 1 MHz crossed at 3.3 MHz at M = 16 and about 13 MHz at M = 4.
      - high
      - From the 1/64 LSB gear on, the FTL steps only on a gap decision that differs from the ordinary decision before it, since that pair carries the sign of the drift alone, and k is set for each M.
-     - STATE35
+     - Covered in the model: ftl_bandwidth at most 0.154 MHz at tt, 0.204 at ss and 0.203 at ff, phase margin at least 87.1°, taken with both loops running at M = 4 and 16 on both sides of the injection.
    * - DR36
      - At M = 4 a static drift of 1 ps a period gives an f_ref/4 tone of about -45 dBc, and the drift terms add to 1.8 to 2.4 ps. At M = 16 a 64-cycle lock window holds four gap decisions, all alike in 2 to 10 % of windows from noise alone.
      - high
      - Lock asserts at M = 4 over 16 gap decisions, then M changes to the SKIP value (reset M = 16). Lock drops when 15 of the last 16 gap decisions on which the FTL stepped are alike, since at M = 16 the FTL's own limit cycle tilts every gap decision one way for longer than 16 of them.
-     - STATE36
+     - Built: lock at M = 4, then M = 16 from the SKIP register's reset value. The logic bench holds lock over 20 µs at M = 16. At tt the settling run's skip tone read -46.3 dBc and the transistor run's -37.9 dBc, both at M = 4, the test mode's period. skip_tones is held at ss, which CI does not run yet.
    * - DR37
      - A period holds N/4 clk_mod cycles. A fixed watchdog threshold of 5 trips every other period at N = 18, one of 6 trips at up to 1.7 periods at N = 14, and a clear through a synchroniser adds 2 to 3 counts.
      - medium
@@ -228,4 +228,4 @@ State says what covers the case today. "Pending" names the part it waits for, an
      - A trim held at code 0 or 63 makes every ordinary decision alike, so lock never asserts and the FTL parks off target while cal_fail watches only the band and fine codes.
      - medium
      - cal_fail with its own STATUS bit (trim_fail) when the trim is held at code 0 or 63 for 64 ordinary decisions.
-     - STATE38
+     - Covered: trim_fail in STATUS with cal_fail, and logic bench cases with the balance beyond each end of the trim range.
