@@ -292,56 +292,59 @@ What this does to the plan:
 Strobe trim
 -----------
 
-The reference-launched strobe passes a 6-bit capacitor bank on its second starved node (sb), and the detector's balance is taken at the trim code that the inject bench finds nearest the injection's neutral point. Both starved stages of the strobe run at twice their former current, which makes room for the bank's own load. A set bit ties its capacitor's bottom plate to vdd through a PMOS. One code moves the strobe by 0.23 to 0.33 ps, and the balance by 1.0 to 1.7 ps near the codes found, since near the flip point the ring's crossing under injection moves several times less than its free-running crossing.
+The reference-launched strobe passes a 6-bit capacitor bank on its second starved node (sb). A set bit ties its capacitor's bottom plate to vdd through a PMOS, so a higher code delays the strobe. The logic's trim loop drives the code from the ordinary detector decisions in every mode, and resets it to code 34, the middle of the nulling codes over the corners. To bring those codes to the middle of the range, the first starved stage of the strobe runs at 28 fins (twelve before) and the first strobe buffer stage at l = 20n (40 nm before), which take about 1 ps and 3 to 6 ps out of the strobe.
 
-From the inject bench on the present netlist (``signoff sim benches/extra.toml inject --corner C``, with ``--at temp=T`` where the row's two ends are not both run, transistors). "Untrimmed" is the balance at the mid code 32, and the step is the balance between the two codes either side of the neutral point. Trimmed flip points are resolved to 0.33 ps, so a step reads to ±0.33 ps, and the untrimmed ones to about 0.8 ps.
+From the inject bench on the present netlist (``signoff sim benches/extra.toml inject --corner C --at temp=T``, transistors). "Untrimmed" is the balance at code 32, the nulling code is interpolated between the two codes either side of the neutral point, and "spare" is the smaller distance of a nulling code from code 0 or 63.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner, temperature
      - untrimmed balance N = 14 / 18 (ps)
-     - trim code N = 14 / 18
-     - step N = 14 / 18 (ps)
-     - trimmed balance N = 14 / 18 (ps)
+     - nulling code N = 14 / 18
+     - spare codes
      - CPU (s)
    * - tt, -40 °C
-     - +20.10 / +17.17
-     - 8 / 7
-     - 1.00 / 1.00
-     - -0.50 / -0.17
-     - 1692
-   * - tt, 25 °C
-     - +17.67 / +16.74
-     - 11 / 8
-     - 1.00 / 1.00
-     - +0.17 / -0.50
-     - 1907
+     - +7.77 / +7.24
+     - 24.17 / 22.83
+     - 22.8
+     - 1943
    * - tt, 125 °C
-     - +14.66 / +14.89
-     - 13 / 10
-     - 1.00 / 1.00
-     - -0.17 / +0.17
-     - 1773
+     - -3.54 / -1.31
+     - 37.17 / 33.75
+     - 25.8
+     - 1588
+   * - ss, -40 °C
+     - +14.01 / +11.32
+     - 17.83 / 17.50
+     - 17.5
+     - 1922
+   * - ss, 125 °C
+     - +5.11 / +5.79
+     - 27.25 / 25.17
+     - 25.2
+     - 1871
    * - ff, -40 °C
-     - +13.77 / +13.27
-     - 14 / 12
-     - 1.00 / 1.00
-     - -0.50 / -0.17
-     - 2122
-
-ss, and ff at 125 °C, have not been run on the present netlist. The same bench on the earlier netlist, with the 100 nm phase-buffer pair and a fixed 0.6 fF on sb, found codes 55 / 50 at tt and 125 °C, 39 / 36 at ss and 125 °C and 32 / 29 at ff and -40 °C, and ran out of range at ff and 125 °C (N = 18). The 50 nm pair of the present phase buffer passes the ring's crossing to the detectors several picoseconds earlier, which moved the untrimmed balance at tt and 125 °C from -13.2 to about +22.5 ps (the search's first bracket with the fixed capacitor), beyond what code 0 can take out: the bench stopped at code 0 at tt at both ends. Without the fixed capacitor the balance moved by about -8 ps, and the tt codes now sit at 7 to 13.
+     - -1.31 / +0.50
+     - 33.75 / 31.50
+     - 29.3
+     - 1411
+   * - ff, 125 °C
+     - -5.75 / -5.42
+     - 50.50 / 45.50
+     - 12.5
+     - 1989
 
 What this does to the plan:
 
-- The detector's balance is within 0.5 ps of the neutral point at the trim code found at tt, against the ±2 ps of the row. The step is 1.0 to 1.7 ps, so the code nearest the neutral point leaves at most about 0.85 ps.
-- The codes found lie between 7 and 14, in the lower quarter of the range. The earlier netlist put ff at -40 °C about 22 codes below tt at 125 °C, but the present one puts it one code above, so the phase buffer's change moved the corners by different amounts. ss, and ff at 125 °C, must be run before the range is known to hold everywhere.
-- The offset calibration lengthens lock from reset with an offset at the mid code (see the design-failure note), so a reset code nearer the corners' own shortens it.
+- The nulling codes span 17.5 to 50.5, so at least 12.5 codes are spare at each end against the 8 of the plan, and the trimmed balance lies within ±0.5 ps of the neutral point at every point (own rows trim_spare_codes and detector_balance, outside CI).
+- The trim moves the balance 0.67 to 1.05 ps a code everywhere except at ff and 125 °C, where it moves only 0.31 to 0.40 ps. There the 12.5 spare codes are about 4.5 ps, less than the 3 to 5 ps by which the locked phase wanders in the model's temperature ramp, and the trim ran to code 63 at N = 18 (model bench at ff). A larger step at the hot fast corner is the next change.
+- The spread grew from about 18 to 33 codes, because the l = 20n buffer stage tracks temperature differently from the starved node. A further shift of about 2.5 codes would centre it exactly.
 
 Closed loop at tt
 -----------------
 
-From the loop bench at tt with the strobe trim at code 10 (``signoff sim signoff/beaclk.toml loop --corner tt`` on the sources of the last CI run).
+From the loop bench at tt with gap decisions and the running trim (``signoff sim signoff/beaclk.toml loop --corner tt`` on the merged sources with the trim's reset code at 32, beside two model runs). The settling run starts 0.25 % slow, on the weak late side, in the first gear, with the trim at its reset code.
 
 .. list-table::
    :header-rows: 1
@@ -351,30 +354,61 @@ From the loop bench at tt with the strobe trim at code 10 (``signoff sim signoff
      - Source
    * - Band and fine code at 4 GHz
      - band 7, fine 55.5 of the fitted free-running curve, LSB 0.127 %
-     - whole-core free-running runs, transistors
+     - whole-core free-running runs on the core with measured loads, transistors
    * - Injection strength, fitted
-     - early 1.9e11 /s, late 0.11 of it, lock reference -0.164 UI
+     - early 2.0e11 /s, late 0.10 of it, lock reference -0.163 UI
      - four single injections of the whole core, transistors
    * - Settling run start
-     - 0.40 % fast (fine 52.4) and -0.200 UI from the lock reference at the first pulse
+     - fine 57.43 (0.25 % slow) and -0.200 UI from the lock reference at the first pulse
      - settling run
-   * - Balanced code
-     - 55.81, which is 0.04 % slow of the free-running target (56.74 and 0.16 % without the trim)
-     - settling run, mean over the last 64 cycles
+   * - Settled code and trim, last 64 cycles
+     - fine 55.61, 0.11 LSB from the free-running target; trim 25.4
+     - settling run
    * - Decisions and drift over the last 64 cycles
-     - 55 % early, 0.09 ps, no slip, 5.5 ppm
+     - gap decisions 5 of 16 early, ordinary 25 of 32 early, 1.95 ps of drift, no slip, 16.3 ppm
      - settling run
-   * - Transistor runs from the balance
-     - 0.81 LSB fast: pulses settled 0.442 UI after the ring's crossing, 3 of 10 early; 1.19 LSB slow: 0.387 UI, 2 of 10 early; 16 ring cycles in every period of both
+   * - Transistor runs one LSB either side
+     - fast: 2 of 3 gap decisions early; slow: none of 3 early; 16 ring cycles in every period of both
      - whole transistor deck, ten counted cycles each
-   * - Reference spur at the balanced code
-     - -37.2 dBc (-42.5 dBc fast, -29.1 dBc slow)
-     - whole transistor deck, mean phase of the two runs
+   * - Reference spur and skip tone at the settled code
+     - -62.3 dBc and -37.9 dBc (M = 4)
+     - whole transistor deck, one run at the settling run's code, eight settled cycles
    * - Supply power at 4 GHz
      - 1.31 mW
-     - whole transistor deck, last five cycles
+     - whole transistor deck, same run
 
 What this does to the plan:
 
-- With the trim, the balance sits within 0.04 % of the free-running target, and both runs a whole LSB either side hold lock, so the lock-range rule of the plan has room on both sides at tt.
-- The early side settles a fast ring within a few picoseconds of the neutral point, so the sign of its decisions needs the whole core's detector balance within about a picosecond. The trim code from the ring-only inject bench leaves the fast run reading late, so the trim must be found on the whole core, or by the offset calibration in the run itself.
+- The gap decisions carry the sign of the frequency error on transistors at tt: a ring one LSB fast reads early and one LSB slow reads late in the majority of its gap decisions, and the settling run balances 0.11 LSB from the free-running target whatever the strobe's position.
+- The ordinary decisions still leaned 25 of 32 early at the end of the settling run, so the trim was still moving and the drift (1.95 ps) sits just inside its 2 ps row. The trim's first gear drives it from the reset code to about 59 while the ring is still pulling in, and it needs about 150 cycles to come back. Holding the trim until the pull-in ends would shorten the settling run and the lock time.
+- At M = 4, the test mode's skip period, the skip tone reads -37.9 dBc at tt, as the budget predicts for M = 4. The skip_tones row is held at ss in lock, where the logic runs at M = 16.
+
+Search residual and the late side
+---------------------------------
+
+From the model bench at each corner (``signoff sim signoff/beaclk.toml model --corner C``, model with the injection and the strobe measured by the bench at the corner, trim reset 32). The residual is the ring's frequency error where injection starts, after the fine search, worst over N = 14, 16 and 18 and four start phases. The late lock range and the first gear's overshoot are at N = 18.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - worst residual / worst slow residual
+     - late lock range (first gear's overshoot)
+     - cycles from injection-on to lock, min / median / max
+   * - tt
+     - +0.350 / -0.163 %
+     - 0.348 % (0.180 %)
+     - 223 / 260 / 356
+   * - ss
+     - +0.185 / -0.156 %
+     - 0.324 % (0.242 %)
+     - 182 / 258 / 332
+   * - ff
+     - -0.088 / -0.088 %
+     - 0.396 % (0.127 %)
+     - 203 / 261 / 303
+
+What this does to the plan:
+
+- The plan's rule for the weak side (slow residual plus the first gear's overshoot plus 0.1 %) is missed at tt and ss, by about 0.1 % at tt and by 0.02 % at ss even with N = 18's own slow residual of zero. The logic's first gear therefore also steps by the count's sign while the count is more than one off, and every lock run of the model locked, but a longer last fine count (256 cycles halves the count's error) or a stronger late side would restore the rule's margin.
+- The settling run of the loop bench holds 176 cycles before its measured 64, against a median of 257 to 261 cycles from injection-on to lock in the model.
