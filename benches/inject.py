@@ -451,7 +451,7 @@ class Runner:
         return self.pool.submit(spice.run, folder / name, name, text)
 
     def result(self, future):
-        """The run's data. Its time by ngspice's own timer, which the model bench sums, counts once."""
+        """The run's data. Its CPU, which the model bench sums, counts once."""
         log, data, cpu = future.result()
         with self.lock:
             if id(future) not in self.counted:

@@ -200,22 +200,12 @@ def crossing_slope(results, flip, reach=SLOPE_REACH):
 
 
 class Runner(inject.Runner):
-    """The inject bench's pool of runs, with the CPU of every run it reads counted once."""
+    """The inject bench's runs on the model bench's own pool."""
 
     def __init__(self, setting, pool):
         super().__init__(setting)
         self.pool.shutdown()
         self.pool = pool
-        self.cpu = 0.0
-        self.counted = set()
-
-    def result(self, future):
-        _, data, cpu = future.result()
-        with self.lock:
-            if id(future) not in self.counted:
-                self.counted.add(id(future))
-                self.cpu += cpu
-        return data
 
 
 def injections(setting, bands, reset):
