@@ -179,25 +179,25 @@ Measured figures
      - 1.31 mW at tt
      - loop bench at tt, ``signoff sim`` run of these sources, transistors
    * - Lock from reset, band search included
-     - 4.12 µs at tt, 3.77 µs at ss, 4.47 µs at ff (worst of N = 14, 16, 18, four start phases each, the trim from its reset code 32); 182 to 356 reference cycles from the first injection to lock
-     - model bench, ``signoff sim`` runs of these sources, model with the estimated ring and reference noise and the injection and strobe balance that the bench measures at the corner
+     - 4.22 µs at tt, 3.77 µs at ss, 4.31 µs at ff (worst of N = 14, 16, 18, four start phases each, the trim from its reset code 34); 182 to 356 reference cycles from the first injection to lock in the ``signoff sim`` runs with the reset code at 32
+     - model bench, CI run, model with the estimated ring and reference noise and the injection and strobe balance that the bench measures at the corner
    * - Tracking-loop unity gain and phase margin
-     - 0.154 MHz and 87.8° at tt, 0.204 MHz and 87.1° at ss, 0.203 MHz and 87.2° at ff (worst of N, of M = 4 and 16 and of the injection's two sides, with the trim running)
-     - model bench, ``signoff sim`` runs of these sources, model with the estimated ring and reference noise
+     - 0.154 MHz and 87.7° at tt, 0.207 MHz and 87.2° at ss, 0.204 MHz and 87.1° at ff (worst of N, of M = 4 and 16 and of the injection's two sides, with the trim running)
+     - model bench, CI run, model with the estimated ring and reference noise
    * - Phase spread at the detector in tracking
      - 2.2 to 2.6 ps at the gap decisions and 1.8 to 2.1 ps at the ordinary ones at tt and ss over N and M
      - model bench, ``signoff sim`` runs of these sources, model with the estimated ring and reference noise
    * - Reference cycles with lock low or a slip, temperature ramped between -40 and 125 °C in 100 µs
-     - none at tt and ss, 220 at ff in the falling ramps (91 at N = 14, 129 at N = 18), where the trim steps 0.23 to 0.35 ps a code at 125 °C, ran over 48 to 63 at N = 18 and reached code 63, while the locked phase wandered by 3 to 5 ps (N = 14 and 18, both directions)
-     - model bench at each corner, ``signoff sim`` runs of these sources, model with the estimated ring and reference noise and the injection and strobe balance measured at both temperature ends
+     - none at tt and ss, 219 at ff in the falling ramps (124 at N = 14, 95 at N = 18), where the trim steps 0.23 to 0.35 ps a code at 125 °C while the locked phase wanders by 3 to 5 ps; with the reset code at 32 the ``signoff sim`` run at ff lost 220 cycles and its trim reached code 63 at N = 18 (N = 14 and 18, both directions)
+     - model bench at each corner, CI run, model with the estimated ring and reference noise and the injection and strobe balance measured at both temperature ends
    * - Random jitter, 10 kHz to 125 MHz
-     - 2.32 ps at tt, 2.23 ps at ss, 1.91 ps at ff (estimate, worst N; the ring term is 1.0 to 1.3 ps, the model's wander 0.9 to 1.8 ps, the skipped injections 0.8 to 1.0 ps and the detector and strobe 0.12 to 0.41 ps)
-     - model bench, ``signoff sim`` runs of these sources, model with transistor sensitivities and device noise
+     - 1.99 ps at tt, 2.44 ps at ss, 1.95 ps at ff (estimate, worst N). In the ``signoff sim`` runs with the reset code at 32 the ring term was 1.0 to 1.3 ps, the model's wander 0.9 to 1.8 ps, the skipped injections 0.8 to 1.0 ps and the detector and strobe 0.12 to 0.41 ps
+     - model bench, CI run, model with transistor sensitivities and device noise
    * - Detector balance against the injection's neutral point
-     - -0.5 to +0.17 ps at tt (-40, 25 and 125 °C) and ff (-40 °C) at the trim code found, codes 7 to 14; +14.7 to +20.1 ps at the mid code
-     - inject bench, transistors
+     - within ±0.5 ps at the nulling code at tt, ss and ff, -40 and 125 °C, N = 14 and 18; nulling codes 17.5 to 50.5, at least 12.5 codes spare; -5.75 to +14.01 ps at code 32
+     - inject bench, ``signoff sim`` runs of these sources, transistors
    * - Loss-of-reference flag after the last reference edge
-     - 5.52 periods at tt, started in lock, shortest output pulse 48.7 %; ss and ff not run
+     - 5.52 periods at tt, started in lock, shortest output pulse 48.7 %, on the logic before the skip pattern; not rerun, and ss and ff not run
      - lor bench at tt, transistors
    * - Ring start-up after a 2 ns supply ramp, within 1 % of final frequency
      - 66 ns at tt, 74 ns at ss, 46 ns at ff
