@@ -166,18 +166,21 @@ Measured figures
    * - Duty of the buffered phases
      - 49.73 to 50.39 %
      - osc bench, CI run, transistors
-   * - Mean frequency error over the last 64 of 137 reference cycles, from 0.4 % fast and 0.2 UI late
-     - 5.5 ppm at tt
-     - loop bench at tt, ``signoff sim`` run of these sources, settling run
+   * - Mean frequency error over the last 64 of 240 reference cycles, from 0.25 % slow, 0.2 UI off and the trim at its reset code
+     - 16.3 ppm at tt, settled fine code 0.11 LSB from the fitted free-running target, no slip
+     - loop bench at tt, CI run, settling run
    * - Change of the detector-point phase between the halves of those 64 cycles
-     - 0.09 ps at tt
-     - loop bench at tt, ``signoff sim`` run of these sources, settling run
-   * - Ring-cycle count errors and wrong-sign corrections, two ten-cycle runs from the balanced code
-     - 1 at tt (both runs hold lock; the run 0.81 LSB fast reads late in 7 of 10 cycles)
-     - loop bench at tt, ``signoff sim`` run of these sources, transistors
+     - 1.95 ps at tt
+     - loop bench at tt, CI run, settling run
+   * - Ring-cycle count errors and wrong-sign gap decisions, two ten-cycle runs one LSB either side of the settled code
+     - 0 at tt (fast run 2 of 3 gap decisions early, slow run none of 3)
+     - loop bench at tt, ``signoff sim`` run of these sources with the trim reset at 32, transistors
+   * - Reference spur and skip tone at the settled code, M = 4
+     - -62.3 dBc and -37.9 dBc at tt
+     - loop bench at tt, ``signoff sim`` run of these sources with the trim reset at 32, transistors
    * - Supply power of every transistor block in lock at 4 GHz
      - 1.31 mW at tt
-     - loop bench at tt, ``signoff sim`` run of these sources, transistors
+     - loop bench at tt, ``signoff sim`` run of these sources with the trim reset at 32, transistors
    * - Lock from reset, band search included
      - 4.22 µs at tt, 3.77 µs at ss, 4.31 µs at ff (worst of N = 14, 16, 18, four start phases each, the trim from its reset code 34); 182 to 356 reference cycles from the first injection to lock in the ``signoff sim`` runs with the reset code at 32
      - model bench, CI run, model with the estimated ring and reference noise and the injection and strobe balance that the bench measures at the corner
@@ -206,4 +209,4 @@ Measured figures
      - 47 µA a buffer at tt (24 µA with the earlier 100 nm input pair)
      - buffer chain runs of the osc bench's deck, transistors
 
-The loop bench runs in CI at tt alone, so the loop's figures at ss and ff, the reference spur at ss among them, are not measured yet. They stand in the pending list with their reasons. doc/lock_tt.png is the settling run at tt (phase at the detector point and fine code against time).
+The loop bench runs in CI at tt alone, so the loop's figures at ss and ff, the reference spur at ss among them, are not measured yet. They stand in the pending list with their reasons. doc/lock_tt.png is the settling run at tt (phase at the detector point, fine code and trim code against time).
