@@ -17,8 +17,8 @@ CPU of each bench in the clean-clone run of ``.ci/run`` on the committed sources
      - CPU in all
    * - loop
      - tt
-     - CI_LOOP_RUN
-     - CI_LOOP_ALL
+     - about 7668 s (fit 592 s and settling run 3678 s in the CI run; the three transistor runs took 3398 s in the ``signoff sim`` run of these sources with the trim reset at 32)
+     - about 128 core-minutes
    * - model
      - tt, ss, ff
      - 2776 s at tt, 2747 s at ss, 2858 s at ff (fit 1292 to 1374 s, jitter terms 609 to 694 s, loop 790 to 820 s)
@@ -36,7 +36,7 @@ CPU of each bench in the clean-clone run of ``.ci/run`` on the committed sources
      - about 27 s
      - 0.5 core-minutes
 
-CI_TOTALS
+That is about 323 core-minutes in all. The loop bench's chain started 18 minutes into the run, after the build and the unit tests, and its settling run ended 89 minutes into it, so the whole run takes about 110 minutes on this machine while other work shares it. The settling run alone on the machine took 58 minutes in the ``signoff sim`` run, so a run with the machine to itself should end in about 95 minutes.
 
 Aims
 ----
@@ -48,16 +48,16 @@ Aims
      - Measured
      - Distance
    * - 30 minutes of wall time for the whole CI run
-     - CI_WALL
-     - CI_WALL_GAP
+     - about 110 minutes with other work beside it, about 95 minutes expected alone
+     - 65 to 80 minutes over, three to four times the aim
    * - 240 core-minutes of benches
-     - CI_CORE
-     - CI_CORE_GAP
+     - about 323 core-minutes
+     - about 83 core-minutes over, 1.34 times the aim
    * - 50 s of CPU a reference cycle of the whole transistor deck at tt
-     - CI_CYCLE
-     - CI_CYCLE_GAP
+     - 98 s (``signoff sim`` run with the trim reset at 32)
+     - 48 s over, 2.0 times the aim
 
-The critical path is the loop bench's serial chain at tt, and its settling run (240 reference cycles of the behavioural ring with transistor pulse generator, buffers and detectors) is one ngspice run of CI_SETTLE_MIN minutes. The model bench's three corners run beside it. The rows that need whole-deck cycles at every corner (loop at ss and ff, lor, agree and spacing) cannot fit in 240 core-minutes at this deck's cost, so those rows stay pending until the deck gets faster.
+The critical path is the loop bench's serial chain at tt, and its settling run (240 reference cycles of the behavioural ring with transistor pulse generator, buffers and detectors) is one ngspice run of about 61 minutes. The model bench's three corners run beside it. The rows that need whole-deck cycles at every corner (loop at ss and ff, lor, agree and spacing) cannot fit in 240 core-minutes at this deck's cost, so those rows stay pending until the deck gets faster.
 
 Cheaper decks
 -------------
