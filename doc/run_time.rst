@@ -36,7 +36,7 @@ CPU of each bench in the clean-clone run of ``.ci/run`` on the committed sources
      - about 27 s
      - 0.5 core-minutes
 
-That is about 323 core-minutes in all. The loop bench's chain started 18 minutes into the run, after the build and the unit tests, and its settling run ended 89 minutes into it, so the whole run takes about 110 minutes on this machine while other work shares it. The settling run alone on the machine took 58 minutes in the ``signoff sim`` run, so a run with the machine to itself should end in about 95 minutes.
+That is about 323 core-minutes in all. The loop bench's chain started 18 minutes into the run, after the build and the unit tests, and its settling run ended 89 minutes into it, so the whole run takes about 110 minutes on this machine while other work shares it. The settling run took 58 minutes in the ``signoff sim`` run beside two model runs, so a run with the machine to itself should end in about 95 to 100 minutes, inside the 120 that CI allows and over the 90 aimed at.
 
 Aims
 ----
