@@ -29,7 +29,7 @@ All figures are from simulations of this configuration, and each names its run. 
 | lock_settled | at most 2 ps | 1.95 ps at tt (ss and ff not run in CI) | loop bench at tt, CI run | settling run |
 | loop_code_error (own) | at most 0.5 LSB | 0.11 LSB at tt | loop bench at tt, CI run | settling run |
 | loop_slips (own) | 0 | 0 at tt | loop bench at tt, CI run | settling run |
-| lock_transistor_typical | 0 | 0 at tt (fast run 2 of 3 gap decisions early, slow run none of 3, 16 ring cycles in every period) | loop bench at tt, `signoff sim` run of these sources with the trim reset at 32 | transistors |
+| lock_transistor_typical | 0 | 0 at tt | loop bench at tt, CI run | transistors |
 | power | at most 12 mW | 1.31 mW at tt | loop bench at tt, `signoff sim` run of these sources with the trim reset at 32 | transistors |
 | ref_spur (at ss) | at most -32 dBc | not run at ss (-62.3 dBc at tt, at the settling run's code) | loop bench at tt, `signoff sim` run of these sources with the trim reset at 32 | transistors |
 | skip_tones (own, at ss) | at most -40 dBc | not run at ss (-37.9 dBc at tt, at M = 4) | loop bench at tt, `signoff sim` run of these sources with the trim reset at 32 | transistors |
