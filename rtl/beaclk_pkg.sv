@@ -47,8 +47,7 @@ package beaclk_pkg;
   localparam int QUIET_CYCLES        = 64;     // cycles without a slip
   localparam int GAP_LOCK_BALANCE    = 8;      // |early - late|
   localparam int GAP_UNLOCK_ALIKE    = 15;
-  localparam int ORDINARY_LOCK_BALANCE   = 8;
-  localparam int ORDINARY_UNLOCK_BALANCE = 24;
+  localparam int ORDINARY_LOCK_BALANCE = 8;
   localparam int LOCK_COUNT_ERR   = 1;
   localparam int UNLOCK_COUNT_ERR = 2;
 

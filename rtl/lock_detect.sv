@@ -152,8 +152,10 @@ module lock_detect
 
   // LOCK WITH HYSTERESIS
   // Lock is tested at the end of each count block. It drops at once on 15 of
-  // the last 16 steps alike, on ordinary decisions outside their wider limit,
-  // or on a slip, and at a block end on a count more than two off.
+  // the last 16 steps alike or on a slip, and at a block end on a count more
+  // than two off. The ordinary decisions gate the assertion only. In lock they
+  // read the trim's lag behind the locked phase, which a temperature ramp
+  // stretches over 30 decisions while the ring holds lock.
   // Lock also waits for the FTL's last 16 steps to balance, so that it never
   // asserts while the FTL is still slewing towards the limit at which it drops.
   assign pass = full && settled && quiet == 7'(QUIET_CYCLES) && !miss
@@ -161,8 +163,7 @@ module lock_detect
                 && step_seen == 5'(GAP_WINDOW) && step_balance <= 6'(GAP_LOCK_BALANCE)
                 && ordinary_seen == 6'(ORDINARY_WINDOW) && ordinary_balance <= 7'(ORDINARY_LOCK_BALANCE)
                 && count_error <= TICK_BITS'(LOCK_COUNT_ERR);
-  assign miss = gap_alike || slip
-                || (ordinary_seen == 6'(ORDINARY_WINDOW) && ordinary_balance > 7'(ORDINARY_UNLOCK_BALANCE));
+  assign miss = gap_alike || slip;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
