@@ -214,9 +214,9 @@ Neutral point from three shots
    Three single injections about the neutral point gave a late share of 0.59 above an early share of 0.53 at 125 °C and N = 18, because the two sides are pulled by different shares and a straight line through shots on both sides misses the neutral point by about 3 ps. Four shots now give each side its own line, and the neutral point is where they cross zero.
 
 Temperature ramp at ff
-   At ff the falling ramps lost lock for 220 cycles (91 at N = 14, where lock dropped near 89 and 82 °C, and 129 at N = 18, where the trim climbed to code 63 by 7.9 µs). At 125 °C the trim moves the balance only 0.23 to 0.35 ps a code and the locked phase wanders 3 to 5 ps (model bench at ff, trim reset 32). A run with the hot trim step set to the cold one (0.84 to 0.86 ps), a diagnosis and not a fix, gave no lost cycles at N = 14 falling, and at N = 18 falling did not lock before the ramp began. That was the first recorded attempt. The second was the recentred strobe with the trim reset at 34, which still lost 219 cycles (124 at N = 14, 95 at N = 18, model bench at ff in the CI run).
+   At ff the falling ramps lost lock for 220 cycles (91 at N = 14, where lock dropped near 89 and 82 °C, and 129 at N = 18, where the trim climbed to code 63 by 7.9 µs). At 125 °C the trim moves the balance only 0.23 to 0.35 ps a code and the locked phase wanders 3 to 5 ps (model bench at ff, trim reset 32). A run with the hot trim step set to the cold one (0.84 to 0.86 ps), a diagnosis and not a fix, gave no lost cycles at N = 14 falling, and at N = 18 falling did not lock before the ramp began. That was the first recorded attempt. With the recentred strobe and the trim reset at 34 the ramps still lost 219 cycles (124 at N = 14, 95 at N = 18, model bench at ff in the CI run).
 
-   The third attempt read the decks again. In every drop the ring kept its lock point (no slip), the count stayed on target and the stepping gap decisions were mixed. Lock fell because the last 32 ordinary decisions leaned 28 to 4 or more, which the lock test took as a loss of lock. In lock the ordinary decisions only say how far the trim lags the locked phase, and under the ramp the wander moves that phase faster than the trim's last gear follows at 0.23 ps a code, so a lean of 30 decisions comes and goes while the ring holds lock. Lock now drops only on the stepping gap decisions, a slip or the count, and the ordinary decisions gate the assertion alone. A trim that cannot follow at all still ends at a rail and sets cal_fail. The four ff ramps, rerun from the same decks and noise with the changed logic, lost no cycle and had no slip (model bench decks at ff). The trim still reached code 63 at N = 18 falling near 125 °C without setting cal_fail, so the hot end of the trim range stays thin at ff.
+   The second attempt read the decks again. In every drop the ring kept its lock point (no slip), the count stayed on target and the stepping gap decisions were mixed. Lock fell because the last 32 ordinary decisions leaned 28 to 4 or more, which the lock test took as a loss of lock. In lock the ordinary decisions only say how far the trim lags the locked phase, and under the ramp the wander moves that phase faster than the trim's last gear follows at 0.23 ps a code, so a lean of 30 decisions comes and goes while the ring holds lock. Lock now drops only on the stepping gap decisions, a slip or the count, and the ordinary decisions gate the assertion alone. A trim that cannot follow at all still ends at a rail and sets cal_fail. The four ff ramps, rerun from the same decks and noise with the changed logic, lost no cycle and had no slip (model bench decks at ff). The trim still reached code 63 at N = 18 falling near 125 °C without setting cal_fail, so the hot end of the trim range stays thin at ff.
 
 Ring bias noise
    The first jitter estimate put the ring term at 5.3 to 6.1 ps rms against a 1.2 ps budget, almost all of it from the ring supply. The bias loop ran its mirror at about 5 µA, and its current noise was copied 37.5:1 onto the 300-fin header with a pole near 17 MHz, inside the injection bandwidth. Every loop device is now 32 times its trimmed size at the same current density (300:256 mirror, about 158 µA a branch, 0.22 mW more), and the header gate's filter is 60 pF. The estimate's ring term at tt fell to 1.23 ps (schematic, jitter module run at tt). An RC between the loop and the header gate made it worse, since the resistor's noise reaches a 2 mS gate, and a larger capacitor alone slowed start-up to 0.5 to 1.4 µs.
