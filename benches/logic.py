@@ -7,6 +7,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 HARNESS = ROOT / "benches" / "logic" / "harness.cpp"
+PROBES = ROOT / "benches" / "logic" / "probes.vlt"
 RESET_BENCH = ROOT / "tests" / "cases" / "logic_reset_tb.sv"
 PACKAGE = ROOT / "rtl" / "beaclk_pkg.sv"
 TIMEOUT = 1200
@@ -87,7 +88,7 @@ def parse_reset(text):
 def harness(folder):
     objects = folder / "verilator"
     run(["verilator", "--cc", "--exe", "--build", "-j", "2", "--top-module", "beaclk_ctrl", "-Mdir", objects,
-         "-o", "logic_bench", *sources(), HARNESS], folder)
+         "-o", "logic_bench", PROBES, *sources(), HARNESS], folder)
     return run([objects / "logic_bench"], folder)
 
 

@@ -80,6 +80,7 @@ module beaclk_ctrl
   logic                 count_ok;
   logic                 count_far;
   logic                 count_fast;
+  logic                 ftl_pulled_in;
   logic                 settled;
   logic                 ftl_tracking;
   logic                 loops_run;
@@ -92,6 +93,8 @@ module beaclk_ctrl
   logic                 last_polarity;
   logic                 polarity_seen;
   logic                 slip;
+  logic                 trim_decide;
+  logic [5:0]           trim_run;
   logic                 trim_fine;
   logic                 trim_rail;
   logic                 trim_preset;
@@ -274,6 +277,7 @@ module beaclk_ctrl
     .gain        (test_preset ? test_gain : gain_reg),
     .heavy       (band[4]),
     .long_period (long_period),
+    .pulled_in   (ftl_pulled_in),
     .settled     (settled),
     .tracking    (ftl_tracking),
     .acc         (acc),
@@ -313,6 +317,13 @@ module beaclk_ctrl
   assign trim_preset = state == ST_IDLE;
   assign trim_start  = test_preset ? test_trim : TRIM_RESET;
 
+  // The trim holds its code until the FTL leaves its 1/4 LSB gear, which needs
+  // four reversals of the gap decisions with the count within one, so the ring
+  // is then held by injection near its frequency. A ring still pulling in reads
+  // the same way on every ordinary decision, which the trim would take for a
+  // strobe offset.
+  assign trim_decide = ordinary_valid && loops_run && ftl_pulled_in && !(trim_ovr_en && !test_preset);
+
   strobe_trim u_trim (
     .clk          (clk_ref),
     .rst_n        (rst_ref_n),
@@ -320,12 +331,12 @@ module beaclk_ctrl
     .preset_code  (trim_start),
     .restart      (load),
     .restart_gear (test_preset ? test_gear : 2'd0),
-    .decide       (ordinary_valid && loops_run && !(trim_ovr_en && !test_preset)),
+    .decide       (trim_decide),
     .early        (early),
     .watch        (settled),
     .ovr_en       (trim_ovr_en && !test_preset),
     .ovr          (trim_ovr),
-    .trim         (trim),
+    .trim         (trim_run),
     .fine_gear    (trim_fine),
     .rail         (trim_rail)
   );
@@ -404,6 +415,7 @@ module beaclk_ctrl
   // CODE OUTPUTS
   assign band   = test_hold ? test_band : (band_ovr_en && !test_preset) ? band_ovr : band_run;
   assign fine   = test_hold ? test_fine : fine_run;
+  assign trim   = test_hold ? test_trim : trim_run;
 
   // PULSE-WIDTH TRIM
   always_ff @(posedge clk_ref or negedge rst_ref_n)

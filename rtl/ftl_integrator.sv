@@ -18,6 +18,7 @@ module ftl_integrator
   input  logic [3:0]          gain,
   input  logic                heavy,          // band in the upper half of the codes
   input  logic                long_period,    // M = 16, else 4
+  output logic                pulled_in,      // past the 1/4 LSB gear
   output logic                settled,        // in the 1/64 LSB gear or later
   output logic                tracking,       // in the last gear
   output logic [ACC_BITS-1:0] acc,
@@ -48,8 +49,9 @@ module ftl_integrator
   // Lock may assert in the last gear only. The 1/64 LSB gear steps a sixteenth
   // as often per cycle at M = 16 as the last gear, too slowly to take out what
   // it leaves before the gap decisions lean far enough to drop lock.
-  assign settled  = gear == GEAR_SIXTYFOURTH || gear == GEAR_TRACK;
-  assign tracking = gear == GEAR_TRACK;
+  assign pulled_in = gear != GEAR_QUARTER;
+  assign settled   = gear == GEAR_SIXTYFOURTH || gear == GEAR_TRACK;
+  assign tracking  = gear == GEAR_TRACK;
 
   // STEP SIZE
   // GAIN sets the mean step per reference cycle, 2^-k LSB. A gap decision comes

@@ -9,6 +9,7 @@
 #include <vector>
 
 #include "Vbeaclk_ctrl.h"
+#include "Vbeaclk_ctrl___024root.h"
 #include "verilated.h"
 
 namespace {
@@ -116,6 +117,7 @@ struct Cycle {
     double error;                  // ring phase at the injection, cycles, positive early
     double theta;
     long edge;                     // rising clk_ref edges since rst_n rose
+    int ftl_gear = 0;              // 0 for the 1/4 LSB gear to 3 for tracking
 };
 
 struct Write {
@@ -303,7 +305,8 @@ class Bench {
             settle();
             int state = (read(STATUS) >> 4) & 7;
             trace_.push_back({time_, dut_->band, dut_->fine, dut_->trim, (bool)dut_->inj_en, injected, (bool)dut_->lock,
-                              (bool)dut_->lor, (bool)dut_->cal_fail, (bool)dut_->out_en, state, error, theta_, edges_});
+                              (bool)dut_->lor, (bool)dut_->cal_fail, (bool)dut_->out_en, state, error, theta_, edges_,
+                              dut_->rootp->beaclk_ctrl__DOT__u_integrator__DOT__gear});
             last_rise_ = time_;
             ref_next_ = time_ + T_REF / 2;
         } else {
@@ -1078,6 +1081,77 @@ void gap_decision(const std::string &name, bool gap_early, bool ordinary_early, 
           format("FINE moved %.0f in 16 cycles (%.0f expected), skipped edges", moved, expected) + edges);
 }
 
+// A start in test mode as in the transistor settling run: the ring slow and
+// the strobe's null well below the preset code. The trim must show the preset
+// from reset on, hold it while the FTL is in its 1/4 LSB gear, and only then
+// move towards the null. It may move away from the null by two first-gear
+// steps at most, since the FTL's first gear leaves the locked phase swinging
+// by about 0.05 UI when it shifts.
+void trim_waits_for_pull_in(const std::string &name, double offset, int preset) {
+    Ring ring = ring_at(16, 13, 0.0, FINE_LSB_TT);
+    ring.strobe_offset = 13 * TRIM_STEP;
+    Bench bench(ring);
+    ring.trim_reset = bench.ring().trim_reset;
+    double code = 64 - offset / FINE_LSB_TT;
+    int fine = (int)std::floor(code);
+    Vbeaclk_ctrl &dut = bench.dut();
+    dut.rst_n = 0;
+    dut.test_preset = 1;
+    dut.test_band = 13;
+    dut.test_fine = fine;
+    dut.test_frac = (int)std::lround((code - fine) * 32) & 31;
+    dut.test_gear = 0;
+    dut.test_gain = 9;
+    dut.test_trim = preset;
+    dut.test_out_en = 0;
+    dut.eval();
+    size_t from = bench.trace().size();
+    bench.run_for(3 * T_REF);
+    bench.release_reset();
+    double start = bench.time();
+    bench.run_for(6e-6);
+
+    // preset on the output from reset, as band and fine
+    const auto &trace = bench.trace();
+    bool shown = trace.size() > from + 12;
+    int first = shown ? trace[from].trim : -1;
+    for (size_t i = from; shown && i < from + 12; ++i) shown = trace[i].trim == preset;
+    check(name + "_preset_from_reset", shown,
+          format("trim %.0f at the first edge in test mode, preset %.0f held %.0f over 12 cycles", first, preset, shown));
+
+    // preset through the 1/4 LSB gear
+    size_t left = trace.size();
+    for (size_t i = from; i < trace.size(); ++i)
+        if (trace[i].time > start && trace[i].ftl_gear != 0) {
+            left = i;
+            break;
+        }
+    bool held = left < trace.size();
+    for (size_t i = from; i < left; ++i) held = held && trace[i].trim == preset;
+    int null_code = (int)std::lround(ring.trim_reset - ring.strobe_offset / ring.trim_step);
+    bool downward = null_code < preset;
+    int away = 0;
+    for (size_t i = from; i < trace.size(); ++i)
+        away = std::max(away, downward ? trace[i].trim - preset : preset - trace[i].trim);
+    double gear_left = left < trace.size() ? (trace[left].time - start) / T_REF : -1;
+    check(name + "_holds_in_first_gear", held && away <= 4,
+          format("preset %.0f held %.0f until the FTL left its first gear %.0f cycles after the start, ", preset, held,
+                 gear_left) +
+              format("largest move away from the null at %.0f: %.0f codes", null_code, away));
+
+    // then moves to the null and locks
+    double locked = lock_time(bench, start);
+    std::string detail;
+    bool lasting = locked > 0 && holds_lock(bench, locked + 2 * T_REF, detail, false);
+    int low = 0;
+    int high = 0;
+    double residual = trim_residual(bench, bench.time() - 2e-6, low, high);
+    check(name + "_moves_after", lasting && locked - start <= 3e-6 && std::fabs(residual) <= TRIM_RESIDUAL_LIMIT,
+          (locked > 0 ? format("lock %.3f us after the start; ", (locked - start) * 1e6) : std::string("no lock; ")) +
+              detail + format("; trim %.0f to %.0f in the last 2 us, mean residual %.2f ps", low, high,
+                              residual * 1e12));
+}
+
 // CTRL.ftl_freeze holds both the fine code and the trim, and tracking resumes after it.
 void ftl_freeze() {
     Ring ring = ring_at(16, 13, 0.1);
@@ -1168,6 +1242,8 @@ int main(int argc, char **argv) {
     offset_beyond_trim("cal_fail_offset_above_trim_range", 45e-12);
     offset_beyond_trim("cal_fail_offset_below_trim_range", -45e-12);
     trim_bit_only_for_trim();
+    trim_waits_for_pull_in("trim_waits_for_pull_in", -0.0025, 34);
+    trim_waits_for_pull_in("trim_waits_for_pull_in_preset_40", -0.0025, 40);
 
     // SKIP PATTERN AND GAP DECISIONS
     skip_periods();
