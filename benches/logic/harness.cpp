@@ -935,6 +935,25 @@ void offset_tracking(double offset, double step) {
                      step * 1e12));
 }
 
+// A strobe step that the trim's last gear needs over 30 ordinary decisions to
+// follow leans them all one way, while the ring keeps its lock point. Lock and
+// the gate must hold through it.
+void lock_held_through_strobe_step(double step) {
+    Ring ring = ring_at(16, 13, 0.2);
+    Bench bench(ring);
+    bool locked = bench.run_to([](const Cycle &cycle) { return cycle.lock; }, 7e-6);
+    bench.run_for(1e-6);
+    int before = bench.trace().back().trim;
+    double from = bench.time();
+    bench.move_strobe(step);
+    bench.run_for(4e-6);
+    int after = bench.trace().back().trim;
+    std::string detail;
+    bool held = locked && holds_lock(bench, from, detail);
+    check("lock_held_through_strobe_step", held && std::abs(after - before) >= 15,
+          (locked ? detail : std::string("no lock")) + format("; trim %.0f to %.0f", before, after));
+}
+
 // A balance beyond the trim range: cal_fail with its own STATUS bit, gate
 // closed, no lock, trim on its rail.
 void offset_beyond_trim(const std::string &name, double offset) {
@@ -1238,6 +1257,7 @@ int main(int argc, char **argv) {
         trim_calibration("trim_" + sign + "_" + ps + "_n18", 18, 17, balance);
     }
     offset_tracking(13e-12, -6e-12);
+    lock_held_through_strobe_step(12e-12);
     trim_override();
     offset_beyond_trim("cal_fail_offset_above_trim_range", 45e-12);
     offset_beyond_trim("cal_fail_offset_below_trim_range", -45e-12);
