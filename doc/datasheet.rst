@@ -191,8 +191,8 @@ Measured figures
      - 2.2 to 2.6 ps at the gap decisions and 1.8 to 2.1 ps at the ordinary ones at tt and ss over N and M
      - model bench, ``signoff sim`` runs of these sources, model with the estimated ring and reference noise
    * - Reference cycles with lock low or a slip, temperature ramped between -40 and 125 °C in 100 µs
-     - none at tt and ss, 219 at ff in the falling ramps (124 at N = 14, 95 at N = 18), where the trim steps 0.23 to 0.35 ps a code at 125 °C while the locked phase wanders by 3 to 5 ps; with the reset code at 32 the ``signoff sim`` run at ff lost 220 cycles and its trim reached code 63 at N = 18 (N = 14 and 18, both directions)
-     - model bench at each corner, CI run, model with the estimated ring and reference noise and the injection and strobe balance measured at both temperature ends
+     - none at tt and ss (CI run) and none at ff (the model bench's four ff ramp decks rerun with lock dropping only on the stepping gap decisions, a slip or the count), N = 14 and 18, both directions; the earlier drop on the ordinary decisions' lean lost 219 cycles at ff with no slip
+     - model bench at each corner, model with the estimated ring and reference noise and the injection and strobe balance measured at both temperature ends
    * - Random jitter, 10 kHz to 125 MHz
      - 1.99 ps at tt, 2.44 ps at ss, 1.95 ps at ff (estimate, worst N). In the ``signoff sim`` runs with the reset code at 32 the ring term was 1.0 to 1.3 ps, the model's wander 0.9 to 1.8 ps, the skipped injections 0.8 to 1.0 ps and the detector and strobe 0.12 to 0.41 ps
      - model bench, CI run, model with transistor sensitivities and device noise

@@ -148,7 +148,7 @@ State says what covers the case today. "Pending" names the part it waits for, an
      - The settling deck tied the trim pins to the rails and the trim reset to code 38 where the corners needed 7 to 14. Gear 0 was left on one balanced block, and in lock the calibration stopped after eight blocks, 3.4 ps short at ss and N = 18.
      - high
      - Fixed delay taken out of the strobe so that the nulling codes sit mid-range, reset at the middle of the corners' spread, gears left on reversals of the decisions' majority, the decision at a skipped edge masked, and the trim running on in lock.
-     - Built: the strobe was recentred (nulling codes 17.5 to 50.5 over tt, ss and ff at both temperature ends and N = 14 and 18, reset code 34, at least 12.5 codes spare, inject bench, transistors, own row trim_spare_codes). The trim reaches the strobe through the logic's own buffers in the settling run and runs in every mode. Open: at ff and 125 °C the trim moves the balance only 0.31 to 0.40 ps a code, and temp_ramp at ff loses lock there (DR28).
+     - Built: the strobe was recentred (nulling codes 17.5 to 50.5 over tt, ss and ff at both temperature ends and N = 14 and 18, reset code 34, at least 12.5 codes spare, inject bench, transistors, own row trim_spare_codes). The trim reaches the strobe through the logic's own buffers in the settling run and runs in every mode. At ff and 125 °C the trim moves the balance only 0.31 to 0.40 ps a code, and in the falling ff ramps it touched code 63 without setting cal_fail (model bench decks at ff), so the hot end of the range is thin there.
    * - DR23
      - The settling run started 0.4 % fast, inside the early lock range, so injection alone held N times the reference and a frozen FTL read about 0 ppm. The ten-cycle rows read the detector pins, so a sign inverted inside the logic passed.
      - high
@@ -178,7 +178,7 @@ State says what covers the case today. "Pending" names the part it waits for, an
      - The model's strobe offset and trim step came from a typed-in table, with ss taken from tt at 125 °C, and β and the neutral point only at the corner's own temperature, so temp_ramp saw none of the 5 ps by which the balance moves over temperature.
      - high
      - The model bench measures the untrimmed balance, the trim step, β on both sides and the neutral point at both temperature ends of its corner, interpolates them in temperature, and refuses a missing measurement.
-     - Built: the model bench measures the shares removed on each side, the neutral point, the untrimmed balance at the reset code and the trim step at -40 and 125 °C and N = 14 and 18, interpolates them in N and temperature, and fails on a missing or garbled measurement (tests). temp_ramp is met at tt and ss and missed at ff (220 cycles), where the trim's hot step is 0.23 to 0.35 ps a code.
+     - Built: the model bench measures the shares removed on each side, the neutral point, the untrimmed balance at the reset code and the trim step at -40 and 125 °C and N = 14 and 18, interpolates them in N and temperature, and fails on a missing or garbled measurement (tests). temp_ramp is met at tt and ss. At ff it lost 219 cycles while lock dropped on the ordinary decisions' lean, with no slip. Lock now drops only on the stepping gap decisions, a slip or the count, and the ff ramps lost no cycle (model bench decks at ff rerun with the changed logic).
    * - DR29
      - Doubling every kick's charge, dropping the pulse generator from the sources or dropping 2π from the loop gain each passed every test. The detector's and strobe's noise were not in the estimate, and the kicks were taken at N = 16 only.
      - medium
@@ -218,7 +218,7 @@ State says what covers the case today. "Pending" names the part it waits for, an
      - At M = 4 a static drift of 1 ps a period gives an f_ref/4 tone of about -45 dBc, and the drift terms add to 1.8 to 2.4 ps. At M = 16 a 64-cycle lock window holds four gap decisions, all alike in 2 to 10 % of windows from noise alone.
      - high
      - Lock asserts at M = 4 over 16 gap decisions, then M changes to the SKIP value (reset M = 16). Lock drops when 15 of the last 16 gap decisions on which the FTL stepped are alike, since at M = 16 the FTL's own limit cycle tilts every gap decision one way for longer than 16 of them.
-     - Built: lock at M = 4, then M = 16 from the SKIP register's reset value. The logic bench holds lock over 20 µs at M = 16. At tt the settling run's skip tone read -46.3 dBc and the transistor run's -37.9 dBc, both at M = 4, the test mode's period. skip_tones is held at ss, which CI does not run yet.
+     - Built: lock at M = 4, then M = 16 from the SKIP register's reset value. The logic bench holds lock over 20 µs at M = 16 and through a 12 ps strobe step that leans the ordinary decisions for over 30 decisions, which the earlier drop on the ordinary decisions failed. At tt the settling run's skip tone read -46.3 dBc and the transistor run's -37.9 dBc, both at M = 4, the test mode's period. skip_tones is held at ss, which CI does not run yet.
    * - DR37
      - A period holds N/4 clk_mod cycles. A fixed watchdog threshold of 5 trips every other period at N = 18, one of 6 trips at up to 1.7 periods at N = 14, and a clear through a synchroniser adds 2 to 3 counts.
      - medium

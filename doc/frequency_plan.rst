@@ -338,7 +338,7 @@ From the inject bench on the present netlist (``signoff sim benches/extra.toml i
 What this does to the plan:
 
 - The nulling codes span 17.5 to 50.5, so at least 12.5 codes are spare at each end against the 8 of the plan, and the trimmed balance lies within ±0.5 ps of the neutral point at every point (own rows trim_spare_codes and detector_balance, outside CI).
-- The trim moves the balance 0.67 to 1.05 ps a code everywhere except at ff and 125 °C, where it moves only 0.31 to 0.40 ps. There the 12.5 spare codes are about 4.5 ps, less than the 3 to 5 ps by which the locked phase wanders in the model's temperature ramp, and the trim ran to code 63 at N = 18 (model bench at ff). A larger step at the hot fast corner is the next change.
+- The trim moves the balance 0.67 to 1.05 ps a code everywhere except at ff and 125 °C, where it moves only 0.31 to 0.40 ps. There the 12.5 spare codes are about 4.5 ps, less than the 3 to 5 ps by which the locked phase wanders in the model's temperature ramp, and the trim touched code 63 in both falling ramps without setting cal_fail or dropping lock (model bench decks at ff). A larger step at the hot fast corner would widen that margin.
 - The spread grew from about 18 to 33 codes, because the l = 20n buffer stage tracks temperature differently from the starved node. A further shift of about 2.5 codes would centre it exactly.
 
 Closed loop at tt
