@@ -168,7 +168,7 @@ State says what covers the case today. "Pending" names the part it waits for, an
      - tt, -40 °C, N = 18: the late side holds 0.249 %, where the planned search residual is 0.4 % plus the first gear's overshoot. A ring left 0.3 % slow slips until the FTL has pulled it in, and its decisions carry no frequency sign meanwhile.
      - high
      - The model prints the worst residual after the fine search beside the late lock range. The logic's first gear also steps by the count's sign while the clk_div count is more than one off, which pulls in a slipping ring.
-     - Measured in the model: the worst slow search residual is 0.163 % at tt and 0.156 % at ss, against a late lock range at N = 18 of 0.348 and 0.324 %, and the first gear's overshoot of 0.18 and 0.24 % makes the rule of the plan fail at tt and ss. The count-aided pull-in is built and the logic bench's slipping starts lock within 1.91 µs. Open: a longer last fine count or a stronger late side.
+     - Measured in the model: the worst slow search residual is 0.163 % at tt and 0.156 % at ss, against a late lock range at N = 18 of 0.348 and 0.324 %, and the first gear's overshoot of 0.18 and 0.24 % makes the rule of the plan fail at tt and ss. At ff the residual is 0.088 % against 0.396 %, with 0.127 % of overshoot (model bench at ff, ``signoff sim`` run of these sources). The residual alone stays inside the late range at every corner, so we kept the last fine count and the late side, and built the count-aided pull-in for the ring that the overshoot carries past it. The logic bench's slipping starts lock within 1.91 µs, and lock_time holds at every corner from the worst start phases.
    * - DR27
      - The watchdog declared an edge overdue about 3.9 reference periods after the last one, so a reference returning 0.5 UI away after one to three missed edges met injection on and the gate open, a runt of about 15 % on every lane.
      - high
