@@ -187,6 +187,21 @@ def decision_bracket(points, decisions):
     return float(x[falls[0]]), float(x[falls[0] + 1])
 
 
+def widen_to_flip(results, neutral, period, place, shots=1):
+    """Shots placed outwards in SEARCH_STEP until the detector's decisions hold both signs, no further
+    than a quarter period from the neutral point. Each result holds its point and its decision."""
+    while True:
+        points = [r["point"] for r in results]
+        decisions = [r["decision"] for r in results]
+        if 0 in decisions and 1 in decisions:
+            return
+        side = 1 if decisions[0] == 1 else -1
+        reach = max(points) if side > 0 else min(points)
+        if abs(reach - neutral) >= 0.25 * period:
+            raise BenchError(f"the detector decides {decisions[0]} for every crossing within a quarter period")
+        place([reach + k * side * SEARCH_STEP for k in range(1, shots + 1)], quick=True)
+
+
 def trim_bracket(decides, guess, top=TRIM_TOP):
     """The two adjacent trim codes between which the detector's decision at the neutral point
     changes, as (below, above): decides(code) is 0 at below and 1 at above, and must rise with
@@ -603,16 +618,7 @@ class Bench:
         early, late = betas([r["point"] for r in results], [r["shift"] for r in results], neutral, error)
 
         # Detector flip: widen the search up to a quarter period, then trisect the bracket
-        while True:
-            points = [r["point"] for r in results]
-            decisions = [r["decision"] for r in results]
-            if 0 in decisions and 1 in decisions:
-                break
-            side = 1 if decisions[0] == 1 else -1
-            reach = max(points) if side > 0 else min(points)
-            if abs(reach - neutral) >= 0.25 * self.period:
-                raise BenchError(f"detector decides {decisions[0]} for every crossing within a quarter period")
-            inject([reach + side * SEARCH_STEP, reach + 2 * side * SEARCH_STEP], quick=True)
+        widen_to_flip(results, neutral, self.period, inject, shots=2)
         for _ in range(TRISECTIONS):
             low, high = decision_bracket([r["point"] for r in results], [r["decision"] for r in results])
             inject([low + (high - low) / 3, low + 2 * (high - low) / 3], quick=True)

@@ -366,3 +366,43 @@ def test_spare_codes_takes_the_nearer_end_and_the_least(nulls, expected):
 def test_spare_codes_refuses_missing_or_garbled(nulls):
     with pytest.raises(inject.BenchError):
         inject.spare_codes(nulls)
+
+
+# FLIP SEARCH
+
+def flip_shots(flip, start, neutral=0.0, period=PERIOD, shots=1):
+    """Results of a detector that calls every crossing before `flip` early, widened from `start`."""
+    results = [{"point": point, "decision": int(point < flip)} for point in start]
+    placed = []
+
+    def place(points, quick=False):
+        assert quick
+        placed.append(list(points))
+        results.extend({"point": point, "decision": int(point < flip)} for point in points)
+
+    inject.widen_to_flip(results, neutral, period, place, shots)
+    return results, placed
+
+
+def test_widen_to_flip_walks_out_to_a_late_flip():
+    # all early at 0 and 5 ps: three 12 ps steps reach 41 ps, past a flip at 30 ps
+    results, placed = flip_shots(30e-12, [0.0, 5e-12])
+    assert [round(p[0] * 1e12) for p in placed] == [17, 29, 41]
+    assert {r["decision"] for r in results} == {0, 1}
+
+
+def test_widen_to_flip_walks_the_other_way_for_an_early_flip():
+    results, placed = flip_shots(-20e-12, [0.0, 5e-12])
+    assert [round(p[0] * 1e12) for p in placed] == [-12, -24]
+
+
+def test_widen_to_flip_places_pairs_and_stops_at_once_when_bracketed():
+    _, placed = flip_shots(30e-12, [0.0], shots=2)
+    assert [[round(x * 1e12) for x in p] for p in placed] == [[12, 24], [36, 48]]
+    _, placed = flip_shots(3e-12, [0.0, 5e-12])
+    assert placed == []
+
+
+def test_widen_to_flip_refuses_a_detector_that_never_flips():
+    with pytest.raises(inject.BenchError):
+        flip_shots(1.0, [0.0])

@@ -596,7 +596,7 @@ def test_flip_bracket_searches_outwards_and_gives_up():
     low, high = blocks.flip_bracket(results, 0.0, 250e-12, place)
     assert low < flip < high
     stuck = [{"point": point, "decision": 0} for point in (-20e-12, 0.0, 20e-12)]
-    with pytest.raises(spice.RunError, match="quarter period"):
+    with pytest.raises(blocks.inject.BenchError, match="quarter period"):
         blocks.flip_bracket(stuck, 0.0, 250e-12, lambda points, quick=False: stuck.extend(
             {"point": point, "decision": 0} for point in points))
 

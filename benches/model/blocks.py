@@ -123,7 +123,6 @@ SHOT_N = (14, 18)
 BALANCE_RESOLUTION = 2.0e-12   # width of the last bracket of the flip point
 NEUTRAL_GUESS_UI = 0.02        # the neutral point lay 4.4 to 5.3 ps after the pulse at tt, N = 14 to 18
 SETTLE_STEP = 2e-12            # 90 steps a period or more: the settled state only starts the shots
-SEARCH_STEP = 12e-12
 TRIM_SPAN = 8                  # codes either side of the reset code for the trim step
 SLOPE_REACH = 8e-12
 STROBE_STOP = 0.3e-9
@@ -277,16 +276,7 @@ def flip_bracket(results, neutral, period, place, guess=None):
     tried first with a shot half the resolution either side."""
     if guess is not None:
         place([guess - BALANCE_RESOLUTION / 2, guess + BALANCE_RESOLUTION / 2], quick=True)
-    while True:
-        points = [r["point"] for r in results]
-        decisions = [r["decision"] for r in results]
-        if 0 in decisions and 1 in decisions:
-            break
-        side = 1 if decisions[0] == 1 else -1
-        reach = max(points) if side > 0 else min(points)
-        if abs(reach - neutral) >= 0.25 * period:
-            raise spice.RunError(f"the detector decides {decisions[0]} for every crossing within a quarter period")
-        place([reach + side * SEARCH_STEP], quick=True)
+    inject.widen_to_flip(results, neutral, period, place)
     low, high = inject.decision_bracket([r["point"] for r in results], [r["decision"] for r in results])
     while high - low > BALANCE_RESOLUTION * (1 + 1e-9):
         place([0.5 * (low + high)], quick=True)
