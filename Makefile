@@ -28,14 +28,14 @@ loop-tt: deps all
 	python3 benches/plot_lock.py doc/lock_tt.png $(LOOP_TT)/lock_transient.csv \
 		"settling run at tt, N = 16"
 
-# BENCHES OUTSIDE CI
-# CI runs the loop bench at tt only. The lor, inject and path benches live in benches/extra.toml.
+# ONE BENCH AT ONE CORNER
+# The loop bench alone at a corner. The lor, inject and path benches run outside CI, from benches/extra.toml.
 EXTRA_CONFIG := benches/extra.toml
 CORNER ?= tt
 .PHONY: loop lor inject path
 
 loop: deps all
-	LOOP_EVERY_CORNER=1 signoff sim $(SIGNOFF_CONFIG) loop --corner $(CORNER)
+	signoff sim $(SIGNOFF_CONFIG) loop --corner $(CORNER)
 
 lor inject path: deps all
 	signoff sim $(EXTRA_CONFIG) $@ --corner $(CORNER)

@@ -17,7 +17,6 @@ import spice
 N = 16
 F_REF = 250e6
 F_OUT = N * F_REF
-WORKERS = int(os.environ.get("LOOP_WORKERS", 3))  # parallel ngspice runs of the fits
 START_ERROR_UI = 0.2  # a quarter period is the tie between the two crossings a shorting injection can take
 STEP = "1.25p"  # 200 points a ring period at 4 GHz, for edge timing
 TRANSISTOR_STEP = STEP
@@ -37,7 +36,6 @@ SETTLED_EDGES = 12  # crossings of the ring since the pulse before, for its erro
 SPUR_CYCLES = 8  # two skip periods at the end of the run at the balance, for the spur and the skip tones
 GAP_CYCLES = (1, 5, 9)  # counted cycles 2, 6 and 10, from zero
 RUN_MINUTES = 150  # wall-clock guard on the long runs, on a shared machine
-CI_CORNERS = ("tt",)  # the other corners run from a make target
 GATE_INPUT = "0.86f"  # output gate's phase input at tt, from the path bench
 GATE_EDGE = 10e-12  # phase buffer's output edge, for the closed gate's load
 GATE_PERIODS = 6
@@ -126,6 +124,21 @@ def logic(cosim, strap_levels, start_levels, clocks=None, bridged=LOGIC_OUTPUTS,
     if clocks:
         text = text.replace("[clk_ref clk_div rst_n", f"[{clocks} rst_n")
     return text
+
+
+def workers(runs):
+    """Parallel ngspice runs for a batch of runs: LOOP_WORKERS if set, else the cores that the
+    bench is given, never more than the runs."""
+    given = os.environ.get("LOOP_WORKERS")
+    if given is None:
+        cores = len(os.sched_getaffinity(0))
+    elif given.strip().isdigit() and int(given) > 0:
+        cores = int(given)
+    else:
+        raise spice.RunError(f"LOOP_WORKERS={given!r} is not a whole number of runs")
+    if runs < 1:
+        raise ValueError(f"a batch of {runs} runs")
+    return min(cores, runs)
 
 
 def bits(value, width):
@@ -355,7 +368,7 @@ def measured_loads(setting):
     """Loads of the closed gate and of the static code buffers at the corner, and the CPU."""
     jobs = [(setting["dir"] / "gate_load", "gate", gate_load_deck(setting)),
             (setting["dir"] / "buffer_load", "buffer", buffer_load_deck(setting), 5, False)]
-    (_, gate, gate_cpu), (log, _, buffer_cpu) = spice.run_all(jobs, 2)
+    (_, gate, gate_cpu), (log, _, buffer_cpu) = spice.run_all(jobs, workers(len(jobs)))
     return {"gate": gate_loads(gate, setting["vdd"]), "buffer": buffer_loads(log)}, gate_cpu + buffer_cpu
 
 
@@ -475,7 +488,7 @@ def sweep(setting, points):
             return None
 
     jobs = [(setting["dir"] / f"sweep_b{band}_f{fine}", "sweep", sweep_deck(setting, band, fine)) for band, fine in points]
-    with ThreadPoolExecutor(WORKERS) as pool:
+    with ThreadPoolExecutor(workers(len(jobs))) as pool:
         results = list(pool.map(attempt, jobs))
     found = {point: ring_frequency(result[1]) for point, result in zip(points, results) if result}
     return found, sum(result[2] for result in results if result)
@@ -524,7 +537,7 @@ def find_code(setting, band, state, loads=None):
     codes = [0, 32, 64, 96, 127]
     jobs = [(setting["dir"] / f"free_f{code}", "free", free_deck(setting, band, code, state, loads)) for code in codes]
     frequencies, cpu = [], 0.0
-    for _, raw, used in spice.run_all(jobs, WORKERS):
+    for _, raw, used in spice.run_all(jobs, workers(len(jobs))):
         edges = measure.diff_crossings(raw["time"], raw["v(xcore.ph0)"], raw["v(xcore.ph5)"], "rise")
         edges = edges[edges > FREE_SETTLED]
         if len(edges) < 4:
@@ -550,10 +563,11 @@ def state_deck(setting, band, fine):
 def core_start(setting, band):
     """The whole core's running state at fine 64, and the CPU it took."""
     jobs = [(setting["dir"] / "state_ring", "sweep", state_deck(setting, band, 64))]
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(workers(2)) as pool:
         ring_run = pool.submit(spice.run_all, jobs, 1)
-        bias, cpu = bias_point(setting)
+        bias_run = pool.submit(bias_point, setting)
         _, raw, used = ring_run.result()[0]
+        bias, cpu = bias_run.result()
     ring = ring_state(raw)
     _, start, more = spice.run(setting["dir"] / "state_core", "start", start_deck(setting, band, ring, bias))
 
@@ -652,7 +666,7 @@ def strength(setting, fit, state, loads=None):
     jobs = [(setting["dir"] / f"shot_{offset:+.2f}", "strength",
              strength_deck(setting, fit, target + offset * probe["period"] - delay, state, loads)) for offset in SHOT_OFFSETS]
     shots = [probe]
-    for _, raw, used in spice.run_all(jobs, WORKERS):
+    for _, raw, used in spice.run_all(jobs, workers(len(jobs))):
         shots.append(one_shot(raw, fit["f0"]))
         cpu += used
     shots.sort(key=lambda shot: shot["error"])
@@ -1020,7 +1034,7 @@ def transistor_runs(setting, fit, shot, state, settling):
         jobs.append((setting["dir"] / f"transistor_{name}", "transistor",
                      transistor_deck(setting, fit["band"], fine, frac, trim, state, t_ref, stop), RUN_MINUTES))
     figures, errors, cpu = {"transistor_trim": trim}, 0, 0.0
-    for (name, code), (_, raw, used) in zip(runs.items(), spice.run_all(jobs, len(jobs))):
+    for (name, code), (_, raw, used) in zip(runs.items(), spice.run_all(jobs, workers(len(jobs)))):
         reached(raw, stop, f"the {name} transistor run")
         time = raw["time"]
         edges, refs, _ = settled(raw, "xcore.")
@@ -1065,9 +1079,6 @@ def transistor_runs(setting, fit, shot, state, settling):
 def main():
     start = monotonic()
     setting = spice.corner()
-    if setting["corner"] not in CI_CORNERS and not os.environ.get("LOOP_EVERY_CORNER"):
-        raise spice.RunError(f"not run at {setting['corner']} in CI, since a corner costs about 100 core-minutes "
-                             f"and CI holds 240 in all; `make loop CORNER={setting['corner']}` runs it")
     for path in (OSDI, COSIM):
         if not path.is_file():
             raise spice.RunError(f"{path} is missing: run make first")

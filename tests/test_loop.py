@@ -151,3 +151,57 @@ def test_fit_state_leaves_out_the_gate_and_buffers():
     state = {"vdd": 0.7, "xcore.xlogic.xb_fine0.mid": 0.1, "xcore.xgate.e0": 0.0, "q3": 0.2, "xcore.ph0": 0.3,
              "xcore.out_en": 0.0, "xcore.fine0": 0.7}
     assert loop.fit_state(state) == {"vdd": 0.7, "xcore.ph0": 0.3, "xcore.fine0": 0.7}
+
+
+def test_workers_from_the_given_cores(monkeypatch):
+    monkeypatch.delenv("LOOP_WORKERS", raising=False)
+    monkeypatch.setattr(loop.os, "sched_getaffinity", lambda pid: {0, 2, 3, 5, 7})
+    assert loop.workers(3) == 3
+    assert loop.workers(8) == 5
+    assert loop.workers(1) == 1
+
+
+def test_workers_override(monkeypatch):
+    monkeypatch.setattr(loop.os, "sched_getaffinity", lambda pid: set(range(8)))
+    monkeypatch.setenv("LOOP_WORKERS", "2")
+    assert loop.workers(3) == 2
+    assert loop.workers(1) == 1
+    monkeypatch.setenv("LOOP_WORKERS", "6")
+    assert loop.workers(5) == 5
+
+
+@pytest.mark.parametrize("given", ["", "0", "two", "-1", "1.5"])
+def test_workers_garbled_override_fails(monkeypatch, given):
+    monkeypatch.setenv("LOOP_WORKERS", given)
+    with pytest.raises(spice.RunError):
+        loop.workers(3)
+
+
+def test_workers_of_no_runs_fails(monkeypatch):
+    monkeypatch.setenv("LOOP_WORKERS", "2")
+    with pytest.raises(ValueError):
+        loop.workers(0)
+
+
+class Reached(Exception):
+    pass
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_bench_runs_at_every_corner(monkeypatch, tmp_path, corner):
+    for name, value in {"CORNER": corner, "VDD": "0.7", "TEMP": "25", "DIR": str(tmp_path), "HEADER": "h.sp",
+                        "NETLIST": "n.sp", "RES_SCALE": "1", "CAP_SCALE": "1"}.items():
+        monkeypatch.setenv(f"SIGNOFF_{name}", value)
+    monkeypatch.delenv("LOOP_EVERY_CORNER", raising=False)
+    for name in ("OSDI", "COSIM"):
+        path = tmp_path / name
+        path.write_text("")
+        monkeypatch.setattr(loop, name, path)
+
+    def fit(setting):
+        assert setting["corner"] == corner
+        raise Reached
+
+    monkeypatch.setattr(loop, "find_band", fit)
+    with pytest.raises(Reached):
+        loop.main()
