@@ -205,3 +205,12 @@ def test_bench_runs_at_every_corner(monkeypatch, tmp_path, corner):
     monkeypatch.setattr(loop, "find_band", fit)
     with pytest.raises(Reached):
         loop.main()
+
+
+def test_buffer_load_deck_starts_from_the_held_levels(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    setting = {"header": tmp_path / "header.spice", "netlist": netlist, "dir": tmp_path}
+    text = loop.buffer_load_deck(setting)
+    assert ".nodeset v(xlow.mid)={vdd} v(low)=0 v(xhigh.mid)=0 v(high)={vdd}" in text
+    assert "Xlow 0 low vdd 0 logic_buffer" in text and "Xhigh vdd high vdd 0 logic_buffer" in text
