@@ -263,3 +263,23 @@ def test_late_side_strength(built, tmp_path, error):
     assert result["state"] == pytest.approx(predicted, abs=1e-3)
     if error < 0:
         assert abs(predicted - symmetric) > 0.05
+
+
+class Stopped:
+    def __init__(self, status, fun):
+        self.status, self.fun, self.x = status, np.asarray(fun), np.array([6e10, 0.45, -0.3, 2e10])
+        self.success = status > 0
+
+
+@pytest.mark.parametrize("status, fun, kept", [(1, [0.001, -0.02], True), (0, [0.001, -0.02], True),
+                                               (0, [0.001, -0.04], False), (1, [0.04, 0.0], False),
+                                               (-1, [0.0, 0.0], False)])
+def test_injection_fit_judged_by_its_miss(monkeypatch, status, fun, kept):
+    time, gating = ring_model.rectangle(20e-12, points=21)
+    monkeypatch.setattr(ring_model.optimize, "least_squares", lambda *args, **kwargs: Stopped(status, fun))
+    errors, shifts = [-0.8, -0.4, 0.0, 0.4], [0.2, 0.1, -0.1, -0.3]
+    if kept:
+        assert ring_model.fit_injection(F0, time, gating, errors, shifts) == pytest.approx((6e10, 0.45, -0.3, 2e10))
+    else:
+        with pytest.raises(ValueError, match="does not reach"):
+            ring_model.fit_injection(F0, time, gating, errors, shifts)

@@ -246,7 +246,9 @@ def fit_injection(frequency, time, gating, errors, measured, tolerance=0.03):
 
     found = optimize.least_squares(residual, guess, x_scale=[guess[0], 0.1, 0.1, guess[0] * 0.1],
                                    bounds=([0.0, 0.01, -math.pi / 2, 0.0], [np.inf, 100.0, math.pi / 2, np.inf]))
+    # A fit that stops on its evaluation count is kept if it reaches the shifts, because at ss
+    # it crawled along a flat valley of the late side's strength with a worst miss of 0.0023 rad.
     miss = float(np.max(np.abs(found.fun)))
-    if not found.success or miss > tolerance:
+    if found.status < 0 or miss > tolerance:
         raise ValueError(f"the model does not reach the measured shifts (worst miss {miss:.3g} rad)")
     return tuple(float(value) for value in found.x)
