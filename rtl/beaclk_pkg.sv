@@ -46,7 +46,6 @@ package beaclk_pkg;
   localparam int ORDINARY_WINDOW     = 32;
   localparam int QUIET_CYCLES        = 64;     // cycles without a slip
   localparam int GAP_LOCK_BALANCE    = 8;      // |early - late|
-  localparam int GAP_UNLOCK_ALIKE    = 15;
   localparam int ORDINARY_LOCK_BALANCE = 8;
   localparam int LOCK_COUNT_ERR   = 1;
   localparam int UNLOCK_COUNT_ERR = 2;

@@ -44,7 +44,6 @@ module lock_detect
   logic [5:0]                   gap_balance;
   logic [5:0]                   step_balance;
   logic [6:0]                   ordinary_balance;
-  logic                         gap_alike;
   logic                         pass;
   logic                         miss;
 
@@ -110,13 +109,6 @@ module lock_detect
   assign ordinary_balance = ({ordinary_early, 1'b0} > 7'(ORDINARY_WINDOW))
                             ? {ordinary_early, 1'b0} - 7'(ORDINARY_WINDOW)
                             : 7'(ORDINARY_WINDOW) - {ordinary_early, 1'b0};
-  // Lock drops on the gap decisions that the FTL steps on, not on all of them.
-  // The tracking step at M = 16 moves the drift by more than the gap
-  // decision's noise, so the FTL's limit cycle alone leans all gap decisions
-  // one way for a window at a time, while the steps themselves alternate.
-  assign gap_alike        = step_seen == 5'(GAP_WINDOW)
-                            && (step_early >= 5'(GAP_UNLOCK_ALIKE)
-                                || step_early <= 5'(GAP_WINDOW - GAP_UNLOCK_ALIKE));
 
   // COUNT
   assign block_end   = run && cycle == 3'(BLOCK - 1);
@@ -151,19 +143,19 @@ module lock_detect
   assign count_fast = count > target;
 
   // LOCK WITH HYSTERESIS
-  // Lock is tested at the end of each count block. It drops at once on 15 of
-  // the last 16 steps alike or on a slip, and at a block end on a count more
-  // than two off. The ordinary decisions gate the assertion only. In lock they
-  // read the trim's lag behind the locked phase, which a temperature ramp
-  // stretches over 30 decisions while the ring holds lock.
+  // Lock is tested at the end of each count block. It drops at once on a
+  // slip, and at a block end on a count more than two off. The decisions gate
+  // the assertion only. In lock the ordinary ones read the trim's lag and the
+  // gap ones the FTL's, and a temperature ramp leans either for a whole window
+  // while the ring holds its lock point.
   // Lock also waits for the FTL's last 16 steps to balance, so that it never
-  // asserts while the FTL is still slewing towards the limit at which it drops.
+  // asserts while the FTL is still slewing.
   assign pass = full && settled && quiet == 7'(QUIET_CYCLES) && !miss
                 && gap_seen == 5'(GAP_WINDOW) && gap_balance <= 6'(GAP_LOCK_BALANCE)
                 && step_seen == 5'(GAP_WINDOW) && step_balance <= 6'(GAP_LOCK_BALANCE)
                 && ordinary_seen == 6'(ORDINARY_WINDOW) && ordinary_balance <= 7'(ORDINARY_LOCK_BALANCE)
                 && count_error <= TICK_BITS'(LOCK_COUNT_ERR);
-  assign miss = gap_alike || slip;
+  assign miss = slip;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin

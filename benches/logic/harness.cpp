@@ -935,6 +935,29 @@ void offset_tracking(double offset, double step) {
                      step * 1e12));
 }
 
+// A temperature ramp drifts the free-running ring by 1 % in 20 us at M = 16,
+// 2.7 times the fastest drift of the ramp row at ff. The FTL follows with its
+// steps nearly all one way, and lock and the gate must hold, since the ring
+// keeps its lock point.
+void lock_held_through_frequency_ramp(double change, double duration) {
+    Ring ring = ring_at(16, 13, 0.2);
+    Bench bench(ring);
+    bool locked = bench.run_to([](const Cycle &cycle) { return cycle.lock; }, 7e-6);
+    bench.run_for(2e-6);
+    double from = bench.time();
+    int before = bench.trace().back().fine;
+    int steps = static_cast<int>(duration / 0.1e-6);
+    for (int k = 0; k < steps; ++k) {
+        bench.drift(1.0 + change / steps);
+        bench.run_for(0.1e-6);
+    }
+    int after = bench.trace().back().fine;
+    std::string detail;
+    bool held = locked && holds_lock(bench, from, detail);
+    check("lock_held_through_frequency_ramp", held && after - before >= 5,
+          (locked ? detail : std::string("no lock")) + format("; fine %.0f to %.0f", before, after));
+}
+
 // A strobe step that the trim's last gear needs over 30 ordinary decisions to
 // follow leans them all one way, while the ring keeps its lock point. Lock and
 // the gate must hold through it.
@@ -1258,6 +1281,7 @@ int main(int argc, char **argv) {
     }
     offset_tracking(13e-12, -6e-12);
     lock_held_through_strobe_step(12e-12);
+    lock_held_through_frequency_ramp(1e-2, 20e-6);
     trim_override();
     offset_beyond_trim("cal_fail_offset_above_trim_range", 45e-12);
     offset_beyond_trim("cal_fail_offset_below_trim_range", -45e-12);
