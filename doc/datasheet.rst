@@ -134,7 +134,7 @@ Injection then starts with one reference edge in M skipped (M = 4 until lock, th
 
 A first-order delta-sigma modulator drives fine[6:0] on clk_mod, with a handshake from clk_ref, and adds a random offset below 1/64 LSB at each launch so that its pattern does not repeat with the skip pattern. inj_en leaves one flop on the falling edge of clk_ref, half a period before the edge that launches the pulse.
 
-Lock asserts in the FTL's last gear when, at M = 4, the last 16 gap decisions and the last 32 ordinary decisions each balance within 8, the last 16 steps of the FTL balance, no slip was seen for 64 cycles (the polarity detector flips at every slip) and the clk_div count is within one of target. out_en then opens the gate, which retimes it onto whole cycles, and M changes to the SKIP value. Lock drops when 15 of the last 16 gap decisions on which the FTL stepped are alike, the ordinary decisions differ by more than 24 of 32, a slip is seen or the count is two off. The drop test reads the stepping gap decisions rather than every gap decision, because at M = 16 the FTL's own limit cycle tilts the gap decisions one way for longer than 16 of them.
+Lock asserts in the FTL's last gear when, at M = 4, the last 16 gap decisions and the last 32 ordinary decisions each balance within 8, the last 16 steps of the FTL balance, no slip was seen for 64 cycles (the polarity detector flips at every slip) and the clk_div count is within one of target. out_en then opens the gate, which retimes it onto whole cycles, and M changes to the SKIP value. Lock drops when a slip is seen or the count is two off. The decisions gate the assertion alone, because in lock the ordinary decisions read the trim's lag and the gap decisions the FTL's, and a temperature ramp leans either for a whole window while the ring holds its lock point.
 
 A search that ends at band 0 or 31 off target, a fine code held at a rail for 64 cycles, or a trim held at code 0 or 63 for 64 ordinary decisions sets cal_fail, keeps the gate closed and freezes the codes. The trim's case also sets STATUS.trim_fail. A watchdog in clk_div blocks injection once a reference edge is overdue and flags lor after about five reference periods. lock and out_en fall at once, lor is held until clk_ref acknowledges it, and the restart is from tracking with the held codes if they were valid, else from the band search. Tracking that has not locked within 1024 cycles returns to the band search.
 
@@ -191,7 +191,7 @@ Measured figures
      - 2.2 to 2.6 ps at the gap decisions and 1.8 to 2.1 ps at the ordinary ones at tt and ss over N and M
      - model bench, ``signoff sim`` runs of these sources, model with the estimated ring and reference noise
    * - Reference cycles with lock low or a slip, temperature ramped between -40 and 125 °C in 100 µs
-     - none at tt and ss (CI run) and none at ff (the model bench's four ff ramp decks rerun with lock dropping only on the stepping gap decisions, a slip or the count), N = 14 and 18, both directions; the earlier drop on the ordinary decisions' lean lost 219 cycles at ff with no slip
+     - none at tt and ss (CI run) and none at ff (the model bench's four ff ramp decks rerun with lock dropping only on a slip or the count), N = 14 and 18, both directions; the earlier drop on the ordinary decisions' lean lost 219 cycles at ff with no slip
      - model bench at each corner, model with the estimated ring and reference noise and the injection and strobe balance measured at both temperature ends
    * - Random jitter, 10 kHz to 125 MHz
      - 1.99 ps at tt, 2.44 ps at ss, 1.95 ps at ff (estimate, worst N). In the ``signoff sim`` runs with the reset code at 32 the ring term was 1.0 to 1.3 ps, the model's wander 0.9 to 1.8 ps, the skipped injections 0.8 to 1.0 ps and the detector and strobe 0.12 to 0.41 ps

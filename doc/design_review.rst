@@ -217,8 +217,8 @@ State says what covers the case today. "Pending" names the part it waits for, an
    * - DR36
      - At M = 4 a static drift of 1 ps a period gives an f_ref/4 tone of about -45 dBc, and the drift terms add to 1.8 to 2.4 ps. At M = 16 a 64-cycle lock window holds four gap decisions, all alike in 2 to 10 % of windows from noise alone.
      - high
-     - Lock asserts at M = 4 over 16 gap decisions, then M changes to the SKIP value (reset M = 16). Lock drops when 15 of the last 16 gap decisions on which the FTL stepped are alike, since at M = 16 the FTL's own limit cycle tilts every gap decision one way for longer than 16 of them.
-     - Built: lock at M = 4, then M = 16 from the SKIP register's reset value. The logic bench holds lock over 20 µs at M = 16 and through a 12 ps strobe step that leans the ordinary decisions for over 30 decisions, which the earlier drop on the ordinary decisions failed. At tt the settling run's skip tone read -46.3 dBc and the transistor run's -37.9 dBc, both at M = 4, the test mode's period. skip_tones is held at ss, which CI does not run yet.
+     - Lock asserts at M = 4 over 16 gap decisions, then M changes to the SKIP value (reset M = 16). Lock drops on a slip or a count two off. The decisions' lean is not a drop test, since at M = 16 the FTL's limit cycle tilts every gap decision one way for longer than 16 of them, and a temperature ramp leans the stepping gap decisions and the ordinary decisions for a whole window while the ring holds its lock point.
+     - Built: lock at M = 4, then M = 16 from the SKIP register's reset value. The logic bench holds lock over 20 µs at M = 16, through a 12 ps strobe step that leans the ordinary decisions for over 30 decisions, and through a 1 % drift of the ring in 20 µs, which the earlier drops on the ordinary decisions and on the stepping gap decisions failed. This deviates from the plan's drop at 15 of 16 gap decisions alike, and the measured leans are in the failure notes. At tt the settling run's skip tone read -46.3 dBc and the transistor run's -37.9 dBc, both at M = 4, the test mode's period. skip_tones is held at ss, which CI does not run yet.
    * - DR37
      - A period holds N/4 clk_mod cycles. A fixed watchdog threshold of 5 trips every other period at N = 18, one of 6 trips at up to 1.7 periods at N = 14, and a clear through a synchroniser adds 2 to 3 counts.
      - medium

@@ -216,7 +216,9 @@ Neutral point from three shots
 Temperature ramp at ff
    At ff the falling ramps lost lock for 220 cycles (91 at N = 14, where lock dropped near 89 and 82 °C, and 129 at N = 18, where the trim climbed to code 63 by 7.9 µs). At 125 °C the trim moves the balance only 0.23 to 0.35 ps a code and the locked phase wanders 3 to 5 ps (model bench at ff, trim reset 32). A run with the hot trim step set to the cold one (0.84 to 0.86 ps), a diagnosis and not a fix, gave no lost cycles at N = 14 falling, and at N = 18 falling did not lock before the ramp began. That was the first recorded attempt. With the recentred strobe and the trim reset at 34 the ramps still lost 219 cycles (124 at N = 14, 95 at N = 18, model bench at ff in the CI run).
 
-   The second attempt read the decks again. In every drop the ring kept its lock point (no slip), the count stayed on target and the stepping gap decisions were mixed. Lock fell because the last 32 ordinary decisions leaned 28 to 4 or more, which the lock test took as a loss of lock. In lock the ordinary decisions only say how far the trim lags the locked phase, and under the ramp the wander moves that phase faster than the trim's last gear follows at 0.23 ps a code, so a lean of 30 decisions comes and goes while the ring holds lock. Lock now drops only on the stepping gap decisions, a slip or the count, and the ordinary decisions gate the assertion alone. A trim that cannot follow at all still ends at a rail and sets cal_fail. The four ff ramps, rerun from the same decks and noise with the changed logic, lost no cycle and had no slip (model bench decks at ff). The trim still reached code 63 at N = 18 falling near 125 °C without setting cal_fail, so the hot end of the trim range stays thin at ff.
+   The second attempt read the decks again. In every drop the ring kept its lock point (no slip) and the count stayed on target. Lock fell because the last 32 ordinary decisions leaned 28 to 4 or more, which the lock test took as a loss of lock. In lock the ordinary decisions only say how far the trim lags the locked phase, and under the ramp the wander moves that phase faster than the trim's last gear follows at 0.23 ps a code, so a lean of 30 decisions comes and goes while the ring holds lock. With that test removed the four ff ramps, rerun from the same decks and noise, lost no cycle (model bench decks at ff).
+
+   The ss decks, rerun with the same change and with the trim waiting for the FTL's first gear, still lost 48 cycles in the rising ramp at N = 18 (lock low at 61.3 µs for 0.19 µs, no slip). There the FTL follows a drift of 0.12 LSB a microsecond in band 0 with 1/16 LSB steps, so its stepping gap decisions run one way for 15 of 16 at times, and the plain gap decisions leaned 15 of 16 in 22 windows of the ramp while the ring held lock. That was the third attempt. Lock now drops only on a slip or a count two off, which a ring that leaves its lock point shows within one cycle, and the decisions gate only the assertion. The four ss and four ff ramps then lost no cycle and had no slip (model bench decks at ss and ff with the estimated noise), and the logic bench holds lock through a 1 % drift in 20 µs, which the stepping drop failed. The trim still touched code 63 in both falling ff ramps near 125 °C without setting cal_fail, so the hot end of the trim range stays thin at ff.
 
 Ring bias noise
    The first jitter estimate put the ring term at 5.3 to 6.1 ps rms against a 1.2 ps budget, almost all of it from the ring supply. The bias loop ran its mirror at about 5 µA, and its current noise was copied 37.5:1 onto the 300-fin header with a pole near 17 MHz, inside the injection bandwidth. Every loop device is now 32 times its trimmed size at the same current density (300:256 mirror, about 158 µA a branch, 0.22 mW more), and the header gate's filter is 60 pF. The estimate's ring term at tt fell to 1.23 ps (schematic, jitter module run at tt). An RC between the loop and the header gate made it worse, since the resistor's noise reaches a 2 mS gate, and a larger capacitor alone slowed start-up to 0.5 to 1.4 µs.
