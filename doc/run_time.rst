@@ -110,33 +110,6 @@ The model bench measures the injection and the detector itself at both temperatu
 .. list-table::
    :header-rows: 1
 
-   * - Lever
-     - Deck and runs
-     - CPU ratio
-     - Check
-     - Used
-   * - own two-inverter buffers sized as the kit's BUFx2 in place of the extracted kit cells
-     - whole transistor deck with the logic, 4.25 reference cycles at 1.25 ps: 421.7 s against 471.5 s
-     - 0.89
-     - the same four decisions, pulses within 0.035 ps and strobes within 0.028 ps; the ring's crossings within 1.4 ps, since each run starts from its own start run
-     - every deck
-   * - 2.5 ps step in place of 1.25 ps
-     - the same deck with own buffers: 274.4 s against 421.7 s
-     - 0.65
-     - the same four decisions, but pulses 0.14 ps, strobes 0.32 ps and ring crossings up to 4.3 ps apart, against the 0.1 ps allowed
-     - nowhere
-   * - 1.25 ps only from 100 ps before to 400 ps after each reference edge, 2.5 ps between
-     - settling deck, 6 reference cycles: 74.5 s against 112.5 s at 1.25 ps throughout
-     - 0.66
-     - the same six decisions, pulses within 0.005 ps, strobes within 0.017 ps, ring crossings within 0.011 ps and buffered crossings inside the windows within 0.054 ps
-     - settling run
-   * - closed output gate and static code buffers replaced by their loads, measured at the corner (0.57 to 0.92 fF a phase input, 969 and 1330 ohm with 0.22 fF a buffer output at tt)
-     - five free-running core runs and four single injections: 93.6 s against 184.5 s and 115.6 s against 246.9 s
-     - 0.51 and 0.47
-     - free-running frequencies within 1.2 ppm, the same target code, injection shifts within 0.0022 rad, lock reference within 0.0007 UI, pulse delay within 0.001 ps
-     - fits
-
-A 3.3 ps bound between the settling run's windows ran at 0.55 of the 1.25 ps run and passed the same check over six cycles, and a 5 ps bound rang on the phase buffers' outputs and stopped at 3.46 ns with a time step too small. The settling run keeps 2.5 ps, which ran 364 cycles without a stop.
    * - Part
      - What it runs
      - CPU at tt
