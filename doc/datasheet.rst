@@ -130,7 +130,7 @@ After reset the ring runs with injection off at band 16 and fine 64, and the out
 Injection then starts with one reference edge in M skipped (M = 4 until lock, then the SKIP register's value). After a skipped edge the ring has run free for a whole reference period, so the detector's decision at the next injection, the gap decision, carries the sign of the frequency error alone, whatever the strobe's offset and however unequal the injection's two sides are. The other decisions, the ordinary ones, read the ring's locked phase against the strobe. Two loops run on them from the end of a 16-cycle hold, in every mode:
 
 - The FTL integrates the gap decisions onto the fine code, at 1/4, 1/16 and 1/64 LSB a decision. Each gear is left after four sign reversals that count only while the clk_div count is within one of target. From the 1/64 LSB gear on, the FTL steps only on a gap decision that differs from the ordinary decision before it, since that pair carries the sign of the drift alone, and the last gear steps 2^-(k-3) LSB at M = 4 and 2^-(k-5) LSB at M = 16, twice that in bands 16 to 31. While the count is more than one off in the first gear, the FTL also steps once every eight cycles by the count's sign, which pulls in a ring that slips past the lock range.
-- The strobe trim integrates the ordinary decisions onto its 6-bit code at 2, 1 and 1/2 code a decision, from its reset code. A gear is left after four reversals of the majority of three decisions in a row. The last gear runs on in lock, so the strobe follows the ring's locked phase over temperature.
+- The strobe trim integrates the ordinary decisions onto its 6-bit code at 2, 1 and 1/2 code a decision, from its reset code. It holds its code until the FTL leaves its 1/4 LSB gear, because while the ring pulls in every ordinary decision reads the pull-in and not the strobe. A gear is left after four reversals of the majority of three decisions in a row. The last gear runs on in lock, so the strobe follows the ring's locked phase over temperature.
 
 A first-order delta-sigma modulator drives fine[6:0] on clk_mod, with a handshake from clk_ref, and adds a random offset below 1/64 LSB at each launch so that its pattern does not repeat with the skip pattern. inj_en leaves one flop on the falling edge of clk_ref, half a period before the edge that launches the pulse.
 
