@@ -98,6 +98,8 @@ A 3.3 ps bound between the settling run's windows ran at 0.55 of the 1.25 ps run
 Loop bench at tt with gap decisions
 -----------------------------------
 
+The trim now holds its code until the FTL leaves its first gear, which at tt takes about 125 reference cycles from the settling run's start, and has settled by about 140. The settling run therefore holds 150 cycles before the measured 64, against 176 before. ``signoff sim signoff/beaclk.toml loop --corner tt`` of these sources, beside one or two other loop runs and the model bench runs of other work, took 64 minutes of wall time. The fit took 441 s of CPU, the settling run 2512 s for 214 cycles (11.7 s a cycle), and the three ten-cycle transistor runs 903 to 938 s each, 80 s of CPU a simulated reference cycle. The bench's CPU was 5725 s, against 7245 s before. A first try at 100 cycles before the measured 64 (164 in all, 1962 s) still met every settling row, but its trim moved from 34 to 26 inside the measured window, so the transistor runs would have started 5 codes off the settled trim.
+
 ``signoff sim signoff/beaclk.toml loop --corner tt`` of the merged sources with the trim's reset code at 32, beside two model bench runs, took 83 minutes of wall time. The fit took 463 s of CPU, the settling run 3384 s for 240 reference cycles (14.1 s a cycle), and the three ten-cycle transistor runs 1120 to 1143 s each, 98 s of CPU a simulated reference cycle. The bench's CPU was 7245 s. The settling run holds 176 cycles before the measured 64, against the model's median of 257 cycles from injection-on to lock at tt. The trim's first gear drives it far from the reset code while the ring is still pulling in, and it needs about 150 cycles to come back, so holding the trim until the pull-in ends would shorten the chain.
 
 The two FTL fault runs (``make loop-faults``, the settling part alone at tt, 300 and 64 cycles, on the sources before the recentred strobe) ran side by side with one fit worker each. Their fits took 717 and 746 s of CPU and their settling runs 4932 and 5009 s.
