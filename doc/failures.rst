@@ -218,7 +218,7 @@ Temperature ramp at ff
 
    The second attempt read the decks again. In every drop the ring kept its lock point (no slip) and the count stayed on target. Lock fell because the last 32 ordinary decisions leaned 28 to 4 or more, which the lock test took as a loss of lock. In lock the ordinary decisions only say how far the trim lags the locked phase, and under the ramp the wander moves that phase faster than the trim's last gear follows at 0.23 ps a code, so a lean of 30 decisions comes and goes while the ring holds lock. With that test removed the four ff ramps, rerun from the same decks and noise, lost no cycle (model bench decks at ff).
 
-   The ss decks, rerun with the same change and with the trim waiting for the FTL's first gear, still lost 48 cycles in the rising ramp at N = 18 (lock low at 61.3 µs for 0.19 µs, no slip). There the FTL follows a drift of 0.12 LSB a microsecond in band 0 with 1/16 LSB steps, so its stepping gap decisions run one way for 15 of 16 at times, and the plain gap decisions leaned 15 of 16 in 22 windows of the ramp while the ring held lock. That was the third attempt. Lock now drops only on a slip or a count two off, which a ring that leaves its lock point shows within one cycle, and the decisions gate only the assertion. The four ss and four ff ramps then lost no cycle and had no slip (model bench decks at ss and ff with the estimated noise), and the logic bench holds lock through a 1 % drift in 20 µs, which the stepping drop failed. The trim still touched code 63 in both falling ff ramps near 125 °C without setting cal_fail, so the hot end of the trim range stays thin at ff.
+   The ss decks, rerun with the same change and with the trim waiting for the FTL's first gear, still lost 48 cycles in the rising ramp at N = 18 (lock low at 61.3 µs for 0.19 µs, no slip). There the FTL follows a drift of 0.12 LSB a microsecond in band 0 with 1/16 LSB steps, so its stepping gap decisions run one way for 15 of 16 at times, and the plain gap decisions leaned 15 of 16 in 22 windows of the ramp while the ring held lock. That was the third attempt. Lock now drops only on a slip or a count two off, which a ring that leaves its lock point shows within one cycle, and the decisions gate only the assertion. The four ss and four ff ramps then lost no cycle and had no slip (model bench decks at ss and ff with the estimated noise), and the logic bench holds lock through a 1 % drift in 20 µs, which the stepping drop failed. The trim still touched code 63 in both falling ff ramps without setting cal_fail, so the hot end of the trim range stays thin at ff. A last trim gear of 1/8 code instead of 1/2 still reached code 63 at N = 14 and delayed lock at N = 18 to 5.37 µs (same decks), so the excursion is the locked phase moving under the FTL's lag on the weak late side (0.25 of a small error removed at 125 °C), not the trim following the wander. A faster tracking gear or a larger hot trim step would widen the margin.
 
 Ring bias noise
    The first jitter estimate put the ring term at 5.3 to 6.1 ps rms against a 1.2 ps budget, almost all of it from the ring supply. The bias loop ran its mirror at about 5 µA, and its current noise was copied 37.5:1 onto the 300-fin header with a pole near 17 MHz, inside the injection bandwidth. Every loop device is now 32 times its trimmed size at the same current density (300:256 mirror, about 158 µA a branch, 0.22 mW more), and the header gate's filter is 60 pF. The estimate's ring term at tt fell to 1.23 ps (schematic, jitter module run at tt). An RC between the loop and the header gate made it worse, since the resistor's noise reaches a 2 mS gate, and a larger capacitor alone slowed start-up to 0.5 to 1.4 µs.
