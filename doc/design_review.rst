@@ -147,8 +147,8 @@ State says what covers the case today. "Pending" names the part it waits for, an
    * - DR22
      - The settling deck tied the trim pins to the rails and the trim reset to code 38 where the corners needed 7 to 14. Gear 0 was left on one balanced block, and in lock the calibration stopped after eight blocks, 3.4 ps short at ss and N = 18.
      - high
-     - Fixed delay taken out of the strobe so that the nulling codes sit mid-range, reset at the middle of the corners' spread, gears left on reversals of the decisions' majority, the decision at a skipped edge masked, and the trim running on in lock.
-     - Built: the strobe was recentred (nulling codes 17.5 to 50.5 over tt, ss and ff at both temperature ends and N = 14 and 18, reset code 34, at least 12.5 codes spare, inject bench, transistors, own row trim_spare_codes). The trim reaches the strobe through the logic's own buffers in the settling run and runs in every mode. At ff and 125 °C the trim moves the balance only 0.31 to 0.40 ps a code, and in the falling ff ramps it touched code 63 without setting cal_fail (model bench decks at ff), so the hot end of the range is thin there.
+     - Fixed delay taken out of the strobe so that the nulling codes sit mid-range, reset at the middle of the corners' spread, gears left on reversals of the decisions' majority, the decision at a skipped edge masked, the trim held until the FTL leaves its first gear, and the trim running on in lock.
+     - Built: the strobe was recentred (nulling codes 17.5 to 50.5 over tt, ss and ff at both temperature ends and N = 14 and 18, reset code 34, at least 12.5 codes spare, inject bench, transistors, own row trim_spare_codes). The trim reaches the strobe through the logic's own buffers in the settling run and runs in every mode. It integrates only once the FTL has left its 1/4 LSB gear, because in the settling run at tt it took the ring's pull-in for a strobe offset and ran from 34 to 63 before coming back to about 21 (Design failures, Logic through d_cosim). The logic bench's trim_waits_for_pull_in checks that it holds its code until then and moves afterwards. In the model bench the trim's largest move from its reset code before lock fell from 12, 16 and 10 codes to 10, 8 and 8 at tt, ss and ff, and lock_time read 4.12, 3.77 and 4.25 µs against 4.22, 3.77 and 4.31 µs (both logics on the same fits, with the earlier lock test). At ff and 125 °C the trim moves the balance only 0.31 to 0.40 ps a code, and in the falling ff ramps it touched code 63 without setting cal_fail (model bench decks at ff), so the hot end of the range is thin there.
    * - DR23
      - The settling run started 0.4 % fast, inside the early lock range, so injection alone held N times the reference and a frozen FTL read about 0 ppm. The ten-cycle rows read the detector pins, so a sign inverted inside the logic passed.
      - high
@@ -163,7 +163,7 @@ State says what covers the case today. "Pending" names the part it waits for, an
      - "Balanced" was the settling run's balance against a behavioural ring, and the trim code came from a ring-only bench with ideal sources on its pins. Whole codes rounded about 55.81 gave 0.81 and 1.19 LSB, and one trim code exceeded the fast run's 0.6 ps signal.
      - high
      - The transistor runs start from the settling run's calibrated trim and fractional code, exactly one LSB either side, with the modulator running, and are judged on the gap decisions that drive the fine code.
-     - Covered at tt: the transistor runs start from the settling run's trim and fractional code, exactly one LSB either side, with the skips placed so that gap decisions fall on counted cycles 2, 6 and 10, which the bench checks. loop.transistor_errors read 0 at tt. Open: the trim's output register holds its reset code until the falling edge after the preset loads, so the lead cycle and the first gap decision see the reset code.
+     - Covered at tt: the transistor runs start from the settling run's trim and fractional code, exactly one LSB either side, with the skips placed so that gap decisions fall on counted cycles 2, 6 and 10, which the bench checks. loop.transistor_errors read 0 at tt. The trim's output now follows the test preset through the test hold, as band and fine do, so the lead cycle and the first gap decision see the preset and not the reset code (logic bench). The loop bench has not been rerun with it.
    * - DR26
      - tt, -40 °C, N = 18: the late side holds 0.249 %, where the planned search residual is 0.4 % plus the first gear's overshoot. A ring left 0.3 % slow slips until the FTL has pulled it in, and its decisions carry no frequency sign meanwhile.
      - high
@@ -188,7 +188,7 @@ State says what covers the case today. "Pending" names the part it waits for, an
      - The logic bench took 1.67 ps a trim code where 0.71 to 0.77 ps was measured, and had no lock-time bound, so a 5.28 µs lock passed.
      - medium
      - The measured step and mid-code balances in the harness, and lock within 5 µs with the trim residual within 1 ps in every offset case.
-     - Covered: the harness takes 0.74 ps a trim code and balances of +13, +20, -10 and +10 ps at the reset code, and every offset case must lock within 5 µs with the trim residual within 1 ps. The logic bench passes 106 checks.
+     - Covered: the harness takes 0.74 ps a trim code and balances of +13, +20, -10 and +10 ps at the reset code, and every offset case must lock within 5 µs with the trim residual within 1 ps. The logic bench passes 114 checks.
    * - DR31
      - The whole deck cost 90 to 124 s of CPU a reference cycle at tt, about 335 core-minutes for the rows at three corners before the settling runs, and CI took 96 of its 120 minutes with the loop at tt alone.
      - high

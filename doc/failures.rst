@@ -204,6 +204,12 @@ ngspice exits 0 when the co-simulated library fails
 Codes at time zero
    The first transistor runs spent three reference cycles at the reset codes (band 16, fine 64) while the reset synchroniser and the preset load ran, so the ring was far off target when injection began. With preset_start strapped the presets now drive the codes and injection from reset on, until the modulator drives the loaded code.
 
+Trim ran to its rail during the pull-in
+   In the settling run at tt the ring's phase settled within about 50 reference cycles, but the strobe trim's first gear, at 2 codes a decision, read every ordinary decision of the still-late ring as a strobe offset. The trim ran from its reset code 34 to 63 in about 60 cycles and took about 150 more to come back to about 21, which set the settling run's length (loop bench at tt, transistors). The trim now holds its code until the FTL leaves its 1/4 LSB gear, which needs four reversals of the gap decisions with the clk_div count within one, so the ring's phase is held by injection and its frequency is near when the trim starts. With the trim held, that gear parks the ring at a frequency error set by the strobe's offset. The 1/16 LSB gear, which still steps on every gap decision, then moves with the trim towards the point where both kinds of decision balance and does not work against it, and the later gears take out what is left from the pairs. In the logic bench's test-mode start 0.25 % slow with the null 13 codes below the reset code, the earlier logic moved the trim 20 codes away from its null and the present one 4, and lock came 1.37 and 1.05 µs after the start (logic bench harness, the earlier logic in a copy outside the bench). In the model bench, both logics on the same fits and with the lock test of that time, the trim's largest move from its reset code before lock fell from 12, 16 and 10 codes to 10, 8 and 8 at tt, ss and ff. lock_time read 4.12, 3.77 and 4.25 µs against 4.22, 3.77 and 4.31 µs, and the cycles from injection-on to lock 198 to 300 (median 231.5), 206 to 378 (251) and 185 to 274 (224.5) against 196 to 314 (246), 186 to 308 (239) and 190 to 354 (232.5). The trim residual stayed within 0.16 ps.
+
+Trim output at its reset code in test mode
+   The trim's output register took the test preset only on the falling edge after the preset loaded, so in a transistor run the lead cycle and the first gap decision saw the reset code. The output now follows the test preset through the test hold, as band and fine do (logic bench, trim_waits_for_pull_in_preset_40_preset_from_reset).
+
 Behavioural model
 -----------------
 
