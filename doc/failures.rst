@@ -210,6 +210,9 @@ Trim ran to its rail during the pull-in
 Trim output at its reset code in test mode
    The trim's output register took the test preset only on the falling edge after the preset loaded, so in a transistor run the lead cycle and the first gap decision saw the reset code. The output now follows the test preset through the test hold, as band and fine do (logic bench, trim_waits_for_pull_in_preset_40_preset_from_reset).
 
+Open: trim rail in the falling ramps at ff
+   We ran the falling ff ramps of the present logic with more noise seeds and start phases, 12 at N = 14 and 4 at N = 18, each once with the trim waiting for the FTL's first gear and once with a copy of the logic whose trim starts at once (model bench decks at ff, outside the bench, on the fit of an earlier ff run). The trim reached code 63 in 29 of the 32 runs. In one run with the wait, at N = 14, it stayed there for 64 outward decisions at 16.3 µs, so trim_fail closed the gate for the rest of the ramp (22934 cycles). The copy that starts at once, with the same seed, sat at 63 for at most 39 cycles and came back. One failure in 16 runs against none in 16 does not separate the two start conditions, and the logic in lock is the same in both. The rail test turns a long enough stay at code 63 under the ramp into a lasting failure with either of them, so the thin hot end of the trim range at ff is a cal_fail hazard as well as a lock hazard.
+
 Behavioural model
 -----------------
 
