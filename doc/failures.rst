@@ -81,6 +81,39 @@ Lock dropped under the ring's noise
 Transistor run length
    Ten reference cycles of the whole deck took over 30 minutes of wall time while two such runs shared the machine with other work. Alone, the deck runs at 15 s of CPU a nanosecond at 1 ps. The loop bench makes two transistor runs of ten counted cycles side by side, at a 1.25 ps step bound (200 steps a ring cycle) and with KLU, which solved the whole core 1.2 times faster than the default solver with the same waveforms. A run now takes about 1300 s of CPU at tt on a loaded machine.
 
+Buffer load run at ff
+   The first ff run of the loop bench on the present logic stopped in its fit. The AC run that reads the static code buffers' output impedance found no operating point (singular matrix at -40 °C, gmin and source stepping failed). The deck now sets both buffers' nodes to their held levels with ``.nodeset``. At tt and ss the loads read the same to eight digits with and without it.
+
+Injection fit stopped on its evaluation count at ss
+   The least-squares fit of the behavioural ring's injection ran out of its 400 evaluations at ss while crawling along a flat valley of the late side's strength, with a worst miss of 0.0023 rad against the 0.03 rad allowed, and the bench stopped. A fit that stops on its count now stands if it reaches the measured shifts. A fit that misses them still fails. The model then follows the four shots but not the curve beyond them. At -0.27 and 0.13 UI it gives -0.65 and -0.66 rad against the measured -0.22 and -0.30 rad (single injections at ss outside the bench, transistors), so the settling run's first pulses at ss, which come past the tie between the crossings, pull the ring about twice as hard as the transistors would.
+
+Open: injection model at ff
+   At ff no fit of the behavioural ring's injection reaches the bench's four shots within 0.03 rad (three placed about the neutral point and the probe's, which lands at 0.22 UI at ff, at 0.43 UI at ss and at -0.014 UI at tt). The worst miss is 0.063 rad, at the shot 0.02 UI late of the neutral point, where the model gives 0.053 rad against 0.116 rad. Single injections on the fit core at ff (transistors) gave these shifts:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Pulse against the ring's crossing (UI)
+        - -0.270
+        - -0.170
+        - -0.120
+        - -0.070
+        - -0.020
+        - 0.030
+        - 0.130
+        - 0.220
+      * - Shift at ff (rad)
+        - -0.328
+        - 0.181
+        - 0.287
+        - 0.116
+        - -0.173
+        - -0.458
+        - -0.390
+        - -0.323
+
+   The pulse removes about 0.74 of a late error 0.02 UI from the neutral point but only 0.24 at 0.12 UI, where the model's single sine with one strength a side changes by a factor of about 1.5. The shots at -0.17, -0.07 and 0.03 UI with any one of the others missed by 0.049 to 0.136 rad, and all five from -0.17 to 0.03 UI by 0.069 rad. Only the set -0.17, -0.07, -0.02 and 0.03 UI fitted (0.015 rad), with the late side at its lower bound and a strength of 2.3e12 per second, and that model gave 0.176 rad at -0.12 UI against the measured 0.287 rad. With the blend between the sides fitted as a fifth value, five shots from -0.17 to 0.03 UI fitted within 0.012 to 0.028 rad, but only with the late side at its lower bound, injection strengths of 6e11 to 5e12 per second (a step bound of 0.01 to 0.08 ps in every pulse) and shifts five times the measured ones past the tie between the crossings, so that fit was not adopted. The shift changes sign between -0.17 and -0.27 UI at ss and ff, so the settling run's start, 0.2 UI late of the lock reference, lies past the tie at both corners. The loop bench has not run at ff on the present logic.
+
 Phase buffers and strobe
 ------------------------
 
