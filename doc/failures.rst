@@ -246,6 +246,9 @@ Trim step from the local slope
 Neutral point from three shots
    Three single injections about the neutral point gave a late share of 0.59 above an early share of 0.53 at 125 °C and N = 18, because the two sides are pulled by different shares and a straight line through shots on both sides misses the neutral point by about 3 ps. Four shots now give each side its own line, and the neutral point is where they cross zero.
 
+Trim ran away during the pull-in
+   In the settling run at tt the ring's phase settled within about 50 reference cycles, but while the ring was still late every ordinary decision read late, so the trim's first gear (2 codes a decision) took that for a strobe offset and ran from its reset code 34 to the rail at 63 in about 60 cycles, then needed about 150 more to come back to 21 (loop bench at tt). The trim now holds its code until the FTL leaves its 1/4 LSB gear, and the test preset reaches the trim output through the test hold as band and fine do, where the first cycles of a transistor run used to show the reset code. The settling run at tt then held the trim at 34 until cycle 125, reached 26 by cycle 140 and met every settling row with 150 cycles before the measured 64 (loop bench at tt), and the model's lock times stayed at 4.12, 3.77 and 4.25 µs at tt, ss and ff (model bench runs of the new logic). The FTL's first gear now sets the settling run's length.
+
 Temperature ramp at ff
    At ff the falling ramps lost lock for 220 cycles (91 at N = 14, where lock dropped near 89 and 82 °C, and 129 at N = 18, where the trim climbed to code 63 by 7.9 µs). At 125 °C the trim moves the balance only 0.23 to 0.35 ps a code and the locked phase wanders 3 to 5 ps (model bench at ff, trim reset 32). A run with the hot trim step set to the cold one (0.84 to 0.86 ps), a diagnosis and not a fix, gave no lost cycles at N = 14 falling, and at N = 18 falling did not lock before the ramp began. That was the first recorded attempt. With the recentred strobe and the trim reset at 34 the ramps still lost 219 cycles (124 at N = 14, 95 at N = 18, model bench at ff in the CI run).
 
