@@ -148,7 +148,7 @@ State says what covers the case today. "Pending" names the part it waits for, an
      - The settling deck tied the trim pins to the rails and the trim reset to code 38 where the corners needed 7 to 14. Gear 0 was left on one balanced block, and in lock the calibration stopped after eight blocks, 3.4 ps short at ss and N = 18.
      - high
      - Fixed delay taken out of the strobe so that the nulling codes sit mid-range, reset at the middle of the corners' spread, gears left on reversals of the decisions' majority, the decision at a skipped edge masked, the trim held until the FTL leaves its first gear, and the trim running on in lock.
-     - Built: the strobe was recentred (nulling codes 17.5 to 50.5 over tt, ss and ff at both temperature ends and N = 14 and 18, reset code 34, at least 12.5 codes spare, inject bench, transistors, own row trim_spare_codes). The trim reaches the strobe through the logic's own buffers in the settling run and runs in every mode. It integrates only once the FTL has left its 1/4 LSB gear, because in the settling run at tt it took the ring's pull-in for a strobe offset and ran from 34 to 63 before coming back to about 21 (Design failures, Logic through d_cosim). The logic bench's trim_waits_for_pull_in checks that it holds its code until then and moves afterwards. In the model bench the trim's largest move from its reset code before lock fell from 12, 16 and 10 codes to 10, 8 and 8 at tt, ss and ff, and lock_time read 4.12, 3.77 and 4.25 µs against 4.22, 3.77 and 4.31 µs (both logics on the same fits, with the earlier lock test). At ff and 125 °C the trim moves the balance only 0.31 to 0.40 ps a code, and in the falling ff ramps it touched code 63 without setting cal_fail (model bench decks at ff), so the hot end of the range is thin there.
+     - Built: the strobe was recentred (nulling codes 17.5 to 50.5 over tt, ss and ff at both temperature ends and N = 14 and 18, reset code 34, at least 12.5 codes spare, inject bench, transistors, own row trim_spare_codes). The trim reaches the strobe through the logic's own buffers in the settling run and runs in every mode. It integrates only once the FTL has left its 1/4 LSB gear, because in the settling run at tt it took the ring's pull-in for a strobe offset and ran from 34 to 63 before coming back to about 21 (Design failures, Behavioural model). The logic bench's trim_waits_for_pull_in checks that it holds its code until then and moves afterwards. In the model bench the trim's largest move from its reset code before lock fell from 12, 16 and 10 codes to 10, 8 and 8 at tt, ss and ff, and lock_time read 4.12, 3.77 and 4.25 µs against 4.22, 3.77 and 4.31 µs (both logics on the same fits, with the earlier lock test). At ff and 125 °C the trim moves the balance only 0.31 to 0.40 ps a code, and in the falling ff ramps it touched code 63 without setting cal_fail (model bench decks at ff), so the hot end of the range is thin there. In 16 falling ff ramps over more seeds one held code 63 for 64 decisions and set trim_fail for the rest of the ramp (Design failures, Logic through d_cosim).
    * - DR23
      - The settling run started 0.4 % fast, inside the early lock range, so injection alone held N times the reference and a frozen FTL read about 0 ppm. The ten-cycle rows read the detector pins, so a sign inverted inside the logic passed.
      - high

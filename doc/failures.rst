@@ -237,12 +237,6 @@ ngspice exits 0 when the co-simulated library fails
 Codes at time zero
    The first transistor runs spent three reference cycles at the reset codes (band 16, fine 64) while the reset synchroniser and the preset load ran, so the ring was far off target when injection began. With preset_start strapped the presets now drive the codes and injection from reset on, until the modulator drives the loaded code.
 
-Trim ran to its rail during the pull-in
-   In the settling run at tt the ring's phase settled within about 50 reference cycles, but the strobe trim's first gear, at 2 codes a decision, read every ordinary decision of the still-late ring as a strobe offset. The trim ran from its reset code 34 to 63 in about 60 cycles and took about 150 more to come back to about 21, which set the settling run's length (loop bench at tt, transistors). The trim now holds its code until the FTL leaves its 1/4 LSB gear, which needs four reversals of the gap decisions with the clk_div count within one, so the ring's phase is held by injection and its frequency is near when the trim starts. With the trim held, that gear parks the ring at a frequency error set by the strobe's offset. The 1/16 LSB gear, which still steps on every gap decision, then moves with the trim towards the point where both kinds of decision balance and does not work against it, and the later gears take out what is left from the pairs. In the logic bench's test-mode start 0.25 % slow with the null 13 codes below the reset code, the earlier logic moved the trim 20 codes away from its null and the present one 4, and lock came 1.37 and 1.05 µs after the start (logic bench harness, the earlier logic in a copy outside the bench). In the model bench, both logics on the same fits and with the lock test of that time, the trim's largest move from its reset code before lock fell from 12, 16 and 10 codes to 10, 8 and 8 at tt, ss and ff. lock_time read 4.12, 3.77 and 4.25 µs against 4.22, 3.77 and 4.31 µs, and the cycles from injection-on to lock 198 to 300 (median 231.5), 206 to 378 (251) and 185 to 274 (224.5) against 196 to 314 (246), 186 to 308 (239) and 190 to 354 (232.5). The trim residual stayed within 0.16 ps.
-
-Trim output at its reset code in test mode
-   The trim's output register took the test preset only on the falling edge after the preset loaded, so in a transistor run the lead cycle and the first gap decision saw the reset code. The output now follows the test preset through the test hold, as band and fine do (logic bench, trim_waits_for_pull_in_preset_40_preset_from_reset).
-
 Open: trim rail in the falling ramps at ff
    We ran the falling ff ramps of the present logic with more noise seeds and start phases, 12 at N = 14 and 4 at N = 18, each once with the trim waiting for the FTL's first gear and once with a copy of the logic whose trim starts at once (model bench decks at ff, outside the bench, on the fit of an earlier ff run). The trim reached code 63 in 29 of the 32 runs. In one run with the wait, at N = 14, it stayed there for 64 outward decisions at 16.3 µs, so trim_fail closed the gate for the rest of the ramp (22934 cycles). The copy that starts at once, with the same seed, sat at 63 for at most 39 cycles and came back. One failure in 16 runs against none in 16 does not separate the two start conditions, and the logic in lock is the same in both. The rail test turns a long enough stay at code 63 under the ramp into a lasting failure with either of them, so the thin hot end of the trim range at ff is a cal_fail hazard as well as a lock hazard.
 
@@ -257,6 +251,8 @@ Neutral point from three shots
 
 Trim ran away during the pull-in
    In the settling run at tt the ring's phase settled within about 50 reference cycles, but while the ring was still late every ordinary decision read late, so the trim's first gear (2 codes a decision) took that for a strobe offset and ran from its reset code 34 to the rail at 63 in about 60 cycles, then needed about 150 more to come back to 21 (loop bench at tt). The trim now holds its code until the FTL leaves its 1/4 LSB gear, and the test preset reaches the trim output through the test hold as band and fine do, where the first cycles of a transistor run used to show the reset code. The settling run at tt then held the trim at 34 until cycle 125, reached 26 by cycle 140 and met every settling row with 150 cycles before the measured 64 (loop bench at tt), and the model's lock times stayed at 4.12, 3.77 and 4.25 µs at tt, ss and ff (model bench runs of the new logic). The FTL's first gear now sets the settling run's length.
+
+   Both logics were also run on the same fits with the lock test of that time, so that only the trim's start differed. The trim's largest move from its reset code before lock fell from 12, 16 and 10 codes to 10, 8 and 8 at tt, ss and ff. lock_time read 4.12, 3.77 and 4.25 µs against 4.22, 3.77 and 4.31 µs, and the cycles from injection-on to lock 198 to 300 (median 231.5), 206 to 378 (251) and 185 to 274 (224.5) against 196 to 314 (246), 186 to 308 (239) and 190 to 354 (232.5), with the trim residual within 0.16 ps (model bench, the earlier logic on the fit of the new logic's run at ss and ff and the reverse at tt). In the logic bench's test-mode start 0.25 % slow with the null 13 codes below the reset code, the earlier logic moved the trim 20 codes away from its null and the present one 4 (trim_waits_for_pull_in, the earlier logic in a copy of the harness).
 
 Temperature ramp at ff
    At ff the falling ramps lost lock for 220 cycles (91 at N = 14, where lock dropped near 89 and 82 °C, and 129 at N = 18, where the trim climbed to code 63 by 7.9 µs). At 125 °C the trim moves the balance only 0.23 to 0.35 ps a code and the locked phase wanders 3 to 5 ps (model bench at ff, trim reset 32). A run with the hot trim step set to the cold one (0.84 to 0.86 ps), a diagnosis and not a fix, gave no lost cycles at N = 14 falling, and at N = 18 falling did not lock before the ramp began. That was the first recorded attempt. With the recentred strobe and the trim reset at 34 the ramps still lost 219 cycles (124 at N = 14, 95 at N = 18, model bench at ff in the CI run).
