@@ -182,19 +182,19 @@ Measured figures
      - 1.31 mW at tt
      - loop bench at tt, ``signoff sim`` run of these sources with the trim reset at 32, transistors
    * - Lock from reset, band search included
-     - 4.22 µs at tt, 3.77 µs at ss, 4.31 µs at ff (worst of N = 14, 16, 18, four start phases each, the trim from its reset code 34); 182 to 356 reference cycles from the first injection to lock in the ``signoff sim`` runs with the reset code at 32
+     - 4.12 µs at tt, 3.77 µs at ss, 4.25 µs at ff (worst of N = 14, 16, 18, four start phases each, the trim from its reset code 34); 185 to 378 reference cycles from the first injection to lock (medians 232, 251 and 225)
      - model bench, CI run, model with the estimated ring and reference noise and the injection and strobe balance that the bench measures at the corner
    * - Tracking-loop unity gain and phase margin
-     - 0.154 MHz and 87.7° at tt, 0.207 MHz and 87.2° at ss, 0.204 MHz and 87.1° at ff (worst of N, of M = 4 and 16 and of the injection's two sides, with the trim running)
+     - 0.151 MHz and 87.8° at tt, 0.211 MHz and 87.2° at ss, 0.201 MHz and 87.1° at ff (worst of N, of M = 4 and 16 and of the injection's two sides, with the trim running)
      - model bench, CI run, model with the estimated ring and reference noise
    * - Phase spread at the detector in tracking
      - 2.2 to 2.6 ps at the gap decisions and 1.8 to 2.1 ps at the ordinary ones at tt and ss over N and M
      - model bench, ``signoff sim`` runs of these sources, model with the estimated ring and reference noise
    * - Reference cycles with lock low or a slip, temperature ramped between -40 and 125 °C in 100 µs
-     - none at tt and ss (CI run) and none at ff (the model bench's four ff ramp decks rerun with lock dropping only on a slip or the count), N = 14 and 18, both directions; the earlier drop on the ordinary decisions' lean lost 219 cycles at ff with no slip
-     - model bench at each corner, model with the estimated ring and reference noise and the injection and strobe balance measured at both temperature ends
+     - none at tt, ss and ff (N = 14 and 18, both directions). The earlier drops on the decisions' lean lost 219 cycles at ff and 48 at ss with no slip. In 16 more falling ff ramps with other noise seeds and start phases (model bench decks, outside the bench) the trim stayed on code 63 for 64 decisions in one run at N = 14 and set trim_fail
+     - model bench at each corner, CI run, model with the estimated ring and reference noise and the injection and strobe balance measured at both temperature ends
    * - Random jitter, 10 kHz to 125 MHz
-     - 1.99 ps at tt, 2.44 ps at ss, 1.95 ps at ff (estimate, worst N). In the ``signoff sim`` runs with the reset code at 32 the ring term was 1.0 to 1.3 ps, the model's wander 0.9 to 1.8 ps, the skipped injections 0.8 to 1.0 ps and the detector and strobe 0.12 to 0.41 ps
+     - 2.13 ps at tt, 2.72 ps at ss, 1.81 ps at ff (estimate, worst N). At ss the ring term is 1.23 to 1.31 ps, the model's wander 1.61 to 2.16 ps (largest at N = 16), the skipped injections 0.90 to 0.96 ps and the detector and strobe 0.34 to 0.45 ps
      - model bench, CI run, model with transistor sensitivities and device noise
    * - Detector balance against the injection's neutral point
      - within ±0.5 ps at the nulling code at tt, ss and ff, -40 and 125 °C, N = 14 and 18; nulling codes 17.5 to 50.5, at least 12.5 codes spare; -5.75 to +14.01 ps at code 32

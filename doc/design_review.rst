@@ -213,7 +213,7 @@ State says what covers the case today. "Pending" names the part it waits for, an
      - Above the trim's bandwidth the gap decision also reads the locked phase, about 16 ps an LSB slow and 6 ps fast instead of 5, so a k set for 1 MHz crossed at 3.3 MHz at M = 16 and about 13 MHz at M = 4.
      - high
      - From the 1/64 LSB gear on, the FTL steps only on a gap decision that differs from the ordinary decision before it, since that pair carries the sign of the drift alone, and k is set for each M.
-     - Covered in the model: ftl_bandwidth at most 0.154 MHz at tt, 0.204 at ss and 0.203 at ff, phase margin at least 87.1°, taken with both loops running at M = 4 and 16 on both sides of the injection.
+     - Covered in the model: ftl_bandwidth at most 0.151 MHz at tt, 0.211 at ss and 0.201 at ff, phase margin at least 87.1° (model bench, CI run), taken with both loops running at M = 4 and 16 on both sides of the injection.
    * - DR36
      - At M = 4 a static drift of 1 ps a period gives an f_ref/4 tone of about -45 dBc, and the drift terms add to 1.8 to 2.4 ps. At M = 16 a 64-cycle lock window holds four gap decisions, all alike in 2 to 10 % of windows from noise alone.
      - high

@@ -33,12 +33,12 @@ All figures are from simulations of this configuration, and each names its run. 
 | power | at most 12 mW | 1.31 mW at tt | loop bench at tt, `signoff sim` run of these sources with the trim reset at 32 | transistors |
 | ref_spur (at ss) | at most -32 dBc | not run at ss (-62.3 dBc at tt, at the settling run's code) | loop bench at tt, `signoff sim` run of these sources with the trim reset at 32 | transistors |
 | skip_tones (own, at ss) | at most -40 dBc | not run at ss (-37.9 dBc at tt, at M = 4) | loop bench at tt, `signoff sim` run of these sources with the trim reset at 32 | transistors |
-| lock_time | at most 5 µs | 4.22 µs at tt, 3.77 at ss, 4.31 at ff (worst of N = 14, 16, 18, four start phases each, the trim from its reset code 34) | model bench, CI run | model with the injection and the strobe's balance measured by the bench at the corner |
-| ftl_bandwidth | at most 2 MHz | 0.154 MHz at tt, 0.207 at ss, 0.204 at ff (worst of N and of M = 4 and 16, both sides of the injection, trim running) | model bench, CI run | model |
-| ftl_phase_margin | at least 50° | 87.7° at tt, 87.2° at ss, 87.1° at ff | model bench, CI run | model |
-| temp_ramp | 0 cycles | 0 at tt and ss (CI run), 0 at ff (ramp decks rerun with the changed lock test) | model bench | model |
-| jitter | at most 3 ps | 1.99 ps at tt, 2.44 at ss, 1.95 at ff (worst N), an estimate | model bench, CI run | model with transistor sensitivities and device noise |
-| logic_bench | 0 failures | 0 of 106 checks | logic bench, CI run | Verilator around a behavioural ring |
+| lock_time | at most 5 µs | 4.12 µs at tt, 3.77 at ss, 4.25 at ff (worst of N = 14, 16, 18, four start phases each, the trim from its reset code 34) | model bench, CI run | model with the injection and the strobe's balance measured by the bench at the corner |
+| ftl_bandwidth | at most 2 MHz | 0.151 MHz at tt, 0.211 at ss, 0.201 at ff (worst of N and of M = 4 and 16, both sides of the injection, trim running) | model bench, CI run | model |
+| ftl_phase_margin | at least 50° | 87.8° at tt, 87.2° at ss, 87.1° at ff | model bench, CI run | model |
+| temp_ramp | 0 cycles | 0 at tt, ss and ff; with 16 more noise seeds of the falling ff ramps, one set trim_fail at N = 14 (see doc/failures.rst) | model bench, CI run | model |
+| jitter | at most 3 ps | 2.13 ps at tt, 2.72 at ss, 1.81 at ff (worst N), an estimate | model bench, CI run | model with transistor sensitivities and device noise |
+| logic_bench | 0 failures | 0 of 114 checks | logic bench, CI run | Verilator around a behavioural ring |
 | logic_reset | 0 unknown outputs | 0 | logic bench, CI run | Icarus |
 | detector_balance (own, outside CI) | within ±2 ps | within ±0.5 ps at the nulling code at tt, ss and ff, -40 and 125 °C, N = 14 and 18 | inject bench, `signoff sim` runs of these sources | transistors |
 | trim_spare_codes (own, outside CI) | at least 8 | 12.5 (ff, 125 °C) to 29.3 (ff, -40 °C); nulling codes 17.5 to 50.5 | inject bench, `signoff sim` runs of these sources | transistors |
