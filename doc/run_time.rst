@@ -1,12 +1,12 @@
 Run time
 ========
 
-CI runs ``signoff run signoff/beaclk.toml`` whole, and every bench prints its own CPU time, taken from the operating system's count for each ngspice process. The loop bench is listed first, so that its serial chain (fit, settling run, transistor runs) starts at once. A corner of the loop bench costs about 130 core-minutes and its chain about 80 minutes of wall time, so CI runs it at tt alone, and ss and ff run from ``make loop CORNER=ss`` and ``CORNER=ff``. The benches that no row in CI reads, or whose rows need more corners than CI holds, run by make targets from benches/extra.toml.
+CI runs ``signoff run signoff/beaclk.toml`` whole, and every bench prints its own CPU time, taken from the operating system's count for each ngspice process. The loop bench is listed first, so that its serial chain (fit, settling run, transistor runs) starts at once. CI runs the loop bench at tt alone, because at ff its behavioural ring cannot be fitted yet (see the failure notes), and ss and ff run from ``make loop CORNER=ss`` and ``CORNER=ff``. The benches that no row in CI reads, or whose rows need more corners than CI holds, run by make targets from benches/extra.toml.
 
 Benches in CI
 -------------
 
-CPU of each bench in the clean-clone run of ``.ci/run`` on the committed sources, on eight cores. The first 50 minutes of the run shared the machine with four more ngspice runs of other work, which inflates every figure above a quiet machine's.
+CPU of each bench in the clean-clone run of ``.ci/run`` on the committed sources (b7cdda3), on eight cores, with an empty HOME. For most of the run one or two ngspice runs of other work shared the machine.
 
 .. list-table::
    :header-rows: 1
@@ -17,26 +17,26 @@ CPU of each bench in the clean-clone run of ``.ci/run`` on the committed sources
      - CPU in all
    * - loop
      - tt
-     - about 7668 s (fit 592 s and settling run 3678 s in the CI run; the three transistor runs took 3398 s in the ``signoff sim`` run of these sources with the trim reset at 32)
-     - about 128 core-minutes
+     - 6567 s (fit 464 s, settling run 2851 s for 214 reference cycles, transistor runs 1056, 1092 and 1105 s)
+     - 109 core-minutes
    * - model
      - tt, ss, ff
-     - 2776 s at tt, 2747 s at ss, 2858 s at ff (fit 1292 to 1374 s, jitter terms 609 to 694 s, loop 790 to 820 s)
-     - 140 core-minutes
+     - 2404 s at tt, 2410 s at ss, 2496 s at ff (fit 1023 to 1240 s, jitter terms 519 to 622 s, loop 710 to 758 s)
+     - 122 core-minutes
    * - osc
      - tt, ss, ff at -40 and 125 °C
-     - 514 to 572 s
-     - 54 core-minutes
+     - 378 to 427 s
+     - 40 core-minutes
    * - logic
      - once, no corner
-     - 27 s
-     - 0.5 core-minutes
+     - 24 s
+     - 0.4 core-minutes
    * - fault detector_sign
      - the logic bench on a patched copy
-     - about 27 s
-     - 0.5 core-minutes
+     - 71 s of wall time in all
+     - about 1 core-minute
 
-That is about 323 core-minutes in all. The loop bench's chain started 18 minutes into the run, after the build and the unit tests, and its settling run ended 89 minutes into it, so the whole run takes about 110 minutes on this machine while other work shares it. The settling run took 58 minutes in the ``signoff sim`` run beside two model runs, so a run with the machine to itself should end in about 95 to 100 minutes, inside the 120 that CI allows and over the 90 aimed at.
+That is about 273 core-minutes of benches. The whole run took 83.9 minutes of wall time and 284 minutes of CPU with the build and the unit tests. The loop bench's chain started about 2 minutes into the sign-off and took 81 minutes (fit 6 minutes, settling run 53 minutes, transistor runs 22 minutes side by side), so it is the critical path, and the model and osc benches end long before it.
 
 Aims
 ----
@@ -48,16 +48,16 @@ Aims
      - Measured
      - Distance
    * - 30 minutes of wall time for the whole CI run
-     - about 110 minutes with other work beside it, about 95 minutes expected alone
-     - 65 to 80 minutes over, three to four times the aim
+     - 83.9 minutes
+     - 54 minutes over, 2.8 times the aim
    * - 240 core-minutes of benches
-     - about 323 core-minutes
-     - about 83 core-minutes over, 1.34 times the aim
+     - about 273 core-minutes
+     - about 33 core-minutes over, 1.14 times the aim
    * - 50 s of CPU a reference cycle of the whole transistor deck at tt
-     - 98 s (``signoff sim`` run with the trim reset at 32)
-     - 48 s over, 2.0 times the aim
+     - 94 s in the CI run, 80 s in the ``signoff sim`` run
+     - 30 to 44 s over, 1.6 to 1.9 times the aim
 
-The critical path is the loop bench's serial chain at tt, and its settling run (240 reference cycles of the behavioural ring with transistor pulse generator, buffers and detectors) is one ngspice run of about 61 minutes. The model bench's three corners run beside it. The rows that need whole-deck cycles at every corner (loop at ss and ff, lor, agree and spacing) cannot fit in 240 core-minutes at this deck's cost, so those rows stay pending until the deck gets faster.
+The critical path is the loop bench's serial chain at tt. Its settling run (214 reference cycles of the behavioural ring with transistor pulse generator, buffers and detectors) is one ngspice run of 45 to 53 minutes, and the FTL's first gear, about 125 cycles at tt, now sets its length. The loop at ss and ff would add about 100 core-minutes each and two more chains beside the tt one. The ss chain took 83 minutes with two workers in one ``make loop CORNER=ss`` run, so the three chains side by side would fit in CI's 120 minutes but not in the 90 aimed at, and the lor, agree and spacing benches need the deck to get faster still.
 
 Cheaper decks
 -------------
@@ -152,8 +152,8 @@ Benches outside CI
      - Why it is outside CI
    * - loop at ss and ff
      - ``make loop CORNER=ss``, ``make loop CORNER=ff``
-     - about 130 core-minutes, as at tt
-     - two more corners would take CI to about 500 core-minutes and add their chains beside the tt one
+     - 5898 s at ss (fit 513 s, settling run of 240 cycles 2623 s, transistor runs 957, 965 and 839 s) on the logic before the trim's wait, 83 minutes of wall time with two workers; ff stops in its injection fit
+     - at ff the behavioural ring's injection model cannot be fitted within 0.03 rad, and ss has not run on the present logic
    * - lor
      - ``make lor CORNER=tt``
      - 58 core-minutes at tt on the earlier logic
