@@ -25,14 +25,14 @@ All figures are from simulations of this configuration, and each names its run. 
 | prescaler_headroom | at least 1.1 | 2.39 to 2.40 at every point | osc bench, CI run | transistors |
 | buffer_skew (own) | at most 2 ps | 0.38 ps at tt, 0.80 ps at ss, 0.63 ps at ff | osc bench, CI run | transistors |
 | buffer_duty_low, buffer_duty_high (own) | 48 to 52 % | 49.73 to 50.39 % over all six points | osc bench, CI run | transistors |
-| lock_typical | at most 50 ppm | 16.3 ppm at tt (ss and ff not run in CI) | loop bench at tt, CI run | settling run |
-| lock_settled | at most 2 ps | 1.95 ps at tt (ss and ff not run in CI) | loop bench at tt, CI run | settling run |
-| loop_code_error (own) | at most 0.5 LSB | 0.11 LSB at tt | loop bench at tt, CI run | settling run |
-| loop_slips (own) | 0 | 0 at tt | loop bench at tt, CI run | settling run |
-| lock_transistor_typical | 0 | 0 at tt | loop bench at tt, CI run | transistors |
-| power | at most 12 mW | 1.31 mW at tt | loop bench at tt, `signoff sim` run of these sources with the trim reset at 32 | transistors |
-| ref_spur (at ss) | at most -32 dBc | not run at ss (-62.3 dBc at tt, at the settling run's code) | loop bench at tt, `signoff sim` run of these sources with the trim reset at 32 | transistors |
-| skip_tones (own, at ss) | at most -40 dBc | not run at ss (-37.9 dBc at tt, at M = 4) | loop bench at tt, `signoff sim` run of these sources with the trim reset at 32 | transistors |
+| lock_typical | at most 50 ppm | 12.0 ppm at tt; 1.68 ppm at ss on the logic before the trim's wait (`make loop`); ff not fitted | loop bench, CI run at tt | settling run |
+| lock_settled | at most 2 ps | 0.91 ps at tt; 0.84 ps at ss on the earlier logic | loop bench, CI run at tt | settling run |
+| loop_code_error (own) | at most 0.5 LSB | 0.12 LSB at tt; 0.15 LSB at ss on the earlier logic | loop bench, CI run at tt | settling run |
+| loop_slips (own) | 0 | 0 at tt and at ss | loop bench, CI run at tt | settling run |
+| lock_transistor_typical | 0 | 0 at tt (and 0 at ss on the earlier logic) | loop bench, CI run at tt | transistors |
+| power | at most 12 mW | 1.31 mW at tt | loop bench at tt, CI run | transistors |
+| ref_spur (at ss) | at most -32 dBc | -58.3 dBc at ss on the logic before the trim's wait (`make loop`); -62.3 dBc at tt in the CI run | loop bench | transistors |
+| skip_tones (own, at ss) | at most -40 dBc | -43.3 dBc at ss on the earlier logic (`make loop`); -37.9 dBc at tt in the CI run, at M = 4 | loop bench | transistors |
 | lock_time | at most 5 µs | 4.12 µs at tt, 3.77 at ss, 4.25 at ff (worst of N = 14, 16, 18, four start phases each, the trim from its reset code 34) | model bench, CI run | model with the injection and the strobe's balance measured by the bench at the corner |
 | ftl_bandwidth | at most 2 MHz | 0.151 MHz at tt, 0.211 at ss, 0.201 at ff (worst of N and of M = 4 and 16, both sides of the injection, trim running) | model bench, CI run | model |
 | ftl_phase_margin | at least 50° | 87.8° at tt, 87.2° at ss, 87.1° at ff | model bench, CI run | model |
@@ -45,7 +45,7 @@ All figures are from simulations of this configuration, and each names its run. 
 | lor_latency (outside CI) | at most 8 periods | 5.52 periods at tt on the logic before the skip pattern; not rerun | lor bench at tt | transistors |
 | lor_clean_output (outside CI) | at least 40 % | 48.7 % at tt on the logic before the skip pattern; not rerun | lor bench at tt | transistors and output path |
 
-The closed loop locks at tt in CI. One reference edge in four is skipped until lock, and the FTL reads only the gap decision, taken at the injection after the skipped edge, where the ring has run free for a whole period, so it carries the sign of the frequency error whatever the strobe's offset. The strobe trim follows the ordinary decisions all the time, from its reset code 34 in the middle of the corners' nulling codes. The settling run starts 0.25 % slow on the weak late side, in the first gear, 0.2 UI off at the first pulse, with the trim at its reset code, and it settles 0.11 LSB from the fitted free-running target with 1.95 ps of drift and no slip. The two ten-cycle runs of the whole transistor deck, started exactly one LSB fast and slow of the settled code with the settled trim, read the right sign in the majority of their gap decisions, and a third run at the settled code gives the spur, the skip tones and the power. The loop bench costs about 130 core-minutes a corner and its serial chain about 80 minutes, so CI runs it at tt alone and ss and ff run from make targets, which leaves the loop rows at ss and ff pending. Every row that is not met, and every part that is not built, stands in signoff/pending with its reason, and CI prints that list. doc/failures.rst keeps the failures and their causes.
+The closed loop locks at tt in CI. One reference edge in four is skipped until lock, and the FTL reads only the gap decision, taken at the injection after the skipped edge, where the ring has run free for a whole period, so it carries the sign of the frequency error whatever the strobe's offset. The strobe trim follows the ordinary decisions all the time, from its reset code 34 in the middle of the corners' nulling codes. The trim holds its code until the FTL leaves its first gear, so that it does not read the ring's pull-in as a strobe offset. The settling run starts 0.25 % slow on the weak late side, in the first gear, 0.2 UI off at the first pulse, with the trim at its reset code, and it settles 0.12 LSB from the fitted free-running target with 0.91 ps of drift and no slip. The two ten-cycle runs of the whole transistor deck, started exactly one LSB fast and slow of the settled code with the settled trim, read the right sign in the majority of their gap decisions, and a third run at the settled code gives the spur, the skip tones and the power. The loop bench costs about 110 core-minutes a corner and its serial chain about 80 minutes. CI runs it at tt alone. At ss one `make loop CORNER=ss` run on the logic before the trim's wait met every loop row, and at ff the bench's behavioural ring cannot be fitted to the transistor injection yet, so the loop rows at ss and ff stay pending. Lock drops on a slip or a count two off, and the decisions gate only its assertion, so a temperature ramp that leans them while the ring holds lock does not drop it. Every row that is not met, and every part that is not built, stands in signoff/pending with its reason, and CI prints that list. doc/failures.rst keeps the failures and their causes.
 
 ## Blocks
 
