@@ -166,11 +166,11 @@ Measured figures
    * - Duty of the buffered phases
      - 49.73 to 50.39 %
      - osc bench, CI run, transistors
-   * - Mean frequency error over the last 64 of 240 reference cycles, from 0.25 % slow, 0.2 UI off and the trim at its reset code
-     - 16.3 ppm at tt, settled fine code 0.11 LSB from the fitted free-running target, no slip
+   * - Mean frequency error over the last 64 of 214 reference cycles, from 0.25 % slow, 0.2 UI off and the trim at its reset code
+     - 12.0 ppm at tt, settled fine code 0.12 LSB from the fitted free-running target, no slip; at ss 1.68 ppm and 0.15 LSB over 64 of 240 cycles on the logic before the trim's wait (``make loop CORNER=ss``)
      - loop bench at tt, CI run, settling run
    * - Change of the detector-point phase between the halves of those 64 cycles
-     - 1.95 ps at tt
+     - 0.91 ps at tt; 0.84 ps at ss on the earlier logic
      - loop bench at tt, CI run, settling run
    * - Ring-cycle count errors and wrong-sign gap decisions, two ten-cycle runs one LSB either side of the settled code
      - 0 at tt (fast run 2 of 3 gap decisions early, slow run none of 3)

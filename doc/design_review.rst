@@ -143,7 +143,7 @@ State says what covers the case today. "Pending" names the part it waits for, an
      - tt, N = 16. The locked phase moved 0.74 ps for a fine LSB fast and 11 ps for an LSB slow, since injection removes 0.91 to 0.95 of an early error and 0.28 to 0.38 of a late one. A detector that reads the locked phase with 2 ps of residual offset parked the FTL about 2.7 LSB fast, about -32 dBc at tt.
      - high
      - One reference edge in M is skipped, and the FTL integrates only the gap decision at the injection after it, where the ring has run free for a whole period. The strobe trim integrates the ordinary decisions. Both loops run in every mode.
-     - Built and run at tt: the logic skips one edge in M and the FTL reads only the gap decisions. In the loop bench at tt the settling run, started 0.25 % slow with the trim at its reset code, settled 0.11 LSB from the fitted free-running target, and both ten-cycle transistor runs one LSB either side read the right sign in the majority of their gap decisions. ss and ff run from make targets.
+     - Built and run at tt: the logic skips one edge in M and the FTL reads only the gap decisions. In the loop bench at tt the settling run, started 0.25 % slow with the trim at its reset code, settled 0.12 LSB from the fitted free-running target, and both ten-cycle transistor runs one LSB either side read the right sign in the majority of their gap decisions (CI run). At ss one ``make loop`` run on the logic before the trim's wait met every loop row, and at ff the bench's behavioural ring cannot be fitted yet.
    * - DR22
      - The settling deck tied the trim pins to the rails and the trim reset to code 38 where the corners needed 7 to 14. Gear 0 was left on one balanced block, and in lock the calibration stopped after eight blocks, 3.4 ps short at ss and N = 18.
      - high

@@ -362,10 +362,10 @@ From the loop bench at tt with gap decisions and the running trim (``signoff sim
      - fine 57.43 (0.25 % slow) and -0.200 UI from the lock reference at the first pulse
      - settling run
    * - Settled code and trim, last 64 cycles
-     - fine 55.61, 0.11 LSB from the free-running target; trim 25.4
+     - fine 55.62, 0.12 LSB from the free-running target; trim 24.7
      - settling run
    * - Decisions and drift over the last 64 cycles
-     - gap decisions 5 of 16 early, ordinary 25 of 32 early, 1.95 ps of drift, no slip, 16.3 ppm
+     - gap decisions 5 of 16 early, ordinary 20 of 32 early, 0.91 ps of drift, no slip, 12.0 ppm
      - settling run
    * - Transistor runs one LSB either side
      - fast: 2 of 3 gap decisions early; slow: none of 3 early; 16 ring cycles in every period of both
@@ -379,8 +379,8 @@ From the loop bench at tt with gap decisions and the running trim (``signoff sim
 
 What this does to the plan:
 
-- The gap decisions carry the sign of the frequency error on transistors at tt: a ring one LSB fast reads early and one LSB slow reads late in the majority of its gap decisions, and the settling run balances 0.11 LSB from the free-running target whatever the strobe's position.
-- The ordinary decisions still leaned 25 of 32 early at the end of the settling run, so the trim was still moving and the drift (1.95 ps) sits just inside its 2 ps row. The trim's first gear drives it from the reset code to about 59 while the ring is still pulling in, and it needs about 150 cycles to come back. Holding the trim until the pull-in ends would shorten the settling run and the lock time.
+- The gap decisions carry the sign of the frequency error on transistors at tt: a ring one LSB fast reads early and one LSB slow reads late in the majority of its gap decisions, and the settling run balances 0.12 LSB from the free-running target whatever the strobe's position.
+- The trim now holds its code until the FTL leaves its first gear, about 125 cycles into the settling run at tt, and has settled by about 140. Before that change its first gear ran from the reset code to about 59 while the ring pulled in and needed about 150 cycles to come back, and the drift read 1.95 ps against its 2 ps row. With the wait the run holds 214 cycles instead of 240, and the drift reads 0.91 ps.
 - At M = 4, the test mode's skip period, the skip tone reads -37.9 dBc at tt, as the budget predicts for M = 4. The skip_tones row is held at ss in lock, where the logic runs at M = 16.
 
 Search residual and the late side
