@@ -344,7 +344,7 @@ What this does to the plan:
 Closed loop at tt
 -----------------
 
-From the loop bench at tt with gap decisions and the running trim (``signoff sim signoff/beaclk.toml loop --corner tt`` on the merged sources with the trim's reset code at 32, beside two model runs). The settling run starts 0.25 % slow, on the weak late side, in the first gear, with the trim at its reset code.
+From the loop bench at tt with gap decisions and the running trim, in the clean-clone CI run of these sources (trim reset code 34, the trim waiting for the FTL's first gear, 150 settling cycles before the measured 64). The settling run starts 0.25 % slow, on the weak late side, in the first gear, with the trim at its reset code.
 
 .. list-table::
    :header-rows: 1
