@@ -1084,7 +1084,8 @@ def main():
     setting = spice.corner()
     if setting["corner"] not in CI_CORNERS and not os.environ.get("LOOP_EVERY_CORNER"):
         raise spice.RunError(f"not run at {setting['corner']} in CI yet, since the behavioural ring's injection fit "
-                             f"misses at ff; `make loop CORNER={setting['corner']}` runs it")
+                             f"misses at ff and ss has not run on the present logic; "
+                             f"`make loop CORNER={setting['corner']}` runs it")
     for path in (OSDI, COSIM):
         if not path.is_file():
             raise spice.RunError(f"{path} is missing: run make first")

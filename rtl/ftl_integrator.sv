@@ -46,9 +46,8 @@ module ftl_integrator
   logic [1:0]          reversals;
   logic                reversal;
 
-  // Lock may assert in the last gear only. The 1/64 LSB gear steps a sixteenth
-  // as often per cycle at M = 16 as the last gear, too slowly to take out what
-  // it leaves before the gap decisions lean far enough to drop lock.
+  // Lock may assert in the last gear only, since the 1/64 LSB gear steps a
+  // sixteenth as often per cycle at M = 16 as the last gear.
   assign pulled_in = gear != GEAR_QUARTER;
   assign settled   = gear == GEAR_SIXTYFOURTH || gear == GEAR_TRACK;
   assign tracking  = gear == GEAR_TRACK;

@@ -45,7 +45,6 @@ module lock_detect
   logic [5:0]                   step_balance;
   logic [6:0]                   ordinary_balance;
   logic                         pass;
-  logic                         miss;
 
   // DECISION WINDOWS
   // The last 16 gap decisions, the last 16 that the FTL stepped on, the last
@@ -150,12 +149,11 @@ module lock_detect
   // while the ring holds its lock point.
   // Lock also waits for the FTL's last 16 steps to balance, so that it never
   // asserts while the FTL is still slewing.
-  assign pass = full && settled && quiet == 7'(QUIET_CYCLES) && !miss
+  assign pass = full && settled && quiet == 7'(QUIET_CYCLES) && !slip
                 && gap_seen == 5'(GAP_WINDOW) && gap_balance <= 6'(GAP_LOCK_BALANCE)
                 && step_seen == 5'(GAP_WINDOW) && step_balance <= 6'(GAP_LOCK_BALANCE)
                 && ordinary_seen == 6'(ORDINARY_WINDOW) && ordinary_balance <= 7'(ORDINARY_LOCK_BALANCE)
                 && count_error <= TICK_BITS'(LOCK_COUNT_ERR);
-  assign miss = slip;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -167,7 +165,7 @@ module lock_detect
     end else begin
       if (block_end)
         count_ok <= full && count_error <= TICK_BITS'(LOCK_COUNT_ERR);
-      if (lock && (miss || (block_end && count_error > TICK_BITS'(UNLOCK_COUNT_ERR))))
+      if (lock && (slip || (block_end && count_error > TICK_BITS'(UNLOCK_COUNT_ERR))))
         lock <= 1'b0;
       else if (!lock && block_end && pass)
         lock <= 1'b1;
