@@ -209,4 +209,4 @@ Measured figures
      - 47 µA a buffer at tt (24 µA with the earlier 100 nm input pair)
      - buffer chain runs of the osc bench's deck, transistors
 
-The loop bench runs in CI at tt alone, so the loop's figures at ss and ff, the reference spur at ss among them, are not measured yet. They stand in the pending list with their reasons. doc/lock_tt.png is the settling run at tt (phase at the detector point, fine code and trim code against time).
+The loop bench runs in CI at tt alone. At ss one ``make loop CORNER=ss`` run on the logic before the trim's wait met every loop row, and at ff the bench cannot fit its behavioural ring yet, so the loop rows at ss and ff stand in the pending list with their reasons. doc/lock_tt.png is the settling run at tt of the CI run (phase at the detector point, fine code and trim code against time, behavioural ring with transistor pulse generator, buffers and detectors), drawn by benches/plot_lock.py through ``make loop-tt``. The trim holds 34 until the FTL leaves its first gear at about 510 ns and still steps from 26 to 22 inside the last 64 cycles.
