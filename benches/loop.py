@@ -50,7 +50,7 @@ FREE_START = 0.1e-9
 FREE_STOP = 1.5e-9
 FREE_SETTLED = 0.3e-9
 NEUTRAL_GUESS_UI = -0.07  # the neutral point sat about 17 ps after the pulse's rising crossing
-SHOT_OFFSETS = (0.03, -0.07, -0.17)  # UI of the pulse after the ring's crossing
+SHOT_OFFSETS = (-0.17, -0.12, -0.07, -0.02, 0.03, 0.08, 0.13, 0.18, 0.23, 0.28)  # UI of the pulse after the ring's crossing
 TRIM_BITS = 6
 CORE_LOADS = "\n".join(f"Cout{k} q{k} 0 {{20f*cap_scale}}" for k in range(10))
 OSDI = spice.ROOT / "build" / "model" / "ring_behav.osdi"
@@ -582,10 +582,10 @@ def core_start(setting, band):
 
 
 # INJECTION STRENGTH
-# Single transistor injections on the ring at its operating code, early, near the neutral point
-# and late, give both sides of the injection, and the pulse's own gate waveform turns them into
-# the model's strength on each side and its neutral point. The free-running part of the probe
-# run gives the ring's levels, crossing and edges.
+# Single transistor injections on the ring at its operating code, spread over half a ring period,
+# give the shift of one pulse against the ring's error, and the pulse's own gate waveform turns
+# them into the model's pull. The free-running part of the probe run gives the ring's levels,
+# crossing and edges.
 
 def strength_deck(setting, fit, delay, state, loads=None):
     fine, _ = preset(fit["code"])
@@ -655,9 +655,9 @@ def waveform(raw, stop, f_ring):
 def strength(setting, fit, state, loads=None):
     """Phase shift of one transistor injection against the ring's error, and the model fitted to it.
 
-    A probe run finds the ring's crossings and the pulse's delay, then three runs place the pulse
-    about the expected neutral point and 0.1 UI either side of it. The probe's own pulse is a
-    fourth point.
+    A probe run finds the ring's crossings and the pulse's delay, then ten runs place the pulse
+    every 0.05 UI over half a ring period, which the pull repeats. The probe's own pulse is an
+    eleventh point.
     """
     t_probe = PROBE_EDGE
     _, raw, cpu = spice.run(setting["dir"] / "shot_probe", "strength", strength_deck(setting, fit, t_probe, state, loads))
@@ -739,7 +739,7 @@ def settling_deck(setting, fit, shot, bias, theta0, stop=None):
     reference period, before the first pulse."""
     code = code_for(fit, F_OUT * (1 + RESIDUAL))
     fine, frac = preset(code)
-    kinj, late, phinj, loss = shot["model"]
+    kinj, late, phinj, loss, a4, b4, a6, b6 = shot["model"]
     ring = shot["ring"]
     slope = ring_model.slope_for_edge(ring["frequency"], 0.5 * (ring["rise"] + ring["fall"]),
                                       (ring["crossing"] - ring["low"]) / (ring["high"] - ring["low"]))
@@ -752,7 +752,7 @@ def settling_deck(setting, fit, shot, bias, theta0, stop=None):
 {REF_SOURCE}
 * RING AND DIVIDER
 .model ringm ring_behav f0={fit["f0"]} kf={fit["kf"]} k2={fit["k2"]} code0=64 fc={F_OUT}
-+ kinj={kinj} late={late} phinj={phinj} loss={loss} theta0={theta0}
++ kinj={kinj} late={late} phinj={phinj} loss={loss} a4={a4} b4={b4} a6={a6} b6={b6} theta0={theta0}
 + vsupply={ring["supply"]} vhigh={ring["high"]} vlow={ring["low"]}
 + crossing={(ring["crossing"] - ring["low"]) / (ring["high"] - ring["low"])}
 + trf={ring_model.transition_for_slope(fit["f0"], slope)} trfdiv=25p rout=200 steps={RING_STEPS} injsteps=20
@@ -1097,12 +1097,13 @@ def main():
     used += more + measured
     shot = strength(setting, fit, state, loads)
     ring = shot["ring"]
-    kinj, late, phinj, loss = shot["model"]
+    kinj, late, phinj, loss, a4, b4, a6, b6 = shot["model"]
     figures = {"band": fit["band"], "fine_target": fit["code"], "fine_lsb_pct": -fit["kf"] / F_OUT * 100}
     for k, (error, shift, model) in enumerate(zip(shot["errors"], shot["shifts"], shot["model_shifts"])):
         figures |= {f"injection{k}_error_ui": error / (2 * math.pi), f"injection{k}_shift_rad": shift,
                     f"model_injection{k}_shift_rad": model}
-    figures |= {"model_kinj": kinj, "model_late": late, "model_phinj_rad": phinj, "model_loss": loss,
+    figures |= {"model_kinj": kinj, "model_phinj_rad": phinj, "model_loss": loss,
+                "model_a4": a4, "model_b4": b4, "model_a6": a6, "model_b6": b6,
                 "lock_reference_ui": shot["peak"] / (2 * math.pi), "lock_reference_shift_rad": shot["peak_shift"],
                 "ring_high_v": ring["high"], "ring_low_v": ring["low"], "ring_crossing_v": ring["crossing"],
                 "ring_rise_ps": ring["rise"] * 1e12, "ring_fall_ps": ring["fall"] * 1e12, "ring_supply_v": ring["supply"],

@@ -28,6 +28,10 @@ parameter real kinj = 0 from [0:inf);        // 1/s, early side
 parameter real late = 1 from (0:inf);        // late-side strength over the early side
 parameter real wside = 0.05 from (0:inf);    // blend between the sides, in sin(2 x)
 parameter real phinj = 0;                    // rad, crossing that the injection pulls to
+parameter real a4 = 0;                       // harmonics of the pull over kinj: sin 4x, cos 4x,
+parameter real b4 = 0;                       // sin 6x and cos 6x of x = theta - phinj
+parameter real a6 = 0;
+parameter real b6 = 0;
 parameter real loss = 0 from [0:inf);        // 1/s, phase lost while the gate is on, whatever the phase
 parameter real wgate = 50e-3 from (0:inf);   // V
 parameter real cinj = 0 from [0:inf);        // F, gate load on inj and on injb
@@ -55,7 +59,7 @@ parameter real tperiod = 4e-9 from (0:inf);  // s, reference period
 parameter real before = 100e-12 from [0:inf);
 parameter real after = 400e-12 from [0:inf);
 
-real vmid, supply, high, low, divswing, code, ffree, fframe, theta, gate, side, strength, rate, slope, bias,
+real vmid, supply, high, low, divswing, code, ffree, fframe, theta, gate, side, strength, shape, rate, slope, bias,
      slopediv, step, window;
 
 analog begin
@@ -79,7 +83,9 @@ analog begin
     // An early ring (theta past phinj) is pulled back with kinj, a late one pushed with late * kinj.
     side = sin(2 * (theta - phinj));
     strength = kinj * (0.5 * (1.0 + late) + 0.5 * (1.0 - late) * tanh(side / wside));
-    rate = 2 * `M_PI * (ffree - fframe) - gate * (strength * 0.5 * side + loss);
+    shape = a4 * sin(4 * (theta - phinj)) + b4 * cos(4 * (theta - phinj))
+          + a6 * sin(6 * (theta - phinj)) + b6 * cos(6 * (theta - phinj));
+    rate = 2 * `M_PI * (ffree - fframe) - gate * (strength * 0.5 * side + kinj * shape + loss);
     I(phase) <+ cphase * ddt(V(phase));
     // Hold the state at zero in the operating point, where ddt is zero and the rate would
     // leave the node floating, so theta0 applies with or without uic.

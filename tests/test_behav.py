@@ -148,18 +148,32 @@ def test_sides_refuse_a_map_without_a_neutral_point():
 
 def test_injection_fit_round_trip():
     time, gating = ring_model.rectangle(20e-12, points=21)
-    model = (6e10, 0.45, -0.3, 2e10)
-    errors = np.array([-1.2, -0.8, -0.4, 0.0, 0.4])
+    model = (6e10, 1.0, -0.3, 2e10, 0.2, -0.1, 0.05, 0.1)
+    errors = np.linspace(-1.4, 1.6, 11)
     shifts = ring_model.shifts(model, F0, time, gating, errors)
-    assert shifts.max() < 0  # the loss retards the ring at every error here
-    assert ring_model.fit_injection(F0, time, gating, errors, shifts) == pytest.approx(model, rel=1e-3, abs=1e-4)
-    assert ring_model.fit_injection(F0, time, gating, errors[::-1], shifts[::-1]) == pytest.approx(model, rel=1e-3, abs=1e-4)
+    assert shifts.max() > 0.1 and shifts.min() < -0.4
+    for order in (slice(None), slice(None, None, -1)):
+        found = ring_model.fit_injection(F0, time, gating, errors[order], shifts[order])
+        assert found[1] == 1.0
+        assert ring_model.shifts(found, F0, time, gating, errors) == pytest.approx(shifts, abs=0.01)
+        assert found[0] == pytest.approx(6e10, rel=0.1)
+        assert found[2] == pytest.approx(-0.3, abs=0.05)
 
 
 def test_injection_fit_refuses_too_few_points():
     time, gating = ring_model.rectangle(20e-12, points=21)
-    with pytest.raises(ValueError, match="four or more"):
-        ring_model.fit_injection(F0, time, gating, [-0.5, 0.0, 0.5], [0.2, 0.0, -0.3])
+    errors = np.linspace(-1.2, 1.2, 7)
+    with pytest.raises(ValueError, match="eight or more|8 or more"):
+        ring_model.fit_injection(F0, time, gating, errors, -0.5 * np.sin(2 * errors))
+    with pytest.raises(ValueError, match="finite"):
+        ring_model.fit_injection(F0, time, gating, np.linspace(-1.2, 1.2, 8), [0.1] * 7 + [math.nan])
+
+
+def test_stable_points():
+    grid = np.linspace(-0.5 * math.pi, 0.5 * math.pi, 181)
+    assert ring_model.stable_points(-np.sin(2 * grid)) == 1
+    assert ring_model.stable_points(np.sin(2 * grid)) == 0
+    assert ring_model.stable_points(-np.sin(6 * grid)) == 3
 
 
 def test_edge_time_and_crossing():
@@ -267,19 +281,32 @@ def test_late_side_strength(built, tmp_path, error):
 
 class Stopped:
     def __init__(self, status, fun):
-        self.status, self.fun, self.x = status, np.asarray(fun), np.array([6e10, 0.45, -0.3, 2e10])
+        self.status, self.fun = status, np.concatenate([fun, np.zeros(4)])
+        self.x, self.cost = np.array([6e10, -0.3, 2e10, 0.0, 0.0, 0.0, 0.0]), 0.5 * np.sum(np.square(fun))
         self.success = status > 0
 
 
-@pytest.mark.parametrize("status, fun, kept", [(1, [0.001, -0.02], True), (0, [0.001, -0.02], True),
-                                               (0, [0.001, -0.04], False), (1, [0.04, 0.0], False),
-                                               (-1, [0.0, 0.0], False)])
-def test_injection_fit_judged_by_its_miss(monkeypatch, status, fun, kept):
+@pytest.mark.parametrize("status, worst, found", [(1, -0.02, "kept"), (0, -0.02, "kept"),
+                                                  (0, -0.04, "does not reach"), (1, 0.04, "does not reach"),
+                                                  (-1, 0.0, "no fit")])
+def test_injection_fit_judged_by_its_miss(monkeypatch, status, worst, found):
     time, gating = ring_model.rectangle(20e-12, points=21)
-    monkeypatch.setattr(ring_model.optimize, "least_squares", lambda *args, **kwargs: Stopped(status, fun))
-    errors, shifts = [-0.8, -0.4, 0.0, 0.4], [0.2, 0.1, -0.1, -0.3]
-    if kept:
-        assert ring_model.fit_injection(F0, time, gating, errors, shifts) == pytest.approx((6e10, 0.45, -0.3, 2e10))
+    monkeypatch.setattr(ring_model.optimize, "least_squares", lambda *args, **kwargs: Stopped(status, [0.001] * 7 + [worst]))
+    errors, shifts = np.linspace(-1.2, 1.2, 8), np.zeros(8)
+    if found == "kept":
+        assert ring_model.fit_injection(F0, time, gating, errors, shifts) == pytest.approx((6e10, 1.0, -0.3, 2e10, 0, 0, 0, 0))
     else:
-        with pytest.raises(ValueError, match="does not reach"):
+        with pytest.raises(ValueError, match=found):
             ring_model.fit_injection(F0, time, gating, errors, shifts)
+
+
+@pytest.mark.parametrize("error", [0.3, -0.5])
+def test_pulse_with_harmonics(built, tmp_path, error):
+    result = smoke.pulse(tmp_path, theta0=error, a4=0.3, b4=-0.2, a6=0.15, b6=-0.25, loss="1e10", steps=200, injsteps=50)
+    values = result["values"]
+    time, gating = smoke.pulse_gate(values)
+    predicted = ring_model.error_after(values["kinj"], values["f0"], time, gating, error, loss=1e10,
+                                       harmonics=(0.3, -0.2, 0.15, -0.25))
+    plain = ring_model.error_after(values["kinj"], values["f0"], time, gating, error, loss=1e10)
+    assert result["state"] == pytest.approx(predicted, abs=1e-3)
+    assert abs(predicted - plain) > 0.01

@@ -4,7 +4,12 @@ import numpy as np
 from scipy import optimize
 
 LN2 = math.log(2.0)
-MICROSTEPS = 800
+MICROSTEPS = 200
+FIT_SHOTS = 8
+FIT_STARTS = 4
+FIT_EVALUATIONS = 200
+HARMONIC_PRICE = 0.05  # rad of shift a unit harmonic costs in the fit
+GATE_OFF = 1e-9  # gate level below which a pulse moves the phase by nothing that matters
 SIDE_WIDTH = 0.05  # wside of the Verilog-A model
 
 
@@ -77,13 +82,15 @@ def rectangle(width, points=3):
 
 # PHASE THROUGH A PULSE
 
-def error_after(kinj, frequency, time, gating, error, phinj=0.0, late=1.0, loss=0.0):
+def error_after(kinj, frequency, time, gating, error, phinj=0.0, late=1.0, loss=0.0, harmonics=(0.0, 0.0, 0.0, 0.0)):
     """Phase error after the gate waveform, given the error before it.
 
     The model's phase obeys dtheta/dt = 2 pi f - g(t) k sin(2 (theta - phinj)) / 2, so the
     injection pulls it to the nearer crossing of stage 0 (phinj or phinj + pi). k is kinj where
     the sine is positive (an early ring) and late * kinj where it is negative, and loss takes a
-    further g(t) loss off the phase whatever it is (the ring slowing as its supply droops). The error is
+    further g(t) loss off the phase whatever it is (the ring slowing as its supply droops). The
+    harmonics (a4, b4, a6, b6) add kinj (a4 sin 4x + b4 cos 4x + a6 sin 6x + b6 cos 6x) to the
+    pull, with x = theta - phinj, for a pulse whose pull is not a plain sine of the phase. The error is
     theta less 2 pi f t: a ring whose stage 0 crosses at the ideal time has zero error, and a
     positive error is a ring ahead of the injection (early). The gate is linear between its
     samples. kinj and error broadcast against each other.
@@ -97,6 +104,14 @@ def error_after(kinj, frequency, time, gating, error, phinj=0.0, late=1.0, loss=
     omega = 2 * math.pi * frequency
     kinj = np.asarray(kinj, float)
     error = np.asarray(error, float)
+    a4, b4, a6, b6 = harmonics
+
+    # The phase moves only while the gate is on, so the span where it is off is left out.
+    on = np.flatnonzero(gating > GATE_OFF)
+    if on.size == 0:
+        return error + 0.0 * kinj
+    first, last = max(on[0] - 1, 0), min(on[-1] + 1, len(time) - 1)
+    time, gating = time[first:last + 1], gating[first:last + 1]
 
     # RK4 in the error itself, which stays small, on a uniform grid
     step = (time[-1] - time[0]) / MICROSTEPS
@@ -104,9 +119,11 @@ def error_after(kinj, frequency, time, gating, error, phinj=0.0, late=1.0, loss=
     g0, g1, g2 = (np.interp(start + step * k, time, gating) for k in (0.0, 0.5, 1.0))
 
     def rate(g, t, e):
-        side = np.sin(2.0 * (omega * t + e - phinj))
+        x = omega * t + e - phinj
+        side = np.sin(2.0 * x)
         strength = kinj * (0.5 * (1.0 + late) + 0.5 * (1.0 - late) * np.tanh(side / SIDE_WIDTH))
-        return -g * (strength * 0.5 * side + loss)
+        shape = a4 * np.sin(4.0 * x) + b4 * np.cos(4.0 * x) + a6 * np.sin(6.0 * x) + b6 * np.cos(6.0 * x)
+        return -g * (strength * 0.5 * side + kinj * shape + loss)
 
     for t, a, b, c in zip(start, g0, g1, g2):
         r1 = rate(a, t, error)
@@ -213,42 +230,74 @@ def sides(errors, shifts):
 
 
 def shifts(model, frequency, time, gating, errors):
-    """Phase shift of one pulse for each error, with model = (kinj, late, phinj, loss)."""
-    kinj, late, phinj, loss = model
+    """Phase shift of one pulse for each error, with model = (kinj, late, phinj, loss, a4, b4, a6, b6);
+    the four harmonics may be left out."""
+    kinj, late, phinj, loss, *harmonics = model
     errors = np.asarray(errors, float)
-    return error_after(kinj, frequency, time, gating, errors, phinj, late, loss) - errors
+    harmonics = tuple(harmonics) or (0.0, 0.0, 0.0, 0.0)
+    return error_after(kinj, frequency, time, gating, errors, phinj, late, loss, harmonics) - errors
+
+
+def stable_points(curve):
+    """Count of errors on a grid where the shift falls through zero (a lock point of the pulse)."""
+    curve = np.asarray(curve, float)
+    return int(np.count_nonzero((curve[:-1] > 0) & (curve[1:] <= 0)))
 
 
 def fit_injection(frequency, time, gating, errors, measured, tolerance=0.03):
-    """(kinj, late, phinj, loss) whose pulse gives the measured shifts at the measured errors.
+    """(kinj, late, phinj, loss, a4, b4, a6, b6) whose pulse gives the measured shifts at the measured errors.
 
-    At least four injections are needed, spread over both sides of the largest shift.
+    The pull is a sine of twice the phase (late = 1) with two further harmonics and a loss, since the
+    transistor pulse pulls hardest close to its neutral point and changes sign again well inside a
+    quarter period on its late side. Its seven values need eight or more injections, spread over half a
+    ring period. The fit starts from several neutral points and keeps the best one whose pulse has a
+    single lock point in half a period.
     """
     errors = np.asarray(errors, float)
     measured = np.asarray(measured, float)
-    if errors.ndim != 1 or errors.size < 4 or errors.shape != measured.shape or not np.all(np.isfinite(measured)):
-        raise ValueError("four or more injections with a finite shift each are needed")
+    if errors.ndim != 1 or errors.size < FIT_SHOTS or errors.shape != measured.shape or not np.all(np.isfinite(measured)):
+        raise ValueError(f"{FIT_SHOTS} or more injections with a finite shift each are needed")
     width = float(np.trapezoid(gating, time))
     if width <= 0:
         raise ValueError("the gate is never on")
 
-    # Start from the largest shift as the neutral point and the steepest fall as the early side
-    order = np.argsort(errors)
-    top = order[np.argmax(measured[order])]
-    slopes = np.diff(measured[order]) / np.diff(errors[order])
-    beta = float(np.clip(-slopes.min(), 0.05, 0.95))
-    # The pulse pulls to either crossing, so the neutral guess is taken modulo half a period.
-    neutral = float((errors[top] + math.pi / 2) % math.pi - math.pi / 2)
-    guess = [-math.log(1.0 - beta) / width, 0.5, neutral, max(-measured.max(), 0.0) / width + 1e6]
+    def evaluate(values):
+        columns = [values[:, k:k + 1] for k in range(7)]
+        kinj, phinj, loss, harmonics = columns[0], columns[1], columns[2], columns[3:]
+        return error_after(kinj, frequency, time, gating, errors[None, :], phinj, 1.0, loss, harmonics) - errors
 
+    # The harmonics pay a small price, so that the pull stays smooth between the shots.
     def residual(values):
-        return shifts(values, frequency, time, gating, errors) - measured
+        return np.concatenate([evaluate(values[None, :])[0] - measured, HARMONIC_PRICE * values[3:]])
 
-    found = optimize.least_squares(residual, guess, x_scale=[guess[0], 0.1, 0.1, guess[0] * 0.1],
-                                   bounds=([0.0, 0.01, -math.pi / 2, 0.0], [np.inf, 100.0, math.pi / 2, np.inf]))
-    # A fit that stops on its evaluation count is kept if it reaches the shifts, because at ss
-    # it crawled along a flat valley of the late side's strength with a worst miss of 0.0023 rad.
-    miss = float(np.max(np.abs(found.fun)))
-    if found.status < 0 or miss > tolerance:
+    def jacobian(values):
+        steps = 1e-6 * np.maximum(np.abs(values), scale)
+        moved = evaluate(values[None, :] + np.diag(steps))
+        shots = ((moved - evaluate(values[None, :])) / steps[:, None]).T
+        return np.vstack([shots, np.hstack([np.zeros((4, 3)), HARMONIC_PRICE * np.eye(4)])])
+
+    kinj = 2.0 / width  # removes most of a small error
+    scale = np.array([kinj, 0.1, 0.1 * kinj, 0.1, 0.1, 0.1, 0.1])
+    grid = np.linspace(-0.5 * math.pi, 0.5 * math.pi, 361)
+    best = None
+    for neutral in np.linspace(-0.5 * math.pi, 0.5 * math.pi, FIT_STARTS, endpoint=False):
+        guess = np.array([kinj, neutral, 0.1 * kinj, 0.0, 0.0, 0.0, 0.0])
+        found = optimize.least_squares(residual, guess, jac=jacobian, x_scale=scale, max_nfev=FIT_EVALUATIONS,
+                                       bounds=([0.0, -math.pi, -np.inf, -2, -2, -2, -2],
+                                               [np.inf, math.pi, np.inf, 2, 2, 2, 2]))
+        if found.status < 0:
+            continue
+        model = (found.x[0], 1.0, found.x[1], found.x[2], *found.x[3:])
+        if stable_points(shifts(model, frequency, time, gating, grid)) != 1:
+            continue
+        if best is None or found.cost < best.cost:
+            best = found
+
+    # A fit that stops on its evaluation count is kept if it reaches the shifts.
+    if best is None:
+        raise ValueError("no fit gives a pulse with a single lock point in half a period")
+    miss = float(np.max(np.abs(best.fun[:errors.size])))
+    if miss > tolerance:
         raise ValueError(f"the model does not reach the measured shifts (worst miss {miss:.3g} rad)")
-    return tuple(float(value) for value in found.x)
+    values = best.x
+    return (float(values[0]), 1.0, float(values[1]), float(values[2]), *(float(value) for value in values[3:]))
