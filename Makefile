@@ -29,13 +29,13 @@ loop-tt: deps all
 		"settling run at tt, N = 16"
 
 # ONE BENCH AT ONE CORNER
-# The loop bench alone at a corner, which CI runs at tt only for now. The lor, inject and path benches run outside CI, from benches/extra.toml.
+# The loop bench alone at a corner. The lor, inject and path benches run outside CI, from benches/extra.toml.
 EXTRA_CONFIG := benches/extra.toml
 CORNER ?= tt
 .PHONY: loop lor inject path
 
 loop: deps all
-	LOOP_EVERY_CORNER=1 signoff sim $(SIGNOFF_CONFIG) loop --corner $(CORNER)
+	signoff sim $(SIGNOFF_CONFIG) loop --corner $(CORNER)
 
 lor inject path: deps all
 	signoff sim $(EXTRA_CONFIG) $@ --corner $(CORNER)

@@ -36,7 +36,6 @@ SETTLED_EDGES = 12  # crossings of the ring since the pulse before, for its erro
 SPUR_CYCLES = 8  # two skip periods at the end of the run at the balance, for the spur and the skip tones
 GAP_CYCLES = (1, 5, 9)  # counted cycles 2, 6 and 10, from zero
 RUN_MINUTES = 150  # wall-clock guard on the long runs, on a shared machine
-CI_CORNERS = ("tt",)  # until the injection fit holds at ff and ss has run through; make loop runs any corner
 GATE_INPUT = "0.86f"  # output gate's phase input at tt, from the path bench
 GATE_EDGE = 10e-12  # phase buffer's output edge, for the closed gate's load
 GATE_PERIODS = 6
@@ -1082,10 +1081,6 @@ def transistor_runs(setting, fit, shot, state, settling):
 def main():
     start = monotonic()
     setting = spice.corner()
-    if setting["corner"] not in CI_CORNERS and not os.environ.get("LOOP_EVERY_CORNER"):
-        raise spice.RunError(f"not run at {setting['corner']} in CI yet, since the behavioural ring's injection fit "
-                             f"misses at ff and ss has not run on the present logic; "
-                             f"`make loop CORNER={setting['corner']}` runs it")
     for path in (OSDI, COSIM):
         if not path.is_file():
             raise spice.RunError(f"{path} is missing: run make first")

@@ -188,14 +188,10 @@ class Reached(Exception):
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
-@pytest.mark.parametrize("every", [True, False])
-def test_bench_corners(monkeypatch, tmp_path, corner, every):
+def test_bench_runs_at_every_corner(monkeypatch, tmp_path, corner):
     for name, value in {"CORNER": corner, "VDD": "0.7", "TEMP": "25", "DIR": str(tmp_path), "HEADER": "h.sp",
                         "NETLIST": "n.sp", "RES_SCALE": "1", "CAP_SCALE": "1"}.items():
         monkeypatch.setenv(f"SIGNOFF_{name}", value)
-    monkeypatch.delenv("LOOP_EVERY_CORNER", raising=False)
-    if every:
-        monkeypatch.setenv("LOOP_EVERY_CORNER", "1")
     for name in ("OSDI", "COSIM"):
         path = tmp_path / name
         path.write_text("")
@@ -206,7 +202,7 @@ def test_bench_corners(monkeypatch, tmp_path, corner, every):
         raise Reached
 
     monkeypatch.setattr(loop, "find_band", fit)
-    with pytest.raises(Reached if every or corner == "tt" else spice.RunError):
+    with pytest.raises(Reached):
         loop.main()
 
 
