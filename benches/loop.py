@@ -738,7 +738,7 @@ def settling_deck(setting, fit, shot, bias, theta0, stop=None):
     reference period, before the first pulse."""
     code = code_for(fit, F_OUT * (1 + RESIDUAL))
     fine, frac = preset(code)
-    kinj, late, phinj, loss, a4, b4, a6, b6 = shot["model"]
+    kinj, late, phinj, loss, a4, b4, a6, b6, a8, b8 = shot["model"]
     ring = shot["ring"]
     slope = ring_model.slope_for_edge(ring["frequency"], 0.5 * (ring["rise"] + ring["fall"]),
                                       (ring["crossing"] - ring["low"]) / (ring["high"] - ring["low"]))
@@ -751,7 +751,7 @@ def settling_deck(setting, fit, shot, bias, theta0, stop=None):
 {REF_SOURCE}
 * RING AND DIVIDER
 .model ringm ring_behav f0={fit["f0"]} kf={fit["kf"]} k2={fit["k2"]} code0=64 fc={F_OUT}
-+ kinj={kinj} late={late} phinj={phinj} loss={loss} a4={a4} b4={b4} a6={a6} b6={b6} theta0={theta0}
++ kinj={kinj} late={late} phinj={phinj} loss={loss} a4={a4} b4={b4} a6={a6} b6={b6} a8={a8} b8={b8} theta0={theta0}
 + vsupply={ring["supply"]} vhigh={ring["high"]} vlow={ring["low"]}
 + crossing={(ring["crossing"] - ring["low"]) / (ring["high"] - ring["low"])}
 + trf={ring_model.transition_for_slope(fit["f0"], slope)} trfdiv=25p rout=200 steps={RING_STEPS} injsteps=20
@@ -1092,13 +1092,13 @@ def main():
     used += more + measured
     shot = strength(setting, fit, state, loads)
     ring = shot["ring"]
-    kinj, late, phinj, loss, a4, b4, a6, b6 = shot["model"]
+    kinj, late, phinj, loss, a4, b4, a6, b6, a8, b8 = shot["model"]
     figures = {"band": fit["band"], "fine_target": fit["code"], "fine_lsb_pct": -fit["kf"] / F_OUT * 100}
     for k, (error, shift, model) in enumerate(zip(shot["errors"], shot["shifts"], shot["model_shifts"])):
         figures |= {f"injection{k}_error_ui": error / (2 * math.pi), f"injection{k}_shift_rad": shift,
                     f"model_injection{k}_shift_rad": model}
     figures |= {"model_kinj": kinj, "model_phinj_rad": phinj, "model_loss": loss,
-                "model_a4": a4, "model_b4": b4, "model_a6": a6, "model_b6": b6,
+                "model_a4": a4, "model_b4": b4, "model_a6": a6, "model_b6": b6, "model_a8": a8, "model_b8": b8,
                 "lock_reference_ui": shot["peak"] / (2 * math.pi), "lock_reference_shift_rad": shot["peak_shift"],
                 "ring_high_v": ring["high"], "ring_low_v": ring["low"], "ring_crossing_v": ring["crossing"],
                 "ring_rise_ps": ring["rise"] * 1e12, "ring_fall_ps": ring["fall"] * 1e12, "ring_supply_v": ring["supply"],

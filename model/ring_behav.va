@@ -29,9 +29,11 @@ parameter real late = 1 from (0:inf);        // late-side strength over the earl
 parameter real wside = 0.05 from (0:inf);    // blend between the sides, in sin(2 x)
 parameter real phinj = 0;                    // rad, crossing that the injection pulls to
 parameter real a4 = 0;                       // harmonics of the pull over kinj: sin 4x, cos 4x,
-parameter real b4 = 0;                       // sin 6x and cos 6x of x = theta - phinj
+parameter real b4 = 0;                       // sin 6x, cos 6x, sin 8x and cos 8x of x = theta - phinj
 parameter real a6 = 0;
 parameter real b6 = 0;
+parameter real a8 = 0;
+parameter real b8 = 0;
 parameter real loss = 0 from [0:inf);        // 1/s, phase lost while the gate is on, whatever the phase
 parameter real wgate = 50e-3 from (0:inf);   // V
 parameter real cinj = 0 from [0:inf);        // F, gate load on inj and on injb
@@ -84,7 +86,8 @@ analog begin
     side = sin(2 * (theta - phinj));
     strength = kinj * (0.5 * (1.0 + late) + 0.5 * (1.0 - late) * tanh(side / wside));
     shape = a4 * sin(4 * (theta - phinj)) + b4 * cos(4 * (theta - phinj))
-          + a6 * sin(6 * (theta - phinj)) + b6 * cos(6 * (theta - phinj));
+          + a6 * sin(6 * (theta - phinj)) + b6 * cos(6 * (theta - phinj))
+          + a8 * sin(8 * (theta - phinj)) + b8 * cos(8 * (theta - phinj));
     rate = 2 * `M_PI * (ffree - fframe) - gate * (strength * 0.5 * side + kinj * shape + loss);
     I(phase) <+ cphase * ddt(V(phase));
     // Hold the state at zero in the operating point, where ddt is zero and the rate would

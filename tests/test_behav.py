@@ -148,8 +148,8 @@ def test_sides_refuse_a_map_without_a_neutral_point():
 
 def test_injection_fit_round_trip():
     time, gating = ring_model.rectangle(20e-12, points=21)
-    model = (6e10, 1.0, -0.3, 2e10, 0.2, -0.1, 0.05, 0.1)
-    errors = np.linspace(-1.4, 1.6, 11)
+    model = (6e10, 1.0, -0.3, 2e10, 0.2, -0.1, 0.05, 0.1, -0.05, 0.03)
+    errors = np.linspace(-1.4, 1.6, 12)
     shifts = ring_model.shifts(model, F0, time, gating, errors)
     assert shifts.max() > 0.1 and shifts.min() < -0.4
     for order in (slice(None), slice(None, None, -1)):
@@ -162,11 +162,11 @@ def test_injection_fit_round_trip():
 
 def test_injection_fit_refuses_too_few_points():
     time, gating = ring_model.rectangle(20e-12, points=21)
-    errors = np.linspace(-1.2, 1.2, 7)
-    with pytest.raises(ValueError, match="eight or more|8 or more"):
+    errors = np.linspace(-1.2, 1.2, 9)
+    with pytest.raises(ValueError, match="10 or more"):
         ring_model.fit_injection(F0, time, gating, errors, -0.5 * np.sin(2 * errors))
     with pytest.raises(ValueError, match="finite"):
-        ring_model.fit_injection(F0, time, gating, np.linspace(-1.2, 1.2, 8), [0.1] * 7 + [math.nan])
+        ring_model.fit_injection(F0, time, gating, np.linspace(-1.2, 1.2, 10), [0.1] * 9 + [math.nan])
 
 
 def test_stable_points():
@@ -281,8 +281,8 @@ def test_late_side_strength(built, tmp_path, error):
 
 class Stopped:
     def __init__(self, status, fun):
-        self.status, self.fun = status, np.concatenate([fun, np.zeros(4)])
-        self.x, self.cost = np.array([6e10, -0.3, 2e10, 0.0, 0.0, 0.0, 0.0]), 0.5 * np.sum(np.square(fun))
+        self.status, self.fun = status, np.concatenate([fun, np.zeros(6)])
+        self.x, self.cost = np.array([6e10, -0.3, 2e10] + [0.0] * 6), 0.5 * np.sum(np.square(fun))
         self.success = status > 0
 
 
@@ -291,10 +291,10 @@ class Stopped:
                                                   (-1, 0.0, "no fit")])
 def test_injection_fit_judged_by_its_miss(monkeypatch, status, worst, found):
     time, gating = ring_model.rectangle(20e-12, points=21)
-    monkeypatch.setattr(ring_model.optimize, "least_squares", lambda *args, **kwargs: Stopped(status, [0.001] * 7 + [worst]))
-    errors, shifts = np.linspace(-1.2, 1.2, 8), np.zeros(8)
+    monkeypatch.setattr(ring_model.optimize, "least_squares", lambda *args, **kwargs: Stopped(status, [0.001] * 9 + [worst]))
+    errors, shifts = np.linspace(-1.2, 1.2, 10), np.zeros(10)
     if found == "kept":
-        assert ring_model.fit_injection(F0, time, gating, errors, shifts) == pytest.approx((6e10, 1.0, -0.3, 2e10, 0, 0, 0, 0))
+        assert ring_model.fit_injection(F0, time, gating, errors, shifts) == pytest.approx((6e10, 1.0, -0.3, 2e10, 0, 0, 0, 0, 0, 0))
     else:
         with pytest.raises(ValueError, match=found):
             ring_model.fit_injection(F0, time, gating, errors, shifts)
@@ -302,11 +302,11 @@ def test_injection_fit_judged_by_its_miss(monkeypatch, status, worst, found):
 
 @pytest.mark.parametrize("error", [0.3, -0.5])
 def test_pulse_with_harmonics(built, tmp_path, error):
-    result = smoke.pulse(tmp_path, theta0=error, a4=0.3, b4=-0.2, a6=0.15, b6=-0.25, loss="1e10", steps=200, injsteps=50)
+    result = smoke.pulse(tmp_path, theta0=error, a4=0.3, b4=-0.2, a6=0.15, b6=-0.25, a8=0.1, b8=0.2, loss="1e10", steps=200, injsteps=50)
     values = result["values"]
     time, gating = smoke.pulse_gate(values)
     predicted = ring_model.error_after(values["kinj"], values["f0"], time, gating, error, loss=1e10,
-                                       harmonics=(0.3, -0.2, 0.15, -0.25))
+                                       harmonics=(0.3, -0.2, 0.15, -0.25, 0.1, 0.2))
     plain = ring_model.error_after(values["kinj"], values["f0"], time, gating, error, loss=1e10)
     assert result["state"] == pytest.approx(predicted, abs=1e-3)
     assert abs(predicted - plain) > 0.01

@@ -5,7 +5,7 @@ from scipy import optimize
 
 LN2 = math.log(2.0)
 MICROSTEPS = 200
-FIT_SHOTS = 8
+FIT_SHOTS = 10
 FIT_STARTS = 4
 FIT_EVALUATIONS = 200
 HARMONIC_PRICE = 0.05  # rad of shift a unit harmonic costs in the fit
@@ -82,14 +82,14 @@ def rectangle(width, points=3):
 
 # PHASE THROUGH A PULSE
 
-def error_after(kinj, frequency, time, gating, error, phinj=0.0, late=1.0, loss=0.0, harmonics=(0.0, 0.0, 0.0, 0.0)):
+def error_after(kinj, frequency, time, gating, error, phinj=0.0, late=1.0, loss=0.0, harmonics=(0.0, 0.0, 0.0, 0.0, 0.0, 0.0)):
     """Phase error after the gate waveform, given the error before it.
 
     The model's phase obeys dtheta/dt = 2 pi f - g(t) k sin(2 (theta - phinj)) / 2, so the
     injection pulls it to the nearer crossing of stage 0 (phinj or phinj + pi). k is kinj where
     the sine is positive (an early ring) and late * kinj where it is negative, and loss takes a
     further g(t) loss off the phase whatever it is (the ring slowing as its supply droops). The
-    harmonics (a4, b4, a6, b6) add kinj (a4 sin 4x + b4 cos 4x + a6 sin 6x + b6 cos 6x) to the
+    harmonics (a4, b4, a6, b6, a8, b8) add kinj (a4 sin 4x + b4 cos 4x + ... + b8 cos 8x) to the
     pull, with x = theta - phinj, for a pulse whose pull is not a plain sine of the phase. The error is
     theta less 2 pi f t: a ring whose stage 0 crosses at the ideal time has zero error, and a
     positive error is a ring ahead of the injection (early). The gate is linear between its
@@ -104,7 +104,7 @@ def error_after(kinj, frequency, time, gating, error, phinj=0.0, late=1.0, loss=
     omega = 2 * math.pi * frequency
     kinj = np.asarray(kinj, float)
     error = np.asarray(error, float)
-    a4, b4, a6, b6 = harmonics
+    a4, b4, a6, b6, a8, b8 = harmonics
 
     # The phase moves only while the gate is on, so the span where it is off is left out.
     on = np.flatnonzero(gating > GATE_OFF)
@@ -122,7 +122,7 @@ def error_after(kinj, frequency, time, gating, error, phinj=0.0, late=1.0, loss=
         x = omega * t + e - phinj
         side = np.sin(2.0 * x)
         strength = kinj * (0.5 * (1.0 + late) + 0.5 * (1.0 - late) * np.tanh(side / SIDE_WIDTH))
-        shape = a4 * np.sin(4.0 * x) + b4 * np.cos(4.0 * x) + a6 * np.sin(6.0 * x) + b6 * np.cos(6.0 * x)
+        shape = a4 * np.sin(4.0 * x) + b4 * np.cos(4.0 * x) + a6 * np.sin(6.0 * x) + b6 * np.cos(6.0 * x) + a8 * np.sin(8.0 * x) + b8 * np.cos(8.0 * x)
         return -g * (strength * 0.5 * side + kinj * shape + loss)
 
     for t, a, b, c in zip(start, g0, g1, g2):
@@ -230,11 +230,11 @@ def sides(errors, shifts):
 
 
 def shifts(model, frequency, time, gating, errors):
-    """Phase shift of one pulse for each error, with model = (kinj, late, phinj, loss, a4, b4, a6, b6);
-    the four harmonics may be left out."""
+    """Phase shift of one pulse for each error, with model = (kinj, late, phinj, loss, a4, b4, a6, b6, a8, b8);
+    the six harmonics may be left out."""
     kinj, late, phinj, loss, *harmonics = model
     errors = np.asarray(errors, float)
-    harmonics = tuple(harmonics) or (0.0, 0.0, 0.0, 0.0)
+    harmonics = tuple(harmonics) or (0.0,) * 6
     return error_after(kinj, frequency, time, gating, errors, phinj, late, loss, harmonics) - errors
 
 
@@ -245,11 +245,11 @@ def stable_points(curve):
 
 
 def fit_injection(frequency, time, gating, errors, measured, tolerance=0.03):
-    """(kinj, late, phinj, loss, a4, b4, a6, b6) whose pulse gives the measured shifts at the measured errors.
+    """(kinj, late, phinj, loss, a4, b4, a6, b6, a8, b8) whose pulse gives the measured shifts at the measured errors.
 
-    The pull is a sine of twice the phase (late = 1) with two further harmonics and a loss, since the
+    The pull is a sine of twice the phase (late = 1) with three further harmonics and a loss, since the
     transistor pulse pulls hardest close to its neutral point and changes sign again well inside a
-    quarter period on its late side. Its seven values need eight or more injections, spread over half a
+    quarter period on its late side. Its nine values need ten or more injections, spread over half a
     ring period. The fit starts from several neutral points and keeps the best one whose pulse has a
     single lock point in half a period.
     """
@@ -262,7 +262,7 @@ def fit_injection(frequency, time, gating, errors, measured, tolerance=0.03):
         raise ValueError("the gate is never on")
 
     def evaluate(values):
-        columns = [values[:, k:k + 1] for k in range(7)]
+        columns = [values[:, k:k + 1] for k in range(9)]
         kinj, phinj, loss, harmonics = columns[0], columns[1], columns[2], columns[3:]
         return error_after(kinj, frequency, time, gating, errors[None, :], phinj, 1.0, loss, harmonics) - errors
 
@@ -274,17 +274,16 @@ def fit_injection(frequency, time, gating, errors, measured, tolerance=0.03):
         steps = 1e-6 * np.maximum(np.abs(values), scale)
         moved = evaluate(values[None, :] + np.diag(steps))
         shots = ((moved - evaluate(values[None, :])) / steps[:, None]).T
-        return np.vstack([shots, np.hstack([np.zeros((4, 3)), HARMONIC_PRICE * np.eye(4)])])
+        return np.vstack([shots, np.hstack([np.zeros((6, 3)), HARMONIC_PRICE * np.eye(6)])])
 
     kinj = 2.0 / width  # removes most of a small error
-    scale = np.array([kinj, 0.1, 0.1 * kinj, 0.1, 0.1, 0.1, 0.1])
+    scale = np.array([kinj, 0.1, 0.1 * kinj] + [0.1] * 6)
     grid = np.linspace(-0.5 * math.pi, 0.5 * math.pi, 361)
     best = None
     for neutral in np.linspace(-0.5 * math.pi, 0.5 * math.pi, FIT_STARTS, endpoint=False):
-        guess = np.array([kinj, neutral, 0.1 * kinj, 0.0, 0.0, 0.0, 0.0])
+        guess = np.array([kinj, neutral, 0.1 * kinj] + [0.0] * 6)
         found = optimize.least_squares(residual, guess, jac=jacobian, x_scale=scale, max_nfev=FIT_EVALUATIONS,
-                                       bounds=([0.0, -math.pi, -np.inf, -2, -2, -2, -2],
-                                               [np.inf, math.pi, np.inf, 2, 2, 2, 2]))
+                                       bounds=([0.0, -math.pi, -np.inf] + [-2] * 6, [np.inf, math.pi, np.inf] + [2] * 6))
         if found.status < 0:
             continue
         model = (found.x[0], 1.0, found.x[1], found.x[2], *found.x[3:])
