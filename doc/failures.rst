@@ -87,8 +87,8 @@ Buffer load run at ff
 Injection fit stopped on its evaluation count at ss
    The least-squares fit of the behavioural ring's injection ran out of its 400 evaluations at ss while crawling along a flat valley of the late side's strength, with a worst miss of 0.0023 rad against the 0.03 rad allowed, and the bench stopped. A fit that stops on its count now stands if it reaches the measured shifts. A fit that misses them still fails. The model then follows the four shots but not the curve beyond them. At -0.27 and 0.13 UI it gives -0.65 and -0.66 rad against the measured -0.22 and -0.30 rad (single injections at ss outside the bench, transistors), so the settling run's first pulses at ss, which come past the tie between the crossings, pull the ring about twice as hard as the transistors would.
 
-Open: injection model at ff
-   At ff no fit of the behavioural ring's injection reaches the bench's four shots within 0.03 rad (three placed about the neutral point and the probe's, which lands at 0.22 UI at ff, at 0.43 UI at ss and at -0.014 UI at tt). The worst miss is 0.063 rad, at the shot 0.02 UI late of the neutral point, where the model gives 0.053 rad against 0.116 rad. Single injections on the fit core at ff (transistors) gave these shifts:
+Injection model at ff
+   At ff no fit of the behavioural ring's injection (one sine of twice the phase, with a strength on each side, a neutral point and a loss) reached the bench's four shots within 0.03 rad, and at ss the fit missed by about a factor of two past the tie between the crossings. Eight single injections on the fit core at ff (transistors) showed why:
 
    .. list-table::
       :header-rows: 1
@@ -112,7 +112,7 @@ Open: injection model at ff
         - -0.390
         - -0.323
 
-   The pulse removes about 0.74 of a late error 0.02 UI from the neutral point but only 0.24 at 0.12 UI, where the model's single sine with one strength a side changes by a factor of about 1.5. The shots at -0.17, -0.07 and 0.03 UI with any one of the others missed by 0.049 to 0.136 rad, and all five from -0.17 to 0.03 UI by 0.069 rad. Only the set -0.17, -0.07, -0.02 and 0.03 UI fitted (0.015 rad), with the late side at its lower bound and a strength of 2.3e12 per second, and that model gave 0.176 rad at -0.12 UI against the measured 0.287 rad. With the blend between the sides fitted as a fifth value, five shots from -0.17 to 0.03 UI fitted within 0.012 to 0.028 rad, but only with the late side at its lower bound, injection strengths of 6e11 to 5e12 per second (a step bound of 0.01 to 0.08 ps in every pulse) and shifts five times the measured ones past the tie between the crossings, so that fit was not adopted. The shift changes sign between -0.17 and -0.27 UI at ss and ff, so the settling run's start, 0.2 UI late of the lock reference, lies past the tie at both corners. The loop bench has not run at ff on the present logic.
+   The pulse removes about 0.9 of an error up to 0.08 UI from its neutral point but only 0.24 to 0.35 at 0.12 to 0.18 UI, and its shift changes sign again about 0.17 UI late of the neutral point, against 0.25 UI for a sine. The shifts at -0.27 and +0.22 UI agree within 0.005 rad, so the pull repeats every half period, as the model assumes. The pull now carries the sine with harmonics of 4, 6 and 8 times the phase over its strength, fitted with a small price on each harmonic to a probe and ten placed shots every 0.05 UI over half a ring period. With the 4x and 6x harmonics alone the fit missed tt by 0.032 rad (at 0.03 UI, the foot of the steep fall) and ff by 0.041 rad. With the 8x harmonic the same shots fitted within 0.0046 rad at tt, 0.0070 rad at ss and 0.0119 rad at ff (loop bench fit runs, transistors). A fit whose pulse has more than one lock point in half a period is refused.
 
 Phase buffers and strobe
 ------------------------

@@ -169,6 +169,17 @@ def test_injection_fit_refuses_too_few_points():
         ring_model.fit_injection(F0, time, gating, np.linspace(-1.2, 1.2, 10), [0.1] * 9 + [math.nan])
 
 
+def test_weak_pull_of_a_weak_pulse():
+    time, gating = ring_model.rectangle(20e-12, points=21)
+    errors = np.linspace(-1.5, 1.5, 12)
+    for phinj in (0.4, -0.4):
+        shifts = ring_model.shifts((2e9, 1.0, phinj, 2e8), F0, time, gating, errors)
+        kinj, neutral, loss = ring_model.weak_pull(F0, time, gating, errors, shifts)
+        assert kinj == pytest.approx(2e9, rel=0.03)
+        assert neutral == pytest.approx(phinj, abs=0.005)
+        assert loss == pytest.approx(2e8, rel=0.03)
+
+
 def test_stable_points():
     grid = np.linspace(-0.5 * math.pi, 0.5 * math.pi, 181)
     assert ring_model.stable_points(-np.sin(2 * grid)) == 1

@@ -238,6 +238,23 @@ def shifts(model, frequency, time, gating, errors):
     return error_after(kinj, frequency, time, gating, errors, phinj, late, loss, harmonics) - errors
 
 
+def weak_pull(frequency, time, gating, errors, measured):
+    """(kinj, phinj, loss) of the pull whose shifts, taken as linear in the pull, best give the measured ones.
+
+    A weak pulse shifts the phase by -integral of g(t) F(omega t + e) dt, which is linear in the
+    harmonics of F. The harmonics above the first are fitted with a small price and then left out."""
+    omega = 2 * math.pi * frequency
+    columns = [np.full_like(errors, -np.trapezoid(gating, time))]
+    for order in (2, 4, 6, 8):
+        weight = np.trapezoid(gating * np.exp(1j * order * omega * time), time) * np.exp(1j * order * errors)
+        columns += [-weight.imag, -weight.real]
+    matrix = np.array(columns).T
+    price = np.diag([0.0] * 3 + [HARMONIC_PRICE * np.linalg.norm(matrix[:, 1:3]) / 3] * 6)
+    values = np.linalg.lstsq(np.vstack([matrix, price]), np.concatenate([measured, np.zeros(9)]), rcond=None)[0]
+    loss, sine, cosine = values[:3]
+    return 2 * math.hypot(sine, cosine), -0.5 * math.atan2(cosine, sine), loss
+
+
 def stable_points(curve):
     """Count of errors on a grid where the shift falls through zero (a lock point of the pulse)."""
     curve = np.asarray(curve, float)
@@ -276,12 +293,16 @@ def fit_injection(frequency, time, gating, errors, measured, tolerance=0.03):
         shots = ((moved - evaluate(values[None, :])) / steps[:, None]).T
         return np.vstack([shots, np.hstack([np.zeros((6, 3)), HARMONIC_PRICE * np.eye(6)])])
 
+    # The first start is the pull of a weak pulse, a linear fit, and it is taken at once if it reaches
+    # the shifts well. Starts from a grid of neutral points follow only where it does not.
     kinj = 2.0 / width  # removes most of a small error
     scale = np.array([kinj, 0.1, 0.1 * kinj] + [0.1] * 6)
     grid = np.linspace(-0.5 * math.pi, 0.5 * math.pi, 361)
+    starts = [np.array([*weak_pull(frequency, time, gating, errors, measured), 0.0, 0.0, 0.0, 0.0, 0.0, 0.0])]
+    starts += [np.array([kinj, neutral, 0.1 * kinj] + [0.0] * 6)
+               for neutral in np.linspace(-0.5 * math.pi, 0.5 * math.pi, FIT_STARTS, endpoint=False)]
     best = None
-    for neutral in np.linspace(-0.5 * math.pi, 0.5 * math.pi, FIT_STARTS, endpoint=False):
-        guess = np.array([kinj, neutral, 0.1 * kinj] + [0.0] * 6)
+    for guess in starts:
         found = optimize.least_squares(residual, guess, jac=jacobian, x_scale=scale, max_nfev=FIT_EVALUATIONS,
                                        bounds=([0.0, -math.pi, -np.inf] + [-2] * 6, [np.inf, math.pi, np.inf] + [2] * 6))
         if found.status < 0:
@@ -291,6 +312,8 @@ def fit_injection(frequency, time, gating, errors, measured, tolerance=0.03):
             continue
         if best is None or found.cost < best.cost:
             best = found
+        if np.max(np.abs(best.fun[:errors.size])) < 0.5 * tolerance:
+            break
 
     # A fit that stops on its evaluation count is kept if it reaches the shifts.
     if best is None:
