@@ -174,6 +174,15 @@ def duty(time, wave, vdd, after=0.0):
     return float(np.mean(shares))
 
 
+def complement_skew(rises, falls):
+    """Signed largest difference between a lane's rising delay and the falling delay of the lane half
+    the ring away, which switches at the same ring crossing."""
+    lanes = len(rises)
+    if lanes < 2 or lanes % 2 or len(falls) != lanes:
+        raise BenchError(f"{lanes} rising and {len(falls)} falling delays do not pair into complements")
+    return max((rises[k] - falls[(k + lanes // 2) % lanes] for k in range(lanes)), key=abs)
+
+
 def inside(time, start, stop):
     """True when [start, stop] lies in the run, to within the digits that wrdata keeps."""
     slack = 1e-6 * (time[-1] - time[0])
@@ -448,27 +457,32 @@ class Bench:
         data = run_deck(self.folder, "path.sp", "edges", stop, period=f"{period:.6g}", tmax=f"{period / 200:.4g}",
                         enable="dc {vdd}", **self.common)
         time, after = data["time"], stop - 3 * period
-        delays, slews, spreads, gate_delays, gate_slews, duties = [], [], [], [], [], []
-        rises, falls = {}, {}
+        delays, slews, spreads, gate_delays, gate_slews, duties, gate_duties = [], [], [], [], [], [], []
+        rises, falls, gate_rises, gate_falls = [], [], [], []
         for k in range(10):
             ring, complement = data[f"v(ring{k})"], data[f"v(ring{(k + 5) % 10})"]
             phase, out = data[f"v(ph{k})"], data[f"v(q{k})"]
-            rises[k] = ring_delay(time, ring, complement, phase, self.vdd, True, after)
-            falls[k] = ring_delay(time, ring, complement, phase, self.vdd, False, after)
+            rises.append(ring_delay(time, ring, complement, phase, self.vdd, True, after))
+            falls.append(ring_delay(time, ring, complement, phase, self.vdd, False, after))
             delays += [rises[k], falls[k]]
             spreads.append(rises[k])
             duties.append(duty(time, phase, self.vdd, after))
             slews += [transition(time, phase, self.vdd, True), transition(time, phase, self.vdd, False)]
-            gate_delays += [delay(time, phase, out, self.vdd, True, after), delay(time, phase, out, self.vdd, False, after)]
+            gate_rises.append(delay(time, phase, out, self.vdd, True, after))
+            gate_falls.append(delay(time, phase, out, self.vdd, False, after))
+            gate_delays += [gate_rises[k], gate_falls[k]]
             gate_slews += [transition(time, out, self.vdd, True), transition(time, out, self.vdd, False)]
+            gate_duties.append(duty(time, out, self.vdd, after))
 
         # A phase rises at the same ring crossing at which its complement falls.
-        skews = [rises[k] - falls[(k + 5) % 10] for k in range(10)]
         return {"phase_buf_delay_ps": max(delays) * 1e12, "phase_buf_slew_ps": max(slews) * 1e12,
                 "phase_buf_delay_spread_ps": (max(spreads) - min(spreads)) * 1e12,
-                "phase_buf_skew_ps": max(skews, key=abs) * 1e12,
+                "phase_buf_skew_ps": complement_skew(rises, falls) * 1e12,
                 "phase_buf_duty_min_pct": min(duties), "phase_buf_duty_max_pct": max(duties),
-                "gate_delay_ps": max(gate_delays) * 1e12, "gate_slew_ps": max(gate_slews) * 1e12}
+                "gate_delay_ps": max(gate_delays) * 1e12, "gate_slew_ps": max(gate_slews) * 1e12,
+                "gate_delay_spread_ps": (max(gate_rises) - min(gate_rises)) * 1e12,
+                "gate_skew_ps": complement_skew(gate_rises, gate_falls) * 1e12,
+                "gate_duty_min_pct": min(gate_duties), "gate_duty_max_pct": max(gate_duties)}
 
     def supply(self):
         period = 1 / SUPPLY_FREQUENCY

@@ -356,3 +356,31 @@ def test_duty_refuses_a_flat_or_stuck_wave():
         path.duty(time, np.zeros_like(time), VDD)
     with pytest.raises(BenchError):
         path.duty(time, np.where(time > 2 * PERIOD, VDD, 0.0), VDD)
+
+
+# COMPLEMENT SKEW
+
+def test_complement_skew_pairs_each_lane_with_the_lane_half_the_ring_away():
+    rises = [30e-12 + k * 1e-12 for k in range(10)]
+    falls = [30e-12 + ((k + 5) % 10) * 1e-12 for k in range(10)]
+    assert path.complement_skew(rises, falls) == pytest.approx(0.0, abs=1e-18)
+    assert abs(path.complement_skew(rises, rises)) == pytest.approx(5e-12)
+
+
+@pytest.mark.parametrize("lane", [1, 8])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_complement_skew_keeps_the_sign_of_the_largest(lane, sign):
+    rises = [30e-12] * 10
+    falls = [30e-12] * 10
+    rises[lane] += sign * 2e-12
+    rises[(lane + 3) % 10] -= sign * 1e-12
+    assert path.complement_skew(rises, falls) == pytest.approx(sign * 2e-12)
+
+
+def test_complement_skew_refuses_lanes_that_do_not_pair():
+    with pytest.raises(BenchError):
+        path.complement_skew([1e-12] * 9, [1e-12] * 9)
+    with pytest.raises(BenchError):
+        path.complement_skew([1e-12] * 10, [1e-12] * 8)
+    with pytest.raises(BenchError):
+        path.complement_skew([], [])
