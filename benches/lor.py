@@ -185,8 +185,8 @@ def shunted(deck):
     The loop's ring sweep has no operating point at ff in band 24, where gmin and source stepping
     both fail on the tap dummies' floating drain nodes, and the core decks hold the same dummies.
     1 G ohm draws under a nanoampere a node."""
-    def build(*args):
-        text = deck(*args)
+    def build(*args, **options):
+        text = deck(*args, **options)
         title, rest = text.split("\n", 1)
         return f"{title}\n.option rshunt=1e9\n{rest}"
     return build

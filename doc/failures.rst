@@ -66,6 +66,9 @@ Transistor runs off the lock phase at their first pulse
 lor run not in lock
    The lor bench took its fine code from a 1.2 ns free-running run after a ``uic`` start, which left the ring 0.65 % slow of target while the header bias was still settling. Injection could not hold it, and the ring slipped a cycle every three to four reference periods before the stop. The bench now fails when the ring slips before the stop. With the present 60 pF bias the ring no longer drifts that far: a 24 ns run of the ring with its loaded buffers at band 8 moved by 470 ppm after its first nanosecond (ring deck at tt, transistors). The start phase was the other cause. The co-simulated logic drives band 0 with injection off until its first reference edge, where the same RTL under Icarus drives the presets from reset, so the ring ran at 4.69 GHz up to that edge and met the first pulse at whatever phase it had reached. The first edge now only wakes the logic, and a probe of the stop deck up to the second edge reads the ring's error at that edge's pulse (-0.25 UI at tt). The second and later edges are then delayed by 45 ps, so that the first pulse meets the ring at the neutral point. At tt the stop run's first pulse came at -0.070 UI, the pulses settled at -0.048 UI, and the ring counted 16 cycles in every period before the stop (lor bench at tt, transistors).
 
+lor bench stopped before its stop run
+   The lor bench wraps the loop bench's deck builders so that every deck carries a node shunt, and the wrapper passed on positional arguments alone. The stop deck asks the loop's transistor deck by a keyword not to wake the logic, so the bench stopped with a TypeError after its fit (lor bench at tt). The wrapper now passes keywords as well, and a unit test holds it.
+
 Swapped band bits cannot fail lock time
    With band2 and band3 swapped the model still locked at N = 14, 16 and 18 within 4.35 to 4.54 µs at tt. The binary search, the choice among bands b to b + 2 and the fine range absorb any swapped pair. The band fault instead wires band4's switch to the band3 net, which leaves a gap of about 3.1 to 3.8 GHz at tt, where N = 14 never locks.
 

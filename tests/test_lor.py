@@ -234,3 +234,10 @@ def test_logic_flags_blocks_and_holds_a_stopped_reference(tmp_path):
     # The flag is held past the return, and neither lock nor the gate comes back.
     assert moves("lor", 0)[0] > gap[1]
     assert len(moves("out_en", 1)) == 1 and len(moves("lock", 1)) == 1
+
+
+def test_shunted_passes_keyword_arguments_and_adds_the_shunt():
+    def deck(first, wake=True):
+        return f"* title {first} {wake}\nbody\n"
+    text = lor.shunted(deck)(1, wake=False)
+    assert text.splitlines() == ["* title 1 False", ".option rshunt=1e9", "body"]
