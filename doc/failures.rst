@@ -117,6 +117,9 @@ Injection model at ff
 
    The pulse removes about 0.9 of an error up to 0.08 UI from its neutral point but only 0.24 to 0.35 at 0.12 to 0.18 UI, and its shift changes sign again about 0.17 UI late of the neutral point, against 0.25 UI for a sine. The shifts at -0.27 and +0.22 UI agree within 0.005 rad, so the pull repeats every half period, as the model assumes. The pull now carries the sine with harmonics of 4, 6 and 8 times the phase over its strength, fitted with a small price on each harmonic to a probe and ten placed shots every 0.05 UI over half a ring period. With the 4x and 6x harmonics alone the fit missed tt by 0.032 rad (at 0.03 UI, the foot of the steep fall) and ff by 0.041 rad. With the 8x harmonic the same shots fitted within 0.0046 rad at tt, 0.0070 rad at ss and 0.0119 rad at ff (loop bench fit runs, transistors). A fit whose pulse has more than one lock point in half a period is refused.
 
+Open: no pulse in the lor bench's aim probe
+   With its node-shunt wrapper mended, the lor bench at tt stopped in its aim probe, since the second reference edge gave no injection pulse. The logic held inj_en low over both reference edges of the probe (1.6 and 5.6 ns), and lock, lor and out_en stayed low. The bench last ran on the logic before the skip pattern, and its start has not been brought up to the present logic, so lor_latency and lor_clean_output have no figure on these sources.
+
 Phase buffers and strobe
 ------------------------
 
