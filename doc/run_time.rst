@@ -1,7 +1,7 @@
 Run time
 ========
 
-CI runs ``signoff run signoff/beaclk.toml`` whole, and every bench prints its own CPU time, taken from the operating system's count for each ngspice process. The loop bench is listed first, so that its serial chain (fit, settling run, transistor runs) starts at once. CI runs the loop bench at tt alone, because at ff its behavioural ring cannot be fitted yet (see the failure notes), and ss and ff run from ``make loop CORNER=ss`` and ``CORNER=ff``. The benches that no row in CI reads, or whose rows need more corners than CI holds, run by make targets from benches/extra.toml.
+CI runs ``signoff run signoff/beaclk.toml`` whole, and every bench prints its own CPU time, taken from the operating system's count for each ngspice process. The loop bench is listed first, so that its serial chain (fit, settling run, transistor runs) starts at once. CI runs the loop bench at tt, ss and ff. The benches that no row in CI reads, or whose rows need more corners than CI holds, run by make targets from benches/extra.toml.
 
 Benches in CI
 -------------
@@ -92,6 +92,11 @@ Each lever was measured as a ratio of CPU on one deck at tt against the run that
      - 0.51 and 0.47
      - free-running frequencies within 1.2 ppm, the same target code, injection shifts within 0.0022 rad, lock reference within 0.0007 UI, pulse delay within 0.001 ps
      - fits
+   * - a leaner output gate, one enable latch for each pair of adjacent lanes (162 devices against 222)
+     - the loop bench's whole transistor deck with the settled codes, cut to 4.25 reference cycles at tt, three pairs side by side: 340.4 s against 355.7 s, 345.4 s against 393.4 s and 283.8 s against 312.0 s
+     - 0.88 to 0.96
+     - path bench at tt, ss and ff: no gating error, the shortest pulse within 0.044 % and the gate's skew within 0.0054 ps of the present gate; the latch's margin at ss and 125 °C falls from 39.1 to 28.6 % of a period
+     - not yet, since the loop, osc and model benches have not run on it
 
 A 3.3 ps bound between the settling run's windows ran at 0.55 of the 1.25 ps run and passed the same check over six cycles, and a 5 ps bound rang on the phase buffers' outputs and stopped at 3.46 ns with a time step too small. The settling run keeps 2.5 ps, which ran 364 cycles without a stop.
 
