@@ -29,16 +29,20 @@ loop-tt: deps all
 		"settling run at tt, N = 16"
 
 # ONE BENCH AT ONE CORNER
-# The loop bench alone at a corner, which CI runs at tt only for now. The lor, inject and path benches run outside CI, from benches/extra.toml.
+# The loop bench alone at a corner, which CI runs at tt only for now. The lor, inject, path and tuning benches run outside CI, from benches/extra.toml.
 EXTRA_CONFIG := benches/extra.toml
 CORNER ?= tt
-.PHONY: loop lor inject path
+.PHONY: loop lor inject path tuning
 
 loop: deps all
 	LOOP_EVERY_CORNER=1 signoff sim $(SIGNOFF_CONFIG) loop --corner $(CORNER)
 
 lor inject path: deps all
 	signoff sim $(EXTRA_CONFIG) $@ --corner $(CORNER)
+
+# No row holds the tuning bench at its temperatures, so they are given here.
+tuning: deps all
+	signoff sim $(EXTRA_CONFIG) tuning --corner $(CORNER) --at temp=-40,125
 
 # FTL FAULTS
 # Each patch is applied to a copy of the tree, whose settling run at tt must miss lock_typical or

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import csv
 import os
 import re
@@ -24,6 +25,7 @@ WORKERS = 1
 
 BANDS = 32
 FINE_CODES = (0, 64, 127)
+EDGE_CODES = (0, 127)     # every row reads the ends of the fine range alone
 FINE_STEPS = 127
 DRIFT_FINE = 64
 DRIFT_BANDS = tuple(range(0, 32, 4)) + (31,)
@@ -108,27 +110,29 @@ def window_frequency(time, vp, vn, start, stop, skip=SKIPPED_EDGES, least=LEAST_
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def band_figures(table):
-    """Range, overlap, step and fine figures from {(band, fine): f} at one temperature,
-    for every band and the fine codes 0, 64 and 127."""
-    missing = [(band, fine) for band in range(BANDS) for fine in FINE_CODES if (band, fine) not in table]
+def band_figures(table, codes=FINE_CODES):
+    """Range, overlap and fine figures from {(band, fine): f} at one temperature, for every band
+    and the fine codes given, and the band step where fine 64 is among them."""
+    missing = [(band, fine) for band in range(BANDS) for fine in codes if (band, fine) not in table]
     if missing:
         raise BenchError(f"no frequency for band and fine codes {missing[:4]}")
     f = {key: float(value) for key, value in table.items()}
 
     # Band b covers [f(b, 127), f(b, 0)], and a higher band sits lower in frequency.
     overlap = [(f[band + 1, 0] - f[band, FINE_STEPS]) / f[band, FINE_STEPS] * 100 for band in range(BANDS - 1)]
-    step = [(f[band, 64] - f[band + 1, 64]) / f[band + 1, 64] * 100 for band in range(BANDS - 1)]
     fine = [(f[band, 0] - f[band, FINE_STEPS]) / f[band, FINE_STEPS] * 100 for band in range(BANDS)]
-    return {
+    found = {
         "f_low_ghz": f[BANDS - 1, FINE_STEPS] / 1e9,
         "f_high_ghz": f[0, 0] / 1e9,
         "overlap_min_pct": min(overlap),
-        "band_step_max_pct": max(step),
         "fine_range_min_pct": min(fine),
         "fine_lsb_fast_pct": fine[0] / FINE_STEPS,
         "fine_lsb_slow_pct": fine[BANDS - 1] / FINE_STEPS,
     }
+    if 64 in codes:
+        found["band_step_max_pct"] = max((f[band, 64] - f[band + 1, 64]) / f[band + 1, 64] * 100
+                                         for band in range(BANDS - 1))
+    return found
 
 
 def drift_pct(cold, hot, bands=DRIFT_BANDS):
@@ -411,18 +415,19 @@ def prescaler_grid(passed_coarse, coarse=COARSE_RATIOS):
 
 # BENCH
 
-def chains(temp, frequency, count=CHAINS):
+def chains(temp, frequency, count=CHAINS, full=True):
     """count plans, each a list of (temperature, codes) chains run one after the other. Every band
-    at fine 0, 64 and 127 at temp, fastest first, is cut into chains of about equal simulation cost
-    (segment over step), so each chain's step suits all of its codes. Fine 64 of every fourth band,
-    and of the last, at each temperature end that temp is not gives the drift; it follows the last
-    chain of temp in the last plan."""
+    at fine 0, 64 and 127 at temp (0 and 127 alone unless full), fastest first, is cut into chains
+    of about equal simulation cost (segment over step), so each chain's step suits all of its
+    codes. When full, fine 64 of every fourth band, and of the last, at each temperature end that
+    temp is not gives the drift; it follows the last chain of temp in the last plan."""
     def cost(codes):
         return sum(segment(code, frequency) / step_for(frequency(*code)) for code in codes)
 
-    others = [end for end in TEMPERATURE_ENDS if end != temp]
+    others = [end for end in TEMPERATURE_ENDS if end != temp] if full else []
     drift = [(end, [(band, DRIFT_FINE) for band in DRIFT_BANDS]) for end in others]
-    codes = sorted(((band, fine) for band in range(BANDS) for fine in FINE_CODES), key=lambda code: -frequency(*code))
+    fines = FINE_CODES if full else EDGE_CODES
+    codes = sorted(((band, fine) for band in range(BANDS) for fine in fines), key=lambda code: -frequency(*code))
     share = (cost(codes) + sum(cost(chain) for _, chain in drift)) / count
     spent = np.cumsum([cost([code]) for code in codes])
     cuts = [0] + [min(len(codes), int(np.searchsorted(spent, share * k)) + 1) for k in range(1, count)] + [len(codes)]
@@ -437,7 +442,15 @@ def run_plan(job):
             for row in run_chain((folder / f"part{k}", place, temp, codes, frequency, start[temp]))]
 
 
-def main():
+def arguments(argv):
+    parser = argparse.ArgumentParser(description="ring tuning, phase buffers and prescaler")
+    parser.add_argument("--full", action="store_true",
+                        help="also fine 64 of every band and the drift codes at the other temperature end")
+    return parser.parse_args(argv)
+
+
+def main(argv):
+    options = arguments(argv)
     started = clock.time()
     place = setting()
     place["ring"] = str(Path.cwd() / "netlists" / "ring_osc.sp")
@@ -449,7 +462,8 @@ def main():
     # Three codes give each code's period for the chain timing, and every temperature its vring.
     guess = lambda band, fine: 2e9  # noqa: E731
     points = [(place["temp"], code) for code in ((0, 0), (0, FINE_STEPS), (BANDS - 1, FINE_STEPS))]
-    points += [(end, (BANDS // 2, DRIFT_FINE)) for end in TEMPERATURE_ENDS if end != place["temp"]]
+    if options.full:
+        points += [(end, (BANDS // 2, DRIFT_FINE)) for end in TEMPERATURE_ENDS if end != place["temp"]]
     jobs = [(work / f"calibration{k}", place, temp, [code], guess, None) for k, (temp, code) in enumerate(points)]
     with ThreadPoolExecutor(WORKERS) as pool:
         found = [row for rows in pool.map(run_chain, jobs) for row in rows]
@@ -460,7 +474,7 @@ def main():
     # The prescaler's coarse grid, taken from the calibrated fastest code, fills the workers
     # that finish their chains first.
     fastest = frequency(0, 0)
-    jobs = [(work / f"worker{k}", place, plan, frequency, start) for k, plan in enumerate(chains(place["temp"], frequency))]
+    jobs = [(work / f"worker{k}", place, plan, frequency, start) for k, plan in enumerate(chains(place["temp"], frequency, full=options.full))]
     dividing = (Path.cwd() / "netlists" / "prescaler.sp").is_file()
     with ThreadPoolExecutor(WORKERS) as pool:
         plans = [pool.submit(run_plan, job) for job in jobs]
@@ -476,7 +490,7 @@ def main():
     for temp, band, fine, value, _, _ in rows:
         tables.setdefault(temp, {})[band, fine] = value
     own = tables[place["temp"]]
-    figures = band_figures(own)
+    figures = band_figures(own, FINE_CODES if options.full else EDGE_CODES)
 
     with open(work / "tuning.csv", "w", newline="") as stream:
         table = csv.writer(stream)
@@ -484,17 +498,16 @@ def main():
         for temp, band, fine, value, _, _ in sorted(rows):
             table.writerow([f"{temp:g}", band, fine, f"{value / 1e9:.5f}"])
 
-    # DRIFT
-    ends = {end: tables.get(end, {}) for end in TEMPERATURE_ENDS}
-    drift = drift_pct(ends[TEMPERATURE_ENDS[0]], ends[TEMPERATURE_ENDS[1]])
-    figures["drift_max_pct"] = max(abs(value) for value in drift)
-
-    # SUPPLY
-    mine = [row for row in rows if row[0] == place["temp"]]
-    near = min(mine, key=lambda row: abs(row[3] - 4e9))
-    figures["vring_v"] = float(np.mean([row[5] for row in mine]))
-    figures["ring_current_ua"] = near[4] * 1e6
-    figures["ring_current_f_ghz"] = near[3] / 1e9
+    # DRIFT AND SUPPLY
+    if options.full:
+        ends = {end: tables.get(end, {}) for end in TEMPERATURE_ENDS}
+        drift = drift_pct(ends[TEMPERATURE_ENDS[0]], ends[TEMPERATURE_ENDS[1]])
+        figures["drift_max_pct"] = max(abs(value) for value in drift)
+        mine = [row for row in rows if row[0] == place["temp"]]
+        near = min(mine, key=lambda row: abs(row[3] - 4e9))
+        figures["vring_v"] = float(np.mean([row[5] for row in mine]))
+        figures["ring_current_ua"] = near[4] * 1e6
+        figures["ring_current_f_ghz"] = near[3] / 1e9
 
     # PHASE BUFFERS
     skews = [row[0] for row in buffer_rows]
@@ -528,7 +541,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (BenchError, ValueError, OSError, subprocess.SubprocessError) as error:
         print(f"osc: {error}", file=sys.stderr)
         sys.exit(1)

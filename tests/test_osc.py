@@ -101,6 +101,16 @@ def test_band_figures_missing_code_fails():
     del f[17, 64]
     with pytest.raises(osc.BenchError, match="no frequency"):
         osc.band_figures(f)
+    del f[9, 127]
+    with pytest.raises(osc.BenchError, match="no frequency"):
+        osc.band_figures(f, osc.EDGE_CODES)
+
+
+def test_band_figures_fine_ends_alone():
+    f = {key: value for key, value in table().items() if key[1] in osc.EDGE_CODES}
+    found = osc.band_figures(f, osc.EDGE_CODES)
+    assert "band_step_max_pct" not in found
+    assert found == {key: value for key, value in osc.band_figures(table()).items() if key != "band_step_max_pct"}
 
 
 # DRIFT
@@ -221,6 +231,23 @@ def test_chains_cover_every_code_once():
     assert sorted(own) == sorted((band, fine) for band in range(32) for fine in osc.FINE_CODES)
     assert other == [(band, osc.DRIFT_FINE) for band in osc.DRIFT_BANDS]
     assert len(plans) == osc.CHAINS and plans[-1][-1][0] == 125.0
+
+
+def test_chains_without_full_hold_the_fine_ends_alone():
+    f = table()
+    plans = osc.chains(125.0, lambda band, fine: f[band, fine], full=False)
+    chains = [chain for plan in plans for chain in plan]
+    assert {temp for temp, _ in chains} == {125.0}
+    codes = [code for _, codes in chains for code in codes]
+    assert sorted(codes) == sorted((band, fine) for band in range(32) for fine in (0, 127))
+    assert len(plans) == osc.CHAINS
+
+
+def test_arguments():
+    assert osc.arguments([]).full is False
+    assert osc.arguments(["--full"]).full is True
+    with pytest.raises(SystemExit):
+        osc.arguments(["--fll"])
 
 
 def test_chains_share_the_cost():
