@@ -33,7 +33,7 @@ SETTLE_LIGHT, WINDOW_LIGHT = 0.45e-9, 0.9e-9
 SETTLE_HEAVY, WINDOW_HEAVY = 0.7e-9, 1.6e-9
 POINT_DRIFT = 0.002       # largest change of the period between the window's halves
 CODE_NETS = [f"band{k}" for k in range(5)] + [f"fine{k}" for k in range(7)]
-SWEEP_STEP = "2.5p"       # 72 steps a period at the fastest point
+SWEEP_STEP = "2p"         # 90 steps a period at the fastest point
 
 
 def schedule(points):
