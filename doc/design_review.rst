@@ -18,7 +18,7 @@ State says what covers the case today. "Pending" names the part it waits for, an
      - N = 16, band chosen at -40 °C, part heated to 125 °C. A 9 % fine range cannot hold a 3 % band drift plus half a coarse step plus a count of search error, so the fine code rails and cal_fail closes the gate.
      - high
      - Temperature-compensated header bias holding a band's drift to 1.5 %. Fine range budgeted at the slowest band as 2 × (drift + half step + count error + 1 %). Band hop in tracking as the fallback.
-     - osc bench at both temperature ends (range_low, range_high, band_overlap, drift figure). Model temp_ramp: pending, the model is not built.
+     - osc bench at both temperature ends (range_low, range_high, band_overlap), and the drift figure from the tuning bench (``make tuning``). Model temp_ramp: pending, the model is not built.
    * - DR2
      - One fine LSB moves the detector point by about 8 ps. A truncated code limit-cycles at about 14 MHz with 2.4 to 3.1 ps rms, which alone breaks the 3 ps jitter row.
      - high

@@ -1,7 +1,7 @@
 Frequency plan against measured numbers
 =======================================
 
-These are the first measured ASAP7 numbers for the plan's budgets. Every figure is from a transistor schematic simulation, with estimated wire loads, and names the run that made it. ``osc`` is ``signoff sim signoff/beaclk.toml osc --corner C``, which signoff runs at -40 °C and at 125 °C of each corner. ``path`` and ``inject`` are the characterisation benches of the same configuration, and ``loop`` is the loop bench.
+These are the first measured ASAP7 numbers for the plan's budgets. Every figure is from a transistor schematic simulation, with estimated wire loads, and names the run that made it. ``osc`` is ``signoff sim signoff/beaclk.toml osc --corner C``, which signoff runs at -40 °C and at 125 °C of each corner. The band step and the band drift below came from the osc bench when it also swept fine 64 of every band and the drift codes at the other end, which CI no longer runs. ``make tuning CORNER=C`` runs that sweep now. ``path`` and ``inject`` are the characterisation benches of the same configuration, and ``loop`` is the loop bench.
 
 Ring and cap banks
 ------------------

@@ -36,7 +36,7 @@ CPU of each bench in the clean-clone run of ``.ci/run`` on the committed sources
      - 71 s of wall time in all
      - about 1 core-minute
 
-That is about 273 core-minutes of benches. The whole run took 83.9 minutes of wall time and 284 minutes of CPU with the build and the unit tests. The loop bench's chain started about 2 minutes into the sign-off and took 81 minutes (fit 6 minutes, settling run 53 minutes, transistor runs 22 minutes side by side), so it is the critical path, and the model and osc benches end long before it.
+That is about 273 core-minutes of benches. The osc bench now sweeps fine 0 and 127 alone, at 276 to 320 s a run in ``signoff sim`` runs of these sources, about 29 core-minutes at the six points (see the cheaper model and osc benches below). The whole run took 83.9 minutes of wall time and 284 minutes of CPU with the build and the unit tests. The loop bench's chain started about 2 minutes into the sign-off and took 81 minutes (fit 6 minutes, settling run 53 minutes, transistor runs 22 minutes side by side), so it is the critical path, and the model and osc benches end long before it.
 
 Aims
 ----
@@ -140,6 +140,46 @@ The new measurements doubled the injection runs and the kick runs. With the cuts
 
 A shorter injection run (1.8 ns instead of 2.1 ns) left two ring edges after the shift at N = 14, fewer than the three that the shift needs, so the runs keep their length.
 
+Cheaper model and osc benches
+-----------------------------
+
+Each cut below was compared with the CI run of b7cdda3 at the same corner, whose model and osc benches ran the same decks as these sources. The new runs are ``signoff sim`` runs of the committed sources, two ngspice runs at a time on a machine that other work kept loaded, and every CPU figure is the bench's own printout unless the row says otherwise. The model bench at tt reproduced the CI run's injection shots to the last digit, and the tuning bench reproduced every osc figure of the CI run at tt, so a figure that moves is moved by the cut. The bounds of each check were set before its runs.
+
+The same decks read 9 to 15 % more CPU in the tuning run than in the CI run (472 s against 409 s at -40 °C), so a ratio between runs at different times is good to about 15 %. The side-by-side runs give the cleaner ratio.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cut
+     - Deck and runs
+     - CPU ratio
+     - Check
+     - Used
+   * - osc bench: fine 0 and 127 of every band alone, without fine 64 and the drift codes at the other temperature end, which no row reads
+     - osc at tt, ss and ff, -40 and 125 °C: 1741 s against 2402 s in the CI run (276 to 320 s a run against 378 to 427 s), and the bench before and after side by side at tt and -40 °C, 224.6 s against 372.7 s
+     - 0.72, and 0.60 side by side
+     - f_low and f_high within 0.1 %, the smallest overlap within 0.2 points, and the buffer and prescaler figures unchanged, at all six points. f_low read 0.009 to 0.021 % higher, f_high the same, the overlap 0.037 to 0.059 points lower, and the buffer and prescaler figures the same to the last digit. No single code moved by more than 0.104 %, since the chains now start on other codes
+     - CI osc bench, and ``make tuning`` for the band step, the drift and the supply figures
+   * - model bench: ring sweep at 2.5 ps instead of 2 ps
+     - model at tt (875931f): fit 1102 s against 1023 s, bench 2310 s against 2404 s; the sweep deck at tt and -40 °C at both steps side by side, 94.2 s against 111.3 s from the operating system
+     - 0.85 (sweep decks side by side), about 35 s a corner
+     - every sweep point within 0.05 %, the same bands, operating codes within 0.5 LSB and gain within 1 %, with lock_time and ftl_bandwidth within 5 %, jitter within 2 %, the margin within 1° and no ramp loss. The points read 0.008 to 0.043 % slower, the bands held, the codes moved 0.17 to 0.21 LSB and the gain 0.03 %, lock_time went from 4.122 to 3.994 µs, jitter from 2.135 to 2.146 ps and the margin by 0.02°, but ftl_bandwidth rose 6.5 % (0.1514 to 0.1613 MHz)
+     - nowhere (ss and ff not run)
+   * - N = 16 interpolated between the measured N = 14 and 18 (already in the bench)
+     - single injections at N = 16 from the bench's own injection functions, outside the bench, at each temperature end that a corner reads (tt both, ss 125 °C, ff -40 °C), against the CI run's fits: 191 to 258 s an end
+     - measuring N = 16 at both ends would add about 440 s a corner (436 s at tt)
+     - beta on both sides within 2 % and the neutral point within 0.05 ps. At tt and -40 °C the betas agreed within 0.7 % but the neutral point missed by 0.054 ps. At tt and 125 °C the late beta missed by 6.0 % and the neutral point by 0.20 ps, at ss and 125 °C the early beta by 2.5 % and the neutral point by 0.51 ps, and at ff and -40 °C the late beta by 6.7 % and the neutral point by 0.19 ps. The detector balance that the model reads missed by 0.005, 0.72, 0.05 and 0.48 ps
+     - fails, but the bench still interpolates (see below)
+   * - 16 kicks in the jitter estimate
+     - not run
+     -
+     - the estimate already kicks each ring node 12 times, fewer than 16
+     - not applicable
+
+The 2.5 ps sweep itself passed, but the model's loop runs follow their start closely. The 0.2 LSB that it moved the operating codes changed each lock run's path, so the tracking bandwidth of each N and M moved by -10 to +8 %, the wander term by up to 33 % and the lock time of one N by 17 %, while lock_time moved 3 % and jitter 0.5 %. Any cut that moves the fit or the noise sources moves these figures as much, so a cut of the model bench needs a check against the spread of the loop figures over seeds, which has not been measured.
+
+The measured N = 16 follows its band more than its N. At ss the N = 16 point sits in band 0 with N = 18, and its neutral point (7.18 ps) matches N = 18's (7.18 ps) rather than the straight line (6.67 ps). At tt and ff the three N sit in three bands and the late side's beta bends between them. Measuring N = 16 at both temperature ends adds about a fifth to the model bench, and it changes the model's inputs at every corner, so it waits for model runs at all three corners with the measured N = 16, which have not been run.
+
 Benches outside CI
 ------------------
 
@@ -162,6 +202,10 @@ Benches outside CI
      - ``make inject CORNER=tt``
      - 1411 to 1989 s a temperature with the nulling-code search (six points, transistors)
      - it holds the project's own detector_balance and trim_spare_codes rows at both temperature ends of every corner, about 3 core-hours in all
+   * - tuning
+     - ``make tuning CORNER=tt``
+     - 472 s at -40 °C and 420 s at 125 °C at tt (``make tuning``)
+     - no row reads fine 64 or the drift codes, which give the band step, the band drift and the ring's supply figures
    * - path
      - ``make path``
      - a few core-minutes

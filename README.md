@@ -75,7 +75,7 @@ Two commands do all the set-up on a fresh machine of this kind (ngspice 45, Veri
 | `make loop-tt` | builds the logic and the behavioural models, runs the closed loop at the typical corner and plots its lock transient into doc/lock_tt.png |
 | `make test` | builds everything, runs the unit tests and then `signoff run signoff/beaclk.toml`, whole. This is what CI runs |
 
-CI runs the loop bench at tt alone. `make loop CORNER=ss` runs it at another corner, and the benches that CI does not run (lor, inject, path) have make targets of their own, for example `make lor CORNER=ss`. `make loop-faults` applies a frozen FTL and an FTL with its sign inverted inside the logic, each to a copy of the tree, and runs the settling part of the loop bench at tt on each, which must miss lock_typical or loop_code_error.
+CI runs the loop bench at tt alone. `make loop CORNER=ss` runs it at another corner, and the benches that CI does not run (lor, inject, path, tuning) have make targets of their own, for example `make lor CORNER=ss`. `make tuning CORNER=tt` is the osc bench with fine 64 of every band and the drift codes at the other temperature end added, which give the band step, the band drift and the ring's supply figures. `make loop-faults` applies a frozen FTL and an FTL with its sign inverted inside the logic, each to a copy of the tree, and runs the settling part of the loop bench at tt on each, which must miss lock_typical or loop_code_error.
 
 The sign-off command `signoff` is a tool that the project needs. It judges every row of the specification from the project's benches, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints.
 
