@@ -459,7 +459,7 @@ def main(argv):
     work = place["dir"]
 
     # CALIBRATION
-    # Three codes give each code's period for the chain timing, and every temperature its vring.
+    # Three codes give each code's period for the chain timing, and every temperature swept its vring.
     guess = lambda band, fine: 2e9  # noqa: E731
     points = [(place["temp"], code) for code in ((0, 0), (0, FINE_STEPS), (BANDS - 1, FINE_STEPS))]
     if options.full:
@@ -474,7 +474,8 @@ def main(argv):
     # The prescaler's coarse grid, taken from the calibrated fastest code, fills the workers
     # that finish their chains first.
     fastest = frequency(0, 0)
-    jobs = [(work / f"worker{k}", place, plan, frequency, start) for k, plan in enumerate(chains(place["temp"], frequency, full=options.full))]
+    planned = chains(place["temp"], frequency, full=options.full)
+    jobs = [(work / f"worker{k}", place, plan, frequency, start) for k, plan in enumerate(planned)]
     dividing = (Path.cwd() / "netlists" / "prescaler.sp").is_file()
     with ThreadPoolExecutor(WORKERS) as pool:
         plans = [pool.submit(run_plan, job) for job in jobs]
