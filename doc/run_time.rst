@@ -36,7 +36,7 @@ CPU of each bench in the clean-clone run of ``.ci/run`` on the committed sources
      - 71 s of wall time in all
      - about 1 core-minute
 
-That is about 273 core-minutes of benches. The osc bench now sweeps fine 0 and 127 alone, at 276 to 320 s a run in ``signoff sim`` runs of these sources, about 29 core-minutes at the six points (see the cheaper model and osc benches below). The whole run took 83.9 minutes of wall time and 284 minutes of CPU with the build and the unit tests. The loop bench's chain started about 2 minutes into the sign-off and took 81 minutes (fit 6 minutes, settling run 53 minutes, transistor runs 22 minutes side by side), so it is the critical path, and the model and osc benches end long before it.
+That is about 273 core-minutes of benches. The osc bench now sweeps fine 0 and 127 alone, at 0.60 to 0.62 of its former CPU side by side, which would make its 40 core-minutes in this run about 24 (see the cheaper model and osc benches below). The whole run took 83.9 minutes of wall time and 284 minutes of CPU with the build and the unit tests. The loop bench's chain started about 2 minutes into the sign-off and took 81 minutes (fit 6 minutes, settling run 53 minutes, transistor runs 22 minutes side by side), so it is the critical path, and the model and osc benches end long before it.
 
 Aims
 ----
@@ -145,7 +145,7 @@ Cheaper model and osc benches
 
 Each cut below was compared with the CI run of b7cdda3 at the same corner, whose model and osc benches ran the same decks as these sources. The new runs are ``signoff sim`` runs of the committed sources, two ngspice runs at a time on a machine that other work kept loaded, and every CPU figure is the bench's own printout unless the row says otherwise. The model bench at tt reproduced the CI run's injection shots to the last digit, and the tuning bench reproduced every osc figure of the CI run at tt, so a figure that moves is moved by the cut. The bounds of each check were set before its runs.
 
-The same decks read 9 to 15 % more CPU in the tuning run than in the CI run (472 s against 409 s at -40 °C), so a ratio between runs at different times is good to about 15 %. The side-by-side runs give the cleaner ratio.
+The same decks read 9 to 15 % more CPU in the tuning run than in the CI run (472 s against 409 s at -40 °C), and the new osc bench read 299 s at tt and -40 °C in one run and 208 s in a later one, so a ratio between runs at different times is good to about a third. The side-by-side runs give the cleaner ratio.
 
 .. list-table::
    :header-rows: 1
@@ -156,8 +156,8 @@ The same decks read 9 to 15 % more CPU in the tuning run than in the CI run (472
      - Check
      - Used
    * - osc bench: fine 0 and 127 of every band alone, without fine 64 and the drift codes at the other temperature end, which no row reads
-     - osc at tt, ss and ff, -40 and 125 °C: 1741 s against 2402 s in the CI run (276 to 320 s a run against 378 to 427 s), and the bench before and after side by side at tt and -40 °C, 224.6 s against 372.7 s
-     - 0.72, and 0.60 side by side
+     - osc at tt, ss and ff, -40 and 125 °C: 1741 s against 2402 s in the CI run (276 to 320 s a run against 378 to 427 s), and 1204 s (181 to 211 s a run) in a second set on the final sources. Side by side, the bench before and after took 224.6 s against 372.7 s at tt and -40 °C, and 182.3 s against 295.9 s at ff and 125 °C
+     - 0.60 and 0.62 side by side (0.72 and 0.50 against the CI run)
      - f_low and f_high within 0.1 %, the smallest overlap within 0.2 points, and the buffer and prescaler figures unchanged, at all six points. f_low read 0.009 to 0.021 % higher, f_high the same, the overlap 0.037 to 0.059 points lower, and the buffer and prescaler figures the same to the last digit. No single code moved by more than 0.104 %, since the chains now start on other codes
      - CI osc bench, and ``make tuning`` for the band step, the drift and the supply figures
    * - model bench: ring sweep at 2.5 ps instead of 2 ps
