@@ -66,6 +66,9 @@ Transistor runs off the lock phase at their first pulse
 lor run not in lock
    The lor bench took its fine code from a 1.2 ns free-running run after a ``uic`` start, which left the ring 0.65 % slow of target while the header bias was still settling. Injection could not hold it, and the ring slipped a cycle every three to four reference periods before the stop. The bench now fails when the ring slips before the stop. With the present 60 pF bias the ring no longer drifts that far: a 24 ns run of the ring with its loaded buffers at band 8 moved by 470 ppm after its first nanosecond (ring deck at tt, transistors). The start phase was the other cause. The co-simulated logic drives band 0 with injection off until its first reference edge, where the same RTL under Icarus drives the presets from reset, so the ring ran at 4.69 GHz up to that edge and met the first pulse at whatever phase it had reached. The first edge now only wakes the logic, and a probe of the stop deck up to the second edge reads the ring's error at that edge's pulse (-0.25 UI at tt). The second and later edges are then delayed by 45 ps, so that the first pulse meets the ring at the neutral point. At tt the stop run's first pulse came at -0.070 UI, the pulses settled at -0.048 UI, and the ring counted 16 cycles in every period before the stop (lor bench at tt, transistors).
 
+lor bench stopped before its stop run
+   The lor bench wraps the loop bench's deck builders so that every deck carries a node shunt, and the wrapper passed on positional arguments alone. The stop deck asks the loop's transistor deck by a keyword not to wake the logic, so the bench stopped with a TypeError after its fit (lor bench at tt). The wrapper now passes keywords as well, and a unit test holds it.
+
 Swapped band bits cannot fail lock time
    With band2 and band3 swapped the model still locked at N = 14, 16 and 18 within 4.35 to 4.54 µs at tt. The binary search, the choice among bands b to b + 2 and the fine range absorb any swapped pair. The band fault instead wires band4's switch to the band3 net, which leaves a gap of about 3.1 to 3.8 GHz at tt, where N = 14 never locks.
 
@@ -87,8 +90,8 @@ Buffer load run at ff
 Injection fit stopped on its evaluation count at ss
    The least-squares fit of the behavioural ring's injection ran out of its 400 evaluations at ss while crawling along a flat valley of the late side's strength, with a worst miss of 0.0023 rad against the 0.03 rad allowed, and the bench stopped. A fit that stops on its count now stands if it reaches the measured shifts. A fit that misses them still fails. The model then follows the four shots but not the curve beyond them. At -0.27 and 0.13 UI it gives -0.65 and -0.66 rad against the measured -0.22 and -0.30 rad (single injections at ss outside the bench, transistors), so the settling run's first pulses at ss, which come past the tie between the crossings, pull the ring about twice as hard as the transistors would.
 
-Open: injection model at ff
-   At ff no fit of the behavioural ring's injection reaches the bench's four shots within 0.03 rad (three placed about the neutral point and the probe's, which lands at 0.22 UI at ff, at 0.43 UI at ss and at -0.014 UI at tt). The worst miss is 0.063 rad, at the shot 0.02 UI late of the neutral point, where the model gives 0.053 rad against 0.116 rad. Single injections on the fit core at ff (transistors) gave these shifts:
+Injection model at ff
+   At ff no fit of the behavioural ring's injection (one sine of twice the phase, with a strength on each side, a neutral point and a loss) reached the bench's four shots within 0.03 rad, and at ss the fit missed by about a factor of two past the tie between the crossings. Eight single injections on the fit core at ff (transistors) showed why:
 
    .. list-table::
       :header-rows: 1
@@ -112,7 +115,10 @@ Open: injection model at ff
         - -0.390
         - -0.323
 
-   The pulse removes about 0.74 of a late error 0.02 UI from the neutral point but only 0.24 at 0.12 UI, where the model's single sine with one strength a side changes by a factor of about 1.5. The shots at -0.17, -0.07 and 0.03 UI with any one of the others missed by 0.049 to 0.136 rad, and all five from -0.17 to 0.03 UI by 0.069 rad. Only the set -0.17, -0.07, -0.02 and 0.03 UI fitted (0.015 rad), with the late side at its lower bound and a strength of 2.3e12 per second, and that model gave 0.176 rad at -0.12 UI against the measured 0.287 rad. With the blend between the sides fitted as a fifth value, five shots from -0.17 to 0.03 UI fitted within 0.012 to 0.028 rad, but only with the late side at its lower bound, injection strengths of 6e11 to 5e12 per second (a step bound of 0.01 to 0.08 ps in every pulse) and shifts five times the measured ones past the tie between the crossings, so that fit was not adopted. The shift changes sign between -0.17 and -0.27 UI at ss and ff, so the settling run's start, 0.2 UI late of the lock reference, lies past the tie at both corners. The loop bench has not run at ff on the present logic.
+   The pulse removes about 0.9 of an error up to 0.08 UI from its neutral point but only 0.24 to 0.35 at 0.12 to 0.18 UI, and its shift changes sign again about 0.17 UI late of the neutral point, against 0.25 UI for a sine. The shifts at -0.27 and +0.22 UI agree within 0.005 rad, so the pull repeats every half period, as the model assumes. The pull now carries the sine with harmonics of 4, 6 and 8 times the phase over its strength, fitted with a small price on each harmonic to a probe and ten placed shots every 0.05 UI over half a ring period. With the 4x and 6x harmonics alone the fit missed tt by 0.032 rad (at 0.03 UI, the foot of the steep fall) and ff by 0.041 rad. With the 8x harmonic the same shots fitted within 0.0046 rad at tt, 0.0070 rad at ss and 0.0119 rad at ff (loop bench fit runs, transistors). A fit whose pulse has more than one lock point in half a period is refused.
+
+Open: no pulse in the lor bench's aim probe
+   With its node-shunt wrapper mended, the lor bench at tt stopped in its aim probe, since the second reference edge gave no injection pulse. The logic held inj_en low over both reference edges of the probe (1.6 and 5.6 ns), and lock, lor and out_en stayed low. The bench last ran on the logic before the skip pattern, and its start has not been brought up to the present logic, so lor_latency and lor_clean_output have no figure on these sources.
 
 Phase buffers and strobe
 ------------------------
