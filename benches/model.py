@@ -33,7 +33,7 @@ RAMP_TIME = 100e-6
 RAMP_TEMPERATURES = (-40.0, 125.0)
 SKIP_PERIODS = (4, 16)
 FTL_LATENCY = 3           # reference cycles from a decision to the fine code
-WORKERS = int(os.environ.get("MODEL_WORKERS", "2"))   # ngspice runs at a time, fewer on a shared machine
+WORKERS = int(os.environ.get("MODEL_WORKERS", min(2, len(os.sched_getaffinity(0)))))  # ngspice runs at a time
 OSDI = spice.ROOT / "build" / "model" / "ilo_model.osdi"
 COSIM = spice.ROOT / "build" / "cosim" / "beaclk_model_cosim.so"
 COSIM_M4 = spice.ROOT / "build" / "cosim" / "model_m4" / "beaclk_model_cosim.so"   # SKIP resets to M = 4
