@@ -23,6 +23,9 @@ TRANSISTOR_STEP = STEP
 SETTLING_STEP = "2.5p"  # bound between the reference edges' windows, where the behavioural ring runs free
 RING_STEPS = 60  # least time points a ring period of the behavioural ring outside those windows
 WINDOW = (100e-12, 400e-12)  # fine steps from before to after each reference edge, pulse, strobe and decision inside
+# The logic's outputs also switch on the reference's falling edge, where a 2.5 ps bound stopped the ff
+# settling run with a time step too small, so the window comes every half reference period.
+WINDOW_PERIOD = 0.5 / F_REF
 SETTLE_CYCLES = 150  # the FTL leaves its first gear after about 125 cycles at tt and the trim has settled by 140
 MEASURED_CYCLES = 64
 TRANSISTOR_CYCLES = 10
@@ -755,7 +758,7 @@ def settling_deck(setting, fit, shot, bias, theta0, stop=None):
 + vsupply={ring["supply"]} vhigh={ring["high"]} vlow={ring["low"]}
 + crossing={(ring["crossing"] - ring["low"]) / (ring["high"] - ring["low"])}
 + trf={ring_model.transition_for_slope(fit["f0"], slope)} trfdiv=25p rout=200 steps={RING_STEPS} injsteps=20
-+ finestep={STEP} tedge=1n tperiod={1 / F_REF} before={WINDOW[0]} after={WINDOW[1]}
++ finestep={STEP} tedge=1n tperiod={WINDOW_PERIOD} before={WINDOW[0]} after={WINDOW[1]}
 Nring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 div inj injb vring fine0_l fine1_l fine2_l fine3_l fine4_l fine5_l fine6_l vdd 0 ringm
 
 * INJECTION

@@ -90,6 +90,12 @@ Buffer load run at ff
 Injection fit stopped on its evaluation count at ss
    The least-squares fit of the behavioural ring's injection ran out of its 400 evaluations at ss while crawling along a flat valley of the late side's strength, with a worst miss of 0.0023 rad against the 0.03 rad allowed, and the bench stopped. A fit that stops on its count now stands if it reaches the measured shifts. A fit that misses them still fails. The model then follows the four shots but not the curve beyond them. At -0.27 and 0.13 UI it gives -0.65 and -0.66 rad against the measured -0.22 and -0.30 rad (single injections at ss outside the bench, transistors), so the settling run's first pulses at ss, which come past the tie between the crossings, pull the ring about twice as hard as the transistors would.
 
+Settling run stops on the reference's falling edge at ff
+   With the fitted injection model the ff settling run stopped at 347.09 ns with a time step too small, 2.09 ns after a reference edge, as the logic's inj_en bridge rose, the strobe fell and the ring crossed within about 40 ps. A copy of the deck stopped at the same time point, so the stop is repeatable. The fine step covered only 100 ps before to 400 ps after each rising reference edge, and the logic's outputs switch on the falling edge, where the bound was 2.5 ps. With the same window repeated every half reference period a copy of the deck ran past the stop to 360 ns. The settling run now uses that window.
+
+Open: skip tone at ss above its row
+   With the fitted injection model the transistor run at the settled code read -38.6 dBc for the skip tone at ss, against the own row's -40 dBc, where the earlier logic and injection model gave -43.3 dBc (loop bench at ss, ``signoff sim`` run, transistors). That run reads late in all three of its gap decisions at tt and ss, while the run one LSB fast reads early in two of three, so the transistor core balances between the settled code and one LSB fast. The settling run balanced 0.025 LSB from the fitted free-running target with the trim at 12, so the remaining offset lies between the behavioural ring's balance and the transistor core's. No fix has been tried yet.
+
 Injection model at ff
    At ff no fit of the behavioural ring's injection (one sine of twice the phase, with a strength on each side, a neutral point and a loss) reached the bench's four shots within 0.03 rad, and at ss the fit missed by about a factor of two past the tie between the crossings. Eight single injections on the fit core at ff (transistors) showed why:
 
