@@ -195,14 +195,10 @@ Benches outside CI
      - Make target
      - CPU at one corner
      - Why it is outside CI
-   * - loop at ss and ff
-     - ``make loop CORNER=ss``, ``make loop CORNER=ff``
-     - 5898 s at ss (fit 513 s, settling run of 240 cycles 2623 s, transistor runs 957, 965 and 839 s) on the logic before the trim's wait, 83 minutes of wall time with two workers; ff stops in its injection fit
-     - at ff the behavioural ring's injection model cannot be fitted within 0.03 rad, and ss has not run on the present logic
    * - lor
      - ``make lor CORNER=tt``
-     - 58 core-minutes at tt on the earlier logic
-     - its rows need every corner, which CI cannot hold
+     - 58 core-minutes at tt on the logic before the skip pattern
+     - its rows need every corner beside the loop bench, and on the present logic it stops in its aim probe (see the failure notes)
    * - inject
      - ``make inject CORNER=tt``
      - 1411 to 1989 s a temperature with the nulling-code search (six points, transistors)
