@@ -155,7 +155,7 @@ Measured figures
      - 2.43 to 5.25 GHz at tt, 1.92 to 4.68 GHz at ss, 3.10 to 5.84 GHz at ff (over -40 and 125 °C)
      - osc bench, CI run, transistors
    * - Smallest overlap of adjacent bands
-     - 8.08 % (ff, 125 °C)
+     - 8.04 % (ff, 125 °C)
      - osc bench, CI run, transistors
    * - Prescaler headroom over the fastest setting
      - 2.39 to 2.40 at every corner and temperature end
@@ -167,20 +167,20 @@ Measured figures
      - 49.73 to 50.39 %
      - osc bench, CI run, transistors
    * - Mean frequency error over the last 64 of 214 reference cycles, from 0.25 % slow, 0.2 UI off and the trim at its reset code
-     - 12.0 ppm at tt, settled fine code 0.12 LSB from the fitted free-running target, no slip; at ss 1.68 ppm and 0.15 LSB over 64 of 240 cycles on the logic before the trim's wait (``make loop CORNER=ss``)
-     - loop bench at tt, CI run, settling run
+     - 3.4 ppm at tt, 1.35 ppm at ss, 11.3 ppm at ff; settled fine code 0.023, 0.025 and 0.035 LSB from the fitted free-running target; no slip
+     - loop bench at each corner, CI run, settling run
    * - Change of the detector-point phase between the halves of those 64 cycles
-     - 0.91 ps at tt; 0.84 ps at ss on the earlier logic
-     - loop bench at tt, CI run, settling run
+     - 0.009 ps at tt, 0.109 ps at ss, 0.345 ps at ff
+     - loop bench at each corner, CI run, settling run
    * - Ring-cycle count errors and wrong-sign gap decisions, two ten-cycle runs one LSB either side of the settled code
-     - 0 at tt (fast run 2 of 3 gap decisions early, slow run none of 3)
-     - loop bench at tt, ``signoff sim`` run of these sources with the trim reset at 32, transistors
+     - 0 at tt, 0 at ss, 1 at ff (fast runs 2, 2 and 0 of 3 gap decisions early, slow runs 0, 0 and 0 of 3)
+     - loop bench at each corner, CI run, transistors
    * - Reference spur and skip tone at the settled code, M = 4
-     - -62.3 dBc and -37.9 dBc at tt
-     - loop bench at tt, ``signoff sim`` run of these sources with the trim reset at 32, transistors
+     - -41.2 and -40.3 dBc at tt, -51.2 and -38.6 dBc at ss, -42.2 and -43.1 dBc at ff. The skip tone at ss misses its own -40 dBc row
+     - loop bench at each corner, CI run, transistors
    * - Supply power of every transistor block in lock at 4 GHz
-     - 1.31 mW at tt
-     - loop bench at tt, ``signoff sim`` run of these sources with the trim reset at 32, transistors
+     - 1.31 mW at tt, 1.12 mW at ss, 1.65 mW at ff
+     - loop bench at each corner, CI run, transistors
    * - Lock from reset, band search included
      - 4.12 µs at tt, 3.77 µs at ss, 4.25 µs at ff (worst of N = 14, 16, 18, four start phases each, the trim from its reset code 34); 185 to 378 reference cycles from the first injection to lock (medians 232, 251 and 225)
      - model bench, CI run, model with the estimated ring and reference noise and the injection and strobe balance that the bench measures at the corner
@@ -209,4 +209,4 @@ Measured figures
      - 47 µA a buffer at tt (24 µA with the earlier 100 nm input pair)
      - buffer chain runs of the osc bench's deck, transistors
 
-The loop bench runs in CI at tt alone. At ss one ``make loop CORNER=ss`` run on the logic before the trim's wait met every loop row, and at ff the bench cannot fit its behavioural ring yet, so the loop rows at ss and ff stand in the pending list with their reasons. doc/lock_tt.png is the settling run at tt of the CI run (phase at the detector point, fine code and trim code against time, behavioural ring with transistor pulse generator, buffers and detectors), drawn by benches/plot_lock.py through ``make loop-tt``. The trim holds 34 until the FTL leaves its first gear at about 510 ns and still steps from 26 to 22 inside the last 64 cycles.
+The loop bench runs in CI at tt, ss and ff. Its behavioural ring pulls the phase during a pulse with a sine of twice the phase, harmonics of 4, 6 and 8 times the phase and a loss, fitted at each corner to eleven single transistor injections over half a ring period, within 0.012 rad. The transistor run at the settled code reads late in all three of its gap decisions at tt, ss and ff. The whole transistor core therefore balances fast of the settling run's code, between it and one LSB fast at tt and ss and more than one LSB fast at ff, where the run one LSB fast reads late too (one error of lock_transistor_corners). That row and the skip tone at ss stand in the pending list. doc/lock_tt.png is the settling run at tt of the CI run (phase at the detector point, fine code and trim code against time, behavioural ring with transistor pulse generator, buffers and detectors), drawn by benches/plot_lock.py through ``make loop-tt``.

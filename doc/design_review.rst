@@ -88,17 +88,17 @@ State says what covers the case today. "Pending" names the part it waits for, an
      - The settling run preset the ring within 1/64 LSB of the code that solves its own fitted curve, so injection alone held the mean frequency. An FTL with its sign inverted, or disconnected, met lock_typical the same way, and the 0.2 UI start error reached the first pulse as about 0.016 UI.
      - high
      - The settling run starts a worst search residual fast of the target code with a 0.2 UI phase error measured at the first pulse. lock_settled is taken at the detector point, and two transistor rows gate the transistor runs.
-     - Covered at tt: the settling run starts 0.4 % fast of the target code (3 LSB), in the 1/16 LSB gear, and a probe run of the same deck up to its first pulse aims the start so that the ring meets that pulse 0.2 UI late of the injection's lock reference. The CI run measured -0.200 UI there, and the FTL pulled the code in by about 4 LSB without a slip. ss and ff run from make targets (DR19).
+     - Covered at every corner: the settling run starts 0.25 % slow of the target code, on the weak late side, in the FTL's first gear with the trim at its reset code, and a probe run of the same deck up to its first pulse aims the start so that the ring meets that pulse 0.2 UI late of the injection's lock reference. The CI run measured -0.230, -0.213 and -0.205 UI there at tt, ss and ff, and the FTL pulled the code in without a slip.
    * - DR11
      - The behavioural ring swung 0 to 0.7 V and crossed at 0.35 V, where the transistor ring swings to 0.43 V and crosses near 0.21 V. Its injection had one symmetric strength (0.57 at tt) where transistors give 0.83 early and 0.38 late.
      - high
      - The behavioural ring takes swing, crossing level, edge rates, both sides of the injection and the neutral point from transistor runs at the same corner, and the bench prints the fitted figures beside the transistor ones.
-     - Covered at tt: the behavioural ring carries the header supply, levels, crossing level, edge, separate early and late strength and a per-pulse phase loss, fitted to a free-running probe and three single transistor injections of the whole core at the corner, and the loop bench prints each fitted figure beside the transistor one.
+     - Covered at every corner: the behavioural ring carries the header supply, levels, crossing level and edge of the transistor ring, and its pull on the phase during a pulse is a sine of twice the phase with harmonics of 4, 6 and 8 times the phase and a per-pulse loss, fitted to a free-running probe and eleven single transistor injections of the whole core spread over half a ring period at the corner. The fit misses the transistor shifts by at most 0.012 rad at tt, ss and ff (CI run), and the loop bench prints each fitted shift beside the transistor one.
    * - DR12
      - No row read the ten-cycle transistor run. Three decisions reached the fine pins, and a ring started one LSB slow at tt sat inside the +17 ps strobe offset, so it was called early too.
      - high
      - Two ten-cycle runs of the whole transistor deck from the detectors' balanced code, one LSB fast and one slow. Count errors and wrong-sign majorities are loop.transistor_errors.
-     - Covered at tt: two ten-cycle runs of the whole transistor deck start exactly one LSB fast and slow of the settling run's calibrated code, with the settled trim, and count ring and prescaler edges in every reference cycle and the majority of the three gap decisions against the offset (DR25). loop.transistor_errors read 0 at tt. ss and ff run from make targets.
+     - Covered at tt and ss, open at ff: two ten-cycle runs of the whole transistor deck start exactly one LSB fast and slow of the settling run's calibrated code, with the settled trim, and count ring and prescaler edges in every reference cycle and the majority of the three gap decisions against the offset (DR25). loop.transistor_errors read 0, 0 and 1 at tt, ss and ff in the CI run. At ff the run one LSB fast read late in all three gap decisions, so the whole core balances more than one LSB fast of the settled code there (pending, see the failure notes).
    * - DR13
      - In ngspice batch mode a deck with a .tran line and a control block that calls run simulates twice unless the block ends in quit, so every bench spent twice its CPU and the loop bench never printed power or spur.
      - high
@@ -108,7 +108,7 @@ State says what covers the case today. "Pending" names the part it waits for, an
      - The phase drift averaged all ring edges, which move 0.70 to 0.80 as much as the detector point under an FTL ramp. The spur window held the start kick and the switch from preset to modulator, which alone gave -26 to -31 dBc at ss.
      - medium
      - Drift at the detector point, and the spur over settled cycles at the balanced code only.
-     - Covered at tt: phase drift at the injected stage's crossing nearest each pulse, unwrapped over cycles, and the spur from one settled transistor run at the settling run's code (DR24). The spur row is held at ss, which CI does not run yet.
+     - Covered at every corner: phase drift at the injected stage's crossing nearest each pulse, unwrapped over cycles, and the spur from one settled transistor run at the settling run's code (DR24). The spur row is held at ss, where the CI run read -51.2 dBc.
    * - DR15
      - The buffers switched at 0.34 to 0.36 V while the starved ring crosses near 0.21 V. Complementary buffered phases were 20 ps apart and buffered ph0 had 39 % duty.
      - high
@@ -133,7 +133,7 @@ State says what covers the case today. "Pending" names the part it waits for, an
      - The rows needed about 99 whole-deck reference cycles a corner at 60 s each, plus settling runs, sweeps and faults, at least 370 core-minutes against the 240 of the plan.
      - medium
      - Decks run once, consolidated transistor runs, no-row benches out of CI, and CPU printed by every bench.
-     - Partly covered: decks run once, every bench prints its CPU, and the model bench was cut from about 70 to about 32 CPU-minutes a corner. A corner of the loop bench costs about 95 core-minutes, so CI runs it at tt alone and ss and ff run from make targets. The rows that need every corner (lock_corners, lock_transistor_corners, lock_settled, ref_spur at ss) stay pending for that reason. The lor, agree and spacing benches also need whole-deck cycles at every corner, so the 240 core-minute budget cannot hold the specification's rows at every corner with this deck's speed (about 100 s of CPU a reference cycle at tt).
+     - Partly covered: decks run once, every bench prints its CPU, the model bench takes about 31 CPU-minutes a corner, and the osc bench about 0.6 of its earlier CPU. CI runs the loop bench at tt, ss and ff, about 96 core-minutes a corner, so the benches in CI take about 406 core-minutes against the plan's 240. The lor, agree and spacing benches also need whole-deck cycles at every corner, which the deck's speed (71 to 93 s of CPU a reference cycle) does not yet allow beside the loop bench.
    * - DR20
      - At ff the whole core failed its operating point, at tt it failed once the logic's bridges were attached, and the ss settling run stalled at 289 ns on a bridge output.
      - high
@@ -143,7 +143,7 @@ State says what covers the case today. "Pending" names the part it waits for, an
      - tt, N = 16. The locked phase moved 0.74 ps for a fine LSB fast and 11 ps for an LSB slow, since injection removes 0.91 to 0.95 of an early error and 0.28 to 0.38 of a late one. A detector that reads the locked phase with 2 ps of residual offset parked the FTL about 2.7 LSB fast, about -32 dBc at tt.
      - high
      - One reference edge in M is skipped, and the FTL integrates only the gap decision at the injection after it, where the ring has run free for a whole period. The strobe trim integrates the ordinary decisions. Both loops run in every mode.
-     - Built and run at tt: the logic skips one edge in M and the FTL reads only the gap decisions. In the loop bench at tt the settling run, started 0.25 % slow with the trim at its reset code, settled 0.12 LSB from the fitted free-running target, and both ten-cycle transistor runs one LSB either side read the right sign in the majority of their gap decisions (CI run). At ss one ``make loop`` run on the logic before the trim's wait met every loop row, and at ff the bench's behavioural ring cannot be fitted yet.
+     - Built and run at every corner: the logic skips one edge in M and the FTL reads only the gap decisions. In the loop bench the settling run, started 0.25 % slow with the trim at its reset code, settled 0.023, 0.025 and 0.035 LSB from the fitted free-running target at tt, ss and ff, and both ten-cycle transistor runs one LSB either side read the right sign in the majority of their gap decisions at tt and ss (CI run). At ff the run one LSB fast read late, since the whole core balances more than one LSB fast of the settled code there (pending).
    * - DR22
      - The settling deck tied the trim pins to the rails and the trim reset to code 38 where the corners needed 7 to 14. Gear 0 was left on one balanced block, and in lock the calibration stopped after eight blocks, 3.4 ps short at ss and N = 18.
      - high
@@ -193,7 +193,7 @@ State says what covers the case today. "Pending" names the part it waits for, an
      - The whole deck cost 90 to 124 s of CPU a reference cycle at tt, about 335 core-minutes for the rows at three corners before the settling runs, and CI took 96 of its 120 minutes with the loop at tt alone.
      - high
      - Own two-inverter buffers in place of the kit cells, fine steps only around the reference edges in the settling run, the closed gate and static code buffers replaced by their loads in the fits, and the loop bench listed first.
-     - Partly covered: own buffers (0.89 of the CPU), fine steps only around the reference edges in the settling run (0.66) and measured loads in the fits (0.47 to 0.51) are in use; a 2.5 ps step throughout moved the strobe by 0.32 ps and is not used. The whole deck runs at 98 s of CPU a reference cycle at tt, against the 50 s aimed at, and the loop bench at tt took 83 minutes of wall time beside two model runs.
+     - Partly covered: own buffers (0.89 of the CPU), fine steps only around the reference edges in the settling run (0.66) and measured loads in the fits (0.47 to 0.51) are in use; a 2.5 ps step throughout moved the strobe by 0.32 ps and is not used, and a leaner output gate gave 0.88 to 0.96 and has not run in the loop bench. The whole deck ran at 71 to 93 s of CPU a reference cycle in the CI run, against the 50 s aimed at. The loop bench, listed first, runs at tt, ss and ff in CI, and its three chains set the run's 72 minutes of wall time.
    * - DR32
      - inj_en was a combinational mix of signals from clk_ref, clk_div and clk_mod, so a change in one domain could glitch it at a reference edge and cut an injection short.
      - medium

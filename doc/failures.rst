@@ -93,8 +93,8 @@ Injection fit stopped on its evaluation count at ss
 Settling run stops on the reference's falling edge at ff
    With the fitted injection model the ff settling run stopped at 347.09 ns with a time step too small, 2.09 ns after a reference edge, as the logic's inj_en bridge rose, the strobe fell and the ring crossed within about 40 ps. A copy of the deck stopped at the same time point, so the stop is repeatable. The fine step covered only 100 ps before to 400 ps after each rising reference edge, and the logic's outputs switch on the falling edge, where the bound was 2.5 ps. With the same window repeated every half reference period a copy of the deck ran past the stop to 360 ns. The settling run now uses that window.
 
-Open: skip tone at ss above its row
-   With the fitted injection model the transistor run at the settled code read -38.6 dBc for the skip tone at ss, against the own row's -40 dBc, where the earlier logic and injection model gave -43.3 dBc (loop bench at ss, ``signoff sim`` run, transistors). That run reads late in all three of its gap decisions at tt and ss, while the run one LSB fast reads early in two of three, so the transistor core balances between the settled code and one LSB fast. The settling run balanced 0.025 LSB from the fitted free-running target with the trim at 12, so the remaining offset lies between the behavioural ring's balance and the transistor core's. No fix has been tried yet.
+Open: transistor core balances fast of the settled code
+   With the fitted injection model every settling run balanced within 0.035 LSB of its fitted free-running target, but the ten-cycle transistor run at the settled code read late in all three of its gap decisions at tt, ss and ff. At tt and ss the run one LSB fast read early in two of three, so the whole transistor core balances between the settled code and one LSB fast there. At ff the run one LSB fast also read late in all three, which is one error of lock_transistor_corners, so the core balances more than one LSB fast of the settled code at ff (trim 23, settled fine 70.1). The same offset sits under the skip tone at ss, -38.6 dBc against the own row's -40 dBc, where the earlier logic and injection model gave -43.3 dBc (loop bench at each corner, CI run, transistors). An error of the fitted free-running frequency or of the fitted pull against the whole core would move the settled code. No fix has been tried yet. The next steps are to compare the fitted free-running frequency with a whole-core free-running run at the settled code, and to measure the whole core's balance code directly at ff.
 
 Injection model at ff
    At ff no fit of the behavioural ring's injection (one sine of twice the phase, with a strength on each side, a neutral point and a loss) reached the bench's four shots within 0.03 rad, and at ss the fit missed by about a factor of two past the tie between the crossings. Eight single injections on the fit core at ff (transistors) showed why:

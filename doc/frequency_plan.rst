@@ -341,47 +341,75 @@ What this does to the plan:
 - The trim moves the balance 0.67 to 1.05 ps a code everywhere except at ff and 125 °C, where it moves only 0.31 to 0.40 ps. There the 12.5 spare codes are about 4.5 ps, less than the 3 to 5 ps by which the locked phase wanders in the model's temperature ramp, and the trim touched code 63 in both falling ramps without setting cal_fail or dropping lock (model bench decks at ff). A larger step at the hot fast corner would widen that margin.
 - The spread grew from about 18 to 33 codes, because the l = 20n buffer stage tracks temperature differently from the starved node. A further shift of about 2.5 codes would centre it exactly.
 
-Closed loop at tt
------------------
+Closed loop at every corner
+---------------------------
 
-From the loop bench at tt with gap decisions and the running trim, in the clean-clone CI run of these sources (trim reset code 34, the trim waiting for the FTL's first gear, 150 settling cycles before the measured 64). The settling run starts 0.25 % slow, on the weak late side, in the first gear, with the trim at its reset code.
+From the loop bench at tt, ss and ff in the clean-clone CI run of these sources (trim reset code 34, the trim waiting for the FTL's first gear, 150 settling cycles before the measured 64). The settling run starts 0.25 % slow, on the weak late side, in the first gear, with the trim at its reset code. Its behavioural ring pulls the phase during a pulse with a sine of twice the phase, harmonics of 4, 6 and 8 times the phase and a loss, fitted to eleven single injections of the whole core over half a ring period.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
+     - tt
+     - ss
+     - ff
      - Source
-   * - Band and fine code at 4 GHz
-     - band 7, fine 55.5 of the fitted free-running curve, LSB 0.127 %
-     - whole-core free-running runs on the core with measured loads, transistors
-   * - Injection strength, fitted
-     - early 2.0e11 /s, late 0.10 of it, lock reference -0.163 UI
-     - four single injections of the whole core, transistors
-   * - Settling run start
-     - fine 57.43 (0.25 % slow) and -0.200 UI from the lock reference at the first pulse
+   * - Band, fine code at 4 GHz, fine LSB
+     - 7, 55.5, 0.127 %
+     - 0, 71.5, 0.179 %
+     - 16, 70.2, 0.092 %
+     - whole-core free-running runs with measured loads, transistors
+   * - Pull of the fitted injection, worst miss of the eleven shots
+     - 3.4e10 /s, 0.0046 rad
+     - 2.6e10 /s, 0.0070 rad
+     - 4.3e10 /s, 0.0119 rad
+     - single injections of the whole core, transistors
+   * - Lock reference (largest advance of one pulse)
+     - -0.133 UI
+     - -0.151 UI
+     - -0.126 UI
+     - fitted model
+   * - Start error at the first pulse, from the lock reference
+     - -0.230 UI
+     - -0.213 UI
+     - -0.205 UI
      - settling run
-   * - Settled code and trim, last 64 cycles
-     - fine 55.62, 0.12 LSB from the free-running target; trim 24.7
+   * - Settled fine code and its distance from the target, trim, last 64 cycles
+     - 55.48, 0.023 LSB, 16.0
+     - 71.49, 0.025 LSB, 12.2
+     - 70.13, 0.035 LSB, 23.0
      - settling run
-   * - Decisions and drift over the last 64 cycles
-     - gap decisions 5 of 16 early, ordinary 20 of 32 early, 0.91 ps of drift, no slip, 12.0 ppm
+   * - Early share of gap and ordinary decisions, last 64 cycles
+     - 0.56 and 0.47
+     - 0.50 and 0.47
+     - 0.38 and 0.53
      - settling run
-   * - Transistor runs one LSB either side
-     - fast: 2 of 3 gap decisions early; slow: none of 3 early; 16 ring cycles in every period of both
+   * - Drift and mean frequency error, last 64 cycles
+     - 0.009 ps, 3.4 ppm
+     - 0.109 ps, 1.35 ppm
+     - 0.345 ps, 11.3 ppm
+     - settling run
+   * - Gap decisions early, runs one LSB fast and slow
+     - 2 of 3, 0 of 3
+     - 2 of 3, 0 of 3
+     - 0 of 3, 0 of 3
      - whole transistor deck, ten counted cycles each
-   * - Reference spur and skip tone at the settled code
-     - -62.3 dBc and -37.9 dBc (M = 4)
-     - whole transistor deck, one run at the settling run's code, eight settled cycles
+   * - Reference spur and skip tone (M = 4) at the settled code
+     - -41.2 and -40.3 dBc
+     - -51.2 and -38.6 dBc
+     - -42.2 and -43.1 dBc
+     - whole transistor deck, one run at the settling run's code
    * - Supply power at 4 GHz
      - 1.31 mW
+     - 1.12 mW
+     - 1.65 mW
      - whole transistor deck, same run
 
 What this does to the plan:
 
-- The gap decisions carry the sign of the frequency error on transistors at tt: a ring one LSB fast reads early and one LSB slow reads late in the majority of its gap decisions, and the settling run balances 0.12 LSB from the free-running target whatever the strobe's position.
-- The trim now holds its code until the FTL leaves its first gear, about 125 cycles into the settling run at tt, and has settled by about 140. Before that change its first gear ran from the reset code to about 59 while the ring pulled in and needed about 150 cycles to come back, and the drift read 1.95 ps against its 2 ps row. With the wait the run holds 214 cycles instead of 240, and the drift reads 0.91 ps.
-- At M = 4, the test mode's skip period, the skip tone reads -37.9 dBc at tt, as the budget predicts for M = 4. The skip_tones row is held at ss in lock, where the logic runs at M = 16.
+- The settling run balances within 0.035 LSB of the fitted free-running target at every corner, with no slip, whatever the strobe's position.
+- The whole transistor core does not balance where the settling run does. The run at the settled code reads late in all its gap decisions at every corner, and at ff the run one LSB fast reads late too, so the core's balance lies more than one LSB fast of the settled code there. The same offset is the likely cause of the skip tone at ss above its own -40 dBc row, since the skipped injection leaves the ring to drift by its offset from balance. Both stand open in the failure notes.
+- The spur at tt moved from -62.3 to -41.2 dBc against the earlier injection model, with which the settling run left fine 55.62 and trim 24.7 against 55.48 and 16.0 now. The row is held at ss, where it reads -51.2 dBc against -32 dBc.
 
 Search residual and the late side
 ---------------------------------

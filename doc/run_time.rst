@@ -6,7 +6,7 @@ CI runs ``signoff run signoff/beaclk.toml`` whole, and every bench prints its ow
 Benches in CI
 -------------
 
-CPU of each bench in the clean-clone run of ``.ci/run`` on the committed sources (b7cdda3), on eight cores, with an empty HOME. For most of the run one or two ngspice runs of other work shared the machine.
+CPU of each bench in the clean-clone run of ``.ci/run`` on the committed sources (7f3fbf3), on eight cores, with an empty HOME and nothing else running. signoff ran eight bench runs at a time, so the loop bench at ff started about four minutes late, when the first osc run ended.
 
 .. list-table::
    :header-rows: 1
@@ -16,27 +16,27 @@ CPU of each bench in the clean-clone run of ``.ci/run`` on the committed sources
      - CPU a run
      - CPU in all
    * - loop
-     - tt
-     - 6567 s (fit 464 s, settling run 2851 s for 214 reference cycles, transistor runs 1056, 1092 and 1105 s)
-     - 109 core-minutes
+     - tt, ss, ff
+     - 5651 s at tt, 5354 s at ss, 6206 s at ff (fit 648 to 690 s, settling run 2232 to 2289 s for 214 reference cycles, three transistor runs 813 to 914 s each at tt and ss and 1066 to 1081 s at ff)
+     - 287 core-minutes
    * - model
      - tt, ss, ff
-     - 2404 s at tt, 2410 s at ss, 2496 s at ff (fit 1023 to 1240 s, jitter terms 519 to 622 s, loop 710 to 758 s)
-     - 122 core-minutes
+     - 1834 s at tt, 1901 s at ss, 1917 s at ff (fit 796 to 910 s, jitter terms 431 to 471 s, loop 560 to 567 s)
+     - 94 core-minutes
    * - osc
      - tt, ss, ff at -40 and 125 °C
-     - 378 to 427 s
-     - 40 core-minutes
+     - 231 to 259 s
+     - 24 core-minutes
    * - logic
      - once, no corner
-     - 24 s
-     - 0.4 core-minutes
+     - 20 s
+     - 0.3 core-minutes
    * - fault detector_sign
      - the logic bench on a patched copy
-     - 71 s of wall time in all
+     - 47 s of wall time in all
      - about 1 core-minute
 
-That is about 273 core-minutes of benches. The osc bench now sweeps fine 0 and 127 alone, at 0.60 to 0.62 of its former CPU side by side, which would make its 40 core-minutes in this run about 24 (see the cheaper model and osc benches below). The whole run took 83.9 minutes of wall time and 284 minutes of CPU with the build and the unit tests. The loop bench's chain started about 2 minutes into the sign-off and took 81 minutes (fit 6 minutes, settling run 53 minutes, transistor runs 22 minutes side by side), so it is the critical path, and the model and osc benches end long before it.
+That is about 406 core-minutes of benches. The whole run took 72.1 minutes of wall time, of which the set-up, the build and the unit tests (427 tests, 54 s) took about 4 minutes and ``signoff run`` 69.7 minutes. The critical path is the loop bench at ff: it waited about 4 minutes for a free slot and its chain took 64.0 minutes (tt 62.6 and ss 60.7 minutes, side by side), of which the fit took 4 to 5 minutes with eight workers, the settling run about 40 minutes and the three transistor runs about 18 minutes side by side. The model and osc benches ended within about 30 minutes, so the last 35 minutes ran the three settling runs and then the nine transistor runs. The whole transistor deck cost 79 s of CPU a reference cycle at tt, 71 s at ss and 93 s at ff (loop.cpu_per_cycle_s).
 
 Aims
 ----
@@ -48,16 +48,16 @@ Aims
      - Measured
      - Distance
    * - 30 minutes of wall time for the whole CI run
-     - 83.9 minutes
-     - 54 minutes over, 2.8 times the aim
+     - 72.1 minutes
+     - 42 minutes over, 2.4 times the aim
    * - 240 core-minutes of benches
-     - about 273 core-minutes
-     - about 33 core-minutes over, 1.14 times the aim
+     - about 406 core-minutes
+     - about 166 core-minutes over, 1.7 times the aim
    * - 50 s of CPU a reference cycle of the whole transistor deck at tt
-     - 94 s in the CI run, 80 s in the ``signoff sim`` run
-     - 30 to 44 s over, 1.6 to 1.9 times the aim
+     - 79 s in the CI run (71 s at ss, 93 s at ff)
+     - 29 s over at tt, 1.6 times the aim
 
-The critical path is the loop bench's serial chain at tt. Its settling run (214 reference cycles of the behavioural ring with transistor pulse generator, buffers and detectors) is one ngspice run of 45 to 53 minutes, and the FTL's first gear, about 125 cycles at tt, now sets its length. The loop at ss and ff would add about 100 core-minutes each and two more chains beside the tt one. The ss chain took 83 minutes with two workers in one ``make loop CORNER=ss`` run, so the three chains side by side would fit in CI's 120 minutes but not in the 90 aimed at, and the lor, agree and spacing benches need the deck to get faster still.
+The loop bench at three corners is 71 % of the CPU. Its settling run (214 reference cycles of the behavioural ring with transistor pulse generator, buffers and detectors) is one ngspice run of about 40 minutes at each corner, and the FTL's first gear, about 125 cycles at tt, sets its length. The lor, agree and spacing benches need the deck to get faster still before they can join CI beside it.
 
 Cheaper decks
 -------------

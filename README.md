@@ -21,18 +21,19 @@ All figures are from simulations of this configuration, and each names its run. 
 |---|---|---|---|---|
 | range_low | at most 3.5 GHz | 2.490 GHz at tt, 1.943 at ss, 3.171 at ff (worst temperature end) | osc bench, CI run | transistors |
 | range_high | at least 4.5 GHz | 5.163 GHz at tt, 4.546 at ss, 5.765 at ff (worst temperature end) | osc bench, CI run | transistors |
-| band_overlap | at least 3 % | 9.39 % at tt, 10.46 % at ss, 8.08 % at ff | osc bench, CI run | transistors |
+| band_overlap | at least 3 % | 9.33 % at tt, 10.41 % at ss, 8.04 % at ff | osc bench, CI run | transistors |
 | prescaler_headroom | at least 1.1 | 2.39 to 2.40 at every point | osc bench, CI run | transistors |
 | buffer_skew (own) | at most 2 ps | 0.38 ps at tt, 0.80 ps at ss, 0.63 ps at ff | osc bench, CI run | transistors |
 | buffer_duty_low, buffer_duty_high (own) | 48 to 52 % | 49.73 to 50.39 % over all six points | osc bench, CI run | transistors |
-| lock_typical | at most 50 ppm | 12.0 ppm at tt; 1.68 ppm at ss on the logic before the trim's wait (`make loop`); ff not fitted | loop bench, CI run at tt | settling run |
-| lock_settled | at most 2 ps | 0.91 ps at tt; 0.84 ps at ss on the earlier logic | loop bench, CI run at tt | settling run |
-| loop_code_error (own) | at most 0.5 LSB | 0.12 LSB at tt; 0.15 LSB at ss on the earlier logic | loop bench, CI run at tt | settling run |
-| loop_slips (own) | 0 | 0 at tt and at ss | loop bench, CI run at tt | settling run |
-| lock_transistor_typical | 0 | 0 at tt (and 0 at ss on the earlier logic) | loop bench, CI run at tt | transistors |
-| power | at most 12 mW | 1.31 mW at tt | loop bench at tt, CI run | transistors |
-| ref_spur (at ss) | at most -32 dBc | -58.3 dBc at ss on the logic before the trim's wait (`make loop`); -62.3 dBc at tt in the CI run | loop bench | transistors |
-| skip_tones (own, at ss) | at most -40 dBc | -43.3 dBc at ss on the earlier logic (`make loop`); -37.9 dBc at tt in the CI run, at M = 4 | loop bench | transistors |
+| lock_typical | at most 50 ppm | 3.4 ppm at tt | loop bench, CI run | settling run |
+| lock_settled | at most 2 ps | 0.009 ps at tt, 0.109 at ss, 0.345 at ff | loop bench, CI run | settling run |
+| lock_corners | at most 50 ppm | 3.4 ppm at tt, 1.35 at ss, 11.3 at ff | loop bench, CI run | settling run |
+| loop_code_error (own) | at most 0.5 LSB | 0.023 LSB at tt, 0.025 at ss, 0.035 at ff | loop bench, CI run | settling run |
+| loop_slips (own) | 0 | 0 at tt, ss and ff | loop bench, CI run | settling run |
+| lock_transistor_typical, lock_transistor_corners | 0 | 0 at tt, 0 at ss, 1 at ff, not met | loop bench, CI run | transistors |
+| power | at most 12 mW | 1.31 mW at tt (1.12 at ss, 1.65 at ff) | loop bench, CI run | transistors |
+| ref_spur (at ss) | at most -32 dBc | -51.2 dBc at ss (-41.2 at tt, -42.2 at ff) | loop bench, CI run | transistors |
+| skip_tones (own, at ss) | at most -40 dBc | -38.6 dBc at ss, not met (-40.3 at tt, -43.1 at ff), at M = 4 | loop bench, CI run | transistors |
 | lock_time | at most 5 µs | 4.12 µs at tt, 3.77 at ss, 4.25 at ff (worst of N = 14, 16, 18, four start phases each, the trim from its reset code 34) | model bench, CI run | model with the injection and the strobe's balance measured by the bench at the corner |
 | ftl_bandwidth | at most 2 MHz | 0.151 MHz at tt, 0.211 at ss, 0.201 at ff (worst of N and of M = 4 and 16, both sides of the injection, trim running) | model bench, CI run | model |
 | ftl_phase_margin | at least 50° | 87.8° at tt, 87.2° at ss, 87.1° at ff | model bench, CI run | model |
@@ -45,7 +46,7 @@ All figures are from simulations of this configuration, and each names its run. 
 | lor_latency (outside CI) | at most 8 periods | 5.52 periods at tt on the logic before the skip pattern; not rerun | lor bench at tt | transistors |
 | lor_clean_output (outside CI) | at least 40 % | 48.7 % at tt on the logic before the skip pattern; not rerun | lor bench at tt | transistors and output path |
 
-The closed loop locks at tt in CI. One reference edge in four is skipped until lock, and the FTL reads only the gap decision, taken at the injection after the skipped edge, where the ring has run free for a whole period, so it carries the sign of the frequency error whatever the strobe's offset. The strobe trim follows the ordinary decisions all the time, from its reset code 34 in the middle of the corners' nulling codes. The trim holds its code until the FTL leaves its first gear, so that it does not read the ring's pull-in as a strobe offset. The settling run starts 0.25 % slow on the weak late side, in the first gear, 0.2 UI off at the first pulse, with the trim at its reset code, and it settles 0.12 LSB from the fitted free-running target with 0.91 ps of drift and no slip. The two ten-cycle runs of the whole transistor deck, started exactly one LSB fast and slow of the settled code with the settled trim, read the right sign in the majority of their gap decisions, and a third run at the settled code gives the spur, the skip tones and the power. The loop bench costs about 110 core-minutes a corner and its serial chain about 80 minutes. CI runs it at tt alone. At ss one `make loop CORNER=ss` run on the logic before the trim's wait met every loop row, and at ff the bench's behavioural ring cannot be fitted to the transistor injection yet, so the loop rows at ss and ff stay pending. Lock drops on a slip or a count two off, and the decisions gate only its assertion, so a temperature ramp that leans them while the ring holds lock does not drop it. Every row that is not met, and every part that is not built, stands in signoff/pending with its reason, and CI prints that list. doc/failures.rst keeps the failures and their causes.
+The closed loop locks at tt, ss and ff in CI. One reference edge in four is skipped until lock, and the FTL reads only the gap decision, taken at the injection after the skipped edge, where the ring has run free for a whole period, so it carries the sign of the frequency error whatever the strobe's offset. The strobe trim follows the ordinary decisions all the time, from its reset code 34 in the middle of the corners' nulling codes, and holds its code until the FTL leaves its first gear, so that it does not read the ring's pull-in as a strobe offset. The settling run starts 0.25 % slow on the weak late side, in the first gear, 0.2 UI off at the first pulse, with the trim at its reset code. Its behavioural ring pulls the phase during a pulse with a sine of twice the phase, harmonics of 4, 6 and 8 times the phase and a loss, fitted within 0.012 rad to eleven single transistor injections over half a ring period at the corner. At every corner it settles within 0.035 LSB of the fitted free-running target with at most 0.35 ps of drift and no slip. The two ten-cycle runs of the whole transistor deck, started exactly one LSB fast and slow of the settled code with the settled trim, read the right sign in the majority of their gap decisions at tt and ss, and a third run at the settled code gives the spur, the skip tones and the power. That third run reads late at every corner, so the whole transistor core balances fast of the settling run's code. At ff the run one LSB fast reads late as well, and at ss the skip tone reads -38.6 dBc against its own -40 dBc row, so both rows stay pending. The loop bench costs about 90 to 105 core-minutes a corner, and its three chains, side by side, set CI's 72 minutes. Lock drops on a slip or a count two off, and the decisions gate only its assertion, so a temperature ramp that leans them while the ring holds lock does not drop it. Every row that is not met, and every part that is not built, stands in signoff/pending with its reason, and CI prints that list. doc/failures.rst keeps the failures and their causes.
 
 ## Blocks
 
@@ -75,7 +76,7 @@ Two commands do all the set-up on a fresh machine of this kind (ngspice 45, Veri
 | `make loop-tt` | builds the logic and the behavioural models, runs the closed loop at the typical corner and plots its lock transient into doc/lock_tt.png |
 | `make test` | builds everything, runs the unit tests and then `signoff run signoff/beaclk.toml`, whole. This is what CI runs |
 
-CI runs the loop bench at tt alone. `make loop CORNER=ss` runs it at another corner, and the benches that CI does not run (lor, inject, path, tuning) have make targets of their own, for example `make lor CORNER=ss`. `make tuning CORNER=tt` is the osc bench with fine 64 of every band and the drift codes at the other temperature end added, which give the band step, the band drift and the ring's supply figures. `make loop-faults` applies a frozen FTL and an FTL with its sign inverted inside the logic, each to a copy of the tree, and runs the settling part of the loop bench at tt on each, which must miss lock_typical or loop_code_error.
+CI runs the loop bench at tt, ss and ff. `make loop CORNER=ss` runs it alone at one corner, and the benches that CI does not run (lor, inject, path, tuning) have make targets of their own, for example `make lor CORNER=ss`. `make tuning CORNER=tt` is the osc bench with fine 64 of every band and the drift codes at the other temperature end added, which give the band step, the band drift and the ring's supply figures. `make loop-faults` applies a frozen FTL and an FTL with its sign inverted inside the logic, each to a copy of the tree, and runs the settling part of the loop bench at tt on each, which must miss lock_typical or loop_code_error.
 
 The sign-off command `signoff` is a tool that the project needs. It judges every row of the specification from the project's benches, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints.
 
