@@ -94,7 +94,7 @@ Settling run stops on the reference's falling edge at ff
    With the fitted injection model the ff settling run stopped at 347.09 ns with a time step too small, 2.09 ns after a reference edge, as the logic's inj_en bridge rose, the strobe fell and the ring crossed within about 40 ps. A copy of the deck stopped at the same time point, so the stop is repeatable. The fine step covered only 100 ps before to 400 ps after each rising reference edge, and the logic's outputs switch on the falling edge, where the bound was 2.5 ps. With the same window repeated every half reference period a copy of the deck ran past the stop to 360 ns. The settling run now uses that window.
 
 Open: transistor core balances fast of the settled code
-   With the fitted injection model every settling run balanced within 0.035 LSB of its fitted free-running target, but the ten-cycle transistor run at the settled code read late in all three of its gap decisions at tt, ss and ff. At tt and ss the run one LSB fast read early in two of three, so the whole transistor core balances between the settled code and one LSB fast there. At ff the run one LSB fast also read late in all three, which is one error of lock_transistor_corners, so the core balances more than one LSB fast of the settled code at ff (trim 23, settled fine 70.1). The same offset sits under the skip tone at ss, -38.6 dBc against the own row's -40 dBc, where the earlier logic and injection model gave -43.3 dBc (loop bench at each corner, CI run, transistors). An error of the fitted free-running frequency or of the fitted pull against the whole core would move the settled code. No fix has been tried yet. The next steps are to compare the fitted free-running frequency with a whole-core free-running run at the settled code, and to measure the whole core's balance code directly at ff.
+   With the fitted injection model every settling run balanced within 0.035 LSB of its fitted free-running target, but the ten-cycle transistor run at the settled code read late in all ten of its decisions at tt, ss and ff, gap and ordinary alike. At tt and ss the run one LSB fast read early in 4 of 10 decisions and in two of its three gap decisions, so the transistor rows hold there. At ff the run one LSB fast also read late in all ten, which is one error of lock_transistor_corners (trim 23, settled fine 70.1). The same offset sits under the skip tone at ss, -38.6 dBc against the own row's -40 dBc, where the earlier logic and injection model gave -43.3 dBc (loop bench at each corner, CI run, transistors). The ordinary decisions read the locked phase against the strobe, so their being all late says that the settled trim leaves the strobe early of the whole core's locked phase. The trim is settled in the settling run, whose detectors see the behavioural ring's crossings, and the ten-cycle runs are too short for the trim to move. No fix has been tried yet. The next steps are to compare the behavioural ring's locked crossing at the detectors with the whole core's at the settled codes, and to let the trim run from the settled code in a whole-core run at ff.
 
 Injection model at ff
    At ff no fit of the behavioural ring's injection (one sine of twice the phase, with a strength on each side, a neutral point and a loss) reached the bench's four shots within 0.03 rad, and at ss the fit missed by about a factor of two past the tie between the crossings. Eight single injections on the fit core at ff (transistors) showed why:
