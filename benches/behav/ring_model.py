@@ -267,8 +267,7 @@ def fit_injection(frequency, time, gating, errors, measured, tolerance=0.03):
     The pull is a sine of twice the phase (late = 1) with three further harmonics and a loss, since the
     transistor pulse pulls hardest close to its neutral point and changes sign again well inside a
     quarter period on its late side. Its nine values need ten or more injections, spread over half a
-    ring period. The fit starts from several neutral points and keeps the best one whose pulse has a
-    single lock point in half a period.
+    ring period. Only a fit whose pulse has a single lock point in half a period is kept.
     """
     errors = np.asarray(errors, float)
     measured = np.asarray(measured, float)
@@ -277,6 +276,9 @@ def fit_injection(frequency, time, gating, errors, measured, tolerance=0.03):
     width = float(np.trapezoid(gating, time))
     if width <= 0:
         raise ValueError("the gate is never on")
+
+    def model(values):
+        return (float(values[0]), 1.0, float(values[1]), float(values[2]), *(float(value) for value in values[3:]))
 
     def evaluate(values):
         columns = [values[:, k:k + 1] for k in range(9)]
@@ -307,8 +309,7 @@ def fit_injection(frequency, time, gating, errors, measured, tolerance=0.03):
                                        bounds=([0.0, -math.pi, -np.inf] + [-2] * 6, [np.inf, math.pi, np.inf] + [2] * 6))
         if found.status < 0:
             continue
-        model = (found.x[0], 1.0, found.x[1], found.x[2], *found.x[3:])
-        if stable_points(shifts(model, frequency, time, gating, grid)) != 1:
+        if stable_points(shifts(model(found.x), frequency, time, gating, grid)) != 1:
             continue
         if best is None or found.cost < best.cost:
             best = found
@@ -321,5 +322,4 @@ def fit_injection(frequency, time, gating, errors, measured, tolerance=0.03):
     miss = float(np.max(np.abs(best.fun[:errors.size])))
     if miss > tolerance:
         raise ValueError(f"the model does not reach the measured shifts (worst miss {miss:.3g} rad)")
-    values = best.x
-    return (float(values[0]), 1.0, float(values[1]), float(values[2]), *(float(value) for value in values[3:]))
+    return model(best.x)
