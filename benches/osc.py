@@ -4,7 +4,6 @@ import csv
 import os
 import re
 import resource
-import subprocess
 import sys
 import time as clock
 from concurrent.futures import ThreadPoolExecutor
@@ -15,6 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import spice  # noqa: E402
 
 trapezoid = getattr(np, "trapezoid", None) or np.trapz
 
@@ -291,17 +291,18 @@ def simulate(folder, render, step, vectors):
     for attempt in range(RETRIES + 1):
         (folder / "run.sp").write_text(render(step))
         raw.unlink(missing_ok=True)
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=1800)
-        log = done.stdout + done.stderr
-        (folder / f"run{attempt}.log").write_text(log)
+        returncode, _, late = spice.child(["ngspice", "-b", "run.sp"], folder, folder / f"run{attempt}.log", 30)
+        if late:
+            raise BenchError(f"ngspice ran past 30 minutes in {folder}")
+        log = (folder / f"run{attempt}.log").read_text(errors="replace")
         fatal = [match.group(0).strip() for match in FATAL.finditer(log)]
         if not fatal or not STALLED.search(log) or attempt == RETRIES:
             break
         print(f"osc: {folder.name} stalled at a {step * 1e12:.2f} ps step, trying {step * RETRY_STEP * 1e12:.2f} ps",
               file=sys.stderr)
         step *= RETRY_STEP
-    if done.returncode != 0 or fatal:
-        raise BenchError(f"ngspice failed in {folder} (exit {done.returncode}): {'; '.join(fatal[:2])}")
+    if returncode != 0 or fatal:
+        raise BenchError(f"ngspice failed in {folder} (exit {returncode}): {'; '.join(fatal[:2])}")
 
     # An aborted transient can still exit 0, so the closing rusage line is required.
     if not re.search(r"Total analysis time \(seconds\) = +\S+", log) or not raw.exists():
@@ -543,6 +544,6 @@ def main(argv):
 if __name__ == "__main__":
     try:
         main(sys.argv[1:])
-    except (BenchError, ValueError, OSError, subprocess.SubprocessError) as error:
+    except (BenchError, spice.RunError, ValueError, OSError) as error:
         print(f"osc: {error}", file=sys.stderr)
         sys.exit(1)

@@ -2,13 +2,15 @@
 import os
 import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 from string import Template
 from time import monotonic
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spice  # noqa: E402
 
 trapezoid = getattr(np, "trapezoid", None) or np.trapz
 
@@ -357,13 +359,14 @@ def run_deck(folder, template, name, stop, **values):
     deck = work / "deck.sp"
     deck.write_text(text)
     begun = monotonic()
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, capture_output=True, text=True)
-    log = result.stdout + result.stderr + f"\nbench: ngspice took {monotonic() - begun:.1f} s\n"
-    (work / "deck.log").write_text(log)
+    returncode, _, late = spice.child(["ngspice", "-b", str(deck)], work, work / "deck.log", 60)
+    if late:
+        raise BenchError(f"ngspice ran past 60 minutes on {work / 'deck.sp'}")
+    log = (work / "deck.log").read_text(errors="replace") + f"\nbench: ngspice took {monotonic() - begun:.1f} s\n"
     trouble = [line for line in log.splitlines()
                if re.match(r"\s*(Error|doAnalyses|run simulation\(s\) aborted)", line) or "Timestep too small" in line]
-    if result.returncode or trouble:
-        raise BenchError(f"ngspice failed on {work / 'deck.sp'}: {trouble[:2] or result.returncode}")
+    if returncode or trouble:
+        raise BenchError(f"ngspice failed on {work / 'deck.sp'}: {trouble[:2] or returncode}")
     if not output.exists():
         raise BenchError(f"ngspice wrote no waveform for {work / 'deck.sp'}")
     data = read_wrdata(output)

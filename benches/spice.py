@@ -1,8 +1,11 @@
+import fcntl
 import os
 import re
 import subprocess
 import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
+from contextlib import contextmanager
 from pathlib import Path
 
 import measure
@@ -77,19 +80,75 @@ def run(folder, name, text, minutes=30, raw=True):
     return log, (measure.read_raw(result) if raw else None), cpu
 
 
-def child(command, folder, log, minutes):
-    """(exit code, CPU seconds, timed out) of one process, its CPU from the operating system.
+# CORES
+# Every ngspice process of every bench takes one slot of a machine-wide pool first, so that signoff's
+# bench runs and each bench's workers together never run more ngspice processes than there are cores.
+# A slot is a lock file, so a bench killed mid-run gives its slot back with its process. The loop
+# bench's serial chain sets the critical path of a CI run, so the first RESERVED slots are kept for it.
+
+RESERVED = 3
+POLL_S = 0.2
+
+
+def slots():
+    """(folder, count) of the ngspice slot pool: BEACLK_SLOTS and BEACLK_CORES if set, else the
+    machine's cores."""
+    given = os.environ.get("BEACLK_CORES")
+    if given is None:
+        count = len(os.sched_getaffinity(0))
+    elif given.strip().isdigit() and int(given) > 0:
+        count = int(given)
+    else:
+        raise RunError(f"BEACLK_CORES={given!r} is not a whole number of cores")
+    folder = Path(os.environ.get("BEACLK_SLOTS") or f"/tmp/beaclk-slots-{os.getuid()}")
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder, count
+
+
+def open_slots(count, priority):
+    """Slot numbers that a run may take: all of them for the loop chain, else those past the reserve."""
+    reserve = min(RESERVED, count - 1)
+    return range(count) if priority else range(reserve, count)
+
+
+@contextmanager
+def slot(priority=None):
+    """Hold one slot of the pool for the life of a process. priority defaults to BEACLK_PRIORITY."""
+    if priority is None:
+        priority = os.environ.get("BEACLK_PRIORITY") == "1"
+    folder, count = slots()
+    while True:
+        for number in open_slots(count, priority):
+            handle = open(folder / f"slot{number}", "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield number
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(POLL_S)
+
+
+def child(command, folder, log, minutes, env=None):
+    """(exit code, CPU seconds, timed out) of one ngspice process, its CPU from the operating system.
 
     ngspice's own timers give wall time in this build, and the children's total of the bench's
-    process mixes the runs of parallel workers, so each run is reaped by its own wait4."""
+    process mixes the runs of parallel workers, so each run is reaped by its own wait4. The time
+    limit counts from the start of the process, not from the wait for a slot."""
     late = threading.Event()
 
     def stop():
         late.set()
         process.kill()
 
-    with open(log, "w") as output:
-        process = subprocess.Popen(command, cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    with slot(), open(log, "w") as output:
+        process = subprocess.Popen(command, cwd=folder, stdout=output, stderr=subprocess.STDOUT,
+                                   stdin=subprocess.DEVNULL, env=env)
         timer = threading.Timer(60 * minutes, stop)
         timer.start()
         try:

@@ -3,8 +3,6 @@
 import math
 import os
 import re
-import resource
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
@@ -12,6 +10,9 @@ from pathlib import Path
 import numpy as np
 
 import ring_model
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+import spice  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
@@ -86,18 +87,13 @@ def run(name, folder, parameters=None):
     table.unlink(missing_ok=True)
     env = environment(folder)
 
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env, capture_output=True,
-                              text=True, timeout=60 * MINUTES)
-    except subprocess.TimeoutExpired:
-        raise RunError(f"{name} ran past {MINUTES} minutes") from None
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    log = done.stdout + done.stderr
-    (folder / (deck.stem + ".log")).write_text(log)
+    returncode, cpu, late = spice.child(["ngspice", "-b", deck.name], folder, folder / (deck.stem + ".log"), MINUTES, env)
+    if late:
+        raise RunError(f"{name} ran past {MINUTES} minutes")
+    log = (folder / (deck.stem + ".log")).read_text(errors="replace")
     found = [match[0].strip() for match in _FATAL.findall(log)]
-    if done.returncode != 0 or found:
-        raise RunError(f"{name} failed (exit {done.returncode}): {'; '.join(found[:3])}")
+    if returncode != 0 or found:
+        raise RunError(f"{name} failed (exit {returncode}): {'; '.join(found[:3])}")
 
     # results
     if not table.is_file():

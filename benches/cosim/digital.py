@@ -1,8 +1,10 @@
-import subprocess
+import sys
 from bisect import bisect_right
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "benches"))
+import spice  # noqa: E402
 VCD_SCALE = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
 LOG_FAILURES = ("error", "cannot open", "failed", "aborted", "timestep too small", "doanalyses",
                 "simulation interrupted")
@@ -106,11 +108,12 @@ def run_deck(deck, vcd, run_dir, clock, stop, timeout=600):
     local = run_dir / Path(deck).name
     local.write_text(text.replace(vcd, str(output)))
     log = run_dir / (local.stem + ".log")
-    result = subprocess.run(["ngspice", "-b", "-o", str(log), str(local)], cwd=ROOT,
-                            stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=timeout)
-    report = log.read_text() if log.exists() else ""
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice exited {result.returncode}: {result.stderr[-2000:]}{report[-2000:]}")
+    returncode, _, late = spice.child(["ngspice", "-b", str(local)], ROOT, log, timeout / 60)
+    report = log.read_text(errors="replace") if log.exists() else ""
+    if late:
+        raise RuntimeError(f"ngspice ran past {timeout} s: {report[-2000:]}")
+    if returncode != 0:
+        raise RuntimeError(f"ngspice exited {returncode}: {report[-2000:]}")
     failures = [line for line in report.splitlines() if any(word in line.lower() for word in LOG_FAILURES)]
     if failures or "No. of Data Rows" not in report:
         raise RuntimeError("ngspice run did not finish cleanly:\n" + "\n".join(failures or report.splitlines()[-20:]))
