@@ -2,6 +2,7 @@ import math
 import os
 import re
 import sys
+from string import Template
 from time import monotonic
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -39,7 +40,6 @@ SETTLED_EDGES = 12  # crossings of the ring since the pulse before, for its erro
 SPUR_CYCLES = 8  # two skip periods at the end of the run at the balance, for the spur and the skip tones
 GAP_CYCLES = (1, 5, 9)  # counted cycles 2, 6 and 10, from zero
 RUN_MINUTES = 150  # wall-clock guard on the long runs, on a shared machine
-GATE_INPUT = "0.86f"  # output gate's phase input at tt, from the path bench
 GATE_EDGE = 10e-12  # phase buffer's output edge, for the closed gate's load
 GATE_PERIODS = 6
 BUFFER_PROBE = "1e9"  # Hz, where a static buffer output's impedance is read
@@ -54,79 +54,43 @@ FREE_SETTLED = 0.3e-9
 NEUTRAL_GUESS_UI = -0.07  # the neutral point sat about 17 ps after the pulse's rising crossing
 SHOT_OFFSETS = (-0.17, -0.12, -0.07, -0.02, 0.03, 0.08, 0.13, 0.18, 0.23, 0.28)  # UI of the pulse after the ring's crossing
 TRIM_BITS = 6
-CORE_LOADS = "\n".join(f"Cout{k} q{k} 0 {{20f*cap_scale}}" for k in range(10))
 OSDI = spice.ROOT / "build" / "model" / "ring_behav.osdi"
 COSIM = spice.ROOT / "build" / "cosim" / "beaclk_cosim.so"
+DECKS = Path(__file__).resolve().parent / "loop"
+NETLISTS = spice.ROOT / "netlists"
 
-REF_SOURCE = """
-* REFERENCE
-* CMOS source with 25 ps edges through 100 ohm
-Vref ref_src 0 PULSE(0 {vdd} {t_ref} 25p 25p {0.5/f_ref-25p} {1/f_ref})
-Rref ref_src ref_in {100*res_scale}
-Cref ref_in 0 {0.15f*cap_scale}
-"""
-
-# A bridge that drives a gate alone stopped the step control at the logic's events, so each
-# logic output reaches its buffer through the output resistance of a small cell.
-LOGIC_OUTPUT_OHMS = 1000
 LOGIC_OUTPUTS = ["inj_en", "out_en", "band4", "band3", "band2", "band1", "band0",
                  "fine6", "fine5", "fine4", "fine3", "fine2", "fine1", "fine0", "pw1", "pw0",
                  "trim5", "trim4", "trim3", "trim2", "trim1", "trim0"]
-
 TRIMS = tuple(f"trim{k}" for k in range(6))
 
-LOGIC = """
-* LOGIC
-.model adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=5p fall_delay=5p)
-* A logic output is unknown until the co-simulation's first event, so each bridge starts at the
-* level that the strapped presets drive from reset on.
-.model dac_low dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=20p t_fall=20p)
-.model dac_high dac_bridge(out_low=0 out_high={vdd} out_undef={vdd} t_rise=20p t_fall=20p)
-.model one d_pullup
-.model zero d_pulldown
-.model ctrl d_cosim(simulation="COSIM" delay=50p)
-RESET
-Aone d_one one
-Azero d_zero zero
-Actrl [dclk_ref dclk_div drst_n dd_main dd_pol STRAPS]
-+ [DIGITAL] ctrl
-BRIDGES
-"""
+
+# DECKS
+
+def fill(name, **values):
+    """A deck or include of benches/loop with its slots filled. A slot left empty fails."""
+    return Template((DECKS / name).read_text()).substitute(values)
 
 
-RESET = """* A falling edge at the start applies the asynchronous reset in the co-simulated logic.
-Vrst rst_n 0 PWL(0 {vdd} 5p {vdd} 10p 0 1.5n 0 1.52n {vdd})
-Aadc [clk_ref clk_div rst_n d_main d_pol] [dclk_ref dclk_div drst_n dd_main dd_pol] adc
-"""
-
-WAKE = """* The two-state logic starts with its synchronised reset already low, so no flop sees a reset
-* edge, and until a clock edge its outputs read zero: band 0, fine 0 and injection off. A wake
-* edge on the logic's clk_ref in reset loads the presets 70 ps into the run. The reset ends before
-* the first reference edge, which is then the skip pattern's first edge.
-Vrst rst_n 0 PWL(0 0 0.5n 0 0.52n {vdd})
-Vwake wake 0 PWL(0 0 1p 0 2p {vdd} 12p {vdd} 13p 0)
-.model wake_or d_or(rise_delay=1p fall_delay=1p)
-Aadc [clk_ref clk_div rst_n d_main d_pol wake] [dclk_ref_in dclk_div drst_n dd_main dd_pol dwake] adc
-Awake [dclk_ref_in dwake] dclk_ref wake_or
-"""
+def include(folder, name, **values):
+    """A shared include filled with one run's values, written into the run's folder."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / name
+    path.write_text(fill(name, **values))
+    return path
 
 
-def logic(cosim, strap_levels, start_levels, clocks=None, bridged=LOGIC_OUTPUTS, wake=False):
-    """The co-simulated logic with its bridges and the wire loads of its outputs. With wake, the
-    presets drive the codes and injection from the start instead of from the first reference edge."""
-    text = LOGIC.replace("COSIM", str(cosim)).replace("STRAPS", strap_levels)
-    text = text.replace("RESET\n", WAKE if wake else RESET)
-    text = text.replace("DIGITAL", " ".join(f"d{name}" for name in LOGIC_OUTPUTS))
-    bridges = []
-    for name in bridged:
-        level = "high" if start_levels[name] else "low"
-        bridges.append(f"Adac_{name} [d{name}] [{name}_d] dac_{level}")
-        bridges.append(f"Rout_{name} {name}_d {name}_l {{{LOGIC_OUTPUT_OHMS}*res_scale}}")
-        bridges.append(f"Cw_{name}_l {name}_l 0 {{0.15f*cap_scale}}")
-    text = text.replace("BRIDGES", "\n".join(bridges))
-    if clocks:
-        text = text.replace("[clk_ref clk_div rst_n", f"[{clocks} rst_n")
-    return text
+def deck(setting, name, **values):
+    """A deck with the corner's models and cells, the project's netlists and the shared includes."""
+    cells = spice.solvable(setting["netlist"], setting["dir"])
+    return fill(name, header=setting["header"], cells=cells, netlists=NETLISTS, decks=DECKS, f_ref=F_REF, **values)
+
+
+def logic(folder, cosim, strap_levels, start_levels, status=""):
+    """The co-simulated logic with one bridge a logic output, each starting at its level."""
+    levels = {name: "high" if start_levels[name] else "low" for name in LOGIC_OUTPUTS}
+    return include(folder, "logic.sp", cosim=cosim, straps=strap_levels, status=status, **levels)
 
 
 def workers(runs):
@@ -188,15 +152,6 @@ def preset(code):
     return scaled // 32, scaled % 32
 
 
-def core_deck(setting, title, body, whole=True):
-    """A deck with the core's netlists included. KLU solves the whole core about 1.2 times faster
-    with the same waveforms, and is slower on the settling run's few devices."""
-    solver = ".options klu\n" if whole else ""
-    return (f"* {title}\n{spice.head(setting)}.include \"{spice.ROOT}/netlists/ring_osc.sp\"\n"
-            f".include \"{spice.ROOT}/netlists/beaclk_core.sp\"\n{solver}"
-            f".param f_ref={F_REF} t_ref=1n\nVdd vdd 0 {{vdd}}\n{body}")
-
-
 # START STATE
 # Newton from any guess ends in NaN for the whole core at most codes and every corner, with or
 # without the logic's bridges. Every core deck therefore sets each node with .ic from the core's
@@ -204,17 +159,7 @@ def core_deck(setting, title, body, whole=True):
 # uic from the ring's own state in a ring run and the operating point of the pulse generator's bias.
 
 def bias_deck(setting):
-    return f"""* pulse generator bias
-{spice.head(setting)}Vdd vdd 0 {{vdd}}
-Xbias vbn vdd 0 pg_bias
-.control
-op
-print {" ".join(f"v(xbias.{node})" for node in BIAS_NODES)} v(vbn)
-rusage all
-quit
-.endc
-.end
-"""
+    return deck(setting, "bias.sp")
 
 
 def bias_point(setting):
@@ -274,23 +219,18 @@ def code_levels(setting, band, fine, trim):
 
 
 def static_core(setting, band, fine, loads=None):
-    """The code levels, and the core behind static code sources with injection enabled and the
-    strobe trim at its reset code: the whole core with its loads, or with measured loads the fit core."""
+    """The code levels, the static code sources with injection enabled and the strobe trim at its
+    reset code, and the core behind them: the whole core with its loads, or with measured loads the
+    fit core."""
     levels = code_levels(setting, band, fine, trim_reset())
     sources = "\n".join(f"V{name} {name}_l 0 {value:.6g}" for name, value in levels.items())
-    sources += "\nVinj_en inj_en_l 0 {vdd}\nVpw0 pw0_l 0 0\nVpw1 pw1_l 0 0\n"
+    sources += "\nVinj_en inj_en_l 0 {vdd}\nVpw0 pw0_l 0 0\nVpw1 pw1_l 0 0"
     if loads:
         ports = " ".join(f"{name}_l" for name in LOGIC_OUTPUTS if name != "out_en")
-        core = fit_core(levels | {"inj_en": setting["vdd"]}, loads)
-        return levels, f"""{sources}{core}
-Xcore ref_in clk_ref clk_div d_main d_pol {ports} vdd 0 beaclk_core_fit
-"""
-    return levels, f"""{sources}Vout_en out_en_l 0 0
-Xcore ref_in clk_ref clk_div d_main d_pol inj_en_l pw0_l pw1_l out_en_l band0_l band1_l band2_l band3_l band4_l
-+ fine0_l fine1_l fine2_l fine3_l fine4_l fine5_l fine6_l trim0_l trim1_l trim2_l trim3_l trim4_l trim5_l
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 vdd 0 beaclk_core
-{CORE_LOADS}
-"""
+        core = (f'.include "{DECKS / "fit_core.sp"}"\n{fit_core(levels | {"inj_en": setting["vdd"]}, loads)}'
+                f"Xcore ref_in clk_ref clk_div d_main d_pol {ports} vdd 0 beaclk_core_fit")
+        return levels, sources, core
+    return levels, sources + "\nVout_en out_en_l 0 0", f'.include "{DECKS / "core.sp"}"'
 
 
 # MEASURED LOADS
@@ -298,27 +238,11 @@ Xcore ref_in clk_ref clk_div d_main d_pol inj_en_l pw0_l pw1_l out_en_l band0_l 
 # loads that they present, measured here at the corner. The ten-cycle runs never do.
 
 def gate_load_deck(setting):
-    """The closed gate driven at its phase inputs. Its TSPC nodes have no DC solution with the
-    clocks held, so the run starts with uic and reads only its last periods."""
+    """The closed gate driven at its phase inputs."""
     period = 1 / F_OUT
-    sources = "\n".join(f"Vph{k} drive{k} 0 PULSE(0 {{vdd}} {0.2e-9 + k * period / 10:.6g} {GATE_EDGE} {GATE_EDGE} "
-                         f"{period / 2 - GATE_EDGE:.6g} {period:.6g})\nVmeter{k} drive{k} bph{k} 0" for k in range(10))
-    outputs = " ".join(f"q{k}" for k in range(10))
-    loads = "\n".join(f"Cq{k} q{k} 0 {{20f*cap_scale}}" for k in range(10))
-    return f"""* closed output gate load
-{spice.head(setting)}Vdd vdd 0 {{vdd}}
-{sources}
-Xgate {" ".join(f"bph{k}" for k in range(10))} 0 {outputs} vdd 0 out_gate
-{loads}
-.tran 0.5p {0.2e-9 + GATE_PERIODS * period:.6g} uic
-.control
-run
-rusage all
-write gate.raw {" ".join(f"i(vmeter{k})" for k in range(10))}
-quit
-.endc
-.end
-"""
+    drives = "\n".join(f"Vph{k} drive{k} 0 PULSE(0 {{vdd}} {0.2e-9 + k * period / 10:.6g} {GATE_EDGE} {GATE_EDGE} "
+                        f"{period / 2 - GATE_EDGE:.6g} {period:.6g})\nVmeter{k} drive{k} bph{k} 0" for k in range(10))
+    return deck(setting, "gate_load.sp", drives=drives, stop=f"{0.2e-9 + GATE_PERIODS * period:.6g}")
 
 
 def gate_loads(raw, vdd):
@@ -335,22 +259,7 @@ def gate_loads(raw, vdd):
 
 
 def buffer_load_deck(setting):
-    return f"""* static code buffer load
-{spice.head(setting)}Vdd vdd 0 {{vdd}}
-Xlow 0 low vdd 0 logic_buffer
-Xhigh vdd high vdd 0 logic_buffer
-Ilow 0 low DC 0 AC 1
-Ihigh 0 high DC 0 AC 1
-* Newton finds no operating point for these two buffers at ff, so it starts from the held levels.
-.nodeset v(xlow.mid)={{vdd}} v(low)=0 v(xhigh.mid)=0 v(high)={{vdd}}
-.control
-ac lin 1 {BUFFER_PROBE} {BUFFER_PROBE}
-print v(low) v(high)
-rusage all
-quit
-.endc
-.end
-"""
+    return deck(setting, "buffer_load.sp", probe=BUFFER_PROBE)
 
 
 def buffer_loads(log):
@@ -378,33 +287,16 @@ def measured_loads(setting):
 
 
 def fit_core(levels, loads):
-    """The core for the fits, named beaclk_core_fit: the code buffers become their measured
-    output loads to the level of their static source, the closed gate becomes its phase inputs'
-    loads, and the clock buffers to the logic stay."""
-    text = (spice.ROOT / "netlists" / "beaclk_core.sp").read_text()
-    logic = re.search(r"(?m)^Xlogic .*\n(\+.*\n)*", text)
-    gate = re.search(r"(?m)^Xgate .*\n(\+.*\n)*", text)
-    header = re.search(r"(?m)^\.subckt beaclk_core .*\n(\+.*\n)*", text)
-    if not (logic and gate and header and text.count(".ends beaclk_core") == 1):
-        raise spice.RunError("beaclk_core.sp has no single logic instance, gate instance and header")
-    # Both loads are measured at this corner, its cap_scale included, so they carry no scale of their own
-    codes = []
+    """Parameters of benches/loop/fit_core.sp: each code buffer's measured output load at the level
+    of its static source, and each phase input's load of the closed gate."""
+    values = []
     for name in LOGIC_OUTPUTS:
         if name == "out_en":
             continue
-        level = levels.get(name, 0.0)
-        resistance, capacitance = loads["buffer"]["high" if level > 0 else "low"]
-        codes.append(f"Rb_{name} {name}_l {name} {resistance:.5g}\nCb_{name} {name} vss {capacitance:.5g}\n"
-                     f"Cw_{name} {name} vss {{0.15f*cap_scale}}")
-    clocks = ("Xb_ref ref_in clk_ref vdd vss logic_buffer\nXb_div div clk_div vdd vss logic_buffer\n"
-              "Cw_clk_ref clk_ref vss {0.15f*cap_scale}\nCw_clk_div clk_div vss {0.15f*cap_scale}")
-    gate_loads_text = "\n".join(f"Cgate{k} bph{k} vss {load:.5g}" for k, load in enumerate(loads["gate"]))
-    ports = " ".join(["ref_in clk_ref clk_div d_main d_pol"] + [f"{name}_l" for name in LOGIC_OUTPUTS if name != "out_en"]
-                     + ["vdd vss"])
-    text = text.replace(header[0], f".subckt beaclk_core_fit {ports}\n")
-    text = text.replace(logic[0], "\n".join(codes) + "\n" + clocks + "\n")
-    text = text.replace(gate[0], gate_loads_text + "\n")
-    return text.replace(".ends beaclk_core", ".ends beaclk_core_fit")
+        resistance, capacitance = loads["buffer"]["high" if levels.get(name, 0.0) > 0 else "low"]
+        values.append(f".param rb_{name}={resistance:.5g} cb_{name}={capacitance:.5g}")
+    values += [f".param cgate{k}={load:.5g}" for k, load in enumerate(loads["gate"])]
+    return "\n".join(values) + "\n"
 
 
 def fit_state(state):
@@ -413,65 +305,25 @@ def fit_state(state):
             if not re.match(r"xcore\.(xlogic|xgate)\.|q\d$|xcore\.ph_out\d$|xcore\.out_en$", name)}
 
 
-def start_deck(setting, band, ring, bias):
-    """The whole core from the ring's state, free-running for STATE_TIME with injection idle.
-
-    Only this deck starts with uic, because the ring's nodes alone leave the operating point
-    of the rest to Newton."""
-    levels, core = static_core(setting, band, 64)
-    body = f"""
-Vref ref_in 0 0
-{core}{initial(ring | {f"xcore.{name}": value for name, value in bias.items()} | {"vdd": setting["vdd"]}, levels)}
-.tran {STEP} {STATE_TIME} {STATE_TIME - 20e-12} uic
-.control
-run
-rusage all
-write start.raw
-quit
-.endc
-.end
-"""
-    return core_deck(setting, "core start", body)
+def start_deck(setting, band, ring, bias, options=""):
+    """The whole core from the ring's state, free-running for STATE_TIME with injection idle."""
+    levels, codes, core = static_core(setting, band, 64)
+    state = ring | {f"xcore.{name}": value for name, value in bias.items()} | {"vdd": setting["vdd"]}
+    return deck(setting, "start.sp", options=options, codes=codes, core=core, initial=initial(state, levels),
+                step=STEP, stop=STATE_TIME, start=STATE_TIME - 20e-12)
 
 
 # RING SWEEP
 # The ring with its phase buffers, each buffer loaded as in the core (a detector input, a
 # prescaler clock input and the output gate's input), with injection off and the codes held.
 
-def loaded_buffers():
-    return "\n".join(f"Xbuf{k} ph{k} ph{(k + 5) % 10} bph{k} vdd 0 phase_buf\n"
-                     f"Ndp{k} vdd bph{k} vdd vdd pmos_rvt l=20n nfin=4\n"
-                     f"Ndn{k} 0 bph{k} 0 0 nmos_rvt l=20n nfin=3\n"
-                     f"Ndd{k} 0 bph{k} 0 0 nmos_lvt l=40n nfin=2\n"
-                     f"Cg{k} bph{k} 0 {{{GATE_INPUT}*cap_scale}}\n"
-                     f"Cw{k} bph{k} 0 {{0.15f*cap_scale}}" for k in range(10))
-
-
-def ring_deck(setting, title, sources, nets, stop, step, head=""):
-    """The ring with its loaded buffers behind the code sources, free-running from a kicked start."""
-    return f"""* {title}
-{spice.head(setting)}{head}.include "{spice.ROOT}/netlists/ring_osc.sp"
-Vdd vdd 0 {{vdd}}
-{sources}
-Xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 0 vdd {" ".join(nets)} vring vdd 0 ring_osc
-{loaded_buffers()}
-.ic v(ph0)=0 v(ph5)={{vdd}} v(ph6)={{vdd}} v(ph1)=0
-.tran {step} {stop}
-.control
-run
-rusage all
-write sweep.raw v(ph0) v(ph5)
-quit
-.endc
-.end
-"""
-
-
-def sweep_deck(setting, band, fine):
+def sweep_deck(setting, band, fine, options="", whole=False):
+    """The ring sweep at one code, or with whole its every node over the last 0.1 ns."""
     codes = [f"band{k}" for k in range(5)] + [f"fine{k}" for k in range(7)]
     levels = [(band >> k) & 1 for k in range(5)] + [(fine >> k) & 1 for k in range(7)]
     sources = "\n".join(f"V{name} {name} 0 {'{vdd}' if level else '0'}" for name, level in zip(codes, levels))
-    return ring_deck(setting, f"ring sweep band {band} fine {fine}", sources, codes, "3.2n", STEP)
+    return deck(setting, "sweep.sp", band=band, fine=fine, options=options, codes=sources, step=STEP,
+                window="3.2n 3.1n" if whole else "3.2n", vectors="" if whole else "v(ph0) v(ph5)")
 
 
 def ring_frequency(data):
@@ -483,7 +335,7 @@ def ring_frequency(data):
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
-def sweep(setting, points):
+def sweep(setting, points, options=""):
     """Frequency at each (band, fine) point whose deck finds an operating point, and the CPU."""
     def attempt(job):
         try:
@@ -492,19 +344,20 @@ def sweep(setting, points):
             print(f"sweep point skipped: {error}", file=sys.stderr)
             return None
 
-    jobs = [(setting["dir"] / f"sweep_b{band}_f{fine}", "sweep", sweep_deck(setting, band, fine)) for band, fine in points]
+    jobs = [(setting["dir"] / f"sweep_b{band}_f{fine}", "sweep", sweep_deck(setting, band, fine, options))
+            for band, fine in points]
     with ThreadPoolExecutor(workers(len(jobs))) as pool:
         results = list(pool.map(attempt, jobs))
     found = {point: ring_frequency(result[1]) for point, result in zip(points, results) if result}
     return found, sum(result[2] for result in results if result)
 
 
-def find_band(setting):
+def find_band(setting, options=""):
     """Band whose free-running ring at fine 64 lies nearest N times the reference.
 
     The ring deck's operating point fails at some bands at ff, so a band whose deck fails is left
     out of the interpolation, and the bands that remain must still bracket the target."""
-    coarse, cpu = sweep(setting, [(band, 64) for band in range(0, 32, 4)])
+    coarse, cpu = sweep(setting, [(band, 64) for band in range(0, 32, 4)], options)
     if len(coarse) < 2:
         raise spice.RunError("fewer than two bands of the ring sweep ran")
 
@@ -520,27 +373,17 @@ def find_band(setting):
 # The fine code's curve comes from the whole core, since the ring runs about 2 % slower there
 # than in the sweep deck with its dummy loads, which is many fine LSBs.
 
-def free_deck(setting, band, fine, state, loads=None):
-    levels, core = static_core(setting, band, fine, loads)
-    body = f"""
-Vref ref_in 0 0
-{core}{initial(fit_state(state) if loads else state, levels)}
-.tran {STEP} {FREE_STOP}
-.control
-run
-rusage all
-write free.raw v(xcore.ph0) v(xcore.ph5)
-quit
-.endc
-.end
-"""
-    return core_deck(setting, f"free-running core at fine {fine}", body)
+def free_deck(setting, band, fine, state, loads=None, options=""):
+    levels, codes, core = static_core(setting, band, fine, loads)
+    return deck(setting, "free.sp", fine=fine, options=options, codes=codes, core=core,
+                initial=initial(fit_state(state) if loads else state, levels), step=STEP, stop=FREE_STOP)
 
 
-def find_code(setting, band, state, loads=None):
+def find_code(setting, band, state, loads=None, options=""):
     """The fitted curve of the fit core's frequency against the fine code, and the code on target."""
     codes = [0, 32, 64, 96, 127]
-    jobs = [(setting["dir"] / f"free_f{code}", "free", free_deck(setting, band, code, state, loads)) for code in codes]
+    jobs = [(setting["dir"] / f"free_f{code}", "free", free_deck(setting, band, code, state, loads, options))
+            for code in codes]
     frequencies, cpu = [], 0.0
     for _, raw, used in spice.run_all(jobs, workers(len(jobs))):
         edges = measure.diff_crossings(raw["time"], raw["v(xcore.ph0)"], raw["v(xcore.ph5)"], "rise")
@@ -555,28 +398,18 @@ def find_code(setting, band, state, loads=None):
     return fit, cpu
 
 
-def state_deck(setting, band, fine):
-    """The ring sweep deck at one code, with every node kept over its last 0.1 ns."""
-    text = sweep_deck(setting, band, fine)
-    for old, new in ((f".tran {STEP} 3.2n\n", f".tran {STEP} 3.2n 3.1n\n"), ("write sweep.raw v(ph0) v(ph5)\n", "write sweep.raw\n")):
-        if old not in text:
-            raise spice.RunError(f"the sweep deck has no line '{old.strip()}'")
-        text = text.replace(old, new)
-    return text
-
-
-def core_start(setting, band):
+def core_start(setting, band, options=""):
     """The whole core's running state at fine 64, and the CPU it took."""
-    jobs = [(setting["dir"] / "state_ring", "sweep", state_deck(setting, band, 64))]
+    jobs = [(setting["dir"] / "state_ring", "sweep", sweep_deck(setting, band, 64, options, whole=True))]
     with ThreadPoolExecutor(workers(2)) as pool:
         ring_run = pool.submit(spice.run_all, jobs, 1)
         bias_run = pool.submit(bias_point, setting)
         _, raw, used = ring_run.result()[0]
         bias, cpu = bias_run.result()
     ring = ring_state(raw)
-    _, start, more = spice.run(setting["dir"] / "state_core", "start", start_deck(setting, band, ring, bias))
+    _, start, more = spice.run(setting["dir"] / "state_core", "start", start_deck(setting, band, ring, bias, options))
 
-    # The uic start kicks the header's gate by several mV, and its 0.5 pF settles through the
+    # The uic start kicks the header's gate by several mV, and its 60 pF filter settles through the
     # bias loop over tens of ns, so both bias loops take their nodes from their own runs.
     held = {name: value for name, value in ring.items() if ".xbias." in name}
     held |= {f"xcore.{name}": value for name, value in bias.items()}
@@ -591,21 +424,10 @@ def core_start(setting, band):
 
 def strength_deck(setting, fit, delay, state, loads=None):
     fine, _ = preset(fit["code"])
-    levels, core = static_core(setting, fit["band"], fine, loads)
-    vring = vring_node(state)
-    body = f"""
-{REF_SOURCE.replace("{t_ref}", f"{delay}")}
-{core}{initial(fit_state(state) if loads else state, levels)}
-.tran {STEP} {delay + SHOT_AFTER}
-.control
-run
-rusage all
-write strength.raw v(xcore.ph0) v(xcore.ph5) v(xcore.inj) v(xcore.injb) v(ref_in) v({vring})
-quit
-.endc
-.end
-"""
-    return core_deck(setting, "one injection", body)
+    levels, codes, core = static_core(setting, fit["band"], fine, loads)
+    return deck(setting, "strength.sp", t_ref=delay, codes=codes, core=core,
+                initial=initial(fit_state(state) if loads else state, levels), step=STEP, stop=delay + SHOT_AFTER,
+                vring=vring_node(state))
 
 
 def vring_node(state):
@@ -730,83 +552,36 @@ def error_at_pulse(edges, pulse, period, count=None):
     return 2 * math.pi * (pulse - nearest) / slope
 
 
-def settling_deck(setting, fit, shot, bias, theta0, stop=None):
+def ring_values(fit, shot, theta0):
+    """Slots of benches/loop/ring_model.sp: the behavioural ring fitted at the corner."""
+    kinj, late, phinj, loss, a4, b4, a6, b6, a8, b8 = shot["model"]
+    ring = shot["ring"]
+    share = (ring["crossing"] - ring["low"]) / (ring["high"] - ring["low"])
+    slope = ring_model.slope_for_edge(ring["frequency"], 0.5 * (ring["rise"] + ring["fall"]), share)
+    return {"f0": fit["f0"], "kf": fit["kf"], "k2": fit["k2"], "fc": F_OUT, "kinj": kinj, "late": late, "phinj": phinj,
+            "loss": loss, "a4": a4, "b4": b4, "a6": a6, "b6": b6, "a8": a8, "b8": b8, "theta0": theta0,
+            "vsupply": ring["supply"], "vhigh": ring["high"], "vlow": ring["low"], "crossing": share,
+            "trf": ring_model.transition_for_slope(fit["f0"], slope), "steps": RING_STEPS, "finestep": STEP,
+            "tperiod": WINDOW_PERIOD, "before": WINDOW[0], "after": WINDOW[1]}
+
+
+def settling_deck(setting, folder, fit, shot, bias, theta0, stop=None):
     """The settling run's deck, its preset code and its stop time.
 
     The run starts where the searches leave the loop: the worst search residual slow, the FTL in its
-    first gear, the strobe trim at its reset code in its first gear and one edge in four skipped.
-
-    Newton fails this deck's operating point at ss as it does the core's, so it starts with uic,
-    the pulse generator's bias at its own operating point and the rest settling within the first
-    reference period, before the first pulse."""
+    first gear, the strobe trim at its reset code in its first gear and one edge in four skipped."""
     code = code_for(fit, F_OUT * (1 + RESIDUAL))
     fine, frac = preset(code)
-    kinj, late, phinj, loss, a4, b4, a6, b6, a8, b8 = shot["model"]
-    ring = shot["ring"]
-    slope = ring_model.slope_for_edge(ring["frequency"], 0.5 * (ring["rise"] + ring["fall"]),
-                                      (ring["crossing"] - ring["low"]) / (ring["high"] - ring["low"]))
     stop = stop or 1e-9 + (SETTLE_CYCLES + MEASURED_CYCLES + 1) / F_REF
-    buffers = "\n".join(f"xb_{name} {name}_l {name} vdd 0 logic_buffer" for name in ("inj_en", "pw0", "pw1") + TRIMS)
-    trim_wires = "\n".join(f"Cw_{name} {name} 0 {{0.15f*cap_scale}}" for name in TRIMS)
     trim_levels = {f"{name}{end}": setting["vdd"] * ((trim_reset() >> k) & 1)
                    for k, name in enumerate(TRIMS) for end in ("", "_l", "_d")}
-    body = f"""
-{REF_SOURCE}
-* RING AND DIVIDER
-.model ringm ring_behav f0={fit["f0"]} kf={fit["kf"]} k2={fit["k2"]} code0=64 fc={F_OUT}
-+ kinj={kinj} late={late} phinj={phinj} loss={loss} a4={a4} b4={b4} a6={a6} b6={b6} a8={a8} b8={b8} theta0={theta0}
-+ vsupply={ring["supply"]} vhigh={ring["high"]} vlow={ring["low"]}
-+ crossing={(ring["crossing"] - ring["low"]) / (ring["high"] - ring["low"])}
-+ trf={ring_model.transition_for_slope(fit["f0"], slope)} trfdiv=25p rout=200 steps={RING_STEPS} injsteps=20
-+ finestep={STEP} tedge=1n tperiod={WINDOW_PERIOD} before={WINDOW[0]} after={WINDOW[1]}
-Nring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 div inj injb vring fine0_l fine1_l fine2_l fine3_l fine4_l fine5_l fine6_l vdd 0 ringm
-
-* INJECTION
-* The pulse generator's logic inputs come through the core's logic buffers, since a bridge or a
-* source driving its gates directly stalls the step control at a reference edge.
-Xbias vbn vdd 0 pg_bias
-{buffers}
-Xpulse ref_in inj injb strobe inj_en pw0 pw1 trim0 trim1 trim2 trim3 trim4 trim5 vbn vdd 0 pulse_gen
-* gate load of the injection pair, from a stage held static
-Xinj_load 0 vdd held_p held_n inj injb vdd 0 ring_stage
-
-* DETECTORS
-Xbuf0 ph0 ph5 bph0 vdd 0 phase_buf
-Xbuf5 ph5 ph0 bph5 vdd 0 phase_buf
-Xbuf7 ph7 ph2 bph7 vdd 0 phase_buf
-Xbuf2 ph2 ph7 bph2 vdd 0 phase_buf
-Xpd_main bph0 bph5 strobe d_main vdd 0 bbpd
-Xpd_pol bph7 bph2 strobe d_pol vdd 0 bbpd
-{logic(COSIM, straps(fit["band"], fine, frac, TRACK_GEAR, 0, trim_reset()),
-       start_levels(fit["band"], fine, trim_reset()), "ref_in div")}
-* wire loads
-Cw_ph0 ph0 0 {{0.15f*cap_scale}}
-Cw_ph5 ph5 0 {{0.15f*cap_scale}}
-Cw_ph7 ph7 0 {{0.15f*cap_scale}}
-Cw_ph2 ph2 0 {{0.15f*cap_scale}}
-Cw_vring vring 0 {{0.15f*cap_scale}}
-Cw_div div 0 {{0.15f*cap_scale}}
-Cw_inj inj 0 {{0.15f*cap_scale}}
-Cw_injb injb 0 {{0.15f*cap_scale}}
-Cw_strobe strobe 0 {{0.15f*cap_scale}}
-Cw_inj_en inj_en 0 {{0.15f*cap_scale}}
-Cw_pw0 pw0 0 {{0.15f*cap_scale}}
-Cw_pw1 pw1 0 {{0.15f*cap_scale}}
-{trim_wires}
-{initial(bias | trim_state(trim_reset(), setting["vdd"]) | trim_levels | {"vdd": setting["vdd"]})}
-.tran {STEP} {stop} 0 {SETTLING_STEP} uic
-.control
-pre_osdi {OSDI}
-run
-rusage all
-write settling.raw v(ph0) v(ph5) v(ref_in) v(inj) v(injb) v(strobe) v(d_main) v(d_pol) v(inj_en_l) v(vring)
-+ v(fine0_l) v(fine1_l) v(fine2_l) v(fine3_l) v(fine4_l) v(fine5_l) v(fine6_l)
-+ v(trim0_l) v(trim1_l) v(trim2_l) v(trim3_l) v(trim4_l) v(trim5_l)
-quit
-.endc
-.end
-"""
-    return core_deck(setting, "settling run", body, whole=False), code, stop
+    model = include(folder, "ring_model.sp", **ring_values(fit, shot, theta0))
+    control = logic(folder, COSIM, straps(fit["band"], fine, frac, TRACK_GEAR, 0, trim_reset()),
+                    start_levels(fit["band"], fine, trim_reset()))
+    start = initial(bias | trim_state(trim_reset(), setting["vdd"]) | trim_levels | {"vdd": setting["vdd"]})
+    text = deck(setting, "settling.sp", ring_model=model, logic=control, initial=start, step=STEP, stop=stop,
+                bound=SETTLING_STEP, osdi=OSDI)
+    return text, code, stop
 
 
 def reached(raw, stop, name):
@@ -855,29 +630,11 @@ def time_mean(time, value, start, stop):
 # at codes one LSB either side of the detectors' balance, the first reference edge placed so that
 # its pulse meets the ring at the neutral point.
 
-def transistor_deck(setting, band, fine, frac, trim, state, t_ref, stop, wake=True):
-    vring = vring_node(state)
+def transistor_deck(setting, folder, band, fine, frac, trim, state, t_ref, stop):
     levels = code_levels(setting, band, fine, trim) | {"inj_en": setting["vdd"], "out_en": 0, "pw0": 0, "pw1": 0}
-    body = f"""
-{REF_SOURCE.replace("{t_ref}", f"{t_ref}")}
-Xcore ref_in clk_ref clk_div d_main d_pol inj_en_l pw0_l pw1_l out_en_l band0_l band1_l band2_l band3_l band4_l
-+ fine0_l fine1_l fine2_l fine3_l fine4_l fine5_l fine6_l trim0_l trim1_l trim2_l trim3_l trim4_l trim5_l
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 vdd 0 beaclk_core
-{CORE_LOADS}
-{logic(COSIM, straps(band, fine, frac, LOCKED_GEAR, 1, trim), start_levels(band, fine, trim), wake=wake)}
-{initial(state | trim_state(trim, setting["vdd"], "xcore."), levels)}
-.tran {TRANSISTOR_STEP} {stop}
-.control
-run
-rusage all
-write transistor.raw v(xcore.ph0) v(xcore.ph5) v(ref_in) v(d_main) v(d_pol) v(clk_div) v(q0) v(xcore.inj) v(xcore.injb)
-+ v(fine0_l) v(fine1_l) v(fine2_l) v(fine3_l) v(fine4_l) v(fine5_l) v(fine6_l) v({vring}) i(vdd)
-+ v(trim0_l) v(trim1_l) v(trim2_l) v(trim3_l) v(trim4_l) v(trim5_l) v(xcore.strobe)
-quit
-.endc
-.end
-"""
-    return core_deck(setting, "transistor run", body)
+    control = logic(folder, COSIM, straps(band, fine, frac, LOCKED_GEAR, 1, trim), start_levels(band, fine, trim))
+    return deck(setting, "transistor.sp", t_ref=t_ref, logic=control, step=TRANSISTOR_STEP, stop=stop,
+                initial=initial(state | trim_state(trim, setting["vdd"], "xcore."), levels), vring=vring_node(state))
 
 
 def decisions(raw, refs):
@@ -898,8 +655,8 @@ def settle(setting, fit, shot):
     folder = setting["dir"]
     bias, cpu = bias_point(setting)
     theta0, aim, used = aim_start(setting, fit, shot, bias)
-    deck, start_code, stop = settling_deck(setting, fit, shot, bias, theta0)
-    _, raw, more = spice.run(folder / "settling", "settling", deck, minutes=RUN_MINUTES)
+    text, start_code, stop = settling_deck(setting, folder / "settling", fit, shot, bias, theta0)
+    _, raw, more = spice.run(folder / "settling", "settling", text, minutes=RUN_MINUTES)
     reached(raw, stop, "the settling run")
     return settling_figures(raw, folder, fit, shot, start_code, cpu + used + more) | aim
 
@@ -913,8 +670,8 @@ def aim_start(setting, fit, shot, bias):
     code = code_for(fit, F_OUT * (1 + RESIDUAL))
     theta0 = start_phase(fit, shot, code)
     stop = 1e-9 + 1 / F_REF + 0.5e-9
-    deck, _, _ = settling_deck(setting, fit, shot, bias, theta0, stop)
-    _, raw, cpu = spice.run(setting["dir"] / "settling_aim", "settling", deck)
+    text, _, _ = settling_deck(setting, setting["dir"] / "settling_aim", fit, shot, bias, theta0, stop)
+    _, raw, cpu = spice.run(setting["dir"] / "settling_aim", "settling", text)
     reached(raw, stop, "the settling probe")
     edges = measure.diff_crossings(raw["time"], raw["v(ph0)"], raw["v(ph5)"], "rise", hysteresis=0.05)
     refs = measure.crossings(raw["time"], raw["v(ref_in)"], 0.5 * setting["vdd"], "rise")
@@ -1036,8 +793,9 @@ def transistor_runs(setting, fit, shot, state, settling):
     jobs = []
     for name, code in runs.items():
         fine, frac = preset(code)
-        jobs.append((setting["dir"] / f"transistor_{name}", "transistor",
-                     transistor_deck(setting, fit["band"], fine, frac, trim, state, t_ref, stop), RUN_MINUTES))
+        folder = setting["dir"] / f"transistor_{name}"
+        jobs.append((folder, "transistor", transistor_deck(setting, folder, fit["band"], fine, frac, trim, state, t_ref, stop),
+                     RUN_MINUTES))
     figures, errors, cpu = {"transistor_trim": trim}, 0, 0.0
     for (name, code), (_, raw, used) in zip(runs.items(), spice.run_all(jobs, workers(len(jobs)))):
         reached(raw, stop, f"the {name} transistor run")

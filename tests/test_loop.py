@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 import pytest
@@ -137,14 +138,20 @@ def test_buffer_loads_refuse_a_missing_or_garbled_line():
         loop.buffer_loads("v(low) = nonsense,1\nv(high) = 1,1\n")
 
 
-def test_fit_core_replaces_the_logic_buffers_and_the_gate():
+def test_fit_core_loads_follow_each_code_level():
+    loads = {"gate": [0.8e-15 + 0.1e-15 * k for k in range(10)], "buffer": {"low": (2000.0, 0.3e-15), "high": (3000.0, 0.2e-15)}}
+    values = dict(re.findall(r"(\w+)=(\S+)", loop.fit_core({"band0": 0.7, "fine3": 0.0}, loads)))
+    assert float(values["rb_band0"]) == 3000 and float(values["cb_band0"]) == pytest.approx(0.2e-15)
+    assert float(values["rb_fine3"]) == 2000 and float(values["rb_pw1"]) == 2000
+    assert float(values["cgate0"]) == pytest.approx(0.8e-15) and float(values["cgate9"]) == pytest.approx(1.7e-15)
+    assert "rb_out_en" not in values
+
+
+def test_fit_core_file_takes_every_load_it_is_given():
     loads = {"gate": [0.8e-15] * 10, "buffer": {"low": (2000.0, 0.3e-15), "high": (3000.0, 0.2e-15)}}
-    text = loop.fit_core({"band0": 0.7, "fine3": 0.0}, loads)
-    assert ".subckt beaclk_core_fit ref_in clk_ref clk_div d_main d_pol inj_en_l band4_l" in text
-    assert "Xlogic" not in text and "Xgate" not in text and "out_en" not in text
-    assert "Rb_band0 band0_l band0 3000" in text and "Rb_fine3 fine3_l fine3 2000" in text
-    assert text.count("Cgate") == 10 and "Xb_div div clk_div vdd vss logic_buffer" in text
-    assert text.rstrip().endswith(".ends beaclk_core_fit")
+    given = set(re.findall(r"(\w+)=", loop.fit_core({}, loads)))
+    used = set(re.findall(r"\{(rb_\w+|cb_\w+|cgate\d)\}", (loop.DECKS / "fit_core.sp").read_text()))
+    assert given == used and len(used) == 52
 
 
 def test_fit_state_leaves_out_the_gate_and_buffers():
