@@ -1,4 +1,4 @@
-import re
+import os
 import resource
 import sys
 
@@ -22,7 +22,10 @@ LOCK_CHECKED = 3  # reference periods before the stop whose ring edges are count
 SWITCH_SETTLED = 1e-9  # after the first edge, past the ring's move from the reset codes to the presets
 AIM_AFTER = 0.5e-9  # the aim probe stops this long after the second reference edge, past its pulse
 LOGIC_STATUS = ["lock", "lor"]
-PROBES = ["ref_in", "lor_l", "lock_l", "out_en_l", "inj_en_l", "xcore.ph0", "xcore.ph5", "xcore.inj", "xcore.injb", "clk_div"]
+# The loop's ring sweep has no operating point at ff in band 24, where gmin and source stepping both
+# fail on the tap dummies' floating drain nodes, and the core decks hold the same dummies. A shunt of
+# 1 G ohm on every node draws under a nanoampere.
+SHUNT = ".option rshunt=1e9"
 
 
 # MEASURES
@@ -149,48 +152,22 @@ def reference_source(edges, vdd):
     return "PWL(" + " ".join(points) + ")"
 
 
-def replace_once(text, pattern, new, what):
-    found = re.subn(pattern, lambda _: new, text, flags=re.M)
-    if found[1] != 1:
-        raise spice.RunError(f"the loop's transistor deck has {found[1]} {what}, one expected")
-    return found[0]
-
-
-def lor_deck(setting, band, fine, frac, state, delay=0.0, stop=None):
-    """The loop's whole transistor deck with the stopping reference and the loss-of-reference wrapper,
-    run to the end of the reference or to an earlier stop."""
+def lor_deck(setting, folder, band, fine, frac, state, delay=0.0, stop=None):
+    """The whole transistor deck with the stopping reference and the loss-of-reference wrapper, run to
+    the end of the reference or to an earlier stop."""
     edges, end = reference_times(delay)
     stop = stop or end
-    text = loop.transistor_deck(setting, band, fine, frac, loop.trim_reset(), state, FIRST_EDGE, stop, wake=False)
-    text = replace_once(text, r"PULSE\([^)]*\)", reference_source(edges, setting["vdd"]), "reference pulse sources")
-    text = replace_once(text, re.escape(str(loop.COSIM)), str(COSIM), "co-simulation libraries")
-    outputs = " ".join(f"d{name}" for name in loop.LOGIC_OUTPUTS)
-    status = " ".join(f"d{name}" for name in LOGIC_STATUS)
-    text = replace_once(text, re.escape(f"[{outputs}]"), f"[{outputs} {status}]", "logic output lists")
-
-    # Status outputs drive only their wire loads.
-    bridges = "".join(f"Adac_{name} [d{name}] [{name}_l] dac_low\nCw_{name}_l {name}_l 0 {{0.15f*cap_scale}}\n"
-                      for name in LOGIC_STATUS)
-    text = replace_once(text, r"^\.tran .*$", f"{bridges}.tran {loop.STEP} {stop}", ".tran lines")
-    probes = " ".join(f"v({name})" for name in PROBES + [f"q{k}" for k in range(10)])
-    text = replace_once(text, r"^write transistor\.raw .*\n(\+.*\n)*", f"write lor.raw {probes}\n", "write lines")
-    return text.replace("* transistor run", "* loss of reference", 1), edges, stop
+    trim = loop.trim_reset()
+    levels = loop.code_levels(setting, band, fine, trim) | {"inj_en": setting["vdd"], "out_en": 0, "pw0": 0, "pw1": 0}
+    control = loop.logic(folder, COSIM, loop.straps(band, fine, frac, loop.LOCKED_GEAR, 1, trim),
+                         loop.start_levels(band, fine, trim), " " + " ".join(f"d{name}" for name in LOGIC_STATUS))
+    text = loop.deck(setting, "lor.sp", options=SHUNT, reference=reference_source(edges, setting["vdd"]), logic=control,
+                     initial=loop.initial(state | loop.trim_state(trim, setting["vdd"], "xcore."), levels),
+                     step=loop.STEP, stop=stop)
+    return text, edges, stop
 
 
 # RUNS
-
-def shunted(deck):
-    """A deck builder whose decks carry a shunt conductance on every node.
-
-    The loop's ring sweep has no operating point at ff in band 24, where gmin and source stepping
-    both fail on the tap dummies' floating drain nodes, and the core decks hold the same dummies.
-    1 G ohm draws under a nanoampere a node."""
-    def build(*args, **options):
-        text = deck(*args, **options)
-        title, rest = text.split("\n", 1)
-        return f"{title}\n.option rshunt=1e9\n{rest}"
-    return build
-
 
 def start_in_lock(setting):
     """Band, code, start state and delay of the second reference edge of a run that starts in lock.
@@ -198,14 +175,15 @@ def start_in_lock(setting):
     With the strobe trim preset the detectors balance at the neutral point, where the ring runs at
     its free-running frequency, so the whole core's fitted target code is the balanced code. A probe
     of the stop deck up to the second edge's pulse reads the ring's error there."""
-    band, cpu = loop.find_band(setting)
-    state, used = loop.core_start(setting, band)
-    fit, more = loop.find_code(setting, band, state)
+    band, cpu = loop.find_band(setting, SHUNT)
+    state, used = loop.core_start(setting, band, SHUNT)
+    fit, more = loop.find_code(setting, band, state, options=SHUNT)
     fine, frac = loop.preset(fit["code"])
 
     stop = FIRST_EDGE + 1 / F_REF + AIM_AFTER
-    deck, _, _ = lor_deck(setting, band, fine, frac, state, 0.0, stop)
-    _, raw, aim = spice.run(setting["dir"] / "aim", "lor", deck)
+    folder = setting["dir"] / "aim"
+    text, _, _ = lor_deck(setting, folder, band, fine, frac, state, 0.0, stop)
+    _, raw, aim = spice.run(folder, "lor", text)
     loop.reached(raw, stop, "the aim probe")
     error = first_pulse_error(raw, 1 / F_OUT)
     return {"band": band, "fine": fine, "frac": frac, "state": state, "aim_error_ui": error,
@@ -216,8 +194,9 @@ def stop_run(setting):
     """The whole transistor deck started in lock, the reference stopped and returned, and its figures."""
     start = start_in_lock(setting)
     band, fine, frac = start["band"], start["fine"], start["frac"]
-    deck, edges, stop = lor_deck(setting, band, fine, frac, start["state"], start["delay"])
-    _, raw, cpu = spice.run(setting["dir"] / "stop", "lor", deck, minutes=120)
+    folder = setting["dir"] / "stop"
+    text, edges, stop = lor_deck(setting, folder, band, fine, frac, start["state"], start["delay"])
+    _, raw, cpu = spice.run(folder, "lor", text, minutes=120)
     loop.reached(raw, stop, "the loss-of-reference run")
 
     time, vdd = raw["time"], setting["vdd"]
@@ -262,9 +241,7 @@ def main():
         raise spice.RunError(f"{COSIM} is missing: run make cosim first")
 
     # Two simulations at a time before the stop run, which alone sets the bench's length.
-    loop.WORKERS = 2
-    for name in ("sweep_deck", "start_deck", "free_deck", "transistor_deck"):
-        setattr(loop, name, shunted(getattr(loop, name)))
+    os.environ.setdefault("LOOP_WORKERS", "2")
 
     sweep = enable_sweep()
     sweep["sweep_cpu_s"] = child_cpu()

@@ -6,8 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import loop
 import lor
-import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 VDD = 0.7
@@ -195,9 +195,25 @@ def test_second_edge_delay_moves_every_later_edge():
     assert stop - plain_stop == pytest.approx(100e-12)
 
 
-def test_deck_edit_fails_when_the_loop_deck_changes_shape():
-    with pytest.raises(spice.RunError, match="0 write lines"):
-        lor.replace_once("* deck\n.tran 1p 1n\n", r"^write transistor\.raw .*\n", "", "write lines")
+def corner(tmp_path):
+    (tmp_path / "header.sp").write_text("* header\n")
+    (tmp_path / "cells.sp").write_text("* cells\n")
+    return {"header": tmp_path / "header.sp", "netlist": tmp_path / "cells.sp", "dir": tmp_path, "vdd": VDD}
+
+
+def test_deck_builds_from_the_loop_files_with_its_own_reference(tmp_path):
+    state = {"vdd": VDD, "xcore.vring": 0.45, "xcore.ph0": 0.1}
+    text, edges, stop = lor.lor_deck(corner(tmp_path), tmp_path / "stop", 7, 55, 12, state)
+    assert "${" not in text and "PULSE(" not in text
+    assert f'.include "{loop.DECKS}/core.sp"' in text and lor.SHUNT in text
+    assert text.count(f"{edges[-1]:.6e} 0") == 1 and f".tran {loop.STEP} {stop}" in text
+    control = (tmp_path / "stop" / "logic.sp").read_text()
+    assert str(lor.COSIM) in control and "dtrim0 dlock dlor] ctrl" in control and "${" not in control
+
+
+def test_loop_builders_take_the_shunt(tmp_path):
+    assert lor.SHUNT in loop.sweep_deck(corner(tmp_path), 8, 64, lor.SHUNT).splitlines()
+    assert lor.SHUNT not in loop.sweep_deck(corner(tmp_path), 8, 64)
 
 
 # LOGIC
@@ -234,10 +250,3 @@ def test_logic_flags_blocks_and_holds_a_stopped_reference(tmp_path):
     # The flag is held past the return, and neither lock nor the gate comes back.
     assert moves("lor", 0)[0] > gap[1]
     assert len(moves("out_en", 1)) == 1 and len(moves("lock", 1)) == 1
-
-
-def test_shunted_passes_keyword_arguments_and_adds_the_shunt():
-    def deck(first, wake=True):
-        return f"* title {first} {wake}\nbody\n"
-    text = lor.shunted(deck)(1, wake=False)
-    assert text.splitlines() == ["* title 1 False", ".option rshunt=1e9", "body"]

@@ -1,0 +1,42 @@
+* loss of reference
+.include "${header}"
+.include "${cells}"
+${options}
+.include "${netlists}/ring_osc.sp"
+.include "${netlists}/beaclk_core.sp"
+.options klu
+Vdd vdd 0 {vdd}
+
+* REFERENCE
+* CMOS edges of 25 ps through 100 ohm, stopped for some edges and returned off phase
+Vref ref_src 0 ${reference}
+Rref ref_src ref_in {100*res_scale}
+Cref ref_in 0 {0.15f*cap_scale}
+
+.include "${decks}/core.sp"
+
+* LOGIC
+.include "${logic}"
+* A falling edge at the start applies the asynchronous reset in the co-simulated logic.
+Vrst rst_n 0 PWL(0 {vdd} 5p {vdd} 10p 0 1.5n 0 1.52n {vdd})
+Aadc [clk_ref clk_div rst_n d_main d_pol] [dclk_ref dclk_div drst_n dd_main dd_pol] adc
+
+* STATUS
+* The status outputs drive only their wire loads.
+Adac_lock [dlock] [lock_l] dac_low
+Cw_lock_l lock_l 0 {0.15f*cap_scale}
+Adac_lor [dlor] [lor_l] dac_low
+Cw_lor_l lor_l 0 {0.15f*cap_scale}
+
+* START
+${initial}
+.tran ${step} ${stop}
+.control
+set num_threads=1
+run
+rusage all
+write lor.raw v(ref_in) v(lor_l) v(lock_l) v(out_en_l) v(inj_en_l) v(xcore.ph0) v(xcore.ph5) v(xcore.inj) v(xcore.injb)
++ v(clk_div) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9)
+quit
+.endc
+.end
