@@ -45,22 +45,25 @@ tuning: deps all
 	signoff sim $(EXTRA_CONFIG) tuning --corner $(CORNER) --at temp=-40,125
 
 # FTL FAULTS
-# Each patch is applied to a copy of the tree, whose settling run at tt must miss lock_typical or
-# the settled code's distance from the fitted free-running target. The copies run side by side
-# with one fit worker each.
+# Each patch is applied to a copy of the tree, whose ten-cycle transistor runs at tt must miss
+# lock_transistor_typical. They start from the fit and the settled state of a finished loop run at tt
+# of the unpatched tree (LOOP_FROM, by default the one that make loop-tt leaves), so the copies skip
+# the fit and the settling run. The copies run side by side.
 FTL_FAULTS := ftl_frozen ftl_inverted
 FAULT_DIR := build/faults
+LOOP_FROM ?= $(abspath $(LOOP_TT))
 .PHONY: loop-faults $(addprefix loop-fault-,$(FTL_FAULTS))
 
 loop-faults: $(addprefix loop-fault-,$(FTL_FAULTS))
 
 $(addprefix loop-fault-,$(FTL_FAULTS)): loop-fault-%: deps
+	@test -f $(LOOP_FROM)/loop_start.json || { echo "no finished loop run at tt in $(LOOP_FROM): run make loop-tt first"; exit 1; }
 	rm -rf $(FAULT_DIR)/$*
 	mkdir -p $(FAULT_DIR)/$*
 	git ls-files -z | xargs -0 cp --parents -t $(FAULT_DIR)/$*
 	cd $(FAULT_DIR)/$* && patch -p1 < tests/faults/$*.patch && $(MAKE) all
-	cd $(FAULT_DIR)/$* && LOOP_SETTLING_ONLY=1 LOOP_WORKERS=1 signoff sim $(SIGNOFF_CONFIG) loop --corner tt \
-		2>&1 | tee ../$*.log
+	cd $(FAULT_DIR)/$* && LOOP_FROM=$(LOOP_FROM) signoff sim $(SIGNOFF_CONFIG) loop --corner tt 2>&1 | tee ../$*.log
+	@grep -Eq '^ *transistor_errors *= *[1-9]' $(FAULT_DIR)/$*.log || { echo "$*: lock_transistor_typical was not missed"; exit 1; }
 
 clean:
 	rm -rf build

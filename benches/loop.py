@@ -1,3 +1,4 @@
+import json
 import math
 import os
 import re
@@ -20,40 +21,72 @@ F_REF = 250e6
 F_OUT = N * F_REF
 START_ERROR_UI = 0.2  # a quarter period is the tie between the two crossings a shorting injection can take
 STEP = "1.25p"  # 200 points a ring period at 4 GHz, for edge timing
-TRANSISTOR_STEP = STEP
+TRANSISTOR_STEP = "2.5p"  # the ten-cycle runs judge counts and the code's direction, not picoseconds
 SETTLING_STEP = "2.5p"  # bound between the reference edges' windows, where the behavioural ring runs free
 RING_STEPS = 60  # least time points a ring period of the behavioural ring outside those windows
 WINDOW = (100e-12, 400e-12)  # fine steps from before to after each reference edge, pulse, strobe and decision inside
 # The logic's outputs also switch on the reference's falling edge, where a 2.5 ps bound stopped the ff
 # settling run with a time step too small, so the window comes every half reference period.
 WINDOW_PERIOD = 0.5 / F_REF
-SETTLE_CYCLES = 150  # the FTL leaves its first gear after about 125 cycles at tt and the trim has settled by 140
+
+# SETTLING LENGTH
+# The longest lock of the model bench from injection-on to the lock flag at each corner, over N = 14, 16
+# and 18 and four start phases (frequency plan, "Search residual and the late side"). The margin is
+# eight gap decisions at M = 4, two LSB of first-gear travel, which covers the 0.5 to 1.8 LSB by which the
+# settling run's start, 0.25 % slow, lies beyond the model's worst slow residual at each corner.
+MODEL_LOCK_CYCLES = {"tt": 356, "ss": 332, "ff": 303}
+LOCK_MARGIN = 32
 MEASURED_CYCLES = 64
+
+# TEN-CYCLE RUNS
 TRANSISTOR_CYCLES = 10
 LEAD_CYCLES = 1  # the first cycle of a transistor run holds the start from the saved state, and is not counted
+PRESET_CYCLES = (0, 4)  # counted cycles 1 to 4, before the first gap decision reaches the code
+# Counted cycles 9 and 10, after the second gap decision has reached the code: four clk_mod cycles, over
+# which the first-order modulator's mean lies within 1/4 LSB of its input. A correct first gear moves the
+# code 0.5 LSB by then and a frozen one 0, so the two fall either side of the quarter LSB.
+END_CYCLES = (8, 10)
+LEAST_MOVE_LSB = 0.25
+PRESET_TOLERANCE_LSB = 0.1
+GAP_CYCLES = (1, 5, 9)  # counted cycles 2, 6 and 10, from zero
+OFFSET_LSB = 1
+
+# RUN AT THE BALANCE
+# At ss the run stands in lock at M = 16 for the spur and the skip tones over its last two skip periods,
+# after four cycles for the start's kick to decay. At tt and ff a ten-cycle run gives the power.
+LONG_CORNERS = ("ss",)
+LONG_SKIP = 16
+LONG_CYCLES = 4 + 2 * LONG_SKIP
+LONG_STEP = STEP
+POWER_CYCLES = 8  # two skip periods at M = 4, at the end of a ten-cycle run
+
 RESIDUAL = -0.0025  # worst search residual, slow of target, on the weaker late side of the injection
 TRACK_GEAR = 0  # FTL at 1/4 LSB a gap decision and the strobe trim in its first gear, as after the searches
 LOCKED_GEAR = 3  # both loops in their tracking gears, for the runs that start in lock
 GAIN = 9
-OFFSET_LSB = 1
 SETTLED_EDGES = 12  # crossings of the ring since the pulse before, for its error at a pulse
-SPUR_CYCLES = 8  # two skip periods at the end of the run at the balance, for the spur and the skip tones
-GAP_CYCLES = (1, 5, 9)  # counted cycles 2, 6 and 10, from zero
-RUN_MINUTES = 150  # wall-clock guard on the long runs, on a shared machine
+
+# Wall-clock guards, in seconds of a simulated reference cycle, about three times the CPU measured in CI
+SETTLING_GUARD_S = 40
+WHOLE_GUARD_S = 240
 GATE_EDGE = 10e-12  # phase buffer's output edge, for the closed gate's load
 GATE_PERIODS = 6
 BUFFER_PROBE = "1e9"  # Hz, where a static buffer output's impedance is read
 BIAS_NODES = ("vpg", "vdeg", "kick", "mid")
 STATE_TIME = 1e-9  # long enough for the output gate and the prescaler to take their running states
 PROBE_EDGE = 1.2e-9
-SKIP = 4  # one reference edge in four skipped, until lock and in these runs
+SKIP = 4  # one reference edge in four skipped, until lock and in the ten-cycle runs
 SHOT_AFTER = 1.3e-9  # the pulse and four ring periods after it, past the detectors' decision
 FREE_START = 0.1e-9
 FREE_STOP = 1.5e-9
 FREE_SETTLED = 0.3e-9
 NEUTRAL_GUESS_UI = -0.07  # the neutral point sat about 17 ps after the pulse's rising crossing
 SHOT_OFFSETS = (-0.17, -0.12, -0.07, -0.02, 0.03, 0.08, 0.13, 0.18, 0.23, 0.28)  # UI of the pulse after the ring's crossing
+MATCH_PHASES = (0, 5, 7, 2)
+MATCH_STROBE = 1.5e-9  # the detectors fire inside the compared window
+MATCH_WINDOW = (1.0e-9, 3.75e-9)  # after the start-up from uic, past the strobe's falling edge
 TRIM_BITS = 6
+RECORD = "loop_start.json"
 OSDI = spice.ROOT / "build" / "model" / "ring_behav.osdi"
 COSIM = spice.ROOT / "build" / "cosim" / "beaclk_cosim.so"
 DECKS = Path(__file__).resolve().parent / "loop"
@@ -112,11 +145,11 @@ def bits(value, width):
     return [(value >> bit) & 1 for bit in reversed(range(width))]
 
 
-def straps(band, fine, frac, gear, out_en, trim):
+def straps(band, fine, frac, gear, out_en, trim, lock=0, long=0):
     """The logic's static inputs after d_pol, MSB first: test preset, output enable, gear, gain, presets,
-    pulse width, strobe trim."""
+    pulse width, strobe trim, then the test start in lock and the long skip period from the start."""
     levels = [1, out_en] + bits(gear, 2) + bits(GAIN, 4) + bits(band, 5) + bits(fine, 7) + bits(frac, 5) + [0, 0]
-    levels += bits(trim, TRIM_BITS)
+    levels += bits(trim, TRIM_BITS) + [lock, long]
     return " ".join("d_one" if level else "d_zero" for level in levels)
 
 
@@ -565,6 +598,13 @@ def ring_values(fit, shot, theta0):
             "tperiod": WINDOW_PERIOD, "before": WINDOW[0], "after": WINDOW[1]}
 
 
+def settle_cycles(corner):
+    """Reference cycles of the settling run before its measured ones."""
+    if corner not in MODEL_LOCK_CYCLES:
+        raise spice.RunError(f"no model lock time for corner {corner!r}")
+    return MODEL_LOCK_CYCLES[corner] + LOCK_MARGIN
+
+
 def settling_deck(setting, folder, fit, shot, bias, theta0, stop=None):
     """The settling run's deck, its preset code and its stop time.
 
@@ -572,7 +612,7 @@ def settling_deck(setting, folder, fit, shot, bias, theta0, stop=None):
     first gear, the strobe trim at its reset code in its first gear and one edge in four skipped."""
     code = code_for(fit, F_OUT * (1 + RESIDUAL))
     fine, frac = preset(code)
-    stop = stop or 1e-9 + (SETTLE_CYCLES + MEASURED_CYCLES + 1) / F_REF
+    stop = stop or 1e-9 + (settle_cycles(setting["corner"]) + MEASURED_CYCLES + 1) / F_REF
     trim_levels = {f"{name}{end}": setting["vdd"] * ((trim_reset() >> k) & 1)
                    for k, name in enumerate(TRIMS) for end in ("", "_l", "_d")}
     model = include(folder, "ring_model.sp", **ring_values(fit, shot, theta0))
@@ -625,40 +665,15 @@ def time_mean(time, value, start, stop):
     return float(np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
 
 
-# TRANSISTOR RUNS
-# Every analog block as transistors and the logic through d_cosim, from the core's running state
-# at codes one LSB either side of the detectors' balance, the first reference edge placed so that
-# its pulse meets the ring at the neutral point.
-
-def transistor_deck(setting, folder, band, fine, frac, trim, state, t_ref, stop):
-    levels = code_levels(setting, band, fine, trim) | {"inj_en": setting["vdd"], "out_en": 0, "pw0": 0, "pw1": 0}
-    control = logic(folder, COSIM, straps(band, fine, frac, LOCKED_GEAR, 1, trim), start_levels(band, fine, trim))
-    return deck(setting, "transistor.sp", t_ref=t_ref, logic=control, step=TRANSISTOR_STEP, stop=stop,
-                initial=initial(state | trim_state(trim, setting["vdd"], "xcore."), levels), vring=vring_node(state))
-
-
-def decisions(raw, refs):
-    """early (1) or late (0) as the logic reads it at mid-cycle, one a reference cycle."""
-    vdd = max(raw["v(ref_in)"])
-    middle = refs[:-1] + 0.5 / F_REF
-    main = np.interp(middle, raw["time"], raw["v(d_main)"]) > vdd / 2
-    polarity = np.interp(middle, raw["time"], raw["v(d_pol)"]) > vdd / 2
-    return (main == polarity).astype(int)
-
-
-def edges_per_cycle(edges, refs):
-    return np.histogram(edges, bins=refs)[0]
-
-
 def settle(setting, fit, shot):
     """The settling run and its figures. Also writes the lock transient for the plot."""
     folder = setting["dir"]
     bias, cpu = bias_point(setting)
     theta0, aim, used = aim_start(setting, fit, shot, bias)
     text, start_code, stop = settling_deck(setting, folder / "settling", fit, shot, bias, theta0)
-    _, raw, more = spice.run(folder / "settling", "settling", text, minutes=RUN_MINUTES)
+    _, raw, more = spice.run(folder / "settling", "settling", text, minutes=guard(stop, SETTLING_GUARD_S))
     reached(raw, stop, "the settling run")
-    return settling_figures(raw, folder, fit, shot, start_code, cpu + used + more) | aim
+    return settling_figures(setting, raw, fit, shot, start_code, cpu + used + more) | aim
 
 
 def aim_start(setting, fit, shot, bias):
@@ -701,10 +716,10 @@ def gap_cycles(injected):
     return np.flatnonzero(injected[1:] & ~injected[:-1]) + 1
 
 
-def settling_figures(raw, folder, fit, shot, start_code, cpu):
+def settling_figures(setting, raw, fit, shot, start_code, cpu):
     """Figures of a finished settling run, and the lock transient for the plot."""
     edges, refs, phase = settled(raw)
-    if len(phase) < SETTLE_CYCLES + MEASURED_CYCLES:
+    if len(phase) < settle_cycles(setting["corner"]) + MEASURED_CYCLES:
         raise spice.RunError(f"the settling run covered {len(phase)} reference cycles")
     window = refs[-MEASURED_CYCLES - 1:]
     counts = edges_per_cycle(edges, window)
@@ -732,7 +747,7 @@ def settling_figures(raw, folder, fit, shot, start_code, cpu):
     point = injections - refs[cycle] + detector
     inside = injections > window[0]
     start_error = (detector[inside].mean() - detector[0]) * F_OUT
-    np.savetxt(folder / "lock_transient.csv", np.column_stack([refs[cycle], point - point[inside].mean(),
+    np.savetxt(setting["dir"] / "lock_transient.csv", np.column_stack([refs[cycle], point - point[inside].mean(),
                np.interp(refs[cycle], time, code), np.interp(refs[cycle], time, trim)]), delimiter=",",
                header="time_s,phase_error_s,fine_code,trim_code", comments="")
 
@@ -769,82 +784,253 @@ def settling_figures(raw, folder, fit, shot, start_code, cpu):
             "settling_cpu_s": cpu} | tones
 
 
-def wrong_sign(name, early_share):
-    """1 when the decisions' majority disagrees with a run's start offset, a tie included.
+# BUFFER MATCH
+# One free-running behavioural ring drives the settling deck's taps and the core's own at the same
+# nodes, so the two decks' buffered crossings differ only by their loads.
 
-    A fast ring runs early, so its decisions must be mostly early, and a slow one mostly late.
-    The fine code is not read here: the tracking gear moves it by about 0.02 LSB in ten cycles,
-    far less than the modulator's pattern moves a few cycles' mean."""
-    if name not in ("fast", "slow") or not 0 <= early_share <= 1:
-        raise ValueError(f"run {name!r} with an early share of {early_share}")
-    return int(early_share <= 0.5 if name == "fast" else early_share >= 0.5)
+def match_deck(setting, folder, fit, shot):
+    fine, _ = preset(fit["code"])
+    codes = "\n".join(f"Vfine{k} fine{k} 0 {'{vdd}' if (fine >> k) & 1 else '0'}" for k in range(7))
+    model = include(folder, "ring_model.sp", **ring_values(fit, shot, 0.0))
+    return deck(setting, "match.sp", ring_model=model, codes=codes, t_strobe=MATCH_STROBE, step=STEP,
+                stop=MATCH_WINDOW[1], osdi=OSDI)
 
 
-def transistor_runs(setting, fit, shot, state, settling):
-    """The ten-cycle transistor runs one LSB fast and one slow of the settling run's code, and one at
-    it for the spur, whose first pulse meets the ring where the settling run's pulses met it in lock."""
-    intercept, period = shot["grid"]
+def buffer_match(raw, vdd):
+    """Largest difference in ps between the settling deck's and the core's buffered crossings of each
+    compared phase at half the supply, rising and falling, over the compared window."""
+    time, worst = raw["time"], 0.0
+    for k in MATCH_PHASES:
+        for edge in ("rise", "fall"):
+            settling, core = (measure.crossings(time, raw[f"v({taps}.bph{k})"], vdd / 2, edge, hysteresis=0.1 * vdd)
+                              for taps in ("xsettling", "xtaps"))
+            worst = max(worst, measure.edge_mismatch(settling, core, *MATCH_WINDOW))
+    return worst * 1e12
+
+
+def match_run(setting, fit, shot):
+    folder = setting["dir"] / "match"
+    _, raw, cpu = spice.run(folder, "match", match_deck(setting, folder, fit, shot))
+    reached(raw, MATCH_WINDOW[1], "the buffer match run")
+    return {"buffer_match_ps": buffer_match(raw, setting["vdd"]), "match_cpu_s": cpu}
+
+
+# TRANSISTOR RUNS
+# Every analog block as transistors and the logic through d_cosim, from the core's running state. The
+# logic's test start stands in lock: the presets hold for the lead cycle, and from the first counted
+# cycle the modulator carries the preset code and the FTL steps on each gap decision. The first
+# reference edge is placed so that its pulse meets the ring where the settling run's pulses met it.
+
+def plan(corner):
+    """(name, offset in LSB, gear, long skip, counted cycles, step) of the runs at a corner."""
+    runs = [("fast", -OFFSET_LSB, TRACK_GEAR, 0, TRANSISTOR_CYCLES, TRANSISTOR_STEP),
+            ("slow", OFFSET_LSB, TRACK_GEAR, 0, TRANSISTOR_CYCLES, TRANSISTOR_STEP)]
+    if corner in LONG_CORNERS:
+        return runs + [("balanced", 0, LOCKED_GEAR, 1, LONG_CYCLES, LONG_STEP)]
+    return runs + [("balanced", 0, LOCKED_GEAR, 0, TRANSISTOR_CYCLES, TRANSISTOR_STEP)]
+
+
+def transistor_deck(setting, folder, band, code, trim, state, t_ref, stop, gear=LOCKED_GEAR, long=0, step=TRANSISTOR_STEP):
+    fine, frac = preset(code)
+    levels = code_levels(setting, band, fine, trim) | {"inj_en": setting["vdd"], "out_en": 0, "pw0": 0, "pw1": 0}
+    control = logic(folder, COSIM, straps(band, fine, frac, gear, 1, trim, lock=1, long=long),
+                    start_levels(band, fine, trim))
+    return deck(setting, "transistor.sp", t_ref=t_ref, logic=control, step=step, stop=stop,
+                initial=initial(state | trim_state(trim, setting["vdd"], "xcore."), levels), vring=vring_node(state))
+
+
+def decisions(raw, refs):
+    """early (1) or late (0) as the logic reads it at mid-cycle, one a reference cycle."""
+    vdd = max(raw["v(ref_in)"])
+    middle = refs[:-1] + 0.5 / F_REF
+    main = np.interp(middle, raw["time"], raw["v(d_main)"]) > vdd / 2
+    polarity = np.interp(middle, raw["time"], raw["v(d_pol)"]) > vdd / 2
+    return (main == polarity).astype(int)
+
+
+def edges_per_cycle(edges, refs):
+    return np.histogram(edges, bins=refs)[0]
+
+
+def code_means(time, code, window):
+    """Time mean of a code over each counted cycle between the window's reference edges."""
+    return np.array([time_mean(time, code, start, stop) for start, stop in zip(window[:-1], window[1:])])
+
+
+def preset_value(code):
+    fine, frac = preset(code)
+    return fine + frac / 32
+
+
+def move_toward_balance(name, preset_code, end_mean):
+    """LSB by which a run's fine code has moved toward the balance, from its preset to its end.
+
+    The fast run starts below the balanced code, where the ring has less capacitance, so the FTL must
+    raise its code, and the slow run must lower it."""
+    if name not in ("fast", "slow"):
+        raise ValueError(f"run {name!r} has no side of the balance")
+    return end_mean - preset_code if name == "fast" else preset_code - end_mean
+
+
+def run_errors(counts, divider, move):
+    """transistor_errors of one ten-cycle run: counted cycles with a ring count other than N, cycles
+    whose accumulated prescaler count is off, and one more for a fine code that has moved toward the
+    balance by less than LEAST_MOVE_LSB."""
+    counts = np.asarray(counts)
+    if counts.size != TRANSISTOR_CYCLES or divider < 0 or not np.isfinite(move):
+        raise ValueError(f"{counts.size} counted cycles, {divider} divider errors and a move of {move} LSB")
+    return int(np.sum(counts != N)) + int(divider) + int(move < LEAST_MOVE_LSB)
+
+
+def transistor_start(start):
+    """Time of the first reference edge, which puts its pulse where the settling run's pulses met the
+    ring in lock."""
+    intercept, period = start["grid"]
     crossing = intercept + period * math.ceil((1e-9 - intercept) / period)
-    t_ref = crossing + settling["settling_lock_error_ui"] * period - shot["delay"]
-    stop = t_ref + (LEAD_CYCLES + TRANSISTOR_CYCLES + 0.25) / F_REF
-    balanced = settling["settling_fine_mean"]
-    trim = int(round(settling["settling_trim_mean"]))
-    runs = {"fast": balanced - OFFSET_LSB, "slow": balanced + OFFSET_LSB, "balanced": balanced}
-    jobs = []
-    for name, code in runs.items():
-        fine, frac = preset(code)
-        folder = setting["dir"] / f"transistor_{name}"
-        jobs.append((folder, "transistor", transistor_deck(setting, folder, fit["band"], fine, frac, trim, state, t_ref, stop),
-                     RUN_MINUTES))
-    figures, errors, cpu = {"transistor_trim": trim}, 0, 0.0
-    for (name, code), (_, raw, used) in zip(runs.items(), spice.run_all(jobs, workers(len(jobs)))):
-        reached(raw, stop, f"the {name} transistor run")
-        time = raw["time"]
-        edges, refs, _ = settled(raw, "xcore.")
-        window = refs[-TRANSISTOR_CYCLES - 1:]
-        if len(window) != TRANSISTOR_CYCLES + 1:
-            raise spice.RunError(f"the {name} transistor run covered {len(refs) - 1} reference cycles")
-        counts = edges_per_cycle(edges, window)
-        divided = measure.crossings(time, raw["v(clk_div)"], 0.5 * setting["vdd"], "rise")
-        divided_counts = edges_per_cycle(divided, window)
-        slips = int(np.sum(counts != N) + np.sum(divided_counts != N // 8))
-        gaps = gap_cycles(injected_cycles(pulses(raw, "xcore."), window))
-        if gaps.tolist() != list(GAP_CYCLES):
-            raise spice.RunError(f"the {name} transistor run has gap decisions in counted cycles {(gaps + 1).tolist()}, "
-                                 f"not {[cycle + 1 for cycle in GAP_CYCLES]}")
-        early = decisions(raw, window)
-        figures |= {f"transistor_{name}_offset_lsb": code - balanced,
-                    f"transistor_{name}_count_errors": slips,
-                    f"transistor_{name}_gap_early": int(early[gaps].sum()),
-                    f"transistor_{name}_early_share": early.mean(),
-                    f"transistor_{name}_cpu_s": used}
-        cpu += used
-        if name != "balanced":
-            errors += slips + wrong_sign(name, early[gaps].mean())
-            continue
+    return crossing + start["lock_error_ui"] * period - start["delay"]
 
-        # Spur, skip tones and power of the run at the balance, over its last whole skip periods
-        last = window[-SPUR_CYCLES - 1:]
-        figures["power_mw"] = -time_mean(time, raw["i(vdd)"], last[0], last[-1]) * setting["vdd"] * 1e3
-        if slips:
-            print("loop bench: the transistor run at the balance slipped a ring cycle, so it gives no spur",
-                  file=sys.stderr)
-            continue
-        spurred = edges[(edges >= last[0]) & (edges < last[-1])]
-        figures["spur_dbc"] = measure.spur_dbc(spurred, F_REF, F_OUT)
-        figures["skip_tone_dbc"] = float(np.max(measure.skip_tones_dbc(spurred, F_REF, F_OUT, SKIP)))
-    figures["transistor_errors"] = errors
-    figures["transistor_cpu_s"] = cpu
-    figures["cpu_per_cycle_s"] = cpu / (len(runs) * stop * F_REF)
-    return figures
+
+def transistor_runs(setting, start, names=None):
+    """The ten-cycle runs one LSB fast and one slow of the settling run's code, and the run at it."""
+    t_ref = transistor_start(start)
+    runs = [run for run in plan(setting["corner"]) if names is None or run[0] in names]
+    jobs = []
+    for name, offset, gear, long, cycles, step in runs:
+        stop = t_ref + (LEAD_CYCLES + cycles + 0.25) / F_REF
+        folder = setting["dir"] / f"transistor_{name}"
+        text = transistor_deck(setting, folder, start["band"], start["balanced"] + offset, start["trim"], start["state"],
+                               t_ref, stop, gear, long, step)
+        jobs.append((folder, "transistor", text, guard(stop, WHOLE_GUARD_S)))
+
+    figures, errors, cpu, simulated = {"transistor_trim": start["trim"]}, 0, 0.0, 0.0
+    for (name, offset, gear, long, cycles, step), (_, raw, used) in zip(runs, spice.run_all(jobs, workers(len(jobs)))):
+        stop = t_ref + (LEAD_CYCLES + cycles + 0.25) / F_REF
+        reached(raw, stop, f"the {name} transistor run")
+        figures |= {f"transistor_{name}_cpu_s": used, f"transistor_{name}_cpu_per_cycle_s": used / (stop * F_REF)}
+        cpu, simulated = cpu + used, simulated + stop * F_REF
+        if name == "balanced":
+            figures |= balanced_figures(setting, raw, long)
+        else:
+            found = ten_cycle_figures(setting, raw, name, start["balanced"] + offset, offset)
+            errors += found.pop("errors")
+            figures |= found
+    if names is None or {"fast", "slow"} <= set(names):
+        figures["transistor_errors"] = errors
+    return figures | {"transistor_cpu_s": cpu, "cpu_per_cycle_s": cpu / simulated}
+
+
+def counted(raw, cycles, name):
+    """Ring edges, and the reference edges of the counted cycles, of a transistor run."""
+    edges, refs, _ = settled(raw, "xcore.")
+    window = refs[-cycles - 1:]
+    if len(refs) != LEAD_CYCLES + cycles + 1:
+        raise spice.RunError(f"the {name} transistor run covered {len(refs) - 1} reference cycles, "
+                             f"not {LEAD_CYCLES + cycles}")
+    return edges, window
+
+
+def ten_cycle_figures(setting, raw, name, intended, offset):
+    """Counts, code means and the code's move of a run one LSB off the balance, and its errors."""
+    time = raw["time"]
+    edges, window = counted(raw, TRANSISTOR_CYCLES, name)
+    gaps = gap_cycles(injected_cycles(pulses(raw, "xcore."), window))
+    if gaps.tolist() != list(GAP_CYCLES):
+        raise spice.RunError(f"the {name} transistor run has gap decisions in counted cycles {(gaps + 1).tolist()}, "
+                             f"not {[cycle + 1 for cycle in GAP_CYCLES]}")
+
+    # The code must stand exactly one LSB off the balance until the first gap decision reaches it.
+    code = fine_code(raw)
+    means = code_means(time, code, window)
+    held = time_mean(time, code, window[PRESET_CYCLES[0]], window[PRESET_CYCLES[1]])
+    if abs(held - intended) > PRESET_TOLERANCE_LSB:
+        raise spice.RunError(f"the {name} run's fine code averaged {held:.4f} over counted cycles 1 to 4, "
+                             f"not {intended:.4f} within {PRESET_TOLERANCE_LSB} LSB")
+    end = time_mean(time, code, window[END_CYCLES[0]], window[END_CYCLES[1]])
+    move = move_toward_balance(name, preset_value(intended), end)
+    print(f"loop bench: the {name} run's fine code by counted cycle: {' '.join(f'{mean:.3f}' for mean in means)}",
+          file=sys.stderr)
+
+    counts = edges_per_cycle(edges, window)
+    divided = measure.crossings(time, raw["v(clk_div)"], 0.5 * setting["vdd"], "rise")
+    divider = measure.divider_errors(divided, window, N / 8)
+    early = decisions(raw, window)
+    return {f"transistor_{name}_offset_lsb": offset,
+            f"transistor_{name}_count_errors": int(np.sum(counts != N)),
+            f"transistor_{name}_divider_errors": divider,
+            f"transistor_{name}_code_start": held,
+            f"transistor_{name}_code_end": end,
+            f"transistor_{name}_move_lsb": move,
+            f"transistor_{name}_gap_early": int(early[gaps].sum()),
+            f"transistor_{name}_early_share": early.mean(),
+            "errors": run_errors(counts, divider, move)}
+
+
+def balanced_figures(setting, raw, long):
+    """Power of the run at the balance, and at M = 16 the spur and the skip tones over its last two skip periods."""
+    time = raw["time"]
+    edges, window = counted(raw, LONG_CYCLES if long else TRANSISTOR_CYCLES, "balanced")
+    last = window[-(2 * LONG_SKIP if long else POWER_CYCLES) - 1:]
+    counts = edges_per_cycle(edges, window)
+    figures = {"power_mw": -time_mean(time, raw["i(vdd)"], last[0], last[-1]) * setting["vdd"] * 1e3,
+               "transistor_balanced_count_errors": int(np.sum(counts != N))}
+    if not long:
+        return figures
+    if np.any(counts != N):
+        print("loop bench: the run at the balance slipped a ring cycle, so it gives no spur", file=sys.stderr)
+        return figures
+    spurred = edges[(edges >= last[0]) & (edges < last[-1])]
+    return figures | {"spur_dbc": measure.spur_dbc(spurred, F_REF, F_OUT),
+                      "skip_tone_dbc": float(np.max(measure.skip_tones_dbc(spurred, F_REF, F_OUT, LONG_SKIP)))}
+
+
+# START RECORD
+# A finished run at a corner leaves what its transistor runs start from, so that a patched copy of the
+# logic can run them alone with LOOP_FROM set to that run's folder.
+
+def write_record(setting, fit, shot, state, settling):
+    record = {"corner": setting["corner"], "band": fit["band"], "grid": list(shot["grid"]), "delay": shot["delay"],
+              "balanced": settling["settling_fine_mean"], "trim": int(round(settling["settling_trim_mean"])),
+              "lock_error_ui": settling["settling_lock_error_ui"], "state": state}
+    (setting["dir"] / RECORD).write_text(json.dumps(record))
+    return record
+
+
+def read_record(folder, corner):
+    path = Path(folder) / RECORD
+    if not path.is_file():
+        raise spice.RunError(f"LOOP_FROM={folder}: no {RECORD} there")
+    try:
+        record = json.loads(path.read_text())
+        keys = ("corner", "band", "grid", "delay", "balanced", "trim", "lock_error_ui", "state")
+        missing = [key for key in keys if key not in record]
+    except (json.JSONDecodeError, TypeError) as error:
+        raise spice.RunError(f"{path} is garbled: {error}") from error
+    if missing:
+        raise spice.RunError(f"{path} lacks {', '.join(missing)}")
+    if record["corner"] != corner:
+        raise spice.RunError(f"{path} was written at {record['corner']}, not {corner}")
+    return record
+
+
+def guard(stop, seconds):
+    """Wall-clock guard in minutes of a run that stops at stop, at seconds a reference cycle."""
+    return max(10, math.ceil(stop * F_REF * seconds / 60))
 
 
 def main():
     start = monotonic()
+    os.environ["BEACLK_PRIORITY"] = "1"
     setting = spice.corner()
     for path in (OSDI, COSIM):
         if not path.is_file():
             raise spice.RunError(f"{path} is missing: run make first")
+
+    source = os.environ.get("LOOP_FROM")
+    if source:
+        print(f"loop bench: LOOP_FROM is set, so only the ten-cycle runs are made, from {source}", file=sys.stderr)
+        transistors = transistor_runs(setting, read_record(source, setting["corner"]), ("fast", "slow"))
+        print_figures(transistors | {"loop_wall_s": monotonic() - start})
+        return
 
     band, cpu = find_band(setting)
     loads, measured = measured_loads(setting)
@@ -868,15 +1054,22 @@ def main():
                 "buffer_output_ff": loads["buffer"]["low"][1] * 1e15,
                 "fit_cpu_s": cpu + used + shot["cpu"]}
     print_figures(figures)
-    settling = settle(setting, fit, shot)
-    print_figures(settling)
+
+    # The buffer match runs beside the settling run's chain.
+    with ThreadPoolExecutor(2) as pool:
+        match = pool.submit(match_run, setting, fit, shot)
+        settling = settle(setting, fit, shot)
+        matched = match.result()
+    print_figures(matched | settling)
+    record = write_record(setting, fit, shot, state, settling)
+    cpu = figures["fit_cpu_s"] + matched["match_cpu_s"] + settling["settling_cpu_s"]
     if os.environ.get("LOOP_SETTLING_ONLY"):
         print("loop bench: LOOP_SETTLING_ONLY is set, so the transistor runs are not made", file=sys.stderr)
+        print_figures({"loop_cpu_s": cpu, "loop_wall_s": monotonic() - start})
         return
-    transistors = transistor_runs(setting, fit, shot, state, settling)
+    transistors = transistor_runs(setting, record)
     print_figures(transistors)
-    print_figures({"loop_cpu_s": figures["fit_cpu_s"] + settling["settling_cpu_s"] + transistors["transistor_cpu_s"],
-                   "loop_wall_s": monotonic() - start})
+    print_figures({"loop_cpu_s": cpu + transistors["transistor_cpu_s"], "loop_wall_s": monotonic() - start})
 
 
 def print_figures(figures):

@@ -231,6 +231,41 @@ def phase_drift_ps(per_cycle_phase, cycles=64):
     return abs(second.mean() - first.mean()) * 1e12
 
 
+def edge_mismatch(first, second, start, stop):
+    """Largest time between an edge of either list inside [start, stop] and its partner in the other
+    list, the nearest edge there. An edge without a partner within a quarter of the edge spacing fails,
+    so a missing or extra edge cannot pass as a small difference."""
+    lists = [_edges(first, 4), _edges(second, 4)]
+    if not stop > start:
+        raise ValueError(f"the window [{start:.4g}, {stop:.4g}] s is empty")
+    worst = 0.0
+    for edges, others in (lists, lists[::-1]):
+        inside = edges[(edges >= start) & (edges <= stop)]
+        if inside.size < 2:
+            raise ValueError(f"{inside.size} edges in the window, at least 2 needed")
+        after = np.clip(np.searchsorted(others, inside), 1, others.size - 1)
+        offsets = np.minimum(np.abs(inside - others[after - 1]), np.abs(others[after] - inside))
+        if np.any(offsets > 0.25 * np.median(np.diff(others))):
+            raise ValueError(f"an edge at {inside[np.argmax(offsets)]:.6g} s has no partner in the other list")
+        worst = max(worst, float(offsets.max()))
+    return worst
+
+
+def divider_errors(divided, refs, ratio):
+    """Reference cycles at whose end the divided clock's edges, counted from the first reference edge,
+    differ from ratio edges a cycle accumulated by one or more. Over k cycles an unbroken divided
+    clock gives floor or ceil of k times ratio, whatever its phase."""
+    refs = _edges(refs)
+    divided = np.asarray(divided, dtype=float)
+    if divided.ndim != 1 or not np.all(np.isfinite(divided)) or np.any(np.diff(divided) <= 0):
+        raise ValueError("divided edges must be increasing finite times")
+    if not ratio > 0:
+        raise ValueError(f"the ratio must be positive, not {ratio}")
+    counts = np.searchsorted(divided, refs[1:]) - np.searchsorted(divided, refs[0])
+    expected = ratio * np.arange(1, refs.size)
+    return int(np.sum(np.abs(counts - expected) >= 1 - 1e-9))
+
+
 # REFERENCE SPUR
 
 def sidebands_dbc(edge_times, f_ref, f_out):

@@ -40,20 +40,159 @@ def test_error_at_pulse_needs_crossings_before_the_pulse():
         loop.error_at_pulse(edges, edges[-1] + 0.2 * PERIOD, PERIOD)
 
 
-def test_wrong_sign_follows_the_start_offset():
-    assert loop.wrong_sign("fast", 0.9) == 0
-    assert loop.wrong_sign("slow", 0.9) == 1
-    assert loop.wrong_sign("fast", 0.1) == 1
-    assert loop.wrong_sign("slow", 0.1) == 0
-    assert loop.wrong_sign("fast", 0.5) == 1
-    assert loop.wrong_sign("slow", 0.5) == 1
+# TEN-CYCLE RUNS
+
+VDD = 0.7
+REF = 1 / loop.F_REF
+T_REF = 1.1e-9
 
 
-def test_wrong_sign_refuses_a_garbled_run():
+def dsm(level, clocks):
+    """A first-order modulator's integer codes at each clock for a level that may change between clocks."""
+    residue, codes = 0.0, []
+    for moment in clocks:
+        value = level(moment)
+        whole, residue = divmod(residue + value, 1.0)
+        codes.append(int(whole))
+    return np.array(codes)
+
+
+def ten_cycle_raw(level, dropped=None, skipped=(1, 5, 9)):
+    """A whole-deck run of ten counted cycles after one lead cycle: ring, reference, pulses on every edge but
+    the skipped ones (counted from the first edge), clk_div, decisions and the fine pins of a modulated level."""
+    stop = T_REF + (loop.LEAD_CYCLES + loop.TRANSISTOR_CYCLES + 0.25) * REF
+    time = np.arange(0, stop, 1e-12)
+    ring = np.sin(2 * np.pi * loop.F_OUT * (time - T_REF - 30e-12))
+    if dropped is not None:
+        inside = (time > T_REF + dropped * REF + 1e-9) & (time < T_REF + dropped * REF + 1e-9 + 1 / loop.F_OUT)
+        ring[inside] = -1.0
+    raw = {"time": time, "v(xcore.ph0)": 0.2 + 0.2 * ring, "v(xcore.ph5)": 0.2 - 0.2 * ring}
+    raw["v(ref_in)"] = VDD * (((time - T_REF) % REF < REF / 2) & (time >= T_REF))
+    pulse = np.zeros(time.size)
+    for k in range(loop.LEAD_CYCLES + loop.TRANSISTOR_CYCLES + 1):
+        if k not in skipped:
+            pulse[(time > T_REF + k * REF + 20e-12) & (time < T_REF + k * REF + 45e-12)] = 0.5
+    raw["v(xcore.inj)"], raw["v(xcore.injb)"] = pulse, 0.5 - pulse
+    raw["v(clk_div)"] = VDD * ((np.floor((time - 0.1e-9) * loop.F_OUT / 4) % 2) == 0)
+    raw["v(d_main)"] = np.full(time.size, VDD)
+    raw["v(d_pol)"] = np.full(time.size, VDD)
+    clocks = 0.1e-9 + np.arange(0, stop, 8 / loop.F_OUT)
+    codes = dsm(level, clocks)
+    code = codes[np.clip(np.searchsorted(clocks, time, side="right") - 1, 0, None)]
+    for k in range(7):
+        raw[f"v(fine{k}_l)"] = VDD * ((code >> k) & 1).astype(float)
+    return raw
+
+
+def stepped(preset, step):
+    """The preset to counted cycle 4, then one step at counted cycle 5 and another at counted cycle 9."""
+    start = T_REF + loop.LEAD_CYCLES * REF
+    return lambda moment: preset + step * (int(moment >= start + 4 * REF) + int(moment >= start + 8 * REF))
+
+
+SETTING = {"vdd": VDD}
+
+
+@pytest.mark.parametrize("name, intended, step, errors", [
+    ("fast", 54.5, 0.25, 0), ("slow", 56.5, -0.25, 0),
+    ("fast", 54.5, 0.0, 1), ("slow", 56.5, 0.0, 1),
+    ("fast", 54.5, -0.25, 1), ("slow", 56.5, 0.25, 1)])
+def test_ten_cycle_run_judges_the_code_move(name, intended, step, errors):
+    offset = -1 if name == "fast" else 1
+    found = loop.ten_cycle_figures(SETTING, ten_cycle_raw(stepped(intended, step)), name, intended, offset)
+    assert found["errors"] == errors
+    assert found[f"transistor_{name}_move_lsb"] == pytest.approx(2 * step * -offset, abs=0.13)
+    assert found[f"transistor_{name}_code_start"] == pytest.approx(intended, abs=0.1)
+    assert found[f"transistor_{name}_count_errors"] == 0 and found[f"transistor_{name}_divider_errors"] == 0
+
+
+def test_ten_cycle_run_with_a_fractional_preset_moves_half_an_lsb():
+    for intended in (54.23, 54.71):
+        found = loop.ten_cycle_figures(SETTING, ten_cycle_raw(stepped(loop.preset_value(intended), 0.25)), "fast",
+                                       intended, -1)
+        assert 0.25 < found["transistor_fast_move_lsb"] < 0.75 and found["errors"] == 0
+
+
+def test_ten_cycle_run_refuses_a_preset_off_the_intended_code():
+    with pytest.raises(spice.RunError, match="counted cycles 1 to 4"):
+        loop.ten_cycle_figures(SETTING, ten_cycle_raw(stepped(54.7, 0.25)), "fast", 54.5, -1)
+
+
+def test_ten_cycle_run_counts_a_missing_ring_cycle():
+    found = loop.ten_cycle_figures(SETTING, ten_cycle_raw(stepped(54.5, 0.25), dropped=6), "fast", 54.5, -1)
+    assert found["transistor_fast_count_errors"] == 1 and found["errors"] == 1
+
+
+def test_ten_cycle_run_refuses_gaps_in_other_cycles():
+    with pytest.raises(spice.RunError, match="gap decisions"):
+        loop.ten_cycle_figures(SETTING, ten_cycle_raw(stepped(54.5, 0.25), skipped=(2, 6, 10)), "fast", 54.5, -1)
+
+
+def test_move_toward_balance_follows_the_side():
+    assert loop.move_toward_balance("fast", 54.5, 55.0) == pytest.approx(0.5)
+    assert loop.move_toward_balance("slow", 56.5, 56.0) == pytest.approx(0.5)
+    assert loop.move_toward_balance("fast", 54.5, 54.0) == pytest.approx(-0.5)
+    assert loop.move_toward_balance("slow", 56.5, 57.0) == pytest.approx(-0.5)
     with pytest.raises(ValueError):
-        loop.wrong_sign("fats", 0.9)
+        loop.move_toward_balance("balanced", 55.0, 55.0)
+
+
+def test_run_errors_add_counts_divider_and_move():
+    counts = [loop.N] * loop.TRANSISTOR_CYCLES
+    assert loop.run_errors(counts, 0, 0.5) == 0
+    assert loop.run_errors(counts, 0, 0.2) == 1
+    assert loop.run_errors([loop.N + 1] + counts[1:], 3, 0.5) == 4
     with pytest.raises(ValueError):
-        loop.wrong_sign("fast", 1.5)
+        loop.run_errors(counts[:9], 0, 0.5)
+    with pytest.raises(ValueError):
+        loop.run_errors(counts, 0, float("nan"))
+
+
+def test_straps_end_with_the_test_start_and_long_skip():
+    levels = loop.straps(7, 55, 12, 0, 1, 16, lock=1, long=0).split()
+    assert len(levels) == 35 and levels[-2:] == ["d_one", "d_zero"]
+    assert loop.straps(7, 55, 12, 0, 1, 16, lock=0, long=1).split()[-2:] == ["d_zero", "d_one"]
+    assert loop.straps(7, 55, 12, 0, 1, 16).split()[-8:-2] == ["d_zero", "d_one", "d_zero", "d_zero", "d_zero", "d_zero"]
+
+
+def test_settle_cycles_follow_the_model_lock_at_each_corner():
+    assert loop.settle_cycles("tt") == 356 + loop.LOCK_MARGIN
+    assert loop.settle_cycles("ss") < loop.settle_cycles("tt") and loop.settle_cycles("ff") < loop.settle_cycles("ss")
+    with pytest.raises(spice.RunError):
+        loop.settle_cycles("nokit")
+
+
+# BUFFER MATCH
+
+def match_raw(shifts):
+    """Buffered phases of both decks as 0 to VDD trapezoids, the core's moved by shifts[(phase, edge)]."""
+    time = np.arange(0, 4e-9, 0.25e-12)
+    raw = {"time": time}
+    for k in loop.MATCH_PHASES:
+        for taps in ("xsettling", "xtaps"):
+            rise = shifts.get((k, "rise"), 0.0) if taps == "xtaps" else 0.0
+            fall = shifts.get((k, "fall"), 0.0) if taps == "xtaps" else 0.0
+            phase = (time - k * 25e-12) % 250e-12
+            wave = np.clip((phase - 20e-12 - rise) / 10e-12, 0, 1) - np.clip((phase - 145e-12 - fall) / 10e-12, 0, 1)
+            raw[f"v({taps}.bph{k})"] = VDD * wave
+    return raw
+
+
+def test_buffer_match_finds_the_worst_phase_and_edge():
+    assert loop.buffer_match(match_raw({}), VDD) == pytest.approx(0.0, abs=1e-6)
+    assert loop.buffer_match(match_raw({(7, "fall"): 0.3e-12, (0, "rise"): -0.1e-12}), VDD) == pytest.approx(0.3, abs=0.01)
+    assert loop.buffer_match(match_raw({(2, "rise"): -0.45e-12, (5, "fall"): 0.2e-12}), VDD) == pytest.approx(0.45, abs=0.01)
+
+
+def test_buffer_match_fails_on_a_missing_phase():
+    raw = match_raw({})
+    del raw["v(xtaps.bph5)"]
+    with pytest.raises(KeyError):
+        loop.buffer_match(raw, VDD)
+    raw = match_raw({})
+    raw["v(xtaps.bph7)"] = np.zeros(raw["time"].size)
+    with pytest.raises(ValueError):
+        loop.buffer_match(raw, VDD)
 
 
 # SKIP PATTERN

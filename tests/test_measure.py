@@ -417,3 +417,93 @@ def test_skip_tone_bad_input():
         measure.skip_tones_dbc(edges[:6 * N], F_REF, F_OUT, 4)
     with pytest.raises(ValueError, match="not f_out"):
         measure.skip_tones_dbc(edges * 1.05, F_REF, F_OUT, 4)
+
+
+# EDGE MATCH
+
+def test_edge_mismatch_of_known_offsets_both_orders():
+    base = 1e-9 + 250e-12 * np.arange(12)
+    shifted = base + np.where(np.arange(12) == 5, 0.3e-12, 0.1e-12)
+    for first, second in ((base, shifted), (shifted, base)):
+        assert measure.edge_mismatch(first, second, 1.2e-9, 3.5e-9) == pytest.approx(0.3e-12, abs=1e-18)
+
+
+def test_edge_mismatch_takes_the_worst_sign_and_place():
+    base = 1e-9 + 250e-12 * np.arange(12)
+    early = base - np.where(np.arange(12) == 3, 0.5e-12, 0.2e-12)
+    late = base + np.where(np.arange(12) == 8, 0.4e-12, 0.0)
+    assert measure.edge_mismatch(base, early, 1.2e-9, 3.5e-9) == pytest.approx(0.5e-12, abs=1e-18)
+    assert measure.edge_mismatch(late, base, 1.2e-9, 3.5e-9) == pytest.approx(0.4e-12, abs=1e-18)
+
+
+def test_edge_mismatch_pairs_across_the_window_ends():
+    base = 1e-9 + 250e-12 * np.arange(12)
+    # The partner of the first edge in the window lies just before the window start
+    assert measure.edge_mismatch(base + 0.2e-12, base, base[2] + 0.1e-12, 3.5e-9) == pytest.approx(0.2e-12, abs=1e-18)
+
+
+def test_edge_mismatch_fails_on_a_missing_or_extra_edge():
+    base = 1e-9 + 250e-12 * np.arange(12)
+    with pytest.raises(ValueError, match="no partner"):
+        measure.edge_mismatch(base, np.delete(base, 6), 1.2e-9, 3.5e-9)
+    with pytest.raises(ValueError, match="no partner"):
+        measure.edge_mismatch(np.delete(base, 6), base, 1.2e-9, 3.5e-9)
+    with pytest.raises(ValueError, match="no partner"):
+        measure.edge_mismatch(np.sort(np.append(base, base[6] + 125e-12)), base, 1.2e-9, 3.5e-9)
+
+
+def test_edge_mismatch_fails_on_garbled_input():
+    base = 1e-9 + 250e-12 * np.arange(12)
+    with pytest.raises(ValueError):
+        measure.edge_mismatch(base[::-1], base, 1.2e-9, 3.5e-9)
+    with pytest.raises(ValueError):
+        measure.edge_mismatch(base, base[:2], 1.2e-9, 3.5e-9)
+    with pytest.raises(ValueError, match="empty"):
+        measure.edge_mismatch(base, base, 3.5e-9, 1.2e-9)
+    with pytest.raises(ValueError, match="in the window"):
+        measure.edge_mismatch(base, base, 5e-9, 6e-9)
+
+
+# DIVIDER COUNT
+
+def divided_edges(n, cycles, phase=0.3):
+    """Rising edges of a ring of n cycles a reference period divided by 8, from a reference edge at 0."""
+    period = 1 / (n * F_REF) * 8
+    return (phase + np.arange(int(n * cycles / 8) + 2)) * period
+
+
+REFS = np.arange(11) / F_REF
+
+
+@pytest.mark.parametrize("n", [14, 16, 18])
+def test_divider_errors_of_an_unbroken_clock(n):
+    for phase in (0.01, 0.3, 0.99):
+        assert measure.divider_errors(divided_edges(n, 10, phase), REFS, n / 8) == 0
+
+
+def test_divider_errors_at_n18_count_two_and_three():
+    edges = divided_edges(18, 10)
+    counts = np.histogram(edges, bins=REFS)[0]
+    assert set(counts) == {2, 3}
+    assert measure.divider_errors(edges, REFS, 18 / 8) == 0
+    assert measure.divider_errors(edges, REFS, 2) > 0
+
+
+def test_divider_errors_count_a_missing_and_an_extra_edge():
+    edges = divided_edges(16, 10)
+    inside = np.flatnonzero(edges > REFS[6])[0]
+    assert measure.divider_errors(np.delete(edges, inside), REFS, 2) == 4
+    extra = np.sort(np.append(edges, edges[inside] + 0.5e-9))
+    assert measure.divider_errors(extra, REFS, 2) == 4
+
+
+def test_divider_errors_fail_on_garbled_input():
+    edges = divided_edges(16, 10)
+    with pytest.raises(ValueError):
+        measure.divider_errors(edges[::-1], REFS, 2)
+    with pytest.raises(ValueError):
+        measure.divider_errors(edges, REFS[::-1], 2)
+    with pytest.raises(ValueError, match="positive"):
+        measure.divider_errors(edges, REFS, 0)
+    with pytest.raises(ValueError):
+        measure.divider_errors(np.append(edges, np.nan), REFS, 2)

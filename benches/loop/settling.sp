@@ -1,6 +1,7 @@
 * settling run
 .include "${header}"
 .include "${cells}"
+.include "${decks}/settling_taps.sp"
 .param f_ref=${f_ref} t_ref=1n
 Vdd vdd 0 {vdd}
 .include "${decks}/reference.sp"
@@ -27,12 +28,7 @@ Xpulse ref_in inj injb strobe inj_en pw0 pw1 trim0 trim1 trim2 trim3 trim4 trim5
 Xinj_load 0 vdd held_p held_n inj injb vdd 0 ring_stage
 
 * DETECTORS
-Xbuf0 ph0 ph5 bph0 vdd 0 phase_buf
-Xbuf5 ph5 ph0 bph5 vdd 0 phase_buf
-Xbuf7 ph7 ph2 bph7 vdd 0 phase_buf
-Xbuf2 ph2 ph7 bph2 vdd 0 phase_buf
-Xpd_main bph0 bph5 strobe d_main vdd 0 bbpd
-Xpd_pol bph7 bph2 strobe d_pol vdd 0 bbpd
+Xtaps ph0 ph5 ph7 ph2 strobe d_main d_pol vdd 0 settling_taps
 
 * LOGIC
 * The logic's clocks come straight from the reference and the ring's divider, without buffers.
