@@ -1,5 +1,6 @@
 import math
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -359,3 +360,88 @@ def test_buffer_load_deck_starts_from_the_held_levels(tmp_path):
     text = loop.buffer_load_deck(setting)
     assert ".nodeset v(xlow.mid)={vdd} v(low)=0 v(xhigh.mid)=0 v(high)={vdd}" in text
     assert "Xlow 0 low vdd 0 logic_buffer" in text and "Xhigh vdd high vdd 0 logic_buffer" in text
+
+
+# DECK FILES
+
+def corner(tmp_path):
+    (tmp_path / "header.sp").write_text("* header\n")
+    (tmp_path / "cells.sp").write_text("* cells\n")
+    return {"header": tmp_path / "header.sp", "netlist": tmp_path / "cells.sp", "dir": tmp_path, "vdd": VDD, "corner": "tt"}
+
+
+FIT = {"band": 7, "f0": 4.01e9, "kf": -5.1e6, "k2": 1200.0, "code": 55.48}
+SHOT = {"model": (3.4e10, 0.45, 0.12, 1.1e9, 0.01, -0.02, 0.003, 0.004, -0.001, 0.0005),
+        "ring": {"frequency": 4.01e9, "rise": 20e-12, "fall": 22e-12, "crossing": 0.21, "low": 0.01, "high": 0.43,
+                 "supply": 0.45}}
+STATE = {"vdd": VDD, "xcore.vring": 0.45, "xcore.ph0": 0.1, "xcore.xgate.e0": 0.0}
+LOADS = {"gate": [0.8e-15] * 10, "buffer": {"low": (969.0, 0.22e-15), "high": (1330.0, 0.22e-15)}}
+
+
+def included(text, folder):
+    """Every file that a deck includes, and those that its includes from benches/loop include in turn."""
+    paths = [Path(path) for path in re.findall(r'(?m)^\.include "([^"]+)"', text)]
+    return paths + [inner for path in paths if path.is_file() and (loop.DECKS in path.parents or folder in path.parents)
+                    for inner in included(path.read_text(), folder)]
+
+
+def all_decks(tmp_path):
+    setting = corner(tmp_path)
+    bias = {f"xbias.{node}": 0.2 for node in loop.BIAS_NODES} | {"vbn": 0.3}
+    return {"bias": loop.bias_deck(setting), "gate": loop.gate_load_deck(setting), "buffer": loop.buffer_load_deck(setting),
+            "sweep": loop.sweep_deck(setting, 7, 64), "state": loop.sweep_deck(setting, 7, 64, whole=True),
+            "start": loop.start_deck(setting, 7, STATE, bias), "free": loop.free_deck(setting, 7, 32, STATE),
+            "free fit": loop.free_deck(setting, 7, 32, STATE, LOADS),
+            "strength": loop.strength_deck(setting, FIT, 1.2e-9, STATE, LOADS),
+            "settling": loop.settling_deck(setting, tmp_path / "settling", FIT, SHOT, bias, 0.3)[0],
+            "match": loop.match_deck(setting, tmp_path / "match", FIT, SHOT),
+            "transistor": loop.transistor_deck(setting, tmp_path / "transistor", 7, 54.48, 16, STATE, 1.1e-9, 4e-8)}
+
+
+def test_every_deck_fills_its_slots_and_includes_files_that_exist(tmp_path):
+    for name, text in all_decks(tmp_path).items():
+        assert "${" not in text and "$" not in text.replace("$sourcepath", ""), name
+        for path in included(text, tmp_path):
+            assert path.is_file() or path.name in ("header.sp", "cells_solvable.spice"), (name, path)
+            if path.is_file():
+                assert "${" not in path.read_text(), (name, path)
+        assert text.rstrip().endswith(".end") and "quit\n.endc" in text, name
+
+
+def test_deck_slot_left_empty_fails():
+    with pytest.raises(KeyError):
+        loop.fill("transistor.sp", header="h", cells="c")
+
+
+def test_transistor_deck_starts_in_lock(tmp_path):
+    loop.transistor_deck(corner(tmp_path), tmp_path, 7, 54.48, 16, STATE, 1.1e-9, 4e-8, gear=0, long=1)
+    control = (tmp_path / "logic.sp").read_text()
+    straps = re.search(r"Actrl \[dclk_ref dclk_div drst_n dd_main dd_pol ([^\]]*)\]", control)[1].split()
+    assert len(straps) == 35 and straps[-2:] == ["d_one", "d_one"] and straps[2:4] == ["d_zero", "d_zero"]
+
+
+def element_lines(text, name):
+    """Element lines of one subcircuit, continuation lines joined and whitespace made single."""
+    body = re.search(rf"(?ms)^\.subckt {name}\b[^\n]*\n(?:\+[^\n]*\n)*(.*?)^\.ends", text)[1]
+    lines = []
+    for line in body.splitlines():
+        line = " ".join(line.split(";")[0].split())
+        if line.startswith("+"):
+            lines[-1] += " " + line[1:].strip()
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    return lines
+
+
+def test_fit_core_keeps_every_other_instance_of_the_core():
+    core = element_lines((loop.NETLISTS / "beaclk_core.sp").read_text(), "beaclk_core")
+    fit = element_lines((loop.DECKS / "fit_core.sp").read_text(), "beaclk_core_fit")
+    buffers = element_lines((loop.NETLISTS / "logic_buf.sp").read_text(), "logic_buf")
+    replaced = {line for line in fit if re.search(r"\{(rb|cb)_\w+\}|\{cgate\d\}", line)}
+    clocks = {line for line in fit if line.split()[0] in ("Xb_ref", "Xb_div", "Cw_clk_ref", "Cw_clk_div")}
+    wires = {line for line in fit if re.fullmatch(r"Cw_(\w+) \1 vss \{0\.15f\*cap_scale\}", line)
+             and line.split()[1] in {name for name in loop.LOGIC_OUTPUTS if name != "out_en"}}
+    assert len(replaced) == 52 and len(clocks) == 4 and len(wires) == 21
+    assert {line.lower() for line in clocks | wires} <= {line.lower() for line in buffers}
+    kept = [line for line in fit if line not in replaced | clocks | wires]
+    assert sorted(kept) == sorted(line for line in core if line.split()[0] not in ("Xlogic", "Xgate"))
