@@ -24,6 +24,8 @@ module beaclk_ctrl
   input  logic [4:0] test_frac,          // top fractional bits of the preset
   input  logic [1:0] test_pw,
   input  logic [5:0] test_trim,
+  input  logic       test_lock,          // test start stands in lock: no FTL hold, modulator on the preset
+  input  logic       test_long,          // test skip period M = 16 from the first pattern
   output logic       inj_en,
   output logic       out_en,
   output logic [4:0] band,
@@ -63,6 +65,10 @@ module beaclk_ctrl
   gear_t                load_gear;
   logic [ACC_BITS-1:0]  load_value;
   logic                 inj_run;
+  logic                 lock_start;
+  logic                 injecting;
+  logic                 armed_start;
+  logic [ACC_BITS-1:0]  preset_value;
   logic                 ftl_hold;
   logic                 detect_run;
   logic                 lor_ack;
@@ -183,6 +189,7 @@ module beaclk_ctrl
     .at_rail      (at_rail),
     .trim_rail    (trim_rail),
     .test_preset  (test_preset),
+    .test_lock    (test_lock),
     .test_gear    (test_gear),
     .test_band    (test_band),
     .state        (state),
@@ -199,21 +206,32 @@ module beaclk_ctrl
     .test_hold    (test_hold)
   );
 
+  // TEST START IN LOCK
+  // The preset hold's injection counts as the loops' own until inj_run takes
+  // over, and the sampler takes the first edge out of reset as armed, so that
+  // the gap decision of that edge is used.
+  assign lock_start   = test_preset && test_lock;
+  assign injecting    = inj_run || (lock_start && test_hold);
+  assign armed_start  = lock_start && state == ST_IDLE;
+  assign preset_value = {test_fine, test_frac, {(FRAC_BITS - 5){1'b0}}};
+
   // DETECTOR DECISIONS
   ftl_sampler u_sampler (
-    .clk      (clk_ref),
-    .rst_n    (rst_ref_n),
-    .d_main   (d_main),
-    .d_pol    (d_pol),
-    .inj_en   (inj_run),
-    .early    (early),
-    .polarity (polarity),
-    .valid    (valid)
+    .clk         (clk_ref),
+    .rst_n       (rst_ref_n),
+    .d_main      (d_main),
+    .d_pol       (d_pol),
+    .inj_en      (injecting),
+    .armed_start (armed_start),
+    .early       (early),
+    .polarity    (polarity),
+    .valid       (valid)
   );
 
   // SKIP PATTERN
-  // M = 4 until lock, then the SKIP register's value. The test mode keeps M = 4.
-  assign long_wanted = skip_long && state == ST_LOCKED && !test_preset;
+  // M = 4 until lock, then the SKIP register's value. The test mode keeps
+  // M = 4 unless test_long asks for M = 16 from the first pattern.
+  assign long_wanted = (skip_long && state == ST_LOCKED && !test_preset) || (test_preset && test_long);
   assign inj_clear   = inj_block || !(rst_ref_n || test_preset);
 
   skip_pattern u_skip (
@@ -234,7 +252,7 @@ module beaclk_ctrl
 
   // Both loops run from the end of the FTL hold in every mode. CTRL.ftl_freeze
   // holds both, for test.
-  assign loops_run = inj_run && !ftl_hold && !(ftl_freeze && !test_preset);
+  assign loops_run = injecting && !ftl_hold && !(ftl_freeze && !test_preset);
 
   // SLIPS
   // The polarity detector's bit flips at every slip of the ring.
@@ -254,8 +272,7 @@ module beaclk_ctrl
   // FREQUENCY-TRACKING LOOP
   always_comb
     case (state)
-      ST_IDLE:   load_value = test_preset ? {test_fine, test_frac, {(FRAC_BITS - 5){1'b0}}}
-                                          : {FINE_RESET, {FRAC_BITS{1'b0}}};
+      ST_IDLE:   load_value = test_preset ? preset_value : {FINE_RESET, {FRAC_BITS{1'b0}}};
       ST_SEARCH: load_value = {search_fine, {FRAC_BITS{1'b0}}};
       default:   load_value = acc;
     endcase
@@ -287,7 +304,10 @@ module beaclk_ctrl
   assign at_rail = acc[ACC_BITS-1:FRAC_BITS] == '0 || acc[ACC_BITS-1:FRAC_BITS] == '1;
 
   // The modulator launches the integrator's next value, and search codes
-  // bypass the integrator, each to save a reference cycle of latency.
+  // bypass the integrator, each to save a reference cycle of latency. In a
+  // start in lock the modulator runs on the preset from its own reset. The
+  // test straps never move during a run, so the clk_mod side reads them
+  // without a synchroniser.
   always_comb
     if (fine_ovr_en && !test_preset)
       mod_value = {fine_ovr, {FRAC_BITS{1'b0}}};
@@ -300,7 +320,9 @@ module beaclk_ctrl
     .clk_ref   (clk_ref),
     .rst_ref_n (rst_ref_n),
     .value     (mod_value),
-    .dither_en (inj_run && !(fine_ovr_en && !test_preset)),
+    .dither_en (injecting && !(fine_ovr_en && !test_preset)),
+    .preset_en (lock_start),
+    .preset    (preset_value),
     .clk_mod   (clk_mod),
     .rst_mod_n (rst_mod_n),
     .fine      (fine_run)
@@ -414,7 +436,7 @@ module beaclk_ctrl
 
   // CODE OUTPUTS
   assign band   = test_hold ? test_band : (band_ovr_en && !test_preset) ? band_ovr : band_run;
-  assign fine   = test_hold ? test_fine : fine_run;
+  assign fine   = (test_hold && !lock_start) ? test_fine : fine_run;
   assign trim   = test_hold ? test_trim : trim_run;
 
   // PULSE-WIDTH TRIM

@@ -1,7 +1,7 @@
 // Wrapper of the clock controller started in lock, for the loss-of-reference run. The instance's
-// input list is in_head then in, MSB first, one 38-bit vector as the decks see it.
+// input list is in_head then in, MSB first, one 40-bit vector as the decks see it.
 module beaclk_lor_cosim (
-  input  wire [5:0]  in_head,      // bits 37 to 32 of the list: Verilator puts this narrower port first
+  input  wire [7:0]  in_head,      // bits 39 to 32 of the list: Verilator puts this narrower port first
   input  wire [31:0] in,           // bits 31 to 0; the vlnggen shim sets bits by a 32-bit shift
   output wire [23:0] out
 );
@@ -12,25 +12,27 @@ module beaclk_lor_cosim (
   // The input vector is the loop wrapper's. test_out_en has no effect here,
   // since the gate follows the lock path.
   beaclk_ctrl #(.START_LOCKED(1'b1)) u_ctrl (
-    .clk_ref     (in_head[5]),
-    .clk_div     (in_head[4]),
-    .clk_mod     (in_head[4]),
-    .rst_n       (in_head[3]),
-    .d_main      (in_head[2]),
-    .d_pol       (in_head[1]),
+    .clk_ref     (in_head[7]),
+    .clk_div     (in_head[6]),
+    .clk_mod     (in_head[6]),
+    .rst_n       (in_head[5]),
+    .d_main      (in_head[4]),
+    .d_pol       (in_head[3]),
     .reg_addr    (4'd0),
     .reg_wdata   (8'd0),
     .reg_we      (1'b0),
     .reg_rdata   (unused_rdata),
-    .test_preset (in_head[0]),
-    .test_out_en (in[31]),
-    .test_gear   (in[30:29]),
-    .test_gain   (in[28:25]),
-    .test_band   (in[24:20]),
-    .test_fine   (in[19:13]),
-    .test_frac   (in[12:8]),
-    .test_pw     (in[7:6]),
-    .test_trim   (in[5:0]),
+    .test_preset (in_head[2]),
+    .test_out_en (in_head[1]),
+    .test_gear   ({in_head[0], in[31]}),
+    .test_gain   (in[30:27]),
+    .test_band   (in[26:22]),
+    .test_fine   (in[21:15]),
+    .test_frac   (in[14:10]),
+    .test_pw     (in[9:8]),
+    .test_trim   (in[7:2]),
+    .test_lock   (in[1]),
+    .test_long   (in[0]),
     .inj_en      (out[23]),
     .out_en      (out[22]),
     .band        (out[21:17]),

@@ -41,6 +41,8 @@ module beaclk_model_cosim (
     .test_frac   (5'd0),
     .test_pw     (2'd0),
     .test_trim   (6'd0),
+    .test_lock   (1'b0),
+    .test_long   (1'b0),
     .inj_en      (out[24]),
     .out_en      (out[23]),
     .band        (out[22:18]),

@@ -14,6 +14,7 @@ module beaclk_seq
   input  logic       at_rail,
   input  logic       trim_rail,          // strobe offset beyond the trim range
   input  logic       test_preset,
+  input  logic       test_lock,          // static: the test start stands in lock
   input  logic [1:0] test_gear,
   input  logic [4:0] test_band,
   output state_t     state,
@@ -29,6 +30,8 @@ module beaclk_seq
   output logic       trim_fail,          // cal_fail from the strobe trim
   output logic       test_hold           // test presets drive the codes and injection
 );
+
+  localparam logic [2:0] SETTLE_START = 3'd5;
 
   logic       tracking;
   logic       lor_event;
@@ -119,12 +122,12 @@ module beaclk_seq
 
   // FTL HOLD
   // Injection pulls the phase in for 16 cycles before the integrator moves.
-  // A test start in a later gear is taken as a start in lock and tracks at once.
+  // A test start in a later gear, or one strapped to stand in lock, tracks at once.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
       hold_count <= '0;
     else if (to_track)
-      hold_count <= (test_preset && test_gear != 2'd0) ? 5'd0 : 5'(FTL_HOLD_CYCLES);
+      hold_count <= (test_preset && (test_lock || test_gear != 2'd0)) ? 5'd0 : 5'(FTL_HOLD_CYCLES);
     else if (hold_count != '0)
       hold_count <= hold_count - 5'd1;
 
@@ -168,13 +171,16 @@ module beaclk_seq
 
   // TEST PRESET HOLD
   // The presets reach the ring from reset, with injection, until the
-  // modulator drives the loaded code through its crossing from clk_ref.
+  // modulator drives the loaded code through its crossing from clk_ref. A
+  // start in lock has its modulator on the preset from reset, and hands band,
+  // trim and injection to their registers at the first edge of tracking, by
+  // which time they hold the presets.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
-      settle <= 3'd5;
+      settle <= SETTLE_START;
     else if (state != ST_IDLE && settle != 3'd0)
       settle <= settle - 3'd1;
 
-  assign test_hold = test_preset && settle != 3'd0;
+  assign test_hold = test_preset && (test_lock ? settle == SETTLE_START : settle != 3'd0);
 
 endmodule

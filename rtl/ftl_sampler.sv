@@ -5,6 +5,7 @@ module ftl_sampler (
   input  logic d_main,           // buffered ph0 > ph5 at the strobe
   input  logic d_pol,            // buffered ph7 > ph2 at the strobe
   input  logic inj_en,
+  input  logic armed_start,      // injection ran before the first edge out of reset
   output logic early,
   output logic polarity,         // d_pol as sampled, which flips at every slip
   output logic valid
@@ -34,13 +35,14 @@ module ftl_sampler (
   assign early = ~(main_q ^ pol_q);
 
   // A decision counts once injection was on at its own edge and the one before.
+  // A start in lock injects through reset, so its first edge counts as armed.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       armed <= 1'b0;
       valid <= 1'b0;
     end else begin
       armed <= inj_en;
-      valid <= armed & inj_en;
+      valid <= (armed | armed_start) & inj_en;
     end
 
   assign polarity = pol_q;

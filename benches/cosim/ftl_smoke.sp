@@ -39,14 +39,15 @@ Azero d_zero zero
 * LOGIC
 * test mode in the tracking gear, so that the FTL hold does not apply; gain 0
 * then 12, preset band 11, preset fine 37, preset fraction 0 then 22/32, pw_trim 2,
-* strobe trim 32
+* strobe trim 32, neither lock start nor long skip period
 Actrl [d_clk_ref d_clk_div d_rst_n d_main d_pol d_one d_one d_one d_one
 + d_gain d_gain d_zero d_zero
 + d_zero d_one d_zero d_one d_one
 + d_zero d_one d_zero d_zero d_one d_zero d_one
 + d_frac d_zero d_frac d_frac d_zero
 + d_one d_zero
-+ d_one d_zero d_zero d_zero d_zero d_zero]
++ d_one d_zero d_zero d_zero d_zero d_zero
++ d_zero d_zero]
 + [inj_en out_en band4 band3 band2 band1 band0 fine6 fine5 fine4 fine3 fine2 fine1 fine0 pw1 pw0
 + trim5 trim4 trim3 trim2 trim1 trim0] ctrl
 .model ctrl d_cosim(simulation="build/cosim/beaclk_cosim.so" delay=50p)

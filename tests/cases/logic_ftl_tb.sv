@@ -22,6 +22,8 @@ module logic_ftl_tb;
   logic [4:0] test_frac = 5'd0;
   logic [1:0] test_pw = 2'd0;
   logic [5:0] test_trim = 6'd32;
+  logic       test_lock = 1'b0;
+  logic       test_long = 1'b0;
   logic       inj_en;
   logic       out_en;
   logic [4:0] band;

@@ -46,6 +46,8 @@ module logic_reset_tb;
     .test_frac   (5'd0),
     .test_pw     (2'd0),
     .test_trim   (6'd0),
+    .test_lock   (1'b0),
+    .test_long   (1'b0),
     .inj_en      (inj_en),
     .out_en      (out_en),
     .band        (band),

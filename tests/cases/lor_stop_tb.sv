@@ -15,7 +15,7 @@ module lor_stop_tb;
   logic        clk_div = 1'b0;
   logic        rst_n = 1'b1;
   logic        d_main = 1'b0;
-  logic [37:0] in;
+  logic [39:0] in;
   logic [23:0] out;
   logic        inj_en;
   logic        out_en;
@@ -23,14 +23,15 @@ module lor_stop_tb;
   logic        lor;
 
   // STRAPS
-  // test preset, gear 1, gain 9, band 10, fine 64, fraction 0, pulse width 0, strobe trim 32
-  assign in = {clk_ref, clk_div, rst_n, d_main, ~d_main, 1'b1, 1'b0, 2'd1, 4'd9, 5'd10, 7'd64, 5'd0, 2'd0, 6'd32};
+  // test preset, gear 1, gain 9, band 10, fine 64, fraction 0, pulse width 0, strobe trim 32,
+  // neither lock start nor long skip period
+  assign in = {clk_ref, clk_div, rst_n, d_main, ~d_main, 1'b1, 1'b0, 2'd1, 4'd9, 5'd10, 7'd64, 5'd0, 2'd0, 6'd32, 2'b00};
   assign inj_en = out[23];
   assign out_en = out[22];
   assign lock   = out[1];
   assign lor    = out[0];
 
-  beaclk_lor_cosim dut (.in_head(in[37:32]), .in(in[31:0]), .out(out));
+  beaclk_lor_cosim dut (.in_head(in[39:32]), .in(in[31:0]), .out(out));
 
   // CLOCKS
   initial begin
