@@ -72,7 +72,7 @@ RTL_LOR_TOP := rtl/beaclk_lor_cosim.v
 RTL_SRC := rtl/beaclk_pkg.sv rtl/sync_bit.sv rtl/freq_counter.sv rtl/cal_search.sv \
            rtl/ftl_sampler.sv rtl/ftl_integrator.sv rtl/ftl_modulator.sv rtl/lock_detect.sv \
            rtl/skip_pattern.sv rtl/strobe_trim.sv \
-           rtl/ref_watchdog.sv rtl/status_div.sv rtl/beaclk_regs.sv rtl/beaclk_seq.sv \
+           rtl/ref_watchdog.sv rtl/inj_watchdog.sv rtl/status_div.sv rtl/beaclk_regs.sv rtl/beaclk_seq.sv \
            rtl/beaclk_ctrl.sv
 COSIM_DIR := build/cosim
 MODEL_M4_DIR := $(COSIM_DIR)/model_m4

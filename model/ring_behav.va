@@ -7,12 +7,12 @@
 // Ring node k, 36 degrees a node, through the output resistance
 `define PHASE(node, k) I(node, vss) <+ (V(node, vss) - low - (high - low) * 0.5 * (1.0 + tanh(slope * (sin(theta - (k) * `M_PI / 5.0) + bias)))) / rout
 
-module ring_behav(ph0, ph1, ph2, ph3, ph4, ph5, ph6, ph7, ph8, ph9, div, inj, injb, vring,
+module ring_behav(ph0, ph1, ph2, ph3, ph4, ph5, ph6, ph7, ph8, ph9, div, mod, inj, injb, vring,
                   fine0, fine1, fine2, fine3, fine4, fine5, fine6, vdd, vss);
 
-inout ph0, ph1, ph2, ph3, ph4, ph5, ph6, ph7, ph8, ph9, div, inj, injb, vring;
+inout ph0, ph1, ph2, ph3, ph4, ph5, ph6, ph7, ph8, ph9, div, mod, inj, injb, vring;
 input fine0, fine1, fine2, fine3, fine4, fine5, fine6, vdd, vss;
-electrical ph0, ph1, ph2, ph3, ph4, ph5, ph6, ph7, ph8, ph9, div, inj, injb, vring;
+electrical ph0, ph1, ph2, ph3, ph4, ph5, ph6, ph7, ph8, ph9, div, mod, inj, injb, vring;
 electrical fine0, fine1, fine2, fine3, fine4, fine5, fine6, vdd, vss;
 electrical phase;  // radians, ring phase less the frame phase and theta0
 
@@ -40,13 +40,13 @@ parameter real cinj = 0 from [0:inf);        // F, gate load on inj and on injb
 
 // WAVEFORMS
 parameter real trf = 20e-12 from (0:inf);    // s, 20-80 % of the ring nodes at f0
-parameter real trfdiv = 20e-12 from (0:inf); // s, 20-80 % of div at f0 / 8
+parameter real trfdiv = 20e-12 from (0:inf); // s, 20-80 % of div at f0 / 8 and of mod at f0 / 4
 parameter real vsupply = 0 from [0:inf);     // V, header supply on vring; 0 takes vdd
 parameter real rsupply = 100 from (0:inf);   // ohm, header output resistance
 parameter real vhigh = 0 from [0:inf);       // V, ring node high level; 0 takes the header supply
 parameter real vlow = 0;                     // V, ring node low level
 parameter real crossing = 0.5 from (0:1);    // level where complementary nodes cross, share of the swing
-parameter real phid = 0;                     // rad, div phase against theta / 8
+parameter real phid = 0;                     // rad, div phase against theta / 8; mod rises with div
 parameter real rout = 1e3 from (0:inf);      // ohm
 parameter real wlogic = 20e-3 from (0:inf);  // V
 
@@ -62,7 +62,7 @@ parameter real before = 100e-12 from [0:inf);
 parameter real after = 400e-12 from [0:inf);
 
 real vmid, supply, high, low, divswing, code, ffree, fframe, theta, gate, side, strength, shape, rate, slope, bias,
-     slopediv, step, window;
+     slopediv, slopemod, step, window;
 
 analog begin
     vmid = V(vss) + 0.5 * V(vdd, vss);
@@ -119,9 +119,12 @@ analog begin
     `PHASE(ph8, 8);
     `PHASE(ph9, 9);
 
-    // DIVIDE BY 8
+    // DIVIDE BY 8 AND BY 4
+    // The ring/4 stage toggles the ring/8 stage on its rising edge, so mod rises at every div edge.
     slopediv = ln(2.0) / sin(`M_PI * f0 / 8 * trfdiv);
+    slopemod = ln(2.0) / sin(`M_PI * f0 / 4 * trfdiv);
     I(div, vss) <+ (V(div, vss) - divswing * 0.5 * (1.0 + tanh(slopediv * sin(theta / 8 + phid)))) / rout;
+    I(mod, vss) <+ (V(mod, vss) - divswing * 0.5 * (1.0 + tanh(slopemod * sin(theta / 4 + 2 * phid)))) / rout;
 
     // TIME STEP
     step = 1.0 / (fframe * steps);

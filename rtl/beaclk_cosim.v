@@ -1,7 +1,7 @@
 // Wrapper of the clock controller in its test mode, for the transistor loop. The instance's input
-// list is in_head then in, MSB first, one 40-bit vector as the decks see it.
+// list is in_head then in, MSB first, one 41-bit vector as the decks see it.
 module beaclk_cosim (
-  input  wire [7:0]  in_head,      // bits 39 to 32 of the list: Verilator puts this narrower port first
+  input  wire [8:0]  in_head,      // bits 40 to 32 of the list: Verilator puts this narrower port first
   input  wire [31:0] in,           // bits 31 to 0; the vlnggen shim sets bits by a 32-bit shift
   output wire [21:0] out
 );
@@ -11,10 +11,9 @@ module beaclk_cosim (
   wire       unused_lor;
   wire       unused_cal_fail;
 
-  // clk_div also clocks the modulator, since the transistor decks have no ring/4 tap.
   beaclk_ctrl u_ctrl (
-    .clk_ref     (in_head[7]),
-    .clk_div     (in_head[6]),
+    .clk_ref     (in_head[8]),
+    .clk_div     (in_head[7]),
     .clk_mod     (in_head[6]),
     .rst_n       (in_head[5]),
     .d_main      (in_head[4]),

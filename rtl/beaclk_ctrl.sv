@@ -111,9 +111,15 @@ module beaclk_ctrl
   logic                 at_rail;
   logic [6:0]           fine_run;
   logic                 ref_toggle;
-  logic                 inj_block;
   logic                 lor_set;
   logic                 searching;
+  logic [4:0]           ndiv_run;
+  logic                 closing;
+  logic                 closed_div;
+  logic                 closed_ref;
+  logic                 inj_hold;
+  logic                 lost;
+  logic                 gate_hold;
 
   // RESETS
   sync_bit u_rst_ref (.clk(clk_ref), .rst_n(rst_n), .d(1'b1), .q(rst_ref_n));
@@ -163,16 +169,18 @@ module beaclk_ctrl
   );
 
   cal_search u_search (
-    .clk   (clk_ref),
-    .rst_n (rst_ref_n),
-    .start (search_start),
-    .run   (searching),
-    .ndiv  (ndiv),
-    .ticks (ticks),
-    .band  (search_band),
-    .fine  (search_fine),
-    .done  (search_done),
-    .fail  (search_fail)
+    .clk     (clk_ref),
+    .rst_n   (rst_ref_n),
+    .start   (search_start),
+    .run     (searching),
+    .hold    (closing),
+    .discard (lost),
+    .ndiv    (ndiv_run),
+    .ticks   (ticks),
+    .band    (search_band),
+    .fine    (search_fine),
+    .done    (search_done),
+    .fail    (search_fail)
   );
 
   // SEQUENCER
@@ -182,6 +190,8 @@ module beaclk_ctrl
     .enable       (enable),
     .restart      (restart),
     .lor          (lor_ref),
+    .closed       (closed_ref),
+    .ndiv         (ndiv),
     .search_done  (search_done),
     .search_fail  (search_fail),
     .search_band  (search_band),
@@ -193,6 +203,8 @@ module beaclk_ctrl
     .test_gear    (test_gear),
     .test_band    (test_band),
     .state        (state),
+    .ndiv_run     (ndiv_run),
+    .closing      (closing),
     .band         (band_run),
     .search_start (search_start),
     .load         (load),
@@ -216,12 +228,13 @@ module beaclk_ctrl
   assign preset_value = {test_fine, test_frac, {(FRAC_BITS - 5){1'b0}}};
 
   // DETECTOR DECISIONS
+  // The edges that the watchdog keeps from injecting give no decisions.
   ftl_sampler u_sampler (
     .clk         (clk_ref),
     .rst_n       (rst_ref_n),
     .d_main      (d_main),
     .d_pol       (d_pol),
-    .inj_en      (injecting),
+    .inj_en      (injecting && !inj_hold),
     .armed_start (armed_start),
     .early       (early),
     .polarity    (polarity),
@@ -232,7 +245,7 @@ module beaclk_ctrl
   // M = 4 until lock, then the SKIP register's value. The test mode keeps
   // M = 4 unless test_long asks for M = 16 from the first pattern.
   assign long_wanted = (skip_long && state == ST_LOCKED && !test_preset) || (test_preset && test_long);
-  assign inj_clear   = inj_block || !(rst_ref_n || test_preset);
+  assign inj_clear   = inj_hold || !(rst_ref_n || test_preset);
 
   skip_pattern u_skip (
     .clk_ref        (clk_ref),
@@ -240,6 +253,7 @@ module beaclk_ctrl
     .rst_ref_n      (rst_ref_n),
     .inject         (test_hold || inj_run),
     .block          (inj_clear),
+    .test_preset    (test_preset),
     .long_wanted    (long_wanted),
     .valid          (valid),
     .early          (early),
@@ -251,8 +265,8 @@ module beaclk_ctrl
   );
 
   // Both loops run from the end of the FTL hold in every mode. CTRL.ftl_freeze
-  // holds both, for test.
-  assign loops_run = injecting && !ftl_hold && !(ftl_freeze && !test_preset);
+  // holds both, for test, and so does a restart until the gate has closed.
+  assign loops_run = injecting && !ftl_hold && !(ftl_freeze && !test_preset) && !closing;
 
   // SLIPS
   // The polarity detector's bit flips at every slip of the ring.
@@ -287,6 +301,7 @@ module beaclk_ctrl
     .gap_valid   (gap_valid),
     .pair_valid  (pair_valid),
     .pairs       (!(trim_ovr_en && !test_preset)),
+    .trim_railed (trim_rail),
     .early       (early),
     .count_ok    (count_ok),
     .count_far   (count_far),
@@ -368,13 +383,14 @@ module beaclk_ctrl
     .clk            (clk_ref),
     .rst_n          (rst_ref_n),
     .run            (detect_run),
+    .discard        (lost),
     .settled        (ftl_tracking && (trim_fine || (trim_ovr_en && !test_preset))),
     .gap_valid      (gap_valid),
     .step_valid     (pair_valid && loops_run),
     .ordinary_valid (ordinary_valid),
     .early          (early),
     .slip           (slip),
-    .ndiv           (ndiv),
+    .ndiv           (ndiv_run),
     .ticks          (ticks),
     .lock           (lock_ref),
     .count_ok       (count_ok),
@@ -396,10 +412,26 @@ module beaclk_ctrl
     .rst_n      (rst_div_n),
     .ref_toggle (ref_toggle),
     .ack        (lor_ack),
-    .ndiv_half  (ndiv[4:1]),
-    .inj_block  (inj_block),
+    .ndiv_half  (ndiv_run[4:1]),
     .lor        (lor),
     .lor_set    (lor_set)
+  );
+
+  // OVERDUE REFERENCE EDGE
+  inj_watchdog u_inj_watchdog (
+    .clk_mod    (clk_mod),
+    .rst_mod_n  (rst_mod_n),
+    .clk_ref    (clk_ref),
+    .rst_ref_n  (rst_ref_n),
+    .clk_div    (clk_div),
+    .rst_div_n  (rst_div_n),
+    .rst_n      (rst_n),
+    .ref_toggle (ref_toggle),
+    .injecting  (injecting),
+    .ndiv       (ndiv_run),
+    .inj_hold   (inj_hold),
+    .lost       (lost),
+    .gate_hold  (gate_hold)
   );
 
   sync_bit u_lor_ref  (.clk(clk_ref), .rst_n(rst_ref_n), .d(lor), .q(lor_ref));
@@ -425,14 +457,19 @@ module beaclk_ctrl
     .rst_n        (rst_div_n),
     .lock_ref     (lock_seen),
     .cal_fail_ref (cal_fail_ref),
+    .close_ref    (closing),
     .lor          (lor),
     .lor_set      (lor_set),
+    .gate_hold    (gate_hold),
     .test_preset  (test_preset && !START_LOCKED),
     .test_out_en  (test_out_en),
     .lock         (lock),
     .out_en       (out_en),
-    .cal_fail     (cal_fail)
+    .cal_fail     (cal_fail),
+    .closed       (closed_div)
   );
+
+  sync_bit u_closed (.clk(clk_ref), .rst_n(rst_ref_n), .d(closed_div), .q(closed_ref));
 
   // CODE OUTPUTS
   assign band   = test_hold ? test_band : (band_ovr_en && !test_preset) ? band_ovr : band_run;

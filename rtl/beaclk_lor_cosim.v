@@ -1,7 +1,7 @@
 // Wrapper of the clock controller started in lock, for the loss-of-reference run. The instance's
-// input list is in_head then in, MSB first, one 40-bit vector as the decks see it.
+// input list is in_head then in, MSB first, one 41-bit vector as the decks see it.
 module beaclk_lor_cosim (
-  input  wire [7:0]  in_head,      // bits 39 to 32 of the list: Verilator puts this narrower port first
+  input  wire [8:0]  in_head,      // bits 40 to 32 of the list: Verilator puts this narrower port first
   input  wire [31:0] in,           // bits 31 to 0; the vlnggen shim sets bits by a 32-bit shift
   output wire [23:0] out
 );
@@ -12,8 +12,8 @@ module beaclk_lor_cosim (
   // The input vector is the loop wrapper's. test_out_en has no effect here,
   // since the gate follows the lock path.
   beaclk_ctrl #(.START_LOCKED(1'b1)) u_ctrl (
-    .clk_ref     (in_head[7]),
-    .clk_div     (in_head[6]),
+    .clk_ref     (in_head[8]),
+    .clk_div     (in_head[7]),
     .clk_mod     (in_head[6]),
     .rst_n       (in_head[5]),
     .d_main      (in_head[4]),

@@ -13,7 +13,18 @@ package beaclk_pkg;
   localparam logic [3:0] GAIN_RESET = 4'd9;
   localparam logic [5:0] TRIM_RESET = 6'd34;   // middle of the corners' nulling codes, 17.5 to 50.5
 
-  localparam logic [3:0] GAIN_MAX = 4'd12;    // largest tracking shift k
+  localparam logic [3:0] GAIN_MAX = 4'd12;    // largest tracking shift k of the test straps
+
+  // GAIN REGISTER RANGE
+  // The register takes k = 9 and 10 only. The model bench's linear tracking
+  // loop, with its detector spreads (2.2 to 2.6 ps gap, 1.8 to 2.1 ps
+  // ordinary), a fine LSB of up to 0.222 %, both sides of the injection and
+  // M = 4 and 16, gives k = 8 0.50 MHz and 75 deg on pairs, but 2.15 MHz on
+  // every gap decision at half the step, as the FTL runs with the trim at a
+  // rail, over the 2 MHz limit. k = 11 slews the fine code 0.24 LSB/us in the
+  // heavy bands, short of the 0.26 LSB/us of the temperature ramp.
+  localparam logic [3:0] GAIN_LOW  = 4'd9;
+  localparam logic [3:0] GAIN_HIGH = 4'd10;
 
   // STROBE TRIM
   localparam int TRIM_BITS = 6;
@@ -33,6 +44,13 @@ package beaclk_pkg;
 
   // SEARCH TIMING IN REFERENCE CYCLES
   localparam int SETTLE_CYCLES = 8;
+
+  // INJECTION WATCHDOG IN CLK_MOD EDGES AFTER A REFERENCE EDGE
+  // 1.1 to 1.5 reference periods with injection on. With it off the ring can
+  // run at up to 5.8 GHz, where 7 edges are 1.2 periods.
+  localparam int WATCH_LIMIT_LOW_N  = 5;      // N = 14 and 15
+  localparam int WATCH_LIMIT_HIGH_N = 6;      // N = 16 to 18
+  localparam int WATCH_LIMIT_SEARCH = 7;
 
   // TRACKING
   localparam int FTL_HOLD_CYCLES  = 16;

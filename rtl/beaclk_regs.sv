@@ -33,10 +33,12 @@ module beaclk_regs
 
   logic       cfg_err;
   logic       ndiv_ok;
+  logic       gain_ok;
   logic       skip_ok;
   logic [1:0] skip;
 
   assign ndiv_ok   = reg_wdata[7:5] == 3'd0 && reg_wdata[4:0] >= 5'd14 && reg_wdata[4:0] <= 5'd18;
+  assign gain_ok   = reg_wdata[7:4] == 4'd0 && reg_wdata[3:0] >= GAIN_LOW && reg_wdata[3:0] <= GAIN_HIGH;
   assign skip_ok   = reg_wdata[7:2] == 6'd0 && (reg_wdata[1:0] == 2'd1 || reg_wdata[1:0] == 2'd2);
   assign skip_long = skip == 2'd2;
 
@@ -73,7 +75,12 @@ module beaclk_regs
               restart <= 1'b1;
             end else
               cfg_err <= 1'b1;
-          REG_GAIN:     gain <= reg_wdata[3:0];
+          REG_GAIN:
+            if (gain_ok) begin
+              gain    <= reg_wdata[3:0];
+              cfg_err <= 1'b0;
+            end else
+              cfg_err <= 1'b1;
           REG_PW_TRIM:  pw_trim <= reg_wdata[1:0];
           REG_BAND_OVR: {band_ovr_en, band_ovr} <= {reg_wdata[7], reg_wdata[4:0]};
           REG_FINE_OVR: {fine_ovr_en, fine_ovr} <= {reg_wdata[7], reg_wdata[6:0]};

@@ -7,6 +7,8 @@ module beaclk_seq
   input  logic       enable,
   input  logic       restart,
   input  logic       lor,                // synchronised from clk_div
+  input  logic       closed,             // gate closed, synchronised from clk_div
+  input  logic [4:0] ndiv,
   input  logic       search_done,
   input  logic       search_fail,
   input  logic [4:0] search_band,
@@ -18,6 +20,8 @@ module beaclk_seq
   input  logic [1:0] test_gear,
   input  logic [4:0] test_band,
   output state_t     state,
+  output logic [4:0] ndiv_run,           // N of the present search and tracking
+  output logic       closing,            // waiting for the gate to close
   output logic [4:0] band,
   output logic       search_start,
   output logic       load,
@@ -27,7 +31,7 @@ module beaclk_seq
   output logic       detect_run,
   output logic       lor_ack,
   output logic       cal_fail,
-  output logic       trim_fail,          // cal_fail from the strobe trim
+  output logic       trim_fail,          // strobe trim at a rail, with cal_fail or in lock
   output logic       test_hold           // test presets drive the codes and injection
 );
 
@@ -38,27 +42,52 @@ module beaclk_seq
   logic       to_search;
   logic       to_track;
   logic       to_fail;
+  logic       to_idle;
+  logic       close_wanted;
   logic [4:0] hold_count;
   logic [9:0] timeout;
   logic [5:0] rail_count;
   logic       codes_valid;
   logic [2:0] settle;
   logic       fail_trim;
+  logic       rail_in_lock;
 
   assign tracking  = state == ST_TRACK || state == ST_LOCKED;
   assign lor_event = lor && !lor_ack;
   assign ftl_hold  = hold_count != '0;
 
+  // CLOSE BEFORE A RESTART
+  // A restart or a disable first closes the gate and holds band, fine and
+  // injection, so that no code changes while out_en can still be high. The
+  // codes move only once clk_div has seen out_en low.
+  assign close_wanted = !test_preset && ((enable && restart) || (!enable && state != ST_IDLE));
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      closing <= 1'b0;
+    else if (closing)
+      closing <= !closed;
+    else
+      closing <= close_wanted;
+
   // TRANSITIONS
-  // Priority: enable, register restart, return of the reference, then the
-  // state's own exits. The test mode loads its presets once and then only tracks.
+  // Priority: a close under way, enable, return of the reference, then the
+  // state's own exits. In a trim rail in lock the FTL runs on, since its gap
+  // decisions still carry the drift's sign, and trim_fail alone is set. The
+  // test mode loads its presets once and then only tracks.
   always_comb begin
     to_search = 1'b0;
     to_track  = 1'b0;
     to_fail   = 1'b0;
+    to_idle   = 1'b0;
     if (test_preset)
       to_track = state == ST_IDLE || lor_event;
-    else if (enable && (restart || state == ST_IDLE))
+    else if (closing) begin
+      to_search = closed && enable;
+      to_idle   = closed && !enable;
+    end else if (close_wanted)
+      ;
+    else if (enable && state == ST_IDLE)
       to_search = 1'b1;
     else if (enable && lor_event) begin
       to_search = !codes_valid;
@@ -74,7 +103,7 @@ module beaclk_seq
           to_fail   = (rail_count == 6'(RAIL_CYCLES - 1) && at_rail) || trim_rail;
         end
         ST_LOCKED:
-          to_fail = (rail_count == 6'(RAIL_CYCLES - 1) && at_rail) || trim_rail;
+          to_fail = rail_count == 6'(RAIL_CYCLES - 1) && at_rail;
         default: ;
       endcase
   end
@@ -87,7 +116,7 @@ module beaclk_seq
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
       state <= ST_IDLE;
-    else if (!test_preset && !enable)
+    else if (to_idle)
       state <= ST_IDLE;
     else if (to_search)
       state <= ST_SEARCH;
@@ -95,10 +124,18 @@ module beaclk_seq
       state <= ST_TRACK;
     else if (to_fail)
       state <= ST_FAIL;
-    else if (state == ST_TRACK && lock)
+    else if (!closing && state == ST_TRACK && lock)
       state <= ST_LOCKED;
-    else if (state == ST_LOCKED && !lock)
+    else if (!closing && state == ST_LOCKED && !lock)
       state <= ST_TRACK;
+
+  // N
+  // A written N takes effect at the next search, after the gate has closed.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      ndiv_run <= NDIV_RESET;
+    else if (to_search)
+      ndiv_run <= ndiv;
 
   // BAND
   always_ff @(posedge clk or negedge rst_n)
@@ -143,12 +180,19 @@ module beaclk_seq
 
   // FAILURE CAUSE
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n)
-      fail_trim <= 1'b0;
-    else if (to_fail)
-      fail_trim <= trim_rail;
-    else if (to_search || to_track || state == ST_IDLE)
-      fail_trim <= 1'b0;
+    if (!rst_n) begin
+      fail_trim    <= 1'b0;
+      rail_in_lock <= 1'b0;
+    end else begin
+      if (to_fail)
+        fail_trim <= trim_rail;
+      else if (to_search || to_track || state == ST_IDLE)
+        fail_trim <= 1'b0;
+      if (to_search || to_track || state == ST_IDLE)
+        rail_in_lock <= 1'b0;
+      else if (state == ST_LOCKED && trim_rail)
+        rail_in_lock <= 1'b1;
+    end
 
   // OUTPUTS
   // The lock detector's count runs on from the search into tracking, so that
@@ -162,11 +206,11 @@ module beaclk_seq
       cal_fail   <= 1'b0;
       trim_fail  <= 1'b0;
     end else begin
-      inj_run    <= tracking && !to_search && !to_fail;
-      detect_run <= (tracking || state == ST_SEARCH) && !to_search && !to_fail && !lor_event;
+      inj_run    <= tracking && !to_search && !to_fail && !to_idle;
+      detect_run <= (tracking || state == ST_SEARCH) && !to_search && !to_fail && !to_idle && !lor_event;
       lor_ack    <= lor;
-      cal_fail   <= state == ST_FAIL && !to_search && !to_track;
-      trim_fail  <= state == ST_FAIL && !to_search && !to_track && fail_trim;
+      cal_fail   <= state == ST_FAIL && !to_search && !to_track && !to_idle;
+      trim_fail  <= (state == ST_FAIL && !to_search && !to_track && !to_idle && fail_trim) || rail_in_lock;
     end
 
   // TEST PRESET HOLD

@@ -6,6 +6,8 @@ module cal_search
   input  logic                 rst_n,
   input  logic                 start,
   input  logic                 run,
+  input  logic                 hold,       // freeze, codes included
+  input  logic                 discard,    // the count window holds an overdue reference edge
   input  logic [4:0]           ndiv,
   input  logic [TICK_BITS-1:0] ticks,
   output logic [4:0]           band,
@@ -134,6 +136,12 @@ module cal_search
       fine      <= FINE_RESET;
       done      <= 1'b0;
       fail      <= 1'b0;
+    end else if (hold) begin
+      done <= 1'b0;
+    end else if (discard && phase != PH_IDLE && phase != PH_DONE) begin
+      // The step settles and counts again at the same trial code.
+      counting <= 1'b0;
+      timer    <= 8'(SETTLE_CYCLES);
     end else if (phase != PH_IDLE && phase != PH_DONE) begin
       timer <= timer - 8'd1;
 

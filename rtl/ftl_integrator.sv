@@ -11,6 +11,7 @@ module ftl_integrator
   input  logic                gap_valid,      // a gap decision
   input  logic                pair_valid,     // a gap decision that differs from the ordinary one before it
   input  logic                pairs,          // the trim runs, so pairs may be used
+  input  logic                trim_railed,    // the trim sits at a rail
   input  logic                early,
   input  logic                count_ok,       // clk_div count within one of target
   input  logic                count_far,      // count more than one off, at a block end
@@ -45,6 +46,7 @@ module ftl_integrator
   logic                sign_valid;
   logic [1:0]          reversals;
   logic                reversal;
+  logic                every_gap;
 
   // Lock may assert in the last gear only, since the 1/64 LSB gear steps a
   // sixteenth as often per cycle at M = 16 as the last gear.
@@ -69,7 +71,10 @@ module ftl_integrator
       default:          shift = (track_shift > period_shift) ? track_shift - period_shift : 4'd0;
     endcase
 
-  assign step = ONE_LSB >> shift;
+  // Where every gap decision steps, about twice as many step as on pairs, so
+  // the step is halved to keep the mean slew.
+  assign every_gap = settled && !(pairs && !trim_railed);
+  assign step      = ONE_LSB >> (shift + 4'(every_gap));
 
   // SATURATING UPDATE
   assign raised    = {1'b0, acc} + {1'b0, step};
@@ -82,9 +87,11 @@ module ftl_integrator
   // fast the trim follows the locked phase. During acquisition the search
   // residual can hold the locked phase beyond the trim's reach, where both
   // decisions of a pair agree and carry the sign of the frequency error. With
-  // the trim overridden the ordinary decisions keep the strobe's offset and
-  // the pairs may never differ, so every gap decision is used then too.
-  assign decide    = ((settled && pairs) ? pair_valid : gap_valid) && !hold;
+  // the trim overridden or at a rail the ordinary decisions keep the strobe's
+  // offset, and the pairs step one way only, if at all. Every gap decision is
+  // used then too, and the ring settles where the gap decisions balance
+  // against that offset.
+  assign decide    = ((settled && !every_gap) ? pair_valid : gap_valid) && !hold;
 
   // PULL-IN
   // A count more than one off (0.4 % at N = 16) means a ring that slips past

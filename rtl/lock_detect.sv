@@ -5,6 +5,7 @@ module lock_detect
   input  logic                 clk,
   input  logic                 rst_n,
   input  logic                 run,
+  input  logic                 discard,        // the count holds an overdue reference edge
   input  logic                 settled,        // FTL and trim past their first gears
   input  logic                 gap_valid,
   input  logic                 step_valid,     // a gap decision that the FTL steps on
@@ -45,6 +46,11 @@ module lock_detect
   logic [5:0]                   step_balance;
   logic [6:0]                   ordinary_balance;
   logic                         pass;
+  logic                         restart;
+
+  // An overdue reference edge throws away the count and the decisions, and
+  // drops lock, which then needs whole windows again.
+  assign restart = !run || discard;
 
   // DECISION WINDOWS
   // The last 16 gap decisions, the last 16 that the FTL stepped on, the last
@@ -58,7 +64,7 @@ module lock_detect
       ordinary_history <= '0;
       ordinary_seen    <= '0;
       quiet            <= '0;
-    end else if (!run) begin
+    end else if (restart) begin
       gap_history      <= '0;
       gap_seen         <= '0;
       step_history     <= '0;
@@ -110,7 +116,7 @@ module lock_detect
                             : 7'(ORDINARY_WINDOW) - {ordinary_early, 1'b0};
 
   // COUNT
-  assign block_end   = run && cycle == 3'(BLOCK - 1);
+  assign block_end   = !restart && cycle == 3'(BLOCK - 1);
   assign full        = filled == 4'(BLOCKS - 1);
   assign count       = ticks - tick_history[BLOCKS-1];
   assign target      = TICK_BITS'({ndiv, 4'b0000});
@@ -122,7 +128,7 @@ module lock_detect
       filled <= '0;
       for (int i = 0; i < BLOCKS; i++)
         tick_history[i] <= '0;
-    end else if (!run) begin
+    end else if (restart) begin
       cycle  <= '0;
       filled <= '0;
       for (int i = 0; i < BLOCKS; i++)
@@ -159,7 +165,7 @@ module lock_detect
     if (!rst_n) begin
       lock     <= 1'b0;
       count_ok <= 1'b0;
-    end else if (!run) begin
+    end else if (restart) begin
       lock     <= 1'b0;
       count_ok <= 1'b0;
     end else begin

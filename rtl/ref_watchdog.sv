@@ -1,11 +1,10 @@
-// Loss-of-reference watchdog in the clk_div domain.
+// Loss-of-reference flag in the clk_div domain.
 module ref_watchdog (
   input  logic       clk_div,
   input  logic       rst_n,
   input  logic       ref_toggle,       // flips on every rising clk_ref edge
   input  logic       ack,              // clk_ref side has seen lor
   input  logic [3:0] ndiv_half,        // N/2, rounded down
-  output logic       inj_block,
   output logic       lor,
   output logic       lor_set
 );
@@ -25,8 +24,9 @@ module ref_watchdog (
   // LIMITS IN CLK_DIV CYCLES
   // A reference period is N/8 clk_div cycles in lock. An edge counts as
   // overdue three cycles after it was due, which leaves room for the toggle's
-  // sampling, and lor follows four periods without an edge. NDIV changes only
-  // with a restart, so it is read here without a synchroniser.
+  // sampling, and lor follows four periods without an edge. The logic's N
+  // changes only at the start of a search, so it is read here without a
+  // synchroniser.
   assign overdue_limit = 5'(ndiv_half[3:2]) + 5'd2;
   assign lor_limit     = 5'(ndiv_half) - 5'd1;
 
@@ -50,15 +50,12 @@ module ref_watchdog (
   assign overdue = seen && since >= overdue_limit;
   assign lor_set = since >= lor_limit && !ack_sync;
 
-  // FLAG AND INJECTION BLOCK
+  // FLAG
   // lor stays until the clk_ref side acknowledges it with the reference back.
   always_ff @(posedge clk_div or negedge rst_n)
-    if (!rst_n) begin
-      lor       <= 1'b0;
-      inj_block <= 1'b0;
-    end else begin
-      lor       <= lor ? !(ack_sync && !overdue) : lor_set;
-      inj_block <= overdue || lor;
-    end
+    if (!rst_n)
+      lor <= 1'b0;
+    else
+      lor <= lor ? !(ack_sync && !overdue) : lor_set;
 
 endmodule

@@ -6,7 +6,8 @@ module skip_pattern
   input  logic rst_n,              // unsynchronised reset
   input  logic rst_ref_n,
   input  logic inject,             // injection wanted, apart from the skipped edges
-  input  logic block,              // watchdog block or reset, asynchronous clear
+  input  logic block,              // watchdog hold or synchronised reset, asynchronous clear
+  input  logic test_preset,        // static strap: inj_en resets high
   input  logic long_wanted,        // M = 16, else M = 4
   input  logic valid,              // decision of the last edge, with injection running
   input  logic early,
@@ -44,10 +45,14 @@ module skip_pattern
 
   // INJECTION ENABLE
   // One flop on the falling edge of clk_ref, half a period before the edge
-  // that launches the pulse. The watchdog's block, and the reset outside test
+  // that launches the pulse. The watchdog's hold, and the reset outside test
   // mode, clear it asynchronously, and no other clock domain reaches its input.
-  always_ff @(negedge clk_ref or posedge block)
-    if (block)
+  // rst_n loads the strap itself, so that inj_en is defined in reset in every
+  // mode, high in test mode where the presets inject from the start.
+  always_ff @(negedge clk_ref or negedge rst_n or posedge block)
+    if (!rst_n)
+      inj_en <= test_preset;
+    else if (block)
       inj_en <= 1'b0;
     else
       inj_en <= inject && !wrap;

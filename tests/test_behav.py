@@ -214,6 +214,26 @@ def test_divider_and_node_order(built, tmp_path):
     assert result["lags"]["ph7"] == pytest.approx(0.7, abs=2e-3)
 
 
+# The ring/4 output rises at both edges of div, the TSPC chain's order, with div's edge law.
+@pytest.mark.parametrize("phid", [0.0, 0.9])
+def test_ring_over_4_rises_with_every_div_edge(built, tmp_path, phid):
+    result = smoke.free_run(tmp_path, 64, steps=200, phid=phid)
+    assert result["mod_ratio"] == pytest.approx(4.0, abs=1e-4)
+    assert result["div_ratio"] == pytest.approx(8.0, abs=1e-4)
+    assert result["div_rise_to_mod"] < 2e-3
+    assert result["div_fall_to_mod"] < 2e-3
+    assert result["mod_rise"] == pytest.approx(20e-12, rel=0.03)
+    assert result["div_rise"] == pytest.approx(20e-12, rel=0.03)
+
+
+def test_edge_distance_of_known_edges():
+    reference = np.arange(10) * 1e-9
+    assert smoke.edge_distance(reference[::2] + 0.1e-9, reference, 1e-9) == pytest.approx(0.1)
+    assert smoke.edge_distance(reference[1::2] - 0.3e-9, reference, 1e-9) == pytest.approx(0.3)
+    with pytest.raises(ValueError):
+        smoke.edge_distance([1e-9], reference, 1e-9)
+
+
 def test_edge_rate(built, tmp_path):
     result = smoke.free_run(tmp_path, 64, trf="15p", steps=400)
     assert result["rise"] == pytest.approx(15e-12, rel=0.02)

@@ -13,23 +13,11 @@ CASES = ROOT / "tests" / "cases"
 TOP = "logic_lock_start_tb"
 NS = range(14, 19)
 LOCK_PRESETS = ["55_0", "55_7", "55_16", "55_31", "70_4"]
-CHECKS = 342
+CHECKS = 343
 
-# The modulator runs on clk_div in the transistor decks, two samples a reference cycle. Until its
-# first sample, up to 0.52 ns + 3 clk_div periods into the run, the pins hold the whole preset
-# code, and a first-order modulator's mean over the eight or so samples of counted cycles 1 to 4,
-# and over the two of counted cycle 10, depends on where the window meets its pattern. These
-# checks miss for that reason, and stay in as they are.
-LISTED_MISSES = {
-    "mean_early_n14_55_31", "mean_late_n14_55_31", "mean_early_n15_55_31", "mean_late_n15_55_31",
-    "mean_every_fraction_n14", "mean_every_fraction_n15", "mean_every_fraction_n16",
-    "mean_every_fraction_n17", "mean_every_fraction_n18",
-    "move_early_n14_55_7", "move_late_n14_55_7", "move_early_n14_70_4",
-    "move_early_n15_55_31", "move_late_n15_55_31", "move_early_n15_70_4", "move_late_n15_70_4",
-    "move_early_n16_55_31", "move_late_n16_55_31",
-    "move_early_n17_55_7", "move_late_n17_55_7",
-    "move_early_n18_70_4",
-}
+# The modulator runs on clk_mod (ring/4), four samples a reference cycle at N = 16. Every check
+# passes, so none is listed as a miss.
+LISTED_MISSES = set()
 
 
 def lock_checks(kind):

@@ -8,6 +8,7 @@ Behavioural ring, free running at a fixed fine code
 .param fc=0
 .param trf=15p
 .param trfdiv=20p
+.param phid=0
 .param vhigh=0
 .param crossing=0.5
 .param steps=50
@@ -26,8 +27,8 @@ Vfine5 fine5 0 {vdd*(floor(code/32) - 2*floor(code/64))}
 Vfine6 fine6 0 {vdd*(floor(code/64) - 2*floor(code/128))}
 
 * RING
-.model ring ring_behav f0={f0} kf={kf} k2={k2} code0={code0} fc={fc} trf={trf} trfdiv={trfdiv} vhigh={vhigh} crossing={crossing} steps={steps}
-Nring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 div inj injb vring
+.model ring ring_behav f0={f0} kf={kf} k2={k2} code0={code0} fc={fc} trf={trf} trfdiv={trfdiv} phid={phid} vhigh={vhigh} crossing={crossing} steps={steps}
+Nring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 div mod inj injb vring
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 vdd 0 ring
 
 .tran 100p {tstop}
@@ -38,7 +39,7 @@ set wr_singlescale
 set wr_vecnames
 run
 rusage all
-wrdata free_run.txt v(vdd) v(ph0) v(ph2) v(ph5) v(ph7) v(div) v(vring) v(nring#phase)
+wrdata free_run.txt v(vdd) v(ph0) v(ph2) v(ph5) v(ph7) v(div) v(mod) v(vring) v(nring#phase)
 quit
 .endc
 .end

@@ -21,7 +21,7 @@ Vinjb injb 0 pulse({vdd} 0 {tc-(tw+tr)/2} {tr} {tr} {tw-tr} {1/fref})
 * RING
 .model ring ring_behav f0={ratio*fref*(1+offset)} fc={frame} kinj={kinj} theta0={theta0}
 + trf=15p steps={steps} injsteps={injsteps}
-Nring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 div inj injb vring
+Nring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 div mod inj injb vring
 + 0 0 0 0 0 0 0 vdd 0 ring
 
 .tran 100p {tstop}

@@ -28,7 +28,7 @@ Vinjb injb 0 pwl(0 {vdd} {tc-(tw+tr)/2} {vdd} {tc-(tw-tr)/2} 0 {tc+(tw-tr)/2} 0 
 * RING
 .model ring ring_behav f0={f0} kinj={kinj} late={late} phinj={phinj} a4={a4} b4={b4} a6={a6} b6={b6} a8={a8} b8={b8} loss={loss} wgate={wgate} theta0={theta0}
 + trf=15p steps={steps} injsteps={injsteps}
-Nring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 div inj injb vring
+Nring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 div mod inj injb vring
 + 0 0 0 0 0 0 0 vdd 0 ring
 
 .tran 100p {tstop}

@@ -178,19 +178,35 @@ def rise_time(time, value, low, high):
 # CHECKS
 
 def free_run(folder, code, **parameters):
-    """ph0 frequency, div to ring period ratio, node lags and ph0 20-80 % rise time at one fine code."""
+    """ph0 frequency, div and mod to ring period ratios, node lags, the lag of each div edge to the
+    nearest mod rise in mod periods, and the 20-80 % rise times of ph0, div and mod at one fine code."""
     result = run("free_run.sp", folder, {"code": code, **parameters})
     columns = result["columns"]
     time, vdd = columns["time"], columns["v(vdd)"]
     keep = time > 0.1 * time[-1]
     edges = {name: crossings(time[keep], columns[f"v({name})"][keep], 0.5 * vdd[keep])
-             for name in ("ph0", "ph2", "ph5", "ph7", "div")}
+             for name in ("ph0", "ph2", "ph5", "ph7", "div", "mod")}
+    falling = crossings(time[keep], columns["v(div)"][keep], 0.5 * vdd[keep], rising=False)
     ring = frequency(edges["ph0"])
-    return {"freq": ring, "div_ratio": ring / frequency(edges["div"]),
+    mod_period = 1 / frequency(edges["mod"])
+    rises = {name: rise_time(time[keep], columns[f"v({name})"][keep], 0.2 * vdd[keep], 0.8 * vdd[keep])
+             for name in ("ph0", "div", "mod")}
+    return {"freq": ring, "div_ratio": ring / frequency(edges["div"]), "mod_ratio": ring / frequency(edges["mod"]),
             "lags": {name: lag(edges[name], edges["ph0"], 1 / ring) for name in ("ph2", "ph5", "ph7")},
             "div_lag": lag(edges["div"], edges["ph0"], 1 / ring),
-            "rise": rise_time(time[keep], columns["v(ph0)"][keep], 0.2 * vdd[keep], 0.8 * vdd[keep]),
+            "div_rise_to_mod": edge_distance(edges["div"], edges["mod"], mod_period),
+            "div_fall_to_mod": edge_distance(falling, edges["mod"], mod_period),
+            "rise": rises["ph0"], "div_rise": rises["div"], "mod_rise": rises["mod"],
             "cpu": result["cpu"], "steps": result["steps"]}
+
+
+def edge_distance(times, reference_times, period):
+    """Largest distance of any edge in `times` from the nearest edge in `reference_times`, in periods."""
+    times, reference_times = np.asarray(times, float), np.asarray(reference_times, float)
+    if len(times) < 2 or len(reference_times) < 2:
+        raise ValueError("too few edges to compare")
+    nearest = np.abs(times[:, None] - reference_times[None, :]).min(axis=1)
+    return float(nearest.max() / period)
 
 
 def pulse_gate(values, points=4001):

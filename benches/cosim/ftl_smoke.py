@@ -134,11 +134,11 @@ def check(traces):
         raise ValueError(f"first move at edge {first_move}, {latency} cycles after strobe {FIRST_STEP}")
 
     # MODULATOR AVERAGE
-    # The modulator runs on clk_div here, so the code is read once a clk_div cycle.
-    edges = [t for t in traces["d_clk_div"].rising() if AVERAGE_FROM <= t < AVERAGE_TO]
-    codes = [digital.bus(traces, FINE, t + 1e-9) for t in edges]
-    if len(codes) < 400:
-        raise ValueError(f"only {len(codes)} clk_div cycles to average")
+    # The modulator runs on clk_mod, so the code is read once a clk_mod cycle, halfway through it.
+    edges = [t for t in traces["d_clk_mod"].rising() if AVERAGE_FROM <= t < AVERAGE_TO]
+    codes = [digital.bus(traces, FINE, t + 0.5e-9) for t in edges]
+    if len(codes) < 800:
+        raise ValueError(f"only {len(codes)} clk_mod cycles to average")
     if set(codes) - {37, 38}:
         raise ValueError(f"fine left 37..38 while holding: {sorted(set(codes))}")
     average = sum(codes) / len(codes)

@@ -1,9 +1,10 @@
 FTL smoke test of the controller logic through d_cosim
 
 * CLOCKS
-* reference edge k at 1 ns + 4 ns k
+* reference edge k at 1 ns + 4 ns k; clk_div (ring/8) and clk_mod (ring/4) of a 4 GHz ring rise together
 Vclk_ref clk_ref 0 PULSE(0 0.7 1n 20p 20p 1.98n 4n)
 Vclk_div clk_div 0 PULSE(0 0.7 0.3n 20p 20p 0.98n 2n)
+Vclk_mod clk_mod 0 PULSE(0 0.7 0.3n 20p 20p 0.48n 1n)
 
 * RESET
 * released for a section at one LSB a decision, then asserted again before a
@@ -29,7 +30,7 @@ Vgain gain 0 PWL(0 0 204n 0 204.02n 0.7)
 Vfrac frac 0 PWL(0 0 204n 0 204.02n 0.7)
 
 * BRIDGES
-Aadc [clk_ref clk_div rst_n main pol gain frac] [d_clk_ref d_clk_div d_rst_n d_main d_pol d_gain d_frac] adc
+Aadc [clk_ref clk_div clk_mod rst_n main pol gain frac] [d_clk_ref d_clk_div d_clk_mod d_rst_n d_main d_pol d_gain d_frac] adc
 .model adc adc_bridge(in_low=0.35 in_high=0.35 rise_delay=10p fall_delay=10p)
 Aone d_one one
 Azero d_zero zero
@@ -40,7 +41,7 @@ Azero d_zero zero
 * test mode in the tracking gear, so that the FTL hold does not apply; gain 0
 * then 12, preset band 11, preset fine 37, preset fraction 0 then 22/32, pw_trim 2,
 * strobe trim 32, neither lock start nor long skip period
-Actrl [d_clk_ref d_clk_div d_rst_n d_main d_pol d_one d_one d_one d_one
+Actrl [d_clk_ref d_clk_div d_clk_mod d_rst_n d_main d_pol d_one d_one d_one d_one
 + d_gain d_gain d_zero d_zero
 + d_zero d_one d_zero d_one d_one
 + d_zero d_one d_zero d_zero d_one d_zero d_one
@@ -57,7 +58,7 @@ Actrl [d_clk_ref d_clk_div d_rst_n d_main d_pol d_one d_one d_one d_one
 .control
 set num_threads=1
 run
-eprvcd d_clk_ref d_clk_div d_rst_n inj_en out_en band4 band3 band2 band1 band0
+eprvcd d_clk_ref d_clk_div d_clk_mod d_rst_n inj_en out_en band4 band3 band2 band1 band0
 + fine6 fine5 fine4 fine3 fine2 fine1 fine0 pw1 pw0 > build/cosim/ftl_smoke.vcd
 quit
 .endc

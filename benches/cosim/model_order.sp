@@ -1,12 +1,13 @@
 Bit order check of the model wrapper through d_cosim
 
 * CLOCKS
-* reference edge k at 1 ns + 4 ns k, stopped after STOP_REF; clk_div 0.1 % below N = 18
+* reference edge k at 1 ns + 4 ns k, stopped after STOP_REF; clk_div 0.1 % below N = 18, and
+* clk_mod of the same ring rising with it
 Vclk_ref ref_raw 0 PULSE(0 0.7 1n 20p 20p 1.98n 4n)
 Vref_run ref_run 0 PWL(0 0.7 {STOP_REF} 0.7 {STOP_REF+20p} 0)
 .param STOP_REF=5000n
 Vclk_div clk_div 0 PULSE(0 0.7 0.3n 20p 20p {0.5*DIV_PERIOD-20p} {DIV_PERIOD})
-Vclk_mod clk_mod 0 PULSE(0 0.7 0.1n 20p 20p 0.48n 1n)
+Vclk_mod clk_mod 0 PULSE(0 0.7 0.3n 20p 20p {0.25*DIV_PERIOD-20p} {0.5*DIV_PERIOD})
 .param DIV_PERIOD=1.7796n
 
 * RESET AND DETECTOR

@@ -54,6 +54,14 @@ constexpr double PI = 3.14159265358979323846;
 constexpr double LOCK_TIME_LIMIT = 5e-6;
 constexpr double LOR_LIMIT_PERIODS = 8.0;
 constexpr double SEARCH_RESIDUAL = 0.004;
+constexpr int SETTLE_EDGES = 8;        // settling cycles before each search count
+constexpr double DRIFT_PHASE_LIMIT = 0.1;
+
+// GAIN REGISTER
+// Accepted tracking shifts k are 9 and 10. The slowest, 10, still follows the
+// temperature ramp.
+constexpr int GAIN_SLOWEST = 10;
+const std::vector<int> GAIN_REFUSED = {0, 7, 8, 11, 12, 15, 0x19};
 
 // REGISTER ADDRESSES
 constexpr int CTRL = 0;
@@ -70,6 +78,7 @@ constexpr int TRIM = 10;
 constexpr int SKIP = 11;
 constexpr int ST_SEARCH = 1;           // STATUS.state of the searches
 constexpr int ST_TRACK = 2;
+constexpr int ST_LOCKED = 3;
 
 struct Ring {
     double f_top = 6e9;            // band 0 at fine 64
@@ -216,10 +225,21 @@ class Bench {
     const std::vector<double> &out_en_rises() const { return out_en_rises_; }
     const std::vector<double> &lock_rises() const { return lock_rises_; }
     const std::vector<double> &lock_with_lor() const { return lock_with_lor_; }
+    const std::vector<double> &inj_en_falls() const { return inj_en_falls_; }
+    const std::vector<double> &trips() const { return trips_; }
     double gap_start() const { return gap_start_; }
     double gap_end() const { return gap_end_; }
 
     void run_for(double duration) { run_until(time_ + duration); }
+
+    // Run to just after the next count rising reference edges.
+    void run_edges(long count) {
+        size_t target = trace_.size() + count;
+        while (trace_.size() < target) run_until(ref_next_ + 1e-15);
+    }
+
+    // Search step of the band and fine search (cal_search's phase).
+    int search_phase() const { return dut_->rootp->beaclk_ctrl__DOT__u_search__DOT__phase; }
 
     void run_until(double end) {
         while (time_ < end) {
@@ -273,6 +293,11 @@ class Bench {
         if (dut_->out_en && !out_en_) out_en_rises_.push_back(time_);
         if (dut_->lock && !lock_) lock_rises_.push_back(time_);
         if (dut_->lor && (dut_->lock || dut_->out_en)) lock_with_lor_.push_back(time_);
+        if (!dut_->inj_en && inj_en_) inj_en_falls_.push_back(time_);
+        bool trip = dut_->rootp->beaclk_ctrl__DOT__u_inj_watchdog__DOT__trip;
+        if (trip && !trip_) trips_.push_back(time_);
+        trip_ = trip;
+        inj_en_ = dut_->inj_en;
         lor_ = dut_->lor;
         lock_ = dut_->lock;
         out_en_ = dut_->out_en;
@@ -354,10 +379,14 @@ class Bench {
     bool lor_ = false;
     bool lock_ = false;
     bool out_en_ = false;
+    bool inj_en_ = false;
+    bool trip_ = false;
     std::vector<double> lock_rises_;
     std::vector<double> lor_rises_;
     std::vector<double> out_en_rises_;
     std::vector<double> lock_with_lor_;
+    std::vector<double> inj_en_falls_;
+    std::vector<double> trips_;
 };
 
 // CHECK HELPERS
@@ -692,18 +721,18 @@ void calibration_fails(const std::string &name, double f_top) {
 
 // A ring that drifts past the fine range while locked: cal_fail once the code
 // has sat on its rail for 64 cycles, then the gate closes and the codes freeze.
-// A tracking gain of 2^-7 at M = 4 lets the loop follow a drift of 12 % in 60 us.
+// The reset gain at M = 4 follows a drift of 12 % in 300 us, about half its
+// slew.
 void fine_rail() {
     Ring ring = ring_at(16, 13, 0.1);
     Bench bench(ring);
     bench.run_to([](const Cycle &cycle) { return cycle.lock; }, 6e-6);
-    bench.write(GAIN, 7);
     bench.write(SKIP, 1);
     bench.run_for(50 * T_REF);
     double from = bench.time();
     bool failed = false;
-    for (int i = 0; i < 15000 && !failed; ++i) {
-        bench.drift(1.0 + 0.12 / 15000);
+    for (int i = 0; i < 75000 && !failed; ++i) {
+        bench.drift(1.0 + 0.12 / 75000);
         bench.run_for(T_REF);
         failed = bench.trace().back().cal_fail;
     }
@@ -806,10 +835,10 @@ void register_controls() {
           format("FINE held at %.0f for 100 cycles %.0f, lock %.0f", frozen, constant, bench.trace().back().lock));
 
     // plain registers
-    bench.write(GAIN, 7);
+    bench.write(GAIN, GAIN_SLOWEST);
     bench.write(PW_TRIM, 3);
     bench.run_for(4 * T_REF);
-    bool plain = bench.read(GAIN) == 7 && bench.read(PW_TRIM) == 3 && bench.dut().pw == 3;
+    bool plain = bench.read(GAIN) == GAIN_SLOWEST && bench.read(PW_TRIM) == 3 && bench.dut().pw == 3;
     check("register_gain_and_pw_trim", plain,
           format("GAIN %.0f, PW_TRIM %.0f, pw %.0f", bench.read(GAIN), bench.read(PW_TRIM), bench.dut().pw));
 
@@ -1219,6 +1248,350 @@ void ftl_freeze() {
                  constant, resumed));
 }
 
+// INJECTION WATCHDOG
+// The ring of ring_at(n, band_for(n), ...) runs near N times the reference at fine 64.
+int band_for(int n) { return 2 * n - 19; }
+
+constexpr int PH_PICK = 2;             // cal_search phases
+constexpr int PH_FINE = 3;
+constexpr int BLOCKED_EDGES = 4;       // returned edges that meet no injection
+
+// Run to the edge after the next skipped one, the gap decision's edge, so
+// that the edge after it injects.
+bool to_gap_edge(Bench &bench) {
+    for (int i = 0; i < 40; ++i) {
+        bench.run_edges(1);
+        if (!bench.trace().back().injected) {
+            bench.run_edges(1);
+            return true;
+        }
+    }
+    return false;
+}
+
+size_t entry_at(const Bench &bench, double time) {
+    const auto &trace = bench.trace();
+    size_t i = 0;
+    while (i < trace.size() && trace[i].time < time - 1e-12) ++i;
+    return i;
+}
+
+// Relock after a loss: the gate reopens only after a lock that rose after the
+// last edge before the loss, and a lock from within the limit of the return
+// lasts to the end.
+bool relocks(const Bench &bench, double returned, std::string &detail) {
+    bool ok = true;
+    for (double time : bench.out_en_rises()) {
+        if (time < bench.gap_start()) continue;
+        bool relocked = false;
+        for (double rise : bench.lock_rises()) relocked = relocked || (rise > bench.gap_start() && rise <= time);
+        if (!relocked) {
+            ok = false;
+            detail += format("out_en reopened at %.3f us without a new lock; ", time * 1e6);
+            break;
+        }
+    }
+    double locked = final_lock(bench);
+    if (locked < 0 || locked - returned > LOCK_TIME_LIMIT) {
+        ok = false;
+        detail += locked < 0 ? "no lock at the end" : format("lock from %.3f us after the return", (locked - returned) * 1e6);
+    } else {
+        detail += format("lock from %.3f us after the return", std::max(0.0, locked - returned) * 1e6);
+        std::string held;
+        if (!holds_lock(bench, std::max(locked, returned) + 2 * T_REF, held)) {
+            ok = false;
+            detail += "; " + held;
+        }
+    }
+    std::string gate;
+    if (!gate_follows_lock(bench, gate)) {
+        ok = false;
+        detail += "; " + gate;
+    }
+    return ok;
+}
+
+// The reference stops in lock after the gap decision's edge, misses edges and
+// returns ui ring periods late. Injection must be off and the gate closed when
+// it returns, injection must stay off for four returned edges, and the gate
+// must wait for a new lock. The overdue event is the fall of inj_en, which is
+// high for the first missing edge.
+void late_return(int n, int missed, double ui) {
+    std::string name = format("return_n%.0f_missed_%.0f", n, missed);
+    Ring ring = ring_at(n, band_for(n), 0.2);
+    Bench bench(ring, n);
+    bool locked = bench.run_to([](const Cycle &cycle) { return cycle.lock; }, 7e-6);
+    bench.run_for(100 * T_REF);
+    locked = locked && bench.trace().back().lock && to_gap_edge(bench);
+    bench.stop_reference(missed + 1, ui / n);
+    bench.run_for((missed + 2) * T_REF);
+    double returned = bench.gap_end();
+    bench.run_for(7e-6);
+
+    double trip = -1;
+    for (double time : bench.inj_en_falls())
+        if (time > bench.gap_start() + 0.5 * T_REF + 1e-12 && time < returned) {
+            trip = time;
+            break;
+        }
+    double periods = trip > 0 ? (trip - bench.gap_start()) / T_REF : -1;
+    if (trip > 0) std::printf("watchdog_trip_n%d_missed_%d_periods = %.3f\n", n, missed, periods);
+
+    const auto &trace = bench.trace();
+    size_t first = entry_at(bench, returned);
+    bool seen = first + BLOCKED_EDGES + 2 <= trace.size();
+    int injected = 0;
+    for (size_t k = 0; seen && k < BLOCKED_EDGES; ++k) injected += trace[first + k].injected;
+    int back = -1;
+    for (size_t k = BLOCKED_EDGES; seen && k < BLOCKED_EDGES + 2; ++k)
+        if (trace[first + k].injected) {
+            back = k + 1;
+            break;
+        }
+    bool gate = seen && (trace[first].out_en || trace[first].lock);
+    std::string detail = locked ? "" : "no lock before the stop; ";
+    detail += trip > 0 ? format("overdue %.3f periods after the last edge; ", periods) : "no overdue event before the return; ";
+    check(name + "_blocked", locked && seen && injected == 0 && !gate && back > 0,
+          detail + format("returned edges 1 to 4 injected %.0f, gate or lock open at the return %.0f, ", injected, gate) +
+              format("injection back at returned edge %.0f", back));
+
+    std::string relock;
+    check(name + "_relock", locked && relocks(bench, returned, relock), relock);
+}
+
+// One in-phase missed edge inside a count window of the band pick or the fine
+// search, or 40 cycles into the FTL's first gear. The window must be thrown
+// away, so lock comes within the limit from reset with one search only, and a
+// search leaves the ring within its residual.
+void missed_in_step(const std::string &name, int n, int where, double offset = 0.2, double lsb = FINE_LSB) {
+    Ring ring = ring_at(n, band_for(n), offset, lsb);
+    Bench bench(ring, n);
+    bool reached;
+    if (where == PH_PICK || where == PH_FINE) {
+        reached = bench.run_to([&bench, where](const Cycle &) { return bench.search_phase() == where; }, 5e-6);
+        bench.run_edges(SETTLE_EDGES + 20);
+        reached = reached && bench.search_phase() == where;
+    } else {
+        reached = bench.run_to([](const Cycle &cycle) { return cycle.inj_en; }, 6e-6);
+        bench.run_edges(40);
+        reached = reached && bench.trace().back().ftl_gear == 0;
+    }
+    bench.stop_reference(2, 0.0);
+    bench.run_for(7e-6);
+
+    // The codes are read 8 cycles into tracking, inside the FTL's hold.
+    const auto &trace = bench.trace();
+    size_t tracked = trace.size();
+    int searches = 0;
+    for (size_t i = 1; i < trace.size(); ++i) {
+        if (trace[i].state == ST_SEARCH && trace[i - 1].state != ST_SEARCH && tracked < i) ++searches;
+        if (trace[i].state == ST_TRACK && tracked == trace.size()) tracked = i;
+    }
+    double residual = 1.0;
+    if (tracked + 8 < trace.size())
+        residual = std::fabs(bench.ring().frequency(trace[tracked + 8].band, trace[tracked + 8].fine) / (n * F_REF) - 1);
+    double locked = lock_time(bench, bench.release());
+    std::string held;
+    bool lasting = locked > 0 && holds_lock(bench, locked + 2 * T_REF, held);
+    bool searching = where == PH_PICK || where == PH_FINE;
+    check(name, reached && locked > 0 && locked - bench.release() <= LOCK_TIME_LIMIT && lasting && searches == 0 &&
+                    (residual <= SEARCH_RESIDUAL || !searching),
+          (reached ? std::string("") : std::string("the stop point was not reached; ")) +
+              (locked > 0 ? format("lock %.3f us after reset; ", (locked - bench.release()) * 1e6) : "no lock; ") +
+              format("%.0f later searches, search residual %.2f %%; ", searches, residual * 100) + held);
+}
+
+// From reset with band 16 at fine 64 running at f16, faster than N = 14 or 15
+// ask for. With injection off no edge may be taken as overdue.
+void fast_first_trial(int n, double f16) {
+    Ring ring;
+    ring.f_top = f16 * std::pow(1.0 + BAND_STEP, 16);
+    Bench bench(ring, n);
+    bench.run_for(8e-6);
+    double started = -1;
+    for (const Cycle &cycle : bench.trace())
+        if (cycle.inj_en) {
+            started = cycle.time;
+            break;
+        }
+    int trips = 0;
+    for (double time : bench.trips()) trips += started < 0 || time < started;
+    double locked = lock_time(bench, bench.release());
+    std::string held;
+    bool lasting = locked > 0 && holds_lock(bench, locked + 2 * T_REF, held);
+    std::string gate = "out_en only with lock";
+    bool gated = gate_follows_lock(bench, gate);
+    check(format("search_n%.0f_band16_%.2fghz", n, f16 / 1e9),
+          trips == 0 && locked > 0 && locked - bench.release() <= LOCK_TIME_LIMIT && lasting && gated,
+          format("%.0f overdue events before injection, ", trips) +
+              (locked > 0 ? format("lock %.3f us after reset; ", (locked - bench.release()) * 1e6) : "no lock; ") +
+              held + "; " + gate);
+}
+
+// MODE CHANGES
+
+// A write that restarts or disables the loop in lock: while out_en is high
+// after it, band, fine and injection must stay as they were in lock. A restart
+// must lock again at the new N, and a disable must reach the reset codes and
+// lock again once enabled.
+void restart_in_lock(const std::string &name, int n, int address, int value, int n_after) {
+    Ring ring = ring_at(n, band_for(n), -0.2);
+    Bench bench(ring, n);
+    bool locked = bench.run_to([](const Cycle &cycle) { return cycle.lock; }, 7e-6);
+    bench.run_for(100 * T_REF);
+    locked = locked && bench.trace().back().lock && bench.trace().back().out_en;
+    const auto &trace = bench.trace();
+    int band = trace.back().band;
+    int low = 127;
+    int high = 0;
+    for (size_t i = trace.size() - 64; i < trace.size(); ++i) {
+        low = std::min(low, trace[i].fine);
+        high = std::max(high, trace[i].fine);
+    }
+    double from = bench.time();
+    size_t start = trace.size();
+    bench.write(address, value);
+    bench.set_n(n_after);
+    bench.run_for(7e-6);
+
+    int open = 0;
+    bool held = true;
+    long last_skip = -100;
+    std::string detail;
+    for (size_t i = start; i < trace.size() && trace[i].out_en; ++i, ++open) {
+        const Cycle &cycle = trace[i];
+        bool spaced = cycle.injected || cycle.edge - last_skip >= 16;
+        if (!cycle.injected) last_skip = cycle.edge;
+        if (cycle.band != band || cycle.fine < low || cycle.fine > high || cycle.state != ST_LOCKED || !spaced) {
+            held = false;
+            detail = format("edge %.0f after the write: band %.0f, fine %.0f, state %.0f, ", i - start + 1, cycle.band,
+                            cycle.fine, cycle.state) +
+                     format("injected %.0f with out_en high; ", cycle.injected);
+            break;
+        }
+    }
+    check(name + "_codes_held", locked && held && open < (long)(trace.size() - start),
+          (locked ? std::string("") : std::string("no lock before the write; ")) + detail +
+              format("out_en high for %.0f edges after the write, band %.0f and fine %.0f to %.0f in lock", open, band,
+                     low, high));
+
+    double enabled = from;
+    if (address == CTRL && !(value & 1)) {
+        const Cycle &last = bench.trace().back();
+        check(name + "_reset_codes", last.state == 0 && last.band == 16 && last.fine == 64 && !last.inj_en && !last.lock,
+              format("state %.0f, band %.0f, fine %.0f, inj_en %.0f", last.state, last.band, last.fine, last.inj_en) +
+                  format(", lock %.0f at the end of the disable", last.lock));
+        enabled = bench.time();
+        start = trace.size();
+        bench.write(CTRL, 0x01);
+        bench.run_for(7e-6);
+    }
+    double relocked = -1;
+    size_t dropped = start;
+    while (dropped < trace.size() && trace[dropped].lock) ++dropped;
+    for (size_t i = dropped; i < trace.size(); ++i)
+        if (trace[i].lock) {
+            relocked = trace[i].time;
+            break;
+        }
+    std::string lasting;
+    bool ok = relocked > 0 && relocked - enabled <= LOCK_TIME_LIMIT &&
+              holds_lock(bench, relocked + 2 * T_REF, lasting) && bench.read(NDIV) == n_after;
+    check(name + "_relock", ok,
+          (relocked > 0 ? format("lock %.3f us after the write; ", (relocked - enabled) * 1e6) : std::string("no lock; ")) +
+              lasting + format("; NDIV reads %.0f", bench.read(NDIV)));
+}
+
+// GAIN takes only the range for which the tracking loop holds its bandwidth
+// and follows the temperature ramp. Other values are refused with cfg_err and
+// the old value kept, and lock holds.
+void gain_register() {
+    Ring ring = ring_at(16, 13, 0.2);
+    Bench bench(ring);
+    bool locked = bench.run_to([](const Cycle &cycle) { return cycle.lock; }, 7e-6);
+    bench.run_for(50 * T_REF);
+    int kept = bench.read(GAIN);
+    for (int value : GAIN_REFUSED) {
+        double from = bench.time();
+        bench.write(GAIN, value);
+        bench.run_for(100 * T_REF);
+        int status = bench.read(STATUS);
+        int gain = bench.read(GAIN);
+        std::string detail;
+        bool held = locked && holds_lock(bench, from, detail);
+        check(format("gain_refused_%.0f", value), (status & 0x08) && gain == kept && held,
+              format("cfg_err %.0f, GAIN reads %.0f, ", (status >> 3) & 1, gain) + detail);
+    }
+    bench.write(GAIN, GAIN_SLOWEST);
+    bench.run_for(10 * T_REF);
+    int status = bench.read(STATUS);
+    check("gain_accepted_slowest", bench.read(GAIN) == GAIN_SLOWEST && !(status & 0x08),
+          format("GAIN reads %.0f after writing %.0f, cfg_err %.0f", bench.read(GAIN), GAIN_SLOWEST, (status >> 3) & 1));
+}
+
+// Largest phase error at the injected edges of a stretch of the trace, in ring UI.
+double worst_error(const Bench &bench, double from) {
+    double worst = 0;
+    for (const Cycle &cycle : bench.trace())
+        if (cycle.time >= from && cycle.injected) worst = std::max(worst, std::fabs(cycle.error));
+    return worst;
+}
+
+// A drift of change over 20 us in lock at M = 16 with the slowest accepted
+// GAIN: lock holds with the locked phase error under 0.1 UI.
+void drift_slowest_gain(const std::string &name, double change) {
+    Ring ring = ring_at(16, 13, 0.2);
+    Bench bench(ring);
+    bool locked = bench.run_to([](const Cycle &cycle) { return cycle.lock; }, 7e-6);
+    bench.write(GAIN, GAIN_SLOWEST);
+    bench.run_for(2e-6);
+    double from = bench.time();
+    int before = bench.trace().back().fine;
+    for (int k = 0; k < 200; ++k) {
+        bench.drift(1.0 + change / 200);
+        bench.run_for(0.1e-6);
+    }
+    int after = bench.trace().back().fine;
+    std::string detail;
+    bool held = locked && holds_lock(bench, from, detail);
+    double worst = worst_error(bench, from);
+    std::printf("%s_phase_error_ui = %.4f\n", name.c_str(), worst);
+    check(name, held && worst < DRIFT_PHASE_LIMIT && bench.read(GAIN) == GAIN_SLOWEST,
+          (locked ? detail : std::string("no lock")) +
+              format("; GAIN %.0f, fine %.0f to %.0f", bench.read(GAIN), before, after));
+}
+
+// The strobe's balance leaves the trim range in lock within 4 us while the
+// ring drifts the way that the rail's own decisions cannot pair against. The
+// trim rails, trim_fail sets without cal_fail, the FTL follows the drift and
+// lock holds.
+void trim_rail_in_lock(const std::string &name, double strobe_move, double change) {
+    Ring ring = ring_at(16, 13, 0.2);
+    Bench bench(ring);
+    bool locked = bench.run_to([](const Cycle &cycle) { return cycle.lock; }, 7e-6);
+    bench.run_for(2e-6);
+    double from = bench.time();
+    int before = bench.trace().back().fine;
+    for (int k = 0; k < 200; ++k) {
+        bench.drift(1.0 + change / 200);
+        if (k < 40) bench.move_strobe(strobe_move / 40);
+        bench.run_for(0.1e-6);
+    }
+    bench.run_for(2e-6);
+    int after = bench.trace().back().fine;
+    int trim = bench.trace().back().trim;
+    int status = bench.read(STATUS);
+    double expected = change / FINE_LSB;
+    bool followed = (after - before) * (expected > 0 ? 1 : -1) >= 0.6 * std::fabs(expected);
+    bool rail = strobe_move > 0 ? trim == 0 : trim == TRIM_TOP;
+    std::string detail;
+    bool held = locked && holds_lock(bench, from, detail);
+    check(name, held && followed && rail && (status & 0x80) && !(status & 0x04),
+          (locked ? detail : std::string("no lock")) +
+              format("; fine %.0f to %.0f for %.1f LSB of drift, trim %.0f, ", before, after, expected, trim) +
+              format("STATUS trim_fail %.0f, cal_fail %.0f", (status >> 7) & 1, (status >> 2) & 1));
+}
+
 }  // namespace
 
 int main(int argc, char **argv) {
@@ -1297,6 +1670,29 @@ int main(int argc, char **argv) {
     gap_decision("gap_like_ordinary_early_holds", true, true, 0);
     gap_decision("gap_like_ordinary_late_holds", false, false, 0);
     ftl_freeze();
+
+    // INJECTION WATCHDOG
+    for (int n = 14; n <= 18; ++n)
+        for (int missed = 1; missed <= 3; ++missed) late_return(n, missed, 0.5);
+    missed_in_step("missed_edge_band_pick_n18", 18, PH_PICK);
+    missed_in_step("missed_edge_fine_search_n18", 18, PH_FINE);
+    missed_in_step("missed_edge_first_gear_n18", 18, -1);
+    missed_in_step("missed_edge_band_pick_n14", 14, PH_PICK);
+    missed_in_step("missed_edge_fine_search_n14", 14, PH_FINE);
+    missed_in_step("missed_edge_first_gear_n14", 14, -1);
+    missed_in_step("missed_edge_first_gear_n18_fine_lsb_ss", 18, -1, -0.3, FINE_LSB_SS);
+    for (int n : {14, 15})
+        for (double f16 : {4.05e9, 4.10e9}) fast_first_trial(n, f16);
+
+    // MODE CHANGES
+    restart_in_lock("ndiv_write_18_to_14_in_lock", 18, NDIV, 14, 14);
+    restart_in_lock("ctrl_restart_in_lock", 16, CTRL, 0x03, 16);
+    restart_in_lock("ctrl_disable_in_lock", 16, CTRL, 0x00, 16);
+    gain_register();
+    drift_slowest_gain("drift_slowest_gain_slower", -0.005);
+    drift_slowest_gain("drift_slowest_gain_faster", 0.005);
+    trim_rail_in_lock("trim_rail_in_lock_top", -30e-12, -0.005);
+    trim_rail_in_lock("trim_rail_in_lock_bottom", 30e-12, 0.005);
 
     // INVERTED DETECTOR SIGN
     inverted_detector("inverted_detector_n16_no_lock", 16);

@@ -13,7 +13,7 @@ module logic_lock_start_tb;
   localparam int  LAST_COUNTED = 10;
   localparam real MEAN_LIMIT = 0.05;     // LSB, counted cycles 1 to 4 against the preset
   localparam real MOVE       = 0.5;      // LSB, two gap decisions of 1/4 LSB
-  localparam real MOVE_LIMIT = 0.15;
+  localparam real MOVE_LIMIT = 0.13;
   localparam int  GAIN       = 9;
   localparam int  BAND       = 10;
   localparam int  TRIM       = 32;
@@ -23,6 +23,7 @@ module logic_lock_start_tb;
   // WRAPPER
   logic       clk_ref = 1'b0;
   logic       clk_div = 1'b0;
+  logic       clk_mod = 1'b0;
   logic       rst_n;
   logic       d_main = 1'b1;
   logic       d_pol = 1'b1;
@@ -37,21 +38,21 @@ module logic_lock_start_tb;
   logic [5:0] test_trim = 6'(TRIM);
   logic       test_lock = 1'b1;
   logic       test_long = 1'b0;
-  logic [39:0] vector;
+  logic [40:0] vector;
   logic [21:0] out;
   logic        inj_en;
   logic [4:0]  band;
   logic [6:0]  fine;
   logic [5:0]  trim;
 
-  assign vector = {clk_ref, clk_div, rst_n, d_main, d_pol, test_preset, test_out_en, test_gear, test_gain,
+  assign vector = {clk_ref, clk_div, clk_mod, rst_n, d_main, d_pol, test_preset, test_out_en, test_gear, test_gain,
                    test_band, test_fine, test_frac, test_pw, test_trim, test_lock, test_long};
   assign inj_en = out[21];
   assign band   = out[19:15];
   assign fine   = out[14:8];
   assign trim   = out[5:0];
 
-  beaclk_cosim dut (.in_head(vector[39:32]), .in(vector[31:0]), .out(out));
+  beaclk_cosim dut (.in_head(vector[40:32]), .in(vector[31:0]), .out(out));
 
   // FINE CODE RECORD
   // Every change of the fine pins in the present case, for time means.
@@ -113,10 +114,10 @@ module logic_lock_start_tb;
   endfunction
 
   // DECK STIMULUS
-  // clk_div rises at the case's start, rst_n rises at 0.52 ns, a wake pulse on
-  // clk_ref comes in reset, and reference edge k rises at 1 ns + 4 ns k. The
-  // detectors' latches move 0.3 ns after every edge, and early reads
-  // d_main == d_pol.
+  // clk_div (ring/8) and clk_mod (ring/4) rise together at the case's start,
+  // rst_n rises at 0.52 ns, a wake pulse on clk_ref comes in reset, and
+  // reference edge k rises at 1 ns + 4 ns k. The detectors' latches move 0.3 ns
+  // after every edge, and early reads d_main == d_pol.
   integer skip_period = 4;
   decisions_t decisions = EARLY;
   logic   polarity = 1'b1;
@@ -150,6 +151,7 @@ module logic_lock_start_tb;
     rst_n = 1'b0;
     clk_ref = 1'b0;
     clk_div = 1'b0;
+    clk_mod = 1'b0;
     recording = 1'b0;
     #(QUIET);
     base = $realtime;
@@ -185,6 +187,14 @@ module logic_lock_start_tb;
           clk_div = 1'b1;
           #(half) clk_div = 1'b0;
           #(half);
+        end
+      end
+      begin
+        #(phase);
+        while ($realtime < stop) begin
+          clk_mod = 1'b1;
+          #(half / 2) clk_mod = 1'b0;
+          #(half / 2);
         end
       end
       begin
@@ -307,7 +317,12 @@ module logic_lock_start_tb;
   integer over;
 
   initial begin
-    rst_n = 1'b0;
+    // INJECTION IN RESET
+    // Reset alone, with no clock edge yet, must define inj_en under the test straps.
+    rst_n = 1'b1;
+    #1 rst_n = 1'b0;
+    #(QUIET / 2);
+    check("inj_en_defined_in_reset", inj_en === 1'b1, $sformatf("inj_en %b in reset before any clock edge", inj_en));
 
     // START IN LOCK, FIRST GEAR
     for (integer n = 14; n <= 18; n++) begin
@@ -395,7 +410,7 @@ module logic_lock_start_tb;
     for (integer i = changes - 1; i >= 0; i--)
       if (change_time[i] > base + WAKE_END && change_code[i] != 55)
         first_move = i;
-    check("hold_n16_55_7", first_move >= 0 && change_time[first_move] > edge_time(7)
+    check("hold_n16_55_7", first_move >= 0 && change_time[first_move] >= edge_time(7)
           && change_time[first_move] < edge_time(12),
           $sformatf("fine first leaves 55 at %.3f ns, edge 7 at %.3f ns",
                     first_move >= 0 ? change_time[first_move] - base : -1.0, T_REF + 7 * REF_PERIOD));

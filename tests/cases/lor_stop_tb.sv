@@ -5,6 +5,7 @@ module lor_stop_tb;
 
   localparam real REF_PERIOD = 4.0;
   localparam real DIV_PERIOD = 2.0;        // N = 16
+  localparam real MOD_PERIOD = 1.0;
   localparam real FIRST_EDGE = 1.6;
   localparam int  LAST_EDGE  = 7;          // edges 0 to 7 arrive
   localparam int  MISSED     = 8;
@@ -13,9 +14,10 @@ module lor_stop_tb;
 
   logic        clk_ref = 1'b0;
   logic        clk_div = 1'b0;
+  logic        clk_mod = 1'b0;
   logic        rst_n = 1'b1;
   logic        d_main = 1'b0;
-  logic [39:0] in;
+  logic [40:0] in;
   logic [23:0] out;
   logic        inj_en;
   logic        out_en;
@@ -25,18 +27,24 @@ module lor_stop_tb;
   // STRAPS
   // test preset, gear 1, gain 9, band 10, fine 64, fraction 0, pulse width 0, strobe trim 32,
   // neither lock start nor long skip period
-  assign in = {clk_ref, clk_div, rst_n, d_main, ~d_main, 1'b1, 1'b0, 2'd1, 4'd9, 5'd10, 7'd64, 5'd0, 2'd0, 6'd32, 2'b00};
+  assign in = {clk_ref, clk_div, clk_mod, rst_n, d_main, ~d_main, 1'b1, 1'b0, 2'd1, 4'd9, 5'd10, 7'd64, 5'd0, 2'd0, 6'd32, 2'b00};
   assign inj_en = out[23];
   assign out_en = out[22];
   assign lock   = out[1];
   assign lor    = out[0];
 
-  beaclk_lor_cosim dut (.in_head(in[39:32]), .in(in[31:0]), .out(out));
+  beaclk_lor_cosim dut (.in_head(in[40:32]), .in(in[31:0]), .out(out));
 
   // CLOCKS
+  // clk_div and clk_mod rise together, as from the prescaler.
   initial begin
     #0.3;
     forever #(DIV_PERIOD / 2) clk_div = ~clk_div;
+  end
+
+  initial begin
+    #0.3;
+    forever #(MOD_PERIOD / 2) clk_mod = ~clk_mod;
   end
 
   always @(posedge clk_ref) d_main <= ~d_main;
