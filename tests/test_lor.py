@@ -221,7 +221,7 @@ def test_logic_flags_blocks_and_holds_a_stopped_reference(tmp_path):
     # Lock and the gate come from the preset lock, before the reference stops.
     assert moves("lock", 1) and moves("lock", 1)[0] < moves("out_en", 1)[0] < gap[0]
 
-    # Injection is blocked before the flag, and the flag closes the gate at once. Before the stop
+    # Injection, the gate and lock drop together on the overdue edge, before the flag. Before the stop
     # inj_en falls only for the skip pattern's edges, one in four.
     skips = [time for time in moves("inj_en", 0) if time < gap[0]]
     assert skips and all(abs((later - earlier) - 4 * 4.0) < 0.01 for earlier, later in zip(skips, skips[1:]))
@@ -229,7 +229,7 @@ def test_logic_flags_blocks_and_holds_a_stopped_reference(tmp_path):
     flag = moves("lor", 1)[0]
     assert gap[0] < block < flag < gap[1]
     assert 4 <= (flag - gap[0]) / 4.0 <= 8
-    assert moves("out_en", 0)[0] == flag and moves("lock", 0)[0] == flag
+    assert moves("out_en", 0)[0] == block and moves("lock", 0)[0] == block
 
     # The flag is held past the return, and neither lock nor the gate comes back.
     assert moves("lor", 0)[0] > gap[1]
