@@ -42,9 +42,9 @@ MEASURED_CYCLES = 64
 TRANSISTOR_CYCLES = 10
 LEAD_CYCLES = 1  # the first cycle of a transistor run holds the start from the saved state, and is not counted
 PRESET_CYCLES = (0, 4)  # counted cycles 1 to 4, before the first gap decision reaches the code
-# Counted cycles 9 and 10, after the second gap decision has reached the code: four clk_mod cycles, over
-# which the first-order modulator's mean lies within 1/4 LSB of its input. A correct first gear moves the
-# code 0.5 LSB by then and a frozen one 0, so the two fall either side of the quarter LSB.
+# Counted cycles 9 and 10, after the second gap decision has reached the code: eight clk_mod cycles
+# (ring/4), over which the first-order modulator's mean lies within 1/8 LSB of its input. A correct first
+# gear moves the code 0.5 LSB by then and a frozen one 0, so the two fall either side of a quarter LSB.
 END_CYCLES = (8, 10)
 LEAST_MOVE_LSB = 0.25
 PRESET_TOLERANCE_LSB = 0.1

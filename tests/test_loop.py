@@ -60,7 +60,8 @@ def dsm(level, clocks):
 
 def ten_cycle_raw(level, dropped=None, skipped=(1, 5, 9)):
     """A whole-deck run of ten counted cycles after one lead cycle: ring, reference, pulses on every edge but
-    the skipped ones (counted from the first edge), clk_div, decisions and the fine pins of a modulated level."""
+    the skipped ones (counted from the first edge), clk_div, decisions and the fine pins of a level modulated
+    on ring/4."""
     stop = T_REF + (loop.LEAD_CYCLES + loop.TRANSISTOR_CYCLES + 0.25) * REF
     time = np.arange(0, stop, 1e-12)
     ring = np.sin(2 * np.pi * loop.F_OUT * (time - T_REF - 30e-12))
@@ -77,7 +78,7 @@ def ten_cycle_raw(level, dropped=None, skipped=(1, 5, 9)):
     raw["v(clk_div)"] = VDD * ((np.floor((time - 0.1e-9) * loop.F_OUT / 4) % 2) == 0)
     raw["v(d_main)"] = np.full(time.size, VDD)
     raw["v(d_pol)"] = np.full(time.size, VDD)
-    clocks = 0.1e-9 + np.arange(0, stop, 8 / loop.F_OUT)
+    clocks = 0.1e-9 + np.arange(0, stop, 4 / loop.F_OUT)
     codes = dsm(level, clocks)
     code = codes[np.clip(np.searchsorted(clocks, time, side="right") - 1, 0, None)]
     for k in range(7):
@@ -416,7 +417,7 @@ def test_deck_slot_left_empty_fails():
 def test_transistor_deck_starts_in_lock(tmp_path):
     loop.transistor_deck(corner(tmp_path), tmp_path, 7, 54.48, 16, STATE, 1.1e-9, 4e-8, gear=0, long=1)
     control = (tmp_path / "logic.sp").read_text()
-    straps = re.search(r"Actrl \[dclk_ref dclk_div drst_n dd_main dd_pol ([^\]]*)\]", control)[1].split()
+    straps = re.search(r"Actrl \[dclk_ref dclk_div dclk_mod drst_n dd_main dd_pol ([^\]]*)\]", control)[1].split()
     assert len(straps) == 35 and straps[-2:] == ["d_one", "d_one"] and straps[2:4] == ["d_zero", "d_zero"]
 
 

@@ -9,7 +9,7 @@
 .model ctrl d_cosim(simulation="${cosim}" delay=50p)
 Aone d_one one
 Azero d_zero zero
-Actrl [dclk_ref dclk_div drst_n dd_main dd_pol ${straps}]
+Actrl [dclk_ref dclk_div dclk_mod drst_n dd_main dd_pol ${straps}]
 + [dinj_en dout_en dband4 dband3 dband2 dband1 dband0 dfine6 dfine5 dfine4 dfine3 dfine2 dfine1 dfine0
 + dpw1 dpw0 dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0${status}] ctrl
 

@@ -9,7 +9,7 @@ Vdd vdd 0 {vdd}
 * RING
 * Free-running at the fitted target code with injection idle.
 .include "${ring_model}"
-Nring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 div inj injb vring fine0 fine1 fine2 fine3 fine4 fine5 fine6 vdd 0 ringm
+Nring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 div mod inj injb vring fine0 fine1 fine2 fine3 fine4 fine5 fine6 vdd 0 ringm
 Vinj inj 0 0
 Vinjb injb 0 {vdd}
 ${codes}
@@ -53,6 +53,7 @@ Cw_ph8 ph8 0 {0.15f*cap_scale}
 Cw_ph9 ph9 0 {0.15f*cap_scale}
 Cw_vring vring 0 {0.15f*cap_scale}
 Cw_div div 0 {0.15f*cap_scale}
+Cw_mod mod 0 {0.15f*cap_scale}
 Cw_strobe strobe 0 {0.15f*cap_scale}
 Cw_out_en out_en 0 {0.15f*cap_scale}
 Cw_clk_div clk_div 0 {0.15f*cap_scale}

@@ -8,7 +8,7 @@ Vdd vdd 0 {vdd}
 
 * RING AND DIVIDER
 .include "${ring_model}"
-Nring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 div inj injb vring fine0_l fine1_l fine2_l fine3_l fine4_l fine5_l fine6_l vdd 0 ringm
+Nring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 div mod inj injb vring fine0_l fine1_l fine2_l fine3_l fine4_l fine5_l fine6_l vdd 0 ringm
 
 * INJECTION
 * The pulse generator's logic inputs come through the core's logic buffers, since a bridge or a
@@ -31,11 +31,11 @@ Xinj_load 0 vdd held_p held_n inj injb vdd 0 ring_stage
 Xtaps ph0 ph5 ph7 ph2 strobe d_main d_pol vdd 0 settling_taps
 
 * LOGIC
-* The logic's clocks come straight from the reference and the ring's divider, without buffers.
+* The logic's clocks come straight from the reference and the ring's dividers, without buffers.
 .include "${logic}"
 * A falling edge at the start applies the asynchronous reset in the co-simulated logic.
 Vrst rst_n 0 PWL(0 {vdd} 5p {vdd} 10p 0 1.5n 0 1.52n {vdd})
-Aadc [ref_in div rst_n d_main d_pol] [dclk_ref dclk_div drst_n dd_main dd_pol] adc
+Aadc [ref_in div mod rst_n d_main d_pol] [dclk_ref dclk_div dclk_mod drst_n dd_main dd_pol] adc
 
 * WIRE LOADS
 Cw_ph0 ph0 0 {0.15f*cap_scale}
@@ -44,6 +44,7 @@ Cw_ph7 ph7 0 {0.15f*cap_scale}
 Cw_ph2 ph2 0 {0.15f*cap_scale}
 Cw_vring vring 0 {0.15f*cap_scale}
 Cw_div div 0 {0.15f*cap_scale}
+Cw_mod mod 0 {0.15f*cap_scale}
 Cw_inj inj 0 {0.15f*cap_scale}
 Cw_injb injb 0 {0.15f*cap_scale}
 Cw_strobe strobe 0 {0.15f*cap_scale}
