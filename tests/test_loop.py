@@ -446,3 +446,22 @@ def test_fit_core_keeps_every_other_instance_of_the_core():
     assert {line.lower() for line in clocks | wires} <= {line.lower() for line in buffers}
     kept = [line for line in fit if line not in replaced | clocks | wires]
     assert sorted(kept) == sorted(line for line in core if line.split()[0] not in ("Xlogic", "Xgate"))
+
+
+def test_settling_taps_carry_the_core_taps_loads():
+    taps = element_lines((loop.NETLISTS / "beaclk_taps.sp").read_text(), "beaclk_taps")
+    settling = element_lines((loop.DECKS / "settling_taps.sp").read_text(), "settling_taps")
+    for k in loop.MATCH_PHASES:
+        node = f"bph{k}"
+
+        def cells(lines, gate):
+            found = []
+            for line in lines:
+                words = line.split()
+                if node in words[1:-1] or (words[0].startswith("C") and node in words[1:3]):
+                    found.append("capacitor " + words[-1] if words[0].startswith("C") else gate.get(words[-1], words[-1]))
+            return sorted(found)
+
+        assert cells(settling, {}) == cells(taps, {"out_gate": "out_gate_input"}), node
+    shared = [line for line in settling if line.split()[0].startswith(("Xbuf", "Xpd_", "Cw_"))]
+    assert len(shared) == 10 and set(shared) <= set(taps)
