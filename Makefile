@@ -48,7 +48,7 @@ tuning: deps all
 # Each patch is applied to a copy of the tree, whose ten-cycle transistor runs at tt must miss
 # lock_transistor_typical. They start from the fit and the settled state of a finished loop run at tt
 # of the unpatched tree (LOOP_FROM, by default the one that make loop-tt leaves), so the copies skip
-# the fit and the settling run. The copies run side by side.
+# the fit and the settling run. With make -j2 the copies run side by side.
 FTL_FAULTS := ftl_frozen ftl_inverted
 FAULT_DIR := build/faults
 LOOP_FROM ?= $(abspath $(LOOP_TT))
@@ -63,7 +63,8 @@ $(addprefix loop-fault-,$(FTL_FAULTS)): loop-fault-%: deps
 	git ls-files -z | xargs -0 cp --parents -t $(FAULT_DIR)/$*
 	cd $(FAULT_DIR)/$* && patch -p1 < tests/faults/$*.patch && $(MAKE) all
 	cd $(FAULT_DIR)/$* && LOOP_FROM=$(LOOP_FROM) signoff sim $(SIGNOFF_CONFIG) loop --corner tt 2>&1 | tee ../$*.log
-	@grep -Eq '^ *transistor_errors *= *[1-9]' $(FAULT_DIR)/$*.log || { echo "$*: lock_transistor_typical was not missed"; exit 1; }
+	@grep -Eq '^transistor_errors = [1-9]' $(FAULT_DIR)/$*/$(LOOP_TT)/command.log \
+		|| { echo "$*: lock_transistor_typical was not missed"; exit 1; }
 
 clean:
 	rm -rf build

@@ -96,6 +96,7 @@ LOGIC_OUTPUTS = ["inj_en", "out_en", "band4", "band3", "band2", "band1", "band0"
                  "fine6", "fine5", "fine4", "fine3", "fine2", "fine1", "fine0", "pw1", "pw0",
                  "trim5", "trim4", "trim3", "trim2", "trim1", "trim0"]
 TRIMS = tuple(f"trim{k}" for k in range(6))
+TAP_DUMMIES = {"bbpd_input": "bbpd.sp", "prescaler_input": "prescaler.sp", "out_gate_input": "out_gate.sp"}
 
 
 # DECKS
@@ -117,7 +118,24 @@ def include(folder, name, **values):
 def deck(setting, name, **values):
     """A deck with the corner's models and cells, the project's netlists and the shared includes."""
     cells = spice.solvable(setting["netlist"], setting["dir"])
+    if "${dummies}" in (DECKS / name).read_text():
+        values["dummies"] = tap_dummies(setting["dir"])
     return fill(name, header=setting["header"], cells=cells, netlists=NETLISTS, decks=DECKS, f_ref=F_REF, **values)
+
+
+def tap_dummies(folder, netlists=None):
+    """The tap dummy cells, copied from the netlists of the blocks they copy into one include, since
+    signoff hands the bench only the listed cells."""
+    text = []
+    for name, netlist in TAP_DUMMIES.items():
+        path = Path(netlists or NETLISTS) / netlist
+        found = re.search(rf"(?ms)^\.subckt {name}\b.*?^\.ends\b[^\n]*\n", path.read_text() if path.is_file() else "")
+        if not found:
+            raise spice.RunError(f"{path} holds no subcircuit {name}")
+        text.append(found[0])
+    path = Path(folder) / "tap_dummies.sp"
+    path.write_text("".join(text))
+    return path
 
 
 def logic(folder, cosim, strap_levels, start_levels, status=""):
@@ -335,7 +353,7 @@ def fit_core(levels, loads):
 def fit_state(state):
     """A core state without the nodes that the fit core leaves out."""
     return {name: value for name, value in state.items()
-            if not re.match(r"xcore\.(xlogic|xgate)\.|q\d$|xcore\.ph_out\d$|xcore\.out_en$", name)}
+            if not re.match(r"xcore\.(xlogic|xtaps\.xgate)\.|q\d$|xcore\.ph_out\d$|xcore\.out_en$", name)}
 
 
 def start_deck(setting, band, ring, bias, options=""):

@@ -296,7 +296,7 @@ def test_fit_core_file_takes_every_load_it_is_given():
 
 
 def test_fit_state_leaves_out_the_gate_and_buffers():
-    state = {"vdd": 0.7, "xcore.xlogic.xb_fine0.mid": 0.1, "xcore.xgate.e0": 0.0, "q3": 0.2, "xcore.ph0": 0.3,
+    state = {"vdd": 0.7, "xcore.xlogic.xb_fine0.mid": 0.1, "xcore.xtaps.xgate.e0": 0.0, "q3": 0.2, "xcore.ph0": 0.3,
              "xcore.out_en": 0.0, "xcore.fine0": 0.7}
     assert loop.fit_state(state) == {"vdd": 0.7, "xcore.ph0": 0.3, "xcore.fine0": 0.7}
 
@@ -375,7 +375,7 @@ FIT = {"band": 7, "f0": 4.01e9, "kf": -5.1e6, "k2": 1200.0, "code": 55.48}
 SHOT = {"model": (3.4e10, 0.45, 0.12, 1.1e9, 0.01, -0.02, 0.003, 0.004, -0.001, 0.0005),
         "ring": {"frequency": 4.01e9, "rise": 20e-12, "fall": 22e-12, "crossing": 0.21, "low": 0.01, "high": 0.43,
                  "supply": 0.45}}
-STATE = {"vdd": VDD, "xcore.vring": 0.45, "xcore.ph0": 0.1, "xcore.xgate.e0": 0.0}
+STATE = {"vdd": VDD, "xcore.vring": 0.45, "xcore.ph0": 0.1, "xcore.xtaps.xgate.e0": 0.0}
 LOADS = {"gate": [0.8e-15] * 10, "buffer": {"low": (969.0, 0.22e-15), "high": (1330.0, 0.22e-15)}}
 
 
@@ -438,14 +438,30 @@ def test_fit_core_keeps_every_other_instance_of_the_core():
     core = element_lines((loop.NETLISTS / "beaclk_core.sp").read_text(), "beaclk_core")
     fit = element_lines((loop.DECKS / "fit_core.sp").read_text(), "beaclk_core_fit")
     buffers = element_lines((loop.NETLISTS / "logic_buf.sp").read_text(), "logic_buf")
-    replaced = {line for line in fit if re.search(r"\{(rb|cb)_\w+\}|\{cgate\d\}", line)}
+    replaced = {line for line in fit if re.search(r"\{(rb|cb)_\w+\}", line)}
     clocks = {line for line in fit if line.split()[0] in ("Xb_ref", "Xb_div", "Cw_clk_ref", "Cw_clk_div")}
     wires = {line for line in fit if re.fullmatch(r"Cw_(\w+) \1 vss \{0\.15f\*cap_scale\}", line)
              and line.split()[1] in {name for name in loop.LOGIC_OUTPUTS if name != "out_en"}}
-    assert len(replaced) == 52 and len(clocks) == 4 and len(wires) == 21
+    assert len(replaced) == 42 and len(clocks) == 4 and len(wires) == 21
     assert {line.lower() for line in clocks | wires} <= {line.lower() for line in buffers}
-    kept = [line for line in fit if line not in replaced | clocks | wires]
-    assert sorted(kept) == sorted(line for line in core if line.split()[0] not in ("Xlogic", "Xgate"))
+
+    # The taps lose the gate's enable and outputs, and nothing else.
+    taps = [line for line in fit if line.startswith("Xtaps ")]
+    core_taps = [line for line in core if line.startswith("Xtaps ")]
+    assert len(taps) == 1 and len(core_taps) == 1
+    dropped = ["out_en"] + [f"ph_out{k}" for k in range(10)]
+    assert taps[0].split()[:-1] == [word for word in core_taps[0].split()[:-1] if word not in dropped]
+    assert taps[0].split()[-1] == "beaclk_taps_fit" and core_taps[0].split()[-1] == "beaclk_taps"
+    kept = [line for line in fit if line not in replaced | clocks | wires | set(taps)]
+    assert sorted(kept) == sorted(line for line in core if line.split()[0] not in ("Xlogic", "Xtaps"))
+
+
+def test_fit_taps_keep_every_other_instance_of_the_taps():
+    taps = element_lines((loop.NETLISTS / "beaclk_taps.sp").read_text(), "beaclk_taps")
+    fit = element_lines((loop.DECKS / "fit_core.sp").read_text(), "beaclk_taps_fit")
+    loads = [line for line in fit if re.fullmatch(r"Cgate(\d) bph\1 vss \{cgate\1\}", line)]
+    assert len(loads) == 10
+    assert sorted(line for line in fit if line not in loads) == sorted(line for line in taps if not line.startswith("Xgate "))
 
 
 def test_settling_taps_carry_the_core_taps_loads():
@@ -465,3 +481,23 @@ def test_settling_taps_carry_the_core_taps_loads():
         assert cells(settling, {}) == cells(taps, {"out_gate": "out_gate_input"}), node
     shared = [line for line in settling if line.split()[0].startswith(("Xbuf", "Xpd_", "Cw_"))]
     assert len(shared) == 10 and set(shared) <= set(taps)
+
+
+def test_tap_dummies_copy_each_cell_whole(tmp_path):
+    for name, netlist in loop.TAP_DUMMIES.items():
+        (tmp_path / netlist).write_text(f".subckt other a b\nR1 a b 1\n.ends other\n\n.subckt {name} in vdd vss\n"
+                                        f"N{name} vss in vss vss nmos_lvt l=20n nfin=1\n.ends {name}\n")
+    text = loop.tap_dummies(tmp_path, tmp_path).read_text()
+    assert text.count(".subckt") == 3 and ".subckt other" not in text
+    for name in loop.TAP_DUMMIES:
+        assert f".subckt {name} in vdd vss\nN{name} vss in vss vss nmos_lvt l=20n nfin=1\n.ends {name}\n" in text
+
+
+def test_tap_dummies_fail_without_a_cell(tmp_path):
+    for netlist in loop.TAP_DUMMIES.values():
+        (tmp_path / netlist).write_text(".subckt other a b\nR1 a b 1\n.ends other\n")
+    with pytest.raises(spice.RunError, match="no subcircuit"):
+        loop.tap_dummies(tmp_path, tmp_path)
+    (tmp_path / "bbpd.sp").unlink()
+    with pytest.raises(spice.RunError):
+        loop.tap_dummies(tmp_path, tmp_path)

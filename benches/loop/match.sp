@@ -1,6 +1,7 @@
 * buffer match
 .include "${header}"
 .include "${cells}"
+.include "${dummies}"
 .include "${netlists}/beaclk_taps.sp"
 .include "${decks}/settling_taps.sp"
 .param f_ref=${f_ref}

@@ -1,6 +1,7 @@
 * settling run
 .include "${header}"
 .include "${cells}"
+.include "${dummies}"
 .include "${decks}/settling_taps.sp"
 .param f_ref=${f_ref} t_ref=1n
 Vdd vdd 0 {vdd}

@@ -1,9 +1,11 @@
 * core start
 .include "${header}"
 .include "${cells}"
+.include "${dummies}"
 ${options}
 .include "${netlists}/ring_osc.sp"
 .include "${netlists}/beaclk_core.sp"
+.include "${netlists}/beaclk_taps.sp"
 .options klu
 .param f_ref=${f_ref} t_ref=1n
 Vdd vdd 0 {vdd}

@@ -1,8 +1,10 @@
 * one injection
 .include "${header}"
 .include "${cells}"
+.include "${dummies}"
 .include "${netlists}/ring_osc.sp"
 .include "${netlists}/beaclk_core.sp"
+.include "${netlists}/beaclk_taps.sp"
 .options klu
 .param f_ref=${f_ref} t_ref=${t_ref}
 Vdd vdd 0 {vdd}

@@ -1,6 +1,7 @@
 * ring sweep band ${band} fine ${fine}
 .include "${header}"
 .include "${cells}"
+.include "${dummies}"
 ${options}
 .include "${netlists}/ring_osc.sp"
 Vdd vdd 0 {vdd}

@@ -1,8 +1,10 @@
 * transistor run
 .include "${header}"
 .include "${cells}"
+.include "${dummies}"
 .include "${netlists}/ring_osc.sp"
 .include "${netlists}/beaclk_core.sp"
+.include "${netlists}/beaclk_taps.sp"
 * KLU solves the whole core about 1.2 times faster with the same waveforms.
 .options klu
 .param f_ref=${f_ref} t_ref=${t_ref}
@@ -20,7 +22,7 @@ Vrst rst_n 0 PWL(0 0 0.5n 0 0.52n {vdd})
 Vwake wake 0 PWL(0 0 1p 0 2p {vdd} 12p {vdd} 13p 0)
 .model wake_or d_or(rise_delay=1p fall_delay=1p)
 * The core has no ring/4 output, so the modulator's clock is read inside the prescaler.
-Aadc [clk_ref clk_div xcore.xdiv.c4 rst_n d_main d_pol wake] [dclk_ref_in dclk_div dclk_mod drst_n dd_main dd_pol dwake] adc
+Aadc [clk_ref clk_div xcore.xtaps.xdiv.c4 rst_n d_main d_pol wake] [dclk_ref_in dclk_div dclk_mod drst_n dd_main dd_pol dwake] adc
 Awake [dclk_ref_in dwake] dclk_ref wake_or
 
 * START
