@@ -32,6 +32,10 @@ EVENT_CYCLES = 2  # the enable toggles faster than the retiming latency, so the 
 SETTLE_CYCLES = 5  # the retiming flops power up in either state, and the gates pass it on for about three periods
 TAIL_CYCLES = 6
 EN_EDGE = 30e-12
+TAP_EDGE = 12e-12  # full-swing edges of a loaded buffered phase
+REF_PERIOD = 4e-9
+TAP_SETTLE_CYCLES = 5  # the closed gate's flops and latches reach their held state within three periods
+STROBE_CYCLE = 6
 
 
 class BenchError(Exception):
@@ -209,6 +213,35 @@ def edge_charge(time, current, start, stop):
     return -float(trapezoid(np.interp(grid, time, current), grid))
 
 
+def input_capacitance(time, current, start, period, cycles, vdd):
+    """Charge a source delivers over the rising half of each period less that over the falling half,
+    a period at a time from start, per edge and over the swing."""
+    if cycles < 1:
+        raise BenchError("no whole period to take an input charge over")
+    rises, falls = [], []
+    for cycle in range(cycles):
+        begin = start + cycle * period
+        rises.append(edge_charge(time, current, begin, begin + period / 2))
+        falls.append(edge_charge(time, current, begin + period / 2, begin + period))
+    if min(rises) <= 0 or max(falls) >= 0:
+        raise BenchError("an input drew charge of the wrong sign on an edge")
+    return (sum(rises) - sum(falls)) / (2 * cycles) / vdd
+
+
+def copy_error_pct(copy, real):
+    """Signed error of a dummy's input charge against the input it copies, in %."""
+    if not real > 0 or not copy > 0:
+        raise BenchError(f"input charges {copy} and {real} must both be positive")
+    return (copy / real - 1) * 100
+
+
+def stays_low(time, wave, start, vdd):
+    """True when the wave stays below a tenth of the supply from start on."""
+    time, wave = np.asarray(time, float), np.asarray(wave, float)
+    inside = wave[time >= start]
+    return inside.size > 0 and bool(np.all(inside < 0.1 * vdd))
+
+
 def phase_after(time, clock, signal, vdd, period, start=0.0):
     """Phase in degrees of each move of signal from start on, after the last rising clock edge."""
     edges = crossings(time, clock, vdd / 2)
@@ -336,6 +369,36 @@ def kit_cell(text, name):
     return "\n".join(lines) + "\n"
 
 
+# TAP DUMMIES
+# signoff hands a bench only the listed blocks and the subcircuits that they use, so the dummy
+# cells written beside those blocks are copied from the netlists into each deck.
+
+TAP_DUMMIES = {"bbpd_input": "bbpd.sp", "prescaler_input": "prescaler.sp", "out_gate_input": "out_gate.sp"}
+
+
+def subcircuit(text, name):
+    """The one .subckt NAME ... .ends block of a netlist, as written."""
+    found = re.findall(rf"(?ims)^\.subckt[ \t]+{re.escape(name)}[ \t].*?^\.ends\b[^\n]*", text)
+    starts = re.findall(rf"(?im)^\.subckt[ \t]+{re.escape(name)}[ \t]", text)
+    if len(starts) != 1 or len(found) != 1:
+        raise BenchError(f"{len(starts)} definitions of {name}, exactly one with its .ends expected")
+    closing = found[0].splitlines()[-1].split()
+    if len(closing) > 1 and closing[1].lower() != name.lower():
+        raise BenchError(f"{name} ends with {' '.join(closing)}")
+    return found[0] + "\n"
+
+
+def tap_dummies(root=spice.ROOT):
+    """The text of every tap dummy cell, from the netlists of the blocks they copy."""
+    text = []
+    for name, netlist in TAP_DUMMIES.items():
+        try:
+            text.append(subcircuit((Path(root) / "netlists" / netlist).read_text(), name))
+        except OSError as error:
+            raise BenchError(f"no netlist for {name}: {error}") from None
+    return "".join(text)
+
+
 # RUNS
 
 def read_wrdata(path):
@@ -392,7 +455,7 @@ class Bench:
         text = kit.read_text(errors="replace")
         self.kit = self.folder / "kit_cells.sp"
         self.kit.write_text("".join(kit_cell(text, name) for name in KIT_CELLS))
-        self.common = dict(header=self.header, netlist=self.netlist, kit=self.kit, dummy=DECKS / "tap_dummy.sp")
+        self.common = dict(header=self.header, netlist=self.netlist, kit=self.kit, dummies=tap_dummies())
         self.gate_input = None
 
     # INPUT LOADS
@@ -401,21 +464,47 @@ class Bench:
         period = 1 / SUPPLY_FREQUENCY
         stop = 5 * period
         data = run_deck(self.folder, "loads.sp", "loads", stop, period=f"{period:.6g}", tmax=f"{period / 200:.4g}", **self.common)
-        start = 20e-12 + 3 * period
+        start = 20e-12 + 2 * period
         figures = {}
 
         # The prescaler's first stage alternates between two states, so two whole periods are averaged.
         for key, source, offset in (("phase_buf_cin_ff", "i(vbuf)", 0), ("prescaler_cin_ff", "i(vdiv)", 0),
-                                    ("tap_dummy_cin_ff", "i(vtap)", 0), ("gate_cin_ff", "i(vph1)", 1), ("gate_cin_ph3_ff", "i(vph3)", 3)):
-            rises, falls = [], []
-            for cycle in range(2):
-                begin = start + (offset / 10 + cycle - 1) * period
-                rises.append(edge_charge(data["time"], data[source], begin, begin + period / 2))
-                falls.append(edge_charge(data["time"], data[source], begin + period / 2, begin + period))
-            if min(rises) <= 0 or max(falls) >= 0:
-                raise BenchError(f"{source} drew charge of the wrong sign on an edge")
-            figures[key] = (sum(rises) - sum(falls)) / 4 / self.vdd * 1e15
+                                    ("gate_cin_ff", "i(vph1)", 1), ("gate_cin_ph3_ff", "i(vph3)", 3)):
+            figures[key] = input_capacitance(data["time"], data[source], start + offset / 10 * period, period, 2,
+                                             self.vdd) * 1e15
         self.gate_input = figures["gate_cin_ff"] * 1e-15
+        return figures
+
+    def taps(self):
+        """Each tap dummy against the input it copies, on full-swing phases over one reference period."""
+        period = 1 / SUPPLY_FREQUENCY
+        cycles = round(REF_PERIOD / period)
+        start = 20e-12 + TAP_SETTLE_CYCLES * period
+        stop = start + (cycles + 0.5) * period
+        data = run_deck(self.folder, "taps.sp", "taps", stop, period=f"{period:.6g}", edge=f"{TAP_EDGE:.4g}",
+                        ref_period=f"{REF_PERIOD:.6g}", strobe_cycle=STROBE_CYCLE, tmax=f"{period / 200:.4g}",
+                        **self.common)
+        time = data["time"]
+        if not all(stays_low(time, data[f"v(xgate.e{k})"], start, self.vdd) for k in range(10)):
+            raise BenchError("the output gate did not hold its enables low")
+        strobe = crossings(time, data["v(strobe)"], self.vdd / 2)
+        if np.count_nonzero((strobe > start) & (strobe < start + cycles * period)) != 1:
+            raise BenchError("the detector's strobe did not rise once in the reference period")
+
+        # ph1 carries gate cells 1 and 6 alone, and ph3 carries cells 3 and 8 with the retiming flops.
+        figures = {}
+        for key, source, offset in (("bbpd_cin_ff", "i(vpd)", 0), ("bbpd_input_cin_ff", "i(vpd_dummy)", 0),
+                                    ("prescaler_clk_cin_ff", "i(vdiv)", 0), ("prescaler_input_cin_ff", "i(vdiv_dummy)", 0),
+                                    ("gate_closed_cin_ff", "i(vph1)", 1), ("out_gate_input_cin_ff", "i(vgate_dummy)", 1),
+                                    ("gate_closed_ph3_cin_ff", "i(vph3)", 3)):
+            figures[key] = input_capacitance(time, data[source], start + offset / 10 * period, period, cycles,
+                                             self.vdd) * 1e15
+        figures["flops_cin_ff"] = figures["gate_closed_ph3_cin_ff"] - figures["gate_closed_cin_ff"]
+        for key, copy, real in (("bbpd_input_error_pct", "bbpd_input_cin_ff", "bbpd_cin_ff"),
+                                ("prescaler_input_error_pct", "prescaler_input_cin_ff", "prescaler_clk_cin_ff"),
+                                ("out_gate_input_error_pct", "out_gate_input_cin_ff", "gate_closed_cin_ff"),
+                                ("flops_prescaler_input_error_pct", "prescaler_input_cin_ff", "flops_cin_ff")):
+            figures[key] = copy_error_pct(figures[copy], figures[real])
         return figures
 
     # PRESCALER
@@ -423,8 +512,10 @@ class Bench:
     def divides(self, frequency):
         period = 1 / frequency
         stop = DIVIDE_CYCLES * period
+
+        # A 5 ps bound stopped the 1 GHz run at ff on a buffer input node (timestep too small).
         data = run_deck(self.folder, "prescaler.sp", "prescaler", stop, period=f"{period:.6g}",
-                        tmax=f"{min(period / 100, 5e-12):.4g}", gate_input=f"{self.gate_input:.4g}", **self.common)
+                        tmax=f"{min(period / 100, 4e-12):.4g}", gate_input=f"{self.gate_input:.4g}", **self.common)
         return divides_by(data["time"], data["v(clk)"], data["v(div)"], self.vdd)
 
     def prescaler(self):
@@ -536,7 +627,7 @@ class Bench:
 def main():
     try:
         bench = Bench()
-        for step in (bench.loads, bench.steady, bench.supply, bench.gate, bench.prescaler):
+        for step in (bench.loads, bench.taps, bench.steady, bench.supply, bench.gate, bench.prescaler):
             for name, value in step().items():
                 print(f"{name} = {value:.6g}", flush=True)
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -311,3 +311,15 @@ Open: lock time over 5 µs after the buffer change
 
 Open: temperature ramp at ss with the strobe offset
    With the measured strobe offset in the model, the calibration at ss left the trim short, at code 16 and -3.4 ps at N = 18 and at code 22 and -7.6 ps at N = 16, and the falling ramp at N = 18 held the lock flag low for 56 cycles (model bench at ss). The trim's second gear is left after one quiet block, which a pause in the trim's slow approach passes. Requiring two quiet blocks hit the eight-block limit in lock in the logic bench's offset sweep, so the exit rule is not changed yet.
+
+Detector input load follows the strobe
+   A detector input is not a fixed load. Between strobes the input device's source and drain sit near vss and its gate sees 0.09 fF, and while the strobe is high, half of every reference period, they sit near vdd and it sees 0.28 fF (tt, path bench, full-swing phases with 12 ps edges). No static dummy can copy that edge by edge, so bbpd_input splits the device into two fins at each rail and copies the mean over a reference period. The four phases that feed the detectors therefore still carry a load that alternates by about 0.19 fF every 2 ns, which the other six do not.
+
+Prescaler dummy split as the stage divides
+   The first prescaler dummy split both clock devices whose channels see their rail only in alternate input periods (Nmp2 and Nmn8). It read 4.0 % light at tt, 3.9 % at ss and 3.8 % at ff against the prescaler's clock pin. With Nmn8 whole it reads 2.1 % heavy at tt, 1.5 % at ss and 3.5 % at ff (path bench), and it also comes within 4.2 % of the two retiming flops on bph3.
+
+Prescaler deck stops at ff
+   With the detector input dummies added to the path bench's prescaler deck, the 1 GHz run at ff stopped with "timestep too small" on a buffer input node at 5.12 ns under a 5 ps step bound. Either dummy alone, or a 4 ps bound, ran to the end. The deck now uses at most 4 ps.
+
+Open: trim range at ff and 125 °C with the core's loads
+   With every buffered phase of the inject bench loaded as in the core (detector or its dummy, prescaler input dummy, closed gate input dummy and wire), the nulling codes moved 2 to 5 codes up from the bench's earlier deck and now span 19.75 (ss, -40 °C, N = 18) to 55.5 (ff, 125 °C, N = 14). At ff and 125 °C that leaves 7.5 codes to spare against the 8 of trim_spare_codes, where the trim moves the balance only 0.33 ps a code. The span of 35.75 codes would leave about 13 codes at each end if every nulling code moved down by about 6 codes, which takes fixed delay out of the strobe. One fixed delay moves the codes unequally, since the balance moves 0.33 to 1 ps a code over the corners. The reset code cannot mend it.

@@ -62,3 +62,11 @@ Cw_nb nb vss {0.15f*cap_scale}
 Cw_qo qo vss {0.15f*cap_scale}
 Cw_qd qd vss {0.15f*cap_scale}
 .ends bbpd
+
+* DETECTOR INPUT DUMMY
+* The real input's source and drain sit near vss between strobes and near vdd while the strobe
+* is high, half of each reference period, so the device is split between the two states.
+.subckt bbpd_input in vdd vss
+Nlo vss in vss vdd pmos_lvt l=40n nfin=2 ; Nmi1 with tail and x1 at vss, strobe low
+Nhi vdd in vdd vdd pmos_lvt l=40n nfin=2 ; Nmi1 with tail and x1 at vdd, strobe high
+.ends bbpd_input

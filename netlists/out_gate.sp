@@ -1,5 +1,5 @@
 * RETIMING FLOP
-* Nine-device TSPC flop, rvt and minimum, since it carries only the enable.
+* Eleven-device TSPC flop, rvt and minimum, since it carries only the enable.
 .subckt out_gate_flop clk d q vdd vss
 Nmp1 s1 d vdd vdd pmos_rvt l=20n nfin=1 ; minimum
 Nmp2 x clk s1 vdd pmos_rvt l=20n nfin=1 ; minimum, four clock fins a flop
@@ -106,3 +106,15 @@ Cw_e7 e7 vss {0.15f*cap_scale}
 Cw_e8 e8 vss {0.15f*cap_scale}
 Cw_e9 e9 vss {0.15f*cap_scale}
 .ends out_gate
+
+* GATE INPUT DUMMY
+* One phase of the closed gate: the clk devices of its own cell and the clkb devices of the
+* complementary cell, with e, d, n and fb low and g high.
+.subckt out_gate_input in vdd vss
+Nmp1 vss in vss vdd pmos_lvt l=20n nfin=2 ; latch pass device, d and n low
+Nmn4 vss in vss vss nmos_lvt l=20n nfin=1 ; clocked feedback, fb and n low
+Nmn6 vdd in vdd vss nmos_lvt l=40n nfin=4 ; NAND clock device, g high and s floating near it
+Nmp6 vdd in vdd vdd pmos_lvt l=40n nfin=4 ; NAND clock device, g high
+Nmn1 vss in vss vss nmos_lvt l=20n nfin=2 ; complementary cell's latch pass device
+Nmp4 vss in vss vdd pmos_lvt l=20n nfin=1 ; complementary cell's clocked feedback
+.ends out_gate_input

@@ -47,3 +47,14 @@ Cw_c2 c2 vss {0.15f*cap_scale}
 Cw_c4 c4 vss {0.15f*cap_scale}
 Cw_c8 c8 vss {0.15f*cap_scale}
 .ends prescaler
+
+* CLOCK INPUT DUMMY
+* The first stage's clock devices. Nmp2 sees its channel at vdd only while qb is low, in alternate
+* input periods, so it is split between its two states.
+.subckt prescaler_input in vdd vss
+Nmp2a vdd in vdd vdd pmos_rvt l=20n nfin=1 ; series clock device into x, s1 at vdd while qb is low
+Nmp2b vss in vss vdd pmos_rvt l=20n nfin=1 ; same, s1 and x low while qb is high
+Nmp4 vdd in vdd vdd pmos_rvt l=20n nfin=2 ; precharge of y
+Nmn6 vss in vss vss nmos_rvt l=20n nfin=2 ; foot of the evaluating stack
+Nmn8 vss in vss vss nmos_rvt l=20n nfin=2 ; output stack, whole, since split as Nmp2 it read 4 % light at tt, ss and ff
+.ends prescaler_input

@@ -406,3 +406,33 @@ def test_widen_to_flip_places_pairs_and_stops_at_once_when_bracketed():
 def test_widen_to_flip_refuses_a_detector_that_never_flips():
     with pytest.raises(inject.BenchError):
         flip_shots(1.0, [0.0])
+
+
+# DECK
+
+SETTING = {"header": "header.sp", "netlist": "cells.sp", "vdd": 0.7}
+
+
+def deck_instances(text):
+    return [line.split() for line in text.splitlines() if line[:1] in "Xx"]
+
+
+def test_core_deck_loads_every_buffer_as_the_core():
+    text = inject.core(SETTING, "probe", 8, 1e-9, ".ic v(ph0)=0.35")
+    found = deck_instances(text)
+    for k in range(10):
+        cells = [words[-1] for words in found if f"bph{k}" in words[1:-1]]
+        detectors = [cell for cell in cells if cell in ("bbpd", "bbpd_input")]
+        assert len(detectors) == 1, k
+        assert cells.count("prescaler_input") == 1 and cells.count("out_gate_input") == 1, k
+    assert ["Xdetect_main", "bph0", "bph5", "strobe", "q_main", "vdd_main", "0", "bbpd"] in found
+    assert ["Xdetect_pol", "bph7", "bph2", "strobe", "q_pol", "vdd_pol", "0", "bbpd"] in found
+    for name in ("bbpd_input", "prescaler_input", "out_gate_input"):
+        assert text.count(f".subckt {name} ") == 1
+    assert "gate_load" not in text and "tap_load" not in text
+
+
+def test_core_deck_fails_without_the_dummy_cells(monkeypatch):
+    monkeypatch.setattr(inject.path_bench, "TAP_DUMMIES", inject.path_bench.TAP_DUMMIES | {"missing_input": "nokit.sp"})
+    with pytest.raises(inject.BenchError, match="missing_input"):
+        inject.core(SETTING, "probe", 8, 1e-9, "")

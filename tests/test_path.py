@@ -1,5 +1,7 @@
 import os
+import re
 import stat
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -9,6 +11,8 @@ from path import BenchError
 
 VDD = 0.7
 PERIOD = 100e-12
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 def square(time, period, duty=0.5, delay=0.0, edge=10e-12):
@@ -195,6 +199,129 @@ def test_edge_charge_of_a_known_capacitor():
     voltage = VDD * np.clip((time - 10e-12) / 20e-12, 0, 1)
     current = -2e-15 * np.gradient(voltage, time)
     assert path.edge_charge(time, current, 0, 50e-12) == pytest.approx(2e-15 * VDD, rel=1e-3)
+
+
+def capacitor_current(time, capacitance, delay=0.0):
+    """Source current (ngspice sign) into a capacitor driven by the square clock."""
+    return -capacitance * np.gradient(square(time, PERIOD, delay=delay), time)
+
+
+def test_input_capacitance_of_a_known_capacitor():
+    time = grid(6, 2000)
+    found = path.input_capacitance(time, capacitor_current(time, 0.3e-15, 5e-12), 0, PERIOD, 5, VDD)
+    assert found == pytest.approx(0.3e-15, rel=2e-3)
+
+
+def test_input_capacitance_ignores_a_steady_leak():
+    time = grid(6, 2000)
+    current = capacitor_current(time, 0.3e-15, 5e-12) - 2e-6
+    assert path.input_capacitance(time, current, 0, PERIOD, 5, VDD) == pytest.approx(0.3e-15, rel=2e-3)
+
+
+def test_input_capacitance_refuses_swapped_edges_or_sign():
+    time = grid(6, 2000)
+    current = capacitor_current(time, 0.3e-15, 5e-12)
+    with pytest.raises(BenchError):
+        path.input_capacitance(time, current, PERIOD / 2, PERIOD, 5, VDD)
+    with pytest.raises(BenchError):
+        path.input_capacitance(time, -current, 0, PERIOD, 5, VDD)
+
+
+def test_input_capacitance_refuses_a_short_run_or_no_period():
+    time = grid(6, 2000)
+    current = capacitor_current(time, 0.3e-15, 5e-12)
+    with pytest.raises(BenchError):
+        path.input_capacitance(time, current, 0, PERIOD, 8, VDD)
+    with pytest.raises(BenchError):
+        path.input_capacitance(time, current, 0, PERIOD, 0, VDD)
+
+
+def test_copy_error_is_signed_and_relative_to_the_real_input():
+    assert path.copy_error_pct(0.33, 0.30) == pytest.approx(10.0)
+    assert path.copy_error_pct(0.30, 0.33) == pytest.approx(-9.0909, abs=1e-3)
+    with pytest.raises(BenchError):
+        path.copy_error_pct(0.3, 0.0)
+    with pytest.raises(BenchError):
+        path.copy_error_pct(-0.3, 0.3)
+
+
+def test_stays_low_from_the_start_on():
+    time = grid(4)
+    wave = np.where(time < PERIOD, VDD, 0.02)
+    assert path.stays_low(time, wave, PERIOD, VDD)
+    assert not path.stays_low(time, wave, 0, VDD)
+    assert not path.stays_low(time, wave, 5 * PERIOD, VDD)
+
+
+# TAP DUMMIES
+
+CELLS = """* two cells
+.subckt first in vdd vss
+N1 vss in vss vss nmos_rvt l=20n nfin=1
+.ends first
+
+.SUBCKT first_input in vdd vss
+N2 vdd in vdd vdd pmos_rvt l=20n nfin=2
+.ENDS
+"""
+
+
+def test_subcircuit_takes_exactly_the_named_block():
+    assert path.subcircuit(CELLS, "first") == (".subckt first in vdd vss\nN1 vss in vss vss nmos_rvt l=20n nfin=1\n"
+                                               ".ends first\n")
+    assert path.subcircuit(CELLS, "first_input").splitlines() == [".SUBCKT first_input in vdd vss",
+                                                                  "N2 vdd in vdd vdd pmos_rvt l=20n nfin=2", ".ENDS"]
+
+
+def test_subcircuit_refuses_a_missing_twice_defined_or_unclosed_block():
+    with pytest.raises(BenchError):
+        path.subcircuit(CELLS, "second")
+    with pytest.raises(BenchError):
+        path.subcircuit(CELLS + CELLS, "first")
+    with pytest.raises(BenchError):
+        path.subcircuit(".subckt first in vdd vss\nN1 vss in vss vss nmos_rvt l=20n nfin=1\n", "first")
+    with pytest.raises(BenchError):
+        path.subcircuit(".subckt first in vdd vss\n.ends other\n", "first")
+
+
+def test_tap_dummies_from_the_netlists():
+    text = path.tap_dummies(ROOT)
+    for name in ("bbpd_input", "prescaler_input", "out_gate_input"):
+        assert len(re.findall(rf"(?m)^\.subckt {name} in vdd vss$", text)) == 1
+        assert len(re.findall(rf"(?m)^\.ends {name}$", text)) == 1
+    assert ".subckt bbpd " not in text and ".subckt out_gate " not in text
+
+
+def test_tap_dummies_need_every_netlist():
+    with pytest.raises(BenchError, match="out_gate_input"):
+        path.tap_dummies(CASES / "tap_dummies_missing")
+
+
+def instances(text):
+    """(name, nodes, cell) of every instance and capacitor of a netlist."""
+    found = []
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        words = line.split()
+        if words and words[0][0] in "Xx":
+            found.append((words[0], words[1:-1], words[-1]))
+        elif words and words[0][0] in "Cc":
+            found.append((words[0], words[1:3], "capacitor"))
+    return found
+
+
+def test_every_buffered_phase_of_the_core_carries_one_load_of_each_kind():
+    taps = instances((ROOT / "netlists" / "beaclk_taps.sp").read_text())
+    for k in range(10):
+        net = f"bph{k}"
+        cells = [cell for _, nodes, cell in taps if net in nodes]
+        detectors = [cell for cell in cells if cell in ("bbpd", "bbpd_input")]
+        clocks = [cell for cell in cells if cell in ("prescaler", "prescaler_input")]
+        assert len(detectors) == 1, net
+        assert len(clocks) == (0 if k == 3 else 1), net
+        assert cells.count("out_gate") == 1 and cells.count("capacitor") == 1, net
+    assert ("Xdiv", ["bph4", "div", "vdd", "vss"], "prescaler") in taps
+    assert ("Xpd_main", ["bph0", "bph5", "strobe", "d_main", "vdd", "vss"], "bbpd") in taps
+    assert ("Xpd_pol", ["bph7", "bph2", "strobe", "d_pol", "vdd", "vss"], "bbpd") in taps
 
 
 # FILES AND RUNS

@@ -2,6 +2,7 @@ inject ring with pulse generator, phase buffers and detectors
 .include "${header}"
 .include "${netlist}"
 .include "${ring}"
+${dummies}
 
 * SUPPLIES
 * The pulse generator with its bias and each detector have their own sources, for their currents.
@@ -49,36 +50,38 @@ Xdetect_main bph0 bph5 strobe q_main vdd_main 0 bbpd
 Xdetect_pol bph7 bph2 strobe q_pol vdd_pol 0 bbpd
 
 * LOADS
-* Each buffer output carries the clock inputs of the output gate, and a tap dummy
-* of one detector input where no detector sits.
-Xgate0 bph0 vdd 0 gate_load
-Xgate1 bph1 vdd 0 gate_load
-Xgate2 bph2 vdd 0 gate_load
-Xgate3 bph3 vdd 0 gate_load
-Xgate4 bph4 vdd 0 gate_load
-Xgate5 bph5 vdd 0 gate_load
-Xgate6 bph6 vdd 0 gate_load
-Xgate7 bph7 vdd 0 gate_load
-Xgate8 bph8 vdd 0 gate_load
-Xgate9 bph9 vdd 0 gate_load
-Xtap1 bph1 0 tap_load
-Xtap3 bph3 0 tap_load
-Xtap4 bph4 0 tap_load
-Xtap6 bph6 0 tap_load
-Xtap8 bph8 0 tap_load
-Xtap9 bph9 0 tap_load
+* Each buffer output carries the closed output gate's input, a detector input where no detector
+* sits and a prescaler clock input, as in the core. The prescaler dummy on bph4 stands for the
+* prescaler and the one on bph3 for the output gate's retiming flops.
+Xgate_input0 bph0 vdd 0 out_gate_input
+Xgate_input1 bph1 vdd 0 out_gate_input
+Xgate_input2 bph2 vdd 0 out_gate_input
+Xgate_input3 bph3 vdd 0 out_gate_input
+Xgate_input4 bph4 vdd 0 out_gate_input
+Xgate_input5 bph5 vdd 0 out_gate_input
+Xgate_input6 bph6 vdd 0 out_gate_input
+Xgate_input7 bph7 vdd 0 out_gate_input
+Xgate_input8 bph8 vdd 0 out_gate_input
+Xgate_input9 bph9 vdd 0 out_gate_input
+Xpd_dummy1 bph1 vdd 0 bbpd_input
+Xpd_dummy3 bph3 vdd 0 bbpd_input
+Xpd_dummy4 bph4 vdd 0 bbpd_input
+Xpd_dummy6 bph6 vdd 0 bbpd_input
+Xpd_dummy8 bph8 vdd 0 bbpd_input
+Xpd_dummy9 bph9 vdd 0 bbpd_input
+Xdiv_dummy0 bph0 vdd 0 prescaler_input
+Xdiv_dummy1 bph1 vdd 0 prescaler_input
+Xdiv_dummy2 bph2 vdd 0 prescaler_input
+Xdiv_dummy3 bph3 vdd 0 prescaler_input
+Xdiv_dummy4 bph4 vdd 0 prescaler_input
+Xdiv_dummy5 bph5 vdd 0 prescaler_input
+Xdiv_dummy6 bph6 vdd 0 prescaler_input
+Xdiv_dummy7 bph7 vdd 0 prescaler_input
+Xdiv_dummy8 bph8 vdd 0 prescaler_input
+Xdiv_dummy9 bph9 vdd 0 prescaler_input
 Xlogic_main q_main vdd 0 logic_load
 Xlogic_pol q_pol vdd 0 logic_load
 
-.subckt gate_load in vdd vss
-Nmn1 vss in vss vss nmos_lvt l=40n nfin=3
-Nmp1 vdd in vdd vdd pmos_lvt l=40n nfin=3
-Nmn2 vss in vss vss nmos_lvt l=20n nfin=2
-Nmp2 vdd in vdd vdd pmos_lvt l=20n nfin=2
-.ends gate_load
-.subckt tap_load in vss
-Nmn1 vss in vss vss nmos_lvt l=40n nfin=2
-.ends tap_load
 .subckt logic_load in vdd vss
 Nmn1 out in vss vss nmos_rvt l=20n nfin=1
 Nmp1 out in vdd vdd pmos_rvt l=20n nfin=1

@@ -1,8 +1,8 @@
-path input capacitance of the phase buffer, prescaler, output gate and tap dummy
+path input capacitance of the phase buffer, prescaler and output gate
 .include ${header}
 .include ${netlist}
 .include ${kit}
-.include ${dummy}
+${dummies}
 .param per=${period}
 
 * SUPPLIES
@@ -15,7 +15,6 @@ Vdd vdd 0 pwl(0 0 50p {vdd})
 Vbuf in_buf 0 pulse(0 {vdd} 20p 25p 25p {per/2-25p} {per})
 Vbufb inb_buf 0 pulse({vdd} 0 20p 25p 25p {per/2-25p} {per})
 Vdiv in_div 0 pulse(0 {vdd} 20p 25p 25p {per/2-25p} {per})
-Vtap in_tap 0 pulse(0 {vdd} 20p 25p 25p {per/2-25p} {per})
 Vph0 ph0 0 pulse(0 {vdd} {20p+0*per/10} 25p 25p {per/2-25p} {per})
 Vph1 ph1 0 pulse(0 {vdd} {20p+1*per/10} 25p 25p {per/2-25p} {per})
 Vph2 ph2 0 pulse(0 {vdd} {20p+2*per/10} 25p 25p {per/2-25p} {per})
@@ -29,7 +28,9 @@ Vph9 ph9 0 pulse(0 {vdd} {20p+9*per/10} 25p 25p {per/2-25p} {per})
 
 * PHASE BUFFER
 Xbuf in_buf inb_buf out_buf vdd 0 phase_buf
-Xbuf_load out_buf vdd 0 tap_dummy
+Xbuf_detector out_buf vdd 0 bbpd_input
+Xbuf_prescaler out_buf vdd 0 prescaler_input
+Xbuf_gate out_buf vdd 0 out_gate_input
 Cw_out_buf out_buf 0 {0.15f*cap_scale}
 
 * PRESCALER
@@ -37,9 +38,6 @@ Xdiv in_div div vdd 0 prescaler
 Xdiv_load 0 vdd div clk_div BUFx2_ASAP7_75t_R
 Cw_div div 0 {0.15f*cap_scale}
 Cw_clk_div clk_div 0 {0.15f*cap_scale}
-
-* TAP DUMMY
-Xtap in_tap vdd 0 tap_dummy
 
 * OUTPUT GATE
 * Held open, so every gate switches its output load as in service.
@@ -63,7 +61,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 run
-wrdata ${output} i(vbuf) i(vdiv) i(vtap) i(vph1) i(vph3)
+wrdata ${output} i(vbuf) i(vdiv) i(vph1) i(vph3)
 quit
 .endc
 .end

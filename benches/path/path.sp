@@ -2,7 +2,7 @@ path ten buffered phases into the output gate, prescaler and tap loads
 .include ${header}
 .include ${netlist}
 .include ${kit}
-.include ${dummy}
+${dummies}
 .param per=${period}
 
 * SUPPLIES
@@ -51,17 +51,28 @@ Xbuf8 ring8 ring3 ph8 vdd_buf 0 phase_buf
 Xbuf9 ring9 ring4 ph9 vdd_buf 0 phase_buf
 
 * TAPS
-* ph4 feeds the prescaler and ph3 clocks the retiming flops inside the gate, the rest carry a dummy.
+* ph4 feeds the prescaler and ph3 clocks the retiming flops inside the gate, the rest carry its dummy.
+* Every phase carries a detector input dummy.
 Xdiv ph4 div vdd_div 0 prescaler
 Xdiv_load 0 vdd_aux div clk_div BUFx2_ASAP7_75t_R
-Xtap0 ph0 vdd_aux 0 tap_dummy
-Xtap1 ph1 vdd_aux 0 tap_dummy
-Xtap2 ph2 vdd_aux 0 tap_dummy
-Xtap5 ph5 vdd_aux 0 tap_dummy
-Xtap6 ph6 vdd_aux 0 tap_dummy
-Xtap7 ph7 vdd_aux 0 tap_dummy
-Xtap8 ph8 vdd_aux 0 tap_dummy
-Xtap9 ph9 vdd_aux 0 tap_dummy
+Xclk0 ph0 vdd_aux 0 prescaler_input
+Xclk1 ph1 vdd_aux 0 prescaler_input
+Xclk2 ph2 vdd_aux 0 prescaler_input
+Xclk5 ph5 vdd_aux 0 prescaler_input
+Xclk6 ph6 vdd_aux 0 prescaler_input
+Xclk7 ph7 vdd_aux 0 prescaler_input
+Xclk8 ph8 vdd_aux 0 prescaler_input
+Xclk9 ph9 vdd_aux 0 prescaler_input
+Xdet0 ph0 vdd_aux 0 bbpd_input
+Xdet1 ph1 vdd_aux 0 bbpd_input
+Xdet2 ph2 vdd_aux 0 bbpd_input
+Xdet3 ph3 vdd_aux 0 bbpd_input
+Xdet4 ph4 vdd_aux 0 bbpd_input
+Xdet5 ph5 vdd_aux 0 bbpd_input
+Xdet6 ph6 vdd_aux 0 bbpd_input
+Xdet7 ph7 vdd_aux 0 bbpd_input
+Xdet8 ph8 vdd_aux 0 bbpd_input
+Xdet9 ph9 vdd_aux 0 bbpd_input
 
 * ENABLE
 * From the logic through a kit buffer, as in the top.

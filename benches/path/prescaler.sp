@@ -2,7 +2,7 @@ path prescaler division at one input frequency
 .include ${header}
 .include ${netlist}
 .include ${kit}
-.include ${dummy}
+${dummies}
 .param per=${period}
 
 * SUPPLIES
@@ -13,7 +13,8 @@ Vaux vdd_aux 0 pwl(0 0 50p {vdd})
 
 * CLOCK
 * A complementary pair of ring-like nodes through two phase buffers, as in the ring. Each buffer
-* also carries the gate input as its measured capacitance, and the second a tap dummy.
+* also carries the gate input as its measured capacitance and a detector input dummy, and the
+* second a prescaler input dummy.
 .param swing=0.43 edge=40p
 Vclk src 0 pulse(0 {swing} 20p {edge} {edge} {per/2-edge} {per})
 Vclkb srcb 0 pulse({swing} 0 20p {edge} {edge} {per/2-edge} {per})
@@ -23,7 +24,9 @@ Xbuf ring ringb clk vdd_buf 0 phase_buf
 Xbufb ringb ring clkb vdd_buf 0 phase_buf
 Cgate clk 0 ${gate_input}
 Cgateb clkb 0 ${gate_input}
-Xtapb clkb vdd_aux 0 tap_dummy
+Xdet clk vdd_aux 0 bbpd_input
+Xdetb clkb vdd_aux 0 bbpd_input
+Xclkb clkb vdd_aux 0 prescaler_input
 
 * PRESCALER
 Xdiv clk div vdd_div 0 prescaler
