@@ -1,4 +1,4 @@
-.subckt beaclk_taps ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 strobe out_en div d_main d_pol
+.subckt beaclk_taps ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 strobe out_en div mod d_main d_pol
 + ph_out0 ph_out1 ph_out2 ph_out3 ph_out4 ph_out5 ph_out6 ph_out7 ph_out8 ph_out9 vdd vss
 
 * PHASE BUFFERS
@@ -19,7 +19,7 @@ Xpd_main bph0 bph5 strobe d_main vdd vss bbpd
 Xpd_pol bph7 bph2 strobe d_pol vdd vss bbpd
 
 * PRESCALER
-Xdiv bph4 div vdd vss prescaler
+Xdiv bph4 div mod vdd vss prescaler
 
 * TAP DUMMIES
 * Every buffered phase carries one detector input and one prescaler clock input, real or dummy.
@@ -46,6 +46,7 @@ Xgate bph0 bph1 bph2 bph3 bph4 bph5 bph6 bph7 bph8 bph9 out_en
 
 * WIRE LOADS
 Cw_div div vss {0.15f*cap_scale}
+Cw_mod mod vss {0.15f*cap_scale}
 Cw_bph0 bph0 vss {0.15f*cap_scale}
 Cw_bph1 bph1 vss {0.15f*cap_scale}
 Cw_bph2 bph2 vss {0.15f*cap_scale}

@@ -6,7 +6,7 @@ Np2 out mid vdd vdd pmos_rvt l=20n nfin=6
 Cw_mid mid vss {0.15f*cap_scale}
 .ends logic_buffer
 
-.subckt logic_buf inj_en_l pw0_l pw1_l out_en_l band0_l band1_l band2_l band3_l band4_l fine0_l fine1_l fine2_l fine3_l fine4_l fine5_l fine6_l trim0_l trim1_l trim2_l trim3_l trim4_l trim5_l inj_en pw0 pw1 out_en band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 trim0 trim1 trim2 trim3 trim4 trim5 ref_in clk_ref div clk_div vdd vss
+.subckt logic_buf inj_en_l pw0_l pw1_l out_en_l band0_l band1_l band2_l band3_l band4_l fine0_l fine1_l fine2_l fine3_l fine4_l fine5_l fine6_l trim0_l trim1_l trim2_l trim3_l trim4_l trim5_l inj_en pw0 pw1 out_en band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 trim0 trim1 trim2 trim3 trim4 trim5 ref_in clk_ref div clk_div mod clk_mod vdd vss
 
 * LOGIC TO ANALOG
 xb_inj_en inj_en_l inj_en vdd vss logic_buffer
@@ -35,6 +35,7 @@ xb_trim5 trim5_l trim5 vdd vss logic_buffer
 * CLOCKS TO LOGIC
 xb_ref ref_in clk_ref vdd vss logic_buffer
 xb_div div clk_div vdd vss logic_buffer
+xb_mod mod clk_mod vdd vss logic_buffer
 
 * WIRE LOADS
 Cw_inj_en inj_en vss {0.15f*cap_scale}
@@ -61,4 +62,5 @@ Cw_trim4 trim4 vss {0.15f*cap_scale}
 Cw_trim5 trim5 vss {0.15f*cap_scale}
 Cw_clk_ref clk_ref vss {0.15f*cap_scale}
 Cw_clk_div clk_div vss {0.15f*cap_scale}
+Cw_clk_mod clk_mod vss {0.15f*cap_scale}
 .ends logic_buf

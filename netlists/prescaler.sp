@@ -30,7 +30,7 @@ Cw_s3 s3 vss {0.15f*cap_scale}
 Cw_qb qb vss {0.15f*cap_scale}
 .ends prescaler_stage
 
-.subckt prescaler clk div vdd vss
+.subckt prescaler clk div mod vdd vss
 
 * DIVIDER
 * Two-fin clock devices in the first stage keep it dividing past 12 GHz at the slow corner. The later
@@ -39,9 +39,13 @@ Xs1 clk c2 vdd vss prescaler_stage nfc=2
 Xs2 c2 c4 vdd vss prescaler_stage
 Xs3 c4 c8 vdd vss prescaler_stage
 
-* OUTPUT
-Nmn1 div c8 vss vss nmos_rvt l=20n nfin=2 ; full-swing div into a kit buffer input and its wire
+* OUTPUTS
+* The ring/4 stage clocks the logic's modulator and watchdog. It is taken from c4 inside the divider,
+* so the clock input that the buffered phase sees stays as the tap dummies copy it.
+Nmn1 div c8 vss vss nmos_rvt l=20n nfin=2 ; full-swing div into a logic buffer input and its wire
 Nmp1 div c8 vdd vdd pmos_rvt l=20n nfin=2 ; same
+Nmn2 mod c4 vss vss nmos_rvt l=20n nfin=2 ; full-swing ring/4, the same load as div
+Nmp2 mod c4 vdd vdd pmos_rvt l=20n nfin=2 ; same
 
 Cw_c2 c2 vss {0.15f*cap_scale}
 Cw_c4 c4 vss {0.15f*cap_scale}

@@ -319,7 +319,7 @@ def test_every_buffered_phase_of_the_core_carries_one_load_of_each_kind():
         assert len(detectors) == 1, net
         assert len(clocks) == (0 if k == 3 else 1), net
         assert cells.count("out_gate") == 1 and cells.count("capacitor") == 1, net
-    assert ("Xdiv", ["bph4", "div", "vdd", "vss"], "prescaler") in taps
+    assert ("Xdiv", ["bph4", "div", "mod", "vdd", "vss"], "prescaler") in taps
     assert ("Xpd_main", ["bph0", "bph5", "strobe", "d_main", "vdd", "vss"], "bbpd") in taps
     assert ("Xpd_pol", ["bph7", "bph2", "strobe", "d_pol", "vdd", "vss"], "bbpd") in taps
 

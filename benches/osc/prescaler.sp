@@ -22,8 +22,9 @@ Cgate clk 0 {0.6f*cap_scale}
 Cgateb clkb 0 {1.15f*cap_scale} ; tap and gate input, as on every other phase
 
 * PRESCALER
-Xdiv clk div vdd_div 0 prescaler
+Xdiv clk div mod vdd_div 0 prescaler
 Cdiv div 0 {0.5f*cap_scale}
+Cmod mod 0 {0.5f*cap_scale}
 
 * WIRES
 Cw_node node 0 {0.15f*cap_scale}
@@ -31,6 +32,7 @@ Cw_nodeb nodeb 0 {0.15f*cap_scale}
 Cw_clkb clkb 0 {0.15f*cap_scale}
 Cw_clk clk 0 {0.15f*cap_scale}
 Cw_div div 0 {0.15f*cap_scale}
+Cw_mod mod 0 {0.15f*cap_scale}
 
 * TSPC nodes float in one clock phase, and ngspice finds no operating point at some corners,
 * so the run starts from zero and the first output periods are not judged.

@@ -34,10 +34,13 @@ Xbuf_gate out_buf vdd 0 out_gate_input
 Cw_out_buf out_buf 0 {0.15f*cap_scale}
 
 * PRESCALER
-Xdiv in_div div vdd 0 prescaler
+Xdiv in_div div mod vdd 0 prescaler
 Xdiv_load 0 vdd div clk_div BUFx2_ASAP7_75t_R
+Xmod_load 0 vdd mod clk_mod BUFx2_ASAP7_75t_R
 Cw_div div 0 {0.15f*cap_scale}
 Cw_clk_div clk_div 0 {0.15f*cap_scale}
+Cw_mod mod 0 {0.15f*cap_scale}
+Cw_clk_mod clk_mod 0 {0.15f*cap_scale}
 
 * OUTPUT GATE
 * Held open, so every gate switches its output load as in service.

@@ -53,8 +53,9 @@ Xbuf9 ring9 ring4 ph9 vdd_buf 0 phase_buf
 * TAPS
 * ph4 feeds the prescaler and ph3 clocks the retiming flops inside the gate, the rest carry its dummy.
 * Every phase carries a detector input dummy.
-Xdiv ph4 div vdd_div 0 prescaler
+Xdiv ph4 div mod vdd_div 0 prescaler
 Xdiv_load 0 vdd_aux div clk_div BUFx2_ASAP7_75t_R
+Xmod_load 0 vdd_aux mod clk_mod BUFx2_ASAP7_75t_R
 Xclk0 ph0 vdd_aux 0 prescaler_input
 Xclk1 ph1 vdd_aux 0 prescaler_input
 Xclk2 ph2 vdd_aux 0 prescaler_input
@@ -116,6 +117,8 @@ Cw_ph8 ph8 0 {0.15f*cap_scale}
 Cw_ph9 ph9 0 {0.15f*cap_scale}
 Cw_div div 0 {0.15f*cap_scale}
 Cw_clk_div clk_div 0 {0.15f*cap_scale}
+Cw_mod mod 0 {0.15f*cap_scale}
+Cw_clk_mod clk_mod 0 {0.15f*cap_scale}
 Cw_en_src en_src 0 {0.15f*cap_scale}
 Cw_en en 0 {0.15f*cap_scale}
 

@@ -29,8 +29,9 @@ Xdetb clkb vdd_aux 0 bbpd_input
 Xclkb clkb vdd_aux 0 prescaler_input
 
 * PRESCALER
-Xdiv clk div vdd_div 0 prescaler
+Xdiv clk div mod vdd_div 0 prescaler
 Xdiv_load 0 vdd_aux div clk_div BUFx2_ASAP7_75t_R
+Xmod_load 0 vdd_aux mod clk_mod BUFx2_ASAP7_75t_R
 
 * WIRE LOADS
 Cw_ring ring 0 {0.15f*cap_scale}
@@ -39,6 +40,8 @@ Cw_clkb clkb 0 {0.15f*cap_scale}
 Cw_clk clk 0 {0.15f*cap_scale}
 Cw_div div 0 {0.15f*cap_scale}
 Cw_clk_div clk_div 0 {0.15f*cap_scale}
+Cw_mod mod 0 {0.15f*cap_scale}
+Cw_clk_mod clk_mod 0 {0.15f*cap_scale}
 
 .options klu
 .tran ${tmax} ${tstop}

@@ -38,8 +38,9 @@ Xpd in_pd inb_pd strobe q_pd vdd 0 bbpd
 Xpd_dummy in_pd_dummy vdd 0 bbpd_input
 
 * PRESCALER
-Xdiv in_div div vdd 0 prescaler
+Xdiv in_div div mod vdd 0 prescaler
 Xdiv_load 0 vdd div clk_div BUFx2_ASAP7_75t_R
+Xmod_load 0 vdd mod clk_mod BUFx2_ASAP7_75t_R
 Xdiv_dummy in_div_dummy vdd 0 prescaler_input
 
 * OUTPUT GATE
@@ -62,6 +63,8 @@ Cw_strobe strobe 0 {0.15f*cap_scale}
 Cw_q_pd q_pd 0 {0.15f*cap_scale}
 Cw_div div 0 {0.15f*cap_scale}
 Cw_clk_div clk_div 0 {0.15f*cap_scale}
+Cw_mod mod 0 {0.15f*cap_scale}
+Cw_clk_mod clk_mod 0 {0.15f*cap_scale}
 
 .options klu
 .tran ${tmax} ${tstop}
