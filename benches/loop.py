@@ -28,6 +28,9 @@ WINDOW = (100e-12, 400e-12)  # fine steps from before to after each reference ed
 # The logic's outputs also switch on the reference's falling edge, where a 2.5 ps bound stopped the ff
 # settling run with a time step too small, so the window comes every half reference period.
 WINDOW_PERIOD = 0.5 / F_REF
+# The logic's test mode injects from reset, so the settling run's first reference edge comes after the
+# reset, late enough for the ring's crossings from 1.5 ns to time its error at the first pulse.
+SETTLING_REF = 5e-9
 
 # SETTLING LENGTH
 # The longest lock of the model bench from injection-on to the lock flag at each corner, over N = 14, 16
@@ -279,7 +282,7 @@ def static_core(setting, band, fine, loads=None):
     if loads:
         ports = " ".join(f"{name}_l" for name in LOGIC_OUTPUTS if name != "out_en")
         core = (f'.include "{DECKS / "fit_core.sp"}"\n{fit_core(levels | {"inj_en": setting["vdd"]}, loads)}'
-                f"Xcore ref_in clk_ref clk_div d_main d_pol {ports} vdd 0 beaclk_core_fit")
+                f"Xcore ref_in clk_ref clk_div clk_mod d_main d_pol {ports} vdd 0 beaclk_core_fit")
         return levels, sources, core
     return levels, sources + "\nVout_en out_en_l 0 0", f'.include "{DECKS / "core.sp"}"'
 
@@ -584,9 +587,8 @@ def code_for(fit, target):
 
 def start_phase(fit, shot, code):
     """theta0 that would leave the model START_ERROR_UI late of the lock reference at the first
-    pulse, which comes on the second reference edge, once the logic's reset has let injection on.
-    A short probe run corrects it (aim_start)."""
-    first = 1e-9 + 1 / F_REF + shot["delay"]
+    pulse, on the first reference edge. A short probe run corrects it (aim_start)."""
+    first = SETTLING_REF + shot["delay"]
     wanted = shot["peak"] - 2 * math.pi * START_ERROR_UI
     return float(np.angle(np.exp(1j * (wanted - 2 * math.pi * frequency(fit, code) * first))))
 
@@ -630,15 +632,15 @@ def settling_deck(setting, folder, fit, shot, bias, theta0, stop=None):
     first gear, the strobe trim at its reset code in its first gear and one edge in four skipped."""
     code = code_for(fit, F_OUT * (1 + RESIDUAL))
     fine, frac = preset(code)
-    stop = stop or 1e-9 + (settle_cycles(setting["corner"]) + MEASURED_CYCLES + 1) / F_REF
+    stop = stop or SETTLING_REF + (settle_cycles(setting["corner"]) + MEASURED_CYCLES) / F_REF + 0.5e-9
     trim_levels = {f"{name}{end}": setting["vdd"] * ((trim_reset() >> k) & 1)
                    for k, name in enumerate(TRIMS) for end in ("", "_l", "_d")}
     model = include(folder, "ring_model.sp", **ring_values(fit, shot, theta0))
     control = logic(folder, COSIM, straps(fit["band"], fine, frac, TRACK_GEAR, 0, trim_reset()),
                     start_levels(fit["band"], fine, trim_reset()))
     start = initial(bias | trim_state(trim_reset(), setting["vdd"]) | trim_levels | {"vdd": setting["vdd"]})
-    text = deck(setting, "settling.sp", ring_model=model, logic=control, initial=start, step=STEP, stop=stop,
-                bound=SETTLING_STEP, osdi=OSDI)
+    text = deck(setting, "settling.sp", t_ref=SETTLING_REF, ring_model=model, logic=control, initial=start, step=STEP,
+                stop=stop, bound=SETTLING_STEP, osdi=OSDI)
     return text, code, stop
 
 
@@ -702,7 +704,7 @@ def aim_start(setting, fit, shot, bias):
     start phase moves by what is missing."""
     code = code_for(fit, F_OUT * (1 + RESIDUAL))
     theta0 = start_phase(fit, shot, code)
-    stop = 1e-9 + 1 / F_REF + 0.5e-9
+    stop = SETTLING_REF + 0.5e-9
     text, _, _ = settling_deck(setting, setting["dir"] / "settling_aim", fit, shot, bias, theta0, stop)
     _, raw, cpu = spice.run(setting["dir"] / "settling_aim", "settling", text)
     reached(raw, stop, "the settling probe")

@@ -439,10 +439,10 @@ def test_fit_core_keeps_every_other_instance_of_the_core():
     fit = element_lines((loop.DECKS / "fit_core.sp").read_text(), "beaclk_core_fit")
     buffers = element_lines((loop.NETLISTS / "logic_buf.sp").read_text(), "logic_buf")
     replaced = {line for line in fit if re.search(r"\{(rb|cb)_\w+\}", line)}
-    clocks = {line for line in fit if line.split()[0] in ("Xb_ref", "Xb_div", "Cw_clk_ref", "Cw_clk_div")}
+    clocks = {line for line in fit if line.split()[0] in ("Xb_ref", "Xb_div", "Xb_mod", "Cw_clk_ref", "Cw_clk_div", "Cw_clk_mod")}
     wires = {line for line in fit if re.fullmatch(r"Cw_(\w+) \1 vss \{0\.15f\*cap_scale\}", line)
              and line.split()[1] in {name for name in loop.LOGIC_OUTPUTS if name != "out_en"}}
-    assert len(replaced) == 42 and len(clocks) == 4 and len(wires) == 21
+    assert len(replaced) == 42 and len(clocks) == 6 and len(wires) == 21
     assert {line.lower() for line in clocks | wires} <= {line.lower() for line in buffers}
 
     # The taps lose the gate's enable and outputs, and nothing else.

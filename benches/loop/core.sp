@@ -1,5 +1,5 @@
 * CORE
-Xcore ref_in clk_ref clk_div d_main d_pol inj_en_l pw0_l pw1_l out_en_l band0_l band1_l band2_l band3_l band4_l
+Xcore ref_in clk_ref clk_div clk_mod d_main d_pol inj_en_l pw0_l pw1_l out_en_l band0_l band1_l band2_l band3_l band4_l
 + fine0_l fine1_l fine2_l fine3_l fine4_l fine5_l fine6_l trim0_l trim1_l trim2_l trim3_l trim4_l trim5_l
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 vdd 0 beaclk_core
 

@@ -1,4 +1,4 @@
-.subckt beaclk_core_fit ref_in clk_ref clk_div d_main d_pol
+.subckt beaclk_core_fit ref_in clk_ref clk_div clk_mod d_main d_pol
 + inj_en_l band4_l band3_l band2_l band1_l band0_l
 + fine6_l fine5_l fine4_l fine3_l fine2_l fine1_l fine0_l
 + pw1_l pw0_l trim5_l trim4_l trim3_l trim2_l trim1_l trim0_l vdd vss
@@ -73,8 +73,10 @@ Cw_trim0 trim0 vss {0.15f*cap_scale}
 * CLOCKS TO LOGIC
 Xb_ref ref_in clk_ref vdd vss logic_buffer
 Xb_div div clk_div vdd vss logic_buffer
+Xb_mod mod clk_mod vdd vss logic_buffer
 Cw_clk_ref clk_ref vss {0.15f*cap_scale}
 Cw_clk_div clk_div vss {0.15f*cap_scale}
+Cw_clk_mod clk_mod vss {0.15f*cap_scale}
 
 * INJECTION
 Xbias vbn vdd vss pg_bias
@@ -86,7 +88,7 @@ Xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 inj injb band0 band1 band2 band3 b
 
 * PHASE TAPS
 * The taps with the closed output gate's measured loads in place of the gate.
-Xtaps ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 strobe div d_main d_pol vdd vss beaclk_taps_fit
+Xtaps ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 strobe div mod d_main d_pol vdd vss beaclk_taps_fit
 
 * WIRE LOADS
 Cw_vbn vbn vss {0.15f*cap_scale}
@@ -95,7 +97,7 @@ Cw_injb injb vss {0.15f*cap_scale}
 Cw_strobe strobe vss {0.15f*cap_scale}
 .ends beaclk_core_fit
 
-.subckt beaclk_taps_fit ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 strobe div d_main d_pol vdd vss
+.subckt beaclk_taps_fit ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 strobe div mod d_main d_pol vdd vss
 
 * PHASE BUFFERS
 Xbuf0 ph0 ph5 bph0 vdd vss phase_buf
@@ -115,7 +117,7 @@ Xpd_main bph0 bph5 strobe d_main vdd vss bbpd
 Xpd_pol bph7 bph2 strobe d_pol vdd vss bbpd
 
 * PRESCALER
-Xdiv bph4 div vdd vss prescaler
+Xdiv bph4 div mod vdd vss prescaler
 
 * TAP DUMMIES
 * Every buffered phase carries one detector input and one prescaler clock input, real or dummy.
@@ -151,6 +153,7 @@ Cgate9 bph9 vss {cgate9}
 
 * WIRE LOADS
 Cw_div div vss {0.15f*cap_scale}
+Cw_mod mod vss {0.15f*cap_scale}
 Cw_bph0 bph0 vss {0.15f*cap_scale}
 Cw_bph1 bph1 vss {0.15f*cap_scale}
 Cw_bph2 bph2 vss {0.15f*cap_scale}

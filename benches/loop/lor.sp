@@ -21,8 +21,7 @@ Cref ref_in 0 {0.15f*cap_scale}
 .include "${logic}"
 * A falling edge at the start applies the asynchronous reset in the co-simulated logic.
 Vrst rst_n 0 PWL(0 {vdd} 5p {vdd} 10p 0 1.5n 0 1.52n {vdd})
-* The core has no ring/4 output, so the modulator's clock is read inside the prescaler.
-Aadc [clk_ref clk_div xcore.xtaps.xdiv.c4 rst_n d_main d_pol] [dclk_ref dclk_div dclk_mod drst_n dd_main dd_pol] adc
+Aadc [clk_ref clk_div clk_mod rst_n d_main d_pol] [dclk_ref dclk_div dclk_mod drst_n dd_main dd_pol] adc
 
 * STATUS
 * The status outputs drive only their wire loads.

@@ -24,12 +24,13 @@ Rstrobe strobe_src strobe {100*res_scale}
 Xsettling ph0 ph5 ph7 ph2 strobe settling_main settling_pol vdd 0 settling_taps
 
 * CORE'S TAPS
-* The gate is held closed through a logic output's resistance, and the divider drives the logic's clock buffer.
-Xtaps ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 strobe out_en tap_div d_main d_pol
+* The gate is held closed through a logic output's resistance, and the dividers drive the logic's clock buffers.
+Xtaps ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 strobe out_en tap_div tap_mod d_main d_pol
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 vdd 0 beaclk_taps
 Vout_en out_en_d 0 0
 Rout_en out_en_d out_en {1000*res_scale}
 Xb_div tap_div clk_div vdd 0 logic_buffer
+Xb_mod tap_mod clk_mod vdd 0 logic_buffer
 Cout0 q0 0 {20f*cap_scale}
 Cout1 q1 0 {20f*cap_scale}
 Cout2 q2 0 {20f*cap_scale}
@@ -58,6 +59,7 @@ Cw_mod mod 0 {0.15f*cap_scale}
 Cw_strobe strobe 0 {0.15f*cap_scale}
 Cw_out_en out_en 0 {0.15f*cap_scale}
 Cw_clk_div clk_div 0 {0.15f*cap_scale}
+Cw_clk_mod clk_mod 0 {0.15f*cap_scale}
 Cw_settling_main settling_main 0 {0.15f*cap_scale}
 Cw_settling_pol settling_pol 0 {0.15f*cap_scale}
 Cw_d_main d_main 0 {0.15f*cap_scale}

@@ -3,7 +3,7 @@
 .include "${cells}"
 .include "${dummies}"
 .include "${decks}/settling_taps.sp"
-.param f_ref=${f_ref} t_ref=1n
+.param f_ref=${f_ref} t_ref=${t_ref}
 Vdd vdd 0 {vdd}
 .include "${decks}/reference.sp"
 

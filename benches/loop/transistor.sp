@@ -21,8 +21,7 @@ Vdd vdd 0 {vdd}
 Vrst rst_n 0 PWL(0 0 0.5n 0 0.52n {vdd})
 Vwake wake 0 PWL(0 0 1p 0 2p {vdd} 12p {vdd} 13p 0)
 .model wake_or d_or(rise_delay=1p fall_delay=1p)
-* The core has no ring/4 output, so the modulator's clock is read inside the prescaler.
-Aadc [clk_ref clk_div xcore.xtaps.xdiv.c4 rst_n d_main d_pol wake] [dclk_ref_in dclk_div dclk_mod drst_n dd_main dd_pol dwake] adc
+Aadc [clk_ref clk_div clk_mod rst_n d_main d_pol wake] [dclk_ref_in dclk_div dclk_mod drst_n dd_main dd_pol dwake] adc
 Awake [dclk_ref_in dwake] dclk_ref wake_or
 
 * START
