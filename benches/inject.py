@@ -12,7 +12,6 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import measure  # noqa: E402
-import path as path_bench  # noqa: E402
 import spice  # noqa: E402
 
 DECKS = Path(__file__).resolve().parent / "inject"
@@ -383,21 +382,13 @@ def wave(vdd, rises, falls=()):
     return " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
 
 
-def dummies():
-    """The tap dummy cells, which signoff does not hand the bench."""
-    try:
-        return path_bench.tap_dummies()
-    except path_bench.BenchError as error:
-        raise BenchError(str(error)) from None
-
-
 def core(setting, name, band, stop, start, ref_rises=(), ref_falls=(), en=1, pw=0, saves=INJECT_SAVES,
          start_time=0.0, trim=TRIM_MID, fine=FINE, step=STEP):
     vdd = setting["vdd"]
     if not 0 <= trim <= TRIM_TOP:
         raise BenchError(f"trim code {trim} outside 0 to {TRIM_TOP}")
     return Template((DECKS / "core.sp").read_text()).substitute(
-        header=setting["header"], netlist=setting["netlist"], ring=RING, dummies=dummies(),
+        header=setting["header"], netlist=setting["netlist"], ring=RING,
         codes=codes(band, vdd, trim, fine),
         ref_wave=wave(vdd, ref_rises, ref_falls), en_wave=f"0 {en * vdd}", pw0=pw & 1, pw1=pw >> 1 & 1,
         start=start, saves=saves, step=f"{step:.3g}", stop=f"{stop:.6e}", start_time=f"{start_time:.6e}",

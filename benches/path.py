@@ -369,36 +369,6 @@ def kit_cell(text, name):
     return "\n".join(lines) + "\n"
 
 
-# TAP DUMMIES
-# signoff hands a bench only the listed blocks and the subcircuits that they use, so the dummy
-# cells written beside those blocks are copied from the netlists into each deck.
-
-TAP_DUMMIES = {"bbpd_input": "bbpd.sp", "prescaler_input": "prescaler.sp", "out_gate_input": "out_gate.sp"}
-
-
-def subcircuit(text, name):
-    """The one .subckt NAME ... .ends block of a netlist, as written."""
-    found = re.findall(rf"(?ims)^\.subckt[ \t]+{re.escape(name)}[ \t].*?^\.ends\b[^\n]*", text)
-    starts = re.findall(rf"(?im)^\.subckt[ \t]+{re.escape(name)}[ \t]", text)
-    if len(starts) != 1 or len(found) != 1:
-        raise BenchError(f"{len(starts)} definitions of {name}, exactly one with its .ends expected")
-    closing = found[0].splitlines()[-1].split()
-    if len(closing) > 1 and closing[1].lower() != name.lower():
-        raise BenchError(f"{name} ends with {' '.join(closing)}")
-    return found[0] + "\n"
-
-
-def tap_dummies(root=spice.ROOT):
-    """The text of every tap dummy cell, from the netlists of the blocks they copy."""
-    text = []
-    for name, netlist in TAP_DUMMIES.items():
-        try:
-            text.append(subcircuit((Path(root) / "netlists" / netlist).read_text(), name))
-        except OSError as error:
-            raise BenchError(f"no netlist for {name}: {error}") from None
-    return "".join(text)
-
-
 # RUNS
 
 def read_wrdata(path):
@@ -455,7 +425,7 @@ class Bench:
         text = kit.read_text(errors="replace")
         self.kit = self.folder / "kit_cells.sp"
         self.kit.write_text("".join(kit_cell(text, name) for name in KIT_CELLS))
-        self.common = dict(header=self.header, netlist=self.netlist, kit=self.kit, dummies=tap_dummies())
+        self.common = dict(header=self.header, netlist=self.netlist, kit=self.kit)
         self.gate_input = None
 
     # INPUT LOADS

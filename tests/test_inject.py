@@ -1,7 +1,12 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 import inject
+
+ROOT = Path(__file__).resolve().parent.parent
 
 PERIOD = 250e-12
 
@@ -428,11 +433,12 @@ def test_core_deck_loads_every_buffer_as_the_core():
     assert ["Xdetect_main", "bph0", "bph5", "strobe", "q_main", "vdd_main", "0", "bbpd"] in found
     assert ["Xdetect_pol", "bph7", "bph2", "strobe", "q_pol", "vdd_pol", "0", "bbpd"] in found
     for name in ("bbpd_input", "prescaler_input", "out_gate_input"):
-        assert text.count(f".subckt {name} ") == 1
+        assert f".subckt {name} " not in text
     assert "gate_load" not in text and "tap_load" not in text
 
 
-def test_core_deck_fails_without_the_dummy_cells(monkeypatch):
-    monkeypatch.setattr(inject.path_bench, "TAP_DUMMIES", inject.path_bench.TAP_DUMMIES | {"missing_input": "nokit.sp"})
-    with pytest.raises(inject.BenchError, match="missing_input"):
-        inject.core(SETTING, "probe", 8, 1e-9, "")
+def test_the_dummy_cells_come_with_the_blocks_they_copy():
+    config = (ROOT / "signoff" / "beaclk.toml").read_text()
+    for name, block in (("bbpd_input", "bbpd"), ("prescaler_input", "prescaler"), ("out_gate_input", "out_gate")):
+        assert f'name = "{name}"\nschematic = "netlists/{block}.sp"' in config
+        assert len(re.findall(rf"(?m)^\.subckt {name} in vdd vss$", (ROOT / "netlists" / f"{block}.sp").read_text())) == 1

@@ -253,50 +253,6 @@ def test_stays_low_from_the_start_on():
     assert not path.stays_low(time, wave, 5 * PERIOD, VDD)
 
 
-# TAP DUMMIES
-
-CELLS = """* two cells
-.subckt first in vdd vss
-N1 vss in vss vss nmos_rvt l=20n nfin=1
-.ends first
-
-.SUBCKT first_input in vdd vss
-N2 vdd in vdd vdd pmos_rvt l=20n nfin=2
-.ENDS
-"""
-
-
-def test_subcircuit_takes_exactly_the_named_block():
-    assert path.subcircuit(CELLS, "first") == (".subckt first in vdd vss\nN1 vss in vss vss nmos_rvt l=20n nfin=1\n"
-                                               ".ends first\n")
-    assert path.subcircuit(CELLS, "first_input").splitlines() == [".SUBCKT first_input in vdd vss",
-                                                                  "N2 vdd in vdd vdd pmos_rvt l=20n nfin=2", ".ENDS"]
-
-
-def test_subcircuit_refuses_a_missing_twice_defined_or_unclosed_block():
-    with pytest.raises(BenchError):
-        path.subcircuit(CELLS, "second")
-    with pytest.raises(BenchError):
-        path.subcircuit(CELLS + CELLS, "first")
-    with pytest.raises(BenchError):
-        path.subcircuit(".subckt first in vdd vss\nN1 vss in vss vss nmos_rvt l=20n nfin=1\n", "first")
-    with pytest.raises(BenchError):
-        path.subcircuit(".subckt first in vdd vss\n.ends other\n", "first")
-
-
-def test_tap_dummies_from_the_netlists():
-    text = path.tap_dummies(ROOT)
-    for name in ("bbpd_input", "prescaler_input", "out_gate_input"):
-        assert len(re.findall(rf"(?m)^\.subckt {name} in vdd vss$", text)) == 1
-        assert len(re.findall(rf"(?m)^\.ends {name}$", text)) == 1
-    assert ".subckt bbpd " not in text and ".subckt out_gate " not in text
-
-
-def test_tap_dummies_need_every_netlist():
-    with pytest.raises(BenchError, match="out_gate_input"):
-        path.tap_dummies(CASES / "tap_dummies_missing")
-
-
 def instances(text):
     """(name, nodes, cell) of every instance and capacitor of a netlist."""
     found = []

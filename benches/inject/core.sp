@@ -2,7 +2,6 @@ inject ring with pulse generator, phase buffers and detectors
 .include "${header}"
 .include "${netlist}"
 .include "${ring}"
-${dummies}
 
 * SUPPLIES
 * The pulse generator with its bias and each detector have their own sources, for their currents.

@@ -2,7 +2,6 @@ path input capacitance of the phase buffer, prescaler and output gate
 .include ${header}
 .include ${netlist}
 .include ${kit}
-${dummies}
 .param per=${period}
 
 * SUPPLIES

@@ -2,7 +2,6 @@ path ten buffered phases into the output gate, prescaler and tap loads
 .include ${header}
 .include ${netlist}
 .include ${kit}
-${dummies}
 .param per=${period}
 
 * SUPPLIES

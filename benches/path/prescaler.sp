@@ -2,7 +2,6 @@ path prescaler division at one input frequency
 .include ${header}
 .include ${netlist}
 .include ${kit}
-${dummies}
 .param per=${period}
 
 * SUPPLIES

@@ -2,7 +2,6 @@ path tap inputs on buffered phases, real and dummy
 .include ${header}
 .include ${netlist}
 .include ${kit}
-${dummies}
 .param per=${period} edge=${edge} ref_period=${ref_period}
 
 * SUPPLIES
