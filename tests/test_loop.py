@@ -481,23 +481,3 @@ def test_settling_taps_carry_the_core_taps_loads():
         assert cells(settling, {}) == cells(taps, {"out_gate": "out_gate_input"}), node
     shared = [line for line in settling if line.split()[0].startswith(("Xbuf", "Xpd_", "Cw_"))]
     assert len(shared) == 10 and set(shared) <= set(taps)
-
-
-def test_tap_dummies_copy_each_cell_whole(tmp_path):
-    for name, netlist in loop.TAP_DUMMIES.items():
-        (tmp_path / netlist).write_text(f".subckt other a b\nR1 a b 1\n.ends other\n\n.subckt {name} in vdd vss\n"
-                                        f"N{name} vss in vss vss nmos_lvt l=20n nfin=1\n.ends {name}\n")
-    text = loop.tap_dummies(tmp_path, tmp_path).read_text()
-    assert text.count(".subckt") == 3 and ".subckt other" not in text
-    for name in loop.TAP_DUMMIES:
-        assert f".subckt {name} in vdd vss\nN{name} vss in vss vss nmos_lvt l=20n nfin=1\n.ends {name}\n" in text
-
-
-def test_tap_dummies_fail_without_a_cell(tmp_path):
-    for netlist in loop.TAP_DUMMIES.values():
-        (tmp_path / netlist).write_text(".subckt other a b\nR1 a b 1\n.ends other\n")
-    with pytest.raises(spice.RunError, match="no subcircuit"):
-        loop.tap_dummies(tmp_path, tmp_path)
-    (tmp_path / "bbpd.sp").unlink()
-    with pytest.raises(spice.RunError):
-        loop.tap_dummies(tmp_path, tmp_path)

@@ -1,7 +1,6 @@
 * buffer match
 .include "${header}"
 .include "${cells}"
-.include "${dummies}"
 .include "${netlists}/beaclk_taps.sp"
 .include "${decks}/settling_taps.sp"
 .param f_ref=${f_ref}

@@ -1,7 +1,6 @@
 * settling run
 .include "${header}"
 .include "${cells}"
-.include "${dummies}"
 .include "${decks}/settling_taps.sp"
 .param f_ref=${f_ref} t_ref=${t_ref}
 Vdd vdd 0 {vdd}

@@ -1,7 +1,6 @@
 * core start
 .include "${header}"
 .include "${cells}"
-.include "${dummies}"
 ${options}
 .include "${netlists}/ring_osc.sp"
 .include "${netlists}/beaclk_core.sp"

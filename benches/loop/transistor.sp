@@ -1,7 +1,6 @@
 * transistor run
 .include "${header}"
 .include "${cells}"
-.include "${dummies}"
 .include "${netlists}/ring_osc.sp"
 .include "${netlists}/beaclk_core.sp"
 .include "${netlists}/beaclk_taps.sp"
