@@ -90,6 +90,7 @@ MATCH_STROBE = 1.5e-9  # the detectors fire inside the compared window
 MATCH_WINDOW = (1.0e-9, 3.75e-9)  # after the start-up from uic, past the strobe's falling edge
 TRIM_BITS = 6
 RECORD = "loop_start.json"
+STALLED = re.compile(r"(?i)timestep too small")
 OSDI = spice.ROOT / "build" / "model" / "ring_behav.osdi"
 COSIM = spice.ROOT / "build" / "cosim" / "beaclk_cosim.so"
 DECKS = Path(__file__).resolve().parent / "loop"
@@ -896,19 +897,36 @@ def transistor_runs(setting, start, names=None):
     """The ten-cycle runs one LSB fast and one slow of the settling run's code, and the run at it."""
     t_ref = transistor_start(start)
     runs = [run for run in plan(setting["corner"]) if names is None or run[0] in names]
-    jobs = []
-    for name, offset, gear, long, cycles, step in runs:
+
+    # The 2.5 ps bound stalls the whole deck at ff with a time step too small, so a run that stalls is
+    # made again at the 1.25 ps bound. The runner gives no CPU for a failed run, so the stalled
+    # attempt's CPU is left out of the figures.
+    def attempt(run):
+        name, offset, gear, long, cycles, step = run
         stop = t_ref + (LEAD_CYCLES + cycles + 0.25) / F_REF
         folder = setting["dir"] / f"transistor_{name}"
-        text = transistor_deck(setting, folder, start["band"], start["balanced"] + offset, start["trim"], start["state"],
-                               t_ref, stop, gear, long, step)
-        jobs.append((folder, "transistor", text, guard(stop, WHOLE_GUARD_S)))
+        for bound in dict.fromkeys((step, STEP)):
+            text = transistor_deck(setting, folder, start["band"], start["balanced"] + offset, start["trim"],
+                                   start["state"], t_ref, stop, gear, long, bound)
+            try:
+                _, raw, used = spice.run(folder, "transistor", text, guard(stop, WHOLE_GUARD_S))
+            except spice.RunError as error:
+                if bound == STEP or not STALLED.search(str(error)):
+                    raise
+                print(f"loop bench: the {name} run stalled at the {bound} bound, so it is made again at {STEP}; "
+                      "the stalled attempt's CPU is not counted", file=sys.stderr)
+                continue
+            return raw, used, bound
+
+    with ThreadPoolExecutor(workers(len(runs))) as pool:
+        results = list(pool.map(attempt, runs))
 
     figures, errors, cpu, simulated = {"transistor_trim": start["trim"]}, 0, 0.0, 0.0
-    for (name, offset, gear, long, cycles, step), (_, raw, used) in zip(runs, spice.run_all(jobs, workers(len(jobs)))):
+    for (name, offset, gear, long, cycles, step), (raw, used, bound) in zip(runs, results):
         stop = t_ref + (LEAD_CYCLES + cycles + 0.25) / F_REF
         reached(raw, stop, f"the {name} transistor run")
-        figures |= {f"transistor_{name}_cpu_s": used, f"transistor_{name}_cpu_per_cycle_s": used / (stop * F_REF)}
+        figures |= {f"transistor_{name}_cpu_s": used, f"transistor_{name}_cpu_per_cycle_s": used / (stop * F_REF),
+                    f"transistor_{name}_bound_ps": float(bound.rstrip("p"))}
         cpu, simulated = cpu + used, simulated + stop * F_REF
         if name == "balanced":
             figures |= balanced_figures(setting, raw, long)
