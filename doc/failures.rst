@@ -321,5 +321,23 @@ Prescaler dummy split as the stage divides
 Prescaler deck stops at ff
    With the detector input dummies added to the path bench's prescaler deck, the 1 GHz run at ff stopped with "timestep too small" on a buffer input node at 5.12 ns under a 5 ps step bound. Either dummy alone, or a 4 ps bound, ran to the end. The deck now uses at most 4 ps.
 
-Open: trim range at ff and 125 °C with the core's loads
+Trim range at ff and 125 °C with the core's loads
    With every buffered phase of the inject bench loaded as in the core (detector or its dummy, prescaler input dummy, closed gate input dummy and wire), the nulling codes moved 2 to 5 codes up from the bench's earlier deck and now span 19.75 (ss, -40 °C, N = 18) to 55.5 (ff, 125 °C, N = 14). At ff and 125 °C that leaves 7.5 codes to spare against the 8 of trim_spare_codes, where the trim moves the balance only 0.33 ps a code. The span of 35.75 codes would leave about 13 codes at each end if every nulling code moved down by about 6 codes, which takes fixed delay out of the strobe. One fixed delay moves the codes unequally, since the balance moves 0.33 to 1 ps a code over the corners. The reset code cannot mend it.
+
+   A delay taken out of the strobe moves every nulling code up, not down, since a higher code adds delay, so the codes had to come down by adding delay. A capacitor on sb moves every code by the same number of codes and only shifts the span. A delay that varies less over the corners than the trim step moves ff and 125 °C furthest, because the step is smallest there, and narrows the span.
+
+   The candidates were compared first on a strobe-only deck (pulse generator, its bias and two detector clock inputs, transistors, all 64 codes at the six points, not kept in the sources). For each point the strobe time at the bench's nulling code on the earlier netlist gives the candidate's code at the same time. The predicted spans were:
+
+   - 0.2 fF on sb: every code 6.5 to 6.9 codes down, 13.07 to 48.8, so 13.1 and 14.2 codes spare.
+   - First strobe buffer stage (Nnst2, Npst2) at l = 40n with two fins each: 8.55 to 29.9, 8.6 codes spare at the low end.
+   - Npst2 at l = 40n with two fins and Nnst2 at one fin: 12.46 to 39.3.
+   - Npst2 at l = 30n with two fins and Nnst2 at one fin: 16.63 to 50.15.
+   - Npst2 at l = 40n with three fins, Nnst2 unchanged: 15.98 to 46.25, 16.0 and 16.8 codes spare.
+   - Nnst3 at one fin: 1.42 to 11.58, far too late, though nearly flat over temperature.
+
+   First attempt, Npst2 at l = 40n with three fins and the trim reset at code 31. The inject bench at all six points gave these nulling codes (N = 14 / 18, transistors): tt, -40 °C 22.5 / 21.17, tt, 125 °C 33.25 / 30.17, ss, -40 °C 16.17 / 15.83, ss, 125 °C 24.17 / 22.5, ff, -40 °C 31.75 / 29.25, ff, 125 °C 46.5 / 41.5. That is within 0.3 codes of the prediction, with 15.8 codes spare at the low end and 16.5 at the high end. Every model row was met at tt, ss and ff (model bench), but in the falling temperature ramps at ff the trim rose from its code at lock (41 and 43) to 61 and 62 within 7 µs of the ramp's start, still near 125 °C, while the lowest code of the ss ramps was 12. The trim's step there is 0.33 ps, so the ring's phase wander at the ramp's start takes about 20 codes at the hot fast corner, and centring the nulling codes left only one or two of them.
+
+   Second attempt, Npst2 at l = 40n with two fins and Nnst2 at one fin, the trim reset at code 26. The inject bench at all six points gave tt, -40 °C 19.17 / 17.83, tt, 125 °C 26.25 / 23.5, ss, -40 °C 12.5 / 12.25, ss, 125 °C 17.5 / 15.62, ff, -40 °C 29.17 / 26.75, ff, 125 °C 39.5 / 34.5, within 0.3 codes of the prediction, with 12.25 codes spare at the low end and 23.5 at the high end. The highest code of the falling ff ramps fell to 52 and the lowest of the ss ramps to 9 (model bench), and every model row was met at tt, ss and ff. The sources take this attempt. In both attempts the pulse width, delay and width trim codes moved by less than 0.02 ps, and the step at ff and 125 °C stayed 0.33 ps of balance a code.
+
+Open: trim hold check on its bound
+   With the trim reset at code 31 (first attempt above) the logic bench missed trim_waits_for_pull_in_preset_40_holds_in_first_gear. After the FTL left its first gear the trim moved 6 codes away from the null, against the case's bound of 4. The case places its null 13 codes below the reset code, so the reset code moved that null from 21 to 18. A copy of the harness swept the case's null from 8 to 18 codes below the reset code with presets 31 to 43. 6 of the 55 runs moved 6 codes away and the rest 2 or 4, with no trend in either direction. With the reset at code 26 the case moves 2 codes and passes, but it sits near its bound whatever the reset code.

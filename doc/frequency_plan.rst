@@ -292,9 +292,9 @@ What this does to the plan:
 Strobe trim
 -----------
 
-The reference-launched strobe passes a 6-bit capacitor bank on its second starved node (sb). A set bit ties its capacitor's bottom plate to vdd through a PMOS, so a higher code delays the strobe. The logic's trim loop drives the code from the ordinary detector decisions in every mode, and resets it to code 34, the middle of the nulling codes over the corners. To bring those codes to the middle of the range, the first starved stage of the strobe runs at 28 fins (twelve before) and the first strobe buffer stage at l = 20n (40 nm before), which take about 1 ps and 3 to 6 ps out of the strobe.
+The reference-launched strobe passes a 6-bit capacitor bank on its second starved node (sb). A set bit ties its capacitor's bottom plate to vdd through a PMOS, so a higher code delays the strobe. The logic's trim loop drives the code from the ordinary detector decisions in every mode, and resets it to code 26, the middle of the nulling codes over the corners. The first starved stage of the strobe runs at 28 fins. The first strobe buffer stage has a one-fin NMOS at l = 20n, to keep sb light, and a two-fin PMOS at l = 40n, which starts the strobe's rising edge and adds 1.7 to 4.4 ps. That delay varies much less over the corners than the trim step does, so it moves the nulling code by about 16 codes at ff and 125 °C, where the step is smallest, and by about 7 at ss and -40 °C. The spread of the nulling codes narrows and moves down, and the top of the range keeps the larger spare, because the falling temperature ramps at ff move the trim up from its hot null by about 20 codes.
 
-From the inject bench on the present netlist (``signoff sim benches/extra.toml inject --corner C --at temp=T``, transistors). "Untrimmed" is the balance at code 32, the nulling code is interpolated between the two codes either side of the neutral point, and "spare" is the smaller distance of a nulling code from code 0 or 63.
+From the inject bench on the present netlist (``signoff sim benches/extra.toml inject --corner C --at temp=-40,125``, transistors). "Untrimmed" is the balance at code 32, the nulling code is interpolated between the two codes either side of the neutral point, and "spare" is the smaller distance of a nulling code from code 0 or 63. The step is the change of balance between those two codes, which the bench resolves to 0.33 ps.
 
 .. list-table::
    :header-rows: 1
@@ -302,44 +302,53 @@ From the inject bench on the present netlist (``signoff sim benches/extra.toml i
    * - Corner, temperature
      - untrimmed balance N = 14 / 18 (ps)
      - nulling code N = 14 / 18
+     - step N = 14 / 18 (ps)
      - spare codes
      - CPU (s)
    * - tt, -40 °C
-     - +7.77 / +7.24
-     - 24.17 / 22.83
-     - 22.8
-     - 1943
+     - +12.73 / +11.60
+     - 19.17 / 17.83
+     - 1.00 / 1.00
+     - 17.8
+     - 718
    * - tt, 125 °C
-     - -3.54 / -1.31
-     - 37.17 / 33.75
-     - 25.8
-     - 1588
+     - +4.60 / +7.05
+     - 26.25 / 23.50
+     - 0.67 / 1.00
+     - 23.5
+     - 649
    * - ss, -40 °C
-     - +14.01 / +11.32
-     - 17.83 / 17.50
-     - 17.5
-     - 1922
+     - +19.27 / +15.59
+     - 12.50 / 12.25
+     - 1.00 / 0.67
+     - 12.3
+     - 813
    * - ss, 125 °C
-     - +5.11 / +5.79
-     - 27.25 / 25.17
-     - 25.2
-     - 1871
+     - +15.01 / +13.70
+     - 17.50 / 15.62
+     - 1.00 / 1.33
+     - 15.6
+     - 725
    * - ff, -40 °C
-     - -1.31 / +0.50
-     - 33.75 / 31.50
-     - 29.3
-     - 1411
+     - +2.75 / +4.18
+     - 29.17 / 26.75
+     - 1.00 / 0.67
+     - 26.8
+     - 688
    * - ff, 125 °C
-     - -5.75 / -5.42
-     - 50.50 / 45.50
-     - 12.5
-     - 1989
+     - -2.77 / -0.99
+     - 39.50 / 34.50
+     - 0.33 / 0.33
+     - 23.5
+     - 699
 
 What this does to the plan:
 
-- The nulling codes span 17.5 to 50.5, so at least 12.5 codes are spare at each end against the 8 of the plan, and the trimmed balance lies within ±0.5 ps of the neutral point at every point (own rows trim_spare_codes and detector_balance, outside CI).
-- The trim moves the balance 0.67 to 1.05 ps a code everywhere except at ff and 125 °C, where it moves only 0.31 to 0.40 ps. There the 12.5 spare codes are about 4.5 ps, less than the 3 to 5 ps by which the locked phase wanders in the model's temperature ramp, and the trim touched code 63 in both falling ramps without setting cal_fail or dropping lock (model bench decks at ff). A larger step at the hot fast corner would widen that margin.
-- The spread grew from about 18 to 33 codes, because the l = 20n buffer stage tracks temperature differently from the starved node. A further shift of about 2.5 codes would centre it exactly.
+- The nulling codes span 12.25 (ss, -40 °C, N = 18) to 39.5 (ff, 125 °C, N = 14), so 12.25 and 23.5 codes are spare at the two ends against the 8 of the plan, and the trimmed balance lies within ±0.5 ps of the neutral point at every point (own rows trim_spare_codes and detector_balance, outside CI).
+- The trim still moves the balance only about 0.33 ps a code at ff and 125 °C, against 0.67 to 1.33 ps elsewhere, so the 23.5 codes spare there are about 8 ps of balance.
+- In the model bench's temperature ramps the trim stayed within codes 18 to 52 at ff, 9 to 26 at ss and 16 to 34 at tt. With the nulling codes centred instead (15.8 to 46.5, reset code 31) the falling ff ramps reached codes 61 and 62 (Design failures, trim range at ff and 125 °C with the core's loads).
+- The nulling codes move less with temperature than with the earlier strobe: by 7 codes at tt from -40 to 125 °C (14 before), 10 at ff (19) and 5 at ss (11). The span shrank from 35.75 to 27.25 codes.
+- The pulse width, the pulse delay and the width trim codes are the same as with the earlier strobe within 0.02 ps at every point.
 
 Closed loop at every corner
 ---------------------------

@@ -17,7 +17,7 @@ Nm a dn vss vss nmos_lvt l=40n nfin=4 ; 1:1, a ratio moves the switching point o
 * ratio centre what is left over the corners and both temperature ends.
 Nn1 b a vss vss nmos_lvt l=40n nfin=2 ; light load on a
 Np1 b a vdd vdd pmos_lvt l=40n nfin=3 ; raises the threshold, which speeds the falling edge
-Nn2 out b vss vss nmos_lvt l=40n nfin=6 ; detector or prescaler input, gate input and wire, 1.3 fF
+Nn2 out b vss vss nmos_lvt l=40n nfin=6 ; detector, prescaler and closed gate inputs and wire, about 1.23 fF at tt
 Np2 out b vdd vdd pmos_lvt l=40n nfin=9 ; 2:3 centres the skew between ff, 125 C and ss, 125 C
 
 * WIRE LOADS

@@ -126,8 +126,12 @@ Cwtr5 xtr5 vss {0.15f*cap_scale}
 Cwtrb5 trb5 vss {0.15f*cap_scale}
 
 * STROBE BUFFER
-Nnst2 st2 sb vss vss nmos_lvt l=20n nfin=2 ; l = 20n lightens sb and takes 3 to 6 ps out of the strobe
-Npst2 st2 sb vdd vdd pmos_lvt l=20n nfin=2
+* The first stage's PMOS starts the strobe. At l = 40n it adds 1.7 to 4.4 ps at code 32, which
+* varies less over the corners than the trim step, so it moves the nulling code 16 codes down at ff,
+* 125 C, where the step is smallest, and 7 at ss, -40 C. The top of the range keeps the larger spare,
+* because the falling temperature ramps at ff move the trim about 20 codes up from its hot null.
+Nnst2 st2 sb vss vss nmos_lvt l=20n nfin=1 ; ends the strobe only, so minimum, to keep sb light
+Npst2 st2 sb vdd vdd pmos_lvt l=40n nfin=2 ; two fins set the delay above
 Nnst3 st3 st2 vss vss nmos_lvt l=40n nfin=2
 Npst3 st3 st2 vdd vdd pmos_lvt l=40n nfin=2
 Nnst4 strobe st3 vss vss nmos_lvt l=40n nfin=5 ; clocks of two detectors and wire, 10 ps edges typical

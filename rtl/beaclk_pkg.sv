@@ -11,7 +11,7 @@ package beaclk_pkg;
   localparam logic [6:0] FINE_RESET = 7'd64;
   localparam logic [4:0] NDIV_RESET = 5'd16;
   localparam logic [3:0] GAIN_RESET = 4'd9;
-  localparam logic [5:0] TRIM_RESET = 6'd34;   // middle of the corners' nulling codes, 17.5 to 50.5
+  localparam logic [5:0] TRIM_RESET = 6'd26;   // middle of the corners' nulling codes, 12.25 to 39.5
 
   localparam logic [3:0] GAIN_MAX = 4'd12;    // largest tracking shift k of the test straps
 

@@ -32,12 +32,13 @@ constexpr double BETA_LATE = 0.32;
 // STROBE TRIM
 // The detector's balance against the injection's neutral point, at the trim's
 // reset code, is set per case. One trim code moves it by about 0.74 ps (0.71
-// to 0.77 ps measured on the inject bench). The untrimmed balance of the
-// present strobe is +13 to +20 ps at the reset code, and within about 10 ps
-// either way once the strobe is recentred.
+// to 0.77 ps measured at tt on the inject bench). The inject bench's nulling
+// codes lie from 13.75 codes below the reset code (ss, -40 C) to 13.5 above it
+// (ff, 125 C). Two cases take those distances at this step, and two take the
+// 18 and 29 codes that leave 8 codes to spare at either end of the range.
 constexpr int TRIM_TOP = 63;
 constexpr double TRIM_STEP = 0.74e-12;
-const std::vector<double> RESET_BALANCES = {13e-12, 20e-12, -10e-12, 10e-12};
+const std::vector<double> RESET_BALANCES = {10.2e-12, -10.0e-12, 13.3e-12, -21.5e-12};
 constexpr double TRIM_RESIDUAL_LIMIT = 1e-12;
 
 // NOISE ESTIMATES
