@@ -34,10 +34,11 @@ SETTLING_REF = 5e-9
 
 # SETTLING LENGTH
 # The longest lock of the model bench from injection-on to the lock flag at each corner, over N = 14, 16
-# and 18 and four start phases (frequency plan, "Search residual and the late side"). The margin is
+# and 18 and four start phases, with the strobe trim reset at code 26 (model bench runs at each corner,
+# lock_cycles_max, recorded in the frequency plan). The margin is
 # eight gap decisions at M = 4, two LSB of first-gear travel, which covers the 0.5 to 1.8 LSB by which the
 # settling run's start, 0.25 % slow, lies beyond the model's worst slow residual at each corner.
-MODEL_LOCK_CYCLES = {"tt": 356, "ss": 332, "ff": 303}
+MODEL_LOCK_CYCLES = {"tt": 330, "ss": 345, "ff": 428}
 LOCK_MARGIN = 32
 MEASURED_CYCLES = 64
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began, by reads that had no part in writing it and saw only the requirements and the plan. Each finding below was worked as a concrete failing case, and the plan was fixed before any circuit was drawn. A second read of the plan added cases R1 to R5, the review of the first closed loop added DR10 to DR20, and the review of the logic and model landing added DR21 to DR38. No limit was eased.
+The plan was reviewed before design work began, by reads that had no part in writing it and saw only the requirements and the plan. Each finding below was worked as a concrete failing case, and the plan was fixed before any circuit was drawn. A second read of the plan added cases R1 to R5, the review of the first closed loop added DR10 to DR20, the review of the logic and model landing added DR21 to DR38, and the review after the gap-decision and corner landings added DR39 to DR57. No limit was eased.
 
 State says what covers the case today. "Pending" names the part it waits for, and that part stands in the pending list.
 
@@ -173,7 +173,7 @@ State says what covers the case today. "Pending" names the part it waits for, an
      - The watchdog declared an edge overdue about 3.9 reference periods after the last one, so a reference returning 0.5 UI away after one to three missed edges met injection on and the gate open, a runt of about 15 % on every lane.
      - high
      - A counter on clk_mod that every reference edge clears drops inj_en and out_en 1.1 to 1.5 periods after the last edge. Injection returns after four edges, the gate after a new lock.
-     - Pending: not built (lor_early_block in the pending list). inj_en now leaves one flop whose asynchronous clear the watchdog drives (DR32).
+     - Built in the logic (rtl/inj_watchdog.sv, see DR44). The logic bench returns the reference 0.5 ring UI late after one, two and three missed edges at N = 14, 16 and 18, and injection is off and the gate closed at every return, where the logic before the watchdog failed the one- and two-edge cases. The lor bench on transistors is pending (lor_latency, lor_clean_output).
    * - DR28
      - The model's strobe offset and trim step came from a typed-in table, with ss taken from tt at 125 °C, and β and the neutral point only at the corner's own temperature, so temp_ramp saw none of the 5 ps by which the balance moves over temperature.
      - high
@@ -223,7 +223,7 @@ State says what covers the case today. "Pending" names the part it waits for, an
      - A period holds N/4 clk_mod cycles. A fixed watchdog threshold of 5 trips every other period at N = 18, one of 6 trips at up to 1.7 periods at N = 14, and a clear through a synchroniser adds 2 to 3 counts.
      - medium
      - The threshold follows N (5 for N = 14 and 15, 6 for N = 16 to 18), and every reference edge clears the counter asynchronously.
-     - Pending with DR27 (lor_early_block).
+     - Built: thresholds of 5 clk_mod counts at N = 14 and 15 and 6 at N = 16 to 18 with injection on, and 7 with it off, and two counters each held clear by one level of a reference toggle, so every edge clears one of them for a whole period. The logic bench trips 1.36, 1.27, 1.31, 1.35 and 1.11 reference periods after the last edge at N = 14 to 18, and never in lock. At N = 15 the count allows a trip from 1.07 periods, just under the plan's 1.1.
    * - DR38
      - A trim held at code 0 or 63 makes every ordinary decision alike, so lock never asserts and the FTL parks off target while cal_fail watches only the band and fine codes.
      - medium

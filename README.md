@@ -7,8 +7,8 @@ A five-stage pseudo-differential inverter ring is realigned once per reference c
 ```
  ref_in ──► pulse_gen ──inj/injb──► ring_osc (5 stages, 10 nodes) ──► phase_buf ×10 ──► out_gate ──► ph_out[9:0]
               │  ▲ vbn               ▲ band[4:0] fine[6:0]                  │ bph4        ▲ out_en (retimed on ph3)
-              │ pg_bias              │ (kit buffers)                        ▼             │
-              └─ strobe ──► bbpd ×2 ◄── buffered ph0/ph5 and ph7/ph2     prescaler ÷8 ──► clk_div
+              │ pg_bias              │ (logic_buf)                          ▼             │
+              └─ strobe ──► bbpd ×2 ◄── buffered ph0/ph5 and ph7/ph2     prescaler ÷4, ÷8 ──► clk_mod, clk_div
                               │ d_main, d_pol                                            │
                               └──────────────► beaclk_ctrl (SystemVerilog) ◄──────────────┘ clk_ref
 ```
