@@ -4,14 +4,15 @@ import sys
 
 import numpy as np
 
-import loop
+import core
 import measure
 import path as output_path
 import spice
 
-F_REF = loop.F_REF
-F_OUT = loop.F_OUT
-N = loop.N
+F_REF = core.F_REF
+F_OUT = core.F_OUT
+N = core.N
+LOCKED_GEAR = 3  # both loops in their tracking gears, as in a lock
 COSIM = spice.ROOT / "build" / "cosim" / "beaclk_lor_cosim.so"
 FIRST_EDGE = 1.6e-9  # first edge after the logic's reset release, since the preset hold counts edges from there
 LOCKED_EDGES = 8  # the preset hold ends on the eighth edge, and injection is the product's from then on
@@ -157,13 +158,13 @@ def lor_deck(setting, folder, band, fine, frac, state, delay=0.0, stop=None):
     the end of the reference or to an earlier stop."""
     edges, end = reference_times(delay)
     stop = stop or end
-    trim = loop.trim_reset()
-    levels = loop.code_levels(setting, band, fine, trim) | {"inj_en": setting["vdd"], "out_en": 0, "pw0": 0, "pw1": 0}
-    control = loop.logic(folder, COSIM, loop.straps(band, fine, frac, loop.LOCKED_GEAR, 1, trim),
-                         loop.start_levels(band, fine, trim), " " + " ".join(f"d{name}" for name in LOGIC_STATUS))
-    text = loop.deck(setting, "lor.sp", options=SHUNT, reference=reference_source(edges, setting["vdd"]), logic=control,
-                     initial=loop.initial(state | loop.trim_state(trim, setting["vdd"], "xcore."), levels),
-                     step=loop.STEP, stop=stop)
+    trim = core.trim_reset()
+    levels = core.code_levels(setting, band, fine, trim) | {"inj_en": setting["vdd"], "out_en": 0, "pw0": 0, "pw1": 0}
+    control = core.logic(folder, COSIM, core.straps(band, fine, frac, LOCKED_GEAR, 1, trim),
+                         core.start_levels(band, fine, trim), " " + " ".join(f"d{name}" for name in LOGIC_STATUS))
+    text = core.deck(setting, "lor.sp", options=SHUNT, reference=reference_source(edges, setting["vdd"]), logic=control,
+                     initial=core.initial(state | core.trim_state(trim, setting["vdd"], "xcore."), levels),
+                     step=core.STEP, stop=stop)
     return text, edges, stop
 
 
@@ -175,19 +176,19 @@ def start_in_lock(setting):
     With the strobe trim preset the detectors balance at the neutral point, where the ring runs at
     its free-running frequency, so the whole core's fitted target code is the balanced code. A probe
     of the stop deck up to the second edge's pulse reads the ring's error there."""
-    band, cpu = loop.find_band(setting, SHUNT)
-    state, used = loop.core_start(setting, band, SHUNT)
-    fit, more = loop.find_code(setting, band, state, options=SHUNT)
-    fine, frac = loop.preset(fit["code"])
+    band, cpu = core.find_band(setting, SHUNT)
+    state, used = core.core_start(setting, band, SHUNT)
+    fit, more = core.find_code(setting, band, state, options=SHUNT)
+    fine, frac = core.preset(fit["code"])
 
     stop = FIRST_EDGE + 1 / F_REF + AIM_AFTER
     folder = setting["dir"] / "aim"
     text, _, _ = lor_deck(setting, folder, band, fine, frac, state, 0.0, stop)
     _, raw, aim = spice.run(folder, "lor", text)
-    loop.reached(raw, stop, "the aim probe")
+    core.reached(raw, stop, "the aim probe")
     error = first_pulse_error(raw, 1 / F_OUT)
     return {"band": band, "fine": fine, "frac": frac, "state": state, "aim_error_ui": error,
-            "delay": edge_delay(error, loop.NEUTRAL_GUESS_UI, 1 / F_OUT), "cpu": cpu + used + more + aim}
+            "delay": edge_delay(error, core.NEUTRAL_GUESS_UI, 1 / F_OUT), "cpu": cpu + used + more + aim}
 
 
 def stop_run(setting):
@@ -197,7 +198,7 @@ def stop_run(setting):
     folder = setting["dir"] / "stop"
     text, edges, stop = lor_deck(setting, folder, band, fine, frac, start["state"], start["delay"])
     _, raw, cpu = spice.run(folder, "lor", text, minutes=120)
-    loop.reached(raw, stop, "the loss-of-reference run")
+    core.reached(raw, stop, "the loss-of-reference run")
 
     time, vdd = raw["time"], setting["vdd"]
     period = 1 / F_REF

@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import core
 import loop
 import spice
 
@@ -151,10 +152,10 @@ def test_run_errors_add_counts_divider_and_move():
 
 
 def test_straps_end_with_the_test_start_and_long_skip():
-    levels = loop.straps(7, 55, 12, 0, 1, 16, lock=1, long=0).split()
+    levels = core.straps(7, 55, 12, 0, 1, 16, lock=1, long=0).split()
     assert len(levels) == 35 and levels[-2:] == ["d_one", "d_zero"]
-    assert loop.straps(7, 55, 12, 0, 1, 16, lock=0, long=1).split()[-2:] == ["d_zero", "d_one"]
-    assert loop.straps(7, 55, 12, 0, 1, 16).split()[-8:-2] == ["d_zero", "d_one", "d_zero", "d_zero", "d_zero", "d_zero"]
+    assert core.straps(7, 55, 12, 0, 1, 16, lock=0, long=1).split()[-2:] == ["d_zero", "d_one"]
+    assert core.straps(7, 55, 12, 0, 1, 16).split()[-8:-2] == ["d_zero", "d_one", "d_zero", "d_zero", "d_zero", "d_zero"]
 
 
 def test_settle_cycles_follow_the_model_lock_at_each_corner():
@@ -206,26 +207,26 @@ REF_PERIOD = 4e-9
 def test_injected_cycles_finds_the_skipped_edges():
     refs = 1e-9 + REF_PERIOD * np.arange(9)
     found = np.delete(refs[:-1], [1, 5]) + 40e-12
-    assert loop.injected_cycles(found, refs).tolist() == [1, 0, 1, 1, 1, 0, 1, 1]
+    assert core.injected_cycles(found, refs).tolist() == [1, 0, 1, 1, 1, 0, 1, 1]
 
 
 def test_injected_cycles_ignores_a_pulse_late_in_the_cycle():
     refs = 1e-9 + REF_PERIOD * np.arange(3)
-    assert loop.injected_cycles([refs[0] + 3e-9, refs[1] + 30e-12], refs).tolist() == [0, 1]
+    assert core.injected_cycles([refs[0] + 3e-9, refs[1] + 30e-12], refs).tolist() == [0, 1]
 
 
 def test_gap_cycles_follow_each_skip():
     injected = [1, 0, 1, 1, 1, 0, 1, 1, 1, 0, 1]
-    assert loop.gap_cycles(injected).tolist() == [2, 6, 10]
-    assert loop.gap_cycles([0, 1, 1, 1]).tolist() == [1]
-    assert loop.gap_cycles([1, 1, 1, 0]).tolist() == []
+    assert core.gap_cycles(injected).tolist() == [2, 6, 10]
+    assert core.gap_cycles([0, 1, 1, 1]).tolist() == [1]
+    assert core.gap_cycles([1, 1, 1, 0]).tolist() == []
 
 
 def test_injected_cycles_refuses_garbled_references():
     with pytest.raises(ValueError):
-        loop.injected_cycles([1e-9], [1e-9])
+        core.injected_cycles([1e-9], [1e-9])
     with pytest.raises(ValueError):
-        loop.injected_cycles([1e-9], [5e-9, 1e-9])
+        core.injected_cycles([1e-9], [5e-9, 1e-9])
 
 
 # MEASURED LOADS
@@ -237,37 +238,37 @@ def gate_raw(loads, vdd=0.7):
     raw = {"time": time}
     for k, load in enumerate(loads):
         phase = ((time - k * period / 10) % period) / period
-        slope = vdd / loop.GATE_EDGE
-        rising = phase < loop.GATE_EDGE / period
-        falling = (phase >= 0.5) & (phase < 0.5 + loop.GATE_EDGE / period)
+        slope = vdd / core.GATE_EDGE
+        rising = phase < core.GATE_EDGE / period
+        falling = (phase >= 0.5) & (phase < 0.5 + core.GATE_EDGE / period)
         raw[f"i(vmeter{k})"] = load * slope * (rising.astype(float) - falling)
     return raw
 
 
 def test_gate_loads_known_capacitance():
     loads = [0.5e-15 + 0.1e-15 * k for k in range(10)]
-    found = loop.gate_loads(gate_raw(loads), 0.7)
+    found = core.gate_loads(gate_raw(loads), 0.7)
     assert found == pytest.approx(loads, rel=0.03)
 
 
 def test_gate_loads_refuse_a_missing_or_absurd_input():
     raw = gate_raw([1e-15] * 10)
     with pytest.raises(spice.RunError):
-        loop.gate_loads({"time": raw["time"][:50], **{key: value[:50] for key, value in raw.items() if key != "time"}}, 0.7)
+        core.gate_loads({"time": raw["time"][:50], **{key: value[:50] for key, value in raw.items() if key != "time"}}, 0.7)
     with pytest.raises(spice.RunError):
-        loop.gate_loads(gate_raw([1e-15] * 9 + [0.0]), 0.7)
+        core.gate_loads(gate_raw([1e-15] * 9 + [0.0]), 0.7)
     with pytest.raises(KeyError):
-        loop.gate_loads({key: value for key, value in raw.items() if key != "i(vmeter3)"}, 0.7)
+        core.gate_loads({key: value for key, value in raw.items() if key != "i(vmeter3)"}, 0.7)
 
 
 def impedance(resistance, capacitance):
-    return 1 / (1 / resistance + 2j * math.pi * float(loop.BUFFER_PROBE) * capacitance)
+    return 1 / (1 / resistance + 2j * math.pi * float(core.BUFFER_PROBE) * capacitance)
 
 
 def test_buffer_loads_known_answers_both_levels():
     low, high = impedance(2000, 0.3e-15), impedance(3000, 0.2e-15)
     log = f"v(low) = {low.real:.9e},{low.imag:.9e}\nv(high) = {high.real:.9e},{high.imag:.9e}\n"
-    found = loop.buffer_loads(log)
+    found = core.buffer_loads(log)
     assert found["low"] == pytest.approx((2000, 0.3e-15), rel=1e-4)
     assert found["high"] == pytest.approx((3000, 0.2e-15), rel=1e-4)
 
@@ -275,14 +276,14 @@ def test_buffer_loads_known_answers_both_levels():
 def test_buffer_loads_refuse_a_missing_or_garbled_line():
     low = impedance(2000, 0.3e-15)
     with pytest.raises(spice.RunError):
-        loop.buffer_loads(f"v(low) = {low.real:.9e},{low.imag:.9e}\n")
+        core.buffer_loads(f"v(low) = {low.real:.9e},{low.imag:.9e}\n")
     with pytest.raises((spice.RunError, ValueError)):
-        loop.buffer_loads("v(low) = nonsense,1\nv(high) = 1,1\n")
+        core.buffer_loads("v(low) = nonsense,1\nv(high) = 1,1\n")
 
 
 def test_fit_core_loads_follow_each_code_level():
     loads = {"gate": [0.8e-15 + 0.1e-15 * k for k in range(10)], "buffer": {"low": (2000.0, 0.3e-15), "high": (3000.0, 0.2e-15)}}
-    values = dict(re.findall(r"(\w+)=(\S+)", loop.fit_core({"band0": 0.7, "fine3": 0.0}, loads)))
+    values = dict(re.findall(r"(\w+)=(\S+)", core.fit_core({"band0": 0.7, "fine3": 0.0}, loads)))
     assert float(values["rb_band0"]) == 3000 and float(values["cb_band0"]) == pytest.approx(0.2e-15)
     assert float(values["rb_fine3"]) == 2000 and float(values["rb_pw1"]) == 2000
     assert float(values["cgate0"]) == pytest.approx(0.8e-15) and float(values["cgate9"]) == pytest.approx(1.7e-15)
@@ -291,45 +292,45 @@ def test_fit_core_loads_follow_each_code_level():
 
 def test_fit_core_file_takes_every_load_it_is_given():
     loads = {"gate": [0.8e-15] * 10, "buffer": {"low": (2000.0, 0.3e-15), "high": (3000.0, 0.2e-15)}}
-    given = set(re.findall(r"(\w+)=", loop.fit_core({}, loads)))
-    used = set(re.findall(r"\{(rb_\w+|cb_\w+|cgate\d)\}", (loop.DECKS / "fit_core.sp").read_text()))
+    given = set(re.findall(r"(\w+)=", core.fit_core({}, loads)))
+    used = set(re.findall(r"\{(rb_\w+|cb_\w+|cgate\d)\}", (core.DECKS / "fit_core.sp").read_text()))
     assert given == used and len(used) == 52
 
 
 def test_fit_state_leaves_out_the_gate_and_buffers():
     state = {"vdd": 0.7, "xcore.xlogic.xb_fine0.mid": 0.1, "xcore.xtaps.xgate.e0": 0.0, "q3": 0.2, "xcore.ph0": 0.3,
              "xcore.out_en": 0.0, "xcore.fine0": 0.7}
-    assert loop.fit_state(state) == {"vdd": 0.7, "xcore.ph0": 0.3, "xcore.fine0": 0.7}
+    assert core.fit_state(state) == {"vdd": 0.7, "xcore.ph0": 0.3, "xcore.fine0": 0.7}
 
 
 def test_workers_from_the_given_cores(monkeypatch):
     monkeypatch.delenv("LOOP_WORKERS", raising=False)
-    monkeypatch.setattr(loop.os, "sched_getaffinity", lambda pid: {0, 2, 3, 5, 7})
-    assert loop.workers(3) == 3
-    assert loop.workers(8) == 5
-    assert loop.workers(1) == 1
+    monkeypatch.setattr(core.os, "sched_getaffinity", lambda pid: {0, 2, 3, 5, 7})
+    assert core.workers(3) == 3
+    assert core.workers(8) == 5
+    assert core.workers(1) == 1
 
 
 def test_workers_override(monkeypatch):
-    monkeypatch.setattr(loop.os, "sched_getaffinity", lambda pid: set(range(8)))
+    monkeypatch.setattr(core.os, "sched_getaffinity", lambda pid: set(range(8)))
     monkeypatch.setenv("LOOP_WORKERS", "2")
-    assert loop.workers(3) == 2
-    assert loop.workers(1) == 1
+    assert core.workers(3) == 2
+    assert core.workers(1) == 1
     monkeypatch.setenv("LOOP_WORKERS", "6")
-    assert loop.workers(5) == 5
+    assert core.workers(5) == 5
 
 
 @pytest.mark.parametrize("given", ["", "0", "two", "-1", "1.5"])
 def test_workers_garbled_override_fails(monkeypatch, given):
     monkeypatch.setenv("LOOP_WORKERS", given)
     with pytest.raises(spice.RunError):
-        loop.workers(3)
+        core.workers(3)
 
 
 def test_workers_of_no_runs_fails(monkeypatch):
     monkeypatch.setenv("LOOP_WORKERS", "2")
     with pytest.raises(ValueError):
-        loop.workers(0)
+        core.workers(0)
 
 
 class Reached(Exception):
@@ -350,7 +351,7 @@ def test_bench_runs_at_every_corner(monkeypatch, tmp_path, corner):
         assert setting["corner"] == corner
         raise Reached
 
-    monkeypatch.setattr(loop, "find_band", fit)
+    monkeypatch.setattr(core, "find_band", fit)
     with pytest.raises(Reached):
         loop.main()
 
@@ -359,7 +360,7 @@ def test_buffer_load_deck_starts_from_the_held_levels(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text("* cells\n")
     setting = {"header": tmp_path / "header.spice", "netlist": netlist, "dir": tmp_path}
-    text = loop.buffer_load_deck(setting)
+    text = core.buffer_load_deck(setting)
     assert ".nodeset v(xlow.mid)={vdd} v(low)=0 v(xhigh.mid)=0 v(high)={vdd}" in text
     assert "Xlow 0 low vdd 0 logic_buffer" in text and "Xhigh vdd high vdd 0 logic_buffer" in text
 
@@ -383,18 +384,18 @@ LOADS = {"gate": [0.8e-15] * 10, "buffer": {"low": (969.0, 0.22e-15), "high": (1
 def included(text, folder):
     """Every file that a deck includes, and those that its includes from benches/loop include in turn."""
     paths = [Path(path) for path in re.findall(r'(?m)^\.include "([^"]+)"', text)]
-    return paths + [inner for path in paths if path.is_file() and (loop.DECKS in path.parents or folder in path.parents)
+    return paths + [inner for path in paths if path.is_file() and (core.DECKS in path.parents or folder in path.parents)
                     for inner in included(path.read_text(), folder)]
 
 
 def all_decks(tmp_path):
     setting = corner(tmp_path)
-    bias = {f"xbias.{node}": 0.2 for node in loop.BIAS_NODES} | {"vbn": 0.3}
-    return {"bias": loop.bias_deck(setting), "gate": loop.gate_load_deck(setting), "buffer": loop.buffer_load_deck(setting),
-            "sweep": loop.sweep_deck(setting, 7, 64), "state": loop.sweep_deck(setting, 7, 64, whole=True),
-            "start": loop.start_deck(setting, 7, STATE, bias), "free": loop.free_deck(setting, 7, 32, STATE),
-            "free fit": loop.free_deck(setting, 7, 32, STATE, LOADS),
-            "strength": loop.strength_deck(setting, FIT, 1.2e-9, STATE, LOADS),
+    bias = {f"xbias.{node}": 0.2 for node in core.BIAS_NODES} | {"vbn": 0.3}
+    return {"bias": core.bias_deck(setting), "gate": core.gate_load_deck(setting), "buffer": core.buffer_load_deck(setting),
+            "sweep": core.sweep_deck(setting, 7, 64), "state": core.sweep_deck(setting, 7, 64, whole=True),
+            "start": core.start_deck(setting, 7, STATE, bias), "free": core.free_deck(setting, 7, 32, STATE),
+            "free fit": core.free_deck(setting, 7, 32, STATE, LOADS),
+            "strength": core.strength_deck(setting, FIT, 1.2e-9, STATE, LOADS),
             "settling": loop.settling_deck(setting, tmp_path / "settling", FIT, SHOT, bias, 0.3)[0],
             "match": loop.match_deck(setting, tmp_path / "match", FIT, SHOT),
             "transistor": loop.transistor_deck(setting, tmp_path / "transistor", 7, 54.48, 16, STATE, 1.1e-9, 4e-8)}
@@ -412,7 +413,7 @@ def test_every_deck_fills_its_slots_and_includes_files_that_exist(tmp_path):
 
 def test_deck_slot_left_empty_fails():
     with pytest.raises(KeyError):
-        loop.fill("transistor.sp", header="h", cells="c")
+        core.fill("transistor.sp", header="h", cells="c")
 
 
 def test_transistor_deck_starts_in_lock(tmp_path):
@@ -436,38 +437,38 @@ def element_lines(text, name):
 
 
 def test_fit_core_keeps_every_other_instance_of_the_core():
-    core = element_lines((loop.NETLISTS / "beaclk_core.sp").read_text(), "beaclk_core")
-    fit = element_lines((loop.DECKS / "fit_core.sp").read_text(), "beaclk_core_fit")
-    buffers = element_lines((loop.NETLISTS / "logic_buf.sp").read_text(), "logic_buf")
+    whole = element_lines((core.NETLISTS / "beaclk_core.sp").read_text(), "beaclk_core")
+    fit = element_lines((core.DECKS / "fit_core.sp").read_text(), "beaclk_core_fit")
+    buffers = element_lines((core.NETLISTS / "logic_buf.sp").read_text(), "logic_buf")
     replaced = {line for line in fit if re.search(r"\{(rb|cb)_\w+\}", line)}
     clocks = {line for line in fit if line.split()[0] in ("Xb_ref", "Xb_div", "Xb_mod", "Cw_clk_ref", "Cw_clk_div", "Cw_clk_mod")}
     wires = {line for line in fit if re.fullmatch(r"Cw_(\w+) \1 vss \{0\.15f\*cap_scale\}", line)
-             and line.split()[1] in {name for name in loop.LOGIC_OUTPUTS if name != "out_en"}}
+             and line.split()[1] in {name for name in core.LOGIC_OUTPUTS if name != "out_en"}}
     assert len(replaced) == 42 and len(clocks) == 6 and len(wires) == 21
     assert {line.lower() for line in clocks | wires} <= {line.lower() for line in buffers}
 
     # The taps lose the gate's enable and outputs, and nothing else.
     taps = [line for line in fit if line.startswith("Xtaps ")]
-    core_taps = [line for line in core if line.startswith("Xtaps ")]
+    core_taps = [line for line in whole if line.startswith("Xtaps ")]
     assert len(taps) == 1 and len(core_taps) == 1
     dropped = ["out_en"] + [f"ph_out{k}" for k in range(10)]
     assert taps[0].split()[:-1] == [word for word in core_taps[0].split()[:-1] if word not in dropped]
     assert taps[0].split()[-1] == "beaclk_taps_fit" and core_taps[0].split()[-1] == "beaclk_taps"
     kept = [line for line in fit if line not in replaced | clocks | wires | set(taps)]
-    assert sorted(kept) == sorted(line for line in core if line.split()[0] not in ("Xlogic", "Xtaps"))
+    assert sorted(kept) == sorted(line for line in whole if line.split()[0] not in ("Xlogic", "Xtaps"))
 
 
 def test_fit_taps_keep_every_other_instance_of_the_taps():
-    taps = element_lines((loop.NETLISTS / "beaclk_taps.sp").read_text(), "beaclk_taps")
-    fit = element_lines((loop.DECKS / "fit_core.sp").read_text(), "beaclk_taps_fit")
+    taps = element_lines((core.NETLISTS / "beaclk_taps.sp").read_text(), "beaclk_taps")
+    fit = element_lines((core.DECKS / "fit_core.sp").read_text(), "beaclk_taps_fit")
     loads = [line for line in fit if re.fullmatch(r"Cgate(\d) bph\1 vss \{cgate\1\}", line)]
     assert len(loads) == 10
     assert sorted(line for line in fit if line not in loads) == sorted(line for line in taps if not line.startswith("Xgate "))
 
 
 def test_settling_taps_carry_the_core_taps_loads():
-    taps = element_lines((loop.NETLISTS / "beaclk_taps.sp").read_text(), "beaclk_taps")
-    settling = element_lines((loop.DECKS / "settling_taps.sp").read_text(), "settling_taps")
+    taps = element_lines((core.NETLISTS / "beaclk_taps.sp").read_text(), "beaclk_taps")
+    settling = element_lines((core.DECKS / "settling_taps.sp").read_text(), "settling_taps")
     for k in loop.MATCH_PHASES:
         node = f"bph{k}"
 
@@ -497,7 +498,7 @@ def stub_runs(monkeypatch, failure):
         return "", {"time": np.array([0.0, 1.0])}, 10.0
 
     monkeypatch.setattr(loop.spice, "run", run)
-    monkeypatch.setattr(loop, "reached", lambda raw, stop, name: None)
+    monkeypatch.setattr(core, "reached", lambda raw, stop, name: None)
     monkeypatch.setattr(loop, "ten_cycle_figures", lambda *args: {"errors": 0})
     return calls
 

@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import core
 import loop
 import lor
 
@@ -205,15 +206,15 @@ def test_deck_builds_from_the_loop_files_with_its_own_reference(tmp_path):
     state = {"vdd": VDD, "xcore.vring": 0.45, "xcore.ph0": 0.1}
     text, edges, stop = lor.lor_deck(corner(tmp_path), tmp_path / "stop", 7, 55, 12, state)
     assert "${" not in text and "PULSE(" not in text
-    assert f'.include "{loop.DECKS}/core.sp"' in text and lor.SHUNT in text
+    assert f'.include "{core.DECKS}/core.sp"' in text and lor.SHUNT in text
     assert text.count(f"{edges[-1]:.6e} 0") == 1 and f".tran {loop.STEP} {stop}" in text
     control = (tmp_path / "stop" / "logic.sp").read_text()
     assert str(lor.COSIM) in control and "dtrim0 dlock dlor] ctrl" in control and "${" not in control
 
 
 def test_loop_builders_take_the_shunt(tmp_path):
-    assert lor.SHUNT in loop.sweep_deck(corner(tmp_path), 8, 64, lor.SHUNT).splitlines()
-    assert lor.SHUNT not in loop.sweep_deck(corner(tmp_path), 8, 64)
+    assert lor.SHUNT in core.sweep_deck(corner(tmp_path), 8, 64, lor.SHUNT).splitlines()
+    assert lor.SHUNT not in core.sweep_deck(corner(tmp_path), 8, 64)
 
 
 # LOGIC

@@ -756,3 +756,17 @@ def test_injection_runs_count_their_cpu_once():
         runner.result(first)
         runner.result(second)
         assert runner.cpu == pytest.approx(6.5)
+
+
+def test_sweep_deck_steps_every_code_net_behind_the_loaded_ring(tmp_path):
+    sys.path.insert(0, str(ROOT / "benches"))
+    import blocks
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("R1 a b 1e-5\n")
+    setting = {"vdd": 0.7, "header": "header.sp", "netlist": netlist, "dir": tmp_path}
+    text = blocks.sweep_deck(setting, blocks.SWEEP_ORDER, -40)
+    assert text.startswith("* ring sweep at -40 C, 11 codes in turn\n") and ".temp -40\n" in text
+    assert blocks.RING.is_file() and f'.include "{blocks.RING}"' in text
+    for net in blocks.CODE_NETS:
+        assert re.search(rf"(?m)^V{net} {net}_source 0 PWL\(", text)
+    assert re.search(r"(?m)^\.tran 2p \S+$", text) and "${" not in text

@@ -1,14 +1,17 @@
 import math
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+from string import Template
 
 import numpy as np
 
 import inject
-import loop
 import measure
 import ring_fit
 import spice
 
+HERE = Path(__file__).resolve().parent
+RING = HERE.parent / "loop" / "ring_loaded.sp"  # the loaded ring that the loop bench's sweep includes
 WORKERS = 2
 ERROR_UI = 0.1
 PROBE_STEP = 12e-12
@@ -66,8 +69,10 @@ def sweep_deck(setting, points, temperature):
                         f"R{net} {net}_source {net} {{1k*res_scale}}\n"
                         f"Cw{net} {net} 0 {{0.15f*cap_scale}}" for net in CODE_NETS)
     stop = schedule(points)[-1][2]
-    return loop.ring_deck(setting, f"ring sweep at {temperature:g} C, {len(points)} codes in turn", sources,
-                          CODE_NETS, f"{stop:.6e}", SWEEP_STEP, head=f".temp {temperature:g}\n")
+    return Template((HERE / "sweep.sp").read_text()).substitute(
+        temperature=f"{temperature:g}", points=len(points), header=setting["header"],
+        cells=spice.solvable(setting["netlist"], setting["dir"]), netlists=spice.ROOT / "netlists", codes=sources,
+        ring=RING, step=SWEEP_STEP, stop=f"{stop:.6e}")
 
 
 def point_frequencies(raw, points):
