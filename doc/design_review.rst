@@ -229,3 +229,98 @@ State says what covers the case today. "Pending" names the part it waits for, an
      - medium
      - cal_fail with its own STATUS bit (trim_fail) when the trim is held at code 0 or 63 for 64 ordinary decisions.
      - Covered: trim_fail in STATUS with cal_fail, and logic bench cases with the balance beyond each end of the trim range.
+   * - DR39
+     - The settling deck loaded buffered phases 0, 5, 7 and 2 with the detector alone, where the core's also drive the prescaler's input or its dummy, the gate's input and their wires, so the settled trim sat 2.4 to 4.4 ps early of the core's balance and every decision at the settled code read late.
+     - high
+     - Every buffered phase in the settling deck carries the core's own load, from one tap netlist (netlists/beaclk_taps.sp) and dummies that copy the detector, prescaler and gate inputs.
+     - Built. The loop bench drives both decks' buffers from one behavioural ring and holds their largest crossing difference to 0.2 ps (own row buffer_match, met at every corner, README results).
+   * - DR40
+     - The ten-cycle runs sat one LSB off for only 3 of their 10 counted cycles, since the test hold drove the whole code to the 8th reference edge.
+     - high
+     - The fine code averages the balance ±1 LSB within 0.1 LSB over counted cycles 1 to 4, read from the logic's outputs in the run.
+     - Built. The loop bench fails a run whose code misses that window, and prints each run's code by counted cycle.
+   * - DR41
+     - The ten-cycle runs judged the decisions' majority alone, so a frozen or inverted FTL passed.
+     - high
+     - The runs use the FTL's first gear, and an error is a cycle with a wrong ring or prescaler count, or a run whose code has moved toward the balance by less than a quarter LSB at its end.
+     - Built. The frozen and inverted FTL copies (make loop-faults, ten-cycle runs at tt from a finished loop run) gave 2 errors each and miss lock_transistor_typical (failure notes).
+   * - DR42
+     - The skip tone came from the ten-cycle runs at M = 4 over 8 cycles, with the code step from the hold inside the window.
+     - medium
+     - At ss the run at the balance stands in lock at M = 16 over two skip periods after the hold, with the modulator running.
+     - Built. ref_spur, ref_spur_stretch and skip_tones come from that run at ss (README results).
+   * - DR43
+     - Budget margins already gone: the late lock range against the search residual and the first gear's overshoot, the late β, the trim residual at ff, and one fine LSB at the fastest band held for a clk_mod period.
+     - medium
+     - No row. The frequency plan states each margin with its sign, and the inject bench carries the core's loads.
+     - Recorded. The inject bench with the core's loads gives nulling codes of 12.25 to 39.5 over the corners, both temperature ends and N = 14 and 18, and the trim resets to code 26 (frequency plan, "Strobe trim"). model lock_time holds the pull-in at every corner.
+   * - DR44
+     - A reference back 0.5 UI off after one to three missed edges met injection on and the gate open, at every N.
+     - high
+     - The watchdog's overdue event drops inj_en, out_en and lock. Injection stays blocked for four returned edges and the gate until a new lock.
+     - Built (rtl/inj_watchdog.sv). Logic bench returns at every N from 14 to 18 after one, two and three missed edges, 0.5 ring UI late, find injection off and the gate closed, and relock. The lor bench on transistors is pending (lor_latency, lor_clean_output).
+   * - DR45
+     - Count windows that held a missed edge were trusted by the searches and the FTL, so one missed edge could start a second search.
+     - high
+     - A window that holds an overdue edge is discarded and restarted in the searches, the FTL's pull-in and lock's count check.
+     - Built. Logic bench cases with one missed edge in the band pick, the fine search and the first gear at N = 14 and 18 lock within 5 µs with no second search.
+   * - DR46
+     - A legal GAIN let the locked phase walk 0.15 UI while lock stayed high.
+     - medium
+     - The register accepts only the GAIN values for which the model holds its rows.
+     - Built. GAIN accepts 9 and 10 and refuses the rest (RTL test of the register, logic bench drift cases at the slowest accepted gain). The model bench runs at 9, and no model run at 10 has been made.
+   * - DR47
+     - An NDIV write or restart in lock moved the band while the gate was still open.
+     - medium
+     - A write to NDIV, a restart or a disable first closes the gate on whole cycles and holds the codes and injection until the close is acknowledged.
+     - Built. Logic bench cases ndiv_write_18_to_14_in_lock, ctrl_restart_in_lock and ndiv_write_then_lost_reference check the codes edge by edge while out_en is high.
+   * - DR48
+     - No bench returned the reference off phase, and the lor bench aimed at a skipped edge.
+     - high
+     - Return phases in ring UI, a lor bench aimed at an injected edge at N = 16, 18 and 14, and a defined inj_en from reset in every mode.
+     - Logic bench and reset value built. The lor bench at three corners is pending (lor_latency, lor_clean_output).
+   * - DR49
+     - The benches started up to 15 ngspice processes on 8 cores.
+     - high
+     - One slot pool for the machine (benches/spice.py), sized by .ci/run from the core count, with every bench's CPU from the operating system.
+     - Built. The CI log prints the most ngspice processes seen at once (run-time note).
+   * - DR50
+     - The watchdog's lock threshold hung the band search at N = 14 and 15 on a fast trial.
+     - high
+     - With injection off the threshold is 7 clk_mod counts, sized for the ring's fastest setting.
+     - Built. Logic bench starts from reset at N = 14 and 15 with band 16 at 4.05 and 4.10 GHz, and the return cases at every N from 14 to 18.
+   * - DR51
+     - A trim at its rail in lock froze the codes while lock stayed high.
+     - medium
+     - In lock a trim at its rail sets trim_fail and the FTL runs on.
+     - Built. Logic bench cases trim_rail_in_lock_top and trim_rail_in_lock_bottom.
+   * - DR52
+     - The ten-cycle criterion failed a correct first gear and passed a frozen FTL.
+     - high
+     - The code is held over counted cycles 1 to 4, and the move toward the balance is read over cycles 9 and 10.
+     - Built with DR41.
+   * - DR53
+     - The run-time budget did not hold the cycles that the rows need.
+     - high
+     - The M = 16 run at ss alone, ten-cycle runs at a 2.5 ps bound, and the settling run sized at each corner from the model's lock.
+     - Built. The settling runs hold 362, 377 and 460 cycles at tt, ss and ff. Wall time and core-minutes by bench are in the run-time note.
+   * - DR54
+     - The loop bench held the prescaler's count per reference cycle to N // 8, which fails at N = 14 and 18.
+     - medium
+     - The prescaler's edges are counted against N/8 accumulated over the run.
+     - Built in the loop bench (measure.divider_errors, with tests at N = 14, 16 and 18). The lor bench at N = 14 and 18 is pending.
+   * - DR55
+     - At slow and cold the settling run ended with the trim still stepping from a reset code 20 codes from the null.
+     - medium
+     - The trim's reset code from the inject bench with the core's loads, and the settling run sized from the model's lock.
+     - Reset code built (26, see DR43). The run at the slow and cold crossing is pending (corner_crossings).
+   * - DR56
+     - The jitter terms are sampled at opposite instants of the reference cycle, and the ring term uses the large-signal late β.
+     - medium
+     - Every term takes the phase at every output edge of the cycle, with the small-signal β.
+     - Pending (jitter_edge_convention). The jitter row is met, with the terms as they stand.
+   * - DR57
+     - The jitter code's tests miss a factor of 2 in three terms.
+     - medium
+     - Known-answer tests for the decision and skip terms, noise on every path of the ring-density test, and an assertion on every computed value.
+     - Pending (jitter_tests).

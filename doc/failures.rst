@@ -126,6 +126,12 @@ Injection model at ff
 Open: no pulse in the lor bench's aim probe
    With its node-shunt wrapper mended, the lor bench at tt stopped in its aim probe, since the second reference edge gave no injection pulse. The logic held inj_en low over both reference edges of the probe (1.6 and 5.6 ns), and lock, lor and out_en stayed low. The bench last ran on the logic before the skip pattern, and its start has not been brought up to the present logic, so lor_latency and lor_clean_output have no figure on these sources.
 
+Model bench without its ring sweep
+   When the loop bench's decks became plain files, the text builder ``ring_deck`` left benches/loop.py, and the model bench still called it for its stepped ring sweep. The model bench then stopped with an AttributeError at tt, ss and ff in a whole CI run, and every model row failed with it. No test had built the model bench's sweep deck. The sweep is now its own plain deck (benches/model/sweep.sp) around the loaded ring that the loop bench's sweep includes, the whole-core block runs moved into a library (benches/core.py) that no bench's deck text depends on, and a test builds the sweep deck and checks its code sources and include.
+
+FTL faults in the ten-cycle runs
+   With the first-gear criterion, copies of the logic with the FTL frozen and with its sign inverted ran the ten-cycle transistor runs at tt from a finished loop run (make loop-faults, before the strobe was recentred). The frozen copy moved its code by 0.0005 and 0.0008 LSB and the inverted copy by 0.5 LSB away from the balance in both runs, so each gave 2 errors and missed lock_transistor_typical, where the unpatched logic moved 0.5 LSB toward the balance in both runs and gave none.
+
 Phase buffers and strobe
 ------------------------
 
