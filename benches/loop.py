@@ -28,6 +28,9 @@ WINDOW = (100e-12, 400e-12)  # fine steps from before to after each reference ed
 # The logic's outputs also switch on the reference's falling edge, where a 2.5 ps bound stopped the ff
 # settling run with a time step too small, so the window comes every half reference period.
 WINDOW_PERIOD = 0.5 / F_REF
+# The uic start stopped the ff settling probe with a time step too small at 32 ps under the coarse bound,
+# so the fine bound also holds from the start to past the logic's reset release at 1.5 ns.
+START_FINE = 2e-9
 # The logic's test mode injects from reset, so the settling run's first reference edge comes after the
 # reset, late enough for the ring's crossings from 1.5 ns to time its error at the first pulse.
 SETTLING_REF = 5e-9
@@ -118,7 +121,7 @@ def ring_values(fit, shot, theta0):
             "loss": loss, "a4": a4, "b4": b4, "a6": a6, "b6": b6, "a8": a8, "b8": b8, "theta0": theta0,
             "vsupply": ring["supply"], "vhigh": ring["high"], "vlow": ring["low"], "crossing": share,
             "trf": ring_model.transition_for_slope(fit["f0"], slope), "steps": RING_STEPS, "finestep": STEP,
-            "tperiod": WINDOW_PERIOD, "before": WINDOW[0], "after": WINDOW[1]}
+            "tperiod": WINDOW_PERIOD, "before": WINDOW[0], "after": WINDOW[1], "startfine": START_FINE}
 
 
 def settle_cycles(corner):

@@ -60,6 +60,7 @@ parameter real tedge = 0;                    // s, a reference edge
 parameter real tperiod = 4e-9 from (0:inf);  // s, reference period
 parameter real before = 100e-12 from [0:inf);
 parameter real after = 400e-12 from [0:inf);
+parameter real startfine = 0 from [0:inf);   // s, fine bound from t = 0, while a uic start settles
 
 real vmid, supply, high, low, divswing, code, ffree, fframe, theta, gate, side, strength, shape, rate, slope, bias,
      slopediv, slopemod, step, window;
@@ -135,7 +136,7 @@ analog begin
     if (finestep > 0) begin
         window = $abstime - tedge + before;
         window = window - tperiod * floor(window / tperiod);
-        if (window < before + after)
+        if (window < before + after || $abstime < startfine)
             step = min(step, finestep);
     end
     $bound_step(step);

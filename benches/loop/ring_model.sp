@@ -5,4 +5,4 @@
 + vsupply=${vsupply} vhigh=${vhigh} vlow=${vlow}
 + crossing=${crossing}
 + trf=${trf} trfdiv=25p rout=200 steps=${steps} injsteps=20
-+ finestep=${finestep} tedge=1n tperiod=${tperiod} before=${before} after=${after}
++ finestep=${finestep} tedge=1n tperiod=${tperiod} before=${before} after=${after} startfine=${startfine}
