@@ -126,6 +126,9 @@ Injection model at ff
 Open: no pulse in the lor bench's aim probe
    With its node-shunt wrapper mended, the lor bench at tt stopped in its aim probe, since the second reference edge gave no injection pulse. The logic held inj_en low over both reference edges of the probe (1.6 and 5.6 ns), and lock, lor and out_en stayed low. The bench last ran on the logic before the skip pattern, and its start has not been brought up to the present logic, so lor_latency and lor_clean_output have no figure on these sources.
 
+Settling probe stops at its start at ff
+   With the recentred strobe and the trim's reset code 26, the ff settling deck's probe stopped with a time step too small at 32 ps, in the first picoseconds after the ``uic`` start, before any reference edge (loop bench at ff, CI run). A copy of the deck ran to its stop with the 1.25 ps bound throughout, and not with the 2.5 ps bound that holds between the reference edges' windows. The behavioural ring now holds the fine bound from the start to 2 ns as well, past the logic's reset release at 1.5 ns, and the same probe then ran to its stop.
+
 Model bench without its ring sweep
    When the loop bench's decks became plain files, the text builder ``ring_deck`` left benches/loop.py, and the model bench still called it for its stepped ring sweep. The model bench then stopped with an AttributeError at tt, ss and ff in a whole CI run, and every model row failed with it. No test had built the model bench's sweep deck. The sweep is now its own plain deck (benches/model/sweep.sp) around the loaded ring that the loop bench's sweep includes, the whole-core block runs moved into a library (benches/core.py) that no bench's deck text depends on, and a test builds the sweep deck and checks its code sources and include.
 
