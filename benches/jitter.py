@@ -26,6 +26,7 @@ CURVE_POINTS = 400
 REFERENCE_PROFILE = ((1e4, -130.0), (1e5, -145.0), (1e6, -155.0))
 REFERENCE_FLOOR = -160.0
 ALIASES = 40
+SIDES = ("beta_early", "beta_late", "model_beta_early", "model_beta_late")
 
 # Kick run
 STEP = 1e-12
@@ -353,6 +354,72 @@ def aliased(density, frequency, f_ref=F_REF, count=ALIASES):
         image = np.abs(frequency + k * f_ref)
         total += density(np.maximum(image, frequency[0] * 1e-3))
     return total
+
+
+# OUTPUT EDGES
+# An injection cuts the ring's phase error once a reference cycle, and the N output edges that
+# follow carry the error as it drifts again. Every term is the phase error's density at an edge,
+# folded to once a reference cycle, averaged over the N edges of a cycle. The edge that meets the
+# injection counts half before it and half after, so the average is the trapezoid rule over the
+# cycle. The per-edge sequences fold the ring's noise above half the reference into the band,
+# where a spectrum analyser would show it outside, so the ring term is an upper bound. The
+# reference and the pulse move the phase that the injection sets, which every edge of the cycle
+# keeps, and the ring drifts alike after a skipped injection and after a made one, so the
+# reference, pulse and skip terms are the same at every edge.
+
+def edge_weights(n):
+    """(place in the reference period after the injection, weight) of the output edges of a cycle."""
+    if n < 1:
+        raise JitterError(f"no output edges for N = {n}")
+    weight = np.full(n + 1, 1.0 / n)
+    weight[[0, -1]] /= 2
+    return np.arange(n + 1) / n, weight
+
+
+def ring_at_edges(density, frequency, beta, n, f_ref=F_REF, count=ALIASES):
+    """Ring phase density (rad^2/Hz) at the output edges from its free-running one-sided density.
+
+    An edge a share x of the period after an injection holds what the injection left of the error
+    plus the ring's phase gained since, so each image v of the free-running phase passes
+    left - 1 + exp(j 2 pi v x / f_ref), where left is the transfer just after the injection."""
+    frequency = np.asarray(frequency, dtype=float)
+    _, left = injection_transfer(frequency, beta, f_ref)
+    place, weight = edge_weights(n)
+    total = np.zeros_like(frequency)
+    for k in range(-count, count + 1):
+        image = frequency + k * f_ref
+        drift = np.sum(np.exp(2j * np.pi * np.outer(image, place) / f_ref) * weight, axis=1)
+        gain = np.abs(left - 1) ** 2 + 1 + 2 * np.real(np.conj(left - 1) * drift)
+        total += gain * density(np.maximum(np.abs(image), frequency[0] * 1e-3))
+    return total
+
+
+def drift_at_edges(frequency, beta, n, f_ref=F_REF):
+    """Power gain from the ring's phase drift a reference period (a frequency error, held over the
+    period) to its phase at the output edges. The drift d builds the error before the injection
+    to d / beta, the injection leaves 1 - beta of it, and the edge at x adds x d again."""
+    w = np.exp(-2j * np.pi * np.asarray(frequency, dtype=float) / f_ref)
+    left = (1 - beta) * w / (1 - (1 - beta) * w)
+    place, weight = edge_weights(n)
+    return np.sum(np.abs(left[:, None] + place[None, :]) ** 2 * weight, axis=1)
+
+
+def edge_phases(before, beta, n):
+    """(rows, weights): the phase at each output edge of every cycle from the phase just before each
+    injection, one row an edge. The injection leaves 1 - beta of the error and the ring drifts on
+    at a steady rate to the next injection."""
+    before = np.asarray(before, dtype=float)
+    if before.ndim != 1 or before.size < 2:
+        raise JitterError("edge phases need a series of at least two cycles")
+    after = (1 - beta) * before[:-1]
+    place, weight = edge_weights(n)
+    return after[None, :] + place[:, None] * (before[1:] - after)[None, :], weight
+
+
+def held(frequency, period, f_ref=F_REF):
+    """Power gain of a value held over `period` reference cycles, seen once a cycle."""
+    x = np.pi * np.asarray(frequency, dtype=float) / f_ref
+    return (np.sin(period * x) / (period * np.sin(x))) ** 2
 
 
 def to_dbc(phase_density):
@@ -778,13 +845,13 @@ def checked(fit):
     for n in N_VALUES:
         if n not in fit:
             raise JitterError(f"fit has no N = {n}")
-        for name in ("f_out_hz", "beta_early", "beta_late") + (("band", "code") if n in N_KICKS else ()):
+        for name in ("f_out_hz",) + SIDES + (("band", "code") if n in N_KICKS else ()):
             value = fit[n].get(name)
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise JitterError(f"fit N = {n}: {name} is {value!r}")
         if abs(fit[n]["f_out_hz"] / (n * F_REF) - 1) > 0.01:
             raise JitterError(f"fit N = {n}: f_out_hz {fit[n]['f_out_hz']:.6g} is not N times the reference")
-        for side in ("beta_early", "beta_late"):
+        for side in SIDES:
             if not 0 < fit[n][side] < 1:
                 raise JitterError(f"fit N = {n}: {side} = {fit[n][side]} is outside 0 to 1")
     for n in N_KICKS:
@@ -795,10 +862,16 @@ def checked(fit):
     return fit
 
 
-def injection_strength(entry):
-    """The weaker side's beta. A late ring is pushed about half as hard as an early one is pulled, and
-    the weaker side gives the narrower injection bandwidth, so more of the ring's noise passes."""
-    return min(entry["beta_early"], entry["beta_late"])
+def injection_sides(entry):
+    """Small-signal beta of both sides, (weaker, stronger).
+
+    The large-signal beta_early and beta_late are measured 0.1 UI from the neutral point, and the
+    injection cuts the small errors of lock by more than that on the late side, so the estimate
+    reads the model's small-signal values. A late ring is pushed about half as hard as an early
+    one is pulled, and the ring sits on either side, so each term takes the side that gives it
+    most as a bound: the weaker for the skips and the drift, the stronger for the reference and
+    the pulse, and for the ring the larger at each frequency, mostly the weaker."""
+    return tuple(sorted((entry["model_beta_early"], entry["model_beta_late"])))
 
 
 def ring_frequency(raw, after):
@@ -832,19 +905,22 @@ def kick_runs(setting, netlist, cells, folder, fit):
     return found, sum(cpu for *_, cpu in results)
 
 
-def combine(frequency, f_out, beta, parts):
-    """Phase noise curves (dBc/Hz) and jitter (ps) by source at one N.
+def combine(frequency, f_out, betas, parts):
+    """Phase noise curves (dBc/Hz) and jitter (ps) by source at one N, at the output edges.
 
-    parts: ring (free-running rad^2/Hz before sampling), reference (dBc/Hz of the reference),
-    pulse (timing s^2/Hz of the injection instant), buffers (timing s^2/Hz of the output path) and
-    skip (rad^2 of excess variance from the skipped injections, spread evenly to half the
-    reference)."""
-    to_ref, to_ring = injection_transfer(frequency, beta)
+    betas: the injection's small-signal beta, or both sides, of which each density takes the
+    larger at every frequency. parts: ring (free-running rad^2/Hz before sampling), reference
+    (dBc/Hz of the reference), pulse (timing s^2/Hz of the injection instant), buffers (timing
+    s^2/Hz of the output path) and skip (rad^2 of excess variance from the skipped injections,
+    spread evenly to half the reference)."""
+    n = int(round(f_out / F_REF))
+    sides = np.atleast_1d(np.asarray(betas, dtype=float))
+    to_ref = np.max([abs(injection_transfer(frequency, beta)[0]) ** 2 for beta in sides], axis=0)
     omega = 2 * math.pi * f_out
     densities = {
-        "reference": (f_out / F_REF) ** 2 * 2 * 10 ** (parts["reference"] / 10) * abs(to_ref) ** 2,
-        "ring": abs(to_ring) ** 2 * aliased(parts["ring"], frequency),
-        "pulse_gen": omega ** 2 * parts["pulse"] * abs(to_ref) ** 2,
+        "reference": n ** 2 * 2 * 10 ** (parts["reference"] / 10) * to_ref,
+        "ring": np.max([ring_at_edges(parts["ring"], frequency, beta, n) for beta in sides], axis=0),
+        "pulse_gen": omega ** 2 * parts["pulse"] * to_ref,
         "buffers": omega ** 2 * parts["buffers"],
         "skip": np.full_like(frequency, parts["skip"] / (F_REF / 2)),
     }
@@ -867,12 +943,9 @@ def ring_at(result, n):
     return lambda frequency: (1 - share) * kicked[0](frequency) + share * kicked[1](frequency)
 
 
-def estimate(setting, folder, fit):
-    """Random-jitter estimate by source for each N, in ps rms over BAND, with the phase noise curves.
-
-    Every figure is an estimate from the schematic's sensitivities and .noise at its switching points,
-    since ngspice has neither periodic noise analysis nor noisy transients."""
-    fit = checked(fit)
+def measure_blocks(setting, folder, fit):
+    """The block runs of the estimate: the ring's kicks and noise at each N of N_KICKS, and the
+    switching stages, bias and noise of the pulse generator, strobe, buffers and detector."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     netlist = spice.solvable(setting["netlist"], folder)
@@ -907,53 +980,126 @@ def estimate(setting, folder, fit):
                    detector_sensed, "")]
     held = run_held(setting, netlist, held_jobs)
     cpu += sum(used for _, used in held)
-    ring_noise = {n: held[k][0] for k, n in enumerate(N_KICKS)}
     pulse_noise, buffer_noise, detector_noise = (entry[0] for entry in held[len(N_KICKS):])
+    return {"ring": {n: {"sensitivity": kicks[n][1], "noise": held[k][0], "f_ring_hz": kicks[n][3]}
+                     for k, n in enumerate(N_KICKS)},
+            "pulse": {"stages": pulse_path, "noise": pulse_noise},
+            "bias": {key: bias[key] for key in BIAS_FIGURES},
+            "buffers": {"stages": buffer_path, "noise": buffer_noise},
+            "detector": {"noise": detector_noise, "figures": detector_figures},
+            "cpu_s": cpu}
 
-    # phase noise by source
+
+BIAS_FIGURES = ("seconds_per_volt", "strobe_seconds_per_volt", "frequency", "density_v2_hz", "width_s")
+
+
+def plain(value):
+    """The block results as JSON holds them."""
+    if isinstance(value, dict):
+        return {str(key): plain(item) for key, item in value.items()}
+    if isinstance(value, (list, tuple, np.ndarray)):
+        return [plain(item) for item in value]
+    if isinstance(value, np.generic):
+        return value.item()
+    return value
+
+
+def blocks_from_json(data):
+    """Block results from the JSON that an earlier estimate wrote (blocks.json), arrays and number
+    keys restored. A missing or garbled entry is refused."""
+    def noise(points):
+        return [{net: (float(current), np.asarray(sweep, float), np.asarray(density, float))
+                 for net, (current, sweep, density) in point.items()} for point in points]
+
+    try:
+        ring = {}
+        for n in N_KICKS:
+            entry = data["ring"][str(n)]
+            sens = entry["sensitivity"]
+            ring[n] = {"sensitivity": {"phase": np.asarray(sens["phase"], float),
+                                       "node_rad_per_c": np.asarray(sens["node_rad_per_c"], float),
+                                       "supply_rad_per_c": np.asarray(sens["supply_rad_per_c"], float),
+                                       "supply_relaxation_s": float(sens["supply_relaxation_s"])},
+                       "noise": noise(entry["noise"]), "f_ring_hz": float(entry["f_ring_hz"])}
+        bias = {key: data["bias"][key] for key in BIAS_FIGURES}
+        bias["frequency"] = np.asarray(bias["frequency"], float)
+        bias["density_v2_hz"] = np.asarray(bias["density_v2_hz"], float)
+        return {"ring": ring,
+                "pulse": {"stages": [tuple(stage) for stage in data["pulse"]["stages"]],
+                          "noise": noise(data["pulse"]["noise"])},
+                "bias": bias,
+                "buffers": {"stages": [tuple(stage) for stage in data["buffers"]["stages"]],
+                            "noise": noise(data["buffers"]["noise"])},
+                "detector": {"noise": noise(data["detector"]["noise"]), "figures": dict(data["detector"]["figures"])},
+                "cpu_s": float(data["cpu_s"])}
+    except (KeyError, TypeError, ValueError) as error:
+        raise JitterError(f"block results lack or garble {error}") from None
+
+
+def assemble(fit, blocks):
+    """Random-jitter estimate by source for each N, in ps rms over BAND, with the phase noise curves,
+    from the block results."""
+    fit = checked(fit)
     frequency = np.geomspace(BAND[0], BAND[1], CURVE_POINTS)
-    result = {"frequency_hz": frequency, "by_n": {}, "cpu_s": cpu, "ring": {}, "ring_parts": {}}
+    result = {"frequency_hz": frequency, "by_n": {}, "cpu_s": blocks["cpu_s"], "ring": {}, "ring_parts": {}}
     for n in N_KICKS:
-        _, sens, _, f_ring = kicks[n]
-        result["ring_parts"][n], result["ring"][n] = ring_density(sens, ring_noise[n], f_ring)
+        ring = blocks["ring"][n]
+        result["ring_parts"][n], result["ring"][n] = ring_density(ring["sensitivity"], ring["noise"], ring["f_ring_hz"])
+
+    # pulse generator and strobe
+    bias = blocks["bias"]
     count = len(PULSE_PATH)
-    pulse_timing, pulse_rows = stage_densities(pulse_path[:count], pulse_noise[:count], frequency, F_REF)
-    strobe_timing, strobe_rows = stage_densities(pulse_path[count:], pulse_noise[count:], frequency, F_REF)
+    stages, noise = blocks["pulse"]["stages"], blocks["pulse"]["noise"]
+    pulse_timing, pulse_rows = stage_densities(stages[:count], noise[:count], frequency, F_REF)
+    strobe_timing, strobe_rows = stage_densities(stages[count:], noise[count:], frequency, F_REF)
     vbn_sweep, vbn_density = bias["frequency"], bias["density_v2_hz"]
     vbn = aliased(lambda f: np.exp(np.interp(np.log(f), np.log(vbn_sweep), np.log(vbn_density))), frequency)
     pulse_bias = bias["seconds_per_volt"] ** 2 * vbn
     strobe_variance = [stage_variance(row["white_a2_hz"], row["flicker_a2"], row["window_s"], abs(row["current_a"]))
                        for row in strobe_rows]
-    detector_white, detector_flicker = detector_variance(detector_noise, detector_figures)
+    detector_white, detector_flicker = detector_variance(blocks["detector"]["noise"], blocks["detector"]["figures"])
     result["pulse"] = {"stages": pulse_rows, "width_s": bias["width_s"], "centre_s_per_v": bias["seconds_per_volt"],
                        "timing_s2_hz": pulse_timing + pulse_bias}
     result["decision"] = {
         "strobe_stages": strobe_rows, "strobe_s_per_v": bias["strobe_seconds_per_volt"],
         "strobe_variance_s2": sum(w for w, _ in strobe_variance), "strobe_flicker_s2": sum(f for _, f in strobe_variance),
         "detector_variance_s2": detector_white, "detector_flicker_s2": detector_flicker,
-        "bias_s2_hz": bias["strobe_seconds_per_volt"] ** 2 * vbn} | detector_figures
+        "bias_s2_hz": bias["strobe_seconds_per_volt"] ** 2 * vbn} | blocks["detector"]["figures"]
 
     for n in N_VALUES:
         f_out = fit[n]["f_out_hz"]
-        beta = injection_strength(fit[n])
+        betas = injection_sides(fit[n])
         ring = ring_at(result, n)
-        buffer_timing, buffer_rows = stage_densities(buffer_path, buffer_noise, frequency, f_out)
+        buffer_timing, buffer_rows = stage_densities(blocks["buffers"]["stages"], blocks["buffers"]["noise"],
+                                                     frequency, f_out)
         gained = lambda f, ring=ring: 4 * np.sin(np.pi * f / F_REF) ** 2 * aliased(ring, f)
-        skips = {period: skip_excess(increment_variance(gained), beta, period) for period in SKIP_PERIODS}
+        skips = {period: skip_excess(increment_variance(gained), betas[0], period) for period in SKIP_PERIODS}
         parts = {"ring": ring, "reference": reference_dbc(frequency), "pulse": pulse_timing + pulse_bias,
                  "buffers": buffer_timing, "skip": max(skips.values())}
-        curves, jitter = combine(frequency, f_out, beta, parts)
+        curves, jitter = combine(frequency, f_out, betas, parts)
         curves["ring_free_running"] = to_dbc(ring(frequency))
-        to_ring = injection_transfer(frequency, beta)[1]
         ring_split = {}
         for m in N_KICKS:
             scale = (f_out / result["ring"][m]["f_ring_hz"]) ** 2
-            ring_split |= {f"{name}_n{m}": integrated_ps(frequency, to_dbc(abs(to_ring) ** 2 * aliased(
-                lambda f, part=part: scale * part(f), frequency)), f_out) for name, part in result["ring_parts"][m].items()}
+            for name, part in result["ring_parts"][m].items():
+                density = ring_at_edges(lambda f, part=part: scale * part(f), frequency, betas[0], n)
+                ring_split[f"{name}_n{m}"] = integrated_ps(frequency, to_dbc(density), f_out)
         skip_ps = {f"skip_m{period}": math.sqrt(value) / (2 * math.pi * f_out) * 1e12 for period, value in skips.items()}
         result["by_n"][n] = {"jitter_ps": jitter, "ring_ps": ring_split, "skip_ps": skip_ps, "gained": gained, "dbc_hz": curves,
-                             "beta": beta, "buffer_stages": buffer_rows}
+                             "beta": betas[0], "betas": betas, "buffer_stages": buffer_rows}
     return result
+
+
+def estimate(setting, folder, fit):
+    """Random-jitter estimate at the corner from its own block runs, which it writes to
+    blocks.json in the folder.
+
+    Every figure is an estimate from the schematic's sensitivities and .noise at its switching points,
+    since ngspice has neither periodic noise analysis nor noisy transients."""
+    fit = checked(fit)
+    blocks = measure_blocks(setting, folder, fit)
+    (Path(folder) / "blocks.json").write_text(json.dumps(plain(blocks)))
+    return assemble(fit, blocks)
 
 
 def decision_timing(result, frequency, period):
@@ -1001,16 +1147,27 @@ def load_fit(path):
         raise JitterError(f"unreadable fit {path}: {error}") from None
 
 
+def load_blocks(path):
+    try:
+        return blocks_from_json(json.loads(Path(path).read_text()))
+    except (OSError, json.JSONDecodeError) as error:
+        raise JitterError(f"unreadable block results {path}: {error}") from None
+
+
 def main():
     setting = spice.corner()
     case = os.environ.get("JITTER_FIT", spice.ROOT / "tests" / "cases" / f"jitter_fit_{setting['corner']}.json")
-    result = estimate(setting, setting["dir"], load_fit(case))
+    if "JITTER_BLOCKS" in os.environ:
+        result = assemble(load_fit(case), load_blocks(os.environ["JITTER_BLOCKS"]))
+    else:
+        result = estimate(setting, setting["dir"], load_fit(case))
     for n, entry in result["by_n"].items():
         for name, value in entry["jitter_ps"].items():
             print(f"jitter_{name}_n{n}_ps = {value:.4f}")
         for name, value in entry["ring_ps"].items():
             print(f"jitter_ring_{name}_n{n}_ps = {value:.4f}")
-        print(f"jitter_beta_n{n} = {entry['beta']:.4f}")
+        print(f"jitter_beta_weaker_n{n} = {entry['betas'][0]:.4f}")
+        print(f"jitter_beta_stronger_n{n} = {entry['betas'][1]:.4f}")
         for name, value in entry["skip_ps"].items():
             print(f"jitter_{name}_n{n}_ps = {value:.4f}")
     for n, ring in result["ring"].items():

@@ -308,10 +308,12 @@ def loop_figures(found, cases, samples, options):
                 bandwidths.append(tracked["ftl_bandwidth_mhz"])
                 margins.append(tracked["ftl_phase_margin_deg"])
                 if period == 16:
-                    clean = run["clean"][settled]
-                    wander[case.ndiv] = (ftl_linear.integrated_rms(ftl_linear.wrapped(clean), reach=WANDER_REACH)
-                                         / omega * 1e12)
+                    clean = ftl_linear.wrapped(run["clean"][settled])
+                    weaker = min(point["model_beta_early"], point["model_beta_late"])
+                    wander[case.ndiv] = edge_wander(clean, weaker, case.ndiv) / omega * 1e12
                     figures[f"wander_ps_n{case.ndiv}"] = wander[case.ndiv]
+                    figures[f"wander_injection_ps_n{case.ndiv}"] = (
+                        ftl_linear.integrated_rms(clean, reach=WANDER_REACH) / omega * 1e12)
     for ndiv in sorted({n for n, _ in times}):
         figures[f"lock_time_us_n{ndiv}"] = max(t for n, t in times if n == ndiv) * 1e6
     figures["lock_time_us"] = max(t for _, t in times) * 1e6
@@ -356,12 +358,23 @@ def loop_figures(found, cases, samples, options):
 
 # JITTER
 
+def edge_wander(before, beta, ndiv):
+    """rms (rad) in the band of the noiseless ring's phase at the output edges, averaged over the
+    edges of a cycle, from its phase just before each injection. The weaker side's beta leaves
+    the most of a slow error at every edge, so it gives a bound."""
+    import jitter
+    rows, weights = jitter.edge_phases(before, beta, ndiv)
+    return math.sqrt(sum(weight * ftl_linear.integrated_rms(row, reach=WANDER_REACH) ** 2
+                         for row, weight in zip(rows, weights)))
+
+
 def jitter_estimate(setting, found):
     """The jitter module's estimate at the corner, from the fitted operating points."""
     import jitter
     jitter.WORKERS = WORKERS
-    fit = {ndiv: {key: point[key] for key in ("f_out_hz", "band", "code", "kvco_hz_per_lsb", "beta_early",
-                                                "beta_late", "neutral_ps")} for ndiv, point in found["points"].items()}
+    fit = {ndiv: {key: point[key] for key in ("f_out_hz", "band", "code", "kvco_hz_per_lsb", "beta_early", "beta_late",
+                                                "model_beta_early", "model_beta_late", "neutral_ps")}
+           for ndiv, point in found["points"].items()}
     try:
         return jitter.estimate(setting, setting["dir"] / "jitter", fit)
     except jitter.JitterError as error:
@@ -377,17 +390,22 @@ def decision_term(result, loops, f_out):
     """Jitter (s) that the detector's and the strobe's own noise leaves on the ring through the
     tracking loop, worst of both sides of the injection and both skip periods. The FTL steps on
     the difference of a gap decision and the ordinary one before it, so the noise of both reaches
-    it. The loop drives the drift against that noise, and the ring's locked phase follows the
-    drift by (1 - beta) / beta."""
+    it. The loop drives the ring's drift a period against that noise and holds it over the M
+    cycles to the next gap decision, and the output edges carry the drift as the injection
+    leaves it."""
     import jitter
     frequency = result["frequency_hz"]
+    ndiv = int(round(f_out / F_REF))
     worst = 0.0
     for skip, loop in loops.items():
-        timing = 2 * jitter.decision_timing(result, frequency, skip)
+        # The decisions come once every M cycles and the code holds in between, so the loop's
+        # images at multiples of f_ref / M are held and not repeated. Without the hold the
+        # integral to half the reference counts the decisions' white noise M times.
+        timing = 2 * jitter.decision_timing(result, frequency, skip) * jitter.held(frequency, skip)
         for beta in loop["betas"]:
             passed = ftl_linear.closed_loop(frequency, loop["gap_gain"], loop["ordinary_gain"], loop["step_lsb"],
                                             loop["hz_per_lsb"], beta, skip, loop["trim_gain"])
-            density = timing * (passed * (1 - beta) / beta) ** 2
+            density = timing * passed ** 2 * jitter.drift_at_edges(frequency, beta, ndiv)
             worst = max(worst, float(np.sum((density[1:] + density[:-1]) / 2 * np.diff(frequency))))
     return math.sqrt(worst)
 

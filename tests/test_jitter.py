@@ -5,6 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import numpy as np
+from scipy import signal
 import pytest
 
 import jitter
@@ -13,7 +14,8 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 
 def fit(**changes):
-    entry = {"f_out_hz": 4e9, "band": 8, "code": 70.0, "beta_early": 0.8, "beta_late": 0.4}
+    entry = {"f_out_hz": 4e9, "band": 8, "code": 70.0, "beta_early": 0.8, "beta_late": 0.4, "model_beta_early": 0.83,
+             "model_beta_late": 0.45}
     found = {n: dict(entry, f_out_hz=n * 250e6) for n in (14, 16, 18)}
     found[18].update(changes)
     return found
@@ -79,9 +81,10 @@ def test_injection_corners():
         jitter.injection_transfer(np.array([1e6]), 1.2)
 
 
-def test_weaker_side_is_taken_in_either_order():
-    assert jitter.injection_strength({"beta_early": 0.8, "beta_late": 0.4}) == 0.4
-    assert jitter.injection_strength({"beta_early": 0.3, "beta_late": 0.7}) == 0.3
+def test_small_signal_sides_in_either_order():
+    large = {"beta_early": 0.2, "beta_late": 0.1}
+    assert jitter.injection_sides(large | {"model_beta_early": 0.8, "model_beta_late": 0.4}) == (0.4, 0.8)
+    assert jitter.injection_sides(large | {"model_beta_early": 0.3, "model_beta_late": 0.7}) == (0.3, 0.7)
 
 
 # REFERENCE PROFILE
@@ -177,6 +180,10 @@ def test_fit_refuses_missing_or_garbled_entries():
     with pytest.raises(jitter.JitterError):
         jitter.checked(fit(beta_early=1.3))
     with pytest.raises(jitter.JitterError):
+        jitter.checked(fit(model_beta_late=None))
+    with pytest.raises(jitter.JitterError):
+        jitter.checked(fit(model_beta_early=0.0))
+    with pytest.raises(jitter.JitterError):
         jitter.checked(fit(f_out_hz=4.0e9))
     with pytest.raises(jitter.JitterError):
         jitter.checked(fit(band=40))
@@ -198,6 +205,7 @@ def test_noise_spectrum_reader(tmp_path):
     rows = "\n".join(f" {f:.6e} {1e-11:.6e}" for f in np.geomspace(1e3, 1e10, 20))
     good.write_text(" frequency       onoise_spectrum\n" + rows + "\n")
     frequency, density = jitter.read_spectrum(good)
+    assert frequency == pytest.approx(np.geomspace(1e3, 1e10, 20), rel=1e-6)
     assert density == pytest.approx(np.full(20, 1e-22))
     garbled = tmp_path / "garbled.txt"
     garbled.write_text(" frequency       onoise_spectrum\n 1e3 nan\n 1e4 2e-11\n")
@@ -221,20 +229,33 @@ def test_flatten_renames_internal_nets():
 
 
 def test_ring_density_from_known_sensitivity():
-    # constant node ISF of 1e13 rad/C against 2e-23 A^2/Hz white noise on ten nodes, a supply ISF of
-    # 5e13 rad/C against 1e-21 A^2/Hz, and no noise from the supply's PMOS devices
+    # Node ISF 1e13 rad/C and supply ISF 4e12 rad/C, so the stage-0 PMOS devices that take their
+    # charge from the supply see 6e12. Every path carries white and flicker noise:
+    # ph0 2e-23 + 3e-18 / f, ph0_p 1e-23 + 2e-18 / f, vring_header 1e-21 A^2/Hz.
     phase = (np.arange(24) * jitter.KICK_WALK) % 1.0
     sweep = np.geomspace(1e3, 1e10, 71)
-    point = {"ph0": (0.0, sweep, np.full(71, 2e-23)), "ph0_p": (0.0, sweep, np.full(71, 1e-40)),
+    point = {"ph0": (0.0, sweep, 2e-23 + 3e-18 / sweep), "ph0_p": (0.0, sweep, 1e-23 + 2e-18 / sweep),
              "vring_header": (0.0, sweep, np.full(71, 1e-21))}
-    sensitivity = {"phase": phase, "node_rad_per_c": np.full(24, 1e13), "supply_rad_per_c": np.array([5e13, 5e13]),
-                   "supply_relaxation_s": 0.0}
+    sensitivity = {"phase": phase, "node_rad_per_c": np.full(24, 1e13), "supply_rad_per_c": np.array([4e12, 4e12]),
+                   "supply_relaxation_s": 1e-9}
     parts, summary = jitter.ring_density(sensitivity, [point] * 24, 4e9)
+
+    # ten nodes: white 10 (1e26 2e-23 + 36e24 1e-23), flicker 10 (1e26 3e-18 + 36e24 2e-18)
+    assert summary["node_white_rad2_hz"] == pytest.approx(10 * (2e3 + 360), rel=1e-3)
+    assert summary["node_flicker_rad2"] == pytest.approx(10 * (3e8 + 7.2e7), rel=1e-3)
     omega = 2 * math.pi * 1e6
-    assert parts["node_white"](np.array([1e6]))[0] == pytest.approx(10 * 1e26 * 2e-23 / omega ** 2, rel=1e-3)
-    assert parts["supply"](np.array([1e6]))[0] == pytest.approx(25e26 * 1e-21 / omega ** 2, rel=1e-3)
-    assert parts["node_flicker"](np.array([1e6]))[0] < 1e-6 * parts["node_white"](np.array([1e6]))[0]
+    assert parts["node_white"](np.array([1e6]))[0] == pytest.approx(23600 / omega ** 2, rel=1e-3)
+    assert parts["node_flicker"](np.array([1e6]))[0] == pytest.approx(3.72e9 / 1e6 / omega ** 2, rel=1e-3)
+
+    # the supply's part has the pole of its relaxation, 1 / (1 + (2 pi 100 MHz 1 ns)^2) at 100 MHz
+    assert parts["supply"](np.array([1e6]))[0] == pytest.approx(16e24 * 1e-21 / omega ** 2, rel=1e-3)
+    high = 2 * math.pi * 1e8
+    assert parts["supply"](np.array([1e8]))[0] == pytest.approx(16e24 * 1e-21 / high ** 2 / (1 + (high * 1e-9) ** 2),
+                                                                rel=1e-3)
     assert summary["isf_dc_rad_per_c"] == pytest.approx(1e13)
+    assert summary["isf_peak_rad_per_c"] == pytest.approx(1e13)
+    assert summary["supply_rad_per_c"] == pytest.approx(4e12)
+    assert summary["supply_relaxation_s"] == 1e-9 and summary["f_ring_hz"] == 4e9
 
 
 def test_kicks_cover_the_cycle_with_a_small_frequency_error():
@@ -399,3 +420,195 @@ def test_input_crossing_level_and_slope():
     assert level == pytest.approx(0.3) and slope == pytest.approx(20e9)
     with pytest.raises(jitter.JitterError):
         jitter.input_crossing({"time": time, "v(bph0)": raw["v(bph5)"], "v(bph5)": raw["v(bph0)"]})
+
+
+# OUTPUT EDGES
+
+def white_ring(level):
+    return lambda f: level / (2 * np.pi * f) ** 2
+
+
+def edge_share(beta):
+    """In-band variance at the output edges over one period's phase gain, for white ring noise:
+    (1 - b)^2 / (1 - (1 - b)^2) after the injection, plus half a period's gain on average."""
+    return (1 - beta) ** 2 / (1 - (1 - beta) ** 2) + 0.5
+
+
+def test_edge_weights_count_the_injection_edge_half_each_side():
+    place, weight = jitter.edge_weights(16)
+    assert place[0] == 0 and place[-1] == 1 and len(place) == 17
+    assert weight.sum() == pytest.approx(1.0)
+    assert weight[0] == weight[-1] == pytest.approx(1 / 32) and weight[8] == pytest.approx(1 / 16)
+    with pytest.raises(jitter.JitterError):
+        jitter.edge_weights(0)
+
+
+def test_white_ring_noise_at_the_edges():
+    # one period's phase gain of 1e7 / (2 pi f)^2 rad^2/Hz is 1e7 T / 2; at b = 0.415 the edges hold
+    # 1.02 of it in band, where the phase just after the injection held 0.52, and 0.67 at b = 0.366
+    frequency = np.geomspace(1e4, 125e6, 400)
+    gain = 0.5 * 1e7 / jitter.F_REF
+    quiet = {"reference": np.full(400, -300.0), "pulse": np.zeros(400), "buffers": np.zeros(400), "skip": 0.0}
+    omega = 2 * math.pi * 4e9
+    assert edge_share(0.415) == pytest.approx(1.02, abs=0.005)
+    for beta in (0.415, 0.2, 0.8):
+        _, found = jitter.combine(frequency, 4e9, beta, quiet | {"ring": white_ring(1e7)})
+        assert (found["ring"] * 1e-12 * omega) ** 2 == pytest.approx(edge_share(beta) * gain, rel=0.01)
+    _, after = jitter.injection_transfer(frequency, 0.366)
+    level = abs(after) ** 2 * jitter.aliased(white_ring(1e7), frequency)
+    share = jitter.integrated_ps(frequency, jitter.to_dbc(level), 4e9) * 1e-12 * omega
+    assert share ** 2 / gain == pytest.approx(0.672, rel=0.01)
+
+
+def test_edge_convention_against_a_simulated_ring():
+    # white frequency noise in steps of a sixteenth of a period, cut by b at every injection; the
+    # edge at the injection counts half before and half after it
+    beta, n, count = 0.415, 16, 40000
+    rng = np.random.default_rng(11)
+    steps = rng.normal(scale=math.sqrt(1 / n), size=(count, n))
+    before = signal.lfilter([0.0, 1.0], [1.0, -(1 - beta)], steps.sum(axis=1))
+    edges = (1 - beta) * before[:, None] + np.concatenate([np.zeros((count, 1)), np.cumsum(steps, axis=1)], axis=1)
+    _, weight = jitter.edge_weights(n)
+    simulated = float(np.mean(edges[100:] ** 2, axis=0) @ weight)
+    assert simulated == pytest.approx(edge_share(beta), rel=0.03)
+
+
+def test_drift_at_the_edges():
+    # a steady drift d a period holds d / b before the injection, (1 - b) d / b after it, and the
+    # edge at x adds x d: the trapezoid over 16 edges gives ((1 - b) / b)^2 + (1 - b) / b + 1/3 + 1/1536
+    for beta in (0.4, 0.8):
+        left = (1 - beta) / beta
+        assert jitter.drift_at_edges(np.array([1e3]), beta, 16)[0] == pytest.approx(
+            left ** 2 + left + 1 / 3 + 1 / 1536, rel=1e-4)
+
+
+def test_edge_phases_follow_the_drift():
+    beta, n = 0.43, 16
+    drift = np.random.default_rng(5).normal(size=300)
+    before = signal.lfilter([0.0, 1.0], [1.0, -(1 - beta)], drift)
+    rows, weight = jitter.edge_phases(before, beta, n)
+    assert rows.shape == (n + 1, 299)
+    for j in (0, 5, n):
+        assert rows[j] == pytest.approx((1 - beta) * before[:-1] + j / n * drift[:-1])
+    assert weight.sum() == pytest.approx(1.0)
+    with pytest.raises(jitter.JitterError):
+        jitter.edge_phases([0.1], beta, n)
+
+
+def test_held_value_over_the_skip_period():
+    frequency = np.linspace(1.0, 125e6, 200001)
+    for period in (4, 16):
+        gain = jitter.held(frequency, period)
+        assert gain[0] == pytest.approx(1.0)
+        assert jitter.held(np.array([250e6 / period]), period)[0] == pytest.approx(0.0, abs=1e-20)
+        assert np.mean(gain) == pytest.approx(1 / period, rel=1e-3)
+
+
+# SKIPPED INJECTIONS, KNOWN ANSWERS
+
+def skip_closed_form(increment, beta, period):
+    """With a = (1 - b)^2, the variance after cycle j of the M since a skip stands a^j / (1 - a^(M-1))
+    increments above the steady state, so the mean excess is (1 - a^M) / (M (1 - a) (1 - a^(M-1)))."""
+    a = (1 - beta) ** 2
+    return increment * (1 - a ** period) / (period * (1 - a) * (1 - a ** (period - 1)))
+
+
+def test_skip_excess_closed_form():
+    for beta, period in ((0.4, 4), (0.4, 16), (0.75, 4), (0.25, 16)):
+        assert jitter.skip_excess(3e-6, beta, period) == pytest.approx(skip_closed_form(3e-6, beta, period), rel=1e-6)
+
+
+def test_skip_excess_against_a_simulated_ring():
+    beta, period, count = 0.4, 4, 200000
+    steps = np.random.default_rng(3).normal(size=count)
+    kept = np.where(np.arange(count) % period == 0, 1.0, 1 - beta)
+    after, skipped, plain = np.empty(count), 0.0, signal.lfilter([1 - beta], [1.0, -(1 - beta)], steps)
+    for k in range(count):
+        skipped = kept[k] * (skipped + steps[k])
+        after[k] = skipped
+    excess = np.mean(after[1000:] ** 2) - np.mean(plain[1000:] ** 2)
+    assert excess == pytest.approx(jitter.skip_excess(1.0, beta, period), rel=0.05)
+
+
+# WIRING OF THE ESTIMATE
+
+def quiet_point(net, white=1e-40, current=50e-6):
+    sweep = np.geomspace(1e3, 1e10, 71)
+    return {net: (current, sweep, np.full(71, white))}
+
+
+def synthetic_blocks(pulse_slope=2e-9, strobe_slope=-5e-9):
+    """Block results with quiet stages, a flat 1e-16 V^2/Hz on vbn and known slopes to it."""
+    sweep = np.geomspace(1e3, 1e10, 71)
+    phase = (np.arange(jitter.KICKS) * jitter.KICK_WALK) % 1.0
+    ring_point = {"ph0": (0.0, sweep, np.full(71, 2e-23)), "ph0_p": (0.0, sweep, np.full(71, 1e-23)),
+                  "vring_header": (0.0, sweep, np.full(71, 1e-24))}
+    ring = {n: {"sensitivity": {"phase": phase, "node_rad_per_c": np.full(jitter.KICKS, 1e13),
+                                "supply_rad_per_c": np.array([4e12]), "supply_relaxation_s": 1e-10},
+                "noise": [ring_point] * jitter.KICKS, "f_ring_hz": n * 250e6} for n in jitter.N_KICKS}
+    pulse = [(net, 5e-12, weight) for net, _, weight in jitter.PULSE_PATH + jitter.STROBE_PATH]
+    buffers = [(net, 5e-12, 1.0) for net, _ in jitter.BUFFER_PATH]
+    detector = [{"x1_d": (20e-6, sweep, np.full(71, 1e-40)), "x2_d": (20e-6, sweep, np.full(71, 1e-40))},
+                {"x1_d": (20e-6 - 50e-9, sweep, np.full(71, 1e-40))}]
+    return {"ring": ring,
+            "pulse": {"stages": pulse, "noise": [quiet_point(net) for net, _, _ in pulse]},
+            "bias": {"seconds_per_volt": pulse_slope, "strobe_seconds_per_volt": strobe_slope, "frequency": sweep,
+                     "density_v2_hz": np.full(71, 1e-16), "width_s": 20e-12},
+            "buffers": {"stages": buffers, "noise": [quiet_point(net) for net, _, _ in buffers]},
+            "detector": {"noise": detector, "figures": {"window_s": 10e-12, "slope_v_per_s": 2e10, "level_v": 0.3}},
+            "cpu_s": 12.0}
+
+
+def test_estimate_wires_each_bias_slope_to_its_own_path():
+    # vbn at 1e-16 V^2/Hz folded from 81 images: the pulse centre moves 2 ns/V, the strobe -5 ns/V
+    result = jitter.assemble(fit(), synthetic_blocks())
+    vbn = 81 * 1e-16
+    assert result["pulse"]["timing_s2_hz"] == pytest.approx(np.full(400, 4e-18 * vbn), rel=1e-3)
+    assert result["decision"]["bias_s2_hz"] == pytest.approx(np.full(400, 25e-18 * vbn), rel=1e-3)
+    assert result["pulse"]["centre_s_per_v"] == 2e-9 and result["decision"]["strobe_s_per_v"] == -5e-9
+    assert result["cpu_s"] == 12.0
+
+
+def test_estimate_takes_the_small_signal_sides():
+    # large-signal 0.8 and 0.4, small-signal 0.83 and 0.45: the skips take 0.45, the reference and
+    # the pulse 0.83, and the ring the larger of both sides at each frequency, mostly 0.45
+    result = jitter.assemble(fit(), synthetic_blocks())
+    frequency = result["frequency_hz"]
+    for n in jitter.N_VALUES:
+        entry = result["by_n"][n]
+        assert entry["betas"] == (0.45, 0.83) and entry["beta"] == 0.45
+        parts = {"ring": jitter.ring_at(result, n), "reference": jitter.reference_dbc(frequency),
+                 "pulse": result["pulse"]["timing_s2_hz"], "buffers": np.zeros(400), "skip": 0.0}
+        weaker = jitter.combine(frequency, n * 250e6, 0.45, parts)[1]
+        stronger = jitter.combine(frequency, n * 250e6, 0.83, parts)[1]
+        large = jitter.combine(frequency, n * 250e6, 0.4, parts)[1]
+        ring = np.maximum(*(jitter.ring_at_edges(parts["ring"], frequency, beta, n) for beta in (0.45, 0.83)))
+        assert entry["jitter_ps"]["ring"] == pytest.approx(
+            jitter.integrated_ps(frequency, jitter.to_dbc(ring), n * 250e6), rel=1e-9)
+        assert weaker["ring"] < entry["jitter_ps"]["ring"] < 1.1 * weaker["ring"]
+        assert entry["jitter_ps"]["ring"] < 0.97 * large["ring"]
+        for name in ("reference", "pulse_gen"):
+            assert entry["jitter_ps"][name] == pytest.approx(stronger[name], rel=1e-9)
+            assert stronger[name] > 1.1 * weaker[name]
+        increment = jitter.increment_variance(entry["gained"])
+        assert entry["skip_ps"]["skip_m4"] == pytest.approx(
+            math.sqrt(jitter.skip_excess(increment, 0.45, 4)) / (2 * math.pi * n * 250e6) * 1e12, rel=1e-9)
+        assert entry["jitter_ps"]["subtotal"] == pytest.approx(math.sqrt(sum(
+            entry["jitter_ps"][name] ** 2 for name in ("reference", "ring", "pulse_gen", "buffers", "skip"))))
+
+
+def test_block_results_survive_json(tmp_path):
+    blocks = synthetic_blocks()
+    path = tmp_path / "blocks.json"
+    path.write_text(__import__("json").dumps(jitter.plain(blocks)))
+    again = jitter.load_blocks(path)
+    first, second = jitter.assemble(fit(), blocks), jitter.assemble(fit(), again)
+    for n in jitter.N_VALUES:
+        assert second["by_n"][n]["jitter_ps"] == pytest.approx(first["by_n"][n]["jitter_ps"], rel=1e-12)
+    garbled = jitter.plain(blocks)
+    del garbled["bias"]["strobe_seconds_per_volt"]
+    path.write_text(__import__("json").dumps(garbled))
+    with pytest.raises(jitter.JitterError):
+        jitter.load_blocks(path)
+    with pytest.raises(jitter.JitterError):
+        jitter.load_blocks(tmp_path / "missing.json")

@@ -472,9 +472,63 @@ def test_decision_term_holds_the_strobe_and_the_detector():
     detector = bench.decision_term(decision_result(strobe=0.0), LOOPS, 4e9)
     assert strobe == pytest.approx(detector) and both == pytest.approx(math.sqrt(2) * strobe)
     assert bench.decision_term(decision_result(0.0, 0.0), LOOPS, 4e9) == 0.0
-    # the locked phase follows the drift by (1 - beta) / beta on the weaker side: 1 at 0.5, 3 at 0.25
+    # the edges follow the drift by about (1 - beta) / beta + 1/2 on the weaker side: 1.5 at 0.5, 3.5 at 0.25
     weaker = {skip: dict(loop, betas=(0.25, 0.9)) for skip, loop in LOOPS.items()}
-    assert bench.decision_term(decision_result(), weaker, 4e9) > 2.5 * both
+    assert bench.decision_term(decision_result(), weaker, 4e9) > 2.1 * both
+
+
+def simulated_decisions(variance, gain, beta, skip, count, seed):
+    """Mean square phase at the output edges of a ring whose drift a period the tracking loop sets
+    once every `skip` cycles from decisions of white timing noise (s^2 a decision, gap and ordinary
+    together), with drift[i + 1] = drift[i] + gain (noise[i] - drift[i]), and holds over the cycles
+    between. The injection leaves 1 - beta of the error and the edge at x adds x of the drift."""
+    from scipy import signal
+    noise = np.random.default_rng(seed).normal(scale=math.sqrt(variance), size=count)
+    drift = np.repeat(signal.lfilter([0.0, gain], [1.0, -(1 - gain)], noise), skip)
+    before = signal.lfilter([0.0, 1.0], [1.0, -(1 - beta)], drift)
+    place = np.arange(17) / 16
+    weight = np.full(17, 1 / 16)
+    weight[[0, -1]] /= 2
+    edges = (1 - beta) * before[:, None] + place[None, :] * drift[:, None]
+    return float(np.mean(edges[2000:] ** 2, axis=0) @ weight)
+
+
+def test_decision_term_against_a_simulated_loop():
+    import model as bench
+    # With equal decision gains and no trim the loop is gain / (z^M - 1), gain = 0.5 g step 2 pi K / f_ref.
+    # Each decision carries the strobe's and the detector's variance twice, 4e-26 s^2 here.
+    for skip, beta in ((16, 0.43), (4, 0.43), (16, 0.8)):
+        loop = {"gap_gain": 2000.0, "ordinary_gain": 2000.0, "step_lsb": 2 ** -9, "hz_per_lsb": 5e6,
+                "betas": (beta, beta), "trim_gain": 0.0}
+        gain = 0.5 * 2000.0 * 2 ** -9 * 2 * math.pi * 5e6 / 250e6
+        found = bench.decision_term(decision_result(), {skip: loop}, 4e9)
+        simulated = simulated_decisions(4e-26, gain, beta, skip, 40000, seed=skip)
+        assert found ** 2 == pytest.approx(simulated, rel=0.06), (skip, beta)
+
+
+def test_skip_term_of_white_ring_noise():
+    import model as bench
+    # White phase gain of 1e-11 rad^2/Hz to half the reference is 1.25e-3 rad^2 a period; with the
+    # FTL far too slow to take any of it, one skip in M adds (1 - a^M) / (M (1 - a) (1 - a^(M-1)))
+    # of it, a = (1 - b)^2, and M = 4 is the worse
+    increment = 1e-11 * 125e6
+    white = {"by_n": {16: {"gained": lambda f: np.full_like(f, 1e-11), "beta": 0.43}}}
+    slow = {m: dict(loop, gap_gain=1e-6, ordinary_gain=1e-6) for m, loop in LOOPS.items()}
+    a = (1 - 0.43) ** 2
+    excess = increment * (1 - a ** 4) / (4 * (1 - a) * (1 - a ** 3))
+    assert bench.skip_term(white, slow, 16) == pytest.approx(math.sqrt(excess) / (2 * math.pi * 4e9), rel=0.005)
+
+
+def test_wander_at_the_edges():
+    import model as bench
+    # A slow error E before each injection stands at E (1 - b (1 - x)) at the edge x, whose mean
+    # square over the trapezoid of 16 edges is (1 - b)^2 + b (1 - b) + b^2 (1/3 + 1/1536)
+    time = np.arange(3000) / 250e6
+    before = 0.01 * np.sin(2 * np.pi * 1e6 * time)
+    plain = ftl_linear.integrated_rms(before, reach=bench.WANDER_REACH)
+    for beta in (0.43, 0.85):
+        share = (1 - beta) ** 2 + beta * (1 - beta) + beta ** 2 * (1 / 3 + 1 / 1536)
+        assert bench.edge_wander(before, beta, 16) == pytest.approx(plain * math.sqrt(share), rel=0.01)
 
 
 def test_tracking_step_follows_the_skip_period_and_the_heavy_bands():
