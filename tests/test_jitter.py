@@ -106,14 +106,14 @@ def test_reference_profile_between_points():
 def test_white_and_flicker_fit():
     frequency = np.geomspace(1e3, 1e10, 71)
     white, flicker = jitter.white_and_flicker(frequency, 2e-23 + 3e-18 / frequency)
-    assert white == pytest.approx(2e-23, rel=1e-3)
-    assert flicker == pytest.approx(3e-18, rel=1e-3)
+    assert white == pytest.approx(2e-23, rel=1e-3, abs=0)
+    assert flicker == pytest.approx(3e-18, rel=1e-3, abs=0)
 
 
 def test_stage_timing_density():
     # 50 uA over a 10 ps window: white 4e-24 A^2/Hz gives 2 * (4e-24 * 1e-11 / (2 * 2.5e-9)) / 250e6 s^2/Hz
     density = jitter.timing_density(np.array([1e6]), 4e-24, 0.0, 10e-12, 50e-6, 250e6)
-    assert density[0] == pytest.approx(2 * 4e-24 * 10e-12 / (2 * (50e-6) ** 2) / 250e6)
+    assert density[0] == pytest.approx(2 * 4e-24 * 10e-12 / (2 * (50e-6) ** 2) / 250e6, rel=1e-6, abs=0)
     flicker = jitter.timing_density(np.array([1e4, 1e5]), 0.0, 1e-18, 10e-12, 50e-6, 250e6)
     assert flicker[0] / flicker[1] == pytest.approx(10)
     with pytest.raises(jitter.JitterError):
@@ -206,7 +206,7 @@ def test_noise_spectrum_reader(tmp_path):
     good.write_text(" frequency       onoise_spectrum\n" + rows + "\n")
     frequency, density = jitter.read_spectrum(good)
     assert frequency == pytest.approx(np.geomspace(1e3, 1e10, 20), rel=1e-6)
-    assert density == pytest.approx(np.full(20, 1e-22))
+    assert density == pytest.approx(np.full(20, 1e-22), rel=1e-6, abs=0)
     garbled = tmp_path / "garbled.txt"
     garbled.write_text(" frequency       onoise_spectrum\n 1e3 nan\n 1e4 2e-11\n")
     with pytest.raises(jitter.JitterError):
@@ -244,14 +244,14 @@ def test_ring_density_from_known_sensitivity():
     assert summary["node_white_rad2_hz"] == pytest.approx(10 * (2e3 + 360), rel=1e-3)
     assert summary["node_flicker_rad2"] == pytest.approx(10 * (3e8 + 7.2e7), rel=1e-3)
     omega = 2 * math.pi * 1e6
-    assert parts["node_white"](np.array([1e6]))[0] == pytest.approx(23600 / omega ** 2, rel=1e-3)
-    assert parts["node_flicker"](np.array([1e6]))[0] == pytest.approx(3.72e9 / 1e6 / omega ** 2, rel=1e-3)
+    assert parts["node_white"](np.array([1e6]))[0] == pytest.approx(23600 / omega ** 2, rel=1e-3, abs=0)
+    assert parts["node_flicker"](np.array([1e6]))[0] == pytest.approx(3.72e9 / 1e6 / omega ** 2, rel=1e-3, abs=0)
 
     # the supply's part has the pole of its relaxation, 1 / (1 + (2 pi 100 MHz 1 ns)^2) at 100 MHz
-    assert parts["supply"](np.array([1e6]))[0] == pytest.approx(16e24 * 1e-21 / omega ** 2, rel=1e-3)
+    assert parts["supply"](np.array([1e6]))[0] == pytest.approx(16e24 * 1e-21 / omega ** 2, rel=1e-3, abs=0)
     high = 2 * math.pi * 1e8
     assert parts["supply"](np.array([1e8]))[0] == pytest.approx(16e24 * 1e-21 / high ** 2 / (1 + (high * 1e-9) ** 2),
-                                                                rel=1e-3)
+                                                                rel=1e-3, abs=0)
     assert summary["isf_dc_rad_per_c"] == pytest.approx(1e13)
     assert summary["isf_peak_rad_per_c"] == pytest.approx(1e13)
     assert summary["supply_rad_per_c"] == pytest.approx(4e12)
@@ -286,11 +286,11 @@ def test_model_sources_of_white_ring_noise_and_the_reference():
     for n, scale in ((14, 1.0), (18, 1.0), (16, 0.5 * (16 / 14) ** 2 + 0.5 * (16 / 18) ** 2)):
         ring, injection = jitter.model_sources(result, n)
         level = ring(np.array([1e5, 3e7, 1e8]))
-        assert level == pytest.approx(scale * 1e7 * period ** 2 * np.ones(3), rel=0.02)
+        assert level == pytest.approx(scale * 1e7 * period ** 2 * np.ones(3), rel=0.02, abs=0)
         # the reference is -160 dBc/Hz from 1 MHz on, multiplied by N
-        assert injection(np.array([5e7]))[0] == pytest.approx(n ** 2 * 2e-16, rel=1e-3)
+        assert injection(np.array([5e7]))[0] == pytest.approx(n ** 2 * 2e-16, rel=1e-3, abs=0)
     _, injection = jitter.model_sources(white_ring_result(pulse=1e-30), 16)
-    assert injection(np.array([5e7]))[0] == pytest.approx(16 ** 2 * 2e-16 + (2 * np.pi * 4e9) ** 2 * 1e-30, rel=1e-3)
+    assert injection(np.array([5e7]))[0] == pytest.approx(16 ** 2 * 2e-16 + (2 * np.pi * 4e9) ** 2 * 1e-30, rel=1e-3, abs=0)
 
 
 # KNOWN ANSWERS OF THE ESTIMATE
@@ -301,7 +301,7 @@ def test_kick_deck_carries_30_attocoulombs_a_kick():
     for charge, times in ((30e-18, plan["node"]), (0.5e-15, plan["supply"])):
         wave = np.array(jitter.pulses(times, charge, jitter.KICK_WIDTH).split(), float).reshape(-1, 2)
         area = np.sum((wave[1:, 1] + wave[:-1, 1]) / 2 * np.diff(wave[:, 0]))
-        assert area == pytest.approx(charge * len(times), rel=1e-6)
+        assert area == pytest.approx(charge * len(times), rel=1e-6, abs=0)
     assert jitter.KICK_CHARGE == 30e-18 and jitter.VRING_CHARGE == 0.5e-15
     cells = (Path(__file__).resolve().parent.parent / "netlists" / "phase_buf.sp").read_text()
     text = jitter.kick_deck({"header": "h.spice"}, "cells.spice", cells, {"band": 8, "code": 70.0}, plan, "kicks", True)
@@ -360,7 +360,7 @@ def test_skip_excess_of_a_fully_injected_ring():
     # With beta = 1 every injection clears the ring, so only the skipped edge leaves its period's
     # gain standing for one cycle in M.
     for period in (4, 16):
-        assert jitter.skip_excess(2e-6, 1.0, period) == pytest.approx(2e-6 / period, rel=1e-9)
+        assert jitter.skip_excess(2e-6, 1.0, period) == pytest.approx(2e-6 / period, rel=1e-9, abs=0)
     weak, strong = jitter.skip_excess(2e-6, 0.3, 4), jitter.skip_excess(2e-6, 0.9, 4)
     assert weak > strong > 0
     assert jitter.skip_excess(2e-6, 0.3, 4) > jitter.skip_excess(2e-6, 0.3, 16)
@@ -384,15 +384,15 @@ def test_detector_variance_from_its_pair():
     stepped = {"x1_d": (20e-6 - 50e-9, sweep, np.full(71, 1e-22))}
     figures = {"window_s": 10e-12, "slope_v_per_s": 2e10}
     variance, flicker = jitter.detector_variance([base, stepped], figures)
-    assert math.sqrt(variance) == pytest.approx(math.sqrt(2e-22 * 10e-12 / 2) / (50e-6 * 10e-12 * 2e10), rel=1e-3)
+    assert math.sqrt(variance) == pytest.approx(math.sqrt(2e-22 * 10e-12 / 2) / (50e-6 * 10e-12 * 2e10), rel=1e-3, abs=0)
     assert flicker < 1e-6 * variance
     with pytest.raises(jitter.JitterError):
         jitter.detector_variance([base, dict(stepped, x1_d=base["x1_d"])], figures)
 
 
 def test_decision_density_at_its_rate():
-    assert jitter.decision_density(np.array([1e6]), 1e-26, 0.0, 62.5e6)[0] == pytest.approx(2e-26 / 62.5e6)
-    assert jitter.decision_density(np.array([1e4, 1e5]), 0.0, 1e-30, 62.5e6) == pytest.approx([1e-34, 1e-35])
+    assert jitter.decision_density(np.array([1e6]), 1e-26, 0.0, 62.5e6)[0] == pytest.approx(2e-26 / 62.5e6, rel=1e-6, abs=0)
+    assert jitter.decision_density(np.array([1e4, 1e5]), 0.0, 1e-30, 62.5e6) == pytest.approx([1e-34, 1e-35], rel=1e-6, abs=0)
 
 
 def strobe_and_latch(rise=True):
@@ -515,7 +515,7 @@ def skip_closed_form(increment, beta, period):
 
 def test_skip_excess_closed_form():
     for beta, period in ((0.4, 4), (0.4, 16), (0.75, 4), (0.25, 16)):
-        assert jitter.skip_excess(3e-6, beta, period) == pytest.approx(skip_closed_form(3e-6, beta, period), rel=1e-6)
+        assert jitter.skip_excess(3e-6, beta, period) == pytest.approx(skip_closed_form(3e-6, beta, period), rel=1e-6, abs=0)
 
 
 def test_skip_excess_against_a_simulated_ring():
@@ -563,8 +563,8 @@ def test_estimate_wires_each_bias_slope_to_its_own_path():
     # vbn at 1e-16 V^2/Hz folded from 81 images: the pulse centre moves 2 ns/V, the strobe -5 ns/V
     result = jitter.assemble(fit(), synthetic_blocks())
     vbn = 81 * 1e-16
-    assert result["pulse"]["timing_s2_hz"] == pytest.approx(np.full(400, 4e-18 * vbn), rel=1e-3)
-    assert result["decision"]["bias_s2_hz"] == pytest.approx(np.full(400, 25e-18 * vbn), rel=1e-3)
+    assert result["pulse"]["timing_s2_hz"] == pytest.approx(np.full(400, 4e-18 * vbn), rel=1e-3, abs=0)
+    assert result["decision"]["bias_s2_hz"] == pytest.approx(np.full(400, 25e-18 * vbn), rel=1e-3, abs=0)
     assert result["pulse"]["centre_s_per_v"] == 2e-9 and result["decision"]["strobe_s_per_v"] == -5e-9
     assert result["cpu_s"] == 12.0
 
@@ -604,7 +604,7 @@ def test_block_results_survive_json(tmp_path):
     again = jitter.load_blocks(path)
     first, second = jitter.assemble(fit(), blocks), jitter.assemble(fit(), again)
     for n in jitter.N_VALUES:
-        assert second["by_n"][n]["jitter_ps"] == pytest.approx(first["by_n"][n]["jitter_ps"], rel=1e-12)
+        assert second["by_n"][n]["jitter_ps"] == pytest.approx(first["by_n"][n]["jitter_ps"], rel=1e-12, abs=0)
     garbled = jitter.plain(blocks)
     del garbled["bias"]["strobe_seconds_per_volt"]
     path.write_text(__import__("json").dumps(garbled))

@@ -36,7 +36,7 @@ def test_fit_recovers_period_terms():
 def test_swapped_band_bits_are_seen():
     swapped = dict(TERMS, b2=TERMS["b3"], b3=TERMS["b2"])
     fit, _ = ring_fit.fit_periods(frequencies(swapped))
-    assert fit["b2"] == pytest.approx(56e-12) and fit["b3"] == pytest.approx(28e-12)
+    assert fit["b2"] == pytest.approx(56e-12, rel=1e-6, abs=0) and fit["b3"] == pytest.approx(28e-12, rel=1e-6, abs=0)
     assert ring_fit.period(fit, 4, 64) > ring_fit.period(fit, 8, 64)
 
 
@@ -54,8 +54,8 @@ def test_fit_needs_every_point():
 def test_temperature_interpolation():
     hot = dict(TERMS, p0=190e-12)
     middle = ring_fit.at_temperature([TERMS, hot], 42.5)
-    assert middle["p0"] == pytest.approx(185e-12)
-    assert ring_fit.at_temperature([TERMS, hot], -40)["p0"] == pytest.approx(180e-12)
+    assert middle["p0"] == pytest.approx(185e-12, rel=1e-6, abs=0)
+    assert ring_fit.at_temperature([TERMS, hot], -40)["p0"] == pytest.approx(180e-12, rel=1e-6, abs=0)
 
 
 def test_operating_code_hits_the_target():
@@ -144,7 +144,7 @@ def test_lock_time_and_losses():
     lock = [0] * 10 + [1] * 20 + [0] * 2 + [1] * 8
     run = samples(lock, np.full(40, 2 * math.pi))
     assert loop_model.lock_time(run) == pytest.approx(loop_model.FIRST_EDGE + 10 * loop_model.PERIOD
-                                                      - loop_model.RESET_RELEASE)
+                                                      - loop_model.RESET_RELEASE, rel=1e-6, abs=0)
     assert loop_model.lock_losses(run, run["time"][12], run["time"][-1] + 1e-9) == 2
     assert loop_model.lock_time(samples([0] * 40, np.zeros(40))) is None
 
@@ -180,9 +180,9 @@ def test_stages_of_lock():
     run = samples(np.arange(300) >= 230, np.zeros(300), inj_en)
     searched, skipped, locked = loop_model.stages(run)
     start = loop_model.FIRST_EDGE - loop_model.RESET_RELEASE
-    assert searched == pytest.approx(start + 100 * loop_model.PERIOD)
-    assert skipped == pytest.approx(start + 140 * loop_model.PERIOD)
-    assert locked == pytest.approx(start + 230 * loop_model.PERIOD)
+    assert searched == pytest.approx(start + 100 * loop_model.PERIOD, rel=1e-6, abs=0)
+    assert skipped == pytest.approx(start + 140 * loop_model.PERIOD, rel=1e-6, abs=0)
+    assert locked == pytest.approx(start + 230 * loop_model.PERIOD, rel=1e-6, abs=0)
     # a run still searching, and one that never skips
     assert loop_model.stages(samples(np.zeros(300), np.zeros(300), np.zeros(300)))[:2] == (None, None)
     assert loop_model.stages(samples(np.zeros(300), np.zeros(300), np.arange(300) >= 100))[1] is None
@@ -217,11 +217,11 @@ def test_deck_refuses_missing_or_garbled_injection():
 
 def test_detector_lead_in_temperature_and_trim():
     # 12 ps cold and 4 ps hot at code 32, 1.3 and 0.9 ps a code: the ring model's own arithmetic
-    assert loop_model.detector_lead(INJECTION, -40, 32) == pytest.approx(12e-12)
-    assert loop_model.detector_lead(INJECTION, 125, 32) == pytest.approx(4e-12)
-    assert loop_model.detector_lead(INJECTION, 42.5, 32) == pytest.approx(8e-12)
-    assert loop_model.detector_lead(INJECTION, -40, 35) == pytest.approx(12e-12 - 3 * 1.3e-12)
-    assert loop_model.detector_lead(INJECTION, 125, 30) == pytest.approx(4e-12 + 2 * 0.9e-12)
+    assert loop_model.detector_lead(INJECTION, -40, 32) == pytest.approx(12e-12, rel=1e-6, abs=0)
+    assert loop_model.detector_lead(INJECTION, 125, 32) == pytest.approx(4e-12, rel=1e-6, abs=0)
+    assert loop_model.detector_lead(INJECTION, 42.5, 32) == pytest.approx(8e-12, rel=1e-6, abs=0)
+    assert loop_model.detector_lead(INJECTION, -40, 35) == pytest.approx(12e-12 - 3 * 1.3e-12, rel=1e-6, abs=0)
+    assert loop_model.detector_lead(INJECTION, 125, 30) == pytest.approx(4e-12 + 2 * 0.9e-12, rel=1e-6, abs=0)
 
 
 def shots(changes=None):
@@ -260,12 +260,12 @@ def test_injection_parameters_turn_the_balance_into_a_lead(monkeypatch):
     monkeypatch.setattr(bench, "package_value", lambda name: {"TRIM_RESET": 30}[name])
     found = bench.injection_parameters(shots(), 18)
     # a balance of +12 ps calls a late ring early, so the ring lags by 12 ps at the balance
-    assert found["cold_detector_offset"] == pytest.approx(-12e-12)
-    assert found["hot_detector_offset"] == pytest.approx(-6e-12)
-    assert found["hot_trim_step"] == pytest.approx(0.9e-12)
+    assert found["cold_detector_offset"] == pytest.approx(-12e-12, rel=1e-6, abs=0)
+    assert found["hot_detector_offset"] == pytest.approx(-6e-12, rel=1e-6, abs=0)
+    assert found["hot_trim_step"] == pytest.approx(0.9e-12, rel=1e-6, abs=0)
     assert found["cold_beta_late"] == pytest.approx(0.39) and found["hot_beta_late"] == pytest.approx(0.29)
     assert found["trim_mid"] == 30
-    assert bench.injection_parameters(shots(), 14, 2.0)["cold_detector_offset"] == pytest.approx(-12e-12)
+    assert bench.injection_parameters(shots(), 14, 2.0)["cold_detector_offset"] == pytest.approx(-12e-12, rel=1e-6, abs=0)
 
 
 def test_injection_refuses_a_missing_measurement():
@@ -300,9 +300,10 @@ def test_trim_residual_from_the_locked_phase():
     run = samples(np.ones(40), 2 * math.pi + phase, inj_en, trim=35)
     settled = np.arange(40) >= 5
     # balance at code 35: 12 - 3 * 1.3 = 8.1 ps of lead, against a ring 2 ps behind
-    assert bench.trim_residual(run, settled, case, omega) == pytest.approx(10.1e-12)
+    assert bench.trim_residual(run, settled, case, omega) == pytest.approx(10.1e-12, rel=1e-6, abs=0)
+    # 15 of the 31 ordinary cycles at code 36
     run["trim"] = np.where(np.arange(40) % 2, 35, 36)
-    assert bench.trim_residual(run, settled, case, omega) == pytest.approx(10.1e-12 - 0.65e-12, rel=1e-3)
+    assert bench.trim_residual(run, settled, case, omega) == pytest.approx(10.1e-12 - 1.3e-12 * 15 / 31, rel=1e-6, abs=0)
 
 
 def test_shaped_noise_has_its_density():
@@ -470,7 +471,7 @@ def test_decision_term_holds_the_strobe_and_the_detector():
     both = bench.decision_term(decision_result(), LOOPS, 4e9)
     strobe = bench.decision_term(decision_result(detector=0.0), LOOPS, 4e9)
     detector = bench.decision_term(decision_result(strobe=0.0), LOOPS, 4e9)
-    assert strobe == pytest.approx(detector) and both == pytest.approx(math.sqrt(2) * strobe)
+    assert strobe == pytest.approx(detector, rel=1e-6, abs=0) and both == pytest.approx(math.sqrt(2) * strobe, rel=1e-6, abs=0)
     assert bench.decision_term(decision_result(0.0, 0.0), LOOPS, 4e9) == 0.0
     # the edges follow the drift by about (1 - beta) / beta + 1/2 on the weaker side: 1.5 at 0.5, 3.5 at 0.25
     weaker = {skip: dict(loop, betas=(0.25, 0.9)) for skip, loop in LOOPS.items()}
@@ -503,7 +504,7 @@ def test_decision_term_against_a_simulated_loop():
         gain = 0.5 * 2000.0 * 2 ** -9 * 2 * math.pi * 5e6 / 250e6
         found = bench.decision_term(decision_result(), {skip: loop}, 4e9)
         simulated = simulated_decisions(4e-26, gain, beta, skip, 40000, seed=skip)
-        assert found ** 2 == pytest.approx(simulated, rel=0.06), (skip, beta)
+        assert found ** 2 == pytest.approx(simulated, rel=0.06, abs=0), (skip, beta)
 
 
 def test_skip_term_of_white_ring_noise():
@@ -516,7 +517,7 @@ def test_skip_term_of_white_ring_noise():
     slow = {m: dict(loop, gap_gain=1e-6, ordinary_gain=1e-6) for m, loop in LOOPS.items()}
     a = (1 - 0.43) ** 2
     excess = increment * (1 - a ** 4) / (4 * (1 - a) * (1 - a ** 3))
-    assert bench.skip_term(white, slow, 16) == pytest.approx(math.sqrt(excess) / (2 * math.pi * 4e9), rel=0.005)
+    assert bench.skip_term(white, slow, 16) == pytest.approx(math.sqrt(excess) / (2 * math.pi * 4e9), rel=0.005, abs=0)
 
 
 def test_wander_at_the_edges():
@@ -755,7 +756,7 @@ def test_skip_term_leaves_what_the_ftl_takes_out():
     white = {"by_n": {16: {"gained": lambda f: np.full_like(f, 1e-11), "beta": 0.4}}}
     whole = math.sqrt(max(jitter.skip_excess(jitter.increment_variance(lambda f: np.full_like(f, 1e-11)), 0.4, m)
                           for m in (4, 16))) / (2 * math.pi * 4e9)
-    assert bench.skip_term(white, LOOPS, 16) == pytest.approx(whole, rel=0.01)
+    assert bench.skip_term(white, LOOPS, 16) == pytest.approx(whole, rel=0.01, abs=0)
     # gain that falls as 1/f is mostly slow frequency wander, which the FTL removes
     slow = {"by_n": {16: {"gained": lambda f: 1e-4 / f, "beta": 0.4}}}
     unfiltered = math.sqrt(jitter.skip_excess(jitter.increment_variance(lambda f: 1e-4 / f), 0.4, 4)) / (2 * math.pi * 4e9)
@@ -785,13 +786,13 @@ def test_injection_sides_from_the_outer_shots():
     points = [-9e-12, 13e-12, 25e-12, 39e-12]
     results = [{"point": x, "shift": shift(x)} for x in points]
     # a straight line through the two shots next to the change misses the neutral point by 3 ps
-    assert inject.zero_crossing(points, [shift(x) for x in points]) == pytest.approx(19e-12)
+    assert inject.zero_crossing(points, [shift(x) for x in points]) == pytest.approx(19e-12, rel=1e-6, abs=0)
     neutral = blocks.kinked_zero(results)
-    assert neutral == pytest.approx(16e-12)
-    assert blocks.kinked_zero(results[::-1]) == pytest.approx(16e-12)
+    assert neutral == pytest.approx(16e-12, rel=1e-6, abs=0)
+    assert blocks.kinked_zero(results[::-1]) == pytest.approx(16e-12, rel=1e-6, abs=0)
     sides = blocks.injection_sides(results, neutral, 24e-12)
-    assert sides["early"] == (pytest.approx(0.9), pytest.approx(25e-12))
-    assert sides["late"] == (pytest.approx(0.3), pytest.approx(23e-12))
+    assert sides["early"] == (pytest.approx(0.9, rel=1e-6, abs=0), pytest.approx(25e-12, rel=1e-6, abs=0))
+    assert sides["late"] == (pytest.approx(0.3, rel=1e-6, abs=0), pytest.approx(23e-12, rel=1e-6, abs=0))
     # the sides come out the same in either order, and a missing side is refused
     assert blocks.injection_sides(results[::-1], neutral, 24e-12) == sides
     assert blocks.injection_sides(results[:3], neutral, 24e-12) is None
