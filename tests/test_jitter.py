@@ -1,3 +1,4 @@
+import json
 import math
 import re
 import sys
@@ -522,11 +523,13 @@ def test_skip_excess_against_a_simulated_ring():
     beta, period, count = 0.4, 4, 200000
     steps = np.random.default_rng(3).normal(size=count)
     kept = np.where(np.arange(count) % period == 0, 1.0, 1 - beta)
-    after, skipped, plain = np.empty(count), 0.0, signal.lfilter([1 - beta], [1.0, -(1 - beta)], steps)
+    skipped = np.empty(count)
+    error = 0.0
     for k in range(count):
-        skipped = kept[k] * (skipped + steps[k])
-        after[k] = skipped
-    excess = np.mean(after[1000:] ** 2) - np.mean(plain[1000:] ** 2)
+        error = kept[k] * (error + steps[k])
+        skipped[k] = error
+    injected = signal.lfilter([1 - beta], [1.0, -(1 - beta)], steps)
+    excess = np.mean(skipped[1000:] ** 2) - np.mean(injected[1000:] ** 2)
     assert excess == pytest.approx(jitter.skip_excess(1.0, beta, period), rel=0.05)
 
 
@@ -600,14 +603,14 @@ def test_estimate_takes_the_small_signal_sides():
 def test_block_results_survive_json(tmp_path):
     blocks = synthetic_blocks()
     path = tmp_path / "blocks.json"
-    path.write_text(__import__("json").dumps(jitter.plain(blocks)))
+    path.write_text(json.dumps(jitter.plain(blocks)))
     again = jitter.load_blocks(path)
     first, second = jitter.assemble(fit(), blocks), jitter.assemble(fit(), again)
     for n in jitter.N_VALUES:
         assert second["by_n"][n]["jitter_ps"] == pytest.approx(first["by_n"][n]["jitter_ps"], rel=1e-12, abs=0)
     garbled = jitter.plain(blocks)
     del garbled["bias"]["strobe_seconds_per_volt"]
-    path.write_text(__import__("json").dumps(garbled))
+    path.write_text(json.dumps(garbled))
     with pytest.raises(jitter.JitterError):
         jitter.load_blocks(path)
     with pytest.raises(jitter.JitterError):
