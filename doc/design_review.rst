@@ -318,9 +318,9 @@ State says what covers the case today. "Pending" names the part it waits for, an
      - The jitter terms are sampled at opposite instants of the reference cycle, and the ring term uses the large-signal late β.
      - medium
      - Every term takes the phase at every output edge of the cycle, with the small-signal β.
-     - Pending (jitter_edge_convention). The jitter row is met, with the terms as they stand.
+     - Built. Every term takes the phase at the output edges, averaged over a reference cycle with the edge at the injection counted half on each side, with the small-signal β, each on the side that gives it more, as a bound. The decision term holds its decisions over the skip period, which a fixed-seed simulation of the loop confirms within 3 %. Jitter 2.10 ps at tt (model bench); the figures at every corner are in the README's results.
    * - DR57
      - The jitter code's tests miss a factor of 2 in three terms.
      - medium
      - Known-answer tests for the decision and skip terms, noise on every path of the ring-density test, and an assertion on every computed value.
-     - Pending (jitter_tests).
+     - Built. Known-answer tests for the skip and decision terms (closed forms and fixed-seed simulations), noise on every ring path, an assertion on every value with no absolute tolerance hiding values in seconds, and tests of the pulse bias, strobe bias and choice of β. Each new test failed on a copy with its factor or path changed.

@@ -126,6 +126,12 @@ Injection model at ff
 Open: no pulse in the lor bench's aim probe
    With its node-shunt wrapper mended, the lor bench at tt stopped in its aim probe, since the second reference edge gave no injection pulse. The logic held inj_en low over both reference edges of the probe (1.6 and 5.6 ns), and lock, lor and out_en stayed low. The bench last ran on the logic before the skip pattern, and its start has not been brought up to the present logic, so lor_latency and lor_clean_output have no figure on these sources.
 
+Jitter terms at opposite instants of the cycle
+   The ring term took the phase just after each injection, and the FTL's wander the phase just before it. The ring term also used the large-signal late β (0.379 at tt, N = 16) where the small-signal value (0.430) applies. Every term now takes the phase at the output edges, averaged over the edges of a reference cycle, with the edge at the injection counted half on each side. For white ring noise the edges hold 1.02 of one period's phase gain in band at β = 0.415, where the instant after the injection held 0.67 at 0.366. Each term takes the injection side that gives it more, as a bound. The detector and strobe term had integrated the decisions' white noise to half the reference through a loop response that repeats every f_ref/M, which counted it about M times. The decisions are now held over the M cycles, which a simulated loop confirms within 3 %. At tt and N = 16 the estimate moved from 2.13 to 2.10 ps (model bench at tt): ring 1.22 to 1.50 ps, wander 1.49 to 1.17, detector and strobe 0.20 to 0.08, pulse 0.11 to 0.20 and skip 0.88 to 0.83.
+
+Jitter tests without teeth
+   pytest.approx keeps a 1e-12 absolute tolerance when only a relative one is given, so each test that compared values in seconds or rad²/Hz passed whatever the value. The decision and skip terms were checked against their own functions, and the ring-density test held the supply's PMOS path at zero noise. Those comparisons now carry no absolute tolerance. The skip and decision terms are checked against closed forms and fixed-seed simulations, every ring noise path carries noise, and each new test failed on a copy with the factor or the path changed.
+
 Settling probe stops at its start at ff
    With the recentred strobe and the trim's reset code 26, the ff settling deck's probe stopped with a time step too small at 32 ps, in the first picoseconds after the ``uic`` start, before any reference edge (loop bench at ff, CI run). A copy of the deck ran to its stop with the 1.25 ps bound throughout, and not with the 2.5 ps bound that holds between the reference edges' windows. The behavioural ring now holds the fine bound from the start to 2 ns as well, past the logic's reset release at 1.5 ns, and the same probe then ran to its stop.
 
