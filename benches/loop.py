@@ -21,7 +21,10 @@ F_REF = core.F_REF
 F_OUT = N * F_REF
 STEP = core.STEP
 START_ERROR_UI = 0.2  # a quarter period is the tie between the two crossings a shorting injection can take
-TRANSISTOR_STEP = "2.5p"  # the ten-cycle runs judge counts and the code's direction, not picoseconds
+# At ss the 2.5 ps bound ran the whole deck's ring slow enough to move its balance by a good part of an
+# LSB, and the runs one LSB either side read 2 errors where the 1.25 ps bound read none, so only the
+# run at the balance, which gives the power, takes the coarser bound.
+POWER_STEP = "2.5p"
 SETTLING_STEP = "2.5p"  # bound between the reference edges' windows, where the behavioural ring runs free
 RING_STEPS = 60  # least time points a ring period of the behavioural ring outside those windows
 WINDOW = (100e-12, 400e-12)  # fine steps from before to after each reference edge, pulse, strobe and decision inside
@@ -292,14 +295,14 @@ def match_run(setting, fit, shot):
 
 def plan(corner):
     """(name, offset in LSB, gear, long skip, counted cycles, step) of the runs at a corner."""
-    runs = [("fast", -OFFSET_LSB, TRACK_GEAR, 0, TRANSISTOR_CYCLES, TRANSISTOR_STEP),
-            ("slow", OFFSET_LSB, TRACK_GEAR, 0, TRANSISTOR_CYCLES, TRANSISTOR_STEP)]
+    runs = [("fast", -OFFSET_LSB, TRACK_GEAR, 0, TRANSISTOR_CYCLES, STEP),
+            ("slow", OFFSET_LSB, TRACK_GEAR, 0, TRANSISTOR_CYCLES, STEP)]
     if corner in LONG_CORNERS:
         return runs + [("balanced", 0, LOCKED_GEAR, 1, LONG_CYCLES, LONG_STEP)]
-    return runs + [("balanced", 0, LOCKED_GEAR, 0, TRANSISTOR_CYCLES, TRANSISTOR_STEP)]
+    return runs + [("balanced", 0, LOCKED_GEAR, 0, TRANSISTOR_CYCLES, POWER_STEP)]
 
 
-def transistor_deck(setting, folder, band, code, trim, state, t_ref, stop, gear=LOCKED_GEAR, long=0, step=TRANSISTOR_STEP):
+def transistor_deck(setting, folder, band, code, trim, state, t_ref, stop, gear=LOCKED_GEAR, long=0, step=STEP):
     fine, frac = core.preset(code)
     levels = core.code_levels(setting, band, fine, trim) | {"inj_en": setting["vdd"], "out_en": 0, "pw0": 0, "pw1": 0}
     control = core.logic(folder, COSIM, core.straps(band, fine, frac, gear, 1, trim, lock=1, long=long),

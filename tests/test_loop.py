@@ -493,13 +493,14 @@ def stub_runs(monkeypatch, failure):
     def run(folder, name, text, minutes=30):
         bound = re.search(r"(?m)^\.tran (\S+)", text)[1]
         calls.append(bound)
-        if bound == loop.TRANSISTOR_STEP and failure:
+        if bound == loop.POWER_STEP and failure:
             raise spice.RunError(f"transistor failed (exit 0): {failure}; see {folder}")
         return "", {"time": np.array([0.0, 1.0])}, 10.0
 
     monkeypatch.setattr(loop.spice, "run", run)
     monkeypatch.setattr(core, "reached", lambda raw, stop, name: None)
     monkeypatch.setattr(loop, "ten_cycle_figures", lambda *args: {"errors": 0})
+    monkeypatch.setattr(loop, "balanced_figures", lambda *args: {"power_mw": 1.0})
     return calls
 
 
@@ -509,20 +510,26 @@ START = {"grid": (1.0e-9, 250e-12), "lock_error_ui": -0.05, "delay": 30e-12, "ba
 
 def test_a_stalled_run_is_made_again_at_the_fine_bound(monkeypatch, tmp_path):
     calls = stub_runs(monkeypatch, "doAnalyses: TRAN:  Timestep too small; time = 3.09e-09")
-    figures = loop.transistor_runs(corner(tmp_path), START, ("fast",))
-    assert calls == [loop.TRANSISTOR_STEP, loop.STEP]
-    assert figures["transistor_fast_bound_ps"] == 1.25 and figures["transistor_fast_cpu_s"] == 10.0
+    figures = loop.transistor_runs(corner(tmp_path), START, ("balanced",))
+    assert calls == [loop.POWER_STEP, loop.STEP]
+    assert figures["transistor_balanced_bound_ps"] == 1.25 and figures["transistor_balanced_cpu_s"] == 10.0
 
 
 def test_a_run_that_fails_otherwise_is_not_made_again(monkeypatch, tmp_path):
     calls = stub_runs(monkeypatch, "Error: unknown subckt")
     with pytest.raises(spice.RunError, match="unknown subckt"):
-        loop.transistor_runs(corner(tmp_path), START, ("fast",))
-    assert calls == [loop.TRANSISTOR_STEP]
+        loop.transistor_runs(corner(tmp_path), START, ("balanced",))
+    assert calls == [loop.POWER_STEP]
 
 
 def test_a_run_that_goes_through_keeps_its_bound(monkeypatch, tmp_path):
     calls = stub_runs(monkeypatch, "")
     figures = loop.transistor_runs(corner(tmp_path), START, ("fast", "slow"))
-    assert calls == [loop.TRANSISTOR_STEP] * 2 and figures["transistor_slow_bound_ps"] == 2.5
+    assert calls == [loop.STEP] * 2 and figures["transistor_slow_bound_ps"] == 1.25
     assert figures["transistor_errors"] == 0
+
+
+def test_the_runs_one_lsb_off_take_the_fine_bound_and_the_power_run_the_coarse_one():
+    bounds = {name: step for name, *_, step in loop.plan("tt")}
+    assert bounds == {"fast": loop.STEP, "slow": loop.STEP, "balanced": loop.POWER_STEP}
+    assert {name: step for name, *_, step in loop.plan("ss")}["balanced"] == loop.STEP
