@@ -29,15 +29,15 @@ loop-tt: deps all
 		"settling run at tt, N = 16"
 
 # ONE BENCH AT ONE CORNER
-# The loop bench alone at a corner. The lor, inject, path and tuning benches run outside CI, from benches/extra.toml.
+# The loop bench alone at a corner. The lor, inject, path, jitter and tuning benches run outside CI, from benches/extra.toml.
 EXTRA_CONFIG := benches/extra.toml
 CORNER ?= tt
-.PHONY: loop lor inject path tuning
+.PHONY: loop lor inject path jitter tuning
 
 loop: deps all
 	signoff sim $(SIGNOFF_CONFIG) loop --corner $(CORNER)
 
-lor inject path: deps all
+lor inject path jitter: deps all
 	signoff sim $(EXTRA_CONFIG) $@ --corner $(CORNER)
 
 # No row holds the tuning bench at its temperatures, so they are given here.

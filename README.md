@@ -15,38 +15,39 @@ A five-stage pseudo-differential inverter ring is realigned once per reference c
 
 ## Results
 
-All figures are from simulations of this configuration, and each names its run. "Transistors" means the transistor schematic with estimated wire loads, "settling run" means the loop bench's run with the behavioural ring fitted at the corner and transistor pulse generator, buffers and detectors, and "model" means the behavioural loop model with its parameters fitted from transistor block runs at the same corner. Random jitter is an estimate from simulated sensitivities and device noise. "CI run" is the clean-clone run of ``.ci/run`` on the committed sources.
+All figures are from simulations of this configuration, and each names its run. "Transistors" means the transistor schematic with estimated wire loads, "settling run" means the loop bench's run with the behavioural ring fitted at the corner and transistor pulse generator, buffers and detectors, and "model" means the behavioural loop model with its parameters fitted from transistor block runs at the same corner. Random jitter is an estimate from simulated sensitivities and device noise. "CI run" is the clean-clone run of ``.ci/run`` on bee5299, in which the loop bench at ff and the model bench stopped (see doc/failures.rst), and "sim" is ``signoff sim signoff/beaclk.toml BENCH --corner C`` of the sources named.
 
 | Row | Limit | Figure | Run | Source |
 |---|---|---|---|---|
-| range_low | at most 3.5 GHz | 2.490 GHz at tt, 1.943 at ss, 3.171 at ff (worst temperature end) | osc bench, CI run | transistors |
+| range_low | at most 3.5 GHz | 2.490 GHz at tt, 1.944 at ss, 3.171 at ff (worst temperature end) | osc bench, CI run | transistors |
 | range_high | at least 4.5 GHz | 5.163 GHz at tt, 4.546 at ss, 5.765 at ff (worst temperature end) | osc bench, CI run | transistors |
 | band_overlap | at least 3 % | 9.33 % at tt, 10.41 % at ss, 8.04 % at ff | osc bench, CI run | transistors |
 | prescaler_headroom | at least 1.1 | 2.39 to 2.40 at every point | osc bench, CI run | transistors |
 | buffer_skew (own) | at most 2 ps | 0.38 ps at tt, 0.80 ps at ss, 0.63 ps at ff | osc bench, CI run | transistors |
 | buffer_duty_low, buffer_duty_high (own) | 48 to 52 % | 49.73 to 50.39 % over all six points | osc bench, CI run | transistors |
-| lock_typical | at most 50 ppm | 3.4 ppm at tt | loop bench, CI run | settling run |
-| lock_settled | at most 2 ps | 0.009 ps at tt, 0.109 at ss, 0.345 at ff | loop bench, CI run | settling run |
-| lock_corners | at most 50 ppm | 3.4 ppm at tt, 1.35 at ss, 11.3 at ff | loop bench, CI run | settling run |
-| loop_code_error (own) | at most 0.5 LSB | 0.023 LSB at tt, 0.025 at ss, 0.035 at ff | loop bench, CI run | settling run |
-| loop_slips (own) | 0 | 0 at tt, ss and ff | loop bench, CI run | settling run |
-| lock_transistor_typical, lock_transistor_corners | 0 | 0 at tt, 0 at ss, 1 at ff, not met | loop bench, CI run | transistors |
-| power | at most 12 mW | 1.31 mW at tt (1.12 at ss, 1.65 at ff) | loop bench, CI run | transistors |
-| ref_spur (at ss) | at most -32 dBc | -51.2 dBc at ss (-41.2 at tt, -42.2 at ff) | loop bench, CI run | transistors |
-| skip_tones (own, at ss) | at most -40 dBc | -38.6 dBc at ss, not met (-40.3 at tt, -43.1 at ff), at M = 4 | loop bench, CI run | transistors |
-| lock_time | at most 5 µs | 4.12 µs at tt, 3.77 at ss, 4.25 at ff (worst of N = 14, 16, 18, four start phases each, the trim from its reset code 34) | model bench, CI run | model with the injection and the strobe's balance measured by the bench at the corner |
-| ftl_bandwidth | at most 2 MHz | 0.151 MHz at tt, 0.211 at ss, 0.201 at ff (worst of N and of M = 4 and 16, both sides of the injection, trim running) | model bench, CI run | model |
-| ftl_phase_margin | at least 50° | 87.8° at tt, 87.2° at ss, 87.1° at ff | model bench, CI run | model |
-| temp_ramp | 0 cycles | 0 at tt, ss and ff; with 16 more noise seeds of the falling ff ramps, one set trim_fail at N = 14 (see doc/failures.rst) | model bench, CI run | model |
-| jitter | at most 3 ps | 2.13 ps at tt, 2.72 at ss, 1.81 at ff (worst N), an estimate | model bench, CI run | model with transistor sensitivities and device noise |
-| logic_bench | 0 failures | 0 of 114 checks | logic bench, CI run | Verilator around a behavioural ring |
+| lock_typical | at most 50 ppm | 0.002 ppm at tt | loop bench, CI run | settling run |
+| lock_settled | at most 2 ps | 0.066 ps at tt, 0.115 at ss, @FF_DRIFT@ at ff | loop bench, CI run (ff: sim of cc8e432) | settling run |
+| lock_corners | at most 50 ppm | 0.002 ppm at tt, 0.011 at ss, @FF_PPM@ at ff | loop bench, CI run (ff: sim of cc8e432) | settling run |
+| loop_code_error (own) | at most 0.5 LSB | 0.012 LSB at tt, 0.005 at ss, @FF_CODE@ at ff | loop bench, CI run (ff: sim of cc8e432) | settling run |
+| loop_slips (own) | 0 | 0 at tt, ss and ff | loop bench, CI run (ff: sim of cc8e432) | settling run |
+| buffer_match (own) | at most 0.2 ps | 0.097 ps at tt, 0.118 at ss, @FF_MATCH@ at ff | loop bench, CI run (ff: sim of cc8e432) | behavioural ring driving both decks' transistor buffers |
+| lock_transistor_typical, lock_transistor_corners | 0 | 0 at tt (2.5 ps bound), 0 at ss (1.25 ps bound; 2 at 2.5 ps in the CI run), @FF_ERRORS@ at ff | loop bench, CI run; ss: sim from that run's start record; ff: @FF_ERRORS_RUN@ | transistors |
+| power | at most 12 mW | 1.32 mW at tt (1.12 at ss) | loop bench, CI run | transistors |
+| ref_spur, ref_spur_stretch (at ss) | at most -32 and -35 dBc | -36.3 dBc at ss | loop bench, CI run, run at the balance at M = 16 | transistors |
+| skip_tones (own, at ss) | at most -40 dBc | -41.2 dBc at ss, M = 16 | loop bench, CI run, same run | transistors |
+| lock_time | at most 5 µs | 4.23 µs at tt, @SS_LOCK@ at ss, @FF_LOCK@ at ff (worst of N = 14, 16, 18, four start phases each, the trim from its reset code 26) | model bench, sim of 19bc47c at tt, of 2bfe55e at ss and ff | model with the injection and the strobe's balance measured by the bench at the corner |
+| ftl_bandwidth | at most 2 MHz | 0.152 MHz at tt, @SS_BW@ at ss, @FF_BW@ at ff (worst of N and of M = 4 and 16, both sides of the injection, trim running) | model bench, same runs | model |
+| ftl_phase_margin | at least 50° | 87.8° at tt, @SS_PM@ at ss, @FF_PM@ at ff | model bench, same runs | model |
+| temp_ramp | 0 cycles | 0 at tt, @SS_RAMP@ at ss, @FF_RAMP@ at ff | model bench, same runs | model |
+| jitter | at most 3 ps | 2.10 ps at tt, @SS_JIT@ at ss, @FF_JIT@ at ff (worst N), an estimate with every term at the output edges | model bench, sim at tt of the jitter change, and the ss and ff runs above | model with transistor sensitivities and device noise |
+| logic_bench | 0 failures | 0 of 174 checks | logic bench, CI run | Verilator around a behavioural ring |
 | logic_reset | 0 unknown outputs | 0 | logic bench, CI run | Icarus |
-| detector_balance (own, outside CI) | within ±2 ps | within ±0.5 ps at the nulling code at tt, ss and ff, -40 and 125 °C, N = 14 and 18 | inject bench, `signoff sim` runs of these sources | transistors |
-| trim_spare_codes (own, outside CI) | at least 8 | 12.5 (ff, 125 °C) to 29.3 (ff, -40 °C); nulling codes 17.5 to 50.5 | inject bench, `signoff sim` runs of these sources | transistors |
-| lor_latency (outside CI) | at most 8 periods | 5.52 periods at tt on the logic before the skip pattern; not rerun | lor bench at tt | transistors |
-| lor_clean_output (outside CI) | at least 40 % | 48.7 % at tt on the logic before the skip pattern; not rerun | lor bench at tt | transistors and output path |
+| detector_balance (own, outside CI) | within ±2 ps | within ±0.5 ps at the nulling code at tt, ss and ff, -40 and 125 °C, N = 14 and 18 | inject bench, sims of the recentred strobe | transistors |
+| trim_spare_codes (own, outside CI) | at least 8 | 12.25 (ss, -40 °C) and more; nulling codes 12.25 to 39.5 | inject bench, sims of the recentred strobe | transistors |
+@LOR_ROWS@
+@AGREE_ROW@
 
-The closed loop locks at tt, ss and ff in CI. One reference edge in four is skipped until lock, and the FTL reads only the gap decision, taken at the injection after the skipped edge, where the ring has run free for a whole period, so it carries the sign of the frequency error whatever the strobe's offset. The strobe trim follows the ordinary decisions all the time, from its reset code 34 in the middle of the corners' nulling codes, and holds its code until the FTL leaves its first gear, so that it does not read the ring's pull-in as a strobe offset. The settling run starts 0.25 % slow on the weak late side, in the first gear, 0.2 UI off at the first pulse, with the trim at its reset code. Its behavioural ring pulls the phase during a pulse with a sine of twice the phase, harmonics of 4, 6 and 8 times the phase and a loss, fitted within 0.012 rad to eleven single transistor injections over half a ring period at the corner. At every corner it settles within 0.035 LSB of the fitted free-running target with at most 0.35 ps of drift and no slip. The two ten-cycle runs of the whole transistor deck, started exactly one LSB fast and slow of the settled code with the settled trim, read the right sign in the majority of their gap decisions at tt and ss, and a third run at the settled code gives the spur, the skip tones and the power. That third run reads late at every corner, so the whole transistor core balances fast of the settling run's code. At ff the run one LSB fast reads late as well, and at ss the skip tone reads -38.6 dBc against its own -40 dBc row, so both rows stay pending. The loop bench costs about 90 to 105 core-minutes a corner, and its three chains, side by side, set CI's 72 minutes. Lock drops on a slip or a count two off, and the decisions gate only its assertion, so a temperature ramp that leans them while the ring holds lock does not drop it. Every row that is not met, and every part that is not built, stands in signoff/pending with its reason, and CI prints that list. doc/failures.rst keeps the failures and their causes.
+The closed loop locks at tt, ss and ff. One reference edge in four is skipped until lock, and the FTL reads only the gap decision, taken at the injection after the skipped edge, where the ring has run free for a whole period, so it carries the sign of the frequency error whatever the strobe's offset. The strobe trim follows the ordinary decisions all the time, from its reset code 26, and holds its code until the FTL leaves its first gear. The settling run starts 0.25 % slow on the weak late side, in the first gear, 0.2 UI off at the first pulse, and its phase buffers carry the core's own loads, so that the trim settles where the whole core balances (buffer match within 0.12 ps). Its length follows the model's slowest lock at the corner (330, 345 and 428 cycles, plus 32). The ten-cycle runs of the whole transistor deck start exactly one LSB fast and slow of the settled code, with the FTL in its first gear, and each moves its code by half an LSB toward the balance with every ring and prescaler count right. At ss a run at the balance stands in lock at M = 16 over two skip periods for the spur and the skip tones. A watchdog on the ring/4 clock drops injection and the gate 1.1 to 1.5 reference periods after the last edge, so a reference that returns off phase meets neither. Every row that is not met, and every part that is not built, stands in signoff/pending with its reason, and CI prints that list. doc/failures.rst keeps the failures and their causes.
 
 ## Blocks
 
@@ -76,7 +77,7 @@ Two commands do all the set-up on a fresh machine of this kind (ngspice 45, Veri
 | `make loop-tt` | builds the logic and the behavioural models, runs the closed loop at the typical corner and plots its lock transient into doc/lock_tt.png |
 | `make test` | builds everything, runs the unit tests and then `signoff run signoff/beaclk.toml`, whole. This is what CI runs |
 
-CI runs the loop bench at tt, ss and ff. `make loop CORNER=ss` runs it alone at one corner, and the benches that CI does not run (lor, inject, path, tuning) have make targets of their own, for example `make lor CORNER=ss`. `make tuning CORNER=tt` is the osc bench with fine 64 of every band and the drift codes at the other temperature end added, which give the band step, the band drift and the ring's supply figures. `make loop-faults` applies a frozen FTL and an FTL with its sign inverted inside the logic, each to a copy of the tree, and runs the settling part of the loop bench at tt on each, which must miss lock_typical or loop_code_error.
+CI runs every bench of signoff/beaclk.toml at tt, ss and ff. `make loop CORNER=ss` runs the loop bench alone at one corner, and the benches that CI does not run (inject, path, tuning, jitter) have make targets of their own, for example `make inject CORNER=ss`. `make tuning CORNER=tt` is the osc bench with fine 64 of every band and the drift codes at the other temperature end added, which give the band step, the band drift and the ring's supply figures. `make loop-faults` applies a frozen FTL and an FTL with its sign inverted inside the logic, each to a copy of the tree, and runs the ten-cycle transistor runs at tt on each from the start record of a finished loop run (LOOP_FROM), which must miss lock_transistor_typical.
 
 The sign-off command `signoff` is a tool that the project needs. It judges every row of the specification from the project's benches, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints.
 
