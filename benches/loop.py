@@ -25,6 +25,7 @@ START_ERROR_UI = 0.2  # a quarter period is the tie between the two crossings a 
 # LSB, and the runs one LSB either side read 2 errors where the 1.25 ps bound read none, so only the
 # run at the balance, which gives the power, takes the coarser bound.
 POWER_STEP = "2.5p"
+POWER_STEP_CORNERS = ("tt",)  # at ff the whole deck stalled at 2.5 ps in every run made
 SETTLING_STEP = "2.5p"  # bound between the reference edges' windows, where the behavioural ring runs free
 RING_STEPS = 60  # least time points a ring period of the behavioural ring outside those windows
 WINDOW = (100e-12, 400e-12)  # fine steps from before to after each reference edge, pulse, strobe and decision inside
@@ -299,7 +300,8 @@ def plan(corner):
             ("slow", OFFSET_LSB, TRACK_GEAR, 0, TRANSISTOR_CYCLES, STEP)]
     if corner in LONG_CORNERS:
         return runs + [("balanced", 0, LOCKED_GEAR, 1, LONG_CYCLES, LONG_STEP)]
-    return runs + [("balanced", 0, LOCKED_GEAR, 0, TRANSISTOR_CYCLES, POWER_STEP)]
+    step = POWER_STEP if corner in POWER_STEP_CORNERS else STEP
+    return runs + [("balanced", 0, LOCKED_GEAR, 0, TRANSISTOR_CYCLES, step)]
 
 
 def transistor_deck(setting, folder, band, code, trim, state, t_ref, stop, gear=LOCKED_GEAR, long=0, step=STEP):

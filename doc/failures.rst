@@ -133,7 +133,7 @@ Jitter tests without teeth
    pytest.approx keeps a 1e-12 absolute tolerance when only a relative one is given, so each test that compared values in seconds or rad²/Hz passed whatever the value. The decision and skip terms were checked against their own functions, and the ring-density test held the supply's PMOS path at zero noise. Those comparisons now carry no absolute tolerance. The skip and decision terms are checked against closed forms and fixed-seed simulations, every ring noise path carries noise, and each new test failed on a copy with the factor or the path changed.
 
 Ten-cycle runs at the coarse bound at ss
-   With the settling deck carrying the core's loads (buffer match 0.118 ps at ss) and the runs in the FTL's first gear, the ss runs one LSB either side of the settled code gave 2 errors (loop bench at ss, CI run, transistors). The slow run counted 15 ring cycles in one reference cycle, and the fast run read late at its first and third gap decisions, so its code rose by a quarter LSB and fell back. Both ordinary shares read late (0.1 and 0.3 early), as if the whole deck's ring ran slower than the settling run's. The ten-cycle runs used a 2.5 ps bound, at which a free-running core had run several hundred ppm slow, a good part of the 0.179 % LSB at ss. Made again from the same start record at the 1.25 ps bound, both runs moved their code 0.5 LSB toward the balance with every count right, 0 errors (loop bench at ss, LOOP_FROM of that CI run, transistors), at about 41 s of CPU a cycle against 22. The runs one LSB either side now use the 1.25 ps bound, and the run at the balance at tt and ff, which gives only the power, keeps 2.5 ps.
+   With the settling deck carrying the core's loads (buffer match 0.118 ps at ss) and the runs in the FTL's first gear, the ss runs one LSB either side of the settled code gave 2 errors (loop bench at ss, CI run, transistors). The slow run counted 15 ring cycles in one reference cycle, and the fast run read late at its first and third gap decisions, so its code rose by a quarter LSB and fell back. Both ordinary shares read late (0.1 and 0.3 early), as if the whole deck's ring ran slower than the settling run's. The ten-cycle runs used a 2.5 ps bound, at which a free-running core had run several hundred ppm slow, a good part of the 0.179 % LSB at ss. Made again from the same start record at the 1.25 ps bound, both runs moved their code 0.5 LSB toward the balance with every count right, 0 errors (loop bench at ss, LOOP_FROM of that CI run, transistors), at about 41 s of CPU a cycle against 22. At ff every run at 2.5 ps stalled with a time step too small and was made again at 1.25 ps, and both runs moved their code 0.50 LSB toward the balance with 0 errors (loop bench at ff, sim of cc8e432). The runs one LSB either side now use the 1.25 ps bound at every corner, and the run at the balance at tt, which gives only the power, keeps 2.5 ps.
 
 Settling probe stops at its start at ff
    With the recentred strobe and the trim's reset code 26, the ff settling deck's probe stopped with a time step too small at 32 ps, in the first picoseconds after the ``uic`` start, before any reference edge (loop bench at ff, CI run). A copy of the deck ran to its stop with the 1.25 ps bound throughout, and not with the 2.5 ps bound that holds between the reference edges' windows. The behavioural ring now holds the fine bound from the start to 2 ns as well, past the logic's reset release at 1.5 ns, and the same probe then ran to its stop.

@@ -533,3 +533,4 @@ def test_the_runs_one_lsb_off_take_the_fine_bound_and_the_power_run_the_coarse_o
     bounds = {name: step for name, *_, step in loop.plan("tt")}
     assert bounds == {"fast": loop.STEP, "slow": loop.STEP, "balanced": loop.POWER_STEP}
     assert {name: step for name, *_, step in loop.plan("ss")}["balanced"] == loop.STEP
+    assert {name: step for name, *_, step in loop.plan("ff")}["balanced"] == loop.STEP

@@ -26,20 +26,20 @@ All figures are from simulations of this configuration, and each names its run. 
 | buffer_skew (own) | at most 2 ps | 0.38 ps at tt, 0.80 ps at ss, 0.63 ps at ff | osc bench, CI run | transistors |
 | buffer_duty_low, buffer_duty_high (own) | 48 to 52 % | 49.73 to 50.39 % over all six points | osc bench, CI run | transistors |
 | lock_typical | at most 50 ppm | 0.002 ppm at tt | loop bench, CI run | settling run |
-| lock_settled | at most 2 ps | 0.066 ps at tt, 0.115 at ss, @FF_DRIFT@ at ff | loop bench, CI run (ff: sim of cc8e432) | settling run |
-| lock_corners | at most 50 ppm | 0.002 ppm at tt, 0.011 at ss, @FF_PPM@ at ff | loop bench, CI run (ff: sim of cc8e432) | settling run |
-| loop_code_error (own) | at most 0.5 LSB | 0.012 LSB at tt, 0.005 at ss, @FF_CODE@ at ff | loop bench, CI run (ff: sim of cc8e432) | settling run |
+| lock_settled | at most 2 ps | 0.066 ps at tt, 0.115 at ss, 0.019 ps at ff | loop bench, CI run (ff: sim of cc8e432) | settling run |
+| lock_corners | at most 50 ppm | 0.002 ppm at tt, 0.011 at ss, 0.007 at ff | loop bench, CI run (ff: sim of cc8e432) | settling run |
+| loop_code_error (own) | at most 0.5 LSB | 0.012 LSB at tt, 0.005 at ss, 0.094 LSB at ff | loop bench, CI run (ff: sim of cc8e432) | settling run |
 | loop_slips (own) | 0 | 0 at tt, ss and ff | loop bench, CI run (ff: sim of cc8e432) | settling run |
-| buffer_match (own) | at most 0.2 ps | 0.097 ps at tt, 0.118 at ss, @FF_MATCH@ at ff | loop bench, CI run (ff: sim of cc8e432) | behavioural ring driving both decks' transistor buffers |
-| lock_transistor_typical, lock_transistor_corners | 0 | 0 at tt (2.5 ps bound), 0 at ss (1.25 ps bound; 2 at 2.5 ps in the CI run), @FF_ERRORS@ at ff | loop bench, CI run; ss: sim from that run's start record; ff: @FF_ERRORS_RUN@ | transistors |
-| power | at most 12 mW | 1.32 mW at tt (1.12 at ss) | loop bench, CI run | transistors |
+| buffer_match (own) | at most 0.2 ps | 0.097 ps at tt, 0.118 at ss, 0.088 ps at ff | loop bench, CI run (ff: sim of cc8e432) | behavioural ring driving both decks' transistor buffers |
+| lock_transistor_typical, lock_transistor_corners | 0 | 0 at tt (2.5 ps bound), 0 at ss (1.25 ps bound; 2 at 2.5 ps in the CI run), 0 at ff (1.25 ps bound, where the 2.5 ps runs stalled); every run moved its code 0.50 LSB toward the balance | loop bench, CI run; ss: sim from that run's start record; ff: sim of cc8e432 | transistors |
+| power | at most 12 mW | 1.32 mW at tt (1.12 at ss, 1.66 at ff) | loop bench, CI run | transistors |
 | ref_spur, ref_spur_stretch (at ss) | at most -32 and -35 dBc | -36.3 dBc at ss | loop bench, CI run, run at the balance at M = 16 | transistors |
 | skip_tones (own, at ss) | at most -40 dBc | -41.2 dBc at ss, M = 16 | loop bench, CI run, same run | transistors |
-| lock_time | at most 5 µs | 4.23 µs at tt, @SS_LOCK@ at ss, @FF_LOCK@ at ff (worst of N = 14, 16, 18, four start phases each, the trim from its reset code 26) | model bench, sim of 19bc47c at tt, of 2bfe55e at ss and ff | model with the injection and the strobe's balance measured by the bench at the corner |
-| ftl_bandwidth | at most 2 MHz | 0.152 MHz at tt, @SS_BW@ at ss, @FF_BW@ at ff (worst of N and of M = 4 and 16, both sides of the injection, trim running) | model bench, same runs | model |
-| ftl_phase_margin | at least 50° | 87.8° at tt, @SS_PM@ at ss, @FF_PM@ at ff | model bench, same runs | model |
-| temp_ramp | 0 cycles | 0 at tt, @SS_RAMP@ at ss, @FF_RAMP@ at ff | model bench, same runs | model |
-| jitter | at most 3 ps | 2.10 ps at tt, @SS_JIT@ at ss, @FF_JIT@ at ff (worst N), an estimate with every term at the output edges | model bench, sim at tt of the jitter change, and the ss and ff runs above | model with transistor sensitivities and device noise |
+| lock_time | at most 5 µs | 4.23 µs at tt, 3.88 µs at ss, @FF_LOCK@ at ff (worst of N = 14, 16, 18, four start phases each, the trim from its reset code 26) | model bench, sim of 19bc47c at tt, of 2bfe55e at ss and ff | model with the injection and the strobe's balance measured by the bench at the corner |
+| ftl_bandwidth | at most 2 MHz | 0.152 MHz at tt, 0.208 MHz at ss, @FF_BW@ at ff (worst of N and of M = 4 and 16, both sides of the injection, trim running) | model bench, same runs | model |
+| ftl_phase_margin | at least 50° | 87.8° at tt, 87.2° at ss, @FF_PM@ at ff | model bench, same runs | model |
+| temp_ramp | 0 cycles | 0 at tt, 0 at ss, @FF_RAMP@ at ff | model bench, same runs | model |
+| jitter | at most 3 ps | 2.10 ps at tt, 2.42 ps at ss, @FF_JIT@ at ff (worst N), an estimate with every term at the output edges | model bench, sim at tt of the jitter change, and the ss and ff runs above | model with transistor sensitivities and device noise |
 | logic_bench | 0 failures | 0 of 174 checks | logic bench, CI run | Verilator around a behavioural ring |
 | logic_reset | 0 unknown outputs | 0 | logic bench, CI run | Icarus |
 | detector_balance (own, outside CI) | within ±2 ps | within ±0.5 ps at the nulling code at tt, ss and ff, -40 and 125 °C, N = 14 and 18 | inject bench, sims of the recentred strobe | transistors |
