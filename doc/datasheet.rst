@@ -164,21 +164,21 @@ Measured figures
    * - Duty of the buffered phases
      - 49.73 to 50.39 %
      - osc bench, CI run, transistors
-   * - Mean frequency error over the last 64 of 214 reference cycles, from 0.25 % slow, 0.2 UI off and the trim at its reset code
-     - 3.4 ppm at tt, 1.35 ppm at ss, 11.3 ppm at ff; settled fine code 0.023, 0.025 and 0.035 LSB from the fitted free-running target; no slip
-     - loop bench at each corner, CI run, settling run
+   * - Mean frequency error over the last 64 reference cycles of the settling run (362, 377 and 460 before them), from 0.25 % slow, 0.2 UI off and the trim at its reset code
+     - 0.002 ppm at tt, 0.011 ppm at ss, 0.007 ppm at ff; settled fine code 0.012, 0.005 and 0.094 LSB from the fitted free-running target; no slip
+     - loop bench, CI run at tt and ss, sim at ff, settling run
    * - Change of the detector-point phase between the halves of those 64 cycles
-     - 0.009 ps at tt, 0.109 ps at ss, 0.345 ps at ff
-     - loop bench at each corner, CI run, settling run
-   * - Ring-cycle count errors and wrong-sign gap decisions, two ten-cycle runs one LSB either side of the settled code
-     - 0 at tt, 0 at ss, 1 at ff (fast runs 2, 2 and 0 of 3 gap decisions early, slow runs 0, 0 and 0 of 3)
-     - loop bench at each corner, CI run, transistors
-   * - Reference spur and skip tone at the settled code, M = 4
-     - -41.2 and -40.3 dBc at tt, -51.2 and -38.6 dBc at ss, -42.2 and -43.1 dBc at ff. The skip tone at ss misses its own -40 dBc row
-     - loop bench at each corner, CI run, transistors
+     - 0.066 ps at tt, 0.115 ps at ss, 0.019 ps at ff
+     - loop bench, CI run at tt and ss, sim at ff, settling run
+   * - Transistor errors (wrong ring or prescaler counts, and runs whose code moved toward the balance by less than a quarter LSB), two ten-cycle runs exactly one LSB either side of the settled code with the FTL in its first gear
+     - 0 at tt, ss and ff. Each run moved its code 0.50 LSB toward the balance by counted cycles 9 and 10, with every ring and prescaler count right. At ss the same runs at a 2.5 ps bound gave 2 errors
+     - loop bench, CI run at tt (2.5 ps bound), sims at ss and ff (1.25 ps bound), transistors
+   * - Reference spur and largest skip tone at the balance
+     - -36.3 dBc and -41.2 dBc at ss, in lock at M = 16 over two skip periods
+     - loop bench at ss, CI run, transistors
    * - Supply power of every transistor block in lock at 4 GHz
-     - 1.31 mW at tt, 1.12 mW at ss, 1.65 mW at ff
-     - loop bench at each corner, CI run, transistors
+     - 1.32 mW at tt, 1.12 mW at ss, 1.66 mW at ff
+     - loop bench, CI run at tt and ss, sim at ff, transistors
    * - Lock from reset, band search included
      - 4.12 µs at tt, 3.77 µs at ss, 4.25 µs at ff (worst of N = 14, 16, 18, four start phases each, the trim from its reset code 34); 185 to 378 reference cycles from the first injection to lock (medians 232, 251 and 225)
      - model bench, CI run, model with the estimated ring and reference noise and the injection and strobe balance that the bench measures at the corner
