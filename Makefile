@@ -2,7 +2,7 @@
 
 SIGNOFF_CONFIG := signoff/beaclk.toml
 
-.PHONY: all deps test pytest signoff loop-tt tuning-plot clean
+.PHONY: all deps test pytest signoff loop-tt agree-tt tuning-plot clean
 
 all:
 
@@ -27,6 +27,14 @@ loop-tt: deps all
 	signoff sim $(SIGNOFF_CONFIG) loop --corner tt
 	python3 benches/plot_lock.py doc/lock_tt.png $(LOOP_TT)/lock_transient.csv \
 		"settling run at tt, N = 16"
+
+# The model against the transistors after a reference phase step at the typical corner, and both tracks.
+AGREE_TT := build/signoff/beaclk.sim.agree/spec/agree/tt
+
+agree-tt: deps all
+	signoff sim $(SIGNOFF_CONFIG) agree --corner tt
+	python3 benches/plot_agree.py doc/agree_tt.png $(AGREE_TT)/agree_tracks.csv \
+		"model and transistors after a 0.1 UI reference step at tt, N = 16"
 
 # ONE BENCH AT ONE CORNER
 # The loop bench alone at a corner. The lor, inject, path and tuning benches run outside CI, from benches/extra.toml.

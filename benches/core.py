@@ -43,9 +43,10 @@ TRIMS = tuple(f"trim{k}" for k in range(6))
 
 # DECKS
 
-def fill(name, **values):
-    """A deck or include of benches/loop with its slots filled. A slot left empty fails."""
-    return Template((DECKS / name).read_text()).substitute(values)
+def fill(name, folder=DECKS, **values):
+    """A deck or include of benches/loop, or of another bench's folder, with its slots filled. A slot
+    left empty fails."""
+    return Template((Path(folder) / name).read_text()).substitute(values)
 
 
 def include(folder, name, **values):
@@ -57,10 +58,11 @@ def include(folder, name, **values):
     return path
 
 
-def deck(setting, name, **values):
+def deck(setting, name, folder=DECKS, **values):
     """A deck with the corner's models and cells, the project's netlists and the shared includes."""
     cells = spice.solvable(setting["netlist"], setting["dir"])
-    return fill(name, header=setting["header"], cells=cells, netlists=NETLISTS, decks=DECKS, f_ref=F_REF, **values)
+    return fill(name, folder, header=setting["header"], cells=cells, netlists=NETLISTS, decks=DECKS, f_ref=F_REF,
+                **values)
 
 
 def logic(folder, cosim, strap_levels, start_levels, status=""):
@@ -194,11 +196,11 @@ def code_levels(setting, band, fine, trim):
     return {name: setting["vdd"] * level for name, level in levels.items()}
 
 
-def static_core(setting, band, fine, loads=None):
+def static_core(setting, band, fine, loads=None, trim=None):
     """The code levels, the static code sources with injection enabled and the strobe trim at its
-    reset code, and the core behind them: the whole core with its loads, or with measured loads the
-    fit core."""
-    levels = code_levels(setting, band, fine, trim_reset())
+    reset code or at `trim`, and the core behind them: the whole core with its loads, or with
+    measured loads the fit core."""
+    levels = code_levels(setting, band, fine, trim_reset() if trim is None else trim)
     sources = "\n".join(f"V{name} {name}_l 0 {value:.6g}" for name, value in levels.items())
     sources += "\nVinj_en inj_en_l 0 {vdd}\nVpw0 pw0_l 0 0\nVpw1 pw1_l 0 0"
     if loads:

@@ -14,6 +14,7 @@ sys.path.insert(0, str(HERE))
 
 import blocks  # noqa: E402
 import ftl_linear  # noqa: E402
+import injection_fit  # noqa: E402
 import loop_model  # noqa: E402
 import ring_fit  # noqa: E402
 import spice  # noqa: E402
@@ -108,16 +109,9 @@ def injection_at(shots, temperature, ndiv):
 
 
 def injection_parameters(shots, ndiv, extra_ps=0.0):
-    """The ring model's injection and detector at each temperature end. The model's offset is the
-    ring's lead at the balance, so it is the measured balance with its sign turned."""
-    reset = package_value("TRIM_RESET")
-    found = {"trim_mid": reset}
-    for end, temperature in zip(("cold", "hot"), ring_fit.TEMPERATURES):
-        point = injection_at(shots, temperature, ndiv)
-        found |= {f"{end}_beta_early": point["model_beta_early"], f"{end}_beta_late": point["model_beta_late"],
-                  f"{end}_detector_offset": -(point["balance_ps"] + extra_ps) * 1e-12,
-                  f"{end}_trim_step": point["trim_step_ps"] * 1e-12}
-    return loop_model.injection_checked(found)
+    """The ring model's injection and detector at each temperature end."""
+    ends = {end: injection_at(shots, temperature, ndiv) for end, temperature in zip(("cold", "hot"), ring_fit.TEMPERATURES)}
+    return injection_fit.model_injection(ends, package_value("TRIM_RESET"), extra_ps)
 
 
 def fit(setting):

@@ -1,4 +1,3 @@
-import math
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from string import Template
@@ -9,6 +8,7 @@ import inject
 import measure
 import ring_fit
 import spice
+from injection_fit import injection_sides, kinked_zero, model_betas
 
 HERE = Path(__file__).resolve().parent
 RING = HERE.parent / "loop" / "ring_loaded.sp"  # the loaded ring that the loop bench's sweep includes
@@ -303,39 +303,6 @@ def walk_slope(middle, flip, threshold, local, reach=SLOPE_REACH):
     return float(slope)
 
 
-def kinked_zero(results):
-    """The neutral point where the shift changes sign. Injection pulls the two sides by different
-    shares, so a straight line through the two shots either side of it would miss it. Each side's
-    line runs through its shot next to the change and its outermost shot, and the neutral point
-    is the mean of where the two lines cross zero."""
-    shots = sorted((r for r in results if r["shift"] is not None), key=lambda r: r["point"])
-    points = [r["point"] for r in shots]
-    shifts = [r["shift"] for r in shots]
-    straight = inject.zero_crossing(points, shifts)
-    change = int(np.searchsorted(points, straight))
-    zeros = []
-    for near, far in ((change - 1, 0), (change, len(shots) - 1)):
-        if near != far and shifts[near] != shifts[far]:
-            zeros.append(points[near] - shifts[near] * (points[far] - points[near]) / (shifts[far] - shifts[near]))
-    if len(zeros) < 2:
-        return straight
-    neutral = float(np.mean(zeros))
-    return neutral if points[change - 1] <= neutral <= points[change] else straight
-
-
-def injection_sides(results, neutral, error):
-    """{side: (share of the error removed, distance from the neutral point)} from the outermost
-    shots either side of the neutral point, each within a quarter of `error` of `error` away, or
-    None where a side has no such shot."""
-    outer = [r for r in results if r["shift"] is not None and abs(abs(r["point"] - neutral) - error) <= 0.25 * error]
-    early = [r for r in outer if r["point"] < neutral]
-    late = [r for r in outer if r["point"] > neutral]
-    if not early or not late:
-        return None
-    return {name: (-shot["shift"] / (shot["point"] - neutral), abs(shot["point"] - neutral))
-            for name, shot in (("early", min(early, key=lambda r: r["point"])), ("late", max(late, key=lambda r: r["point"])))}
-
-
 def balance(bench, delay, trim, known):
     """Neutral point, both sides' shares and the detector's balance at one N. known carries the
     neutral point (in ring periods) and the detector's input threshold from the N before."""
@@ -386,11 +353,7 @@ def balance(bench, delay, trim, known):
 
     # The inject bench's points are ring crossings after the pulse, so an early ring has a
     # negative point, and its shifts are delays. The model counts phase the other way.
-    omega = 2 * math.pi * bench.frequency
-    model = {}
-    for side, (share, distance) in sides.items():
-        sign = 1 if side == "early" else -1
-        model[side] = ring_fit.small_signal_beta(sign * omega * distance, -sign * omega * distance * share)
+    model = model_betas(sides, bench.frequency)
     return {"shot_band": bench.band, "f_ring_hz": bench.frequency, "beta_early": early, "beta_late": late,
             "neutral_ps": neutral * 1e12, "balance_ps": (flip - neutral) * 1e12, "balance_bracket_ps": (high - low) * 1e12,
             "shots": len(results), "input_slope": slope, "input_slope_at_flip": local,

@@ -124,3 +124,20 @@ def small_signal_beta(error, shift):
 def pulse_after(beta, error):
     """Error after one model pulse of small-signal `beta` (inverse of small_signal_beta)."""
     return math.atan(math.tan(error) * (1.0 - beta))
+
+
+def local_period_terms(f0, kf, k2, code):
+    """Period terms of one band, band bits left at zero, whose period and its first two derivatives
+    at `code` are those of the frequency curve f0 + kf (c - 64) + k2 (c - 64)^2."""
+    step = code - FINE_CENTRE
+    frequency = f0 + kf * step + k2 * step ** 2
+    slope = kf + 2 * k2 * step
+    if not frequency > 0:
+        raise FitError(f"the frequency curve gives {frequency:.4g} Hz at code {code}")
+    value = 1 / frequency
+    first = -slope / frequency ** 2
+    half_second = (2 * slope ** 2 / frequency ** 3 - 2 * k2 / frequency ** 2) / 2
+    terms = {term: 0.0 for term in PERIOD_TERMS}
+    terms |= {"p0": value - first * step + half_second * step ** 2, "u1": first - 2 * half_second * step,
+              "u2": half_second}
+    return terms

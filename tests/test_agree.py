@@ -1,0 +1,286 @@
+import math
+
+import numpy as np
+import pytest
+
+import agree
+import injection_fit
+import ring_fit
+
+F_REF = 250e6
+N = 16
+UI = 1 / (N * F_REF)
+VDD = 0.7
+
+
+def ring_edges(start, stop, offsets):
+    """Crossings every UI from start, each reference cycle k late by offsets[k] UI."""
+    times = np.arange(start, stop, UI)
+    cycle = np.clip(((times - start) * F_REF).astype(int), 0, len(offsets) - 1)
+    return times + np.asarray(offsets)[cycle] * UI
+
+
+# PHASE TRACKS
+
+def test_phase_track_reads_each_cycle_offset():
+    grid = 1e-9 + np.arange(6) / F_REF
+    offsets = [0.0, 0.02, -0.05, 0.1, 0.3, -0.2]
+    track = agree.phase_track(ring_edges(1e-9, grid[-1] + 1e-9, offsets), grid, N)
+    assert track == pytest.approx(offsets[:5], abs=1e-9)
+
+
+def test_phase_track_follows_a_phase_past_half_a_ui():
+    grid = np.arange(5) / F_REF
+    offsets = [0.35, 0.45, 0.55, 0.65, 0.75]
+    track = agree.phase_track(ring_edges(0.0, grid[-1] + 1e-9, offsets), grid, N)
+    assert track == pytest.approx([0.35, 0.45, 0.55, 0.65], abs=1e-9)
+
+
+def test_phase_track_reads_a_late_ring_as_positive():
+    grid = np.arange(3) / F_REF
+    late = agree.phase_track(ring_edges(0.0, 9e-9, [0.1, 0.1, 0.1]), grid, N)
+    early = agree.phase_track(ring_edges(0.0, 9e-9, [-0.1, -0.1, -0.1]), grid, N)
+    assert late == pytest.approx([0.1, 0.1]) and early == pytest.approx([-0.1, -0.1])
+
+
+def test_phase_track_uses_only_the_settled_window():
+    grid = np.arange(3) / F_REF
+    edges = ring_edges(0.0, 9e-9, [0.0, 0.0, 0.0])
+    # a pulse that moves the crossings of the first tenth of a cycle only
+    moved = np.where((edges % (1 / F_REF)) < 0.1 / F_REF, edges + 0.2 * UI, edges)
+    assert agree.phase_track(moved, grid, N) == pytest.approx([0.0, 0.0], abs=1e-9)
+
+
+def test_phase_track_refuses_a_cycle_without_crossings():
+    grid = np.arange(4) / F_REF
+    edges = ring_edges(0.0, 2 / F_REF, [0.0, 0.0])
+    with pytest.raises(agree.AgreeError, match="ring crossings"):
+        agree.phase_track(edges, grid, N)
+
+
+def test_phase_track_refuses_garbled_input():
+    grid = np.arange(3) / F_REF
+    edges = ring_edges(0.0, 9e-9, [0.0, 0.0, 0.0])
+    with pytest.raises(agree.AgreeError):
+        agree.phase_track(edges[::-1], grid, N)
+    with pytest.raises(agree.AgreeError):
+        agree.phase_track(edges, grid[:1], N)
+    with pytest.raises(agree.AgreeError):
+        agree.phase_track(np.where(np.arange(edges.size) == 5, np.nan, edges), grid, N)
+    with pytest.raises(agree.AgreeError):
+        agree.phase_track(edges, grid, 0)
+
+
+def model_run(leads, samples=400):
+    """Model phase (rad, positive ahead) held at leads[k] UI over reference cycle k."""
+    time = np.linspace(0, len(leads) / F_REF, len(leads) * samples + 1)
+    cycle = np.clip((time * F_REF).astype(int), 0, len(leads) - 1)
+    return time, 2 * math.pi * np.asarray(leads)[cycle]
+
+
+def test_model_track_turns_a_lead_into_a_late_phase_with_the_frame():
+    time, phase = model_run([0.0, 0.0, -0.1, -0.04, -0.01])
+    grid = np.arange(6) / F_REF
+    frame = [0.0, 0.0, -0.1, -0.1, -0.1]
+    track = agree.model_track(time, phase, grid, frame)
+    # a ring 0.1 UI behind the moved pulses has not moved yet against the fixed grid
+    assert track == pytest.approx([0.0, 0.0, 0.0, -0.06, -0.09], abs=1e-6)
+
+
+def test_model_track_refuses_missing_or_garbled_samples():
+    time, phase = model_run([0.0, 0.0, 0.0])
+    grid = np.arange(4) / F_REF
+    with pytest.raises(agree.AgreeError, match="NaN"):
+        agree.model_track(time, np.where(time > 5e-9, np.nan, phase), grid, [0, 0, 0])
+    with pytest.raises(agree.AgreeError, match="cover"):
+        agree.model_track(time[time < 6e-9], phase[time < 6e-9], grid, [0, 0, 0])
+    with pytest.raises(agree.AgreeError, match="frame"):
+        agree.model_track(time, phase, grid, [0, 0])
+
+
+# COMPARISON
+
+def test_response_is_taken_against_the_cycle_before_the_step():
+    assert agree.response([0.01, 0.02, -0.03], 1) == pytest.approx([-0.01, 0.0, -0.05])
+    with pytest.raises(agree.AgreeError):
+        agree.response([0.0, 0.1], 2)
+    with pytest.raises(agree.AgreeError):
+        agree.response([0.0, float("nan")], 0)
+
+
+def test_step_error_is_the_largest_difference_in_either_order():
+    model = [-0.04, -0.06, -0.09]
+    transistor = [-0.03, -0.08, -0.09]
+    assert agree.step_error_pct(model, transistor, -0.1) == (pytest.approx(20.0), 1)
+    assert agree.step_error_pct(transistor, model, -0.1) == (pytest.approx(20.0), 1)
+    assert agree.step_error_pct([-0.02, -0.06], [-0.03, -0.06], 0.1) == (pytest.approx(10.0), 0)
+    assert agree.step_error_pct([-0.06, -0.02], [-0.06, -0.03], 0.1) == (pytest.approx(10.0), 1)
+
+
+def test_step_error_refuses_unequal_or_garbled_tracks():
+    with pytest.raises(agree.AgreeError):
+        agree.step_error_pct([0.0, 0.1], [0.0], 0.1)
+    with pytest.raises(agree.AgreeError):
+        agree.step_error_pct([], [], 0.1)
+    with pytest.raises(agree.AgreeError):
+        agree.step_error_pct([0.0, float("nan")], [0.0, 0.0], 0.1)
+    with pytest.raises(agree.AgreeError):
+        agree.step_error_pct([0.0], [0.0], 0.0)
+
+
+# START AND STEP
+
+def test_lead_at_pulse_reads_an_early_ring_as_positive():
+    edges = 0.31e-9 + np.arange(12) * UI
+    pulse = edges[8] + 0.1 * UI
+    assert agree.lead_at_pulse(edges, pulse, 0.3e-9) == pytest.approx(0.1)
+    assert agree.lead_at_pulse(edges, edges[8] - 0.05 * UI, 0.3e-9) == pytest.approx(-0.05)
+    with pytest.raises(agree.AgreeError, match="at least 4"):
+        agree.lead_at_pulse(edges, edges[3], 0.3e-9)
+
+
+def test_reference_edges_move_from_the_step_on():
+    edges = agree.reference_edges(2e-9, -0.1, agree.STEP_EDGE + 2)
+    spacing = np.diff(edges)
+    assert spacing[:agree.STEP_EDGE - 1] == pytest.approx([1 / F_REF] * (agree.STEP_EDGE - 1))
+    assert spacing[agree.STEP_EDGE - 1] == pytest.approx(1 / F_REF - 0.1 * UI)
+    assert spacing[agree.STEP_EDGE] == pytest.approx(1 / F_REF)
+
+
+def test_kick_integrates_to_the_step_in_radians():
+    points = np.array(agree.kick_wave(10e-9, -0.1).split(), dtype=float).reshape(-1, 2)
+    area = np.trapezoid(points[:, 1], points[:, 0]) * F_REF
+    assert area == pytest.approx(-0.2 * math.pi, rel=1e-5)
+    assert points[-1, 0] < 10e-9 - 40e-12  # done before the strobe opens
+
+
+def test_reference_wave_rises_at_each_edge():
+    points = np.array(agree.reference_wave([1e-9, 5e-9], VDD).split(), dtype=float).reshape(-1, 2)
+    assert np.interp(1e-9 + 12.5e-12, points[:, 0], points[:, 1]) == pytest.approx(VDD / 2)
+    assert np.interp(3.1e-9, points[:, 0], points[:, 1]) == 0
+    assert np.interp(5.5e-9, points[:, 0], points[:, 1]) == pytest.approx(VDD)
+
+
+# DETECTOR
+
+def test_flip_bracket_finds_the_fall_from_early_to_late():
+    points = [-20e-12, 10e-12, -5e-12, 3e-12]
+    assert agree.flip_bracket(points, [1, 0, 1, 0]) == (pytest.approx(-5e-12), pytest.approx(3e-12))
+    assert agree.flip_bracket(points, [1, 1, 1, 1]) is None
+
+
+def test_flip_bracket_refuses_a_rise_or_two_changes():
+    with pytest.raises(agree.AgreeError):
+        agree.flip_bracket([0.0, 1e-12, 2e-12], [0, 1, 1])
+    with pytest.raises(agree.AgreeError):
+        agree.flip_bracket([0.0, 1e-12, 2e-12], [1, 0, 1])
+    with pytest.raises(agree.AgreeError):
+        agree.flip_bracket([0.0, 1e-12], [1, 2])
+
+
+def test_input_slope_from_shots_near_the_flip():
+    shots = [{"point": p, "input": 30e-12 + 0.4 * p} for p in np.linspace(-20e-12, 20e-12, 5)]
+    assert agree.input_slope(shots, 0.0, 25e-12) == pytest.approx(0.4)
+    with pytest.raises(agree.AgreeError, match="too few"):
+        agree.input_slope(shots[:2], 0.0, 25e-12)
+    with pytest.raises(agree.AgreeError, match="moves"):
+        agree.input_slope([dict(s, input=-s["input"]) for s in shots], 0.0, 25e-12)
+
+
+def test_lock_trim_moves_the_strobe_against_the_balance():
+    # a flip 6 ps late of the neutral point needs an earlier strobe, a lower code
+    assert agree.lock_trim(26, 6e-12, 1.5e-12) == 22
+    assert agree.lock_trim(26, -6e-12, 1.5e-12) == 30
+    with pytest.raises(agree.AgreeError):
+        agree.lock_trim(26, 6e-12, 0.0)
+    with pytest.raises(agree.AgreeError):
+        agree.lock_trim(26, 60e-12, 1e-12)
+
+
+# RUN READERS
+
+def pulse_raw(pulse_at, strobe_at, main, polarity, stop=3e-9, step=1e-12):
+    time = np.arange(0, stop, step)
+
+    def square(start, width):
+        return VDD * np.clip(np.minimum((time - start) / 5e-12, (start + width - time) / 5e-12), 0, 1)
+
+    return {"time": time, "v(xcore.inj)": square(pulse_at, 10e-12), "v(xcore.injb)": VDD - square(pulse_at, 10e-12),
+            "v(xcore.strobe)": square(strobe_at, 40e-12), "v(d_main)": np.full(time.size, VDD * main),
+            "v(d_pol)": np.full(time.size, VDD * polarity)}
+
+
+def test_strobe_offset_after_the_pulse():
+    raw = pulse_raw(1.0e-9, 1.03e-9, 1, 1)
+    assert agree.strobe_offset(raw, VDD) == pytest.approx(30e-12, abs=0.5e-12)
+    raw["v(xcore.strobe)"] = np.zeros(raw["time"].size)
+    with pytest.raises(agree.AgreeError, match="strobe"):
+        agree.strobe_offset(raw, VDD)
+
+
+def test_first_error_reads_the_ring_at_its_first_pulse():
+    time = np.arange(0, 3e-9, 0.5e-12)
+    phase = 2 * math.pi * (time - 0.01e-9) / UI
+    raw = {"time": time, "v(xcore.ph0)": np.sin(phase), "v(xcore.ph5)": -np.sin(phase),
+           "v(ref_in)": VDD * (time > 2.0e-9)}
+    # the pulse pair crosses 2.5 ps into its 5 ps edge, 0.08 UI after the ring's ninth crossing
+    pulse = 0.01e-9 + 8 * UI + 0.07 * UI
+    raw |= {key: value for key, value in pulse_raw(pulse, pulse + 30e-12, 1, 1, stop=3e-9, step=0.5e-12).items()
+            if key.startswith("v(xcore.inj")}
+    assert agree.first_error(raw, VDD) == pytest.approx(0.08, abs=1e-3)
+    raw["v(ref_in)"] = np.zeros(time.size)
+    with pytest.raises(agree.AgreeError, match="no injection pulse"):
+        agree.first_error(raw, VDD)
+
+
+# FITS
+
+def test_local_period_terms_hold_the_curve_near_the_code():
+    f0, kf, k2 = 4.1e9, -6e6, 1.5e3
+    terms = ring_fit.local_period_terms(f0, kf, k2, 40.3)
+    for code in (38.0, 40.3, 42.5):
+        step = code - 64
+        assert 1 / ring_fit.period(terms, 0, code) == pytest.approx(f0 + kf * step + k2 * step ** 2, rel=1e-7)
+    with pytest.raises(ring_fit.FitError):
+        ring_fit.local_period_terms(-1e9, 0.0, 0.0, 64)
+
+
+def test_model_betas_count_phase_as_a_lead():
+    frequency = 4e9
+    distance = 0.1 / frequency
+    betas = injection_fit.model_betas({"early": (0.6, distance), "late": (0.3, distance)}, frequency)
+    error = 2 * math.pi * 0.1
+    assert injection_fit.math.atan(math.tan(error) * (1 - betas["early"])) == pytest.approx(error * 0.4)
+    assert betas["late"] < betas["early"]
+
+
+def test_kinked_zero_between_two_unequal_sides():
+    shots = [{"point": p, "shift": (0.6 if p < 2e-12 else 0.3) * -(p - 2e-12)} for p in
+             (-30e-12, -10e-12, 5e-12, 25e-12)]
+    assert injection_fit.kinked_zero(shots) == pytest.approx(2e-12)
+    with pytest.raises(injection_fit.ShotError):
+        injection_fit.kinked_zero([dict(s, shift=abs(s["shift"]) + 1e-12) for s in shots])
+
+
+def test_read_shot_gives_an_early_ring_a_negative_point_and_a_delay():
+    step = 0.25e-12
+    time = np.arange(0, 2.5e-9, step)
+    start, pulse, delayed = 0.2e-9, 1.2125e-9, 3e-12
+    # crossings every UI from start, 12.5 ps before the pulse at crossing 4, and 3 ps later after it
+    lag = np.where(time > pulse + 20e-12, delayed, 0.0)
+    phase = 2 * math.pi * (time - start - lag) / UI
+    raw = pulse_raw(pulse, pulse + 30e-12, main=1, polarity=1, stop=2.5e-9, step=step)
+    raw |= {"v(xcore.ph0)": np.sin(phase), "v(xcore.ph5)": -np.sin(phase),
+            "v(xcore.xtaps.bph0)": np.sin(phase - 2 * math.pi * 20e-12 / UI),
+            "v(xcore.xtaps.bph5)": -np.sin(phase - 2 * math.pi * 20e-12 / UI)}
+    shot = agree.read_shot(raw, 1 / UI, VDD)
+    edge = 2.5e-12  # the pulse pair's crossing, half its edge in
+    assert shot["point"] == pytest.approx(start + 4 * UI - pulse - edge, abs=0.3e-12)
+    assert shot["point"] < 0
+    assert shot["shift"] == pytest.approx(delayed, abs=0.2e-12)
+    assert shot["decision"] == 1
+    late = agree.read_shot(dict(raw, **{"v(d_pol)": np.zeros(time.size)}), 1 / UI, VDD)
+    assert late["decision"] == 0
+    raw["v(d_main)"] = np.full(time.size, VDD / 2)
+    with pytest.raises(agree.AgreeError, match="detectors read"):
+        agree.read_shot(raw, 1 / UI, VDD)
