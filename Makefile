@@ -34,7 +34,7 @@ AGREE_TT := build/signoff/beaclk.sim.agree/spec/agree/tt
 agree-tt: deps all
 	signoff sim $(SIGNOFF_CONFIG) agree --corner tt
 	python3 benches/plot_agree.py doc/agree_tt.png $(AGREE_TT)/agree_tracks.csv \
-		"model and transistors after a 0.1 UI reference step at tt, N = 16"
+		"model and transistors, reference 0.1 UI early from cycle 1, tt, N = 16"
 
 # ONE BENCH AT ONE CORNER
 # The loop bench alone at a corner. The lor, inject, path and tuning benches run outside CI, from benches/extra.toml.

@@ -108,7 +108,8 @@ def model_track(time, phase, grid, frame, start=WINDOW_START, tail=WINDOW_END):
     for first, last, moved in zip(grid[:-1], grid[1:], frame):
         low, high = first + start * (last - first), last - tail
         inside = (time >= low) & (time <= high)
-        if inside.sum() < 3 or time[inside][0] > low + 0.1 * (high - low) or time[inside][-1] < high - 0.1 * (high - low):
+        margin = 0.1 * (high - low)
+        if inside.sum() < 3 or time[inside][0] > low + margin or time[inside][-1] < high - margin:
             raise AgreeError(f"the model's samples do not cover the cycle from {first * 1e9:.3f} ns")
         mean = np.trapezoid(phase[inside], time[inside]) / (time[inside][-1] - time[inside][0])
         track.append(-mean / (2 * math.pi) + moved)
@@ -271,7 +272,8 @@ def injection(setting, fit, state, loads, trim):
     vdd = setting["vdd"]
     folder = setting["dir"]
     jobs = [(folder / "shot_probe", "shot", shot_deck(setting, fit, core.PROBE_EDGE, state, loads, trim))]
-    jobs += [(folder / f"strobe_{code}", "shot", shot_deck(setting, fit, core.PROBE_EDGE, state, loads, code, STROBE_AFTER))
+    jobs += [(folder / f"strobe_{code}", "shot",
+              shot_deck(setting, fit, core.PROBE_EDGE, state, loads, code, STROBE_AFTER))
              for code in (trim - TRIM_SPAN, trim + TRIM_SPAN)]
     runs = spice.run_all(jobs, core.workers(len(jobs)))
     cpu = sum(used for *_, used in runs)
@@ -286,7 +288,8 @@ def injection(setting, fit, state, loads, trim):
     def place(errors):
         nonlocal cpu
         shots = [(folder / f"shot_{len(results) + k}", "shot",
-                  shot_deck(setting, fit, target + error * period - delay, state, loads, trim)) for k, error in enumerate(errors)]
+                  shot_deck(setting, fit, target + error * period - delay, state, loads, trim))
+                 for k, error in enumerate(errors)]
         for _, raw, used in spice.run_all(shots, core.workers(len(shots))):
             results.append(read_shot(raw, fit["f0"], vdd))
             cpu += used
@@ -359,9 +362,11 @@ def logic_straps(folder, start):
 def transistor_deck(setting, folder, start, edges, stop):
     vdd = setting["vdd"]
     fine, _ = core.preset(start["code"])
-    codes = core.code_levels(setting, start["band"], fine, start["trim"]) | {"inj_en": vdd, "out_en": 0, "pw0": 0, "pw1": 0}
+    codes = core.code_levels(setting, start["band"], fine, start["trim"])
+    codes |= {"inj_en": vdd, "out_en": 0, "pw0": 0, "pw1": 0}
     initial = core.initial(start["state"] | core.trim_state(start["trim"], vdd, "xcore."), codes)
-    return core.deck(setting, "transistor.sp", DECKS, step_ui=f"{start['step_ui']:+g}", reference=reference_wave(edges, vdd),
+    return core.deck(setting, "transistor.sp", DECKS, step_ui=f"{start['step_ui']:+g}",
+                     reference=reference_wave(edges, vdd),
                      logic=logic_straps(folder, start), initial=initial, step=core.STEP, stop=stop)
 
 
@@ -402,7 +407,8 @@ def compare(setting, start, transistor, model, centre):
 
     # Transistors
     time = transistor["time"]
-    edges = measure.diff_crossings(time, transistor["v(xcore.ph0)"], transistor["v(xcore.ph5)"], "rise", hysteresis=0.05)
+    edges = measure.diff_crossings(time, transistor["v(xcore.ph0)"], transistor["v(xcore.ph5)"], "rise",
+                                   hysteresis=0.05)
     refs = measure.crossings(time, transistor["v(ref_in)"], vdd / 2, "rise")
     if refs.size != cycles + 1:
         raise AgreeError(f"the transistor run gave {refs.size} reference edges, not {cycles + 1}")
@@ -483,8 +489,8 @@ def main():
     stop = t_ref + cycles / F_REF + 0.1e-9
     edges = reference_edges(t_ref, step_ui, cycles + 1)
     folder = setting["dir"] / "transistor"
-    _, transistor, transistor_cpu = spice.run(folder, "transistor", transistor_deck(setting, folder, start, edges, stop),
-                                              core.guard(stop, WHOLE_GUARD_S))
+    text = transistor_deck(setting, folder, start, edges, stop)
+    _, transistor, transistor_cpu = spice.run(folder, "transistor", text, core.guard(stop, WHOLE_GUARD_S))
     core.reached(transistor, stop, "the transistor run")
     simulated = stop * F_REF
     print_figures({"transistor_cpu_s": transistor_cpu, "transistor_cpu_per_cycle_s": transistor_cpu / simulated,

@@ -284,3 +284,88 @@ def test_read_shot_gives_an_early_ring_a_negative_point_and_a_delay():
     raw["v(d_main)"] = np.full(time.size, VDD / 2)
     with pytest.raises(agree.AgreeError, match="detectors read"):
         agree.read_shot(raw, 1 / UI, VDD)
+
+
+# WHOLE COMPARISON
+
+def square(time, starts, width, edge=5e-12):
+    level = np.zeros(time.size)
+    for start in starts:
+        level = np.maximum(level, np.clip(np.minimum((time - start) / edge, (start + width - time) / edge), 0, 1))
+    return VDD * level
+
+
+def comparison_runs(lateness, skipped, model_lateness=None, model_skipped=None, step_ui=-0.1):
+    """Transistor and model runs whose ring lies lateness[k] UI late of the unstepped grid over
+    cycle k, with no pulse in the skipped cycles."""
+    cycles = agree.STEP_EDGE + agree.TRACK_CYCLES
+    t_ref = 2e-9
+    stop = t_ref + cycles / F_REF + 0.1e-9
+    time = np.arange(0, stop, 1e-12)
+    # each cycle's phase holds from a tenth of a period after its edge, and the crossings lie half a
+    # UI off the grid, so that no move lands on a reference edge
+    cycle = np.clip(np.floor((time - t_ref) * F_REF - 0.1).astype(int), -1, cycles - 1)
+    late = np.where(cycle >= 0, np.asarray(lateness)[np.maximum(cycle, 0)], lateness[0])
+    phase = 2 * math.pi * ((time - t_ref) / UI - 0.5 - late)
+    edges = agree.reference_edges(t_ref, step_ui, cycles + 1)
+    injected = [edges[k] + 50e-12 for k in range(cycles) if k not in skipped]
+    codes = {f"v(fine{k}_l)": np.full(time.size, VDD * ((40 >> k) & 1)) for k in range(7)}
+    codes |= {f"v(trim{k}_l)": np.full(time.size, VDD * ((20 >> k) & 1)) for k in range(6)}
+    transistor = {"time": time, "v(xcore.ph0)": np.sin(phase), "v(xcore.ph5)": -np.sin(phase),
+                  "v(ref_in)": square(time, edges, 0.5 / F_REF), "v(xcore.inj)": square(time, injected, 10e-12)}
+    transistor["v(xcore.injb)"] = VDD - transistor["v(xcore.inj)"]
+    transistor |= codes
+    centre = t_ref + 57e-12
+    model_lateness = lateness if model_lateness is None else model_lateness
+    model_skipped = skipped if model_skipped is None else model_skipped
+    frame = np.where(np.arange(cycles) >= agree.STEP_EDGE, step_ui, 0.0)
+    lead = frame - np.asarray(model_lateness)
+    model = {"time": time, "v(phase)": 2 * math.pi * np.where(cycle >= 0, lead[np.maximum(cycle, 0)], lead[0]),
+             "v(inj_en_l)": VDD * np.isin(np.floor((time - t_ref) * F_REF),
+                                          [k for k in range(cycles) if k not in model_skipped])}
+    model |= codes
+    start = {"t_ref": t_ref, "step_ui": step_ui, "shots": {"neutral_ui": 0.0}}
+    return start, transistor, model, centre
+
+
+def settling(shares, skipped, step_ui=-0.1):
+    cycles = agree.STEP_EDGE + agree.TRACK_CYCLES
+    lateness, error = [0.0] * cycles, 0.0
+    for k in range(agree.STEP_EDGE, cycles):
+        error = (error if k > agree.STEP_EDGE else -step_ui)
+        error *= 1.0 if k in skipped else 1 - shares
+        lateness[k] = step_ui + error
+    return lateness
+
+
+def test_comparison_of_two_runs_with_a_known_answer(tmp_path):
+    skipped = (1, 5, 9, 13, 17)
+    transistor_track = settling(0.5, skipped)
+    model_track_ = settling(0.4, skipped)
+    start, transistor, model, centre = comparison_runs(transistor_track, skipped, model_track_)
+    figures = agree.compare({"vdd": VDD, "dir": tmp_path}, start, transistor, model, centre)
+    gaps = np.abs(np.array(model_track_) - np.array(transistor_track))[agree.STEP_EDGE:]
+    assert figures["step_error_pct"] == pytest.approx(gaps.max() / 0.1 * 100, abs=0.2)
+    assert figures["transistor_ui_1"] == pytest.approx(-0.05, abs=1e-3)
+    assert figures["model_ui_1"] == pytest.approx(-0.04, abs=1e-3)
+    assert figures["transistor_count_errors"] == 0
+    assert figures["model_fine_end"] == 40 and figures["transistor_trim_end"] == 20
+    rows = (tmp_path / agree.TRACKS).read_text().splitlines()
+    assert rows[0] == "cycle,model_ui,transistor_ui" and len(rows) == agree.STEP_EDGE + agree.TRACK_CYCLES + 1
+
+
+def test_comparison_refuses_runs_with_different_skips(tmp_path):
+    skipped = (1, 5, 9, 13, 17)
+    track = settling(0.5, skipped)
+    start, transistor, model, centre = comparison_runs(track, skipped, model_skipped=(1, 6, 9, 13, 17))
+    with pytest.raises(agree.AgreeError, match="injected in cycles"):
+        agree.compare({"vdd": VDD, "dir": tmp_path}, start, transistor, model, centre)
+
+
+def test_comparison_refuses_a_run_that_ended_early(tmp_path):
+    skipped = (1, 5, 9, 13, 17)
+    start, transistor, model, centre = comparison_runs(settling(0.5, skipped), skipped)
+    short = transistor["time"] < transistor["time"][-1] - 3e-9
+    with pytest.raises(agree.AgreeError, match="reference edges"):
+        agree.compare({"vdd": VDD, "dir": tmp_path}, start, {key: value[short] for key, value in transistor.items()},
+                      model, centre)
