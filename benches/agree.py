@@ -51,6 +51,7 @@ SHOT_OFFSETS = (-0.09, -0.03, 0.03, 0.09)  # UI about the expected neutral point
 WIDEN_UI = 0.06
 FLIP_SPLITS = 2  # shots a round between the two that bracket the flip, two rounds for a bracket under 2 ps
 FLIP_ROUNDS = 2
+FLIP_REACH_UI = 0.2
 TRIM_SPAN = 8  # codes either side of the reset code for the strobe's step
 DECIDED = 0.6e-9  # after the strobe, where the detectors' outputs are read
 STROBE_AFTER = 0.3e-9
@@ -283,7 +284,7 @@ def injection(setting, fit, state, loads, trim):
         raise AgreeError(f"the strobe moves {strobe_step * 1e12:.3f} ps a trim code")
     period, delay = probe["period"], probe["pulse"] - core.PROBE_EDGE
     target = probe["nearest"] + 2 * period
-    results = [read_shot(runs[0][1], fit["f0"], vdd)]
+    results = []
 
     def place(errors):
         nonlocal cpu
@@ -312,16 +313,25 @@ def injection(setting, fit, state, loads, trim):
         raise AgreeError("no shot at 0.1 UI on each side of the neutral point")
     betas = injection_fit.model_betas(sides, 1 / period)
 
-    # Flip point of the detector at `trim`, widened until the decisions differ, then split
-    while (bracket := flip_bracket([r["point"] for r in results], [r["decision"] for r in results])) is None:
-        errors = [r["error"] / (2 * math.pi) for r in results]
-        if max(errors) - min(errors) > 0.5:
-            raise AgreeError("the detector calls every shot over half a ring period the same way")
-        place([min(errors) - WIDEN_UI] if results[0]["decision"] else [max(errors) + WIDEN_UI])
-    low, high = bracket
+    # Flip point of the detector at `trim`, widened until the decisions differ, then split. Only
+    # shots near the neutral point count, since half a period away the decision flips back.
+    def near():
+        return [r for r in results if abs(r["point"] - neutral) <= FLIP_REACH_UI * period]
+
+    def bracket():
+        return flip_bracket([r["point"] for r in near()], [r["decision"] for r in near()])
+
+    while (found := bracket()) is None:
+        points = [r["point"] for r in near()]
+        early = near()[0]["decision"]
+        reach = max(points) + WIDEN_UI * period if early else min(points) - WIDEN_UI * period
+        if abs(reach - neutral) > FLIP_REACH_UI * period:
+            raise AgreeError(f"the detector calls every shot within {FLIP_REACH_UI} UI of the neutral point alike")
+        place([-reach / period])
+    low, high = found
     for _ in range(FLIP_ROUNDS):
         place([-(low + (high - low) * k / (FLIP_SPLITS + 1)) / period for k in range(1, FLIP_SPLITS + 1)])
-        low, high = flip_bracket([r["point"] for r in results], [r["decision"] for r in results])
+        low, high = bracket()
     flip = 0.5 * (low + high)
     slope = input_slope(results, flip, SLOPE_REACH_UI * period)
     return {"neutral_ui": neutral_ui, "neutral_s": neutral, "period": period, "delay": delay,
