@@ -135,6 +135,12 @@ Jitter tests without teeth
 Ten-cycle runs at the coarse bound at ss
    With the settling deck carrying the core's loads (buffer match 0.118 ps at ss) and the runs in the FTL's first gear, the ss runs one LSB either side of the settled code gave 2 errors (loop bench at ss, CI run, transistors). The slow run counted 15 ring cycles in one reference cycle, and the fast run read late at its first and third gap decisions, so its code rose by a quarter LSB and fell back. Both ordinary shares read late (0.1 and 0.3 early), as if the whole deck's ring ran slower than the settling run's. The ten-cycle runs used a 2.5 ps bound, at which a free-running core had run several hundred ppm slow, a good part of the 0.179 % LSB at ss. Made again from the same start record at the 1.25 ps bound, both runs moved their code 0.5 LSB toward the balance with every count right, 0 errors (loop bench at ss, LOOP_FROM of that CI run, transistors), at about 41 s of CPU a cycle against 22. At ff every run at 2.5 ps stalled with a time step too small and was made again at 1.25 ps, and both runs moved their code 0.50 LSB toward the balance with 0 errors (loop bench at ff, sim of cc8e432). The runs one LSB either side now use the 1.25 ps bound at every corner, and the run at the balance at tt, which gives only the power, keeps 2.5 ps.
 
+Agree bench probe counted with the shots about the neutral point
+   The first agree run at ff stopped with the detector's decisions at seven shots not falling once from early to late. The probe shot lands wherever its edge meets the ring, 0.22 UI early at ff, and half a period away from the neutral point the detector's decision flips back. The probe now gives only the ring's grid and the pulse's delay, and the flip is bracketed from shots within 0.2 UI of the neutral point.
+
+Open: model against transistors after a phase step
+   With the reference stepped 0.1 UI early, so that the ring meets its pulses late on the weaker side, the model follows the whole transistor deck within 11.5 % of the step at tt but misses by 85.5 % at ss and 23.6 % at ff (agree bench at each corner, transistors against the loop model, N = 16). Two causes were found. The model's injection has one strength a side, fitted from a shot at 0.1 UI, while the transistors' late side removes a share of the error that grows as the error shrinks (at ff 0.38 at 0.10 UI, about 0.57 at 0.063 UI and about 0.9 at 0.027 UI), so the transistors pull in within three to four pulses where the model takes six to eight. At ss the transistor ring also runs 0.09 % slow of N times the reference between pulses at the preset code (0.04 to 0.06 % at tt), which adds about 0.015 UI of lag a cycle and nearly cancels the late side's pull at 0.12 UI, so the transistors stall about 0.1 UI late for eight cycles. The 1.5 ns free runs that fit the fine curve read the ring fast, since a 24 ns free run of the whole core at ff was still slowing by 0.018 % (the header bias settling, see "Ring bias settles slowly in short sweeps"). The fixes are an injection law whose late strength follows the error, fitted from shots at several errors, and a fine curve from settled free runs. This is the first recorded attempt at model_agreement.
+
 Settling probe stops at its start at ff
    With the recentred strobe and the trim's reset code 26, the ff settling deck's probe stopped with a time step too small at 32 ps, in the first picoseconds after the ``uic`` start, before any reference edge (loop bench at ff, CI run). A copy of the deck ran to its stop with the 1.25 ps bound throughout, and not with the 2.5 ps bound that holds between the reference edges' windows. The behavioural ring now holds the fine bound from the start to 2 ns as well, past the logic's reset release at 1.5 ns, and the same probe then ran to its stop.
 

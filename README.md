@@ -45,7 +45,7 @@ All figures are from simulations of this configuration, and each names its run. 
 | detector_balance (own, outside CI) | within ±2 ps | within ±0.5 ps at the nulling code at tt, ss and ff, -40 and 125 °C, N = 14 and 18 | inject bench, sims of the recentred strobe | transistors |
 | trim_spare_codes (own, outside CI) | at least 8 | 12.25 (ss, -40 °C) and more; nulling codes 12.25 to 39.5 | inject bench, sims of the recentred strobe | transistors |
 @LOR_ROWS@
-@AGREE_ROW@
+| model_agreement | at most 20 % | 11.5 % at tt (met), 85.5 % at ss and 23.6 % at ff, not met | agree bench, sim of 75f7e79 at tt, sims of the same bench before its probe fix at ss and ff | the loop model against the whole transistor deck after a 0.1 UI reference step |
 
 The closed loop locks at tt, ss and ff. One reference edge in four is skipped until lock, and the FTL reads only the gap decision, taken at the injection after the skipped edge, where the ring has run free for a whole period, so it carries the sign of the frequency error whatever the strobe's offset. The strobe trim follows the ordinary decisions all the time, from its reset code 26, and holds its code until the FTL leaves its first gear. The settling run starts 0.25 % slow on the weak late side, in the first gear, 0.2 UI off at the first pulse, and its phase buffers carry the core's own loads, so that the trim settles where the whole core balances (buffer match within 0.12 ps). Its length follows the model's slowest lock at the corner (330, 345 and 428 cycles, plus 32). The ten-cycle runs of the whole transistor deck start exactly one LSB fast and slow of the settled code, with the FTL in its first gear, and each moves its code by half an LSB toward the balance with every ring and prescaler count right. At ss a run at the balance stands in lock at M = 16 over two skip periods for the spur and the skip tones. A watchdog on the ring/4 clock drops injection and the gate 1.1 to 1.5 reference periods after the last edge, so a reference that returns off phase meets neither. Every row that is not met, and every part that is not built, stands in signoff/pending with its reason, and CI prints that list. doc/failures.rst keeps the failures and their causes.
 
