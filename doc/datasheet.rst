@@ -180,23 +180,23 @@ Measured figures
      - 1.32 mW at tt, 1.12 mW at ss, 1.66 mW at ff
      - loop bench, CI run at tt and ss, sim at ff, transistors
    * - Lock from reset, band search included
-     - 4.12 µs at tt, 3.77 µs at ss, 4.25 µs at ff (worst of N = 14, 16, 18, four start phases each, the trim from its reset code 34); 185 to 378 reference cycles from the first injection to lock (medians 232, 251 and 225)
-     - model bench, CI run, model with the estimated ring and reference noise and the injection and strobe balance that the bench measures at the corner
+     - 4.23 µs at tt, 3.88 µs at ss, 4.62 µs at ff (worst of N = 14, 16, 18, four start phases each, the trim from its reset code 26); at most 330, 345 and 428 reference cycles from the first injection to lock (medians 259 at ss and 288 at ff)
+     - model bench, sim of 19bc47c at tt and of 2bfe55e at ss and ff, model with the estimated ring and reference noise and the injection and strobe balance that the bench measures at the corner
    * - Tracking-loop unity gain and phase margin
-     - 0.151 MHz and 87.8° at tt, 0.211 MHz and 87.2° at ss, 0.201 MHz and 87.1° at ff (worst of N, of M = 4 and 16 and of the injection's two sides, with the trim running)
-     - model bench, CI run, model with the estimated ring and reference noise
+     - 0.152 MHz and 87.8° at tt, 0.208 MHz and 87.2° at ss, 0.207 MHz and 87.3° at ff (worst of N, of M = 4 and 16 and of the injection's two sides, with the trim running)
+     - model bench, same runs, model with the estimated ring and reference noise
    * - Phase spread at the detector in tracking
      - 2.2 to 2.6 ps at the gap decisions and 1.8 to 2.1 ps at the ordinary ones at tt and ss over N and M
      - model bench, ``signoff sim`` runs of these sources, model with the estimated ring and reference noise
    * - Reference cycles with lock low or a slip, temperature ramped between -40 and 125 °C in 100 µs
-     - none at tt, ss and ff (N = 14 and 18, both directions). The earlier drops on the decisions' lean lost 219 cycles at ff and 48 at ss with no slip. In 16 more falling ff ramps with other noise seeds and start phases (model bench decks, outside the bench) the trim stayed on code 63 for 64 decisions in one run at N = 14 and set trim_fail
-     - model bench at each corner, CI run, model with the estimated ring and reference noise and the injection and strobe balance measured at both temperature ends
+     - none at tt, ss and ff (N = 14 and 18, both directions). In 16 more falling ff ramps with other noise seeds and start phases on an earlier trim reset code (model bench decks, outside the bench) the trim stayed on code 63 for 64 decisions in one run at N = 14 and set trim_fail
+     - model bench at each corner, same runs, model with the estimated ring and reference noise and the injection and strobe balance measured at both temperature ends
    * - Random jitter, 10 kHz to 125 MHz
-     - 2.13 ps at tt, 2.72 ps at ss, 1.81 ps at ff (estimate, worst N). At ss the ring term is 1.23 to 1.31 ps, the model's wander 1.61 to 2.16 ps (largest at N = 16), the skipped injections 0.90 to 0.96 ps and the detector and strobe 0.34 to 0.45 ps
-     - model bench, CI run, model with transistor sensitivities and device noise
+     - 2.10 ps at tt, 2.42 ps at ss, 1.98 ps at ff (estimate, worst N, every term taken at the output edges). At ss and N = 16 the ring term is 1.56 ps, the model's wander 1.44 ps, the skipped injections 0.88 ps, the pulse generator 0.31 ps, the buffers 0.17 ps, the detector and strobe 0.16 ps and the reference 0.09 ps
+     - model bench, sim at tt of the edge-level estimate and the ss and ff runs above, model with transistor sensitivities and device noise
    * - Detector balance against the injection's neutral point
-     - within ±0.5 ps at the nulling code at tt, ss and ff, -40 and 125 °C, N = 14 and 18; nulling codes 17.5 to 50.5, at least 12.5 codes spare; -5.75 to +14.01 ps at code 32
-     - inject bench, ``signoff sim`` runs of these sources, transistors
+     - within ±0.5 ps at the nulling code at tt, ss and ff, -40 and 125 °C, N = 14 and 18; nulling codes 12.25 to 39.5 with the core's loads, at least 12.25 codes spare
+     - inject bench, ``signoff sim`` runs of the recentred strobe, transistors
    * - Loss-of-reference flag after the last reference edge
      - 5.52 periods at tt, started in lock, shortest output pulse 48.7 %, on the logic before the skip pattern; not rerun, and ss and ff not run
      - lor bench at tt, transistors

@@ -35,11 +35,11 @@ All figures are from simulations of this configuration, and each names its run. 
 | power | at most 12 mW | 1.32 mW at tt (1.12 at ss, 1.66 at ff) | loop bench, CI run | transistors |
 | ref_spur, ref_spur_stretch (at ss) | at most -32 and -35 dBc | -36.3 dBc at ss | loop bench, CI run, run at the balance at M = 16 | transistors |
 | skip_tones (own, at ss) | at most -40 dBc | -41.2 dBc at ss, M = 16 | loop bench, CI run, same run | transistors |
-| lock_time | at most 5 µs | 4.23 µs at tt, 3.88 µs at ss, @FF_LOCK@ at ff (worst of N = 14, 16, 18, four start phases each, the trim from its reset code 26) | model bench, sim of 19bc47c at tt, of 2bfe55e at ss and ff | model with the injection and the strobe's balance measured by the bench at the corner |
-| ftl_bandwidth | at most 2 MHz | 0.152 MHz at tt, 0.208 MHz at ss, @FF_BW@ at ff (worst of N and of M = 4 and 16, both sides of the injection, trim running) | model bench, same runs | model |
-| ftl_phase_margin | at least 50° | 87.8° at tt, 87.2° at ss, @FF_PM@ at ff | model bench, same runs | model |
-| temp_ramp | 0 cycles | 0 at tt, 0 at ss, @FF_RAMP@ at ff | model bench, same runs | model |
-| jitter | at most 3 ps | 2.10 ps at tt, 2.42 ps at ss, @FF_JIT@ at ff (worst N), an estimate with every term at the output edges | model bench, sim at tt of the jitter change, and the ss and ff runs above | model with transistor sensitivities and device noise |
+| lock_time | at most 5 µs | 4.23 µs at tt, 3.88 µs at ss, 4.62 µs at ff (worst of N = 14, 16, 18, four start phases each, the trim from its reset code 26) | model bench, sim of 19bc47c at tt, of 2bfe55e at ss and ff | model with the injection and the strobe's balance measured by the bench at the corner |
+| ftl_bandwidth | at most 2 MHz | 0.152 MHz at tt, 0.208 MHz at ss, 0.207 MHz at ff (worst of N and of M = 4 and 16, both sides of the injection, trim running) | model bench, same runs | model |
+| ftl_phase_margin | at least 50° | 87.8° at tt, 87.2° at ss, 87.3° at ff | model bench, same runs | model |
+| temp_ramp | 0 cycles | 0 at tt, 0 at ss, 0 at ff | model bench, same runs | model |
+| jitter | at most 3 ps | 2.10 ps at tt, 2.42 ps at ss, 1.98 ps at ff (worst N), an estimate with every term at the output edges | model bench, sim at tt of the jitter change, and the ss and ff runs above | model with transistor sensitivities and device noise |
 | logic_bench | 0 failures | 0 of 174 checks | logic bench, CI run | Verilator around a behavioural ring |
 | logic_reset | 0 unknown outputs | 0 | logic bench, CI run | Icarus |
 | detector_balance (own, outside CI) | within ±2 ps | within ±0.5 ps at the nulling code at tt, ss and ff, -40 and 125 °C, N = 14 and 18 | inject bench, sims of the recentred strobe | transistors |
