@@ -60,10 +60,11 @@ The closed loop locks at tt, ss and ff. One reference edge in four is skipped un
 | pulse_gen | netlists/pulse_gen.sp | reference edge to injection pulse, and the detector strobe through two starved stages and a 6-bit trim bank |
 | pg_bias | netlists/pg_bias.sp | resistor-defined bias of the pulse-width delay, with start-up |
 | bbpd | netlists/bbpd.sp | StrongARM latch and SR latch clocked by the strobe |
-| prescaler | netlists/prescaler.sp | three TSPC divide-by-2 stages |
+| prescaler | netlists/prescaler.sp | three TSPC divide-by-2 stages, with the ring/4 and ring/8 outputs brought out (clk_mod, clk_div) |
 | phase_buf | netlists/phase_buf.sp | PMOS pair that compares node k with node k + 5, so it switches at the ring's crossing, then two inverters |
 | out_gate | netlists/out_gate.sp | two TSPC flops on ph3 that retime out_en, and ten latch-based clock gates |
 | logic_buf | netlists/logic_buf.sp | two-inverter buffers, sized as the kit's BUFx2, between the logic and the transistors |
+| beaclk_taps | netlists/beaclk_taps.sp | phase buffers with every load a buffered phase drives: detectors or their input dummies, prescaler input or its dummy, the gate and the wires (parent) |
 | beaclk_core | netlists/beaclk_core.sp | the analog top (parent) |
 | beaclk_ctrl | rtl/*.sv | sequencer, band and fine searches, skip pattern, FTL on the gap decisions with gears and delta-sigma modulator, strobe trim loop, lock, loss-of-reference watchdog, registers |
 | model | model/ilo_model.va | phase-domain ring with injection for the loop model; model/ring_behav.va is the settling run's behavioural ring |
