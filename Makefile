@@ -151,3 +151,13 @@ model: $(MODEL_DIR)/ring_behav.osdi $(MODEL_DIR)/ilo_model.osdi
 $(MODEL_DIR)/%.osdi: model/%.va
 	mkdir -p $(MODEL_DIR)
 	openvaf $< -o $@ || { rm -f $@; exit 1; }
+
+# OPENROAD FLOW
+# The flow bench reads the logic's sources from here, in this order.
+.PHONY: rtl-sources flow
+
+rtl-sources:
+	@echo $(RTL_SRC)
+
+flow:
+	signoff sim $(SIGNOFF_CONFIG) flow --corner tt

@@ -89,6 +89,20 @@ module inj_watchdog
   // Set at once by the trip, then released by the fourth returned edge. The
   // trip falls within two clk_mod cycles of the first returned edge, which the
   // hold therefore never counts.
+`ifdef SYNTHESIS
+  logic returned_load;
+
+  assign returned_load = !rst_n || trip;
+
+  // The synthesis front end takes one asynchronous load a flop, so synthesis
+  // reads the two controls as one load whose value keeps the reset first.
+  // Simulation keeps both edges, which a shared load would miss.
+  always_ff @(posedge clk_ref or posedge returned_load)
+    if (returned_load)
+      returned <= {3{!rst_n}};
+    else
+      returned <= {returned[1:0], 1'b1};
+`else
   always_ff @(posedge clk_ref or negedge rst_n or posedge trip)
     if (!rst_n)
       returned <= '1;
@@ -96,6 +110,7 @@ module inj_watchdog
       returned <= '0;
     else
       returned <= {returned[1:0], 1'b1};
+`endif
 
   assign inj_hold = !returned[2];
 
@@ -106,6 +121,17 @@ module inj_watchdog
   // rise. A ring faster than the search limit trips in every period and keeps
   // the copy high, so its windows are thrown away once and then counted,
   // which reads the trial as fast.
+`ifdef SYNTHESIS
+  logic flag_load;
+
+  assign flag_load = !rst_ref_n || trip;
+
+  always_ff @(posedge clk_ref or posedge flag_load)
+    if (flag_load)
+      flag <= rst_ref_n;
+    else if (flag_sync)
+      flag <= 1'b0;
+`else
   always_ff @(posedge clk_ref or negedge rst_ref_n or posedge trip)
     if (!rst_ref_n)
       flag <= 1'b0;
@@ -113,6 +139,7 @@ module inj_watchdog
       flag <= 1'b1;
     else if (flag_sync)
       flag <= 1'b0;
+`endif
 
   sync_bit u_flag (.clk(clk_ref), .rst_n(rst_ref_n), .d(flag), .q(flag_sync));
 
@@ -125,6 +152,17 @@ module inj_watchdog
   assign lost = flag_sync && !flag_seen;
 
   // GATE HOLD ON CLK_DIV
+`ifdef SYNTHESIS
+  logic gate_load;
+
+  assign gate_load = !rst_div_n || trip;
+
+  always_ff @(posedge clk_div or posedge gate_load)
+    if (gate_load)
+      gate_stages <= {2{rst_div_n}};
+    else
+      gate_stages <= {gate_stages[0], 1'b0};
+`else
   always_ff @(posedge clk_div or negedge rst_div_n or posedge trip)
     if (!rst_div_n)
       gate_stages <= '0;
@@ -132,6 +170,7 @@ module inj_watchdog
       gate_stages <= '1;
     else
       gate_stages <= {gate_stages[0], 1'b0};
+`endif
 
   assign gate_hold = gate_stages[1];
 

@@ -49,6 +49,20 @@ module skip_pattern
   // mode, clear it asynchronously, and no other clock domain reaches its input.
   // rst_n loads the strap itself, so that inj_en is defined in reset in every
   // mode, high in test mode where the presets inject from the start.
+`ifdef SYNTHESIS
+  logic inj_load;
+
+  assign inj_load = !rst_n || block;
+
+  // The synthesis front end takes one asynchronous load a flop, so synthesis
+  // reads the two controls as one load whose value keeps the reset first.
+  // Simulation keeps both edges, which a shared load would miss.
+  always_ff @(negedge clk_ref or posedge inj_load)
+    if (inj_load)
+      inj_en <= !rst_n && test_preset;
+    else
+      inj_en <= inject && !wrap;
+`else
   always_ff @(negedge clk_ref or negedge rst_n or posedge block)
     if (!rst_n)
       inj_en <= test_preset;
@@ -56,6 +70,7 @@ module skip_pattern
       inj_en <= 1'b0;
     else
       inj_en <= inject && !wrap;
+`endif
 
   // DECISION KINDS
   // A decision is read one edge after its own, when slot still holds its place.

@@ -20,6 +20,7 @@ module status_div (
   logic lock_last;
   logic force_sync;
   logic close_sync;
+  logic gate_clear;
 
   sync_bit u_lock     (.clk(clk_div), .rst_n(rst_n), .d(lock_ref), .q(lock_sync));
   sync_bit u_cal_fail (.clk(clk_div), .rst_n(rst_n), .d(cal_fail_ref), .q(cal_fail));
@@ -36,10 +37,12 @@ module status_div (
     else
       lock_last <= lock_sync;
 
-  always_ff @(posedge clk_div or negedge rst_n or posedge gate_hold)
-    if (!rst_n)
-      lock <= 1'b0;
-    else if (gate_hold)
+  // The reset and the watchdog's hold share one clear, since the synthesis
+  // front end takes one asynchronous load a flop.
+  assign gate_clear = !rst_n || gate_hold;
+
+  always_ff @(posedge clk_div or posedge gate_clear)
+    if (gate_clear)
       lock <= 1'b0;
     else if (lor || lor_set || !lock_sync || close_sync)
       lock <= 1'b0;
@@ -48,10 +51,8 @@ module status_div (
 
   // GATE ENABLE
   // out_en is asynchronous to the output gate, which retimes it on a ring phase.
-  always_ff @(posedge clk_div or negedge rst_n or posedge gate_hold)
-    if (!rst_n)
-      out_en <= 1'b0;
-    else if (gate_hold)
+  always_ff @(posedge clk_div or posedge gate_clear)
+    if (gate_clear)
       out_en <= 1'b0;
     else
       out_en <= test_preset ? force_sync : (lock && !lor && !lor_set && !close_sync);

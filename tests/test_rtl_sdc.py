@@ -39,8 +39,8 @@ def test_clocks_in_ps_at_their_fastest():
     found = periods(SDC.read_text())
     assert found.keys() == {"clk_ref", "clk_div", "clk_mod"}
     assert 1e6 / found["clk_ref"] == pytest.approx(250, rel=1e-3)
-    assert 1e6 / found["clk_div"] == pytest.approx(5800 / 8, rel=1e-3)
-    assert 1e6 / found["clk_mod"] == pytest.approx(5800 / 4, rel=1e-3)
+    assert 1e6 / found["clk_div"] == pytest.approx(5840 / 8, rel=1e-3)
+    assert 1e6 / found["clk_mod"] == pytest.approx(5840 / 4, rel=1e-3)
 
 
 def test_the_three_clocks_are_asynchronous():
@@ -54,4 +54,4 @@ def test_a_misspelt_port_or_missing_list_fails():
     assert not named_ports(text) <= ports(TOP.read_text())
     with pytest.raises(ValueError):
         ports("module nothing;\nendmodule\n")
-    assert periods(SDC.read_text().replace("-period 689.7", "-period 1379.3")) != periods(SDC.read_text())
+    assert periods(SDC.read_text().replace("-period 684.9", "-period 1369.9")) != periods(SDC.read_text())
