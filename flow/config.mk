@@ -27,3 +27,6 @@ export CORE_UTILIZATION  = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
 export PLACE_DENSITY     = 0.60
+
+# One thread, so that the routed result and its slack repeat from run to run.
+export NUM_CORES = 1
