@@ -29,15 +29,15 @@ loop-tt: deps all
 		"settling run at tt, N = 16"
 
 # ONE BENCH AT ONE CORNER
-# The loop bench alone at a corner. The lor, inject, path and tuning benches run outside CI, from benches/extra.toml.
+# The loop or lor bench alone at a corner. The inject, path and tuning benches run outside CI, from benches/extra.toml.
 EXTRA_CONFIG := benches/extra.toml
 CORNER ?= tt
 .PHONY: loop lor inject path tuning
 
-loop: deps all
-	signoff sim $(SIGNOFF_CONFIG) loop --corner $(CORNER)
+loop lor: deps all
+	signoff sim $(SIGNOFF_CONFIG) $@ --corner $(CORNER)
 
-lor inject path: deps all
+inject path: deps all
 	signoff sim $(EXTRA_CONFIG) $@ --corner $(CORNER)
 
 # No row holds the tuning bench at its temperatures, so they are given here.
@@ -86,8 +86,10 @@ VLNGGEN := /usr/local/share/ngspice/scripts/vlnggen
 
 all: cosim
 
-cosim: $(COSIM_DIR)/beaclk_cosim.so $(COSIM_DIR)/beaclk_model_cosim.so $(COSIM_DIR)/beaclk_lor_cosim.so \
-       $(MODEL_M4_DIR)/beaclk_model_cosim.so
+LOR_NS := 14 16 18
+
+cosim: $(COSIM_DIR)/beaclk_cosim.so $(COSIM_DIR)/beaclk_model_cosim.so $(MODEL_M4_DIR)/beaclk_model_cosim.so \
+       $(foreach n,$(LOR_NS),$(COSIM_DIR)/lor_n$(n)/beaclk_lor_cosim.so)
 
 lint:
 	verilator --lint-only -Wall --top-module beaclk_cosim $(RTL_TOP) $(RTL_SRC)
@@ -122,8 +124,13 @@ $(COSIM_DIR)/beaclk_cosim.so: $(RTL_TOP) $(RTL_SRC)
 $(COSIM_DIR)/beaclk_model_cosim.so: $(RTL_MODEL_TOP) $(RTL_SRC)
 	$(call vlnggen,beaclk_model_cosim,$(RTL_MODEL_TOP) $(RTL_SRC))
 
-$(COSIM_DIR)/beaclk_lor_cosim.so: $(RTL_LOR_TOP) $(RTL_SRC)
-	$(call vlnggen,beaclk_lor_cosim,$(RTL_LOR_TOP) $(RTL_SRC))
+# The loss-of-reference logic starts at the N of its folder's name, one library a corner's N.
+$(COSIM_DIR)/lor_n%/beaclk_lor_cosim.so: $(RTL_LOR_TOP) $(RTL_SRC)
+	rm -rf $(@D)
+	mkdir -p $(@D)
+	cd $(@D) && ngspice -b $(VLNGGEN) -- -j 2 -GNDIV=$* --top-module beaclk_lor_cosim $(abspath $(RTL_LOR_TOP) $(RTL_SRC)) \
+		> build.log 2>&1
+	@test -f $@ || { tail -30 $(@D)/build.log; echo "vlnggen failed for the lor logic at N = $*"; exit 1; }
 
 # The model's runs at M = 4 in lock use a copy of the logic whose SKIP register resets to M = 4,
 # since the model's wrapper writes only NDIV.

@@ -327,6 +327,120 @@ def skip_tones_dbc(edge_times, f_ref, f_out, m):
     return levels[harmonics % m != 0]
 
 
+# PULSES AND GATING
+# Plain level crossings without hysteresis, since a runt must still give its edges here.
+
+def level_crossings(time, wave, level, rising=True):
+    """Interpolated times where wave passes level in one direction."""
+    time, wave = np.asarray(time, float), np.asarray(wave, float)
+    if rising:
+        index = np.where((wave[:-1] < level) & (wave[1:] >= level))[0]
+    else:
+        index = np.where((wave[:-1] >= level) & (wave[1:] < level))[0]
+    share = (level - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def pulse_widths(time, wave, vdd, start=None):
+    """Widths of complete high pulses and of the low gaps between them, with 0 for every runt."""
+    time, wave = np.asarray(time, float), np.asarray(wave, float)
+    if start is not None:
+        keep = time >= start
+        time, wave = time[keep], wave[keep]
+    widths = []
+
+    # RUNTS
+    # An excursion past 20 % of the swing that turns back before 80 % counts as a zero-width pulse.
+    # The state is taken only once the wave reaches a rail, so a window that opens on an edge adds no runt.
+    low, high = 0.2 * vdd, 0.8 * vdd
+    state = None
+    extreme = 0.0
+    for value in wave:
+        if state is None:
+            if value <= low or value >= high:
+                state = "low" if value <= low else "high"
+                extreme = value
+        elif state == "low":
+            if value >= high:
+                state = "high"
+                extreme = value
+            elif value > low:
+                extreme = max(extreme, value)
+            elif extreme > low:
+                widths.append(0.0)
+                extreme = value
+            else:
+                extreme = value
+        else:
+            if value <= low:
+                state = "low"
+                extreme = value
+            elif value < high:
+                extreme = min(extreme, value)
+            elif extreme < high:
+                widths.append(0.0)
+                extreme = value
+            else:
+                extreme = value
+
+    # WHOLE PULSES
+    rises = level_crossings(time, wave, vdd / 2, True)
+    falls = level_crossings(time, wave, vdd / 2, False)
+    for rise in rises:
+        later = falls[falls > rise]
+        if len(later):
+            widths.append(later[0] - rise)
+    for fall in falls:
+        later = rises[rises > fall]
+        earlier = rises[rises < fall]
+        if len(later) and len(earlier):
+            widths.append(later[0] - fall)
+    return widths
+
+
+def sample(time, clock, data, vdd, window=15e-12):
+    """(edge time, level) of data at each rising clock edge, level None when data moves within window of the edge."""
+    edges = level_crossings(time, clock, vdd / 2)
+    moves = np.concatenate([level_crossings(time, data, vdd / 2, True), level_crossings(time, data, vdd / 2, False)])
+    found = []
+    for edge in edges:
+        if len(moves) and np.min(np.abs(moves - edge)) < window:
+            found.append((edge, None))
+        else:
+            found.append((edge, bool(np.interp(edge, time, data) > vdd / 2)))
+    return found
+
+
+def pulses(time, clock, out, vdd):
+    """(edge time, pulsed) for each rising clock edge: whether out rises before the next one."""
+    edges = level_crossings(time, clock, vdd / 2)
+    rises = level_crossings(time, out, vdd / 2)
+    return [(edge, bool(np.any((rises >= edge) & (rises < following))))
+            for edge, following in zip(edges[:-1], edges[1:])]
+
+
+def follow_errors(samples, outputs, latencies=range(6), start=None):
+    """Clock periods from start on in which a gated output differs from the sampled enable, at the
+    best fixed latency."""
+    if start is not None:
+        outputs = [(edge, pulsed) for edge, pulsed in outputs if edge >= start]
+    if not samples or not outputs:
+        raise ValueError("no clock edge to compare the gate against")
+    times = np.array([edge for edge, _ in samples])
+    best = None
+    for latency in latencies:
+        errors = 0
+        for edge, pulsed in outputs:
+            index = int(np.searchsorted(times, edge, side="right")) - 1 - latency
+            if index < 0:
+                continue
+            level = samples[index][1]
+            if level is not None and level != pulsed:
+                errors += 1
+        best = errors if best is None else min(best, errors)
+    return best
+
+
 # WORST CASE
 
 def worst(values, key=None, larger_is_worse=True):

@@ -2,7 +2,8 @@
 module beaclk_ctrl
   import beaclk_pkg::*;
 #(
-  parameter bit START_LOCKED = 1'b0      // test mode counts as locked until the first loss of reference
+  parameter bit START_LOCKED = 1'b0,     // test mode counts as locked until the first loss of reference
+  parameter logic [4:0] NDIV_START = NDIV_RESET  // N from reset, for a test wrapper at N = 14 or 18
 )
 (
   input  logic       clk_ref,
@@ -127,7 +128,7 @@ module beaclk_ctrl
   sync_bit u_rst_mod (.clk(clk_mod), .rst_n(rst_n), .d(1'b1), .q(rst_mod_n));
 
   // REGISTERS
-  beaclk_regs u_regs (
+  beaclk_regs #(.NDIV_START(NDIV_START)) u_regs (
     .clk         (clk_ref),
     .rst_n       (rst_ref_n),
     .reg_addr    (reg_addr),
@@ -184,7 +185,7 @@ module beaclk_ctrl
   );
 
   // SEQUENCER
-  beaclk_seq u_seq (
+  beaclk_seq #(.NDIV_START(NDIV_START)) u_seq (
     .clk          (clk_ref),
     .rst_n        (rst_ref_n),
     .enable       (enable),

@@ -1,6 +1,8 @@
 // Wrapper of the clock controller started in lock, for the loss-of-reference run. The instance's
 // input list is in_head then in, MSB first, one 41-bit vector as the decks see it.
-module beaclk_lor_cosim (
+module beaclk_lor_cosim #(
+  parameter int NDIV = 16              // the logic's N from reset, 14 to 18
+) (
   input  wire [8:0]  in_head,      // bits 40 to 32 of the list: Verilator puts this narrower port first
   input  wire [31:0] in,           // bits 31 to 0; the vlnggen shim sets bits by a 32-bit shift
   output wire [23:0] out
@@ -11,7 +13,7 @@ module beaclk_lor_cosim (
 
   // The input vector is the loop wrapper's. test_out_en has no effect here,
   // since the gate follows the lock path.
-  beaclk_ctrl #(.START_LOCKED(1'b1)) u_ctrl (
+  beaclk_ctrl #(.START_LOCKED(1'b1), .NDIV_START(5'(NDIV))) u_ctrl (
     .clk_ref     (in_head[8]),
     .clk_div     (in_head[7]),
     .clk_mod     (in_head[6]),

@@ -1,6 +1,9 @@
 // Register block of the clock controller on clk_ref.
 module beaclk_regs
   import beaclk_pkg::*;
+#(
+  parameter logic [4:0] NDIV_START = NDIV_RESET
+)
 (
   input  logic       clk,
   input  logic       rst_n,
@@ -49,7 +52,7 @@ module beaclk_regs
       restart     <= 1'b0;
       ftl_freeze  <= 1'b0;
       skip        <= SKIP_RESET;
-      ndiv        <= NDIV_RESET;
+      ndiv        <= NDIV_START;
       cfg_err     <= 1'b0;
       gain        <= GAIN_RESET;
       pw_trim     <= 2'd0;

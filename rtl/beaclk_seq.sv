@@ -1,6 +1,9 @@
 // Sequencer from reset through the searches to tracking, failure and restart.
 module beaclk_seq
   import beaclk_pkg::*;
+#(
+  parameter logic [4:0] NDIV_START = NDIV_RESET
+)
 (
   input  logic       clk,
   input  logic       rst_n,
@@ -133,7 +136,7 @@ module beaclk_seq
   // A written N takes effect at the next search, after the gate has closed.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
-      ndiv_run <= NDIV_RESET;
+      ndiv_run <= NDIV_START;
     else if (to_search)
       ndiv_run <= ndiv;
 

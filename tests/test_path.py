@@ -166,7 +166,7 @@ def test_follow_errors_need_an_edge_after_start():
     clock = square(time, PERIOD)
     samples = path.sample(time, clock, np.zeros_like(time), VDD)
     outputs = path.pulses(time, square(time, PERIOD, delay=10e-12), np.zeros_like(time), VDD)
-    with pytest.raises(BenchError):
+    with pytest.raises(ValueError):
         path.follow_errors(samples, outputs, start=10 * PERIOD)
 
 
@@ -179,7 +179,7 @@ def test_sample_marks_an_enable_edge_at_the_clock_edge():
 
 
 def test_follow_errors_need_edges():
-    with pytest.raises(BenchError):
+    with pytest.raises(ValueError):
         path.follow_errors([], [(0.0, True)])
 
 

@@ -18,9 +18,14 @@ Cref ref_in 0 {0.15f*cap_scale}
 
 * LOGIC
 .include "${logic}"
-* A falling edge at the start applies the asynchronous reset in the co-simulated logic.
-Vrst rst_n 0 PWL(0 {vdd} 5p {vdd} 10p 0 1.5n 0 1.52n {vdd})
-Aadc [clk_ref clk_div clk_mod rst_n d_main d_pol] [dclk_ref dclk_div dclk_mod drst_n dd_main dd_pol] adc
+* As in the transistor runs, the logic starts with its synchronised reset low and a wake edge on its
+* clk_ref loads the presets 70 ps into the run. The reset ends before the first reference edge,
+* which is then the skip pattern's first edge and injects.
+Vrst rst_n 0 PWL(0 0 0.5n 0 0.52n {vdd})
+Vwake wake 0 PWL(0 0 1p 0 2p {vdd} 12p {vdd} 13p 0)
+.model wake_or d_or(rise_delay=1p fall_delay=1p)
+Aadc [clk_ref clk_div clk_mod rst_n d_main d_pol wake] [dclk_ref_in dclk_div dclk_mod drst_n dd_main dd_pol dwake] adc
+Awake [dclk_ref_in dwake] dclk_ref wake_or
 
 * STATUS
 * The status outputs drive only their wire loads.
@@ -30,6 +35,7 @@ Adac_lor [dlor] [lor_l] dac_low
 Cw_lor_l lor_l 0 {0.15f*cap_scale}
 
 * START
+* Every node starts from the core's running state, with the codes at the run's presets.
 ${initial}
 .tran ${step} ${stop}
 .control

@@ -1,15 +1,17 @@
 // Icarus run of the loss-of-reference wrapper: start in lock, stop the reference for eight edges, return it.
 `timescale 1ns / 1ps
 
-module lor_stop_tb;
+module lor_stop_tb #(
+  parameter int NDIV = 16
+);
 
   localparam real REF_PERIOD = 4.0;
-  localparam real DIV_PERIOD = 2.0;        // N = 16
-  localparam real MOD_PERIOD = 1.0;
+  localparam real DIV_PERIOD = REF_PERIOD * 8.0 / NDIV;
+  localparam real MOD_PERIOD = REF_PERIOD * 4.0 / NDIV;
   localparam real FIRST_EDGE = 1.6;
   localparam int  LAST_EDGE  = 7;          // edges 0 to 7 arrive
   localparam int  MISSED     = 8;
-  localparam real SHIFT      = 0.125;      // half a 4 GHz period
+  localparam real SHIFT      = REF_PERIOD / NDIV / 2.0;  // half a ring period
   localparam real STOP       = 90.0;
 
   logic        clk_ref = 1'b0;
@@ -33,7 +35,7 @@ module lor_stop_tb;
   assign lock   = out[1];
   assign lor    = out[0];
 
-  beaclk_lor_cosim dut (.in_head(in[40:32]), .in(in[31:0]), .out(out));
+  beaclk_lor_cosim #(.NDIV(NDIV)) dut (.in_head(in[40:32]), .in(in[31:0]), .out(out));
 
   // CLOCKS
   // clk_div and clk_mod rise together, as from the prescaler.
