@@ -328,11 +328,13 @@ def sweep(setting, points, options=""):
     return found, sum(result[2] for result in results if result)
 
 
-def find_band(setting, options="", n=N):
+def find_band(setting, options="", n=N, ends=False):
     """Band whose free-running ring at fine 64 lies nearest n times the reference.
 
     The ring deck's operating point fails at some bands at ff, so a band whose deck fails is left
-    out of the interpolation, and the bands that remain must still bracket the target."""
+    out of the interpolation, and the bands that remain must still bracket the target. With ends, a
+    target above band 0 at fine 64 takes band 0, whose fine code must then reach it (4.5 GHz lies
+    above band 0 at fine 64 at ss and 125 C)."""
     coarse, cpu = sweep(setting, [(band, 64) for band in range(0, 32, 4)], options)
     if len(coarse) < 2:
         raise spice.RunError("fewer than two bands of the ring sweep ran")
@@ -341,6 +343,8 @@ def find_band(setting, options="", n=N):
     bands = sorted(band for band, _ in coarse)
     logs = [math.log(coarse[band, 64]) for band in bands]
     target = n * F_REF
+    if ends and math.log(target) >= logs[0] and bands[0] == 0:
+        return 0, cpu
     if not logs[-1] < math.log(target) < logs[0]:
         raise spice.RunError(f"{target / 1e9:g} GHz is outside the bands at fine 64: {coarse}")
     return int(round(np.interp(-math.log(target), [-value for value in logs], bands))), cpu

@@ -132,6 +132,20 @@ def shortest_pulse_pct(time, outputs, vdd, start, stop, period):
     return min(shortest) / period * 100
 
 
+def shortest_pulse_start(time, outputs, vdd, start, stop):
+    """Time at which the shortest whole high or low pulse of any output between start and stop begins."""
+    time = np.asarray(time, dtype=float)
+    inside = (time >= start) & (time <= stop)
+    found = []
+    for wave in outputs.values():
+        wave = np.asarray(wave, dtype=float)[inside]
+        edges = np.sort(np.concatenate([measure.level_crossings(time[inside], wave, vdd / 2, rising) for rising in (True, False)]))
+        found += [(later - earlier, earlier) for earlier, later in zip(edges[:-1], edges[1:])]
+    if not found:
+        raise ValueError("no whole pulse in the window")
+    return float(min(found)[1])
+
+
 def worst_pulse(figures):
     """The smallest of the parts' shortest pulses."""
     return float(measure.worst(figures.values(), larger_is_worse=False))
@@ -251,7 +265,7 @@ def sweep_deck(setting, band, fine, n):
 
 def start_in_lock(setting, n):
     """Band, codes and state of the start in lock, and the first reference edge aimed at the neutral point."""
-    band, cpu = core.find_band(setting, SHUNT, n)
+    band, cpu = core.find_band(setting, SHUNT, n, ends=True)
     state, used = core.core_start(setting, band, SHUNT)
     fit, more = core.find_code(setting, band, state, options=SHUNT, n=n)
     fine, frac = core.preset(fit["code"])
@@ -317,7 +331,8 @@ def stop_figures(raw, edges, missed, n, vdd):
                "inj_en_at_return": level_at(time, raw["v(inj_en_l)"], vdd, gap[1]),
                "pulses_after_return": pulses_between(pulses, gap[1], time[-1]),
                "output_edges_after_return": edges_after(time, outputs, vdd, gap[1]),
-               "min_pulse_pct": shortest_pulse_pct(time, outputs, vdd, gap[0], time[-1], ui)}
+               "min_pulse_pct": shortest_pulse_pct(time, outputs, vdd, gap[0], time[-1], ui),
+               "min_pulse_at_cycles": (shortest_pulse_start(time, outputs, vdd, gap[0], time[-1]) - gap[0]) / period}
     return figures, flag
 
 
@@ -368,7 +383,9 @@ def main():
     print_figures({"n": n, "band": start["band"], "fine": start["fine"] + start["frac"] / 32, "fine_target": start["code"],
                    "aim_error_ui": start["aim_error_ui"], "first_edge_ns": start["first"] * 1e9, "start_cpu_s": start["cpu"]})
 
-    # The stop runs and the sweep share four workers, the sweep after the shortest stop run.
+    # Each stop is a run of its own from the shared start, since after a stop the gate stays closed until
+    # a new lock, which a whole-deck run never reaches. The stop runs and the sweep share four workers,
+    # the sweep after the shortest stop run.
     chosen = missed_counts()
     plans = {missed: reference_times(start["first"], missed, n) for missed in chosen}
     sweep_text, times, sweep_stop = sweep_deck(setting, start["band"], start["fine"], n)

@@ -278,6 +278,18 @@ def test_run_figures_find_a_narrow_output_pulse():
     raw, edges, _ = made_up_run(narrow=0.2)
     figures, _ = lor.stop_figures(raw, edges, 3, N, VDD)
     assert figures["min_pulse_pct"] < 25
+    assert figures["min_pulse_at_cycles"] == pytest.approx(2, abs=0.01)
+
+
+def test_shortest_pulse_start_in_either_output():
+    edges = clock_edges(8)
+    edges[7] = edges[6] + 0.3 * PERIOD
+    time, narrow = wave_from(edges)
+    _, regular = wave_from(clock_edges(8), stop=time[-1] + STEP)
+    for outputs in ({"q0": regular[:time.size], "q1": narrow}, {"q0": narrow, "q1": regular[:time.size]}):
+        assert lor.shortest_pulse_start(time, outputs, VDD, 0, time[-1]) == pytest.approx(edges[6], abs=2e-12)
+    with pytest.raises(ValueError):
+        lor.shortest_pulse_start(time, {"q0": np.zeros(time.size)}, VDD, 0, time[-1])
 
 
 def test_run_figures_count_a_ring_off_its_lock():
@@ -403,6 +415,27 @@ def test_pulse_widths_of_a_clock_and_a_runt():
 def test_follow_errors_need_edges():
     with pytest.raises(ValueError):
         measure.follow_errors([], [(0.0, True)])
+
+
+# BAND
+
+def swept(found):
+    return lambda setting, points, options="": ({point: found[point[0]] for point in points if point[0] in found}, 1.0)
+
+
+def test_find_band_takes_band_0_for_a_target_above_it_only_when_asked(monkeypatch):
+    monkeypatch.setattr(core, "sweep", swept({band: 4.05e9 * 0.9 ** (band / 4) for band in range(0, 32, 4)}))
+    assert core.find_band({}, n=18, ends=True) == (0, 1.0)
+    with pytest.raises(lor.spice.RunError, match="outside"):
+        core.find_band({}, n=18)
+    assert core.find_band({}, n=14, ends=True) == core.find_band({}, n=14)
+    assert core.find_band({}, n=14)[0] == 6
+
+
+def test_find_band_ends_need_band_0_to_have_run(monkeypatch):
+    monkeypatch.setattr(core, "sweep", swept({band: 4.05e9 * 0.9 ** (band / 4) for band in range(4, 32, 4)}))
+    with pytest.raises(lor.spice.RunError, match="outside"):
+        core.find_band({}, n=18, ends=True)
 
 
 # CONFIGURATION
