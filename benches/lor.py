@@ -43,6 +43,10 @@ SWEEP_START = 1e-9  # after the ring's start from its .ic
 SETTLE_PERIODS = 5
 TAIL_PERIODS = 6
 ENABLE_EDGE = 20e-12
+# An enable move this close to the retiming edge may be taken a cycle either way, as by a synchroniser,
+# so the periods that it reaches are not judged. At ss the flop took a move 15 ps ahead of its edge a
+# cycle late.
+SAMPLE_WINDOW = 25e-12
 
 
 def corner_n(corner):
@@ -340,7 +344,7 @@ def sweep_figures(raw, times, vdd, n):
     """Shortest output pulse over the enable sweep, and the periods in which an output did not follow
     the enable at the gate's latency."""
     time = raw["time"]
-    samples = measure.sample(time, raw["v(xtaps.bph3)"], raw["v(out_en)"], vdd)
+    samples = measure.sample(time, raw["v(xtaps.bph3)"], raw["v(out_en)"], vdd, SAMPLE_WINDOW)
     shortest, errors = [], 0
     for k in range(10):
         out = raw[f"v(q{k})"]

@@ -358,8 +358,9 @@ def test_pulses_between_counts_inside_the_window():
 
 # ENABLE SWEEP
 
-def gated_outputs(enable_at, latency=2, runt=None):
-    """Ten phases of a 4 GHz clock, gated on whole periods by an enable that the gate samples at ph3."""
+def gated_outputs(enable_at, latency=2, runt=None, taken_at=None):
+    """Ten phases of a 4 GHz clock, gated on whole periods by an enable that the gate samples at ph3,
+    or at the moments taken_at where given."""
     stop = 40 * UI
     time = np.arange(0, stop, STEP)
     raw = {"time": time}
@@ -373,7 +374,7 @@ def gated_outputs(enable_at, latency=2, runt=None):
         raw[f"v(xtaps.bph{k})"] = phase
         cycle = np.floor((time - offset) / UI)
         gate = np.zeros(time.size)
-        for start, end in enable_at:
+        for start, end in taken_at or enable_at:
             opened = np.ceil((start - 3 * UI / 10) / UI) + latency
             closed = np.ceil((end - 3 * UI / 10) / UI) + latency
             gate[(cycle >= opened) & (cycle < closed)] = 1
@@ -388,6 +389,15 @@ def test_sweep_figures_of_a_clean_gate():
     figures = lor.sweep_figures(raw, [4.05 * UI, 10.1 * UI, 16.2 * UI, 25.3 * UI], VDD, N)
     assert figures["sweep_errors"] == 0
     assert figures["sweep_min_pulse_pct"] == pytest.approx(50, abs=1)
+
+
+def test_sweep_figures_leave_a_move_at_the_retiming_edge_unjudged():
+    start = 6.3 * UI - 20e-12
+    raw = gated_outputs([(start, 12.1 * UI)], taken_at=[(start + 25e-12, 12.1 * UI)])
+    figures = lor.sweep_figures(raw, [start, 12.1 * UI], VDD, N)
+    assert figures["sweep_errors"] == 0
+    samples = measure.sample(raw["time"], raw["v(xtaps.bph3)"], raw["v(out_en)"], VDD)
+    assert measure.follow_errors(samples, measure.pulses(raw["time"], raw["v(xtaps.bph0)"], raw["v(q0)"], VDD)) == 1
 
 
 def test_sweep_figures_catch_a_runt_and_a_dropped_pulse():
