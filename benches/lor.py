@@ -25,6 +25,7 @@ LOCKED_EDGES = 7
 MISSED = (8, 3, 2, 1)  # longest run first, since it sets the bench's length
 RETURN_UI = 0.5
 AFTER_RETURN = 1.25  # reference periods after the return, past the returned edge's pulse and the next edge
+LAST_PULSE_SETTLED = 0.25  # reference periods after the last edge, past its pulse's pull on the ring
 BOUND = os.environ.get("LOR_BOUND", "2.5p")  # the rows judge no picoseconds; 1.25p for a check of the bound
 STALLED = re.compile(r"(?i)timestep too small")
 WORKERS = 4
@@ -336,7 +337,8 @@ def stop_figures(raw, edges, missed, n, vdd):
                "pulses_after_return": pulses_between(pulses, gap[1], time[-1]),
                "output_edges_after_return": edges_after(time, outputs, vdd, gap[1]),
                "min_pulse_pct": shortest_pulse_pct(time, outputs, vdd, gap[0], time[-1], ui),
-               "min_pulse_at_cycles": (shortest_pulse_start(time, outputs, vdd, gap[0], time[-1]) - gap[0]) / period}
+               "min_pulse_at_cycles": (shortest_pulse_start(time, outputs, vdd, gap[0], time[-1]) - gap[0]) / period,
+               "min_pulse_gap_pct": shortest_pulse_pct(time, outputs, vdd, gap[0] + LAST_PULSE_SETTLED * period, time[-1], ui)}
     return figures, flag
 
 

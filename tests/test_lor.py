@@ -279,6 +279,16 @@ def test_run_figures_find_a_narrow_output_pulse():
     figures, _ = lor.stop_figures(raw, edges, 3, N, VDD)
     assert figures["min_pulse_pct"] < 25
     assert figures["min_pulse_at_cycles"] == pytest.approx(2, abs=0.01)
+    assert figures["min_pulse_gap_pct"] == figures["min_pulse_pct"]
+
+
+def test_run_figures_tell_the_last_injection_from_the_gap():
+    raw, edges, gap = made_up_run()
+    time = raw["time"]
+    raw["v(q4)"][(time > gap[0] + 0.05 * REF_PERIOD) & (time < gap[0] + 0.05 * REF_PERIOD + 0.3 * UI)] = VDD
+    figures, _ = lor.stop_figures(raw, edges, 3, N, VDD)
+    assert figures["min_pulse_pct"] < 35 and figures["min_pulse_gap_pct"] > 45
+    assert figures["min_pulse_at_cycles"] < lor.LAST_PULSE_SETTLED
 
 
 def test_shortest_pulse_start_in_either_output():
