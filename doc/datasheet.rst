@@ -197,9 +197,12 @@ Measured figures
    * - Detector balance against the injection's neutral point
      - within ±0.5 ps at the nulling code at tt, ss and ff, -40 and 125 °C, N = 14 and 18; nulling codes 12.25 to 39.5 with the core's loads, at least 12.25 codes spare
      - inject bench, ``signoff sim`` runs of the recentred strobe, transistors
-   * - Loss-of-reference flag after the last reference edge
-     - 5.52 periods at tt, started in lock, shortest output pulse 48.7 %, on the logic before the skip pattern; not rerun, and ss and ff not run
-     - lor bench at tt, transistors
+   * - Loss-of-reference flag after the last reference edge, and the shortest output pulse through the stop and the return
+     - 5.09 periods at tt (N = 16), 5.16 at ss (N = 18), 5.58 at ff (N = 14); shortest pulse 46.3, 43.3 and 48.8 % over stops of one, two, three and eight missed edges returned 0.5 ring UI late and an enable swept over one period. Injection and the gate close 1.26 to 1.45 periods after the last edge, and no pulse or output edge follows any return
+     - lor bench at each corner, sims of 78f8090, transistors
+   * - Routed logic
+     - 4296 cells, 588.8 µm², setup slack -0.454 ns at the slow corner (not met) and +0.130 ns at the fast, hold slack +0.035 and +0.015 ns, no routing violation, with clk_mod and clk_div timed at the ring's fastest setting
+     - flow bench, sim of 68dfe51, kit's stock OpenROAD flow, 5 % derate
    * - Ring start-up after a 2 ns supply ramp, within 1 % of final frequency
      - 66 ns at tt, 74 ns at ss, 46 ns at ff
      - start-up runs of the ring with its loaded buffers, transistors
