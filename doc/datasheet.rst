@@ -210,4 +210,4 @@ Measured figures
      - 47 µA a buffer at tt (24 µA with the earlier 100 nm input pair)
      - buffer chain runs of the osc bench's deck, transistors
 
-The loop bench runs in CI at tt, ss and ff. Its behavioural ring pulls the phase during a pulse with a sine of twice the phase, harmonics of 4, 6 and 8 times the phase and a loss, fitted at each corner to eleven single transistor injections over half a ring period, within 0.012 rad. The transistor run at the settled code reads late in all three of its gap decisions at tt, ss and ff. The whole transistor core therefore balances fast of the settling run's code, between it and one LSB fast at tt and ss and more than one LSB fast at ff, where the run one LSB fast reads late too (one error of lock_transistor_corners). That row and the skip tone at ss stand in the pending list. doc/lock_tt.png is the settling run at tt of the CI run (phase at the detector point, fine code and trim code against time, behavioural ring with transistor pulse generator, buffers and detectors), drawn by benches/plot_lock.py through ``make loop-tt``.
+The loop bench runs in CI at tt, ss and ff. Its behavioural ring pulls the phase during a pulse with a sine of twice the phase, harmonics of 4, 6 and 8 times the phase and a loss, fitted at each corner to eleven single transistor injections over half a ring period, and its phase buffers carry the core's own loads, so that the trim settles where the whole transistor core balances. The ten-cycle runs of the whole transistor deck, started exactly one LSB either side of the settled code with the FTL in its first gear, each moved the code half an LSB toward the balance at every corner with every count right. doc/lock_tt.png is the settling run at tt of the CI run of bee5299 (phase at the detector point, fine code and trim code against time, behavioural ring with transistor pulse generator, buffers and detectors), drawn by benches/plot_lock.py through ``make loop-tt``. doc/agree_tt.png shows the model and the whole transistor deck after a 0.1 UI reference step at tt, drawn by benches/plot_agree.py through ``make agree-tt``.
