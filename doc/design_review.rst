@@ -33,7 +33,7 @@ State says what covers the case today. "Pending" names the part it waits for, an
      - Spur terms add in amplitude through the FTL. -38, -42 and -40 dBc sum to -30.3 dBc, which fails -32 dBc.
      - high
      - Budget in amplitude, with the modulator's residual term at about -50 dBc.
-     - ref_spur from the transistor run of the loop bench at ss: pending.
+     - ref_spur at ss from the loop bench's run at the balance in lock at M = 16 (met, README results).
    * - DR5
      - Mean plus 3 sigma of each seed's largest of ten spacings at 1 ps sigma per spacing and 0.5 ps systematic gives 3.5 ps against 2.5 ps.
      - high
@@ -48,7 +48,7 @@ State says what covers the case today. "Pending" names the part it waits for, an
      - out_en launched on clk_div lands 85 to 225 ps after ph[0], so at ss it meets the closing edge of the gate latches and a runt ripples through all ten phases.
      - medium
      - out_gate retimes out_en with two TSPC flops on a ring phase. The logic's SDC treats out_en as asynchronous.
-     - path bench sweeps the enable edge over one period (gate_min_pulse_pct). lor_clean_output: pending.
+     - The lor bench sweeps the enable edge over one period in front of the core's own taps and gate, beside its stops and returns (lor_clean_output, met at every corner).
    * - DR8
      - About 450 to 500 BSIM-CMG devices at 200 steps a ring cycle over hundreds of reference cycles gives 30 to 50 minutes a corner with no measured basis.
      - medium
@@ -68,7 +68,7 @@ State says what covers the case today. "Pending" names the part it waits for, an
      - In the two-run form the spur came from transistor cycles started at a code preset by a ring sweep, where no standing correction exists, so an 8 ps strobe offset that gives -30 dBc in use would read near -40 dBc.
      - high
      - The transistor run starts from the code at which the settling run's transistor detectors balanced, against a behavioural ring whose injection neutral point and strength are fitted from transistor injections at the same corner, and the logic keeps acting during the run.
-     - loop bench (spur_dbc at ss). Still open: the transistor run starts 1 LSB off that code to show the sign of the correction, so its spur includes that offset; ref_spur stays in the pending list.
+     - loop bench (spur_dbc at ss). The spur now comes from a run at the balance in lock at M = 16 (DR42), not from a run one LSB off, and ref_spur is met.
    * - R3
      - N = 18, fastest band, beta = 0.55. One count in 64 cycles is 0.35 %, so a wrong decision at trial code 80 leaves the fine search 0.54 % off, outside the ±0.49 % lock range.
      - high
@@ -98,7 +98,7 @@ State says what covers the case today. "Pending" names the part it waits for, an
      - No row read the ten-cycle transistor run. Three decisions reached the fine pins, and a ring started one LSB slow at tt sat inside the +17 ps strobe offset, so it was called early too.
      - high
      - Two ten-cycle runs of the whole transistor deck from the detectors' balanced code, one LSB fast and one slow. Count errors and wrong-sign majorities are loop.transistor_errors.
-     - Covered at tt and ss, open at ff: two ten-cycle runs of the whole transistor deck start exactly one LSB fast and slow of the settling run's calibrated code, with the settled trim, and count ring and prescaler edges in every reference cycle and the majority of the three gap decisions against the offset (DR25). loop.transistor_errors read 0, 0 and 1 at tt, ss and ff in the CI run. At ff the run one LSB fast read late in all three gap decisions, so the whole core balances more than one LSB fast of the settled code there (pending, see the failure notes).
+     - Covered at every corner: two ten-cycle runs of the whole transistor deck start exactly one LSB fast and slow of the settling run's code, with the settled trim and the FTL in its first gear, and count ring and prescaler edges in every reference cycle and the code's move toward the balance (DR41, DR52). loop.transistor_errors read 0 at tt, ss and ff, with every run moving its code 0.50 LSB toward the balance (README results).
    * - DR13
      - In ngspice batch mode a deck with a .tran line and a control block that calls run simulates twice unless the block ends in quit, so every bench spent twice its CPU and the loop bench never printed power or spur.
      - high
@@ -143,7 +143,7 @@ State says what covers the case today. "Pending" names the part it waits for, an
      - tt, N = 16. The locked phase moved 0.74 ps for a fine LSB fast and 11 ps for an LSB slow, since injection removes 0.91 to 0.95 of an early error and 0.28 to 0.38 of a late one. A detector that reads the locked phase with 2 ps of residual offset parked the FTL about 2.7 LSB fast, about -32 dBc at tt.
      - high
      - One reference edge in M is skipped, and the FTL integrates only the gap decision at the injection after it, where the ring has run free for a whole period. The strobe trim integrates the ordinary decisions. Both loops run in every mode.
-     - Built and run at every corner: the logic skips one edge in M and the FTL reads only the gap decisions. In the loop bench the settling run, started 0.25 % slow with the trim at its reset code, settled 0.023, 0.025 and 0.035 LSB from the fitted free-running target at tt, ss and ff, and both ten-cycle transistor runs one LSB either side read the right sign in the majority of their gap decisions at tt and ss (CI run). At ff the run one LSB fast read late, since the whole core balances more than one LSB fast of the settled code there (pending).
+     - Built and run at every corner: the logic skips one edge in M and the FTL reads only the gap decisions. In the loop bench the settling run, started 0.25 % slow with the trim at its reset code, settled 0.012, 0.005 and 0.094 LSB from the fitted free-running target at tt, ss and ff, and both ten-cycle transistor runs one LSB either side moved their code toward the balance at every corner (README results).
    * - DR22
      - The settling deck tied the trim pins to the rails and the trim reset to code 38 where the corners needed 7 to 14. Gear 0 was left on one balanced block, and in lock the calibration stopped after eight blocks, 3.4 ps short at ss and N = 18.
      - high
@@ -173,7 +173,7 @@ State says what covers the case today. "Pending" names the part it waits for, an
      - The watchdog declared an edge overdue about 3.9 reference periods after the last one, so a reference returning 0.5 UI away after one to three missed edges met injection on and the gate open, a runt of about 15 % on every lane.
      - high
      - A counter on clk_mod that every reference edge clears drops inj_en and out_en 1.1 to 1.5 periods after the last edge. Injection returns after four edges, the gate after a new lock.
-     - Built in the logic (rtl/inj_watchdog.sv, see DR44). The logic bench returns the reference 0.5 ring UI late after one, two and three missed edges at N = 14, 16 and 18, and injection is off and the gate closed at every return, where the logic before the watchdog failed the one- and two-edge cases. The lor bench on transistors is pending (lor_latency, lor_clean_output).
+     - Built in the logic (rtl/inj_watchdog.sv, see DR44). The logic bench returns the reference 0.5 ring UI late after one, two and three missed edges at N = 14, 16 and 18, and injection is off and the gate closed at every return, where the logic before the watchdog failed the one- and two-edge cases. The lor bench on transistors finds the same at every corner (see DR44).
    * - DR28
      - The model's strobe offset and trim step came from a typed-in table, with ss taken from tt at 125 °C, and β and the neutral point only at the corner's own temperature, so temp_ramp saw none of the 5 ps by which the balance moves over temperature.
      - high
@@ -198,7 +198,7 @@ State says what covers the case today. "Pending" names the part it waits for, an
      - inj_en was a combinational mix of signals from clk_ref, clk_div and clk_mod, so a change in one domain could glitch it at a reference edge and cut an injection short.
      - medium
      - inj_en leaves one flop on the falling edge of clk_ref, and the watchdog's block reaches it through the flop's asynchronous clear.
-     - Built. The logic bench and the Icarus reset test run on it. The flow's timing report is pending (logic_setup_slack and logic_hold_slack, not built).
+     - Built. The logic bench and the Icarus reset test run on it, and the flow bench routes it with the kit's stock OpenROAD flow: hold and routing met, setup missed by 0.454 ns at the slow corner on the modulator's path (logic_setup_slack pending).
    * - DR33
      - The dummy loads on bph1, 3, 4, 6, 8 and 9 were 2-fin NMOS at 40 nm where the detector's input is a 4-fin PMOS at 40 nm, a systematic spacing error that no bench measured.
      - medium
@@ -258,7 +258,7 @@ State says what covers the case today. "Pending" names the part it waits for, an
      - A reference back 0.5 UI off after one to three missed edges met injection on and the gate open, at every N.
      - high
      - The watchdog's overdue event drops inj_en, out_en and lock. Injection stays blocked for four returned edges and the gate until a new lock.
-     - Built (rtl/inj_watchdog.sv). Logic bench returns at every N from 14 to 18 after one, two and three missed edges, 0.5 ring UI late, find injection off and the gate closed, and relock. The lor bench on transistors is pending (lor_latency, lor_clean_output).
+     - Built (rtl/inj_watchdog.sv). Logic bench returns at every N from 14 to 18 after one, two and three missed edges, 0.5 ring UI late, find injection off and the gate closed, and relock. On transistors the lor bench returns the reference 0.5 ring UI late after one, two, three and eight missed edges at N = 16 (tt), 18 (ss) and 14 (ff), and finds injection and the gate closed 1.26 to 1.45 periods after the last edge and no pulse or output edge after any return (lor_latency and lor_clean_output met).
    * - DR45
      - Count windows that held a missed edge were trusted by the searches and the FTL, so one missed edge could start a second search.
      - high
@@ -278,7 +278,7 @@ State says what covers the case today. "Pending" names the part it waits for, an
      - No bench returned the reference off phase, and the lor bench aimed at a skipped edge.
      - high
      - Return phases in ring UI, a lor bench aimed at an injected edge at N = 16, 18 and 14, and a defined inj_en from reset in every mode.
-     - Logic bench and reset value built. The lor bench at three corners is pending (lor_latency, lor_clean_output).
+     - Built. The lor bench aims its start at an injected edge (first pulse at -0.070 UI at every corner) and runs the four stops at N = 16, 18 and 14, the logic's N set by a parameter of its test wrapper.
    * - DR49
      - The benches started up to 15 ngspice processes on 8 cores.
      - high
@@ -308,7 +308,7 @@ State says what covers the case today. "Pending" names the part it waits for, an
      - The loop bench held the prescaler's count per reference cycle to N // 8, which fails at N = 14 and 18.
      - medium
      - The prescaler's edges are counted against N/8 accumulated over the run.
-     - Built in the loop bench (measure.divider_errors, with tests at N = 14, 16 and 18). The lor bench at N = 14 and 18 is pending.
+     - Built in the loop and lor benches (measure.divider_errors, with tests at N = 14, 16 and 18). The lor bench counts no prescaler error at N = 18 (ss) and 14 (ff).
    * - DR55
      - At slow and cold the settling run ended with the trim still stepping from a reset code 20 codes from the null.
      - medium
