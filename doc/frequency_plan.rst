@@ -353,7 +353,7 @@ What this does to the plan:
 Closed loop at every corner
 ---------------------------
 
-From the loop bench at tt, ss and ff in the clean-clone CI run of these sources (trim reset code 34, the trim waiting for the FTL's first gear, 150 settling cycles before the measured 64). The settling run starts 0.25 % slow, on the weak late side, in the first gear, with the trim at its reset code. Its behavioural ring pulls the phase during a pulse with a sine of twice the phase, harmonics of 4, 6 and 8 times the phase and a loss, fitted to eleven single injections of the whole core over half a ring period.
+From the loop bench at tt and ss in the clean-clone CI run of bee5299 and at ff in a sim of cc8e432 (trim reset code 26, the settling deck with the core's loads, 362, 377 and 460 settling cycles before the measured 64). The settling run starts 0.25 % slow, on the weak late side, in the first gear, with the trim at its reset code. The ten-cycle runs at ss are those made again at the 1.25 ps bound from the CI run's start record.
 
 .. list-table::
    :header-rows: 1
@@ -379,46 +379,32 @@ From the loop bench at tt, ss and ff in the clean-clone CI run of these sources 
      - -0.126 UI
      - fitted model
    * - Start error at the first pulse, from the lock reference
-     - -0.230 UI
-     - -0.213 UI
-     - -0.205 UI
+     - -0.211 UI
+     - -0.234 UI
+     - -0.199 UI
      - settling run
-   * - Settled fine code and its distance from the target, trim, last 64 cycles
-     - 55.48, 0.023 LSB, 16.0
-     - 71.49, 0.025 LSB, 12.2
-     - 70.13, 0.035 LSB, 23.0
+   * - Settled fine code, trim, last 64 cycles
+     - 55.49, 16.6
+     - 71.50, 10.4
+     - 70.07, 24.9
      - settling run
    * - Early share of gap and ordinary decisions, last 64 cycles
-     - 0.56 and 0.47
-     - 0.50 and 0.47
-     - 0.38 and 0.53
-     - settling run
-   * - Drift and mean frequency error, last 64 cycles
-     - 0.009 ps, 3.4 ppm
-     - 0.109 ps, 1.35 ppm
-     - 0.345 ps, 11.3 ppm
+     - 0.60 and 0.55
+     - 0.56 and 0.50
+     - 0.63 and 0.50
      - settling run
    * - Gap decisions early, runs one LSB fast and slow
      - 2 of 3, 0 of 3
      - 2 of 3, 0 of 3
-     - 0 of 3, 0 of 3
+     - 2 of 3, 0 of 3
      - whole transistor deck, ten counted cycles each
-   * - Reference spur and skip tone (M = 4) at the settled code
-     - -41.2 and -40.3 dBc
-     - -51.2 and -38.6 dBc
-     - -42.2 and -43.1 dBc
-     - whole transistor deck, one run at the settling run's code
-   * - Supply power at 4 GHz
-     - 1.31 mW
-     - 1.12 mW
-     - 1.65 mW
-     - whole transistor deck, same run
+
+The other closed-loop figures are in the README's results and the datasheet.
 
 What this does to the plan:
 
-- The settling run balances within 0.035 LSB of the fitted free-running target at every corner, with no slip, whatever the strobe's position.
-- The whole transistor core does not balance where the settling run does. The run at the settled code reads late in all its gap decisions at every corner, and at ff the run one LSB fast reads late too, so the core's balance lies more than one LSB fast of the settled code there. The same offset is the likely cause of the skip tone at ss above its own -40 dBc row, since the skipped injection leaves the ring to drift by its offset from balance. Both stand open in the failure notes.
-- The spur at tt moved from -62.3 to -41.2 dBc against the earlier injection model, with which the settling run left fine 55.62 and trim 24.7 against 55.48 and 16.0 now. The row is held at ss, where it reads -51.2 dBc against -32 dBc.
+- The settling run balances within 0.1 LSB of the fitted free-running target at every corner, with no slip, and with the core's loads on its buffers the whole transistor core balances where it does. The settled trim at ss (10.4) leaves ten codes below it, fewer than the inject bench's 12.25 at ss and -40 °C.
+- The runs one LSB either side need the 1.25 ps bound. At 2.5 ps the whole deck's ring ran slow enough at ss to turn both runs late of the balance.
 
 Search residual and the late side
 ---------------------------------
