@@ -1,42 +1,63 @@
 Run time
 ========
 
-CI runs ``signoff run signoff/beaclk.toml`` whole, and every bench prints its own CPU time, taken from the operating system's count for each ngspice process. The loop bench is listed first, so that its serial chain (fit, settling run, transistor runs) starts at once. CI runs the loop bench at tt, ss and ff. The benches that no row in CI reads, or whose rows need more corners than CI holds, run by make targets from benches/extra.toml.
+CI runs ``signoff run signoff/beaclk.toml`` whole, and every bench prints its own CPU time, taken from the operating system's count for each ngspice process. Every ngspice process of every bench first takes a slot of one pool for the machine (benches/spice.py), which .ci/run sizes from the core count, and the first three slots are kept for the loop bench's serial chain (fit, settling run, transistor runs), which sets the critical path. A sampler in .ci/run prints the most ngspice processes seen at once. Every row runs at tt, ss and ff. The benches that no row reads run by make targets from benches/extra.toml.
 
 Benches in CI
 -------------
 
-CPU of each bench in the clean-clone run of ``.ci/run`` on the committed sources (7f3fbf3), on eight cores, with an empty HOME and nothing else running. signoff ran eight bench runs at a time, so the loop bench at ff started about four minutes late, when the first osc run ended.
+CPU of each bench at each corner, from the operating system, in the runs named. The budget is the plan's run-time paragraph, whole-deck cycles times the CPU a cycle.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Runs
-     - CPU a run
-     - CPU in all
+     - CPU at tt, ss, ff
+     - Run
+     - In all
+     - Budget
    * - loop
-     - tt, ss, ff
-     - 5651 s at tt, 5354 s at ss, 6206 s at ff (fit 648 to 690 s, settling run 2232 to 2289 s for 214 reference cycles, three transistor runs 813 to 914 s each at tt and ss and 1066 to 1081 s at ff)
-     - 287 core-minutes
+     - 4234, 5203 and 6269 s (settling runs 2963, 2908 and 3883 s for 426, 441 and 524 reference cycles; ten-cycle runs one LSB off about 41 s a cycle at 1.25 ps, the M = 16 run at ss 1367 s)
+     - CI run of bee5299 at tt and ss, with the runs one LSB off at 2.5 ps (about 500 s more each at 1.25 ps), sim of cc8e432 at ff
+     - about 262 core-minutes, about 277 with the fine-bound runs
+     - 200 core-minutes
    * - model
-     - tt, ss, ff
-     - 1834 s at tt, 1901 s at ss, 1917 s at ff (fit 796 to 910 s, jitter terms 431 to 471 s, loop 560 to 567 s)
-     - 94 core-minutes
+     - 1123, 1139 and 1318 s
+     - sims with the edge-level jitter estimate
+     - 60 core-minutes
+     - 95
+   * - lor
+     - 1700, 1539 and 3164 s (four whole-deck runs of 9 to 21 reference cycles and the enable sweep; at ff every run stalls at 2.5 ps and is made again at 1.25 ps)
+     - sims of 78f8090
+     - 107 core-minutes
+     - 85
+   * - agree
+     - 1335, 1096 and 1453 s (block runs 369 to 553 s, whole deck 16 cycles after a three-cycle lead-in at 1.25 ps, model under 1 s)
+     - sims on the agree branch
+     - 65 core-minutes
+     - 65
    * - osc
-     - tt, ss, ff at -40 and 125 °C
-     - 231 to 259 s
-     - 24 core-minutes
+     - 126 to 147 s a run, six runs
+     - CI run of bee5299
+     - 14 core-minutes
+     - 25
+   * - flow
+     - 953 s, once
+     - sim of 68dfe51, before the flow ran on one thread
+     - 16 core-minutes
+     - 10
    * - logic
-     - once, no corner
-     - 20 s
-     - 0.3 core-minutes
-   * - fault detector_sign
-     - the logic bench on a patched copy
-     - 47 s of wall time in all
-     - about 1 core-minute
+     - about 20 s, once
+     - CI run of bee5299
+     - under 1 core-minute
+     - (in the logic row)
 
-That is about 406 core-minutes of benches. The whole run took 72.1 minutes of wall time, of which the set-up, the build and the unit tests (427 tests, 54 s) took about 4 minutes and ``signoff run`` 69.7 minutes. The critical path is the loop bench at ff: it waited about 4 minutes for a free slot and its chain took 64.0 minutes (tt 62.6 and ss 60.7 minutes, side by side), of which the fit took 4 to 5 minutes with eight workers, the settling run about 40 minutes and the three transistor runs about 18 minutes side by side. The model and osc benches ended within about 30 minutes, so the last 35 minutes ran the three settling runs and then the nine transistor runs. The whole transistor deck cost 79 s of CPU a reference cycle at tt, 71 s at ss and 93 s at ff (loop.cpu_per_cycle_s).
+That is about 540 core-minutes, the plan's budget, with lor and flow over their shares and osc and model under. The loop bench at ff is the longest chain: its settling run alone took 3883 s of CPU for 524 reference cycles, since the model's slowest lock at ff is 428 cycles.
+
+Whole CI run
+------------
+
+@CI_RUN@
 
 Aims
 ----
@@ -48,16 +69,13 @@ Aims
      - Measured
      - Distance
    * - 30 minutes of wall time for the whole CI run
-     - 72.1 minutes
-     - 42 minutes over, 2.4 times the aim
-   * - 240 core-minutes of benches
-     - about 406 core-minutes
-     - about 166 core-minutes over, 1.7 times the aim
-   * - 50 s of CPU a reference cycle of the whole transistor deck at tt
-     - 79 s in the CI run (71 s at ss, 93 s at ff)
-     - 29 s over at tt, 1.6 times the aim
+     - @CI_WALL_MIN@ minutes
+     - @CI_AIM_DIST@
+   * - 30 s of CPU a reference cycle of the whole transistor deck
+     - 22 to 23 s at 2.5 ps and 36 to 56 s at 1.25 ps
+     - met at 2.5 ps, 1.2 to 1.9 times the aim at 1.25 ps
 
-The loop bench at three corners is 71 % of the CPU. Its settling run (214 reference cycles of the behavioural ring with transistor pulse generator, buffers and detectors) is one ngspice run of about 40 minutes at each corner, and the FTL's first gear, about 125 cycles at tt, sets its length. The lor, agree and spacing benches need the deck to get faster still before they can join CI beside it.
+The settling run is the lever. It is one ngspice process a corner that cannot be split, and at ff it runs about 65 minutes of CPU, which no number of cores shortens.
 
 Cheaper decks
 -------------
@@ -195,10 +213,6 @@ Benches outside CI
      - Make target
      - CPU at one corner
      - Why it is outside CI
-   * - lor
-     - ``make lor CORNER=tt``
-     - 58 core-minutes at tt on the logic before the skip pattern
-     - its rows need every corner beside the loop bench, and on the present logic it stops in its aim probe (see the failure notes)
    * - inject
      - ``make inject CORNER=tt``
      - 1411 to 1989 s a temperature with the nulling-code search (six points, transistors)
@@ -211,7 +225,11 @@ Benches outside CI
      - ``make path``
      - a few core-minutes
      - no row reads it
+   * - jitter
+     - ``make jitter CORNER=tt``
+     - 230 to 256 s a corner
+     - the model bench runs the same estimate, and this bench runs it alone on the fit that tests/cases holds, writing its block results for a recompute without ngspice
    * - FTL faults
      - ``make loop-faults``
-     - about 95 core-minutes each, the settling part at tt with 364 cycles
-     - each fault must miss a loop row, and a rerun of the settling run costs as much as the tt chain
+     - the two ten-cycle runs at tt on each patched copy, about 15 core-minutes a copy at 1.25 ps, from the start record of a finished loop run
+     - each fault must miss lock_transistor_typical, and the start record comes from a loop run at tt
