@@ -486,7 +486,7 @@ def main():
                "balance_bracket_ps": shots["bracket_ps"], "strobe_step_ps": shots["strobe_step_ps"],
                "input_slope": shots["input_slope"], "trim_step_ps": shots["trim_step_ps"], "shots": shots["shots"],
                "step_ui": step_ui, "fit_cpu_s": cpu + shots["cpu"]}
-    print_figures(figures)
+    spice.print_figures(figures)
 
     # TRANSISTOR RUN
     # The negative step moves the reference early, so that the ring meets its pulses late, on the
@@ -503,7 +503,7 @@ def main():
     _, transistor, transistor_cpu = spice.run(folder, "transistor", text, core.guard(stop, WHOLE_GUARD_S))
     core.reached(transistor, stop, "the transistor run")
     simulated = stop * F_REF
-    print_figures({"transistor_cpu_s": transistor_cpu, "transistor_cpu_per_cycle_s": transistor_cpu / simulated,
+    spice.print_figures({"transistor_cpu_s": transistor_cpu, "transistor_cpu_per_cycle_s": transistor_cpu / simulated,
                    "transistor_cycles": simulated, "transistor_bound_ps": float(core.STEP.rstrip("p"))})
 
     # MODEL RUN
@@ -515,12 +515,7 @@ def main():
     core.reached(model, stop, "the model run")
     figures = compare(setting, start, transistor, model, centre)
     figures |= {"model_cpu_s": model_cpu, "agree_cpu_s": cpu_children(), "agree_wall_s": monotonic() - began}
-    print_figures(figures)
-
-
-def print_figures(figures):
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}", flush=True)
+    spice.print_figures(figures)
 
 
 if __name__ == "__main__":

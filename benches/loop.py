@@ -502,7 +502,7 @@ def main():
     if source:
         print(f"loop bench: LOOP_FROM is set, so only the ten-cycle runs are made, from {source}", file=sys.stderr)
         transistors = transistor_runs(setting, read_record(source, setting["corner"]), ("fast", "slow"))
-        print_figures(transistors | {"loop_wall_s": monotonic() - start})
+        spice.print_figures(transistors | {"loop_wall_s": monotonic() - start})
         return
 
     band, cpu = core.find_band(setting)
@@ -526,28 +526,23 @@ def main():
                 "buffer_low_ohm": loads["buffer"]["low"][0], "buffer_high_ohm": loads["buffer"]["high"][0],
                 "buffer_output_ff": loads["buffer"]["low"][1] * 1e15,
                 "fit_cpu_s": cpu + used + shot["cpu"]}
-    print_figures(figures)
+    spice.print_figures(figures)
 
     # The buffer match runs beside the settling run's chain.
     with ThreadPoolExecutor(2) as pool:
         match = pool.submit(match_run, setting, fit, shot)
         settling = settle(setting, fit, shot)
         matched = match.result()
-    print_figures(matched | settling)
+    spice.print_figures(matched | settling)
     record = write_record(setting, fit, shot, state, settling)
     cpu = figures["fit_cpu_s"] + matched["match_cpu_s"] + settling["settling_cpu_s"]
     if os.environ.get("LOOP_SETTLING_ONLY"):
         print("loop bench: LOOP_SETTLING_ONLY is set, so the transistor runs are not made", file=sys.stderr)
-        print_figures({"loop_cpu_s": cpu, "loop_wall_s": monotonic() - start})
+        spice.print_figures({"loop_cpu_s": cpu, "loop_wall_s": monotonic() - start})
         return
     transistors = transistor_runs(setting, record)
-    print_figures(transistors)
-    print_figures({"loop_cpu_s": cpu + transistors["transistor_cpu_s"], "loop_wall_s": monotonic() - start})
-
-
-def print_figures(figures):
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}", flush=True)
+    spice.print_figures(transistors)
+    spice.print_figures({"loop_cpu_s": cpu + transistors["transistor_cpu_s"], "loop_wall_s": monotonic() - start})
 
 
 if __name__ == "__main__":

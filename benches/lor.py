@@ -386,7 +386,7 @@ def main():
 
     os.environ.setdefault("LOOP_WORKERS", str(WORKERS))
     start = start_in_lock(setting, n)
-    print_figures({"n": n, "band": start["band"], "fine": start["fine"] + start["frac"] / 32, "fine_target": start["code"],
+    spice.print_figures({"n": n, "band": start["band"], "fine": start["fine"] + start["frac"] / 32, "fine_target": start["code"],
                    "aim_error_ui": start["aim_error_ui"], "first_edge_ns": start["first"] * 1e9, "start_cpu_s": start["cpu"]})
 
     # Each stop is a run of its own from the shared start, since after a stop the gate stays closed until
@@ -418,12 +418,12 @@ def main():
         if flags[missed] is not None:
             figures["flag_cycles"] = flags[missed]
         figures |= {"cpu_s": used, "cpu_per_cycle_s": used / cycles, "bound_ps": float(bound.rstrip("p"))}
-        print_figures({f"stop{missed}_{name}": value for name, value in figures.items()})
+        spice.print_figures({f"stop{missed}_{name}": value for name, value in figures.items()})
         pulses[f"stop{missed}"] = figures["min_pulse_pct"]
         slips += figures["count_errors"] + figures["divider_errors"]
         cpu += used
     sweep = sweep_figures(swept[0], times, vdd, n) | {"sweep_cpu_s": swept[1]}
-    print_figures(sweep)
+    spice.print_figures(sweep)
     pulses["sweep"] = sweep["sweep_min_pulse_pct"]
     cpu += swept[1]
 
@@ -439,12 +439,7 @@ def main():
     else:
         print(f"lor bench: LOR_MISSED={os.environ['LOR_MISSED']} leaves out the run that the flag is taken from",
               file=sys.stderr)
-    print_figures(figures | {"runs_cpu_s": cpu, "lor_cpu_s": child_cpu(), "lor_wall_s": monotonic() - began})
-
-
-def print_figures(figures):
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}", flush=True)
+    spice.print_figures(figures | {"runs_cpu_s": cpu, "lor_cpu_s": child_cpu(), "lor_wall_s": monotonic() - began})
 
 
 if __name__ == "__main__":

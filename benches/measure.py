@@ -441,6 +441,24 @@ def follow_errors(samples, outputs, latencies=range(6), start=None):
     return best
 
 
+# SIGN CHANGE
+
+def zero_crossing(points, values):
+    """Where a sampled function changes sign, by straight interpolation between the two samples
+    nearest the change. The samples must hold exactly one change of sign."""
+    order = np.argsort(points)
+    x = np.asarray(points, dtype=float)[order]
+    y = np.asarray(values, dtype=float)[order]
+    signs = np.sign(y)
+    changes = np.flatnonzero(signs[:-1] * signs[1:] <= 0)
+    if changes.size != 1:
+        raise ValueError(f"{changes.size} changes of sign in {list(zip(x, y))}, one expected")
+    i = changes[0]
+    if y[i] == y[i + 1]:
+        return float(x[i])
+    return float(x[i] - y[i] * (x[i + 1] - x[i]) / (y[i + 1] - y[i]))
+
+
 # WORST CASE
 
 def worst(values, key=None, larger_is_worse=True):

@@ -11,6 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice  # noqa: E402
+import measure  # noqa: E402
 from measure import follow_errors, pulse_widths, pulses, sample  # noqa: E402
 
 trapezoid = getattr(np, "trapezoid", None) or np.trapz
@@ -45,21 +46,10 @@ class BenchError(Exception):
 
 # WAVEFORM MEASURES
 
-def crossings(time, wave, level, rising=True):
-    """Interpolated times where wave passes level in one direction."""
-    time, wave = np.asarray(time, float), np.asarray(wave, float)
-    if rising:
-        index = np.where((wave[:-1] < level) & (wave[1:] >= level))[0]
-    else:
-        index = np.where((wave[:-1] >= level) & (wave[1:] < level))[0]
-    share = (level - wave[index]) / (wave[index + 1] - wave[index])
-    return time[index] + share * (time[index + 1] - time[index])
-
-
 def divides_by(time, clock, output, vdd, ratio=DIVIDE_RATIO, periods=JUDGED_PERIODS):
     """True when each of the last output periods holds exactly ratio clock periods."""
-    clock_edges = crossings(time, clock, vdd / 2)
-    output_edges = crossings(time, output, vdd / 2)
+    clock_edges = measure.level_crossings(time, clock, vdd / 2)
+    output_edges = measure.level_crossings(time, output, vdd / 2)
     if len(output_edges) < periods + 1:
         return False
     judged = output_edges[-periods - 1:]
@@ -70,9 +60,9 @@ def divides_by(time, clock, output, vdd, ratio=DIVIDE_RATIO, periods=JUDGED_PERI
 def transition(time, wave, vdd, rising=True):
     """Last complete 20 to 80 % transition time in one direction."""
     if rising:
-        first, second = crossings(time, wave, 0.2 * vdd, True), crossings(time, wave, 0.8 * vdd, True)
+        first, second = measure.level_crossings(time, wave, 0.2 * vdd, True), measure.level_crossings(time, wave, 0.8 * vdd, True)
     else:
-        first, second = crossings(time, wave, 0.8 * vdd, False), crossings(time, wave, 0.2 * vdd, False)
+        first, second = measure.level_crossings(time, wave, 0.8 * vdd, False), measure.level_crossings(time, wave, 0.2 * vdd, False)
     for end in second[::-1]:
         earlier = first[first < end]
         if len(earlier):
@@ -82,8 +72,8 @@ def transition(time, wave, vdd, rising=True):
 
 def delay(time, source, target, vdd, rising=True, after=0.0):
     """Mean delay from each edge of source to the next edge of target in the same direction."""
-    starts = crossings(time, source, vdd / 2, rising)
-    ends = crossings(time, target, vdd / 2, rising)
+    starts = measure.level_crossings(time, source, vdd / 2, rising)
+    ends = measure.level_crossings(time, target, vdd / 2, rising)
     starts = starts[starts >= after]
     values = []
     for start in starts:
@@ -100,8 +90,8 @@ def ring_delay(time, ring, complement, target, vdd, rising=True, after=0.0):
     target in the same direction."""
     time = np.asarray(time, float)
     difference = np.asarray(ring, float) - np.asarray(complement, float)
-    starts = crossings(time, difference if rising else -difference, 0.0)
-    ends = crossings(time, target, vdd / 2, rising)
+    starts = measure.level_crossings(time, difference if rising else -difference, 0.0)
+    ends = measure.level_crossings(time, target, vdd / 2, rising)
     values = [ends[ends > start][0] - start for start in starts[starts >= after] if np.any(ends > start)]
     if not values:
         raise BenchError("no edge pair for a delay from the ring's crossing")
@@ -110,8 +100,8 @@ def ring_delay(time, ring, complement, target, vdd, rising=True, after=0.0):
 
 def duty(time, wave, vdd, after=0.0):
     """Mean high time at vdd / 2 over the whole periods after a time, in % of each period."""
-    rises = crossings(time, wave, vdd / 2, True)
-    falls = crossings(time, wave, vdd / 2, False)
+    rises = measure.level_crossings(time, wave, vdd / 2, True)
+    falls = measure.level_crossings(time, wave, vdd / 2, False)
     rises = rises[rises >= after]
     shares = []
     for begin, end in zip(rises[:-1], rises[1:]):
@@ -188,8 +178,8 @@ def stays_low(time, wave, start, vdd):
 
 def phase_after(time, clock, signal, vdd, period, start=0.0):
     """Phase in degrees of each move of signal from start on, after the last rising clock edge."""
-    edges = crossings(time, clock, vdd / 2)
-    moves = np.sort(np.concatenate([crossings(time, signal, vdd / 2, True), crossings(time, signal, vdd / 2, False)]))
+    edges = measure.level_crossings(time, clock, vdd / 2)
+    moves = np.sort(np.concatenate([measure.level_crossings(time, signal, vdd / 2, True), measure.level_crossings(time, signal, vdd / 2, False)]))
     moves = moves[moves >= start]
     phases = []
     for move in moves:
@@ -358,7 +348,7 @@ class Bench:
         time = data["time"]
         if not all(stays_low(time, data[f"v(xgate.e{k})"], start, self.vdd) for k in range(10)):
             raise BenchError("the output gate did not hold its enables low")
-        strobe = crossings(time, data["v(strobe)"], self.vdd / 2)
+        strobe = measure.level_crossings(time, data["v(strobe)"], self.vdd / 2)
         if np.count_nonzero((strobe > start) & (strobe < start + cycles * period)) != 1:
             raise BenchError("the detector's strobe did not rise once in the reference period")
 

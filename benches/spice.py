@@ -163,3 +163,9 @@ def run_all(jobs, workers):
     """Run (folder, name, text) jobs on parallel workers, one thread each, in the order given."""
     with ThreadPoolExecutor(max(1, workers)) as pool:
         return list(pool.map(lambda job: run(*job), jobs))
+
+
+def print_figures(figures):
+    """A bench's figures as signoff reads them, one `name = value` line each."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}", flush=True)

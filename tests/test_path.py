@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import measure
 import path
 from path import BenchError
 
@@ -32,8 +33,8 @@ def grid(periods, steps=400):
 def test_crossings_find_each_direction():
     time = grid(3)
     wave = square(time, PERIOD, delay=20e-12)
-    rises = path.crossings(time, wave, VDD / 2, True)
-    falls = path.crossings(time, wave, VDD / 2, False)
+    rises = measure.level_crossings(time, wave, VDD / 2, True)
+    falls = measure.level_crossings(time, wave, VDD / 2, False)
     assert rises == pytest.approx([25e-12, 125e-12, 225e-12], abs=1e-14)
     assert falls == pytest.approx([75e-12, 175e-12, 275e-12], abs=1e-14)
 

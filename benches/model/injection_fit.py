@@ -3,6 +3,7 @@ import math
 import numpy as np
 
 import loop_model
+import measure
 import ring_fit
 
 
@@ -15,19 +16,10 @@ class ShotError(ValueError):
 # negative point, and its shift is the delay that the pulse gave the ring.
 
 def straight_zero(points, values):
-    """Where a sampled function changes sign, by straight interpolation between the two samples
-    nearest the change. The samples must hold exactly one change of sign."""
-    order = np.argsort(points)
-    x = np.asarray(points, dtype=float)[order]
-    y = np.asarray(values, dtype=float)[order]
-    signs = np.sign(y)
-    changes = np.flatnonzero(signs[:-1] * signs[1:] <= 0)
-    if changes.size != 1:
-        raise ShotError(f"{changes.size} changes of sign in {list(zip(x, y))}, one expected")
-    i = changes[0]
-    if y[i] == y[i + 1]:
-        return float(x[i])
-    return float(x[i] - y[i] * (x[i + 1] - x[i]) / (y[i + 1] - y[i]))
+    try:
+        return measure.zero_crossing(points, values)
+    except ValueError as error:
+        raise ShotError(str(error)) from error
 
 
 def kinked_zero(results):
