@@ -373,7 +373,7 @@ Flops with two asynchronous controls
    Neither of the flow's Yosys front ends read the logic. The stock one stopped on package imports in module headers, and read_slang refused every flop with two asynchronous controls (inj_en in the skip pattern, the watchdog's returned, flag and gate stages, and lock and out_en on clk_div). In status_div the reset and the watchdog's hold now share one clear, since both clear to 0. The other four flops have a form with one asynchronous load under SYNTHESIS, whose value keeps the reset first, and the flow's synthesis splits each load into the set and clear of the kit's DFFASRHQNx1. Simulation keeps the two-edge form, because one shared load in simulation missed the reset edge and failed the RTL build and lock-start tests. The two forms are different text and no equivalence proof has been run on them.
 
 Open: modulator path at the slow corner
-   The routed logic misses setup by 0.454 ns at the slow corner with a 5 % derate (flow bench, transistors not involved). The path runs from the modulator's request flop on clk_mod through the request compare, the same-cycle bypass of the captured value, the 12-bit fraction sum and its carry into the 7-bit integer and the saturation into fine_code, 1.18 ns against 0.73 ns required in a clk_mod period of 684.9 ps, which is the ring's fastest setting at ff (5.84 GHz) divided by four. Nothing outside the modulator misses. The fix is to read only the registered capture and to register the integer plus one and its saturation beside it, so that the carry only selects between two registered codes, at one clk_mod cycle more of latency. It is not built, since the modulator's latency enters the loop's decks and the logic bench. This is the first recorded attempt at logic_setup_slack.
+   The routed logic misses setup by 0.454 ns at the slow corner with a 5 % derate (flow bench, transistors not involved). The path runs from the modulator's request flop on clk_mod through the request compare, the same-cycle bypass of the captured value, the 12-bit fraction sum and its carry into the 7-bit integer and the saturation into fine_code, 1.18 ns against 0.73 ns required in a clk_mod period of 684.9 ps, which is the ring's fastest setting at ff (5.84 GHz) divided by four. Nothing outside the modulator misses. The fix is to read only the registered capture and to register the integer plus one and its saturation beside it, so that the carry only selects between two registered codes, at one clk_mod cycle more of latency. This is the first recorded attempt at logic_setup_slack. A second attempt, on the branch modulator and not merged, reads only the registered capture and registers the integer plus one beside it, so that the carry selects between two held codes. It brought the slow corner to -0.299 ns (flow bench on that branch), and the worst path then starts at the modulator's primed flop, whose preset selection of the residue and the level feeds the same 12-bit sum. On that branch the lock-start testbench's code moves at counted cycle 10 came out 0.345 and 0.653 LSB where 0.5 ± 0.13 is asked at N = 14 and 18, since the modulator's pattern moved by one clk_mod cycle. The next step is to take the preset's selection out of the sum's path, for example by loading the residue and level registers on the first clk_mod edge, and to bring the testbench's timing with it.
 
 Hold fault not caught
    A copy of the flow that repairs hold at the slow corner alone met hold at the fast corner by 0.024 ns, and the flow's hold repair reported no violation with both corners loaded, so dropping the fast corner from hold repair cannot fail logic_hold_slack on this logic. The fault stays in the pending list until a flow slip that fails the row is found.
