@@ -139,7 +139,7 @@ Agree bench probe counted with the shots about the neutral point
    The first agree run at ff stopped with the detector's decisions at seven shots not falling once from early to late. The probe shot lands wherever its edge meets the ring, 0.22 UI early at ff, and half a period away from the neutral point the detector's decision flips back. The probe now gives only the ring's grid and the pulse's delay, and the flip is bracketed from shots within 0.2 UI of the neutral point.
 
 Open: model against transistors after a phase step
-   With the reference stepped 0.1 UI early, so that the ring meets its pulses late on the weaker side, the model follows the whole transistor deck within 11.5 % of the step at tt but misses by 85.5 % at ss and 23.6 % at ff (agree bench at each corner, transistors against the loop model, N = 16). Two causes were found. The model's injection has one strength a side, fitted from a shot at 0.1 UI, while the transistors' late side removes a share of the error that grows as the error shrinks (at ff 0.38 at 0.10 UI, about 0.57 at 0.063 UI and about 0.9 at 0.027 UI), so the transistors pull in within three to four pulses where the model takes six to eight. At ss the transistor ring also runs 0.09 % slow of N times the reference between pulses at the preset code (0.04 to 0.06 % at tt), which adds about 0.015 UI of lag a cycle and nearly cancels the late side's pull at 0.12 UI, so the transistors stall about 0.1 UI late for eight cycles. The 1.5 ns free runs that fit the fine curve read the ring fast, since a 24 ns free run of the whole core at ff was still slowing by 0.018 % (the header bias settling, see "Ring bias settles slowly in short sweeps"). The fixes are an injection law whose late strength follows the error, fitted from shots at several errors, and a fine curve from settled free runs. This is the first recorded attempt at model_agreement.
+   With the reference stepped 0.1 UI early, so that the ring meets its pulses late on the weaker side, the model follows the whole transistor deck within 11.5 % of the step at tt but misses by 85.5 % at ss and 23.6 % at ff (agree bench at each corner, transistors against the loop model, N = 16), and by 75.1 % at ss in the CI run of 8582196 with the bench's probe fix. Two causes were found. The model's injection has one strength a side, fitted from a shot at 0.1 UI, while the transistors' late side removes a share of the error that grows as the error shrinks (at ff 0.38 at 0.10 UI, about 0.57 at 0.063 UI and about 0.9 at 0.027 UI), so the transistors pull in within three to four pulses where the model takes six to eight. At ss the transistor ring also runs 0.09 % slow of N times the reference between pulses at the preset code (0.04 to 0.06 % at tt), which adds about 0.015 UI of lag a cycle and nearly cancels the late side's pull at 0.12 UI, so the transistors stall about 0.1 UI late for eight cycles. The 1.5 ns free runs that fit the fine curve read the ring fast, since a 24 ns free run of the whole core at ff was still slowing by 0.018 % (the header bias settling, see "Ring bias settles slowly in short sweeps"). The fixes are an injection law whose late strength follows the error, fitted from shots at several errors, and a start state whose header bias has settled, with the fine curve from settled free runs, since the same drift runs under every whole-deck run that starts from the saved state. This is the first recorded attempt at model_agreement.
 
 Settling probe stops at its start at ff
    With the recentred strobe and the trim's reset code 26, the ff settling deck's probe stopped with a time step too small at 32 ps, in the first picoseconds after the ``uic`` start, before any reference edge (loop bench at ff, CI run). A copy of the deck ran to its stop with the 1.25 ps bound throughout, and not with the 2.5 ps bound that holds between the reference edges' windows. The behavioural ring now holds the fine bound from the start to 2 ns as well, past the logic's reset release at 1.5 ns, and the same probe then ran to its stop.

@@ -44,12 +44,12 @@ All figures are from simulations of this configuration, and each names its run. 
 | logic_reset | 0 unknown outputs | 0 | logic bench, CI run | Icarus |
 | detector_balance (own, outside CI) | within ±2 ps | within ±0.5 ps at the nulling code at tt, ss and ff, -40 and 125 °C, N = 14 and 18 | inject bench, sims of the recentred strobe | transistors |
 | trim_spare_codes (own, outside CI) | at least 8 | 12.25 (ss, -40 °C) and more; nulling codes 12.25 to 39.5 | inject bench, sims of the recentred strobe | transistors |
-| lor_latency | at most 8 periods | 5.09 periods at tt (N = 16), 5.16 at ss (N = 18), 5.58 at ff (N = 14) | lor bench, sims of 78f8090 | transistors |
+| lor_latency | at most 8 periods | 5.09 periods at tt (N = 16), 5.16 at ss (N = 18), 5.58 at ff (N = 14) | lor bench, CI run of 8582196 | transistors |
 | lor_clean_output | at least 40 % | 46.3 % at tt, 43.3 % at ss, 48.8 % at ff, over stops of one, two, three and eight missed edges returned 0.5 ring UI late and the enable swept over one period; the shortest pulse is the last in-lock injection's pull, 48.6 to 49.2 % from a quarter period after the last edge | lor bench, same runs | transistors |
-| logic_setup_slack | at least 0 ns | -0.454 ns at the slow corner, not met (modulator path, see doc/failures.rst) | flow bench, sim of 68dfe51 | routed logic, kit's stock OpenROAD flow, 5 % derate |
-| logic_hold_slack | at least 0 ns | +0.015 ns at the fast corner (+0.035 at slow) | flow bench, same run | routed logic |
+| logic_setup_slack | at least 0 ns | -0.454 ns at the slow corner, not met (modulator path, see doc/failures.rst) | flow bench, CI run of 8582196 | routed logic, kit's stock OpenROAD flow, 5 % derate |
+| logic_hold_slack | at least 0 ns | +0.015 ns at the fast corner (+0.035 at slow) | flow bench, CI run of 8582196 | routed logic |
 | logic_routed | 0 violations | 0 | flow bench, same run | routed logic |
-| model_agreement | at most 20 % | 11.5 % at tt (met), 85.5 % at ss and 23.6 % at ff, not met | agree bench, sim of 75f7e79 at tt, sims of the same bench before its probe fix at ss and ff | the loop model against the whole transistor deck after a 0.1 UI reference step |
+| model_agreement | at most 20 % | 11.5 % at tt (met), 75.1 % at ss and 23.6 % at ff, not met | agree bench, CI run of 8582196 | the loop model against the whole transistor deck after a 0.1 UI reference step |
 | phase_spacing | at most 3.5 ps | not measured: the mismatch bench is not built yet | | |
 
 The closed loop locks at tt, ss and ff. One reference edge in four is skipped until lock, and the FTL reads only the gap decision, taken at the injection after the skipped edge, where the ring has run free for a whole period, so it carries the sign of the frequency error whatever the strobe's offset. The strobe trim follows the ordinary decisions all the time, from its reset code 26, and holds its code until the FTL leaves its first gear. The settling run starts 0.25 % slow on the weak late side, in the first gear, 0.2 UI off at the first pulse, and its phase buffers carry the core's own loads, so that the trim settles where the whole core balances (buffer match within 0.12 ps). Its length follows the model's slowest lock at the corner (330, 345 and 428 cycles, plus 32). The ten-cycle runs of the whole transistor deck start exactly one LSB fast and slow of the settled code, with the FTL in its first gear, and each moves its code by half an LSB toward the balance with every ring and prescaler count right. At ss a run at the balance stands in lock at M = 16 over two skip periods for the spur and the skip tones. A watchdog on the ring/4 clock drops injection and the gate 1.1 to 1.5 reference periods after the last edge, so a reference that returns off phase meets neither. Every row that is not met, and every part that is not built, stands in signoff/pending with its reason, and CI prints that list. doc/failures.rst keeps the failures and their causes.
