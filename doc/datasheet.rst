@@ -199,10 +199,10 @@ Measured figures
      - inject bench, ``signoff sim`` runs of the recentred strobe, transistors
    * - Loss-of-reference flag after the last reference edge, and the shortest output pulse through the stop and the return
      - 5.09 periods at tt (N = 16), 5.16 at ss (N = 18), 5.58 at ff (N = 14); shortest pulse 46.3, 43.3 and 48.8 % over stops of one, two, three and eight missed edges returned 0.5 ring UI late and an enable swept over one period. Injection and the gate close 1.26 to 1.45 periods after the last edge, and no pulse or output edge follows any return
-     - lor bench at each corner, sims of 78f8090, transistors
+     - lor bench at each corner, CI run of 8582196, transistors
    * - Routed logic
      - 4296 cells, 588.8 µm², setup slack -0.454 ns at the slow corner (not met) and +0.130 ns at the fast, hold slack +0.035 and +0.015 ns, no routing violation, with clk_mod and clk_div timed at the ring's fastest setting
-     - flow bench, sim of 68dfe51, kit's stock OpenROAD flow, 5 % derate
+     - flow bench, CI run of 8582196, kit's stock OpenROAD flow, 5 % derate
    * - Ring start-up after a 2 ns supply ramp, within 1 % of final frequency
      - 66 ns at tt, 74 ns at ss, 46 ns at ff
      - start-up runs of the ring with its loaded buffers, transistors

@@ -45,7 +45,7 @@ All figures are from simulations of this configuration, and each names its run. 
 | detector_balance (own, outside CI) | within ±2 ps | within ±0.5 ps at the nulling code at tt, ss and ff, -40 and 125 °C, N = 14 and 18 | inject bench, sims of the recentred strobe | transistors |
 | trim_spare_codes (own, outside CI) | at least 8 | 12.25 (ss, -40 °C) and more; nulling codes 12.25 to 39.5 | inject bench, sims of the recentred strobe | transistors |
 | lor_latency | at most 8 periods | 5.09 periods at tt (N = 16), 5.16 at ss (N = 18), 5.58 at ff (N = 14) | lor bench, CI run of 8582196 | transistors |
-| lor_clean_output | at least 40 % | 46.3 % at tt, 43.3 % at ss, 48.8 % at ff, over stops of one, two, three and eight missed edges returned 0.5 ring UI late and the enable swept over one period; the shortest pulse is the last in-lock injection's pull, 48.6 to 49.2 % from a quarter period after the last edge | lor bench, same runs | transistors |
+| lor_clean_output | at least 40 % | 46.3 % at tt, 43.3 % at ss, 48.8 % at ff, over stops of one, two, three and eight missed edges returned 0.5 ring UI late and the enable swept over one period; the shortest pulse is the last in-lock injection's pull, 48.6 to 49.2 % from a quarter period after the last edge | lor bench, CI run of 8582196 | transistors |
 | logic_setup_slack | at least 0 ns | -0.454 ns at the slow corner, not met (modulator path, see doc/failures.rst) | flow bench, CI run of 8582196 | routed logic, kit's stock OpenROAD flow, 5 % derate |
 | logic_hold_slack | at least 0 ns | +0.015 ns at the fast corner (+0.035 at slow) | flow bench, CI run of 8582196 | routed logic |
 | logic_routed | 0 violations | 0 | flow bench, same run | routed logic |
