@@ -141,7 +141,7 @@ A search that ends at band 0 or 31 off target, a fine code held at a rail for 64
 Measured figures
 ----------------
 
-"CI run" is the clean-clone run of the project's CI on the committed sources. Random jitter is an estimate from simulated sensitivities and device noise.
+"CI run" is the clean-clone run of the project's CI on 8582196, which ended SIGNOFF OPEN. Random jitter is an estimate from simulated sensitivities and device noise.
 
 .. list-table::
    :header-rows: 1
@@ -166,22 +166,22 @@ Measured figures
      - osc bench, CI run, transistors
    * - Mean frequency error over the last 64 reference cycles of the settling run (362, 377 and 460 before them), from 0.25 % slow, 0.2 UI off and the trim at its reset code
      - 0.002 ppm at tt, 0.011 ppm at ss, 0.007 ppm at ff; settled fine code 0.012, 0.005 and 0.094 LSB from the fitted free-running target; no slip
-     - loop bench, CI run at tt and ss, sim at ff, settling run
+     - loop bench at each corner, CI run, settling run
    * - Change of the detector-point phase between the halves of those 64 cycles
      - 0.066 ps at tt, 0.115 ps at ss, 0.019 ps at ff
-     - loop bench, CI run at tt and ss, sim at ff, settling run
+     - loop bench at each corner, CI run, settling run
    * - Transistor errors (wrong ring or prescaler counts, and runs whose code moved toward the balance by less than a quarter LSB), two ten-cycle runs exactly one LSB either side of the settled code with the FTL in its first gear
-     - 0 at tt, ss and ff. Each run moved its code 0.50 LSB toward the balance by counted cycles 9 and 10, with every ring and prescaler count right. At ss the same runs at a 2.5 ps bound gave 2 errors
-     - loop bench, CI run at tt (2.5 ps bound), sims at ss and ff (1.25 ps bound), transistors
+     - 0 at tt, ss and ff at the 1.25 ps bound. Each run moved its code 0.50 LSB toward the balance by counted cycles 9 and 10, with every ring and prescaler count right. At ss the same runs at a 2.5 ps bound gave 2 errors (CI run of bee5299)
+     - loop bench at each corner, CI run, transistors
    * - Reference spur and largest skip tone at the balance
      - -36.3 dBc and -41.2 dBc at ss, in lock at M = 16 over two skip periods
      - loop bench at ss, CI run, transistors
    * - Supply power of every transistor block in lock at 4 GHz
      - 1.32 mW at tt, 1.12 mW at ss, 1.66 mW at ff
-     - loop bench, CI run at tt and ss, sim at ff, transistors
+     - loop bench at each corner, CI run, transistors
    * - Lock from reset, band search included
      - 4.23 µs at tt, 3.88 µs at ss, 4.62 µs at ff (worst of N = 14, 16, 18, four start phases each, the trim from its reset code 26); at most 330, 345 and 428 reference cycles from the first injection to lock (medians 259 at ss and 288 at ff)
-     - model bench, sim of 19bc47c at tt and of 2bfe55e at ss and ff, model with the estimated ring and reference noise and the injection and strobe balance that the bench measures at the corner
+     - model bench at each corner, CI run, model with the estimated ring and reference noise and the injection and strobe balance that the bench measures at the corner
    * - Tracking-loop unity gain and phase margin
      - 0.152 MHz and 87.8° at tt, 0.208 MHz and 87.2° at ss, 0.207 MHz and 87.3° at ff (worst of N, of M = 4 and 16 and of the injection's two sides, with the trim running)
      - model bench, same runs, model with the estimated ring and reference noise
@@ -193,16 +193,16 @@ Measured figures
      - model bench at each corner, same runs, model with the estimated ring and reference noise and the injection and strobe balance measured at both temperature ends
    * - Random jitter, 10 kHz to 125 MHz
      - 2.10 ps at tt, 2.42 ps at ss, 1.98 ps at ff (estimate, worst N, every term taken at the output edges). At ss and N = 16 the ring term is 1.56 ps, the model's wander 1.44 ps, the skipped injections 0.88 ps, the pulse generator 0.31 ps, the buffers 0.17 ps, the detector and strobe 0.16 ps and the reference 0.09 ps
-     - model bench, sim at tt of the edge-level estimate and the ss and ff runs above, model with transistor sensitivities and device noise
+     - model bench at each corner, CI run, model with transistor sensitivities and device noise
    * - Detector balance against the injection's neutral point
      - within ±0.5 ps at the nulling code at tt, ss and ff, -40 and 125 °C, N = 14 and 18; nulling codes 12.25 to 39.5 with the core's loads, at least 12.25 codes spare
      - inject bench, ``signoff sim`` runs of the recentred strobe, transistors
    * - Loss-of-reference flag after the last reference edge, and the shortest output pulse through the stop and the return
      - 5.09 periods at tt (N = 16), 5.16 at ss (N = 18), 5.58 at ff (N = 14); shortest pulse 46.3, 43.3 and 48.8 % over stops of one, two, three and eight missed edges returned 0.5 ring UI late and an enable swept over one period. Injection and the gate close 1.26 to 1.45 periods after the last edge, and no pulse or output edge follows any return
-     - lor bench at each corner, CI run of 8582196, transistors
+     - lor bench at each corner, CI run, transistors
    * - Routed logic
      - 4296 cells, 588.8 µm², setup slack -0.454 ns at the slow corner (not met) and +0.130 ns at the fast, hold slack +0.035 and +0.015 ns, no routing violation, with clk_mod and clk_div timed at the ring's fastest setting
-     - flow bench, CI run of 8582196, kit's stock OpenROAD flow, 5 % derate
+     - flow bench, CI run, kit's stock OpenROAD flow, 5 % derate
    * - Ring start-up after a 2 ns supply ramp, within 1 % of final frequency
      - 66 ns at tt, 74 ns at ss, 46 ns at ff
      - start-up runs of the ring with its loaded buffers, transistors
@@ -210,4 +210,4 @@ Measured figures
      - 47 µA a buffer at tt (24 µA with the earlier 100 nm input pair)
      - buffer chain runs of the osc bench's deck, transistors
 
-The loop bench runs in CI at tt, ss and ff. Its behavioural ring pulls the phase during a pulse with a sine of twice the phase, harmonics of 4, 6 and 8 times the phase and a loss, fitted at each corner to eleven single transistor injections over half a ring period, and its phase buffers carry the core's own loads, so that the trim settles where the whole transistor core balances. The ten-cycle runs of the whole transistor deck, started exactly one LSB either side of the settled code with the FTL in its first gear, each moved the code half an LSB toward the balance at every corner with every count right. doc/lock_tt.png is the settling run at tt of the CI run of bee5299 (phase at the detector point, fine code and trim code against time, behavioural ring with transistor pulse generator, buffers and detectors), drawn by benches/plot_lock.py through ``make loop-tt``. doc/agree_tt.png shows the model and the whole transistor deck after a 0.1 UI reference step at tt, drawn by benches/plot_agree.py through ``make agree-tt``.
+The loop bench runs in CI at tt, ss and ff. Its behavioural ring pulls the phase during a pulse with a sine of twice the phase, harmonics of 4, 6 and 8 times the phase and a loss, fitted at each corner to eleven single transistor injections over half a ring period, and its phase buffers carry the core's own loads, so that the trim settles where the whole transistor core balances. The ten-cycle runs of the whole transistor deck, started exactly one LSB either side of the settled code with the FTL in its first gear, each moved the code half an LSB toward the balance at every corner with every count right. doc/lock_tt.png is the settling run at tt of the CI run of bee5299, whose settling run at tt the CI run of 8582196 repeated to the printed digit (phase at the detector point, fine code and trim code against time, behavioural ring with transistor pulse generator, buffers and detectors), drawn by benches/plot_lock.py through ``make loop-tt``. doc/agree_tt.png shows the model and the whole transistor deck after a 0.1 UI reference step at tt, drawn by benches/plot_agree.py through ``make agree-tt``.

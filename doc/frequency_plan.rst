@@ -353,7 +353,7 @@ What this does to the plan:
 Closed loop at every corner
 ---------------------------
 
-From the loop bench at tt and ss in the clean-clone CI run of bee5299 and at ff in a sim of cc8e432 (trim reset code 26, the settling deck with the core's loads, 362, 377 and 460 settling cycles before the measured 64). The settling run starts 0.25 % slow, on the weak late side, in the first gear, with the trim at its reset code. The ten-cycle runs at ss are those made again at the 1.25 ps bound from the CI run's start record.
+From the loop bench at tt, ss and ff in the clean-clone CI run of 8582196 (trim reset code 26, the settling deck with the core's loads, 362, 377 and 460 settling cycles before the measured 64, the ten-cycle runs at the 1.25 ps bound). The settling run starts 0.25 % slow, on the weak late side, in the first gear, with the trim at its reset code.
 
 .. list-table::
    :header-rows: 1

@@ -6,58 +6,52 @@ CI runs ``signoff run signoff/beaclk.toml`` whole, and every bench prints its ow
 Benches in CI
 -------------
 
-CPU of each bench at each corner, from the operating system, in the runs named. The budget is the plan's run-time paragraph, whole-deck cycles times the CPU a cycle.
+CPU of each bench at each corner, from the operating system, in the clean-clone CI run of 8582196 on eight cores with an empty HOME. The budget is the plan's run-time paragraph, whole-deck cycles times the CPU a cycle.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - CPU at tt, ss, ff
-     - Run
      - In all
      - Budget
    * - loop
-     - 4234, 5203 and 6269 s (settling runs 2963, 2908 and 3883 s for 426, 441 and 524 reference cycles; ten-cycle runs one LSB off about 41 s a cycle at 1.25 ps, the M = 16 run at ss 1367 s)
-     - CI run of bee5299 at tt and ss, with the runs one LSB off at 2.5 ps (about 500 s more each at 1.25 ps), sim of cc8e432 at ff
-     - about 262 core-minutes, about 277 with the fine-bound runs
+     - 4803, 5921 and 5822 s (settling runs 3177, 3230 and 3871 s for 426, 441 and 524 reference cycles; ten-cycle runs one LSB off at 1.25 ps, 35 to 43 s a cycle; the run at the balance 267 s at tt, the M = 16 run at ss)
+     - 276 core-minutes
      - 200 core-minutes
    * - model
-     - 1123, 1139 and 1318 s
-     - sims with the edge-level jitter estimate
-     - 60 core-minutes
+     - 1232, 1116 and 1179 s
+     - 59 core-minutes
      - 95
    * - lor
-     - 1700, 1539 and 3164 s (four whole-deck runs of 9 to 21 reference cycles and the enable sweep; at ff every run stalls at 2.5 ps and is made again at 1.25 ps)
-     - sims of 78f8090
-     - 107 core-minutes
+     - 1673, 1500 and 2882 s (four whole-deck runs of 9 to 21 reference cycles and the enable sweep; at ff every run stalls at 2.5 ps and is made again at 1.25 ps)
+     - 101 core-minutes
      - 85
    * - agree
-     - 1335, 1096 and 1453 s (block runs 369 to 553 s, whole deck 16 cycles after a three-cycle lead-in at 1.25 ps, model under 1 s)
-     - sims on the agree branch
-     - 65 core-minutes
+     - 1188, 1103 and 1320 s (block runs 390 to 475 s, whole deck 16 cycles after a three-cycle lead-in at 1.25 ps, model under 1 s)
+     - 60 core-minutes
      - 65
    * - osc
-     - 126 to 147 s a run, six runs
-     - CI run of bee5299
-     - 14 core-minutes
+     - 897 s over the six runs
+     - 15 core-minutes
      - 25
    * - flow
-     - 953 s, once
-     - sim of 68dfe51, before the flow ran on one thread
-     - 16 core-minutes
+     - 870 s, once, on one thread
+     - 15 core-minutes
      - 10
    * - logic
-     - about 20 s, once
-     - CI run of bee5299
+     - 15 s, once
      - under 1 core-minute
      - (in the logic row)
 
-That is about 540 core-minutes, the plan's budget, with lor and flow over their shares and osc and model under. The loop bench at ff is the longest chain: its settling run alone took 3883 s of CPU for 524 reference cycles, since the model's slowest lock at ff is 428 cycles.
+That is about 526 core-minutes, within the plan's 540, with loop, lor and flow over their shares and osc and model under. The loop bench at ff is the longest chain: its settling run alone took 3871 s of CPU for 524 reference cycles, since the model's slowest lock at ff is 428 cycles.
 
 Whole CI run
 ------------
 
-@CI_RUN@
+The run took 89.0 minutes of wall time from the start of .ci/run to its end (5338 s), of which the set-up, the build and the unit tests (596 tests) took about 3 minutes. Its last line was SIGNOFF OPEN, with model_agreement at ss and ff, logic_setup_slack and phase_spacing open on the pending list. The loop bench took 67, 86 and 83 minutes of wall time at tt, ss and ff.
+
+The sampler printed 9 as the most ngspice processes seen at once. That count was reached at 16:56:51, while the run was in its unit tests and a second run of the unit tests from the working tree shared the machine, and the sampler keeps only the largest count, so whether the benches alone stayed within the eight slots was not seen in this run.
 
 Aims
 ----
@@ -68,14 +62,17 @@ Aims
    * - Aim
      - Measured
      - Distance
+   * - 90 minutes of wall time for the whole CI run on 8 cores
+     - 89.0 minutes
+     - met by 1 minute
    * - 30 minutes of wall time for the whole CI run
-     - @CI_WALL_MIN@ minutes
-     - @CI_AIM_DIST@
+     - 89.0 minutes
+     - 59 minutes over, 3.0 times the aim
    * - 30 s of CPU a reference cycle of the whole transistor deck
-     - 22 to 23 s at 2.5 ps and 36 to 56 s at 1.25 ps
-     - met at 2.5 ps, 1.2 to 1.9 times the aim at 1.25 ps
+     - 22 to 23 s at 2.5 ps and 35 to 43 s at 1.25 ps
+     - met at 2.5 ps, 1.2 to 1.4 times the aim at 1.25 ps
 
-The settling run is the lever. It is one ngspice process a corner that cannot be split, and at ff it runs about 65 minutes of CPU, which no number of cores shortens.
+The settling run is the lever. It is one ngspice process a corner that cannot be split, and at ff it runs about 65 minutes of CPU, which no number of cores shortens. On four cores the 526 core-minutes alone take over 130 minutes, more than CI's 120.
 
 Cheaper decks
 -------------

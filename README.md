@@ -15,7 +15,7 @@ A five-stage pseudo-differential inverter ring is realigned once per reference c
 
 ## Results
 
-All figures are from simulations of this configuration, and each names its run. "Transistors" means the transistor schematic with estimated wire loads, "settling run" means the loop bench's run with the behavioural ring fitted at the corner and transistor pulse generator, buffers and detectors, and "model" means the behavioural loop model with its parameters fitted from transistor block runs at the same corner. Random jitter is an estimate from simulated sensitivities and device noise. "CI run" is the clean-clone run of ``.ci/run`` on bee5299, in which the loop bench at ff and the model bench stopped (see doc/failures.rst), and "sim" is ``signoff sim signoff/beaclk.toml BENCH --corner C`` of the sources named.
+All figures are from simulations of this configuration, and each names its run. "Transistors" means the transistor schematic with estimated wire loads, "settling run" means the loop bench's run with the behavioural ring fitted at the corner and transistor pulse generator, buffers and detectors, and "model" means the behavioural loop model with its parameters fitted from transistor block runs at the same corner. Random jitter is an estimate from simulated sensitivities and device noise. "CI run" is the clean-clone run of ``.ci/run`` on 8582196, with an empty HOME, which ended SIGNOFF OPEN in 89 minutes, and "sim" is ``signoff sim signoff/beaclk.toml BENCH --corner C`` of the sources named.
 
 | Row | Limit | Figure | Run | Source |
 |---|---|---|---|---|
@@ -26,30 +26,30 @@ All figures are from simulations of this configuration, and each names its run. 
 | buffer_skew (own) | at most 2 ps | 0.38 ps at tt, 0.80 ps at ss, 0.63 ps at ff | osc bench, CI run | transistors |
 | buffer_duty_low, buffer_duty_high (own) | 48 to 52 % | 49.73 to 50.39 % over all six points | osc bench, CI run | transistors |
 | lock_typical | at most 50 ppm | 0.002 ppm at tt | loop bench, CI run | settling run |
-| lock_settled | at most 2 ps | 0.066 ps at tt, 0.115 at ss, 0.019 ps at ff | loop bench, CI run (ff: sim of cc8e432) | settling run |
-| lock_corners | at most 50 ppm | 0.002 ppm at tt, 0.011 at ss, 0.007 at ff | loop bench, CI run (ff: sim of cc8e432) | settling run |
-| loop_code_error (own) | at most 0.5 LSB | 0.012 LSB at tt, 0.005 at ss, 0.094 LSB at ff | loop bench, CI run (ff: sim of cc8e432) | settling run |
-| loop_slips (own) | 0 | 0 at tt, ss and ff | loop bench, CI run (ff: sim of cc8e432) | settling run |
-| buffer_match (own) | at most 0.2 ps | 0.097 ps at tt, 0.118 at ss, 0.088 ps at ff | loop bench, CI run (ff: sim of cc8e432) | behavioural ring driving both decks' transistor buffers |
-| lock_transistor_typical, lock_transistor_corners | 0 | 0 at tt (2.5 ps bound), 0 at ss (1.25 ps bound; 2 at 2.5 ps in the CI run), 0 at ff (1.25 ps bound, where the 2.5 ps runs stalled); every run moved its code 0.50 LSB toward the balance | loop bench, CI run; ss: sim from that run's start record; ff: sim of cc8e432 | transistors |
+| lock_settled | at most 2 ps | 0.066 ps at tt, 0.115 at ss, 0.019 ps at ff | loop bench, CI run | settling run |
+| lock_corners | at most 50 ppm | 0.002 ppm at tt, 0.011 at ss, 0.007 at ff | loop bench, CI run | settling run |
+| loop_code_error (own) | at most 0.5 LSB | 0.012 LSB at tt, 0.005 at ss, 0.094 LSB at ff | loop bench, CI run | settling run |
+| loop_slips (own) | 0 | 0 at tt, ss and ff | loop bench, CI run | settling run |
+| buffer_match (own) | at most 0.2 ps | 0.097 ps at tt, 0.118 at ss, 0.088 ps at ff | loop bench, CI run | behavioural ring driving both decks' transistor buffers |
+| lock_transistor_typical, lock_transistor_corners | 0 | 0 at tt, ss and ff, every run moving its code 0.50 LSB toward the balance at the 1.25 ps bound (at 2.5 ps the ss runs gave 2, CI run of bee5299) | loop bench, CI run | transistors |
 | power | at most 12 mW | 1.32 mW at tt (1.12 at ss, 1.66 at ff) | loop bench, CI run | transistors |
 | ref_spur, ref_spur_stretch (at ss) | at most -32 and -35 dBc | -36.3 dBc at ss | loop bench, CI run, run at the balance at M = 16 | transistors |
 | skip_tones (own, at ss) | at most -40 dBc | -41.2 dBc at ss, M = 16 | loop bench, CI run, same run | transistors |
-| lock_time | at most 5 µs | 4.23 µs at tt, 3.88 µs at ss, 4.62 µs at ff (worst of N = 14, 16, 18, four start phases each, the trim from its reset code 26) | model bench, sim of 19bc47c at tt, of 2bfe55e at ss and ff | model with the injection and the strobe's balance measured by the bench at the corner |
+| lock_time | at most 5 µs | 4.23 µs at tt, 3.88 µs at ss, 4.62 µs at ff (worst of N = 14, 16, 18, four start phases each, the trim from its reset code 26) | model bench, CI run | model with the injection and the strobe's balance measured by the bench at the corner |
 | ftl_bandwidth | at most 2 MHz | 0.152 MHz at tt, 0.208 MHz at ss, 0.207 MHz at ff (worst of N and of M = 4 and 16, both sides of the injection, trim running) | model bench, same runs | model |
 | ftl_phase_margin | at least 50° | 87.8° at tt, 87.2° at ss, 87.3° at ff | model bench, same runs | model |
 | temp_ramp | 0 cycles | 0 at tt, 0 at ss, 0 at ff | model bench, same runs | model |
-| jitter | at most 3 ps | 2.10 ps at tt, 2.42 ps at ss, 1.98 ps at ff (worst N), an estimate with every term at the output edges | model bench, sim at tt of the jitter change, and the ss and ff runs above | model with transistor sensitivities and device noise |
-| logic_bench | 0 failures | 0 of 174 checks | logic bench, CI run and sim of 8582196 | Verilator around a behavioural ring |
+| jitter | at most 3 ps | 2.10 ps at tt, 2.42 ps at ss, 1.98 ps at ff (worst N), an estimate with every term at the output edges | model bench, CI run | model with transistor sensitivities and device noise |
+| logic_bench | 0 failures | 0 of 174 checks | logic bench, CI run | Verilator around a behavioural ring |
 | logic_reset | 0 unknown outputs | 0 | logic bench, CI run | Icarus |
 | detector_balance (own, outside CI) | within ±2 ps | within ±0.5 ps at the nulling code at tt, ss and ff, -40 and 125 °C, N = 14 and 18 | inject bench, sims of the recentred strobe | transistors |
 | trim_spare_codes (own, outside CI) | at least 8 | 12.25 (ss, -40 °C) and more; nulling codes 12.25 to 39.5 | inject bench, sims of the recentred strobe | transistors |
-| lor_latency | at most 8 periods | 5.09 periods at tt (N = 16), 5.16 at ss (N = 18), 5.58 at ff (N = 14) | lor bench, CI run of 8582196 | transistors |
-| lor_clean_output | at least 40 % | 46.3 % at tt, 43.3 % at ss, 48.8 % at ff, over stops of one, two, three and eight missed edges returned 0.5 ring UI late and the enable swept over one period; the shortest pulse is the last in-lock injection's pull, 48.6 to 49.2 % from a quarter period after the last edge | lor bench, CI run of 8582196 | transistors |
-| logic_setup_slack | at least 0 ns | -0.454 ns at the slow corner, not met (modulator path, see doc/failures.rst) | flow bench, CI run of 8582196 | routed logic, kit's stock OpenROAD flow, 5 % derate |
-| logic_hold_slack | at least 0 ns | +0.015 ns at the fast corner (+0.035 at slow) | flow bench, CI run of 8582196 | routed logic |
+| lor_latency | at most 8 periods | 5.09 periods at tt (N = 16), 5.16 at ss (N = 18), 5.58 at ff (N = 14) | lor bench, CI run | transistors |
+| lor_clean_output | at least 40 % | 46.3 % at tt, 43.3 % at ss, 48.8 % at ff, over stops of one, two, three and eight missed edges returned 0.5 ring UI late and the enable swept over one period; the shortest pulse is the last in-lock injection's pull, 48.6 to 49.2 % from a quarter period after the last edge | lor bench, CI run | transistors |
+| logic_setup_slack | at least 0 ns | -0.454 ns at the slow corner, not met (modulator path, see doc/failures.rst) | flow bench, CI run | routed logic, kit's stock OpenROAD flow, 5 % derate |
+| logic_hold_slack | at least 0 ns | +0.015 ns at the fast corner (+0.035 at slow) | flow bench, CI run | routed logic |
 | logic_routed | 0 violations | 0 | flow bench, same run | routed logic |
-| model_agreement | at most 20 % | 11.5 % at tt (met), 75.1 % at ss and 23.6 % at ff, not met | agree bench, CI run of 8582196 | the loop model against the whole transistor deck after a 0.1 UI reference step |
+| model_agreement | at most 20 % | 11.5 % at tt (met), 75.1 % at ss and 23.6 % at ff, not met | agree bench, CI run | the loop model against the whole transistor deck after a 0.1 UI reference step |
 | phase_spacing | at most 3.5 ps | not measured: the mismatch bench is not built yet | | |
 
 The closed loop locks at tt, ss and ff. One reference edge in four is skipped until lock, and the FTL reads only the gap decision, taken at the injection after the skipped edge, where the ring has run free for a whole period, so it carries the sign of the frequency error whatever the strobe's offset. The strobe trim follows the ordinary decisions all the time, from its reset code 26, and holds its code until the FTL leaves its first gear. The settling run starts 0.25 % slow on the weak late side, in the first gear, 0.2 UI off at the first pulse, and its phase buffers carry the core's own loads, so that the trim settles where the whole core balances (buffer match within 0.12 ps). Its length follows the model's slowest lock at the corner (330, 345 and 428 cycles, plus 32). The ten-cycle runs of the whole transistor deck start exactly one LSB fast and slow of the settled code, with the FTL in its first gear, and each moves its code by half an LSB toward the balance with every ring and prescaler count right. At ss a run at the balance stands in lock at M = 16 over two skip periods for the spur and the skip tones. A watchdog on the ring/4 clock drops injection and the gate 1.1 to 1.5 reference periods after the last edge, so a reference that returns off phase meets neither. Every row that is not met, and every part that is not built, stands in signoff/pending with its reason, and CI prints that list. doc/failures.rst keeps the failures and their causes.
