@@ -306,12 +306,16 @@ def injection(setting, fit, state, loads, trim):
             if max(errors) - min(errors) > 0.5:
                 raise AgreeError("the shifts keep one sign over half a ring period") from None
             place([min(errors) - WIDEN_UI, max(errors) + WIDEN_UI])
+    place([-neutral / period - STEP_UI, -neutral / period + STEP_UI])
+
+    # The saturating pull fitted to every shot within reach, with its own neutral point, which the
+    # run's first edge, the detector's balance and the model all take.
+    pull = injection_fit.saturating_fit(results, period, neutral)
+    kinked, neutral = neutral, pull["neutral"]
     neutral_ui = -neutral / period
-    place([neutral_ui - STEP_UI, neutral_ui + STEP_UI])
     sides = injection_fit.injection_sides(results, neutral, STEP_UI * period)
     if sides is None:
         raise AgreeError("no shot at 0.1 UI on each side of the neutral point")
-    betas = injection_fit.model_betas(sides, 1 / period)
 
     # Flip point of the detector at `trim`, widened until the decisions differ, then split. Only
     # shots near the neutral point count, since half a period away the decision flips back.
@@ -336,7 +340,9 @@ def injection(setting, fit, state, loads, trim):
     slope = input_slope(results, flip, SLOPE_REACH_UI * period)
     return {"neutral_ui": neutral_ui, "neutral_s": neutral, "period": period, "delay": delay,
             "grid": (probe["intercept"], period), "beta_early": sides["early"][0], "beta_late": sides["late"][0],
-            "model_beta_early": betas["early"], "model_beta_late": betas["late"], "flip_s": flip,
+            "model_beta_early": pull["early"][0], "model_beta_late": pull["late"][0],
+            "width_early": pull["early"][1], "width_late": pull["late"][1], "pull_worst_ui": pull["worst_ui"],
+            "kinked_neutral_ui": -kinked / period, "flip_s": flip,
             "bracket_ps": (high - low) * 1e12, "balance_ps": (flip - neutral) * 1e12, "input_slope": slope,
             "strobe_step_ps": strobe_step * 1e12, "trim_step_ps": strobe_step / slope * 1e12, "shots": len(results),
             "cpu": cpu}
@@ -385,7 +391,8 @@ def model_parameters(start, phase0):
     of the injection and the detector, at the corner (the two temperature ends alike)."""
     terms = ring_fit.local_period_terms(start["f0"], start["kf"], start["k2"], start["fit_code"])
     shots = start["shots"]
-    point = {name: shots[name] for name in ("model_beta_early", "model_beta_late", "balance_ps", "trim_step_ps")}
+    point = {name: shots[name] for name in ("model_beta_early", "model_beta_late", "width_early", "width_late",
+                                            "balance_ps", "trim_step_ps")}
     injection_ = injection_fit.model_injection({"cold": point, "hot": point}, start["trim_reset"])
     centre = start["t_ref"] + shots["delay"] + loop_model.PULSE_RISE + 0.5 * loop_model.PULSE_FLAT
     strobe_lead = loop_model.pulse_centre() - (loop_model.FIRST_EDGE + loop_model.SAMPLE_AFTER - loop_model.STROBE_LEAD)
@@ -473,16 +480,22 @@ def main():
     loads, used = core.measured_loads(setting)
     state, more = core.core_start(setting, band)
     fit, most = core.find_code(setting, band, state, loads)
-    cpu += used + more + most
+    # The curve is moved onto the whole core's own frequency at the code, and the code found again.
+    fit, anchor_ppm, anchor_cpu = core.anchored(setting, fit, state)
+    fit["code"] = core.code_for(fit, N * F_REF)
+    cpu += used + more + most + anchor_cpu
     reset = core.trim_reset()
     shots = injection(setting, fit, state, loads, reset)
     trim = lock_trim(reset, shots["balance_ps"] * 1e-12, shots["trim_step_ps"] * 1e-12)
     step_ui = -STEP_UI if shots["beta_late"] < shots["beta_early"] else STEP_UI
     fine, frac = core.preset(fit["code"])
-    figures = {"band": band, "fine_preset": fine + frac / 32, "fine_target": fit["code"], "trim_reset": reset,
+    figures = {"band": band, "anchor_ppm": anchor_ppm, "fine_preset": fine + frac / 32, "fine_target": fit["code"],
+               "trim_reset": reset,
                "trim": trim, "neutral_ui": shots["neutral_ui"], "beta_early": shots["beta_early"],
                "beta_late": shots["beta_late"], "model_beta_early": shots["model_beta_early"],
-               "model_beta_late": shots["model_beta_late"], "balance_ps": shots["balance_ps"],
+               "model_beta_late": shots["model_beta_late"], "width_early": shots["width_early"],
+               "width_late": shots["width_late"], "pull_worst_ui": shots["pull_worst_ui"],
+               "kinked_neutral_ui": shots["kinked_neutral_ui"], "balance_ps": shots["balance_ps"],
                "balance_bracket_ps": shots["bracket_ps"], "strobe_step_ps": shots["strobe_step_ps"],
                "input_slope": shots["input_slope"], "trim_step_ps": shots["trim_step_ps"], "shots": shots["shots"],
                "step_ui": step_ui, "fit_cpu_s": cpu + shots["cpu"]}

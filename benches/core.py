@@ -369,16 +369,37 @@ def find_code(setting, band, state, loads=None, options="", n=N):
             for code in codes]
     frequencies, cpu = [], 0.0
     for _, raw, used in spice.run_all(jobs, workers(len(jobs))):
-        edges = measure.diff_crossings(raw["time"], raw["v(xcore.ph0)"], raw["v(xcore.ph5)"], "rise")
-        edges = edges[edges > FREE_SETTLED]
-        if len(edges) < 4:
-            raise spice.RunError(f"the free-running core gave {len(edges)} edges")
-        frequencies.append((len(edges) - 1) / (edges[-1] - edges[0]))
+        frequencies.append(free_frequency(raw))
         cpu += used
     f0, kf, k2 = ring_model.frequency_fit(codes, frequencies, 64)
     fit = {"band": band, "f0": f0, "kf": kf, "k2": k2, "codes": codes, "frequencies": frequencies}
     fit["code"] = code_for(fit, n * F_REF)
     return fit, cpu
+
+
+def free_frequency(raw):
+    """Mean frequency of a free-running core from its stage-0 crossings after FREE_SETTLED."""
+    edges = measure.diff_crossings(raw["time"], raw["v(xcore.ph0)"], raw["v(xcore.ph5)"], "rise")
+    edges = edges[edges > FREE_SETTLED]
+    if len(edges) < 4:
+        raise spice.RunError(f"the free-running core gave {len(edges)} edges")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def anchored(setting, fit, state):
+    """The fit moved by a constant so that it meets the whole core's free-running frequency at the
+    fit's code, read between the two whole codes either side, with the anchor's move in ppm and the
+    CPU. The curve through five codes from 0 to 127 can miss the whole core at the operating code
+    by several hundred ppm (600 ppm at ss), which a ring locked by injection alone turns into a drift
+    of N times that a reference cycle."""
+    low = min(int(math.floor(fit["code"])), 126)
+    codes = (low, low + 1)
+    jobs = [(setting["dir"] / f"anchor_f{code}", "free", free_deck(setting, fit["band"], code, state))
+            for code in codes]
+    runs = spice.run_all(jobs, workers(len(jobs)))
+    measured = np.interp(fit["code"], codes, [free_frequency(raw) for _, raw, _ in runs])
+    curve = frequency(fit, fit["code"])
+    return fit | {"f0": fit["f0"] + measured - curve}, (measured / curve - 1) * 1e6, sum(used for *_, used in runs)
 
 
 def core_start(setting, band, options=""):

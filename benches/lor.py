@@ -27,6 +27,9 @@ RETURN_UI = 0.5
 AFTER_RETURN = 1.25  # reference periods after the return, past the returned edge's pulse and the next edge
 LAST_PULSE_SETTLED = 0.25  # reference periods after the last edge, past its pulse's pull on the ring
 BOUND = os.environ.get("LOR_BOUND", "2.5p")  # the rows judge no picoseconds; 1.25p for a check of the bound
+# At ff every whole-deck run of the CI runs of 8582196 and 2ae3825 stalled at 2.5 ps with a time step
+# too small, some of them late in the run, so ff starts at the fine bound.
+FINE_CORNERS = ("ff",)
 STALLED = re.compile(r"(?i)timestep too small")
 WORKERS = 4
 WHOLE_GUARD_S = 240  # wall-clock seconds a simulated reference cycle, about three times the CPU in CI
@@ -284,10 +287,17 @@ def start_in_lock(setting, n):
                     "first": FIRST_EDGE + edge_delay(error, core.NEUTRAL_GUESS_UI, period), "cpu": cpu + used + more + aim}
 
 
+def first_bound(corner):
+    """The bound a whole-deck run starts at: 1.25 ps at ff, BOUND elsewhere unless LOR_BOUND is set."""
+    if corner in FINE_CORNERS and "LOR_BOUND" not in os.environ:
+        return core.STEP
+    return BOUND
+
+
 def run_whole(setting, folder, start, n, edges, stop):
     """(raw, CPU, bound) of one whole-deck run. A run that stalls at the coarse bound, as the loop's
     ten-cycle runs did at ff, is made again at 1.25 ps, and the stalled attempt's CPU is not counted."""
-    for bound in dict.fromkeys((BOUND, core.STEP)):
+    for bound in dict.fromkeys((first_bound(setting["corner"]), core.STEP)):
         try:
             _, raw, cpu = spice.run(folder, "lor", lor_deck(setting, folder, start, n, edges, stop, bound),
                                     core.guard(stop, WHOLE_GUARD_S))

@@ -70,7 +70,8 @@ def trim_track_step():
 
 # FIT AT THE CORNER
 
-INJECTION_FIGURES = ("beta_early", "beta_late", "model_beta_early", "model_beta_late", "neutral_ps", "balance_ps",
+INJECTION_FIGURES = ("beta_early", "beta_late", "model_beta_early", "model_beta_late", "width_early", "width_late",
+                     "neutral_ps", "balance_ps",
                      "trim_step_ps")
 
 

@@ -2,6 +2,7 @@ import fcntl
 import os
 import re
 import subprocess
+import tempfile
 import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -46,9 +47,18 @@ def solvable(netlist, folder, least=0.01):
             return match[0]
         return f"{match[1]}{least}" if ohms < least else match[0]
 
-    text = Path(netlist).read_text()
+    text = re.sub(r"(?im)^(r\S*[ \t]+\S+[ \t]+\S+[ \t]+)(\S+)", raised, Path(netlist).read_text())
     path = Path(folder) / "cells_solvable.spice"
-    path.write_text(re.sub(r"(?im)^(r\S*[ \t]+\S+[ \t]+\S+[ \t]+)(\S+)", raised, text))
+    # A bench's parallel runs each build their deck's head while other runs' ngspice may be reading
+    # the copy. Written in place, a reader could meet it truncated ("Mismatch of .subckt ... .ends",
+    # loop bench at ff in a CI run), so a new copy goes to a file of its own and replaces the old
+    # one in one step, which a reader that has it open never sees.
+    if path.is_file() and path.read_text() == text:
+        return path
+    handle, name = tempfile.mkstemp(dir=folder, prefix=".cells_solvable.", suffix=".spice")
+    with os.fdopen(handle, "w") as stream:
+        stream.write(text)
+    os.replace(name, path)
     return path
 
 

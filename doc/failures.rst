@@ -138,8 +138,10 @@ Ten-cycle runs at the coarse bound at ss
 Agree bench probe counted with the shots about the neutral point
    The first agree run at ff stopped with the detector's decisions at seven shots not falling once from early to late. The probe shot lands wherever its edge meets the ring, 0.22 UI early at ff, and half a period away from the neutral point the detector's decision flips back. The probe now gives only the ring's grid and the pulse's delay, and the flip is bracketed from shots within 0.2 UI of the neutral point.
 
-Open: model against transistors after a phase step
+Model against transistors after a phase step
    With the reference stepped 0.1 UI early, so that the ring meets its pulses late on the weaker side, the model follows the whole transistor deck within 11.5 % of the step at tt but misses by 85.5 % at ss and 23.6 % at ff (agree bench at each corner, transistors against the loop model, N = 16), and by 75.1 % at ss in the CI run of 8582196 with the bench's probe fix. Two causes were found. The model's injection has one strength a side, fitted from a shot at 0.1 UI, while the transistors' late side removes a share of the error that grows as the error shrinks (at ff 0.38 at 0.10 UI, about 0.57 at 0.063 UI and about 0.9 at 0.027 UI), so the transistors pull in within three to four pulses where the model takes six to eight. At ss the transistor ring also runs 0.09 % slow of N times the reference between pulses at the preset code (0.04 to 0.06 % at tt), which adds about 0.015 UI of lag a cycle and nearly cancels the late side's pull at 0.12 UI, so the transistors stall about 0.1 UI late for eight cycles. The 1.5 ns free runs that fit the fine curve read the ring fast, since a 24 ns free run of the whole core at ff was still slowing by 0.018 % (the header bias settling, see "Ring bias settles slowly in short sweeps"). The fixes are an injection law whose late strength follows the error, fitted from shots at several errors, and a start state whose header bias has settled, with the fine curve from settled free runs, since the same drift runs under every whole-deck run that starts from the saved state. This is the first recorded attempt at model_agreement.
+
+   Second attempt, which meets the row. Shots at several errors on each side show that a pulse moves a small error by a fixed share and a large one by a bounded amount, about 0.04 UI on the late side at every corner, so the model's pull is now linear for a small error and saturates for a large one: k w tanh(sin(2E) / 2w) during the pulse, with its own small-signal share and width on each side. Each side's share and width and the neutral point are fitted to every shot within 0.2 UI of the neutral point (worst misses 0.0012, 0.0006 and 0.0027 UI at tt, ss and ff; agree bench), and a test checks the Verilog-A model's single pulse against the fitted map on both sides. Offline, on the transistor runs of the CI run of 8582196, this law alone took ff from 23.6 to 4.0 % but left ss at 85 % and tt at 21 %, where the transistor ring drifted slow by about 0.015 UI in every skipped cycle. The drift was the fine curve: a quadratic through codes 0, 32, 64, 96 and 127 missed the whole core's own frequency at the operating code by -628 ppm at ss, -119 ppm at tt and +1 ppm at ff (two short whole-core free runs at the codes either side of it; a 20 ns free run at ss slowed by only 70 ppm, so the header's settling was not the cause). The curve is now moved onto those two runs and the operating code found again from it. The model bench takes the same pull from two more shots a side at half the error. With both, the model follows the whole transistor deck within 12.0 % of the step at tt, 14.0 % at ss and 3.9 % at ff (agree bench, ``signoff sim`` runs of these sources at each corner, transistors against the loop model, N = 16).
 
 Settling probe stops at its start at ff
    With the recentred strobe and the trim's reset code 26, the ff settling deck's probe stopped with a time step too small at 32 ps, in the first picoseconds after the ``uic`` start, before any reference edge (loop bench at ff, CI run). A copy of the deck ran to its stop with the 1.25 ps bound throughout, and not with the 2.5 ps bound that holds between the reference edges' windows. The behavioural ring now holds the fine bound from the start to 2 ns as well, past the logic's reset release at 1.5 ns, and the same probe then ran to its stop.
@@ -378,3 +380,6 @@ Open: modulator path at the slow corner
 Hold fault not caught
    A copy of the flow that repairs hold at the slow corner alone met hold at the fast corner by 0.024 ns, and the flow's hold repair reported no violation with both corners loaded, so dropping the fast corner from hold repair cannot fail logic_hold_slack on this logic. The fault stays in the pending list until a flow slip that fails the row is found.
 
+
+Copy of the cells rewritten under a running deck
+   The CI run of 2ae3825 failed here and on the landing's run alike: at ff the loop bench's buffer-match run stopped at once with "Mismatch of .subckt ... .ends statements!" (loop bench at ff, clean-clone CI run of 2ae3825), and with it every loop row at ff, while the CI run of 8582196 with the same decks had passed. Every deck's head writes the bench's copy of the cells with its tiny resistors raised, and the match run starts beside the settling chain, whose runs write the same copy. Written in place, the file was truncated and refilled while the match run's ngspice read it, so whether a run met a half copy depended on the moment. The copy is now written to a file of its own and moved over the old one in one step, which a reader that has the old one open never sees, and an unchanged copy is not written again. A test holds a reader open across a rewrite. Every other figure of that run matched the CI run of 8582196 to the last printed digit.

@@ -61,6 +61,12 @@ parameter real cold_beta_early = 0 from [0:1);   // share of a small error remov
 parameter real cold_beta_late = 0 from [0:1);    // same, ring behind
 parameter real hot_beta_early = 0 from [0:1);
 parameter real hot_beta_late = 0 from [0:1);
+// The pull of a pulse is linear in a small error and saturates for a large one: a pulse moves the
+// phase by at most the side's width times -ln(1 - beta). A large width gives a pull of sin(2 phase) / 2.
+parameter real cold_width_early = 1e3 from (0:inf);  // rad
+parameter real cold_width_late = 1e3 from (0:inf);
+parameter real hot_width_early = 1e3 from (0:inf);
+parameter real hot_width_late = 1e3 from (0:inf);
 parameter real pulse_flat = 10e-12 from (0:inf);  // s, gate fully on
 parameter real pulse_rise = 2e-12 from (0:inf);  // s, each edge of the gate
 parameter real side_width = 0.01 from (0:inf);    // rad, blend between the two sides
@@ -94,7 +100,7 @@ parameter real cphase = 1e-9 from (0:inf);
 real vmid, vswing, band0_on, band1_on, band2_on, band3_on, band4_on, code, fine_step, trim;
 real cold, hot, share, period, omega_frame, theta, gate, k_early, k_late, side, rate;
 real side_clean, rate_clean, pulse_area, since, ahead, to_pulse, strobe_at;
-real beta_early, beta_late, detector_offset, trim_step;
+real beta_early, beta_late, width_early, width_late, width, detector_offset, trim_step;
 real early_offset, target_main, target_pol, window, slope_div, slope_mod, div_angle, step;
 
 analog begin
@@ -119,6 +125,8 @@ analog begin
     period = cold + share * (hot - cold);
     beta_early = cold_beta_early + share * (hot_beta_early - cold_beta_early);
     beta_late = cold_beta_late + share * (hot_beta_late - cold_beta_late);
+    width_early = cold_width_early + share * (hot_width_early - cold_width_early);
+    width_late = cold_width_late + share * (hot_width_late - cold_width_late);
     detector_offset = cold_detector_offset + share * (hot_detector_offset - cold_detector_offset);
     trim_step = cold_trim_step + share * (hot_trim_step - cold_trim_step);
 
@@ -141,7 +149,9 @@ analog begin
     // V(noise) is the phase that the ring's own noise and the reference side's timing noise add
     // between two injections, in radians, held from one pulse to the next.
     side = `STEP(sin(2 * V(phase)) / side_width);
-    rate = 2 * `M_PI / period - omega_frame - gate * (k_late + (k_early - k_late) * side) * 0.5 * sin(2 * V(phase))
+    width = width_late + (width_early - width_late) * side;
+    rate = 2 * `M_PI / period - omega_frame
+         - gate * (k_late + (k_early - k_late) * side) * width * tanh(0.5 * sin(2 * V(phase)) / width)
          + V(noise) * fref;
     I(phase) <+ cphase * ddt(V(phase));
     // Hold the state at its start in the operating point, where ddt is zero.
@@ -154,7 +164,9 @@ analog begin
     // The same ring on the same codes without V(noise), whose phase holds only what the codes do.
     side_clean = `STEP(sin(2 * V(clean)) / side_width);
     rate_clean = 2 * `M_PI / period - omega_frame
-               - gate * (k_late + (k_early - k_late) * side_clean) * 0.5 * sin(2 * V(clean));
+               - gate * (k_late + (k_early - k_late) * side_clean)
+                 * (width_late + (width_early - width_late) * side_clean) * tanh(0.5 * sin(2 * V(clean))
+                 / (width_late + (width_early - width_late) * side_clean));
     I(clean) <+ cphase * ddt(V(clean));
     if ($abstime > 0)
         I(clean) <+ -cphase * rate_clean;

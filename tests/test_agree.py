@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 import agree
+import core
 import injection_fit
 import ring_fit
 
@@ -245,13 +246,56 @@ def test_local_period_terms_hold_the_curve_near_the_code():
         ring_fit.local_period_terms(-1e9, 0.0, 0.0, 64)
 
 
-def test_model_betas_count_phase_as_a_lead():
-    frequency = 4e9
-    distance = 0.1 / frequency
-    betas = injection_fit.model_betas({"early": (0.6, distance), "late": (0.3, distance)}, frequency)
-    error = 2 * math.pi * 0.1
-    assert injection_fit.math.atan(math.tan(error) * (1 - betas["early"])) == pytest.approx(error * 0.4)
-    assert betas["late"] < betas["early"]
+# SATURATING PULL
+
+def test_pulse_map_small_error_loses_beta_and_a_large_one_at_most_the_width_times_the_area():
+    assert injection_fit.pulse_map(1e-4, 0.6, 0.1) == pytest.approx(0.4e-4, rel=1e-4)
+    assert injection_fit.pulse_map(-1e-4, 0.6, 0.1) == pytest.approx(-0.4e-4, rel=1e-4)
+    # A width of 20 rad is the pull of sin(2E) / 2, whose map is tan(E') = (1 - beta) tan(E).
+    assert injection_fit.pulse_map(0.6, 0.5, 20.0) == pytest.approx(math.atan(0.5 * math.tan(0.6)), rel=1e-4)
+    # Saturated, the move is the width times ln(1 / (1 - beta)), not a share of the error.
+    moved = 0.9 - injection_fit.pulse_map(0.9, 0.9, 0.02)
+    assert moved == pytest.approx(0.02 * math.log(10), rel=0.02)
+    with pytest.raises(injection_fit.ShotError):
+        injection_fit.pulse_map(0.1, 1.0, 0.1)
+
+
+def synthetic_shots(period, neutral, early, late, errors_ui):
+    """Shots in the benches' terms (point: crossing after the pulse, shift: delay) from the pull."""
+    omega = 2 * math.pi / period
+    shots = []
+    for ui in errors_ui:
+        error = 2 * math.pi * ui
+        beta, width = early if error > 0 else late
+        shots.append({"point": neutral - error / omega, "shift": (injection_fit.pulse_map(error, beta, width) - error) / -omega})
+    return shots
+
+
+ERRORS_UI = (0.12, 0.1, 0.05, 0.02, -0.02, -0.05, -0.1, -0.12)
+
+
+@pytest.mark.parametrize("early, late", [((0.93, 0.25), (0.9, 0.1)), ((0.9, 0.1), (0.93, 0.25)),
+                                         ((0.85, 0.3), (0.45, 0.2))])
+def test_saturating_fit_finds_each_side_in_either_order(early, late):
+    period = 250e-12
+    neutral = 13e-12
+    shots = synthetic_shots(period, neutral, early, late, ERRORS_UI)
+    found = injection_fit.saturating_fit(shots, period, neutral + 3e-12)
+    assert found["neutral"] == pytest.approx(neutral, abs=0.05e-12)
+    assert found["early"] == pytest.approx(early, rel=0.02)
+    assert found["late"] == pytest.approx(late, rel=0.02)
+    assert found["worst_ui"] < 1e-4
+
+
+def test_saturating_fit_refuses_a_side_of_one_shot_and_a_garbled_shift():
+    period = 250e-12
+    shots = synthetic_shots(period, 0.0, (0.9, 0.2), (0.9, 0.1), (0.1, 0.05, -0.1))
+    with pytest.raises(injection_fit.ShotError, match="late side"):
+        injection_fit.saturating_fit(shots, period, 0.0)
+    shots = synthetic_shots(period, 0.0, (0.9, 0.2), (0.9, 0.1), ERRORS_UI)
+    shots[2]["shift"] = float("nan")
+    with pytest.raises(injection_fit.ShotError, match="not finite"):
+        injection_fit.saturating_fit(shots, period, 0.0)
 
 
 def test_kinked_zero_between_two_unequal_sides():
@@ -369,3 +413,32 @@ def test_comparison_refuses_a_run_that_ended_early(tmp_path):
     with pytest.raises(agree.AgreeError, match="reference edges"):
         agree.compare({"vdd": VDD, "dir": tmp_path}, start, {key: value[short] for key, value in transistor.items()},
                       model, centre)
+
+
+# ANCHOR OF THE FINE CURVE
+
+def free_raw(frequency, stop=1.5e-9, points=3000):
+    """A free-running core's stage-0 pair at one frequency."""
+    time = np.linspace(0, stop, points)
+    return {"time": time, "v(xcore.ph0)": np.sin(2 * math.pi * frequency * time),
+            "v(xcore.ph5)": -np.sin(2 * math.pi * frequency * time)}
+
+
+def test_free_frequency_reads_a_known_ring_and_refuses_too_few_edges():
+    assert core.free_frequency(free_raw(4.0123e9)) == pytest.approx(4.0123e9, rel=1e-5)
+    with pytest.raises(core.spice.RunError):
+        core.free_frequency(free_raw(1e9, stop=0.5e-9))
+
+
+@pytest.mark.parametrize("low, high", [(4.0010e9, 3.9942e9), (3.9942e9, 4.0010e9)])
+def test_anchored_moves_the_curve_onto_the_whole_core_between_the_two_codes(monkeypatch, tmp_path, low, high):
+    fit = {"band": 0, "f0": 4.05e9, "kf": -7.2e6, "k2": 0.0, "code": 71.5}
+    measured = {71: low, 72: high}
+    monkeypatch.setattr(core, "free_deck", lambda setting, band, code, state: code)
+    monkeypatch.setattr(core.spice, "run_all", lambda jobs, workers: [(None, free_raw(measured[text]), 10.0)
+                                                                        for _, _, text in jobs])
+    moved, ppm, cpu = core.anchored({"dir": tmp_path}, fit, {})
+    expected = 0.5 * (low + high)
+    assert core.frequency(moved, 71.5) == pytest.approx(expected, rel=1e-6)
+    assert ppm == pytest.approx((expected / core.frequency(fit, 71.5) - 1) * 1e6, abs=2)
+    assert moved["kf"] == fit["kf"] and cpu == 20.0

@@ -542,3 +542,11 @@ def test_logic_flags_blocks_and_holds_a_stopped_reference(tmp_path, n):
     # The flag is held past the return, and neither lock nor the gate comes back.
     assert moves("lor", 0)[0] > gap[1]
     assert len(moves("out_en", 1)) == 1 and len(moves("lock", 1)) == 1
+
+
+def test_whole_deck_runs_start_fine_at_ff_alone(monkeypatch):
+    monkeypatch.delenv("LOR_BOUND", raising=False)
+    assert lor.first_bound("ff") == core.STEP == "1.25p"
+    assert lor.first_bound("tt") == lor.first_bound("ss") == lor.BOUND
+    monkeypatch.setenv("LOR_BOUND", "2.5p")
+    assert lor.first_bound("ff") == lor.BOUND

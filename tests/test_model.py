@@ -70,22 +70,6 @@ def test_operating_code_hits_the_target():
         ring_fit.operating_code(TERMS, 20e9)
 
 
-def test_small_signal_beta_round_trip():
-    for beta in (0.85, 0.43):
-        for error in (0.6, -0.6, 0.05):
-            after = ring_fit.pulse_after(beta, error)
-            assert ring_fit.small_signal_beta(error, after - error) == pytest.approx(beta)
-    # large errors are pulled less than small ones
-    assert abs(ring_fit.pulse_after(0.85, 0.6) / 0.6) > abs(ring_fit.pulse_after(0.85, 0.05) / 0.05)
-
-
-def test_small_signal_beta_rejects_wrong_sign():
-    with pytest.raises(ring_fit.FitError):
-        ring_fit.small_signal_beta(0.6, 0.2)
-    with pytest.raises(ring_fit.FitError):
-        ring_fit.small_signal_beta(2.0, -0.5)
-
-
 # TRACKING LOOP
 
 def test_spread_gain_of_a_gaussian():
@@ -232,6 +216,7 @@ def shots(changes=None):
         for ndiv, heavy in ((14, 0.0), (18, 1.0)):
             found[temperature][ndiv] = {"beta_early": 0.9 - 0.1 * warm, "beta_late": 0.3 + 0.04 * heavy,
                                         "model_beta_early": 0.85, "model_beta_late": 0.35 + 0.04 * heavy - 0.1 * warm,
+                                        "width_early": 0.25, "width_late": 0.08 + 0.02 * heavy + 0.04 * warm,
                                         "neutral_ps": 16 + 2 * heavy, "balance_ps": 10.0 - 6 * warm + 2 * heavy,
                                         "trim_step_ps": 0.7 + 0.2 * warm}
     for (temperature, ndiv, key), value in (changes or {}).items():
@@ -251,6 +236,7 @@ def test_injection_at_interpolates_in_temperature_and_n():
     assert middle["model_beta_late"] == pytest.approx(0.35 + 0.02 - 0.05)
     assert middle["neutral_ps"] == pytest.approx(17)
     assert middle["trim_step_ps"] == pytest.approx(0.8)
+    assert middle["width_late"] == pytest.approx(0.08 + 0.01 + 0.02)
     assert bench.injection_at(shots(), 125, 18)["balance_ps"] == pytest.approx(6)
     assert bench.injection_at(shots(), -40, 14)["beta_early"] == pytest.approx(0.9)
 
@@ -265,6 +251,7 @@ def test_injection_parameters_turn_the_balance_into_a_lead(monkeypatch):
     assert found["hot_trim_step"] == pytest.approx(0.9e-12, rel=1e-6, abs=0)
     assert found["cold_beta_late"] == pytest.approx(0.39) and found["hot_beta_late"] == pytest.approx(0.29)
     assert found["trim_mid"] == 30
+    assert found["cold_width_late"] == pytest.approx(0.10) and found["hot_width_late"] == pytest.approx(0.14)
     assert bench.injection_parameters(shots(), 14, 2.0)["cold_detector_offset"] == pytest.approx(-12e-12, rel=1e-6, abs=0)
 
 
@@ -825,3 +812,61 @@ def test_sweep_deck_steps_every_code_net_behind_the_loaded_ring(tmp_path):
     for net in blocks.CODE_NETS:
         assert re.search(rf"(?m)^V{net} {net}_source 0 PWL\(", text)
     assert re.search(r"(?m)^\.tran 2p \S+$", text) and "${" not in text
+
+
+# SATURATING PULL OF THE RING MODEL
+
+def test_deck_carries_all_four_widths_or_none():
+    widths = {name: 0.2 for name in loop_model.WIDTH_PARAMETERS}
+    text = loop_model.deck(loop_model.Case("wide", 16, 1e-6, injection=INJECTION | widths), {}, 0.7, "ilo.osdi", "logic.so")
+    assert "+ cold_width_late=0.2" in text and "+ hot_width_early=0.2" in text
+    with pytest.raises(loop_model.ModelError, match="without the others"):
+        loop_model.deck(loop_model.Case("half", 16, 1e-6, injection=INJECTION | {"cold_width_late": 0.2}), {}, 0.7,
+                        "ilo.osdi", "logic.so")
+    with pytest.raises(loop_model.ModelError, match="positive width"):
+        loop_model.deck(loop_model.Case("flat", 16, 1e-6, injection=INJECTION | widths | {"hot_width_late": 0.0}), {},
+                        0.7, "ilo.osdi", "logic.so")
+
+
+PULL_DECK = """* one pulse of the ring model on a ring exactly at N times the reference
+Vdd vdd 0 0.7
+Vtemp temp 0 {temperature}
+Vinj inj_en 0 0.7
+Vnoise noise 0 0
+{codes}
+.model ring ilo_model
++ cold_p0=250e-12 hot_p0=250e-12 ndiv=16 fref=250e6 tinject=1e-9 phase0={phase0}
++ cold_beta_early={beta_early} hot_beta_early={beta_early} cold_beta_late={beta_late} hot_beta_late={beta_late}
++ cold_width_early={width_early} hot_width_early={width_early} cold_width_late={width_late} hot_width_late={width_late}
+Nring clk_div clk_mod d_main d_pol phase clean inj_en temp noise b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6
++ t0 t1 t2 t3 t4 t5 vdd 0 ring
+.tran 1p 1.5n
+.control
+pre_osdi {osdi}
+run
+print v(phase)[length(v(phase)) - 1]
+quit
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("phase0", [0.05, 0.5, -0.05, -0.5])
+def test_model_pulse_follows_the_fitted_map_on_each_side(tmp_path, phase0):
+    import subprocess
+    osdi = ROOT / "build" / "model" / "ilo_model.osdi"
+    assert osdi.is_file(), "build/model/ilo_model.osdi is missing: run make first"
+    import injection_fit
+    sides = {"beta_early": 0.93, "width_early": 0.25, "beta_late": 0.72, "width_late": 0.08}
+    codes = "\n".join(f"V{name} {name} 0 0" for name in
+                      [f"b{k}" for k in range(5)] + [f"f{k}" for k in range(7)] + [f"t{k}" for k in range(6)])
+    # fine code 64 is the period's centre: f6 high
+    codes = codes.replace("Vf6 f6 0 0", "Vf6 f6 0 0.7")
+    deck = tmp_path / "pull.sp"
+    deck.write_text(PULL_DECK.format(temperature=25, codes=codes, phase0=phase0, osdi=osdi, **sides))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    found = re.search(r"v\(phase\)\[length\(v\(phase\)\) - 1\] = (\S+)", done.stdout)
+    assert found, done.stdout[-2000:] + done.stderr[-2000:]
+    side = "early" if phase0 > 0 else "late"
+    expected = injection_fit.pulse_map(phase0, sides[f"beta_{side}"], sides[f"width_{side}"])
+    assert float(found[1]) == pytest.approx(expected, abs=0.01 * abs(phase0 - expected) + 2e-4)

@@ -114,3 +114,18 @@ def test_a_garbled_core_count_fails(monkeypatch, tmp_path):
     with pytest.raises(spice.RunError):
         with spice.slot():
             pass
+
+
+def test_solvable_copy_is_replaced_whole_under_an_open_reader(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt a x y\nR1 x y 1e-5\n.ends a\n")
+    path = spice.solvable(cells, tmp_path)
+    first = path.read_text()
+    assert "R1 x y 0.01" in first
+    with open(path) as reader:
+        cells.write_text(".subckt b x y\nR2 x y 5\n.ends b\n")
+        again = spice.solvable(cells, tmp_path)
+        # the reader that had the old copy open still reads all of it, as ngspice would
+        assert reader.read() == first
+    assert again.read_text() == ".subckt b x y\nR2 x y 5\n.ends b\n"
+    assert not list(tmp_path.glob(".cells_solvable.*"))

@@ -8,7 +8,7 @@ import inject
 import measure
 import ring_fit
 import spice
-from injection_fit import injection_sides, kinked_zero, model_betas
+from injection_fit import injection_sides, kinked_zero, saturating_fit
 
 HERE = Path(__file__).resolve().parent
 RING = HERE.parent / "loop" / "ring_loaded.sp"  # the loaded ring that the loop bench's sweep includes
@@ -334,6 +334,15 @@ def balance(bench, delay, trim, known):
     if sides is None:
         place([neutral - error, neutral + error])
         sides = injection_sides(results, neutral, error)
+
+    # Two shots at half the error give each side a second error for the saturating pull, whose
+    # fit also gives the neutral point that the balance is taken from.
+    place([neutral - 0.5 * error, neutral + 0.5 * error])
+    pull = saturating_fit(results, bench.period, neutral)
+    neutral = pull["neutral"]
+    sides = injection_sides(results, neutral, error)
+    if sides is None:
+        raise spice.RunError(f"no shot near {ERROR_UI} UI on each side of the fitted neutral point at N = {bench.divider}")
     early, late = sides["early"][0], sides["late"][0]
     known["neutral_ui"] = neutral / bench.period
 
@@ -351,11 +360,9 @@ def balance(bench, delay, trim, known):
     middle = min([r for r in results if r["shift"] is not None], key=lambda r: abs(r["point"] - neutral))
     slope = walk_slope(middle, flip, known["threshold"], local)
 
-    # The inject bench's points are ring crossings after the pulse, so an early ring has a
-    # negative point, and its shifts are delays. The model counts phase the other way.
-    model = model_betas(sides, bench.frequency)
     return {"shot_band": bench.band, "f_ring_hz": bench.frequency, "beta_early": early, "beta_late": late,
             "neutral_ps": neutral * 1e12, "balance_ps": (flip - neutral) * 1e12, "balance_bracket_ps": (high - low) * 1e12,
             "shots": len(results), "input_slope": slope, "input_slope_at_flip": local,
             "input_threshold_ps": known["threshold"] * 1e12,
-            "model_beta_early": model["early"], "model_beta_late": model["late"]}
+            "model_beta_early": pull["early"][0], "model_beta_late": pull["late"][0],
+            "width_early": pull["early"][1], "width_late": pull["late"][1], "pull_worst_ui": pull["worst_ui"]}

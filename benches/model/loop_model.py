@@ -33,6 +33,8 @@ DRIVEN = (["inj_en"] + [f"band{bit}" for bit in range(5)] + [f"fine{bit}" for bi
 # code at which the balance was taken: ring lead at the balance (s) and its move a code (s).
 INJECTION_PARAMETERS = tuple(f"{end}_{name}" for name in ("beta_early", "beta_late", "detector_offset", "trim_step")
                              for end in ("cold", "hot")) + ("trim_mid",)
+# Widths of the saturating pull of each side (rad), all or none; without them the pull is sin(2E) / 2.
+WIDTH_PARAMETERS = tuple(f"{end}_width_{side}" for side in ("early", "late") for end in ("cold", "hot"))
 COLD, HOT = ring_fit.TEMPERATURES
 
 
@@ -52,6 +54,13 @@ def injection_checked(injection):
     for name in INJECTION_PARAMETERS:
         if "beta" in name and not 0 < injection[name] < 1:
             raise ModelError(f"{name} = {injection[name]} is outside 0 to 1")
+    widths = [name for name in WIDTH_PARAMETERS if name in injection]
+    if widths and len(widths) != len(WIDTH_PARAMETERS):
+        raise ModelError(f"widths {', '.join(widths)} without the others")
+    for name in widths:
+        value = injection[name]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < math.inf:
+            raise ModelError(f"{name} is {value!r}, not a positive width")
     return injection
 
 

@@ -1,4 +1,3 @@
-import math
 
 import numpy as np
 
@@ -105,26 +104,6 @@ def model_parameters(fits):
 
 
 # INJECTION
-
-def small_signal_beta(error, shift):
-    """beta of the model's injection law from one measured pulse.
-
-    The model's phase obeys dE/dt = -g k sin(2E) / 2 through a pulse, so tan(E) falls by
-    exp(-k times the pulse area) whatever the error. error and shift are in radians of the
-    ring, the error positive for a ring ahead of the neutral point.
-    """
-    if not 0 < abs(error) < 0.5 * math.pi or not abs(error + shift) < 0.5 * math.pi:
-        raise FitError(f"error {error:.3f} rad and shift {shift:.3f} rad are outside the lock point's half period")
-    remaining = math.tan(error + shift) / math.tan(error)
-    if not 0 < remaining < 1:
-        raise FitError(f"an injection at {error:.3f} rad left {remaining:.3f} of the error")
-    return 1.0 - remaining
-
-
-def pulse_after(beta, error):
-    """Error after one model pulse of small-signal `beta` (inverse of small_signal_beta)."""
-    return math.atan(math.tan(error) * (1.0 - beta))
-
 
 def local_period_terms(f0, kf, k2, code):
     """Period terms of one band, band bits left at zero, whose period and its first two derivatives
