@@ -141,7 +141,7 @@ A search that ends at band 0 or 31 off target, a fine code held at a rail for 64
 Measured figures
 ----------------
 
-"CI run" is the clean-clone run of the project's CI on 8582196, which ended SIGNOFF OPEN. Random jitter is an estimate from simulated sensitivities and device noise.
+"CI run" is the clean-clone run of the project's CI on 8369bfb, which ended SIGNOFF OPEN; its loop, lor, osc, flow and logic figures equal those of the CI run of 8582196 to the printed digit. Random jitter is an estimate from simulated sensitivities and device noise.
 
 .. list-table::
    :header-rows: 1
@@ -180,10 +180,10 @@ Measured figures
      - 1.32 mW at tt, 1.12 mW at ss, 1.66 mW at ff
      - loop bench at each corner, CI run, transistors
    * - Lock from reset, band search included
-     - 4.23 µs at tt, 3.88 µs at ss, 4.62 µs at ff (worst of N = 14, 16, 18, four start phases each, the trim from its reset code 26); at most 330, 345 and 428 reference cycles from the first injection to lock (medians 259 at ss and 288 at ff)
-     - model bench at each corner, CI run, model with the estimated ring and reference noise and the injection and strobe balance that the bench measures at the corner
+     - 4.65 µs at tt, 3.95 µs at ss, 4.55 µs at ff (worst of N = 14, 16, 18, four start phases each, the trim from its reset code 26); at most 432, 397 and 396 reference cycles from the first injection to lock (medians 283, 296 and 269)
+     - model bench at each corner, CI run, model with the estimated ring and reference noise, the saturating injection and the strobe balance that the bench measures at the corner
    * - Tracking-loop unity gain and phase margin
-     - 0.152 MHz and 87.8° at tt, 0.208 MHz and 87.2° at ss, 0.207 MHz and 87.3° at ff (worst of N, of M = 4 and 16 and of the injection's two sides, with the trim running)
+     - 0.156 MHz and 88.3° at tt, 0.208 MHz and 87.6° at ss, 0.210 MHz and 87.6° at ff (worst of N, of M = 4 and 16 and of the injection's two sides, with the trim running)
      - model bench, same runs, model with the estimated ring and reference noise
    * - Phase spread at the detector in tracking
      - 2.2 to 2.6 ps at the gap decisions and 1.8 to 2.1 ps at the ordinary ones at tt and ss over N and M
@@ -192,8 +192,11 @@ Measured figures
      - none at tt, ss and ff (N = 14 and 18, both directions). In 16 more falling ff ramps with other noise seeds and start phases on an earlier trim reset code (model bench decks, outside the bench) the trim stayed on code 63 for 64 decisions in one run at N = 14 and set trim_fail
      - model bench at each corner, same runs, model with the estimated ring and reference noise and the injection and strobe balance measured at both temperature ends
    * - Random jitter, 10 kHz to 125 MHz
-     - 2.10 ps at tt, 2.42 ps at ss, 1.98 ps at ff (estimate, worst N, every term taken at the output edges). At ss and N = 16 the ring term is 1.56 ps, the model's wander 1.44 ps, the skipped injections 0.88 ps, the pulse generator 0.31 ps, the buffers 0.17 ps, the detector and strobe 0.16 ps and the reference 0.09 ps
+     - 1.43 ps at tt, 1.57 ps at ss, 1.28 ps at ff (estimate, worst N, every term taken at the output edges, with the injection's small-signal share of 0.80 to 0.97 from the saturating fit; with the earlier law's share of about 0.4 the estimate was 2.10, 2.42 and 1.98 ps in the CI run of 8582196). At ss and N = 16 the ring term is 1.04 ps, the model's wander 0.85 ps, the skipped injections 0.72 ps, the pulse generator 0.33 ps, the buffers 0.17 ps, the reference 0.10 ps and the detector and strobe 0.06 ps
      - model bench at each corner, CI run, model with transistor sensitivities and device noise
+   * - Model against the whole transistor deck, 16 reference cycles after a 0.1 UI reference step
+     - largest difference 12.0 % of the step at tt, 14.0 % at ss, 3.9 % at ff (N = 16). The model pulls linearly for a small error and saturates for a large one, each side fitted with the neutral point to ten single transistor injections (worst miss 0.0027 UI), and its fine curve is moved onto the whole core's free-running frequency at the operating code (-119, -628 and +1 ppm)
+     - agree bench at each corner, CI run, transistors and model
    * - Detector balance against the injection's neutral point
      - within ±0.5 ps at the nulling code at tt, ss and ff, -40 and 125 °C, N = 14 and 18; nulling codes 12.25 to 39.5 with the core's loads, at least 12.25 codes spare
      - inject bench, ``signoff sim`` runs of the recentred strobe, transistors
@@ -210,4 +213,4 @@ Measured figures
      - 47 µA a buffer at tt (24 µA with the earlier 100 nm input pair)
      - buffer chain runs of the osc bench's deck, transistors
 
-The loop bench runs in CI at tt, ss and ff. Its behavioural ring pulls the phase during a pulse with a sine of twice the phase, harmonics of 4, 6 and 8 times the phase and a loss, fitted at each corner to eleven single transistor injections over half a ring period, and its phase buffers carry the core's own loads, so that the trim settles where the whole transistor core balances. The ten-cycle runs of the whole transistor deck, started exactly one LSB either side of the settled code with the FTL in its first gear, each moved the code half an LSB toward the balance at every corner with every count right. doc/lock_tt.png is the settling run at tt of the CI run of bee5299, whose settling run at tt the CI run of 8582196 repeated to the printed digit (phase at the detector point, fine code and trim code against time, behavioural ring with transistor pulse generator, buffers and detectors), drawn by benches/plot_lock.py through ``make loop-tt``. doc/agree_tt.png shows the model and the whole transistor deck after a 0.1 UI reference step at tt, drawn by benches/plot_agree.py through ``make agree-tt``.
+The loop bench runs in CI at tt, ss and ff. Its behavioural ring pulls the phase during a pulse with a sine of twice the phase, harmonics of 4, 6 and 8 times the phase and a loss, fitted at each corner to eleven single transistor injections over half a ring period, and its phase buffers carry the core's own loads, so that the trim settles where the whole transistor core balances. The ten-cycle runs of the whole transistor deck, started exactly one LSB either side of the settled code with the FTL in its first gear, each moved the code half an LSB toward the balance at every corner with every count right. doc/lock_tt.png is the settling run at tt of the CI run of bee5299, whose settling run at tt the CI run of 8582196 repeated to the printed digit (phase at the detector point, fine code and trim code against time, behavioural ring with transistor pulse generator, buffers and detectors), drawn by benches/plot_lock.py through ``make loop-tt``. doc/agree_tt.png shows the model and the whole transistor deck after a 0.1 UI reference step at tt, from a ``signoff sim`` run of the agree bench at tt on 8369bfb whose figures equal the CI run's, drawn by benches/plot_agree.py as ``make agree-tt`` does.

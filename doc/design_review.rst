@@ -318,7 +318,7 @@ State says what covers the case today. "Pending" names the part it waits for, an
      - The jitter terms are sampled at opposite instants of the reference cycle, and the ring term uses the large-signal late β.
      - medium
      - Every term takes the phase at every output edge of the cycle, with the small-signal β.
-     - Built. Every term takes the phase at the output edges, averaged over a reference cycle with the edge at the injection counted half on each side, with the small-signal β, each on the side that gives it more, as a bound. The decision term holds its decisions over the skip period, which a fixed-seed simulation of the loop confirms within 3 %. Jitter 2.10 ps at tt (model bench); the figures at every corner are in the README's results.
+     - Built. Every term takes the phase at the output edges, averaged over a reference cycle with the edge at the injection counted half on each side, with the small-signal β, each on the side that gives it more, as a bound. The decision term holds its decisions over the skip period, which a fixed-seed simulation of the loop confirms within 3 %. The small-signal β was first read through a pull of sin(2E) / 2 from one shot at 0.1 UI (about 0.4 late), which that law gets wrong: shots at several errors show a share of 0.8 to 0.97 for a small error, which the saturating pull now fits on each side. Jitter 2.10 ps at tt with the earlier β and 1.43 ps with the fitted one (model bench, CI runs of 8582196 and 8369bfb); the figures at every corner are in the README's results.
    * - DR57
      - The jitter code's tests miss a factor of 2 in three terms.
      - medium

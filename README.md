@@ -15,7 +15,7 @@ A five-stage pseudo-differential inverter ring is realigned once per reference c
 
 ## Results
 
-All figures are from simulations of this configuration, and each names its run. "Transistors" means the transistor schematic with estimated wire loads, "settling run" means the loop bench's run with the behavioural ring fitted at the corner and transistor pulse generator, buffers and detectors, and "model" means the behavioural loop model with its parameters fitted from transistor block runs at the same corner. Random jitter is an estimate from simulated sensitivities and device noise. "CI run" is the clean-clone run of ``.ci/run`` on 8582196, with an empty HOME, which ended SIGNOFF OPEN in 89 minutes, and "sim" is ``signoff sim signoff/beaclk.toml BENCH --corner C`` of the sources named.
+All figures are from simulations of this configuration, and each names its run. "Transistors" means the transistor schematic with estimated wire loads, "settling run" means the loop bench's run with the behavioural ring fitted at the corner and transistor pulse generator, buffers and detectors, and "model" means the behavioural loop model with its parameters fitted from transistor block runs at the same corner. Random jitter is an estimate from simulated sensitivities and device noise. "CI run" is the clean-clone run of ``.ci/run`` on 8369bfb, with an empty HOME, which ended SIGNOFF OPEN in 84 minutes (its loop, lor, osc, flow and logic figures equal those of the CI run of 8582196 to the printed digit), and "sim" is ``signoff sim signoff/beaclk.toml BENCH --corner C`` of the sources named.
 
 | Row | Limit | Figure | Run | Source |
 |---|---|---|---|---|
@@ -35,11 +35,11 @@ All figures are from simulations of this configuration, and each names its run. 
 | power | at most 12 mW | 1.32 mW at tt (1.12 at ss, 1.66 at ff) | loop bench, CI run | transistors |
 | ref_spur, ref_spur_stretch (at ss) | at most -32 and -35 dBc | -36.3 dBc at ss | loop bench, CI run, run at the balance at M = 16 | transistors |
 | skip_tones (own, at ss) | at most -40 dBc | -41.2 dBc at ss, M = 16 | loop bench, CI run, same run | transistors |
-| lock_time | at most 5 µs | 4.65 µs at tt, 3.95 µs at ss, 4.55 µs at ff (worst of N = 14, 16, 18, four start phases each, the trim from its reset code 26) | model bench, sims of these sources | model with the saturating injection and the strobe's balance measured by the bench at the corner |
+| lock_time | at most 5 µs | 4.65 µs at tt, 3.95 µs at ss, 4.55 µs at ff (worst of N = 14, 16, 18, four start phases each, the trim from its reset code 26) | model bench, CI run | model with the saturating injection and the strobe's balance measured by the bench at the corner |
 | ftl_bandwidth | at most 2 MHz | 0.156 MHz at tt, 0.208 MHz at ss, 0.210 MHz at ff (worst of N and of M = 4 and 16, both sides of the injection, trim running) | model bench, same runs | model |
 | ftl_phase_margin | at least 50° | 88.3° at tt, 87.6° at ss, 87.6° at ff | model bench, same runs | model |
 | temp_ramp | 0 cycles | 0 at tt, 0 at ss, 0 at ff | model bench, same runs | model |
-| jitter | at most 3 ps | 1.43 ps at tt, 1.57 ps at ss, 1.28 ps at ff (worst N), an estimate with every term at the output edges and the injection's small-signal share from the saturating fit | model bench, sims of these sources | model with transistor sensitivities and device noise |
+| jitter | at most 3 ps | 1.43 ps at tt, 1.57 ps at ss, 1.28 ps at ff (worst N), an estimate with every term at the output edges and the injection's small-signal share from the saturating fit | model bench, CI run | model with transistor sensitivities and device noise |
 | logic_bench | 0 failures | 0 of 174 checks | logic bench, CI run | Verilator around a behavioural ring |
 | logic_reset | 0 unknown outputs | 0 | logic bench, CI run | Icarus |
 | detector_balance (own, outside CI) | within ±2 ps | within ±0.5 ps at the nulling code at tt, ss and ff, -40 and 125 °C, N = 14 and 18 | inject bench, sims of the recentred strobe | transistors |
@@ -49,7 +49,7 @@ All figures are from simulations of this configuration, and each names its run. 
 | logic_setup_slack | at least 0 ns | -0.454 ns at the slow corner, not met (modulator path, see doc/failures.rst) | flow bench, CI run | routed logic, kit's stock OpenROAD flow, 5 % derate |
 | logic_hold_slack | at least 0 ns | +0.015 ns at the fast corner (+0.035 at slow) | flow bench, CI run | routed logic |
 | logic_routed | 0 violations | 0 | flow bench, same run | routed logic |
-| model_agreement | at most 20 % | 12.0 % at tt, 14.0 % at ss, 3.9 % at ff | agree bench, sims of these sources | the loop model with the saturating injection against the whole transistor deck after a 0.1 UI reference step |
+| model_agreement | at most 20 % | 12.0 % at tt, 14.0 % at ss, 3.9 % at ff | agree bench, CI run | the loop model with the saturating injection against the whole transistor deck after a 0.1 UI reference step |
 | phase_spacing | at most 3.5 ps | not measured: the mismatch bench is not built yet | | |
 
 The closed loop locks at tt, ss and ff. One reference edge in four is skipped until lock, and the FTL reads only the gap decision, taken at the injection after the skipped edge, where the ring has run free for a whole period, so it carries the sign of the frequency error whatever the strobe's offset. The strobe trim follows the ordinary decisions all the time, from its reset code 26, and holds its code until the FTL leaves its first gear. The settling run starts 0.25 % slow on the weak late side, in the first gear, 0.2 UI off at the first pulse, and its phase buffers carry the core's own loads, so that the trim settles where the whole core balances (buffer match within 0.12 ps). Its length follows the model's slowest lock at the corner with the earlier injection law (330, 345 and 428 cycles, plus 32); the settling run's own measured cycles show that it has settled. The ten-cycle runs of the whole transistor deck start exactly one LSB fast and slow of the settled code, with the FTL in its first gear, and each moves its code by half an LSB toward the balance with every ring and prescaler count right. At ss a run at the balance stands in lock at M = 16 over two skip periods for the spur and the skip tones. A watchdog on the ring/4 clock drops injection and the gate 1.1 to 1.5 reference periods after the last edge, so a reference that returns off phase meets neither. Every row that is not met, and every part that is not built, stands in signoff/pending with its reason, and CI prints that list. doc/failures.rst keeps the failures and their causes.
