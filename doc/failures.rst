@@ -384,4 +384,4 @@ Hold fault not caught
 
 
 Copy of the cells rewritten under a running deck
-   The CI run of 2ae3825 failed here and on the landing's run alike: at ff the loop bench's buffer-match run stopped at once with "Mismatch of .subckt ... .ends statements!" (loop bench at ff, clean-clone CI run of 2ae3825), and with it every loop row at ff, while the CI run of 8582196 with the same decks had passed. Every deck's head writes the bench's copy of the cells with its tiny resistors raised, and the match run starts beside the settling chain, whose runs write the same copy. Written in place, the file was truncated and refilled while the match run's ngspice read it, so whether a run met a half copy depended on the moment. The copy is now written to a file of its own and moved over the old one in one step, which a reader that has the old one open never sees, and an unchanged copy is not written again. A test holds a reader open across a rewrite. Every other figure of that run matched the CI run of 8582196 to the last printed digit.
+   A clean-clone CI run of 2ae3825 ended SIGNOFF FAIL on its specification rows (another CI run of that commit ended the same way, and the part of its log that was seen names no row): at ff the loop bench's buffer-match run stopped at once with "Mismatch of .subckt ... .ends statements!" (loop bench at ff, clean-clone CI run of 2ae3825), and with it every loop row at ff, while the CI run of 8582196 with the same decks had passed. Every deck's head writes the bench's copy of the cells with its tiny resistors raised, and the match run starts beside the settling chain, whose runs write the same copy. Written in place, the file was truncated and refilled while the match run's ngspice read it, so whether a run met a half copy depended on the moment. The copy is now written to a file of its own and moved over the old one in one step, which a reader that has the old one open never sees, and an unchanged copy is not written again. A test holds a reader open across a rewrite. Every other figure of that run matched the CI run of 8582196 to the last printed digit, and the CI run of 8369bfb, with the copy written in one step, ran every loop row at ff.
