@@ -377,7 +377,7 @@ Flops with two asynchronous controls
 Open: modulator path at the slow corner
    The routed logic misses setup by 0.454 ns at the slow corner with a 5 % derate (flow bench, transistors not involved). The path runs from the modulator's request flop on clk_mod through the request compare, the same-cycle bypass of the captured value, the 12-bit fraction sum and its carry into the 7-bit integer and the saturation into fine_code, 1.18 ns against 0.73 ns required in a clk_mod period of 684.9 ps, which is the ring's fastest setting at ff (5.84 GHz) divided by four. Nothing outside the modulator misses. The fix is to read only the registered capture and to register the integer plus one and its saturation beside it, so that the carry only selects between two registered codes, at one clk_mod cycle more of latency. This is the first recorded attempt at logic_setup_slack. A second attempt, on the branch modulator and not merged, reads only the registered capture and registers the integer plus one beside it, so that the carry selects between two held codes. It brought the slow corner to -0.299 ns (flow bench on that branch), and the worst path then starts at the modulator's primed flop, whose preset selection of the residue and the level feeds the same 12-bit sum. On that branch the lock-start testbench's code moves at counted cycle 10 came out 0.345 and 0.653 LSB where 0.5 ± 0.13 is asked at N = 14 and 18, since the modulator's pattern moved by one clk_mod cycle. The next step is to take the preset's selection out of the sum's path, for example by loading the residue and level registers on the first clk_mod edge, and to bring the testbench's timing with it.
 
-   Third attempt, on the branch modulator3 and not merged: the 12-bit fraction sum is cut into two 6-bit halves, the low half's carry held for the next clk_mod edge beside the level's high half and whole codes, so that the high half's carry is the whole sum's carry one cycle late and selects between two held codes; the residue starts at its start value out of reset instead of through a preset selection, and the preset's whole code is shown until the pipeline holds its first sum. The routed logic then meets setup by +0.063 ns at the slow corner and hold by +0.019 ns at the fast corner, with no routing violation (flow bench on that branch, 4263 cells). Two logic checks miss on it: the logic bench's lock held over 20 µs at M = 16 finds no lock within its 7 µs (1 failure of 174, logic bench on that branch), and one lock-start move at N = 17 reads -0.636 LSB where -0.5 ± 0.13 is asked (lock-start testbench, 1 of 343 checks). Both follow the modulator's pattern, which the extra cycle moves, and neither has been traced yet. The branch also changes the cosim that the loop, lor and agree benches run, so it needs their runs at every corner before it can be merged. This is the third recorded attempt; the row is within reach on that branch, not out of it.
+   Third attempt, on the branch modulator3 and not merged: the 12-bit fraction sum is cut into two 6-bit halves, the low half's carry held for the next clk_mod edge beside the level's high half and whole codes, so that the high half's carry is the whole sum's carry one cycle late and selects between two held codes; the residue starts at its start value out of reset instead of through a preset selection, and the preset's whole code is shown until the pipeline holds its first sum. The routed logic then meets setup by +0.063 ns at the slow corner and hold by +0.019 ns at the fast corner, with no routing violation (flow bench on that branch, 4263 cells). Two logic checks miss on it: the logic bench's lock held over 20 µs at M = 16 finds no lock within its 7 µs (1 failure of 174, logic bench on that branch), and one lock-start move at N = 17 reads -0.636 LSB where -0.5 ± 0.13 is asked (lock-start testbench, 1 of 343 checks). In the 20 µs case (N = 16, strobe 20 ps off, M = 16 in lock) the merged logic locks at 3.49 µs and the branch never locks, so the extra cycle breaks that case rather than slowing it. Both misses follow the modulator's timing, which the extra cycle moves, and neither has been traced yet. The branch also changes the cosim that the loop, lor and agree benches run, so it needs their runs at every corner before it can be merged. This is the third recorded attempt; the row is within reach on that branch, not out of it.
 
 Hold fault not caught
    A copy of the flow that repairs hold at the slow corner alone met hold at the fast corner by 0.024 ns, and the flow's hold repair reported no violation with both corners loaded, so dropping the fast corner from hold repair cannot fail logic_hold_slack on this logic. The fault stays in the pending list until a flow slip that fails the row is found.
