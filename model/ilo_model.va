@@ -100,7 +100,7 @@ parameter real cphase = 1e-9 from (0:inf);
 real vmid, vswing, band0_on, band1_on, band2_on, band3_on, band4_on, code, fine_step, trim;
 real cold, hot, share, period, omega_frame, theta, gate, k_early, k_late, side, rate;
 real side_clean, rate_clean, pulse_area, since, ahead, to_pulse, strobe_at;
-real beta_early, beta_late, width_early, width_late, width, detector_offset, trim_step;
+real beta_early, beta_late, width_early, width_late, width, width_clean, detector_offset, trim_step;
 real early_offset, target_main, target_pol, window, slope_div, slope_mod, div_angle, step;
 
 analog begin
@@ -163,10 +163,10 @@ analog begin
     // NOISELESS TWIN
     // The same ring on the same codes without V(noise), whose phase holds only what the codes do.
     side_clean = `STEP(sin(2 * V(clean)) / side_width);
+    width_clean = width_late + (width_early - width_late) * side_clean;
     rate_clean = 2 * `M_PI / period - omega_frame
-               - gate * (k_late + (k_early - k_late) * side_clean)
-                 * (width_late + (width_early - width_late) * side_clean) * tanh(0.5 * sin(2 * V(clean))
-                 / (width_late + (width_early - width_late) * side_clean));
+               - gate * (k_late + (k_early - k_late) * side_clean) * width_clean
+                 * tanh(0.5 * sin(2 * V(clean)) / width_clean);
     I(clean) <+ cphase * ddt(V(clean));
     if ($abstime > 0)
         I(clean) <+ -cphase * rate_clean;

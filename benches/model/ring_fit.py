@@ -1,4 +1,3 @@
-
 import numpy as np
 
 F_REF = 250e6
