@@ -22,7 +22,9 @@ import spice  # noqa: E402
 N_VALUES = (14, 16, 18)
 RAMP_N = (14, 18)
 F_REF = 250e6
-STARTS = 4                # start phases a value of N for the lock time, seeded
+# The lock time's tail comes from the noise of the tracking up to the lock flag, so lock_time is the worst
+# over many seeded start phases at each N.
+STARTS = 100              # start phases a value of N for the lock time, seeded
 SEED = 7
 LOCK_RUN = 6e-6
 SETTLED_AFTER = 2e-6      # from the lock flag to the first tracking sample
