@@ -89,7 +89,6 @@ module beaclk_ctrl
   logic                 count_fast;
   logic                 ftl_pulled_in;
   logic                 settled;
-  logic                 ftl_tracking;
   logic                 loops_run;
   logic                 long_wanted;
   logic                 long_period;
@@ -310,9 +309,9 @@ module beaclk_ctrl
     .gain        (test_preset ? test_gain : gain_reg),
     .heavy       (band[4]),
     .long_period (long_period),
+    .locked      (lock_ref),
     .pulled_in   (ftl_pulled_in),
     .settled     (settled),
-    .tracking    (ftl_tracking),
     .acc         (acc),
     .acc_next    (acc_next)
   );
@@ -385,7 +384,7 @@ module beaclk_ctrl
     .rst_n          (rst_ref_n),
     .run            (detect_run),
     .discard        (lost),
-    .settled        (ftl_tracking && (trim_fine || (trim_ovr_en && !test_preset))),
+    .settled        (settled && (trim_fine || (trim_ovr_en && !test_preset))),
     .gap_valid      (gap_valid),
     .step_valid     (pair_valid && loops_run),
     .ordinary_valid (ordinary_valid),

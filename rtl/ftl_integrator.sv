@@ -19,9 +19,9 @@ module ftl_integrator
   input  logic [3:0]          gain,
   input  logic                heavy,          // band in the upper half of the codes
   input  logic                long_period,    // M = 16, else 4
+  input  logic                locked,         // lock detected, so the last gear
   output logic                pulled_in,      // past the 1/4 LSB gear
   output logic                settled,        // in the 1/64 LSB gear or later
-  output logic                tracking,       // in the last gear
   output logic [ACC_BITS-1:0] acc,
   output logic [ACC_BITS-1:0] acc_next        // value after this cycle, for the modulator's launch
 );
@@ -48,11 +48,12 @@ module ftl_integrator
   logic                reversal;
   logic                every_gap;
 
-  // Lock may assert in the last gear only, since the 1/64 LSB gear steps a
-  // sixteenth as often per cycle at M = 16 as the last gear.
+  // Lock may assert from the 1/64 LSB gear on. At M = 4 its step is within a
+  // factor of two of the last gear's for either accepted GAIN, but at M = 16
+  // it would step a sixteenth as often per cycle, so lock moves the FTL to the
+  // last gear at once.
   assign pulled_in = gear != GEAR_QUARTER;
   assign settled   = gear == GEAR_SIXTYFOURTH || gear == GEAR_TRACK;
-  assign tracking  = gear == GEAR_TRACK;
 
   // STEP SIZE
   // GAIN sets the mean step per reference cycle, 2^-k LSB. A gap decision comes
@@ -146,7 +147,9 @@ module ftl_integrator
         sign       <= early;
         sign_valid <= 1'b1;
       end
-      if (reversal && gear != GEAR_TRACK) begin
+      if (locked)
+        gear <= GEAR_TRACK;
+      else if (reversal && gear != GEAR_TRACK) begin
         reversals <= reversals + 2'd1;
         if (reversals == 2'd3)
           case (gear)

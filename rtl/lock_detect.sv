@@ -6,7 +6,7 @@ module lock_detect
   input  logic                 rst_n,
   input  logic                 run,
   input  logic                 discard,        // the count holds an overdue reference edge
-  input  logic                 settled,        // FTL and trim past their first gears
+  input  logic                 settled,        // FTL in its 1/64 LSB gear or later, trim past its first gear
   input  logic                 gap_valid,
   input  logic                 step_valid,     // a gap decision that the FTL steps on
   input  logic                 ordinary_valid,

@@ -65,6 +65,10 @@ module logic_ftl_tb;
     endcase
   endfunction
 
+  // With slipping set, the polarity bit flips at every gap decision, as at a
+  // slip, which keeps lock low and leaves the decisions' sign as it was.
+  logic   slipping   = 1'b0;
+
   always @(posedge clk_ref) begin
     #0.3;
     gap_value = gap_pattern(gap_count);
@@ -74,6 +78,7 @@ module logic_ftl_tb;
         if (dut.u_skip.slot == 4'd1) begin
           next_early = gap_value;
           gap_count  = gap_count + 1;
+          if (slipping) next_pol = ~next_pol;
         end else
           next_early = ~gap_value;
       default: ;
@@ -107,14 +112,18 @@ module logic_ftl_tb;
   endtask
 
   // STEP TRACE
-  // Distinct integrator steps after the count test first passes.
+  // Distinct integrator steps after the count test first passes, and the
+  // number of steps before lock first rose.
   integer steps [0:63];
   integer step_count = 0;
+  integer lock_step = -1;
   logic   tracing = 1'b0;
   logic [18:0] last_acc = '0;
 
   always @(posedge clk_ref) begin
     #0.1;
+    if (tracing && lock_step < 0 && dut.lock_ref)
+      lock_step = step_count;
     if (tracing && dut.u_integrator.acc !== last_acc) begin
       if (step_count < 64)
         steps[step_count] = (dut.u_integrator.acc > last_acc) ? dut.u_integrator.acc - last_acc
@@ -130,6 +139,41 @@ module logic_ftl_tb;
   integer quarter;
   integer sixteenth;
   integer sixtyfourth;
+
+  // Gap decisions in pairs, EELL, from the test start at k = 12, with the
+  // steps sorted by size into the counts below.
+  task automatic gear_run(input logic slips);
+    test_gain = 4'd12;
+    restart(5'd11, 7'd64, 5'd0, 2'd0);
+    mode = GAP_PAIRS;
+    slipping = slips;
+    gap_count = 0;
+    step_count = 0;
+    lock_step = -1;
+    @(negedge dut.u_seq.ftl_hold);
+    @(posedge dut.u_lock.count_ok);
+    tracing = 1'b1;
+    cycles(200);
+    tracing = 1'b0;
+    mode = CONSTANT;
+    slipping = 1'b0;
+    next_pol = 1'b1;
+    test_gain = 4'd9;
+    quarter = 0;
+    sixteenth = 0;
+    sixtyfourth = 0;
+    first = 0;
+    for (integer i = 0; i < 50; i++)
+      if (steps[i] == 1024) begin
+        quarter++;
+        check($sformatf("1/4 LSB step %0d after a smaller one", i), sixteenth == 0);
+      end else if (steps[i] == 256) sixteenth++;
+      else if (steps[i] == 64) sixtyfourth++;
+      else if (steps[i] == 8) begin
+        if (first == 0) first = i;
+      end else
+        check($sformatf("step %0d is %0d", i, steps[i]), 1'b0);
+  endtask
 
   initial begin
     // RESET VALUES
@@ -181,38 +225,25 @@ module logic_ftl_tb;
     check($sformatf("three skipped edges in twelve (%0d)", changed), changed == 3);
 
     // GEARS
-    // Gap decisions in pairs, EELL: a reversal is a sign held for two gap
-    // decisions, so 1/4 LSB until four reversals with the count on target,
-    // then exactly eight steps each of 1/16 and 1/64, then 2^-9 at k = 12.
-    test_gain = 4'd12;
-    restart(5'd11, 7'd64, 5'd0, 2'd0);
-    mode = GAP_PAIRS;
-    gap_count = 0;
-    @(negedge dut.u_seq.ftl_hold);
-    @(posedge dut.u_lock.count_ok);
-    tracing = 1'b1;
-    cycles(200);
-    tracing = 1'b0;
-    mode = CONSTANT;
-    test_gain = 4'd9;
-    quarter = 0;
-    sixteenth = 0;
-    sixtyfourth = 0;
-    first = 0;
-    for (integer i = 0; i < 50; i++)
-      if (steps[i] == 1024) begin
-        quarter++;
-        check($sformatf("1/4 LSB step %0d after a smaller one", i), sixteenth == 0);
-      end else if (steps[i] == 256) sixteenth++;
-      else if (steps[i] == 64) sixtyfourth++;
-      else if (steps[i] == 8) begin
-        if (first == 0) first = i;
-      end else
-        check($sformatf("step %0d is %0d", i, steps[i]), 1'b0);
+    // A reversal is a sign held for two gap decisions, so 1/4 LSB until four
+    // reversals with the count on target, then exactly eight steps each of
+    // 1/16 and 1/64, then 2^-9 at k = 12, while a slip at every gap decision
+    // keeps lock low.
+    gear_run(1'b1);
     check($sformatf("1/4 LSB gear used (%0d steps)", quarter), quarter >= 1 && quarter <= 9);
     check($sformatf("eight 1/16 LSB steps (%0d)", sixteenth), sixteenth == 8);
     check($sformatf("eight 1/64 LSB steps (%0d)", sixtyfourth), sixtyfourth == 8);
     check($sformatf("2^-9 steps follow (from step %0d)", first), first == quarter + 16);
+    check($sformatf("no lock while slipping (from step %0d)", lock_step), lock_step < 0);
+
+    // Without the slips lock rises in the 1/64 LSB gear, which moves the FTL
+    // to 2^-9 on the next edge, so at most one 1/64 LSB step follows lock.
+    gear_run(1'b0);
+    check($sformatf("eight 1/16 LSB steps before lock (%0d)", sixteenth), sixteenth == 8);
+    check($sformatf("lock in the 1/64 LSB gear (%0d 1/64 LSB steps, lock from step %0d)", sixtyfourth, lock_step),
+          sixtyfourth >= 1 && sixtyfourth < 8 && lock_step >= quarter + 8 && lock_step <= quarter + 8 + sixtyfourth);
+    check($sformatf("2^-9 steps from lock (from step %0d, lock from step %0d)", first, lock_step),
+          first == quarter + 8 + sixtyfourth && first <= lock_step + 1);
 
     // SINGLE FLIPS
     // One late gap decision in every four early ones is no reversal.
