@@ -50,7 +50,7 @@ All figures are from simulations of this configuration, and each names its run. 
 | logic_hold_slack | at least 0 ns | +0.015 ns at the fast corner (+0.035 at slow) | flow bench, CI run | routed logic |
 | logic_routed | 0 violations | 0 | flow bench, same run | routed logic |
 | model_agreement | at most 20 % | 12.0 % at tt, 14.0 % at ss, 3.9 % at ff | agree bench, CI run | the loop model with the saturating injection against the whole transistor deck after a 0.1 UI reference step |
-| phase_spacing | at most 3.5 ps | not measured: the mismatch bench is not built yet | | |
+| phase_spacing | at most 2.5 ps | not measured: the mismatch bench is not built yet | | |
 
 The closed loop locks at tt, ss and ff. One reference edge in four is skipped until lock, and the FTL reads only the gap decision, taken at the injection after the skipped edge, where the ring has run free for a whole period, so it carries the sign of the frequency error whatever the strobe's offset. The strobe trim follows the ordinary decisions all the time, from its reset code 26, and holds its code until the FTL leaves its first gear. The settling run starts 0.25 % slow on the weak late side, in the first gear, 0.2 UI off at the first pulse, and its phase buffers carry the core's own loads, so that the trim settles where the whole core balances (buffer match within 0.12 ps). Its length follows the model's slowest lock at the corner with the earlier injection law (330, 345 and 428 cycles, plus 32); the settling run's own measured cycles show that it has settled. The ten-cycle runs of the whole transistor deck start exactly one LSB fast and slow of the settled code, with the FTL in its first gear, and each moves its code by half an LSB toward the balance with every ring and prescaler count right. At ss a run at the balance stands in lock at M = 16 over two skip periods for the spur and the skip tones. A watchdog on the ring/4 clock drops injection and the gate 1.1 to 1.5 reference periods after the last edge, so a reference that returns off phase meets neither. Every row that is not met, and every part that is not built, stands in signoff/pending with its reason, and CI prints that list. doc/failures.rst keeps the failures and their causes.
 
