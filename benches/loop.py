@@ -44,8 +44,11 @@ SETTLING_REF = 5e-9
 # and 18 and four start phases, with the strobe trim reset at code 26 (model bench in the CI run of
 # 8582196, lock_cycles_max, recorded in the frequency plan). That model pulled with sin(2E) / 2 fitted at
 # 0.1 UI; with the saturating pull the same bench read 432, 397 and 396 cycles (signoff sim runs of the
-# model bench). The settling run starts from its own residual rather than from reset, and its measured
-# cycles judge whether it has settled (lock_settled, loop_code_error), so the counts stay. The margin is
+# model bench). With lock_time over 100 start phases and lock from the FTL's 1/64 LSB gear the bench reads
+# 296, 454 and 342 cycles, the 454 at ss and N = 18, where the trim follows the FTL's last fraction of an LSB
+# (signoff sim runs of the model bench). The settling run starts from its own residual rather than from
+# reset, and its measured cycles judge whether it has settled (lock_settled, loop_code_error), so the counts
+# stay. The margin is
 # eight gap decisions at M = 4, two LSB of first-gear travel, which covers the 0.5 to 1.8 LSB by which the
 # settling run's start, 0.25 % slow, lies beyond the model's worst slow residual at each corner.
 MODEL_LOCK_CYCLES = {"tt": 330, "ss": 345, "ff": 428}

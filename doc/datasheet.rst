@@ -134,7 +134,7 @@ Injection then starts with one reference edge in M skipped (M = 4 until lock, th
 
 A first-order delta-sigma modulator drives fine[6:0] on clk_mod, with a handshake from clk_ref, and adds a random offset below 1/64 LSB at each launch so that its pattern does not repeat with the skip pattern. inj_en leaves one flop on the falling edge of clk_ref, half a period before the edge that launches the pulse.
 
-Lock asserts in the FTL's last gear when, at M = 4, the last 16 gap decisions and the last 32 ordinary decisions each balance within 8, the last 16 steps of the FTL balance, no slip was seen for 64 cycles (the polarity detector flips at every slip) and the clk_div count is within one of target. out_en then opens the gate, which retimes it onto whole cycles, and M changes to the SKIP value. Lock drops when a slip is seen or the count is two off. The decisions gate the assertion alone, because in lock the ordinary decisions read the trim's lag and the gap decisions the FTL's, and a temperature ramp leans either for a whole window while the ring holds its lock point.
+Lock asserts once the FTL has reached its 1/64 LSB gear and the trim has left its first gear, when, at M = 4, the last 16 gap decisions and the last 32 ordinary decisions each balance within 8, the last 16 steps of the FTL balance, no slip was seen for 64 cycles (the polarity detector flips at every slip) and the clk_div count is within one of target. out_en then opens the gate, which retimes it onto whole cycles, the FTL moves to its last gear and M changes to the SKIP value. Lock drops when a slip is seen or the count is two off. The decisions gate the assertion alone, because in lock the ordinary decisions read the trim's lag and the gap decisions the FTL's, and a temperature ramp leans either for a whole window while the ring holds its lock point.
 
 A search that ends at band 0 or 31 off target, a fine code held at a rail for 64 cycles, or a trim held at code 0 or 63 for 64 ordinary decisions before lock sets cal_fail, keeps the gate closed and freezes the codes. The trim's case also sets STATUS.trim_fail. In lock a trim at its rail sets STATUS.trim_fail alone, and the FTL steps on every gap decision at half its step, since the gap decisions still carry the drift's sign. A watchdog on clk_mod, whose count every reference edge clears, drops inj_en, out_en and lock 1.1 to 1.5 reference periods after the last edge. Its threshold follows N with injection on (5 clk_mod counts at N = 14 and 15, 6 at N = 16 to 18), and is 7 during the searches, where the ring may run at up to 5.8 GHz. Injection returns after four edges of the returned reference, and the gate only after a new lock, so a reference that returns at any phase after one or more missed edges meets neither injection nor an open gate. A counting window that holds an overdue edge is discarded and restarted. The clk_div side flags lor within 8 reference periods and holds it until clk_ref acknowledges it, and the restart is from tracking with the held codes if they were valid, else from the band search. Tracking that has not locked within 1024 cycles returns to the band search. A write to NDIV, a restart or a disable first closes the gate on whole cycles.
 

@@ -28,7 +28,7 @@ State says what covers the case today. "Pending" names the part it waits for, an
      - With a 2^-7 LSB step the code moves under 1 LSB in 64 cycles, so a code-window lock test always passes. The 1 LSB gear limit-cycles over the whole lock range, so lock asserted with a -24 dBc spur.
      - high
      - Gears of 1, 1/8 and 1/64 LSB, each left after four sign reversals, then 2^-k. Lock on detector balance and a clk_div count within one of target.
-     - Covered: gears of 1/4, 1/16 and 1/64 LSB (DR17), lock on balance and count. In the logic bench an inverted detector sign never locks in 20 µs over 216 ring placements, and the model bench's lock_time was met at every corner in the earlier CI run but reads 5.05 to 5.40 µs in the latest one (see DR17).
+     - Covered: gears of 1/4, 1/16 and 1/64 LSB (DR17), lock on balance and count. In the logic bench an inverted detector sign never locks in 20 µs over 216 ring placements. The model bench's lock_time, the worst of 100 start phases at each N, is met at every corner (README results).
    * - DR4
      - Spur terms add in amplitude through the FTL. -38, -42 and -40 dBc sum to -30.3 dBc, which fails -32 dBc.
      - high
@@ -123,7 +123,7 @@ State says what covers the case today. "Pending" names the part it waits for, an
      - At ss and N = 18 the late side holds 0.28 %. A 1 LSB first gear with three cycles of latency overshot by 5 to 8 LSB while injection pulled the phase in, and a per-cycle model slipped in all 200 starts.
      - high
      - FTL held 16 cycles after injection starts, gears of 1/4, 1/16 and 1/64 LSB, reversals counted only with the count within one, and a lock-range rule that includes the first gear's overshoot.
-     - Covered in the logic and the model: FTL held 16 cycles, gears of 1/4, 1/16 and 1/64 LSB, reversals counted only with the count within one. The logic bench locks from reset within 4.35 to 4.57 µs at N = 14, 16 and 18, The model bench's lock_time, with the estimated ring and reference noise in the model, was 4.51 µs at tt and 4.57 µs at ss and ff with the 100 nm buffer pair, and with the 50 nm pair the CI run read 5.05 µs at tt, 5.40 µs at ss and 5.06 µs at ff, over the row. Open: that regression.
+     - Covered in the logic and the model: FTL held 16 cycles, gears of 1/4, 1/16 and 1/64 LSB, reversals counted only with the count within one. The logic bench locks from reset within 3.28 to 3.70 µs at N = 14, 16 and 18, and the model bench's lock_time, with the estimated ring and reference noise, is met at every corner (README results).
    * - DR18
      - At ss one fine LSB moves the ring by 7.24 ps a reference cycle, so the detectors balance the median of a coarsely quantised phase. A perfect strobe left 1.16 ps a cycle, and 2 ps of offset gave 2.8 to 3.2 ps.
      - high
@@ -208,7 +208,7 @@ State says what covers the case today. "Pending" names the part it waits for, an
      - tt, search residual 0.2 to 0.4 %, trim reset 6 ps from its null. With gap decisions every four cycles the gears ended 144 to 196 cycles after injection starts, and the worst of 360 starts with the trim 6 ps off took 654 cycles (6.6 µs).
      - high
      - Gears counted in gap decisions, the trim's settling from its worst reset offset inside lock_time, shorter search windows, and the settling run sized from the model's distribution of cycles to lock.
-     - Covered in the model: lock_time from the trim's reset code is 4.12 µs at tt, 3.77 at ss and 4.47 at ff, and the cycles from injection-on to lock are 223 to 356 at tt, 182 to 332 at ss and 203 to 303 at ff. The settling run holds 176 cycles before its measured 64.
+     - Covered in the model: lock_time from the trim's reset code, the worst of 100 start phases at each N (README results). Noise-driven gear reversals put the tail at 5.74 µs at ff, so lock now asserts from the 1/64 LSB gear on (Design failures). The settling runs hold 362, 377 and 460 cycles.
    * - DR35
      - Above the trim's bandwidth the gap decision also reads the locked phase, about 16 ps an LSB slow and 6 ps fast instead of 5, so a k set for 1 MHz crossed at 3.3 MHz at M = 16 and about 13 MHz at M = 4.
      - high

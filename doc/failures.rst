@@ -263,6 +263,14 @@ Lock chatter after the gears
 Gears left too early
    Single detector flips from noise counted as sign reversals, so each gear was left while still biased and lock took up to 5.15 µs with some noise seeds. A reversal is now a new sign held for two decisions, and lock takes 4.35 to 4.57 µs in the logic bench.
 
+Lock time's tail at ff
+   The model bench took lock_time as the worst of four start phases at each N, and read 4.55 µs at ff. Over 100 start phases at each N it read 5.74 µs at ff and N = 14, and 5.00 µs at N = 18 (``signoff sim`` run of the model bench at ff with 100 start phases on the earlier logic). The searches end 3.31 to 3.40 µs after reset there, close to their longest path of 928 reference cycles. With the ring on target, lock then waited for the FTL to leave its 1/16 and 1/64 LSB gears, each after four held reversals of gap decisions that come from noise alone. Each gear took about 100 cycles and up to 240 in the tail (the FTL's gear traced through a copy of the model's cosim wrapper). At M = 4 the 1/64 LSB gear steps on the same pairs as the last gear, within a factor of two of its step for either accepted GAIN, so lock now asserts from that gear on and moves the FTL to its last gear at once. The bench now takes lock_time over 100 start phases at each N, and reads 4.11, 3.95 and 4.71 µs at tt, ss and ff (``signoff sim`` runs of the model bench).
+
+   Two other changes were tried on the same runs and dropped. Counting band b+1 first in the band pick, and then only the neighbour on the target's side, takes 72 cycles off the search's longest path and brought the worst lock at ff to 4.46 µs (model, runs outside the bench with the bench's decks). It moves the search's timing, and the logic bench's case with the strobe offset beyond the trim range then settled with the ring slipping, timed out into a second search and set cal_fail at 10.9 µs against the case's 9 µs (entry "Open: false lock with the offset beyond the trim range" above). Letting lock assert from the 1/16 LSB gear on gave 4.39 µs in the same runs, but lock then came before the trim had settled, and the logic bench's strobe-step case moved the trim 14 codes where it needs 15.
+
+Open: acquisition at ff and 125 °C at N = 18
+   With lock_time over 100 start phases the temperature ramps take other noise seeds, and the falling ramp at ff and N = 18, which starts at 125 °C, lost 2481 cycles. The loss is not in the ramp. The part had not locked when the ramp began: two searches ended at fine 54 where the ring runs on target near fine 57, and the ring slipped at about 0.37 rad a reference cycle, 0.3 % fast, until the third search ended at fine 58 and lock came at 18 µs. In 60 starts at ff, 125 °C and N = 18 the search ended at fine 54 in 31 and at 58 in 29, by the rounding of its last counts, and 25 of the 31 did not lock within 5 µs. The logic before the change above gave 26 (model, runs outside the bench on the ff fit with the bench's decks). A residual of 0.3 % is within one count of the clk_div window, so the count-aided pull-in never acts, and while the ring slips the first gear's gap decisions moved the code further fast (54 to 52.9). No fix has been tried. The search's residual against the lock range that the model's saturating pull gives at this crossing, and a pull-in that reads the slips, are the places to start.
+
 Count test not ready at injection start
    The lock detector's count window started only with tracking, which held the gears for 64 cycles. The window now runs on from the search into tracking.
 
@@ -332,7 +340,9 @@ TSPC nodes without a DC solution
 Enable sweep counted the flops' power-up state
    The path bench's enable sweep counted ten gating errors at tt and none at ss and ff. Every output gave one or two whole pulses before the enable first moved at 0.67 ns, with the enable still low. The two retiming flops came out of the supply ramp holding a high, passed it on for two ph3 cycles, and the gates rippled it out as far as ph9 at 0.73 ns. The count began at the start of the run, so each output carried one error, while every pulse was whole and every output followed the enable at one fixed latency from the first move on. At ss and ff the flops came up low. The sweep now holds the enable low for five periods and counts from its first move. In the part, out_en stays low from reset for many cycles before the gate first opens, which clears the flops long before.
 
-Open: lock time over 5 µs after the buffer change
+Lock time over 5 µs after the buffer change
+   Superseded: lock_time is met at every corner over 100 start phases at each N (Logic through d_cosim, "Lock time's tail at ff").
+
    The CI run with the 50 nm buffer pair and the model's estimated ring and reference noise read lock_time 5.05 µs at tt (N = 14), 5.40 µs at ss (N = 16, whose search ends in band 0) and 5.06 µs at ff (N = 14), worst of four start phases each. The earlier CI run read 4.38 to 4.57 µs without the noise, and the noisy model gave 4.51 to 4.57 µs with the 100 nm pair. The larger buffer input slows the ring by 1.6 to 2 %, which moves the bands and the fitted injection. At tt and N = 14 the searches end and injection starts 4.03 µs after reset in all four starts, and lock follows 0.32 to 1.02 µs later, so the noisy tracking to lock is what varies, and the searches leave it under 1 µs. With the strobe trim moving the model's detector, the merged logic read 5.72 µs at tt (N = 18): searches 4.03 µs, tracking to the first skipped injection 0.38 to 0.40 µs and calibration to lock 1.04 to 1.31 µs. Shorter fixed windows for the coarse steps would not do, because a wrong step is mended only when the target lies within half a band of its trial, whatever the step's weight. A binary step now ends once its count is two counts from N/4 a cycle, which gives the decision of its whole window, the pick stops at the first band that counts slow, the picked band's count decides fine[6], and the trim resets to code 38. The model bench then read 4.28 µs at tt (N = 14, searches 2.94 µs), 3.26 µs at ss (N = 14) and 4.51 µs at ff (N = 18), worst of four start phases each (model bench runs with the earlier netlist's strobe figures and the estimated ring and reference noise). With the strobe's balance and trim step measured on the present netlist (codes near 12 to 16 in the model against the reset code 38), the model bench read 4.92 µs at tt, 4.83 µs at ss and 5.11 µs at ff, calibration taking 1.3 to 1.7 µs of it (``signoff sim`` runs of the merged sources, model). A reset code of 11 failed three logic bench cases, two of them a lock with the trim 35 to 53 ps off, so the reset code stays until the trim range is recentred or that lock is mended.
 
 Open: temperature ramp at ss with the strobe offset
