@@ -141,7 +141,7 @@ A search that ends at band 0 or 31 off target, a fine code held at a rail for 64
 Measured figures
 ----------------
 
-"CI run" is the clean-clone run of the project's CI on 8369bfb, which ended SIGNOFF OPEN; its loop, lor, osc, flow and logic figures equal those of the CI run of 8582196 to the printed digit. Random jitter is an estimate from simulated sensitivities and device noise.
+"CI run" is the clean-clone run of the project's CI on 1cdb710, which ended SIGNOFF OPEN. Random jitter is an estimate from simulated sensitivities and device noise.
 
 .. list-table::
    :header-rows: 1
@@ -165,10 +165,10 @@ Measured figures
      - 49.73 to 50.39 %
      - osc bench, CI run, transistors
    * - Mean frequency error over the last 64 reference cycles of the settling run (362, 377 and 460 before them), from 0.25 % slow, 0.2 UI off and the trim at its reset code
-     - 0.002 ppm at tt, 0.011 ppm at ss, 0.007 ppm at ff; settled fine code 0.012, 0.005 and 0.094 LSB from the fitted free-running target; no slip
+     - 0.002 ppm at tt, 0.011 ppm at ss, 0.674 ppm at ff; settled fine code 0.012, 0.005 and 0.121 LSB from the fitted free-running target; no slip
      - loop bench at each corner, CI run, settling run
    * - Change of the detector-point phase between the halves of those 64 cycles
-     - 0.066 ps at tt, 0.115 ps at ss, 0.019 ps at ff
+     - 0.066 ps at tt, 0.115 ps at ss, 0.039 ps at ff
      - loop bench at each corner, CI run, settling run
    * - Transistor errors (wrong ring or prescaler counts, and runs whose code moved toward the balance by less than a quarter LSB), two ten-cycle runs exactly one LSB either side of the settled code with the FTL in its first gear
      - 0 at tt, ss and ff at the 1.25 ps bound. Each run moved its code 0.50 LSB toward the balance by counted cycles 9 and 10, with every ring and prescaler count right. At ss the same runs at a 2.5 ps bound gave 2 errors (CI run of bee5299)
@@ -180,19 +180,19 @@ Measured figures
      - 1.32 mW at tt, 1.12 mW at ss, 1.66 mW at ff
      - loop bench at each corner, CI run, transistors
    * - Lock from reset, band search included
-     - 4.65 µs at tt, 3.95 µs at ss, 4.55 µs at ff (worst of N = 14, 16, 18, four start phases each, the trim from its reset code 26); at most 432, 397 and 396 reference cycles from the first injection to lock (medians 283, 296 and 269)
+     - 4.11 µs at tt, 3.95 µs at ss, 4.71 µs at ff (worst of N = 14, 16, 18, 100 start phases each, the trim from its reset code 26); at most 296, 454 and 342 reference cycles from the first injection to lock (medians 193, 211 and 187)
      - model bench at each corner, CI run, model with the estimated ring and reference noise, the saturating injection and the strobe balance that the bench measures at the corner
    * - Tracking-loop unity gain and phase margin
-     - 0.156 MHz and 88.3° at tt, 0.208 MHz and 87.6° at ss, 0.210 MHz and 87.6° at ff (worst of N, of M = 4 and 16 and of the injection's two sides, with the trim running)
+     - 0.168 MHz and 88.0° at tt, 0.209 MHz and 87.5° at ss, 0.214 MHz and 87.5° at ff (worst of N, of M = 4 and 16 and of the injection's two sides, with the trim running)
      - model bench, same runs, model with the estimated ring and reference noise
    * - Phase spread at the detector in tracking
      - 2.2 to 2.6 ps at the gap decisions and 1.8 to 2.1 ps at the ordinary ones at tt and ss over N and M
      - model bench, ``signoff sim`` runs of these sources, model with the estimated ring and reference noise
    * - Reference cycles with lock low or a slip, temperature ramped between -40 and 125 °C in 100 µs
-     - none at tt, ss and ff (N = 14 and 18, both directions). In 16 more falling ff ramps with other noise seeds and start phases on an earlier trim reset code (model bench decks, outside the bench) the trim stayed on code 63 for 64 decisions in one run at N = 14 and set trim_fail
+     - none at tt and ss (N = 14 and 18, both directions). 2481 at ff, not met, all in the falling ramp at N = 18, which starts at 125 °C and has not locked when the ramp begins, because the search there ends 0.3 % fast in about half the noise seeds and the ring slips. In 16 more falling ff ramps with other noise seeds and start phases on an earlier trim reset code (model bench decks, outside the bench) the trim stayed on code 63 for 64 decisions in one run at N = 14 and set trim_fail
      - model bench at each corner, same runs, model with the estimated ring and reference noise and the injection and strobe balance measured at both temperature ends
    * - Random jitter, 10 kHz to 125 MHz
-     - 1.43 ps at tt, 1.57 ps at ss, 1.28 ps at ff (estimate, worst N, every term taken at the output edges, with the injection's small-signal share of 0.80 to 0.97 from the saturating fit; with the earlier law's share of about 0.4 the estimate was 2.10, 2.42 and 1.98 ps in the CI run of 8582196). At ss and N = 16 the ring term is 1.04 ps, the model's wander 0.85 ps, the skipped injections 0.72 ps, the pulse generator 0.33 ps, the buffers 0.17 ps, the reference 0.10 ps and the detector and strobe 0.06 ps
+     - 1.32 ps at tt, 1.60 ps at ss, 1.29 ps at ff (estimate, worst N, every term taken at the output edges, with the injection's small-signal share of 0.80 to 0.97 from the saturating fit; with the earlier law's share of about 0.4 the estimate was 2.10, 2.42 and 1.98 ps in the CI run of 8582196). At ss and N = 16 the ring term is 1.04 ps, the model's wander 0.91 ps, the skipped injections 0.72 ps, the pulse generator 0.33 ps, the buffers 0.17 ps, the reference 0.10 ps and the detector and strobe 0.07 ps
      - model bench at each corner, CI run, model with transistor sensitivities and device noise
    * - Model against the whole transistor deck, 16 reference cycles after a 0.1 UI reference step
      - largest difference 12.0 % of the step at tt, 14.0 % at ss, 3.9 % at ff (N = 16). The model pulls linearly for a small error and saturates for a large one, each side fitted with the neutral point to ten single transistor injections (worst miss 0.0027 UI), and its fine curve is moved onto the whole core's free-running frequency at the operating code (-119, -628 and +1 ppm)
@@ -204,7 +204,7 @@ Measured figures
      - 5.09 periods at tt (N = 16), 5.16 at ss (N = 18), 5.58 at ff (N = 14); shortest pulse 46.3, 43.3 and 48.8 % over stops of one, two, three and eight missed edges returned 0.5 ring UI late and an enable swept over one period. Injection and the gate close 1.26 to 1.45 periods after the last edge, and no pulse or output edge follows any return
      - lor bench at each corner, CI run, transistors
    * - Routed logic
-     - 4296 cells, 588.8 µm², setup slack -0.454 ns at the slow corner (not met) and +0.130 ns at the fast, hold slack +0.035 and +0.015 ns, no routing violation, with clk_mod and clk_div timed at the ring's fastest setting
+     - 4172 cells, 580.2 µm², setup slack -0.562 ns at the slow corner (not met) and +0.094 ns at the fast, hold slack +0.049 and +0.021 ns, no routing violation, with clk_mod and clk_div timed at the ring's fastest setting
      - flow bench, CI run, kit's stock OpenROAD flow, 5 % derate
    * - Ring start-up after a 2 ns supply ramp, within 1 % of final frequency
      - 66 ns at tt, 74 ns at ss, 46 ns at ff

@@ -264,7 +264,7 @@ Gears left too early
    Single detector flips from noise counted as sign reversals, so each gear was left while still biased and lock took up to 5.15 µs with some noise seeds. A reversal is now a new sign held for two decisions, and lock takes 4.35 to 4.57 µs in the logic bench.
 
 Lock time's tail at ff
-   The model bench took lock_time as the worst of four start phases at each N, and read 4.55 µs at ff. Over 100 start phases at each N it read 5.74 µs at ff and N = 14, and 5.00 µs at N = 18 (``signoff sim`` run of the model bench at ff with 100 start phases on the earlier logic). The searches end 3.31 to 3.40 µs after reset there, close to their longest path of 928 reference cycles. With the ring on target, lock then waited for the FTL to leave its 1/16 and 1/64 LSB gears, each after four held reversals of gap decisions that come from noise alone. Each gear took about 100 cycles and up to 240 in the tail (the FTL's gear traced through a copy of the model's cosim wrapper). At M = 4 the 1/64 LSB gear steps on the same pairs as the last gear, within a factor of two of its step for either accepted GAIN, so lock now asserts from that gear on and moves the FTL to its last gear at once. The bench now takes lock_time over 100 start phases at each N, and reads 4.11, 3.95 and 4.71 µs at tt, ss and ff (``signoff sim`` runs of the model bench).
+   The model bench took lock_time as the worst of four start phases at each N, and read 4.55 µs at ff. Over 100 start phases at each N it read 5.74 µs at ff and N = 14, and 5.00 µs at N = 18 (``signoff sim`` run of the model bench at ff with 100 start phases on the earlier logic). The searches end 3.31 to 3.40 µs after reset there, close to their longest path of 928 reference cycles. With the ring on target, lock then waited for the FTL to leave its 1/16 and 1/64 LSB gears, each after four held reversals of gap decisions that come from noise alone. Each gear took about 100 cycles and up to 240 in the tail (the FTL's gear traced through a copy of the model's cosim wrapper). At M = 4 the 1/64 LSB gear steps on the same pairs as the last gear, within a factor of two of its step for either accepted GAIN, so lock now asserts from that gear on and moves the FTL to its last gear at once. The bench now takes lock_time over 100 start phases at each N, and reads 4.11, 3.95 and 4.71 µs at tt, ss and ff (``signoff sim`` runs of the model bench). The modulator is unchanged, but the flat synthesis maps the whole changed netlist anew, and the routed logic's worst setup slack, on the modulator's path, moved from -0.454 to -0.562 ns at the slow corner (flow bench, CI runs of 8369bfb and 1cdb710). That is more than a tenth worse, and it stays on the pending list with logic_setup_slack.
 
    Two other changes were tried on the same runs and dropped. Counting band b+1 first in the band pick, and then only the neighbour on the target's side, takes 72 cycles off the search's longest path and brought the worst lock at ff to 4.46 µs (model, runs outside the bench with the bench's decks). It moves the search's timing, and the logic bench's case with the strobe offset beyond the trim range then settled with the ring slipping, timed out into a second search and set cal_fail at 10.9 µs against the case's 9 µs (entry "Open: false lock with the offset beyond the trim range" above). Letting lock assert from the 1/16 LSB gear on gave 4.39 µs in the same runs, but lock then came before the trim had settled, and the logic bench's strobe-step case moved the trim 14 codes where it needs 15.
 

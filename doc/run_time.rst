@@ -6,7 +6,7 @@ CI runs ``signoff run signoff/beaclk.toml`` whole, and every bench prints its ow
 Benches in CI
 -------------
 
-CPU of each bench at each corner, from the operating system, in the clean-clone CI run of 8369bfb on eight cores with an empty HOME. The budget is the plan's run-time paragraph, whole-deck cycles times the CPU a cycle.
+CPU of each bench at each corner, from the operating system, in the clean-clone CI run of 1cdb710 on eight cores with an empty HOME. The budget is the plan's run-time paragraph, whole-deck cycles times the CPU a cycle.
 
 .. list-table::
    :header-rows: 1
@@ -16,42 +16,40 @@ CPU of each bench at each corner, from the operating system, in the clean-clone 
      - In all
      - Budget
    * - loop
-     - 4707, 5708 and 5819 s (settling runs 3120, 3142 and 3782 s for 426, 441 and 524 reference cycles; ten-cycle runs one LSB off at 1.25 ps; the run at the balance at tt, the M = 16 run at ss)
-     - 271 core-minutes
+     - 4663, 5639 and 5567 s (settling runs 3027, 3075 and 3661 s for 426, 441 and 524 reference cycles; ten-cycle runs one LSB off at 1.25 ps; the run at the balance at tt, the M = 16 run at ss)
+     - 265 core-minutes
      - 200 core-minutes
    * - model
-     - 1289, 1236 and 1250 s (two more injection shots a side at each N and temperature end for the saturating pull)
-     - 63 core-minutes
+     - 2178, 2176 and 2082 s (300 lock runs of 6 µs, 100 start phases at each N, about 1100 s of them)
+     - 107 core-minutes
      - 95
    * - lor
-     - 1764, 1585 and 2669 s (four whole-deck runs of 9 to 21 reference cycles and the enable sweep; at ff every run now starts at 1.25 ps, where each run at 2.5 ps had stalled and been made again)
-     - 100 core-minutes
+     - 1704, 1369 and 2705 s (four whole-deck runs of 9 to 21 reference cycles and the enable sweep; at ff every run now starts at 1.25 ps, where each run at 2.5 ps had stalled and been made again)
+     - 96 core-minutes
      - 85
    * - agree
-     - 1182, 1097 and 1307 s (block runs, two whole-core free runs that anchor the fine curve, the whole deck 16 cycles after a three-cycle lead-in at 1.25 ps, model under 1 s)
-     - 60 core-minutes
+     - 1184, 1098 and 1250 s (block runs, two whole-core free runs that anchor the fine curve, the whole deck 16 cycles after a three-cycle lead-in at 1.25 ps, model under 1 s)
+     - 59 core-minutes
      - 65
    * - osc
-     - 844 s over the six runs
-     - 14 core-minutes
+     - 1048 s over the six runs
+     - 17 core-minutes
      - 25
    * - flow
-     - 856 s, once, on one thread
-     - 14 core-minutes
+     - 989 s, once, on one thread
+     - 16 core-minutes
      - 10
    * - logic
-     - 15 s, once
+     - 14 s, once
      - under 1 core-minute
      - (in the logic row)
 
-That is about 522 core-minutes, within the plan's 540, with loop, lor and flow over their shares and osc and model under. The loop bench at ff is the longest chain: its settling run alone took 3782 s of CPU for 524 reference cycles. The same benches took 526 core-minutes in the CI run of 8582196; the saturating pull's shots added about 4 core-minutes to the model bench and the fine bound at the start saved about 3 at lor ff.
+That is about 561 core-minutes, 21 over the plan's 540, with loop, model, lor and flow over their shares and osc and agree under. The model bench's 100 start phases at each N for lock_time added about 1100 s of CPU at each corner, 55 core-minutes in all, against 522 core-minutes in the CI run of 8369bfb. The loop bench at ff is the longest chain: its settling run alone took 3661 s of CPU for 524 reference cycles.
 
 Whole CI run
 ------------
 
-The run took 83.8 minutes of wall time from the start of .ci/run to its end (22:23:05 to 23:46:54), of which the set-up, the build and the unit tests (608 tests, 72 s) took about 3 minutes. Its last line was SIGNOFF OPEN, with logic_setup_slack and phase_spacing open on the pending list. The loop bench took 64, 81 and 79 minutes of wall time at tt, ss and ff, and the lor bench 28, 26 and 31 minutes (50 minutes at ff in the CI run of 2ae3825, whose ff runs each stalled at 2.5 ps first). The sampler printed 8 as the most ngspice processes seen at once, and no other ngspice ran on the machine during the run.
-
-The CI run of 2ae3825 ended SIGNOFF FAIL after 92 minutes, with every loop row at ff voided: the buffer-match run read a copy of the cells that a parallel run was rewriting (doc/failures.rst, "Copy of the cells rewritten under a running deck"). Single runs of this work shared that run's slot pool from its 28th minute on, so its wall times are not those of CI alone.
+The run took 83.2 minutes of wall time from the start of .ci/run to its end (15:40:04 to 17:03:16), of which the set-up, the build and the unit tests (608 tests, 82 s) took about 3 minutes. Its last line was SIGNOFF OPEN, with logic_setup_slack, temp_ramp and phase_spacing open on the pending list. The sampler printed 8 as the most ngspice processes seen at once, and no other ngspice ran on the machine during the run.
 
 Aims
 ----
@@ -63,16 +61,16 @@ Aims
      - Measured
      - Distance
    * - 90 minutes of wall time for the whole CI run on 8 cores
-     - 83.8 minutes (CI run of 8369bfb)
-     - met by 6 minutes
+     - 83.2 minutes (CI run of 1cdb710)
+     - met by 7 minutes
    * - 30 minutes of wall time for the whole CI run
-     - 83.8 minutes
-     - 54 minutes over, 2.8 times the aim
+     - 83.2 minutes
+     - 53 minutes over, 2.8 times the aim
    * - 30 s of CPU a reference cycle of the whole transistor deck
      - 22 to 23 s at 2.5 ps and 35 to 43 s at 1.25 ps
      - met at 2.5 ps, 1.2 to 1.4 times the aim at 1.25 ps
 
-The settling run is the lever. It is one ngspice process a corner that cannot be split, and at ff it runs about 65 minutes of CPU, which no number of cores shortens. On four cores the 522 core-minutes alone take over 130 minutes, more than CI's 120.
+The settling run is the lever. It is one ngspice process a corner that cannot be split, and at ff it runs about 65 minutes of CPU, which no number of cores shortens. On four cores the 561 core-minutes alone take over 140 minutes, more than CI's 120.
 
 Cheaper decks
 -------------

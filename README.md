@@ -15,7 +15,7 @@ A five-stage pseudo-differential inverter ring is realigned once per reference c
 
 ## Results
 
-All figures are from simulations of this configuration, and each names its run. "Transistors" means the transistor schematic with estimated wire loads, "settling run" means the loop bench's run with the behavioural ring fitted at the corner and transistor pulse generator, buffers and detectors, and "model" means the behavioural loop model with its parameters fitted from transistor block runs at the same corner. Random jitter is an estimate from simulated sensitivities and device noise. "CI run" is the clean-clone run of ``.ci/run`` on 8369bfb, with an empty HOME, which ended SIGNOFF OPEN in 84 minutes (its loop, lor, osc, flow and logic figures equal those of the CI run of 8582196 to the printed digit), and "sim" is ``signoff sim signoff/beaclk.toml BENCH --corner C`` of the sources named.
+All figures are from simulations of this configuration, and each names its run. "Transistors" means the transistor schematic with estimated wire loads, "settling run" means the loop bench's run with the behavioural ring fitted at the corner and transistor pulse generator, buffers and detectors, and "model" means the behavioural loop model with its parameters fitted from transistor block runs at the same corner. Random jitter is an estimate from simulated sensitivities and device noise. "CI run" is the clean-clone run of ``.ci/run`` on 1cdb710, with an empty HOME, which ended SIGNOFF OPEN in 83 minutes, and "sim" is ``signoff sim signoff/beaclk.toml BENCH --corner C`` of the sources named.
 
 | Row | Limit | Figure | Run | Source |
 |---|---|---|---|---|
@@ -26,28 +26,28 @@ All figures are from simulations of this configuration, and each names its run. 
 | buffer_skew (own) | at most 2 ps | 0.38 ps at tt, 0.80 ps at ss, 0.63 ps at ff | osc bench, CI run | transistors |
 | buffer_duty_low, buffer_duty_high (own) | 48 to 52 % | 49.73 to 50.39 % over all six points | osc bench, CI run | transistors |
 | lock_typical | at most 50 ppm | 0.002 ppm at tt | loop bench, CI run | settling run |
-| lock_settled | at most 2 ps | 0.066 ps at tt, 0.115 at ss, 0.019 ps at ff | loop bench, CI run | settling run |
-| lock_corners | at most 50 ppm | 0.002 ppm at tt, 0.011 at ss, 0.007 at ff | loop bench, CI run | settling run |
-| loop_code_error (own) | at most 0.5 LSB | 0.012 LSB at tt, 0.005 at ss, 0.094 LSB at ff | loop bench, CI run | settling run |
+| lock_settled | at most 2 ps | 0.066 ps at tt, 0.115 at ss, 0.039 ps at ff | loop bench, CI run | settling run |
+| lock_corners | at most 50 ppm | 0.002 ppm at tt, 0.011 at ss, 0.674 at ff | loop bench, CI run | settling run |
+| loop_code_error (own) | at most 0.5 LSB | 0.012 LSB at tt, 0.005 at ss, 0.121 LSB at ff | loop bench, CI run | settling run |
 | loop_slips (own) | 0 | 0 at tt, ss and ff | loop bench, CI run | settling run |
 | buffer_match (own) | at most 0.2 ps | 0.097 ps at tt, 0.118 at ss, 0.088 ps at ff | loop bench, CI run | behavioural ring driving both decks' transistor buffers |
 | lock_transistor_typical, lock_transistor_corners | 0 | 0 at tt, ss and ff, every run moving its code 0.50 LSB toward the balance at the 1.25 ps bound (at 2.5 ps the ss runs gave 2, CI run of bee5299) | loop bench, CI run | transistors |
 | power | at most 12 mW | 1.32 mW at tt (1.12 at ss, 1.66 at ff) | loop bench, CI run | transistors |
 | ref_spur, ref_spur_stretch (at ss) | at most -32 and -35 dBc | -36.3 dBc at ss | loop bench, CI run, run at the balance at M = 16 | transistors |
 | skip_tones (own, at ss) | at most -40 dBc | -41.2 dBc at ss, M = 16 | loop bench, CI run, same run | transistors |
-| lock_time | at most 5 µs | 4.65 µs at tt, 3.95 µs at ss, 4.55 µs at ff (worst of N = 14, 16, 18, four start phases each, the trim from its reset code 26) | model bench, CI run | model with the saturating injection and the strobe's balance measured by the bench at the corner |
-| ftl_bandwidth | at most 2 MHz | 0.156 MHz at tt, 0.208 MHz at ss, 0.210 MHz at ff (worst of N and of M = 4 and 16, both sides of the injection, trim running) | model bench, same runs | model |
-| ftl_phase_margin | at least 50° | 88.3° at tt, 87.6° at ss, 87.6° at ff | model bench, same runs | model |
-| temp_ramp | 0 cycles | 0 at tt, 0 at ss, 0 at ff | model bench, same runs | model |
-| jitter | at most 3 ps | 1.43 ps at tt, 1.57 ps at ss, 1.28 ps at ff (worst N), an estimate with every term at the output edges and the injection's small-signal share from the saturating fit | model bench, CI run | model with transistor sensitivities and device noise |
+| lock_time | at most 5 µs | 4.11 µs at tt, 3.95 µs at ss, 4.71 µs at ff (worst of N = 14, 16, 18, 100 start phases each, the trim from its reset code 26) | model bench, CI run | model with the saturating injection and the strobe's balance measured by the bench at the corner |
+| ftl_bandwidth | at most 2 MHz | 0.168 MHz at tt, 0.209 MHz at ss, 0.214 MHz at ff (worst of N and of M = 4 and 16, both sides of the injection, trim running) | model bench, same runs | model |
+| ftl_phase_margin | at least 50° | 88.0° at tt, 87.5° at ss, 87.5° at ff | model bench, same runs | model |
+| temp_ramp | 0 cycles | 0 at tt and ss, 2481 at ff, not met: the falling ramp at N = 18 starts at 125 °C, where the search ends 0.3 % fast in about half the noise seeds and the ring slips, and it locks only after the ramp has begun (Design failures, "Open: acquisition at ff and 125 °C at N = 18") | model bench, same runs | model |
+| jitter | at most 3 ps | 1.32 ps at tt, 1.60 ps at ss, 1.29 ps at ff (worst N), an estimate with every term at the output edges and the injection's small-signal share from the saturating fit | model bench, CI run | model with transistor sensitivities and device noise |
 | logic_bench | 0 failures | 0 of 174 checks | logic bench, CI run | Verilator around a behavioural ring |
 | logic_reset | 0 unknown outputs | 0 | logic bench, CI run | Icarus |
 | detector_balance (own, outside CI) | within ±2 ps | within ±0.5 ps at the nulling code at tt, ss and ff, -40 and 125 °C, N = 14 and 18 | inject bench, sims of the recentred strobe | transistors |
 | trim_spare_codes (own, outside CI) | at least 8 | 12.25 (ss, -40 °C) and more; nulling codes 12.25 to 39.5 | inject bench, sims of the recentred strobe | transistors |
 | lor_latency | at most 8 periods | 5.09 periods at tt (N = 16), 5.16 at ss (N = 18), 5.58 at ff (N = 14) | lor bench, CI run | transistors |
 | lor_clean_output | at least 40 % | 46.3 % at tt, 43.3 % at ss, 48.8 % at ff, over stops of one, two, three and eight missed edges returned 0.5 ring UI late and the enable swept over one period; the shortest pulse is the last in-lock injection's pull, 48.6 to 49.2 % from a quarter period after the last edge | lor bench, CI run | transistors |
-| logic_setup_slack | at least 0 ns | -0.454 ns at the slow corner, not met (modulator path, see doc/failures.rst) | flow bench, CI run | routed logic, kit's stock OpenROAD flow, 5 % derate |
-| logic_hold_slack | at least 0 ns | +0.015 ns at the fast corner (+0.035 at slow) | flow bench, CI run | routed logic |
+| logic_setup_slack | at least 0 ns | -0.562 ns at the slow corner, not met (modulator path, see doc/failures.rst) | flow bench, CI run | routed logic, kit's stock OpenROAD flow, 5 % derate |
+| logic_hold_slack | at least 0 ns | +0.021 ns at the fast corner (+0.049 at slow) | flow bench, CI run | routed logic |
 | logic_routed | 0 violations | 0 | flow bench, same run | routed logic |
 | model_agreement | at most 20 % | 12.0 % at tt, 14.0 % at ss, 3.9 % at ff | agree bench, CI run | the loop model with the saturating injection against the whole transistor deck after a 0.1 UI reference step |
 | phase_spacing | at most 2.5 ps | not measured: the mismatch bench is not built yet | | |
