@@ -48,9 +48,9 @@ SETTLING_REF = 5e-9
 # 296, 454 and 342 cycles, the 454 at ss and N = 18, where the trim follows the FTL's last fraction of an LSB
 # (signoff sim runs of the model bench). The settling run starts from its own residual rather than from
 # reset, and its measured cycles judge whether it has settled (lock_settled, loop_code_error), so the counts
-# stay. The margin is
-# eight gap decisions at M = 4, two LSB of first-gear travel, which covers the 0.5 to 1.8 LSB by which the
-# settling run's start, 0.25 % slow, lies beyond the model's worst slow residual at each corner.
+# stay. The margin is eight gap decisions at M = 4, two LSB of first-gear travel, which covers the 0.5 to
+# 1.8 LSB by which the settling run's start, 0.25 % slow, lies beyond the model's worst slow residual at
+# each corner.
 MODEL_LOCK_CYCLES = {"tt": 330, "ss": 345, "ff": 428}
 LOCK_MARGIN = 32
 MEASURED_CYCLES = 64
