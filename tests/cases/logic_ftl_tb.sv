@@ -150,6 +150,7 @@ module logic_ftl_tb;
     gap_count = 0;
     step_count = 0;
     lock_step = -1;
+    for (integer i = 0; i < 64; i++) steps[i] = 0;
     @(negedge dut.u_seq.ftl_hold);
     @(posedge dut.u_lock.count_ok);
     tracing = 1'b1;
